@@ -1,0 +1,136 @@
+* V-I converter
+.subckt hq_vi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly lpa lpb vdd vss
+
+* band segments of R_b and R_LP, counted in lengths lunit of 1 um rppd (about 800 Ohm)
+.param lunit=3.1u nr0=17 nru=2
+
+* master
+XMm vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=8 $ I_X, 8 mirror units
+
+* R_b, band switches at the grounded end for full gate drive
+XRb0 vr rb1 vss rppd w=1u l={nr0*lunit} $ R0
+XRb2 rb1 rb2 vss rppd w=1u l={4*nru*lunit} $ 4 Ru
+XRb1 rb2 rb3 vss rppd w=1u l={2*nru*lunit} $ 2 Ru
+XRbs rb3 vss vss rppd w=1u l={nru*lunit} $ Ru
+XMb2 rb1 band2 rb2 vss sg13_lv_nmos w=8u l=0.13u $ wide for low on-resistance against Ru
+XMb1 rb2 band1 rb3 vss sg13_lv_nmos w=8u l=0.13u $ wide for low on-resistance against Ru
+XMb0 rb3 band0 vss vss sg13_lv_nmos w=8u l=0.13u $ wide for low on-resistance against Ru
+
+* R_LP, same segments as R_b
+XRl0 lpa rl1 vss rppd w=1u l={nr0*lunit} $ R0
+XRl2 rl1 rl2 vss rppd w=1u l={4*nru*lunit} $ 4 Ru
+XRl1 rl2 rl3 vss rppd w=1u l={2*nru*lunit} $ 2 Ru
+XRls rl3 lpb vss rppd w=1u l={nru*lunit} $ Ru
+XMl2n rl1 band2 rl2 vss sg13_lv_nmos w=4u l=0.13u $ pass gate, wide for low on-resistance against Ru
+XMl2p rl1 band2b rl2 vdd sg13_lv_pmos w=8u l=0.13u
+XMl1n rl2 band1 rl3 vss sg13_lv_nmos w=4u l=0.13u
+XMl1p rl2 band1b rl3 vdd sg13_lv_pmos w=8u l=0.13u
+XMl0n rl3 band0 lpb vss sg13_lv_nmos w=4u l=0.13u
+XMl0p rl3 band0b lpb vdd sg13_lv_pmos w=8u l=0.13u
+
+* band code complements
+XMi0n band0b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMi0p band0b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMi1n band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMi1p band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMi2n band2b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMi2p band2b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* input filter
+* Filter V_C at about 150 MHz to cancel the zero that the vr node capacitance puts in the V_C to I_X response.
+XRf vc vcf vss rppd w=1u l=50u $ 12.9 kOhm
+XCf vcf vss cap_cmim w=7u l=7u $ 75 fF
+
+* amplifier, PMOS pair
+* Degenerate both pairs so that the local loop bandwidth moves less with I_X and temperature.
+XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=12 $ tail 1.5 I_X
+XMp1 na vr sp1 vdd sg13_lv_pmos w=8u l=0.15u
+XRp1 sp1 tp vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
+XMp2 nb vcf sp2 vdd sg13_lv_pmos w=8u l=0.15u
+XRp2 sp2 tp vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
+XCsp sp1 sp2 cap_cmim w=10u l=10u $ bypasses the degeneration above about 250 MHz for phase margin
+XMn3 na na vss vss sg13_lv_nmos w=1u l=0.3u
+XMn4 pbias na vss vss sg13_lv_nmos w=1u l=0.3u
+XMn5 nb nb vss vss sg13_lv_nmos w=1u l=0.3u
+XMn6 nc nb vss vss sg13_lv_nmos w=1u l=0.3u
+
+* amplifier, NMOS pair
+XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=2 $ I_X/4
+XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u
+XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ tail I_X/2
+XMn1 nc vr sn1 vss sg13_lv_nmos w=2u l=0.2u
+XRn1 sn1 tn vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
+XMn2 pbias vcf sn2 vss sg13_lv_nmos w=2u l=0.2u
+XRn2 sn2 tn vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
+XCsn sn1 sn2 cap_cmim w=7u l=7u $ bypasses the degeneration above about 300 MHz for phase margin
+XMp3 nc nc vdd vdd sg13_lv_pmos w=2u l=0.3u
+XMp4 pbias nc vdd vdd sg13_lv_pmos w=2u l=0.3u
+
+* start-up and floor
+* The leg pulls pbias down until I_X exceeds the weak pull-up current, so I_X stays at 1 to 2 uA at V_C = 0.
+XMw su off vdd vdd sg13_lv_pmos w=0.5u l=12u $ weak pull-up, sets the floor
+XMsn su nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ sinks I_X
+XMst pbias su vss vss sg13_lv_nmos w=1u l=0.5u
+XMsd su off vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* turn-off
+XMdis pbias bias_dly vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* turn-off delay
+* Charge dly at once on bias_en rising, and let it fall through Rd so that the ring runs on for about 50 ns.
+XMe1n enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMe1p enb bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMe2n enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMe2p enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpu dly enb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XRd enbuf dly vss rhigh w=0.5u l=60u $ 195 kOhm
+XMcd vss dly vss vss sg13_lv_nmos w=4u l=5u $ gate capacitor, sets the 50 ns with Rd
+
+* Schmitt trigger
+XMh1 sh1 dly vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMh2 off dly sh1 vdd sg13_lv_pmos w=1u l=0.13u
+XMh3 sh1 off vss vdd sg13_lv_pmos w=0.5u l=0.13u
+XMh4 off dly sl1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMh5 sl1 dly vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMh6 sl1 off vdd vss sg13_lv_nmos w=0.5u l=0.13u
+XMo1n bias_dly off vss vss sg13_lv_nmos w=2u l=0.13u $ drives the gate clears and hq_lf
+XMo1p bias_dly off vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* force levels
+* The divider gives 7/24, 1/2 and 17/24 of vdd, which are 0.35 V, vdd/2 and vdd - 0.35 V at 1.2 V.
+XMdv dtop off vdd vdd sg13_lv_pmos w=20u l=0.13u $ off while bias_dly is low
+XRd3 dtop vhi vss rppd w=2u l=35.0u
+XRd2 vhi vmid vss rppd w=2u l=25.6u
+XRd1 vmid vlo vss rppd w=2u l=25.6u
+XRd0 vlo vss vss rppd w=2u l=36.0u
+
+Cw_vr vr vss 2f $ wire estimate
+Cw_vcf vcf vss 2f $ wire estimate
+Cw_rb1 rb1 vss 2f $ wire estimate
+Cw_rb2 rb2 vss 2f $ wire estimate
+Cw_rb3 rb3 vss 2f $ wire estimate
+Cw_rl1 rl1 vss 2f $ wire estimate
+Cw_rl2 rl2 vss 2f $ wire estimate
+Cw_rl3 rl3 vss 2f $ wire estimate
+Cw_band0b band0b vss 2f $ wire estimate
+Cw_band1b band1b vss 2f $ wire estimate
+Cw_band2b band2b vss 2f $ wire estimate
+Cw_tp tp vss 2f $ wire estimate
+Cw_sp1 sp1 vss 2f $ wire estimate
+Cw_sp2 sp2 vss 2f $ wire estimate
+Cw_na na vss 2f $ wire estimate
+Cw_nb nb vss 2f $ wire estimate
+Cw_nc nc vss 2f $ wire estimate
+Cw_nbias nbias vss 2f $ wire estimate
+Cw_tn tn vss 2f $ wire estimate
+Cw_sn1 sn1 vss 2f $ wire estimate
+Cw_sn2 sn2 vss 2f $ wire estimate
+Cw_su su vss 2f $ wire estimate
+Cw_enb enb vss 2f $ wire estimate
+Cw_enbuf enbuf vss 2f $ wire estimate
+Cw_dly dly vss 2f $ wire estimate
+Cw_sh1 sh1 vss 2f $ wire estimate
+Cw_sl1 sl1 vss 2f $ wire estimate
+Cw_off off vss 2f $ wire estimate
+Cw_dtop dtop vss 2f $ wire estimate
+.ends hq_vi

@@ -1,0 +1,157 @@
+"""ngspice runs on the IHP SG13G2 kit"""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+LEAVES = ["hq_vi", "hq_pfd", "hq_cp", "hq_lf", "hq_cco", "hq_prescaler", "hq_counter", "hq_dts", "hq_gate"]
+PARENTS = ["hq_divider", "hq_phase_gen", "hq_core"]
+
+# corners as the specification's limits define them
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ", "hbt": "typ"},
+    "ss_hot": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ff_cold": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
+
+
+class SimulationError(Exception):
+    """ngspice failed, or its log shows an aborted analysis."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path | None
+
+
+def corner_header(name, folder):
+    """Write the model header of a named corner, for runs outside sign-off."""
+    corner = CORNERS[name]
+    process = corner["process"]
+    lines = [
+        f"* {name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{corner['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{corner['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_tt",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def corner_from_environment(folder, default="tt"):
+    """The corner that sign-off asks for, or a named one when run by hand."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not netlist or not Path(netlist).is_file():
+            raise SimulationError("SIGNOFF_HEADER is set but SIGNOFF_NETLIST is missing")
+        return Corner(
+            name=os.environ.get("SIGNOFF_CORNER", "unknown"),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(netlist),
+        )
+    corner = CORNERS[default]
+    return Corner(default, corner["vdd"], corner["temp"], corner_header(default, folder), None)
+
+
+def cell_includes(corner, leaves=LEAVES, parents=PARENTS, substitutes=None):
+    """Include lines for the kit cells, the leaf cells and the parents above them.
+
+    Under sign-off the leaves come from its netlist; by hand, from circuits/.
+    substitutes maps a leaf name to a file that replaces it (behavioural models).
+    """
+    substitutes = substitutes or {}
+    lines = [f".include {STDCELLS}"]
+    if corner.netlist is not None and not substitutes:
+        lines.append(f".include {corner.netlist}")
+    else:
+        for leaf in leaves:
+            lines.append(f".include {substitutes.get(leaf, CIRCUITS / f'{leaf}.sp')}")
+    for parent in parents:
+        lines.append(f".include {CIRCUITS / f'{parent}.sp'}")
+    return lines
+
+
+def prepare(folder):
+    """Give a run folder the kit's ngspice start-up file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder
+
+
+FAILURE = re.compile(
+    r"(^Error|\berror:|simulation\(s\) aborted|Timestep too small|"
+    r"could not find a valid modelname|unknown subckt|no such vector)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def run(deck, folder):
+    """Run one deck in batch mode; return its log text and CPU seconds."""
+    folder = prepare(folder)
+    deck_path = folder / deck[0]
+    deck_path.write_text(deck[1])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    process = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = process.stdout + process.stderr
+    (folder / (deck_path.stem + ".log")).write_text(log)
+    if process.returncode != 0:
+        raise SimulationError(f"{deck_path.name}: ngspice exit {process.returncode}\n{tail(log)}")
+    failure = FAILURE.search(log)
+    if failure:
+        raise SimulationError(f"{deck_path.name}: '{failure.group(0)}' in the log\n{tail(log)}")
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return log, cpu
+
+
+def tail(text, lines=15):
+    return "\n".join(text.splitlines()[-lines:])
+
+
+def values(log, key):
+    """Every 'key name=value ...' line that a deck echoed, as dicts of floats."""
+    found = []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != key:
+            continue
+        entry = {}
+        for field in fields[1:]:
+            name, _, number = field.partition("=")
+            try:
+                entry[name] = float(number)
+            except ValueError:
+                raise SimulationError(f"unparsed value in '{line.strip()}'") from None
+        found.append(entry)
+    return found

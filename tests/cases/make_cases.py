@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Write the waveform cases for the measurement tests"""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+EDGE = 100e-12
+VDD = 1.2
+
+
+def square(period, delay, stop):
+    """Corner times and values of a square wave with linear edges."""
+    times, values = [0.0], [0.0]
+    start = delay
+    while start + period / 2 + EDGE < stop:
+        times += [start, start + EDGE, start + period / 2, start + period / 2 + EDGE]
+        values += [0.0, VDD, VDD, 0.0]
+        start += period
+    return np.array(times), np.array(values)
+
+
+def sample(waves, stop):
+    """Rows at the union of every wave's corners, so each wave is exact between rows."""
+    grid = np.unique(np.round(np.concatenate([np.append(times, stop) for times, _ in waves]), 15))
+    return grid, [np.interp(grid, times, values) for times, values in waves]
+
+
+def write(name, grid, columns, names):
+    rows = [" ".join(["time", *names])]
+    for index, time in enumerate(grid):
+        rows.append(" ".join(f"{value:.12e}" for value in [time, *(column[index] for column in columns)]))
+    (HERE / name).write_text("\n".join(rows) + "\n")
+    return rows
+
+
+def main():
+    # reference 50 MHz, feedback 30 ps late, output at ten times the reference
+    stop = 250e-9
+    reference = square(20e-9, 5e-9, stop)
+    feedback = square(20e-9, 5e-9 + 30e-12, stop)
+    output = square(2e-9, 1e-9, stop)
+    grid, columns = sample([reference, feedback, output], stop)
+    rows = write("edges_known.txt", grid, columns, ["ref", "fb", "out"])
+    print(f"edges_known.txt: {len(rows) - 1} rows")
+
+    # cut off in the middle of a row
+    text = "\n".join(rows[: len(rows) // 2]) + "\n" + rows[len(rows) // 2][:20]
+    (HERE / "edges_truncated.txt").write_text(text)
+    print("edges_truncated.txt: written")
+
+    # one row with a field that is not a number
+    garbled = list(rows)
+    fields = garbled[40].split()
+    fields[2] = "1.2e-0x"
+    garbled[40] = " ".join(fields)
+    (HERE / "edges_garbled.txt").write_text("\n".join(garbled) + "\n")
+    print("edges_garbled.txt: written")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,65 @@
+# hadal-quad
+
+hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and delivers four matched phases (0, 90, 180 and 270 degrees) at 400 to 600 MHz.
+
+The loop is a current-controlled PLL built around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into I_X = V_C / R_b, with R_b set by a 3-bit band code, and mirrors of I_X set both the charge-pump current (I_CP = 3/8 I_X) and the ring current. The crossover is then eta (I_CP / I_X)(R_LP / R_b) F_REF, so the bandwidth follows the reference whatever N is. R_LP is built from the same rppd segments as R_b and switched with the same band code.
+
+```
+              +--------+   up   +-------+ I_CP  V_C  +-------+ pbias +-----------+ p1..n4 +--------------+
+   ref ------>| hq_pfd |------->| hq_cp |-----+----->| hq_vi |------>|  hq_cco   |------->| hq_phase_gen |--> clk0, clk90,
+          +-->|        |------->|       |     |      |  R_b  |       | 4 stages  |        | 8 x hq_dts   |    clk180, clk270
+          |   +--------+   dn   +-------+     |      | R_LP  |---+   +-----------+        | 4 x hq_gate  |
+          |                         ^         |      +-------+   |          ^             +--------------+
+          |                         | pbias   +--------+         |          | pbias             | divclk
+          |                         +--------------------------------------+                   v
+          |                                   | hq_lf  | C_main, C_ripple             +-------------------+
+          |                                   +--------+ force, discharge             | hq_divider        |
+          +---------------------------------------------------------------------------| prescaler+counter |
+                                           fb                                         +-------------------+
+```
+
+## Results
+
+Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Set-up
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and the sign-off command `signoff`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off; `SIGNOFF OPEN` means that what failed is on the pending list.
+
+Two commands cover the normal work. Each makes its own Python environment under `build/` first.
+
+| Command | What it does |
+|---|---|
+| `make loop` | Runs the closed loop on transistors at typical with N = 10, prints its figures and writes `doc/plots/lock_transient.png` (about 20 to 40 minutes) |
+| `make test` | Runs the measurement tests |
+
+`make signoff` runs `signoff run` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
+
+## Ports of hq_core
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.2 V +/- 5 % |
+| ref | in | 50 MHz CMOS reference |
+| band0 to band2 | in | band code, band 7 is the fastest |
+| div0 to div2 | in | S = N - 8, from 0 to 4 |
+| bias_en | in | converter on; low closes the gates, then stops the ring and discharges V_C |
+| vc_force0, vc_force1 | in | 0 releases V_C; 1, 2 and 3 tie the filter to V_mid, 0.35 V or vdd - 0.35 V |
+| pump_en | in | low steers both pump currents to the replica node |
+| gate_en | in | enable of the output gates |
+| clk0, clk90, clk180, clk270 | out | quadrature clocks, 100 fF load each |
+| fb | out | divider output |
+| dn | out | the PFD's down pulse |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit for each block; hq_divider, hq_phase_gen and hq_core only connect leaves |
+| `benches/` | `loop.py` (the sign-off bench `loop`), `swap.py` and `behavioural/` (the stepping-stone loop) |
+| `hq/` | measurements, deck writing and ngspice runs |
+| `tests/` | measurement tests; `tests/cases/` holds their waveform files and the script that writes them |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, control-logic rules, design notes and plots |
