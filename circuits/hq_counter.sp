@@ -2,14 +2,17 @@
 .subckt hq_counter pclk s0 s1 s2 mc fb vdd vss
 
 * local clock
-XPck ckb pclk vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives four transmission gates and two feedback gates
-XNck ckb pclk vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives four transmission gates and two feedback gates
+XPck ckb pclk vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives six pass gates and six feedback gates
+XNck ckb pclk vss vss sg13_lv_nmos w=0.8u l=0.13u $ drives six pass gates and six feedback gates
 
-* two-bit Johnson counter, states (b, a) = 00, 01, 11, 10, and fb = not b
-Xa a na ma fb pclk ckb vdd vss hq_counter_flop
-Xb fb b mb na pclk ckb vdd vss hq_counter_flop
+* two-bit Johnson counter, states (b, a) = 00, 01, 11, 10, and fb = a
+Xa fb na ma nb pclk ckb vdd vss hq_counter_flop
+Xb nb b mb na pclk ckb vdd vss hq_counter_flop
 
 * swallow count, loaded while pclk is high in the last state
+* The load gate reads the master nodes, which already hold the next state when pclk rises, so it
+* cannot glitch open at the end of the last state. Closing on pclk falling gives mc a full ring
+* period to settle before the prescaler samples it, so a change of s never splits one fb period.
 XPg1 ng1 ckb vdd vdd sg13_lv_pmos w=0.9u l=0.13u $ three in series
 XPg2 ng2 ma ng1 vdd sg13_lv_pmos w=0.9u l=0.13u $ three in series
 XPg3 load mb ng2 vdd sg13_lv_pmos w=0.9u l=0.13u $ three in series
@@ -22,27 +25,29 @@ Xl0 s0 load loadb sb0 vdd vss hq_counter_latch
 Xl1 s1 load loadb sb1 vdd vss hq_counter_latch
 Xl2 s2 load loadb sb2 vdd vss hq_counter_latch
 
-* modulus control, high in the first S of the four states
-XNm1 mc sb2 nm1 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles in two ring periods
-XNm2 nm1 b nm2 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles in two ring periods
-XNm3 nm1 sb1 nm3 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles in two ring periods
-XNm4 nm3 sb0 nm2 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles in two ring periods
-XNm5 nm3 a nm2 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles in two ring periods
-XNm6 nm2 sb1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles in two ring periods
-XNm7 nm2 sb0 vss vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles in two ring periods
-XNm8 nm2 na vss vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles in two ring periods
-XPm1 mc sb2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ stack of up to three, settles in two ring periods
-XPm2 mc b pm1 vdd sg13_lv_pmos w=1.5u l=0.13u $ stack of up to three, settles in two ring periods
-XPm3 pm1 sb1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ stack of up to three, settles in two ring periods
-XPm4 pm1 sb0 pm2 vdd sg13_lv_pmos w=1.5u l=0.13u $ stack of up to three, settles in two ring periods
-XPm5 pm2 a vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ stack of up to three, settles in two ring periods
-XPm6 mc sb1 pm3 vdd sg13_lv_pmos w=1.5u l=0.13u $ stack of up to three, settles in two ring periods
-XPm7 pm3 sb0 pm4 vdd sg13_lv_pmos w=1.5u l=0.13u $ stack of up to three, settles in two ring periods
-XPm8 pm4 na vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ stack of up to three, settles in two ring periods
+* modulus control, high in the first S of the four states (S = 5 to 7 act as 4)
+* The gate decodes the next state and a flop registers it, so mc settles one flop delay after pclk.
+XNm1 mcn sb2 nm1 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles within one pclk cycle
+XNm2 nm1 fb nm2 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles within one pclk cycle
+XNm3 nm1 sb1 nm3 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles within one pclk cycle
+XNm4 nm3 sb0 nm2 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles within one pclk cycle
+XNm5 nm3 nb nm2 vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles within one pclk cycle
+XNm6 nm2 sb1 vss vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles within one pclk cycle
+XNm7 nm2 sb0 vss vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles within one pclk cycle
+XNm8 nm2 b vss vss sg13_lv_nmos w=0.8u l=0.13u $ stack of up to four, settles within one pclk cycle
+XPm1 mcn sb2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ stack of up to three, settles within one pclk cycle
+XPm2 mcn fb pm1 vdd sg13_lv_pmos w=1u l=0.13u $ stack of up to three, settles within one pclk cycle
+XPm3 pm1 sb1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ stack of up to three, settles within one pclk cycle
+XPm4 pm1 sb0 pm2 vdd sg13_lv_pmos w=1u l=0.13u $ stack of up to three, settles within one pclk cycle
+XPm5 pm2 nb vdd vdd sg13_lv_pmos w=1u l=0.13u $ stack of up to three, settles within one pclk cycle
+XPm6 mcn sb1 pm3 vdd sg13_lv_pmos w=1u l=0.13u $ stack of up to three, settles within one pclk cycle
+XPm7 pm3 sb0 pm4 vdd sg13_lv_pmos w=1u l=0.13u $ stack of up to three, settles within one pclk cycle
+XPm8 pm4 b vdd vdd sg13_lv_pmos w=1u l=0.13u $ stack of up to three, settles within one pclk cycle
+Xm mc mcb mm mcn pclk ckb vdd vss hq_counter_flop
 
 * wire estimates
 Cw_ckb ckb vss 2f $ wire estimate
-Cw_a a vss 2f $ wire estimate
+Cw_nb nb vss 2f $ wire estimate
 Cw_na na vss 2f $ wire estimate
 Cw_b b vss 2f $ wire estimate
 Cw_ng1 ng1 vss 2f $ wire estimate
@@ -58,6 +63,9 @@ Cw_nm1 nm1 vss 2f $ wire estimate
 Cw_nm2 nm2 vss 2f $ wire estimate
 Cw_nm3 nm3 vss 2f $ wire estimate
 Cw_pm1 pm1 vss 2f $ wire estimate
+Cw_mcn mcn vss 2f $ wire estimate
+Cw_mcb mcb vss 2f $ wire estimate
+Cw_mm mm vss 2f $ wire estimate
 Cw_pm2 pm2 vss 2f $ wire estimate
 Cw_pm3 pm3 vss 2f $ wire estimate
 Cw_pm4 pm4 vss 2f $ wire estimate

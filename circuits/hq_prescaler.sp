@@ -1,7 +1,7 @@
 * Dual-modulus 2/3 prescaler
 .subckt hq_prescaler clk mc out vdd vss
 
-* mode gate, low in the swallow state
+* mode gate, low in state 01 when dividing by 3
 XPm1 m q2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static, settles within one ring period
 XPm2 m mc vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static, settles within one ring period
 XNm1 m q2 nm vss sg13_lv_nmos w=0.5u l=0.13u $ two in series, so twice the single width

@@ -61,14 +61,14 @@ The plan of hadal-quad was reviewed before design work by reviewers who had no p
      - Locked at N = 10, one reference edge goes missing. The fast path drops pump_en, which disarms the watchdog, so ref_lost is never set, gate_en stays high and nothing turns the pump on again. The ring runs free about 0.6 % low while the counts stay within one of M and locked stays set. A reference that stops for good never closes the gates.
      - high
      - The fast path is a watchdog trip: it sets ref_lost and drops gate_en as well as pump_en, so the reference domain always relocks and reopens the gates.
-     - ``logic`` bench case with one missing reference edge in lock and with the reference stopped for good (pending: ``logic:missing-edge``)
+     - ``logic`` bench case with one missing reference edge in lock and with the reference stopped for good (pending: ``logic_missing_edge``)
    * - C2
      - A frequency error of up to 3 % (for example a band that tops out 2 % low after the die has heated) keeps every window within one count of M. Locked stays set while the phase slips, and a relock in that band waits for ever with the gates closed and no error flag.
      - high
      - The count error is accumulated over contiguous windows and locked is cleared when the sum exceeds one count. A recalibration starts whenever lock has been absent for eight windows with the reference present.
-     - ``logic`` bench case with the model's band top 2 % below the target, locked and relocking (pending: ``logic:slow-band``)
+     - ``logic`` bench case with the model's band top 2 % below the target, locked and relocking (pending: ``logic_slow_band``)
    * - C3
      - In lock the rising edges of ref and fb coincide, and a window toggle launched on ref's rising edge reaches the fb synchroniser when fb clocks it. Window boundaries then fall on one fb edge or the next, counts of 31 to 33 make four exact windows rare, and cold start can pass 20 us.
      - medium
      - The window toggle is launched on ref's falling edge, half a period from the lock point, as the watchdog flag is.
-     - ``logic`` bench with ref-to-fb skew and jitter swept around the lock point (pending: ``logic:window-toggle``)
+     - ``logic`` bench with ref-to-fb skew and jitter swept around the lock point (pending: ``logic_window_toggle``)

@@ -37,23 +37,30 @@ def static_inputs(vdd, levels):
     return lines
 
 
-def tuning_deck(corner, includes, points, settle=15e-9, span=35e-9, periods=8):
-    """Converter, ring and phase generator with V_C from the bench; one transient per point."""
+def tuning_deck(corner, includes, points, settle=10e-9, span=25e-9, periods=6):
+    """Converter and ring with their eight DTS loads and V_C from the bench; one transient per point."""
     vdd = corner.vdd
+    converters = [("p1", "n1"), ("n1", "p1"), ("p3", "n3"), ("n3", "p3"), ("p2", "n2"), ("n2", "p2"), ("p4", "n4"), ("n4", "p4")]
     lines = [
-        "* hadal-quad tuning: converter, ring and their loads",
+        "* hadal-quad tuning: converter and ring with their loads",
         f".include {corner.header}",
         *includes,
         f"Vdd vdd 0 {vdd}",
         "Vvc vc 0 0.6",
-        *static_inputs(vdd, {"b0": 0, "b1": 0, "b2": 0, "bias_en": 1, "gate_en": 0, "s0": 0, "s1": 1, "s2": 0}),
+        *static_inputs(vdd, {"b0": 0, "b1": 0, "b2": 0, "bias_en": 1}),
         "Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd 0 hq_vi",
         "Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 hq_cco",
-        "Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en bias_dly clk0 clk90 clk180 clk270 divclk vdd 0 hq_phase_gen",
-        "Xdiv divclk s0 s1 s2 fb vdd 0 hq_divider",
         "Cvint vint 0 20p",
         *[f"Cw_{net} {net} 0 10f" for net in ["vc", "pbias", "p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]],
-        *[f"Cload_{clock} {clock} 0 {CLOCK_LOAD}" for clock in ["clk0", "clk90", "clk180", "clk270"]],
+    ]
+    # each DTS drives a kit inverter, standing in for its gate or prescaler input
+    for index, (plus, minus) in enumerate(converters):
+        lines += [
+            f"Xdts{index} {plus} {minus} pbias dts{index} vdd 0 hq_dts",
+            f"Cw_dts{index} dts{index} 0 10f",
+            f"Xload{index} load{index} dts{index} vdd 0 sg13g2_inv_1",
+        ]
+    lines += [
         ".ic v(p1)=0 v(n1)=0.8",
         ".control",
         "set num_threads=1",
@@ -66,12 +73,12 @@ def tuning_deck(corner, includes, points, settle=15e-9, span=35e-9, periods=8):
             f"alter Vb1 dc={vdd * band_bits[1]}",
             f"alter Vb2 dc={vdd * band_bits[2]}",
             f"alter Vvc dc={vc}",
-            f"tran 5p {stop:.4g} 0 10p",
+            f"tran 5p {stop:.4g} 0 20p",
         ]
-        # time eight divider-clock periods after the settling time
+        # time the divider clock's DTS over a few periods after the settling time
         lines += [
-            f"meas tran start{index} when v(divclk)={vdd / 2} rise=1 from={settle:.4g}",
-            f"meas tran stop{index} when v(divclk)={vdd / 2} rise={periods + 1} from={settle:.4g}",
+            f"meas tran start{index} when v(dts4)={vdd / 2} rise=1 from={settle:.4g}",
+            f"meas tran stop{index} when v(dts4)={vdd / 2} rise={periods + 1} from={settle:.4g}",
             f"let frequency{index} = {periods} / (stop{index} - start{index})",
             f"echo tune band={band} vc={vc:.5f} frequency=$&frequency{index}",
         ]
@@ -143,13 +150,15 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
         "Xfb_load fb_load fb vdd 0 sg13g2_inv_1",
         "Xdn_load dn_load dn vdd 0 sg13g2_inv_1",
         f".ic v(xcore.vc)={preset.vc:.5f} v(xcore.vint)={preset.vc:.5f} v(xcore.p1)=0 v(xcore.n1)=0.8",
+        # start the PFD cleared, because the operating point can leave a state latch set
+        ".ic v(xcore.xpfd.xup.qi)=0 v(xcore.xpfd.xdn.qi)=0",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
         "save v(ref) v(fb) v(clk0) v(xcore.vc) v(dn) v(xcore.up)",
-        f"tran 5p {stop:.6g} 0 20p",
+        f"tran 5p {stop:.6g} 0 40p",
         f"wrdata {waveform} v(ref) v(fb) v(clk0) v(xcore.vc)",
         "rusage all",
         ".endc",
