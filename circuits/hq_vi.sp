@@ -22,19 +22,19 @@ XRl2 rl1 rl2 vss rppd w=1u l={4*nru*lunit} $ 4 Ru
 XRl1 rl2 rl3 vss rppd w=1u l={2*nru*lunit} $ 2 Ru
 XRls rl3 lpb vss rppd w=1u l={nru*lunit} $ Ru
 XMl2n rl1 band2 rl2 vss sg13_lv_nmos w=4u l=0.13u $ pass gate, wide for low on-resistance against Ru
-XMl2p rl1 band2b rl2 vdd sg13_lv_pmos w=8u l=0.13u
-XMl1n rl2 band1 rl3 vss sg13_lv_nmos w=4u l=0.13u
-XMl1p rl2 band1b rl3 vdd sg13_lv_pmos w=8u l=0.13u
-XMl0n rl3 band0 lpb vss sg13_lv_nmos w=4u l=0.13u
-XMl0p rl3 band0b lpb vdd sg13_lv_pmos w=8u l=0.13u
+XMl2p rl1 band2b rl2 vdd sg13_lv_pmos w=8u l=0.13u $ pass gate, twice XMl2n for hole mobility
+XMl1n rl2 band1 rl3 vss sg13_lv_nmos w=4u l=0.13u $ as XMl2n
+XMl1p rl2 band1b rl3 vdd sg13_lv_pmos w=8u l=0.13u $ as XMl2p
+XMl0n rl3 band0 lpb vss sg13_lv_nmos w=4u l=0.13u $ as XMl2n
+XMl0p rl3 band0b lpb vdd sg13_lv_pmos w=8u l=0.13u $ as XMl2p
 
 * band code complements
-XMi0n band0b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMi0p band0b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMi1n band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMi1p band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMi2n band2b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMi2p band2b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMi0n band0b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ static band inverter, drives one pass-gate PMOS
+XMi0p band0b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMi0n, twice the width for hole mobility
+XMi1n band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ as XMi0n
+XMi1p band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMi0p
+XMi2n band2b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ as XMi0n
+XMi2p band2b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMi0p
 
 * input filter
 * Filter V_C at about 150 MHz to cancel the zero that the vr node capacitance puts in the V_C to I_X response.
@@ -44,65 +44,65 @@ XCf vcf vss cap_cmim w=7u l=7u $ 75 fF
 * amplifier, PMOS pair
 * Degenerate both pairs so that the local loop bandwidth moves less with I_X and temperature.
 XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=12 $ tail 1.5 I_X
-XMp1 na vr sp1 vdd sg13_lv_pmos w=8u l=0.15u
+XMp1 na vr sp1 vdd sg13_lv_pmos w=8u l=0.15u $ input, wide for weak-inversion gm, short for speed
 XRp1 sp1 tp vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
-XMp2 nb vcf sp2 vdd sg13_lv_pmos w=8u l=0.15u
+XMp2 nb vcf sp2 vdd sg13_lv_pmos w=8u l=0.15u $ as XMp1, matched input pair
 XRp2 sp2 tp vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
 XCsp sp1 sp2 cap_cmim w=10u l=10u $ bypasses the degeneration above about 250 MHz for phase margin
-XMn3 na na vss vss sg13_lv_nmos w=1u l=0.3u
-XMn4 pbias na vss vss sg13_lv_nmos w=1u l=0.3u
-XMn5 nb nb vss vss sg13_lv_nmos w=1u l=0.3u
-XMn6 nc nb vss vss sg13_lv_nmos w=1u l=0.3u
+XMn3 na na vss vss sg13_lv_nmos w=1u l=0.3u $ mirror diode, long for matching
+XMn4 pbias na vss vss sg13_lv_nmos w=1u l=0.3u $ as XMn3, sinks the PMOS-pair current from pbias
+XMn5 nb nb vss vss sg13_lv_nmos w=1u l=0.3u $ as XMn3, diode of the folded branch
+XMn6 nc nb vss vss sg13_lv_nmos w=1u l=0.3u $ as XMn3, folds into the XMp3 mirror
 
 * amplifier, NMOS pair
 XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=2 $ I_X/4
-XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u
+XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u $ tail mirror diode, same unit as XMtn
 XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ tail I_X/2
-XMn1 nc vr sn1 vss sg13_lv_nmos w=2u l=0.2u
+XMn1 nc vr sn1 vss sg13_lv_nmos w=2u l=0.2u $ NMOS input, short for speed
 XRn1 sn1 tn vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
-XMn2 pbias vcf sn2 vss sg13_lv_nmos w=2u l=0.2u
+XMn2 pbias vcf sn2 vss sg13_lv_nmos w=2u l=0.2u $ as XMn1, matched input pair
 XRn2 sn2 tn vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
 XCsn sn1 sn2 cap_cmim w=7u l=7u $ bypasses the degeneration above about 300 MHz for phase margin
-XMp3 nc nc vdd vdd sg13_lv_pmos w=2u l=0.3u
-XMp4 pbias nc vdd vdd sg13_lv_pmos w=2u l=0.3u
+XMp3 nc nc vdd vdd sg13_lv_pmos w=2u l=0.3u $ load mirror diode, long for matching
+XMp4 pbias nc vdd vdd sg13_lv_pmos w=2u l=0.3u $ as XMp3, sources the NMOS-pair current onto pbias
 
 * start-up and floor
 * The leg pulls pbias down until I_X exceeds the weak pull-up current, so I_X stays at 1 to 2 uA at V_C = 0.
 XMw su off vdd vdd sg13_lv_pmos w=0.5u l=12u $ weak pull-up, sets the floor
 XMsn su nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ sinks I_X
-XMst pbias su vss vss sg13_lv_nmos w=1u l=0.5u
-XMsd su off vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMst pbias su vss vss sg13_lv_nmos w=1u l=0.5u $ start-up pull-down on pbias, off once I_X is up
+XMsd su off vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds su low while off, nothing to overpower
 
 * turn-off
-XMdis pbias bias_dly vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMdis pbias bias_dly vdd vdd sg13_lv_pmos w=4u l=0.13u $ turn-off pull-up, wide to lift the heavy pbias load fast
 
 * turn-off delay
 * Charge dly at once on bias_en rising, and let it fall through Rd so that the ring runs on for about 50 ns.
-XMe1n enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMe1p enb bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMe2n enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMe2p enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMpu dly enb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMe1n enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u $ enable inverter, light load of three gates
+XMe1p enb bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMe1n, twice the width for hole mobility
+XMe2n enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ buffer into Rd, light load
+XMe2p enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMe2n, twice the width for hole mobility
+XMpu dly enb vdd vdd sg13_lv_pmos w=2u l=0.13u $ charges the dly gate capacitor at once
 XRd enbuf dly vss rhigh w=0.5u l=60u $ 195 kOhm
 XMcd vss dly vss vss sg13_lv_nmos w=4u l=5u $ gate capacitor, sets the 50 ns with Rd
 
 * Schmitt trigger
-XMh1 sh1 dly vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMh2 off dly sh1 vdd sg13_lv_pmos w=1u l=0.13u
-XMh3 sh1 off vss vdd sg13_lv_pmos w=0.5u l=0.13u
-XMh4 off dly sl1 vss sg13_lv_nmos w=0.5u l=0.13u
-XMh5 sl1 dly vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMh6 sl1 off vdd vss sg13_lv_nmos w=0.5u l=0.13u
+XMh1 sh1 dly vdd vdd sg13_lv_pmos w=1u l=0.13u $ Schmitt PMOS stack, twice XMh4 for hole mobility
+XMh2 off dly sh1 vdd sg13_lv_pmos w=1u l=0.13u $ as XMh1
+XMh3 sh1 off vss vdd sg13_lv_pmos w=0.5u l=0.13u $ feedback, ratio to XMh1 sets the falling threshold
+XMh4 off dly sl1 vss sg13_lv_nmos w=0.5u l=0.13u $ Schmitt NMOS stack, logic size, timing set by Rd
+XMh5 sl1 dly vss vss sg13_lv_nmos w=0.5u l=0.13u $ as XMh4
+XMh6 sl1 off vdd vss sg13_lv_nmos w=0.5u l=0.13u $ feedback, ratio to XMh5 sets the rising threshold
 XMo1n bias_dly off vss vss sg13_lv_nmos w=2u l=0.13u $ drives the gate clears and hq_lf
-XMo1p bias_dly off vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMo1p bias_dly off vdd vdd sg13_lv_pmos w=4u l=0.13u $ as XMo1n, twice the width for hole mobility
 
 * force levels
 * The divider gives 7/24, 1/2 and 17/24 of vdd, which are 0.35 V, vdd/2 and vdd - 0.35 V at 1.2 V.
 XMdv dtop off vdd vdd sg13_lv_pmos w=20u l=0.13u $ off while bias_dly is low
-XRd3 dtop vhi vss rppd w=2u l=35.0u
-XRd2 vhi vmid vss rppd w=2u l=25.6u
-XRd1 vmid vlo vss rppd w=2u l=25.6u
-XRd0 vlo vss vss rppd w=2u l=36.0u
+XRd3 dtop vhi vss rppd w=2u l=35.0u $ top leg, 1 um shorter for the XMdv drop
+XRd2 vhi vmid vss rppd w=2u l=25.6u $ vmid to vhi, 5/24 of vdd
+XRd1 vmid vlo vss rppd w=2u l=25.6u $ as XRd2, vlo to vmid
+XRd0 vlo vss vss rppd w=2u l=36.0u $ bottom leg, sets vlo at 7/24 of vdd
 
 Cw_vr vr vss 2f $ wire estimate
 Cw_vcf vcf vss 2f $ wire estimate

@@ -98,7 +98,7 @@ def tune(corner, includes, folder, log=print):
     if len(rows) != 8:
         raise spice.SimulationError(f"tuning gave {len(rows)} of 8 band frequencies")
     for row in rows:
-        log(f"  band {int(row['band'])} at V_C = {row['vc']:.3f} V: {row['frequency'] / 1e6:.1f} MHz")
+        log(f"  band {int(row['band'])} at V_C {row['vc']:.3f} V runs at {row['frequency'] / 1e6:.1f} MHz")
         table.append((int(row["band"]), row["vc"], row["frequency"]))
     band = min(rows, key=lambda row: abs(row["frequency"] - TARGET))
     chosen = int(band["band"])
@@ -117,7 +117,7 @@ def tune(corner, includes, folder, log=print):
             raise spice.SimulationError("tuning step gave no frequency")
         frequency = rows[0]["frequency"]
         table.append((chosen, vc, frequency))
-        log(f"  V_C = {vc:.4f} V: {frequency / 1e6:.2f} MHz")
+        log(f"  V_C {vc:.4f} V gives {frequency / 1e6:.2f} MHz")
         if high is not None:
             low = high
         high = (vc, frequency)
@@ -151,7 +151,7 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
         "Xdn_load dn_load dn vdd 0 sg13g2_inv_1",
         f".ic v(xcore.vc)={preset.vc:.5f} v(xcore.vint)={preset.vc:.5f} v(xcore.p1)=0 v(xcore.n1)=0.8",
         # start the PFD cleared, because the operating point can leave a state latch set
-        ".ic v(xcore.xpfd.xup.qi)=0 v(xcore.xpfd.xdn.qi)=0",
+        ".ic v(xcore.xpfd.upi)=0 v(xcore.xpfd.dni)=0",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -5,17 +5,16 @@ hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory 
 The loop is a current-controlled PLL built around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into I_X = V_C / R_b, with R_b set by a 3-bit band code, and mirrors of I_X set both the charge-pump current (I_CP = 3/8 I_X) and the ring current. The crossover is then eta (I_CP / I_X)(R_LP / R_b) F_REF, so the bandwidth follows the reference whatever N is. R_LP is built from the same rppd segments as R_b and switched with the same band code.
 
 ```
-              +--------+   up   +-------+ I_CP  V_C  +-------+ pbias +-----------+ p1..n4 +--------------+
-   ref ------>| hq_pfd |------->| hq_cp |-----+----->| hq_vi |------>|  hq_cco   |------->| hq_phase_gen |--> clk0, clk90,
-          +-->|        |------->|       |     |      |  R_b  |       | 4 stages  |        | 8 x hq_dts   |    clk180, clk270
-          |   +--------+   dn   +-------+     |      | R_LP  |---+   +-----------+        | 4 x hq_gate  |
-          |                         ^         |      +-------+   |          ^             +--------------+
-          |                         | pbias   +--------+         |          | pbias             | divclk
-          |                         +--------------------------------------+                   v
-          |                                   | hq_lf  | C_main, C_ripple             +-------------------+
-          |                                   +--------+ force, discharge             | hq_divider        |
-          +---------------------------------------------------------------------------| prescaler+counter |
-                                           fb                                         +-------------------+
+                  +------------------- pbias (mirrors of I_X) --------------------+
+                  |                                                                |
+                  v                                                                |
+ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> hq_cco (4 stages)
+          ^                                |                                       | p1/n1 .. p4/n4
+          |                              hq_lf                                     v
+          |                    (C_main, C_ripple, force)                hq_phase_gen (8 hq_dts, 4 hq_gate)
+          |                                                                 |              |
+          +-------------------- fb --- hq_divider <-------- divclk ---------+              +--> clk0, clk90,
+                              (hq_prescaler, hq_counter)                                        clk180, clk270
 ```
 
 ## Results
