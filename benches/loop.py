@@ -38,9 +38,11 @@ def main():
     first = loop.first_feedback_edge(corner, includes, preset, folder)
     start = first + loop.REFERENCE_DELAY
     print(f"first fb edge at {first * 1e9:.3f} ns, reference starts at {start * 1e9:.3f} ns")
+    # the pump and the PFD are enabled just before that fb edge, so the PFD starts cleared
+    print(f"pump enabled at {(first - loop.PUMP_LEAD) * 1e9:.3f} ns")
 
     stop = PILOT if arguments.pilot else arguments.stop
-    deck = loop.loop_deck(corner, includes, preset, stop, start, "loop.txt")
+    deck = loop.loop_deck(corner, includes, preset, stop, start, "loop.txt", pump_on=first - loop.PUMP_LEAD)
     print(f"running the whole core for {stop * 1e6:.2f} us")
     text, cpu = spice.run(("loop.sp", deck), folder)
     points = loop.transient_points(text)

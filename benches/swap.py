@@ -40,7 +40,7 @@ def main():
     print(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
     first = loop.first_feedback_edge(corner, includes, preset, folder)
     start = first + loop.REFERENCE_DELAY
-    deck = loop.loop_deck(corner, includes, preset, arguments.stop, start, "loop.txt")
+    deck = loop.loop_deck(corner, includes, preset, arguments.stop, start, "loop.txt", pump_on=first - loop.PUMP_LEAD)
     text, cpu = spice.run(("loop.sp", deck), folder)
     print(f"loop run: {cpu:.0f} s CPU, {loop.transient_points(text)} time points")
     figures = loop.loop_figures(folder / "loop.txt", corner.vdd)

@@ -6,7 +6,7 @@
 Xvi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd vss hq_vi
 Xlf vc vint vc_force0 vc_force1 vmid vlo vhi bias_dly vdd vss hq_lf
 Xcp up dn pump_en vc pbias vdd vss hq_cp
-Xpfd ref fb up dn vdd vss hq_pfd
+Xpfd ref fb pump_en up dn vdd vss hq_pfd
 
 * ring, phases and divider
 Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss hq_cco

@@ -21,9 +21,12 @@ XN1e q1b clk n1f vss sg13_lv_nmos w=1u l=0.13u $ output stage
 XN1f n1f y1 vss vss sg13_lv_nmos w=1u l=0.13u $ output stage
 
 * first flop keepers, so the state survives a 10 ns phase at 125 C
-* y1 has a pull-up keeper only. q1b still holds the old state when clk rises, so a pull-down keeper
-* from q1b discharges the precharged y1 before the output stage has turned, which locks the flop up at ff_cold.
-XP1k y1 q1b vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak, overridden by the evaluate devices
+* The y1 keeper takes its feedback from y1 itself. q1b still holds the old state when clk rises, so a keeper
+* fed from q1b discharges the precharged y1 before the output stage has turned, which locks the flop up at ff_cold.
+XP1i y1k y1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper feedback only, minimum load on y1
+XN1i y1k y1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper feedback only, minimum load on y1
+XP1k y1 y1k vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak, overridden by the evaluate devices
+XN1k y1 y1k vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak, overridden by the precharge device
 XP1q q1 q1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small, feeds the keeper only
 XN1q q1 q1b vss vss sg13_lv_nmos w=0.2u l=0.13u $ small, feeds the keeper only
 XP1r q1b q1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak, overridden by the output stage
@@ -40,8 +43,11 @@ XP2e q2 y2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ output stage, drives the mode gat
 XN2e q2 clk n2f vss sg13_lv_nmos w=1u l=0.13u $ output stage
 XN2f n2f y2 vss vss sg13_lv_nmos w=1u l=0.13u $ output stage
 
-* second flop keepers, y2 pulled up only as y1
-XP2k y2 q2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak, overridden by the evaluate devices
+* second flop keepers, y2 fed back from itself as y1
+XP2i y2k y2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper feedback only, minimum load on y2
+XN2i y2k y2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper feedback only, minimum load on y2
+XP2k y2 y2k vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak, overridden by the evaluate devices
+XN2k y2 y2k vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak, overridden by the precharge device
 XP2r q2 out vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak, overridden by the output stage
 XN2r q2 out vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak, overridden by the output stage
 
@@ -66,4 +72,6 @@ Cw_y2 y2 vss 2f $ wire estimate
 Cw_n2e n2e vss 2f $ wire estimate
 Cw_n2f n2f vss 2f $ wire estimate
 Cw_q2 q2 vss 2f $ wire estimate
+Cw_y1k y1k vss 2f $ wire estimate
+Cw_y2k y2k vss 2f $ wire estimate
 .ends hq_prescaler

@@ -11,6 +11,8 @@ REFERENCE_PERIOD = 20e-9
 TARGET = 500e6
 N_DIVIDE = 10
 REFERENCE_DELAY = 2e-9
+# the pump (and with it the PFD) is enabled this long before the first fb edge
+PUMP_LEAD = 2e-9
 EDGE = 100e-12
 CLOCK_LOAD = "100f"
 PRESET_STEPS = 4
@@ -35,6 +37,15 @@ def static_inputs(vdd, levels):
         lines.append(f"V{name} {name}_src 0 {vdd if level else 0}")
         lines.append(f"R{name} {name}_src {name} 1k")
     return lines
+
+
+def pump_enable(vdd, pump_on):
+    """pump_en low from the start, rising at pump_on unless that is None, behind 1 kOhm."""
+    if pump_on is None:
+        source = "Vpump_en pump_en_src 0 0"
+    else:
+        source = f"Vpump_en pump_en_src 0 PWL(0 0 {pump_on:.6g} 0 {pump_on + EDGE:.6g} {vdd})"
+    return [source, "Rpump_en pump_en_src pump_en 1k"]
 
 
 def tuning_deck(corner, includes, points, settle=10e-9, span=25e-9, periods=6):
@@ -126,15 +137,18 @@ def tune(corner, includes, folder, log=print):
     return Preset(chosen, high[0], high[1], table)
 
 
-def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=N_DIVIDE, pump=1):
-    """The whole core from a preset band and V_C, with the reference starting at reference_start."""
+def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=N_DIVIDE, pump_on=None):
+    """The whole core from a preset band and V_C, with the reference starting at reference_start.
+
+    pump_en rises at pump_on; with None it stays low, and the PFD is held cleared.
+    """
     vdd = corner.vdd
     band_bits = bits(preset.band, 3)
     divide_bits = bits(divide - 8, 3)
     inputs = {
         "b0": band_bits[0], "b1": band_bits[1], "b2": band_bits[2],
         "d0": divide_bits[0], "d1": divide_bits[1], "d2": divide_bits[2],
-        "bias_en": 1, "force0": 0, "force1": 0, "pump_en": pump, "gate_en": 1,
+        "bias_en": 1, "force0": 0, "force1": 0, "gate_en": 1,
     }
     half = REFERENCE_PERIOD / 2 - EDGE
     lines = [
@@ -145,13 +159,12 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
         f"Vref ref_src 0 PULSE(0 {vdd} {reference_start:.6g} {EDGE} {EDGE} {half:.6g} {REFERENCE_PERIOD})",
         "Xref_buffer ref ref_src vdd 0 sg13g2_buf_2",
         *static_inputs(vdd, inputs),
+        *pump_enable(vdd, pump_on),
         "Xcore ref b0 b1 b2 d0 d1 d2 bias_en force0 force1 pump_en gate_en clk0 clk90 clk180 clk270 fb dn vdd 0 hq_core",
         *[f"Cload_{clock} {clock} 0 {CLOCK_LOAD}" for clock in ["clk0", "clk90", "clk180", "clk270"]],
         "Xfb_load fb_load fb vdd 0 sg13g2_inv_1",
         "Xdn_load dn_load dn vdd 0 sg13g2_inv_1",
         f".ic v(xcore.vc)={preset.vc:.5f} v(xcore.vint)={preset.vc:.5f} v(xcore.p1)=0 v(xcore.n1)=0.8",
-        # start the PFD cleared, because the operating point can leave a state latch set
-        ".ic v(xcore.xpfd.upi)=0 v(xcore.xpfd.dni)=0",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -171,7 +184,7 @@ WAVE_NAMES = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"]
 
 
 def first_feedback_edge(corner, includes, preset, folder, after=5e-9, stop=40e-9):
-    """Time of the first fb rising edge from the preset, with no reference edge yet."""
+    """Time of the first fb rising edge from the preset, with no reference edge and the pump off."""
     deck = loop_deck(corner, includes, preset, stop, reference_start=1e-6, waveform="pilot.txt")
     spice.run(("loop_start.sp", deck), folder)
     waves = measure.read_wrdata(Path(folder) / "pilot.txt", WAVE_NAMES)

@@ -21,7 +21,18 @@ ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> h
 
 Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
 
-RESULTS_TABLE
+Closed loop on transistors, N = 10, reference 2 ns late at the start, figures over the last ten reference cycles of a 1.5 us run. Source: schematic (every leaf cell on kit transistors and passives, estimated wire loads, no layout extracted). Run: `python3 benches/loop.py --corner CORNER` on 2026-12-20, the sign-off bench `loop` run by hand on the cells of this release; `signoff run signoff/hadal_quad.toml` makes the same figures again in CI and writes them to `build/signoff/hadal_quad/report.json`.
+
+| Figure | Limit | tt (1.2 V, 27 C) | ss_hot (1.14 V, 125 C) | ff_cold (1.26 V, -40 C) |
+|---|---|---|---|---|
+| Settled phase error, largest of the last ten cycles (rows lock_typical, lock_corners) | 100 ps at most | 10.2 ps | 22.0 ps | 30.3 ps |
+| Output over reference frequency (rows ratio_typical, ratio_corners) | 9.99 to 10.01 | 10.00040 | 10.00031 | 10.00023 |
+| Band and V_C chosen for 500 MHz by the bench's tuning runs | | band 3, 0.6025 V | band 6, 0.5601 V | band 0, 0.6224 V |
+| CPU time of the 1.5 us loop run | | 1138 s | 881 s | 1315 s |
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+The plot is the tt run of the table (schematic). Tuning range and band overlap, loop bandwidth, cold start, jitter, spur, model agreement, power, quadrature, the output gate, the control logic and its flow are not measured yet: each is a row of `signoff/pending`, so this release is SIGNOFF OPEN, not signed off.
 
 ## Set-up
 
@@ -31,7 +42,7 @@ Two commands cover the normal work. Each makes its own Python environment under 
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the closed loop on transistors at typical with N = 10, prints its figures and writes `doc/plots/lock_transient.png` (about 20 to 40 minutes) |
+| `make loop` | Runs the closed loop on transistors at typical with N = 10, prints its figures and writes `doc/plots/lock_transient.png` (about 20 to 25 minutes) |
 | `make test` | Runs the measurement tests |
 
 `make signoff` runs `signoff run` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
@@ -46,7 +57,7 @@ Two commands cover the normal work. Each makes its own Python environment under 
 | div0 to div2 | in | S = N - 8, from 0 to 4 |
 | bias_en | in | converter on; low closes the gates, then stops the ring and discharges V_C |
 | vc_force0, vc_force1 | in | 0 releases V_C; 1, 2 and 3 tie the filter to V_mid, 0.35 V or vdd - 0.35 V |
-| pump_en | in | low steers both pump currents to the replica node |
+| pump_en | in | low steers both pump currents to the replica node and holds the PFD cleared |
 | gate_en | in | enable of the output gates |
 | clk0, clk90, clk180, clk270 | out | quadrature clocks, 100 fF load each |
 | fb | out | divider output |

@@ -4,4 +4,16 @@ Before the first full loop run, 100 ns of the whole deck (every leaf on transist
 
 The run uses a maximum step of 40 ps (50 steps per 2 ns output cycle). An earlier pilot with 20 ps gave 5064 points and about the same CPU time, with fewer iterations per point.
 
-The full 1.5 us run at tt (benches/loop.py, all leaves on transistors) then took 42803 accepted points, 212165 iterations and 1280 s of CPU, plus about 60 s for the tuning runs and 25 s for the run that finds the first fb edge. The typical corner therefore takes about 23 minutes, under the 30 minutes above which the two-run form would stand in, so the loop bench runs the whole transistor deck at every corner.
+The first full 1.5 us run at tt took 42803 accepted points, 212165 iterations and 1280 s of CPU, plus about 60 s for the tuning runs and 25 s for the run that finds the first fb edge.
+
+## Current cells
+
+With the prescaler's keeper fix and the PFD's clear (666 MOSFETs, 2502 circuit equations), the pilot at tt (`benches/loop.py --corner tt --pilot`, 2026-12-20) gave 3312 time points (2811 accepted, 501 rejected) and 100 s of CPU. The full 1.5 us runs of `benches/loop.py` on the same day, three corners side by side on this 8-core machine, took:
+
+| Corner | Accepted points | Rejected points | Newton iterations | CPU of the loop run |
+|---|---|---|---|---|
+| tt | 42776 | 8310 | 214526 | 1138 s |
+| ss_hot | 39117 | 2294 | 168803 | 881 s |
+| ff_cold | 48704 | 11546 | 255240 | 1315 s |
+
+The tuning runs and the first-edge run add one to two minutes at each corner. The slowest corner takes about 24 minutes, under the 30 minutes above which the two-run form would stand in, so the loop bench runs the whole transistor deck at every corner. The two-run form is not built, and stays on the pending list.
