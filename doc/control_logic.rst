@@ -16,7 +16,7 @@ The counter runs on fb. Its window opens and closes by a toggle that is launched
 Lock and loss of lock
 ---------------------
 
-After the search the sequencer releases vc_force and enables the pump. Lock is declared after four consecutive windows with a count of exactly M, and the gates then open in the order 0, 90, 180, 270.
+After the search the sequencer releases vc_force and enables the pump. pump_en low also holds the PFD's latches cleared (hq_pfd), so every enabling of the pump, after the search or after a watchdog trip, starts from a cleared PFD. Lock is declared after four consecutive windows with a count of exactly M, and the gates then open in the order 0, 90, 180, 270.
 
 * The count error (count minus M) is accumulated over contiguous windows. When the magnitude of the sum exceeds one count, locked is cleared and lock_lost is set. A single window off by more than one count does the same. A steady error of up to 3 % of frequency, which keeps every single window within one count of M, is caught this way.
 * A recalibration starts after four bad windows in a row, and whenever lock has been absent for eight windows while the reference is present. The second rule ends a relock that can never succeed in the held band.

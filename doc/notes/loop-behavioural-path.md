@@ -16,3 +16,5 @@ The loop was first closed at typical with N = 10 on behavioural stand-ins for ev
 The loop stayed locked at every step. The pump's own static offset (about 1 fC a cycle from switch charge and the replica's offset, in the hq_cp results note) shows as the jump in mean error when hq_cp went in. The PFD and divider rows were run on cells that were still being finished, and the ring row used the final hq_cco and hq_dts with a behavioural gate.
 
 Two failures of the stepping stone itself were met on the way. The behavioural ring integrated its phase on a capacitor with no DC path, so the operating point of the first tuning deck took over ten minutes; the phase source is now held off at t = 0 with a 1 TOhm leak. The first tuning deck also carried the whole phase generator, so its eight band points took 727 s of CPU; it now loads each DTS with a kit inverter in place of its gate or prescaler, and the same points take about 60 s.
+
+Since these runs the PFD gained an enable on pump_en (hq_pfd results note), and the behavioural stand-in gained the same port; the stepping-stone steps were not run again with it.

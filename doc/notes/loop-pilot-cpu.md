@@ -17,3 +17,5 @@ With the prescaler's keeper fix and the PFD's clear (666 MOSFETs, 2502 circuit e
 | ff_cold | 48704 | 11546 | 255240 | 1315 s |
 
 The tuning runs and the first-edge run add one to two minutes at each corner. The slowest corner takes about 24 minutes, under the 30 minutes above which the two-run form would stand in, so the loop bench runs the whole transistor deck at every corner. The two-run form is not built, and stays on the pending list.
+
+`bash .ci/run` on a clean clone of the commit that carries these cells (empty HOME, 2026-12-20) took 25 minutes in all: `signoff run` ran the loop bench at the three corners side by side, gave the same figures as the runs above to the last printed digit, and ended SIGNOFF OPEN with 4 of 23 spec items passed and the rest on the pending list.
