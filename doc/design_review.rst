@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hadal-quad was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases C1 to C3. Each failing case is listed below with its severity, the fix taken into the design, and the test or run that covers it. A test or run that is not built yet is named as planned and listed in ``signoff/pending`` under the key given in the last column.
+"Design review of the architecture" lists faults found in the plan of hadal-quad before design work, by reading and hand calculation with no circuit simulation (R1 to R9 here). A second reading of the plan and the specification added cases C1 to C3, also found without simulation. Each failing case is listed below with its severity, the fix taken into the design, and the test or run that covers it. A test or run that is not built yet is named as planned and listed in ``signoff/pending`` under the key given in the last column.
 
 .. list-table::
    :header-rows: 1
