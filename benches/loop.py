@@ -29,24 +29,8 @@ def main():
     includes = spice.cell_includes(corner)
     print(f"loop bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}")
 
-    # find the band and V_C for 500 MHz on the converter and ring
-    print("measuring the converter and ring")
-    preset = loop.tune(corner, includes, folder)
-    print(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
-
-    # place the reference 2 ns after the first fb edge
-    first = loop.first_feedback_edge(corner, includes, preset, folder)
-    start = first + loop.REFERENCE_DELAY
-    print(f"first fb edge at {first * 1e9:.3f} ns, reference starts at {start * 1e9:.3f} ns")
-    # the pump and the PFD are enabled just before that fb edge, so the PFD starts cleared
-    print(f"pump enabled at {(first - loop.PUMP_LEAD) * 1e9:.3f} ns")
-
     stop = PILOT if arguments.pilot else arguments.stop
-    deck = loop.loop_deck(corner, includes, preset, stop, start, "loop.txt", pump_on=first - loop.PUMP_LEAD)
-    print(f"running the whole core for {stop * 1e6:.2f} us")
-    text, cpu = spice.run(("loop.sp", deck), folder)
-    points = loop.transient_points(text)
-    print(f"loop run: {cpu:.0f} s CPU, {points} time points")
+    preset, cpu, points = loop.closed_loop(corner, includes, folder, stop)
     if arguments.pilot:
         print(f"pilot_cpu_s = {cpu:.1f}")
         print(f"pilot_points = {points}")

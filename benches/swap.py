@@ -36,13 +36,7 @@ def main():
     includes += [f".include {divider}"] + [f".include {spice.CIRCUITS / f'{parent}.sp'}" for parent in parents]
     print(f"transistor cells: {', '.join(real) or 'none'}")
 
-    preset = loop.tune(corner, includes, folder)
-    print(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
-    first = loop.first_feedback_edge(corner, includes, preset, folder)
-    start = first + loop.REFERENCE_DELAY
-    deck = loop.loop_deck(corner, includes, preset, arguments.stop, start, "loop.txt", pump_on=first - loop.PUMP_LEAD)
-    text, cpu = spice.run(("loop.sp", deck), folder)
-    print(f"loop run: {cpu:.0f} s CPU, {loop.transient_points(text)} time points")
+    loop.closed_loop(corner, includes, folder, arguments.stop)
     figures = loop.loop_figures(folder / "loop.txt", corner.vdd)
     print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
     print(f"mean_error_ps = {figures['mean_error_ps']:.2f}")

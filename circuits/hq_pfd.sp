@@ -1,7 +1,7 @@
 * Phase-frequency detector
 .subckt hq_pfd ref fb en up dn vdd vss
 * en low (the pump disabled) holds both latches cleared and disarmed, so enabling the pump starts from a clean state.
-* The clear has its own devices in each latch, so the reset loop's timing is left as it was.
+* The clear has its own devices in each latch, so the reset loop gains only their drain capacitance.
 
 * state flops
 Xup ref rst clr up upi vdd vss hq_pfd_flop

@@ -170,7 +170,7 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "save v(ref) v(fb) v(clk0) v(xcore.vc) v(dn) v(xcore.up)",
+        "save v(ref) v(fb) v(clk0) v(xcore.vc)",
         f"tran 5p {stop:.6g} 0 40p",
         f"wrdata {waveform} v(ref) v(fb) v(clk0) v(xcore.vc)",
         "rusage all",
@@ -185,14 +185,38 @@ WAVE_NAMES = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"]
 
 def first_feedback_edge(corner, includes, preset, folder, after=5e-9, stop=40e-9):
     """Time of the first fb rising edge from the preset, with no reference edge and the pump off."""
-    deck = loop_deck(corner, includes, preset, stop, reference_start=1e-6, waveform="pilot.txt")
+    deck = loop_deck(corner, includes, preset, stop, reference_start=1e-6, waveform="loop_start.txt")
     spice.run(("loop_start.sp", deck), folder)
-    waves = measure.read_wrdata(Path(folder) / "pilot.txt", WAVE_NAMES)
+    waves = measure.read_wrdata(Path(folder) / "loop_start.txt", WAVE_NAMES)
     edges = measure.rising_edges(waves["time"], waves["v(fb)"], corner.vdd / 2, 0.1 * corner.vdd)
     edges = edges[edges > after]
     if edges.size == 0:
         raise measure.MeasureError(f"no fb edge within {stop * 1e9:.0f} ns of the preset")
     return float(edges[0])
+
+
+def closed_loop(corner, includes, folder, stop, log=print):
+    """Tune, find the first fb edge, then run the whole core for stop into loop.txt.
+
+    The reference starts REFERENCE_DELAY after the first fb edge, and the pump (with the PFD)
+    is enabled PUMP_LEAD before it, so the PFD starts cleared. Returns the preset, the loop
+    run's CPU seconds and its time points.
+    """
+    log("measuring the converter and ring")
+    preset = tune(corner, includes, folder, log)
+    log(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
+
+    first = first_feedback_edge(corner, includes, preset, folder)
+    start, pump_on = first + REFERENCE_DELAY, first - PUMP_LEAD
+    log(f"first fb edge at {first * 1e9:.3f} ns, reference starts at {start * 1e9:.3f} ns")
+    log(f"pump enabled at {pump_on * 1e9:.3f} ns")
+
+    deck = loop_deck(corner, includes, preset, stop, start, "loop.txt", pump_on=pump_on)
+    log(f"running the whole core for {stop * 1e6:.2f} us")
+    text, cpu = spice.run(("loop.sp", deck), folder)
+    points = transient_points(text)
+    log(f"loop run: {cpu:.0f} s CPU, {points} time points")
+    return preset, cpu, points
 
 
 def transient_points(log):

@@ -1,5 +1,7 @@
 # hq_cco: latched common-mode state
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_cco: f-I curve, headroom and start-up". That bench was run from a scratch folder and is not committed.
+
 ## What was seen
 
 With latch inverters at 0.35 and 0.25 of the main inverter width, the ring stayed in a latched state when the transient started from it (stages 1 and 3 with both outputs high, stages 2 and 4 with both outputs low, I_X = 30 uA). No hq_dts output toggled in 60 ns at tt, ss_hot or ff_cold. At 0.4 the state held at ss_hot only.

@@ -1,5 +1,7 @@
 # hq_cco: device length and mirror headroom
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_cco: f-I curve, headroom and start-up". That bench was run from a scratch folder and is not committed.
+
 ## What was seen
 
 With every ring device at 0.26 um (twice the minimum), the latch at half strength and eight loads of an early, lighter hq_dts, 600 MHz at ss_hot needed V(vr) of 0.92 to 0.96 V (main NMOS 2 and 4 um wide). That leaves 0.18 to 0.22 V across the mirror at vdd = 1.14 V, against the 0.25 V it needs to stay in saturation. A latch at 0.3 brought V(vr) down to 0.86 V, but a latch that weak holds the common-mode state (see the note on that state).

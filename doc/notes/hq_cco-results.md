@@ -1,5 +1,7 @@
 # hq_cco: f-I curve, headroom and start-up
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described under Testbench below. That bench was run from a scratch folder and is not committed.
+
 The ring has four pseudo-differential stages. Each stage is a pair of inverters (main NMOS 5u/0.26u, main PMOS 10u/0.15u) with a cross-coupled latch of half their width between its two outputs. Stage 1 takes the outputs of stage 4 crossed. Every inverter source sits on the ring supply vr, which is fed by 82 copies of the mirror unit (sg13_lv_pmos w=2u l=0.5u, gate pbias) and held by a 0.6 pF cap_cmim. The cell has 33 MOS devices and one capacitor.
 
 | Port | Meaning |

@@ -1,5 +1,7 @@
 # hq_cp: DN regulator oscillation
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_cp: measured currents and charge". That bench was run from a scratch folder and is not committed.
+
 ## What was seen
 
 In the pump transient (typical, V_C = 0.6 V, 200 ps coincident UP and DN pulses every 20 ns) the DN gate node nd began to ring at about 140 MHz after the first pulse and grew to 380 mV peak to peak. The static current at fast-cold, 0.6 V, read 115 nA instead of zero.

@@ -1,5 +1,7 @@
 # hq_cp: replica node, DN reference and steering switches
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_cp: measured currents and charge". That bench was run from a scratch folder and is not committed.
+
 ## What was seen
 
 In the first DC run (V_C = 0.35, 0.6 and 0.85 V, three corners) UP and DN differed by up to 9.9 %, and vrep sagged 320 mV below V_C while UP was held on.

@@ -1,5 +1,7 @@
 # hq_cp: measured currents and charge
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the benches this note describes. Those benches were run from a scratch folder and are not committed.
+
 UP comes from 3 units of pbias and steers through pass gates to vc or to vrep. DN is a 1u/1u NMOS mirror whose reference carries a second 3-unit copy. A slow regulator holds the drain of that reference at V_C, so the reference and the DN sink see the same drain voltages as the UP source and the master. A unity-gain buffer (complementary input, tails of I_X) holds vrep at V_C and takes the off-side currents.
 
 The testbench runs hq_vi in band 3 with 80 more units on pbias and holds vc with a source. Currents are static, with up or dn held high.

@@ -1,5 +1,7 @@
 # hq_divider: measured division
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described under Testbench below. That bench was run from a scratch folder and is not committed.
+
 hq_divider joins hq_prescaler and hq_counter, with 10 fF of wire on pclk and on mc. It divides the ring clock by N = 8 + S for S = s[2:0] from 0 to 4. The two leaves are described in "hq_prescaler: design and measured range" and "hq_counter: design". The divider has 140 MOS devices.
 
 ## Testbench

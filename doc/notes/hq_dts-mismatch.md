@@ -1,5 +1,7 @@
 # hq_dts: delay mismatch
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_dts: duty cycle, delay and power". That bench was run from a scratch folder and is not committed.
+
 ## What was seen
 
 The first version of the present pre-amplifier (1 um wide devices at 0.13 um, two inverters) had a delay sigma of 7.2 ps in a mismatch run (typical, 12 seeds, ring held at nominal), which is 2.0 degrees of quadrature spacing sigma at 525 MHz. Runs with mismatch in one group of devices at a time gave 4.6 ps (rising) and 8.1 ps (falling) for the mirror, 3.3 and 2.1 ps for the inverters, and 2.9 and 2.3 ps for the input pair.

@@ -1,5 +1,7 @@
 # hq_dts: first pre-amplifier
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_dts: duty cycle, delay and power". That bench was run from a scratch folder and is not committed.
+
 ## What was seen
 
 The first hq_dts used a complementary self-biased amplifier (NMOS and PMOS pairs sharing two tails whose gates hang on one output) and two inverters. On the ring with eight converters at 550 to 630 MHz, the delay from the input crossing was 300 to 450 ps, and the duty cycle was 44 to 47 % at tt, ss_hot and ff_cold.

@@ -1,5 +1,7 @@
 # hq_dts: duty cycle, delay and power
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described under Testbench below. That bench was run from a scratch folder and is not committed.
+
 hq_dts turns one ring stage (swing from 0 V to V(vr)) into a full-swing clock in phase with inp. A PMOS pair (3u/0.13u) with a tail whose gate is tied to vss compares the currents set by inp and inn, an NMOS mirror (3u/0.35u) turns the difference into one node, and one inverter (3u and 1.5u, 0.13u) drives the output. The cell has 7 MOS devices. It draws its current from vdd alone, so the pbias port is left unconnected inside.
 
 | Port | Meaning |

@@ -1,5 +1,7 @@
 # hq_gate: design and measured pulses
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the benches this note describes. Those benches were run from a scratch folder and are not committed.
+
 hq_gate passes or stops whole clock pulses for one phase. The enable d is sampled by two static flops on the gate's own clock, both cleared while clr_b is low. A static latch, open while clk is low and also cleared by clr_b, holds the enable for the gate, and its buffered output en_out is both the gate input and the hand-off to the next phase. Because the latch only changes while clk is low, a NAND2 of clk and en_out cannot cut a pulse, and one inverter (PMOS 6u, NMOS 4u) drives the pin. The NAND and the inverter are sized so that their skews cancel, which keeps the duty cycle from the gate input to the pin within 0.31 %.
 
 The next phase samples en_out 90 degrees later on its own first flop. en_out changes just after this phase's falling edge, so the next phase has three quarters of a period of setup and a quarter period of hold. Each gate delays the enable by the same number of its own cycles, so all four phases pass the same number of pulses and open and close in the order 0, 90, 180, 270.

@@ -1,5 +1,7 @@
 # hq_lf: forcing and discharge
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the benches this note describes. Those benches were run from a scratch folder and are not committed.
+
 C_main is 30 units and C_ripple one unit of a 21 um square cap_cmim (663 fF), so the ratio is exact by construction. A two-bit decoder closes one pass gate from vint to vmid (code 1), vlo (code 2) or vhi (code 3). While bias_dly is low both vint and vc are pulled to vss.
 
 The testbench runs hq_vi (which holds R_LP and the divider), hq_cp with pump_en low and hq_lf together, with vc_force and bias_en driven through 1 kOhm with 100 ps edges. vint starts discharged.

@@ -1,5 +1,7 @@
 # hq_pfd: design and measured pulses
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described under Testbench below. That bench was run from a scratch folder and is not committed.
+
 hq_pfd holds two edge-set latches and a delayed reset. Each latch is armed while its clock is low and sets on the rising edge (an NMOS pair on qb, ratioed against a small latch PMOS). The reset clears the latch output node qi directly with a 3u NMOS and disarms the latch, so the output falls one gate after the reset rises. The reset is NAND(upi, dni) through a delay of rhigh (w=0.5u, l=0.8u) into a PMOS gate capacitor (w=1u, l=0.85u), then one inverter. Each output has its own three-inverter buffer, so the 20 fF of pump input and wire do not slow the reset loop. All internal nodes are static (latch or keeper), so a 20 ns reference period at 125 C holds its state.
 
 While en is low, each latch is held cleared and disarmed by two small NMOS of its own (a static clear on qi and a disarm on arm, from clr = NOT en), so enabling the pump starts the PFD from a clean state whatever the operating point left in the latches. The reset loop gains only the drain capacitance of those devices, and its pulse widths moved by under 2 ps.

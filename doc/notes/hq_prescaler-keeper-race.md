@@ -1,5 +1,7 @@
 # hq_prescaler: dynamic-node keeper lock-up at ff_cold
 
+Source of every figure here: the schematic (no layout extracted): `benches/loop.py` runs, 40 ns start-up runs of the whole core from a scratch folder, and the prescaler bench named below.
+
 The loop bench at ff_cold (benches/loop.py --corner ff_cold) failed with no fb edge within 40 ns of the preset. The ring and the divider's DTS ran at 500 MHz, but the prescaler's output stayed high after its first edge. The prescaler's own bench had passed at ff_cold because it discarded the first six cycles and started from a different operating point.
 
 Each TSPC flop had a keeper pair on its precharged node (y1, y2) driven from the flop's output (q1b, q2). While the clock is low, y1 is precharged high but q1b still holds the old state, so the NMOS half of the keeper fought the precharge (y1 reached only 1.13 V) and, when the clock rose, kept discharging y1 before the output stage could turn. At ff_cold the keeper won, y1 fell, q1b went back high and the flop repeated the same state every cycle.

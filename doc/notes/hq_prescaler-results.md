@@ -1,5 +1,7 @@
 # hq_prescaler: design and measured range
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described under Testbench below. That bench was run from a scratch folder and is not committed.
+
 hq_prescaler is two true single-phase clock (TSPC) flops on the ring clock. The first flop's input stage is a clocked NAND of q1b and m, where m = NAND(q2, mc), so the state runs (q1, q2) = 10, 01, 00 with mc high and 10, 01 with mc low. The modulus is decided at the clock edge that ends state 01. The output is the inverse of q2, so pclk rises at that same edge. q2 never stays high across an edge, so the 9-transistor output stage cannot glitch on it.
 
 Every flop has a weak (L = 0.5u) keeper on its precharged node and on its output, so no node floats for a whole clock phase. The cell has 36 MOS devices (40 since the keeper fix in "hq_prescaler: dynamic-node keeper lock-up at ff_cold", whose clock-to-output delays supersede the ones below).

@@ -1,5 +1,7 @@
 # hq_vi: local loop bandwidth, phase margin and step response
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_vi: measured transfer and enable timing". That bench was run from a scratch folder and is not committed.
+
 ## What was seen
 
 With undegenerated pairs biased from I_X the local loop (broken at the gates of the two vr inputs) reached 68 MHz at slow-hot, band 0, V_C = 0.35 V, but 241 MHz with 41 degrees of phase margin at fast-cold, band 0, V_C = 0.6 V. Later, with the margin above 50 degrees everywhere, a 20 mV step on V_C still gave 13 to 43 % overshoot on I_X (measured as the current of an 8-unit copy of the master with its drain held at a fixed voltage).

@@ -1,5 +1,7 @@
 # hq_vi: amplifier output range and the current floor
 
+Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_vi: measured transfer and enable timing". That bench was run from a scratch folder and is not committed.
+
 ## What was seen
 
 The first amplifier used two five-transistor stages (PMOS pair and NMOS pair) with their outputs tied at pbias. In the DC sweep of I_X against V_C (typical corner, band 0, 100 units of load on pbias) I_X did not fall below 12 uA for V_C under 0.3 V, and vr sat 40 mV above V_C at V_C = 0.35 V.

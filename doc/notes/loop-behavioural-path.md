@@ -1,5 +1,7 @@
 # Loop: from behavioural blocks to transistors
 
+Source of every figure here: `benches/swap.py` runs at tt. Each row names the cells that were transistor schematics; the others were behavioural stand-ins from benches/behavioural/. No layout was extracted.
+
 The loop was first closed at typical with N = 10 on behavioural stand-ins for every leaf (benches/behavioural/, run by benches/swap.py), and the leaves were then replaced by their transistor cells one at a time. Each row below is one run of benches/swap.py at tt: the band and V_C for 500 MHz were found on the converter and ring of that run, the reference started 2 ns late, and the loop ran for 1.5 us. Lock error is the largest |fb - ref| over the last ten reference cycles, as the loop bench prints it.
 
 | Transistor cells in the run | Lock error (ps) | Mean error (ps) | Ratio |
