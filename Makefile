@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all loop test signoff pilot cases lock clean
+.PHONY: all loop test signoff pilot cases lock block clean
 
 all: test
 
@@ -21,6 +21,12 @@ loop: $(VENV)/ready
 # 100 ns of the whole deck, for its point count and CPU time
 pilot: $(VENV)/ready
 	$(RUN) $(PY) benches/loop.py --corner tt --folder build/pilot --pilot
+
+# one block deck by hand: make block DECK=hq_vi CORNER=ss_hot
+DECK ?= hq_vi
+CORNER ?= tt
+block: $(VENV)/ready
+	$(RUN) $(PY) benches/block.py $(DECK) --corner $(CORNER)
 
 # measurement tests
 test: $(VENV)/ready

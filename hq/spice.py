@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
+BLOCKS = ROOT / "benches" / "blocks"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
@@ -92,6 +93,33 @@ def cell_includes(corner, leaves=LEAVES, parents=PARENTS, substitutes=None):
     for parent in parents:
         lines.append(f".include {CIRCUITS / f'{parent}.sp'}")
     return lines
+
+
+def write_includes(corner, folder, substitutes=None, parameters=None):
+    """Write corner.spice, cells.spice and params.spice, which every block deck includes."""
+    folder = prepare(folder)
+    (folder / "corner.spice").write_text(f"* corner {corner.name}\n.include {corner.header}\n")
+    cells = ["* kit cells, leaf cells and parents"] + cell_includes(corner, substitutes=substitutes)
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    lines = ["* parameters set by the bench script"]
+    lines += [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    (folder / "params.spice").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run_block(deck, folder, corner, parameters=None, name=None, substitutes=None):
+    """Run a committed block deck from benches/blocks in folder, with parameters overriding its defaults.
+
+    The deck includes corner.spice, cells.spice and then params.spice after its own .param lines,
+    so a later .param wins. Returns the log text and CPU seconds.
+    """
+    path = Path(deck)
+    if not path.is_absolute() and not path.exists():
+        path = BLOCKS / path.with_suffix(".sp").name
+    if not path.is_file():
+        raise SimulationError(f"missing block deck {deck}")
+    folder = write_includes(corner, folder, substitutes, parameters)
+    return run((name or path.name, path.read_text()), folder)
 
 
 def prepare(folder):
