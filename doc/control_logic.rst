@@ -1,37 +1,325 @@
 Control logic
 =============
 
-The control logic (``rtl/``, top ``hq_ctrl``, SystemVerilog) is not written yet. This page holds the rules it must follow, so that its bench can check them. The logic is clocked by the reference, except for a frequency counter and a reference watchdog clocked by fb.
+hq_ctrl (``rtl/``, SystemVerilog) starts the loop, picks the band, watches lock and the reference, and holds the registers. Almost all of it runs on the reference. A frequency counter and a reference watchdog run on fb, because a 50 MHz clock cannot sample another 50 MHz clock. Every register in both domains has an asynchronous reset, released through a reset synchroniser of its own domain, so the fb domain is defined at reset even when fb is not running. The logic has no latches and no combinational loops.
+
+The reference input is named ``ref_clk``, because ``ref`` is a keyword in SystemVerilog.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ref_clk
+     - in
+     - reference, 50 MHz; clocks the sequencer and the register port
+   * - fb
+     - in
+     - divider output; clocks the frequency counter and the watchdog
+   * - dn
+     - in
+     - the PFD's down pulse, sampled by the watchdog's fast path
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - addr[3:0], wdata[7:0], we
+     - in
+     - register port, sampled on the rising edge of ref_clk
+   * - rdata[7:0]
+     - out
+     - register read data, decoded from addr without a clock
+   * - band[2:0]
+     - out
+     - band code of hq_vi, band 7 is the fastest
+   * - div[2:0]
+     - out
+     - S = N - 8 for the divider
+   * - bias_en
+     - out
+     - converter on
+   * - vc_force[1:0]
+     - out
+     - 0 releases V_C, 1 forces V_mid, 2 the low window end (0.35 V), 3 the high end (vdd - 0.35 V)
+   * - pump_en
+     - out
+     - charge pump on; low tri-states the pump and clears the PFD
+   * - gate_en
+     - out
+     - enable of the output gates
+
+Registers
+---------
+
+The register port is synchronous to ref_clk. A write is taken on the rising edge while ``we`` is high. Writes are taken from the third reference cycle after rst_n is released, because the reference domain leaves reset through a two-flop synchroniser. Writes to addresses 4 to 15 are ignored and those addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 8 60
+
+   * - Address
+     - Register
+     - Field
+     - Reset
+     - Behaviour
+   * - 0
+     - CTRL
+     - bit 0 enable
+     - 1
+     - 0 turns the converter off and closes the gates, 1 starts the sequencer from the bias wait
+   * -
+     -
+     - bit 1 recal
+     - 0
+     - writing 1 while enabled starts a recalibration; reads 0
+   * -
+     -
+     - bit 2 band_override
+     - 0
+     - the next calibration skips the search and uses BAND
+   * - 1
+     - DIV
+     - bits 7:0 N
+     - 10
+     - 8 to 12. Any other value (7, 13, 0, 255) is refused, sets STATUS.err and keeps the old N. A valid N that differs from the one held starts a recalibration if the logic is enabled
+   * - 2
+     - BAND
+     - bits 2:0
+     - 0
+     - write: override band. Read: the band in use
+   * - 3
+     - STATUS
+     - bit 0 locked
+     - 0
+     - four exact windows seen, gates open
+   * -
+     -
+     - bit 1 cal_fail
+     - 0
+     - the target is out of reach. The pump stays off and the gates stay closed until a recalibration
+   * -
+     -
+     - bit 2 ref_lost
+     - 0
+     - sticky, write 1 to clear. The watchdog tripped
+   * -
+     -
+     - bit 3 lock_lost
+     - 0
+     - sticky, write 1 to clear. A lock window went wrong while locked
+   * -
+     -
+     - bit 4 err
+     - 0
+     - sticky, write 1 to clear. A DIV write was refused
 
 Start-up and band search
 ------------------------
 
-After reset the sequencer enables the converter (bias_en) and waits 16 reference cycles. It forces V_C to V_mid with the pump off and runs a binary band search of three steps, then counts the chosen band a fourth time, because three binary steps never count band 0. Each count waits 16 cycles and then counts fb edges over a window of M = 32 reference cycles. The search keeps the band whose count at V_mid is closest to M. If the chosen band is band 7 and counts short, or band 0 and counts over, it is counted again with V_C forced to the far end of its window (vc_force 3 or 2). Calibration fails only if the target is still out of reach: cal_fail is set, the pump stays off and the gates stay closed.
+After reset the sequencer raises bias_en and vc_force = 1 (V_mid) together and waits 16 reference cycles. Forcing V_mid with the bias gives V_C 32 cycles to reach V_mid before the first window opens, because the force from 0 V takes up to 0.6 us at ss_hot ("hq_lf: forcing and discharge"). The pump stays off for the whole search.
+
+Each count waits 16 cycles and then counts fb edges over a window of M = 32 reference cycles. The search is binary over three steps, starting at band 4, and keeps a bit while the band counts short of M. Three binary steps never count band 0, so the band they end on is counted a fourth time. The search then keeps whichever is closer to M: that fourth count or the count of the band above it, which the binary steps always took. On a tie the lower band is kept.
+
+If the band kept is band 7 and counts short, or band 0 and counts over, it is counted again with V_C at the far end of its window (vc_force 3 or 2). The far-end count must clear M by one count: band 7 needs at least M + 1 and band 0 at most M - 1. Otherwise the target is out of reach, cal_fail is set, the pump stays off and the gates stay closed.
+
+Two rules guard the verdict against counts that do not measure the band:
+
+* (D9) The reference is checked during every count window. A count taken across a reference gap is discarded and repeated after a new 16-cycle wait, so cal_fail comes only from counts with the reference present throughout.
+* (D10) The far-end recount needs the one count of margin given above. A recalibration that was started because lock failed, and that returns the band that has just failed to lock, sets cal_fail.
+
+With band_override set, the calibration forces V_mid for 16 cycles and goes straight to acquisition in the BAND value.
 
 Frequency counter
 -----------------
 
-The counter runs on fb. Its window opens and closes by a toggle that is launched on the falling edge of ref and synchronised into the fb domain. The falling edge is half a reference period away from the lock point, where ref and fb rise together, so a window boundary never lands within the jitter of an fb edge. The count is read once it is stable.
+The counter runs on fb. The reference domain marks each window boundary by toggling a flag on the falling edge of ref_clk. The falling edge is half a reference period from the lock point, where ref and fb rise together, so a boundary never lands within the jitter of an fb edge. At each boundary the fb domain stores the count and a gap flag and echoes the boundary back. The reference domain reads the stored count once the echo has come through its synchroniser. If no echo arrives within 24 cycles, fb is taken as stopped and the count as 0.
 
 Lock and loss of lock
 ---------------------
 
-After the search the sequencer releases vc_force and enables the pump. pump_en low also holds the PFD's latches cleared (hq_pfd), so every enabling of the pump, after the search or after a watchdog trip, starts from a cleared PFD. Lock is declared after four consecutive windows with a count of exactly M, and the gates then open in the order 0, 90, 180, 270.
+After the search the sequencer releases vc_force, enables the pump and counts back-to-back windows. pump_en low holds the PFD cleared (hq_pfd), so every enabling of the pump starts from a cleared PFD. Lock is declared after four consecutive windows with a count of exactly M. locked is then set and gate_en rises, and the gates open in the order 0, 90, 180, 270.
 
-* The count error (count minus M) is accumulated over contiguous windows. When the magnitude of the sum exceeds one count, locked is cleared and lock_lost is set. A single window off by more than one count does the same. A steady error of up to 3 % of frequency, which keeps every single window within one count of M, is caught this way.
-* A recalibration starts after four bad windows in a row, and whenever lock has been absent for eight windows while the reference is present. The second rule ends a relock that can never succeed in the held band.
-* A new N written while running starts a recalibration: gates closed in order, pump off, search at the new N, relock.
+* While locked, the count error (count minus M) is summed over the windows since lock. When the sum reaches two counts, or a single window is off by more than one count, locked is cleared, lock_lost is set and the gates close. A steady error of up to 3 % of frequency keeps every window within one count of M, and is caught by the sum.
+* A recalibration starts after four windows in a row off by more than one count, and after eight windows without lock while the reference is present. The second rule ends a relock that can never succeed in the held band.
+* A new N written while enabled, or CTRL.recal, starts a recalibration: gate_en falls, the pump is turned off in the same cycle, two cycles later the new N goes to the divider and the search starts.
 
 Reference loss
 --------------
 
-The reference domain toggles a flag on each falling edge of ref. A watchdog clocked by fb trips when that flag has not changed across three fb edges. The watchdog is armed whenever pump_en is high. A trip drops pump_en and gate_en, holds the band and V_C, and sets ref_lost, which stays set until the reference domain has taken it.
+The reference domain advances a 3-bit Gray count (the beat) on each falling edge of ref_clk. The watchdog in the fb domain trips when the synchronised beat has not moved across three fb edges. A Gray count is used instead of a single toggle, so that fb running below half the reference frequency during a search cannot alias the beat. The watchdog is armed whenever the pump is on. The same detector flags a gap in every count window (D9), armed or not.
 
-While locked, a faster path trips when the PFD's dn is still high at fb's falling edge, which cannot happen in lock. This path is a watchdog trip in every respect: it drops pump_en and gate_en and sets ref_lost, so the reference domain always relocks and reopens the gates. A fast path that only dropped pump_en would disarm the watchdog and leave the outputs running free with locked still set.
+While locked, a faster path trips when dn is still high at the falling edge of fb, which cannot happen in lock. dn is sampled on the falling edge and used on the next rising edge, which gives the sample half an fb period to settle. This path is a watchdog trip in every respect. A fast path that only dropped pump_en would disarm the watchdog and leave the outputs running free with locked still set.
 
-When reference edges return, the sequencer relocks from the held band without a search and reopens the gates once locked.
+A trip drops pump_en and gate_en at once, without a reference edge, and holds the band and V_C. The trip stays set until the reference domain has taken it through a handshake. The reference domain then sets ref_lost, clears locked and relocks from the held band without a search. The gates reopen once the relock has seen four exact windows. Note that STATUS.locked keeps its value while the reference is absent, because the reference domain does not run then. gate_en is low in that time.
 
-Shut-down
----------
+Shut-down and reset
+-------------------
 
-On reset or when bias_en falls, gate_en falls with it. hq_vi keeps the ring running for about 50 ns (bias_dly) so that every gate closes cleanly before the ring stops. The gates start closed at power-up.
+On reset, or when CTRL.enable is cleared, bias_en and gate_en fall together. hq_vi keeps the ring running for about 50 ns (bias_dly), so that every gate closes cleanly before the ring stops. During reset band, bias_en, vc_force, pump_en and gate_en are low, so the gates start closed at power-up, and div is 2 (N = 10).
+
+Clock-domain crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Signal
+     - Direction
+     - Crossing
+   * - rst_n
+     - into both domains
+     - reset synchroniser in each domain (assert at once, release on the second edge)
+   * - beat[2:0]
+     - ref_clk to fb
+     - two-flop synchroniser on a Gray count, launched on the falling edge of ref_clk
+   * - boundary_fall
+     - ref_clk to fb
+     - toggle, launched on the falling edge of ref_clk, two-flop synchroniser
+   * - pump_on (armed)
+     - ref_clk to fb
+     - two-flop synchroniser on a level
+   * - locked (fast path armed)
+     - ref_clk to fb
+     - two-flop synchroniser on a level
+   * - trip_ack
+     - ref_clk to fb
+     - two-flop synchroniser, the acknowledge of the trip handshake
+   * - echo
+     - fb to ref_clk
+     - toggle, two-flop synchroniser; echoes the last boundary seen
+   * - held_count[7:0], held_gap
+     - fb to ref_clk
+     - no synchroniser; read only after the echo, and still for the rest of the window
+   * - trip
+     - fb to ref_clk
+     - two-flop synchroniser, the request of the trip handshake; also gates pump_en and gate_en directly
+   * - dn
+     - PFD to fb
+     - sampled on the falling edge of fb, used on the next rising edge
+
+Verification
+------------
+
+The logic bench (``benches/logic.py``, sign-off bench ``logic``) runs hq_ctrl in Icarus under cocotb, with the phase-domain model (``hq.model.Loop``) closing the loop around it. ``hq.cosim`` turns the RTL's band, div, bias_en, vc_force and pump_en into model inputs, and the model's fb and dn edges into RTL inputs. The model's reference edges are the true reference. The RTL's ref_clk follows each of them after an offset and a seeded jitter, which are zero except in the offset cases. Every case uses the committed parameter sets of the three corners (``tests/cases/parameters_CORNER.json``). You run the whole bench with::
+
+    build/venv/bin/python benches/logic.py
+
+``--only TEXT`` runs the cases whose names contain TEXT, and ``--traces`` writes each case's recorded signal changes under the run folder. The bench prints one line for each case as it ends, then ``failures``, ``cases`` and ``unknown_outputs``. A case that fails is listed by name with the checks it missed. The bench exits non-zero when Icarus, cocotb or the build fails.
+
+The reset test runs in the same build. Every register starts unknown in Icarus, since the RTL has no initial values. The test applies rst_n with no clock running, then releases it with ref_clk running and fb stopped, then starts fb. After each step it reads every output, and rdata at all 16 addresses, and counts the output bits that are X or Z.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Cases
+     - What passes
+   * - cold_start_CORNER_nN
+     - lock within 20 us of reset release at N = 8, 10 and 12 with each set, gates open, V_C inside its window, no watchdog trip
+   * - scaled_0.6_*_n12, scaled_1.6_*_n8
+     - the f-I table scaled by 0.6 (tt, ss_hot) or 1.6 (tt, ff_cold), with the far-end count of the end band at least two counts out of reach by the table: cal_fail, pump off, gates never opened
+   * - ref_stop_STAGE_PHASE
+     - the reference stopped for 500 ns in acquisition, during the lock windows, in lock and during a relock, returning at 0, 90, 180 and 270 degrees of fb: pump off within 300 ns, held V_C step at most 30 mV in lock and 100 mV otherwise, gates closed through the gap, relock from the held band with no search, gates reopened, ref_lost set
+   * - missing_edge_in_lock
+     - one reference edge missing in lock (C1): pump and gates off within two reference periods, held step at most 30 mV, relock in the held band, ref_lost set
+   * - ref_lost_for_good
+     - the reference stopped in lock and not restarted: pump and gates off and held there for 5 us, the trip held in the fb domain
+   * - band_short_locked, band_short_relocking, bands_short_locked
+     - at N = 12 the f-I table of the band in use (or of every band from it upwards) clipped at 2 % below 600 MHz, in lock or during a relock (C2): locked cleared, a search, and then lock in another band or cal_fail with pump and gates off
+   * - gap_in_vmid_count, gap_in_far_end_count
+     - a 130 ns reference gap inside a V_mid count and inside the far-end recount (ff_cold set, N = 8, D9): the count discarded and repeated, no cal_fail, lock
+   * - offset_*ns
+     - ref_clk offset from the model's reference by -1 to +1 ns with 50 ps rms jitter (C3): lock within 20 us, no watchdog trip, lock held for eight more windows
+   * - divide_*_to_*_CORNER
+     - N written from 8 to 12 and from 12 to 8 in lock with the ss_hot and ff_cold sets (R2): gate_en falls no later than pump_en and div, a search at the new N, relock within 20 us with V_C inside its window
+   * - reset_in_lock, divide_refused, unused_addresses, recal_and_override
+     - reset in lock drops bias_en, gate_en and pump_en at once and the logic locks again; N of 7, 13, 0 and 255 set err and keep N and lock; writes to addresses 4 to 15 change nothing; CTRL.recal searches and relocks, and band_override locks in the BAND value with no count window
+
+``tests/faults/logic_fast_path_cut.patch`` is the bench's planted fault. It makes the fast path cut the pump without tripping the watchdog, which is the fault of C1, so ref_lost is never set and the gates stay open after a missing reference edge.
+
+Results
+-------
+
+The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets, which are fitted to schematic block runs. They were made by ``signoff sim signoff/hadal_quad.toml logic --corner tt`` on 2026-12-20, which ran all 49 cases and the reset test in 26 s of CPU, with ``failures = 0``, ``cases = 49`` and ``unknown_outputs = 0``.
+
+Cold start, time from reset release to locked (limit 20 us):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Parameter set
+     - N = 8
+     - N = 10
+     - N = 12
+   * - tt
+     - 9.02 us
+     - 7.32 us
+     - 7.98 us
+   * - ss_hot
+     - 7.32 us
+     - 8.02 us
+     - 8.44 us
+   * - ff_cold
+     - 9.02 us
+     - 7.98 us
+     - 7.36 us
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Case
+     - Result
+     - Figures
+   * - scaled_0.6_tt_n12, scaled_0.6_ss_hot_n12
+     - pass
+     - band 7 at the high end 5.3 and 10.0 counts short of M, cal_fail after 5.90 and 5.96 us
+   * - scaled_1.6_tt_n8, scaled_1.6_ff_cold_n8
+     - pass
+     - band 0 at the low end 3.7 and 9.9 counts over M, cal_fail after 5.62 and 5.60 us
+   * - ref_stop_acquisition (four phases)
+     - pass
+     - pump off 160 ns after the first missing edge, held step 60.5 mV (limit 100 mV), relock 2.84 to 3.49 us after the return
+   * - ref_stop_lock_windows (four phases)
+     - pass
+     - pump off after 130 ns, held step 50.7 mV (limit 100 mV), relock 2.87 to 3.52 us
+   * - ref_stop_lock (four phases)
+     - pass
+     - pump off after 20 ns, held step 10.4 mV (limit 30 mV), relock 2.86 to 3.51 us
+   * - ref_stop_relock (four phases)
+     - pass
+     - pump off after 130 ns, held step 50.4 mV (limit 100 mV), relock 2.87 to 3.54 us
+   * - missing_edge_in_lock
+     - pass
+     - pump and gates off 20 ns after the missing edge, held step 9.4 mV, relock 3.32 us
+   * - ref_lost_for_good
+     - pass
+     - pump and gates off after 20 ns and held for 5 us, held step 10.4 mV, no drift
+   * - band_short_locked, band_short_relocking, bands_short_locked
+     - pass
+     - locked cleared 2.20 us after the clip (locked variants), then a search that returned band 6 again, so cal_fail 11.62, 10.25 and 11.66 us after the clip
+   * - gap_in_vmid_count, gap_in_far_end_count
+     - pass
+     - one count discarded in each, no cal_fail, lock 8.57 and 4.37 us after the gap
+   * - offset_-1.0ns to offset_+1.0ns
+     - pass
+     - lock 7.28 to 7.96 us, no watchdog trip, lock held for eight more windows
+   * - divide_8_to_12 and divide_12_to_8, ss_hot and ff_cold
+     - pass
+     - relock 8.02, 6.94, 6.98 and 8.02 us after the write, V_C 0.661, 0.573, 0.644 and 0.473 V
+   * - reset_in_lock, divide_refused, unused_addresses, recal_and_override
+     - pass
+     - outputs low at once in reset and lock 8.00 us after the release; err set and N kept for 7, 13, 0 and 255; no register changed; relock 7.42 us after recal and 3.64 us in the override band
+   * - reset test
+     - pass
+     - 16 output bits unknown before reset, none in reset with no clock, none after the release with fb stopped or running
+
+Note that a band that cannot reach the target is not left out of the next search. The search in the band_short cases kept band 6 again, because its count at V_mid was still the closest to M, and D10 then set cal_fail although band 7 could have locked.
+
+The planted fault was applied to a copy of the project by hand (``patch -p1``) and the bench was run there with the committed sets: ``failures = 1``, with missing_edge_in_lock failing because locked was never cleared, gate_en stayed high and no relock followed.

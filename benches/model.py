@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Model bench: block decks, the fitted loop, its bandwidth and the cold start"""
+
+import argparse
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hq import fit, measure, model, spice  # noqa: E402
+
+DIVIDES = (8, 12)
+COLD_START_DIVIDES = (8, 10, 12)
+PERIOD = 1 / model.REFERENCE_FREQUENCY
+
+
+def loop_rows(parameters, divide, log=print):
+    """Figures at the band the search picks, and at the lowest and highest band that reach the target."""
+    chosen = model.search_band(parameters, divide)
+    reaching = model.reaching_bands(parameters, divide)
+    if not reaching:
+        raise model.ModelError(f"no band reaches {divide * 50} MHz inside the V_C window")
+    rows = {}
+    for label, band in (("", chosen), ("_lowest_band", min(reaching)), ("_highest_band", max(reaching))):
+        figures = model.loop_figures(parameters, band, divide)
+        rows[label] = figures
+        log(f"  N {divide}, band {band}{label.replace('_', ' ')}: V_C {figures['vc']:.4f} V, "
+            f"-3 dB {figures['bandwidth'] / 1e6:.3f} MHz, crossover {figures['crossover'] / 1e6:.3f} MHz, "
+            f"phase margin {figures['phase_margin']:.1f} deg")
+    return rows
+
+
+def held_step(parameters, divide, lock_cycles=400, fast_path=True):
+    """Held V_C step (V) when the reference stops in lock, from the model alone.
+
+    The loop is locked at the search band, then the reference stops. DN rises at the next fb edge
+    and stays on until pump_en falls: at fb's falling edge for the fast path in lock, or at the
+    third fb rising edge with no reference edge for the watchdog.
+    """
+    band = model.search_band(parameters, divide)
+    point = model.operating_point(parameters, band, divide)
+    loop = model.Loop(parameters, divide=divide, band=band, vc=point.vc, phase=divide - 0.5)
+    reference = 1e-9
+    for _ in range(lock_cycles):
+        loop.advance(reference)
+        loop.reference_rise()
+        reference += PERIOD
+    loop.advance(reference - PERIOD / 2)
+    start = (parameters.c_main * loop.vint + parameters.c_ripple * loop.vc) / (parameters.c_main + parameters.c_ripple)
+
+    # no more reference edges
+    rises = 0
+    while True:
+        moment = loop.next_event()
+        if moment > reference + 10 * PERIOD:
+            raise model.ModelError("no fb edge after the reference stopped")
+        events = loop.advance(moment)
+        if fast_path and loop.dn and any(signal == "fb" and level == 0 for _, signal, level in events):
+            break
+        rises += sum(1 for _, signal, level in events if signal == "fb" and level == 1)
+        if not fast_path and rises >= 3:
+            break
+    loop.set_inputs(pump_en=0)
+    loop.advance(loop.time + 500e-9)
+    return loop.vc - start
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
+    parser.add_argument("--folder", default="build/model/bench", help="run folder when run outside sign-off")
+    parser.add_argument("--parameters", help="use this parameter file instead of fitting (for trials only)")
+    parser.add_argument("--no-cold-start", action="store_true", help="stop after the loop figures (for trials only)")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder)).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = spice.corner_from_environment(folder, arguments.corner)
+    print(f"model bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}", flush=True)
+    started = clock.time()
+
+    # fit the model to this corner's block decks
+    if arguments.parameters:
+        parameters = model.Parameters.load(arguments.parameters)
+        print(f"parameters from {arguments.parameters}, not fitted here")
+    else:
+        parameters = fit.fit(corner, folder / "fit", log=lambda text: print(text, flush=True))
+    parameters.save(folder / "parameters.json")
+    print(f"C_main {parameters.c_main * 1e12:.2f} pF, C_ripple {parameters.c_ripple * 1e12:.3f} pF, "
+          f"converter pole {parameters.converter_pole / 1e6:.1f} MHz, reset pulse {parameters.reset_pulse * 1e12:.1f} ps")
+
+    # sampled loop at the searched band and at both ends of the reaching bands
+    print("sampled loop", flush=True)
+    figures = {}
+    for divide in DIVIDES:
+        rows = loop_rows(parameters, divide)
+        for label, row in rows.items():
+            figures[f"band_n{divide}{label}"] = row["band"]
+            figures[f"vc_n{divide}{label}_v"] = row["vc"]
+            figures[f"bandwidth_n{divide}{label}_mhz"] = row["bandwidth"] / 1e6
+            figures[f"crossover_n{divide}{label}_mhz"] = row["crossover"] / 1e6
+            figures[f"phase_margin_n{divide}{label}_deg"] = row["phase_margin"]
+
+    # held V_C step with the reference gone, in lock and with the watchdog alone
+    lock = max((held_step(parameters, divide) for divide in DIVIDES), key=abs)
+    watchdog = max((held_step(parameters, divide, fast_path=False) for divide in DIVIDES), key=abs)
+    figures["held_step_lock_mv"] = lock * 1e3
+    figures["held_step_watchdog_mv"] = watchdog * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"model_cpu_s = {clock.time() - started:.0f}", flush=True)
+    if arguments.no_cold_start:
+        return 0
+
+    # cold start with the RTL in the loop; a missing cosimulation fails the bench
+    from hq import cosim
+
+    times = []
+    for divide in COLD_START_DIVIDES:
+        try:
+            lock_time = cosim.cold_start(parameters, divide, folder / f"cold_start_n{divide}", log=lambda text: print(text, flush=True))
+        except cosim.CosimError as error:
+            print(f"model bench failed: {error}", file=sys.stderr)
+            return 1
+        print(f"cold start with N {divide}: locked {lock_time * 1e6:.3f} us after reset", flush=True)
+        times.append(lock_time)
+    print(f"lock_time_us = {max(times) * 1e6:.3f}")
+    print(f"bench_cpu_s = {clock.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, fit.FitError, model.ModelError, model.ParameterError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,486 @@
+// hadal-quad control logic
+
+// The reference input is ref_clk because ref is a SystemVerilog keyword.
+module hq_ctrl (
+    input  logic       ref_clk,
+    input  logic       fb,
+    input  logic       dn,
+    input  logic       rst_n,
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       we,
+    output logic [7:0] rdata,
+    output logic [2:0] band,
+    output logic [2:0] div,
+    output logic       bias_en,
+    output logic [1:0] vc_force,
+    output logic       pump_en,
+    output logic       gate_en
+);
+
+    localparam logic [7:0] TARGET = 8'd32;
+    localparam logic [5:0] WINDOW_CYCLES = 6'd32;
+    localparam logic [5:0] SETTLE_CYCLES = 6'd16;
+    localparam logic [5:0] BIAS_CYCLES = 6'd16;
+    localparam logic [5:0] CLOSE_CYCLES = 6'd2;
+    localparam logic [4:0] RESULT_TIMEOUT = 5'd24;
+    localparam logic [2:0] LOCK_WINDOWS = 3'd4;
+    localparam logic [2:0] BAD_WINDOWS = 3'd4;
+    localparam logic [3:0] ABSENT_WINDOWS = 4'd8;
+
+    localparam logic [3:0] ADDR_CTRL = 4'h0;
+    localparam logic [3:0] ADDR_DIV = 4'h1;
+    localparam logic [3:0] ADDR_BAND = 4'h2;
+    localparam logic [3:0] ADDR_STATUS = 4'h3;
+
+    localparam logic [1:0] FORCE_OFF = 2'd0;
+    localparam logic [1:0] FORCE_MID = 2'd1;
+    localparam logic [1:0] FORCE_LOW = 2'd2;
+    localparam logic [1:0] FORCE_HIGH = 2'd3;
+
+    typedef enum logic [3:0] {
+        OFF, BIAS, SETTLE, WINDOW, RESULT, ACQUIRE, LOCKED, CLOSE, REF_WAIT, FAILED
+    } state_t;
+
+    typedef enum logic [1:0] {
+        STEP, FOURTH, FAR_END, OVERRIDE
+    } count_t;
+
+    logic       rst_ref_n;
+    state_t     state;
+    count_t     kind;
+    logic [5:0] timer;
+
+    // registers
+    logic       enable;
+    logic       band_override;
+    logic [2:0] override_band;
+    logic [3:0] divide;
+    logic       locked;
+    logic       ref_lost;
+    logic       lock_lost;
+    logic       err;
+    logic       recal_request;
+
+    // search
+    logic [1:0] step;
+    logic [7:0] upper_count;
+    logic       upper_valid;
+    logic       after_failure;
+    logic [2:0] failed_band;
+    logic       pump_on;
+    logic       cal_fail;
+
+    // lock windows
+    logic [2:0] exact_windows;
+    logic [2:0] bad_windows;
+    logic [3:0] absent_windows;
+    logic signed [2:0] error_sum;
+
+    // counter crossing
+    logic       boundary;
+    logic       boundary_fall;
+    logic [2:0] beat_count;
+    logic [2:0] beat_next;
+    logic [2:0] beat;
+    logic       pending;
+    logic [4:0] result_age;
+    logic       echo;
+    logic       echo_sync;
+    logic [7:0] held_count;
+    logic       held_gap;
+    logic       trip;
+    logic       trip_sync;
+    logic       trip_ack;
+
+    hq_reset_sync reset_sync (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+
+    // Launch the window boundary and the reference beat on the falling edge, half a period from the
+    // lock point. The beat is a Gray count, so an fb clock below half the reference still sees it move.
+    assign beat_next = beat_count + 3'd1;
+
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            boundary_fall <= 1'b0;
+            beat_count <= '0;
+            beat <= '0;
+        end else begin
+            boundary_fall <= boundary;
+            beat_count <= beat_next;
+            beat <= beat_next ^ (beat_next >> 1);
+        end
+    end
+
+    hq_fb_monitor monitor (
+        .fb(fb),
+        .rst_n(rst_n),
+        .dn(dn),
+        .beat(beat),
+        .boundary(boundary_fall),
+        .armed(pump_on),
+        .fast_armed(locked),
+        .trip_ack(trip_ack),
+        .echo(echo),
+        .held_count(held_count),
+        .held_gap(held_gap),
+        .trip(trip)
+    );
+
+    hq_sync echo_synchroniser (.clk(ref_clk), .rst_n(rst_ref_n), .d(echo), .q(echo_sync));
+    hq_sync trip_synchroniser (.clk(ref_clk), .rst_n(rst_ref_n), .d(trip), .q(trip_sync));
+
+    // register writes
+    logic       write_ctrl;
+    logic       write_div;
+    logic       write_band;
+    logic       write_status;
+    logic       divide_valid;
+    logic       running;
+    logic       trip_new;
+
+    assign write_ctrl = we && addr == ADDR_CTRL;
+    assign write_div = we && addr == ADDR_DIV;
+    assign write_band = we && addr == ADDR_BAND;
+    assign write_status = we && addr == ADDR_STATUS;
+    assign divide_valid = wdata >= 8'd8 && wdata <= 8'd12;
+    assign running = state != OFF;
+    assign trip_new = trip_sync && !trip_ack;
+
+    // Count results: held_count and held_gap are taken without a synchroniser, because they are
+    // still for a whole window once the fb domain has echoed the boundary.
+    logic       result_valid;
+    logic [7:0] result_count;
+    logic       result_gap;
+    logic [7:0] distance;
+    logic [7:0] upper_distance;
+    logic [2:0] kept_band;
+    logic [2:0] chosen_band;
+    logic [1:0] far_end_force;
+    logic       far_end_pass;
+    logic       search_done;
+    logic       search_failed;
+    logic signed [8:0] window_error;
+    logic signed [8:0] error_next;
+    logic       window_bad;
+
+    always_comb begin
+        result_valid = 1'b0;
+        result_count = '0;
+        result_gap = 1'b0;
+        if (pending && echo_sync == boundary) begin
+            result_valid = 1'b1;
+            result_count = held_count;
+            result_gap = held_gap;
+        end else if (pending && result_age == RESULT_TIMEOUT) begin
+            result_valid = 1'b1;
+        end
+        distance = result_count >= TARGET ? result_count - TARGET : TARGET - result_count;
+        upper_distance = upper_count >= TARGET ? upper_count - TARGET : TARGET - upper_count;
+        window_error = $signed({1'b0, result_count}) - $signed({1'b0, TARGET});
+        window_bad = window_error > 9'sd1 || window_error < -9'sd1;
+        error_next = 9'(error_sum) + window_error;
+
+        // binary step: keep the bit while the band counts short
+        kept_band = result_count >= TARGET ? band & ~(3'd1 << step) : band;
+
+        // fourth count: the closer of this band and the one above it
+        chosen_band = band;
+        far_end_force = FORCE_OFF;
+        if (kind == FOURTH) begin
+            if (upper_valid && upper_distance < distance)
+                chosen_band = band + 3'd1;
+            else if (band == 3'd7 && result_count < TARGET)
+                far_end_force = FORCE_HIGH;
+            else if (band == 3'd0 && result_count > TARGET)
+                far_end_force = FORCE_LOW;
+        end
+
+        // far end: one count of margin past the target
+        far_end_pass = band == 3'd7 ? result_count >= TARGET + 8'd1 : result_count <= TARGET - 8'd1;
+        search_done = kind == FAR_END ? far_end_pass : far_end_force == FORCE_OFF;
+        search_failed = (kind == FAR_END && !far_end_pass) ||
+                        (search_done && after_failure && chosen_band == failed_band);
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            state <= OFF;
+            kind <= STEP;
+            timer <= '0;
+            enable <= 1'b1;
+            band_override <= 1'b0;
+            override_band <= '0;
+            divide <= 4'd10;
+            locked <= 1'b0;
+            ref_lost <= 1'b0;
+            lock_lost <= 1'b0;
+            err <= 1'b0;
+            recal_request <= 1'b0;
+            step <= '0;
+            upper_count <= '0;
+            upper_valid <= 1'b0;
+            after_failure <= 1'b0;
+            failed_band <= '0;
+            pump_on <= 1'b0;
+            exact_windows <= '0;
+            bad_windows <= '0;
+            absent_windows <= '0;
+            error_sum <= '0;
+            boundary <= 1'b0;
+            pending <= 1'b0;
+            result_age <= '0;
+            trip_ack <= 1'b0;
+            band <= '0;
+            div <= 3'd2;
+            bias_en <= 1'b0;
+            vc_force <= FORCE_OFF;
+        end else begin
+            trip_ack <= trip_sync;
+
+            // register port
+            if (write_ctrl) begin
+                enable <= wdata[0];
+                band_override <= wdata[2];
+                if (wdata[1] && running)
+                    recal_request <= 1'b1;
+            end
+            if (write_div) begin
+                if (!divide_valid)
+                    err <= 1'b1;
+                else if (wdata[3:0] != divide) begin
+                    divide <= wdata[3:0];
+                    if (running)
+                        recal_request <= 1'b1;
+                end
+            end
+            if (write_band)
+                override_band <= wdata[2:0];
+            if (write_status) begin
+                if (wdata[2])
+                    ref_lost <= 1'b0;
+                if (wdata[3])
+                    lock_lost <= 1'b0;
+                if (wdata[4])
+                    err <= 1'b0;
+            end
+            if (trip_new)
+                ref_lost <= 1'b1;
+
+            // count results
+            if (pending)
+                result_age <= result_age + 5'd1;
+            if (result_valid)
+                pending <= 1'b0;
+
+            if (!enable || (write_ctrl && !wdata[0])) begin
+                // converter off, and the gates with it
+                state <= OFF;
+                bias_en <= 1'b0;
+                vc_force <= FORCE_OFF;
+                pump_on <= 1'b0;
+                locked <= 1'b0;
+                recal_request <= 1'b0;
+                after_failure <= 1'b0;
+                pending <= 1'b0;
+            end else if (trip_new && (state == ACQUIRE || state == LOCKED)) begin
+                // hold band and V_C until the reference is back
+                state <= REF_WAIT;
+                pump_on <= 1'b0;
+                locked <= 1'b0;
+                pending <= 1'b0;
+            end else if (recal_request && (state == SETTLE || state == WINDOW || state == RESULT ||
+                                           state == ACQUIRE || state == LOCKED || state == FAILED)) begin
+                state <= CLOSE;
+                timer <= '0;
+                pump_on <= 1'b0;
+                locked <= 1'b0;
+                pending <= 1'b0;
+                recal_request <= 1'b0;
+                after_failure <= 1'b0;
+            end else begin
+                case (state)
+                    OFF: begin
+                        // force V_mid with the bias, so V_C has settled by the first window
+                        state <= BIAS;
+                        timer <= '0;
+                        bias_en <= 1'b1;
+                        vc_force <= FORCE_MID;
+                    end
+
+                    BIAS, CLOSE: begin
+                        timer <= timer + 6'd1;
+                        if (timer == (state == BIAS ? BIAS_CYCLES : CLOSE_CYCLES) - 6'd1) begin
+                            state <= SETTLE;
+                            timer <= '0;
+                            div <= 3'(divide - 4'd8);
+                            vc_force <= FORCE_MID;
+                            recal_request <= 1'b0;
+                            upper_valid <= 1'b0;
+                            if (band_override) begin
+                                kind <= OVERRIDE;
+                                band <= override_band;
+                            end else begin
+                                kind <= STEP;
+                                step <= 2'd2;
+                                band <= 3'd4;
+                            end
+                        end
+                    end
+
+                    SETTLE: begin
+                        timer <= timer + 6'd1;
+                        if (timer == SETTLE_CYCLES - 6'd1) begin
+                            timer <= '0;
+                            if (kind == OVERRIDE) begin
+                                state <= ACQUIRE;
+                                vc_force <= FORCE_OFF;
+                                pump_on <= 1'b1;
+                                boundary <= ~boundary;
+                                exact_windows <= '0;
+                                bad_windows <= '0;
+                                absent_windows <= '0;
+                            end else begin
+                                state <= WINDOW;
+                                boundary <= ~boundary;
+                            end
+                        end
+                    end
+
+                    WINDOW: begin
+                        timer <= timer + 6'd1;
+                        if (timer == WINDOW_CYCLES - 6'd1) begin
+                            state <= RESULT;
+                            timer <= '0;
+                            boundary <= ~boundary;
+                            pending <= 1'b1;
+                            result_age <= '0;
+                        end
+                    end
+
+                    RESULT: begin
+                        if (result_valid && result_gap) begin
+                            // a reference gap stretched the window: count again
+                            state <= SETTLE;
+                            timer <= '0;
+                        end else if (result_valid && kind == STEP) begin
+                            state <= SETTLE;
+                            timer <= '0;
+                            if (result_count >= TARGET) begin
+                                upper_count <= result_count;
+                                upper_valid <= 1'b1;
+                            end
+                            if (step != 2'd0) begin
+                                band <= kept_band | (3'd1 << (step - 2'd1));
+                                step <= step - 2'd1;
+                            end else begin
+                                band <= kept_band;
+                                kind <= FOURTH;
+                            end
+                        end else if (result_valid) begin
+                            band <= chosen_band;
+                            if (search_failed) begin
+                                state <= FAILED;
+                            end else if (search_done) begin
+                                state <= ACQUIRE;
+                                timer <= '0;
+                                vc_force <= FORCE_OFF;
+                                pump_on <= 1'b1;
+                                boundary <= ~boundary;
+                                exact_windows <= '0;
+                                bad_windows <= '0;
+                                absent_windows <= '0;
+                                after_failure <= 1'b0;
+                            end else begin
+                                // count the end band again at the far end of the window
+                                state <= SETTLE;
+                                timer <= '0;
+                                kind <= FAR_END;
+                                vc_force <= far_end_force;
+                            end
+                        end
+                    end
+
+                    ACQUIRE, LOCKED: begin
+                        timer <= timer + 6'd1;
+                        if (timer == WINDOW_CYCLES - 6'd1) begin
+                            timer <= '0;
+                            boundary <= ~boundary;
+                            pending <= 1'b1;
+                            result_age <= '0;
+                        end
+                        if (result_valid && !result_gap) begin
+                            if (state == LOCKED) begin
+                                if (window_bad || error_next > 9'sd1 || error_next < -9'sd1) begin
+                                    // close the gates and relock in the same band
+                                    state <= ACQUIRE;
+                                    locked <= 1'b0;
+                                    lock_lost <= 1'b1;
+                                    exact_windows <= '0;
+                                    bad_windows <= window_bad ? 3'd1 : 3'd0;
+                                    absent_windows <= '0;
+                                end else begin
+                                    error_sum <= error_next[2:0];
+                                end
+                            end else if (window_error == 9'sd0 && exact_windows == LOCK_WINDOWS - 3'd1) begin
+                                state <= LOCKED;
+                                locked <= 1'b1;
+                                error_sum <= '0;
+                            end else if ((window_bad && bad_windows == BAD_WINDOWS - 3'd1) ||
+                                         absent_windows == ABSENT_WINDOWS - 4'd1) begin
+                                // lock failed in this band: search again, and refuse the same band
+                                state <= CLOSE;
+                                timer <= '0;
+                                pump_on <= 1'b0;
+                                pending <= 1'b0;
+                                after_failure <= 1'b1;
+                                failed_band <= band;
+                            end else begin
+                                exact_windows <= window_error == 9'sd0 ? exact_windows + 3'd1 : 3'd0;
+                                bad_windows <= window_bad ? bad_windows + 3'd1 : 3'd0;
+                                absent_windows <= absent_windows + 4'd1;
+                            end
+                        end
+                    end
+
+                    REF_WAIT: begin
+                        // relock from the held band once the handshake is over
+                        if (!trip_sync && !trip_ack) begin
+                            state <= ACQUIRE;
+                            timer <= '0;
+                            pump_on <= 1'b1;
+                            boundary <= ~boundary;
+                            exact_windows <= '0;
+                            bad_windows <= '0;
+                            absent_windows <= '0;
+                        end
+                    end
+
+                    FAILED: begin
+                        vc_force <= FORCE_MID;
+                        pump_on <= 1'b0;
+                    end
+
+                    default: state <= OFF;
+                endcase
+            end
+        end
+    end
+
+    assign cal_fail = state == FAILED;
+
+    // a trip drops the pump and the gates at once, without waiting for the reference
+    assign pump_en = pump_on && !trip;
+    assign gate_en = locked && !trip;
+
+    // register reads
+    always_comb begin
+        case (addr)
+            ADDR_CTRL: rdata = {5'd0, band_override, 1'b0, enable};
+            ADDR_DIV: rdata = {4'd0, divide};
+            ADDR_BAND: rdata = {5'd0, band};
+            ADDR_STATUS: rdata = {3'd0, err, lock_lost, ref_lost, cal_fail, locked};
+            default: rdata = '0;
+        endcase
+    end
+
+endmodule

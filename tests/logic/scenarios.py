@@ -1,0 +1,547 @@
+"""Cases of the logic bench: hq_ctrl against the phase-domain loop"""
+
+import math
+import os
+from pathlib import Path
+
+from hq import cosim
+from hq.cosim import BAND, CTRL, DIV, PERIOD, STATUS, Harness
+from hq.model import REFERENCE_FREQUENCY
+
+COUNT_WINDOW = 32
+LOCK_LIMIT = 20e-6
+HELD_STEP_LOCK = 30e-3
+HELD_STEP_ACQUISITION = 100e-3
+TRIP_LIMIT = 300e-9
+FAST_TRIP_LIMIT = 2 * PERIOD
+GAP = 500e-9
+SETTLE_AFTER_LOCK = 1e-6
+WINDOW = COUNT_WINDOW * PERIOD
+
+
+class Verdict:
+    """Checks of one case, each with the figure it judged."""
+
+    def __init__(self):
+        self.failed = []
+        self.figures = []
+
+    def check(self, passed, text):
+        self.figures.append(text if passed else f"{text} [fail]")
+        if not passed:
+            self.failed.append(text)
+        return passed
+
+    def result(self, **extra):
+        return {"passed": not self.failed, "figure": "; ".join(self.figures), "failed": self.failed, **extra}
+
+
+def trace(harness, case):
+    folder = os.environ.get("HQ_TRACES")
+    if folder:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        harness.dump(Path(folder) / f"{case['name']}.txt")
+
+
+def microseconds(value):
+    return "none" if value is None else f"{value * 1e6:.2f} us"
+
+
+def millivolts(value):
+    return "none" if value is None else f"{value * 1e3:.1f} mV"
+
+
+def first_change(harness, name, value, since):
+    for when, level, vc in harness.changes(name, since):
+        if level == value:
+            return when, vc
+    return None, None
+
+
+async def start_locked(harness, divide, verdict, label="lock"):
+    """Reset, write N and run to lock; returns the lock time from reset release, or None."""
+    await harness.reset()
+    harness.write(DIV, divide)
+    await harness.run(harness.released + LOCK_LIMIT, stop=lambda h: h.value("locked") == 1)
+    lock_time = harness.time - harness.released if harness.value("locked") == 1 else None
+    verdict.check(lock_time is not None, f"{label} {microseconds(lock_time)}")
+    return lock_time
+
+
+async def run_locked(harness, limit):
+    """Run until locked is set; returns the time taken, or None."""
+    start = harness.time
+    await harness.run(start + limit, stop=lambda h: h.value("locked") == 1)
+    return harness.time - start if harness.value("locked") == 1 else None
+
+
+async def relock_after_trip(harness, verdict):
+    """Time from now to a new lock, once the reference domain has cleared locked; None if either never comes."""
+    start = harness.time
+    await harness.run(start + 20 * PERIOD, stop=lambda h: h.value("locked") == 0)
+    if not verdict.check(harness.value("locked") == 0, "locked cleared after the trip"):
+        return None
+    relock = await run_locked(harness, LOCK_LIMIT)
+    return None if relock is None else harness.time - start
+
+
+def window_check(harness, verdict):
+    low, high = harness.parameters.window()
+    vc = harness.settled_vc()
+    verdict.check(low <= vc <= high, f"V_C {vc:.3f} V in {low:.2f} to {high:.2f} V")
+
+
+def resume_time(last_rise, period, earliest, phase):
+    """First time at or after earliest that lies phase degrees of fb after its rising edges."""
+    offset = phase / 360.0 * period
+    cycles = max(0, math.ceil((earliest - last_rise - offset) / period))
+    return last_rise + offset + cycles * period
+
+
+def resume_in_phase(harness, earliest, phase):
+    last = harness.fb_rises[-1] if harness.fb_rises else earliest
+    return resume_time(last, harness.fb_period(), earliest, phase)
+
+
+# cold start
+
+async def cold_start(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    lock_time = await start_locked(harness, case["divide"], verdict)
+    if lock_time is not None:
+        verdict.check(lock_time <= LOCK_LIMIT, f"limit {microseconds(LOCK_LIMIT)}")
+        verdict.check(harness.value("gate_en") == 1, f"gate_en {harness.value('gate_en')}")
+        window_check(harness, verdict)
+        trips = [change for change in harness.changes("trip") if change[1] == 1]
+        verdict.check(not trips, f"{len(trips)} watchdog trips")
+    trace(harness, case)
+    return verdict.result(lock_time=lock_time, band=harness.value("band"))
+
+
+# calibration that cannot succeed
+
+def reach_margin(parameters, divide, slow):
+    """Counts by which the end band misses the target at the far end of its window, from the table."""
+    target = divide * REFERENCE_FREQUENCY
+    if slow:
+        count = parameters.ring_frequency(7, parameters.force_levels[2]) / target * COUNT_WINDOW
+        return COUNT_WINDOW - count, 7, count
+    count = parameters.ring_frequency(0, parameters.force_levels[1]) / target * COUNT_WINDOW
+    return count - COUNT_WINDOW, 0, count
+
+
+async def calibration_failure(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    parameters = harness.parameters.scaled(case["scale"])
+    harness.parameters.frequency = parameters.frequency
+    margin, band, count = reach_margin(harness.parameters, case["divide"], case["scale"] < 1)
+    verdict.check(margin >= 2, f"band {band} counts {count:.1f} at its far end, {margin:.1f} counts out of reach")
+
+    await harness.reset()
+    harness.write(DIV, case["divide"])
+    await harness.run(harness.released + LOCK_LIMIT, stop=lambda h: h.value("cal_fail") == 1)
+    failed_at = harness.time - harness.released if harness.value("cal_fail") == 1 else None
+    verdict.check(failed_at is not None, f"cal_fail after {microseconds(failed_at)}")
+    await harness.run(harness.time + 2e-6)
+    verdict.check(harness.value("cal_fail") == 1 and harness.value("pump_en") == 0,
+                  f"cal_fail {harness.value('cal_fail')} pump_en {harness.value('pump_en')} 2 us later")
+    opened = [change for change in harness.changes("gate_en") if change[1] == 1]
+    verdict.check(not opened and harness.value("gate_en") == 0, f"gate_en opened {len(opened)} times")
+    verdict.check(harness.value("band") == band, f"band {harness.value('band')}")
+    trace(harness, case)
+    return verdict.result(margin=margin)
+
+
+# reference stopped and restarted
+
+async def reach_stage(harness, stage, verdict):
+    """Run to the point where the reference is to stop; returns False if it is never reached."""
+    acquiring = lambda h: h.state_name() == "ACQUIRE"
+    if stage == "acquisition":
+        await harness.run(harness.released + LOCK_LIMIT, stop=acquiring)
+        await harness.run(harness.time + 150e-9)
+        return acquiring(harness)
+    if stage == "lock_windows":
+        counted = lambda h: acquiring(h) and int(h.dut.exact_windows.value) >= 2
+        await harness.run(harness.released + LOCK_LIMIT, stop=counted)
+        await harness.run(harness.time + 300e-9)
+        return acquiring(harness)
+    await harness.run(harness.released + LOCK_LIMIT, stop=lambda h: h.value("locked") == 1)
+    if harness.value("locked") != 1:
+        return False
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    if stage == "lock":
+        return harness.value("locked") == 1
+
+    # relock: a first gap in lock, then the judged one during the relock
+    first = harness.time
+    harness.stop_reference(first)
+    await harness.run(first + GAP)
+    harness.resume_reference(resume_in_phase(harness, harness.time, 0))
+    await harness.run(harness.time + 4e-6, stop=lambda h: h.state_name() == "ACQUIRE" and h.time > first + GAP)
+    await harness.run(harness.time + 400e-9)
+    verdict.check(True, f"first gap {GAP * 1e9:.0f} ns in lock")
+    return acquiring(harness)
+
+
+async def reference_gap(dut, case, harness, verdict, limit):
+    """Stop the reference now for GAP, restart it at case['phase'] of fb and judge the recovery."""
+    band = harness.value("band")
+    stop = harness.time
+    harness.stop_reference(stop)
+    await harness.run(stop + GAP)
+    resume = resume_in_phase(harness, harness.time, case.get("phase", 0))
+    harness.resume_reference(resume)
+    missing = [entry for entry in harness.missing if entry[0] >= stop]
+    first_missing, vc_before = missing[0] if missing else (None, None)
+
+    # trip and held V_C
+    tripped, vc_after = first_change(harness, "pump_en", 0, stop)
+    delay = None if tripped is None or first_missing is None else tripped - first_missing
+    verdict.check(delay is not None and delay <= TRIP_LIMIT, f"pump off {microseconds(delay)} after the first missing edge")
+    step = None if vc_after is None else abs(vc_after - vc_before)
+    verdict.check(step is not None and step <= limit, f"held step {millivolts(step)} (limit {millivolts(limit)})")
+    drift = abs(harness.settled_vc() - vc_after) if vc_after is not None else None
+    verdict.check(drift is not None and drift <= 1e-3, f"drift while held {millivolts(drift)}")
+    gates = harness.changes("gate_en", stop)
+    verdict.check(all(level == 0 for _, level, _ in gates), "gate_en low through the gap")
+
+    # relock from the held band; locked reads 1 until the reference domain runs again
+    relock = await relock_after_trip(harness, verdict)
+    verdict.check(relock is not None, f"relock {microseconds(relock)} after the return")
+    forced = [change for change in harness.changes("vc_force", stop) if change[1] != 0]
+    verdict.check(not forced and harness.value("band") == band, f"no search, band {harness.value('band')}")
+    await harness.run(harness.time + 2 * PERIOD)
+    verdict.check(harness.value("gate_en") == 1, f"gate_en {harness.value('gate_en')} after relock")
+    verdict.check(harness.value("ref_lost") == 1, f"ref_lost {harness.value('ref_lost')}")
+    return relock
+
+
+async def reference_stop(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await harness.reset()
+    harness.write(DIV, case["divide"])
+    stage = case["stage"]
+    if not verdict.check(await reach_stage(harness, stage, verdict), f"reached {stage}"):
+        trace(harness, case)
+        return verdict.result()
+    limit = HELD_STEP_LOCK if stage == "lock" else HELD_STEP_ACQUISITION
+    await reference_gap(dut, case, harness, verdict, limit)
+    trace(harness, case)
+    return verdict.result()
+
+
+async def missing_edge(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await start_locked(harness, case["divide"], verdict)
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    band = harness.value("band")
+    edge = harness.next_reference() + PERIOD
+    harness.skip_reference_edge(edge)
+    await harness.run(edge + 10 * PERIOD)
+
+    tripped, vc_after = first_change(harness, "pump_en", 0, edge - PERIOD)
+    closed, _ = first_change(harness, "gate_en", 0, edge - PERIOD)
+    vc_before = harness.missing[0][1] if harness.missing else None
+    delay = None if tripped is None else tripped - edge
+    verdict.check(delay is not None and delay <= FAST_TRIP_LIMIT, f"pump off {microseconds(delay)} after the missing edge")
+    verdict.check(closed is not None and closed <= tripped + 1e-12, "gate_en fell with pump_en")
+    step = None if vc_after is None or vc_before is None else abs(vc_after - vc_before)
+    verdict.check(step is not None and step <= HELD_STEP_LOCK, f"held step {millivolts(step)} (limit {millivolts(HELD_STEP_LOCK)})")
+    relock = await relock_after_trip(harness, verdict)
+    verdict.check(relock is not None, f"relock {microseconds(relock)}")
+    await harness.run(harness.time + 2 * PERIOD)
+    verdict.check(harness.value("gate_en") == 1 and harness.value("ref_lost") == 1,
+                  f"gate_en {harness.value('gate_en')} ref_lost {harness.value('ref_lost')} after relock")
+    verdict.check(harness.value("band") == band, f"band {harness.value('band')} held")
+    trace(harness, case)
+    return verdict.result()
+
+
+async def reference_lost(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await start_locked(harness, case["divide"], verdict)
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    stop = harness.time
+    harness.stop_reference(stop)
+    await harness.run(stop + 5e-6)
+    first_missing, vc_before = harness.missing[0] if harness.missing else (None, None)
+    tripped, vc_after = first_change(harness, "pump_en", 0, stop)
+    delay = None if tripped is None or first_missing is None else tripped - first_missing
+    verdict.check(delay is not None and delay <= TRIP_LIMIT, f"pump off {microseconds(delay)} after the first missing edge")
+    verdict.check(harness.value("gate_en") == 0 and harness.value("pump_en") == 0,
+                  f"gate_en {harness.value('gate_en')} pump_en {harness.value('pump_en')} after 5 us")
+    verdict.check(harness.value("trip") == 1, f"ref_lost held in the fb domain ({harness.value('trip')})")
+    step = None if vc_after is None else abs(vc_after - vc_before)
+    verdict.check(step is not None and step <= HELD_STEP_LOCK, f"held step {millivolts(step)} (limit {millivolts(HELD_STEP_LOCK)})")
+    drift = None if vc_after is None else abs(harness.settled_vc() - vc_after)
+    verdict.check(drift is not None and drift <= 1e-3, f"drift over 5 us {millivolts(drift)}")
+    trace(harness, case)
+    return verdict.result()
+
+
+# slow band (a band that tops out short of the target)
+
+def slow_band(parameters, band, target, share=0.98):
+    """Clip a band's f-V_C table at share of the target, as a band that tops out short."""
+    parameters.frequency[band] = [min(value, share * target) for value in parameters.frequency[band]]
+
+
+async def band_short(dut, case):
+    verdict = Verdict()
+    divide = case["divide"]
+    target = divide * REFERENCE_FREQUENCY
+    harness = Harness(dut, case["parameters"], divide=divide)
+    await start_locked(harness, divide, verdict)
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    band = harness.value("band")
+    bands = range(band, 8) if case.get("upwards") else [band]
+    changed = harness.time
+
+    if case["variant"] == "relocking":
+        harness.stop_reference(changed)
+        await harness.run(changed + GAP)
+        for index in bands:
+            slow_band(harness.parameters, index, target)
+        harness.loop.set_inputs()
+        harness.resume_reference(resume_in_phase(harness, harness.time, 0))
+    else:
+        for index in bands:
+            slow_band(harness.parameters, index, target)
+        harness.loop.set_inputs()
+
+        # the accumulated count error must clear locked
+        await harness.run(changed + 20 * WINDOW, stop=lambda h: h.value("locked") == 0)
+        lost = harness.time - changed if harness.value("locked") == 0 else None
+        verdict.check(lost is not None, f"locked cleared {microseconds(lost)} after the change")
+        verdict.check(harness.value("lock_lost") == 1, f"lock_lost {harness.value('lock_lost')}")
+
+    # a search, then lock in another band or cal_fail
+    ended = lambda h: h.value("cal_fail") == 1 or (h.value("locked") == 1 and h.value("band") != band)
+    await harness.run(changed + 60e-6, stop=ended)
+    searched = [change for change in harness.changes("vc_force", changed) if change[1] == 1]
+    verdict.check(bool(searched), f"search {'started' if searched else 'never started'}")
+    outcome = "cal_fail" if harness.value("cal_fail") == 1 else f"lock in band {harness.value('band')}" if ended(harness) else "no end"
+    verdict.check(ended(harness), f"{outcome} {microseconds(harness.time - changed)} after the change (band {band} short)")
+    if harness.value("cal_fail") == 1:
+        verdict.check(harness.value("pump_en") == 0 and harness.value("gate_en") == 0, "pump off and gates closed")
+    trace(harness, case)
+    return verdict.result()
+
+
+# reference gaps inside count windows
+
+async def count_gap(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await harness.reset()
+    harness.write(DIV, case["divide"])
+    level = case["force"]
+    in_window = lambda h: h.state_name() == "WINDOW" and h.value("vc_force") == level
+    await harness.run(harness.released + LOCK_LIMIT, stop=in_window)
+    if not verdict.check(in_window(harness), f"count window at vc_force {level} reached"):
+        trace(harness, case)
+        return verdict.result()
+    await harness.run(harness.time + 10 * PERIOD)
+    stop = harness.time
+    harness.stop_reference(stop)
+    await harness.run(stop + case["gap"])
+    harness.resume_reference(harness.time + PERIOD / 3)
+
+    discarded = []
+
+    # note each discarded count once, in the cycle that reads it
+    def discards(h):
+        if h.state_name() == "RESULT" and int(h.dut.result_valid.value) and int(h.dut.result_gap.value):
+            if not discarded or h.time - discarded[-1] > PERIOD:
+                discarded.append(h.time)
+        return False
+
+    harness.watch(discards)
+    lock = await run_locked(harness, LOCK_LIMIT)
+    verdict.check(bool(discarded), f"{len(discarded)} count discarded after a {case['gap'] * 1e9:.0f} ns gap")
+    failed = [change for change in harness.changes("cal_fail") if change[1] == 1]
+    verdict.check(not failed, "no cal_fail" if not failed else "cal_fail set")
+    verdict.check(lock is not None, f"lock {microseconds(lock)} after the gap")
+    trace(harness, case)
+    return verdict.result()
+
+
+# ref-to-fb offset and jitter around the lock point
+
+async def offset_sweep(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"], offset=case["offset"],
+                      jitter=case["jitter"], seed=case["seed"])
+    lock_time = await start_locked(harness, case["divide"], verdict)
+    if lock_time is not None:
+        verdict.check(lock_time <= LOCK_LIMIT, f"limit {microseconds(LOCK_LIMIT)}")
+        await harness.run(harness.time + 8 * WINDOW)
+        verdict.check(harness.value("locked") == 1 and harness.value("lock_lost") == 0,
+                      f"locked {harness.value('locked')} lock_lost {harness.value('lock_lost')} eight windows on")
+    trips = [change for change in harness.changes("trip") if change[1] == 1]
+    verdict.check(not trips and harness.value("ref_lost") == 0, f"{len(trips)} watchdog trips")
+    trace(harness, case)
+    return verdict.result(lock_time=lock_time)
+
+
+# new N while locked
+
+async def divide_change(dut, case):
+    verdict = Verdict()
+    start, new = case["divide"], case["new_divide"]
+    harness = Harness(dut, case["parameters"], divide=start)
+    await start_locked(harness, start, verdict, label=f"lock at N = {start}")
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    written = harness.time
+    harness.write(DIV, new)
+    await harness.run(written + 4 * PERIOD)
+
+    closed, _ = first_change(harness, "gate_en", 0, written)
+    pumped, _ = first_change(harness, "pump_en", 0, written)
+    moved, _ = first_change(harness, "div", new - 8, written)
+    ordered = None not in (closed, pumped) and closed <= pumped and (moved is None or closed <= moved)
+    verdict.check(ordered, "gates closed before the pump and the divider changed")
+    relock = await run_locked(harness, LOCK_LIMIT)
+    searched = [change for change in harness.changes("vc_force", written) if change[1] == 1]
+    verdict.check(bool(searched), "search at the new N" if searched else "no search")
+    verdict.check(harness.value("div") == new - 8, f"div {harness.value('div')}")
+    verdict.check(relock is not None, f"relock at N = {new} {microseconds(relock)} after the write")
+    if relock is not None:
+        window_check(harness, verdict)
+        await harness.run(harness.time + 2 * PERIOD)
+        verdict.check(harness.value("gate_en") == 1, f"gate_en {harness.value('gate_en')}")
+    trace(harness, case)
+    return verdict.result()
+
+
+# reset while locked
+
+async def reset_locked(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await start_locked(harness, case["divide"], verdict)
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    asserted = harness.time
+    await harness.drive(rst_n=0)
+    levels = {name: harness.value(name) for name in ("bias_en", "gate_en", "pump_en", "locked")}
+    verdict.check(all(value == 0 for value in levels.values()),
+                  "at reset " + " ".join(f"{name} {value}" for name, value in levels.items()))
+    await harness.run(harness.time + cosim.RESET_TIME)
+    await harness.drive(rst_n=1)
+    harness.released = harness.time
+    harness.write(DIV, case["divide"])
+    relock = await run_locked(harness, LOCK_LIMIT)
+    verdict.check(relock is not None, f"lock {microseconds(relock)} after the release")
+    verdict.check(asserted < harness.time, "reset applied in lock")
+    trace(harness, case)
+    return verdict.result()
+
+
+# register port
+
+async def read_registers(harness):
+    values = {}
+    for name, address in (("CTRL", CTRL), ("DIV", DIV), ("BAND", BAND), ("STATUS", STATUS)):
+        harness.read(address, lambda value, name=name: values.__setitem__(name, value))
+    await harness.run(harness.time + 10 * PERIOD)
+    return values
+
+
+async def refused_divide(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await start_locked(harness, case["divide"], verdict)
+    for value in (7, 13, 0, 255):
+        harness.write(DIV, value)
+        await harness.run(harness.time + 4 * PERIOD)
+        registers = await read_registers(harness)
+        kept = registers.get("DIV") == case["divide"] and harness.value("div") == case["divide"] - 8
+        err = harness.value("err") == 1
+        verdict.check(kept and err and harness.value("locked") == 1,
+                      f"N {value}: DIV {registers.get('DIV')} err {harness.value('err')} locked {harness.value('locked')}")
+        harness.write(STATUS, 0x10)
+        await harness.run(harness.time + 4 * PERIOD)
+        verdict.check(harness.value("err") == 0, f"err cleared ({harness.value('err')})")
+    trace(harness, case)
+    return verdict.result()
+
+
+async def unused_addresses(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await start_locked(harness, case["divide"], verdict)
+    before = await read_registers(harness)
+    written = harness.time
+    for address in range(4, 16):
+        harness.write(address, 0xFF)
+    await harness.run(harness.time + 30 * PERIOD)
+    after = await read_registers(harness)
+    reads = []
+    for address in range(4, 16):
+        harness.read(address, reads.append)
+    await harness.run(harness.time + 26 * PERIOD)
+    verdict.check(before == after, "registers unchanged: " + " ".join(f"{name} {value:#04x}" for name, value in after.items()))
+    verdict.check(len(reads) == 12 and not any(reads), f"unused addresses read {sorted(set(reads))}")
+    moved = [change for change in harness.changes("locked", written) + harness.changes("vc_force", written)]
+    verdict.check(not moved and harness.value("locked") == 1, "lock undisturbed")
+    trace(harness, case)
+    return verdict.result()
+
+
+# recalibration and band override from CTRL
+
+async def recal_and_override(dut, case):
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await start_locked(harness, case["divide"], verdict)
+    band = harness.value("band")
+
+    # a recal request searches again and relocks in the same band
+    requested = harness.time
+    harness.write(CTRL, 0x03)
+    await harness.run(harness.time + 4 * PERIOD)
+    registers = await read_registers(harness)
+    relock = await run_locked(harness, LOCK_LIMIT)
+    searched = [change for change in harness.changes("vc_force", requested) if change[1] == 1]
+    verdict.check(bool(searched) and relock is not None, f"recal: search and relock {microseconds(relock)}")
+    verdict.check(registers.get("CTRL") == 0x01, f"CTRL reads {registers.get('CTRL', 0):#04x} after recal")
+    verdict.check(harness.value("band") == band, f"band {harness.value('band')} found again")
+
+    # an override skips the count windows and locks in the written band
+    override = min(band + 1, 7) if case.get("above", True) else max(band - 1, 0)
+    harness.write(BAND, override)
+    started = harness.time
+    harness.write(CTRL, 0x07)
+    await harness.run(harness.time + 6 * PERIOD)
+    relock = await run_locked(harness, LOCK_LIMIT)
+    windows = [change for change in harness.changes("state", started) if change[1] == cosim.STATES.index("WINDOW")]
+    registers = await read_registers(harness)
+    verdict.check(not windows, f"override: {len(windows)} count windows")
+    verdict.check(registers.get("BAND") == override and harness.value("band") == override,
+                  f"BAND reads {registers.get('BAND')} for override {override}")
+    verdict.check(relock is not None, f"lock in band {override} {microseconds(relock)}")
+    trace(harness, case)
+    return verdict.result()
+
+
+SCENARIOS = {
+    "recal_and_override": recal_and_override,
+    "cold_start_case": cold_start,
+    "calibration_failure": calibration_failure,
+    "reference_stop": reference_stop,
+    "missing_edge": missing_edge,
+    "reference_lost": reference_lost,
+    "band_short": band_short,
+    "count_gap": count_gap,
+    "offset_sweep": offset_sweep,
+    "divide_change": divide_change,
+    "reset_locked": reset_locked,
+    "refused_divide": refused_divide,
+    "unused_addresses": unused_addresses,
+}

@@ -1,0 +1,138 @@
+"""Known-answer tests of the figures the fit takes from the block decks"""
+
+import pytest
+
+from hq.fit import FitError, converter_pole, filter_figures, frequency_table, grid, pump_tables, reset_pulse, ring_points
+from hq.model import BANDS
+from hq.spice import SimulationError
+
+VDD = 1.2
+
+
+def pump_rows(up=10.0, down=9.0, skip=None, low=0.0):
+    """DC sweep lines: UP = up * V_C and DN = down * V_C (uA), 0 to vdd in 0.1 V steps."""
+    rows = []
+    for band in range(BANDS):
+        if band == skip:
+            continue
+        for step in range(13):
+            level = step * 0.1
+            rows.append({"band": band, "vc": level, "up_ua": (up + band) * level + low, "dn_ua": down * level})
+    return rows
+
+
+def test_pump_tables_interpolate_the_sweep_onto_the_grid():
+    vc = grid(VDD)
+    assert vc[0] == pytest.approx(0.35) and vc[4] == pytest.approx(0.6) and vc[-1] == pytest.approx(0.85)
+    up, down = pump_tables(pump_rows(), vc)
+    assert up[3][4] == pytest.approx(13e-6 * 0.6, rel=1e-9)
+    assert down[7][0] == pytest.approx(9e-6 * 0.35, rel=1e-9)
+    assert len(up) == BANDS and all(len(row) == len(vc) for row in up + down)
+
+
+def test_pump_tables_fail_without_a_band():
+    with pytest.raises(FitError):
+        pump_tables(pump_rows(skip=5), grid(VDD))
+
+
+def test_pump_tables_fail_on_a_reversed_current():
+    with pytest.raises(FitError):
+        pump_tables(pump_rows(up=-10.0), grid(VDD))
+
+
+def test_pump_tables_fail_when_the_sweep_misses_the_grid():
+    rows = [row for row in pump_rows() if row["vc"] < 0.75]
+    with pytest.raises(FitError):
+        pump_tables(rows, grid(VDD))
+
+
+def ring_rows(shape=lambda band, level: 300e6 + 40e6 * band + 600e6 * level - 200e6 * level ** 2):
+    return [(band, level, shape(band, level)) for band in range(BANDS) for level in ring_points(VDD)]
+
+
+def test_frequency_table_is_the_quadratic_through_the_runs():
+    vc = grid(VDD)
+    table = frequency_table(ring_rows(), ring_points(VDD), vc)
+    level = vc[2]
+    assert table[6][2] == pytest.approx(300e6 + 240e6 + 600e6 * level - 200e6 * level ** 2, rel=1e-9)
+
+
+def test_frequency_table_fails_on_a_band_that_falls():
+    with pytest.raises(FitError):
+        frequency_table(ring_rows(lambda band, level: 900e6 - 500e6 * level), ring_points(VDD), grid(VDD))
+
+
+def test_frequency_table_fails_on_a_missing_run():
+    with pytest.raises(FitError):
+        frequency_table(ring_rows()[1:], ring_points(VDD), grid(VDD))
+
+
+FILTER_LOG = """\
+force code=1 start=6.7E-05 level=0.6004 settle_ns=480.9 t63_ns=89.3 tau_ns={first}
+force code=2 start=0.6004 level=0.3505 settle_ns=312.9 t63_ns=84.3 tau_ns=82.8
+force code=3 start=0.3505 level=0.8504 settle_ns=387.5 t63_ns=87.9 tau_ns={last}
+drift span_ns=500 drift_mv=-0.0072
+discharge stop_ns=56.655 discharge_ns=14.545 rest_150ns_mv=0.0026
+""" + "".join(f"resistor band={band} vint=0.6055 r_lp={25000 - 1250 * band}\n" for band in range(BANDS)) + """\
+capacitance c_main_pf=20.0 c_ripple_pf=0.8 ratio=25.0
+"""
+
+
+@pytest.mark.parametrize("first, last", [(104.0, 86.0), (86.0, 104.0)])
+def test_filter_figures_take_the_slowest_force(first, last):
+    figures = filter_figures(FILTER_LOG.format(first=first, last=last))
+    assert figures["force_resistance"] == pytest.approx(104e-9 / 20.8e-12, rel=1e-9)
+    assert figures["c_main"] == pytest.approx(20e-12) and figures["c_ripple"] == pytest.approx(0.8e-12)
+    assert figures["r_lp"][0] == pytest.approx(25000) and figures["r_lp"][7] == pytest.approx(16250)
+    assert figures["force_levels"] == pytest.approx([0.6004, 0.3505, 0.8504])
+    assert figures["stop_delay"] == pytest.approx(56.655e-9)
+    assert figures["discharge_time"] == pytest.approx(14.545e-9)
+
+
+def test_filter_figures_fail_without_the_capacitors():
+    text = FILTER_LOG.format(first=90.0, last=90.0)
+    with pytest.raises(FitError):
+        filter_figures(text.replace("capacitance", "capacitor"))
+
+
+def test_filter_figures_fail_on_a_garbled_value():
+    text = FILTER_LOG.format(first=90.0, last=90.0)
+    with pytest.raises(SimulationError):
+        filter_figures(text.replace("c_ripple_pf=0.8", "c_ripple_pf=0.8p"))
+
+
+def test_filter_figures_fail_on_a_missing_band():
+    text = FILTER_LOG.format(first=90.0, last=90.0)
+    with pytest.raises(FitError):
+        filter_figures(text.replace("resistor band=4", "resistor band=3"))
+
+
+def test_reset_pulse_is_the_mean_width_at_zero_lead():
+    text = "widths lead_ps=50 up_ps=260 dn_ps=200\nwidths lead_ps=0 up_ps=210 dn_ps=220\n"
+    assert reset_pulse(text) == pytest.approx(215e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["widths lead_ps=50 up_ps=260 dn_ps=200\n",
+                                  "widths lead_ps=0 up_ps=210 dn_ps=220\nwidths lead_ps=0 up_ps=211 dn_ps=220\n",
+                                  "widths lead_ps=0 up_ps=nan dn_ps=220\n",
+                                  "widths lead_ps=0 up_ps=-19833.3 dn_ps=-19826.9\n"])
+def test_reset_pulse_fails_without_exactly_one_finite_zero_lead_run(text):
+    with pytest.raises(FitError):
+        reset_pulse(text)
+
+
+def response_log(poles):
+    return "".join(f"response band={band} vc=0.6 pole_hz={pole} low_gain=0.15\n" for band, pole in enumerate(poles))
+
+
+@pytest.mark.parametrize("poles", [[2.7e8, 2.6e8, 2.5e8, 2.4e8, 2.3e8, 2.2e8, 2.1e8, 1.9e8],
+                                   [1.9e8, 2.1e8, 2.2e8, 2.3e8, 2.4e8, 2.5e8, 2.6e8, 2.7e8]])
+def test_converter_pole_is_the_lowest_band_in_either_order(poles):
+    assert converter_pole(response_log(poles)) == pytest.approx(1.9e8)
+
+
+@pytest.mark.parametrize("text", [response_log([2e8] * 7), response_log([2e8] * 7 + [-1.0]),
+                                  response_log([2e8] * 7 + ["nan"])])
+def test_converter_pole_fails_on_a_missing_or_bad_band(text):
+    with pytest.raises(FitError):
+        converter_pole(text)
