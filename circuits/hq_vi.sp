@@ -37,18 +37,19 @@ XMi2n band2b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ as XMi0n
 XMi2p band2b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMi0p
 
 * input filter
-* Filter V_C at about 150 MHz to cancel the zero that the vr node capacitance puts in the V_C to I_X response.
+* Filter V_C at about 250 MHz, between the vr zero of band 0 (200 MHz) and band 7 (380 MHz). A lower corner
+* cancels the band 0 zero but takes the band 7 bandwidth under 80 MHz at ss_hot.
 XRf vc vcf vss rppd w=1u l=50u $ 12.9 kOhm
-XCf vcf vss cap_cmim w=7u l=7u $ 75 fF
+XCf vcf vss cap_cmim w=5.7u l=5.7u $ 50 fF, corner about 250 MHz with XRf
 
 * amplifier, PMOS pair
 * Degenerate both pairs so that the local loop bandwidth moves less with I_X and temperature.
 XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=12 $ tail 1.5 I_X
 XMp1 na vr sp1 vdd sg13_lv_pmos w=8u l=0.15u $ input, wide for weak-inversion gm, short for speed
-XRp1 sp1 tp vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
+XRp1 sp1 tp vss rppd w=1u l=6u $ degeneration, 1.6 kOhm keeps 90 MHz at ss_hot with every pbias load
 XMp2 nb vcf sp2 vdd sg13_lv_pmos w=8u l=0.15u $ as XMp1, matched input pair
-XRp2 sp2 tp vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
-XCsp sp1 sp2 cap_cmim w=10u l=10u $ bypasses the degeneration above about 250 MHz for phase margin
+XRp2 sp2 tp vss rppd w=1u l=6u $ degeneration, as XRp1
+XCsp sp1 sp2 cap_cmim w=10u l=10u $ bypasses the degeneration above about 500 MHz for phase margin
 XMn3 na na vss vss sg13_lv_nmos w=1u l=0.3u $ mirror diode, long for matching
 XMn4 pbias na vss vss sg13_lv_nmos w=1u l=0.3u $ as XMn3, sinks the PMOS-pair current from pbias
 XMn5 nb nb vss vss sg13_lv_nmos w=1u l=0.3u $ as XMn3, diode of the folded branch
@@ -59,10 +60,10 @@ XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=2 $ I_X/4
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u $ tail mirror diode, same unit as XMtn
 XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ tail I_X/2
 XMn1 nc vr sn1 vss sg13_lv_nmos w=2u l=0.2u $ NMOS input, short for speed
-XRn1 sn1 tn vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
+XRn1 sn1 tn vss rppd w=1u l=6u $ degeneration, as XRp1
 XMn2 pbias vcf sn2 vss sg13_lv_nmos w=2u l=0.2u $ as XMn1, matched input pair
-XRn2 sn2 tn vss rppd w=1u l=12u $ degeneration, 3.2 kOhm
-XCsn sn1 sn2 cap_cmim w=7u l=7u $ bypasses the degeneration above about 300 MHz for phase margin
+XRn2 sn2 tn vss rppd w=1u l=6u $ degeneration, as XRp1
+XCsn sn1 sn2 cap_cmim w=7u l=7u $ bypasses the degeneration above about 600 MHz for phase margin
 XMp3 nc nc vdd vdd sg13_lv_pmos w=2u l=0.3u $ load mirror diode, long for matching
 XMp4 pbias nc vdd vdd sg13_lv_pmos w=2u l=0.3u $ as XMp3, sources the NMOS-pair current onto pbias
 
@@ -72,6 +73,17 @@ XMw su off vdd vdd sg13_lv_pmos w=0.5u l=12u $ weak pull-up, sets the floor
 XMsn su nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ sinks I_X
 XMst pbias su vss vss sg13_lv_nmos w=1u l=0.5u $ start-up pull-down on pbias, off once I_X is up
 XMsd su off vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds su low while off, nothing to overpower
+
+* ceiling on I_X
+* A half-size copy of I_X meets a fixed sink. Only its excess over the sink turns on XMck, which pulls nc and so
+* makes XMp4 lift pbias whatever the NMOS pair does. The sink sits about 1.3 times above the window-top current
+* of band 7, so the ceiling is idle inside the V_C window and holds the ring below the divider's limit at V_C = vdd.
+XRcr dtop cref vss rhigh w=0.5u l=40u $ about 150 kOhm, off with the force divider, tracks R_b across corners
+XMcr cref cref vss vss sg13_lv_nmos w=1u l=1u $ reference diode, long for matching to XMcs
+XMcs cx cref vss vss sg13_lv_nmos w=1u l=1u m=8 $ sink, 8 reference units, so the copy exceeds it above about 80 uA of I_X
+XMcc cx pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ copy of I_X/2, same unit as the master
+XMkd cx cx vss vss sg13_lv_nmos w=1u l=0.3u $ takes the excess, low impedance keeps the ceiling loop stable
+XMck nc cx vss vss sg13_lv_nmos w=1u l=0.3u m=12 $ 12 times the excess, enough to outpull the NMOS tail at the ceiling
 
 * turn-off
 XMdis pbias bias_dly vdd vdd sg13_lv_pmos w=4u l=0.13u $ turn-off pull-up, wide to lift the heavy pbias load fast
@@ -133,4 +145,6 @@ Cw_sh1 sh1 vss 2f $ wire estimate
 Cw_sl1 sl1 vss 2f $ wire estimate
 Cw_off off vss 2f $ wire estimate
 Cw_dtop dtop vss 2f $ wire estimate
+Cw_cref cref vss 2f $ wire estimate
+Cw_cx cx vss 2f $ wire estimate
 .ends hq_vi

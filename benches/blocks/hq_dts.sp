@@ -1,0 +1,110 @@
+* hq_dts: ring, converter and phase generator at one band and V_C
+.include corner.spice
+.include cells.spice
+
+.param band=7 vc=0.6 settle=12n stop=30n tmax=4p
+.param wave=1
+.include params.spice
+
+* band code bits
+.param bit0={band - 2*floor(band/2)}
+.param bit1={floor(band/2) - 2*floor(band/4)}
+.param bit2={floor(band/4)}
+
+* values the control section reads
+.csparam vdd={vdd}
+.csparam band={band}
+.csparam vc={vc}
+.csparam settle={settle}
+.csparam stop={stop}
+.csparam tmax={tmax}
+.csparam wave={wave}
+
+* supplies, the phase generator on its own source for its current
+Vdd vdd 0 {vdd}
+Vpg vddpg 0 {vdd}
+
+* V_C held, as the filter holds it
+Vvc vc 0 {vc}
+Cvint vint 0 20p
+
+* static inputs behind 1 kOhm
+Vb0 b0_src 0 {vdd*bit0}
+Rb0 b0_src b0 1k
+Vb1 b1_src 0 {vdd*bit1}
+Rb1 b1_src b1 1k
+Vb2 b2_src 0 {vdd*bit2}
+Rb2 b2_src b2 1k
+Vbias_en bias_en_src 0 {vdd}
+Rbias_en bias_en_src bias_en 1k
+Vgate_en gate_en_src 0 {vdd}
+Rgate_en gate_en_src gate_en 1k
+
+* converter, ring and phase generator as hq_core connects them
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd 0 hq_vi
+Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 hq_cco
+Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en bias_dly clk0 clk90 clk180 clk270 divclk vddpg 0 hq_phase_gen
+
+* replica of one converter tail at the same tbias, for its saturation voltage
+* The copy of tbias is a probe and loads nothing.
+Bcopy copy 0 V=v(xphase.tbias)
+XMrep rep copy vdd vdd sg13_lv_pmos w=4u l=0.3u m=12
+Vrep rep 0 0
+
+* next stages: the prescaler on the divider clock, 100 fF on each pin
+Xpre divclk 0 pclk vdd 0 hq_prescaler
+Cw_pclk pclk 0 10f
+Cload0 clk0 0 100f
+Cload90 clk90 0 100f
+Cload180 clk180 0 100f
+Cload270 clk270 0 100f
+
+* wire estimates between blocks
+Cw_vc vc 0 10f
+Cw_pbias pbias 0 10f
+Cw_bias_dly bias_dly 0 10f
+Cw_p1 p1 0 10f
+Cw_n1 n1 0 10f
+Cw_p2 p2 0 10f
+Cw_n2 n2 0 10f
+Cw_p3 p3 0 10f
+Cw_n3 n3 0 10f
+Cw_p4 p4 0 10f
+Cw_n4 n4 0 10f
+Cw_clk0 clk0 0 10f
+Cw_clk90 clk90 0 10f
+Cw_clk180 clk180 0 10f
+Cw_clk270 clk270 0 10f
+
+.ic v(p1)=0 v(n1)=0.8
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save @n.xmrep.nsg13_lv_pmos[vdss] i(vrep) v(xphase.xdts0.tail) v(p1) v(n1) v(p3) v(n3) v(clk0) v(clk90) v(clk180) v(clk270) v(divclk) i(vpg) v(xphase.ph0) v(xphase.ph90) v(xphase.ph180) v(xphase.ph270)
+tran 1p $&stop $&settle $&tmax
+
+* frequency and phase generator current over the window
+let half = vdd / 2
+meas tran first when v(divclk)=$&half rise=2
+meas tran last when v(divclk)=$&half rise=6
+let frequency = 4 / (last - first)
+meas tran supply avg i(vpg) from=$&first to=$&last
+let phase_current_ua = -supply * 1e6
+echo dts band=$&band vc=$&vc frequency=$&frequency phase_current_ua=$&phase_current_ua
+
+* current and saturation voltage of a converter tail at its bias
+meas tran tail_vdsat avg @n.xmrep.nsg13_lv_pmos[vdss] from=$&first to=$&last
+meas tran tail_supply avg i(vrep) from=$&first to=$&last
+let tail_current_ua = tail_supply * 1e6
+echo tail vdsat=$&tail_vdsat current_ua=$&tail_current_ua
+
+* waveforms for the quadrature, duty and tail measurements
+if wave > 0
+  wrdata dts.txt v(xphase.xdts0.tail) v(p1) v(n1) v(p3) v(n3) v(clk0) v(clk90) v(clk180) v(clk270) v(divclk) v(xphase.ph0) v(xphase.ph90) v(xphase.ph180) v(xphase.ph270)
+end
+rusage all
+.endc
+.end

@@ -1,0 +1,386 @@
+"""Converter transfer and ring tuning runs"""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from hq import measure, spice
+
+RING_DECK = spice.BLOCKS / "hq_cco.sp"
+CONVERTER_DECK = spice.BLOCKS / "hq_vi.sp"
+
+# points per ngspice run, and at most this many runs at once
+RING_BATCH = 6
+CONVERTER_BATCH = 24
+MAX_WORKERS = 2
+
+# ring run length, in periods of the expected frequency
+SETTLE_PERIODS = 3
+MEASURE_PERIODS = 4
+STEPS_PER_PERIOD = 30
+LONGEST_STEP = 100e-12
+SLOW_MARGIN = 0.75
+FAST_MARGIN = 1.3
+RETRY_SCALE = 0.5
+
+# ring frequency at a corner against typical, at the same V_C
+CORNER_SCALE = {"tt": 1.0, "ss_hot": 0.85, "ff_cold": 1.15}
+
+# divide check, timed after the ring and the divider have settled
+DIVIDE_SETTLE = 5e-9
+DIVIDE_PERIODS = 3
+DIVIDE_MARGIN = 0.85
+
+
+class ShortWindow(measure.MeasureError):
+    """Too few ring periods in a window; edges holds the ones found."""
+
+    def __init__(self, message, edges):
+        super().__init__(message)
+        self.edges = edges
+
+
+def band_bits(value):
+    if not 0 <= value <= 7:
+        raise ValueError(f"code {value} is outside 0 to 7")
+    return [(value >> index) & 1 for index in range(3)]
+
+
+def expected_frequency(corner, band, vc):
+    """Rough ring frequency at a static point, used only to size a run.
+
+    I_X follows V_C / R_b up to vdd - 0.2 V and then rises to the ceiling, about 1.4 times the
+    window-top current of band 7. The ring runs near 500 MHz at 30 uA with a log-log slope of 0.8.
+    """
+    resistance = 13.8e3 + 1.6e3 * (7 - band)
+    knee = corner.vdd - 0.2
+    current = max(min(vc, knee), 0.02) / resistance
+    if vc > knee:
+        ceiling = 1.4 * (corner.vdd - 0.35) / 13.8e3
+        share = min((vc - knee) / 0.15, 1.0)
+        current += share * max(ceiling - current, 0.0)
+    return CORNER_SCALE.get(corner.name, 1.0) * 500e6 * (current / 30e-6) ** 0.8
+
+
+def deck_body(path):
+    """Lines of a block deck ahead of its control section."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"missing block deck {path}")
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return lines[:index]
+    raise spice.SimulationError(f"{path.name} has no control section")
+
+
+def input_alters(vdd, band, vc):
+    return [f"alter vvc dc={vc:.6g}"] + [f"alter vb{index} dc={vdd * bit:.6g}" for index, bit in enumerate(band_bits(band))]
+
+
+def divide_alters(vdd, divide):
+    if not 8 <= divide <= 12:
+        raise ValueError(f"N = {divide} is outside 8 to 12")
+    return [f"alter vd{index} dc={vdd * bit:.6g}" for index, bit in enumerate(band_bits(divide - 8))]
+
+
+def split(items, size):
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+def run_batches(task, batches, workers):
+    """Run task(index, batch) on at most MAX_WORKERS threads and join the results in order."""
+    workers = max(1, min(workers, MAX_WORKERS))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(task, index, batch) for index, batch in enumerate(batches)]
+        results = [future.result() for future in futures]
+    return [item for batch in results for item in batch]
+
+
+# ring frequency
+
+def ring_timing(corner, band, vc, scale=1.0):
+    """Time step, settling time and stop time of one ring point."""
+    expected = scale * expected_frequency(corner, band, vc)
+    step = min(1.0 / (FAST_MARGIN * expected * STEPS_PER_PERIOD), LONGEST_STEP)
+    settle = SETTLE_PERIODS / expected
+    stop = settle + (MEASURE_PERIODS + 1.5) / (SLOW_MARGIN * expected)
+    return step, settle, stop
+
+
+def ring_deck(corner, points, scales):
+    lines = deck_body(RING_DECK) + [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+    for index, ((band, vc), scale) in enumerate(zip(points, scales)):
+        step, _, stop = ring_timing(corner, band, vc, scale)
+        lines += [
+            *input_alters(corner.vdd, band, vc),
+            "save v(p1) v(n1)",
+            f"tran {step:.4g} {stop:.4g}",
+            "let ring = v(p1) - v(n1)",
+            f"wrdata ring{index}.txt ring",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def ring_frequency(time, ring, settle, periods=MEASURE_PERIODS, hysteresis=0.1):
+    """Mean frequency of the differential ring signal over an even count of periods after settle.
+
+    The divider loads alternate ring periods unequally, so an odd count would carry half that step.
+    """
+    edges = measure.rising_edges(time, ring, 0.0, hysteresis)
+    edges = edges[edges >= settle]
+    count = edges.size - 1
+    count -= count % 2
+    if count < periods:
+        raise ShortWindow(f"{edges.size} ring edges after {settle * 1e9:.2f} ns, need {periods + 1}", edges)
+    return float(count / (edges[count] - edges[0]))
+
+
+def ring_batch(corner, folder, points, scales):
+    """One ngspice run over points; a point whose window was too short gives its ShortWindow."""
+    run_folder = spice.write_includes(corner, folder)
+    _, cpu = spice.run(("ring.sp", ring_deck(corner, points, scales)), run_folder)
+    found = []
+    for index, ((band, vc), scale) in enumerate(zip(points, scales)):
+        waves = measure.read_wrdata(run_folder / f"ring{index}.txt", ["ring"])
+        _, settle, _ = ring_timing(corner, band, vc, scale)
+        try:
+            found.append(ring_frequency(waves["time"], waves["ring"], settle, hysteresis=0.1 * corner.vdd))
+        except ShortWindow as error:
+            found.append(error)
+    return found, cpu
+
+
+def measure_frequencies(corner, folder, points, log=print, workers=MAX_WORKERS):
+    """Ring frequency at each (band, vc) point, with converter, phase generator and divider on the ring.
+
+    Returns (band, vc, frequency_hz) in the order given. A point whose ring ran too slow for its
+    window is run once more with a window sized for half the expected frequency.
+    """
+    points = [(int(band), float(vc)) for band, vc in points]
+    for band, _ in points:
+        band_bits(band)
+    if not points:
+        return []
+    folder = Path(folder)
+    batches = split(points, RING_BATCH)
+    log(f"ring frequencies at {corner.name}: {len(points)} points in {len(batches)} runs")
+
+    def task(index, batch):
+        found, cpu = ring_batch(corner, folder / f"ring{index:02d}", batch, [1.0] * len(batch))
+        short = [number for number, item in enumerate(found) if isinstance(item, ShortWindow)]
+        if short:
+            log(f"  run {index + 1}: {len(short)} points slower than expected, timing them again")
+            again = [batch[number] for number in short]
+            retry, more = ring_batch(corner, folder / f"ring{index:02d}_again", again, [RETRY_SCALE] * len(again))
+            cpu += more
+            for number, item in zip(short, retry):
+                if isinstance(item, ShortWindow):
+                    band, vc = batch[number]
+                    raise measure.MeasureError(f"band {band} at V_C {vc} V: {item}")
+                found[number] = item
+        rows = [(band, vc, frequency) for (band, vc), frequency in zip(batch, found)]
+        summary = ", ".join(f"b{band} {vc:.3f} V {frequency / 1e6:.1f} MHz" for band, vc, frequency in rows)
+        log(f"  run {index + 1} of {len(batches)} ({cpu:.0f} s CPU): {summary}")
+        return rows
+
+    return run_batches(task, batches, workers)
+
+
+# converter transfer
+
+def converter_deck(corner, points):
+    lines = deck_body(CONVERTER_DECK) + [".control", "set num_threads=1"]
+    for band, vc in points:
+        lines += [
+            *input_alters(corner.vdd, band, vc),
+            f"alter vprobe dc={min(vc, corner.vdd - 0.25):.6g}",
+            "op",
+            "let ix = 8*i(vprobe)",
+            "set ix_value = $&ix",
+            "ac dec 20 1e4 3e9",
+            "let gain = 8*mag(i(vprobe))",
+            "meas ac slope find gain at=1e4",
+            "meas ac peak max gain",
+            "let level = slope/sqrt(2)",
+            "meas ac pole when gain=$&level fall=1",
+            "let peaking = 20*log10(peak/slope)",
+            f"echo transfer band={band} vc={vc:.6g} ix=$ix_value slope=$&slope pole_hz=$&pole peaking_db=$&peaking",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def parse_transfer(log, points):
+    """The 'transfer' lines of a converter run, checked against the points asked for."""
+    rows = spice.values(log, "transfer")
+    if len(rows) != len(points):
+        raise spice.SimulationError(f"converter run gave {len(rows)} of {len(points)} points")
+    found = []
+    for (band, vc), row in zip(points, rows):
+        missing = [key for key in ("band", "vc", "ix", "slope", "pole_hz", "peaking_db") if key not in row]
+        if missing:
+            raise measure.MeasureError(f"converter point band {band}, {vc} V lacks {', '.join(missing)}")
+        if int(row["band"]) != band or not math.isclose(row["vc"], vc, abs_tol=1e-5):
+            raise measure.MeasureError(f"converter run answered band {row['band']:g}, {row['vc']} V for band {band}, {vc} V")
+        if not all(math.isfinite(row[key]) for key in row) or row["slope"] <= 0 or row["pole_hz"] <= 0:
+            raise measure.MeasureError(f"converter point band {band}, {vc} V gave {row}")
+        found.append({"band": band, "vc": vc, "ix": row["ix"], "slope": row["slope"],
+                      "pole_hz": row["pole_hz"], "peaking_db": row["peaking_db"]})
+    return found
+
+
+def converter_transfer(corner, folder, points, log=print, workers=MAX_WORKERS):
+    """I_X, dI_X/dV_C and the V_C to I_X -3 dB frequency at each (band, vc) point.
+
+    Ring, pump and phase generator load pbias as in hq_core. Returns one dict a point, in order.
+    """
+    points = [(int(band), float(vc)) for band, vc in points]
+    for band, _ in points:
+        band_bits(band)
+    if not points:
+        return []
+    folder = Path(folder)
+    batches = split(points, CONVERTER_BATCH)
+    log(f"converter transfer at {corner.name}: {len(points)} points in {len(batches)} runs")
+
+    def task(index, batch):
+        run_folder = spice.write_includes(corner, folder / f"transfer{index:02d}")
+        text, cpu = spice.run(("transfer.sp", converter_deck(corner, batch)), run_folder)
+        found = parse_transfer(text, batch)
+        lowest = min(item["pole_hz"] for item in found)
+        log(f"  run {index + 1} of {len(batches)} ({cpu:.0f} s CPU): {len(found)} points, lowest pole {lowest / 1e6:.1f} MHz")
+        return found
+
+    return run_batches(task, batches, workers)
+
+
+# divide check at a static ring point
+
+def divide_deck(corner, band, vc, divides, scale):
+    expected = scale * expected_frequency(corner, band, vc)
+    step = min(1.0 / (FAST_MARGIN * expected * STEPS_PER_PERIOD), LONGEST_STEP)
+    lines = deck_body(RING_DECK) + [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        *input_alters(corner.vdd, band, vc),
+    ]
+    for divide in divides:
+        stop = DIVIDE_SETTLE + (DIVIDE_PERIODS + 1.5) * divide / (DIVIDE_MARGIN * expected)
+        lines += [
+            *divide_alters(corner.vdd, divide),
+            "save v(p1) v(n1) v(fb)",
+            f"tran {step:.4g} {stop:.4g}",
+            "let ring = v(p1) - v(n1)",
+            "let feedback = v(fb)",
+            f"wrdata divide{divide}.txt ring feedback",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def divide_error_counts(ring_edges, fb_edges, divide, start, stop):
+    """Divide error over a settled window, in ring periods, and the fb periods seen.
+
+    Each fb period is timed in ring periods (rounded) and its distance from N is summed. A stretch
+    of N ring periods or more before the first or after the last fb edge counts as missing fb edges,
+    so a divider that stops gives an error and not an empty window.
+    """
+    ring = np.asarray(ring_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    ring = ring[(ring >= start) & (ring <= stop)]
+    fb = fb[(fb >= start) & (fb <= stop)]
+    if ring.size < 2 * divide + 1:
+        raise measure.MeasureError(f"{ring.size} ring edges in the window, need {2 * divide + 1}")
+    period = (ring[-1] - ring[0]) / (ring.size - 1)
+
+    marks = np.concatenate(([start], fb, [stop]))
+    errors = 0
+    for index in range(marks.size - 1):
+        periods = (marks[index + 1] - marks[index]) / period
+        if 0 < index < marks.size - 2:
+            errors += abs(int(round(periods)) - divide)
+        else:
+            errors += max(0, int(math.floor(periods)) - divide + 1)
+    return errors, max(fb.size - 1, 0)
+
+
+def divide_check(corner, folder, band=7, vc=None, divides=range(8, 13), log=print, workers=MAX_WORKERS):
+    """Divide error at each N with the ring held at one point (band 7 with V_C at vdd unless given).
+
+    Returns one dict per N with divide, errors (ring periods), fb_periods and frequency (Hz).
+    """
+    vc = corner.vdd if vc is None else float(vc)
+    divides = [int(divide) for divide in divides]
+    for divide in divides:
+        divide_alters(corner.vdd, divide)
+    folder = Path(folder)
+    batches = split(divides, math.ceil(len(divides) / max(1, min(workers, MAX_WORKERS))))
+    log(f"divide check at {corner.name}: band {band}, V_C {vc:.3f} V, N = {', '.join(map(str, divides))}")
+
+    def task(index, batch):
+        run_folder = spice.write_includes(corner, folder / f"divide{index:02d}")
+        _, cpu = spice.run(("divide.sp", divide_deck(corner, band, vc, batch, 1.0)), run_folder)
+        found = []
+        for divide in batch:
+            waves = measure.read_wrdata(run_folder / f"divide{divide}.txt", ["ring", "feedback"])
+            time = waves["time"]
+            ring = measure.rising_edges(time, waves["ring"], 0.0, 0.1 * corner.vdd)
+            feedback = measure.rising_edges(time, waves["feedback"], corner.vdd / 2, 0.1 * corner.vdd)
+            errors, periods = divide_error_counts(ring, feedback, divide, DIVIDE_SETTLE, time[-1])
+            inside = ring[ring >= DIVIDE_SETTLE]
+            frequency = float((inside.size - 1) / (inside[-1] - inside[0]))
+            found.append({"divide": divide, "errors": errors, "fb_periods": periods, "frequency": frequency})
+            log(f"  N = {divide}: ring at {frequency / 1e6:.1f} MHz, {periods} fb periods, {errors} counts of error")
+        log(f"  divide run {index + 1} of {len(batches)}: {cpu:.0f} s CPU")
+        return found
+
+    return run_batches(task, batches, workers)
+
+
+# range figures
+
+def band_overlap(spans, low=400e6, high=600e6):
+    """Least overlap of adjacent bands, in percent, over the pairs that reach into low to high.
+
+    spans maps each band to its frequencies at the two window ends. The overlap of two bands is
+    their shared span as a share of the narrower span.
+    """
+    bands = sorted(spans)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise measure.MeasureError(f"bands {bands} are not a run of two or more adjacent codes")
+    least = None
+    for lower, upper in zip(bands[:-1], bands[1:]):
+        (a_low, a_high), (b_low, b_high) = sorted(spans[lower]), sorted(spans[upper])
+        if not all(math.isfinite(value) for value in (a_low, a_high, b_low, b_high)):
+            raise measure.MeasureError(f"band {lower} or {upper} has no frequency")
+        if max(a_high, b_high) < low or min(a_low, b_low) > high:
+            continue
+        narrower = min(a_high - a_low, b_high - b_low)
+        if narrower <= 0:
+            raise measure.MeasureError(f"band {lower} or {upper} has no span")
+        shared = max(0.0, min(a_high, b_high) - max(a_low, b_low))
+        share = 100.0 * shared / narrower
+        least = share if least is None else min(least, share)
+    if least is None:
+        raise measure.MeasureError(f"no adjacent bands reach into {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
+    return least
+
+
+def worst_divide_error(results):
+    """Largest divide error over the N values of a divide check."""
+    if not results:
+        raise measure.MeasureError("no divide results")
+    return max(int(item["errors"]) for item in results)

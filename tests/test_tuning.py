@@ -1,0 +1,200 @@
+"""Known-answer tests of the tuning measurements"""
+
+import numpy as np
+import pytest
+
+from hq.measure import MeasureError
+from hq.spice import SimulationError
+from hq.tuning import (
+    ShortWindow,
+    band_overlap,
+    divide_error_counts,
+    parse_transfer,
+    ring_frequency,
+    worst_divide_error,
+)
+
+
+def ring_wave(periods, steps=50, amplitude=0.8):
+    """Differential ring signal whose successive periods are given, sampled evenly within each period."""
+    time, value, start = [], [], 0.0
+    for period in periods:
+        phase = np.arange(steps) / steps
+        time.append(start + phase * period)
+        value.append(amplitude * np.sin(2 * np.pi * phase))
+        start += period
+    return np.concatenate(time), np.concatenate(value)
+
+
+def edges(period, count, delay=0.0):
+    return delay + period * np.arange(count)
+
+
+# ring frequency
+
+def test_ring_frequency_of_a_steady_ring():
+    print("steady 523 MHz ring")
+    time, value = ring_wave([1 / 523e6] * 12)
+    assert ring_frequency(time, value, settle=2e-9) == pytest.approx(523e6, rel=1e-4)
+
+
+def test_ring_frequency_ignores_the_start_before_settle():
+    print("three slow periods, then 500 MHz")
+    time, value = ring_wave([4e-9] * 3 + [2e-9] * 10)
+    assert ring_frequency(time, value, settle=12e-9) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_ring_frequency_averages_alternating_periods_exactly():
+    print("periods alternating 1.9 and 2.1 ns")
+    time, value = ring_wave([1.9e-9, 2.1e-9] * 6)
+    assert ring_frequency(time, value, settle=0.5e-9) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_short_window_raises_with_the_edges_found():
+    print("two periods after settle, four asked for")
+    time, value = ring_wave([2e-9] * 4)
+    with pytest.raises(ShortWindow) as caught:
+        ring_frequency(time, value, settle=3e-9, periods=4)
+    assert caught.value.edges.size == 2
+
+
+def test_ring_frequency_rejects_unequal_arrays():
+    print("time and value of different lengths")
+    time, value = ring_wave([2e-9] * 8)
+    with pytest.raises(MeasureError):
+        ring_frequency(time[:-3], value, settle=1e-9)
+
+
+# divide error
+
+def test_divide_error_is_zero_for_exact_division():
+    print("fb every 10 ring periods, 0.4 ns late")
+    ring = edges(1e-9, 80)
+    fb = ring[::10] + 0.4e-9
+    errors, periods = divide_error_counts(ring, fb, 10, start=0.5e-9, stop=79.5e-9)
+    assert (errors, periods) == (0, 6)
+
+
+def test_divide_error_counts_a_wrong_modulus_once():
+    print("one fb period of 11 ring periods")
+    ring = edges(1e-9, 80)
+    fb = ring[[0, 10, 21, 31, 41, 51, 61, 71]] + 0.4e-9
+    errors, _ = divide_error_counts(ring, fb, 10, start=0.5e-9, stop=79.5e-9)
+    assert errors == 1
+
+
+def test_divide_error_counts_a_missing_fb_edge():
+    print("one fb edge missing, N = 12")
+    ring = edges(0.8e-9, 100)
+    fb = ring[[0, 12, 36, 48, 60, 72, 84, 96]] + 0.3e-9
+    errors, _ = divide_error_counts(ring, fb, 12, start=0.2e-9, stop=79e-9)
+    assert errors == 12
+
+
+def test_divide_error_counts_a_divider_that_stops():
+    print("fb stops after two periods")
+    ring = edges(1e-9, 80)
+    fb = ring[[0, 8, 16]] + 0.4e-9
+    errors, periods = divide_error_counts(ring, fb, 8, start=0.2e-9, stop=79.5e-9)
+    assert periods == 2
+    assert errors >= 50
+
+
+def test_divide_error_counts_no_fb_at_all():
+    print("no fb edge in the window")
+    ring = edges(1e-9, 80)
+    errors, periods = divide_error_counts(ring, np.array([]), 8, start=0.5e-9, stop=79.5e-9)
+    assert periods == 0
+    assert errors > 60
+
+
+def test_divide_error_with_ring_and_fb_swapped_fails():
+    print("ring and fb edge lists swapped")
+    ring = edges(1e-9, 80)
+    fb = ring[::10] + 0.4e-9
+    with pytest.raises(MeasureError):
+        divide_error_counts(fb, ring, 10, start=0.5e-9, stop=79.5e-9)
+
+
+def test_worst_divide_error_in_both_orders():
+    print("worst of 0 and 3 counts, both orders")
+    first = [{"divide": 8, "errors": 0}, {"divide": 12, "errors": 3}]
+    assert worst_divide_error(first) == 3
+    assert worst_divide_error(first[::-1]) == 3
+    with pytest.raises(MeasureError):
+        worst_divide_error([])
+
+
+# band overlap
+
+def test_band_overlap_of_two_bands():
+    print("300 to 500 and 400 to 700 MHz")
+    assert band_overlap({0: (300e6, 500e6), 1: (400e6, 700e6)}) == pytest.approx(50.0)
+
+
+def test_band_overlap_takes_the_least_pair_in_both_orders():
+    print("least pair first, then last")
+    spans = {0: (300e6, 500e6), 1: (480e6, 700e6), 2: (550e6, 750e6)}
+    assert band_overlap(spans) == pytest.approx(10.0)
+    reversed_spans = {0: (300e6, 500e6), 1: (350e6, 650e6), 2: (630e6, 830e6)}
+    assert band_overlap(reversed_spans) == pytest.approx(10.0)
+
+
+def test_band_overlap_of_a_gap_is_zero():
+    print("gap between 390 and 410 MHz")
+    assert band_overlap({0: (300e6, 390e6), 1: (410e6, 700e6)}) == 0.0
+
+
+def test_band_overlap_skips_pairs_outside_the_range():
+    print("first pair wholly below 400 MHz")
+    spans = {0: (200e6, 300e6), 1: (250e6, 350e6), 2: (340e6, 700e6)}
+    assert band_overlap(spans) == pytest.approx(10.0)
+
+
+def test_band_overlap_rejects_missing_and_garbled_bands():
+    print("band 1 missing, then a band with no frequency")
+    with pytest.raises(MeasureError):
+        band_overlap({0: (300e6, 500e6), 2: (400e6, 700e6)})
+    with pytest.raises(MeasureError):
+        band_overlap({0: (300e6, 500e6), 1: (float("nan"), 700e6)})
+
+
+# converter transfer lines
+
+LINES = [
+    "transfer band=0 vc=0.35 ix=1.3e-05 slope=3.7e-05 pole_hz=1.3e+08 peaking_db=0.1",
+    "transfer band=7 vc=0.79 ix=5.1e-05 slope=7.4e-05 pole_hz=9.2e+07 peaking_db=0",
+]
+POINTS = [(0, 0.35), (7, 0.79)]
+
+
+def test_transfer_lines_are_read_in_order():
+    print("two converter points")
+    rows = parse_transfer("\n".join(["noise"] + LINES), POINTS)
+    assert [row["band"] for row in rows] == [0, 7]
+    assert rows[1]["pole_hz"] == pytest.approx(92e6)
+    assert rows[0]["slope"] == pytest.approx(3.7e-5)
+
+
+def test_transfer_with_a_missing_line_fails():
+    print("one of two points missing")
+    with pytest.raises(SimulationError):
+        parse_transfer(LINES[0], POINTS)
+
+
+def test_transfer_with_a_garbled_value_fails():
+    print("pole_hz not a number")
+    with pytest.raises(SimulationError):
+        parse_transfer("\n".join([LINES[0], LINES[1].replace("9.2e+07", "abc")]), POINTS)
+
+
+def test_transfer_answering_another_point_fails():
+    print("points swapped")
+    with pytest.raises(MeasureError):
+        parse_transfer("\n".join(LINES[::-1]), POINTS)
+
+
+def test_transfer_with_a_negative_slope_fails():
+    print("slope of the wrong sign")
+    with pytest.raises(MeasureError):
+        parse_transfer("\n".join([LINES[0].replace("slope=3.7e-05", "slope=-3.7e-05"), LINES[1]]), POINTS)

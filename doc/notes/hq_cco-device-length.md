@@ -1,17 +1,25 @@
 # hq_cco: device length and mirror headroom
 
-Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_cco: f-I curve, headroom and start-up". That bench was run from a scratch folder and is not committed.
-
 ## What was seen
 
-With every ring device at 0.26 um (twice the minimum), the latch at half strength and eight loads of an early, lighter hq_dts, 600 MHz at ss_hot needed V(vr) of 0.92 to 0.96 V (main NMOS 2 and 4 um wide). That leaves 0.18 to 0.22 V across the mirror at vdd = 1.14 V, against the 0.25 V it needs to stay in saturation. A latch at 0.3 brought V(vr) down to 0.86 V, but a latch that weak holds the common-mode state (see the note on that state).
-
-Shortening the PMOS devices to 0.13 um brought V(vr) at the same point down to 0.74 V. A mismatch run (typical, ten seeds, ring devices only) then gave a quadrature spacing sigma of 0.74 degrees, of which the main PMOS devices alone gave 0.59 degrees, the main NMOS devices 0.38 degrees and each latch half about 0.11 degrees.
+With every ring device at 0.26 um (twice the minimum) and the latch at half strength, 600 MHz at ss_hot needed the ring supply vr within about 0.2 V of vdd, which is less than the 82-unit mirror needs to stay in saturation. A weaker latch lowered vr but held the common-mode state (see "hq_cco: latched common-mode state").
 
 ## Cause
 
-The PMOS devices carry the rising edges from a source at V(vr), so their drive sets the supply the ring needs at a given frequency. At 0.13 um the 2 nm length mismatch of the PMOS model is 1.5 % of the drive current.
+The PMOS devices carry the rising edges from a source at vr, so their drive sets the supply that the ring needs at a given frequency.
 
 ## Fix
 
-The main NMOS devices stay at 0.26 um. The main PMOS devices are 0.15 um and the latch PMOS devices 0.13 um. At ss_hot 600 MHz this gives V(vr) = 0.79 V, so 0.35 V across the mirror. The ring's own share of the spacing sigma was measured at 0.50 degrees with 0.18 um main PMOS devices and 0.74 degrees with 0.13 um. The 0.15 um case was not run on its own.
+The main NMOS devices stay at 0.26 um against flicker noise. The main PMOS devices are 0.15 um and the latch PMOS devices 0.13 um. The shorter PMOS devices cost matching, because the length mismatch of the PMOS model is a larger share of a short device. The quadrature bench's mismatch run covers that cost for the ring and phase generator together.
+
+## Check
+
+The figures below come from the schematic (kit models, estimated wire loads, no layout extracted), with `python3 benches/block.py hq_cco --corner CORNER --param band=7 --param vc=V`, which prints the ring frequency and the mean of vr over the timed window, run on 2026-12-20. V_C was set for about 600 MHz from the table in "hq_cco: frequency against V_C, ring supply and start-up".
+
+| Corner | V_C (V) | Frequency (MHz) | Mean vr (V) | vdd - vr (V) |
+|---|---|---|---|---|
+| tt | 0.515 | 581.4 | 0.723 | 0.477 |
+| ss_hot | 0.665 | 597.9 | 0.794 | 0.346 |
+| ff_cold | 0.440 | 590.7 | 0.667 | 0.593 |
+
+The 82-unit mirror keeps at least 0.34 V across it near 600 MHz at every corner.

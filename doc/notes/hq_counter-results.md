@@ -1,7 +1,5 @@
 # hq_counter: design
 
-Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the benches this note describes. Those benches were run from a scratch folder and are not committed.
-
 hq_counter is clocked by pclk from the prescaler and counts P = 4 prescaler cycles with a two-bit Johnson counter, states (b, a) = 00, 01, 11, 10. A Johnson counter has no unused state, so it needs no reset. fb is the flop output a, so it rises once every four pclk cycles, one flop delay after pclk.
 
 mc is high for the first S of the four states, which makes N = 2P + S ring cycles per fb period. A complex gate decodes mc for the next state from the state and the swallow count, and a third flop registers it. mc therefore settles one flop delay after pclk and has two ring periods before the prescaler samples it.
@@ -27,4 +25,4 @@ All flops and latches are static transmission-gate cells, so the counter keeps i
 
 A change of s that lands exactly on the latch closing can still be caught in some bits and not in others, which gives one fb period at another N. The logic writes a new N only before a recalibration with the gates closed, so one such period does no harm.
 
-The measured results are in "hq_divider: measured division".
+The counter is measured with the prescaler as one divider, through the deck `benches/blocks/hq_divider.sp`. The results are in "hq_divider: measured division".

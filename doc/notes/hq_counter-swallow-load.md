@@ -1,9 +1,17 @@
 # hq_counter: late swallow count and slow modulus control
 
-Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_counter: design". That bench was run from a scratch folder and is not committed.
+## What was seen
 
-The first counter decoded mc combinationally from the state and held s in latches open for the whole last state. Two faults showed up in the divider bench.
+The first counter decoded mc from the state alone and held s in latches that stayed open for the whole last state. Two faults showed up at ss_hot. A change of s that arrived shortly before the modulus decision edge gave one fb period that was neither the old N nor the new one. At the highest clock rates S = 1 divided by 8, because mc reached the prescaler too late.
 
-At ss_hot and 1.3 GHz, a change of s from 4 to 0 arrived 0.23 ns before the modulus decision edge, while the latches were still open. The decode settled after the prescaler had sampled mc, but the latches kept the new value, so one fb period had N = 9, neither the old 12 nor the new 8. The latches now open only while pclk is high in the last state, using the master nodes of the state flops so the gate cannot glitch, and they close a full ring period before the decision.
+## Cause
 
-At ss_hot and 1.6 GHz, S = 1 gave N = 8. From the decision edge, mc took 980 ps at 1.1 GHz (prescaler output 257 ps, counter flop 280 ps, decode 340 ps), which leaves too little of the two-period window above 1.4 GHz. The decode now works on the next state and a flop registers mc, which takes the decode out of that path. The divider now works to 2.0 GHz at ss_hot.
+The open latches passed the new s into the decode after the prescaler had already sampled mc for that cycle. In the slow case mc had to pass the prescaler output, a counter flop and the decode within two ring periods, and the decode was the slowest of the three.
+
+## Fix
+
+The latches open only while pclk is high in the last state, through a load gate that reads the master nodes of the state flops so that it cannot glitch, and they close a full ring period before the decision. The decode now works on the next state and a third flop registers mc, which takes the decode out of the critical path.
+
+## Check
+
+The deck `benches/blocks/hq_divider.sp` holds one N for each run, so it covers the second fault (see "hq_divider: measured division") but not a change of s in mid-run. A change of N is covered by the logic, which writes a new N only before a recalibration with the gates closed.

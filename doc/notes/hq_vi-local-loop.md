@@ -1,29 +1,35 @@
-# hq_vi: local loop bandwidth, phase margin and step response
+# hq_vi: local loop bandwidth with every pbias load
 
-Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_vi: measured transfer and enable timing". That bench was run from a scratch folder and is not committed.
+The converter's local loop runs from pbias through the master to vr and back through the amplifier. pbias is its dominant pole, so the loop's bandwidth falls as mirrors are added on pbias. The figure that the phase-locked loop sees is the -3 dB frequency of the V_C to I_X transfer, and it must stay at 70 MHz or more across the bands and the V_C window at every corner.
+
+Every figure below comes from the schematic (kit models, estimated wire loads, no layout extracted) through the deck `benches/blocks/hq_vi.sp`, run on 2026-12-20. The deck puts on pbias every block that hq_core puts there: hq_cco (82 units), hq_cp (8 units) and hq_phase_gen (4 units, the converter tails' own bias line in hq_dts_bias), with the divider on divclk and 10 fF of wire on each net between blocks. I_X is read as eight times the current of one master unit whose drain sits at V_C. One point is `python3 benches/block.py hq_vi --corner CORNER --param band=B --param vc=V`, and the grids below were run through `hq.tuning.converter_transfer`, which uses the same deck.
 
 ## What was seen
 
-With undegenerated pairs biased from I_X the local loop (broken at the gates of the two vr inputs) reached 68 MHz at slow-hot, band 0, V_C = 0.35 V, but 241 MHz with 41 degrees of phase margin at fast-cold, band 0, V_C = 0.6 V. Later, with the margin above 50 degrees everywhere, a 20 mV step on V_C still gave 13 to 43 % overshoot on I_X (measured as the current of an 8-unit copy of the master with its drain held at a fixed voltage).
+With the real loads in place of the 100 units of the earlier testbench, the V_C to I_X bandwidth at ss_hot fell to 58.3 MHz (band 7, V_C = 0.35 V) and 65.2 MHz (band 7, vdd - 0.35 V), under the 70 MHz floor. Band 0 and band 3 stayed above 74 MHz.
 
 ## Cause
 
-The second pole is the vr node, R_b times about 27 fF (master drain 12 fF, input gates, R_b). It sits near 200 MHz at band 0. The transconductance of pairs in weak inversion follows I_X and 1/T, so the loop gain spreads by almost 4 to 1 over the corners and the V_C window. The same vr capacitance also puts a zero at the vr pole into the V_C to I_X transfer, because the master current charges it before the current reaches R_b. The current therefore overshoots more than vr does.
+Two things set band 7 lowest. The master runs at the highest current there, so its gain into R_b is lowest. The input filter (12.9 kOhm and 75 fF, about 150 MHz) was placed to cancel the vr zero of band 0 (about 200 MHz), but the band 7 zero lies near 380 MHz, so in band 7 the filter pole stays in the transfer uncancelled.
 
-## Fix
+## Attempts and fix
 
-- Both input pairs are degenerated with 3.2 kOhm rppd and biased harder (PMOS tail 1.5 I_X, NMOS tail I_X/2), which halves the spread.
-- A cap_cmim between the two sources of each pair (100 fF and 75 fF) bypasses the degeneration above about 250 MHz. The phase it adds is largest at fast-cold, where the degeneration is deepest and the margin was lowest.
-- V_C reaches the amplifier through a 12.9 kOhm and 75 fF filter (about 160 MHz), which cancels the vr zero in the V_C to I_X response. The filter sits outside the local loop, so it does not change the loop margin. Its thermal noise is comparable to that of R_b and must be counted in the converter noise.
+| Change from the design before | Lowest -3 dB at ss_hot (MHz) |
+|---|---|
+| none | 58.3 |
+| tails raised from 1.5 I_X and I_X/2 to 2 I_X and I_X | 58.4 |
+| degeneration of both pairs halved to 1.6 kOhm | 77.2 |
+| degeneration halved and the filter capacitor cut to 50 fF, with the ceiling on I_X | 91.7 |
+| the same, after hq_phase_gen gained its bias line on pbias (design now) | 89.4 |
 
-## Results after the fix
+Raising the tails did nothing, because the PMOS tail is itself a mirror on pbias. The degeneration now gives way to the pair's own transconductance at a higher current, and the filter corner sits near 250 MHz, between the two vr zeros. The ceiling on I_X (see "hq_vi: ceiling on I_X near the top of V_C") adds four units on pbias, and so does the bias line of the converter tails. The first four rows were run before that bias line existed, when hq_phase_gen put nothing on pbias.
 
-The testbench loads pbias with 100 units (w=2u l=0.5u) plus 10 fF, and sweeps the three corners, bands 0, 3 and 7, and V_C = 0.35, 0.45, 0.55, 0.65, 0.75 V and vdd - 0.35 V.
+## Results
 
-| Corner | UGF (MHz) | Phase margin (deg) | V_C to I_X -3 dB (MHz) | Step overshoot, worst case run |
+| Corner | Band 0 (MHz) | Band 3 (MHz) | Band 7 (MHz) | Largest peaking (dB) |
 |---|---|---|---|---|
-| tt | 107 to 192 | 60 to 83 | 89 and above | 5.1 % (band 0, 0.45 V) |
-| ss_hot | 81 to 130 | 64 to 84 | 71 and above | 3.4 % (band 0, 0.6 V) |
-| ff_cold | 139 to 265 | 57 to 82 | 119 and above | 8.4 % (band 0, 0.45 V) |
+| tt | 174.6 to 274.1 | 160.7 to 262.1 | 123.5 to 198.7 | 1.9 (band 0, 0.65 V) |
+| ss_hot | 127.0 to 188.4 | 114.7 to 175.1 | 89.4 to 127.7 | 0.9 (band 0, 0.65 V) |
+| ff_cold | 230.4 to 366.3 | 217.5 to 357.4 | 167.8 to 288.0 | 2.9 (band 0, 0.65 V) |
 
-The step cases run were bands 0, 3 and 7 at 0.35 V, 0.45 V and 0.6 V, not the whole grid. The lowest converter bandwidth, 71 MHz, is at slow-hot, band 7, V_C = 0.35 V. Peaking of the V_C to I_X response is below 0.1 dB everywhere on the grid.
+Each range covers V_C = 0.35, 0.45, 0.55, 0.65, 0.75 V and vdd - 0.35 V. The lowest point at every corner is band 7 at one end of the window. The peaking is the band 0 vr zero, which the filter no longer cancels. It lies near 300 MHz, far above the phase-locked loop's few megahertz, so it was accepted.
