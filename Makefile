@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all loop test signoff pilot cases lock block clean
+.PHONY: all loop compare test signoff pilot cases lock block clean
 
 all: test
 
@@ -17,6 +17,10 @@ $(VENV)/ready: requirements.txt
 # closed loop at typical, N = 10, with the lock-transient plot
 loop: $(VENV)/ready
 	$(RUN) $(PY) benches/loop.py --corner tt --folder build/loop --plot doc/plots/lock_transient.png
+
+# model against transistors at N = 8 and 12, typical
+compare: $(VENV)/ready
+	$(RUN) $(PY) benches/loop.py --corner tt --folder build/compare --divide 8 --divide 12 --no-power
 
 # 100 ns of the whole deck, for its point count and CPU time
 pilot: $(VENV)/ready

@@ -2,8 +2,13 @@
 """Closed-loop bench of the whole core on transistors"""
 
 import argparse
+import multiprocessing
 import os
+import resource
 import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -12,6 +17,145 @@ from hq import loop, measure, spice  # noqa: E402
 
 STOP = 1.5e-6
 PILOT = 100e-9
+SPUR_CYCLES = 10
+POWER_DIVIDE = 12
+POWER_STOP = 0.5e-6
+POWER_SETTLE = 100e-9
+FAILURES = (spice.SimulationError, measure.MeasureError)
+
+
+def logger(tag):
+    def log(text):
+        print(f"[{tag}] {text}", flush=True)
+
+    return log
+
+
+def spent(started):
+    """CPU seconds of this process and its finished children, and wall seconds, since started."""
+    cpu = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+              for field in ("ru_utime", "ru_stime"))
+    return cpu - started[0], time.time() - started[1]
+
+
+def begin():
+    return spent((0.0, 0.0))
+
+
+def loop_part(corner, includes, folder, divide, stop, max_step, delay, preset=None):
+    started = begin()
+    log = logger(f"loop N={divide}")
+    if preset is None:
+        target = divide / loop.REFERENCE_PERIOD
+        log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
+        preset = loop.tune(corner, folder, target, log)
+        log(f"preset: band {preset.band}, V_C {preset.vc:.6f} V, {preset.frequency / 1e6:.2f} MHz")
+    else:
+        log(f"preset given: band {preset.band}, V_C {preset.vc:.6f} V")
+    run = loop.run_from_preset(corner, includes, folder, preset, divide, stop, delay, "loop", max_step=max_step, log=log)
+    cpu, wall = spent(started)
+    return {"run": run, "cpu": cpu, "wall": wall}
+
+
+def power_part(corner, includes, folder):
+    started = begin()
+    log = logger("power")
+    target = POWER_DIVIDE / loop.REFERENCE_PERIOD
+    log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
+    preset = loop.tune(corner, folder, target, log)
+    log(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
+
+    # start in lock, the buffered reference rising with the first fb edge and the pump already on
+    run = loop.run_from_preset(corner, includes, folder, preset, POWER_DIVIDE, POWER_STOP, 0.0, "power",
+                               waves=loop.POWER_WAVES, log=log)
+    cpu, wall = spent(started)
+    return {"run": run, "cpu": cpu, "wall": wall}
+
+
+def fit_part(corner, folder):
+    from hq import fit
+
+    started = begin()
+    parameters = fit.fit(corner, folder, log=logger("fit"))
+    parameters.save(Path(folder) / "parameters.json")
+    cpu, wall = spent(started)
+    return {"parameters": parameters, "cpu": cpu, "wall": wall}
+
+
+def power_figures(run, vdd):
+    """Core supply power averaged over whole reference periods after POWER_SETTLE."""
+    waves = measure.read_wrdata(run.waveform, loop.POWER_WAVES)
+    level, hysteresis = vdd / 2, 0.1 * vdd
+    reference = measure.rising_edges(waves["time"], waves["v(ref)"], level, hysteresis)
+    reference = reference[reference >= POWER_SETTLE]
+    if reference.size < 11:
+        raise measure.MeasureError(f"{reference.size} reference edges after {POWER_SETTLE * 1e9:.0f} ns, need 11")
+    start, stop = reference[0], reference[-1]
+
+    # the clock must run at N times the reference over the window
+    output = measure.rising_edges(waves["time"], waves["v(clk0)"], level, hysteresis)
+    ratio = measure.frequency_ratio(output, reference, reference.size - 1)
+    if abs(ratio / POWER_DIVIDE - 1) > 1e-3:
+        raise measure.MeasureError(f"the power run is not in lock: output at {ratio:.4f} times the reference")
+    feedback = measure.rising_edges(waves["time"], waves["v(fb)"], level, hysteresis)
+    errors = measure.phase_errors(reference, feedback, reference.size - 1)
+
+    current = -measure.window_average(waves["time"], waves["i(vdd_core)"], start, stop)
+    return {
+        "power_mw": vdd * current * 1e3,
+        "current_ma": current * 1e3,
+        "ratio": ratio,
+        "lock_error_ps": float(max(abs(errors))) * 1e12,
+        "periods": reference.size - 1,
+        "start": start,
+        "stop": stop,
+    }
+
+
+def suffix(divide):
+    return "" if divide == loop.N_DIVIDE else f"_n{divide}"
+
+
+def report_loop(name, result, corner, parameters, plot):
+    """Print the figures of one loop run, with the model beside it when parameters are given."""
+    run = result["run"]
+    figures = loop.loop_figures(run.waveform, corner.vdd, run.divide)
+    tag = suffix(run.divide)
+    print(f"{name}: mean phase error over the last ten cycles {figures['mean_error_ps']:.1f} ps (fb late is positive), "
+          f"final V_C {figures['vc_final']:.4f} V")
+    print(f"{name}: {result['cpu']:.0f} s CPU and {result['wall']:.0f} s wall with tuning, {run.points} time points")
+    print(f"cpu_s{tag} = {run.cpu:.0f}")
+    print(f"lock_error_ps{tag} = {figures['lock_error_ps']:.2f}")
+    print(f"ratio{tag} = {figures['ratio']:.5f}")
+
+    # reference spur at N = 10 only
+    if run.divide == loop.N_DIVIDE:
+        waves = figures["waves"]
+        spur = measure.reference_spur(waves["time"], waves["v(clk0)"], figures["reference"], run.divide,
+                                      SPUR_CYCLES, corner.vdd / 2, 0.1 * corner.vdd)
+        print(f"{name}: spurs over {spur['start'] * 1e9:.0f} to {spur['stop'] * 1e9:.0f} ns, "
+              f"{spur['lower_dbc']:.1f} dBc below and {spur['upper_dbc']:.1f} dBc above the carrier")
+        print(f"spur_dbc = {spur['spur_dbc']:.2f}")
+
+    # model from the same start, compared edge by edge
+    model = None
+    if parameters is not None:
+        record = figures["record"]
+        model = loop.model_record(parameters, run.preset.band, run.preset.vc, run.divide, record[0], record.size)
+        agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, model)
+        print(f"{name}: fitted bandwidth {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz on transistors, "
+              f"{agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model (damping "
+              f"{agreement['damping_transistors']:.2f} and {agreement['damping_model']:.2f}), "
+              f"step {record[0] * 1e12:.0f} ps over {record.size} edges")
+        print(f"model_bandwidth_pct{tag} = {agreement['bandwidth_pct']:.2f}")
+        print(f"model_edge_pct{tag} = {agreement['edge_pct']:.2f}")
+        print(f"model_error_pct{tag} = {agreement['model_error_pct']:.2f}")
+
+    if plot:
+        from hq import plots
+
+        plots.lock_transient(figures, corner, run, plot, model)
+        print(f"{name}: plot written to {plot}")
 
 
 def main():
@@ -19,40 +163,102 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/loop", help="run folder when run outside sign-off")
     parser.add_argument("--stop", type=float, default=STOP, help="length of the loop run in seconds")
+    parser.add_argument("--divide", type=int, action="append", help="N of a loop run (repeat for more runs; default 10)")
+    parser.add_argument("--max-step", type=float, default=loop.MAX_STEP, help="largest time step of the loop runs")
+    parser.add_argument("--no-power", action="store_true", help="leave out the power run at N = 12")
+    parser.add_argument("--no-model", action="store_true", help="leave out the fit and the model comparison")
+    parser.add_argument("--jobs", type=int, help="parts run at once (default: every part)")
+    parser.add_argument("--preset", help="band and V_C to start the loop runs from, as 3,0.6025, in place of tuning")
+    parser.add_argument("--in-lock", action="store_true", help="start the loop runs with the reference on the first fb edge")
     parser.add_argument("--pilot", action="store_true", help="time a 100 ns run of the whole deck and stop")
-    parser.add_argument("--plot", help="write a lock-transient PNG here")
+    parser.add_argument("--plot", help="write a lock-transient PNG of the first loop run here")
     arguments = parser.parse_args()
 
+    started = begin()
     folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_from_environment(folder, arguments.corner)
     includes = spice.cell_includes(corner)
-    print(f"loop bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}")
+    divides = arguments.divide or [loop.N_DIVIDE]
+    delay = 0.0 if arguments.in_lock else loop.REFERENCE_DELAY
+    preset = None
+    if arguments.preset:
+        band, vc = arguments.preset.split(",")
+        preset = loop.Preset(int(band), float(vc), float("nan"), [])
+    print(f"loop bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}", flush=True)
 
-    stop = PILOT if arguments.pilot else arguments.stop
-    preset, cpu, points = loop.closed_loop(corner, includes, folder, stop)
+    # a pilot is one short loop run
     if arguments.pilot:
-        print(f"pilot_cpu_s = {cpu:.1f}")
-        print(f"pilot_points = {points}")
+        result = loop_part(corner, includes, folder / "pilot", divides[0], PILOT, arguments.max_step, delay, preset)
+        print(f"pilot_cpu_s = {result['run'].cpu:.1f}")
+        print(f"pilot_points = {result['run'].points}")
         return 0
 
-    figures = loop.loop_figures(folder / "loop.txt", corner.vdd)
-    print(f"mean phase error over the last ten cycles: {figures['mean_error_ps']:.1f} ps (fb late is positive)")
-    print(f"final V_C: {figures['vc_final']:.4f} V")
-    if arguments.plot:
-        from hq import plots
+    # list the parts; a start in lock has no phase step to compare
+    jobs = {}
+    for divide in divides:
+        jobs[f"loop N={divide}"] = (loop_part, corner, includes, folder / f"loop_n{divide}", divide, arguments.stop,
+                                    arguments.max_step, delay, preset)
+    if not (arguments.no_model or arguments.in_lock):
+        jobs["fit"] = (fit_part, corner, folder / "fit")
+    if corner.name == "tt" and not arguments.no_power:
+        jobs["power"] = (power_part, corner, includes, folder / "power")
 
-        plots.lock_transient(figures, corner, preset, arguments.plot)
-        print(f"plot written to {arguments.plot}")
-    print(f"cpu_s = {cpu:.0f}")
-    print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
-    print(f"ratio = {figures['ratio']:.5f}")
+    # run them side by side, each ngspice run on one thread
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=arguments.jobs or len(jobs), mp_context=context) as pool:
+        parts = {name: pool.submit(*job) for name, job in jobs.items()}
+        results, failed = {}, []
+        for name, future in parts.items():
+            try:
+                results[name] = future.result()
+            except Exception as error:
+                failed.append(name)
+                print(f"{name} failed: {error}", file=sys.stderr)
+                if not isinstance(error, FAILURES):
+                    traceback.print_exception(error, file=sys.stderr)
+
+    # figures of every part that ran
+    parameters = None
+    if "fit" in results:
+        parameters = results["fit"]["parameters"]
+        print(f"fit: {results['fit']['cpu']:.0f} s CPU and {results['fit']['wall']:.0f} s wall")
+        print(f"fit_cpu_s = {results['fit']['cpu']:.0f}")
+    for index, divide in enumerate(divides):
+        name = f"loop N={divide}"
+        if name not in results:
+            continue
+        try:
+            report_loop(name, results[name], corner, parameters, arguments.plot if index == 0 else None)
+        except Exception as error:
+            failed.append(f"{name} figures")
+            print(f"{name} figures failed: {error}", file=sys.stderr)
+            if not isinstance(error, FAILURES):
+                traceback.print_exception(error, file=sys.stderr)
+    if "power" in results:
+        try:
+            power = power_figures(results["power"]["run"], corner.vdd)
+            print(f"power: {results['power']['cpu']:.0f} s CPU and {results['power']['wall']:.0f} s wall, "
+                  f"{power['current_ma']:.3f} mA from the core supply over {power['periods']} reference periods, "
+                  f"output {power['ratio']:.5f} times the reference, phase error within {power['lock_error_ps']:.1f} ps")
+            print(f"power_cpu_s = {results['power']['cpu']:.0f}")
+            print(f"power_mw = {power['power_mw']:.3f}")
+        except FAILURES as error:
+            failed.append("power figures")
+            print(f"power figures failed: {error}", file=sys.stderr)
+
+    cpu, wall = spent(started)
+    print(f"bench: {cpu:.0f} s CPU in all, {wall:.0f} s wall")
+    print(f"wall_s = {wall:.0f}")
+    if failed:
+        print(f"loop bench failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except FAILURES as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

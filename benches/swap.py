@@ -36,8 +36,8 @@ def main():
     includes += [f".include {divider}"] + [f".include {spice.CIRCUITS / f'{parent}.sp'}" for parent in parents]
     print(f"transistor cells: {', '.join(real) or 'none'}")
 
-    loop.closed_loop(corner, includes, folder, arguments.stop)
-    figures = loop.loop_figures(folder / "loop.txt", corner.vdd)
+    run = loop.closed_loop(corner, includes, folder, arguments.stop)
+    figures = loop.loop_figures(run.waveform, corner.vdd)
     print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
     print(f"mean_error_ps = {figures['mean_error_ps']:.2f}")
     print(f"ratio = {figures['ratio']:.5f}")

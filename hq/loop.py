@@ -1,4 +1,4 @@
-"""Tuning and closed-loop decks of the whole core"""
+"""Closed-loop decks of the whole core"""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +16,11 @@ PUMP_LEAD = 2e-9
 EDGE = 100e-12
 CLOCK_LOAD = "100f"
 PRESET_STEPS = 4
+# A 40 ps step moved the settled phase error by tens of ps and the spur by several dB against 5 ps runs.
+MAX_STEP = 20e-12
+
+LOOP_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"]
+POWER_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "i(vdd_core)"]
 
 
 @dataclass
@@ -24,6 +29,21 @@ class Preset:
     vc: float
     frequency: float
     table: list
+
+
+@dataclass
+class Run:
+    """One transistor run from a preset: where it started and what it cost."""
+
+    preset: Preset
+    divide: int
+    first_edge: float
+    reference_start: float
+    pump_on: float
+    stop: float
+    waveform: Path
+    cpu: float
+    points: int | None
 
 
 def bits(value, count):
@@ -48,99 +68,41 @@ def pump_enable(vdd, pump_on):
     return [source, "Rpump_en pump_en_src pump_en 1k"]
 
 
-def tuning_deck(corner, includes, points, settle=10e-9, span=25e-9, periods=6):
-    """Converter and ring with their eight DTS loads and V_C from the bench; one transient per point."""
-    vdd = corner.vdd
-    converters = [("p1", "n1"), ("n1", "p1"), ("p3", "n3"), ("n3", "p3"), ("p2", "n2"), ("n2", "p2"), ("p4", "n4"), ("n4", "p4")]
-    lines = [
-        "* hadal-quad tuning: converter and ring with their loads",
-        f".include {corner.header}",
-        *includes,
-        f"Vdd vdd 0 {vdd}",
-        "Vvc vc 0 0.6",
-        *static_inputs(vdd, {"b0": 0, "b1": 0, "b2": 0, "bias_en": 1}),
-        "Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd 0 hq_vi",
-        "Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 hq_cco",
-        "Cvint vint 0 20p",
-        *[f"Cw_{net} {net} 0 10f" for net in ["vc", "pbias", "p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]],
-    ]
-    # each DTS drives a kit inverter, standing in for its gate or prescaler input
-    for index, (plus, minus) in enumerate(converters):
-        lines += [
-            f"Xdts{index} {plus} {minus} pbias dts{index} vdd 0 hq_dts",
-            f"Cw_dts{index} dts{index} 0 10f",
-            f"Xload{index} load{index} dts{index} vdd 0 sg13g2_inv_1",
-        ]
-    lines += [
-        ".ic v(p1)=0 v(n1)=0.8",
-        ".control",
-        "set num_threads=1",
-    ]
-    stop = settle + span
-    for index, (band, vc) in enumerate(points):
-        band_bits = bits(band, 3)
-        lines += [
-            f"alter Vb0 dc={vdd * band_bits[0]}",
-            f"alter Vb1 dc={vdd * band_bits[1]}",
-            f"alter Vb2 dc={vdd * band_bits[2]}",
-            f"alter Vvc dc={vc}",
-            f"tran 5p {stop:.4g} 0 20p",
-        ]
-        # time the divider clock's DTS over a few periods after the settling time
-        lines += [
-            f"meas tran start{index} when v(dts4)={vdd / 2} rise=1 from={settle:.4g}",
-            f"meas tran stop{index} when v(dts4)={vdd / 2} rise={periods + 1} from={settle:.4g}",
-            f"let frequency{index} = {periods} / (stop{index} - start{index})",
-            f"echo tune band={band} vc={vc:.5f} frequency=$&frequency{index}",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def tune(corner, includes, folder, log=print):
+def tune(corner, folder, target=TARGET, log=print):
     """Band whose frequency at V_mid is nearest the target, then V_C for the target."""
+    from hq.tuning import measure_frequencies
+
     vmid = corner.vdd / 2
-    table = []
+    folder = Path(folder)
 
     # count every band at V_mid, as the band search does
-    deck = tuning_deck(corner, includes, [(band, vmid) for band in range(8)])
-    text, cpu = spice.run(("tune_bands.sp", deck), folder)
-    rows = spice.values(text, "tune")
-    if len(rows) != 8:
-        raise spice.SimulationError(f"tuning gave {len(rows)} of 8 band frequencies")
-    for row in rows:
-        log(f"  band {int(row['band'])} at V_C {row['vc']:.3f} V runs at {row['frequency'] / 1e6:.1f} MHz")
-        table.append((int(row["band"]), row["vc"], row["frequency"]))
-    band = min(rows, key=lambda row: abs(row["frequency"] - TARGET))
-    chosen = int(band["band"])
-    log(f"  band {chosen} chosen ({cpu:.0f} s CPU)")
+    table = measure_frequencies(corner, folder / "tune_bands", [(band, vmid) for band in range(8)], log)
+    chosen, _, frequency = min(table, key=lambda row: abs(row[2] - target))
+    log(f"band {chosen} chosen, {frequency / 1e6:.1f} MHz at V_mid")
 
     # secant steps on V_C within the chosen band
-    low, high = (vmid, band["frequency"]), None
-    second = vmid + (0.1 if band["frequency"] < TARGET else -0.1)
+    low, high = (vmid, frequency), None
+    second = vmid + (0.1 if frequency < target else -0.1)
     for step in range(PRESET_STEPS):
-        vc = second if high is None else low[0] + (TARGET - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
+        vc = second if high is None else low[0] + (target - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
         vc = float(np.clip(vc, 0.05, corner.vdd - 0.05))
-        deck = tuning_deck(corner, includes, [(chosen, vc)])
-        text, _ = spice.run((f"tune_vc{step}.sp", deck), folder)
-        rows = spice.values(text, "tune")
-        if len(rows) != 1:
-            raise spice.SimulationError("tuning step gave no frequency")
-        frequency = rows[0]["frequency"]
+        [(_, _, frequency)] = measure_frequencies(corner, folder / f"tune_vc{step}", [(chosen, vc)], log)
         table.append((chosen, vc, frequency))
-        log(f"  V_C {vc:.4f} V gives {frequency / 1e6:.2f} MHz")
+        log(f"V_C {vc:.4f} V gives {frequency / 1e6:.2f} MHz")
         if high is not None:
             low = high
         high = (vc, frequency)
-        if abs(frequency - TARGET) < 0.002 * TARGET:
+        if abs(frequency - target) < 0.002 * target:
             break
     return Preset(chosen, high[0], high[1], table)
 
 
-def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=N_DIVIDE, pump_on=None):
+def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=N_DIVIDE, pump_on=None,
+              waves=LOOP_WAVES, max_step=MAX_STEP):
     """The whole core from a preset band and V_C, with the reference starting at reference_start.
 
     pump_en rises at pump_on; with None it stays low, and the PFD is held cleared.
+    The core has a supply of its own (vdd_core), so its current leaves out the bench's kit cells.
     """
     vdd = corner.vdd
     band_bits = bits(preset.band, 3)
@@ -151,16 +113,18 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
         "bias_en": 1, "force0": 0, "force1": 0, "gate_en": 1,
     }
     half = REFERENCE_PERIOD / 2 - EDGE
+    names = " ".join(waves)
     lines = [
         "* hadal-quad closed loop",
         f".include {corner.header}",
         *includes,
         f"Vdd vdd 0 {vdd}",
+        f"Vdd_core vdd_core 0 {vdd}",
         f"Vref ref_src 0 PULSE(0 {vdd} {reference_start:.6g} {EDGE} {EDGE} {half:.6g} {REFERENCE_PERIOD})",
         "Xref_buffer ref ref_src vdd 0 sg13g2_buf_2",
         *static_inputs(vdd, inputs),
         *pump_enable(vdd, pump_on),
-        "Xcore ref b0 b1 b2 d0 d1 d2 bias_en force0 force1 pump_en gate_en clk0 clk90 clk180 clk270 fb dn vdd 0 hq_core",
+        "Xcore ref b0 b1 b2 d0 d1 d2 bias_en force0 force1 pump_en gate_en clk0 clk90 clk180 clk270 fb dn vdd_core 0 hq_core",
         *[f"Cload_{clock} {clock} 0 {CLOCK_LOAD}" for clock in ["clk0", "clk90", "clk180", "clk270"]],
         "Xfb_load fb_load fb vdd 0 sg13g2_inv_1",
         "Xdn_load dn_load dn vdd 0 sg13g2_inv_1",
@@ -170,9 +134,9 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "save v(ref) v(fb) v(clk0) v(xcore.vc)",
-        f"tran 5p {stop:.6g} 0 40p",
-        f"wrdata {waveform} v(ref) v(fb) v(clk0) v(xcore.vc)",
+        f"save {names}",
+        f"tran 5p {stop:.6g} 0 {max_step:.3g}",
+        f"wrdata {waveform} {names}",
         "rusage all",
         ".endc",
         ".end",
@@ -180,47 +144,57 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
     return "\n".join(lines) + "\n"
 
 
-WAVE_NAMES = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"]
+def first_feedback_edge(corner, includes, preset, folder, divide=N_DIVIDE, max_step=MAX_STEP, after=5e-9, stop=40e-9):
+    """First fb rising edge from the preset with the pump off, and the delay of the reference buffer.
 
-
-def first_feedback_edge(corner, includes, preset, folder, after=5e-9, stop=40e-9):
-    """Time of the first fb rising edge from the preset, with no reference edge and the pump off."""
-    deck = loop_deck(corner, includes, preset, stop, reference_start=1e-6, waveform="loop_start.txt")
-    spice.run(("loop_start.sp", deck), folder)
-    waves = measure.read_wrdata(Path(folder) / "loop_start.txt", WAVE_NAMES)
-    edges = measure.rising_edges(waves["time"], waves["v(fb)"], corner.vdd / 2, 0.1 * corner.vdd)
+    One reference edge at 2 ns times the buffer; it reaches a PFD that pump_en holds cleared,
+    so it leaves the fb edge where it is.
+    """
+    name, probe = f"loop_start_n{divide}", 2e-9
+    deck = loop_deck(corner, includes, preset, stop, probe, f"{name}.txt", divide, max_step=max_step)
+    spice.run((f"{name}.sp", deck), folder)
+    waves = measure.read_wrdata(Path(folder) / f"{name}.txt", LOOP_WAVES)
+    level, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
+    edges = measure.rising_edges(waves["time"], waves["v(fb)"], level, hysteresis)
     edges = edges[edges > after]
     if edges.size == 0:
         raise measure.MeasureError(f"no fb edge within {stop * 1e9:.0f} ns of the preset")
-    return float(edges[0])
+    reference = measure.rising_edges(waves["time"], waves["v(ref)"], level, hysteresis)
+    if reference.size == 0:
+        raise measure.MeasureError("no reference edge in the first-edge run")
+    return float(edges[0]), float(reference[0] - probe - EDGE / 2)
 
 
-def closed_loop(corner, includes, folder, stop, log=print):
-    """Tune, find the first fb edge, then run the whole core for stop into loop.txt.
+def run_from_preset(corner, includes, folder, preset, divide, stop, delay, name, waves=LOOP_WAVES, max_step=MAX_STEP,
+                    log=print):
+    """Run the whole core from a preset, the buffered reference rising `delay` after the first fb edge.
 
-    The reference starts REFERENCE_DELAY after the first fb edge, and the pump (with the PFD)
-    is enabled PUMP_LEAD before it, so the PFD starts cleared. Returns the preset, the loop
-    run's CPU seconds and its time points.
+    The pump (with the PFD) is enabled PUMP_LEAD before that fb edge, so the PFD starts cleared.
     """
-    log("measuring the converter and ring")
-    preset = tune(corner, includes, folder, log)
-    log(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
+    first, buffer = first_feedback_edge(corner, includes, preset, folder, divide, max_step)
+    start, pump_on = first + delay - EDGE / 2 - buffer, first - PUMP_LEAD
+    log(f"first fb edge at {first * 1e9:.3f} ns, reference buffer {buffer * 1e12:.0f} ps, "
+        f"reference source starts at {start * 1e9:.3f} ns, pump enabled at {pump_on * 1e9:.3f} ns")
 
-    first = first_feedback_edge(corner, includes, preset, folder)
-    start, pump_on = first + REFERENCE_DELAY, first - PUMP_LEAD
-    log(f"first fb edge at {first * 1e9:.3f} ns, reference starts at {start * 1e9:.3f} ns")
-    log(f"pump enabled at {pump_on * 1e9:.3f} ns")
-
-    deck = loop_deck(corner, includes, preset, stop, start, "loop.txt", pump_on=pump_on)
-    log(f"running the whole core for {stop * 1e6:.2f} us")
-    text, cpu = spice.run(("loop.sp", deck), folder)
+    deck = loop_deck(corner, includes, preset, stop, start, f"{name}.txt", divide, pump_on, waves, max_step)
+    log(f"running the whole core at N = {divide} for {stop * 1e6:.2f} us")
+    text, cpu = spice.run((f"{name}.sp", deck), folder)
     points = transient_points(text)
-    log(f"loop run: {cpu:.0f} s CPU, {points} time points")
-    return preset, cpu, points
+    log(f"{name} run: {cpu:.0f} s CPU, {points} time points")
+    return Run(preset, divide, first, start, pump_on, stop, Path(folder) / f"{name}.txt", cpu, points)
+
+
+def closed_loop(corner, includes, folder, stop, divide=N_DIVIDE, target=None, log=print):
+    """Tune for divide times the reference, then run the whole core from a phase step into loop.txt."""
+    target = target or divide / REFERENCE_PERIOD
+    log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
+    preset = tune(corner, folder, target, log)
+    log(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
+    return run_from_preset(corner, includes, folder, preset, divide, stop, REFERENCE_DELAY, "loop", log=log)
 
 
 def transient_points(log):
-    """Accepted time points that ngspice's rusage reports."""
+    """Time points of the transient, accepted and rejected, as ngspice's rusage reports them."""
     for line in log.splitlines():
         if "Transient timepoints" in line or "tranpoints" in line.lower():
             try:
@@ -230,9 +204,9 @@ def transient_points(log):
     return None
 
 
-def loop_figures(waveform, vdd, cycles=10):
-    """Lock error, frequency ratio and final V_C of a loop run."""
-    waves = measure.read_wrdata(waveform, WAVE_NAMES)
+def loop_figures(waveform, vdd, divide=N_DIVIDE, cycles=10):
+    """Lock error, frequency ratio, phase record and final V_C of a loop run."""
+    waves = measure.read_wrdata(waveform, LOOP_WAVES)
     time = waves["time"]
     level, hysteresis = vdd / 2, 0.1 * vdd
     reference = measure.rising_edges(time, waves["v(ref)"], level, hysteresis)
@@ -246,5 +220,42 @@ def loop_figures(waveform, vdd, cycles=10):
         "vc_final": float(waves["v(xcore.vc)"][-1]),
         "reference": reference,
         "feedback": feedback,
+        "record": measure.phase_record(reference, feedback),
         "waves": waves,
     }
+
+
+def model_record(parameters, band, vc, divide, step, edges):
+    """Phase record of the model started as a transistor run is: same band, V_C, step and pump timing.
+
+    step is the first fb minus ref time of the transistor run (negative with the reference late).
+    """
+    from hq.model import Loop
+
+    def fresh():
+        model = Loop(parameters, divide=divide, band=band, vc=vc)
+        model.set_inputs(pump_en=0, vc_force=0, bias_en=1)
+        return model
+
+    # find the model's first fb edge with the pump off
+    probe, first = fresh(), None
+    while first is None:
+        time = probe.next_event()
+        if time > 1e-6:
+            raise measure.MeasureError("the model gives no fb edge within 1 us of its start")
+        first = next((when for when, signal, level in probe.advance(time) if signal == "fb" and level), None)
+
+    # rerun with the pump on PUMP_LEAD before that edge and the reference step behind it
+    model, feedback = fresh(), []
+
+    def keep(events):
+        feedback.extend(when for when, signal, level in events if signal == "fb" and level)
+
+    keep(model.advance(first - PUMP_LEAD))
+    keep(model.set_inputs(pump_en=1))
+    reference = first - step + REFERENCE_PERIOD * np.arange(edges)
+    for edge in reference:
+        keep(model.advance(edge))
+        keep(model.reference_rise())
+    keep(model.advance(reference[-1] + REFERENCE_PERIOD / 2))
+    return measure.phase_record(reference, np.array(feedback))

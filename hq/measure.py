@@ -133,3 +133,200 @@ def phase_errors(reference, feedback, cycles=10):
 def lock_error(reference, feedback, cycles=10):
     """Largest magnitude of the phase error over the last `cycles` reference edges."""
     return float(np.max(np.abs(phase_errors(reference, feedback, cycles))))
+
+
+def phase_record(reference, feedback):
+    """Feedback minus reference edge time at every reference edge, nearest fb edge within half a period."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2:
+        raise MeasureError("a phase record needs two reference edges or more")
+    if feedback.size == 0:
+        raise MeasureError("no feedback edges")
+    half_period = mean_period(reference) / 2
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+    errors = nearest - reference
+    missing = np.flatnonzero(np.abs(errors) > half_period)
+    if missing.size:
+        raise MeasureError(f"no feedback edge within half a period of the reference edge at {reference[missing[0]]:.4g} s")
+    return errors
+
+
+# spectrum of a sampled waveform
+
+def _segments(time, value, start, stop):
+    """The piecewise-linear waveform cut to [start, stop], with time counted from start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two points or more")
+    if not stop > start:
+        raise MeasureError("empty window")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    cut_time = np.concatenate([[start], time[inside], [stop]]) - start
+    cut_value = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return cut_time, cut_value
+
+
+def _transform(time, value, omega):
+    """Exact integral of value * exp(-j omega t) over a piecewise-linear waveform."""
+    step = np.diff(time)
+    slope = np.diff(value) / step
+    turn = np.exp(-1j * omega * time)
+    ends = 1j * (value[-1] * turn[-1] - value[0] * turn[0]) / omega
+    # exp(-j w t1) - exp(-j w t0), written so short segments keep their precision
+    change = -2j * np.sin(omega * step / 2) * np.exp(-1j * omega * (time[:-1] + step / 2))
+    return ends + np.sum(slope * change) / omega**2
+
+
+def windowed_amplitude(time, value, frequency, start, stop):
+    """Amplitude of the tone at frequency in value over [start, stop], through a Hann window.
+
+    A sine of amplitude A centred on a bin of the window reads exactly A.
+    """
+    cut_time, cut_value = _segments(time, value, start, stop)
+    span = stop - start
+    omega, shift = 2 * np.pi * frequency, 2 * np.pi / span
+    total = 0.5 * _transform(cut_time, cut_value, omega)
+    total -= 0.25 * _transform(cut_time, cut_value, omega - shift)
+    total -= 0.25 * _transform(cut_time, cut_value, omega + shift)
+    return float(np.abs(total) * 4 / span)
+
+
+def reference_spur(time, clock, reference, divide, cycles, level, hysteresis=0.1):
+    """Reference spurs of a clock locked at divide times the reference, in dBc.
+
+    The window is the last `cycles` reference periods, so both spurs and the carrier sit
+    on bins of the window. Returns the larger spur and each sideband.
+    """
+    start, stop = last_cycles(reference, cycles)
+    reference_frequency = cycles / (stop - start)
+    carrier_frequency = divide * reference_frequency
+
+    # the clock must run at divide times the reference over the window
+    edges = rising_edges(time, clock, level, hysteresis)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError("fewer than two clock edges in the spur window")
+    ratio = 1 / mean_period(inside) / reference_frequency
+    if abs(ratio / divide - 1) > 1e-3:
+        raise MeasureError(f"clock runs at {ratio:.4f} times the reference, not {divide}")
+
+    carrier = windowed_amplitude(time, clock, carrier_frequency, start, stop)
+    lower = windowed_amplitude(time, clock, carrier_frequency - reference_frequency, start, stop)
+    upper = windowed_amplitude(time, clock, carrier_frequency + reference_frequency, start, stop)
+    floor = 1e-15 * carrier
+    lower_dbc = 20 * np.log10(max(lower, floor) / carrier)
+    upper_dbc = 20 * np.log10(max(upper, floor) / carrier)
+    return {
+        "spur_dbc": float(max(lower_dbc, upper_dbc)),
+        "lower_dbc": float(lower_dbc),
+        "upper_dbc": float(upper_dbc),
+        "carrier": carrier,
+        "start": start,
+        "stop": stop,
+    }
+
+
+def window_average(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    cut_time, cut_value = _segments(time, value, start, stop)
+    return float(np.sum(np.diff(cut_time) * (cut_value[1:] + cut_value[:-1])) / 2 / (stop - start))
+
+
+# second-order fit of a phase-step record
+
+def step_error(time, natural, damping):
+    """Phase error of a second-order type-II loop after a unit phase step (1 at t = 0)."""
+    time = np.asarray(time, dtype=float)
+    if damping <= 1:
+        ringing = natural * np.sqrt(1 - damping**2)
+        # sin(w t) / w, continuous through critical damping
+        sine_over = time * np.sinc(ringing * time / np.pi)
+        return np.exp(-damping * natural * time) * (np.cos(ringing * time) - damping * natural * sine_over)
+
+    # overdamped: two real poles, kept apart to avoid cosh overflow
+    spread = natural * np.sqrt(damping**2 - 1)
+    slow = np.exp(-natural / (damping + np.sqrt(damping**2 - 1)) * time)
+    fast = np.exp(-(damping * natural + spread) * time)
+    return (slow + fast) / 2 - damping * natural * (slow - fast) / (2 * spread)
+
+
+def closed_loop_bandwidth(natural, damping):
+    """-3 dB frequency in Hz of (2 z wn s + wn^2) / (s^2 + 2 z wn s + wn^2)."""
+    spread = 1 + 2 * damping**2
+    return natural * np.sqrt(spread + np.sqrt(spread**2 + 1)) / (2 * np.pi)
+
+
+def fit_step_record(time, errors):
+    """Second-order fit of a phase-error record after a phase step.
+
+    Fits natural frequency, damping, step size and a static offset, and returns them
+    with the closed-loop -3 dB bandwidth in Hz and the rms residual in seconds.
+    """
+    from scipy.optimize import least_squares
+
+    time = np.asarray(time, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if time.shape != errors.shape or time.size < 8:
+        raise MeasureError("a step fit needs equal time and error arrays of eight points or more")
+    if not np.all(np.isfinite(errors)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("a step record needs finite errors at increasing times")
+    time = time - time[0]
+    scale = np.max(np.abs(errors))
+    if scale == 0:
+        raise MeasureError("the record holds no step")
+    span = time[-1]
+
+    def residual(unknowns):
+        natural, damping = np.exp(unknowns[0]), np.exp(unknowns[1])
+        return (unknowns[3] + unknowns[2] * step_error(time, natural, damping)) - errors / scale
+
+    # start from a grid, since a ringing and an overdamped fit are separate minima
+    best = None
+    for cycles in (1, 2, 4, 8, 16, 32):
+        for damping in (0.4, 0.7, 1.0, 1.5, 2.5):
+            guess = [np.log(2 * np.pi * cycles / span), np.log(damping), errors[0] / scale, errors[-1] / scale]
+            result = least_squares(residual, guess, method="lm", max_nfev=2000)
+            if best is None or result.cost < best.cost:
+                best = result
+    natural, damping = float(np.exp(best.x[0])), float(np.exp(best.x[1]))
+    return {
+        "natural": natural,
+        "damping": damping,
+        "step": float(best.x[2] * scale),
+        "offset": float(best.x[3] * scale),
+        "bandwidth_hz": float(closed_loop_bandwidth(natural, damping)),
+        "rms_s": float(np.sqrt(np.mean(best.fun**2)) * scale),
+    }
+
+
+def model_agreement(period, transistors, model):
+    """Agreement of two phase-step records taken at the same reference edges.
+
+    Returns the bandwidth difference in percent of the transistors', the largest
+    difference at any edge in percent of the initial step, and the larger of the two.
+    """
+    transistors = np.asarray(transistors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistors.shape != model.shape:
+        raise MeasureError(f"records of {transistors.size} and {model.size} edges cannot be compared")
+    step = abs(transistors[0])
+    if step == 0:
+        raise MeasureError("the transistor record starts with no phase error")
+    time = period * np.arange(transistors.size)
+    fit_transistors = fit_step_record(time, transistors)
+    fit_model = fit_step_record(time, model)
+    bandwidth_pct = abs(fit_model["bandwidth_hz"] - fit_transistors["bandwidth_hz"]) / fit_transistors["bandwidth_hz"] * 100
+    edge_pct = float(np.max(np.abs(model - transistors)) / step * 100)
+    return {
+        "bandwidth_transistors_hz": fit_transistors["bandwidth_hz"],
+        "bandwidth_model_hz": fit_model["bandwidth_hz"],
+        "damping_transistors": fit_transistors["damping"],
+        "damping_model": fit_model["damping"],
+        "bandwidth_pct": float(bandwidth_pct),
+        "edge_pct": edge_pct,
+        "model_error_pct": float(max(bandwidth_pct, edge_pct)),
+    }

@@ -21,6 +21,19 @@ def square(period, delay, stop):
     return np.array(times), np.array(values)
 
 
+def modulated(period, delay, stop, depth, rate, edge=30e-12):
+    """Square wave whose edges are all moved by depth * sin(2 pi rate t)."""
+    times, values = [0.0], [0.0]
+    start = delay
+    while start + period / 2 + edge < stop:
+        for nominal, low, high in [(start, 0.0, VDD), (start + period / 2, VDD, 0.0)]:
+            moved = nominal + depth * np.sin(2 * np.pi * rate * nominal)
+            times += [moved - edge / 2, moved + edge / 2]
+            values += [low, high]
+        start += period
+    return np.array(times), np.array(values)
+
+
 def sample(waves, stop):
     """Rows at the union of every wave's corners, so each wave is exact between rows."""
     grid = np.unique(np.round(np.concatenate([np.append(times, stop) for times, _ in waves]), 15))
@@ -57,6 +70,19 @@ def main():
     garbled[40] = " ".join(fields)
     (HERE / "edges_garbled.txt").write_text("\n".join(garbled) + "\n")
     print("edges_garbled.txt: written")
+
+    # clk0 at 500 MHz with its edges moved 1 ps at the 50 MHz reference rate
+    stop = 520e-9
+    reference = square(20e-9, 5e-9, stop)
+    clock = modulated(2e-9, 0.7e-9, stop, 1e-12, 50e6)
+    grid, columns = sample([reference, clock], stop)
+    rows = write("spur_known.txt", grid, columns, ["v(ref)", "v(clk0)"])
+    print(f"spur_known.txt: {len(rows) - 1} rows")
+
+    # cut off in the middle of a row
+    text = "\n".join(rows[: 2 * len(rows) // 3]) + "\n" + rows[2 * len(rows) // 3][:30]
+    (HERE / "spur_truncated.txt").write_text(text)
+    print("spur_truncated.txt: written")
 
 
 if __name__ == "__main__":

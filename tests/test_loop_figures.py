@@ -1,0 +1,261 @@
+"""Known-answer tests of the loop bench's spur, power and model-agreement figures"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import jv
+
+from hq.measure import (
+    MeasureError,
+    closed_loop_bandwidth,
+    fit_step_record,
+    model_agreement,
+    phase_record,
+    read_wrdata,
+    reference_spur,
+    rising_edges,
+    step_error,
+    window_average,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+REFERENCE = 20e-9
+VDD = 1.2
+
+
+def reference_edges(count=40, delay=3e-9):
+    return delay + REFERENCE * np.arange(count)
+
+
+def clock(period, stop, rising=0.0, falling=0.0, rate=50e6, edge=30e-12, delay=0.5e-9):
+    """Square wave whose rising and falling edges are moved by their own sine depths at rate."""
+    times, values = [0.0], [0.0]
+    start = delay
+    while start + period < stop:
+        for nominal, depth, low, high in [(start, rising, 0.0, VDD), (start + period / 2, falling, VDD, 0.0)]:
+            moved = nominal + depth * np.sin(2 * np.pi * rate * nominal)
+            times += [moved - edge / 2, moved + edge / 2]
+            values += [low, high]
+        start += period
+    return np.array(times), np.array(values)
+
+
+def single_sideband(offset, level_dbc, stop=800e-9, carrier=500e6, points=400000):
+    """A sine carrier with one added tone `offset` away from it, level_dbc below it."""
+    time = np.linspace(0, stop, points)
+    value = 0.6 + 0.5 * np.sin(2 * np.pi * carrier * time)
+    value += 0.5 * 10 ** (level_dbc / 20) * np.sin(2 * np.pi * (carrier + offset) * time + 0.3)
+    return time, value
+
+
+def pm_level(depth, frequency=500e6):
+    """Sideband over carrier, in dBc, of a tone phase-modulated by a timing depth."""
+    beta = 2 * np.pi * frequency * depth
+    return 20 * np.log10(jv(1, beta) / jv(0, beta))
+
+
+# reference spur
+
+def test_one_picosecond_modulation_gives_its_spur():
+    time, value = clock(2e-9, 820e-9, rising=1e-12, falling=1e-12)
+    spur = reference_spur(time, value, reference_edges(), 10, 20, VDD / 2)
+    assert spur["spur_dbc"] == pytest.approx(pm_level(1e-12), abs=0.1)
+    assert spur["spur_dbc"] == pytest.approx(-56.08, abs=0.1)
+
+
+def test_twice_the_modulation_reads_six_db_higher():
+    time, value = clock(2e-9, 820e-9, rising=2e-12, falling=2e-12)
+    spur = reference_spur(time, value, reference_edges(), 10, 20, VDD / 2)
+    assert spur["spur_dbc"] == pytest.approx(pm_level(2e-12), abs=0.1)
+    assert spur["spur_dbc"] == pytest.approx(-50.06, abs=0.1)
+
+
+def test_rising_or_falling_edges_alone_give_half_the_modulation():
+    rising = clock(2e-9, 820e-9, rising=2e-12)
+    falling = clock(2e-9, 820e-9, falling=2e-12)
+    for time, value in (rising, falling):
+        spur = reference_spur(time, value, reference_edges(), 10, 20, VDD / 2)
+        assert spur["spur_dbc"] == pytest.approx(pm_level(1e-12), abs=0.15)
+
+
+def test_clean_clock_has_no_spur():
+    time, value = clock(2e-9, 820e-9)
+    assert reference_spur(time, value, reference_edges(), 10, 20, VDD / 2)["spur_dbc"] < -150
+
+
+def test_modulation_at_twice_the_reference_is_not_the_spur():
+    time, value = clock(2e-9, 820e-9, rising=5e-12, falling=5e-12, rate=100e6)
+    assert reference_spur(time, value, reference_edges(), 10, 20, VDD / 2)["spur_dbc"] < -100
+
+
+def test_spur_at_twelve_times_the_reference():
+    time, value = clock(REFERENCE / 12, 820e-9, rising=1e-12, falling=1e-12)
+    spur = reference_spur(time, value, reference_edges(), 12, 20, VDD / 2)
+    assert spur["spur_dbc"] == pytest.approx(pm_level(1e-12, 600e6), abs=0.1)
+
+
+def test_worst_sideband_in_either_order():
+    for offset, side in [(50e6, "upper_dbc"), (-50e6, "lower_dbc")]:
+        time, value = single_sideband(offset, -40)
+        spur = reference_spur(time, value, reference_edges(), 10, 20, 0.6, 0.05)
+        assert spur[side] == pytest.approx(-40, abs=0.05)
+        assert spur["spur_dbc"] == pytest.approx(-40, abs=0.05)
+        other = "lower_dbc" if side == "upper_dbc" else "upper_dbc"
+        assert spur[other] < -100
+
+
+def test_small_frequency_offset_leaks_little():
+    # 0.05 % off N times the reference moves the phase by 0.5 ps a reference period
+    time, value = clock(2e-9 * 1.0005, 820e-9)
+    assert reference_spur(time, value, reference_edges(), 10, 10, VDD / 2)["spur_dbc"] < -80
+
+
+def test_clock_off_the_divide_ratio_fails():
+    time, value = clock(2e-9 * 1.01, 820e-9)
+    with pytest.raises(MeasureError):
+        reference_spur(time, value, reference_edges(), 10, 20, VDD / 2)
+
+
+def test_run_shorter_than_the_window_fails():
+    time, value = clock(2e-9, 300e-9)
+    with pytest.raises(MeasureError):
+        reference_spur(time, value, reference_edges(), 10, 20, VDD / 2)
+
+
+def test_flat_clock_fails():
+    time = np.linspace(0, 820e-9, 1000)
+    with pytest.raises(MeasureError):
+        reference_spur(time, np.zeros_like(time), reference_edges(), 10, 20, VDD / 2)
+
+
+def test_known_file_gives_its_spur():
+    waves = read_wrdata(CASES / "spur_known.txt", ["v(ref)", "v(clk0)"])
+    reference = rising_edges(waves["time"], waves["v(ref)"], VDD / 2)
+    spur = reference_spur(waves["time"], waves["v(clk0)"], reference, 10, 20, VDD / 2)
+    assert spur["spur_dbc"] == pytest.approx(pm_level(1e-12), abs=0.1)
+
+
+def test_truncated_spur_file_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "spur_truncated.txt", ["v(ref)", "v(clk0)"])
+
+
+# supply average
+
+def test_average_of_a_pulsed_current():
+    time = np.array([0, 1, 1, 3, 3, 4, 4, 6, 6, 8]) * 1e-9 + np.array([0, 0, 1, 0, 1, 0, 1, 0, 1, 0]) * 1e-15
+    value = np.array([0, 0, 2, 2, 0, 0, 2, 2, 0, 0]) * 1e-3
+    assert window_average(time, value, 0, 8e-9) == pytest.approx(1e-3, rel=1e-5)
+    assert window_average(time, value, 1e-9, 3e-9) == pytest.approx(2e-3, rel=1e-5)
+
+
+def test_average_of_a_ramp_inside_a_window():
+    time = np.array([0.0, 10e-9])
+    value = np.array([0.0, 10e-3])
+    assert window_average(time, value, 2e-9, 4e-9) == pytest.approx(3e-3, rel=1e-12)
+
+
+def test_average_outside_the_waveform_fails():
+    with pytest.raises(MeasureError):
+        window_average(np.array([0.0, 1e-9]), np.array([1.0, 1.0]), 0, 2e-9)
+
+
+# phase record
+
+def test_phase_record_signs():
+    reference = reference_edges(20)
+    feedback = reference + np.linspace(-2e-9, 50e-12, 20)
+    record = phase_record(reference, feedback)
+    assert record[0] == pytest.approx(-2e-9, abs=1e-18)
+    assert record[-1] == pytest.approx(50e-12, abs=1e-18)
+
+
+def test_phase_record_with_a_missing_edge_fails():
+    reference = reference_edges(20)
+    with pytest.raises(MeasureError):
+        phase_record(reference, np.delete(reference, 7))
+
+
+# second-order fit and model agreement
+
+def record(bandwidth, damping, step=-2e-9, offset=-10e-12, count=75):
+    natural = bandwidth / closed_loop_bandwidth(1.0, damping)
+    time = REFERENCE * np.arange(count)
+    return step * step_error(time, natural, damping) + offset
+
+
+def test_step_response_starts_at_the_step_and_settles():
+    time = REFERENCE * np.arange(200)
+    for damping in (0.5, 1.0, 2.0):
+        response = step_error(time, 2 * np.pi * 2e6, damping)
+        assert response[0] == pytest.approx(1.0)
+        assert abs(response[-1]) < 1e-3
+
+
+def test_bandwidth_of_a_known_loop():
+    # with damping 1/sqrt(2) the -3 dB point is 2.058 times the natural frequency
+    assert closed_loop_bandwidth(2 * np.pi * 1e6, 2**-0.5) == pytest.approx(2.0582e6, rel=1e-4)
+
+
+def test_fit_recovers_a_known_bandwidth():
+    for bandwidth, damping in [(3e6, 0.8), (2.5e6, 1.6), (4.5e6, 0.6)]:
+        fit = fit_step_record(REFERENCE * np.arange(75), record(bandwidth, damping))
+        assert fit["bandwidth_hz"] == pytest.approx(bandwidth, rel=0.01)
+        assert fit["damping"] == pytest.approx(damping, rel=0.02)
+        assert fit["step"] == pytest.approx(-2e-9, rel=0.01)
+
+
+def test_fit_holds_with_a_small_disturbance():
+    disturbance = 20e-12 * np.sin(np.arange(75) * 2.1)
+    fit = fit_step_record(REFERENCE * np.arange(75), record(3e6, 0.9) + disturbance)
+    assert fit["bandwidth_hz"] == pytest.approx(3e6, rel=0.05)
+
+
+def test_records_one_point_one_apart_agree():
+    for ratio in (1.1, 1 / 1.1):
+        agreement = model_agreement(REFERENCE, record(3e6, 0.9), record(3e6 * ratio, 0.9))
+        assert agreement["bandwidth_pct"] == pytest.approx(abs(ratio - 1) * 100, abs=0.5)
+        assert agreement["model_error_pct"] < 20
+
+
+def test_records_one_point_three_apart_disagree():
+    for ratio in (1.3, 1 / 1.3):
+        agreement = model_agreement(REFERENCE, record(3e6, 0.9), record(3e6 * ratio, 0.9))
+        assert agreement["bandwidth_pct"] == pytest.approx(abs(ratio - 1) * 100, abs=0.5)
+        assert agreement["model_error_pct"] > 20
+
+
+def test_agreement_takes_the_larger_part_in_either_order():
+    # equal bandwidths with an edge 30 % of the step apart: the edge part decides
+    transistors = record(3e6, 0.9)
+    model = transistors.copy()
+    model[5] += 0.6e-9
+    agreement = model_agreement(REFERENCE, transistors, model)
+    assert agreement["edge_pct"] == pytest.approx(30, abs=0.5)
+    assert agreement["model_error_pct"] == pytest.approx(agreement["edge_pct"])
+
+    # bandwidths 1.25 apart: the bandwidth part decides
+    agreement = model_agreement(REFERENCE, transistors, record(3.75e6, 0.9))
+    assert agreement["bandwidth_pct"] > agreement["edge_pct"]
+    assert agreement["model_error_pct"] == pytest.approx(agreement["bandwidth_pct"])
+
+
+def test_model_with_the_step_of_the_wrong_sign_disagrees():
+    transistors = record(3e6, 0.9)
+    agreement = model_agreement(REFERENCE, transistors, -transistors)
+    assert agreement["edge_pct"] > 150
+
+
+def test_records_of_unequal_length_fail():
+    with pytest.raises(MeasureError):
+        model_agreement(REFERENCE, record(3e6, 0.9), record(3e6, 0.9, count=60))
+
+
+def test_short_or_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        fit_step_record(REFERENCE * np.arange(5), record(3e6, 0.9, count=5))
+    garbled = record(3e6, 0.9)
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        fit_step_record(REFERENCE * np.arange(75), garbled)

@@ -1,11 +1,13 @@
 # Measurement test cases
 
-The three waveform files here are generated: `make_cases.py` writes them (`make cases`), and they are committed with it so the tests run without it.
+The waveform files here are generated: `make_cases.py` writes them (`make cases`), and they are committed with it so the tests run without it.
 
 | File | What it is |
 |---|---|
 | `edges_known.txt` | ref at 50 MHz, fb 30 ps late, out at 500 MHz (ten times ref), all with 100 ps linear edges, 250 ns long, in the column layout of ngspice `wrdata` with a header row |
 | `edges_truncated.txt` | the same file cut in the middle of a row |
 | `edges_garbled.txt` | the same file with one field of row 40 replaced by text that is not a number |
+| `spur_known.txt` | v(ref) at 50 MHz and v(clk0) at 500 MHz with 30 ps edges, every clk0 edge moved by 1 ps times the sine of the reference phase, 520 ns long, so its reference spurs sit at -56.08 dBc |
+| `spur_truncated.txt` | the same file cut in the middle of a row two thirds of the way through |
 
 The files carry no comment line because the reader takes the first line as the column header, as ngspice writes it.
