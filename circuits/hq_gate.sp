@@ -1,11 +1,18 @@
 * Output clock gate
-.subckt hq_gate clk d clr_b en_out out vdd vss
+.subckt hq_gate clk pair d clr_b en_out out vdd vss
 
 * local clock and clear
 XPck ckb clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ drives three pass gates and three feedback gates
 XNck ckb clk vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives three pass gates and three feedback gates
 XPcl clr clr_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ static, two gate loads
 XNcl clr clr_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, two gate loads
+
+* hold-down from the opposite phase
+* With its twin in the opposite gate this makes a cross-coupled pair, so each rising edge waits for the other
+* phase's falling edge and the two converters' errors average. The clear turns it off, because both converter
+* outputs rest high while the bias is off.
+XNc clk pair nc vss sg13_lv_nmos w=2u l=0.13u $ with XNce about a 1 um device, a fraction of the converter's output stage
+XNce nc clr_b vss vss sg13_lv_nmos w=2u l=0.13u $ series enable
 
 * enable synchroniser
 Xs1 d s1 clk ckb clr clr_b vdd vss hq_gate_flop
@@ -26,12 +33,13 @@ XPe en_out lb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives the gate and the next
 XNe en_out lb vss vss sg13_lv_nmos w=0.8u l=0.13u $ drives the gate and the next phase with 10 fF of wire
 
 * gate and pin driver
-XPn1 gclkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u $ skew matched to the driver
-XPn2 gclkb en_out vdd vdd sg13_lv_pmos w=2u l=0.13u $ skew matched to the driver
-XNn1 gclkb clk nn vss sg13_lv_nmos w=2.6u l=0.13u $ clock on the output side of the stack
-XNn2 nn en_out vss vss sg13_lv_nmos w=2.6u l=0.13u $ series pair
-XPo out gclkb vdd vdd sg13_lv_pmos w=6u l=0.13u $ 110 fF pin load, rise matched to fall
-XNo out gclkb vss vss sg13_lv_nmos w=4u l=0.13u $ 110 fF pin load, rise matched to fall
+* The rising pin edge sets the quadrature spacing, so its devices run at 0.2u, where length mismatch matters far less.
+XPn1 gclkb clk vdd vdd sg13_lv_pmos w=6u l=0.2u $ clock pull-up, sized so the pin falls as fast as it rises
+XPn2 gclkb en_out vdd vdd sg13_lv_pmos w=2u l=0.2u $ acts only while the gate is closed
+XNn1 gclkb clk nn vss sg13_lv_nmos w=5u l=0.2u $ clock on the output side of the stack
+XNn2 nn en_out vss vss sg13_lv_nmos w=5u l=0.2u $ series pair
+XPo out gclkb vdd vdd sg13_lv_pmos w=12u l=0.2u $ 110 fF pin load at a fanout near 4
+XNo out gclkb vss vss sg13_lv_nmos w=8u l=0.2u $ as XPo, ratio sets the duty cycle
 
 * wire estimates
 Cw_ckb ckb vss 2f $ wire estimate
@@ -45,6 +53,7 @@ Cw_pf pf vss 2f $ wire estimate
 Cw_nf nf vss 2f $ wire estimate
 Cw_gclkb gclkb vss 2f $ wire estimate
 Cw_nn nn vss 2f $ wire estimate
+Cw_nc nc vss 2f $ wire estimate
 .ends hq_gate
 
 * Static flop with asynchronous clear

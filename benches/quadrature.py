@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Quadrature and duty cycle at the clock pins"""
+
+import argparse
+import os
+import re
+import statistics
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hq import measure, phase, spice, tuning  # noqa: E402
+
+DECK = spice.BLOCKS / "hq_dts.sp"
+TARGET = 600e6
+PINS = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)"]
+CONVERTERS = ["v(xphase.ph0)", "v(xphase.ph90)", "v(xphase.ph180)", "v(xphase.ph270)"]
+
+# tuning accepts this distance from the target, in a few secant steps on V_C
+TOLERANCE = 0.01
+STEPS = 4
+
+# measured window, in periods after the ring and the last gate have opened
+SETTLE_PERIODS = 14
+MEASURE_PERIODS = 8
+LONGEST_STEP = 6e-12
+
+
+def mismatch_header(corner, seed, folder):
+    """Header of a corner with the kit's mismatch models, for a hand run of one sample."""
+    models = spice.MODELS
+    settings = spice.CORNERS[corner.name]
+    process = settings["process"]
+    lines = [
+        f"* {corner.name}, mismatch sample {seed}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}_mismatch",
+        f".lib {models}/cornerMOShv.lib mos_{process}_mismatch",
+        f".lib {models}/cornerRES.lib res_{settings['res']}_mismatch",
+        f".lib {models}/cornerCAP.lib cap_{settings['cap']}_mismatch",
+        f".lib {models}/cornerHBT.lib hbt_{settings['hbt']}_mismatch",
+        f".lib {models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+        f".option seed={seed}",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+    ]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return spice.Corner(corner.name, corner.vdd, corner.temp, path, None)
+
+
+def without_mismatch(cells, folder):
+    """Copies of leaf cells whose devices take no mismatch, for hand runs that split the spread."""
+    copies = {}
+    for cell in cells:
+        if cell not in spice.LEAVES:
+            raise spice.SimulationError(f"{cell} is not a leaf cell")
+        lines = []
+        for line in (spice.CIRCUITS / f"{cell}.sp").read_text().splitlines():
+            if re.match(r"^X\S+ .* sg13_lv_[np]mos ", line):
+                device, _, comment = line.partition("$")
+                line = device.rstrip() + " mm_ok=0" + (f" ${comment}" if comment else "")
+            lines.append(line)
+        copies[cell] = Path(folder) / f"{cell}_no_mismatch.sp"
+        copies[cell].write_text("\n".join(lines) + "\n")
+    return copies
+
+
+def run_corner(arguments, name, seed=None):
+    """The corner that sign-off gives, or a named one (with a mismatch seed if asked) by hand."""
+    seed = arguments.seed if seed is None else seed
+    folder = Path(arguments.folder or f"build/phase/{name}_{arguments.corner}")
+    if seed:
+        folder = folder / f"seed{seed}"
+    folder = Path(os.environ.get("SIGNOFF_DIR", folder)).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = spice.corner_from_environment(folder, arguments.corner)
+    if seed and corner.netlist is None:
+        corner = mismatch_header(corner, seed, folder)
+    return corner, folder
+
+
+def band_table(corner, folder, log=print):
+    """Frequency of every band with V_C at vdd/2, as the band search counts them."""
+    middle = corner.vdd / 2
+    return tuning.measure_frequencies(corner, folder / "bands", [(band, middle) for band in range(8)], log=log, workers=1)
+
+
+def find_point(corner, folder, target, table=None, log=print):
+    """Band and V_C for the target frequency, chosen as the band search and the loop would.
+
+    The band nearest the target at V_C = vdd/2 is kept, then V_C is moved by secant steps
+    until the ring is within TOLERANCE of the target.
+    """
+    table = table or band_table(corner, folder, log)
+    band, middle, frequency = min(table, key=lambda row: abs(row[2] - target))
+    log(f"band {band} runs at {frequency / 1e6:.1f} MHz with V_C at {middle:.3f} V")
+
+    # secant steps from the band's own point, the first one from a power-law guess
+    points = [(middle, frequency)]
+    vc = middle * (target / frequency) ** 1.25
+    for step in range(STEPS):
+        vc = min(max(vc, 0.05), corner.vdd - 0.05)
+        folder_step = folder / f"vc{target / 1e6:.0f}_{step}"
+        (_, _, frequency), = tuning.measure_frequencies(corner, folder_step, [(band, vc)], log=lambda text: None)
+        log(f"V_C {vc:.4f} V gives {frequency / 1e6:.2f} MHz")
+        points.append((vc, frequency))
+        if abs(frequency - target) < TOLERANCE * target:
+            return band, vc, frequency
+        (v0, f0), (v1, f1) = points[-2:]
+        vc = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    raise measure.MeasureError(f"no V_C within {TOLERANCE:.0%} of {target / 1e6:.0f} MHz in band {band} after {STEPS} steps")
+
+
+def figures(waveform, vdd, names):
+    """Quadrature error, spacings, duty cycles and period of four clocks in a wrdata file."""
+    time, values = phase.read_clocks(waveform, names)
+    edges = [phase.clock_edges(time, value, vdd) for value in values]
+    rises = [rise for rise, _ in edges]
+    period = phase.common_period(rises)
+    error, spacings = phase.quadrature_error(rises, period)
+    duties = [phase.duty_cycle(rise, fall) for rise, fall in edges]
+    return error, spacings, duties, period
+
+
+def tail_margin(waveform, vdd, vdsat):
+    """Least source-drain voltage of the 0 degree converter's tail at its input crossings, less its Vdsat."""
+    waves = phase.read_waves(waveform, ["v(xphase.xdts0.tail)", "v(p1)", "v(n1)"])
+    time, difference = waves["time"], waves["v(p1)"] - waves["v(n1)"]
+    crossings = np.concatenate([measure.rising_edges(time, difference, 0.0, 0.05 * vdd),
+                                measure.falling_edges(time, difference, 0.0, 0.05 * vdd)])
+    if crossings.size < 4:
+        raise measure.MeasureError(f"{crossings.size} input crossings of the 0 degree converter, need 4")
+    tail = np.interp(crossings, time, waves["v(xphase.xdts0.tail)"])
+    return vdd - float(tail.max()) - vdsat
+
+
+def listing(values, unit):
+    return ", ".join(f"{value:.3f}" for value in values) + f" {unit}"
+
+
+def sample(corner, folder, point=None, ideal=(), log=print):
+    """Tune (unless point gives band and V_C), run the deck once and return the figures."""
+    if point is None:
+        band, vc, frequency = find_point(corner, folder, TARGET, log=log)
+    else:
+        band, vc, frequency = point[0], point[1], TARGET
+
+    # ring, converters and gates with 100 fF on each pin
+    period = 1 / frequency
+    parameters = {
+        "band": band,
+        "vc": f"{vc:.6g}",
+        "settle": f"{SETTLE_PERIODS * period:.6g}",
+        "stop": f"{(SETTLE_PERIODS + MEASURE_PERIODS + 1) * period:.6g}",
+        "tmax": f"{LONGEST_STEP:.3g}",
+    }
+    log(f"running the phase generator at band {band}, V_C {vc:.4f} V")
+    substitutes = without_mismatch(ideal, folder) if ideal else None
+    text, cpu = spice.run_block(DECK, folder / "dts", corner, parameters, substitutes=substitutes)
+    rows = spice.values(text, "dts")
+    if len(rows) != 1:
+        raise spice.SimulationError(f"the deck printed {len(rows)} result lines, expected 1")
+    log(f"deck: {rows[0]['frequency'] / 1e6:.2f} MHz, phase generator supply {rows[0]['phase_current_ua']:.0f} uA ({cpu:.0f} s CPU)")
+
+    # quadrature and duty at the converter outputs, then at the pins
+    waveform = folder / "dts" / "dts.txt"
+    _, inner_spacings, inner_duties, _ = figures(waveform, corner.vdd, CONVERTERS)
+    log(f"converter outputs: spacings {listing(inner_spacings, 'deg')}, duty {listing(inner_duties, '%')}")
+    error, spacings, duties, period = figures(waveform, corner.vdd, PINS)
+    log(f"clock pins: spacings {listing(spacings, 'deg')}, duty {listing(duties, '%')}")
+
+    # tail of the 0 degree converter against its saturation voltage
+    tails = spice.values(text, "tail")
+    if len(tails) != 1 or "vdsat" not in tails[0]:
+        raise spice.SimulationError("the deck printed no tail saturation voltage")
+    margin = tail_margin(waveform, corner.vdd, tails[0]["vdsat"])
+    log(f"converter tail: {tails[0].get('current_ua', float('nan')):.1f} uA, Vdsat {tails[0]['vdsat'] * 1e3:.0f} mV, "
+        f"{margin * 1e3:.0f} mV above it at the input crossings")
+    return {
+        "error": error,
+        "spacings": spacings,
+        "duty_error": phase.duty_error(duties),
+        "duties": duties,
+        "frequency": 1 / period,
+        "power_uw": rows[0]["phase_current_ua"] * corner.vdd,
+        "inner_spacings": inner_spacings,
+        "tail_margin": margin,
+    }
+
+
+def spread(arguments, point):
+    """Seeds 1 to N by hand, a few at a time; prints the spacing sigma and the worst sample."""
+    def one(seed):
+        corner, folder = run_corner(arguments, "quadrature", seed)
+        lines = []
+        found = sample(corner, folder, point, arguments.ideal, log=lines.append)
+        print(f"sample {seed}: error {found['error']:.3f} deg, spacings {listing(found['spacings'], 'deg')}, "
+              f"duty error {found['duty_error']:.2f} %", flush=True)
+        return found
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        found = list(pool.map(one, range(1, arguments.samples + 1)))
+    for name, key in (("clock pins", "spacings"), ("converter outputs", "inner_spacings")):
+        offsets = [value - 90 for item in found for value in item[key]]
+        print(f"{name}: spacing sigma {statistics.stdev(offsets):.3f} deg over {len(found)} samples")
+    worst = max(found, key=lambda item: item["error"])
+    print(f"worst sample {found.index(worst) + 1}: {worst['error']:.3f} deg")
+    print(f"quadrature_error_deg = {worst['error']:.4f}")
+    print(f"duty_error_pct = {max(item['duty_error'] for item in found):.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
+    parser.add_argument("--seed", type=int, default=0, help="mismatch sample when run outside sign-off (0: none)")
+    parser.add_argument("--folder", help="run folder when run outside sign-off")
+    parser.add_argument("--samples", type=int, default=0, help="by hand: mismatch samples 1 to N, with their spread")
+    parser.add_argument("--jobs", type=int, default=3, help="by hand: samples run at once")
+    parser.add_argument("--band", type=int, help="by hand: skip tuning and run this band")
+    parser.add_argument("--vc", type=float, help="by hand: skip tuning and run this V_C")
+    parser.add_argument("--ideal", default="", help="by hand: leaf cells, comma-separated, run without mismatch")
+    arguments = parser.parse_args()
+    arguments.ideal = [cell for cell in arguments.ideal.split(",") if cell]
+    point = None
+    if (arguments.band is None) != (arguments.vc is None):
+        parser.error("--band and --vc go together")
+    if arguments.band is not None:
+        point = (arguments.band, arguments.vc)
+    if os.environ.get("SIGNOFF_HEADER") and (arguments.samples or point or arguments.ideal):
+        parser.error("--samples, --band, --vc and --ideal are for runs by hand")
+
+    if arguments.samples:
+        print(f"quadrature bench at {arguments.corner}: mismatch samples 1 to {arguments.samples}, {arguments.jobs} at a time")
+        spread(arguments, point)
+        return 0
+
+    corner, folder = run_corner(arguments, "quadrature")
+    sample_name = os.environ.get("SIGNOFF_SEED") or (str(arguments.seed) if arguments.seed else "none")
+    print(f"quadrature bench at {corner.name}: {corner.vdd} V, {corner.temp} C, mismatch sample {sample_name}, run folder {folder}")
+    found = sample(corner, folder, point, arguments.ideal)
+    print(f"frequency_mhz = {found['frequency'] / 1e6:.2f}")
+    print(f"phase_power_uw = {found['power_uw']:.0f}")
+    print(f"tail_margin_mv = {found['tail_margin'] * 1e3:.0f}")
+    print(f"quadrature_error_deg = {found['error']:.4f}")
+    print(f"duty_error_pct = {found['duty_error']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"quadrature bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,15 +1,17 @@
 # hq_cp: DN regulator oscillation
 
-Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_cp: measured currents and charge". That bench was run from a scratch folder and is not committed.
+The DN reference device and the amplifier that holds its drain at V_C form a two-stage loop, so the regulator must be stable with the gate capacitance of both DN devices on its output.
 
 ## What was seen
 
-In the pump transient (typical, V_C = 0.6 V, 200 ps coincident UP and DN pulses every 20 ns) the DN gate node nd began to ring at about 140 MHz after the first pulse and grew to 380 mV peak to peak. The static current at fast-cold, 0.6 V, read 115 nA instead of zero.
+In the first pump transient with coincident UP and DN pulses, the DN gate node nd began to ring after the first pulse and the ringing grew, and the static current into vc at ff_cold was far from zero. That first cut (a 2u/2u DN mirror and a 75 fF Miller capacitor) is not kept in the repository, so its figures are not given here.
 
 ## Cause
 
-The regulator (amplifier plus DN reference device) is a two-stage loop. With a 75 fF Miller capacitor and a 2u/2u mirror the loop, broken at the dq input of the regulator, had a unity-gain frequency of 180 to 240 MHz and negative phase margin, because the gate capacitance of the DN devices puts the second pole near 140 MHz and the Miller zero lies in the right half plane.
+Broken at the regulator's dq input, the loop had its unity-gain frequency above the second pole that the gate capacitance of the DN devices puts on nd, and the Miller zero lay in the right half plane, so the phase margin was negative.
 
 ## Fix
 
-The DN mirror is 1u/1u (a quarter of the gate area), the Miller capacitor is 300 fF with 12 kOhm in series, and the regulator inputs use 1 um long devices to lower their transconductance. The broken loop now shows 11 to 67 MHz with 51 to 92 degrees of margin at V_C = 0.35, 0.6 and 0.85 V over the three corners, and nd moves by at most 10 mV in the pulse transient.
+The DN mirror is 1u/1u (a quarter of the gate area), the Miller capacitor is 300 fF with 12 kOhm in series to move the zero, and the regulator inputs are 1 um long to lower their transconductance.
+
+The deck `benches/blocks/hq_cp.sp` (schematic, kit models, estimated wire loads, no layout extracted), run on 2026-12-20 with `python3 benches/block.py hq_cp --corner CORNER`, sends six 200 ps pulse pairs every 20 ns, then six with UP 500 ps wider, in band 3. Over the last three cycles of each run, nd moves by 2.9 to 6.2 mV peak to peak at tt and ff_cold, and by 4.8 to 8.8 mV at ss_hot, the largest at V_C = 0.79 V. The static currents and the pulse charges are in the note "hq_cp: measured currents and charge".

@@ -1,51 +1,47 @@
-# hq_dts: duty cycle, delay and power
+# hq_dts and hq_dts_bias: converter, tail bias and measured results
 
-Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described under Testbench below. That bench was run from a scratch folder and is not committed.
+Source of every figure here: the schematic (kit models, estimated wire loads, no layout extracted), from the sign-off benches `quadrature` and `gate`, run on 2026-12-20 as `signoff sim signoff/hadal_quad.toml quadrature --corner CORNER -j 1 --samples 0` and `signoff sim signoff/hadal_quad.toml gate --corner CORNER -j 1`. Both benches drive `benches/blocks/hq_dts.sp` or `benches/blocks/hq_gate.sp`, which hold the converter, the ring and the whole phase generator as hq_core connects them.
 
-hq_dts turns one ring stage (swing from 0 V to V(vr)) into a full-swing clock in phase with inp. A PMOS pair (3u/0.13u) with a tail whose gate is tied to vss compares the currents set by inp and inn, an NMOS mirror (3u/0.35u) turns the difference into one node, and one inverter (3u and 1.5u, 0.13u) drives the output. The cell has 7 MOS devices. It draws its current from vdd alone, so the pbias port is left unconnected inside.
+## Design
 
-| Port | Meaning |
+hq_dts turns one ring stage into a full-swing clock in phase with inp. A PMOS pair (3u/0.15u) compares the two stage outputs, an NMOS mirror (3u/0.5u) folds the difference into the amp node, and one inverter (4u and 1.7u at 0.18u) drives the gate's clock input. The ratio of that inverter sets the duty cycle. The cell has 15 MOS devices.
+
+The tail (12 units of 4u/0.3u) is mirrored from tbias, so it carries 3 I_X and follows the ring's frequency. hq_dts_bias makes tbias for all eight converters: four units of the converter master on pbias (I_X/2) feed an NMOS diode, a 1:1 NMOS mirror feeds a PMOS diode of two tail units, and a 0.15 pF cap_cmim holds tbias against the tail drains. The line puts four units (sg13_lv_pmos w=2u l=0.5u) on pbias and nothing else.
+
+While clr_b (the converter's delayed enable) is low, hq_dts_bias pulls tbias to vdd and the tails stop. Each converter then pulls its amp node to vss, so every output rests high with no current. See the note on the pre-amplifier for why the output rests high and not low.
+
+| hq_dts port | Meaning |
 |---|---|
 | inp, inn | ring stage outputs, out follows inp |
-| pbias | not used |
-| out | full-swing clock, for a 10 fF input and 10 fF of wire |
+| tbias | tail gate, from hq_dts_bias |
+| out | full-swing clock |
 | vdd, vss | supply |
 
-## Testbench
-
-The hq_cco testbench is used (eight hq_dts on the ring, 10 fF on each ring node, an sg13g2_inv_4 and 10 fF on each output). I_X is set per corner for 400, 500 and 600 MHz. Delay is taken from the crossing of the two inputs to out at vdd/2, with a time step of at most 2 ps. Duty cycle is the same within 0.02 % for the 0, 90, 180 and 270 degree outputs and the divider output, so one value is given.
-
-| Corner | f (MHz) | Duty cycle (%) | Delay, rising / falling (ps) | Output 20-80 %, rising / falling (ps) | Current (uA) | Power (uW) |
-|---|---|---|---|---|---|---|
-| tt | 400 | 50.52 | 139 / 152 | 60 / 62 | 185 | 222 |
-| tt | 500 | 50.54 | 133 / 143 | 56 / 57 | 181 | 217 |
-| tt | 600 | 50.48 | 130 / 138 | 54 / 55 | 179 | 215 |
-| ss_hot | 400 | 50.27 | 192 / 199 | 76 / 78 | 118 | 134 |
-| ss_hot | 500 | 49.98 | 192 / 191 | 74 / 75 | 118 | 135 |
-| ss_hot | 600 | 49.51 | 195 / 187 | 74 / 74 | 121 | 138 |
-| ff_cold | 400 | 50.65 | 106 / 123 | 50 / 58 | 318 | 400 |
-| ff_cold | 500 | 50.76 | 99 / 114 | 46 / 52 | 307 | 387 |
-| ff_cold | 600 | 50.83 | 95 / 108 | 43 / 48 | 299 | 377 |
-
-The current is mostly static, because the tail is always on. It is highest at ff_cold (up to 368 uA at the ring's lowest frequency) and exceeds 0.25 mW there.
-
-## Mismatch
-
-A mismatch run (mos_tt_mismatch, seeds 1 to 16, 600 MHz, ring and converters both varying) gave the following. The four spacings between adjacent rising edges at the outputs were measured in each seed.
-
-| Figure | Result |
+| hq_dts_bias port | Meaning |
 |---|---|
-| Quadrature spacing, sigma | 1.18 degrees |
-| Quadrature spacing, worst of 64 | 3.47 degrees (seed 16) |
-| Duty cycle, mean and sigma | 50.54 % and 0.38 % |
-| Duty cycle, worst | 49.79 % and 51.96 % |
+| pbias | gate of the converter's mirror unit |
+| en | high to run; hq_phase_gen ties it to clr_b |
+| tbias | tail gate of the eight converters |
+| vdd, vss | supply |
 
-This is before the output gates and buffers, and it already exceeds the 3 degrees the specification allows in one of the 64 spacings. See the note on delay mismatch for the split between ring and converter.
+## Results at 600 MHz
+
+The bench times every band with V_C at vdd/2 through `hq.tuning.measure_frequencies`, keeps the band nearest 600 MHz, and moves V_C by secant steps until the ring is within 1 % of it. It then runs the deck for 14 periods to let the ring and the last gate open, and measures over the next 8. The tail current is that of a replica tail at the same tbias with its drain at 0 V, so it reads a little above the current in operation.
+
+| Corner | Band, V_C | Ring (MHz) | Duty, converter outputs (%) | Duty, clock pins (%) | Phase generator power (uW) | Tail current (uA) |
+|---|---|---|---|---|---|---|
+| tt | 6, 0.6026 V | 602.3 | 50.60 | 50.04 | 2095 | 147.8 |
+| ss_hot | 7, 0.6717 V | 602.0 | 48.35 | 47.66 | 1801 | 152.4 |
+| ff_cold | 3, 0.6475 V | 600.9 | 51.84 | 51.36 | 2501 | 149.8 |
+
+The phase generator budget is 2.1 mW at 600 MHz and typical. The duty cycle at the pins stays inside 50 +/- 3 % at the three corners. The converters alone stay inside the 50 +/- 2 % of the plan, and the gate lowers the duty by 0.5 to 0.7 %.
+
+The tails do not stay saturated at the input crossing at any corner (tail margin -121 mV at tt, -188 mV at ss_hot, -13 mV at ff_cold). The note on the pre-amplifier gives the cause and what was tried.
 
 ## Stopped ring
 
-When pbias is pulled to vdd, the ring stops within a few cycles at tt and ff_cold and after about 90 ns at ss_hot, where the charge on the vr capacitor keeps it crawling. Every hq_dts output then settles at a full logic level, but each converter draws 211 to 478 uA with both inputs near 0 V (about 3 mW for eight at typical). The interface has no power-down input to stop that current.
+With bias_en low from the start, the gate bench's operating-point run gives the phase generator's supply current in the table of the note "hq_gate: design and measured pulses".
 
 ## Not run
 
-The crossed corners, supply noise, and a slow input from a stopped ring restarting under the gates.
+The crossed corners, supply noise, and frequencies other than 600 MHz for the duty cycle.

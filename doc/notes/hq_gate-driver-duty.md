@@ -1,7 +1,13 @@
-# hq_gate: duty cycle of the first pin driver
+# hq_gate: pin driver and duty cycle
 
-Source of every figure here: the schematic (ngspice runs of the SPICE netlists in circuits/ with the kit's models and estimated wire loads, no layout extracted), made by the bench described in the note "hq_gate: design and measured pulses". That bench was run from a scratch folder and is not committed.
+Source of every figure here: the schematic (kit models, estimated wire loads, no layout extracted), from the sign-off bench `quadrature` (`signoff sim signoff/hadal_quad.toml quadrature --corner CORNER -j 1 --samples 0`, 2026-12-20), which measures the duty cycle both at the converter outputs and at the 100 fF pins.
 
-The first gate drove the pin with a NAND2 (PMOS 2u, NMOS 2.6u) and one inverter with an 8u PMOS and a 4u NMOS. In the duty testbench at 600 MHz the duty cycle grew from the gate input to the pin by 1.4 % at tt, 2.0 % at ss_hot and 1.0 % at ff_cold, against the 1 % budget of the gate.
+The pin is driven by a NAND of the clock and the latched enable, then one inverter. The rising pin edge decides the quadrature spacing, so both stages run at 0.2 um, where the kit's 2 nm length mismatch and the threshold roll-off that comes with it cost far less than at 0.13 um. The pin inverter (PMOS 12u, NMOS 8u) drives 110 fF at a fanout near 4, and the NAND's clock PMOS (6u) is sized so that the pin falls as fast as it rises. The hold-down pair between opposite phases acts on the converter outputs, so its share of the duty cycle is already in the first column below.
 
-The pin inverter rose much faster than the NAND fell, so the two stages did not cancel each other's skew. With the pin PMOS at 6u the two skews match and the change is 0.12 to 0.31 % at all three corners (a 5u PMOS overshoots to -0.5 to -1.0 %).
+| Corner | Duty at the converter outputs (%) | Duty at the pins (%) | Change |
+|---|---|---|---|
+| tt | 50.60 | 50.04 | -0.56 |
+| ss_hot | 48.35 | 47.66 | -0.69 |
+| ff_cold | 51.84 | 51.36 | -0.48 |
+
+The four pins agree to within 0.02 % at each corner. The whole path from the ring node to the pin stays inside the 50 +/- 3 % of the plan, with the least margin (0.66 %) at ss_hot. The converter's output NMOS (1.7u) was chosen to centre the three corners at the pins.
