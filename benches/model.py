@@ -5,7 +5,10 @@ import argparse
 import os
 import sys
 import time as clock
+from dataclasses import replace
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -67,13 +70,91 @@ def held_step(parameters, divide, lock_cycles=400, fast_path=True):
     return loop.vc - start
 
 
+def compare(folder, divide, parameters):
+    """Model against a loop bench run from its folder, as fitted and with the ring matched to the core.
+
+    The core's ring frequency with the pump off comes from the run that finds the first fb edge, at the
+    same band and V_C, and the matched model has every ring frequency scaled to it.
+    """
+    import re
+
+    from hq import loop
+
+    folder = Path(folder)
+    deck = (folder / "loop.sp").read_text()
+    found = [re.search(rf"^Vb{bit} b{bit}_src 0 (\S+)", deck, re.MULTILINE) for bit in range(3)]
+    start = re.search(r"v\(xcore\.vc\)=(\S+)", deck)
+    if not all(found) or not start:
+        raise measure.MeasureError(f"{folder / 'loop.sp'}: no band inputs or V_C preset")
+    band = sum((float(match.group(1)) > parameters.vdd / 2) << bit for bit, match in enumerate(found))
+    vc = float(start.group(1))
+    level, hysteresis = parameters.vdd / 2, 0.1 * parameters.vdd
+
+    # core ring with the pump off, after the first 5 ns
+    waves = measure.read_wrdata(folder / f"loop_start_n{divide}.txt", loop.LOOP_WAVES)
+    edges = measure.rising_edges(waves["time"], waves["v(clk0)"], level, hysteresis)
+    edges = edges[edges > 5e-9]
+    if edges.size < 10:
+        raise measure.MeasureError(f"{edges.size} clk0 edges in the first-edge run, need 10")
+    core = (edges.size - 1) / (edges[-1] - edges[0])
+    factor = core / parameters.ring_frequency(band, vc)
+    print(f"band {band}, preset V_C {vc:.5f} V: core ring {core / 1e6:.3f} MHz with the pump off, "
+          f"model {parameters.ring_frequency(band, vc) / 1e6:.3f} MHz, ratio {factor:.5f}")
+
+    # core ring in lock, over the last ten reference periods, against the table at the mean of V_C there
+    figures = loop.loop_figures(folder / "loop.txt", parameters.vdd, divide)
+    record, waves, reference = figures["record"], figures["waves"], figures["reference"]
+    start, stop = reference[-11], reference[-1]
+    edges = measure.rising_edges(waves["time"], waves["v(clk0)"], level, hysteresis)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 10:
+        raise measure.MeasureError(f"{edges.size} clk0 edges over the last ten reference periods, need 10")
+    lock_frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    mean_vc = measure.window_average(waves["time"], waves["v(xcore.vc)"], start, stop)
+    in_lock = lock_frequency / parameters.ring_frequency(band, mean_vc)
+    print(f"core ring in lock {lock_frequency / 1e6:.3f} MHz at a mean V_C of {mean_vc:.5f} V, model "
+          f"{parameters.ring_frequency(band, mean_vc) / 1e6:.3f} MHz, ratio {in_lock:.5f}")
+
+    # models from the transistor run's start: as fitted, and scaled to the core's ring off and in lock
+    for label, trial in (("fitted", parameters), ("matched", parameters.scaled(factor)), ("in_lock", parameters.scaled(in_lock))):
+        model_record = loop.model_record(trial, band, vc, divide, record[0], record.size)
+        agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, model_record)
+        print(f"{label}: step fit {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz on transistors and "
+              f"{agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model, damping "
+              f"{agreement['damping_transistors']:.2f} and {agreement['damping_model']:.2f}, first correction "
+              f"{(record[1] - record[0]) * 1e12:.0f} and {(model_record[1] - model_record[0]) * 1e12:.0f} ps")
+        print(f"{label}_bandwidth_pct = {agreement['bandwidth_pct']:.2f}")
+        print(f"{label}_edge_pct = {agreement['edge_pct']:.2f}")
+
+    # the model's own figures at this band, and the step fit of its record from lock
+    point = model.operating_point(parameters, band, divide)
+    sampled = model.SampledLoop(parameters, band, point.vc)
+    from_lock = loop.model_record(parameters, band, point.vc, divide, record[0], record.size)
+    fitted = measure.fit_step_record(loop.REFERENCE_PERIOD * np.arange(from_lock.size), from_lock)
+    print(f"sampled_bandwidth_mhz = {sampled.bandwidth() / 1e6:.3f}")
+    print(f"step_fit_from_lock_mhz = {fitted['bandwidth_hz'] / 1e6:.3f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/model/bench", help="run folder when run outside sign-off")
     parser.add_argument("--parameters", help="use this parameter file instead of fitting (for trials only)")
     parser.add_argument("--no-cold-start", action="store_true", help="stop after the loop figures (for trials only)")
+    parser.add_argument("--compare", metavar="FOLDER", help="compare the model given by --parameters with a loop bench run")
+    parser.add_argument("--divide", type=int, default=10, help="N of the loop bench run that --compare reads")
+    parser.add_argument("--converter-pole", type=float, help="with --compare, replace the converter pole (Hz) of --parameters")
     arguments = parser.parse_args()
+
+    # comparison with a finished loop bench run
+    if arguments.compare:
+        if not arguments.parameters:
+            parser.error("--compare needs --parameters")
+        parameters = model.Parameters.load(arguments.parameters)
+        if arguments.converter_pole:
+            parameters = replace(parameters, converter_pole=arguments.converter_pole)
+        return compare(arguments.compare, arguments.divide, parameters)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder)).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hq import spice, tuning
+from hq import measure, spice, tuning
 from hq.model import BANDS, Parameters
 
 # Ring runs at V_mid and at both ends of a span that holds the V_C window (0.35 V to vdd - 0.35 V) and the
@@ -19,6 +19,11 @@ TABLE_POINTS = 9
 WORKERS = 2
 # a pump current this far below zero reads as zero; anything lower is an error
 LEAKAGE = 1e-9
+# V_C steps at LAG_AT in the pump deck's lag runs, which end at LAG_STOP; both fitted windows are LAG_WINDOW long
+LAG_BANDS = (0, 7)
+LAG_AT = 30e-9
+LAG_STOP = 70e-9
+LAG_WINDOW = 12e-9
 
 
 class FitError(Exception):
@@ -119,18 +124,44 @@ def filter_figures(text):
     }
 
 
-def converter_pole(text):
-    """Lowest V_C to pbias -3 dB frequency over the bands, from the pump deck's AC runs at V_mid.
+def frequency_lag(edges, step_time, window):
+    """Frequencies before and after a V_C step, and the lag (s) of the ring frequency behind it.
 
-    The pump and the ring mirror pbias, so this is the pole that both the pump current and the
-    ring current see.
+    A line through the edge count against time is fitted over the window before the step and
+    over the last window of the run. For a first-order lag tau the two lines meet at
+    step_time + tau, and so does any response whose delay adds up to tau.
     """
-    rows = {int(row["band"]): finite("hq_cp", row)["pole_hz"] for row in spice.values(text, "response")}
-    if sorted(rows) != list(range(BANDS)):
-        raise FitError(f"hq_cp gave the pbias response for bands {sorted(rows)}")
-    if any(value <= 0 for value in rows.values()):
-        raise FitError(f"hq_cp gave a pbias pole that is not positive: {rows}")
-    return min(rows.values())
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise FitError("the lag run gave fewer than two increasing ring edges")
+    count = np.arange(edges.size, dtype=float)
+    before = (edges >= step_time - window) & (edges <= step_time)
+    after = edges >= edges[-1] - window
+    if before.sum() < 4 or after.sum() < 4 or edges[-1] - window < step_time + window:
+        raise FitError(f"the lag run needs a window of {window * 1e9:.0f} ns before the step "
+                       f"and one ending at least {2 * window * 1e9:.0f} ns after it")
+    first, start = np.polyfit(edges[before], count[before], 1)
+    second, end = np.polyfit(edges[after], count[after], 1)
+    if abs(second - first) < 1e-3 * first:
+        raise FitError(f"the ring moved from {first / 1e6:.3f} to {second / 1e6:.3f} MHz, too little to time a lag")
+    return first, second, (start - end) / (second - first) - step_time
+
+
+def ring_pole(folder, vdd, step_time=LAG_AT, window=LAG_WINDOW):
+    """Lower of the V_C to ring frequency poles, 1 / (2 pi lag), of the lag runs in the pump deck's folder.
+
+    The pump mirrors pbias, which settles faster than the ring, but the ring's lag is the one that
+    delays the loop's correction, so the model's converter pole is set from it.
+    """
+    poles = {}
+    for band in LAG_BANDS:
+        waves = measure.read_wrdata(Path(folder) / f"lag_band{band}.txt", ["v(ph0)"])
+        edges = measure.rising_edges(waves["time"], waves["v(ph0)"], vdd / 2, 0.1 * vdd)
+        _, _, lag = frequency_lag(edges, step_time, window)
+        if lag <= 0:
+            raise FitError(f"band {band}: the ring frequency leads the V_C step by {-lag * 1e12:.0f} ps")
+        poles[band] = 1 / (2 * math.pi * lag)
+    return min(poles.values()), poles
 
 
 def reset_pulse(text):
@@ -167,15 +198,18 @@ def fit(corner, folder, log=print):
         return text
 
     log("pump, filter and PFD decks")
+    for stale in (folder / "hq_cp").glob("lag_band*.txt"):
+        stale.unlink()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        pump_job = pool.submit(block, "hq_cp", {"pulses": 0, "response": 1})
+        pump_job = pool.submit(block, "hq_cp", {"pulses": 0, "response": 0, "lag": 1, "lag_at": LAG_AT, "lag_stop": LAG_STOP})
         filter_job = pool.submit(block, "hq_lf", {})
         detector_job = pool.submit(block, "hq_pfd", {"cases": 0})
         pump_text, filter_text, detector_text = pump_job.result(), filter_job.result(), detector_job.result()
 
     pump_up, pump_down = pump_tables(spice.values(pump_text, "pump"), vc)
     filters = filter_figures(filter_text)
-    pole = converter_pole(pump_text)
+    pole, poles = ring_pole(folder / "hq_cp", corner.vdd)
+    log("  ring lag: " + ", ".join(f"band {band} {1e9 / (2 * math.pi * value):.2f} ns" for band, value in poles.items()))
     pulse = reset_pulse(detector_text)
 
     parameters = Parameters(
@@ -195,7 +229,8 @@ def fit(corner, folder, log=print):
             "ring_runs": {str(band): [[level, value] for found_band, level, value in rows if found_band == band]
                           for band in range(BANDS)},
             "pump_up, pump_down": "benches/blocks/hq_cp.sp, DC sweeps",
-            "converter_pole": "benches/blocks/hq_cp.sp, V_C to pbias -3 dB with every consumer of pbias, lowest over the bands at V_mid",
+            "converter_pole": "benches/blocks/hq_cp.sp, lag of the ring frequency behind a V_C step at V_mid, "
+                              "the longer of the lags in bands 0 and 7, as a pole 1 / (2 pi lag)",
             "reset_pulse": "benches/blocks/hq_pfd.sp, zero lead",
             "r_lp, c_main, c_ripple, force_levels, force_resistance, stop_delay, discharge_time": "benches/blocks/hq_lf.sp",
             "date": date.today().isoformat(),

@@ -383,9 +383,16 @@ class Loop:
     def _pump_current(self, vx):
         if not (self.running and self.pump_en) or self.up == self.dn:
             return 0.0
+
+        # A source can't drive vc past its own rail.
         if self.up:
-            return self.parameters.up_current(self.band, vx)
-        return -self.parameters.down_current(self.band, vx)
+            return self.parameters.up_current(self.band, vx) if self.vc < self.parameters.vdd else 0.0
+        return -self.parameters.down_current(self.band, vx) if self.vc > 0.0 else 0.0
+
+    def _clamp(self, state):
+        """Filter and converter state held within the rails."""
+        vdd = self.parameters.vdd
+        return [min(max(value, 0.0), vdd) for value in state]
 
     def _step_length(self, mode, state, current, limit):
         """Step that keeps the change of vx within its allowance; also vx's slope and curvature."""
@@ -442,12 +449,12 @@ class Loop:
             if base > 0 and self.phase + gained >= target:
                 step = self._crossing(mode, modal, forcing, base, gain, target - self.phase, step)
                 moved, _ = mode.at(modal, forcing, step)
-                self.vc, self.vint, self.vx = moved
+                self.vc, self.vint, self.vx = self._clamp(moved)
                 self.time += step
                 self.phase = target
                 return self._feedback_edge()
 
-            self.vc, self.vint, self.vx = moved
+            self.vc, self.vint, self.vx = self._clamp(moved)
             self.phase += gained
             self.time += step
             if self.time >= brk - 1e-18:

@@ -1,8 +1,11 @@
 """Known-answer tests of the figures the fit takes from the block decks"""
 
+import numpy as np
 import pytest
 
-from hq.fit import FitError, converter_pole, filter_figures, frequency_table, grid, pump_tables, reset_pulse, ring_points
+from hq.fit import (FitError, filter_figures, frequency_lag, frequency_table, grid, pump_tables, reset_pulse, ring_points,
+                    ring_pole)
+from hq.measure import MeasureError
 from hq.model import BANDS
 from hq.spice import SimulationError
 
@@ -121,18 +124,56 @@ def test_reset_pulse_fails_without_exactly_one_finite_zero_lead_run(text):
         reset_pulse(text)
 
 
-def response_log(poles):
-    return "".join(f"response band={band} vc=0.6 pole_hz={pole} low_gain=0.15\n" for band, pole in enumerate(poles))
+# ring frequency lag behind a V_C step
+
+def lagged_edges(lag, low=500e6, high=520e6, step_time=40e-9, stop=90e-9):
+    """Rising edges of a ring whose frequency moves from low to high with a first-order lag."""
+    time = np.arange(0, stop, 1e-12)
+    after = np.clip(time - step_time, 0, None)
+    rise = after - (lag * -np.expm1(-after / lag) if lag else 0.0)
+    cycles = low * time + (high - low) * rise
+    crossing = np.flatnonzero(np.diff(np.floor(cycles)) > 0)
+    fraction = (np.floor(cycles[crossing + 1]) - cycles[crossing]) / (cycles[crossing + 1] - cycles[crossing])
+    return time[crossing] + fraction * 1e-12
 
 
-@pytest.mark.parametrize("poles", [[2.7e8, 2.6e8, 2.5e8, 2.4e8, 2.3e8, 2.2e8, 2.1e8, 1.9e8],
-                                   [1.9e8, 2.1e8, 2.2e8, 2.3e8, 2.4e8, 2.5e8, 2.6e8, 2.7e8]])
-def test_converter_pole_is_the_lowest_band_in_either_order(poles):
-    assert converter_pole(response_log(poles)) == pytest.approx(1.9e8)
+@pytest.mark.parametrize("lag, low, high", [(2e-9, 500e6, 520e6), (0.7e-9, 500e6, 520e6), (2e-9, 520e6, 500e6)])
+def test_frequency_lag_of_a_first_order_ring(lag, low, high):
+    before, after, found = frequency_lag(lagged_edges(lag, low, high), 40e-9, 15e-9)
+    assert before == pytest.approx(low, rel=1e-5)
+    assert after == pytest.approx(high, rel=1e-5)
+    assert found == pytest.approx(lag, rel=0.02)
 
 
-@pytest.mark.parametrize("text", [response_log([2e8] * 7), response_log([2e8] * 7 + [-1.0]),
-                                  response_log([2e8] * 7 + ["nan"])])
-def test_converter_pole_fails_on_a_missing_or_bad_band(text):
+def test_frequency_lag_of_an_instant_ring_is_zero():
+    assert frequency_lag(lagged_edges(0.0), 40e-9, 15e-9)[2] == pytest.approx(0.0, abs=20e-12)
+
+
+@pytest.mark.parametrize("edges", [lagged_edges(2e-9, stop=60e-9), lagged_edges(2e-9, 500e6, 500.1e6), [1e-9]])
+def test_frequency_lag_fails_on_a_short_run_or_no_step(edges):
     with pytest.raises(FitError):
-        converter_pole(text)
+        frequency_lag(edges, 40e-9, 15e-9)
+
+
+def write_lag_run(path, lag):
+    """A wrdata file of a ring output whose frequency steps from 500 to 520 MHz at 30 ns with the given lag."""
+    time = np.arange(0, 70e-9, 2e-12)
+    after = np.clip(time - 30e-9, 0, None)
+    cycles = 500e6 * time + 20e6 * (after + lag * np.expm1(-after / lag))
+    rows = [" time v(ph0)"] + [f" {moment:.12e} {0.6 + 0.6 * np.sin(2 * np.pi * cycle):.9e}" for moment, cycle in zip(time, cycles)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("lags", [(2e-9, 1e-9), (1e-9, 2e-9)])
+def test_ring_pole_is_the_longer_lag_in_either_order(tmp_path, lags):
+    for band, lag in zip((0, 7), lags):
+        write_lag_run(tmp_path / f"lag_band{band}.txt", lag)
+    pole, poles = ring_pole(tmp_path, VDD)
+    assert pole == pytest.approx(1 / (2 * np.pi * 2e-9), rel=0.03)
+    assert sorted(poles) == [0, 7]
+
+
+def test_ring_pole_fails_on_a_missing_run(tmp_path):
+    write_lag_run(tmp_path / "lag_band0.txt", 1e-9)
+    with pytest.raises(MeasureError):
+        ring_pole(tmp_path, VDD)

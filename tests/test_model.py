@@ -97,6 +97,20 @@ def test_up_pulse_raises_v_c_by_the_up_charge():
     assert loop.vc - 0.6 == pytest.approx(8e-6 * 8e-9 / 20.8e-12, rel=2e-3)
 
 
+
+@pytest.mark.parametrize("period, rail", [(5e-9, 1.2), (80e-9, 0.0)])
+def test_v_c_stays_within_the_rails(period, rail):
+    # A reference far faster or slower than the ring can follow drives the pump into one rail.
+    loop = Loop(parameters(), divide=10, band=3, vc=0.6)
+    highest = lowest = 0.6
+    for edge in np.arange(1, 3000) * period:
+        loop.advance(edge)
+        loop.reference_rise()
+        highest, lowest = max(highest, loop.vc, loop.vint), min(lowest, loop.vc, loop.vint)
+    assert 0.0 <= lowest and highest <= 1.2
+    assert loop.vint == pytest.approx(rail, abs=0.02)
+
+
 # divider and PFD
 
 def test_fb_rises_every_n_ring_cycles_and_falls_half_way():

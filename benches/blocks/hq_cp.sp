@@ -1,8 +1,8 @@
-* hq_cp: pump currents against V_C in every band, coincident pulses, and the response at pbias
+* hq_cp: pump currents against V_C in every band, coincident pulses, the response at pbias and the ring lag
 .include corner.spice
 .include cells.spice
 
-.param band=3 pulses=1 response=1 steps=12 vlow=0.35 vhigh={vdd-0.35}
+.param band=3 pulses=1 response=1 lag=1 lag_step=30m lag_at=30n lag_stop=70n lag_max=5p steps=12 vlow=0.35 vhigh={vdd-0.35}
 .include params.spice
 
 * band code bits
@@ -18,6 +18,11 @@
 .csparam code2={b2}
 .csparam pulses={pulses}
 .csparam response={response}
+.csparam lag={lag}
+.csparam lag_step={lag_step}
+.csparam lag_at={lag_at}
+.csparam lag_stop={lag_stop}
+.csparam lag_max={lag_max}
 .csparam steps={steps}
 .csparam vlow={vlow}
 .csparam vmiddle={vdd/2}
@@ -25,8 +30,9 @@
 
 Vdd vdd 0 {vdd}
 
-* V_C held by the bench, so the current into it is the pump's
-Vvc vc 0 dc {vdd/2} ac 1
+* V_C held by the bench, so the current into it is the pump's; Vstep adds the step of the lag runs
+Vvc vc vc_step dc {vdd/2} ac 1
+Vstep vc_step 0 dc 0 PULSE(0 0 1 10p 10p 1 2)
 
 * static inputs behind 1 kOhm
 Vb0 b0_src 0 {vdd*b0}
@@ -111,7 +117,7 @@ Cw_dummy4b dummy4b 0 10f
 .control
 set num_threads=1
 option numdgt=10
-save i(vvc) v(vc) v(pbias) v(xcp.vrep) v(xcp.nd)
+save i(vvc) v(vc) v(pbias) v(xcp.vrep) v(xcp.nd) v(ph0)
 let step = supply / steps
 let span = (vhigh - vlow) / 2
 
@@ -222,6 +228,29 @@ if response > 0
     let middle = supply / 2
     echo response band=$code vc=$&middle pole_hz=$&pole_hz low_gain=$&low_v
   end
+  alter Vb0 dc = supply * code0
+  alter Vb1 dc = supply * code1
+  alter Vb2 dc = supply * code2
+end
+
+* Ring frequency after a V_C step at V_mid, in the lowest and highest band, written for hq.fit
+if lag > 0
+  alter Vvc dc = supply / 2
+  set wr_singlescale
+  set wr_vecnames
+  foreach code 0 7
+    let bit0 = $code - 2 * floor($code / 2)
+    let bit1 = floor($code / 2) - 2 * floor($code / 4)
+    let bit2 = floor($code / 4)
+    alter Vb0 dc = supply * bit0
+    alter Vb1 dc = supply * bit1
+    alter Vb2 dc = supply * bit2
+    alter @vstep[pulse] = [ 0 $&lag_step $&lag_at 10p 10p 1 2 ]
+    tran 2p $&lag_stop 0 $&lag_max
+    wrdata lag_band{$code}.txt v(ph0)
+    echo lag band=$code vc=$&vmiddle step_v=$&lag_step
+  end
+  alter @vstep[pulse] = [ 0 0 1 10p 10p 1 2 ]
   alter Vb0 dc = supply * code0
   alter Vb1 dc = supply * code1
   alter Vb2 dc = supply * code2

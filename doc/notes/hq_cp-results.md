@@ -2,7 +2,7 @@
 
 UP comes from 3 units of pbias and steers through pass gates to vc or to vrep. DN is a 1u/1u NMOS mirror whose reference carries a second 3-unit copy. A slow regulator holds the drain of that reference at V_C, so the reference and the DN sink see the same drain voltages as the UP source and the master. A unity-gain buffer (complementary input, tails of I_X) holds vrep at V_C and takes the off-side currents.
 
-Every figure below comes from the schematic (kit models, estimated wire loads, no layout extracted) through the deck `benches/blocks/hq_cp.sp`, run on 2026-12-20 with `python3 benches/block.py hq_cp --corner CORNER` at each corner. The deck holds hq_vi in the band, hq_lf and hq_cp as hq_core connects them, with every other consumer of pbias on it: the ring and the DTS tail bias, whose line feeds the eight DTS tails, each DTS driving a kit inverter. Every net between blocks carries 10 fF. A source holds V_C. up and dn arrive from sources through two kit inverters each. The parameter fit (`hq.fit`) reads the same deck's DC sweeps.
+Every figure below comes from the schematic (kit models, estimated wire loads, no layout extracted) through the deck `benches/blocks/hq_cp.sp`, run on 2026-12-20 with `python3 benches/block.py hq_cp --corner CORNER` at each corner and again from 2026-12-21 00:24 on the present cells, which gave the same figures. The deck holds hq_vi in the band, hq_lf and hq_cp as hq_core connects them, with every other consumer of pbias on it: the ring and the DTS tail bias, whose line feeds the eight DTS tails, each DTS driving a kit inverter. Every net between blocks carries 10 fF. A source holds V_C. up and dn arrive from sources through two kit inverters each. The parameter fit (`hq.fit`) reads the same deck's DC sweeps.
 
 ## Static currents
 
@@ -47,9 +47,19 @@ Twelve pulse pairs are sent every 20 ns in band 3, six with both pulses 200 ps w
 
 The 500 ps of extra UP adds 1.00 to 1.09 times the static UP current times 500 ps. The net charge of an equal pair is up to 1.09 fC, which equals about 150 ps of UP current at 0.35 V. It changes with V_C and has no fixed sign, which points at charge injection of the pass gates and the offset of vrep rather than a timing skew between the pulses. The loop settles with a matching static phase offset, so the spur from it must be taken from the loop run.
 
-## Response at pbias
+## Response at pbias and the ring lag
 
-With the pump idle, the deck also runs an AC analysis from V_C to pbias in every band at V_mid, with every consumer of pbias on it. Its -3 dB frequency is lowest in band 7, at 196.6 MHz at tt, 128.9 MHz at ss_hot and 280.8 MHz at ff_cold. The pump sources mirror pbias, so the pump current follows V_C with the same pole.
+With the pump idle, the deck also runs an AC analysis from V_C to pbias in every band at V_mid, with every consumer of pbias on it. Its -3 dB frequency is lowest in band 7, at 196.6 MHz at tt, 128.9 MHz at ss_hot and 280.8 MHz at ff_cold. The pump sources mirror pbias, so the pump current follows V_C with this pole.
+
+The ring follows more slowly. In the lag runs V_C steps by 30 mV at V_mid at 30 ns, in bands 0 and 7, and the deck writes the ring output ph0 to a file. `hq.fit` fits a straight line to the ring's edge count over the 12 ns before the step and over the last 12 ns of the 70 ns run. The two lines meet at the step time plus the lag, which is the sum of the delays of the input filter, the converter and the ring. The model takes its converter pole as 1/(2 pi lag) of the slower band, because the ring's delay is the one that holds back the loop's correction.
+
+| Corner | Lag, band 0 (ns) | Lag, band 7 (ns) | Model pole (MHz) |
+|---|---|---|---|
+| tt | 1.68 | 2.00 | 79.5 |
+| ss_hot | 2.46 | 2.82 | 56.5 |
+| ff_cold | 1.16 | 1.48 | 107.7 |
+
+The lag figures come from the fit in the model bench (`signoff sim signoff/hadal_quad.toml model --corner tt,ss_hot,ff_cold -j 1`, started 2026-12-21 00:00), which runs this deck with `pulses=0 response=0`.
 
 ## Not run
 

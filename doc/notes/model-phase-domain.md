@@ -1,6 +1,6 @@
 # Model: the phase-domain loop and its fit
 
-The loop model (`hq/model.py`) runs the loop as the chip does between reference edges. Its states are the two filter nodes (vc on C_ripple, vint on C_main, joined by R_LP of the band), the converter output vx, which follows V_C through the converter's pole, and the ring phase in ring cycles since fb last rose. The ring frequency is the band's f-V_C table at vx, so the ring gain and its intercept at the operating point come from the tuning runs, and fb rises every N ring cycles and falls half way. The PFD has three states and a reset delay: an edge sets UP or DN, the second one starts the reset pulse, and an edge that arrives during the reset pulse is lost. UP or DN stays on until the other edge arrives or pump_en falls. The pump drives the band's UP or DN current, taken at vx because the pump mirrors pbias.
+The loop model (`hq/model.py`) runs the loop as the chip does between reference edges. Its states are the two filter nodes (vc on C_ripple, vint on C_main, joined by R_LP of the band), the converter output vx, which follows V_C through one pole that stands for the delay of the converter and the ring, and the ring phase in ring cycles since fb last rose. The ring frequency is the band's f-V_C table at vx, so the ring gain and its intercept at the operating point come from the tuning runs, and fb rises every N ring cycles and falls half way. The PFD has three states and a reset delay: an edge sets UP or DN, the second one starts the reset pulse, and an edge that arrives during the reset pulse is lost. UP or DN stays on until the other edge arrives or pump_en falls. The pump drives the band's UP or DN current, taken at vx because the pump mirrors pbias. V_C and vint are held between 0 and vdd, and a pump current that would push vc past its rail is dropped, as the saturated source of the pump would do.
 
 Between events the filter and converter are solved exactly in their eigenbasis. The ring phase uses f linear in vx over a step, and the pump current is taken at vx half way through the step. A step is held to 10 mV of change in vx while the pump is on and 20 mV while it is off, and it ends at the next fb edge, reset or turn-off.
 
@@ -31,7 +31,7 @@ The event model and the sampled form agree to within 10 fs over 60 reference edg
 |---|---|---|
 | frequency (8 bands) | `benches/blocks/hq_cco.sp` through `hq.tuning.measure_frequencies` | ring runs at V_mid and at both ends of a span that holds the V_C window (0.35 V to vdd - 0.35 V) and the force levels, and a quadratic through them on nine points across the span |
 | pump_up, pump_down | `benches/blocks/hq_cp.sp` | DC sweeps of V_C with UP or DN held, less the current with both low |
-| converter_pole | `benches/blocks/hq_cp.sp` | lowest V_C to pbias -3 dB frequency over the bands at V_mid, with every consumer of pbias on the converter; the pump and the ring both mirror pbias, so both see this pole |
+| converter_pole | `benches/blocks/hq_cp.sp` | 1/(2 pi lag), where the lag is the time by which the ring frequency follows a 30 mV V_C step at V_mid, the longer of bands 0 and 7, with every consumer of pbias on the converter (model-transistor agreement note) |
 | reset_pulse | `benches/blocks/hq_pfd.sp` | mean width of UP and DN with ref and fb together |
 | r_lp (8 bands) | `benches/blocks/hq_lf.sp` | 1 uA into vc with vint forced to V_mid |
 | c_main, c_ripple | `benches/blocks/hq_lf.sp` | admittance at 1 MHz at each node with the other held |
