@@ -52,21 +52,41 @@ def mismatch_header(corner, seed, folder):
     return spice.Corner(corner.name, corner.vdd, corner.temp, path, None)
 
 
-def without_mismatch(cells, folder):
-    """Copies of leaf cells whose devices take no mismatch, for hand runs that split the spread."""
+def without_mismatch(cells, folder, keep=None):
+    """Copies of leaf cells whose devices take no mismatch, for hand runs that split the spread.
+
+    keep maps a cell to the instance names (such as XMinp) that still take their mismatch.
+    """
+    keep = keep or {}
     copies = {}
     for cell in cells:
         if cell not in spice.LEAVES:
             raise spice.SimulationError(f"{cell} is not a leaf cell")
-        lines = []
+        lines, kept = [], set()
         for line in (spice.CIRCUITS / f"{cell}.sp").read_text().splitlines():
-            if re.match(r"^X\S+ .* sg13_lv_[np]mos ", line):
+            found = re.match(r"^(X\S+) .* sg13_lv_[np]mos ", line)
+            if found and found.group(1) in keep.get(cell, ()):
+                kept.add(found.group(1))
+            elif found:
                 device, _, comment = line.partition("$")
                 line = device.rstrip() + " mm_ok=0" + (f" ${comment}" if comment else "")
             lines.append(line)
+        missing = set(keep.get(cell, ())) - kept
+        if missing:
+            raise spice.SimulationError(f"{cell} has no device {', '.join(sorted(missing))}")
         copies[cell] = Path(folder) / f"{cell}_no_mismatch.sp"
         copies[cell].write_text("\n".join(lines) + "\n")
     return copies
+
+
+def varied(text):
+    """Cells to copy without mismatch, and the devices kept, for --vary CELL or CELL:DEVICE,DEVICE."""
+    cell, _, devices = text.partition(":")
+    if cell not in spice.LEAVES:
+        raise spice.SimulationError(f"{cell} is not a leaf cell")
+    others = [leaf for leaf in spice.LEAVES if leaf != cell]
+    keep = tuple(device for device in devices.split(",") if device)
+    return (others + [cell], {cell: keep}) if keep else (others, {})
 
 
 def run_corner(arguments, name, seed=None):
@@ -142,7 +162,7 @@ def listing(values, unit):
     return ", ".join(f"{value:.3f}" for value in values) + f" {unit}"
 
 
-def sample(corner, folder, point=None, ideal=(), log=print):
+def sample(corner, folder, point=None, ideal=(), log=print, keep=None):
     """Tune (unless point gives band and V_C), run the deck once and return the figures."""
     if point is None:
         band, vc, frequency = find_point(corner, folder, TARGET, log=log)
@@ -159,7 +179,7 @@ def sample(corner, folder, point=None, ideal=(), log=print):
         "tmax": f"{LONGEST_STEP:.3g}",
     }
     log(f"running the phase generator at band {band}, V_C {vc:.4f} V")
-    substitutes = without_mismatch(ideal, folder) if ideal else None
+    substitutes = without_mismatch(ideal, folder, keep) if ideal else None
     text, cpu = spice.run_block(DECK, folder / "dts", corner, parameters, substitutes=substitutes)
     rows = spice.values(text, "dts")
     if len(rows) != 1:
@@ -197,7 +217,7 @@ def spread(arguments, point):
     def one(seed):
         corner, folder = run_corner(arguments, "quadrature", seed)
         lines = []
-        found = sample(corner, folder, point, arguments.ideal, log=lines.append)
+        found = sample(corner, folder, point, arguments.ideal, log=lines.append, keep=arguments.keep)
         print(f"sample {seed}: error {found['error']:.3f} deg, spacings {listing(found['spacings'], 'deg')}, "
               f"duty error {found['duty_error']:.2f} %", flush=True)
         return found
@@ -223,15 +243,21 @@ def main():
     parser.add_argument("--band", type=int, help="by hand: skip tuning and run this band")
     parser.add_argument("--vc", type=float, help="by hand: skip tuning and run this V_C")
     parser.add_argument("--ideal", default="", help="by hand: leaf cells, comma-separated, run without mismatch")
+    parser.add_argument("--vary", help="by hand: the one leaf cell that keeps its mismatch, or CELL:DEVICE,... for some of its devices")
     arguments = parser.parse_args()
     arguments.ideal = [cell for cell in arguments.ideal.split(",") if cell]
+    arguments.keep = {}
+    if arguments.vary:
+        if arguments.ideal:
+            parser.error("--ideal and --vary exclude each other")
+        arguments.ideal, arguments.keep = varied(arguments.vary)
     point = None
     if (arguments.band is None) != (arguments.vc is None):
         parser.error("--band and --vc go together")
     if arguments.band is not None:
         point = (arguments.band, arguments.vc)
     if os.environ.get("SIGNOFF_HEADER") and (arguments.samples or point or arguments.ideal):
-        parser.error("--samples, --band, --vc and --ideal are for runs by hand")
+        parser.error("--samples, --band, --vc, --ideal and --vary are for runs by hand")
 
     if arguments.samples:
         print(f"quadrature bench at {arguments.corner}: mismatch samples 1 to {arguments.samples}, {arguments.jobs} at a time")
@@ -241,7 +267,7 @@ def main():
     corner, folder = run_corner(arguments, "quadrature")
     sample_name = os.environ.get("SIGNOFF_SEED") or (str(arguments.seed) if arguments.seed else "none")
     print(f"quadrature bench at {corner.name}: {corner.vdd} V, {corner.temp} C, mismatch sample {sample_name}, run folder {folder}")
-    found = sample(corner, folder, point, arguments.ideal)
+    found = sample(corner, folder, point, arguments.ideal, keep=arguments.keep)
     print(f"frequency_mhz = {found['frequency'] / 1e6:.2f}")
     print(f"phase_power_uw = {found['power_uw']:.0f}")
     print(f"tail_margin_mv = {found['tail_margin'] * 1e3:.0f}")

@@ -13,17 +13,13 @@ XMoutp out amp vdd vdd sg13_lv_pmos w=4u l=0.18u $ drives the gate's clock input
 XMoutn out amp vss vss sg13_lv_nmos w=1.7u l=0.18u $ as XMoutp, ratio sets the duty cycle
 
 * hold while off
-* hold follows the tails: high while they run, low once tbias reaches vdd. Its inverse then pulls amp to vss,
-* which leaves out high and opens no path from vdd, because the tail is off and amp sits below every other node.
-XMhp hold tbias vdd vdd sg13_lv_pmos w=2u l=0.3u $ half a tail unit, several times XMhn's current
-XMhn hold vdd vss vss sg13_lv_nmos w=0.15u l=20u $ weak pull-down, about 1 uA at ff_cold
-XMip holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static inverter, one gate load
-XMin holdb hold vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XMip
-XMhold amp holdb vss vss sg13_lv_nmos w=0.3u l=0.13u $ off while the tails run, only sets the level while off
+* Gate the hold on tbias, not on a comparison of tail current against a fixed sink, because I_X falls to
+* about 2 uA at the bottom of band 0 and a fixed sink then stops the converter with the ring still running.
+* The pair is matched on ref and amp, so its small on-state current cancels in the mirror.
+XMclr ref tbias vss vss sg13_lv_nmos w=0.15u l=8u $ 0.7 to 2.4 uA while the tails run, under a fifth of the lowest tail, short enough not to load tbias
+XMcla amp tbias vss vss sg13_lv_nmos w=0.15u l=8u $ as XMclr, holds amp at vss and out high while off
 
 Cw_tail tail vss 2f $ wire estimate
 Cw_ref ref vss 2f $ wire estimate
 Cw_amp amp vss 2f $ wire estimate
-Cw_hold hold vss 2f $ wire estimate
-Cw_holdb holdb vss 2f $ wire estimate
 .ends hq_dts

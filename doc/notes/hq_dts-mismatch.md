@@ -1,39 +1,68 @@
 # hq_dts: quadrature spacing over mismatch
 
-Source of every figure here: the schematic (kit models with their mismatch sections, estimated wire loads, no layout extracted), made by `benches/quadrature.py` on 2026-12-20. Each run takes mismatch samples 1 to 20 with the kit's `_mismatch` library sections and `.option seed=N`, as sign-off does. Every device of every cell varies unless a run says otherwise. The hand runs below hold band 6 and V_C fixed (0.6037 V for attempts 1 to 3, 0.6019 V after), so the ring runs at 602 to 604 MHz in every sample. The sign-off run tunes each sample to 600 MHz on its own.
+Source of every figure here: the schematic (kit models with their mismatch sections, estimated wire loads, no layout extracted), made by `benches/quadrature.py` on the deck `benches/blocks/hq_dts.sp` on 2026-12-20 and 2026-12-21. A hand run with `--samples N` takes mismatch samples 1 to N with the kit's `_mismatch` library sections and `.option seed=N`, as sign-off does. Every device of every cell varies unless the run names `--ideal` (those cells take no mismatch) or `--vary` (only that cell, or only the named devices of it, take mismatch). The hand runs hold band 6 and V_C fixed (0.6037 V for attempts 1 to 3, 0.6019 V after), so the ring runs at 602 to 604 MHz in every sample. The sign-off run tunes each sample to 600 MHz on its own.
 
-Sigma is the standard deviation of all 80 spacings (four a sample) from 90 degrees. Worst is the largest distance from 90 degrees of any spacing, which is the sample's `quadrature_error_deg`.
+Sigma is the standard deviation of all spacings (four a sample) from 90 degrees. Worst is the largest distance from 90 degrees of any spacing, which is the sample's `quadrature_error_deg`. With 20 samples, sigma is known to about 16 %, and to about 25 % with 8.
 
 ## What limits the spacing
 
-The ring alone gives a spacing sigma of 0.72 degree (attempt 1, with `--ideal hq_dts,hq_gate,hq_dts_bias,hq_vi,hq_prescaler`, 12 samples, worst 1.86 degrees). That is most of the 0.8 degree aimed for, so the target cannot be met by the converters and gates alone. The converter is a mirror-loaded pair with its input at the ring's crossing level. Its offset is set mostly by the mirror, and the mirror's headroom under the pair limits its length (see the note on the pre-amplifier).
+The spread comes in comparable shares from the ring and from each group of converter devices, so no single change moves it far.
 
-The step that paid was averaging. Each gate now carries an NMOS hold-down driven by the opposite phase (clk180 for clk0, clk270 for clk90). The two hold-downs form a cross-coupled pair across the complementary converter outputs, so each rising edge waits for the other output's falling edge and the errors of the two converters average.
+| Devices that vary | Command (all with `--corner tt --band 6 --vc 0.6019`) | Samples | Sigma at the pins (deg) | Sigma at the converter outputs (deg) | Worst (deg) |
+|---|---|---|---|---|---|
+| ring only | `--ideal hq_dts,hq_gate,hq_dts_bias,hq_vi,hq_prescaler --samples 12`, V_C 0.6037 V | 12 | 0.717 | | 1.855 |
+| every hq_dts device | `--vary hq_dts --samples 16` | 16 | 0.980 | 0.929 | 2.439 |
+| input pair | `--vary hq_dts:XMinn,XMinp --samples 12` | 12 | 0.410 | 0.407 | 0.938 |
+| mirror | `--vary hq_dts:XMref,XMamp --samples 12` | 12 | 0.480 | 0.475 | 1.386 |
+| output inverter | `--vary hq_dts:XMoutp,XMoutn --samples 8` | 8 | 0.563 | 0.475 | 1.163 |
+| tail | `--vary hq_dts:XMtail --samples 5` | 5 | 0.190 | 0.184 | 0.463 |
+| every hq_gate device | `--vary hq_gate --samples 12` | 12 | 0.479 | 0.268 | 1.175 |
+
+The ring-only run was made on attempt 1's cells, with the same ring as now. In the run with every hq_dts device varying, samples 1 to 12 had the hold pair at l=20u and samples 13 to 16 at l=8u (the cell as committed).
+
+The ring alone gives 0.72 degree, which is most of the 0.8 degree aimed for. The converter adds about 0.93 degree, shared between the output inverter, the mirror and the input pair, and the gates about 0.48 degree. The gates' hold-down pairs act on the converter outputs, so the gates' own mismatch shows there too. Halving any one share needs four times its area. The input pair cannot grow, because it loads the ring. A larger mirror or output inverter loads the amp node, which slows the edge that the output inverter times, and it raises the phase generator's power over its 2.1 mW budget (attempts 10 and 11).
+
+The step that paid was averaging. Each gate carries an NMOS hold-down driven by the opposite phase (clk180 for clk0, clk270 for clk90). The two hold-downs form a cross-coupled pair across the complementary converter outputs, so each rising edge waits for the other output's falling edge and the errors of the two converters average.
 
 ## Attempts
 
-Each command is `python3 benches/quadrature.py --corner tt --band 6 --vc V --samples 20 --jobs 3` with the cells as the row describes. Attempts 1 to 5 keep the first hold, which pulled amp to vdd.
+Attempts 1 to 7 vary every device of every cell, with the command `python3 benches/quadrature.py --corner tt --band 6 --vc V --samples N --jobs 3` on the cells as the row describes. Attempts 1 to 5 keep the first hold, which pulled amp to vdd.
 
-| # | Change | Sigma at the pins (deg) | Sigma at the converter outputs (deg) | Worst (deg) | Samples over 3 degrees |
-|---|---|---|---|---|---|
-| 1 | Converter on the new bias line: tail 12 units (3 I_X), pair 3u/0.15u, mirror 3u/0.5u, output 4u/0.18u and 3u/0.18u. Gate pin path at 0.2u (NAND 6u, 2u, 5u, 5u; pin inverter 12u and 8u) | 1.471 | 1.315 | 3.420 | 2 (samples 5 and 11) |
-| 2 | As 1, with an NMOS hold-down of w=1u l=0.13u from the opposite phase in each gate | 1.165 | 1.062 | 2.872 | 0 |
-| 3 | As 2 with the hold-down at 2u and the converter's output NMOS at 2.4u | 1.164 | 1.152 | 2.837 | 0 |
-| 4 | As 2 with the mirror at 3u/0.4u and the output NMOS at 2u, to narrow the duty cycle over the corners | 1.164 | 1.102 | 3.139 | 1 (sample 10) |
-| 5 | As 4 with the mirror back at 3u/0.5u | 1.132 | 1.065 | 2.906 | 0 |
-| 6 | As 5 with the hold that pulls amp to vss, the hold-down switched off by clr_b (two 1.6u devices in series) and the output NMOS at 1.7u | 1.265 | 1.111 | 3.001 | 1 (sample 2) |
-| 7 | As 6 with the hold-down at two 2u devices (the cells as committed) | see below | | | |
+| # | Change | Samples | Sigma at the pins (deg) | Sigma at the converter outputs (deg) | Worst (deg) | Samples over 3 degrees |
+|---|---|---|---|---|---|---|
+| 1 | Converter on the new bias line: tail 12 units (3 I_X), pair 3u/0.15u, mirror 3u/0.5u, output 4u/0.18u and 3u/0.18u. Gate pin path at 0.2u (NAND 6u, 2u, 5u, 5u; pin inverter 12u and 8u) | 20 | 1.471 | 1.315 | 3.420 | 2 (samples 5 and 11) |
+| 2 | As 1, with an NMOS hold-down of w=1u l=0.13u from the opposite phase in each gate | 20 | 1.165 | 1.062 | 2.872 | 0 |
+| 3 | As 2 with the hold-down at 2u and the converter's output NMOS at 2.4u | 20 | 1.164 | 1.152 | 2.837 | 0 |
+| 4 | As 2 with the mirror at 3u/0.4u and the output NMOS at 2u, to narrow the duty cycle over the corners | 20 | 1.164 | 1.102 | 3.139 | 1 (sample 10) |
+| 5 | As 4 with the mirror back at 3u/0.5u | 20 | 1.132 | 1.065 | 2.906 | 0 |
+| 6 | As 5 with the hold that pulls amp to vss, the hold-down switched off by clr_b (two 1.6u devices in series) and the output NMOS at 1.7u | 20 | 1.265 | 1.111 | 3.001 | 1 (sample 2) |
+| 7 | As 6 with the hold-down at two 2u devices and the hold gated on tbias (the cells as committed) | 20 | 1.105 | 1.003 | 3.136 | 1 (sample 4) |
 
-The differences between attempts 2 to 7 lie within the spread that 20 samples can resolve (about 16 % of sigma), while attempt 2 against attempt 1 is well outside it. Attempts 3 to 7 were made for the duty cycle over the corners and for the stopped current, not for the spacing.
+Attempts 8 to 11 vary only hq_dts (`--vary hq_dts`), so that a change in the converter is not hidden by the ring's spread. Each is compared with the committed cell on the same samples, taken from the run with every hq_dts device varying.
+
+| # | Change | Samples | Sigma at the pins (deg) | Committed cell, same samples (deg) | Worst (deg) | Phase generator supply, no mismatch (uA) |
+|---|---|---|---|---|---|---|
+| 8 | Mirror at 2u/0.75u, same area at a higher overdrive | 6 | 0.707 | 0.714 | 1.246 | not run |
+| 9 | Output inverter at 3u and 1.3u, for a faster amp node | 6 | 0.832 | 0.714 | 1.845 | not run |
+| 10 | Output inverter at l=0.25u, same widths | 5 | 0.713 | 0.701 | 1.404 | 1766 |
+| 11 | Two-stage output (1.5u and 0.6u, then 4u and 2u, pair inputs swapped to keep the polarity) | not run | | | | 1758 |
+
+The committed cell draws 1747 uA in the same run. The budget of 2.1 mW at 1.2 V is 1750 uA. Attempt 11 also put the duty cycle at the converter outputs at 44.7 %, and a mirror at 3u/1u (not run over mismatch) drew 1793 uA. The supply figures come from the deck line of `python3 benches/quadrature.py --corner tt --band 6 --vc 0.6019` with the cell as the row describes.
+
+None of attempts 8 to 11 moves sigma by more than the samples can resolve, while each of 10 and 11 costs power over the budget, so the committed cell is that of attempt 7.
 
 ## Sign-off run
 
-`signoff sim signoff/hadal_quad.toml quadrature --corner tt -j 3 --samples 20` on the cells as committed gives the row quadrature_mismatch (20 samples, every sample within 3 degrees):
+`signoff sim signoff/hadal_quad.toml quadrature --corner tt --samples 20 -j 2`, run from 2026-12-20 23:45 to 2026-12-21 00:17 on the cells of attempt 7, tunes each sample to 600 MHz and gives the rows quadrature_mismatch (every sample within 3 degrees) and duty_stretch (every sample within 48 to 52 %). One sample takes about 3 minutes on one core.
 
 | Figure | Result |
 |---|---|
-| Worst sample | see the results table of the README |
+| Sigma at the pins, 80 spacings | 1.105 deg |
+| Sigma at the converter outputs | 1.004 deg |
+| Worst sample (quadrature_error_deg) | 3.127 deg, sample 4 (spacings 90.71, 91.39, 91.02, 86.87 deg) |
+| Next worst | 2.576 deg (sample 2), 2.213 deg (sample 11) |
+| Samples over 3 degrees | 1 of 20 |
+| Worst duty error (duty_error_pct) | 1.108 %, sample 4 |
+| Phase generator power over the samples | 2063 to 2115 uW |
 
-## Not run
-
-Mismatch at ss_hot and ff_cold, and a larger sample count.
+The row quadrature_mismatch misses by one sample. In sample 4 the spacing from clk270 to clk0 is 88.22 degrees at the converter outputs and 86.87 degrees at the pins, so the gates add a part of the error. The duty stretch row is met.

@@ -1,14 +1,14 @@
 # hq_dts and hq_dts_bias: converter, tail bias and measured results
 
-Source of every figure here: the schematic (kit models, estimated wire loads, no layout extracted), from the sign-off benches `quadrature` and `gate`, run on 2026-12-20 as `signoff sim signoff/hadal_quad.toml quadrature --corner CORNER -j 1 --samples 0` and `signoff sim signoff/hadal_quad.toml gate --corner CORNER -j 1`. Both benches drive `benches/blocks/hq_dts.sp` or `benches/blocks/hq_gate.sp`, which hold the converter, the ring and the whole phase generator as hq_core connects them.
+Source of every figure here: the schematic (kit models, estimated wire loads, no layout extracted), from the sign-off bench `quadrature`, run on 2026-12-20 as `signoff sim signoff/hadal_quad.toml quadrature --corner tt,ss_hot,ff_cold --samples 0 -j 1`. The bench is `benches/quadrature.py` on the deck `benches/blocks/hq_dts.sp`, which holds the converter, the ring and the whole phase generator as hq_core connects them, with 100 fF on each clock pin and the prescaler on the divider clock.
 
 ## Design
 
-hq_dts turns one ring stage into a full-swing clock in phase with inp. A PMOS pair (3u/0.15u) compares the two stage outputs, an NMOS mirror (3u/0.5u) folds the difference into the amp node, and one inverter (4u and 1.7u at 0.18u) drives the gate's clock input. The ratio of that inverter sets the duty cycle. The cell has 15 MOS devices.
+hq_dts turns one ring stage into a full-swing clock in phase with inp. A PMOS pair (3u/0.15u) compares the two stage outputs, an NMOS mirror (3u/0.5u) folds the difference into the amp node, and one inverter (4u and 1.7u at 0.18u) drives the gate's clock input. The ratio of that inverter sets the duty cycle. Two long NMOS devices on tbias hold amp at vss while the bias is off. The cell has 9 MOS devices.
 
-The tail (12 units of 4u/0.3u) is mirrored from tbias, so it carries 3 I_X and follows the ring's frequency. hq_dts_bias makes tbias for all eight converters: four units of the converter master on pbias (I_X/2) feed an NMOS diode, a 1:1 NMOS mirror feeds a PMOS diode of two tail units, and a 0.15 pF cap_cmim holds tbias against the tail drains. The line puts four units (sg13_lv_pmos w=2u l=0.5u) on pbias and nothing else.
+The tail (12 units of 4u/0.3u) is mirrored from tbias, so it carries 3 I_X and follows the ring's frequency. hq_dts_bias makes tbias for all eight converters. Four units of the converter master on pbias (I_X/2) feed an NMOS diode, a 1:1 NMOS mirror feeds a PMOS diode of two tail units, and a 0.15 pF cap_cmim holds tbias against the tail drains. The line puts four units (sg13_lv_pmos w=2u l=0.5u) on pbias and nothing else, so the converter's local loop sees the same load as before the line was added.
 
-While clr_b (the converter's delayed enable) is low, hq_dts_bias pulls tbias to vdd and the tails stop. Each converter then pulls its amp node to vss, so every output rests high with no current. See the note on the pre-amplifier for why the output rests high and not low.
+While clr_b (the converter's delayed enable) is low, hq_dts_bias pulls tbias to vdd and the tails stop. The hold devices then pull amp to vss, so every output rests high with no current. The note on the pre-amplifier explains why the output rests high and not low.
 
 | hq_dts port | Meaning |
 |---|---|
@@ -26,21 +26,19 @@ While clr_b (the converter's delayed enable) is low, hq_dts_bias pulls tbias to 
 
 ## Results at 600 MHz
 
-The bench times every band with V_C at vdd/2 through `hq.tuning.measure_frequencies`, keeps the band nearest 600 MHz, and moves V_C by secant steps until the ring is within 1 % of it. It then runs the deck for 14 periods to let the ring and the last gate open, and measures over the next 8. The tail current is that of a replica tail at the same tbias with its drain at 0 V, so it reads a little above the current in operation.
+The bench times every band with V_C at vdd/2 through `hq.tuning.measure_frequencies`, keeps the band nearest 600 MHz, and moves V_C by secant steps until the ring is within 1 % of it. It then runs the deck for 14 periods to let the ring and the last gate open, and measures over the next 8. Power is the phase generator's own supply (every converter, the bias line and the four gates with their pins).
 
-| Corner | Band, V_C | Ring (MHz) | Duty, converter outputs (%) | Duty, clock pins (%) | Phase generator power (uW) | Tail current (uA) |
+| Corner | Band, V_C | Ring (MHz) | Duty, converter outputs (%) | Duty, clock pins (%) | Quadrature error (deg) | Phase generator power (uW) |
 |---|---|---|---|---|---|---|
-| tt | 6, 0.6026 V | 602.3 | 50.60 | 50.04 | 2095 | 147.8 |
-| ss_hot | 7, 0.6717 V | 602.0 | 48.35 | 47.66 | 1801 | 152.4 |
-| ff_cold | 3, 0.6475 V | 600.9 | 51.84 | 51.36 | 2501 | 149.8 |
+| tt | 6, 0.6025 V | 602.3 | 50.64 | 50.08 | 0.023 | 2099 |
+| ss_hot | 7, 0.6710 V | 601.9 | 48.37 | 47.66 | 0.014 | 1804 |
+| ff_cold | 3, 0.6474 V | 600.9 | 51.93 | 51.43 | 0.028 | 2503 |
 
-The phase generator budget is 2.1 mW at 600 MHz and typical. The duty cycle at the pins stays inside 50 +/- 3 % at the three corners. The converters alone stay inside the 50 +/- 2 % of the plan, and the gate lowers the duty by 0.5 to 0.7 %.
-
-The tails do not stay saturated at the input crossing at any corner (tail margin -121 mV at tt, -188 mV at ss_hot, -13 mV at ff_cold). The note on the pre-amplifier gives the cause and what was tried.
+The phase generator budget is 2.1 mW at 600 MHz and typical, and the tt run meets it with 1 uW to spare. The duty cycle at the pins stays inside 50 +/- 3 % at the three corners, with the least margin (0.66 %) at ss_hot. The gate lowers the duty by 0.5 to 0.7 %. The tail currents and their headroom are in the note on the pre-amplifier.
 
 ## Stopped ring
 
-With bias_en low from the start, the gate bench's operating-point run gives the phase generator's supply current in the table of the note "hq_gate: design and measured pulses".
+With bias_en low, the gate bench gives the phase generator's supply current in the table of the note "hq_gate: design and measured pulses".
 
 ## Not run
 
