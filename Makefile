@@ -20,7 +20,7 @@ loop: $(VENV)/ready
 
 # model against transistors at N = 8 and 12, typical
 compare: $(VENV)/ready
-	$(RUN) $(PY) benches/loop.py --corner tt --folder build/compare --divide 8 --divide 12 --no-power
+	$(RUN) $(PY) benches/loop.py --corner tt --folder build/loop/compare --divide 8 --divide 12 --no-power
 
 # 100 ns of the whole deck, for its point count and CPU time
 pilot: $(VENV)/ready

@@ -9,6 +9,7 @@ import sys
 import time
 import traceback
 from concurrent.futures import ProcessPoolExecutor
+from datetime import datetime
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -116,7 +117,7 @@ def suffix(divide):
     return "" if divide == loop.N_DIVIDE else f"_n{divide}"
 
 
-def report_loop(name, result, corner, parameters, plot):
+def report_loop(name, result, corner, parameters, plot, label=None):
     """Print the figures of one loop run, with the model beside it when parameters are given."""
     run = result["run"]
     figures = loop.loop_figures(run.waveform, corner.vdd, run.divide)
@@ -140,8 +141,19 @@ def report_loop(name, result, corner, parameters, plot):
     # model from the same start, compared edge by edge
     model = None
     if parameters is not None:
-        record = figures["record"]
-        model = loop.model_record(parameters, run.preset.band, run.preset.vc, run.divide, record[0], record.size)
+        record, band, vc = figures["record"], run.preset.band, run.preset.vc
+        table = parameters.ring_frequency(band, vc)
+        print(f"{name}: ring at {run.ring_frequency / 1e6:.3f} MHz on transistors with the pump off, "
+              f"{table / 1e6:.3f} MHz in the fitted model, which is scaled by {run.ring_frequency / table:.5f}")
+
+        # fitted model as it stands, for the log only
+        unscaled = loop.model_record(parameters, band, vc, run.divide, record[0], record.size)
+        agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, unscaled)
+        print(f"{name}: unscaled model {agreement['bandwidth_model_hz'] / 1e6:.3f} MHz (damping "
+              f"{agreement['damping_model']:.2f}), bandwidth part {agreement['bandwidth_pct']:.1f} %, "
+              f"edge part {agreement['edge_pct']:.1f} %")
+
+        model = loop.model_record(parameters, band, vc, run.divide, record[0], record.size, run.ring_frequency)
         agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, model)
         print(f"{name}: fitted bandwidth {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz on transistors, "
               f"{agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model (damping "
@@ -154,7 +166,7 @@ def report_loop(name, result, corner, parameters, plot):
     if plot:
         from hq import plots
 
-        plots.lock_transient(figures, corner, run, plot, model)
+        plots.lock_transient(figures, corner, run, plot, model, label)
         print(f"{name}: plot written to {plot}")
 
 
@@ -179,6 +191,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_from_environment(folder, arguments.corner)
     includes = spice.cell_includes(corner)
+    label = f"benches/loop.py --corner {corner.name}, started {datetime.now():%Y-%m-%d %H:%M}"
     divides = arguments.divide or [loop.N_DIVIDE]
     delay = 0.0 if arguments.in_lock else loop.REFERENCE_DELAY
     preset = None
@@ -229,7 +242,7 @@ def main():
         if name not in results:
             continue
         try:
-            report_loop(name, results[name], corner, parameters, arguments.plot if index == 0 else None)
+            report_loop(name, results[name], corner, parameters, arguments.plot if index == 0 else None, label)
         except Exception as error:
             failed.append(f"{name} figures")
             print(f"{name} figures failed: {error}", file=sys.stderr)

@@ -38,6 +38,7 @@ class Run:
     preset: Preset
     divide: int
     first_edge: float
+    ring_frequency: float
     reference_start: float
     pump_on: float
     stop: float
@@ -144,11 +145,12 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
     return "\n".join(lines) + "\n"
 
 
-def first_feedback_edge(corner, includes, preset, folder, divide=N_DIVIDE, max_step=MAX_STEP, after=5e-9, stop=40e-9):
-    """First fb rising edge from the preset with the pump off, and the delay of the reference buffer.
+def first_feedback_edge(corner, includes, preset, folder, divide=N_DIVIDE, max_step=MAX_STEP, after=5e-9, stop=70e-9):
+    """First usable fb edge from the preset with the pump off, the reference buffer's delay and the ring frequency.
 
-    One reference edge at 2 ns times the buffer; it reaches a PFD that pump_en holds cleared,
-    so it leaves the fb edge where it is.
+    The fb edge is the first that the divider follows with a full count, and the ring frequency is taken
+    from clk0 after `after`. One reference edge at 2 ns times the buffer; it reaches a PFD that pump_en
+    holds cleared, so it leaves the fb edge where it is.
     """
     name, probe = f"loop_start_n{divide}", 2e-9
     deck = loop_deck(corner, includes, preset, stop, probe, f"{name}.txt", divide, max_step=max_step)
@@ -157,12 +159,26 @@ def first_feedback_edge(corner, includes, preset, folder, divide=N_DIVIDE, max_s
     level, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
     edges = measure.rising_edges(waves["time"], waves["v(fb)"], level, hysteresis)
     edges = edges[edges > after]
-    if edges.size == 0:
-        raise measure.MeasureError(f"no fb edge within {stop * 1e9:.0f} ns of the preset")
     reference = measure.rising_edges(waves["time"], waves["v(ref)"], level, hysteresis)
     if reference.size == 0:
         raise measure.MeasureError("no reference edge in the first-edge run")
-    return float(edges[0]), float(reference[0] - probe - EDGE / 2)
+    output = measure.rising_edges(waves["time"], waves["v(clk0)"], level, hysteresis)
+    output = output[output > after]
+    if output.size < 10:
+        raise measure.MeasureError(f"{output.size} clk0 edges in the first-edge run after {after * 1e9:.0f} ns, need 10")
+    return first_full_count(edges, output, divide), float(reference[0] - probe - EDGE / 2), float(1 / measure.mean_period(output))
+
+
+def first_full_count(feedback, output, divide):
+    """First fb edge that the divider follows with a count of exactly `divide` output cycles.
+
+    The divider can count short once after power-up (8 cycles at N = 10 at ff_cold), which would add
+    a phase step of its own to the one the bench sets, so the edges before it are passed over.
+    """
+    for start, stop in zip(feedback, feedback[1:]):
+        if np.count_nonzero((output > start) & (output <= stop)) == divide:
+            return float(start)
+    raise measure.MeasureError(f"no fb edge followed by {divide} clk0 cycles in the first-edge run")
 
 
 def run_from_preset(corner, includes, folder, preset, divide, stop, delay, name, waves=LOOP_WAVES, max_step=MAX_STEP,
@@ -171,17 +187,18 @@ def run_from_preset(corner, includes, folder, preset, divide, stop, delay, name,
 
     The pump (with the PFD) is enabled PUMP_LEAD before that fb edge, so the PFD starts cleared.
     """
-    first, buffer = first_feedback_edge(corner, includes, preset, folder, divide, max_step)
+    first, buffer, ring = first_feedback_edge(corner, includes, preset, folder, divide, max_step)
     start, pump_on = first + delay - EDGE / 2 - buffer, first - PUMP_LEAD
     log(f"first fb edge at {first * 1e9:.3f} ns, reference buffer {buffer * 1e12:.0f} ps, "
-        f"reference source starts at {start * 1e9:.3f} ns, pump enabled at {pump_on * 1e9:.3f} ns")
+        f"reference source starts at {start * 1e9:.3f} ns, pump enabled at {pump_on * 1e9:.3f} ns, "
+        f"ring at {ring / 1e6:.3f} MHz with the pump off")
 
     deck = loop_deck(corner, includes, preset, stop, start, f"{name}.txt", divide, pump_on, waves, max_step)
     log(f"running the whole core at N = {divide} for {stop * 1e6:.2f} us")
     text, cpu = spice.run((f"{name}.sp", deck), folder)
     points = transient_points(text)
     log(f"{name} run: {cpu:.0f} s CPU, {points} time points")
-    return Run(preset, divide, first, start, pump_on, stop, Path(folder) / f"{name}.txt", cpu, points)
+    return Run(preset, divide, first, ring, start, pump_on, stop, Path(folder) / f"{name}.txt", cpu, points)
 
 
 def closed_loop(corner, includes, folder, stop, divide=N_DIVIDE, target=None, log=print):
@@ -225,12 +242,18 @@ def loop_figures(waveform, vdd, divide=N_DIVIDE, cycles=10):
     }
 
 
-def model_record(parameters, band, vc, divide, step, edges):
+def model_record(parameters, band, vc, divide, step, edges, ring_frequency=None):
     """Phase record of the model started as a transistor run is: same band, V_C, step and pump timing.
 
     step is the first fb minus ref time of the transistor run (negative with the reference late).
+    With ring_frequency, every ring frequency of the model is scaled so that it starts at that frequency.
     """
     from hq.model import Loop
+
+    # The core's ring runs a few tenths of a percent off the block bench's at the same V_C. Start the
+    # model at the core's frequency, or the step fit reads that offset as a bandwidth difference.
+    if ring_frequency is not None:
+        parameters = parameters.scaled(ring_frequency / parameters.ring_frequency(band, vc))
 
     def fresh():
         model = Loop(parameters, divide=divide, band=band, vc=vc)

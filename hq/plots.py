@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def lock_transient(figures, corner, run, path, model=None):
+def lock_transient(figures, corner, run, path, model=None, label=None):
     """V_C and the phase error at each reference edge through a loop run, with the model's beside it."""
     waves = figures["waves"]
     reference, record = figures["reference"], figures["record"]
@@ -17,7 +17,7 @@ def lock_transient(figures, corner, run, path, model=None):
     top.set_ylabel("V_C (V)")
     top.set_title(
         f"Closed loop on transistors (schematic), {corner.name}, N = {run.divide}, band {run.preset.band}\n"
-        f"run: benches/loop.py --corner {corner.name}",
+        f"run: {label or f'benches/loop.py --corner {corner.name}'}",
         fontsize=9,
     )
     bottom.plot(reference * 1e6, record * 1e12, marker=".", linewidth=0.8, label="transistors")

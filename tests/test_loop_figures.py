@@ -259,3 +259,54 @@ def test_short_or_garbled_record_fails():
     garbled[10] = np.nan
     with pytest.raises(MeasureError):
         fit_step_record(REFERENCE * np.arange(75), garbled)
+
+
+# model started at the core's ring frequency
+
+def model_start(ring_frequency=None, band=3, vc=0.6):
+    from hq.loop import model_record
+    from hq.model import Parameters
+
+    parameters = Parameters.load(CASES / "parameters_tt.json")
+    frequency = None if ring_frequency is None else ring_frequency * parameters.ring_frequency(band, vc)
+    return model_record(parameters, band, vc, 10, -2e-9, 20, frequency)
+
+
+def test_model_started_at_its_own_frequency_is_unchanged():
+    assert np.array_equal(model_start(), model_start(1.0))
+
+
+def test_model_started_fast_brings_fb_in_early():
+    # 0.3 % off moves the second fb edge by 60 ps before the loop acts, early when fast
+    for factor in (1.003, 0.997):
+        moved = model_start(factor) - model_start()
+        assert moved[1] == pytest.approx((1 / factor - 1) * REFERENCE, abs=6e-12)
+        assert abs(moved[0]) < 5e-12
+
+
+# first fb edge of the loop run
+
+def divider_edges(counts, period=2e-9, start=7e-9):
+    """fb edges after the given counts of output cycles, and the output edges between them."""
+    output = start + period * np.arange(1, sum(counts) + 1) - period / 3
+    feedback = start + period * np.concatenate([[0], np.cumsum(counts)])
+    return feedback, output
+
+
+def test_first_edge_skips_a_short_count():
+    from hq.loop import first_full_count
+
+    feedback, output = divider_edges([8, 10, 10])
+    assert first_full_count(feedback, output, 10) == pytest.approx(feedback[1])
+    feedback, output = divider_edges([10, 10])
+    assert first_full_count(feedback, output, 10) == pytest.approx(feedback[0])
+
+
+def test_first_edge_without_a_full_count_fails():
+    from hq.loop import first_full_count
+
+    feedback, output = divider_edges([8, 12])
+    with pytest.raises(MeasureError):
+        first_full_count(feedback, output, 10)
+    with pytest.raises(MeasureError):
+        first_full_count(feedback[:1], output, 10)

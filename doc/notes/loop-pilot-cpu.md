@@ -1,6 +1,6 @@
 # Loop bench: pilot and CPU time
 
-Source of every figure here: the CPU times that `benches/loop.py` prints for its own parts (ngspice's children and the Python work of each part), from the runs named below, all on the schematic (no layout extracted).
+Every figure here is a CPU or wall time that `benches/loop.py` prints for its own parts (ngspice's children and the Python work of each part), from the runs named below, all on the schematic with no layout extracted.
 
 ## Parts of the bench
 
@@ -8,15 +8,15 @@ The bench runs its parts as separate processes, each ngspice run on one thread:
 
 | Part | What it runs | Corners |
 |---|---|---|
-| loop | tuning for 500 MHz (hq.tuning, two ngspice runs at once), a 40 ns run that finds the first fb edge, then the whole core for 1.5 us at N = 10 | every corner |
-| fit | hq.fit.fit: ring runs, pump, filter, PFD and converter decks (two ngspice runs at once) | every corner |
+| loop | tuning for 500 MHz (hq.tuning, two ngspice runs at once), a 70 ns run that finds the first fb edge, then the whole core for 1.5 us at N = 10 | every corner |
+| fit | hq.fit.fit: ring runs, then the pump deck with its ring-lag runs, the filter deck and the PFD deck (two ngspice runs at once) | every corner |
 | power | tuning for 600 MHz, the first-edge run, then the whole core for 0.5 us at N = 12 | tt |
 
-The model comparison then runs in Python in well under a second. The slowest part sets the wall time of a corner, and that is the loop part at every corner.
+The model comparison then runs in Python in a few seconds. On an idle machine the loop part sets the wall time of a corner, because the fit and the power part take less CPU time than the 1.5 us run alone.
 
 ## Pilot
 
-`make pilot` (`benches/loop.py --pilot`) tunes for 500 MHz and times 100 ns of the whole deck from the 2 ns step. With the 20 ps step, on 2026-12-20 from 21:12 on the cells of run L2 of the loop figures note, the pilots gave:
+`make pilot` (`benches/loop.py --pilot`) tunes for 500 MHz and times 100 ns of the whole deck from the 2 ns step. The pilots were run on 2026-12-20 from 21:12 on the cells of commit ece5475, with the 20 ps step:
 
 | Corner | Time points | CPU of the 100 ns run |
 |---|---|---|
@@ -24,20 +24,24 @@ The model comparison then runs in Python in well under a second. The slowest par
 | ss_hot | 5076 | 102 s |
 | ff_cold | 5510 | 119 s |
 
-A 1.5 us run takes about 15 times as many points, because the pilot's first 15 ns run with the pump off and few events. The first pilot, with a 40 ps step on the cells of commit 61f4b45, gave about 2800 accepted points and 66 to 100 s of CPU, and a whole 1.5 us run then took 881 to 1315 s of CPU across the three corners.
+A 1.5 us run takes about 15 times as many points, because the pilot's first 15 ns run with the pump off and few events. The first pilot, with a 40 ps step on the cells of commit 61f4b45, gave about 2800 accepted points and 66 to 100 s of CPU.
 
-## Sign-off run of 2026-12-20
+## Run times per corner
 
-`signoff sim signoff/hadal_quad.toml loop --corner tt,ss_hot,ff_cold -j 3` ran the three corners side by side from 19:34, on a machine whose other load kept 5 to 10 more ngspice runs going, so the wall times are longer than CPU times would give on an idle machine.
+Runs F, C and L are those of the loop figures note, all on 2026-12-20 on the same cells, and all with the 40 ns first-edge run that the bench used then. C was held to two ngspice processes at once. F ran the three corners side by side while L was running, and the two were held together to three. P ran alone, with the 70 ns first-edge run and no tuning. A run that found no free simulator waited for one, so the wall times below are longer than an idle machine with a core per process would give, and only the CPU times carry over to CI.
 
-| Corner | Loop run time points | Loop run CPU | Loop part CPU | Loop part wall | Fit CPU | Fit wall | Power CPU | Power wall |
-|---|---|---|---|---|---|---|---|---|
-| tt | 79108 | 1905 s | 2119 s | 3286 s | not finished | | 920 s | 1921 s |
-| ss_hot | 75910 | 1815 s | 2030 s | 3181 s | 915 s | 1577 s | | |
-| ff_cold | 84316 | 2049 s | 2281 s | 3441 s | 707 s | 1119 s | | |
+| Run, corner | Loop run time points | Loop run CPU | Loop part CPU / wall | Fit CPU / wall | Power part CPU / wall | Bench wall |
+|---|---|---|---|---|---|---|
+| F, tt | 79055 | 1777 s | 1948 s / 2493 s | 536 s / 2835 s | 715 s / 1293 s | 2838 s |
+| F, ss_hot | 75910 | 1689 s | 1895 s / 3427 s | 542 s / 3185 s | | 3428 s |
+| F, ff_cold | 82643 | 1946 s | 2159 s / 3431 s | 601 s / 3198 s | | 3432 s |
+| L, tt | 79055 | 1469 s | 1640 s / 1888 s | 499 s / 1088 s | 687 s / 1488 s | 1890 s |
+| C, tt, N = 8 | 78696 | 1575 s | 1811 s / 1964 s | 621 s / 557 s, one fit for both N | | 2253 s |
+| C, tt, N = 12 | 78774 | 1601 s | 1767 s / 2251 s | | | |
+| P, ff_cold, no tuning | 82488 | 1656 s | 1736 s / 1736 s | 544 s / 359 s | | 1737 s |
 
-At tt the fit's pump deck was still running after 44 minutes of CPU, where the same deck took 80 s in the `make compare` run an hour later, so it was stopped and the tt run gave no model figure. Its other figures are in the loop figures note.
+The tt decks of runs F and L are the same and gave the same number of time points, yet the loop run took 1777 s of CPU in F and 1469 s in L. The CPU time of a deck moves by about a fifth with the load on the machine, whose other runs share its cores, so you should read the figures above as a range rather than a fixed cost. At every corner the fit finished inside the bench, at tt in 499 to 621 s of CPU.
 
 ## Against the 30 minute limit
 
-The loop part needs 34 to 38 minutes of CPU at every corner with the 20 ps step, so no corner stays under 30 minutes even on an idle machine. The specification's two-run form (a behavioural settling run fitted to the corner, and ten reference cycles on transistors started in lock) must therefore serve at every corner. It is not built, and the whole 1.5 us run stays the sign-off bench until it is.
+The loop part took 27 to 36 minutes of CPU, and 32 to 36 minutes in run F, where ff_cold was the slowest at 2159 s. On a machine with a core for every process the wall time of a corner is close to the CPU time of its loop part, so every corner of run F would pass 30 minutes, ff_cold by about 6 minutes. The specification's two-run form (a behavioural settling run fitted to the corner, and ten reference cycles on transistors started in lock) must therefore serve at every corner. It is not built, and the whole 1.5 us run stays the sign-off bench until it is.
