@@ -199,15 +199,25 @@ def main():
     from hq import cosim
 
     times = []
+    unlocked = []
     for divide in COLD_START_DIVIDES:
         try:
             lock_time = cosim.cold_start(parameters, divide, folder / f"cold_start_n{divide}", log=lambda text: print(text, flush=True))
+        except cosim.NoLock as error:
+            print(f"cold start with N {divide}: {error}", flush=True)
+            unlocked.append(divide)
+            continue
         except cosim.CosimError as error:
             print(f"model bench failed: {error}", file=sys.stderr)
             return 1
         print(f"cold start with N {divide}: locked {lock_time * 1e6:.3f} us after reset", flush=True)
         times.append(lock_time)
-    print(f"lock_time_us = {max(times) * 1e6:.3f}")
+
+    # a run that ended unlocked gives no lock time, so the cold-start row reads it as not measured
+    if unlocked:
+        print(f"no lock_time_us: N = {', '.join(str(divide) for divide in unlocked)} did not lock")
+    else:
+        print(f"lock_time_us = {max(times) * 1e6:.3f}")
     print(f"bench_cpu_s = {clock.time() - started:.0f}")
     return 0
 

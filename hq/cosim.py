@@ -38,6 +38,10 @@ class CosimError(Exception):
     """The build or the simulation failed, or a run ended without its result."""
 
 
+class NoLock(CosimError):
+    """The simulation ran to its end without STATUS.locked."""
+
+
 # host side: build and run
 
 def build(folder):
@@ -166,7 +170,7 @@ def cold_start(parameters, divide, folder, log=print):
         raise CosimError(f"cold start at N = {divide}: {result['error']}")
     lock_time = result.get("lock_time")
     if lock_time is None or not math.isfinite(lock_time) or lock_time > LOCK_LIMIT:
-        raise CosimError(f"cold start at N = {divide} did not lock within {LOCK_LIMIT * 1e6:.0f} us")
+        raise NoLock(f"cold start at N = {divide} did not lock within {LOCK_LIMIT * 1e6:.0f} us")
     return lock_time
 
 

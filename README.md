@@ -47,16 +47,16 @@ The phase-domain model (`hq/model.py`), fitted at each corner to the block decks
 
 ### Closed loop on transistors
 
-The whole core at N = 10, started from the band and V_C tuned for 500 MHz with the reference 2 ns late, figures over the last ten reference cycles of a 1.5 us run. The model agreement starts the fitted model from the same band, V_C, phase step and ring frequency. The power comes from a 0.5 us run at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Source: schematic, and the model for the comparison. Runs: `signoff sim signoff/hadal_quad.toml loop --corner tt,ss_hot,ff_cold` started 2026-12-20 23:53 (sign-off bench `loop`), and at ff_cold `python3 benches/loop.py --corner ff_cold --preset 0,0.627005 --no-power` started 2026-12-21 00:53 on the present bench (the sign-off run at ff_cold took a start edge that the divider had not fully counted, which the bench now skips).
+The whole core at N = 10, started from the band and V_C tuned for 500 MHz with the reference 2 ns late, figures over the last ten reference cycles of a 1.5 us run. The model agreement starts the fitted model from the same band, V_C, phase step and ring frequency. The power comes from a 0.5 us run at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Source: schematic, and the model for the comparison. Run: the sign-off bench `loop` in `signoff run signoff/hadal_quad.toml`, run by `.ci/run` on a clean clone on 2026-12-21 from 01:25.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Settled phase error, largest of the last ten cycles (rows lock_typical, lock_corners) | 100 ps at most | 23.24 ps | 27.35 ps | 39.23 ps |
 | Output over reference frequency (rows ratio_typical, ratio_corners) | 9.99 to 10.01 | 10.00010 | 10.00010 | 10.00019 |
 | Reference spur on clk0 (row spur) | -32 dBc at most | -73.9 dBc | -80.8 dBc | -73.0 dBc |
-| Model against transistors, larger of the bandwidth and edge parts (row model_agreement) | 20 % at most | 4.64 % | 6.45 % | 4.90 % |
+| Model against transistors, larger of the bandwidth and edge parts (row model_agreement) | 20 % at most | 3.65 % | 5.77 % | 4.90 % |
 | Supply power at N = 12, 600 MHz (row power) | 10 mW at most | 3.087 mW | | |
-| CPU time of the 1.5 us loop run | | 1777 s | 1689 s | 1656 s |
+| CPU time of the 1.5 us loop run | | 1879 s | 1765 s | 2023 s |
 
 `make compare` repeats the model comparison at tt with N = 8 and 12 and gave 6.53 % and 6.09 % (note "Loop bench: figures on transistors"). The 20 ps time step can leave the settled phase error up to about 20 ps low and the spur a few dB either way (note "Loop deck: time step and the accuracy of its figures").
 

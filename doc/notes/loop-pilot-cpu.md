@@ -45,3 +45,7 @@ The tt decks of runs F and L are the same and gave the same number of time point
 ## Against the 30 minute limit
 
 The loop part took 27 to 36 minutes of CPU, and 32 to 36 minutes in run F, where ff_cold was the slowest at 2159 s. On a machine with a core for every process the wall time of a corner is close to the CPU time of its loop part, so every corner of run F would pass 30 minutes, ff_cold by about 6 minutes. The specification's two-run form (a behavioural settling run fitted to the corner, and ten reference cycles on transistors started in lock) must therefore serve at every corner. It is not built, and the whole 1.5 us run stays the sign-off bench until it is.
+
+## CI time
+
+A run of `.ci/run` on a clean clone with an empty HOME, on an 8-core machine on 2026-12-21 from 01:25, took 78 minutes. The sign-off of the main configuration took 3511 s for its rows and 928 s for its three faults. The three 1.5 us loop runs (2410 to 2588 s of wall time a corner) set the length of the row part, and the gate bench (about 22 minutes a corner) and the 20 mismatch samples of the quadrature bench ran beside them. The faults run one after another, and the pump fault runs the model bench at three corners, at about five minutes each. That run ended in a failed fault check: with the pump fault the cold start at N = 8 did not lock, and the model bench exited non-zero, so its bandwidth figures were not taken. The bench now reports a cold start that does not lock as a missing lock time and keeps its other figures.
