@@ -96,10 +96,9 @@ def compare(folder, divide, parameters):
     edges = edges[edges > 5e-9]
     if edges.size < 10:
         raise measure.MeasureError(f"{edges.size} clk0 edges in the first-edge run, need 10")
-    core = (edges.size - 1) / (edges[-1] - edges[0])
-    factor = core / parameters.ring_frequency(band, vc)
+    core = 1 / measure.mean_period(edges)
     print(f"band {band}, preset V_C {vc:.5f} V: core ring {core / 1e6:.3f} MHz with the pump off, "
-          f"model {parameters.ring_frequency(band, vc) / 1e6:.3f} MHz, ratio {factor:.5f}")
+          f"model {parameters.ring_frequency(band, vc) / 1e6:.3f} MHz, ratio {core / parameters.ring_frequency(band, vc):.5f}")
 
     # core ring in lock, over the last ten reference periods, against the table at the mean of V_C there
     figures = loop.loop_figures(folder / "loop.txt", parameters.vdd, divide)
@@ -109,15 +108,15 @@ def compare(folder, divide, parameters):
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 10:
         raise measure.MeasureError(f"{edges.size} clk0 edges over the last ten reference periods, need 10")
-    lock_frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    lock_frequency = 1 / measure.mean_period(edges)
     mean_vc = measure.window_average(waves["time"], waves["v(xcore.vc)"], start, stop)
     in_lock = lock_frequency / parameters.ring_frequency(band, mean_vc)
     print(f"core ring in lock {lock_frequency / 1e6:.3f} MHz at a mean V_C of {mean_vc:.5f} V, model "
           f"{parameters.ring_frequency(band, mean_vc) / 1e6:.3f} MHz, ratio {in_lock:.5f}")
 
     # models from the transistor run's start: as fitted, and scaled to the core's ring off and in lock
-    for label, trial in (("fitted", parameters), ("matched", parameters.scaled(factor)), ("in_lock", parameters.scaled(in_lock))):
-        model_record = loop.model_record(trial, band, vc, divide, record[0], record.size)
+    for label, trial, ring in (("fitted", parameters, None), ("matched", parameters, core), ("in_lock", parameters.scaled(in_lock), None)):
+        model_record = loop.model_record(trial, band, vc, divide, record[0], record.size, ring)
         agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, model_record)
         print(f"{label}: step fit {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz on transistors and "
               f"{agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model, damping "
