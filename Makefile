@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all loop compare test signoff pilot cases lock block clean
+.PHONY: all loop two-run compare test signoff pilot cases lock block layout clean
 
 all: test
 
@@ -14,13 +14,17 @@ $(VENV)/ready: requirements.txt
 	$(PY) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-# closed loop at typical, N = 10, with the lock-transient plot
+# whole closed loop on transistors at typical, N = 10, with the lock-transient plot
 loop: $(VENV)/ready
-	$(RUN) $(PY) benches/loop.py --corner tt --folder build/loop --plot doc/plots/lock_transient.png
+	$(RUN) $(PY) benches/loop.py --full --corner tt --folder build/loop --plot doc/plots/lock_transient.png
 
-# model against transistors at N = 8 and 12, typical
+# the sign-off bench by hand: settling run and short transistor runs in lock
+two-run: $(VENV)/ready
+	$(RUN) $(PY) benches/loop.py --corner $(CORNER) --folder build/tworun/$(CORNER)
+
+# model against the whole transistor loop at N = 8 and 12, typical
 compare: $(VENV)/ready
-	$(RUN) $(PY) benches/loop.py --corner tt --folder build/loop/compare --divide 8 --divide 12 --no-power
+	$(RUN) $(PY) benches/loop.py --full --corner tt --folder build/loop/compare --divide 8 --divide 12 --no-power
 
 # 100 ns of the whole deck, for its point count and CPU time
 pilot: $(VENV)/ready
@@ -36,8 +40,13 @@ block: $(VENV)/ready
 test: $(VENV)/ready
 	$(RUN) $(PY) -m pytest -v tests
 
+# drawn ring, written to build/layout/hq_cco.gds
+PDK_ROOT ?= /opt/pdk
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hq_cco.py
+
 # every configuration, whole
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

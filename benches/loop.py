@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of the whole core on transistors"""
+"""Closed-loop bench: settling run and short transistor runs in lock, or the whole 1.5 us run"""
 
 import argparse
 import multiprocessing
@@ -8,7 +8,7 @@ import resource
 import sys
 import time
 import traceback
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from datetime import datetime
 from pathlib import Path
 
@@ -20,8 +20,6 @@ STOP = 1.5e-6
 PILOT = 100e-9
 SPUR_CYCLES = 10
 POWER_DIVIDE = 12
-POWER_STOP = 0.5e-6
-POWER_SETTLE = 100e-9
 FAILURES = (spice.SimulationError, measure.MeasureError)
 
 
@@ -67,8 +65,8 @@ def power_part(corner, includes, folder):
     log(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
 
     # start in lock, the buffered reference rising with the first fb edge and the pump already on
-    run = loop.run_from_preset(corner, includes, folder, preset, POWER_DIVIDE, POWER_STOP, 0.0, "power",
-                               waves=loop.POWER_WAVES, log=log)
+    start = loop.lock_start(corner, includes, folder, preset, POWER_DIVIDE, log)
+    run = loop.lock_run(corner, includes, folder, start, POWER_DIVIDE, 0.0, "power", waves=loop.POWER_WAVES, log=log)
     cpu, wall = spent(started)
     return {"run": run, "cpu": cpu, "wall": wall}
 
@@ -83,14 +81,14 @@ def fit_part(corner, folder):
     return {"parameters": parameters, "cpu": cpu, "wall": wall}
 
 
-def power_figures(run, vdd):
-    """Core supply power averaged over whole reference periods after POWER_SETTLE."""
+def power_figures(run, vdd, cycles=loop.LOCK_CYCLES):
+    """Core supply power averaged over the first `cycles` reference periods of a start in lock."""
     waves = measure.read_wrdata(run.waveform, loop.POWER_WAVES)
     level, hysteresis = vdd / 2, 0.1 * vdd
     reference = measure.rising_edges(waves["time"], waves["v(ref)"], level, hysteresis)
-    reference = reference[reference >= POWER_SETTLE]
-    if reference.size < 11:
-        raise measure.MeasureError(f"{reference.size} reference edges after {POWER_SETTLE * 1e9:.0f} ns, need 11")
+    if reference.size < cycles + 1:
+        raise measure.MeasureError(f"{reference.size} reference edges in the power run, need {cycles + 1}")
+    reference = reference[:cycles + 1]
     start, stop = reference[0], reference[-1]
 
     # the clock must run at N times the reference over the window
@@ -117,6 +115,32 @@ def suffix(divide):
     return "" if divide == loop.N_DIVIDE else f"_n{divide}"
 
 
+def compare_model(name, run, record, parameters, tag=""):
+    """Print the model's agreement with a run's phase record; return the model's record."""
+    band, vc = run.preset.band, run.preset.vc
+    table = parameters.ring_frequency(band, vc)
+    print(f"{name}: ring at {run.ring_frequency / 1e6:.3f} MHz in the run with the pump off, "
+          f"{table / 1e6:.3f} MHz in the fitted model, which is scaled by {run.ring_frequency / table:.5f}")
+
+    # fitted model as it stands, for the log only
+    unscaled = loop.model_record(parameters, band, vc, run.divide, record[0], record.size)
+    agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, unscaled)
+    print(f"{name}: unscaled model {agreement['bandwidth_model_hz'] / 1e6:.3f} MHz (damping "
+          f"{agreement['damping_model']:.2f}), bandwidth part {agreement['bandwidth_pct']:.1f} %, "
+          f"edge part {agreement['edge_pct']:.1f} %")
+
+    model = loop.model_record(parameters, band, vc, run.divide, record[0], record.size, run.ring_frequency)
+    agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, model)
+    print(f"{name}: fitted bandwidth {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz in the run, "
+          f"{agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model (damping "
+          f"{agreement['damping_transistors']:.2f} and {agreement['damping_model']:.2f}), "
+          f"step {record[0] * 1e12:.0f} ps over {record.size} edges")
+    print(f"model_bandwidth_pct{tag} = {agreement['bandwidth_pct']:.2f}")
+    print(f"model_edge_pct{tag} = {agreement['edge_pct']:.2f}")
+    print(f"model_error_pct{tag} = {agreement['model_error_pct']:.2f}")
+    return model
+
+
 def report_loop(name, result, corner, parameters, plot, label=None):
     """Print the figures of one loop run, with the model beside it when parameters are given."""
     run = result["run"]
@@ -141,28 +165,7 @@ def report_loop(name, result, corner, parameters, plot, label=None):
     # model from the same start, compared edge by edge
     model = None
     if parameters is not None:
-        record, band, vc = figures["record"], run.preset.band, run.preset.vc
-        table = parameters.ring_frequency(band, vc)
-        print(f"{name}: ring at {run.ring_frequency / 1e6:.3f} MHz on transistors with the pump off, "
-              f"{table / 1e6:.3f} MHz in the fitted model, which is scaled by {run.ring_frequency / table:.5f}")
-
-        # fitted model as it stands, for the log only
-        unscaled = loop.model_record(parameters, band, vc, run.divide, record[0], record.size)
-        agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, unscaled)
-        print(f"{name}: unscaled model {agreement['bandwidth_model_hz'] / 1e6:.3f} MHz (damping "
-              f"{agreement['damping_model']:.2f}), bandwidth part {agreement['bandwidth_pct']:.1f} %, "
-              f"edge part {agreement['edge_pct']:.1f} %")
-
-        model = loop.model_record(parameters, band, vc, run.divide, record[0], record.size, run.ring_frequency)
-        agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, model)
-        print(f"{name}: fitted bandwidth {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz on transistors, "
-              f"{agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model (damping "
-              f"{agreement['damping_transistors']:.2f} and {agreement['damping_model']:.2f}), "
-              f"step {record[0] * 1e12:.0f} ps over {record.size} edges")
-        print(f"model_bandwidth_pct{tag} = {agreement['bandwidth_pct']:.2f}")
-        print(f"model_edge_pct{tag} = {agreement['edge_pct']:.2f}")
-        print(f"model_error_pct{tag} = {agreement['model_error_pct']:.2f}")
-
+        model = compare_model(name, run, figures["record"], parameters, tag)
     if plot:
         from hq import plots
 
@@ -170,43 +173,208 @@ def report_loop(name, result, corner, parameters, plot, label=None):
         print(f"{name}: plot written to {plot}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", help="corner when run outside sign-off")
-    parser.add_argument("--folder", default="build/loop", help="run folder when run outside sign-off")
-    parser.add_argument("--stop", type=float, default=STOP, help="length of the loop run in seconds")
-    parser.add_argument("--divide", type=int, action="append", help="N of a loop run (repeat for more runs; default 10)")
-    parser.add_argument("--max-step", type=float, default=loop.MAX_STEP, help="largest time step of the loop runs")
-    parser.add_argument("--no-power", action="store_true", help="leave out the power run at N = 12")
-    parser.add_argument("--no-model", action="store_true", help="leave out the fit and the model comparison")
-    parser.add_argument("--jobs", type=int, help="parts run at once (default: every part)")
-    parser.add_argument("--preset", help="band and V_C to start the loop runs from, as 3,0.6025, in place of tuning")
-    parser.add_argument("--in-lock", action="store_true", help="start the loop runs with the reference on the first fb edge")
-    parser.add_argument("--pilot", action="store_true", help="time a 100 ns run of the whole deck and stop")
-    parser.add_argument("--plot", help="write a lock-transient PNG of the first loop run here")
-    arguments = parser.parse_args()
-
+def preset_part(corner, folder, divide):
     started = begin()
-    folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder)).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    corner = spice.corner_from_environment(folder, arguments.corner)
-    includes = spice.cell_includes(corner)
-    label = f"benches/loop.py --corner {corner.name}, started {datetime.now():%Y-%m-%d %H:%M}"
-    divides = arguments.divide or [loop.N_DIVIDE]
-    delay = 0.0 if arguments.in_lock else loop.REFERENCE_DELAY
-    preset = None
-    if arguments.preset:
-        band, vc = arguments.preset.split(",")
-        preset = loop.Preset(int(band), float(vc), float("nan"), [])
-    print(f"loop bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}", flush=True)
+    log = logger("preset")
+    target = divide / loop.REFERENCE_PERIOD
+    log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
+    preset = loop.tune(corner, folder, target, log)
+    log(f"preset: band {preset.band}, V_C {preset.vc:.6f} V, {preset.frequency / 1e6:.2f} MHz")
+    cpu, wall = spent(started)
+    return {"preset": preset, "cpu": cpu, "wall": wall}
 
-    # a pilot is one short loop run
-    if arguments.pilot:
-        result = loop_part(corner, includes, folder / "pilot", divides[0], PILOT, arguments.max_step, delay, preset)
-        print(f"pilot_cpu_s = {result['run'].cpu:.1f}")
-        print(f"pilot_points = {result['run'].points}")
-        return 0
 
+def divider_part(corner, folder, divide):
+    started = begin()
+    delay = loop.divider_timing(corner, folder, divide, divide / loop.REFERENCE_PERIOD, logger("divider"))
+    cpu, wall = spent(started)
+    return {"delay": delay, "cpu": cpu, "wall": wall}
+
+
+def settling_part(corner, folder, preset, divider_delay, divide, stop, max_step):
+    started = begin()
+    log = logger("settling")
+
+    # fit the ring to the tuning points through their pbias
+    rows = loop.ring_points(preset, corner.vdd / 2)
+    biases = loop.converter_bias(corner, folder / "converter", [(band, vc) for band, vc, _ in rows], log)
+    at_preset = [bias for (band, vc, _), bias in zip(rows, biases) if band == preset.band and abs(vc - preset.vc) < 1e-9]
+    if not at_preset:
+        raise measure.MeasureError("the preset is not among the tuning points")
+    ring = loop.fit_ring(rows, biases, corner.vdd, corner.vdd - at_preset[0])
+    log(f"ring fitted to {len(rows)} tuning points within {ring.residual_pct:.4f} %: {ring.coefficients[0]:.3f} MHz "
+        f"at vdd - pbias = {ring.drive:.5f} V, {ring.coefficients[1]:.1f} MHz/V")
+
+    # core from the 2 ns step with the behavioural blocks
+    includes = loop.settling_includes(corner, folder, ring, divider_delay, divide)
+    run = loop.run_from_preset(corner, includes, folder, preset, divide, stop, loop.REFERENCE_DELAY, "settle",
+                               max_step=max_step, log=log)
+
+    # the fitted ring in the core must run at the tuned frequency
+    error = (run.ring_frequency / preset.frequency - 1) * 100
+    log(f"behavioural ring at the preset {run.ring_frequency / 1e6:.3f} MHz in the core, "
+        f"{preset.frequency / 1e6:.3f} MHz in tuning ({error:+.4f} %)")
+    if abs(error) > loop.RING_AGREEMENT:
+        raise measure.MeasureError(f"the behavioural ring runs {error:+.3f} % off the tuned frequency at the preset")
+    cpu, wall = spent(started)
+    return {"run": run, "ring": ring, "cpu": cpu, "wall": wall}
+
+
+def transistor_part(corner, includes, folder, preset, divide):
+    started = begin()
+    log = logger("transistor")
+    start = loop.lock_start(corner, includes, folder, preset, divide, log)
+
+    # reference late, then early, side by side
+    offsets = {"reference_late": loop.LOCK_OFFSET, "reference_early": -loop.LOCK_OFFSET}
+    with ThreadPoolExecutor(max_workers=len(offsets)) as pool:
+        jobs = [pool.submit(loop.lock_run, corner, includes, folder / name, start, divide, delay, name, log=log)
+                for name, delay in offsets.items()]
+        runs = [job.result() for job in jobs]
+    cpu, wall = spent(started)
+    return {"runs": runs, "start": start, "cpu": cpu, "wall": wall}
+
+
+def report_settling(result, corner, parameters, source):
+    """Figures of the settling run and the model's agreement with it."""
+    run = result["run"]
+    figures = loop.loop_figures(run.waveform, corner.vdd, run.divide)
+    waves = figures["waves"]
+    level, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
+    output = measure.rising_edges(waves["time"], waves["v(clk0)"], level, hysteresis)
+    counts = measure.cycle_counts(output, figures["reference"], SPUR_CYCLES)
+    print(f"settling run: behavioural ring, phase generator and divider fitted at {corner.name}, "
+          f"converter, filter, pump and PFD from the {source}, {run.stop * 1e6:.2f} us from a "
+          f"{run.delay * 1e9:.0f} ns phase step")
+    print(f"settling run: mean phase error over the last ten cycles {figures['mean_error_ps']:.1f} ps, "
+          f"final V_C {figures['vc_final']:.4f} V, clk0 edges per reference period {' '.join(map(str, counts))}")
+    print(f"settle_lock_error_ps = {figures['lock_error_ps']:.2f}")
+    print(f"settle_ratio = {figures['ratio']:.5f}")
+    print(f"settle_count_error = {measure.count_error(counts, run.divide)}")
+    if parameters is not None:
+        print("model comparison: the model fitted at this corner against the settling run")
+        compare_model("settling run", run, figures["record"], parameters)
+
+
+def report_transistor(result, corner, source, settling=None):
+    """Figures of the two short runs in lock, taken together."""
+    runs, (_, _, _, ring, moved) = result["runs"], result["start"]
+    divide = runs[0].divide
+    print(f"transistor runs: every block on transistors, ring from the {source}, N = {divide}, "
+          f"{loop.LOCK_CYCLES} reference periods from a start in lock, reference {loop.LOCK_OFFSET * 1e12:.0f} ps "
+          f"late and then early")
+    if settling is not None:
+        behavioural = settling["run"].ring_frequency
+        print(f"transistor runs: core ring at the preset {ring / 1e6:.3f} MHz, behavioural ring "
+              f"{behavioural / 1e6:.3f} MHz ({(behavioural / ring - 1) * 100:+.3f} %)")
+    figures = []
+    for run in runs:
+        found = loop.lock_figures(run, corner.vdd)
+        figures.append(found)
+        print(f"transistor run, reference {run.delay * 1e12:+.0f} ps: fb minus ref "
+              f"{' '.join(f'{value * 1e12:.1f}' for value in found['record'])} ps, "
+              f"clk0 edges per reference period {' '.join(map(str, found['counts']))}, "
+              f"ratio {found['ratio']:.5f}, spur {found['spur']['spur_dbc']:.1f} dBc, mean V_C {found['vc_mean']:.6f} V")
+    sign = measure.correction_sign([(found["initial_error"], found["vc_mean"]) for found in figures])
+    ratio = max((found["ratio"] for found in figures), key=lambda value: abs(value - divide))
+    print(f"lock_error_ps = {max(found['lock_error_ps'] for found in figures):.2f}")
+    print(f"ratio = {ratio:.5f}")
+    print(f"spur_dbc = {max(found['spur']['spur_dbc'] for found in figures):.2f}")
+    print(f"count_error = {sum(found['count_error'] for found in figures)}")
+    print(f"correction_sign = {sign}")
+
+
+def two_run_bench(arguments, corner, folder, includes, jobs):
+    """Settling run and short transistor runs in lock; returns the names of the parts that failed."""
+    divide = loop.N_DIVIDE
+    context = multiprocessing.get_context("fork")
+    results, failed = {}, []
+
+    def collect(name, future):
+        try:
+            results[name] = future.result()
+            return True
+        except Exception as error:
+            failed.append(name)
+            print(f"{name} failed: {error}", file=sys.stderr)
+            if not isinstance(error, FAILURES):
+                traceback.print_exception(error, file=sys.stderr)
+            return False
+
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
+        parts = {"preset": pool.submit(preset_part, corner, folder / "preset", divide),
+                 "divider": pool.submit(divider_part, corner, folder / "divider", divide)}
+        if not arguments.no_model:
+            parts["fit"] = pool.submit(fit_part, corner, folder / "fit")
+        if corner.name == "tt" and not arguments.no_power:
+            parts["power"] = pool.submit(power_part, corner, includes, folder / "power")
+
+        # both runs start from the same preset
+        if collect("preset", parts.pop("preset")):
+            preset = results["preset"]["preset"]
+            parts["transistor"] = pool.submit(transistor_part, corner, includes, folder / "transistor", preset, divide)
+            if collect("divider", parts.pop("divider")):
+                parts["settling"] = pool.submit(settling_part, corner, folder / "settle", preset,
+                                                results["divider"]["delay"], divide, arguments.stop, arguments.max_step)
+        for name, future in parts.items():
+            collect(name, future)
+
+    # times of every part
+    for name, result in results.items():
+        print(f"{name} part: {result['cpu']:.0f} s CPU and {result['wall']:.0f} s wall")
+        print(f"{name}_cpu_s = {result['cpu']:.0f}")
+    runs = [("settling", results["settling"]["run"])] if "settling" in results else []
+    if "power" in results:
+        runs.append(("power", results["power"]["run"]))
+    for name, run in runs:
+        print(f"{name} part: {run.waveform.stem} run {run.cpu:.0f} s CPU, {run.points} time points")
+
+    # Both ten-period runs are children of one process, so the CPU time of the run that ends last
+    # holds the other run's as well.
+    pair = results.get("transistor", {}).get("runs", [])
+    if pair:
+        first, last = sorted(run.cpu for run in pair)
+        print(f"transistor part: ten-period runs {last:.0f} s CPU together, {first:.0f} s for the first to end, "
+              f"{' and '.join(str(run.points) for run in pair)} time points")
+
+    # figures of each run
+    parameters = results.get("fit", {}).get("parameters")
+    reports = []
+    if "settling" in results:
+        source = "sign-off netlist" if corner.netlist is not None else "schematic (circuits/)"
+        reports.append(("settling", lambda: report_settling(results["settling"], corner, parameters, source)))
+    if "transistor" in results:
+        reports.append(("transistor", lambda: report_transistor(results["transistor"], corner, loop.ring_origin(corner),
+                                                                results.get("settling"))))
+    for name, report in reports:
+        try:
+            report()
+        except Exception as error:
+            failed.append(f"{name} figures")
+            print(f"{name} figures failed: {error}", file=sys.stderr)
+            if not isinstance(error, FAILURES):
+                traceback.print_exception(error, file=sys.stderr)
+    if parameters is None and not arguments.no_model and "fit" not in failed:
+        failed.append("model comparison")
+    if "power" in results:
+        try:
+            report_power(results["power"], corner)
+        except FAILURES as error:
+            failed.append("power figures")
+            print(f"power figures failed: {error}", file=sys.stderr)
+    return failed
+
+
+def report_power(result, corner):
+    power = power_figures(result["run"], corner.vdd)
+    print(f"power run: every block on transistors, N = {POWER_DIVIDE}, {power['periods']} reference periods from a "
+          f"start in lock, {power['current_ma']:.3f} mA from the core supply, output {power['ratio']:.5f} times "
+          f"the reference, phase error within {power['lock_error_ps']:.1f} ps")
+    print(f"power_mw = {power['power_mw']:.3f}")
+
+
+def full_bench(arguments, corner, folder, includes, label, divides, delay, preset):
+    """The whole core on transistors for the full run; returns the names of the parts that failed."""
     # list the parts; a start in lock has no phase step to compare
     jobs = {}
     for divide in divides:
@@ -259,6 +427,53 @@ def main():
         except FAILURES as error:
             failed.append("power figures")
             print(f"power figures failed: {error}", file=sys.stderr)
+
+    return failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="corner when run outside sign-off")
+    parser.add_argument("--folder", default="build/loop", help="run folder when run outside sign-off")
+    parser.add_argument("--stop", type=float, default=STOP, help="length of the settling run, or of the whole run, in seconds")
+    parser.add_argument("--divide", type=int, action="append", help="N of a whole run (repeat for more runs; default 10)")
+    parser.add_argument("--max-step", type=float, default=loop.MAX_STEP, help="largest time step of the loop runs")
+    parser.add_argument("--no-power", action="store_true", help="leave out the power run at N = 12")
+    parser.add_argument("--no-model", action="store_true", help="leave out the fit and the model comparison")
+    parser.add_argument("--jobs", type=int, help="parts run at once (default: every part)")
+    parser.add_argument("--preset", help="band and V_C to start the whole run from, as 3,0.6025, in place of tuning")
+    parser.add_argument("--in-lock", action="store_true", help="start the whole run with the reference on the first fb edge")
+    parser.add_argument("--full", action="store_true", help="run the whole core from the phase step in place of the two runs")
+    parser.add_argument("--pilot", action="store_true", help="time a 100 ns run of the whole deck and stop")
+    parser.add_argument("--plot", help="write a lock-transient PNG of the first loop run here")
+    arguments = parser.parse_args()
+
+    started = begin()
+    folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder)).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = spice.corner_from_environment(folder, arguments.corner)
+    includes = spice.cell_includes(corner)
+    label = f"benches/loop.py --corner {corner.name}, started {datetime.now():%Y-%m-%d %H:%M}"
+    divides = arguments.divide or [loop.N_DIVIDE]
+    delay = 0.0 if arguments.in_lock else loop.REFERENCE_DELAY
+    preset = None
+    if arguments.preset:
+        band, vc = arguments.preset.split(",")
+        preset = loop.Preset(int(band), float(vc), float("nan"), [])
+    print(f"loop bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}", flush=True)
+
+    # a pilot is one short loop run
+    if arguments.pilot:
+        result = loop_part(corner, includes, folder / "pilot", divides[0], PILOT, arguments.max_step, delay, preset)
+        print(f"pilot_cpu_s = {result['run'].cpu:.1f}")
+        print(f"pilot_points = {result['run'].points}")
+        return 0
+
+    # the two-run form is the bench; the whole run is asked for by name
+    if arguments.full:
+        failed = full_bench(arguments, corner, folder, includes, label, divides, delay, preset)
+    else:
+        failed = two_run_bench(arguments, corner, folder, includes, arguments.jobs or 6)
 
     cpu, wall = spent(started)
     print(f"bench: {cpu:.0f} s CPU in all, {wall:.0f} s wall")

@@ -6,13 +6,14 @@ import os
 import sys
 import time as clock
 from dataclasses import replace
+from datetime import date
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import fit, measure, model, spice  # noqa: E402
+from hq import fit, measure, model, noise, spice  # noqa: E402
 
 DIVIDES = (8, 12)
 COLD_START_DIVIDES = (8, 10, 12)
@@ -68,6 +69,34 @@ def held_step(parameters, divide, lock_cycles=400, fast_path=True):
     loop.set_inputs(pump_en=0)
     loop.advance(loop.time + 500e-9)
     return loop.vc - start
+
+
+def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=print):
+    """Random jitter estimate at 600 MHz from kicks, device noise and the loop; printed only when whole."""
+    result = noise.run(parameters, corner, folder, divide=noise.DIVIDE, log=lambda text: log(text, flush=True), charge=charge)
+    figures = result.figures
+    log(f"  ring at {figures['ring_frequency_mhz']:.2f} MHz, {figures['ring_current_ua']:.1f} uA, "
+        f"q_max {figures['q_max_fc']:.2f} fC, loop -3 dB {figures['loop_bandwidth_mhz']:.3f} MHz, "
+        f"pump duty {figures['pump_duty'] * 100:.2f} %")
+    log(f"  R_LP noise {figures['resistor_white_nv']:.2f} nV/sqrt(Hz), 4kTR {figures['resistor_expected_nv']:.2f}")
+    log("  jitter by source, 10 kHz to 25 MHz (estimate, reference noise not included):")
+    for name, value in sorted(result.parts_ps.items(), key=lambda item: -item[1]):
+        log(f"    {name}: {value:.3f} ps")
+    for name in noise.TRAINS:
+        print(f"gamma_rms_{name} = {figures[f'gamma_rms_{name}']:.4f}")
+        print(f"gamma_dc_{name} = {figures[f'gamma_dc_{name}']:.4f}")
+    for name, value in result.parts_ps.items():
+        print(f"jitter_{name}_ps = {value:.4f}")
+    print(f"jitter_cpu_s = {figures['cpu_s']:.0f}")
+    print(f"jitter_ps = {figures['jitter_ps']:.3f}", flush=True)
+    if plot:
+        source = figures["source"].replace(f"{spice.ROOT}/", "")
+        extracted = f"HQ_EXTRACTED={os.environ['HQ_EXTRACTED']} " if os.environ.get("HQ_EXTRACTED") else ""
+        label = (f"{source}, {corner.name}, N {noise.DIVIDE}, band {figures['band']}, V_C {figures['vc']:.3f} V\n"
+                 f"run: {extracted}benches/model.py --corner {corner.name} --plot, {date.today().isoformat()}")
+        noise.plot(result, plot, label)
+        log(f"  plot written to {plot}")
+    return result
 
 
 def compare(folder, divide, parameters):
@@ -144,6 +173,10 @@ def main():
     parser.add_argument("--compare", metavar="FOLDER", help="compare the model given by --parameters with a loop bench run")
     parser.add_argument("--divide", type=int, default=10, help="N of the loop bench run that --compare reads")
     parser.add_argument("--converter-pole", type=float, help="with --compare, replace the converter pole (Hz) of --parameters")
+    parser.add_argument("--no-jitter", action="store_true", help="leave out the jitter estimate (for trials only)")
+    parser.add_argument("--plot", metavar="PNG", help="write the phase-noise plot of the jitter estimate here (by hand only)")
+    parser.add_argument("--kick-charge", type=float, default=noise.CHARGE * 1e15, metavar="FC",
+                        help="charge of each kick in fC, to check that the kicks stay linear")
     arguments = parser.parse_args()
 
     # comparison with a finished loop bench run
@@ -158,6 +191,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_from_environment(folder, arguments.corner)
+    if arguments.plot and (corner.name != "tt" or arguments.no_jitter):
+        parser.error("--plot needs the jitter estimate, which runs at tt and not with --no-jitter")
     print(f"model bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}", flush=True)
     started = clock.time()
 
@@ -191,6 +226,12 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"model_cpu_s = {clock.time() - started:.0f}", flush=True)
+
+    # estimate the jitter, a row at typical only
+    if corner.name == "tt" and not arguments.no_jitter:
+        print("jitter estimate", flush=True)
+        jitter_rows(parameters, corner, folder / "jitter", plot=arguments.plot, charge=arguments.kick_charge * 1e-15)
+
     if arguments.no_cold_start:
         return 0
 
@@ -224,6 +265,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, fit.FitError, model.ModelError, model.ParameterError) as error:
+    except (spice.SimulationError, measure.MeasureError, fit.FitError, model.ModelError, model.ParameterError,
+            noise.NoiseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import shlex
 import sys
 import time
 from pathlib import Path
@@ -12,6 +13,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hq import measure, spice, tuning  # noqa: E402
 
 WINDOW_MARGIN = 0.35
+TRANSFER_BANDS = (0, 3, 7)
+TRANSFER_LEVELS = (0.35, 0.45, 0.55, 0.65, 0.75)
+
+
+def transfer(corner, folder, workers):
+    """Converter's V_C to I_X transfer with its real loads, over bands 0, 3 and 7 across the window."""
+    levels = list(TRANSFER_LEVELS) + [round(corner.vdd - WINDOW_MARGIN, 6)]
+    points = [(band, vc) for band in TRANSFER_BANDS for vc in levels]
+    rows = tuning.converter_transfer(corner, folder / "transfer", points, workers=workers)
+    for row in rows:
+        print(f"band {row['band']} at {row['vc']:.3f} V: I_X {row['ix'] * 1e6:.2f} uA, slope {row['slope'] * 1e6:.1f} uA/V, "
+              f"-3 dB {row['pole_hz'] / 1e6:.1f} MHz, peaking {row['peaking_db']:.2f} dB")
+    lowest = min(rows, key=lambda row: row["pole_hz"])
+    print(f"lowest pole at band {lowest['band']}, {lowest['vc']:.3f} V")
+    print(f"converter_pole_lowest_mhz = {lowest['pole_hz'] / 1e6:.1f}")
+    print(f"converter_peaking_highest_db = {max(row['peaking_db'] for row in rows):.2f}")
+    return 0
 
 
 def main():
@@ -19,21 +37,33 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/tuning/bench", help="run folder when run outside sign-off")
     parser.add_argument("--workers", type=int, default=tuning.MAX_WORKERS, help="ngspice runs at once (two at most)")
+    parser.add_argument("--levels", type=int, default=2, help="V_C levels a band across the window, ends included")
+    parser.add_argument("--transfer", action="store_true", help="run only the converter's transfer with its real loads")
     arguments = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_from_environment(folder, arguments.corner)
+    if arguments.levels < 2:
+        parser.error("--levels needs both window ends")
     started = time.time()
     low, high = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
     print(f"tuning bench at {corner.name}: {corner.vdd} V, {corner.temp} C, window {low:.2f} to {high:.2f} V, run folder {folder}")
+    print(f"ring from {tuning.ring_source(corner)}", flush=True)
+    if arguments.transfer:
+        return transfer(corner, folder, arguments.workers)
 
-    # every band at both ends of the V_C window
-    points = [(band, vc) for band in range(8) for vc in (low, high)]
+    # every band across the V_C window, both ends included
+    levels = [round(low + (high - low) * index / (arguments.levels - 1), 6) for index in range(arguments.levels)]
+    low, high = levels[0], levels[-1]
+    points = [(band, vc) for band in range(8) for vc in levels]
     rows = tuning.measure_frequencies(corner, folder / "range", points, workers=arguments.workers)
+    command = " ".join(["benches/tuning.py"] + [shlex.quote(argument) for argument in sys.argv[1:]])
+    tuning.save_curves(folder / "curves.json", corner, rows, command)
     spans = {}
     for band, vc, frequency in rows:
-        spans.setdefault(band, {})[vc] = frequency
+        if vc in (low, high):
+            spans.setdefault(band, {})[vc] = frequency
     spans = {band: (ends[low], ends[high]) for band, ends in spans.items()}
     for band, (bottom, top) in sorted(spans.items()):
         print(f"band {band}: {bottom / 1e6:.1f} MHz at {low:.2f} V, {top / 1e6:.1f} MHz at {high:.2f} V")

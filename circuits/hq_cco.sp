@@ -4,7 +4,6 @@
 * ring supply
 XMsrc vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=82 $ N_r = 82 copies of the I_X unit, 500 MHz at I_X = 30 uA
 XCdec vr vss cap_cmim w=20u l=20u $ about 0.6 pF, holds vr through each edge
-Cw_vr vr vss 2f $ wire estimate
 
 * four stages, the first one crossed
 Xstage1 n4 p4 p1 n1 vr vss hq_cco_stage

@@ -1,5 +1,7 @@
 """Closed-loop decks of the whole core"""
 
+import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +20,23 @@ CLOCK_LOAD = "100f"
 PRESET_STEPS = 4
 # A 40 ps step moved the settled phase error by tens of ps and the spur by several dB against 5 ps runs.
 MAX_STEP = 20e-12
+
+# behavioural ring, phase generator and divider of the settling run
+SETTLING = Path(__file__).resolve().parent.parent / "benches" / "behavioural" / "settling"
+BEHAVIOURAL = ["hq_cco", "hq_phase_gen", "hq_divider"]
+STAND_IN = SETTLING.parent / "hq_cco.sp"
+TRANSISTOR_LEAVES = ["hq_vi", "hq_pfd", "hq_cp", "hq_lf"]
+RING_SWING = 0.8
+DIVIDER_EDGE = 50e-12
+# the ring must follow one curve of frequency against pbias across the bands it is fitted on, and the
+# fitted ring in the core must run at the tuned frequency at the preset
+RING_RESIDUAL = 0.1
+RING_AGREEMENT = 0.1
+
+# short runs in lock: the reference this far late and then early, for this many reference periods
+LOCK_OFFSET = 50e-12
+LOCK_CYCLES = 10
+LOCK_TAIL = 2.5e-9
 
 LOOP_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"]
 POWER_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "i(vdd_core)"]
@@ -45,6 +64,7 @@ class Run:
     waveform: Path
     cpu: float
     points: int | None
+    delay: float = REFERENCE_DELAY
 
 
 def bits(value, count):
@@ -198,7 +218,7 @@ def run_from_preset(corner, includes, folder, preset, divide, stop, delay, name,
     text, cpu = spice.run((f"{name}.sp", deck), folder)
     points = transient_points(text)
     log(f"{name} run: {cpu:.0f} s CPU, {points} time points")
-    return Run(preset, divide, first, ring, start, pump_on, stop, Path(folder) / f"{name}.txt", cpu, points)
+    return Run(preset, divide, first, ring, start, pump_on, stop, Path(folder) / f"{name}.txt", cpu, points, delay)
 
 
 def closed_loop(corner, includes, folder, stop, divide=N_DIVIDE, target=None, log=print):
@@ -282,3 +302,250 @@ def model_record(parameters, band, vc, divide, step, edges, ring_frequency=None)
         keep(model.reference_rise())
     keep(model.advance(reference[-1] + REFERENCE_PERIOD / 2))
     return measure.phase_record(reference, np.array(feedback))
+
+
+# behavioural blocks of the settling run
+
+@dataclass
+class RingFit:
+    """Quadratic of ring frequency (MHz) against vdd - pbias, about the preset's own drive."""
+
+    drive: float
+    coefficients: list
+    residual_pct: float
+    rows: list
+
+    def frequency(self, drive):
+        offset = drive - self.drive
+        return 1e6 * (self.coefficients[0] + self.coefficients[1] * offset + self.coefficients[2] * offset**2)
+
+
+def converter_bias(corner, folder, points, log=print):
+    """pbias at each (band, vc) point, from operating points of the converter's own deck in one run.
+
+    The ring is swapped for the plain behavioural stand-in here. The ring's own DC point is metastable and
+    can stop the operating point from converging (band 4 at 0.586 V at tt on the extracted ring), and at DC
+    the ring only loads pbias with gates, so pbias is the same.
+    """
+    from hq import tuning
+
+    lines = tuning.deck_body(tuning.CONVERTER_DECK) + [".control", "set num_threads=1"]
+    for band, vc in points:
+        lines += [
+            *tuning.input_alters(corner.vdd, band, vc),
+            f"alter vprobe dc={min(vc, corner.vdd - 0.25):.6g}",
+            "op",
+            "let bias = v(pbias)",
+            f"echo bias band={band} vc={vc:.6g} pbias=$&bias",
+            "destroy all",
+        ]
+    deck = "\n".join(lines + [".endc", ".end"]) + "\n"
+    folder = spice.write_includes(corner, folder, substitutes={"hq_cco": STAND_IN})
+    text, cpu = spice.run(("bias.sp", deck), folder)
+    rows = spice.values(text, "bias")
+    if len(rows) != len(points):
+        raise measure.MeasureError(f"converter run gave pbias at {len(rows)} of {len(points)} points")
+    biases = []
+    for (band, vc), row in zip(points, rows):
+        if round(row.get("band", -1)) != band or not math.isclose(row.get("vc", math.nan), vc, abs_tol=1e-5):
+            raise measure.MeasureError(f"converter run answered {row} for band {band}, {vc} V")
+        bias = row.get("pbias", math.nan)
+        if not 0 < bias < corner.vdd:
+            raise measure.MeasureError(f"converter run gave pbias {bias} V at band {band}, {vc} V")
+        biases.append(bias)
+    log(f"  converter at {len(points)} points ({cpu:.0f} s CPU): "
+        + ", ".join(f"b{band} {vc:.4f} V pbias {bias:.5f} V" for (band, vc), bias in zip(points, biases)))
+    return biases
+
+
+def ring_points(preset, vmid):
+    """Tuning points of the chosen band, and its neighbours at V_mid."""
+    return [(band, vc, frequency) for band, vc, frequency in preset.table
+            if band == preset.band or (abs(band - preset.band) == 1 and math.isclose(vc, vmid, abs_tol=1e-9))]
+
+
+def fit_ring(rows, biases, vdd, drive=None):
+    """Quadratic of frequency against vdd - pbias through the tuning points.
+
+    The ring sees only pbias, so points of every band must lie on the one curve.
+    """
+    if len(rows) != len(biases) or len(rows) < 3:
+        raise measure.MeasureError(f"a ring fit needs three points or more with pbias, got {len(rows)} and {len(biases)}")
+    drives = vdd - np.asarray(biases, dtype=float)
+    frequencies = np.array([frequency for _, _, frequency in rows], dtype=float) / 1e6
+    if not (np.all(np.isfinite(drives)) and np.all(np.isfinite(frequencies))):
+        raise measure.MeasureError("a ring point is not finite")
+    if np.unique(np.round(drives, 6)).size < 3:
+        raise measure.MeasureError("a ring fit needs three distinct pbias levels")
+    drive = float(np.median(drives)) if drive is None else drive
+    curve = np.polyfit(drives - drive, frequencies, 2)
+    residual = float(np.max(np.abs(np.polyval(curve, drives - drive) / frequencies - 1)) * 100)
+    if residual > RING_RESIDUAL:
+        raise measure.MeasureError(f"ring points lie up to {residual:.3f} % off one curve against pbias")
+    if curve[1] <= 0:
+        raise measure.MeasureError("the fitted ring slows as pbias falls")
+    table = [(band, vc, frequency, bias) for (band, vc, frequency), bias in zip(rows, biases)]
+    return RingFit(drive, [float(curve[2]), float(curve[1]), float(curve[0])], residual, table)
+
+
+def divider_timing(corner, folder, divide, frequency, log=print):
+    """Ratio check and fb delay of the divider's own deck at one N and clock frequency."""
+    text, cpu = spice.run_block("hq_divider", folder, corner, {"frequency": frequency, "settle": 2, "periods": 1})
+    rows = [row for row in spice.values(text, "divide") if round(row.get("n", -1)) == divide]
+    if len(rows) != 1:
+        raise measure.MeasureError(f"divider deck gave {len(rows)} lines for N = {divide}")
+    row = rows[0]
+    if not all(math.isfinite(row.get(key, math.nan)) for key in ("worst_ratio_error", "delay_s", "period_s")):
+        raise measure.MeasureError(f"divider deck line lacks a figure: {row}")
+    if row["worst_ratio_error"] > 0.01:
+        raise measure.MeasureError(f"divider deck divides by {divide} +/- {row['worst_ratio_error']:.3f}")
+    if not 0 < row["delay_s"] < row["period_s"]:
+        raise measure.MeasureError(f"divider delay {row['delay_s']} s is outside one clock period")
+    log(f"  divider at {frequency / 1e6:.0f} MHz: N = {divide}, fb {row['delay_s'] * 1e12:.0f} ps after the clock "
+        f"({cpu:.0f} s CPU)")
+    return row["delay_s"]
+
+
+def subcircuit_names(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+
+
+def without_subcircuits(text, names):
+    """Netlist text with the named subcircuit definitions taken out."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if not skipping and len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() in names:
+            skipping = True
+            continue
+        if skipping:
+            if fields and fields[0].lower() == ".ends":
+                skipping = False
+            continue
+        kept.append(line)
+    if skipping:
+        raise spice.SimulationError("a subcircuit in the sign-off netlist has no .ends")
+    return "\n".join(kept) + "\n"
+
+
+def ring_source():
+    """Width, length and units of the ring's current source in circuits/hq_cco.sp."""
+    path = spice.CIRCUITS / "hq_cco.sp"
+    found = re.search(r"^XMsrc\s+\S+\s+pbias\s+.*?\bw=(\S+)\s+l=(\S+)\s+m=(\d+)", path.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise spice.SimulationError(f"{path} has no XMsrc line on pbias with w, l and m")
+    return found.group(1), found.group(2), int(found.group(3))
+
+
+def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE):
+    """Parameters and includes of the core with the fitted behavioural ring, phase generator and divider.
+
+    Converter, filter, pump and PFD stay on transistors: from the sign-off netlist when there is one,
+    otherwise from circuits/.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [
+        f".param ring_f0={ring.coefficients[0]:.9g} ring_f1={ring.coefficients[1]:.9g} ring_f2={ring.coefficients[2]:.9g}",
+        f".param ring_drive={ring.drive:.9g} ring_swing={RING_SWING}",
+        ".param ring_source_w={} ring_source_l={} ring_source_m={}".format(*ring_source()),
+        f".param divider_ratio={divide} divider_delay={divider_delay - DIVIDER_EDGE / 2:.6g} divider_edge={DIVIDER_EDGE:.3g}",
+        f".include {spice.STDCELLS}",
+    ]
+    leaves = list(TRANSISTOR_LEAVES)
+    if corner.netlist is not None:
+        text = without_subcircuits(Path(corner.netlist).read_text(), set(BEHAVIOURAL))
+        (folder / "transistor_cells.spice").write_text(text)
+        lines.append(f".include {folder / 'transistor_cells.spice'}")
+        leaves = [leaf for leaf in leaves if leaf not in subcircuit_names(text)]
+    lines += [f".include {spice.CIRCUITS / f'{leaf}.sp'}" for leaf in leaves]
+    lines += [f".include {SETTLING / f'{cell}.sp'}" for cell in BEHAVIOURAL]
+    lines.append(f".include {spice.CIRCUITS / 'hq_core.sp'}")
+    return lines
+
+
+# short transistor runs in lock
+
+def ring_origin(corner):
+    """Whether the transistor ring of a run is extracted or schematic, in words for the log."""
+    if corner.netlist is None:
+        from hq.tuning import ring_source
+
+        return ring_source(corner)
+    text = Path(corner.netlist).read_text()
+    found = re.search(r"^(.*)\n\s*\.subckt\s+hq_cco\s", text, re.IGNORECASE | re.MULTILINE)
+    kind = "extracted layout" if found and "extracted" in found.group(1).lower() else "schematic"
+    return f"{kind} in the sign-off netlist {corner.netlist}"
+
+
+def tuning_gain(preset):
+    """df/dV_C of the chosen band at the preset, from the two tuning points nearest it."""
+    points = sorted({(vc, frequency) for band, vc, frequency in preset.table if band == preset.band},
+                    key=lambda point: abs(point[0] - preset.vc))
+    if len(points) < 2 or math.isclose(points[0][0], points[1][0], abs_tol=1e-6):
+        raise measure.MeasureError(f"tuning holds fewer than two V_C points in band {preset.band}")
+    (first_vc, first_frequency), (second_vc, second_frequency) = points[:2]
+    gain = (second_frequency - first_frequency) / (second_vc - first_vc)
+    if not gain > 0:
+        raise measure.MeasureError(f"band {preset.band} does not speed up with V_C in the tuning points")
+    return gain
+
+
+def lock_start(corner, includes, folder, preset, divide, log=print):
+    """Preset with V_C moved so that the core's own ring runs at divide times the reference.
+
+    The core's ring runs a few tenths of a percent off the tuning deck's at the same V_C, which a start
+    in lock would carry as a phase drift of tens of ps a reference period. V_C is moved by that error
+    over the tuning gain, and the first-edge run is made again at the new V_C.
+    """
+    folder = Path(folder)
+    target = divide / REFERENCE_PERIOD
+    _, _, ring = first_feedback_edge(corner, includes, preset, folder / "preset", divide)
+    gain = tuning_gain(preset)
+    vc = preset.vc + (target - ring) / gain
+    corrected = Preset(preset.band, vc, target, preset.table)
+    first, buffer, moved = first_feedback_edge(corner, includes, corrected, folder / "corrected", divide)
+    log(f"core ring at {ring / 1e6:.3f} MHz from V_C {preset.vc:.5f} V; moved by {(vc - preset.vc) * 1e3:.3f} mV "
+        f"at {gain / 1e9:.3f} MHz/mV it runs at {moved / 1e6:.3f} MHz")
+    return corrected, first, buffer, ring, moved
+
+
+def lock_run(corner, includes, folder, start, divide, delay, name, waves=LOOP_WAVES, cycles=LOCK_CYCLES, log=print):
+    """Whole core from a corrected start, the buffered reference `delay` after the first fb edge."""
+    preset, first, buffer, ring, moved = start
+    reference = first + delay - EDGE / 2 - buffer
+    pump_on = first - PUMP_LEAD
+    stop = first + delay + cycles * REFERENCE_PERIOD + LOCK_TAIL
+    deck = loop_deck(corner, includes, preset, stop, reference, f"{name}.txt", divide, pump_on, waves)
+    log(f"running the whole core at N = {divide} for {cycles} reference periods, reference {delay * 1e12:+.0f} ps "
+        f"from the first fb edge at {first * 1e9:.3f} ns")
+    text, cpu = spice.run((f"{name}.sp", deck), folder)
+    points = transient_points(text)
+    log(f"{name} run: {cpu:.0f} s CPU, {points} time points")
+    return Run(preset, divide, first, moved, reference, pump_on, stop, Path(folder) / f"{name}.txt", cpu, points, delay)
+
+
+def lock_figures(run, vdd, cycles=LOCK_CYCLES):
+    """Figures of a short run in lock over the first `cycles` reference periods."""
+    waves = measure.read_wrdata(run.waveform, LOOP_WAVES)
+    time = waves["time"]
+    level, hysteresis = vdd / 2, 0.1 * vdd
+    reference = measure.rising_edges(time, waves["v(ref)"], level, hysteresis)
+    if reference.size < cycles + 1:
+        raise measure.MeasureError(f"{reference.size} reference edges in the run, need {cycles + 1}")
+    reference = reference[:cycles + 1]
+    feedback = measure.rising_edges(time, waves["v(fb)"], level, hysteresis)
+    output = measure.rising_edges(time, waves["v(clk0)"], level, hysteresis)
+    record = measure.phase_record(reference, feedback)
+    counts = measure.cycle_counts(output, reference, cycles)
+    spur = measure.reference_spur(time, waves["v(clk0)"], reference, run.divide, cycles, level, hysteresis)
+    return {
+        "record": record,
+        "initial_error": float(record[0]),
+        "lock_error_ps": float(np.max(np.abs(record[1:]))) * 1e12,
+        "ratio": measure.frequency_ratio(output, reference, cycles),
+        "counts": counts,
+        "count_error": measure.count_error(counts, run.divide),
+        "spur": spur,
+        "vc_mean": measure.window_average(time, waves["v(xcore.vc)"], reference[0], reference[-1]),
+    }

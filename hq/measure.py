@@ -330,3 +330,57 @@ def model_agreement(period, transistors, model):
         "edge_pct": edge_pct,
         "model_error_pct": float(max(bandwidth_pct, edge_pct)),
     }
+
+
+# count and correction of a short run in lock
+
+def cycle_counts(output, reference, cycles=10):
+    """Output edges in each of the last `cycles` reference periods.
+
+    Each window is moved by at most half an output period so that its ends fall midway between
+    output edges, because an output edge that sits on a reference edge would otherwise be counted
+    in either period by a few fs of phase.
+    """
+    start, stop = last_cycles(reference, cycles)
+    reference = np.asarray(reference, dtype=float)[-cycles - 1:]
+    output = np.asarray(output, dtype=float)
+    inside = output[(output >= start) & (output <= stop)]
+    if inside.size < 2:
+        raise MeasureError("fewer than two output edges in the counting window")
+    period = mean_period(inside)
+
+    # shift every boundary to half an output period from the output edge nearest the first one
+    offset = output[np.argmin(np.abs(output - start))] - start
+    shift = offset - period / 2 if offset >= 0 else offset + period / 2
+    if output[0] > start + shift + period or output[-1] < stop + shift - period:
+        raise MeasureError("the output edges stop short of the counting window")
+    bounds = reference + shift
+    return np.array([np.count_nonzero((output >= low) & (output < high)) for low, high in zip(bounds, bounds[1:])])
+
+
+def count_error(counts, divide):
+    """Sum over the periods of the distance of each count from divide."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise MeasureError("no periods counted")
+    return int(np.sum(np.abs(counts - divide)))
+
+
+def correction_sign(runs):
+    """Sign of the loop's correction from two runs started at different phase errors.
+
+    runs holds two (initial error, mean V_C) pairs, the error as fb minus ref. A run whose fb starts
+    later must end with the higher mean V_C, because a late fb asks for a faster ring. Returns 1 for
+    that and -1 for the wrong sign.
+    """
+    if len(runs) != 2:
+        raise MeasureError(f"a correction sign needs two runs, got {len(runs)}")
+    (first_error, first_level), (second_error, second_level) = runs
+    values = np.array([first_error, first_level, second_error, second_level], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a run gave a phase error or V_C that is not finite")
+    if first_error == second_error:
+        raise MeasureError("both runs started with the same phase error")
+    if first_level == second_level:
+        raise MeasureError("both runs ended at the same V_C, so the correction is undecided")
+    return 1 if (second_level - first_level) * (second_error - first_error) > 0 else -1

@@ -80,16 +80,25 @@ def corner_from_environment(folder, default="tt"):
 def cell_includes(corner, leaves=LEAVES, parents=PARENTS, substitutes=None):
     """Include lines for the kit cells, the leaf cells and the parents above them.
 
-    Under sign-off the leaves come from its netlist; by hand, from circuits/.
+    Under sign-off the leaves come from its netlist, and any leaf it does not define from circuits/.
+    By hand they come from circuits/, or from the folder named by HQ_EXTRACTED where it holds an
+    extracted netlist of the leaf (LEAF.spice, as `signoff extract` writes it).
     substitutes maps a leaf name to a file that replaces it (behavioural models).
     """
-    substitutes = substitutes or {}
+    substitutes = dict(substitutes or {})
     lines = [f".include {STDCELLS}"]
     if corner.netlist is not None and not substitutes:
         lines.append(f".include {corner.netlist}")
-    else:
+        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(corner.netlist).read_text(), re.IGNORECASE | re.MULTILINE))
+        defined = {name.lower() for name in defined}
+        leaves = [leaf for leaf in leaves if leaf.lower() not in defined]
+    elif corner.netlist is None and os.environ.get("HQ_EXTRACTED"):
         for leaf in leaves:
-            lines.append(f".include {substitutes.get(leaf, CIRCUITS / f'{leaf}.sp')}")
+            extracted = Path(os.environ["HQ_EXTRACTED"]) / f"{leaf}.spice"
+            if extracted.is_file() and leaf not in substitutes:
+                substitutes[leaf] = extracted.resolve()
+    for leaf in leaves:
+        lines.append(f".include {substitutes.get(leaf, CIRCUITS / f'{leaf}.sp')}")
     for parent in parents:
         lines.append(f".include {CIRCUITS / f'{parent}.sp'}")
     return lines

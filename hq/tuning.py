@@ -1,7 +1,10 @@
 """Converter transfer and ring tuning runs"""
 
+import json
 import math
+import os
 from concurrent.futures import ThreadPoolExecutor
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +16,8 @@ CONVERTER_DECK = spice.BLOCKS / "hq_vi.sp"
 
 # points per ngspice run, and at most this many runs at once
 RING_BATCH = 6
-CONVERTER_BATCH = 24
+CONVERTER_BATCH = 1
+OPERATING_STARTS = (0.6, 0.3, None)
 MAX_WORKERS = 2
 
 # ring run length, in periods of the expected frequency
@@ -40,6 +44,16 @@ class ShortWindow(measure.MeasureError):
     def __init__(self, message, edges):
         super().__init__(message)
         self.edges = edges
+
+
+def ring_source(corner):
+    """Which netlist of hq_cco a run at this corner simulates, in words for its log and records."""
+    if corner.netlist is not None:
+        return f"sign-off netlist {corner.netlist}"
+    folder = os.environ.get("HQ_EXTRACTED")
+    if folder and (Path(folder) / "hq_cco.spice").is_file():
+        return f"extracted layout {(Path(folder) / 'hq_cco.spice').resolve()}"
+    return "schematic circuits/hq_cco.sp"
 
 
 def band_bits(value):
@@ -198,8 +212,13 @@ def measure_frequencies(corner, folder, points, log=print, workers=MAX_WORKERS):
 
 # converter transfer
 
-def converter_deck(corner, points):
-    lines = deck_body(CONVERTER_DECK) + [".control", "set num_threads=1"]
+def converter_deck(corner, points, start=None):
+    """Converter transfer deck; start, if given, is the level (share of vdd) of stages 1 and 3 for the first guess."""
+    lines = deck_body(CONVERTER_DECK)
+    if start is not None:
+        taps = " ".join(f"v({side}{stage})={start * corner.vdd * (stage % 2):.3g}" for stage in range(1, 5) for side in "pn")
+        lines.append(f".nodeset {taps}")
+    lines += [".control", "set num_threads=1", "option rshunt=1e12"]
     for band, vc in points:
         lines += [
             *input_alters(corner.vdd, band, vc),
@@ -253,9 +272,22 @@ def converter_transfer(corner, folder, points, log=print, workers=MAX_WORKERS):
     batches = split(points, CONVERTER_BATCH)
     log(f"converter transfer at {corner.name}: {len(points)} points in {len(batches)} runs")
 
+    # The stopped ring's operating point can end in NaN, with every stepping failing, at ss_hot. Start it from
+    # the ring's common-mode state, and where that fails from another level or from the default guess, because
+    # no single start converges at every point. The ring's state does not move I_X.
     def task(index, batch):
         run_folder = spice.write_includes(corner, folder / f"transfer{index:02d}")
-        text, cpu = spice.run(("transfer.sp", converter_deck(corner, batch)), run_folder)
+        cpu = 0.0
+        for attempt, start in enumerate(OPERATING_STARTS):
+            try:
+                text, more = spice.run(("transfer.sp", converter_deck(corner, batch, start)), run_folder)
+            except spice.SimulationError:
+                if attempt == len(OPERATING_STARTS) - 1:
+                    raise
+                log(f"  run {index + 1}: no operating point from {'the default start' if start is None else f'stages at {start} vdd'}, trying again")
+                continue
+            cpu += more
+            break
         found = parse_transfer(text, batch)
         lowest = min(item["pole_hz"] for item in found)
         log(f"  run {index + 1} of {len(batches)} ({cpu:.0f} s CPU): {len(found)} points, lowest pole {lowest / 1e6:.1f} MHz")
@@ -384,3 +416,74 @@ def worst_divide_error(results):
     if not results:
         raise measure.MeasureError("no divide results")
     return max(int(item["errors"]) for item in results)
+
+
+# tuning curves and their comparison
+
+def save_curves(path, corner, rows, command):
+    """Write the (band, vc, frequency) rows of one corner with where they came from."""
+    record = {
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "ring": ring_source(corner),
+        "command": command,
+        "date": date.today().isoformat(),
+        "rows": [[int(band), float(vc), float(frequency)] for band, vc, frequency in rows],
+    }
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def load_curves(path):
+    """Read a curves record and check that every row is a band, a V_C and a positive frequency."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such curves file")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise measure.MeasureError(f"{path}: not a curves record ({error})") from None
+    missing = [key for key in ("corner", "vdd", "ring", "rows") if key not in record]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
+    rows = []
+    for row in record["rows"]:
+        if len(row) != 3:
+            raise measure.MeasureError(f"{path}: row {row} is not band, V_C, frequency")
+        band, vc, frequency = int(row[0]), float(row[1]), float(row[2])
+        band_bits(band)
+        if not math.isfinite(vc) or not math.isfinite(frequency) or frequency <= 0:
+            raise measure.MeasureError(f"{path}: row {row} has no usable frequency")
+        rows.append((band, vc, frequency))
+    if not rows:
+        raise measure.MeasureError(f"{path}: no rows")
+    record["rows"] = rows
+    return record
+
+
+def frequency_ratios(reference, other, tolerance=1e-5):
+    """Frequency of other over reference at each (band, vc) point, in the reference's order.
+
+    Both are lists of (band, vc, frequency) rows, and each must hold exactly the points of the other.
+    """
+    def keyed(rows, name):
+        points = {}
+        for band, vc, frequency in rows:
+            key = (int(band), round(float(vc) / tolerance))
+            if key in points:
+                raise measure.MeasureError(f"{name} holds band {band} at {vc} V twice")
+            points[key] = (band, vc, frequency)
+        return points
+
+    first, second = keyed(reference, "reference"), keyed(other, "other")
+    if set(first) != set(second):
+        lacking = sorted(set(first) ^ set(second))
+        raise measure.MeasureError(f"the two runs differ in {len(lacking)} points, the first is band {lacking[0][0]}")
+    ratios = []
+    for key, (band, vc, frequency) in first.items():
+        found = second[key][2]
+        if not all(math.isfinite(value) and value > 0 for value in (frequency, found)):
+            raise measure.MeasureError(f"band {band} at {vc} V has no usable frequency")
+        ratios.append((band, vc, found / frequency))
+    return ratios

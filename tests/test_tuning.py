@@ -9,6 +9,8 @@ from hq.tuning import (
     ShortWindow,
     band_overlap,
     divide_error_counts,
+    frequency_ratios,
+    load_curves,
     parse_transfer,
     ring_frequency,
     worst_divide_error,
@@ -198,3 +200,76 @@ def test_transfer_with_a_negative_slope_fails():
     print("slope of the wrong sign")
     with pytest.raises(MeasureError):
         parse_transfer("\n".join([LINES[0].replace("slope=3.7e-05", "slope=-3.7e-05"), LINES[1]]), POINTS)
+
+
+# extracted against schematic
+
+SCHEMATIC = [(0, 0.35, 280e6), (0, 0.85, 560e6), (7, 0.35, 440e6), (7, 0.85, 830e6)]
+
+
+def test_frequency_ratios_of_a_scaled_run():
+    print("extracted run at 0.7 times the schematic, band 7 top at 0.6")
+    extracted = [(band, vc, 0.7 * frequency) for band, vc, frequency in SCHEMATIC]
+    extracted[3] = (7, 0.85, 0.6 * 830e6)
+    ratios = frequency_ratios(SCHEMATIC, extracted)
+    assert [(band, vc) for band, vc, _ in ratios] == [(band, vc) for band, vc, _ in SCHEMATIC]
+    assert [ratio for _, _, ratio in ratios] == pytest.approx([0.7, 0.7, 0.7, 0.6])
+
+
+def test_frequency_ratios_in_both_orders():
+    print("reference and other swapped give the inverse, whatever the row order")
+    extracted = [(band, vc, 0.5 * frequency) for band, vc, frequency in reversed(SCHEMATIC)]
+    forward = {(band, vc): ratio for band, vc, ratio in frequency_ratios(SCHEMATIC, extracted)}
+    backward = {(band, vc): ratio for band, vc, ratio in frequency_ratios(extracted, SCHEMATIC)}
+    assert sorted(forward) == sorted(backward)
+    assert list(forward.values()) == pytest.approx([0.5] * 4)
+    assert list(backward.values()) == pytest.approx([2.0] * 4)
+
+
+def test_frequency_ratios_with_a_missing_point_fail():
+    print("extracted run lacks band 7 at the top")
+    with pytest.raises(MeasureError):
+        frequency_ratios(SCHEMATIC, SCHEMATIC[:3])
+
+
+def test_frequency_ratios_with_a_point_moved_fail():
+    print("extracted run at 0.84 V in place of 0.85 V")
+    moved = SCHEMATIC[:3] + [(7, 0.84, 600e6)]
+    with pytest.raises(MeasureError):
+        frequency_ratios(SCHEMATIC, moved)
+
+
+def test_frequency_ratios_with_no_frequency_fail():
+    print("a zero frequency in the extracted run")
+    broken = SCHEMATIC[:3] + [(7, 0.85, 0.0)]
+    with pytest.raises(MeasureError):
+        frequency_ratios(SCHEMATIC, broken)
+
+
+def test_curves_record_is_read(tmp_path):
+    print("curves record with two rows")
+    path = tmp_path / "curves.json"
+    path.write_text('{"corner": "tt", "vdd": 1.2, "ring": "schematic", "rows": [[0, 0.35, 2.8e8], [7, 0.85, 8.3e8]]}')
+    record = load_curves(path)
+    assert record["rows"] == [(0, 0.35, 2.8e8), (7, 0.85, 8.3e8)]
+
+
+def test_curves_record_missing_or_garbled_fails(tmp_path):
+    print("missing file, truncated JSON, no rows key, negative frequency, band 9")
+    with pytest.raises(MeasureError):
+        load_curves(tmp_path / "absent.json")
+    cases = [
+        '{"corner": "tt", "vdd": 1.2, "ring": "schematic", "rows": [[0, 0.35, 2.8e8]',
+        '{"corner": "tt", "vdd": 1.2, "ring": "schematic"}',
+        '{"corner": "tt", "vdd": 1.2, "ring": "schematic", "rows": [[0, 0.35, -2.8e8]]}',
+        '{"corner": "tt", "vdd": 1.2, "ring": "schematic", "rows": [[0, 0.35]]}',
+    ]
+    for number, text in enumerate(cases):
+        path = tmp_path / f"case{number}.json"
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            load_curves(path)
+    path = tmp_path / "band.json"
+    path.write_text('{"corner": "tt", "vdd": 1.2, "ring": "schematic", "rows": [[9, 0.35, 2.8e8]]}')
+    with pytest.raises((MeasureError, ValueError)):
+        load_curves(path)

@@ -8,6 +8,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 EDGE = 100e-12
 VDD = 1.2
+# fb minus ref at each reference edge of lock_known.txt
+LOCK_ERRORS = np.array([-50, -30, -12, 4, 15, 21, 23, 22, 20, 19, 18, 18]) * 1e-12
 
 
 def square(period, delay, stop):
@@ -18,6 +20,17 @@ def square(period, delay, stop):
         times += [start, start + EDGE, start + period / 2, start + period / 2 + EDGE]
         values += [0.0, VDD, VDD, 0.0]
         start += period
+    return np.array(times), np.array(values)
+
+
+def edges_at(rises, high, stop):
+    """Pulses rising at the given times and high for `high`, with linear edges."""
+    times, values = [0.0], [0.0]
+    for start in rises:
+        if start + high + EDGE >= stop:
+            break
+        times += [start, start + EDGE, start + high, start + high + EDGE]
+        values += [0.0, VDD, VDD, 0.0]
     return np.array(times), np.array(values)
 
 
@@ -83,6 +96,21 @@ def main():
     text = "\n".join(rows[: 2 * len(rows) // 3]) + "\n" + rows[2 * len(rows) // 3][:30]
     (HERE / "spur_truncated.txt").write_text(text)
     print("spur_truncated.txt: written")
+
+    # ten periods in lock: fb 50 ps early at the first reference edge, then the errors of LOCK_ERRORS
+    stop = 228e-9
+    reference = square(20e-9, 5e-9, stop)
+    feedback = edges_at(5e-9 + 20e-9 * np.arange(12) + LOCK_ERRORS, 10e-9, stop)
+    clock = square(2e-9, 5.4e-9, stop)
+    control = (np.array([0.0, stop]), np.array([0.6, 0.6]))
+    grid, columns = sample([reference, feedback, clock, control], stop)
+    rows = write("lock_known.txt", grid, columns, ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"])
+    print(f"lock_known.txt: {len(rows) - 1} rows")
+
+    # cut off before the tenth period ends
+    text = "\n".join(rows[: 4 * len(rows) // 5]) + "\n" + rows[4 * len(rows) // 5][:25]
+    (HERE / "lock_truncated.txt").write_text(text)
+    print("lock_truncated.txt: written")
 
 
 if __name__ == "__main__":

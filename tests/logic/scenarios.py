@@ -496,13 +496,20 @@ async def unused_addresses(dut, case):
 
 # recalibration and band override from CTRL
 
+def search_counts(parameters, divide):
+    """Expected fb count of every band at V_mid over one window, from the table."""
+    target = divide * REFERENCE_FREQUENCY
+    vmid = parameters.force_levels[0]
+    return [parameters.ring_frequency(band, vmid) / target * COUNT_WINDOW for band in range(8)]
+
+
 async def recal_and_override(dut, case):
     verdict = Verdict()
     harness = Harness(dut, case["parameters"], divide=case["divide"])
     await start_locked(harness, case["divide"], verdict)
     band = harness.value("band")
 
-    # a recal request searches again and relocks in the same band
+    # a recal request searches again and relocks in a band the search may pick
     requested = harness.time
     harness.write(CTRL, 0x03)
     await harness.run(harness.time + 4 * PERIOD)
@@ -511,7 +518,11 @@ async def recal_and_override(dut, case):
     searched = [change for change in harness.changes("vc_force", requested) if change[1] == 1]
     verdict.check(bool(searched) and relock is not None, f"recal: search and relock {microseconds(relock)}")
     verdict.check(registers.get("CTRL") == 0x01, f"CTRL reads {registers.get('CTRL', 0):#04x} after recal")
-    verdict.check(harness.value("band") == band, f"band {harness.value('band')} found again")
+    found = harness.value("band")
+    counts = search_counts(harness.parameters, case["divide"])
+    best = min(abs(count - COUNT_WINDOW) for count in counts)
+    verdict.check(abs(counts[found] - COUNT_WINDOW) <= best + 1,
+                  f"recal found band {found}, band {band} before ({counts[found]:.2f} and {counts[band]:.2f} counts at V_mid)")
 
     # an override skips the count windows and locks in the written band
     override = min(band + 1, 7) if case.get("above", True) else max(band - 1, 0)

@@ -33,3 +33,7 @@ Raising the tails did nothing, because the PMOS tail is itself a mirror on pbias
 | ff_cold | 230.4 to 366.3 | 217.5 to 357.4 | 167.8 to 288.0 | 2.9 (band 0, 0.65 V) |
 
 Each range covers V_C = 0.35, 0.45, 0.55, 0.65, 0.75 V and vdd - 0.35 V. The lowest point at every corner is band 7 at one end of the window. The peaking is the band 0 vr zero, which the filter no longer cancels. It lies near 300 MHz, far above the phase-locked loop's few megahertz, so it was accepted.
+
+## With the drawn ring
+
+With the extracted ring in place of its schematic, the lowest -3 dB frequency at ss_hot is 94.2 MHz (band 7 at vdd - 0.35 V), from `HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner ss_hot --transfer` on 2026-12-21. The table, and the change that the converter deck's operating point needed for that run, are in "hq_cco: extracted ring against its schematic".

@@ -1,6 +1,6 @@
 # Loop bench: figures on transistors
 
-The loop bench (`benches/loop.py`, the sign-off bench `loop`) runs the whole core on transistors at N = 10. It first finds the band and V_C for 500 MHz on the converter-and-ring bench (hq.tuning), then runs the core from that preset for 1.5 us with a 20 ps time step. A 70 ns run with the pump off finds the first fb edge that the divider follows with a full count of N clk0 cycles. The pump and PFD are enabled 2 ns before that edge, and the buffered reference rises 2 ns after it, so the loop starts from a 2 ns phase step. Beside this run, as separate processes, the model is fitted to the corner's block decks (hq.fit) and, at tt only, the power run is made. Every figure here comes from the schematic, with estimated wire loads and no layout extracted.
+The whole-run form of the loop bench (`benches/loop.py --full`, which `make loop` runs) holds the whole core on transistors at N = 10. It was the sign-off bench `loop` until the two-run form replaced it (loop two-run form note), and every run in this note was made with it. It first finds the band and V_C for 500 MHz on the converter-and-ring bench (hq.tuning), then runs the core from that preset for 1.5 us with a 20 ps time step. A 70 ns run with the pump off finds the first fb edge that the divider follows with a full count of N clk0 cycles. The pump and PFD are enabled 2 ns before that edge, and the buffered reference rises 2 ns after it, so the loop starts from a 2 ns phase step. Beside this run, as separate processes, the model is fitted to the corner's block decks (hq.fit) and, at tt only, the power run is made. Every figure here comes from the schematic, with estimated wire loads and no layout extracted.
 
 ## How each figure is measured
 
@@ -16,7 +16,7 @@ The spur is the amplitude of clk0 at the carrier and at each sideband, taken as 
 
 For the model agreement, the model (hq.model.Loop with the parameters that hq.fit gives at the same corner) is started from the same band and V_C as the transistor run, and from the same ring frequency. The core's ring runs a few tenths of a percent faster than the converter-and-ring bench at the same V_C, so every ring frequency of the model is scaled by the ratio of the two. The core's frequency is taken from clk0 after 5 ns in the run with the pump off that finds the first fb edge. The model is run with the pump off until its first fb edge, then run again from the start with the pump enabled 2 ns before that edge and the reference delayed by the transistor run's first phase error, so both records start from the same step. Each record holds fb minus ref at every reference edge of the run. A second-order type-II step response (natural frequency, damping, step and a static offset) is fitted to each record, and the bandwidth part is the difference of the two closed-loop -3 dB frequencies in percent of the transistors'. The edge part is the largest difference at any reference edge in percent of the initial step. In the tests, records whose bandwidths are 1.3 times apart fail and 1.1 times apart pass, in either order. The bench also prints both parts for the fitted model without the scaling, which the last section uses.
 
-The power run finds the band and V_C for 600 MHz, starts with the buffered reference rising on the first fb edge and the pump already on, and runs for 0.5 us at N = 12. The core has its own supply source, so the reference buffer and the kit cells that load fb and dn are not counted. The clock pins carry their 100 fF loads. The control logic is not in the deck, and its budget is 0.1 mW. The run fails when clk0 is not within 0.1 % of 12 times the reference over the window. The supply current is not split further, because hq_core has a single vdd pin.
+In the runs of this note the power run found the band and V_C for 600 MHz, started with the buffered reference rising on the first fb edge and the pump already on, and ran for 0.5 us at N = 12, with the current averaged from 100 ns to the end. The bench now moves V_C to the core's own ring frequency first and averages over the ten reference periods after the start (loop two-run form note). The core has its own supply source, so the reference buffer and the kit cells that load fb and dn are not counted. The clock pins carry their 100 fF loads. The control logic is not in the deck, and its budget is 0.1 mW. The run fails when clk0 is not within 0.1 % of 12 times the reference over the window. The supply current is not split further, because hq_core has a single vdd pin.
 
 ## Runs
 
@@ -28,6 +28,8 @@ Every run below was made on the same cells, those of commit ece5475 with the hol
 | L | `make loop` (`benches/loop.py --corner tt --plot doc/plots/lock_transient.png`) | 2026-12-20 23:37 |
 | F | `signoff sim signoff/hadal_quad.toml loop --corner tt,ss_hot,ff_cold -j 3` | 2026-12-20 23:53 |
 | P | `benches/loop.py --corner ff_cold --preset 0,0.627005 --no-power`, the bench with the full-count start, from the preset that run F found | 2026-12-21 00:53 |
+
+The bench ran the whole run by default at the time. You can repeat runs C, L and P today by adding `--full` to their commands (the make targets already carry it), although the power run has since been shortened. The sign-off bench of run F is now the two-run form.
 
 ## Results at N = 10
 

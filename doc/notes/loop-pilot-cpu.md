@@ -1,10 +1,10 @@
 # Loop bench: pilot and CPU time
 
-Every figure here is a CPU or wall time that `benches/loop.py` prints for its own parts (ngspice's children and the Python work of each part), from the runs named below, all on the schematic with no layout extracted.
+Every figure here is a CPU or wall time that `benches/loop.py` prints for its own parts (ngspice's children and the Python work of each part), from the runs named below. The runs of the whole 1.5 us form were all made on the schematic with no layout extracted, and the runs of the two-run form say which ring they held.
 
-## Parts of the bench
+## Parts of the whole run
 
-The bench runs its parts as separate processes, each ngspice run on one thread:
+The whole run (`benches/loop.py --full`, which `make loop` and `make compare` run) runs its parts as separate processes, each ngspice run on one thread:
 
 | Part | What it runs | Corners |
 |---|---|---|
@@ -44,7 +44,32 @@ The tt decks of runs F and L are the same and gave the same number of time point
 
 ## Against the 30 minute limit
 
-The loop part took 27 to 36 minutes of CPU, and 32 to 36 minutes in run F, where ff_cold was the slowest at 2159 s. On a machine with a core for every process the wall time of a corner is close to the CPU time of its loop part, so every corner of run F would pass 30 minutes, ff_cold by about 6 minutes. The specification's two-run form (a behavioural settling run fitted to the corner, and ten reference cycles on transistors started in lock) must therefore serve at every corner. It is not built, and the whole 1.5 us run stays the sign-off bench until it is.
+The loop part of the whole run took 27 to 36 minutes of CPU a corner, and 32 to 36 minutes in run F, where ff_cold was the slowest at 2159 s. That is over the 30 minutes at which the specification lets two runs serve in place of the whole loop, so the sign-off bench is now the two-run form (loop two-run form note), and the whole run stays `make loop`. The bench runs these parts as separate processes, each ngspice run on one thread:
+
+| Part | What it runs | Corners |
+|---|---|---|
+| preset | tuning for 500 MHz (hq.tuning, two ngspice runs at once) | every corner |
+| divider | the divider deck at 500 MHz, every N | every corner |
+| fit | hq.fit.fit, as for the whole run | every corner |
+| settling | operating points of the converter deck at the ring-fit points (one run), a 70 ns first-edge run and the 1.5 us settling run | every corner, once the preset and divider parts are done |
+| transistor | two 70 ns first-edge runs (at the preset and at the moved V_C), then the two ten-period runs side by side | every corner, once the preset part is done |
+| power | tuning for 600 MHz, two first-edge runs and one ten-period run at N = 12 | tt |
+
+The times below come from the three-corner run of the loop two-run form note (2026-12-21 from 06:08, extracted ring, three corners side by side). The machine ran at a load average of about 17 on its 8 cores through that run, because other benches ran beside it, so the wall times are those of a loaded machine. Both ten-period runs of a corner are children of one process, so the CPU time printed for the run that ends last holds the other run's as well, and the table gives the pair together.
+
+| Part | tt CPU / wall | ss_hot CPU / wall | ff_cold CPU / wall |
+|---|---|---|---|
+| preset | 163 s / 345 s | 155 s / 342 s | 171 s / 379 s |
+| divider | 112 s / 307 s | 100 s / 267 s | 106 s / 288 s |
+| fit | 741 s / 1376 s | 710 s / 1276 s | 765 s / 1399 s |
+| settling | 402 s / 1045 s | 399 s / 1034 s | 410 s / 1046 s |
+| settling run alone (time points) | 369 s (78868) | 369 s (77633) | 375 s (79614) |
+| transistor | 782 s / 1183 s | 733 s / 1153 s | 844 s / 1193 s |
+| both ten-period runs, the first to end (time points) | 576 s, 286 s (11536, 11501) | 536 s, 268 s (11072, 11067) | 629 s, 314 s (12348, 12387) |
+| power | 680 s / 1547 s | | |
+| bench wall | 1548 s | 1496 s | 1573 s |
+
+No part takes more than 850 s of CPU, against the 32 to 36 minutes of the whole run's loop part. The longest chain is the preset part followed by the transistor part, whose two first-edge runs come one after the other (the transistor part's CPU less the pair, 195 to 215 s) and whose ten-period runs run side by side (270 to 315 s each). That chain comes to about 11 minutes of CPU at each corner, so on a machine with a core for every process the slowest corner should finish in 11 to 12 minutes, with the settling part, the fit and at tt the power part alongside. This is an estimate from the CPU times above. An earlier run of the bench at tt alone (`signoff sim signoff/hadal_quad.toml loop --corner tt`, 2026-12-21 05:34, load about 7) finished in 694 s, but its settling part stopped early on a converter operating point that did not converge, which the converter runs now avoid (loop two-run form note). The three-corner run above missed the 15 minutes aimed for because of the load, and a run on an idle machine has not been made.
 
 ## CI time
 

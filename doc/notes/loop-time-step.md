@@ -8,7 +8,7 @@ The settled phase error is the figure most exposed to the step. It is set by the
 
 The runs below start the loop in lock, so that they are short. The buffered reference rises with the first fb edge, the pump is on, band and V_C are the same for every step, and the run lasts 240 ns. You can repeat each of them with
 
-    python3 benches/loop.py --corner tt --in-lock --stop 240e-9 --preset 3,0.605272 --max-step STEP --no-power --no-model --folder FOLDER
+    python3 benches/loop.py --full --corner tt --in-lock --stop 240e-9 --preset 3,0.605272 --max-step STEP --no-power --no-model --folder FOLDER
 
 The runs were made on the schematic at tt on 2026-12-20, the 20 ps and 40 ps runs from 21:31 and the 5 ps and 10 ps runs from 22:20, all on the cells of commit ece5475. The figures are taken over the last ten reference cycles, where the loop is still pulling in from the preset, so they are not the settled figures of the loop bench. They show how each figure moves with the step.
 

@@ -4,6 +4,8 @@ The sign-off bench `tuning` (`benches/tuning.py`) runs the converter and the rin
 
 You can run it at one corner with `signoff sim signoff/hadal_quad.toml tuning --corner CORNER`, or outside sign-off with `python3 benches/tuning.py --corner CORNER`. It takes two ngspice processes.
 
+By hand, `--levels N` times every band at N levels of V_C across the window (ends included) in place of the two ends, and every run writes the points it timed to `curves.json` in its folder, together with the netlist that the ring came from. Set HQ_EXTRACTED=build/extracted to run the extracted ring by hand. Under sign-off the main configuration runs the extracted ring since the ring was drawn.
+
 | Figure | Meaning | Row |
 |---|---|---|
 | tuning_low_mhz | band 0 at V_C = 0.35 V | range_low, 400 MHz at most |
@@ -16,7 +18,7 @@ An fb edge missing at either end of the window counts as an error, so a divider 
 
 ## Results
 
-Every figure below comes from the schematic (kit models, estimated wire loads, no layout extracted), from `signoff sim signoff/hadal_quad.toml tuning --corner CORNER` run on 2026-12-20. Each corner took 275 to 304 s on two ngspice processes.
+The figures of the extracted ring, beside a rerun of the schematic, are in "hq_cco: extracted ring against its schematic". Every figure below comes from the schematic (kit models, estimated wire loads, no layout extracted), from `signoff sim signoff/hadal_quad.toml tuning --corner CORNER` run on 2026-12-20. Each corner took 275 to 304 s on two ngspice processes.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
