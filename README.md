@@ -19,94 +19,134 @@ ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> h
 
 ## Results
 
-Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. No layout is drawn yet, so the schematic figures use every leaf cell on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` makes every figure again and writes them to `build/signoff/hadal_quad/report.json`. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, so this release is SIGNOFF OPEN and not signed off.
+Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, so this release is SIGNOFF OPEN and not signed off.
+
+### Drawn ring
+
+The ring with its 82-unit source from pbias and its 0.6 pF supply capacitor is drawn by a klayout.db script that places the kit's PCells and draws every wire by hand. `make layout` writes `build/layout/hq_cco.gds`, which is never committed. The four stages share one row in one orientation with dummies at both ends, and the eight taps reach the right edge on equal Metal4 tracks (note "hq_cco: drawn layout"). Source: extracted layout. Runs: `signoff run signoff/hadal_quad_ring.toml --only drc,lvs,pex,faults` and `signoff sim signoff/hadal_quad_ring.toml ring --corner CORNER` on 2026-12-21.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| DRC errors in the kit's KLayout deck | 0 | 0 | | |
+| LVS against `circuits/hq_cco.sp` | match | 34 devices and 11 ports match | | |
+| Wiring capacitance, all nets (hq_cco.wiring_fF) | | 141.0 fF, 15.1 fF on each tap | | |
+| Cell area (hq_cco.area_um2) | | 1440.3 um² (67.94 by 21.20 um) | | |
+| Band 7 at vdd - 0.35 V, converter and phase generator on the drawn ring (row range_high_drawn) | 600 MHz at least | 811.58 MHz | 657.08 MHz | 986.34 MHz |
+| Layout fault layout_swapped_taps | caught | caught by lvs | | |
+
+The extracted ring runs at 0.953 to 0.981 of its schematic over every band and V_C (note "hq_cco: extracted ring against its schematic"), so no size was changed for it.
+
+![hq_cco layout](doc/plots/hq_cco_layout.png)
 
 ### Tuning
 
-Converter and ring with their real loads, every band at both ends of the V_C window (0.35 V and vdd - 0.35 V). Source: schematic. Runs: `signoff sim signoff/hadal_quad.toml tuning --corner CORNER` on 2026-12-21 (sign-off bench `tuning`).
+Converter and ring with their real loads, every band at both ends of the V_C window (0.35 V and vdd - 0.35 V). Source: extracted ring, schematic of the other cells. Runs: `HQ_EXTRACTED=build/ring/extracted_b python3 benches/tuning.py --corner CORNER --levels 5` on 2026-12-21, a copy of the extraction that sign-off makes from the committed script.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency, band 0 at 0.35 V (row range_low) | 400 MHz at most | 277.86 MHz | 251.05 MHz | 313.21 MHz |
-| Highest frequency, band 7 at vdd - 0.35 V (row range_high) | 600 MHz at least | 828.32 MHz | 669.84 MHz | 1006.3 MHz |
-| Least overlap of adjacent bands across 400 to 600 MHz (row band_overlap) | 10 % at least | 90.8 % | 89.6 % | 91.7 % |
-| Ring ceiling, band 7 with V_C at vdd | | 1103.2 MHz | 892.6 MHz | 1353.5 MHz |
+| Lowest frequency, band 0 at 0.35 V (row range_low) | 400 MHz at most | 266.49 MHz | 242.13 MHz | 298.34 MHz |
+| Highest frequency, band 7 at vdd - 0.35 V (row range_high) | 600 MHz at least | 811.58 MHz | 657.08 MHz | 986.34 MHz |
+| Least overlap of adjacent bands across 400 to 600 MHz (row band_overlap) | 10 % at least | 90.8 % | 89.6 % | 91.8 % |
+| Ring ceiling, band 7 with V_C at vdd | | 1089.2 MHz | 884.3 MHz | 1337.6 MHz |
 | Divide error at the ceiling (project row divide_ceiling) | 0 counts | 0 | 0 | 0 |
+| Converter pole with every load on pbias, lowest over bands 0, 3 and 7 | 70 MHz at least at ss_hot | | 94.2 MHz | |
+
+![Tuning curves](doc/plots/tuning.png)
 
 ### Loop bandwidth and cold start
 
-The phase-domain model (`hq/model.py`), fitted at each corner to the block decks under `benches/blocks/`. The bandwidth is the closed-loop -3 dB frequency of the sampled loop at the band and V_C that the band search picks. The lock time is the worst cold start of hq_ctrl in Icarus with the fitted model closing the loop, at N = 8, 10 and 12. Source: model. Runs: `signoff sim signoff/hadal_quad.toml model --corner tt,ss_hot,ff_cold` on 2026-12-21 (sign-off bench `model`).
+The phase-domain model (`hq/model.py`), fitted at each corner to the block decks under `benches/blocks/`. The bandwidth is the closed-loop -3 dB frequency of the sampled loop at the band and V_C that the band search picks. The lock time is the worst cold start of hq_ctrl in Icarus with the fitted model closing the loop, at N = 8, 10 and 12. Source: model fitted on the extracted ring. Runs: `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner CORNER` on 2026-12-21.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Bandwidth at N = 8, 400 MHz (row bandwidth_n8) | 2.5 to 5 MHz | 3.474 MHz (band 0) | 3.338 MHz (band 2) | 3.632 MHz (band 0) |
-| Bandwidth at N = 12, 600 MHz (row bandwidth_n12) | 2.5 to 5 MHz | 3.518 MHz (band 6) | 3.520 MHz (band 7) | 3.595 MHz (band 3) |
-| Phase margin at N = 8 and 12 | | 64.9 and 65.3 deg | 64.3 and 65.0 deg | 65.5 and 65.5 deg |
-| Bandwidth over every band that reaches 400 or 600 MHz | | 3.375 to 3.713 MHz | 3.239 to 3.790 MHz | 3.479 to 3.795 MHz |
-| Cold start, worst of N = 8, 10 and 12 (row cold_start) | 20 us at most | 9.06 us | 8.46 us | 9.04 us |
+| Bandwidth at N = 8, 400 MHz (row bandwidth_n8) | 2.5 to 5 MHz | 3.569 MHz (band 0) | 3.597 MHz (band 3) | 3.666 MHz (band 0) |
+| Bandwidth at N = 12, 600 MHz (row bandwidth_n12) | 2.5 to 5 MHz | 3.622 MHz (band 6) | 3.464 MHz (band 7) | 3.686 MHz (band 4) |
+| Phase margin at N = 8 and 12 | | 64.8 and 65.3 deg | 64.0 and 65.1 deg | 65.5 and 65.3 deg |
+| Bandwidth over every band that reaches 400 or 600 MHz | | 3.485 to 3.821 MHz | 3.307 to 3.894 MHz | 3.608 to 3.933 MHz |
+| Cold start, worst of N = 8, 10 and 12 (row cold_start) | 20 us at most | 9.04 us | 9.06 us | 9.00 us |
+
+### Jitter
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The impulse sensitivity of the extracted ring comes from 20 charge kicks a node kind in one transient, the device noise from `.noise` at eight bias points of the cycle and at the converter's and pump's static points, and the loop's transfer of each source from the model fitted at tt (note "Jitter estimate at 600 MHz"). Integrated from 10 kHz to 25 MHz at 600 MHz, N = 12, band 6, V_C 0.625 V. Source: estimate on the extracted ring and the model. Run: `signoff sim signoff/hadal_quad.toml model --corner tt` on 2026-12-21, repeated by hand with `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` with the same figures.
+
+| Source | Integrated jitter |
+|---|---|
+| Converter (hq_vi and its master mirror) | 13.27 ps |
+| R_LP | 2.70 ps |
+| Ring source, thermal and flicker | 2.62 and 2.19 ps |
+| Ring stages, thermal and flicker | 1.97 and 1.38 ps |
+| Pump | 1.05 ps |
+| Total (row jitter, 15 ps at most) | 14.21 ps |
+
+The stretch row jitter_stretch (10 ps) is missed and gates nothing. The converter's mirror noise sets the figure, and the note names the changes that would lower it.
+
+![Phase noise by source](doc/plots/phase_noise.png)
 
 ### Closed loop on transistors
 
-The whole core at N = 10, started from the band and V_C tuned for 500 MHz with the reference 2 ns late, figures over the last ten reference cycles of a 1.5 us run. The model agreement starts the fitted model from the same band, V_C, phase step and ring frequency. The power comes from a 0.5 us run at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Source: schematic, and the model for the comparison. Run: the sign-off bench `loop` in `signoff run signoff/hadal_quad.toml`, run by `.ci/run` on a clean clone on 2026-12-21 from 01:25.
+The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from ten periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: `signoff sim signoff/hadal_quad.toml loop --corner tt,ss_hot,ff_cold -j 3` on 2026-12-21 from 06:08.
 
-| Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Settled phase error, largest of the last ten cycles (rows lock_typical, lock_corners) | 100 ps at most | 23.24 ps | 27.35 ps | 39.23 ps |
-| Output over reference frequency (rows ratio_typical, ratio_corners) | 9.99 to 10.01 | 10.00010 | 10.00010 | 10.00019 |
-| Reference spur on clk0 (row spur) | -32 dBc at most | -73.9 dBc | -80.8 dBc | -73.0 dBc |
-| Model against transistors, larger of the bandwidth and edge parts (row model_agreement) | 20 % at most | 3.65 % | 5.77 % | 4.90 % |
-| Supply power at N = 12, 600 MHz (row power) | 10 mW at most | 3.087 mW | | |
-| CPU time of the 1.5 us loop run | | 1879 s | 1765 s | 2023 s |
+| Figure | Run | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Largest phase error over the ten periods (rows lock_typical, lock_corners) | transistor | 100 ps at most | 46.89 ps | 45.47 ps | 67.34 ps |
+| Output over reference frequency over the ten periods (rows ratio_typical, ratio_corners) | transistor | 9.99 to 10.01 | 10.00478 | 10.00465 | 10.00590 |
+| clk0 edges off N over the ten periods of both runs | transistor | | 0 | 0 | 0 |
+| Sign of the correction (1 cancels the offset) | transistor | | 1 | 1 | 1 |
+| Reference spur on clk0 (row spur) | transistor | -32 dBc at most | -67.2 dBc | -75.8 dBc | -64.1 dBc |
+| Settled phase error, last ten cycles of 1.5 us | settling | | 36.66 ps | 56.35 ps | 18.91 ps |
+| Model against the settling run, larger of the bandwidth and edge parts (row model_agreement) | settling and model | 20 % at most | 3.39 % | 2.48 % | 2.49 % |
+| Supply power at N = 12, 600 MHz (row power) | transistor | 10 mW at most | 3.095 mW | | |
 
-`make compare` repeats the model comparison at tt with N = 8 and 12 and gave 6.53 % and 6.09 % (note "Loop bench: figures on transistors"). The 20 ps time step can leave the settled phase error up to about 20 ps low and the spur a few dB either way (note "Loop deck: time step and the accuracy of its figures").
+The ratio over ten periods still holds the loop's correction of the 50 ps offset, so it reads up to 0.06 % off N. `make loop` keeps the whole 1.5 us run of the core on transistors by hand, and `make compare` repeats its model comparison at N = 8 and 12. Their last results, on the schematic ring, are in the note "Loop bench: figures on transistors".
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is the tt run of `make loop` started 2026-12-20 23:37 (schematic).
+The plot is the tt run of `make loop` started 2026-12-20 23:37 (schematic, before the ring was drawn).
 
 ### Quadrature and output gates
 
-Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: schematic. Runs: `signoff sim signoff/hadal_quad.toml quadrature --corner CORNER`, the same with `--samples 20` at tt, and `signoff sim signoff/hadal_quad.toml gate --corner CORNER`, on 2026-12-20 and 2026-12-21.
+Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: the sign-off benches `quadrature` and `gate` in `signoff run signoff/hadal_quad.toml`, run by `.ci/run` on a clean clone on 2026-12-21 from 07:15.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.023 deg | 0.014 deg | 0.028 deg |
-| Worst duty error at the pins | | 0.08 % | 2.34 % | 1.44 % |
-| Phase generator power at 600 MHz | | 2099 uW | 1804 uW | 2503 uW |
-| Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 3.127 deg (sample 4), not met | | |
-| Spacing sigma over 20 mismatch samples | | 1.105 deg | | |
-| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.108 % | | |
-| Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 48.87 % | 47.40 % | 48.17 % |
+| Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.430 deg | 0.467 deg | 0.434 deg |
+| Worst duty error at the pins | | 0.19 % | 2.65 % | 1.38 % |
+| Phase generator power at 600 MHz | | 2103 uW | 1807 uW | 2527 uW |
+| Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 3.350 deg (sample 8, two samples over 3 deg), not met | | |
+| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.504 % | | |
+| Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 48.97 % | 47.12 % | 48.19 % |
 | Gate bench cases that broke their rule (R5, R6, reference stop) | | 0 | 0 | 0 |
-| Phase generator supply with bias_en low | | 0.030 uA | 0.193 uA | 0.060 uA |
+| Phase generator supply with bias_en low | | 0.030 uA | 0.192 uA | 0.060 uA |
 
-The mismatch row misses by one sample of twenty. The attempts and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch".
+The spacing without mismatch grew from about 0.02 deg on the schematic to about 0.45 deg on the drawn ring, which is not traced yet. The mismatch row misses by two samples of twenty on the drawn ring (one on the schematic, 3.127 deg). The attempts and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch".
 
 ### Control logic
 
-hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`). Source: RTL and model. Run: `signoff sim signoff/hadal_quad.toml logic` on 2026-12-21 (sign-off bench `logic`).
+hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring). Source: RTL and model. Run: `signoff sim signoff/hadal_quad.toml logic` on 2026-12-21 (sign-off bench `logic`).
 
 | Figure | Limit | Result |
 |---|---|---|
 | Failed cases (row logic_bench) | 0 | 0 |
 | Cases run (row logic_cases) | 6 at least | 49 |
 | Outputs X or Z after reset, every register starting unknown (row logic_reset) | 0 | 0 |
-| Held V_C step, reference stopped in lock, worst case | 30 mV at most | 10.5 mV |
-| Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 60.5 mV |
+| Held V_C step, reference stopped in lock, worst case | 30 mV at most | 11.0 mV |
+| Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 63.3 mV |
 
 ## Set-up
 
-The project needs ngspice 45, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off; `SIGNOFF OPEN` means that what failed is on the pending list.
+The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off; `SIGNOFF OPEN` means that what failed is on the pending list.
 
 Two commands cover the normal work. Each makes its own Python environment under `build/` first.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the closed loop on transistors at typical with N = 10, prints its figures and writes `doc/plots/lock_transient.png` (about 30 minutes) |
-| `make compare` | Compares the model with the transistor loop at typical with N = 8 and 12 |
+| `make layout` | Draws the ring into `build/layout/hq_cco.gds` with KLayout and the kit's PCells |
+| `make two-run CORNER=tt` | Runs the loop bench by hand: the settling run and the two ten-period transistor runs |
+| `make loop` | Runs the whole closed loop on transistors for 1.5 us at typical with N = 10, prints its figures and writes `doc/plots/lock_transient.png` (about 30 minutes) |
+| `make compare` | Compares the model with the whole transistor loop at typical with N = 8 and 12 |
 | `make test` | Runs the measurement tests |
 
-`make signoff` runs `signoff run` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
+`make signoff` draws the ring and runs `signoff run` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
 
 ## Ports of hq_core
 
@@ -130,8 +170,9 @@ Two commands cover the normal work. Each makes its own Python environment under 
 |---|---|
 | `circuits/` | one SPICE subcircuit for each block; hq_divider, hq_phase_gen and hq_core only connect leaves |
 | `rtl/` | the control logic hq_ctrl in SystemVerilog, with its synchronisers and fb monitor; its rules, ports and registers are in the document "Control logic" |
-| `benches/` | the sign-off benches `tuning`, `model`, `loop`, `quadrature`, `gate` and `logic`; `blocks/` holds one plain ngspice deck a block, which `make block DECK=hq_vi CORNER=ss_hot` runs by hand |
-| `hq/` | deck writing and ngspice runs, measurements, the phase-domain model and its fit, the cocotb co-simulation |
+| `benches/` | the sign-off benches `tuning`, `model`, `loop`, `quadrature`, `gate`, `logic` and the drawn ring's `ring`; `behavioural/` holds the stand-ins of the loop's settling run; `blocks/` holds one plain ngspice deck a block, which `make block DECK=hq_vi CORNER=ss_hot` runs by hand |
+| `layout/` | the klayout.db script that draws hq_cco, and the script of its plot |
+| `hq/` | deck writing and ngspice runs, measurements, the phase-domain model and its fit, the noise estimate, the cocotb co-simulation |
 | `tests/` | measurement and model tests; `tests/cases/` holds their inputs and the scripts that write them, `tests/logic/` the logic bench's cases, `tests/faults/` the planted faults that sign-off applies to a copy |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | design review, control-logic rules, design notes and plots |

@@ -66,3 +66,7 @@ None of attempts 8 to 11 moves sigma by more than the samples can resolve, while
 | Phase generator power over the samples | 2063 to 2115 uW |
 
 The row quadrature_mismatch misses by one sample. In sample 4 the spacing from clk270 to clk0 is 88.22 degrees at the converter outputs and 86.87 degrees at the pins, so the gates add a part of the error. The duty stretch row is met.
+
+## On the drawn ring
+
+With hq_cco extracted from its layout, the same 20 samples were run by the sign-off bench `quadrature` in `.ci/run` on a clean clone (2026-12-21 from 07:15), and the same figures came from `signoff sim signoff/hadal_quad.toml quadrature --corner tt` the same morning. The worst spacing is 3.350 degrees (sample 8), and two samples of 20 lie over 3 degrees, with values from 0.635 to 3.350 degrees. The worst duty error is 1.504 % (sample 14). Without mismatch, the drawn ring's spacing is 0.43 to 0.47 degrees off 90 at the three corners, against about 0.02 degrees on the schematic, and that offset adds to every sample. Its cause in the layout is not traced yet. No design change was made for this run, so it is not counted as an attempt.
