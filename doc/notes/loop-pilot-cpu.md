@@ -74,3 +74,5 @@ No part takes more than 850 s of CPU, against the 32 to 36 minutes of the whole 
 ## CI time
 
 A run of `.ci/run` on a clean clone with an empty HOME, on an 8-core machine on 2026-12-21 from 01:25, took 78 minutes. The sign-off of the main configuration took 3511 s for its rows and 928 s for its three faults. The three 1.5 us loop runs (2410 to 2588 s of wall time a corner) set the length of the row part, and the gate bench (about 22 minutes a corner) and the 20 mismatch samples of the quadrature bench ran beside them. The faults run one after another, and the pump fault runs the model bench at three corners, at about five minutes each. That run ended in a failed fault check: with the pump fault the cold start at N = 8 did not lock, and the model bench exited non-zero, so its bandwidth figures were not taken. The bench now reports a cold start that does not lock as a missing lock time and keeps its other figures.
+
+A second run of `.ci/run` on a clean clone with an empty HOME, on the same machine on 2026-12-21 from 07:15, took 95 minutes and passed, with the ring extracted in every bench and the loop bench in its two-run form. The main configuration took 4442 s for its rows and 1247 s for its three faults, and the ring's own configuration under a minute. The loop bench no longer set the length: its three corners finished in 1321 to 1587 s of wall time. The gate bench started only after the other benches had taken the cores, about 40 minutes into the run, and ran its three corners for about 35 minutes on the extracted ring. The pump fault reruns the model bench at three corners, which at tt includes the 7 minutes of the jitter estimate. The run is therefore over the 30 minutes that CI aims at, and the gate bench and the fault runs are where time can be won.
