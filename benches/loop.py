@@ -41,14 +41,19 @@ def begin():
     return spent((0.0, 0.0))
 
 
+def tuned_preset(corner, folder, divide, log):
+    target = divide / loop.REFERENCE_PERIOD
+    log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
+    preset = loop.tune(corner, folder, target, log)
+    log(f"preset: band {preset.band}, V_C {preset.vc:.6f} V, {preset.frequency / 1e6:.2f} MHz")
+    return preset
+
+
 def loop_part(corner, includes, folder, divide, stop, max_step, delay, preset=None):
     started = begin()
     log = logger(f"loop N={divide}")
     if preset is None:
-        target = divide / loop.REFERENCE_PERIOD
-        log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
-        preset = loop.tune(corner, folder, target, log)
-        log(f"preset: band {preset.band}, V_C {preset.vc:.6f} V, {preset.frequency / 1e6:.2f} MHz")
+        preset = tuned_preset(corner, folder, divide, log)
     else:
         log(f"preset given: band {preset.band}, V_C {preset.vc:.6f} V")
     run = loop.run_from_preset(corner, includes, folder, preset, divide, stop, delay, "loop", max_step=max_step, log=log)
@@ -59,10 +64,7 @@ def loop_part(corner, includes, folder, divide, stop, max_step, delay, preset=No
 def power_part(corner, includes, folder):
     started = begin()
     log = logger("power")
-    target = POWER_DIVIDE / loop.REFERENCE_PERIOD
-    log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
-    preset = loop.tune(corner, folder, target, log)
-    log(f"preset: band {preset.band}, V_C {preset.vc:.4f} V, {preset.frequency / 1e6:.2f} MHz")
+    preset = tuned_preset(corner, folder, POWER_DIVIDE, log)
 
     # start in lock, the buffered reference rising with the first fb edge and the pump already on
     start = loop.lock_start(corner, includes, folder, preset, POWER_DIVIDE, log)
@@ -176,10 +178,7 @@ def report_loop(name, result, corner, parameters, plot, label=None):
 def preset_part(corner, folder, divide):
     started = begin()
     log = logger("preset")
-    target = divide / loop.REFERENCE_PERIOD
-    log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
-    preset = loop.tune(corner, folder, target, log)
-    log(f"preset: band {preset.band}, V_C {preset.vc:.6f} V, {preset.frequency / 1e6:.2f} MHz")
+    preset = tuned_preset(corner, folder, divide, log)
     cpu, wall = spent(started)
     return {"preset": preset, "cpu": cpu, "wall": wall}
 
