@@ -35,10 +35,11 @@ def case_list(sets):
     for corner in ("tt", "ff_cold"):
         add(f"scaled_1.6_{corner}_n8", "calibration_failure", corner, 8, scale=1.6)
 
-    # reference stopped, returning at four phases of fb
-    for stage in ("acquisition", "lock_windows", "lock", "relock"):
-        for phase in (0, 90, 180, 270):
-            add(f"ref_stop_{stage}_{phase}", "reference_stop", "tt", 10, stage=stage, phase=phase)
+    # reference stopped, returning at four phases of fb, at N = 10 and at both ends of N
+    for divide, suffix in ((10, ""), (8, "_n8"), (12, "_n12")):
+        for stage in ("acquisition", "lock_windows", "lock", "relock"):
+            for phase in (0, 90, 180, 270):
+                add(f"ref_stop_{stage}_{phase}{suffix}", "reference_stop", "tt", divide, stage=stage, phase=phase)
     add("missing_edge_in_lock", "missing_edge", "tt", 10)
     add("ref_lost_for_good", "reference_lost", "tt", 10)
 
@@ -46,6 +47,10 @@ def case_list(sets):
     add("band_short_locked", "band_short", "tt", 12, variant="locked")
     add("band_short_relocking", "band_short", "tt", 12, variant="relocking")
     add("bands_short_locked", "band_short", "tt", 12, variant="locked", upwards=True)
+
+    # band bottoming out 2 % above the target, with a neighbour below it and with none
+    add("band_fast_locked", "band_short", "ss_hot", 12, variant="locked", fast=True)
+    add("band_fast_bottom", "band_short", "tt", 8, variant="locked", fast=True)
 
     # reference gaps inside count windows
     add("gap_in_vmid_count", "count_gap", "ff_cold", 8, force=1, gap=130e-9)
@@ -65,6 +70,18 @@ def case_list(sets):
     add("divide_refused", "refused_divide", "tt", 10)
     add("unused_addresses", "unused_addresses", "tt", 10)
     add("recal_and_override", "recal_and_override", "tt", 10)
+
+    # writes on the cycles around the end of the bias wait and of a recalibration's close
+    for offset in range(-2, 3):
+        add(f"div_at_bias_end_{offset:+d}", "bias_exit_write", "tt", 10, offset=offset, new_divide=12)
+    for cycles in range(1, 7):
+        add(f"recal_then_div_{cycles}", "second_write", "tt", 10, first=(cosim.CTRL, 0x03), cycles=cycles, new_divide=12)
+    for cycles in range(1, 7):
+        add(f"div_then_div_{cycles}", "second_write", "tt", 10, first=(cosim.DIV, 12), cycles=cycles, new_divide=8)
+
+    # band override two counts out of reach
+    add("override_short_2_counts", "override_out_of_reach", "tt", 10, fast=False, counts=2)
+    add("override_fast_2_counts", "override_out_of_reach", "tt", 10, fast=True, counts=2)
     return cases
 
 

@@ -230,6 +230,7 @@ class Harness:
         self.chain = False
         self.port = []
         self.port_busy = None
+        self.port_age = math.inf
         self.values = {}
         self.history = []
         self.fb_rises = []
@@ -274,25 +275,36 @@ class Harness:
         return min(times) if times else math.inf
 
     # register port, driven on falling edges of ref_clk
-    def write(self, address, value):
-        self.port.append(("write", address, value, None))
+    def write(self, address, value, cycles=None):
+        """Queue a write; with cycles, it is taken that many reference cycles after the access before it."""
+        if cycles is not None and cycles < 1:
+            raise ValueError("a timed write comes at least one cycle after the access before it")
+        self.port.append(("write", address, value, None, cycles))
 
     def read(self, address, callback):
-        self.port.append(("read", address, None, callback))
+        self.port.append(("read", address, None, callback, None))
 
     def _port_edge(self):
         dut = self.dut
+        self.port_age += 1
+        timed = self.port[0][4] if self.port else None
         if self.port_busy is not None:
-            kind, address, value, callback = self.port_busy
+            kind, address, value, callback, _ = self.port_busy
             if kind == "read":
                 callback(int(dut.rdata.value))
             dut.we.value = 0
             dut.addr.value = STATUS
             self.port_busy = None
-            return
+
+            # a timed access may follow on the very next cycle
+            if timed is None or self.port_age < timed:
+                return
         if self.port:
+            if timed is not None and self.port_age < timed:
+                return
             self.port_busy = self.port.pop(0)
-            kind, address, value, callback = self.port_busy
+            self.port_age = 0
+            kind, address, value, callback, _ = self.port_busy
             dut.addr.value = address
             if kind == "write":
                 dut.wdata.value = value & 0xFF

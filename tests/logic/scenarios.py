@@ -17,6 +17,8 @@ FAST_TRIP_LIMIT = 2 * PERIOD
 GAP = 500e-9
 SETTLE_AFTER_LOCK = 1e-6
 WINDOW = COUNT_WINDOW * PERIOD
+FAILURE_WINDOWS = 8
+BIAS_CYCLES = 16
 
 
 class Verdict:
@@ -211,12 +213,19 @@ async def reference_gap(dut, case, harness, verdict, limit):
     # relock from the held band; locked reads 1 until the reference domain runs again
     relock = await relock_after_trip(harness, verdict)
     verdict.check(relock is not None, f"relock {microseconds(relock)} after the return")
+    windows = None
+    if relock is not None:
+        acquiring, _ = first_change(harness, "state", cosim.STATES.index("ACQUIRE"), resume)
+        windows = None if acquiring is None else (harness.time - acquiring) / WINDOW
+        verdict.check(windows is not None and windows < FAILURE_WINDOWS,
+                      f"relock {windows:.1f} windows after acquisition began (search after {FAILURE_WINDOWS})"
+                      if windows is not None else "acquisition never began")
     forced = [change for change in harness.changes("vc_force", stop) if change[1] != 0]
     verdict.check(not forced and harness.value("band") == band, f"no search, band {harness.value('band')}")
     await harness.run(harness.time + 2 * PERIOD)
     verdict.check(harness.value("gate_en") == 1, f"gate_en {harness.value('gate_en')} after relock")
     verdict.check(harness.value("ref_lost") == 1, f"ref_lost {harness.value('ref_lost')}")
-    return relock
+    return {"held_step": step, "relock": relock, "relock_windows": windows}
 
 
 async def reference_stop(dut, case):
@@ -229,9 +238,9 @@ async def reference_stop(dut, case):
         trace(harness, case)
         return verdict.result()
     limit = HELD_STEP_LOCK if stage == "lock" else HELD_STEP_ACQUISITION
-    await reference_gap(dut, case, harness, verdict, limit)
+    figures = await reference_gap(dut, case, harness, verdict, limit)
     trace(harness, case)
-    return verdict.result()
+    return verdict.result(**figures)
 
 
 async def missing_edge(dut, case):
@@ -285,11 +294,28 @@ async def reference_lost(dut, case):
     return verdict.result()
 
 
-# slow band (a band that tops out short of the target)
+# band that tops out short of the target, or bottoms out above it
 
 def slow_band(parameters, band, target, share=0.98):
     """Clip a band's f-V_C table at share of the target, as a band that tops out short."""
     parameters.frequency[band] = [min(value, share * target) for value in parameters.frequency[band]]
+
+
+def fast_band(parameters, band, target, share=1.02):
+    """Raise a band's f-V_C table to share of the target, as a band that bottoms out above it."""
+    parameters.frequency[band] = [max(value, share * target) for value in parameters.frequency[band]]
+
+
+def acquired_bands(harness, since):
+    """Bands in which an acquisition began since a time, in order."""
+    acquire = cosim.STATES.index("ACQUIRE")
+    bands, band = [], None
+    for when, name, value, _ in harness.history:
+        if name == "band":
+            band = value
+        elif name == "state" and value == acquire and when >= since and (not bands or bands[-1] != band):
+            bands.append(band)
+    return bands
 
 
 async def band_short(dut, case):
@@ -300,34 +326,50 @@ async def band_short(dut, case):
     await start_locked(harness, divide, verdict)
     await harness.run(harness.time + SETTLE_AFTER_LOCK)
     band = harness.value("band")
+    fast = case.get("fast", False)
+    alter = fast_band if fast else slow_band
     bands = range(band, 8) if case.get("upwards") else [band]
+    neighbour = band - 1 if fast else band + 1
     changed = harness.time
 
     if case["variant"] == "relocking":
         harness.stop_reference(changed)
         await harness.run(changed + GAP)
         for index in bands:
-            slow_band(harness.parameters, index, target)
+            alter(harness.parameters, index, target)
         harness.loop.set_inputs()
         harness.resume_reference(resume_in_phase(harness, harness.time, 0))
     else:
         for index in bands:
-            slow_band(harness.parameters, index, target)
+            alter(harness.parameters, index, target)
         harness.loop.set_inputs()
 
-        # the accumulated count error must clear locked
+        # the accumulated count error clears locked; a fast band's fb gains on the reference until the
+        # fast path trips on dn instead
         await harness.run(changed + 20 * WINDOW, stop=lambda h: h.value("locked") == 0)
         lost = harness.time - changed if harness.value("locked") == 0 else None
         verdict.check(lost is not None, f"locked cleared {microseconds(lost)} after the change")
-        verdict.check(harness.value("lock_lost") == 1, f"lock_lost {harness.value('lock_lost')}")
+        flag = "ref_lost" if fast else "lock_lost"
+        await harness.run(harness.time + 4 * PERIOD)
+        verdict.check(harness.value(flag) == 1, f"{flag} {harness.value(flag)}")
 
-    # a search, then lock in another band or cal_fail
+    # a search, then lock in the neighbour band, or cal_fail once that band has failed too
     ended = lambda h: h.value("cal_fail") == 1 or (h.value("locked") == 1 and h.value("band") != band)
     await harness.run(changed + 60e-6, stop=ended)
     searched = [change for change in harness.changes("vc_force", changed) if change[1] == 1]
     verdict.check(bool(searched), f"search {'started' if searched else 'never started'}")
+    kind = "fast" if fast else "short"
     outcome = "cal_fail" if harness.value("cal_fail") == 1 else f"lock in band {harness.value('band')}" if ended(harness) else "no end"
-    verdict.check(ended(harness), f"{outcome} {microseconds(harness.time - changed)} after the change (band {band} short)")
+    verdict.check(ended(harness), f"{outcome} {microseconds(harness.time - changed)} after the change (band {band} {kind})")
+    tried = acquired_bands(harness, changed)
+    reachable = 0 <= neighbour <= 7 and neighbour not in bands
+    if reachable:
+        verdict.check(harness.value("locked") == 1 and harness.value("band") == neighbour and harness.value("cal_fail") == 0,
+                      f"lock in the neighbour band {neighbour}, bands tried {tried}")
+    else:
+        verdict.check(harness.value("cal_fail") == 1, f"cal_fail with the neighbour band {neighbour} out of reach, bands tried {tried}")
+        if 0 <= neighbour <= 7:
+            verdict.check(neighbour in tried, f"band {neighbour} tried before cal_fail")
     if harness.value("cal_fail") == 1:
         verdict.check(harness.value("pump_en") == 0 and harness.value("gate_en") == 0, "pump off and gates closed")
     trace(harness, case)
@@ -541,6 +583,115 @@ async def recal_and_override(dut, case):
     return verdict.result()
 
 
+# writes on the cycles around the end of the bias wait and of a recalibration's close
+
+async def at_cycle(harness, state, timer, limit):
+    """Run to the cycle in which the sequencer holds this state and timer value; False if it never comes."""
+    seen = lambda h: h.state_name() == state and int(h.dut.timer.value) == timer
+    await harness.run(harness.time + limit, stop=seen)
+    return seen(harness)
+
+
+async def settled_at(harness, divide, started, verdict):
+    """Relock after the last write, and the checks that it took the N written."""
+    relock = await run_locked(harness, LOCK_LIMIT)
+    registers = await read_registers(harness)
+    verdict.check(relock is not None, f"lock {microseconds(None if relock is None else harness.time - started)} after the write")
+    verdict.check(harness.value("div") == divide - 8, f"div {harness.value('div')} for N = {divide}")
+    verdict.check(registers.get("DIV") == divide and harness.value("err") == 0,
+                  f"DIV reads {registers.get('DIV')}, err {harness.value('err')}")
+    moved = [when for when, value, _ in harness.changes("div") if value == divide - 8]
+    windows = [when for when, value, _ in harness.changes("state", moved[-1] if moved else math.inf)
+               if value == cosim.STATES.index("WINDOW")]
+    verdict.check(bool(windows), f"{len(windows)} count windows at N = {divide}")
+    if relock is not None:
+        window_check(harness, verdict)
+        await harness.run(harness.time + 4 * WINDOW)
+        verdict.check(harness.value("locked") == 1 and harness.value("lock_lost") == 0,
+                      f"locked {harness.value('locked')} lock_lost {harness.value('lock_lost')} four windows on")
+    return relock
+
+
+async def bias_exit_write(dut, case):
+    """DIV written on a cycle near the end of the start-up bias wait; offset 0 is its last cycle."""
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await harness.reset()
+    harness.write(DIV, case["divide"])
+    offset = case["offset"]
+    state, timer = ("BIAS", BIAS_CYCLES - 1 + offset) if offset <= 0 else ("SETTLE", offset - 1)
+    reached = await at_cycle(harness, state, timer, 2e-6)
+    if not verdict.check(reached, f"write on {state} cycle {timer}"):
+        trace(harness, case)
+        return verdict.result()
+    written = harness.time
+    harness.write(DIV, case["new_divide"])
+    await settled_at(harness, case["new_divide"], written, verdict)
+    lock_time = harness.time - harness.released if harness.value("locked") == 1 else None
+    verdict.check(lock_time is not None and lock_time <= LOCK_LIMIT, f"lock {microseconds(lock_time)} after reset release")
+    trace(harness, case)
+    return verdict.result()
+
+
+async def second_write(dut, case):
+    """A first write in lock that starts a recalibration, then DIV written a few cycles after it."""
+    verdict = Verdict()
+    harness = Harness(dut, case["parameters"], divide=case["divide"])
+    await start_locked(harness, case["divide"], verdict)
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    written = harness.time
+    address, value = case["first"]
+    harness.write(address, value)
+    harness.write(DIV, case["new_divide"], cycles=case["cycles"])
+    await harness.run(harness.time + (case["cycles"] + 4) * PERIOD)
+    await settled_at(harness, case["new_divide"], written, verdict)
+    trace(harness, case)
+    return verdict.result()
+
+
+# band override that cannot lock
+
+async def override_out_of_reach(dut, case):
+    verdict = Verdict()
+    divide = case["divide"]
+    target = divide * REFERENCE_FREQUENCY
+    harness = Harness(dut, case["parameters"], divide=divide)
+    await start_locked(harness, divide, verdict)
+    fast = case["fast"]
+    override = harness.value("band") + (-1 if fast else 1)
+    share = (COUNT_WINDOW + (1 if fast else -1) * case["counts"]) / COUNT_WINDOW
+    (fast_band if fast else slow_band)(harness.parameters, override, target, share)
+    harness.loop.set_inputs()
+    counts = [value / target * COUNT_WINDOW for value in harness.parameters.frequency[override]]
+    miss = min(counts) - COUNT_WINDOW if fast else COUNT_WINDOW - max(counts)
+    verdict.check(miss >= case["counts"] - 1e-9, f"band {override} {miss:.1f} counts out of reach over the whole table")
+
+    # override in the band that cannot reach
+    harness.write(BAND, override)
+    started = harness.time
+    harness.write(CTRL, 0x07)
+    await harness.run(started + LOCK_LIMIT, stop=lambda h: h.value("cal_fail") == 1)
+    failed = harness.time - started if harness.value("cal_fail") == 1 else None
+    verdict.check(failed is not None, f"cal_fail {microseconds(failed)} after the override")
+    await harness.run(harness.time + 2e-6)
+    registers = await read_registers(harness)
+    verdict.check(harness.state_name() == "FAILED" and harness.value("pump_en") == 0,
+                  f"state {harness.state_name()} pump_en {harness.value('pump_en')} 2 us later")
+    verdict.check(registers.get("STATUS") == 0x02, f"STATUS reads {registers.get('STATUS', 0):#04x}")
+    verdict.check(harness.value("band") == override, f"band {harness.value('band')} held")
+    opened = [change for change in harness.changes("gate_en", started + 4 * PERIOD) if change[1] == 1]
+    verdict.check(not opened, f"gate_en opened {len(opened)} times after the override")
+
+    # a recalibration in the band the search had found leaves the failure
+    harness.write(BAND, override + (1 if fast else -1))
+    harness.write(CTRL, 0x07)
+    relock = await run_locked(harness, LOCK_LIMIT)
+    verdict.check(relock is not None and harness.value("cal_fail") == 0,
+                  f"recal: lock {microseconds(relock)} in band {harness.value('band')}, cal_fail {harness.value('cal_fail')}")
+    trace(harness, case)
+    return verdict.result(failed_after=failed)
+
+
 SCENARIOS = {
     "recal_and_override": recal_and_override,
     "cold_start_case": cold_start,
@@ -555,4 +706,7 @@ SCENARIOS = {
     "reset_locked": reset_locked,
     "refused_divide": refused_divide,
     "unused_addresses": unused_addresses,
+    "bias_exit_write": bias_exit_write,
+    "second_write": second_write,
+    "override_out_of_reach": override_out_of_reach,
 }
