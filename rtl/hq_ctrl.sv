@@ -68,6 +68,7 @@ module hq_ctrl (
     logic       upper_valid;
     logic       after_failure;
     logic [2:0] failed_band;
+    logic       failed_short;
     logic       pump_on;
     logic       cal_fail;
 
@@ -76,6 +77,7 @@ module hq_ctrl (
     logic [2:0] bad_windows;
     logic [3:0] absent_windows;
     logic signed [2:0] error_sum;
+    logic signed [4:0] acquire_trend;
 
     // counter crossing
     logic       boundary;
@@ -135,6 +137,8 @@ module hq_ctrl (
     logic       write_band;
     logic       write_status;
     logic       divide_valid;
+    logic       divide_new;
+    logic       recal_write;
     logic       running;
     logic       trip_new;
 
@@ -143,7 +147,9 @@ module hq_ctrl (
     assign write_band = we && addr == ADDR_BAND;
     assign write_status = we && addr == ADDR_STATUS;
     assign divide_valid = wdata >= 8'd8 && wdata <= 8'd12;
+    assign divide_new = write_div && divide_valid && wdata[3:0] != divide;
     assign running = state != OFF;
+    assign recal_write = running && ((write_ctrl && wdata[1]) || divide_new);
     assign trip_new = trip_sync && !trip_ack;
 
     // Count results: held_count and held_gap are taken without a synchroniser, because they are
@@ -159,9 +165,13 @@ module hq_ctrl (
     logic       far_end_pass;
     logic       search_done;
     logic       search_failed;
+    logic       repeat_band;
+    logic       no_neighbour;
+    logic [2:0] neighbour_band;
     logic signed [8:0] window_error;
     logic signed [8:0] error_next;
     logic       window_bad;
+    logic signed [4:0] trend_next;
 
     always_comb begin
         result_valid = 1'b0;
@@ -179,6 +189,7 @@ module hq_ctrl (
         window_error = $signed({1'b0, result_count}) - $signed({1'b0, TARGET});
         window_bad = window_error > 9'sd1 || window_error < -9'sd1;
         error_next = 9'(error_sum) + window_error;
+        trend_next = acquire_trend + (window_error > 9'sd0 ? 5'sd1 : window_error < 9'sd0 ? -5'sd1 : 5'sd0);
 
         // binary step: keep the bit while the band counts short
         kept_band = result_count >= TARGET ? band & ~(3'd1 << step) : band;
@@ -198,8 +209,12 @@ module hq_ctrl (
         // far end: one count of margin past the target
         far_end_pass = band == 3'd7 ? result_count >= TARGET + 8'd1 : result_count <= TARGET - 8'd1;
         search_done = kind == FAR_END ? far_end_pass : far_end_force == FORCE_OFF;
-        search_failed = (kind == FAR_END && !far_end_pass) ||
-                        (search_done && after_failure && chosen_band == failed_band);
+
+        // after a lock failure, the band that failed gives way to its neighbour on the side of its errors
+        repeat_band = after_failure && chosen_band == failed_band;
+        no_neighbour = failed_short ? failed_band == 3'd7 : failed_band == 3'd0;
+        neighbour_band = failed_short ? failed_band + 3'd1 : failed_band - 3'd1;
+        search_failed = (kind == FAR_END && !far_end_pass) || (search_done && repeat_band && no_neighbour);
     end
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -221,11 +236,13 @@ module hq_ctrl (
             upper_valid <= 1'b0;
             after_failure <= 1'b0;
             failed_band <= '0;
+            failed_short <= 1'b0;
             pump_on <= 1'b0;
             exact_windows <= '0;
             bad_windows <= '0;
             absent_windows <= '0;
             error_sum <= '0;
+            acquire_trend <= '0;
             boundary <= 1'b0;
             pending <= 1'b0;
             result_age <= '0;
@@ -241,18 +258,13 @@ module hq_ctrl (
             if (write_ctrl) begin
                 enable <= wdata[0];
                 band_override <= wdata[2];
-                if (wdata[1] && running)
-                    recal_request <= 1'b1;
             end
-            if (write_div) begin
-                if (!divide_valid)
-                    err <= 1'b1;
-                else if (wdata[3:0] != divide) begin
-                    divide <= wdata[3:0];
-                    if (running)
-                        recal_request <= 1'b1;
-                end
-            end
+            if (write_div && !divide_valid)
+                err <= 1'b1;
+            if (divide_new)
+                divide <= wdata[3:0];
+            if (recal_write)
+                recal_request <= 1'b1;
             if (write_band)
                 override_band <= wdata[2:0];
             if (write_status) begin
@@ -314,8 +326,11 @@ module hq_ctrl (
                             timer <= '0;
                             div <= 3'(divide - 4'd8);
                             vc_force <= FORCE_MID;
-                            recal_request <= 1'b0;
                             upper_valid <= 1'b0;
+
+                            // A write on this cycle lands after div and band_override are taken, so it
+                            // keeps its request and the calibration runs again through CLOSE.
+                            recal_request <= recal_write;
                             if (band_override) begin
                                 kind <= OVERRIDE;
                                 band <= override_band;
@@ -339,6 +354,7 @@ module hq_ctrl (
                                 exact_windows <= '0;
                                 bad_windows <= '0;
                                 absent_windows <= '0;
+                                acquire_trend <= '0;
                             end else begin
                                 state <= WINDOW;
                                 boundary <= ~boundary;
@@ -383,13 +399,14 @@ module hq_ctrl (
                             end else if (search_done) begin
                                 state <= ACQUIRE;
                                 timer <= '0;
+                                band <= repeat_band ? neighbour_band : chosen_band;
                                 vc_force <= FORCE_OFF;
                                 pump_on <= 1'b1;
                                 boundary <= ~boundary;
                                 exact_windows <= '0;
                                 bad_windows <= '0;
                                 absent_windows <= '0;
-                                after_failure <= 1'b0;
+                                acquire_trend <= '0;
                             end else begin
                                 // count the end band again at the far end of the window
                                 state <= SETTLE;
@@ -418,6 +435,7 @@ module hq_ctrl (
                                     exact_windows <= '0;
                                     bad_windows <= window_bad ? 3'd1 : 3'd0;
                                     absent_windows <= '0;
+                                    acquire_trend <= '0;
                                 end else begin
                                     error_sum <= error_next[2:0];
                                 end
@@ -425,19 +443,27 @@ module hq_ctrl (
                                 state <= LOCKED;
                                 locked <= 1'b1;
                                 error_sum <= '0;
+                                after_failure <= 1'b0;
                             end else if ((window_bad && bad_windows == BAD_WINDOWS - 3'd1) ||
                                          absent_windows == ABSENT_WINDOWS - 4'd1) begin
-                                // lock failed in this band: search again, and refuse the same band
-                                state <= CLOSE;
                                 timer <= '0;
                                 pump_on <= 1'b0;
                                 pending <= 1'b0;
-                                after_failure <= 1'b1;
-                                failed_band <= band;
+                                if (kind == OVERRIDE || after_failure) begin
+                                    // an override band, or the band tried after a failure, has failed
+                                    state <= FAILED;
+                                end else begin
+                                    // search again, and note the side on which this band missed
+                                    state <= CLOSE;
+                                    after_failure <= 1'b1;
+                                    failed_band <= band;
+                                    failed_short <= trend_next < 5'sd0;
+                                end
                             end else begin
                                 exact_windows <= window_error == 9'sd0 ? exact_windows + 3'd1 : 3'd0;
                                 bad_windows <= window_bad ? bad_windows + 3'd1 : 3'd0;
                                 absent_windows <= absent_windows + 4'd1;
+                                acquire_trend <= trend_next;
                             end
                         end
                     end
@@ -452,6 +478,7 @@ module hq_ctrl (
                             exact_windows <= '0;
                             bad_windows <= '0;
                             absent_windows <= '0;
+                            acquire_trend <= '0;
                         end
                     end
 

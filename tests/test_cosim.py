@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -12,7 +13,7 @@ from hq import cosim  # noqa: E402
 from hq.model import ParameterError  # noqa: E402
 
 from development import development_parameters  # noqa: E402
-from scenarios import reach_margin, resume_time  # noqa: E402
+from scenarios import acquired_bands, far_end_counted, reach_margin, resume_time  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NS = 1e-9
@@ -86,6 +87,85 @@ def test_reach_margin_is_negative_for_a_reachable_target(parameters):
     flat(parameters, 7, 700e6)
     margin, _, _ = reach_margin(parameters, 12, slow=True)
     assert margin < 0
+
+
+# register port timing, on a stand-in for the simulator's pins
+
+class Pin:
+    def __init__(self):
+        self.value = 0
+
+
+@pytest.fixture
+def port(monkeypatch, parameters):
+    monkeypatch.setattr("cocotb.simtime.get_sim_time", lambda unit="step": 0)
+    pins = cosim.Harness.outputs + cosim.Harness.internals + ["we", "addr", "wdata", "rdata"]
+    dut = SimpleNamespace(**{name: Pin() for name in pins}, monitor=SimpleNamespace(trip=Pin()))
+    return cosim.Harness(dut, parameters), dut
+
+
+def taken(harness, dut, edges):
+    """(address, data) driven for each falling edge, or None where the port is idle."""
+    driven = []
+    for _ in range(edges):
+        harness._port_edge()
+        driven.append((dut.addr.value, dut.wdata.value) if dut.we.value else None)
+    return driven
+
+
+def test_writes_in_a_row_leave_an_idle_cycle(port):
+    harness, dut = port
+    harness.write(cosim.CTRL, 3)
+    harness.write(cosim.DIV, 12)
+    assert taken(harness, dut, 4) == [(0, 3), None, (1, 12), None]
+
+
+def test_timed_write_on_the_next_cycle(port):
+    harness, dut = port
+    harness.write(cosim.CTRL, 3)
+    harness.write(cosim.DIV, 12, cycles=1)
+    assert taken(harness, dut, 3) == [(0, 3), (1, 12), None]
+
+
+def test_timed_write_three_cycles_after(port):
+    harness, dut = port
+    harness.write(cosim.CTRL, 3)
+    harness.write(cosim.DIV, 12, cycles=3)
+    assert taken(harness, dut, 5) == [(0, 3), None, None, (1, 12), None]
+
+
+def test_timed_write_refuses_zero_cycles(port):
+    harness, _ = port
+    with pytest.raises(ValueError):
+        harness.write(cosim.DIV, 12, cycles=0)
+
+
+# bands tried after a change, from the recorded history
+
+def history(*changes):
+    return SimpleNamespace(history=[(when * NS, name, value, 0.6) for when, name, value in changes])
+
+
+ACQUIRE = cosim.STATES.index("ACQUIRE")
+SETTLE = cosim.STATES.index("SETTLE")
+
+
+def test_acquired_bands_in_order_without_repeats():
+    record = history((0, "band", 6), (10, "state", ACQUIRE), (20, "state", SETTLE), (30, "state", ACQUIRE),
+                     (40, "band", 7), (50, "state", ACQUIRE))
+    assert acquired_bands(record, 5 * NS) == [6, 7]
+
+
+def test_acquired_bands_skip_what_came_before():
+    record = history((0, "band", 6), (10, "state", ACQUIRE), (40, "band", 5), (50, "state", ACQUIRE))
+    assert acquired_bands(record, 20 * NS) == [5]
+
+
+def test_far_end_count_needs_the_end_band_and_its_own_level():
+    record = history((0, "band", 7), (10, "vc_force", 3), (20, "band", 0), (30, "vc_force", 3))
+    assert far_end_counted(record, 0.0, 7)
+    assert not far_end_counted(record, 0.0, 0)
+    assert not far_end_counted(record, 15 * NS, 7)
 
 
 # runs that must fail, and one that must lock

@@ -318,6 +318,18 @@ def acquired_bands(harness, since):
     return bands
 
 
+def far_end_counted(harness, since, band):
+    """True if an end band was counted with V_C forced to its far end since a time."""
+    level = {7: 3, 0: 2}.get(band)
+    current = None
+    for when, name, value, _ in harness.history:
+        if name == "band":
+            current = value
+        elif name == "vc_force" and value == level and when >= since and current == band:
+            return True
+    return False
+
+
 async def band_short(dut, case):
     verdict = Verdict()
     divide = case["divide"]
@@ -369,7 +381,9 @@ async def band_short(dut, case):
     else:
         verdict.check(harness.value("cal_fail") == 1, f"cal_fail with the neighbour band {neighbour} out of reach, bands tried {tried}")
         if 0 <= neighbour <= 7:
-            verdict.check(neighbour in tried, f"band {neighbour} tried before cal_fail")
+            counted = far_end_counted(harness, changed, neighbour)
+            verdict.check(neighbour in tried or counted,
+                          f"band {neighbour} {'counted at its far end' if counted else 'tried' if neighbour in tried else 'never tried'} before cal_fail")
     if harness.value("cal_fail") == 1:
         verdict.check(harness.value("pump_en") == 0 and harness.value("gate_en") == 0, "pump off and gates closed")
     trace(harness, case)
