@@ -57,6 +57,8 @@ Registers
 
 The register port is synchronous to ref_clk. A write is taken on the rising edge while ``we`` is high. Writes are taken from the third reference cycle after rst_n is released, because the reference domain leaves reset through a two-flop synchroniser. Writes to addresses 4 to 15 are ignored and those addresses read 0.
 
+(D12) A write that starts a recalibration (a new N, or CTRL with recal set) always takes effect, whatever cycle it lands on. div and band_override are taken on the last cycle of the bias wait and of the close. A write on that very cycle keeps its request, so the calibration goes once more through the close and runs with the new value, which costs three reference cycles.
+
 .. list-table::
    :header-rows: 1
    :widths: 10 10 12 8 60
@@ -100,7 +102,7 @@ The register port is synchronous to ref_clk. A write is taken on the rising edge
      -
      - bit 1 cal_fail
      - 0
-     - the target is out of reach. The pump stays off and the gates stay closed until a recalibration
+     - the sequencer is in FAILED: the target is out of reach, or lock failed in a band that gets no further try (see "Lock failure"). The pump stays off, V_C is forced to V_mid and the gates stay closed until a recalibration
    * -
      -
      - bit 2 ref_lost
@@ -129,9 +131,9 @@ If the band kept is band 7 and counts short, or band 0 and counts over, it is co
 Two rules guard the verdict against counts that do not measure the band:
 
 * (D9) The reference is checked during every count window. A count taken across a reference gap is discarded and repeated after a new 16-cycle wait, so cal_fail comes only from counts with the reference present throughout.
-* (D10) The far-end recount needs the one count of margin given above. A recalibration that was started because lock failed, and that returns the band that has just failed to lock, sets cal_fail.
+* (D10) The far-end recount needs the one count of margin given above.
 
-With band_override set, the calibration forces V_mid for 16 cycles and goes straight to acquisition in the BAND value.
+With band_override set, the calibration forces V_mid for 16 cycles and goes straight to acquisition in the BAND value. (D13) If that band fails to lock, the sequencer stops in FAILED with cal_fail set and does not search. You leave FAILED with a recalibration, either with band_override cleared, which searches, or with another BAND value.
 
 Frequency counter
 -----------------
@@ -144,8 +146,28 @@ Lock and loss of lock
 After the search the sequencer releases vc_force, enables the pump and counts back-to-back windows. pump_en low holds the PFD cleared (hq_pfd), so every enabling of the pump starts from a cleared PFD. Lock is declared after four consecutive windows with a count of exactly M. locked is then set and gate_en rises, and the gates open in the order 0, 90, 180, 270.
 
 * While locked, the count error (count minus M) is summed over the windows since lock. When the sum reaches two counts, or a single window is off by more than one count, locked is cleared, lock_lost is set and the gates close. A steady error of up to 3 % of frequency keeps every window within one count of M, and is caught by the sum.
-* A recalibration starts after four windows in a row off by more than one count, and after eight windows without lock while the reference is present. The second rule ends a relock that can never succeed in the held band.
+* Lock fails after four windows in a row off by more than one count, and after eight windows without lock while the reference is present. The second rule ends a relock that can never succeed in the held band. A relock from the held band after a reference gap takes 4.2 to 6.2 windows from the start of acquisition (see Results), so the eight-window rule leaves it a margin of at least 1.8 windows. What follows a lock failure is given below.
 * A new N written while enabled, or CTRL.recal, starts a recalibration: gate_en falls, the pump is turned off in the same cycle, two cycles later the new N goes to the divider and the search starts.
+
+Lock failure
+------------
+
+(D14) When lock fails, the sequencer notes the band and the side on which it missed. Each window of the failed acquisition counts +1 if it read over M and -1 if it read short. A negative sum marks the band as too slow, any other sum as too fast. The sequencer then turns the pump off and searches again. If the search returns the band that failed, the neighbour band on the side of the miss is acquired in its place, the band above for a slow band and the band below for a fast one. If there is no band on that side (band 7 too slow, band 0 too fast), cal_fail is set at once.
+
+A band acquired after a lock failure gets no further try. If it fails as well, the sequencer stops in FAILED with cal_fail set. A band that reaches lock clears the record, so a later loss of lock starts the sequence again from the relock in the held band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Band in which lock fails
+     - What follows
+   * - the band of the first acquisition after a search, or the held band in a relock
+     - a search; if it returns the failed band, the neighbour on the side of the miss, or FAILED if there is none
+   * - a band acquired after a lock failure, until it has locked
+     - FAILED
+   * - the override band
+     - FAILED
 
 Reference loss
 --------------
@@ -223,14 +245,16 @@ The reset test runs in the same build. Every register starts unknown in Icarus, 
      - lock within 20 us of reset release at N = 8, 10 and 12 with each set, gates open, V_C inside its window, no watchdog trip
    * - scaled_0.6_*_n12, scaled_1.6_*_n8
      - the f-I table scaled by 0.6 (tt, ss_hot) or 1.6 (tt, ff_cold), with the far-end count of the end band at least two counts out of reach by the table: cal_fail, pump off, gates never opened
-   * - ref_stop_STAGE_PHASE
-     - the reference stopped for 500 ns in acquisition, during the lock windows, in lock and during a relock, returning at 0, 90, 180 and 270 degrees of fb: pump off within 300 ns, held V_C step at most 30 mV in lock and 100 mV otherwise, gates closed through the gap, relock from the held band with no search, gates reopened, ref_lost set
+   * - ref_stop_STAGE_PHASE, ref_stop_STAGE_PHASE_n8, ref_stop_STAGE_PHASE_n12
+     - the reference stopped for 500 ns in acquisition, during the lock windows, in lock and during a relock, returning at 0, 90, 180 and 270 degrees of fb, at N = 10 and at N = 8 and 12: pump off within 300 ns, held V_C step at most 30 mV in lock and 100 mV otherwise, gates closed through the gap, relock from the held band with no search and within eight windows of the start of acquisition, gates reopened, ref_lost set
    * - missing_edge_in_lock
      - one reference edge missing in lock (C1): pump and gates off within two reference periods, held step at most 30 mV, relock in the held band, ref_lost set
    * - ref_lost_for_good
      - the reference stopped in lock and not restarted: pump and gates off and held there for 5 us, the trip held in the fb domain
    * - band_short_locked, band_short_relocking, bands_short_locked
-     - at N = 12 the f-I table of the band in use (or of every band from it upwards) clipped at 2 % below 600 MHz, in lock or during a relock (C2): locked cleared, a search, and then lock in another band or cal_fail with pump and gates off
+     - at N = 12 (tt) the f-I table of the band in use (band 6), or of every band from it upwards, clipped at 2 % below 600 MHz, in lock or during a relock (C2, D14): locked cleared and lock_lost set, a search, then lock in band 7. With bands 6 and 7 clipped, cal_fail with pump and gates off once band 7 has been acquired or counted at its far end
+   * - band_fast_locked, band_fast_bottom
+     - the table of the band in use raised to 2 % above the target in lock (D14), band 7 at N = 12 with the ss_hot set and band 0 at N = 8 with the tt set: locked cleared, a search, then lock in band 6, and cal_fail for band 0, which has no band below it. fb gains on the reference after the step, so the fast path trips and sets ref_lost
    * - gap_in_vmid_count, gap_in_far_end_count
      - a 130 ns reference gap inside a V_mid count and inside the far-end recount (ff_cold set, N = 8, D9): the count discarded and repeated, no cal_fail, lock
    * - offset_*ns
@@ -239,13 +263,21 @@ The reset test runs in the same build. Every register starts unknown in Icarus, 
      - N written from 8 to 12 and from 12 to 8 in lock with the ss_hot and ff_cold sets (R2): gate_en falls no later than pump_en and div, a search at the new N, relock within 20 us with V_C inside its window
    * - reset_in_lock, divide_refused, unused_addresses, recal_and_override
      - reset in lock drops bias_en, gate_en and pump_en at once and the logic locks again; N of 7, 13, 0 and 255 set err and keep N and lock; writes to addresses 4 to 15 change nothing; CTRL.recal searches and relocks, and band_override locks in the BAND value with no count window
+   * - ``div_at_bias_end_-2`` to ``div_at_bias_end_+2``
+     - after reset with N = 10 written, DIV = 12 written on each cycle from two before to two after the last cycle of the bias wait (offset +0, D12): lock at N = 12 after count windows at N = 12, DIV reads 12, err clear, lock within 20 us of reset release and held four more windows
+   * - recal_then_div_1 to _6, div_then_div_1 to _6
+     - in lock at N = 10, CTRL = 0x03 and then DIV = 12, or DIV = 12 and then DIV = 8, with the second write 1 to 6 reference cycles after the first (3 lands on the last cycle of the close, D12): lock at the N of the second write after count windows at that N, DIV reads it, err clear, lock held four more windows
+   * - override_short_2_counts, override_fast_2_counts
+     - in lock at N = 10 (tt), the band above the one in use clipped two counts short of the target over its whole table, or the band below raised two counts over it, and then BAND set to it and CTRL = 0x07 (D13): cal_fail within 20 us, FAILED with the pump off 2 us later, STATUS reads 0x02, band held, gates never opened. An override in the band in use then locks again
 
 ``tests/faults/logic_fast_path_cut.patch`` is the bench's planted fault. It makes the fast path cut the pump without tripping the watchdog, which is the fault of C1, so ref_lost is never set and the gates stay open after a missing reference edge.
+
+A register write is driven on a falling edge of ref_clk and taken on the next rising edge. Writes queued one after another are two reference cycles apart. A write queued with ``cycles=K`` (``hq.cosim.Harness.write``) is taken K cycles after the access before it, which is how the D12 cases place their second write.
 
 Results
 -------
 
-The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets, which are fitted to schematic block runs. They were made by ``signoff sim signoff/hadal_quad.toml logic --corner tt`` on 2026-12-20, which ran all 49 cases and the reset test in 26 s of CPU, with ``failures = 0``, ``cases = 49`` and ``unknown_outputs = 0``.
+The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets of the three corners, which are fitted to block runs with the drawn ring extracted. They were made by ``signoff sim signoff/hadal_quad.toml logic`` on 2026-12-21, which ran all 102 cases and the reset test in 86 s of CPU (90 s of wall time on a shared 8-core machine at a load near 15), with ``failures = 0``, ``cases = 102`` and ``unknown_outputs = 0``.
 
 Cold start, time from reset release to locked (limit 20 us):
 
@@ -258,17 +290,61 @@ Cold start, time from reset release to locked (limit 20 us):
      - N = 10
      - N = 12
    * - tt
-     - 9.02 us
-     - 7.32 us
-     - 7.98 us
-   * - ss_hot
-     - 7.32 us
+     - 9.04 us
+     - 7.30 us
      - 8.02 us
-     - 8.44 us
-   * - ff_cold
-     - 9.02 us
-     - 7.98 us
+   * - ss_hot
+     - 7.30 us
      - 7.36 us
+     - 9.06 us
+   * - ff_cold
+     - 9.00 us
+     - 7.96 us
+     - 8.02 us
+
+Reference stopped for 500 ns with the tt set, over the four return phases. The held V_C step does not depend on the phase. The relock is counted from the return of the reference, and in windows from the start of acquisition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 13 13 13 18 18
+
+   * - Stopped
+     - Limit
+     - Held step, N = 8
+     - N = 10
+     - N = 12
+     - Relock
+     - Relock, windows
+   * - in acquisition
+     - 100 mV
+     - 46.3 mV
+     - 63.3 mV
+     - 79.7 mV
+     - 2.85 to 4.18 us
+     - 4.2 to 6.2
+   * - in the lock windows
+     - 100 mV
+     - 40.0 mV
+     - 53.2 mV
+     - 67.5 mV
+     - 2.86 to 3.54 us
+     - 4.2 to 5.2
+   * - in lock
+     - 30 mV
+     - 8.2 mV
+     - 11.0 mV
+     - 13.9 mV
+     - 2.86 to 3.51 us
+     - 4.2 to 5.2
+   * - during a relock
+     - 100 mV
+     - 39.8 mV
+     - 52.9 mV
+     - 67.1 mV
+     - 2.86 to 3.52 us
+     - 4.2 to 5.2
+
+The worst held step is 13.9 mV in lock and 79.7 mV otherwise, both at N = 12. The pump turned off 20 ns after the first missing edge in lock, 130 to 140 ns after it in the lock windows and in a relock, and 150 to 190 ns after it in acquisition (limit 300 ns). The relock of 6.2 windows followed a gap in the first acquisition at N = 8.
 
 .. list-table::
    :header-rows: 1
@@ -279,47 +355,50 @@ Cold start, time from reset release to locked (limit 20 us):
      - Figures
    * - scaled_0.6_tt_n12, scaled_0.6_ss_hot_n12
      - pass
-     - band 7 at the high end 5.3 and 10.0 counts short of M, cal_fail after 5.90 and 5.96 us
+     - band 7 at the high end 6.0 and 10.7 counts short of M, cal_fail after 5.90 and 5.96 us
    * - scaled_1.6_tt_n8, scaled_1.6_ff_cold_n8
      - pass
-     - band 0 at the low end 3.7 and 9.9 counts over M, cal_fail after 5.62 and 5.60 us
-   * - ref_stop_acquisition (four phases)
-     - pass
-     - pump off 160 ns after the first missing edge, held step 60.5 mV (limit 100 mV), relock 2.84 to 3.49 us after the return
-   * - ref_stop_lock_windows (four phases)
-     - pass
-     - pump off after 130 ns, held step 50.7 mV (limit 100 mV), relock 2.87 to 3.52 us
-   * - ref_stop_lock (four phases)
-     - pass
-     - pump off after 20 ns, held step 10.4 mV (limit 30 mV), relock 2.86 to 3.51 us
-   * - ref_stop_relock (four phases)
-     - pass
-     - pump off after 130 ns, held step 50.4 mV (limit 100 mV), relock 2.87 to 3.54 us
+     - band 0 at the low end 2.1 and 7.8 counts over M, cal_fail after 5.62 and 5.60 us
    * - missing_edge_in_lock
      - pass
-     - pump and gates off 20 ns after the missing edge, held step 9.4 mV, relock 3.32 us
+     - pump and gates off 20 ns after the missing edge, held step 9.8 mV, relock 3.32 us
    * - ref_lost_for_good
      - pass
-     - pump and gates off after 20 ns and held for 5 us, held step 10.4 mV, no drift
-   * - band_short_locked, band_short_relocking, bands_short_locked
+     - pump and gates off after 20 ns and held for 5 us, held step 11.0 mV, no drift
+   * - band_short_locked, band_short_relocking
      - pass
-     - locked cleared 2.20 us after the clip (locked variants), then a search that returned band 6 again, so cal_fail 11.62, 10.25 and 11.66 us after the clip
+     - locked cleared 2.20 us after the clip (locked variant), relock in band 6 failed, the search returned band 6 and band 7 locked 14.30 and 12.95 us after the clip
+   * - bands_short_locked
+     - pass
+     - the search counted band 7 at its far end, short of M + 1, so cal_fail 12.68 us after the clip
+   * - band_fast_locked, band_fast_bottom
+     - pass
+     - the fast path tripped 0.56 and 0.54 us after the step, then lock in band 6 13.60 us after it, and cal_fail 11.28 us after it for band 0
    * - gap_in_vmid_count, gap_in_far_end_count
      - pass
-     - one count discarded in each, no cal_fail, lock 8.57 and 4.37 us after the gap
-   * - offset_-1.0ns to offset_+1.0ns
+     - one count discarded in each, no cal_fail, lock 8.55 and 4.33 us after the gap
+   * - ``offset_-1.0ns`` to ``offset_+1.0ns``
      - pass
      - lock 7.28 to 7.96 us, no watchdog trip, lock held for eight more windows
    * - divide_8_to_12 and divide_12_to_8, ss_hot and ff_cold
      - pass
-     - relock 8.02, 6.94, 6.98 and 8.02 us after the write, V_C 0.661, 0.573, 0.644 and 0.473 V
+     - relock 8.68, 7.60, 6.96 and 8.00 us after the write, V_C 0.689, 0.559, 0.675 and 0.501 V
    * - reset_in_lock, divide_refused, unused_addresses, recal_and_override
      - pass
-     - outputs low at once in reset and lock 8.00 us after the release; err set and N kept for 7, 13, 0 and 255; no register changed; relock 7.42 us after recal and 3.64 us in the override band
+     - outputs low at once in reset and lock 7.34 us after the release; err set and N kept for 7, 13, 0 and 255; no register changed; relock 7.42 us after recal and 3.62 us in the override band
+   * - ``div_at_bias_end_-2`` to ``div_at_bias_end_+2``
+     - pass
+     - lock at N = 12 10.76 to 10.86 us after reset release
+   * - recal_then_div_1 to _6, div_then_div_1 to _6
+     - pass
+     - relock at N = 12 7.24 to 7.40 us after the first write, and at N = 8 7.92 to 9.08 us after it
+   * - override_short_2_counts, override_fast_2_counts
+     - pass
+     - cal_fail 3.12 and 3.10 us after the override, STATUS 0x02; an override in the band in use then locked after 3.76 us
    * - reset test
      - pass
      - 16 output bits unknown before reset, none in reset with no clock, none after the release with fb stopped or running
 
-Note that a band that cannot reach the target is not left out of the next search. The search in the band_short cases kept band 6 again, because its count at V_mid was still the closest to M, and D10 then set cal_fail although band 7 could have locked.
+The model bench runs the same RTL for its cold-start row. ``python3 benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter`` on 2026-12-21, with the committed sets in place of a new fit, gave the same nine lock times as the table above (9.06 us at most).
 
-The planted fault was applied to a copy of the project by hand (``patch -p1``) and the bench was run there with the committed sets: ``failures = 1``, with missing_edge_in_lock failing because locked was never cleared, gate_en stayed high and no relock followed.
+The planted fault was applied with ``patch -p1`` to a copy of the project and the bench was run there with the committed sets: ``failures = 3``. missing_edge_in_lock failed because locked was never cleared, gate_en stayed high and no relock followed. band_fast_locked and band_fast_bottom failed because their fast-path trip no longer set ref_lost.

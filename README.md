@@ -122,15 +122,16 @@ The spacing without mismatch grew from about 0.02 deg on the schematic to about 
 
 ### Control logic
 
-hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring). Source: RTL and model. Run: `signoff sim signoff/hadal_quad.toml logic` on 2026-12-21 (sign-off bench `logic`).
+hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring). Source: RTL and model. Run: `signoff sim signoff/hadal_quad.toml logic` on 2026-12-21 (sign-off bench `logic`, 86 s of CPU). The held steps are the worst over N = 8, 10 and 12, both at N = 12.
 
 | Figure | Limit | Result |
 |---|---|---|
 | Failed cases (row logic_bench) | 0 | 0 |
-| Cases run (row logic_cases) | 6 at least | 49 |
+| Cases run (row logic_cases) | 6 at least | 102 |
 | Outputs X or Z after reset, every register starting unknown (row logic_reset) | 0 | 0 |
-| Held V_C step, reference stopped in lock, worst case | 30 mV at most | 11.0 mV |
-| Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 63.3 mV |
+| Held V_C step, reference stopped in lock, worst case | 30 mV at most | 13.9 mV |
+| Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 79.7 mV |
+| Relock after a reference gap, in count windows from the start of acquisition | under 8, after which a search starts | 4.2 to 6.2 |
 
 ## Set-up
 
