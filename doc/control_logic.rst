@@ -152,7 +152,7 @@ After the search the sequencer releases vc_force, enables the pump and counts ba
 Lock failure
 ------------
 
-(D14) When lock fails, the sequencer notes the band and the side on which it missed. Each window of the failed acquisition counts +1 if it read over M and -1 if it read short. A negative sum marks the band as too slow, any other sum as too fast. The sequencer then turns the pump off and searches again. If the search returns the band that failed, the neighbour band on the side of the miss is acquired in its place, the band above for a slow band and the band below for a fast one. If there is no band on that side (band 7 too slow, band 0 too fast), cal_fail is set at once.
+(D14) When lock fails, the sequencer notes the band and the side on which it missed. Each window of the failed acquisition counts +1 if it read over M and -1 if it read short. A negative sum marks the band as too slow, any other sum as too fast. The sequencer then turns the pump off and searches again. If the search returns the band that failed, the neighbour band on the side of the miss is acquired in its place, the band above for a slow band and the band below for a fast one. If there is no band on that side (band 7 too slow, band 0 too fast), cal_fail is set instead.
 
 A band acquired after a lock failure gets no further try. If it fails as well, the sequencer stops in FAILED with cal_fail set. A band that reaches lock clears the record, so a later loss of lock starts the sequence again from the relock in the held band.
 
@@ -254,7 +254,7 @@ The reset test runs in the same build. Every register starts unknown in Icarus, 
    * - band_short_locked, band_short_relocking, bands_short_locked
      - at N = 12 (tt) the f-I table of the band in use (band 6), or of every band from it upwards, clipped at 2 % below 600 MHz, in lock or during a relock (C2, D14): locked cleared and lock_lost set, a search, then lock in band 7. With bands 6 and 7 clipped, cal_fail with pump and gates off once band 7 has been acquired or counted at its far end
    * - band_fast_locked, band_fast_bottom
-     - the table of the band in use raised to 2 % above the target in lock (D14), band 7 at N = 12 with the ss_hot set and band 0 at N = 8 with the tt set: locked cleared, a search, then lock in band 6, and cal_fail for band 0, which has no band below it. fb gains on the reference after the step, so the fast path trips and sets ref_lost
+     - the table of the band in use raised to 2 % above the target in lock (D14), band 7 at N = 12 with the ss_hot set and band 0 at N = 8 with the tt set: locked cleared, a search, then lock in band 6, and cal_fail for band 0 from its far-end recount, since no band lies below it. fb gains on the reference after the step, so the fast path trips and sets ref_lost
    * - gap_in_vmid_count, gap_in_far_end_count
      - a 130 ns reference gap inside a V_mid count and inside the far-end recount (ff_cold set, N = 8, D9): the count discarded and repeated, no cal_fail, lock
    * - offset_*ns
@@ -373,7 +373,7 @@ The worst held step is 13.9 mV in lock and 79.7 mV otherwise, both at N = 12. Th
      - the search counted band 7 at its far end, short of M + 1, so cal_fail 12.68 us after the clip
    * - band_fast_locked, band_fast_bottom
      - pass
-     - the fast path tripped 0.56 and 0.54 us after the step, then lock in band 6 13.60 us after it, and cal_fail 11.28 us after it for band 0
+     - the fast path tripped 0.56 and 0.54 us after the step, then lock in band 6 13.60 us after it, and for band 0 cal_fail from the far-end recount 11.28 us after it
    * - gap_in_vmid_count, gap_in_far_end_count
      - pass
      - one count discarded in each, no cal_fail, lock 8.55 and 4.33 us after the gap
