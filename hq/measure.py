@@ -260,11 +260,20 @@ def closed_loop_bandwidth(natural, damping):
     return natural * np.sqrt(spread + np.sqrt(spread**2 + 1)) / (2 * np.pi)
 
 
+# The fitted natural frequency is held below an eighth of the sample rate (6.25 MHz at the 50 MHz
+# reference), because near half the sample rate a lightly damped ringing aliases into a slow one that can
+# fit a drifting record better than the real response. A loop of at most 5 MHz bandwidth has its natural
+# frequency under 3 MHz at any damping above 0.5, so the bound leaves it a factor of two.
+NATURAL_SHARE = 1 / 8
+
+
 def fit_step_record(time, errors):
-    """Second-order fit of a phase-error record after a phase step.
+    """Second-order fit of a phase-error record after a phase step, sampled at equal intervals.
 
     Fits natural frequency, damping, step size and a static offset, and returns them
-    with the closed-loop -3 dB bandwidth in Hz and the rms residual in seconds.
+    with the closed-loop -3 dB bandwidth in Hz and the rms residual in seconds. The natural
+    frequency is held below NATURAL_SHARE of the sample rate. A fit that ends at that limit,
+    or whose bandwidth lies above half the sample rate, raises MeasureError.
     """
     from scipy.optimize import least_squares
 
@@ -278,27 +287,38 @@ def fit_step_record(time, errors):
     scale = np.max(np.abs(errors))
     if scale == 0:
         raise MeasureError("the record holds no step")
-    span = time[-1]
+    rate = (time.size - 1) / time[-1]
+    limit = 2 * np.pi * NATURAL_SHARE * rate
 
     def residual(unknowns):
         natural, damping = np.exp(unknowns[0]), np.exp(unknowns[1])
         return (unknowns[3] + unknowns[2] * step_error(time, natural, damping)) - errors / scale
 
-    # start from a grid, since a ringing and an overdamped fit are separate minima
+    # start from a grid below the limit, since a ringing and an overdamped fit are separate minima
+    bounds = ([-np.inf] * 4, [np.log(limit)] + [np.inf] * 3)
     best = None
-    for cycles in (1, 2, 4, 8, 16, 32):
+    for share in (1 / 64, 1 / 32, 1 / 16, 1 / 8, 1 / 4, 1 / 2):
         for damping in (0.4, 0.7, 1.0, 1.5, 2.5):
-            guess = [np.log(2 * np.pi * cycles / span), np.log(damping), errors[0] / scale, errors[-1] / scale]
-            result = least_squares(residual, guess, method="lm", max_nfev=2000)
+            guess = [np.log(share * limit), np.log(damping), errors[0] / scale, errors[-1] / scale]
+            result = least_squares(residual, guess, bounds=bounds, method="trf", max_nfev=2000)
             if best is None or result.cost < best.cost:
                 best = result
     natural, damping = float(np.exp(best.x[0])), float(np.exp(best.x[1]))
+    if natural > 0.99 * limit:
+        raise MeasureError(f"the step fit ends at its natural frequency limit of {limit / (2 * np.pi) / 1e6:.2f} MHz "
+                           f"(damping {damping:.3g}), which no loop sampled at this rate can show")
+
+    # refuse a fast real pole beyond half the sample rate, which heavy damping allows under the limit
+    bandwidth = float(closed_loop_bandwidth(natural, damping))
+    if bandwidth > rate / 2:
+        raise MeasureError(f"the step fit gives a bandwidth of {bandwidth / 1e6:.4g} MHz (damping {damping:.3g}), "
+                           f"above half the sample rate")
     return {
         "natural": natural,
         "damping": damping,
         "step": float(best.x[2] * scale),
         "offset": float(best.x[3] * scale),
-        "bandwidth_hz": float(closed_loop_bandwidth(natural, damping)),
+        "bandwidth_hz": bandwidth,
         "rms_s": float(np.sqrt(np.mean(best.fun**2)) * scale),
     }
 

@@ -261,6 +261,84 @@ def test_short_or_garbled_record_fails():
         fit_step_record(REFERENCE * np.arange(75), garbled)
 
 
+# records sampled at the reference edges that drift at their end
+
+# edges, edges of drift at the end, drift at the last edge
+DRIFTS = [(50, 15, 40e-12), (48, 20, 100e-12), (50, 15, -40e-12)]
+
+
+@pytest.fixture(scope="module")
+def settled_records():
+    """Model records from the 2 ns step at N = 8 and 12, 100 edges long, at the band and V_C the search picks."""
+    from hq import model
+    from hq.loop import model_record
+
+    parameters = model.Parameters.load(CASES / "parameters_tt.json")
+    records = {}
+    for divide in (8, 12):
+        band = model.search_band(parameters, divide)
+        vc = model.operating_point(parameters, band, divide).vc
+        records[divide] = model_record(parameters, band, vc, divide, -2e-9, 100)
+        print(f"model record at N = {divide}: band {band}, V_C {vc:.4f} V, {records[divide][-1] * 1e12:.1f} ps at the last edge")
+    return records
+
+
+def drifting(record, edges, tail, end):
+    """The first `edges` of a record, with a ramp over its last `tail` edges that ends at `end` seconds."""
+    ramp = np.clip(np.arange(edges) - (edges - 1 - tail), 0, None) / tail
+    return record[:edges] + end * ramp
+
+
+@pytest.fixture(scope="module")
+def settled_fits(settled_records):
+    return {divide: fit_step_record(REFERENCE * np.arange(record.size), record) for divide, record in settled_records.items()}
+
+
+@pytest.mark.parametrize("edges, tail, end", DRIFTS)
+@pytest.mark.parametrize("divide", [8, 12])
+def test_fit_of_a_drifting_record_keeps_the_loop_bandwidth(settled_records, settled_fits, divide, edges, tail, end):
+    settled = settled_fits[divide]
+    fit = fit_step_record(REFERENCE * np.arange(edges), drifting(settled_records[divide], edges, tail, end))
+    print(f"N = {divide}, {edges} edges, {end * 1e12:+.0f} ps over the last {tail}: {fit['bandwidth_hz'] / 1e6:.3f} MHz, "
+          f"damping {fit['damping']:.2f}; settled record {settled['bandwidth_hz'] / 1e6:.3f} MHz")
+    assert fit["bandwidth_hz"] == pytest.approx(settled["bandwidth_hz"], rel=0.02)
+    assert fit["natural"] < 2 * np.pi * 3e6
+
+
+def test_drifting_record_fits_an_aliased_ringing_better_than_the_loop(settled_records):
+    # a ringing near 350 MHz, seven times the reference, reads as a slow one at the reference edges
+    time = REFERENCE * np.arange(50)
+    record = drifting(settled_records[8], 50, 15, 40e-12)
+    response = step_error(time, 2 * np.pi * 351.7e6, 0.005)
+    _, residual, _, _ = np.linalg.lstsq(np.column_stack([response, np.ones_like(time)]), record, rcond=None)
+    aliased = float(np.sqrt(residual[0] / time.size))
+    fit = fit_step_record(time, record)
+    print(f"rms residual {aliased * 1e12:.1f} ps with the aliased ringing, {fit['rms_s'] * 1e12:.1f} ps with the fit")
+    assert aliased < 0.8 * fit["rms_s"]
+    assert fit["bandwidth_hz"] < 5e6
+
+
+def test_fit_at_its_limit_fails():
+    edges = np.arange(50)
+
+    # a step that flips sign at every edge asks for a ringing at half the sample rate
+    with pytest.raises(MeasureError, match="limit"):
+        fit_step_record(REFERENCE * edges, -2e-9 * (-0.6) ** edges)
+
+    # a step gone by the second edge asks for a pole far above it
+    with pytest.raises(MeasureError, match="half the sample rate"):
+        fit_step_record(REFERENCE * edges, np.where(edges == 0, -2e-9, 0.0))
+
+
+def test_agreement_of_a_drifting_record_is_its_drift(settled_records):
+    transistors = drifting(settled_records[12], 48, 20, 100e-12)
+    agreement = model_agreement(REFERENCE, transistors, settled_records[12][:48])
+    print(f"bandwidth part {agreement['bandwidth_pct']:.2f} %, edge part {agreement['edge_pct']:.2f} %")
+    assert agreement["edge_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert agreement["bandwidth_pct"] < 2
+    assert agreement["model_error_pct"] == pytest.approx(5.0, rel=1e-6)
+
+
 # model started at the core's ring frequency
 
 def model_start(ring_frequency=None, band=3, vc=0.6):
