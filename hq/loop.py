@@ -1,13 +1,14 @@
 """Closed-loop decks of the whole core"""
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from hq import measure, spice
+from hq.spice import subcircuit_names
+from hq.tuning import ring_source as ring_origin
 
 REFERENCE_PERIOD = 20e-9
 TARGET = 500e6
@@ -406,10 +407,6 @@ def divider_timing(corner, folder, divide, frequency, log=print):
     return row["delay_s"]
 
 
-def subcircuit_names(text):
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
-
-
 def without_subcircuits(text, names):
     """Netlist text with the named subcircuit definitions taken out."""
     kept, skipping = [], False
@@ -429,12 +426,13 @@ def without_subcircuits(text, names):
 
 
 def ring_source():
-    """Width, length and units of the ring's current source in circuits/hq_cco.sp."""
+    """Width and length (as .param values) and units of the ring's current source in circuits/hq_cco.sp."""
     path = spice.CIRCUITS / "hq_cco.sp"
-    found = re.search(r"^XMsrc\s+\S+\s+pbias\s+.*?\bw=(\S+)\s+l=(\S+)\s+m=(\d+)", path.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise spice.SimulationError(f"{path} has no XMsrc line on pbias with w, l and m")
-    return found.group(1), found.group(2), int(found.group(3))
+    size = spice.device_sizes(path).get(("hq_cco", "xmsrc"))
+    if size is None:
+        raise spice.SimulationError(f"{path} has no XMsrc in hq_cco")
+    width, length, units = size
+    return f"{width:g}u", f"{length:g}u", units
 
 
 def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE):
@@ -465,18 +463,6 @@ def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE):
 
 
 # short transistor runs in lock
-
-def ring_origin(corner):
-    """Whether the transistor ring of a run is extracted or schematic, in words for the log."""
-    if corner.netlist is None:
-        from hq.tuning import ring_source
-
-        return ring_source(corner)
-    text = Path(corner.netlist).read_text()
-    found = re.search(r"^(.*)\n\s*\.subckt\s+hq_cco\s", text, re.IGNORECASE | re.MULTILINE)
-    kind = "extracted layout" if found and "extracted" in found.group(1).lower() else "schematic"
-    return f"{kind} in the sign-off netlist {corner.netlist}"
-
 
 def tuning_gain(preset):
     """df/dV_C of the chosen band at the preset, from the two tuning points nearest it."""

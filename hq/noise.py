@@ -1,7 +1,6 @@
 """Jitter estimate from impulse sensitivity, device noise and the loop"""
 
 import math
-import os
 import re
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hq import measure, model, spice, tuning
+from hq import measure, model, spice
 
 ISF_DECK = spice.BLOCKS / "hq_cco_isf.sp"
 NOISE_DECK = spice.BLOCKS / "hq_cco_noise.sp"
@@ -276,46 +275,14 @@ class Device:
     parameters: str
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return [line.lower() for line in lines]
-
-
-def read_subcircuits(text):
-    """Every .subckt of a netlist as name -> (ports, body lines)."""
-    found, current = {}, None
-    for line in _logical_lines(text):
-        fields = line.split()
-        if fields[0] == ".subckt":
-            ports = [item for item in fields[2:] if "=" not in item]
-            current = (fields[1], ports, [])
-        elif fields[0] == ".ends":
-            if current is None:
-                raise NoiseError(".ends without .subckt")
-            found[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append(line)
-    return found
-
-
 def flatten(subcircuits, name, nets=None, prefix=""):
     """MOS devices of a cell with its hierarchy resolved; nets maps the cell's ports to outer nets."""
     if name not in subcircuits:
         raise NoiseError(f"no subcircuit {name} in the ring netlist")
-    ports, body = subcircuits[name]
+    ports = subcircuits[name].ports
     nets = dict(nets or {port: port for port in ports})
     devices = []
-    for line in body:
+    for line in subcircuits[name].body:
         fields = line.split()
         if fields[0][0] not in "xm":
             continue
@@ -326,7 +293,7 @@ def flatten(subcircuits, name, nets=None, prefix=""):
         cell, terminals = plain[-1], plain[:-1]
         mapped = [nets.get(net, net if net == "0" else f"{prefix}{net}") for net in terminals]
         if cell in subcircuits:
-            inner_ports = subcircuits[cell][0]
+            inner_ports = subcircuits[cell].ports
             if len(inner_ports) != len(terminals):
                 raise NoiseError(f"{fields[0]} connects {len(terminals)} nets to {cell}, which has {len(inner_ports)} ports")
             devices += flatten(subcircuits, cell, dict(zip(inner_ports, mapped)), f"{prefix}{fields[0]}_")
@@ -335,19 +302,6 @@ def flatten(subcircuits, name, nets=None, prefix=""):
                 raise NoiseError(f"{fields[0]}: a MOS device needs four nets, not {len(mapped)}")
             devices.append(Device(f"{prefix}{fields[0]}", tuple(mapped), cell, parameters))
     return devices
-
-
-def ring_netlist(corner):
-    """Path of the netlist that defines hq_cco in this run, and its name for the log."""
-    if corner.netlist is not None:
-        text = Path(corner.netlist).read_text()
-        if re.search(r"^\s*\.subckt\s+hq_cco\s", text, re.IGNORECASE | re.MULTILINE):
-            return Path(corner.netlist), tuning.ring_source(corner)
-        return spice.CIRCUITS / "hq_cco.sp", "schematic circuits/hq_cco.sp"
-    folder = os.environ.get("HQ_EXTRACTED")
-    if folder and (Path(folder) / "hq_cco.spice").is_file():
-        return (Path(folder) / "hq_cco.spice").resolve(), tuning.ring_source(corner)
-    return spice.CIRCUITS / "hq_cco.sp", "schematic circuits/hq_cco.sp"
 
 
 def _size(parameters, name):
@@ -377,10 +331,10 @@ def group_devices(devices):
 
 def ring_devices(path):
     """MOS devices of hq_cco, with its ports named as in the schematic whatever the netlist calls them."""
-    subcircuits = read_subcircuits(Path(path).read_text())
+    subcircuits = spice.read_subcircuits(Path(path).read_text())
     if "hq_cco" not in subcircuits:
         raise NoiseError(f"{path}: no subcircuit hq_cco")
-    ports = subcircuits["hq_cco"][0]
+    ports = subcircuits["hq_cco"].ports
     if len(ports) != len(RING_PORTS):
         raise NoiseError(f"{path}: hq_cco has {len(ports)} ports, not {len(RING_PORTS)}")
     devices = flatten(subcircuits, "hq_cco", dict(zip(ports, RING_PORTS)))
@@ -736,7 +690,7 @@ def run(parameters, corner, folder, divide=DIVIDE, log=print, charge=CHARGE):
     folder = Path(folder)
     band = model.search_band(parameters, divide)
     vc = model.operating_point(parameters, band, divide).vc
-    netlist, source = ring_netlist(corner)
+    netlist, source = spice.ring_netlist(corner)
     devices = ring_devices(netlist)
     groups = group_devices(devices)
     log(f"jitter estimate at {corner.name}, N {divide}, band {band}, V_C {vc:.4f} V, ring from {source}, "

@@ -89,8 +89,7 @@ def cell_includes(corner, leaves=LEAVES, parents=PARENTS, substitutes=None):
     lines = [f".include {STDCELLS}"]
     if corner.netlist is not None and not substitutes:
         lines.append(f".include {corner.netlist}")
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(corner.netlist).read_text(), re.IGNORECASE | re.MULTILINE))
-        defined = {name.lower() for name in defined}
+        defined = subcircuit_names(Path(corner.netlist).read_text())
         leaves = [leaf for leaf in leaves if leaf.lower() not in defined]
     elif corner.netlist is None and os.environ.get("HQ_EXTRACTED"):
         for leaf in leaves:
@@ -102,6 +101,98 @@ def cell_includes(corner, leaves=LEAVES, parents=PARENTS, substitutes=None):
     for parent in parents:
         lines.append(f".include {CIRCUITS / f'{parent}.sp'}")
     return lines
+
+
+# netlist text
+
+@dataclass
+class Subcircuit:
+    ports: list
+    body: list
+    heading: str
+
+
+def logical_lines(text):
+    """Netlist lines in lower case with comments dropped and + lines joined, each with the raw line above it."""
+    lines, above = [], ""
+    for raw in text.splitlines():
+        stripped = raw.split("$")[0].strip()
+        if stripped.startswith("+") and lines:
+            lines[-1][0] += " " + stripped[1:].strip()
+        elif stripped and not stripped.startswith("*"):
+            lines.append([stripped, above])
+        above = raw
+    return [(line.lower(), heading.lower()) for line, heading in lines]
+
+
+def read_subcircuits(text):
+    """Every .subckt of a netlist by name, with its ports, body lines and the line above its .subckt.
+
+    A nested definition is read as one of its own and left out of the body around it.
+    """
+    found, open_cells = {}, []
+    for line, heading in logical_lines(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            if len(fields) < 2:
+                raise SimulationError("a .subckt line without a name")
+            open_cells.append((fields[1], Subcircuit([item for item in fields[2:] if "=" not in item], [], heading)))
+        elif fields[0] == ".ends":
+            if not open_cells:
+                raise SimulationError(".ends without .subckt")
+            name, subcircuit = open_cells.pop()
+            found[name] = subcircuit
+        elif open_cells:
+            open_cells[-1][1].body.append(line)
+    if open_cells:
+        raise SimulationError(f".subckt {open_cells[-1][0]} has no .ends")
+    return found
+
+
+def subcircuit_names(text):
+    return set(read_subcircuits(text))
+
+
+def device_sizes(path):
+    """w and l in um and m of every subcircuit instance with a w, keyed by (cell, device) in lower case.
+
+    Sizes must be written in um with the suffix u, as the schematics are.
+    """
+    def microns(value):
+        if not value.endswith("u"):
+            raise ValueError(value)
+        return float(value[:-1])
+
+    sizes = {}
+    for cell, subcircuit in read_subcircuits(Path(path).read_text()).items():
+        for line in subcircuit.body:
+            fields = line.split()
+            values = dict(item.split("=", 1) for item in fields[1:] if "=" in item)
+            if not fields[0].startswith("x") or "w" not in values:
+                continue
+            try:
+                sizes[(cell, fields[0])] = (microns(values["w"]), microns(values["l"]), int(values.get("m", "1")))
+            except (KeyError, ValueError):
+                raise SimulationError(f"{path}: {fields[0]} in {cell} has no w and l in um: {line}") from None
+    return sizes
+
+
+def ring_netlist(corner):
+    """Netlist that defines hq_cco in a run at this corner, and its name in words for logs and records.
+
+    Under sign-off the ring comes from the sign-off netlist when that defines it, otherwise from
+    circuits/. By hand it comes from HQ_EXTRACTED when that holds hq_cco.spice, as in cell_includes.
+    """
+    if corner.netlist is not None:
+        ring = read_subcircuits(Path(corner.netlist).read_text()).get("hq_cco")
+        if ring is not None:
+            kind = "extracted layout" if "extracted" in ring.heading else "schematic"
+            return Path(corner.netlist), f"{kind} in the sign-off netlist {corner.netlist}"
+    elif os.environ.get("HQ_EXTRACTED"):
+        extracted = Path(os.environ["HQ_EXTRACTED"]) / "hq_cco.spice"
+        if extracted.is_file():
+            return extracted.resolve(), f"extracted layout {extracted.resolve()}"
+    return CIRCUITS / "hq_cco.sp", "schematic circuits/hq_cco.sp"
 
 
 def write_includes(corner, folder, substitutes=None, parameters=None):

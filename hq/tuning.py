@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
@@ -48,12 +47,7 @@ class ShortWindow(measure.MeasureError):
 
 def ring_source(corner):
     """Which netlist of hq_cco a run at this corner simulates, in words for its log and records."""
-    if corner.netlist is not None:
-        return f"sign-off netlist {corner.netlist}"
-    folder = os.environ.get("HQ_EXTRACTED")
-    if folder and (Path(folder) / "hq_cco.spice").is_file():
-        return f"extracted layout {(Path(folder) / 'hq_cco.spice').resolve()}"
-    return "schematic circuits/hq_cco.sp"
+    return spice.ring_netlist(corner)[1]
 
 
 def band_bits(value):

@@ -1,9 +1,13 @@
 # Ring oscillator hq_cco layout
 
 import os
-import re
+import sys
 
 import pya
+
+# KLayout's own Python does not see the project, so the netlist reader is found from this file
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from hq.spice import device_sizes  # noqa: E402
 
 SCHEMATIC = "circuits/hq_cco.sp"
 OUTPUT = "build/layout/hq_cco.gds"
@@ -72,28 +76,10 @@ CAP_Y = -3.0
 LEFT_EDGE = CAP_X - 0.6
 
 
-def schematic_sizes():
-    """Read w, l and m of every device in the schematic, keyed by cell and name."""
-    sizes = {}
-    cell = None
-    with open(SCHEMATIC) as handle:
-        for line in handle:
-            words = line.split("$")[0].split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                cell = words[1]
-            elif words[0].startswith("X"):
-                values = dict(re.findall(r"(\w+)=([\d.]+)u?", " ".join(words)))
-                if "w" in values:
-                    sizes[(cell, words[0])] = (float(values["w"]), float(values["l"]), int(values.get("m", 1)))
-    return sizes
-
-
 def check_sizes(sizes):
     """Stop when a device drawn at a fixed size no longer has the schematic's size."""
-    drawn = [(("hq_cco_stage", spec[0]), spec[2], spec[3]) for spec in STAGE_PMOS + STAGE_NMOS]
-    drawn.append((("hq_cco", "XCdec"), CAP_SIZE, CAP_SIZE))
+    drawn = [(("hq_cco_stage", spec[0].lower()), spec[2], spec[3]) for spec in STAGE_PMOS + STAGE_NMOS]
+    drawn.append((("hq_cco", "xcdec"), CAP_SIZE, CAP_SIZE))
     for key, width, length in drawn:
         if sizes.get(key) != (width, length, 1):
             raise RuntimeError("%s is %s in %s but drawn as w=%g l=%g" % (key[1], sizes.get(key), SCHEMATIC, width, length))
@@ -297,9 +283,9 @@ def draw_stage(drawing, x0, tracks_of):
 
 def main():
     d = Drawing()
-    sizes = schematic_sizes()
+    sizes = device_sizes(SCHEMATIC)
     check_sizes(sizes)
-    src_w, src_l, src_m = sizes[("hq_cco", "XMsrc")]
+    src_w, src_l, src_m = sizes[("hq_cco", "xmsrc")]
 
     # Stages in a row, all in one orientation
     stage_pitch = sum(active_width(spec[3], spec[4]) for spec in STAGE_PMOS) + len(STAGE_PMOS) * DEVICE_GAP

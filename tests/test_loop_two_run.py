@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hq import loop
+from hq import loop, spice
 from hq.measure import (
     MeasureError,
     count_error,
@@ -191,7 +191,7 @@ def test_behavioural_cells_are_taken_out_of_a_netlist():
         ".SUBCKT hq_cco pbias p1", "+ n1", "XMsrc vr pbias", ".ends", ".subckt hq_cp up dn", ".ends hq_cp",
     ])
     kept = loop.without_subcircuits(text, {"hq_cco"})
-    assert loop.subcircuit_names(kept) == {"hq_vi", "hq_cp"}
+    assert spice.subcircuit_names(kept) == {"hq_vi", "hq_cp"}
     assert "XMsrc" not in kept and "+ n1" not in kept
 
 
