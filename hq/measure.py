@@ -9,22 +9,26 @@ class MeasureError(Exception):
     """A waveform or an edge list that cannot give the figure asked for."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays keyed 'time' and each requested name.
+    The first column is the scale (time, or frequency for a noise table), which must increase.
+    Lines starting with # ahead of the header are passed over. Returns a dict of numpy arrays
+    keyed by the scale and each requested name.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
     lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("#"):
+        lines = lines[1:]
     if not lines:
         raise MeasureError(f"{path}: empty waveform file")
 
     # header row names the columns
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line is not a column header starting with 'time'")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: first line is not a column header starting with '{scale}'")
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
@@ -45,10 +49,9 @@ def read_wrdata(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    columns = {"time": time}
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
+    columns = {scale: data[:, 0]}
     for name in names:
         columns[name] = data[:, header.index(name)]
     return columns

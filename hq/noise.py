@@ -228,29 +228,16 @@ def sensitivity_from_kicks(node, rising, falling, kicks, spacing, settle, period
 
 def read_spectrum(path):
     """A wrdata noise spectrum: frequency and density in units per sqrt(Hz); returns (f, density squared)."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no such noise table")
-    lines = path.read_text().splitlines()
-    while lines and lines[0].startswith("#"):
-        lines = lines[1:]
-    if not lines or lines[0].split() != ["frequency", "onoise_spectrum"]:
-        raise NoiseError(f"{path}: first line is not the header 'frequency onoise_spectrum'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 2:
-            raise NoiseError(f"{path}:{number}: {len(fields)} fields, expected 2")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-    if len(rows) < 10:
-        raise NoiseError(f"{path}: {len(rows)} rows, too few for a spectrum")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
-        raise NoiseError(f"{path}: frequencies must increase and densities be positive and finite")
-    return data[:, 0], data[:, 1] ** 2
+    try:
+        table = measure.read_wrdata(path, ["onoise_spectrum"], scale="frequency")
+    except measure.MeasureError as error:
+        raise NoiseError(str(error)) from None
+    frequency, density = table["frequency"], table["onoise_spectrum"]
+    if frequency.size < 10:
+        raise NoiseError(f"{path}: {frequency.size} rows, too few for a spectrum")
+    if np.any(density <= 0):
+        raise NoiseError(f"{path}: densities must be positive")
+    return frequency, density ** 2
 
 
 def white_level(frequency, density):

@@ -12,4 +12,4 @@ The waveform files here are generated: `make_cases.py` writes them (`make cases`
 | `lock_known.txt` | a short run in lock as the loop bench writes it: v(ref) at 50 MHz, v(fb) off each reference edge by the errors listed in `make_cases.py` (50 ps early at the first edge, and at most 30 ps off at the next ten), v(clk0) at exactly ten times the reference and v(xcore.vc) flat at 0.6 V, 228 ns long |
 | `lock_truncated.txt` | the same file cut in the middle of a row four fifths of the way through |
 
-The files carry no comment line because the reader takes the first line as the column header, as ngspice writes it.
+The files carry no comment line, as an ngspice `wrdata` file has none, so they say here that they are generated. The reader passes over lines that start with # ahead of the column header, which the noise tables of `make_noise_cases.py` begin with.
