@@ -7,16 +7,14 @@ import numpy as np
 import pytest
 
 from hq.model import (
-    BANDS,
     Loop,
     ModelError,
-    ParameterError,
-    Parameters,
     SampledLoop,
     operating_point,
     reaching_bands,
     search_band,
 )
+from hq.parameters import BANDS, ParameterError, Parameters
 
 PERIOD = 20e-9
 GRID = [0.1, 0.2, 0.35, 0.45, 0.6, 0.75, 0.85, 1.0, 1.2]
@@ -285,6 +283,13 @@ def test_parameters_survive_a_round_trip(tmp_path):
     assert list(json.loads(path.read_text()))[0] == "generated_by"
     assert Parameters.load(path) == model
     assert Parameters.load(path).scaled(2).frequency[3][4] == pytest.approx(1e9)
+
+
+def test_model_keeps_the_parameter_names():
+    from hq import model, parameters
+
+    for name in ("BANDS", "ParameterError", "Parameters"):
+        assert getattr(model, name) is getattr(parameters, name)
 
 
 def test_missing_parameter_file_fails(tmp_path):
