@@ -1,7 +1,5 @@
 """Known-answer tests of the loop bench's spur, power and model-agreement figures"""
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy.special import jv
@@ -19,13 +17,7 @@ from hq.measure import (
     window_average,
 )
 
-CASES = Path(__file__).resolve().parent / "cases"
-REFERENCE = 20e-9
-VDD = 1.2
-
-
-def reference_edges(count=40, delay=3e-9):
-    return delay + REFERENCE * np.arange(count)
+from edges import CASES, REFERENCE, VDD, reference_edges
 
 
 def clock(period, stop, rising=0.0, falling=0.0, rate=50e6, edge=30e-12, delay=0.5e-9):

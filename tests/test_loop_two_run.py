@@ -16,13 +16,7 @@ from hq.measure import (
     rising_edges,
 )
 
-CASES = Path(__file__).resolve().parent / "cases"
-REFERENCE = 20e-9
-VDD = 1.2
-
-
-def reference_edges(count=11, delay=5e-9):
-    return delay + REFERENCE * np.arange(count)
+from edges import CASES, REFERENCE, VDD, reference_edges
 
 
 def output_edges(period=2e-9, delay=5.4e-9, stop=240e-9):
@@ -32,7 +26,7 @@ def output_edges(period=2e-9, delay=5.4e-9, stop=240e-9):
 # clk0 edges per reference period
 
 def test_ten_edges_in_every_period():
-    counts = cycle_counts(output_edges(), reference_edges())
+    counts = cycle_counts(output_edges(), reference_edges(11, 5e-9))
     print("counts at ten times the reference:", counts)
     assert list(counts) == [10] * 10
     assert count_error(counts, 10) == 0
@@ -42,17 +36,17 @@ def test_edges_on_the_reference_edges_still_count_ten():
     # every tenth output edge sits on a reference edge, a few fs either side
     output = output_edges(delay=5e-9)
     output = output + 3e-15 * np.sin(np.arange(output.size))
-    assert list(cycle_counts(output, reference_edges())) == [10] * 10
+    assert list(cycle_counts(output, reference_edges(11, 5e-9))) == [10] * 10
 
 
 def test_half_the_output_frequency_counts_five():
-    counts = cycle_counts(output_edges(period=4e-9), reference_edges())
+    counts = cycle_counts(output_edges(period=4e-9), reference_edges(11, 5e-9))
     assert list(counts) == [5] * 10
     assert count_error(counts, 10) == 50
 
 
 def test_twelve_times_the_reference():
-    counts = cycle_counts(output_edges(period=REFERENCE / 12), reference_edges())
+    counts = cycle_counts(output_edges(period=REFERENCE / 12), reference_edges(11, 5e-9))
     assert count_error(counts, 12) == 0
     assert count_error(counts, 10) == 20
 
@@ -62,19 +56,19 @@ def test_a_missing_edge_and_an_extra_edge_each_count_one():
     missing = np.delete(output, 47)
     extra = np.sort(np.append(output, output[80] + 0.5e-9))
     for edges in (missing, extra):
-        counts = cycle_counts(edges, reference_edges())
+        counts = cycle_counts(edges, reference_edges(11, 5e-9))
         print("counts with one edge moved:", counts)
         assert count_error(counts, 10) == 1
 
 
 def test_output_that_stops_early_fails():
     with pytest.raises(MeasureError):
-        cycle_counts(output_edges(stop=150e-9), reference_edges())
+        cycle_counts(output_edges(stop=150e-9), reference_edges(11, 5e-9))
 
 
 def test_too_few_reference_edges_fail():
     with pytest.raises(MeasureError):
-        cycle_counts(output_edges(), reference_edges(count=8))
+        cycle_counts(output_edges(), reference_edges(8, 5e-9))
     with pytest.raises(MeasureError):
         count_error([], 10)
 

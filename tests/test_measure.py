@@ -1,7 +1,5 @@
 """Known-answer tests of the edge, ratio and phase-error measurements"""
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -15,12 +13,7 @@ from hq.measure import (
     rising_edges,
 )
 
-CASES = Path(__file__).resolve().parent / "cases"
-PERIOD = 20e-9
-
-
-def clock(period, delay, count):
-    return delay + period * np.arange(count)
+from edges import CASES, REFERENCE, edge_train
 
 
 # edge detection
@@ -54,53 +47,53 @@ def test_signal_starting_high_gives_no_edge_until_it_has_been_low():
 # frequency ratio
 
 def test_ratio_of_ten():
-    reference = clock(PERIOD, 5e-9, 30)
-    output = clock(PERIOD / 10, 1e-9, 300)
+    reference = edge_train(REFERENCE, 5e-9, 30)
+    output = edge_train(REFERENCE / 10, 1e-9, 300)
     assert frequency_ratio(output, reference) == pytest.approx(10.0, rel=1e-9)
 
 
 def test_ratio_catches_a_factor_of_two():
-    reference = clock(PERIOD, 5e-9, 30)
-    output = clock(PERIOD / 5, 1e-9, 150)
+    reference = edge_train(REFERENCE, 5e-9, 30)
+    output = edge_train(REFERENCE / 5, 1e-9, 150)
     assert frequency_ratio(output, reference) == pytest.approx(5.0, rel=1e-9)
 
 
 def test_ratio_resolves_a_tenth_of_a_percent():
-    reference = clock(PERIOD, 5e-9, 30)
-    output = clock(PERIOD / 10.01, 1e-9, 320)
+    reference = edge_train(REFERENCE, 5e-9, 30)
+    output = edge_train(REFERENCE / 10.01, 1e-9, 320)
     assert frequency_ratio(output, reference) == pytest.approx(10.01, rel=1e-6)
 
 
 def test_ratio_uses_the_last_ten_cycles_only():
-    reference = clock(PERIOD, 5e-9, 30)
-    early = clock(PERIOD / 9, 0.0, 9 * 18)
-    late = clock(PERIOD / 10, early[-1] + PERIOD / 10, 200)
+    reference = edge_train(REFERENCE, 5e-9, 30)
+    early = edge_train(REFERENCE / 9, 0.0, 9 * 18)
+    late = edge_train(REFERENCE / 10, early[-1] + REFERENCE / 10, 200)
     output = np.concatenate([early, late])
     assert frequency_ratio(output, reference) == pytest.approx(10.0, rel=1e-9)
 
 
 def test_ratio_needs_eleven_reference_edges():
     with pytest.raises(MeasureError):
-        frequency_ratio(clock(2e-9, 0, 100), clock(PERIOD, 0, 10))
+        frequency_ratio(edge_train(2e-9, 0, 100), edge_train(REFERENCE, 0, 10))
 
 
 # phase error
 
 def test_late_feedback_gives_a_positive_error():
-    reference = clock(PERIOD, 5e-9, 30)
+    reference = edge_train(REFERENCE, 5e-9, 30)
     feedback = reference + 30e-12
     assert phase_errors(reference, feedback) == pytest.approx(np.full(10, 30e-12), abs=1e-18)
 
 
 def test_swapped_edge_gives_a_negative_error():
-    reference = clock(PERIOD, 5e-9, 30)
+    reference = edge_train(REFERENCE, 5e-9, 30)
     feedback = reference - 30e-12
     assert phase_errors(reference, feedback) == pytest.approx(np.full(10, -30e-12), abs=1e-18)
     assert lock_error(reference, feedback) == pytest.approx(30e-12, abs=1e-18)
 
 
 def test_lock_error_is_the_worst_in_either_order():
-    reference = clock(PERIOD, 5e-9, 30)
+    reference = edge_train(REFERENCE, 5e-9, 30)
     for first, second in [(10e-12, -40e-12), (-40e-12, 10e-12), (40e-12, -10e-12), (-10e-12, 40e-12)]:
         feedback = reference.copy()
         feedback[-3] += first
@@ -109,14 +102,14 @@ def test_lock_error_is_the_worst_in_either_order():
 
 
 def test_lock_error_ignores_cycles_before_the_window():
-    reference = clock(PERIOD, 5e-9, 30)
+    reference = edge_train(REFERENCE, 5e-9, 30)
     feedback = reference + 5e-12
     feedback[:15] += 2e-9
     assert lock_error(reference, feedback) == pytest.approx(5e-12, abs=1e-18)
 
 
 def test_missing_feedback_edge_fails():
-    reference = clock(PERIOD, 5e-9, 30)
+    reference = edge_train(REFERENCE, 5e-9, 30)
     feedback = np.delete(reference, [-4, -5, -6])
     with pytest.raises(MeasureError):
         phase_errors(reference, feedback)
@@ -124,7 +117,7 @@ def test_missing_feedback_edge_fails():
 
 def test_no_feedback_fails():
     with pytest.raises(MeasureError):
-        lock_error(clock(PERIOD, 5e-9, 30), np.array([]))
+        lock_error(edge_train(REFERENCE, 5e-9, 30), np.array([]))
 
 
 # waveform files
