@@ -10,21 +10,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import measure, phase, spice  # noqa: E402
-from quadrature import band_table, find_point, run_corner  # noqa: E402
+from hq import measure, phase, spice, tuning  # noqa: E402
+from quadrature import STEPS, TOLERANCE, run_corner  # noqa: E402
 
 DECK = spice.BLOCKS / "hq_gate.sp"
 PINS = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)"]
 WAVES = PINS + ["v(gate_en)", "v(bias_en)", "v(bias_dly)", "v(p1)", "v(n1)"]
-EDGES = 8
+EDGES = 10
+LONGEST_STEP = 20e-12
 
-# schedule, in ring periods: the converter starts the ring from bias_en, then gate_en opens and closes
-START = 40
-OPEN = 12
+# schedule, in ring periods: the ring runs from the start, then gate_en opens and closes
+START = 4
+OPEN = 8
 CLOSED = 12
 BURSTS = {600e6: 2, 550e6: 2, 500e6: 2}
 # reference stop: gate_en falls while the ring runs on the held V_C, and opens again
-HELD = 30
+HELD = 16
 # gate_en and bias_en fall together, bias_en rises after OFF_TIME, gate_en after REOPEN
 OFF_TIME = 150e-9
 REOPEN = 60e-9
@@ -32,8 +33,12 @@ REOPEN = 60e-9
 CLOSED_BY = 30e-9
 STOPPED_BY = 120e-9
 
+# the run times its ring over four periods from CHECK_FROM and ends there when it is off target
+CHECK_FROM = 2
+CHECK_PERIODS = 6
+
 # fractions of a period that keep each gate_en edge away from the ring's own edges
-OFFSETS = [0.37, 0.61, 0.13, 0.83, 0.29, 0.71, 0.47, 0.93]
+OFFSETS = [0.37, 0.61, 0.13, 0.83, 0.29, 0.71, 0.47, 0.93, 0.19, 0.57]
 
 
 class Cases:
@@ -56,7 +61,7 @@ class Cases:
 
 
 def gate_times(times, stop):
-    """The eight gate_en edges, unused ones placed after the end of the run."""
+    """Every gate_en edge, unused ones placed after the end of the run."""
     times = list(times)
     if len(times) > EDGES or times != sorted(times):
         raise ValueError(f"gate_en takes at most {EDGES} edges in order, not {len(times)}")
@@ -65,18 +70,71 @@ def gate_times(times, stop):
     return {f"g{index + 1}": f"{value:.6g}" for index, value in enumerate(times)}
 
 
-def run(corner, folder, band, vc, parameters):
-    """One run of the gate deck; returns its waveforms and the echoed figures."""
-    common = {"band": band, "vc": f"{vc:.6g}"}
+def run(corner, folder, band, vc, parameters, target=None):
+    """One run of the gate deck; returns its waveforms, the echoed figures and the ring frequency of its check.
+
+    With a target, the run ends at its check when the ring is more than TOLERANCE off it, and the
+    waveforms and figures are then None.
+    """
+    common = {"band": band, "vc": f"{vc:.6g}", "tmax": f"{LONGEST_STEP:.3g}"}
+    if target:
+        period = 1 / target
+        common.update({
+            "target": f"{target:.6g}",
+            "tolerance": f"{TOLERANCE:.6g}",
+            "check_from": f"{CHECK_FROM * period:.6g}",
+            "check_to": f"{(CHECK_FROM + CHECK_PERIODS) * period:.6g}",
+        })
     log, cpu = spice.run_block(DECK, folder, corner, {**common, **parameters})
+    frequency = None
+    if target:
+        checks = spice.values(log, "check")
+        if len(checks) != 1 or "frequency" not in checks[0]:
+            raise spice.SimulationError(f"the gate deck printed {len(checks)} check lines, expected 1")
+        frequency = checks[0]["frequency"]
+        missed = abs(frequency / target - 1) > TOLERANCE
+        if missed != (not spice.values(log, "gate")):
+            raise spice.SimulationError(f"the gate deck's check at {frequency / 1e6:.2f} MHz disagrees with the bench's")
+        print(f"  run {folder.name} at band {band}, V_C {vc:.4f} V: ring at {frequency / 1e6:.2f} MHz, {cpu:.0f} s CPU"
+              + ("" if not missed else ", off target, run ended"))
+        if missed:
+            return None, None, frequency
+    else:
+        print(f"  run {folder.name}: {cpu:.0f} s CPU")
     rows = spice.values(log, "gate")
     if len(rows) != 1:
         raise spice.SimulationError(f"the gate deck printed {len(rows)} result lines, expected 1")
-    print(f"  run {folder.name}: {cpu:.0f} s CPU")
     if parameters.get("stopped"):
-        return None, rows[0]
+        return None, rows[0], frequency
     waves = phase.read_waves(folder / "gate.txt", WAVES)
-    return waves, rows[0]
+    return waves, rows[0], frequency
+
+
+def tuned_run(corner, folder, target, known, schedule):
+    """Band search, then runs at V_C steps from a first guess until the run's own check is on target.
+
+    schedule(period) gives the deck parameters of the case; returns waves, figures, band, V_C and
+    the ring frequency of the run that passed.
+    """
+    band, middle = tuning.band_search(corner, folder / "bands", target, known)
+    points = [(corner.vdd / 2, middle)]
+    vc = tuning.vc_guess(corner, middle, target)
+    for step in range(STEPS):
+        waves, row, frequency = run(corner, folder / f"switch_{target / 1e6:.0f}", band, vc, schedule(1 / target), target)
+        if waves is not None:
+            return waves, row, band, vc, frequency
+        points.append((vc, frequency))
+        vc = tuning.vc_step(corner, points, target)
+    raise measure.MeasureError(f"no V_C within {TOLERANCE:.0%} of {target / 1e6:.0f} MHz in band {band} after {STEPS} steps")
+
+
+def ring_period(waves, vdd):
+    """Median period of the ring over a run, which leaves out the time that it stands still."""
+    time = waves["time"]
+    ring, _ = phase.clock_edges(time, waves["v(p1)"] - waves["v(n1)"] + vdd / 2, vdd)
+    if ring.size < 3:
+        raise measure.MeasureError(f"{ring.size} ring edges in the run, need 3")
+    return float(np.median(np.diff(ring)))
 
 
 def counts(time, values, vdd, start, stop):
@@ -104,64 +162,87 @@ def check_bursts(cases, name, time, values, vdd, opens, stop):
         cases.check(ordered, f"{name}: burst {number} opens in the order 0, 90, 180, 270")
 
 
-def switching_case(corner, folder, target, table, cases):
-    """gate_en opened and closed several times; at 600 MHz also the reference-stop sequence."""
-    band, vc, frequency = find_point(corner, folder, target, table)
-    period = 1 / frequency
+def bursts(period, count, cursor=START):
+    """gate_en edges and openings of count bursts from cursor on, and the cursor after them."""
     times, opens = [], []
-    cursor = START
-    for burst in range(BURSTS[target]):
+    for burst in range(count):
         opens.append((cursor + OFFSETS[2 * burst]) * period)
         times += [opens[-1], (cursor + OPEN + OFFSETS[2 * burst + 1]) * period]
         cursor += OPEN + CLOSED
-    held = target == max(BURSTS)
-    if held:
-        opens.append((cursor + OFFSETS[4]) * period)
-        times += [opens[-1], (cursor + OPEN + OFFSETS[5]) * period]
-        cursor += OPEN + HELD
-        opens.append((cursor + OFFSETS[6]) * period)
-        times += [opens[-1], (cursor + OPEN + OFFSETS[7]) * period]
-        cursor += OPEN + CLOSED
-    stop = (cursor + CLOSED) * period
+    return times, opens, cursor
+
+
+def switching_case(corner, folder, target, known, cases):
+    """gate_en opened and closed while the ring runs at target."""
+    def schedule(period):
+        times, _, cursor = bursts(period, BURSTS[target])
+        stop = (cursor + CLOSED) * period
+        return {"stop": f"{stop:.6g}", **gate_times(times, stop)}
 
     name = f"{target / 1e6:.0f} MHz"
-    print(f"{name}: {len(opens)} openings of gate_en, {stop * 1e9:.0f} ns")
-    parameters = {"stop": f"{stop:.6g}", **gate_times(times, stop)}
-    waves, _ = run(corner, folder / f"switch_{target / 1e6:.0f}", band, vc, parameters)
+    print(f"{name}: {BURSTS[target]} openings of gate_en")
+    waves, _, band, vc, frequency = tuned_run(corner, folder, target, known, schedule)
+    _, opens, cursor = bursts(1 / target, BURSTS[target])
     time, values = waves["time"], [waves[pin] for pin in PINS]
+    period = ring_period(waves, corner.vdd)
+    print(f"  ring at {1 / period / 1e6:.2f} MHz over the run, the period of every phase below")
     cases.phase(name, time, values, corner.vdd, period)
-    check_bursts(cases, name, time, values, corner.vdd, opens, stop)
-    if held:
-        print("  the last opening follows a reference stop with V_C held")
-    return band, vc, frequency
+    check_bursts(cases, name, time, values, corner.vdd, opens, (cursor + CLOSED) / target)
 
 
-def turn_off_case(corner, folder, band, vc, frequency, cases):
-    """gate_en and bias_en fall together, bias_en rises again, then gate_en (R5)."""
-    period = 1 / frequency
-    opened = (START + OFFSETS[0]) * period
-    off = (START + 2 * OPEN + OFFSETS[1]) * period
+def turn_off_schedule(period):
+    """Bursts, the reference stop and the turn-off at one period, as times in seconds."""
+    times, opens, cursor = bursts(period, BURSTS[600e6])
+
+    # reference stop, then gate_en and bias_en fall together with the gates open
+    opens.append((cursor + OFFSETS[4]) * period)
+    times += [opens[-1], (cursor + OPEN + OFFSETS[5]) * period]
+    cursor += OPEN + HELD
+    opens.append((cursor + OFFSETS[6]) * period)
+    off = (cursor + OPEN + OFFSETS[7]) * period
+    times.append(opens[-1])
+
+    # bias_en back on, then gate_en for one more burst
     on = off + OFF_TIME
     reopen = on + REOPEN
-    closed = reopen + (OPEN + OFFSETS[2]) * period
+    opens.append(reopen)
+    closed = reopen + (OPEN + OFFSETS[9]) * period
+    times += [off, reopen, closed]
     stop = closed + CLOSED * period
-    print(f"turn-off at {frequency / 1e6:.0f} MHz: gate_en and bias_en fall at {off * 1e9:.1f} ns, "
-          f"bias_en rises at {on * 1e9:.1f} ns, gate_en at {reopen * 1e9:.1f} ns")
-    parameters = {
-        "stop": f"{stop:.6g}",
-        "off": f"{off:.6g}",
-        "on": f"{on:.6g}",
-        "quiet_from": f"{off + STOPPED_BY:.6g}",
-        "quiet_to": f"{on:.6g}",
-        **gate_times([opened, off, reopen, closed], stop),
-    }
-    waves, row = run(corner, folder / "turn_off", band, vc, parameters)
-    time, values = waves["time"], [waves[pin] for pin in PINS]
-    vdd = corner.vdd
-    cases.phase("turn-off", time, values, vdd, period)
+    return {"times": times, "opens": opens, "off": off, "on": on, "reopen": reopen, "stop": stop}
 
-    # whole bursts, closed before the ring stops
-    check_bursts(cases, "turn-off", time, values, vdd, [opened, reopen], stop)
+
+def turn_off_case(corner, folder, known, cases):
+    """At 600 MHz: bursts, the reference stop, then gate_en and bias_en fall together and come back (R5)."""
+    def schedule(period):
+        found = turn_off_schedule(period)
+        return {
+            "stop": f"{found['stop']:.6g}",
+            "off": f"{found['off']:.6g}",
+            "on": f"{found['on']:.6g}",
+            "quiet_from": f"{found['off'] + STOPPED_BY:.6g}",
+            "quiet_to": f"{found['on']:.6g}",
+            **gate_times(found["times"], found["stop"]),
+        }
+
+    target = 600e6
+    plan = turn_off_schedule(1 / target)
+    off, on, reopen, stop = plan["off"], plan["on"], plan["reopen"], plan["stop"]
+    print(f"600 MHz: {len(plan['opens'])} openings of gate_en, the last two around a reference stop; gate_en and "
+          f"bias_en fall at {off * 1e9:.1f} ns, bias_en rises at {on * 1e9:.1f} ns, gate_en at {reopen * 1e9:.1f} ns, "
+          f"{stop * 1e9:.0f} ns")
+    waves, row, band, vc, frequency = tuned_run(corner, folder, target, known, schedule)
+    time, values = waves["time"], [waves[pin] for pin in PINS]
+    vdd, period = corner.vdd, ring_period(waves, corner.vdd)
+    print(f"  ring at {1 / period / 1e6:.2f} MHz over the run, the period of every phase below")
+
+    # every phase over the run, and over the turn-off from the last opening before it
+    cases.phase("600 MHz", time, values, vdd, period)
+    late = time >= plan["opens"][-2]
+    cases.phase("turn-off", time[late], [value[late] for value in values], vdd, period)
+
+    # whole bursts, the one cut by the turn-off closed before the ring stops
+    check_bursts(cases, "600 MHz", time, values, vdd, plan["opens"], stop)
     ring, _ = phase.clock_edges(time, waves["v(p1)"] - waves["v(n1)"] + vdd / 2, vdd)
     falls = [phase.clock_edges(time, value, vdd)[1] for value in values]
     last_fall = max(float(edges[edges < reopen][-1]) for edges in falls if np.any(edges < reopen))
@@ -176,6 +257,7 @@ def turn_off_case(corner, folder, band, vc, frequency, cases):
     stopped = ring[(ring > off + STOPPED_BY) & (ring < on)]
     print(f"  {stopped.size} ring cycles later than {STOPPED_BY * 1e9:.0f} ns after bias_en falls")
     print(f"  phase generator supply with the ring stopped {row['quiet_current_ua']:.2f} uA")
+    print("  the fourth opening follows a reference stop with V_C held")
 
 
 def main():
@@ -189,18 +271,14 @@ def main():
     print(f"gate bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}")
     cases = Cases()
 
-    # bursts at 600, 550 and 500 MHz, with the reference stop at 600 MHz
-    table = band_table(corner, folder)
-    point = None
-    for target in sorted(BURSTS, reverse=True):
-        found = switching_case(corner, folder, target, table, cases)
-        point = point or found
-
-    # gate_en and bias_en together, then the converter back on
-    turn_off_case(corner, folder, *point, cases)
+    # bursts, reference stop and turn-off at 600 MHz, then bursts at 550 and 500 MHz, sharing their band points
+    known = {}
+    turn_off_case(corner, folder, known, cases)
+    for target in sorted(BURSTS, reverse=True)[1:]:
+        switching_case(corner, folder, target, known, cases)
 
     # supply current with bias_en low throughout
-    _, row = run(corner, folder / "stopped", 7, corner.vdd / 2, {"stopped": 1})
+    _, row, _ = run(corner, folder / "stopped", 7, corner.vdd / 2, {"stopped": 1})
     print(f"stopped ring: phase generator supply {row['stopped_current_ua']:.3f} uA")
 
     print(f"gate_case_failures = {cases.failures}")

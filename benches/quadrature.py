@@ -27,7 +27,11 @@ STEPS = 4
 # measured window, in periods after the ring and the last gate have opened
 SETTLE_PERIODS = 14
 MEASURE_PERIODS = 8
-LONGEST_STEP = 6e-12
+LONGEST_STEP = 12e-12
+
+# the deck times its ring over four periods from here, before the window, and ends early when off target
+CHECK_FROM = 2
+CHECK_PERIODS = 6
 
 
 def mismatch_header(corner, seed, folder):
@@ -103,41 +107,11 @@ def run_corner(arguments, name, seed=None):
     return corner, folder
 
 
-def band_table(corner, folder, log=print):
-    """Frequency of every band with V_C at vdd/2, as the band search counts them."""
-    middle = corner.vdd / 2
-    return tuning.measure_frequencies(corner, folder / "bands", [(band, middle) for band in range(8)], log=log, workers=1)
-
-
-def find_point(corner, folder, target, table=None, log=print):
-    """Band and V_C for the target frequency, chosen as the band search and the loop would.
-
-    The band nearest the target at V_C = vdd/2 is kept, then V_C is moved by secant steps
-    until the ring is within TOLERANCE of the target.
-    """
-    table = table or band_table(corner, folder, log)
-    band, middle, frequency = min(table, key=lambda row: abs(row[2] - target))
-    log(f"band {band} runs at {frequency / 1e6:.1f} MHz with V_C at {middle:.3f} V")
-
-    # secant steps from the band's own point, the first one from a power-law guess
-    points = [(middle, frequency)]
-    vc = middle * (target / frequency) ** 1.25
-    for step in range(STEPS):
-        vc = min(max(vc, 0.05), corner.vdd - 0.05)
-        folder_step = folder / f"vc{target / 1e6:.0f}_{step}"
-        (_, _, frequency), = tuning.measure_frequencies(corner, folder_step, [(band, vc)], log=lambda text: None)
-        log(f"V_C {vc:.4f} V gives {frequency / 1e6:.2f} MHz")
-        points.append((vc, frequency))
-        if abs(frequency - target) < TOLERANCE * target:
-            return band, vc, frequency
-        (v0, f0), (v1, f1) = points[-2:]
-        vc = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-    raise measure.MeasureError(f"no V_C within {TOLERANCE:.0%} of {target / 1e6:.0f} MHz in band {band} after {STEPS} steps")
-
-
-def figures(waveform, vdd, names):
-    """Quadrature error, spacings, duty cycles and period of four clocks in a wrdata file."""
+def figures(waveform, vdd, names, start=0.0):
+    """Quadrature error, spacings, duty cycles and period of four clocks in a wrdata file, from start on."""
     time, values = phase.read_clocks(waveform, names)
+    inside = time >= start
+    time, values = time[inside], [value[inside] for value in values]
     edges = [phase.clock_edges(time, value, vdd) for value in values]
     rises = [rise for rise, _ in edges]
     period = phase.common_period(rises)
@@ -146,9 +120,11 @@ def figures(waveform, vdd, names):
     return error, spacings, duties, period
 
 
-def tail_margin(waveform, vdd, vdsat):
-    """Least source-drain voltage of the 0 degree converter's tail at its input crossings, less its Vdsat."""
+def tail_margin(waveform, vdd, vdsat, start=0.0):
+    """Least source-drain voltage of the 0 degree converter's tail at its input crossings from start on, less its Vdsat."""
     waves = phase.read_waves(waveform, ["v(xphase.xdts0.tail)", "v(p1)", "v(n1)"])
+    inside = waves["time"] >= start
+    waves = {name: value[inside] for name, value in waves.items()}
     time, difference = waves["time"], waves["v(p1)"] - waves["v(n1)"]
     crossings = np.concatenate([measure.rising_edges(time, difference, 0.0, 0.05 * vdd),
                                 measure.falling_edges(time, difference, 0.0, 0.05 * vdd)])
@@ -162,15 +138,13 @@ def listing(values, unit):
     return ", ".join(f"{value:.3f}" for value in values) + f" {unit}"
 
 
-def sample(corner, folder, point=None, ideal=(), log=print, keep=None):
-    """Tune (unless point gives band and V_C), run the deck once and return the figures."""
-    if point is None:
-        band, vc, frequency = find_point(corner, folder, TARGET, log=log)
-    else:
-        band, vc, frequency = point[0], point[1], TARGET
+def run_deck(corner, folder, band, vc, substitutes=None, checked=True):
+    """One run of the deck at band and V_C; returns its log and CPU time, or None for the log when the check missed.
 
-    # ring, converters and gates with 100 fF on each pin
-    period = 1 / frequency
+    With checked, the deck times the ring before the window and ends there when it is more than
+    TOLERANCE off the target, which costs a few periods instead of the whole run.
+    """
+    period = 1 / TARGET
     parameters = {
         "band": band,
         "vc": f"{vc:.6g}",
@@ -178,26 +152,72 @@ def sample(corner, folder, point=None, ideal=(), log=print, keep=None):
         "stop": f"{(SETTLE_PERIODS + MEASURE_PERIODS + 1) * period:.6g}",
         "tmax": f"{LONGEST_STEP:.3g}",
     }
-    log(f"running the phase generator at band {band}, V_C {vc:.4f} V")
+    if checked:
+        parameters.update({
+            "target": f"{TARGET:.6g}",
+            "tolerance": f"{TOLERANCE:.6g}",
+            "check_from": f"{CHECK_FROM * period:.6g}",
+            "check_to": f"{(CHECK_FROM + CHECK_PERIODS) * period:.6g}",
+        })
+    text, cpu = spice.run_block(DECK, folder, corner, parameters, substitutes=substitutes)
+    if not checked:
+        return text, cpu, None
+    checks = spice.values(text, "check")
+    if len(checks) != 1 or "frequency" not in checks[0]:
+        raise spice.SimulationError(f"the deck printed {len(checks)} check lines, expected 1")
+    frequency = checks[0]["frequency"]
+    missed = abs(frequency / TARGET - 1) > TOLERANCE
+    if missed != (not spice.values(text, "dts")):
+        raise spice.SimulationError(f"the deck's check at {frequency / 1e6:.2f} MHz disagrees with the bench's")
+    return (None if missed else text), cpu, frequency
+
+
+def tuned_run(corner, folder, substitutes=None, log=print):
+    """Band search, then the deck at V_C steps from a first guess until its own check is on target.
+
+    Returns the log, its CPU time, band and V_C of the run that passed.
+    """
+    band, middle = tuning.band_search(corner, folder / "bands", TARGET, log=log)
+    points = [(corner.vdd / 2, middle)]
+    vc = tuning.vc_guess(corner, middle, TARGET)
+    for step in range(STEPS):
+        log(f"running the phase generator at band {band}, V_C {vc:.4f} V")
+        text, cpu, frequency = run_deck(corner, folder / "dts", band, vc, substitutes)
+        log(f"  check: {frequency / 1e6:.2f} MHz ({cpu:.0f} s CPU{'' if text else ', off target, run ended'})")
+        if text:
+            return text, cpu, band, vc
+        points.append((vc, frequency))
+        vc = tuning.vc_step(corner, points, TARGET)
+    raise measure.MeasureError(f"no V_C within {TOLERANCE:.0%} of {TARGET / 1e6:.0f} MHz in band {band} after {STEPS} steps")
+
+
+def sample(corner, folder, point=None, ideal=(), log=print, keep=None):
+    """Tune (unless point gives band and V_C), run the deck once and return the figures."""
     substitutes = without_mismatch(ideal, folder, keep) if ideal else None
-    text, cpu = spice.run_block(DECK, folder / "dts", corner, parameters, substitutes=substitutes)
+    if point is None:
+        text, cpu, band, vc = tuned_run(corner, folder, substitutes, log)
+    else:
+        band, vc = point
+        log(f"running the phase generator at band {band}, V_C {vc:.4f} V")
+        text, cpu, _ = run_deck(corner, folder / "dts", band, vc, substitutes, checked=False)
     rows = spice.values(text, "dts")
     if len(rows) != 1:
         raise spice.SimulationError(f"the deck printed {len(rows)} result lines, expected 1")
     log(f"deck: {rows[0]['frequency'] / 1e6:.2f} MHz, phase generator supply {rows[0]['phase_current_ua']:.0f} uA ({cpu:.0f} s CPU)")
 
-    # quadrature and duty at the converter outputs, then at the pins
+    # quadrature and duty at the converter outputs, then at the pins, over the window
     waveform = folder / "dts" / "dts.txt"
-    _, inner_spacings, inner_duties, _ = figures(waveform, corner.vdd, CONVERTERS)
+    settle = SETTLE_PERIODS / TARGET
+    _, inner_spacings, inner_duties, _ = figures(waveform, corner.vdd, CONVERTERS, settle)
     log(f"converter outputs: spacings {listing(inner_spacings, 'deg')}, duty {listing(inner_duties, '%')}")
-    error, spacings, duties, period = figures(waveform, corner.vdd, PINS)
+    error, spacings, duties, period = figures(waveform, corner.vdd, PINS, settle)
     log(f"clock pins: spacings {listing(spacings, 'deg')}, duty {listing(duties, '%')}")
 
     # tail of the 0 degree converter against its saturation voltage
     tails = spice.values(text, "tail")
     if len(tails) != 1 or "vdsat" not in tails[0]:
         raise spice.SimulationError("the deck printed no tail saturation voltage")
-    margin = tail_margin(waveform, corner.vdd, tails[0]["vdsat"])
+    margin = tail_margin(waveform, corner.vdd, tails[0]["vdsat"], settle)
     log(f"converter tail: {tails[0].get('current_ua', float('nan')):.1f} uA, Vdsat {tails[0]['vdsat'] * 1e3:.0f} mV, "
         f"{margin * 1e3:.0f} mV above it at the input crossings")
     return {

@@ -487,3 +487,64 @@ def frequency_ratios(reference, other, tolerance=1e-5):
             raise measure.MeasureError(f"band {band} at {vc} V has no usable frequency")
         ratios.append((band, vc, found / frequency))
     return ratios
+
+
+# band search and V_C for one target
+
+SEARCH_FIRST = 4
+SEARCH_STEPS = 3
+VC_EXPONENT = 1.4
+VC_MARGIN = 0.05
+
+
+def band_search(corner, folder, target, known=None, log=print):
+    """Band that hq_ctrl's search keeps for target, and that band's frequency with V_C at vdd/2.
+
+    Three binary steps from band 4 clear a bit while the band runs at or above the target, and
+    the nearer of the kept band and the one above it wins, as the logic's fourth count decides.
+    Each point is one ring run. known maps a band to its frequency at vdd/2 and gains every point
+    run, so that a second target reuses the points of the first.
+    """
+    known = {} if known is None else known
+    middle = corner.vdd / 2
+    folder = Path(folder)
+
+    def frequency(band):
+        if band not in known:
+            (_, _, found), = measure_frequencies(corner, folder / f"band{band}", [(band, middle)],
+                                                 log=lambda text: None, workers=1)
+            known[band] = found
+            log(f"band {band} runs at {found / 1e6:.1f} MHz with V_C at {middle:.3f} V")
+        return known[band]
+
+    # binary steps, as the logic takes them
+    band = SEARCH_FIRST
+    for step in reversed(range(SEARCH_STEPS)):
+        if frequency(band) >= target:
+            band &= ~(1 << step)
+        if step:
+            band |= 1 << (step - 1)
+
+    # the band above counted at or over the target on the way down, whenever it exists
+    upper = band + 1
+    if upper in known and known[upper] >= target and abs(known[upper] - target) < abs(frequency(band) - target):
+        band = upper
+    return band, frequency(band)
+
+
+def vc_guess(corner, frequency, target):
+    """First V_C for target in a band that runs at frequency with V_C at vdd/2.
+
+    The ring's frequency follows V_C to about the power 0.7 near vdd/2 (drawn ring, tt).
+    """
+    vc = corner.vdd / 2 * (target / frequency) ** VC_EXPONENT
+    return min(max(vc, VC_MARGIN), corner.vdd - VC_MARGIN)
+
+
+def vc_step(corner, points, target):
+    """Next V_C by a secant through the last two (vc, frequency) points of one band."""
+    (v0, f0), (v1, f1) = points[-2:]
+    if f1 == f0:
+        raise measure.MeasureError(f"V_C {v0:.4f} V and {v1:.4f} V give the same frequency")
+    vc = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    return min(max(vc, VC_MARGIN), corner.vdd - VC_MARGIN)

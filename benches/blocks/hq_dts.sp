@@ -4,7 +4,12 @@
 
 .param band=7 vc=0.6 settle=12n stop=30n tmax=4p
 .param wave=1
+* with a target, the run stops at check_to, times the ring from check_from and ends there if it is off target
+.param target=0 tolerance=0.01 check_from=0 check_to=0
 .include params.spice
+
+* saved from the check, or from the window without one
+.param keep={target > 0 ? check_from : settle}
 
 * band code bits
 .param bit0={band - 2*floor(band/2)}
@@ -19,6 +24,11 @@
 .csparam stop={stop}
 .csparam tmax={tmax}
 .csparam wave={wave}
+.csparam target={target}
+.csparam tolerance={tolerance}
+.csparam check_from={check_from}
+.csparam check_to={check_to}
+.csparam keep={keep}
 
 * supplies, the phase generator on its own source for its current
 Vdd vdd 0 {vdd}
@@ -84,12 +94,28 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save @n.xmrep.nsg13_lv_pmos[vdss] i(vrep) v(xphase.xdts0.tail) v(p1) v(n1) v(p3) v(n3) v(clk0) v(clk90) v(clk180) v(clk270) v(divclk) i(vpg) v(xphase.ph0) v(xphase.ph90) v(xphase.ph180) v(xphase.ph270)
-tran 1p $&stop $&settle $&tmax
+let half = vdd / 2
+if target > 0
+  stop when time > $&check_to
+end
+tran 1p $&stop $&keep $&tmax
+
+* ring frequency at the check, the run ends here when it is off target
+if target > 0
+  meas tran check_first when v(divclk)=$&half rise=1 from=$&check_from
+  meas tran check_last when v(divclk)=$&half rise=5 from=$&check_from
+  let check_frequency = 4 / (check_last - check_first)
+  echo check frequency=$&check_frequency
+  if abs(check_frequency / target - 1) > tolerance
+    quit
+  end
+  delete all
+  resume
+end
 
 * frequency and phase generator current over the window
-let half = vdd / 2
-meas tran first when v(divclk)=$&half rise=2
-meas tran last when v(divclk)=$&half rise=6
+meas tran first when v(divclk)=$&half rise=2 from=$&settle
+meas tran last when v(divclk)=$&half rise=6 from=$&settle
 let frequency = 4 / (last - first)
 meas tran supply avg i(vpg) from=$&first to=$&last
 let phase_current_ua = -supply * 1e6

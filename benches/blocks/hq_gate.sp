@@ -2,15 +2,16 @@
 .include corner.spice
 .include cells.spice
 
-* gate_en edges g1 to g8 (rise, fall, rise, ...); bias_en rises at up, falls at off and rises again at on
-.param band=7 vc=0.6 stop=100n tmax=8p edge=100p
-.param g1=10n g2=1 g3=2 g4=3 g5=4 g6=5 g7=6 g8=7
-.param up=1n off=8 on=9 stopped=0
+* gate_en edges g1 to g10 (rise, fall, rise, ...); bias_en falls at off and rises again at on
+.param band=7 vc=0.6 stop=100n tmax=20p edge=100p
+.param g1=10n g2=1 g3=2 g4=3 g5=4 g6=5 g7=6 g8=7 g9=8 g10=9
+.param off=10 on=11 stopped=0
 .param quiet_from=0 quiet_to=1n
+* with a target, the run stops at check_to, times the ring from check_from and ends there if it is off target
+.param target=0 tolerance=0.01 check_from=0 check_to=0
 .include params.spice
 
 * band code bits and the bias_en level, low throughout for the stopped case
-* bias_en starts low, so the gates start cleared as they do at power-up
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
 .param bit2={floor(band/4)}
@@ -22,6 +23,11 @@
 .csparam stopped={stopped}
 .csparam quiet_from={quiet_from}
 .csparam quiet_to={quiet_to}
+.csparam half={vdd/2}
+.csparam target={target}
+.csparam tolerance={tolerance}
+.csparam check_from={check_from}
+.csparam check_to={check_to}
 
 * supplies, the phase generator on its own source for its current
 Vdd vdd 0 {vdd}
@@ -41,9 +47,10 @@ Rb2 b2_src b2 1k
 
 * enables from the logic, 100 ps edges behind 1 kOhm
 Vgate_en gate_en_src 0 PWL(0 0 {g1} 0 {g1+edge} {vdd} {g2} {vdd} {g2+edge} 0 {g3} 0 {g3+edge} {vdd}
-+ {g4} {vdd} {g4+edge} 0 {g5} 0 {g5+edge} {vdd} {g6} {vdd} {g6+edge} 0 {g7} 0 {g7+edge} {vdd} {g8} {vdd} {g8+edge} 0)
++ {g4} {vdd} {g4+edge} 0 {g5} 0 {g5+edge} {vdd} {g6} {vdd} {g6+edge} 0 {g7} 0 {g7+edge} {vdd} {g8} {vdd} {g8+edge} 0
++ {g9} 0 {g9+edge} {vdd} {g10} {vdd} {g10+edge} 0)
 Rgate_en gate_en_src gate_en 1k
-Vbias_en bias_en_src 0 PWL(0 0 {up} 0 {up+edge} {high} {off} {high} {off+edge} 0 {on} 0 {on+edge} {high})
+Vbias_en bias_en_src 0 PWL(0 {high} {off} {high} {off+edge} 0 {on} 0 {on+edge} {high})
 Rbias_en bias_en_src bias_en 1k
 
 * converter, ring and phase generator as hq_core connects them
@@ -76,7 +83,18 @@ Cw_clk90 clk90 0 10f
 Cw_clk180 clk180 0 10f
 Cw_clk270 clk270 0 10f
 
+* The ring starts from a kick with the converter already on, in place of tens of idle periods after
+* bias_en. Every gate starts in the state that its clear leaves (flops and latch holding 0); the
+* turn-off case runs the clear itself.
 .ic v(p1)=0 v(n1)=0.8
+.ic v(xphase.xgate0.xs1.m1)=0 v(xphase.xgate0.xs1.m2)={vdd} v(xphase.xgate0.xs1.s1)={vdd} v(xphase.xgate0.s1)=0 v(xphase.xgate0.xs2.m1)=0 v(xphase.xgate0.xs2.m2)={vdd}
+.ic v(xphase.xgate0.xs2.s1)={vdd} v(xphase.xgate0.en)=0 v(xphase.xgate0.l1)=0 v(xphase.xgate0.lb)={vdd} v(xphase.en0)=0
+.ic v(xphase.xgate90.xs1.m1)=0 v(xphase.xgate90.xs1.m2)={vdd} v(xphase.xgate90.xs1.s1)={vdd} v(xphase.xgate90.s1)=0 v(xphase.xgate90.xs2.m1)=0 v(xphase.xgate90.xs2.m2)={vdd}
+.ic v(xphase.xgate90.xs2.s1)={vdd} v(xphase.xgate90.en)=0 v(xphase.xgate90.l1)=0 v(xphase.xgate90.lb)={vdd} v(xphase.en90)=0
+.ic v(xphase.xgate180.xs1.m1)=0 v(xphase.xgate180.xs1.m2)={vdd} v(xphase.xgate180.xs1.s1)={vdd} v(xphase.xgate180.s1)=0 v(xphase.xgate180.xs2.m1)=0 v(xphase.xgate180.xs2.m2)={vdd}
+.ic v(xphase.xgate180.xs2.s1)={vdd} v(xphase.xgate180.en)=0 v(xphase.xgate180.l1)=0 v(xphase.xgate180.lb)={vdd} v(xphase.en180)=0
+.ic v(xphase.xgate270.xs1.m1)=0 v(xphase.xgate270.xs1.m2)={vdd} v(xphase.xgate270.xs1.s1)={vdd} v(xphase.xgate270.s1)=0 v(xphase.xgate270.xs2.m1)=0 v(xphase.xgate270.xs2.m2)={vdd}
+.ic v(xphase.xgate270.xs2.s1)={vdd} v(xphase.xgate270.en)=0 v(xphase.xgate270.l1)=0 v(xphase.xgate270.lb)={vdd} v(xphase.en270)=0
 
 .control
 set num_threads=1
@@ -93,8 +111,24 @@ if stopped > 0
 end
 
 * switching run, with the phase generator current over the quiet window
-save v(clk0) v(clk90) v(clk180) v(clk270) v(gate_en) v(bias_en) v(bias_dly) v(p1) v(n1) i(vpg)
+save v(clk0) v(clk90) v(clk180) v(clk270) v(gate_en) v(bias_en) v(bias_dly) v(p1) v(n1) v(divclk) i(vpg)
+if target > 0
+  stop when time > $&check_to
+end
 tran 1p $&stop 0 $&tmax
+
+* ring frequency at the check, the run ends here when it is off target
+if target > 0
+  meas tran check_first when v(divclk)=$&half rise=1 from=$&check_from
+  meas tran check_last when v(divclk)=$&half rise=5 from=$&check_from
+  let check_frequency = 4 / (check_last - check_first)
+  echo check frequency=$&check_frequency
+  if abs(check_frequency / target - 1) > tolerance
+    quit
+  end
+  delete all
+  resume
+end
 meas tran quiet avg i(vpg) from=$&quiet_from to=$&quiet_to
 let quiet_current_ua = -quiet * 1e6
 echo gate quiet_current_ua=$&quiet_current_ua
