@@ -17,10 +17,11 @@ DECK = spice.BLOCKS / "hq_gate.sp"
 PINS = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)"]
 WAVES = PINS + ["v(gate_en)", "v(bias_en)", "v(bias_dly)", "v(p1)", "v(n1)"]
 EDGES = 10
-LONGEST_STEP = 20e-12
+# longest time step, in parts of a ring period (20 ps at 600 MHz)
+STEPS_PER_PERIOD = 83
 
 # schedule, in ring periods: the ring runs from the start, then gate_en opens and closes
-START = 4
+START = 3
 OPEN = 8
 CLOSED = 12
 BURSTS = {600e6: 2, 550e6: 2, 500e6: 2}
@@ -76,10 +77,11 @@ def run(corner, folder, band, vc, parameters, target=None):
     With a target, the run ends at its check when the ring is more than TOLERANCE off it, and the
     waveforms and figures are then None.
     """
-    common = {"band": band, "vc": f"{vc:.6g}", "tmax": f"{LONGEST_STEP:.3g}"}
+    common = {"band": band, "vc": f"{vc:.6g}"}
     if target:
         period = 1 / target
         common.update({
+            "tmax": f"{period / STEPS_PER_PERIOD:.3g}",
             "target": f"{target:.6g}",
             "tolerance": f"{TOLERANCE:.6g}",
             "check_from": f"{CHECK_FROM * period:.6g}",

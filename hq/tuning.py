@@ -493,8 +493,44 @@ def frequency_ratios(reference, other, tolerance=1e-5):
 
 SEARCH_FIRST = 4
 SEARCH_STEPS = 3
+SEARCH_SETTLE = 2
+SEARCH_PERIODS = 2
 VC_EXPONENT = 1.4
 VC_MARGIN = 0.05
+
+
+def search_frequency(corner, folder, band, vc):
+    """Ring frequency at one point from a short run, and its CPU time.
+
+    Two periods after two are enough to place a target between bands, which lie 5 to 8 % apart.
+    A ring slower than the run allows is timed again by measure_frequencies.
+    """
+    expected = expected_frequency(corner, band, vc)
+    step = min(1.0 / (FAST_MARGIN * expected * STEPS_PER_PERIOD), LONGEST_STEP)
+    settle = SEARCH_SETTLE / expected
+    stop = settle + (SEARCH_PERIODS + 1.5) / (SLOW_MARGIN * expected)
+    lines = deck_body(RING_DECK) + [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        *input_alters(corner.vdd, band, vc),
+        "save v(p1) v(n1)",
+        f"tran {step:.4g} {stop:.4g}",
+        "let ring = v(p1) - v(n1)",
+        "wrdata ring.txt ring",
+        ".endc",
+        ".end",
+    ]
+    run_folder = spice.write_includes(corner, folder)
+    _, cpu = spice.run(("search.sp", "\n".join(lines) + "\n"), run_folder)
+    waves = measure.read_wrdata(run_folder / "ring.txt", ["ring"])
+    try:
+        found = ring_frequency(waves["time"], waves["ring"], settle, periods=SEARCH_PERIODS, hysteresis=0.1 * corner.vdd)
+    except ShortWindow:
+        (_, _, found), = measure_frequencies(corner, Path(folder) / "again", [(band, vc)], log=lambda text: None, workers=1)
+    return found, cpu
 
 
 def band_search(corner, folder, target, known=None, log=print):
@@ -502,8 +538,8 @@ def band_search(corner, folder, target, known=None, log=print):
 
     Three binary steps from band 4 clear a bit while the band runs at or above the target, and
     the nearer of the kept band and the one above it wins, as the logic's fourth count decides.
-    Each point is one ring run. known maps a band to its frequency at vdd/2 and gains every point
-    run, so that a second target reuses the points of the first.
+    Each point is one short ring run. known maps a band to its frequency at vdd/2 and gains every
+    point run, so that a second target reuses the points of the first.
     """
     known = {} if known is None else known
     middle = corner.vdd / 2
@@ -511,10 +547,8 @@ def band_search(corner, folder, target, known=None, log=print):
 
     def frequency(band):
         if band not in known:
-            (_, _, found), = measure_frequencies(corner, folder / f"band{band}", [(band, middle)],
-                                                 log=lambda text: None, workers=1)
-            known[band] = found
-            log(f"band {band} runs at {found / 1e6:.1f} MHz with V_C at {middle:.3f} V")
+            known[band], cpu = search_frequency(corner, folder / f"band{band}", band, middle)
+            log(f"band {band} runs at {known[band] / 1e6:.1f} MHz with V_C at {middle:.3f} V ({cpu:.0f} s CPU)")
         return known[band]
 
     # binary steps, as the logic takes them

@@ -25,15 +25,12 @@ def ring(monkeypatch):
     asked = []
     table = {}
 
-    def frequencies(corner, folder, points, log=print, workers=2):
-        found = []
-        for band, vc in points:
-            assert vc == pytest.approx(corner.vdd / 2)
-            asked.append(band)
-            found.append((band, vc, table[band]))
-        return found
+    def frequency(corner, folder, band, vc):
+        assert vc == pytest.approx(corner.vdd / 2)
+        asked.append(band)
+        return table[band], 0.0
 
-    monkeypatch.setattr(tuning, "measure_frequencies", frequencies)
+    monkeypatch.setattr(tuning, "search_frequency", frequency)
     return table, asked
 
 

@@ -19,16 +19,18 @@ Each gate also holds an NMOS hold-down from the opposite phase's converter outpu
 
 ## Testbench
 
-The deck starts with bias_en low, so the gates start cleared as at power-up, and raises it after 1 ns. gate_en and bias_en come from sources with 100 ps edges behind 1 kOhm, and every gate_en edge is placed at an odd fraction of a ring period so that it is asynchronous to the ring. V_C is held by a source, as the filter holds it with the pump off. Each pin carries 100 fF and 10 fF of wire, and the divider clock drives hq_prescaler. The bench tunes the ring to each frequency as the quadrature bench does and runs these cases:
+The deck starts with the converter on and bias_en high. An initial condition kicks the ring, which then runs from its first period, and every gate starts in the state that its clear leaves, with both flops and the latch holding 0. The turn-off case runs the clear itself. gate_en and bias_en come from sources with 100 ps edges behind 1 kOhm, and every gate_en edge is placed at an odd fraction of a ring period so that it is asynchronous to the ring. V_C is held by a source, as the filter holds it with the pump off. Each pin carries 100 fF and 10 fF of wire, and the divider clock drives hq_prescaler. The time step is at most 20 ps.
 
-- Bursts: 40 ring periods after bias_en rises, gate_en opens for 12 periods and closes for 12, twice, at 500, 550 and 600 MHz.
-- Reference stop, at 600 MHz after the bursts: gate_en opens and falls while the ring keeps running on the held V_C, stays low for 30 periods and opens again.
-- Turn-off, at 600 MHz: with the gates open, gate_en and bias_en fall together, bias_en rises 150 ns later and gate_en 60 ns after that.
+The bench finds each band as the logic's search does, with three binary steps at V_C = vdd/2 from band 4 (`hq.tuning.band_search`), and the three frequencies share the band points. V_C starts from a power-law guess. Each run times its own ring over four periods from period 2 and ends there when the ring is more than 1 % off the target, and the bench then moves V_C by a secant step and runs again. The cases are:
+
+- Bursts: from period 4, gate_en opens for 8 periods and closes for 12, twice, at 500, 550 and 600 MHz.
+- Reference stop, at 600 MHz after the bursts: gate_en opens and falls while the ring keeps running on the held V_C, stays low for 16 periods and opens again.
+- Turn-off, at 600 MHz in the same run: with the gates open after the reference stop, gate_en and bias_en fall together, bias_en rises 150 ns later and gate_en 60 ns after that, for one more burst.
 - Stopped ring: an operating point with bias_en low throughout gives the phase generator's supply current (`stopped_current_ua`).
 
 Every case checks these rules and prints each result as it runs. A broken rule is printed as FAIL and counted in `gate_case_failures`.
 
-- No high or low phase at any pin is shorter than 45 % of the period, and no pin shows a runt or a glitch, over the whole of every run. The shortest phase of all cases is `min_phase_pct`.
+- No high or low phase at any pin is shorter than 45 % of the period, and no pin shows a runt or a glitch, over the whole of every run and over the turn-off from the opening before it. The period is the run's own median ring period. The shortest phase of all cases is `min_phase_pct`.
 - The four pins give equal pulse counts in every burst, counted from one opening of gate_en to the next, and open in the order 0, 90, 180, 270.
 - In the turn-off case the ring runs at least two more cycles after the last pin falls, and every pin stays below 0.1 vdd from 30 ns after gate_en falls until gate_en rises again.
 
