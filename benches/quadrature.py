@@ -27,7 +27,7 @@ STEPS = 4
 # measured window, in periods after the ring and the last gate have opened
 SETTLE_PERIODS = 14
 MEASURE_PERIODS = 8
-LONGEST_STEP = 12e-12
+LONGEST_STEP = 8e-12
 
 # the deck times its ring over four periods from here, before the window, and ends early when off target
 CHECK_FROM = 2
