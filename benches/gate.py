@@ -17,8 +17,8 @@ DECK = spice.BLOCKS / "hq_gate.sp"
 PINS = ["v(clk0)", "v(clk90)", "v(clk180)", "v(clk270)"]
 WAVES = PINS + ["v(gate_en)", "v(bias_en)", "v(bias_dly)", "v(p1)", "v(n1)"]
 EDGES = 10
-# longest time step, in parts of a ring period (20 ps at 600 MHz)
-STEPS_PER_PERIOD = 83
+# longest time step, in parts of a ring period (16 ps at 600 MHz)
+STEPS_PER_PERIOD = 104
 
 # schedule, in ring periods: the ring runs from the start, then gate_en opens and closes
 START = 3

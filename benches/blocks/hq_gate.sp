@@ -3,7 +3,7 @@
 .include cells.spice
 
 * gate_en edges g1 to g10 (rise, fall, rise, ...); bias_en falls at off and rises again at on
-.param band=7 vc=0.6 stop=100n tmax=20p edge=100p
+.param band=7 vc=0.6 stop=100n tmax=16p edge=100p
 .param g1=10n g2=1 g3=2 g4=3 g5=4 g6=5 g7=6 g8=7 g9=8 g10=9
 .param off=10 on=11 stopped=0
 .param quiet_from=0 quiet_to=1n

@@ -26,7 +26,9 @@ While clr_b (the converter's delayed enable) is low, hq_dts_bias pulls tbias to 
 
 ## Results at 600 MHz
 
-The bench times every band with V_C at vdd/2 through `hq.tuning.measure_frequencies`, keeps the band nearest 600 MHz, and moves V_C by secant steps until the ring is within 1 % of it. It then runs the deck for 14 periods to let the ring and the last gate open, and measures over the next 8. Power is the phase generator's own supply (every converter, the bias line and the four gates with their pins).
+The bench finds the band as the logic's search does, with three binary steps at V_C = vdd/2 from band 4 (`hq.tuning.band_search`), and starts V_C from a power-law guess. The deck times its own ring over four periods from period 2 and ends there when the ring is more than 1 % off 600 MHz, and the bench then moves V_C by a secant step and runs it again. Otherwise the run goes on for 14 periods to let the ring and the last gate open, and measures over the next 8 with a time step of at most 8 ps. Power is the phase generator's own supply (every converter, the bias line and the four gates with their pins).
+
+The table below was made by the bench's earlier form, which timed every band at vdd/2, tuned V_C with separate ring runs and took a 6 ps step. The note "Phase generator benches: run time" gives the current form's figures on the drawn ring.
 
 | Corner | Band, V_C | Ring (MHz) | Duty, converter outputs (%) | Duty, clock pins (%) | Quadrature error (deg) | Phase generator power (uW) |
 |---|---|---|---|---|---|---|

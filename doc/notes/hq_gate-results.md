@@ -19,11 +19,11 @@ Each gate also holds an NMOS hold-down from the opposite phase's converter outpu
 
 ## Testbench
 
-The deck starts with the converter on and bias_en high. An initial condition kicks the ring, which then runs from its first period, and every gate starts in the state that its clear leaves, with both flops and the latch holding 0. The turn-off case runs the clear itself. gate_en and bias_en come from sources with 100 ps edges behind 1 kOhm, and every gate_en edge is placed at an odd fraction of a ring period so that it is asynchronous to the ring. V_C is held by a source, as the filter holds it with the pump off. Each pin carries 100 fF and 10 fF of wire, and the divider clock drives hq_prescaler. The time step is at most 20 ps.
+The deck starts with the converter on and bias_en high. An initial condition kicks the ring, which then runs from its first period, and every gate starts in the state that its clear leaves, with both flops and the latch holding 0. The turn-off case runs the clear itself. gate_en and bias_en come from sources with 100 ps edges behind 1 kOhm, and every gate_en edge is placed at an odd fraction of a ring period so that it is asynchronous to the ring. V_C is held by a source, as the filter holds it with the pump off. Each pin carries 100 fF and 10 fF of wire, and the divider clock drives hq_prescaler. The time step is at most a 104th of the period (16 ps at 600 MHz).
 
 The bench finds each band as the logic's search does, with three binary steps at V_C = vdd/2 from band 4 (`hq.tuning.band_search`), and the three frequencies share the band points. V_C starts from a power-law guess. Each run times its own ring over four periods from period 2 and ends there when the ring is more than 1 % off the target, and the bench then moves V_C by a secant step and runs again. The cases are:
 
-- Bursts: from period 4, gate_en opens for 8 periods and closes for 12, twice, at 500, 550 and 600 MHz.
+- Bursts: from period 3, gate_en opens for 8 periods and closes for 12, twice, at 500, 550 and 600 MHz.
 - Reference stop, at 600 MHz after the bursts: gate_en opens and falls while the ring keeps running on the held V_C, stays low for 16 periods and opens again.
 - Turn-off, at 600 MHz in the same run: with the gates open after the reference stop, gate_en and bias_en fall together, bias_en rises 150 ns later and gate_en 60 ns after that, for one more burst.
 - Stopped ring: an operating point with bias_en low throughout gives the phase generator's supply current (`stopped_current_ua`).
@@ -35,6 +35,8 @@ Every case checks these rules and prints each result as it runs. A broken rule i
 - In the turn-off case the ring runs at least two more cycles after the last pin falls, and every pin stays below 0.1 vdd from 30 ns after gate_en falls until gate_en rises again.
 
 ## Results
+
+The table below was made by the bench's earlier form, which started every run with bias_en low and waited 40 periods, opened the gates for 12 periods, held the reference stop for 30, ran the turn-off on its own and took an 8 ps step. The note "Phase generator benches: run time" gives the current form's figures on the drawn ring.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
