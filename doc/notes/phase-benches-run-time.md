@@ -29,19 +29,20 @@ The bench now makes 28 rule checks a corner where it made 30 before: the merged 
 
 ## CPU and wall time
 
-Before: `signoff sim signoff/hadal_quad.toml BENCH --corner C -j 1` on an export of the previous commit. After: the same command on this one. Mismatch samples come from `--samples 2`, which also runs tt without mismatch. The CPU time is that of the whole command, extraction of the ring included (about 2 s).
+Before: `signoff sim signoff/hadal_quad.toml BENCH --corner C -j 1` on an export of commit 5fa5cbb, from 15:13 to 17:44. After: the same command on the benches of commit 3eee38a (quadrature, from 16:44) and 3de7cc6 (gate, from 17:31). Mismatch samples come from `--samples 2`, which also runs tt without mismatch. The CPU time is that of the whole command, extraction of the ring included (about 2 s).
 
 | Job | Before: CPU, wall | After: CPU, wall |
 |---|---|---|
 | quadrature, tt | 311 s, 342 s | 173 s, 173 s |
 | quadrature, ss_hot | 293 s, 297 s | 160 s, 159 s |
-| quadrature, ff_cold | FF_OLD | 156 s, 155 s |
-| quadrature, tt, samples 1 and 2 (with tt) | SAMPLES_OLD | 451 s, 451 s for the three jobs |
-| gate, tt | stopped by the 40 minute time-out in the turn-off run, 1717 s of CPU by then | 842 s, 843 s |
-| gate, ss_hot | stopped by the 40 minute time-out in the turn-off run, 1862 s of CPU by then | SS_NEW |
-| gate, ff_cold | not run (the tt and ss_hot runs show the time-out) | 795 s, 795 s |
+| quadrature, ff_cold | 335 s, 336 s | 156 s, 155 s |
+| quadrature, tt and samples 1 and 2, three jobs | 1127 s, 1127 s | 451 s, 451 s |
+| quadrature, one sample, from the CPU the bench prints | 362 to 371 s | 154 to 157 s |
+| gate, tt | stopped by the 40 minute time-out in the turn-off run, 1717 s of CPU counted by then | 966 s, 967 s |
+| gate, ss_hot | stopped by the 40 minute time-out in the turn-off run, 1862 s of CPU counted by then | 804 s, 804 s |
+| gate, ff_cold | not run, since tt and ss_hot met the time-out | 913 s, 913 s |
 
-The quadrature jobs meet the 200 s aimed at. The gate jobs do not meet the 600 s aimed at: they take 13 to 14 minutes on one core, a third to a half of what they took before, and half of the 40 minute time-out is 20 minutes. The section "What is left" lists what would take them lower.
+The quadrature jobs meet the 200 s aimed at on this machine. The gate jobs do not meet the 600 s aimed at: they take 13 to 16 minutes on one core, about half of what the earlier form had spent when the time-out stopped it, and inside the 20 minutes that are half of the time-out. The section "What is left" says what would take them lower.
 
 ## What each change won
 
@@ -52,12 +53,12 @@ Figures per job, from the CPU that each bench prints for its own runs, at tt unl
 | quadrature: band search in three short runs, not all bands in two long runs | 139 to 166 s | 49 to 60 s |
 | quadrature: V_C checked inside the deck, not in a ring run of its own | about 20 s a step | none while the first V_C is on target |
 | quadrature: 8 ps step, not 6 ps | 19887 iterations | 15355 iterations (deck 92 to 112 s) |
-| gate: one band search for three frequencies, in short runs, V_C checked inside each run | 134 to 176 s for the band table, and about 20 s for each V_C run | 112 s at tt, 93 s at ff_cold |
+| gate: one band search for three frequencies, in short runs, V_C checked inside each run | 134 to 176 s for the band table, and about 20 s for each V_C run | 53 to 117 s for three to six band runs |
 | gate: ring started from an initial condition | 40 periods a run, four runs | 3 periods a run, three runs |
 | gate: turn-off folded into the 600 MHz run, shorter bursts and reference stop | 277 ns and 358 ns | 371 ns |
 | gate: 16 ps step at 600 MHz, not 8 ps | 36218 to 43373 iterations | 20806 to 25348 iterations (two bursts at 600 MHz) |
-| gate: 600 MHz run, all changes | 601 to 720 s, turn-off run not finished in 40 minutes | 423 to 453 s |
-| gate: 550 and 500 MHz runs, all changes | 377 to 491 s each | 132 to 137 s each |
+| gate: 600 MHz run, all changes | 601 to 720 s, turn-off run not finished in 40 minutes | 448 to 521 s (66251 to 72340 iterations) |
+| gate: 550 and 500 MHz runs, all changes | 377 to 491 s each | 128 to 163 s each (19429 to 21342 iterations) |
 
 ## Time steps
 
@@ -97,6 +98,8 @@ Two bursts at 600 MHz at a fixed band and V_C, with the longest step at 8, 16 an
 | | 16 ps | 48.563 | 8, 8 | 0 | 601.50 | 20806 |
 | | 20 ps | 48.542 | 8, 8 | 0 | 601.34 | 17976 |
 
+`benches/phase_steps.py` gave the tt rows at 8 ps (quadrature) and 16 ps (gate) again to the last digit shown, at 18:03 under the same header and netlist.
+
 At 16 ps the shortest phase moves by 0.006 % at most, less than the 0.01 % to which the bench prints each case and the README prints the row. At 20 ps it moved by 0.012 % at ss_hot and 0.017 % at ff_cold, more than the 0.003 % of the V_C change at 8 ps, so the bench takes 16 ps at 600 MHz and the same share of the period at 550 and 500 MHz. No case failed in any of these runs, and no count changed. The stopped current is an operating point and does not depend on the step.
 
 ## Figures of the final runs
@@ -109,21 +112,21 @@ Final runs: the "after" runs of the table above. They replace the quadrature and
 | Worst duty error at the pins | 0.19, 2.65, 1.38 % | 0.21 % | 2.59 % | 1.38 % |
 | Phase generator power at 600 MHz | 2103, 1807, 2527 uW | 2109 uW | 1796 uW | 2527 uW |
 | Ring frequency of the deck | 600.64, 601.75, 601.61 MHz | 602.73 MHz | 597.69 MHz | 601.72 MHz |
-| Shortest high or low phase (row gate_phase) | 48.97, 47.12, 48.19 % | 49.17 % | SS_MIN | 48.32 % |
-| Gate bench cases that broke their rule | 0, 0, 0 | 0 | SS_FAIL | 0 |
-| Phase generator supply with bias_en low | 0.030, 0.192, 0.060 uA | 0.030 uA | SS_STOP | 0.060 uA |
+| Shortest high or low phase (row gate_phase) | 48.97, 47.12, 48.19 % | 49.18 % | 47.33 % | 48.32 % |
+| Gate bench cases that broke their rule | 0, 0, 0 | 0 | 0 | 0 |
+| Phase generator supply with bias_en low | 0.030, 0.192, 0.060 uA | 0.030 uA | 0.192 uA | 0.060 uA |
 
 The quadrature figures moved because the ring now runs where the deck's own check accepts the first V_C, 0.4 % above 600 MHz at tt and 0.4 % below it at ss_hot, where the separate tuning runs put it within 0.3 % before. The 8 ps step accounts for at most 0.0006 degree of the change. The duty error at ss_hot fell from 2.65 to 2.59 % and the power from 1807 to 1796 uW with the lower frequency there.
 
-The shortest phase rose by 0.1 to 0.2 % because it is now taken against the ring's own period. Taken against its own median period, the 500 MHz run of the bench's earlier form at tt gives 49.12 % where its printed figure was 48.97 %, and the current form gives 49.17 % in the same case. The stopped current is unchanged.
+The shortest phase rose by 0.1 to 0.2 % because it is now taken against the ring's own period. Taken against its own median period, the 500 MHz run of the bench's earlier form at tt gives 49.12 % where its printed figure was 48.97 %, and the current form gives 49.18 % in the same case. At ss_hot the earlier form's 600 MHz run gives 47.28 % against its own period where it printed 47.12 %, and the current form gives 47.33 %. The stopped current is unchanged.
 
-MISMATCH_TEXT
+The two mismatch samples moved in the same way: the worst spacing of sample 1 from 2.043 to 2.045 degrees and of sample 2 from 1.028 to 1.032 degrees, their duty errors from 0.56 and 0.50 % to 0.55 and 0.52 %, with the ring at 602.6 MHz where it ran at 600.9 to 601.0 MHz before. The row quadrature_mismatch is judged on the worst of 20 samples, which these runs do not reach.
 
 ## What is left
 
-The gate jobs are 30 to 40 % over the 600 s aimed at. The 600 MHz run takes about half of a job, and 100 ns of it are the turn-off's stopped ring, which the 20 ps step still cuts into 5000 time points. These would each take about 40 s off a job, and each weakens a case or the step, so none is made here:
+The gate jobs are over the 600 s aimed at. A job now takes 105000 to 115000 ngspice iterations, which is about 550 s at the 5 ms of an iteration on a lightly loaded machine and 850 s at 7.5 ms. The 600 MHz run takes over half of a job, and 110 ns of it are the turn-off's stopped ring, which the 16 ps step still cuts into about 7000 time points. Each of the following would take 30 to 60 s off a job, and each weakens a case or the step, so none is made here:
 
-- the turn-off with bias_en low for 100 ns in place of 150 ns, with the current taken from 75 ns (the ring stops 58 ns after bias_en falls at tt);
+- the turn-off with bias_en low for 100 ns in place of 150 ns, with the current taken from 75 ns on (the ring stops 58 ns after bias_en falls at tt);
 - one plain burst at 600 MHz in place of two, since the reference-stop burst also closes on gate_en alone;
 - gate_en open for 6 periods, so that the close reaches the first pin before the last has opened;
-- a step of a 60th of the period, which moved the shortest phase by up to 0.03 % in the two-burst runs.
+- a 20 ps step at 600 MHz, which moved the shortest phase by up to 0.017 %. With it, the three gate jobs took 842 s (tt), 567 s (ss_hot) and 795 s (ff_cold) on 2026-12-21 from 16:58, the ss_hot job at a lower load than the others.
