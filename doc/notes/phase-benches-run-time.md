@@ -29,7 +29,7 @@ The bench now makes 28 rule checks a corner where it made 30 before: the merged 
 
 ## CPU and wall time
 
-Before: `signoff sim signoff/hadal_quad.toml BENCH --corner C -j 1` on an export of commit 5fa5cbb, from 15:13 to 17:44. After: the same command on the benches of commit 3eee38a (quadrature, from 16:44) and 3de7cc6 (gate, from 17:31). Mismatch samples come from `--samples 2`, which also runs tt without mismatch. The CPU time is that of the whole command, extraction of the ring included (about 2 s).
+Before: `signoff sim signoff/hadal_quad.toml BENCH --corner C -j 1` on the benches of commit 5fa5cbb, from 15:13 to 17:44. The ss_hot quadrature run read the quadrature deck after its check had been added, which a run without a target leaves unused. After: the same command on the benches of commit 3eee38a (quadrature, from 16:44) and 3de7cc6 (gate, from 17:31). Mismatch samples come from `--samples 2`, which also runs tt without mismatch. The CPU time is that of the whole command, extraction of the ring included (about 2 s).
 
 | Job | Before: CPU, wall | After: CPU, wall |
 |---|---|---|
