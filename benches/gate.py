@@ -71,7 +71,7 @@ def gate_times(times, stop):
     return {f"g{index + 1}": f"{value:.6g}" for index, value in enumerate(times)}
 
 
-def run(corner, folder, band, vc, parameters, target=None):
+def run(corner, folder, band, vc, parameters, target=None, steps_per_period=None):
     """One run of the gate deck; returns its waveforms, the echoed figures and the ring frequency of its check.
 
     With a target, the run ends at its check when the ring is more than TOLERANCE off it, and the
@@ -81,7 +81,7 @@ def run(corner, folder, band, vc, parameters, target=None):
     if target:
         period = 1 / target
         common.update({
-            "tmax": f"{period / STEPS_PER_PERIOD:.3g}",
+            "tmax": f"{period / (steps_per_period or STEPS_PER_PERIOD):.3g}",
             "target": f"{target:.6g}",
             "tolerance": f"{TOLERANCE:.6g}",
             "check_from": f"{CHECK_FROM * period:.6g}",
@@ -164,13 +164,15 @@ def check_bursts(cases, name, time, values, vdd, opens, stop):
         cases.check(ordered, f"{name}: burst {number} opens in the order 0, 90, 180, 270")
 
 
-def bursts(period, count, cursor=START):
-    """gate_en edges and openings of count bursts from cursor on, and the cursor after them."""
+def bursts(period, count, cursor=None, open_periods=None):
+    """gate_en edges and openings of count bursts from cursor on (START), and the cursor after them."""
+    cursor = START if cursor is None else cursor
+    open_periods = open_periods or OPEN
     times, opens = [], []
     for burst in range(count):
         opens.append((cursor + OFFSETS[2 * burst]) * period)
-        times += [opens[-1], (cursor + OPEN + OFFSETS[2 * burst + 1]) * period]
-        cursor += OPEN + CLOSED
+        times += [opens[-1], (cursor + open_periods + OFFSETS[2 * burst + 1]) * period]
+        cursor += open_periods + CLOSED
     return times, opens, cursor
 
 
@@ -262,12 +264,51 @@ def turn_off_case(corner, folder, known, cases):
     print("  the fourth opening follows a reference stop with V_C held")
 
 
+def step_comparison(corner, folder, band, vc, steps, start, open_periods):
+    """By hand: two bursts at 600 MHz at one band and V_C for each longest step, with their figures."""
+    target = 600e6
+    times, opens, cursor = bursts(1 / target, 2, start, open_periods)
+    stop = (cursor + CLOSED) / target
+    print(f"gate deck at {corner.name}, band {band}, V_C {vc} V, bursts of {open_periods} periods from period {start}")
+    for step in steps:
+        run_folder = folder / f"step_{step * 1e12:.0f}ps"
+        parameters = {"stop": f"{stop:.6g}", **gate_times(times, stop)}
+        waves, _, _ = run(corner, run_folder, band, vc, parameters, target, steps_per_period=1 / (target * step))
+        if waves is None:
+            raise measure.MeasureError(f"band {band} at V_C {vc} V is off 600 MHz")
+        time, values = waves["time"], [waves[pin] for pin in PINS]
+        period = ring_period(waves, corner.vdd)
+        shortest, runts = phase.shortest_phase(time, values, corner.vdd, period)
+        bounds = list(opens) + [stop]
+        found = [counts(time, values, corner.vdd, start, end) for start, end in zip(bounds[:-1], bounds[1:])]
+        log = (run_folder / "hq_gate.log").read_text()
+        iterations = [line.split("=")[-1].strip() for line in log.splitlines() if line.startswith("Total iterations")]
+        print(f"  {step * 1e12:.0f} ps: shortest phase {shortest:.3f} %, pulses {found}, {runts} runts, "
+              f"ring {1e-6 / period:.3f} MHz, {iterations[-1] if iterations else 'unknown'} iterations", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample when run outside sign-off (0: none)")
     parser.add_argument("--folder", help="run folder when run outside sign-off")
+    parser.add_argument("--band", type=int, help="by hand, with --vc and --step: band of a step comparison")
+    parser.add_argument("--vc", type=float, help="by hand: V_C of a step comparison")
+    parser.add_argument("--step", type=float, action="append", help="by hand: one run at this longest step in seconds, once for each step")
+    parser.add_argument("--open", type=int, help="by hand: periods that gate_en stays open in a step comparison")
+    parser.add_argument("--start", type=int, help="by hand: periods before the first opening in a step comparison")
     arguments = parser.parse_args()
+    compared = (arguments.band, arguments.vc, arguments.step)
+    if any(item is not None for item in compared) and any(item is None for item in compared):
+        parser.error("--band, --vc and --step go together")
+    if os.environ.get("SIGNOFF_HEADER") and arguments.step:
+        parser.error("--band, --vc, --step, --open and --start are for runs by hand")
+
+    if arguments.step:
+        corner, folder = run_corner(arguments, "gate")
+        step_comparison(corner, folder, arguments.band, arguments.vc, arguments.step,
+                        arguments.start or START, arguments.open or OPEN)
+        return 0
 
     corner, folder = run_corner(arguments, "gate")
     print(f"gate bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}")

@@ -138,7 +138,7 @@ def listing(values, unit):
     return ", ".join(f"{value:.3f}" for value in values) + f" {unit}"
 
 
-def run_deck(corner, folder, band, vc, substitutes=None, checked=True):
+def run_deck(corner, folder, band, vc, substitutes=None, checked=True, step=None):
     """One run of the deck at band and V_C; returns its log and CPU time, or None for the log when the check missed.
 
     With checked, the deck times the ring before the window and ends there when it is more than
@@ -150,7 +150,7 @@ def run_deck(corner, folder, band, vc, substitutes=None, checked=True):
         "vc": f"{vc:.6g}",
         "settle": f"{SETTLE_PERIODS * period:.6g}",
         "stop": f"{(SETTLE_PERIODS + MEASURE_PERIODS + 1) * period:.6g}",
-        "tmax": f"{LONGEST_STEP:.3g}",
+        "tmax": f"{step or LONGEST_STEP:.3g}",
     }
     if checked:
         parameters.update({
@@ -232,6 +232,23 @@ def sample(corner, folder, point=None, ideal=(), log=print, keep=None):
     }
 
 
+def step_comparison(corner, folder, point, steps):
+    """By hand: the deck without its check at one band and V_C for each longest step, and its figures."""
+    band, vc = point
+    print(f"quadrature deck at {corner.name}, band {band}, V_C {vc} V, one run for each longest step")
+    for step in steps:
+        run_folder = folder / f"step_{step * 1e12:.0f}ps"
+        text, cpu, _ = run_deck(corner, run_folder, band, vc, checked=False, step=step)
+        rows = spice.values(text, "dts")
+        if len(rows) != 1:
+            raise spice.SimulationError(f"the deck printed {len(rows)} result lines, expected 1")
+        error, spacings, duties, period = figures(run_folder / "dts.txt", corner.vdd, PINS, SETTLE_PERIODS / TARGET)
+        iterations = [line.split("=")[-1].strip() for line in text.splitlines() if line.startswith("Total iterations")]
+        print(f"  {step * 1e12:.0f} ps: error {error:.4f} deg, spacings {listing(spacings, 'deg')}, "
+              f"duty {listing(duties, '%')}, power {rows[0]['phase_current_ua'] * corner.vdd:.1f} uW, "
+              f"ring {1e-6 / period:.3f} MHz, {iterations[-1] if iterations else 'unknown'} iterations, {cpu:.0f} s CPU", flush=True)
+
+
 def spread(arguments, point):
     """Seeds 1 to N by hand, a few at a time; prints the spacing sigma and the worst sample."""
     def one(seed):
@@ -264,6 +281,7 @@ def main():
     parser.add_argument("--vc", type=float, help="by hand: skip tuning and run this V_C")
     parser.add_argument("--ideal", default="", help="by hand: leaf cells, comma-separated, run without mismatch")
     parser.add_argument("--vary", help="by hand: the one leaf cell that keeps its mismatch, or CELL:DEVICE,... for some of its devices")
+    parser.add_argument("--step", type=float, action="append", help="by hand, with --band and --vc: one run at this longest step in seconds, once for each step")
     arguments = parser.parse_args()
     arguments.ideal = [cell for cell in arguments.ideal.split(",") if cell]
     arguments.keep = {}
@@ -276,8 +294,15 @@ def main():
         parser.error("--band and --vc go together")
     if arguments.band is not None:
         point = (arguments.band, arguments.vc)
-    if os.environ.get("SIGNOFF_HEADER") and (arguments.samples or point or arguments.ideal):
-        parser.error("--samples, --band, --vc, --ideal and --vary are for runs by hand")
+    if os.environ.get("SIGNOFF_HEADER") and (arguments.samples or point or arguments.ideal or arguments.step):
+        parser.error("--samples, --band, --vc, --ideal, --vary and --step are for runs by hand")
+    if arguments.step and point is None:
+        parser.error("--step needs --band and --vc")
+
+    if arguments.step:
+        corner, folder = run_corner(arguments, "quadrature")
+        step_comparison(corner, folder, point, arguments.step)
+        return 0
 
     if arguments.samples:
         print(f"quadrature bench at {arguments.corner}: mismatch samples 1 to {arguments.samples}, {arguments.jobs} at a time")

@@ -64,7 +64,7 @@ Figures per job, from the CPU that each bench prints for its own runs, at tt unl
 
 ### Quadrature deck
 
-The deck at a fixed band and V_C, settled for 14 periods and measured over 8, with the longest step at 6, 8 and 12 ps. The runs were made by hand under the header and netlist that sign-off wrote for the runs above, through the bench's own `run_deck` and `figures`, as `benches/phase_steps.py quadrature --band B --vc V --step S` does. The quadrature error and the spacings are printed to 0.001 degree, duty to 0.01 % and power to 1 uW, and 8 ps moves none of them by more than that.
+The deck at a fixed band and V_C, settled for 14 periods and measured over 8, with the longest step at 6, 8 and 12 ps. The runs were made by hand under the header and netlist that sign-off wrote for the runs above, through the bench's own `run_deck` and `figures`. `HQ_EXTRACTED=FOLDER python3 benches/quadrature.py --corner C --band B --vc V --step S --step S` makes the same comparison, with FOLDER holding the extracted ring (the `netlists` folder of a sign-off run), and it gave the tt row at 8 ps again to the last digit and iteration on 2026-12-21 at 18:20. The quadrature error and the spacings are printed to 0.001 degree, duty to 0.01 % and power to 1 uW, and 8 ps moves none of them by more than that.
 
 | Corner, band, V_C | Step | Quadrature error (deg) | Spacings at the pins (deg) | Duty at the pins (%) | Power (uW) | Ring (MHz) | Iterations |
 |---|---|---|---|---|---|---|---|
@@ -82,25 +82,24 @@ At 8 ps the quadrature error moves by 0.0006 degree at most (ff_cold), a spacing
 
 ### Gate deck
 
-Two bursts at 600 MHz at a fixed band and V_C, with the longest step at 8, 16 and 20 ps, made in the same way through the bench's own `run` and `check_bursts`, as `benches/phase_steps.py gate` does. The shortest phase is taken against each run's median ring period, as the bench now does. ff_cold was run with bursts of 8 periods after 4, the other two with bursts of 12 after 8. The runs marked +0.1 mV hold V_C 0.1 mV higher, which moves the ring by 0.01 %, to show how far the shortest phase moves when nothing of weight changes.
+Two bursts at 600 MHz at a fixed band and V_C, with the longest step at 8, 16 and 20 ps, made in the same way through the bench's own `run` and `check_bursts`. `HQ_EXTRACTED=FOLDER python3 benches/gate.py --corner C --band B --vc V --step S --open N --start N` makes the same comparison by hand, and it gave the tt row at 16 ps from period 8 again to the last digit and iteration on 2026-12-21 at 18:23. The shortest phase is taken against each run's median ring period, as the bench now does. Bursts were 12 periods long at tt and ss_hot and 8 at ff_cold. The first burst opened at period 3, 4 or 8 as the table gives, because the runs were made while the start was being shortened. The runs marked +0.1 mV hold V_C 0.1 mV higher, which moves the ring by 0.01 %, to show how far the shortest phase moves when nothing of weight changes.
 
-| Corner, band, V_C | Step | Shortest phase (%) | Pulses per phase, both bursts | Runts | Ring (MHz) | Iterations |
-|---|---|---|---|---|---|---|
-| tt, 6, 0.6262 V | 8 ps | 49.662 | 12, 12 | 0 | 602.67 | 43373 |
-| | 16 ps | 49.658 | 12, 12 | 0 | 602.42 | 25348 |
-| | 20 ps | 49.659 | 12, 12 | 0 | 602.22 | 20716 |
-| ss_hot, 7, 0.6927 V | 8 ps | 47.282 | 12, 12 | 0 | 601.71 | 43019 |
-| | 8 ps, +0.1 mV | 47.279 | 12, 12 | 0 | 601.77 | 39842 |
-| | 16 ps | 47.276 | 12, 12 | 0 | 601.43 | 21441 |
-| | 20 ps | 47.270 | 12, 12 | 0 | 601.23 | 19333 |
-| ff_cold, 4, 0.6266 V | 8 ps | 48.559 | 8, 8 | 0 | 601.71 | 36218 |
-| | 8 ps, +0.1 mV | 48.560 | 8, 8 | 0 | 601.78 | 35567 |
-| | 16 ps | 48.563 | 8, 8 | 0 | 601.50 | 20806 |
-| | 20 ps | 48.542 | 8, 8 | 0 | 601.34 | 17976 |
+| Corner, band, V_C | Step | First burst at period | Shortest phase (%) | Pulses per phase, both bursts | Runts | Ring (MHz) | Iterations |
+|---|---|---|---|---|---|---|---|
+| tt, 6, 0.6262 V | 8 ps | 8 | 49.662 | 12, 12 | 0 | 602.67 | 43373 |
+| | 16 ps | 8 | 49.658 | 12, 12 | 0 | 602.42 | 25348 |
+| | 16 ps | 3 | 49.658 | 12, 12 | 0 | 602.42 | 23479 |
+| | 20 ps | 4 | 49.659 | 12, 12 | 0 | 602.22 | 20716 |
+| ss_hot, 7, 0.6927 V | 8 ps | 8 | 47.282 | 12, 12 | 0 | 601.71 | 43019 |
+| | 8 ps, +0.1 mV | 3 | 47.279 | 12, 12 | 0 | 601.77 | 39842 |
+| | 16 ps | 3 | 47.276 | 12, 12 | 0 | 601.43 | 21441 |
+| | 20 ps | 4 | 47.270 | 12, 12 | 0 | 601.23 | 19333 |
+| ff_cold, 4, 0.6266 V | 8 ps | 4 | 48.559 | 8, 8 | 0 | 601.71 | 36218 |
+| | 8 ps, +0.1 mV | 3 | 48.560 | 8, 8 | 0 | 601.78 | 35567 |
+| | 16 ps | 3 | 48.563 | 8, 8 | 0 | 601.50 | 20806 |
+| | 20 ps | 3 | 48.542 | 8, 8 | 0 | 601.34 | 17976 |
 
-`benches/phase_steps.py` gave the tt rows at 8 ps (quadrature) and 16 ps (gate) again to the last digit shown, at 18:03 under the same header and netlist.
-
-At 16 ps the shortest phase moves by 0.006 % at most, less than the 0.01 % to which the bench prints each case and the README prints the row. At 20 ps it moved by 0.012 % at ss_hot and 0.017 % at ff_cold, more than the 0.003 % of the V_C change at 8 ps, so the bench takes 16 ps at 600 MHz and the same share of the period at 550 and 500 MHz. No case failed in any of these runs, and no count changed. The stopped current is an operating point and does not depend on the step.
+The start of the first burst does not show in the shortest phase: at tt and 16 ps, period 3 and period 8 gave the same 49.658 %. At 16 ps the shortest phase moves by 0.006 % at most, less than the 0.01 % to which the bench prints each case and the README prints the row. At 20 ps it moved by 0.012 % at ss_hot and 0.017 % at ff_cold, more than the 0.003 % of the V_C change at 8 ps, so the bench takes 16 ps at 600 MHz and the same share of the period at 550 and 500 MHz. No case failed in any of these runs, and no count changed. The stopped current is an operating point and does not depend on the step.
 
 ## Figures of the final runs
 
