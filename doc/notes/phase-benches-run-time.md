@@ -64,7 +64,7 @@ Figures per job, from the CPU that each bench prints for its own runs, at tt unl
 
 ### Quadrature deck
 
-The deck at a fixed band and V_C, settled for 14 periods and measured over 8, with the longest step at 6, 8 and 12 ps. The runs were made by hand under the header and netlist that sign-off wrote for the runs above, through the bench's own `run_deck` and `figures`. `HQ_EXTRACTED=FOLDER python3 benches/quadrature.py --corner C --band B --vc V --step S --step S` makes the same comparison, with FOLDER holding the extracted ring (the `netlists` folder of a sign-off run), and it gave the tt row at 8 ps again to the last digit and iteration on 2026-12-21 at 18:20. The quadrature error and the spacings are printed to 0.001 degree, duty to 0.01 % and power to 1 uW, and 8 ps moves none of them by more than that.
+The deck at a fixed band and V_C, settled for 14 periods and measured over 8, with the longest step at 6, 8 and 12 ps. The runs were made by hand under the header and netlist that sign-off wrote for the runs above, through the bench's own `run_deck` and `figures`. `HQ_EXTRACTED=FOLDER python3 benches/quadrature.py --corner C --band B --vc V --step S --step S` makes the same comparison, with FOLDER holding the extracted ring (the `netlists` folder of a sign-off run), and it gave the tt row at 8 ps again to the last digit and iteration on 2026-12-21 at 18:10. The quadrature error and the spacings are printed to 0.001 degree, duty to 0.01 % and power to 1 uW, and 8 ps moves none of them by more than that.
 
 | Corner, band, V_C | Step | Quadrature error (deg) | Spacings at the pins (deg) | Duty at the pins (%) | Power (uW) | Ring (MHz) | Iterations |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ At 8 ps the quadrature error moves by 0.0006 degree at most (ff_cold), a spacing
 
 ### Gate deck
 
-Two bursts at 600 MHz at a fixed band and V_C, with the longest step at 8, 16 and 20 ps, made in the same way through the bench's own `run` and `check_bursts`. `HQ_EXTRACTED=FOLDER python3 benches/gate.py --corner C --band B --vc V --step S --open N --start N` makes the same comparison by hand, and it gave the tt row at 16 ps from period 8 again to the last digit and iteration on 2026-12-21 at 18:23. The shortest phase is taken against each run's median ring period, as the bench now does. Bursts were 12 periods long at tt and ss_hot and 8 at ff_cold. The first burst opened at period 3, 4 or 8 as the table gives, because the runs were made while the start was being shortened. The runs marked +0.1 mV hold V_C 0.1 mV higher, which moves the ring by 0.01 %, to show how far the shortest phase moves when nothing of weight changes.
+Two bursts at 600 MHz at a fixed band and V_C, with the longest step at 8, 16 and 20 ps, made in the same way through the bench's own `run` and `check_bursts`. `HQ_EXTRACTED=FOLDER python3 benches/gate.py --corner C --band B --vc V --step S --open N --start N` makes the same comparison by hand, and it gave the tt row at 16 ps from period 8 again to the last digit and iteration on 2026-12-21 at 18:12. The shortest phase is taken against each run's median ring period, as the bench now does. Bursts were 12 periods long at tt and ss_hot and 8 at ff_cold. The first burst opened at period 3, 4 or 8 as the table gives, because the runs were made while the start was being shortened. The runs marked +0.1 mV hold V_C 0.1 mV higher, which moves the ring by 0.01 %, to show how far the shortest phase moves when nothing of weight changes.
 
 | Corner, band, V_C | Step | First burst at period | Shortest phase (%) | Pulses per phase, both bursts | Runts | Ring (MHz) | Iterations |
 |---|---|---|---|---|---|---|---|
