@@ -481,3 +481,98 @@ def frequency_ratios(reference, other, tolerance=1e-5):
             raise measure.MeasureError(f"band {band} at {vc} V has no usable frequency")
         ratios.append((band, vc, found / frequency))
     return ratios
+
+
+# band search and V_C for one target
+
+SEARCH_FIRST = 4
+SEARCH_STEPS = 3
+SEARCH_SETTLE = 2
+SEARCH_PERIODS = 2
+VC_EXPONENT = 1.4
+VC_MARGIN = 0.05
+
+
+def search_frequency(corner, folder, band, vc):
+    """Ring frequency at one point from a short run, and its CPU time.
+
+    Two periods after two are enough to place a target between bands, which lie 5 to 8 % apart.
+    A ring slower than the run allows is timed again by measure_frequencies.
+    """
+    expected = expected_frequency(corner, band, vc)
+    step = min(1.0 / (FAST_MARGIN * expected * STEPS_PER_PERIOD), LONGEST_STEP)
+    settle = SEARCH_SETTLE / expected
+    stop = settle + (SEARCH_PERIODS + 1.5) / (SLOW_MARGIN * expected)
+    lines = deck_body(RING_DECK) + [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        *input_alters(corner.vdd, band, vc),
+        "save v(p1) v(n1)",
+        f"tran {step:.4g} {stop:.4g}",
+        "let ring = v(p1) - v(n1)",
+        "wrdata ring.txt ring",
+        ".endc",
+        ".end",
+    ]
+    run_folder = spice.write_includes(corner, folder)
+    _, cpu = spice.run(("search.sp", "\n".join(lines) + "\n"), run_folder)
+    waves = measure.read_wrdata(run_folder / "ring.txt", ["ring"])
+    try:
+        found = ring_frequency(waves["time"], waves["ring"], settle, periods=SEARCH_PERIODS, hysteresis=0.1 * corner.vdd)
+    except ShortWindow:
+        (_, _, found), = measure_frequencies(corner, Path(folder) / "again", [(band, vc)], log=lambda text: None, workers=1)
+    return found, cpu
+
+
+def band_search(corner, folder, target, known=None, log=print):
+    """Band that hq_ctrl's search keeps for target, and that band's frequency with V_C at vdd/2.
+
+    Three binary steps from band 4 clear a bit while the band runs at or above the target, and
+    the nearer of the kept band and the one above it wins, as the logic's fourth count decides.
+    Each point is one short ring run. known maps a band to its frequency at vdd/2 and gains every
+    point run, so that a second target reuses the points of the first.
+    """
+    known = {} if known is None else known
+    middle = corner.vdd / 2
+    folder = Path(folder)
+
+    def frequency(band):
+        if band not in known:
+            known[band], cpu = search_frequency(corner, folder / f"band{band}", band, middle)
+            log(f"band {band} runs at {known[band] / 1e6:.1f} MHz with V_C at {middle:.3f} V ({cpu:.0f} s CPU)")
+        return known[band]
+
+    # binary steps, as the logic takes them
+    band = SEARCH_FIRST
+    for step in reversed(range(SEARCH_STEPS)):
+        if frequency(band) >= target:
+            band &= ~(1 << step)
+        if step:
+            band |= 1 << (step - 1)
+
+    # the band above counted at or over the target on the way down, whenever it exists
+    upper = band + 1
+    if upper in known and known[upper] >= target and abs(known[upper] - target) < abs(frequency(band) - target):
+        band = upper
+    return band, frequency(band)
+
+
+def vc_guess(corner, frequency, target):
+    """First V_C for target in a band that runs at frequency with V_C at vdd/2.
+
+    The ring's frequency follows V_C to about the power 0.7 near vdd/2 (drawn ring, tt).
+    """
+    vc = corner.vdd / 2 * (target / frequency) ** VC_EXPONENT
+    return min(max(vc, VC_MARGIN), corner.vdd - VC_MARGIN)
+
+
+def vc_step(corner, points, target):
+    """Next V_C by a secant through the last two (vc, frequency) points of one band."""
+    (v0, f0), (v1, f1) = points[-2:]
+    if f1 == f0:
+        raise measure.MeasureError(f"V_C {v0:.4f} V and {v1:.4f} V give the same frequency")
+    vc = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    return min(max(vc, VC_MARGIN), corner.vdd - VC_MARGIN)
