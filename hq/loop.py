@@ -24,7 +24,6 @@ MAX_STEP = 20e-12
 # behavioural ring, phase generator and divider of the settling run
 SETTLING = Path(__file__).resolve().parent.parent / "benches" / "behavioural" / "settling"
 BEHAVIOURAL = ["hq_cco", "hq_phase_gen", "hq_divider"]
-STAND_IN = SETTLING.parent / "hq_cco.sp"
 TRANSISTOR_LEAVES = ["hq_vi", "hq_pfd", "hq_cp", "hq_lf"]
 RING_SWING = 0.8
 DIVIDER_EDGE = 50e-12
@@ -321,39 +320,17 @@ class RingFit:
 
 
 def converter_bias(corner, folder, points, log=print):
-    """pbias at each (band, vc) point, from operating points of the converter's own deck in one run.
-
-    The ring is swapped for the plain behavioural stand-in here. The ring's own DC point is metastable and
-    can stop the operating point from converging (band 4 at 0.586 V at tt on the extracted ring), and at DC
-    the ring only loads pbias with gates, so pbias is the same.
-    """
+    """pbias at each (band, vc) point, from the converter's own deck with the transistor ring, one point at a time."""
     from hq import tuning
 
-    lines = tuning.deck_body(tuning.CONVERTER_DECK) + [".control", "set num_threads=1"]
-    for band, vc in points:
-        lines += [
-            *tuning.input_alters(corner.vdd, band, vc),
-            f"alter vprobe dc={min(vc, corner.vdd - 0.25):.6g}",
-            "op",
-            "let bias = v(pbias)",
-            f"echo bias band={band} vc={vc:.6g} pbias=$&bias",
-            "destroy all",
-        ]
-    deck = "\n".join(lines + [".endc", ".end"]) + "\n"
-    folder = spice.write_includes(corner, folder, substitutes={"hq_cco": STAND_IN})
-    text, cpu = spice.run(("bias.sp", deck), folder)
-    rows = spice.values(text, "bias")
-    if len(rows) != len(points):
-        raise measure.MeasureError(f"converter run gave pbias at {len(rows)} of {len(points)} points")
+    rows = tuning.converter_transfer(corner, folder, points, log=log, workers=1)
     biases = []
     for (band, vc), row in zip(points, rows):
-        if round(row.get("band", -1)) != band or not math.isclose(row.get("vc", math.nan), vc, abs_tol=1e-5):
-            raise measure.MeasureError(f"converter run answered {row} for band {band}, {vc} V")
-        bias = row.get("pbias", math.nan)
+        bias = row["pbias"]
         if not 0 < bias < corner.vdd:
             raise measure.MeasureError(f"converter run gave pbias {bias} V at band {band}, {vc} V")
         biases.append(bias)
-    log(f"  converter at {len(points)} points ({cpu:.0f} s CPU): "
+    log(f"  converter at {len(points)} points: "
         + ", ".join(f"b{band} {vc:.4f} V pbias {bias:.5f} V" for (band, vc), bias in zip(points, biases)))
     return biases
 

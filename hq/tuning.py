@@ -16,8 +16,6 @@ CONVERTER_DECK = spice.BLOCKS / "hq_vi.sp"
 
 # points per ngspice run, and at most this many runs at once
 RING_BATCH = 6
-CONVERTER_BATCH = 1
-OPERATING_STARTS = (0.6, 0.3, None)
 MAX_WORKERS = 2
 
 # ring run length, in periods of the expected frequency
@@ -212,33 +210,6 @@ def measure_frequencies(corner, folder, points, log=print, workers=MAX_WORKERS):
 
 # converter transfer
 
-def converter_deck(corner, points, start=None):
-    """Converter transfer deck; start, if given, is the level (share of vdd) of stages 1 and 3 for the first guess."""
-    lines = deck_body(CONVERTER_DECK)
-    if start is not None:
-        taps = " ".join(f"v({side}{stage})={start * corner.vdd * (stage % 2):.3g}" for stage in range(1, 5) for side in "pn")
-        lines.append(f".nodeset {taps}")
-    lines += [".control", "set num_threads=1", "option rshunt=1e12"]
-    for band, vc in points:
-        lines += [
-            *input_alters(corner.vdd, band, vc),
-            f"alter vprobe dc={min(vc, corner.vdd - 0.25):.6g}",
-            "op",
-            "let ix = 8*i(vprobe)",
-            "set ix_value = $&ix",
-            "ac dec 20 1e4 3e9",
-            "let gain = 8*mag(i(vprobe))",
-            "meas ac slope find gain at=1e4",
-            "meas ac peak max gain",
-            "let level = slope/sqrt(2)",
-            "meas ac pole when gain=$&level fall=1",
-            "let peaking = 20*log10(peak/slope)",
-            f"echo transfer band={band} vc={vc:.6g} ix=$ix_value slope=$&slope pole_hz=$&pole peaking_db=$&peaking",
-            "destroy all",
-        ]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
-
-
 def parse_transfer(log, points):
     """The 'transfer' lines of a converter run, checked against the points asked for."""
     rows = spice.values(log, "transfer")
@@ -246,22 +217,23 @@ def parse_transfer(log, points):
         raise spice.SimulationError(f"converter run gave {len(rows)} of {len(points)} points")
     found = []
     for (band, vc), row in zip(points, rows):
-        missing = [key for key in ("band", "vc", "ix", "slope", "pole_hz", "peaking_db") if key not in row]
+        missing = [key for key in ("band", "vc", "ix", "pbias", "slope", "pole_hz", "peaking_db") if key not in row]
         if missing:
             raise measure.MeasureError(f"converter point band {band}, {vc} V lacks {', '.join(missing)}")
         if int(row["band"]) != band or not math.isclose(row["vc"], vc, abs_tol=1e-5):
             raise measure.MeasureError(f"converter run answered band {row['band']:g}, {row['vc']} V for band {band}, {vc} V")
         if not all(math.isfinite(row[key]) for key in row) or row["slope"] <= 0 or row["pole_hz"] <= 0:
             raise measure.MeasureError(f"converter point band {band}, {vc} V gave {row}")
-        found.append({"band": band, "vc": vc, "ix": row["ix"], "slope": row["slope"],
+        found.append({"band": band, "vc": vc, "ix": row["ix"], "pbias": row["pbias"], "slope": row["slope"],
                       "pole_hz": row["pole_hz"], "peaking_db": row["peaking_db"]})
     return found
 
 
 def converter_transfer(corner, folder, points, log=print, workers=MAX_WORKERS):
-    """I_X, dI_X/dV_C and the V_C to I_X -3 dB frequency at each (band, vc) point.
+    """I_X, pbias, dI_X/dV_C and the V_C to I_X -3 dB frequency at each (band, vc) point.
 
-    Ring, pump and phase generator load pbias as in hq_core. Returns one dict a point, in order.
+    Each point is one run of the converter deck as committed, with ring, pump, phase generator and
+    divider on pbias as in hq_core. Returns one dict a point, in order.
     """
     points = [(int(band), float(vc)) for band, vc in points]
     for band, _ in points:
@@ -269,31 +241,17 @@ def converter_transfer(corner, folder, points, log=print, workers=MAX_WORKERS):
     if not points:
         return []
     folder = Path(folder)
-    batches = split(points, CONVERTER_BATCH)
-    log(f"converter transfer at {corner.name}: {len(points)} points in {len(batches)} runs")
+    log(f"converter transfer at {corner.name}: {len(points)} points, one deck run each")
 
-    # The stopped ring's operating point can end in NaN, with every stepping failing, at ss_hot. Start it from
-    # the ring's common-mode state, and where that fails from another level or from the default guess, because
-    # no single start converges at every point. The ring's state does not move I_X.
     def task(index, batch):
-        run_folder = spice.write_includes(corner, folder / f"transfer{index:02d}")
-        cpu = 0.0
-        for attempt, start in enumerate(OPERATING_STARTS):
-            try:
-                text, more = spice.run(("transfer.sp", converter_deck(corner, batch, start)), run_folder)
-            except spice.SimulationError:
-                if attempt == len(OPERATING_STARTS) - 1:
-                    raise
-                log(f"  run {index + 1}: no operating point from {'the default start' if start is None else f'stages at {start} vdd'}, trying again")
-                continue
-            cpu += more
-            break
-        found = parse_transfer(text, batch)
-        lowest = min(item["pole_hz"] for item in found)
-        log(f"  run {index + 1} of {len(batches)} ({cpu:.0f} s CPU): {len(found)} points, lowest pole {lowest / 1e6:.1f} MHz")
-        return found
+        [(band, vc)] = batch
+        text, cpu = spice.run_block(CONVERTER_DECK, folder / f"transfer{index:02d}", corner, {"band": band, "vc": vc})
+        [row] = parse_transfer(text, batch)
+        log(f"  point {index + 1} of {len(points)} ({cpu:.0f} s CPU): band {band} at {vc:.4f} V, "
+            f"I_X {row['ix'] * 1e6:.2f} uA, pbias {row['pbias']:.5f} V, -3 dB {row['pole_hz'] / 1e6:.1f} MHz")
+        return [row]
 
-    return run_batches(task, batches, workers)
+    return run_batches(task, split(points, 1), workers)
 
 
 # divide check at a static ring point

@@ -238,27 +238,40 @@ class Supply:
     netlist = None
 
 
-def fake_operating_points(monkeypatch, text):
-    monkeypatch.setattr(loop.spice, "write_includes", lambda corner, folder, **keywords: Path(folder))
-    monkeypatch.setattr(loop.spice, "run", lambda deck, folder: (text, 1.0))
+TRANSFER = {(3, 0.6): "transfer band=3 vc=0.6 ix=2.9e-05 pbias=0.70104 slope=5.1e-05 pole_hz=1.6e+08 peaking_db=0",
+            (4, 0.5): "transfer band=4 vc=0.5 ix=2.6e-05 pbias=0.71015 slope=5.3e-05 pole_hz=1.7e+08 peaking_db=0"}
 
 
-def test_pbias_is_read_at_every_point(monkeypatch):
-    fake_operating_points(monkeypatch, "bias band=3 vc=0.6 pbias=0.70104\nbias band=4 vc=0.5 pbias=0.71015\n")
-    biases = loop.converter_bias(Supply, "unused", [(3, 0.6), (4, 0.5)], log=print)
+def fake_converter_deck(monkeypatch, edit=lambda line: line):
+    """Answer each converter deck run with its point's line, passed through edit; keep every call."""
+    calls = []
+
+    def run_block(deck, folder, corner, parameters=None, name=None, substitutes=None):
+        calls.append((Path(deck).name, dict(parameters), substitutes))
+        return edit(TRANSFER[(parameters["band"], parameters["vc"])]), 1.0
+
+    monkeypatch.setattr(loop.spice, "run_block", run_block)
+    return calls
+
+
+def test_pbias_is_read_at_every_point(monkeypatch, tmp_path):
+    calls = fake_converter_deck(monkeypatch)
+    biases = loop.converter_bias(Supply, tmp_path, [(3, 0.6), (4, 0.5)], log=print)
     assert biases == [pytest.approx(0.70104), pytest.approx(0.71015)]
+    print("deck runs:", calls)
+    assert calls == [("hq_vi.sp", {"band": 3, "vc": 0.6}, None), ("hq_vi.sp", {"band": 4, "vc": 0.5}, None)]
 
 
-def test_missing_swapped_or_garbled_pbias_fails(monkeypatch):
+def test_missing_swapped_or_garbled_pbias_fails(monkeypatch, tmp_path):
     points = [(3, 0.6), (4, 0.5)]
-    for text in ("bias band=3 vc=0.6 pbias=0.70104\n",
-                 "bias band=4 vc=0.5 pbias=0.71015\nbias band=3 vc=0.6 pbias=0.70104\n",
-                 "bias band=3 vc=0.6 pbias=nan\nbias band=4 vc=0.5 pbias=0.71015\n",
-                 "bias band=3 vc=0.6 pbias=1.5\nbias band=4 vc=0.5 pbias=0.71015\n",
-                 "bias band=3 vc=0.6\nbias band=4 vc=0.5 pbias=0.71015\n"):
-        fake_operating_points(monkeypatch, text)
+    for edit in (lambda line: line.replace("pbias=0.70104", "pbias=nan"),
+                 lambda line: line.replace("pbias=0.70104", "pbias=1.5"),
+                 lambda line: line.replace("pbias=0.71015 ", ""),
+                 lambda line: line.replace("band=4", "band=5")):
+        fake_converter_deck(monkeypatch, edit)
         with pytest.raises(MeasureError):
-            loop.converter_bias(Supply, "unused", points, log=print)
-    fake_operating_points(monkeypatch, "bias band=3 vc=0.6 pbias=0.7o\nbias band=4 vc=0.5 pbias=0.71015\n")
-    with pytest.raises(loop.spice.SimulationError):
-        loop.converter_bias(Supply, "unused", points, log=print)
+            loop.converter_bias(Supply, tmp_path, points, log=print)
+    for edit in (lambda line: line.replace("pbias=0.70104", "pbias=0.7o"), lambda line: "no result line"):
+        fake_converter_deck(monkeypatch, edit)
+        with pytest.raises(loop.spice.SimulationError):
+            loop.converter_bias(Supply, tmp_path, points, log=print)

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from hq import tuning
 from hq.measure import MeasureError
 from hq.spice import SimulationError
 from hq.tuning import (
@@ -164,8 +165,8 @@ def test_band_overlap_rejects_missing_and_garbled_bands():
 # converter transfer lines
 
 LINES = [
-    "transfer band=0 vc=0.35 ix=1.3e-05 slope=3.7e-05 pole_hz=1.3e+08 peaking_db=0.1",
-    "transfer band=7 vc=0.79 ix=5.1e-05 slope=7.4e-05 pole_hz=9.2e+07 peaking_db=0",
+    "transfer band=0 vc=0.35 ix=1.3e-05 pbias=0.7412 slope=3.7e-05 pole_hz=1.3e+08 peaking_db=0.1",
+    "transfer band=7 vc=0.79 ix=5.1e-05 pbias=0.5866 slope=7.4e-05 pole_hz=9.2e+07 peaking_db=0",
 ]
 POINTS = [(0, 0.35), (7, 0.79)]
 
@@ -200,6 +201,68 @@ def test_transfer_with_a_negative_slope_fails():
     print("slope of the wrong sign")
     with pytest.raises(MeasureError):
         parse_transfer("\n".join([LINES[0].replace("slope=3.7e-05", "slope=-3.7e-05"), LINES[1]]), POINTS)
+
+
+def test_transfer_without_pbias_fails():
+    print("pbias missing from the second point")
+    with pytest.raises(MeasureError):
+        parse_transfer("\n".join([LINES[0], LINES[1].replace("pbias=0.5866 ", "")]), POINTS)
+
+
+# converter transfer runs
+
+class Corner:
+    name = "ss_hot"
+    vdd = 1.14
+    netlist = None
+
+
+def fake_converter_deck(monkeypatch, answer):
+    """Replace the deck run by answer(parameters) and keep every call."""
+    calls = []
+
+    def run_block(deck, folder, corner, parameters=None, name=None, substitutes=None):
+        calls.append({"deck": deck, "parameters": dict(parameters), "substitutes": substitutes})
+        return answer(parameters), 2.0
+
+    monkeypatch.setattr(tuning.spice, "run_block", run_block)
+    return calls
+
+
+def line_for(parameters):
+    return next(line for line, (band, vc) in zip(LINES, POINTS) if band == parameters["band"] and vc == parameters["vc"])
+
+
+def test_transfer_runs_the_committed_deck_once_a_point(monkeypatch, tmp_path):
+    print("two points, each one run of benches/blocks/hq_vi.sp with its band and V_C")
+    calls = fake_converter_deck(monkeypatch, line_for)
+    rows = tuning.converter_transfer(Corner, tmp_path, POINTS, workers=1)
+    assert [call["parameters"] for call in calls] == [{"band": 0, "vc": 0.35}, {"band": 7, "vc": 0.79}]
+    assert all(call["deck"] == tuning.CONVERTER_DECK and call["substitutes"] is None for call in calls)
+    assert [row["pbias"] for row in rows] == [pytest.approx(0.7412), pytest.approx(0.5866)]
+    assert rows[1]["pole_hz"] == pytest.approx(92e6)
+
+
+def test_transfer_point_that_fails_is_not_run_again(monkeypatch, tmp_path):
+    print("second point finds no operating point")
+
+    def answer(parameters):
+        if parameters["band"] == 7:
+            raise SimulationError("hq_vi.sp: 'Error' in the log")
+        return line_for(parameters)
+
+    calls = fake_converter_deck(monkeypatch, answer)
+    with pytest.raises(SimulationError):
+        tuning.converter_transfer(Corner, tmp_path, POINTS, workers=1)
+    assert [call["parameters"]["band"] for call in calls] == [0, 7]
+
+
+def test_committed_converter_deck_starts_the_ring_without_shunts():
+    print("the deck sets the taps' start and has no rshunt or gshunt option")
+    text = tuning.CONVERTER_DECK.read_text().lower()
+    nodeset = next(line for line in text.splitlines() if line.startswith(".nodeset"))
+    assert all(f"v({side}{stage})=" in nodeset for stage in range(1, 5) for side in "pn")
+    assert "rshunt" not in text and "gshunt" not in text
 
 
 # extracted against schematic

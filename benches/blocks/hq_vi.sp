@@ -5,6 +5,10 @@
 .param band=7 vc=0.6 divide=10
 .include params.spice
 
+* point for the result line
+.csparam point_band={band}
+.csparam point_vc={vc}
+
 * supply, V_C and static inputs behind 1 kOhm
 Vdd vdd 0 {vdd}
 Vvc vc 0 {vc} ac 1
@@ -27,12 +31,16 @@ Rgate_en low_src gate_en 1k
 Rup low_src up 1k
 Rdn low_src dn 1k
 Rpump_en low_src pump_en 1k
+Rphase_clear low_src phase_clr_b 1k
 
 * converter and the blocks on pbias, connected as in hq_core
+* The phase generator is held in its clear, where hq_core has bias_dly. The stopped ring gives its eight
+* converters equal inputs, which leaves the gates' clocks at mid-rail and their latches without an operating
+* point at ss_hot. Cleared, the converter outputs sit at vdd, and hq_dts_bias still loads pbias as in the core.
 Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vdd 0 hq_vi
 Xcp up dn pump_en vc pbias vdd 0 hq_cp
 Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 hq_cco
-Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en bias_dly clk0 clk90 clk180 clk270 divclk vdd 0 hq_phase_gen
+Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en phase_clr_b clk0 clk90 clk180 clk270 divclk vdd 0 hq_phase_gen
 Xdiv divclk d0 d1 d2 fb vdd 0 hq_divider
 
 * I_X probe
@@ -54,6 +62,7 @@ Cw_vmid vmid 0 10f
 Cw_vlo vlo 0 10f
 Cw_vhi vhi 0 10f
 Cw_bias_dly bias_dly 0 10f
+Cw_phase_clr_b phase_clr_b 0 10f
 Cw_fb fb 0 10f
 Cw_p1 p1 0 10f
 Cw_n1 n1 0 10f
@@ -64,11 +73,19 @@ Cw_n3 n3 0 10f
 Cw_p4 p4 0 10f
 Cw_n4 n4 0 10f
 
+* ring start
+* A stopped ring has one DC point, every tap at the same level with each stage's latch balanced, because the
+* crossing at stage 1 leaves no split state that all four stages can hold. Start every tap there.
+.nodeset v(p1)={vdd/3} v(n1)={vdd/3} v(p2)={vdd/3} v(n2)={vdd/3} v(p3)={vdd/3} v(n3)={vdd/3} v(p4)={vdd/3} v(n4)={vdd/3}
+
 .control
 set num_threads=1
 op
 let ix = 8*i(vprobe)
-print ix v(pbias) v(xvi.vr)
+let bias = v(pbias)
+print ix bias v(xvi.vr) v(p1) v(n1)
+set ix_value = $&ix
+set bias_value = $&bias
 ac dec 20 1e4 3e9
 
 * slope at 10 kHz and the -3 dB point of the V_C to I_X transfer
@@ -79,5 +96,6 @@ let level = slope/sqrt(2)
 meas ac pole when gain=$&level fall=1
 let peaking_db = 20*log10(peak/slope)
 print pole peaking_db
+echo transfer band=$&point_band vc=$&point_vc ix=$ix_value pbias=$bias_value slope=$&slope pole_hz=$&pole peaking_db=$&peaking_db
 .endc
 .end
