@@ -74,8 +74,8 @@ Cw_p4 p4 0 10f
 Cw_n4 n4 0 10f
 
 * ring start
-* A stopped ring has one DC point, every tap at the same level with each stage's latch balanced, because the
-* crossing at stage 1 leaves no split state that all four stages can hold. Start every tap there.
+* A stopped ring cannot hold the two taps of a stage apart, because each stage's inverters overpower its latch
+* and the crossing at stage 1 makes the loop inverting. Start every tap near the point where all eight are equal.
 .nodeset v(p1)={vdd/3} v(n1)={vdd/3} v(p2)={vdd/3} v(n2)={vdd/3} v(p3)={vdd/3} v(n3)={vdd/3} v(p4)={vdd/3} v(n4)={vdd/3}
 
 .control
