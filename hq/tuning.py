@@ -232,8 +232,8 @@ def parse_transfer(log, points):
 def converter_transfer(corner, folder, points, log=print, workers=MAX_WORKERS):
     """I_X, pbias, dI_X/dV_C and the V_C to I_X -3 dB frequency at each (band, vc) point.
 
-    Each point is one run of the converter deck as committed, with ring, pump, phase generator and
-    divider on pbias as in hq_core. Returns one dict a point, in order.
+    Each point is one run of the converter deck as committed, with ring, pump and phase generator on
+    pbias as in hq_core. Returns one dict a point, in order.
     """
     points = [(int(band), float(vc)) for band, vc in points]
     for band, _ in points:
