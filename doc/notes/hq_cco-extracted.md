@@ -61,7 +61,7 @@ The lowest pole at ss_hot is 94.2 MHz (band 7 at vdd - 0.35 V), above the 70 MHz
 
 The same run on the schematic (`python3 benches/tuning.py --corner ss_hot --transfer --workers 1`) was not completed. Band 0 at 0.65 V found no operating point from any of the three starts, and the run was stopped at band 3 at 0.65 V after 12 minutes on that point, so this round has no schematic figure for band 7. At the eight points it did finish, the schematic's pole lies 7 to 11 MHz under the extracted ring's (band 0 at 0.35 V: 127.0 against 134.9 MHz, band 3 at 0.35 V: 114.7 against 123.3 MHz).
 
-The deck's operating point with the stopped ring ended in NaN at some points at ss_hot, on the schematic as well as on the extracted ring (band 0 at 0.75 V on the schematic, band 7 at 0.75 V and 0.79 V on the extracted ring in a first run), after gmin stepping, source stepping and the transient start had all failed. A first guess with the ring in its common-mode state (stages 1 and 3 high, 2 and 4 low) converges in a few seconds at most of those points, but no single guess converged at every point. `hq.tuning.converter_transfer` therefore shunts every node with 1 TOhm and runs each point on its own, first with stages 1 and 3 at 0.6 vdd, then at 0.3 vdd, then from ngspice's own start. The points that converged from more than one start gave the same I_X and pole. The block deck's own control section (`python3 benches/block.py hq_vi`) has none of this and still fails at those points.
+The deck's operating point with the stopped ring ended in NaN at some points at ss_hot, on the schematic as well as on the extracted ring (band 0 at 0.75 V on the schematic, band 7 at 0.75 V and 0.79 V on the extracted ring in a first run), after gmin stepping, source stepping and the transient start had all failed. The pole above was first taken with a 1 TOhm shunt on every node and retried start levels. The deck now holds the phase generator in its clear and starts the ring taps at their one DC point, and runs alone at every band and V_C (note "hq_vi: operating point of the converter deck"). Its rerun of the transfer at ss_hot on the drawn ring gives 94.3 MHz at band 7, vdd - 0.35 V, and the same peaking.
 
 ## Loop bandwidth
 

@@ -36,4 +36,4 @@ Each range covers V_C = 0.35, 0.45, 0.55, 0.65, 0.75 V and vdd - 0.35 V. The low
 
 ## With the drawn ring
 
-With the extracted ring in place of its schematic, the lowest -3 dB frequency at ss_hot is 94.2 MHz (band 7 at vdd - 0.35 V), from `HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner ss_hot --transfer` on 2026-12-21. The table, and the change that the converter deck's operating point needed for that run, are in "hq_cco: extracted ring against its schematic".
+With the extracted ring in place of its schematic, the lowest -3 dB frequency at ss_hot is 94.2 MHz (band 7 at vdd - 0.35 V), from `HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner ss_hot --transfer` on 2026-12-21, and 94.3 MHz from the same command on the deck as it now stands, which holds the phase generator in its clear and starts the ring at its one DC point ("hq_vi: operating point of the converter deck"). The table is in "hq_cco: extracted ring against its schematic".

@@ -12,7 +12,7 @@ The settling run is the core (`circuits/hq_core.sp`) with hq_vi, hq_lf, hq_cp an
 | hq_phase_gen | nothing | The clocks and divclk follow the ring's stage outputs. The tail mirror of hq_dts_bias is kept, so pbias carries the same gate load. |
 | hq_divider | `benches/blocks/hq_divider.sp` at 500 MHz | The deck must divide by N with no error, and fb rises after the clock edge by the delay that the deck measures. |
 
-The operating points of the converter deck are taken in one run, with the ring swapped for the plain behavioural stand-in (`benches/behavioural/hq_cco.sp`). The ring's own DC point is metastable and can stop the operating point from converging, as it did at tt on the extracted ring (band 4 at 0.586 V), while at DC the ring loads pbias with gates only.
+The operating points of the converter deck (pbias at each tuning point) come from the converter's own deck with the transistor ring, one run a point (note "hq_vi: operating point of the converter deck"). They first came from one run with the ring swapped for the plain behavioural stand-in (`benches/behavioural/hq_cco.sp`), because the deck's operating point did not always converge, and the two give the same pbias to 1 uV at the points of every corner.
 
 The ring sees only pbias, so its frequency must be a function of pbias alone, whatever the band. The fit checks this: the points of three bands must lie on one quadratic within 0.1 %. At every corner they lie within 0.007 %. The stand-in keeps the ring's current source on pbias with the sizes read from `circuits/hq_cco.sp`, so the converter drives the same gate load as in the core.
 
