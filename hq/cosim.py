@@ -12,6 +12,7 @@ import threading
 import time as clock
 from pathlib import Path
 
+from hq import cores
 from hq.model import REFERENCE_FREQUENCY, Loop, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,15 +101,16 @@ def simulate(runner, test_module, folder, environment, log=print):
     follower.start()
     failure = None
     try:
-        results = runner.test(
-            test_module=test_module,
-            hdl_toplevel=TOP,
-            test_dir=folder,
-            extra_env=environment,
-            log_file=sim_log,
-            seed=1,
-            results_xml=str(folder / f"{test_module}.xml"),
-        )
+        with cores.core():
+            results = runner.test(
+                test_module=test_module,
+                hdl_toplevel=TOP,
+                test_dir=folder,
+                extra_env=environment,
+                log_file=sim_log,
+                seed=1,
+                results_xml=str(folder / f"{test_module}.xml"),
+            )
     except (Exception, SystemExit) as error:
         failure = error
     finally:

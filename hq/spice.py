@@ -8,6 +8,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from hq import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 BLOCKS = ROOT / "benches" / "blocks"
@@ -244,13 +246,14 @@ def run(deck, folder):
     deck_path.write_text(deck[1])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    process = subprocess.run(
-        ["ngspice", "-b", deck_path.name],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
+    with cores.core():
+        process = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder,
+            env=environment,
+            capture_output=True,
+            text=True,
+        )
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = process.stdout + process.stderr
     (folder / (deck_path.stem + ".log")).write_text(log)
