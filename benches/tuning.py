@@ -36,9 +36,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/tuning/bench", help="run folder when run outside sign-off")
-    # Under sign-off every job runs one ngspice at a time, because sign-off fills every core with jobs.
-    workers = 1 if os.environ.get("SIGNOFF_DIR") else tuning.MAX_WORKERS
-    parser.add_argument("--workers", type=int, default=workers, help="ngspice runs at once (two at most)")
+    parser.add_argument("--workers", type=int, default=tuning.MAX_WORKERS, help="ngspice runs at once (two at most)")
     parser.add_argument("--levels", type=int, default=2, help="V_C levels a band across the window, ends included")
     parser.add_argument("--transfer", action="store_true", help="run only the converter's transfer with its real loads")
     arguments = parser.parse_args()
