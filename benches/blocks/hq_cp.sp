@@ -2,7 +2,7 @@
 .include corner.spice
 .include cells.spice
 
-.param band=3 pulses=1 response=1 lag=1 lag_step=30m lag_at=30n lag_stop=70n lag_max=5p steps=12 vlow=0.35 vhigh={vdd-0.35}
+.param band=3 sweeps=1 checks=1 pulses=1 response=1 lag=1 lag_band=-1 lag_step=30m lag_at=30n lag_stop=70n lag_max=5p steps=12 vlow=0.35 vhigh={vdd-0.35}
 .include params.spice
 
 * band code bits
@@ -16,9 +16,12 @@
 .csparam code0={b0}
 .csparam code1={b1}
 .csparam code2={b2}
+.csparam sweeps={sweeps}
+.csparam checks={checks}
 .csparam pulses={pulses}
 .csparam response={response}
 .csparam lag={lag}
+.csparam lag_band={lag_band}
 .csparam lag_step={lag_step}
 .csparam lag_at={lag_at}
 .csparam lag_stop={lag_stop}
@@ -122,93 +125,97 @@ let step = supply / steps
 let span = (vhigh - vlow) / 2
 
 * static currents in every band: none, UP held, DN held
-foreach code 0 1 2 3 4 5 6 7
-  let bit0 = $code - 2 * floor($code / 2)
-  let bit1 = floor($code / 2) - 2 * floor($code / 4)
-  let bit2 = floor($code / 4)
-  alter Vb0 dc = supply * bit0
-  alter Vb1 dc = supply * bit1
-  alter Vb2 dc = supply * bit2
-  alter Vup dc = 0
+if sweeps > 0
+  foreach code 0 1 2 3 4 5 6 7
+    let bit0 = $code - 2 * floor($code / 2)
+    let bit1 = floor($code / 2) - 2 * floor($code / 4)
+    let bit2 = floor($code / 4)
+    alter Vb0 dc = supply * bit0
+    alter Vb1 dc = supply * bit1
+    alter Vb2 dc = supply * bit2
+    alter Vup dc = 0
+    alter Vdn dc = 0
+    dc Vvc 0 $&supply $&step
+    let idle = i(vvc)
+    set idle_plot = $curplot
+    alter Vup dc = $&supply
+    dc Vvc 0 $&supply $&step
+    let raised = i(vvc)
+    let replica_up = (v(xcp.vrep) - v(vc)) * 1e3
+    set up_plot = $curplot
+    alter Vup dc = 0
+    alter Vdn dc = $&supply
+    dc Vvc 0 $&supply $&step
+    let lowered = i(vvc)
+    let replica_dn = (v(xcp.vrep) - v(vc)) * 1e3
+    let up_ua = ({$up_plot}.raised - {$idle_plot}.idle) * 1e6
+    let dn_ua = ({$idle_plot}.idle - lowered) * 1e6
+    let rep_up = {$up_plot}.replica_up
+    let count = length(lowered)
+    let k = 0
+    while k < count
+      let level = v(vc)[k]
+      let up_k = up_ua[k]
+      let dn_k = dn_ua[k]
+      let rep_up_k = rep_up[k]
+      let rep_dn_k = replica_dn[k]
+      echo pump band=$code vc=$&level up_ua=$&up_k dn_ua=$&dn_k vrep_up_mv=$&rep_up_k vrep_dn_mv=$&rep_dn_k
+      let k = k + 1
+    end
+  end
   alter Vdn dc = 0
-  dc Vvc 0 $&supply $&step
+end
+
+* UP, DN and their mismatch at both window ends and V_mid, in the chosen band
+if checks > 0
+  alter Vb0 dc = supply * code0
+  alter Vb1 dc = supply * code1
+  alter Vb2 dc = supply * code2
+  dc Vvc $&vlow $&vhigh $&span
   let idle = i(vvc)
   set idle_plot = $curplot
   alter Vup dc = $&supply
-  dc Vvc 0 $&supply $&step
+  dc Vvc $&vlow $&vhigh $&span
   let raised = i(vvc)
   let replica_up = (v(xcp.vrep) - v(vc)) * 1e3
   set up_plot = $curplot
   alter Vup dc = 0
   alter Vdn dc = $&supply
-  dc Vvc 0 $&supply $&step
-  let lowered = i(vvc)
-  let replica_dn = (v(xcp.vrep) - v(vc)) * 1e3
+  dc Vvc $&vlow $&vhigh $&span
   let up_ua = ({$up_plot}.raised - {$idle_plot}.idle) * 1e6
-  let dn_ua = ({$idle_plot}.idle - lowered) * 1e6
+  let dn_ua = ({$idle_plot}.idle - i(vvc)) * 1e6
   let rep_up = {$up_plot}.replica_up
-  let count = length(lowered)
+  let rep_dn = (v(xcp.vrep) - v(vc)) * 1e3
   let k = 0
-  while k < count
+  while k < length(up_ua)
     let level = v(vc)[k]
     let up_k = up_ua[k]
     let dn_k = dn_ua[k]
     let rep_up_k = rep_up[k]
-    let rep_dn_k = replica_dn[k]
-    echo pump band=$code vc=$&level up_ua=$&up_k dn_ua=$&dn_k vrep_up_mv=$&rep_up_k vrep_dn_mv=$&rep_dn_k
+    let rep_dn_k = rep_dn[k]
+    let mismatch = 200 * (up_k - dn_k) / (up_k + dn_k)
+    echo window band=$&band vc=$&level up_ua=$&up_k dn_ua=$&dn_k mismatch_pct=$&mismatch vrep_up_mv=$&rep_up_k vrep_dn_mv=$&rep_dn_k
     let k = k + 1
   end
-end
-alter Vdn dc = 0
+  alter Vdn dc = 0
 
-* UP, DN and their mismatch at both window ends and V_mid, in the chosen band
-alter Vb0 dc = supply * code0
-alter Vb1 dc = supply * code1
-alter Vb2 dc = supply * code2
-dc Vvc $&vlow $&vhigh $&span
-let idle = i(vvc)
-set idle_plot = $curplot
-alter Vup dc = $&supply
-dc Vvc $&vlow $&vhigh $&span
-let raised = i(vvc)
-let replica_up = (v(xcp.vrep) - v(vc)) * 1e3
-set up_plot = $curplot
-alter Vup dc = 0
-alter Vdn dc = $&supply
-dc Vvc $&vlow $&vhigh $&span
-let up_ua = ({$up_plot}.raised - {$idle_plot}.idle) * 1e6
-let dn_ua = ({$idle_plot}.idle - i(vvc)) * 1e6
-let rep_up = {$up_plot}.replica_up
-let rep_dn = (v(xcp.vrep) - v(vc)) * 1e3
-let k = 0
-while k < length(up_ua)
-  let level = v(vc)[k]
-  let up_k = up_ua[k]
-  let dn_k = dn_ua[k]
-  let rep_up_k = rep_up[k]
-  let rep_dn_k = rep_dn[k]
-  let mismatch = 200 * (up_k - dn_k) / (up_k + dn_k)
-  echo window band=$&band vc=$&level up_ua=$&up_k dn_ua=$&dn_k mismatch_pct=$&mismatch vrep_up_mv=$&rep_up_k vrep_dn_mv=$&rep_dn_k
-  let k = k + 1
+  * leakage into vc with the pump disabled and both inputs held high, in the chosen band
+  alter Vup dc = $&supply
+  alter Vdn dc = $&supply
+  alter Vpump_en dc = 0
+  dc Vvc $&vlow $&vhigh $&span
+  let leak_na = i(vvc) * 1e9
+  let k = 0
+  while k < length(leak_na)
+    let level = v(vc)[k]
+    let leak_k = leak_na[k]
+    echo leak band=$&band vc=$&level leak_na=$&leak_k
+    let k = k + 1
+  end
+  alter Vpump_en dc = $&supply
+  alter Vup dc = 0
+  alter Vdn dc = 0
 end
-alter Vdn dc = 0
-
-* leakage into vc with the pump disabled and both inputs held high, in the chosen band
-alter Vup dc = $&supply
-alter Vdn dc = $&supply
-alter Vpump_en dc = 0
-dc Vvc $&vlow $&vhigh $&span
-let leak_na = i(vvc) * 1e9
-let k = 0
-while k < length(leak_na)
-  let level = v(vc)[k]
-  let leak_k = leak_na[k]
-  echo leak band=$&band vc=$&level leak_na=$&leak_k
-  let k = k + 1
-end
-alter Vpump_en dc = $&supply
-alter Vup dc = 0
-alter Vdn dc = 0
 
 * V_C to pbias response in every band at V_mid, for the converter's pole with all its loads
 if response > 0
@@ -239,16 +246,18 @@ if lag > 0
   set wr_singlescale
   set wr_vecnames
   foreach code 0 7
-    let bit0 = $code - 2 * floor($code / 2)
-    let bit1 = floor($code / 2) - 2 * floor($code / 4)
-    let bit2 = floor($code / 4)
-    alter Vb0 dc = supply * bit0
-    alter Vb1 dc = supply * bit1
-    alter Vb2 dc = supply * bit2
-    alter @vstep[pulse] = [ 0 $&lag_step $&lag_at 10p 10p 1 2 ]
-    tran 2p $&lag_stop 0 $&lag_max
-    wrdata lag_band{$code}.txt v(ph0)
-    echo lag band=$code vc=$&vmiddle step_v=$&lag_step
+    if (lag_band < 0) | (lag_band = $code)
+      let bit0 = $code - 2 * floor($code / 2)
+      let bit1 = floor($code / 2) - 2 * floor($code / 4)
+      let bit2 = floor($code / 4)
+      alter Vb0 dc = supply * bit0
+      alter Vb1 dc = supply * bit1
+      alter Vb2 dc = supply * bit2
+      alter @vstep[pulse] = [ 0 $&lag_step $&lag_at 10p 10p 1 2 ]
+      tran 2p $&lag_stop 0 $&lag_max
+      wrdata lag_band{$code}.txt v(ph0)
+      echo lag band=$code vc=$&vmiddle step_v=$&lag_step
+    end
   end
   alter @vstep[pulse] = [ 0 0 1 10p 10p 1 2 ]
   alter Vb0 dc = supply * code0

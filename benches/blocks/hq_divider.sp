@@ -1,8 +1,8 @@
-* hq_divider bench: prescaler and counter on a buffered clock, every N
+* hq_divider bench: prescaler and counter on a buffered clock, N from n_low to n_high
 .include corner.spice
 .include cells.spice
 
-.param frequency=1e9 settle=6 periods=4
+.param frequency=1e9 settle=6 periods=4 n_low=8 n_high=12
 .include params.spice
 
 * figures of the control section
@@ -10,6 +10,8 @@
 .csparam period={1/frequency}
 .csparam settle={settle}
 .csparam periods={periods}
+.csparam n_low={n_low}
+.csparam n_high={n_high}
 .csparam stop={(settle+periods+1.5)*12/frequency}
 .csparam step={1/(frequency*60)}
 
@@ -36,8 +38,8 @@ Cw_fb fb 0 10f
 
 .control
 set num_threads=1
-let n = 8
-while n <= 12
+let n = n_low
+while n <= n_high
 
   * the inverters give s = N - 8 from the complement of each bit
   let s = n - 8
