@@ -1,8 +1,16 @@
 """Known-answer tests of the figures the fit takes from the block decks"""
 
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from hq import fit
 from hq.fit import (FitError, filter_figures, frequency_lag, frequency_table, grid, pump_tables, reset_pulse, ring_points,
                     ring_pole)
 from hq.measure import MeasureError
@@ -177,3 +185,148 @@ def test_ring_pole_fails_on_a_missing_run(tmp_path):
     write_lag_run(tmp_path / "lag_band0.txt", 1e-9)
     with pytest.raises(MeasureError):
         ring_pole(tmp_path, VDD)
+
+
+# runs of the fit and the gate that holds them
+
+class Corner:
+    name = "tt"
+    vdd = VDD
+    temp = 27
+    netlist = None
+
+
+def test_block_runs_split_the_pump_deck_and_leave_out_its_checks(monkeypatch, tmp_path):
+    asked = {}
+
+    def run_block(deck, folder, corner, parameters):
+        asked[Path(folder).name] = (deck, parameters)
+        return "", 0.0
+
+    monkeypatch.setattr(fit.spice, "run_block", run_block)
+    jobs = fit.block_jobs(Corner, tmp_path, log=print)
+    assert list(jobs)[:2] == ["hq_cp_lag0", "hq_cp_lag7"]
+    for job in jobs.values():
+        job()
+    assert sorted(asked) == ["hq_cp", "hq_cp_lag0", "hq_cp_lag7", "hq_lf", "hq_pfd"]
+    for band in (0, 7):
+        deck, parameters = asked[f"hq_cp_lag{band}"]
+        assert deck == "hq_cp" and parameters["lag_band"] == band and parameters["lag"] == 1
+        assert parameters["sweeps"] == 0 and parameters["checks"] == 0 and parameters["pulses"] == 0
+    deck, parameters = asked["hq_cp"]
+    assert parameters["sweeps"] == 1 and parameters["lag"] == 0 and parameters["checks"] == 0
+
+
+def test_ring_rows_must_answer_their_own_points():
+    points = [(3, 0.35), (3, 0.85)]
+    assert fit.checked_rows([(3, 0.35, 1e8), (3, 0.85, 2e8)], points) == [(3, 0.35, 1e8), (3, 0.85, 2e8)]
+    for rows in ([(3, 0.35, 1e8)], [(3, 0.85, 2e8), (3, 0.35, 1e8)], [(4, 0.35, 1e8), (3, 0.85, 2e8)]):
+        with pytest.raises(FitError):
+            fit.checked_rows(rows, points)
+
+
+def test_band_row_is_the_row_of_the_whole_table():
+    vc = grid(VDD)
+    table = frequency_table(ring_rows(), ring_points(VDD), vc)
+    assert fit.band_row(ring_rows(), 5, ring_points(VDD), vc) == table[5]
+
+
+def test_middle_and_end_points_make_up_the_ring_runs():
+    low, middle, high = ring_points(VDD)
+    points = fit.middle_points(VDD) + fit.end_points(VDD)
+    assert sorted(points) == sorted((band, level) for band in range(BANDS) for level in (low, middle, high))
+    assert fit.end_points(VDD, [6]) == [(6, low), (6, high)]
+
+
+def test_gate_holds_runs_to_its_slots_and_takes_the_lowest_rank_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit.RunGate, "HOLD", 0.05)
+    gate = fit.RunGate(2)
+    lock = threading.Lock()
+    state = {"running": 0, "most": 0, "order": []}
+    release = threading.Event()
+
+    def plain(deck, folder):
+        with lock:
+            state["running"] += 1
+            state["most"] = max(state["most"], state["running"])
+            state["order"].append(deck)
+        release.wait(5)
+        time.sleep(0.01)
+        with lock:
+            state["running"] -= 1
+        return deck, 0.0
+
+    gate.plain = plain
+    for name, rank in (("first", 0), ("late", 5), ("early", 1)):
+        gate.claim(tmp_path / name, name, rank)
+
+    # two runs hold the slots, then a late and an early run queue behind them
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        held = [pool.submit(gate.run, f"first{index}", tmp_path / "first" / str(index)) for index in range(2)]
+        time.sleep(0.1)
+        late = pool.submit(gate.run, "late", tmp_path / "late" / "run")
+        time.sleep(0.1)
+        early = pool.submit(gate.run, "early", tmp_path / "early" / "run")
+        time.sleep(0.1)
+        release.set()
+        for job in held + [late, early]:
+            job.result()
+    assert state["most"] == 2
+    assert state["order"][2:] == ["early", "late"]
+    assert gate.runs == {"first": 2, "late": 1, "early": 1}
+
+
+def test_gate_books_each_run_its_own_cpu(tmp_path):
+    gate = fit.RunGate(2)
+
+    def plain(deck, folder):
+        subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {deck}\n"
+                        "while time.process_time() < end: pass"], check=True)
+        return "", 0.0
+
+    gate.plain = plain
+    gate.claim(tmp_path / "short", "short", 0)
+    gate.claim(tmp_path / "long", "long", 0)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(gate.run, 0.2, tmp_path / "short"), pool.submit(gate.run, 0.8, tmp_path / "long")]
+        booked = [job.result()[1] for job in jobs]
+    assert booked[0] == pytest.approx(0.2, abs=0.15)
+    assert booked[1] == pytest.approx(0.8, abs=0.15)
+    assert gate.cpu["short"] + gate.cpu["long"] == pytest.approx(sum(booked))
+
+
+def test_ring_pole_reads_each_band_from_its_own_run(tmp_path):
+    folders = {band: tmp_path / f"hq_cp_lag{band}" for band in (0, 7)}
+    for (band, folder), lag in zip(folders.items(), (1e-9, 2e-9)):
+        folder.mkdir()
+        write_lag_run(folder / f"lag_band{band}.txt", lag)
+    pole, poles = ring_pole(folders, VDD)
+    assert pole == pytest.approx(1 / (2 * np.pi * 2e-9), rel=0.03)
+
+
+def test_gate_holds_a_left_slot_for_the_chain_that_left_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit.RunGate, "HOLD", 0.5)
+    gate = fit.RunGate(1)
+    order = []
+
+    def plain(deck, folder):
+        order.append(deck)
+        time.sleep(0.05)
+        return deck, 0.0
+
+    gate.plain = plain
+    gate.claim(tmp_path / "chain", "chain", 0)
+    gate.claim(tmp_path / "rest", "rest", 2)
+
+    # the chain's second run comes a little after its first ends, behind a waiting run of a higher rank
+    def chain():
+        gate.run("chain first", tmp_path / "chain")
+        time.sleep(0.2)
+        gate.run("chain second", tmp_path / "chain")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(chain)
+        time.sleep(0.02)
+        rest = pool.submit(gate.run, "rest", tmp_path / "rest")
+        first.result(), rest.result()
+    assert order == ["chain first", "chain second", "rest"]
