@@ -6,26 +6,33 @@ import multiprocessing
 import os
 import resource
 import sys
+import threading
 import time
 import traceback
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import Future, ProcessPoolExecutor, ThreadPoolExecutor
 from datetime import datetime
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import loop, measure, spice  # noqa: E402
+from hq import fit, loop, measure, spice  # noqa: E402
 
 STOP = 1.5e-6
 PILOT = 100e-9
 SPUR_CYCLES = 10
 POWER_DIVIDE = 12
-FAILURES = (spice.SimulationError, measure.MeasureError)
+# ngspice runs at once in the two-run form, whatever part they belong to
+SLOTS = 2
+FAILURES = (spice.SimulationError, measure.MeasureError, fit.FitError)
+
+
+PRINTING = threading.Lock()
 
 
 def logger(tag):
     def log(text):
-        print(f"[{tag}] {text}", flush=True)
+        with PRINTING:
+            print(f"[{tag}] {text}", flush=True)
 
     return log
 
@@ -41,10 +48,10 @@ def begin():
     return spent((0.0, 0.0))
 
 
-def tuned_preset(corner, folder, divide, log):
+def tuned_preset(corner, folder, divide, log, table=None):
     target = divide / loop.REFERENCE_PERIOD
     log(f"measuring the converter and ring for {target / 1e6:.0f} MHz")
-    preset = loop.tune(corner, folder, target, log)
+    preset = loop.tune(corner, folder, target, log, table)
     log(f"preset: band {preset.band}, V_C {preset.vc:.6f} V, {preset.frequency / 1e6:.2f} MHz")
     return preset
 
@@ -61,21 +68,23 @@ def loop_part(corner, includes, folder, divide, stop, max_step, delay, preset=No
     return {"run": run, "cpu": cpu, "wall": wall}
 
 
+def power_run(corner, includes, folder, log, table=None):
+    preset = tuned_preset(corner, folder, POWER_DIVIDE, log, table)
+
+    # start in lock, the buffered reference rising with the first fb edge and the pump already on; one
+    # first-edge run serves, because the power figure does not see a few ps of phase at the start
+    start = loop.lock_start(corner, includes, folder, preset, POWER_DIVIDE, log, scaled=True)
+    return loop.lock_run(corner, includes, folder, start, POWER_DIVIDE, 0.0, "power", waves=loop.POWER_WAVES, log=log)
+
+
 def power_part(corner, includes, folder):
     started = begin()
-    log = logger("power")
-    preset = tuned_preset(corner, folder, POWER_DIVIDE, log)
-
-    # start in lock, the buffered reference rising with the first fb edge and the pump already on
-    start = loop.lock_start(corner, includes, folder, preset, POWER_DIVIDE, log)
-    run = loop.lock_run(corner, includes, folder, start, POWER_DIVIDE, 0.0, "power", waves=loop.POWER_WAVES, log=log)
+    run = power_run(corner, includes, folder, logger("power"))
     cpu, wall = spent(started)
     return {"run": run, "cpu": cpu, "wall": wall}
 
 
 def fit_part(corner, folder):
-    from hq import fit
-
     started = begin()
     parameters = fit.fit(corner, folder, log=logger("fit"))
     parameters.save(Path(folder) / "parameters.json")
@@ -175,23 +184,29 @@ def report_loop(name, result, corner, parameters, plot, label=None):
         print(f"{name}: plot written to {plot}")
 
 
-def preset_part(corner, folder, divide):
-    started = begin()
+def preset_part(corner, folder, divide, table):
+    """Every band at V_mid, handed on as soon as it is counted, then V_C for divide times the reference."""
     log = logger("preset")
-    preset = tuned_preset(corner, folder, divide, log)
-    cpu, wall = spent(started)
-    return {"preset": preset, "cpu": cpu, "wall": wall}
+    try:
+        rows = loop.middle_table(corner, folder / "tune_bands", log)
+    except BaseException as error:
+        table.set_exception(error)
+        raise
+    table.set_result(rows)
+    return {"preset": tuned_preset(corner, folder, divide, log, rows)}
 
 
 def divider_part(corner, folder, divide):
-    started = begin()
-    delay = loop.divider_timing(corner, folder, divide, divide / loop.REFERENCE_PERIOD, logger("divider"))
-    cpu, wall = spent(started)
-    return {"delay": delay, "cpu": cpu, "wall": wall}
+    return {"delay": loop.divider_timing(corner, folder, divide, divide / loop.REFERENCE_PERIOD, logger("divider"))}
+
+
+def fit_runs(corner, folder, table):
+    parameters = fit.fit(corner, folder, log=logger("fit"), middle=table)
+    parameters.save(Path(folder) / "parameters.json")
+    return {"parameters": parameters}
 
 
 def settling_part(corner, folder, preset, divider_delay, divide, stop, max_step):
-    started = begin()
     log = logger("settling")
 
     # fit the ring to the tuning points through their pbias
@@ -215,12 +230,10 @@ def settling_part(corner, folder, preset, divider_delay, divide, stop, max_step)
         f"{preset.frequency / 1e6:.3f} MHz in tuning ({error:+.4f} %)")
     if abs(error) > loop.RING_AGREEMENT:
         raise measure.MeasureError(f"the behavioural ring runs {error:+.3f} % off the tuned frequency at the preset")
-    cpu, wall = spent(started)
-    return {"run": run, "ring": ring, "cpu": cpu, "wall": wall}
+    return {"run": run, "ring": ring}
 
 
 def transistor_part(corner, includes, folder, preset, divide):
-    started = begin()
     log = logger("transistor")
     start = loop.lock_start(corner, includes, folder, preset, divide, log)
 
@@ -230,8 +243,50 @@ def transistor_part(corner, includes, folder, preset, divide):
         jobs = [pool.submit(loop.lock_run, corner, includes, folder / name, start, divide, delay, name, log=log)
                 for name, delay in offsets.items()]
         runs = [job.result() for job in jobs]
-    cpu, wall = spent(started)
-    return {"runs": runs, "start": start, "cpu": cpu, "wall": wall}
+    return {"runs": runs, "start": start}
+
+
+class Parts:
+    """The bench's parts, each in a thread of its own; their ngspice runs share the gate's slots by rank."""
+
+    def __init__(self, gate):
+        self.gate = gate
+        self.pool = ThreadPoolExecutor(max_workers=8)
+        self.futures, self.walls, self.results, self.failed = {}, {}, {}, []
+
+    def start(self, name, folder, rank, function, *arguments, after=None):
+        """Run function(*arguments) as the part name, timed from the moment the future `after` is done."""
+        self.gate.claim(folder, name, rank)
+
+        def timed():
+            if after is not None:
+                after.exception()
+            started = time.time()
+            try:
+                return function(*arguments)
+            finally:
+                self.walls[name] = time.time() - started
+
+        self.futures[name] = self.pool.submit(timed)
+
+    def collect(self, name):
+        """True once the part has ended with a result; a failure is reported and listed."""
+        if name in self.results:
+            return True
+        try:
+            self.results[name] = self.futures.pop(name).result()
+            return True
+        except Exception as error:
+            self.failed.append(name)
+            print(f"{name} failed: {error}", file=sys.stderr)
+            if not isinstance(error, FAILURES):
+                traceback.print_exception(error, file=sys.stderr)
+            return False
+
+    def finish(self):
+        for name in list(self.futures):
+            self.collect(name)
+        self.pool.shutdown()
 
 
 def report_settling(result, corner, parameters, source):
@@ -283,57 +338,45 @@ def report_transistor(result, corner, source, settling=None):
     print(f"correction_sign = {sign}")
 
 
-def two_run_bench(arguments, corner, folder, includes, jobs):
+def two_run_bench(arguments, corner, folder, includes, slots):
     """Settling run and short transistor runs in lock; returns the names of the parts that failed."""
     divide = loop.N_DIVIDE
-    context = multiprocessing.get_context("fork")
-    results, failed = {}, []
+    gate = fit.RunGate(slots).install()
+    parts = Parts(gate)
+    table = Future()
 
-    def collect(name, future):
-        try:
-            results[name] = future.result()
-            return True
-        except Exception as error:
-            failed.append(name)
-            print(f"{name} failed: {error}", file=sys.stderr)
-            if not isinstance(error, FAILURES):
-                traceback.print_exception(error, file=sys.stderr)
-            return False
+    # every band at V_mid first, which the preset, the power part and the fit share
+    parts.start("preset", folder / "preset", 0, preset_part, corner, folder / "preset", divide, table)
+    parts.start("divider", folder / "divider", 1, divider_part, corner, folder / "divider", divide)
+    if corner.name == "tt" and not arguments.no_power:
+        parts.start("power", folder / "power", 2, power_run_part, corner, includes, folder / "power", table, after=table)
+    if not arguments.no_model:
+        parts.start("fit", folder / "fit", 3, fit_runs, corner, folder / "fit", table)
 
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
-        parts = {"preset": pool.submit(preset_part, corner, folder / "preset", divide),
-                 "divider": pool.submit(divider_part, corner, folder / "divider", divide)}
-        if not arguments.no_model:
-            parts["fit"] = pool.submit(fit_part, corner, folder / "fit")
-        if corner.name == "tt" and not arguments.no_power:
-            parts["power"] = pool.submit(power_part, corner, includes, folder / "power")
-
-        # both runs start from the same preset
-        if collect("preset", parts.pop("preset")):
-            preset = results["preset"]["preset"]
-            parts["transistor"] = pool.submit(transistor_part, corner, includes, folder / "transistor", preset, divide)
-            if collect("divider", parts.pop("divider")):
-                parts["settling"] = pool.submit(settling_part, corner, folder / "settle", preset,
-                                                results["divider"]["delay"], divide, arguments.stop, arguments.max_step)
-        for name, future in parts.items():
-            collect(name, future)
+    # both runs start from the same preset
+    if parts.collect("preset"):
+        preset = parts.results["preset"]["preset"]
+        parts.start("transistor", folder / "transistor", 1, transistor_part, corner, includes, folder / "transistor",
+                    preset, divide)
+        if parts.collect("divider"):
+            parts.start("settling", folder / "settle", 2, settling_part, corner, folder / "settle", preset,
+                        parts.results["divider"]["delay"], divide, arguments.stop, arguments.max_step)
+    parts.finish()
+    results, failed = parts.results, parts.failed
 
     # times of every part
-    for name, result in results.items():
-        print(f"{name} part: {result['cpu']:.0f} s CPU and {result['wall']:.0f} s wall")
-        print(f"{name}_cpu_s = {result['cpu']:.0f}")
+    for name in results:
+        print(f"{name} part: {gate.cpu[name]:.0f} s CPU in {gate.runs[name]} ngspice runs and {parts.walls[name]:.0f} s wall")
+        print(f"{name}_cpu_s = {gate.cpu[name]:.0f}")
+    print(f"ngspice: {sum(gate.runs.values())} runs, at most {gate.most} at once, {sum(gate.cpu.values()):.0f} s CPU in all")
     runs = [("settling", results["settling"]["run"])] if "settling" in results else []
     if "power" in results:
         runs.append(("power", results["power"]["run"]))
     for name, run in runs:
         print(f"{name} part: {run.waveform.stem} run {run.cpu:.0f} s CPU, {run.points} time points")
-
-    # Both ten-period runs are children of one process, so the CPU time of the run that ends last
-    # holds the other run's as well.
     pair = results.get("transistor", {}).get("runs", [])
     if pair:
-        first, last = sorted(run.cpu for run in pair)
-        print(f"transistor part: ten-period runs {last:.0f} s CPU together, {first:.0f} s for the first to end, "
+        print(f"transistor part: ten-period runs {' and '.join(f'{run.cpu:.0f}' for run in pair)} s CPU, "
               f"{' and '.join(str(run.points) for run in pair)} time points")
 
     # figures of each run
@@ -362,6 +405,10 @@ def two_run_bench(arguments, corner, folder, includes, jobs):
             failed.append("power figures")
             print(f"power figures failed: {error}", file=sys.stderr)
     return failed
+
+
+def power_run_part(corner, includes, folder, table):
+    return {"run": power_run(corner, includes, folder, logger("power"), table.result())}
 
 
 def report_power(result, corner):
@@ -439,7 +486,8 @@ def main():
     parser.add_argument("--max-step", type=float, default=loop.MAX_STEP, help="largest time step of the loop runs")
     parser.add_argument("--no-power", action="store_true", help="leave out the power run at N = 12")
     parser.add_argument("--no-model", action="store_true", help="leave out the fit and the model comparison")
-    parser.add_argument("--jobs", type=int, help="parts run at once (default: every part)")
+    parser.add_argument("--jobs", type=int, help=f"ngspice runs at once (default {SLOTS}), or with --full parts run at once "
+                                                 "(default every part)")
     parser.add_argument("--preset", help="band and V_C to start the whole run from, as 3,0.6025, in place of tuning")
     parser.add_argument("--in-lock", action="store_true", help="start the whole run with the reference on the first fb edge")
     parser.add_argument("--full", action="store_true", help="run the whole core from the phase step in place of the two runs")
@@ -472,7 +520,7 @@ def main():
     if arguments.full:
         failed = full_bench(arguments, corner, folder, includes, label, divides, delay, preset)
     else:
-        failed = two_run_bench(arguments, corner, folder, includes, arguments.jobs or 6)
+        failed = two_run_bench(arguments, corner, folder, includes, arguments.jobs or SLOTS)
 
     cpu, wall = spent(started)
     print(f"bench: {cpu:.0f} s CPU in all, {wall:.0f} s wall")

@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -89,15 +90,35 @@ def pump_enable(vdd, pump_on):
     return [source, "Rpump_en pump_en_src pump_en 1k"]
 
 
-def tune(corner, folder, target=TARGET, log=print):
-    """Band whose frequency at V_mid is nearest the target, then V_C for the target."""
+def middle_table(corner, folder, log=print):
+    """Every band's frequency at V_mid, as the band search counts it, in two runs side by side."""
+    from hq.tuning import measure_frequencies
+
+    vmid = corner.vdd / 2
+    points = [(band, vmid) for band in range(8)]
+    halves = [points[:4], points[4:]]
+    with ThreadPoolExecutor(max_workers=len(halves)) as pool:
+        jobs = [pool.submit(measure_frequencies, corner, Path(folder) / f"half{index}", half, log, 1)
+                for index, half in enumerate(halves)]
+        return [row for job in jobs for row in job.result()]
+
+
+def tune(corner, folder, target=TARGET, log=print, table=None):
+    """Band whose frequency at V_mid is nearest the target, then V_C for the target.
+
+    table holds every band at V_mid when it has been counted already; otherwise it is counted here.
+    """
     from hq.tuning import measure_frequencies
 
     vmid = corner.vdd / 2
     folder = Path(folder)
 
     # count every band at V_mid, as the band search does
-    table = measure_frequencies(corner, folder / "tune_bands", [(band, vmid) for band in range(8)], log)
+    if table is None:
+        table = middle_table(corner, folder / "tune_bands", log)
+    if sorted(band for band, _, _ in table) != list(range(8)) or any(not math.isclose(vc, vmid, abs_tol=1e-9) for _, vc, _ in table):
+        raise measure.MeasureError(f"the band table holds {[(band, vc) for band, vc, _ in table]}, not every band at V_mid")
+    table = list(table)
     chosen, _, frequency = min(table, key=lambda row: abs(row[2] - target))
     log(f"band {chosen} chosen, {frequency / 1e6:.1f} MHz at V_mid")
 
@@ -390,7 +411,8 @@ def fit_ring(rows, biases, vdd, drive=None):
 
 def divider_timing(corner, folder, divide, frequency, log=print):
     """Ratio check and fb delay of the divider's own deck at one N and clock frequency."""
-    text, cpu = spice.run_block("hq_divider", folder, corner, {"frequency": frequency, "settle": 2, "periods": 1})
+    parameters = {"frequency": frequency, "settle": 2, "periods": 1, "n_low": divide, "n_high": divide}
+    text, cpu = spice.run_block("hq_divider", folder, corner, parameters)
     rows = [row for row in spice.values(text, "divide") if round(row.get("n", -1)) == divide]
     if len(rows) != 1:
         raise measure.MeasureError(f"divider deck gave {len(rows)} lines for N = {divide}")
@@ -491,19 +513,28 @@ def tuning_gain(preset):
     return gain
 
 
-def lock_start(corner, includes, folder, preset, divide, log=print):
+def lock_start(corner, includes, folder, preset, divide, log=print, scaled=False):
     """Preset with V_C moved so that the core's own ring runs at divide times the reference.
 
     The core's ring runs a few tenths of a percent off the tuning deck's at the same V_C, which a start
     in lock would carry as a phase drift of tens of ps a reference period. V_C is moved by that error
     over the tuning gain, and the first-edge run is made again at the new V_C.
+
+    With scaled, the second run is left out: the first fb edge at the new V_C is the preset's own, moved
+    by the ratio of the two ring frequencies. That puts it within a few ps of the edge that the second
+    run finds, which serves a run that only has to start near lock.
     """
     folder = Path(folder)
     target = divide / REFERENCE_PERIOD
-    _, _, ring = first_feedback_edge(corner, includes, preset, folder / "preset", divide)
+    found, buffer, ring = first_feedback_edge(corner, includes, preset, folder / "preset", divide)
     gain = tuning_gain(preset)
     vc = preset.vc + (target - ring) / gain
     corrected = Preset(preset.band, vc, target, preset.table)
+    if scaled:
+        first, moved = found * ring / target, target
+        log(f"core ring at {ring / 1e6:.3f} MHz from V_C {preset.vc:.5f} V; moved by {(vc - preset.vc) * 1e3:.3f} mV "
+            f"at {gain / 1e9:.3f} MHz/mV, its first fb edge {found * 1e9:.3f} ns is taken to {first * 1e9:.3f} ns")
+        return corrected, first, buffer, ring, moved
     first, buffer, moved = first_feedback_edge(corner, includes, corrected, folder / "corrected", divide)
     log(f"core ring at {ring / 1e6:.3f} MHz from V_C {preset.vc:.5f} V; moved by {(vc - preset.vc) * 1e3:.3f} mV "
         f"at {gain / 1e9:.3f} MHz/mV it runs at {moved / 1e6:.3f} MHz")

@@ -262,3 +262,33 @@ def test_missing_swapped_or_garbled_pbias_fails(monkeypatch):
     fake_operating_points(monkeypatch, "bias band=3 vc=0.6 pbias=0.7o\nbias band=4 vc=0.5 pbias=0.71015\n")
     with pytest.raises(loop.spice.SimulationError):
         loop.converter_bias(Supply, "unused", points, log=print)
+
+
+def test_divider_deck_runs_only_the_bench_n(monkeypatch):
+    asked = []
+    monkeypatch.setattr(loop.spice, "run_block", lambda deck, folder, corner, parameters: (asked.append(parameters), (DIVIDER_LOG, 1.0))[1])
+    loop.divider_timing(None, "unused", 10, 500e6, log=print)
+    assert asked[0]["n_low"] == 10 and asked[0]["n_high"] == 10
+
+
+def test_tuning_from_a_counted_table_runs_only_the_vc_steps(monkeypatch):
+    from hq import tuning
+
+    table = [(band, VDD / 2, 400e6 + 30e6 * band) for band in range(8)]
+    asked = []
+
+    def frequencies(corner, folder, points, log=print, workers=2):
+        asked.extend(points)
+        return [(band, vc, 400e6 + 30e6 * band + 300e6 * (vc - VDD / 2)) for band, vc in points]
+
+    monkeypatch.setattr(tuning, "measure_frequencies", frequencies)
+    preset = loop.tune(Supply, "unused", 500e6, log=print, table=table)
+    assert preset.band == 3 and all(band == 3 for band, _ in asked)
+    assert abs(preset.frequency - 500e6) < 0.002 * 500e6
+    assert preset.table[:8] == table
+
+
+def test_tuning_table_without_every_band_at_vmid_fails():
+    table = [(band, VDD / 2, 400e6 + 30e6 * band) for band in range(7)] + [(7, 0.5, 610e6)]
+    with pytest.raises(MeasureError):
+        loop.tune(Supply, "unused", 500e6, log=print, table=table)
