@@ -4,10 +4,13 @@
 import argparse
 import os
 import sys
+import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from datetime import date
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -18,6 +21,15 @@ from hq import fit, measure, model, noise, spice  # noqa: E402
 DIVIDES = (8, 12)
 COLD_START_DIVIDES = (8, 10, 12)
 PERIOD = 1 / model.REFERENCE_FREQUENCY
+# ngspice runs at once, the fit's and the jitter estimate's together
+SLOTS = 2
+PRINTING = threading.Lock()
+
+
+def say(text, flush=True):
+    """One whole line, so that lines from the fit and the jitter runs do not mix."""
+    with PRINTING:
+        print(text, flush=flush)
 
 
 def loop_rows(parameters, divide, log=print):
@@ -71,9 +83,82 @@ def held_step(parameters, divide, lock_cycles=400, fast_path=True):
     return loop.vc - start
 
 
-def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=print):
-    """Random jitter estimate at 600 MHz from kicks, device noise and the loop; printed only when whole."""
-    result = noise.run(parameters, corner, folder, divide=noise.DIVIDE, log=lambda text: log(text, flush=True), charge=charge)
+def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
+    """The fitted model and, with jitter, the ring's kick and noise runs for the estimate at N = 12.
+
+    Every band at V_mid and the filter deck run first. They give the band that the search picks at
+    N = 12, and with that band's two ends the V_C there, so the long kick run can start while the rest
+    of the fit runs beside it. The band and V_C are checked against the finished fit, and the ring's
+    runs are made again if they differ. A failure of the ring's runs is returned in their place.
+    """
+    folder = Path(folder)
+    jitter_folder = folder.parent / "jitter"
+    say(f"fitting the loop model at {corner.name} in {folder}")
+    levels, vc_grid = fit.ring_points(corner.vdd), fit.grid(corner.vdd)
+    blocks = fit.block_jobs(corner, folder, say)
+    for place, rank in ((folder, 1), (folder / "middle", 0), (folder / "hq_lf", 0), (folder / "band", 0), (jitter_folder, 0)):
+        gate.claim(place, "jitter" if place == jitter_folder else "fit", rank)
+
+    with ThreadPoolExecutor(max_workers=16) as pool:
+        # every band at V_mid and the filter deck
+        ring_jobs = [pool.submit(job) for job in fit.ring_batches(corner, folder / "middle", fit.middle_points(corner.vdd), say)]
+        filter_job = pool.submit(blocks.pop("hq_lf"))
+        ends = fit.end_points(corner.vdd)
+
+        # the ring's runs for the estimate as soon as the band's two ends give the V_C
+        runs = None
+        if jitter:
+            rows = [row for job in ring_jobs for row in job.result()]
+            target = noise.DIVIDE * model.REFERENCE_FREQUENCY
+            band = min(rows, key=lambda row: abs(row[2] - target))[0]
+            band_jobs = [pool.submit(job) for job in fit.ring_batches(corner, folder / "band", fit.end_points(corner.vdd, [band]),
+                                                                      say, size=1)]
+            ring_jobs += band_jobs
+            ends = [point for point in ends if point[0] != band]
+            row = fit.band_row(rows + [row for job in band_jobs for row in job.result()], band, levels, vc_grid)
+            force = fit.filter_figures(filter_job.result()[1])["force_levels"][0]
+            point = model.operating_point(SimpleNamespace(vc=vc_grid, frequency={band: row}, force_levels=[force]),
+                                          band, noise.DIVIDE)
+            guess = float(np.interp(point.vc, vc_grid, row))
+            runs = pool.submit(noise.ring_runs, corner, jitter_folder, band, point.vc, guess, noise.DIVIDE, say, charge)
+
+        # the rest of the fit
+        block_jobs = [pool.submit(job) for job in blocks.values()]
+        ring_jobs += [pool.submit(job) for job in fit.ring_batches(corner, folder / "ring", ends, say)]
+
+        rows = [row for job in ring_jobs for row in job.result()]
+        texts = dict([filter_job.result()] + [job.result() for job in block_jobs])
+        parameters = fit.assemble(corner, folder, rows, texts, say)
+
+        # a failed estimate stops the bench only after the model's own figures
+        if runs is not None:
+            runs = runs.exception() or runs.result()
+
+    # the ring's runs must be those of the finished fit's band and V_C
+    if isinstance(runs, noise.RingRuns):
+        band = model.search_band(parameters, noise.DIVIDE)
+        vc = model.operating_point(parameters, band, noise.DIVIDE).vc
+        if band != runs.band or abs(vc - runs.vc) > 1e-9:
+            say(f"the fit puts N = {noise.DIVIDE} in band {band} at {vc:.6f} V, not band {runs.band} at {runs.vc:.6f} V; "
+                "running the ring again")
+            runs = noise.ring_runs(corner, jitter_folder, band, vc, parameters.ring_frequency(band, vc), noise.DIVIDE,
+                                   say, charge)
+    return parameters, runs
+
+
+def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=print, runs=None):
+    """Random jitter estimate at 600 MHz from kicks, device noise and the loop; printed only when whole.
+
+    runs are the ring's kick and noise runs when the fit has made them already.
+    """
+    if isinstance(runs, Exception):
+        raise runs
+    if runs is None:
+        band = model.search_band(parameters, noise.DIVIDE)
+        vc = model.operating_point(parameters, band, noise.DIVIDE).vc
+        runs = noise.ring_runs(corner, folder, band, vc, parameters.ring_frequency(band, vc), noise.DIVIDE,
+                               lambda text: log(text, flush=True), charge)
+    result = noise.finish(parameters, runs, noise.DIVIDE)
     figures = result.figures
     log(f"  ring at {figures['ring_frequency_mhz']:.2f} MHz, {figures['ring_current_ua']:.1f} uA, "
         f"q_max {figures['q_max_fc']:.2f} fC, loop -3 dB {figures['loop_bandwidth_mhz']:.3f} MHz, "
@@ -195,13 +280,18 @@ def main():
         parser.error("--plot needs the jitter estimate, which runs at tt and not with --no-jitter")
     print(f"model bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}", flush=True)
     started = clock.time()
+    gate = fit.RunGate(SLOTS).install()
+    jitter = corner.name == "tt" and not arguments.no_jitter
+    charge = arguments.kick_charge * 1e-15
 
-    # fit the model to this corner's block decks
+    # fit the model to this corner's block decks, with the jitter estimate's ring runs alongside
+    runs = None
     if arguments.parameters:
         parameters = model.Parameters.load(arguments.parameters)
         print(f"parameters from {arguments.parameters}, not fitted here")
     else:
-        parameters = fit.fit(corner, folder / "fit", log=lambda text: print(text, flush=True))
+        parameters, runs = fitted(corner, folder / "fit", gate, jitter, charge)
+        say(f"fit at {corner.name} took {clock.time() - started:.0f} s")
     parameters.save(folder / "parameters.json")
     print(f"C_main {parameters.c_main * 1e12:.2f} pF, C_ripple {parameters.c_ripple * 1e12:.3f} pF, "
           f"converter pole {parameters.converter_pole / 1e6:.1f} MHz, reset pulse {parameters.reset_pulse * 1e12:.1f} ps")
@@ -228,9 +318,11 @@ def main():
     print(f"model_cpu_s = {clock.time() - started:.0f}", flush=True)
 
     # estimate the jitter, a row at typical only
-    if corner.name == "tt" and not arguments.no_jitter:
+    if jitter:
         print("jitter estimate", flush=True)
-        jitter_rows(parameters, corner, folder / "jitter", plot=arguments.plot, charge=arguments.kick_charge * 1e-15)
+        jitter_rows(parameters, corner, folder / "jitter", plot=arguments.plot, charge=charge, runs=runs)
+    print(f"ngspice: {sum(gate.runs.values())} runs, at most {gate.most} at once, "
+          + ", ".join(f"{name} {cpu:.0f} s" for name, cpu in gate.cpu.items()) + " of CPU", flush=True)
 
     if arguments.no_cold_start:
         return 0

@@ -730,12 +730,31 @@ def gamma_table(sensitivities, ring_current, frequency):
     return q_max, {name: (item.rms() * q_max, item.dc() * q_max) for name, item in sensitivities.items()}
 
 
-def run(parameters, corner, folder, divide=DIVIDE, log=print, charge=CHARGE):
-    """Kick run and noise run at the band and V_C the search picks, and the jitter estimate."""
+@dataclass
+class RingRuns:
+    """What the kick run and the noise runs gave at one band and V_C."""
+
+    band: int
+    vc: float
+    source: str
+    groups: list
+    sensitivities: dict
+    phases: np.ndarray
+    delays: dict
+    ring_current: float
+    period: float
+    q_max: float
+    gammas: dict
+    spectra: dict
+    bias: dict
+    cpu: float
+    started: float
+
+
+def ring_runs(corner, folder, band, vc, guess, divide=DIVIDE, log=print, charge=CHARGE):
+    """Kick run and noise runs at one band and V_C, guess being the ring frequency that the fit gives there."""
     started = clock.time()
     folder = Path(folder)
-    band = model.search_band(parameters, divide)
-    vc = model.operating_point(parameters, band, divide).vc
     netlist, source = ring_netlist(corner)
     devices = ring_devices(netlist)
     groups = group_devices(devices)
@@ -743,7 +762,7 @@ def run(parameters, corner, folder, divide=DIVIDE, log=print, charge=CHARGE):
         f"{len(devices)} ring devices in {len(groups)} groups")
 
     # time the ring in the kick deck, then kick it
-    frequency, frequency_cpu = ring_frequency(corner, folder / "frequency", band, vc, parameters.ring_frequency(band, vc))
+    frequency, frequency_cpu = ring_frequency(corner, folder / "frequency", band, vc, guess)
     log(f"  ring in the kick deck: {frequency / 1e6:.2f} MHz ({frequency_cpu:.0f} s CPU), kicks of {charge * 1e15:.2f} fC")
     trains = Trains(frequency, charge=charge)
     sensitivities, waves, ring_current, rising, isf_cpu = run_isf(corner, folder / "isf", band, vc, trains, log)
@@ -758,16 +777,31 @@ def run(parameters, corner, folder, divide=DIVIDE, log=print, charge=CHARGE):
 
     # run device noise at the bias points
     spectra, bias, noise_cpu = run_noise(corner, folder / "noise", band, vc, vr, [device for device, _ in groups], points, log)
-    result = estimate(parameters, sensitivities, spectra, groups, phases, delays, ring_current, bias,
-                      band, vc, divide)
+    return RingRuns(band, vc, source, groups, sensitivities, phases, delays, ring_current, period, q_max, gammas,
+                    spectra, bias, isf_cpu + noise_cpu, started)
+
+
+def finish(parameters, runs, divide=DIVIDE):
+    """The jitter estimate from the ring's runs and the fitted loop."""
+    result = estimate(parameters, runs.sensitivities, runs.spectra, runs.groups, runs.phases, runs.delays,
+                      runs.ring_current, runs.bias, runs.band, runs.vc, divide)
     result.figures.update({
-        "band": band, "vc": vc, "ring_frequency_mhz": 1e-6 / period, "ring_current_ua": ring_current * 1e6,
-        "q_max_fc": q_max * 1e15, "cpu_s": isf_cpu + noise_cpu, "wall_s": clock.time() - started, "source": source,
+        "band": runs.band, "vc": runs.vc, "ring_frequency_mhz": 1e-6 / runs.period,
+        "ring_current_ua": runs.ring_current * 1e6, "q_max_fc": runs.q_max * 1e15, "cpu_s": runs.cpu,
+        "wall_s": clock.time() - runs.started, "source": runs.source,
     })
-    for name, (rms, dc) in gammas.items():
+    for name, (rms, dc) in runs.gammas.items():
         result.figures[f"gamma_rms_{name}"] = rms
         result.figures[f"gamma_dc_{name}"] = dc
     return result
+
+
+def run(parameters, corner, folder, divide=DIVIDE, log=print, charge=CHARGE):
+    """Kick run and noise run at the band and V_C the search picks, and the jitter estimate."""
+    band = model.search_band(parameters, divide)
+    vc = model.operating_point(parameters, band, divide).vc
+    runs = ring_runs(corner, folder, band, vc, parameters.ring_frequency(band, vc), divide, log, charge)
+    return finish(parameters, runs, divide)
 
 
 def plot(result, path, label):
