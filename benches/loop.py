@@ -346,6 +346,7 @@ def two_run_bench(arguments, corner, folder, includes, slots):
     table = Future()
 
     # every band at V_mid first, which the preset, the power part and the fit share
+    gate.hold(0, slots)
     parts.start("preset", folder / "preset", 0, preset_part, corner, folder / "preset", divide, table)
     parts.start("divider", folder / "divider", 1, divider_part, corner, folder / "divider", divide)
     if corner.name == "tt" and not arguments.no_power:

@@ -101,6 +101,7 @@ def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
 
     with ThreadPoolExecutor(max_workers=16) as pool:
         # every band at V_mid and the filter deck
+        gate.hold(0, SLOTS)
         ring_jobs = [pool.submit(job) for job in fit.ring_batches(corner, folder / "middle", fit.middle_points(corner.vdd), say)]
         filter_job = pool.submit(blocks.pop("hq_lf"))
         ends = fit.end_points(corner.vdd)
@@ -122,9 +123,11 @@ def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
             guess = float(np.interp(point.vc, vc_grid, row))
             runs = pool.submit(noise.ring_runs, corner, jitter_folder, band, point.vc, guess, noise.DIVIDE, say, charge)
 
-        # the rest of the fit
-        block_jobs = [pool.submit(job) for job in blocks.values()]
+        # the rest of the fit, the longest runs first
+        lags = [name for name in blocks if name.startswith("hq_cp_lag")]
+        block_jobs = [pool.submit(blocks.pop(name)) for name in lags]
         ring_jobs += [pool.submit(job) for job in fit.ring_batches(corner, folder / "ring", ends, say)]
+        block_jobs += [pool.submit(job) for job in blocks.values()]
 
         rows = [row for job in ring_jobs for row in job.result()]
         texts = dict([filter_job.result()] + [job.result() for job in block_jobs])

@@ -80,6 +80,12 @@ class RunGate:
     def claim(self, folder, part, rank):
         self.claims[Path(folder).resolve()] = (part, rank)
 
+    def hold(self, rank, count):
+        """Keep up to count free slots for runs of this rank or lower that are about to come."""
+        with self.condition:
+            count = min(count, self.slots - self.running - len(self.holds))
+            self.holds += [(time.monotonic() + self.HOLD, rank)] * max(count, 0)
+
     def owner(self, folder):
         path = Path(folder).resolve()
         for place in (path, *path.parents):

@@ -330,3 +330,22 @@ def test_gate_holds_a_left_slot_for_the_chain_that_left_it(tmp_path, monkeypatch
         rest = pool.submit(gate.run, "rest", tmp_path / "rest")
         first.result(), rest.result()
     assert order == ["chain first", "chain second", "rest"]
+
+
+def test_gate_keeps_held_slots_for_runs_about_to_come(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit.RunGate, "HOLD", 0.5)
+    gate = fit.RunGate(1)
+    order = []
+    gate.plain = lambda deck, folder: (order.append(deck), (deck, 0.0))[1]
+    gate.claim(tmp_path / "first", "first", 0)
+    gate.claim(tmp_path / "rest", "rest", 1)
+    gate.hold(0, 5)
+    assert len(gate.holds) == 1
+
+    # the run of the higher rank arrives first and still waits for the one the slot is held for
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rest = pool.submit(gate.run, "rest", tmp_path / "rest")
+        time.sleep(0.1)
+        first = pool.submit(gate.run, "first", tmp_path / "first")
+        rest.result(), first.result()
+    assert order == ["first", "rest"]
