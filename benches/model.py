@@ -96,13 +96,15 @@ def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
     say(f"fitting the loop model at {corner.name} in {folder}")
     levels, vc_grid = fit.ring_points(corner.vdd), fit.grid(corner.vdd)
     blocks = fit.block_jobs(corner, folder, say)
-    for place, rank in ((folder, 1), (folder / "middle", 0), (folder / "hq_lf", 0), (folder / "band", 0), (jitter_folder, 0)):
-        gate.claim(place, "jitter" if place == jitter_folder else "fit", rank)
+    for place, rank in ((folder, 1), (folder / "middle", 0), (folder / "hq_lf", 0), (folder / "band", 0)):
+        gate.claim(place, "fit", rank)
+    gate.claim(jitter_folder, "jitter", 0)
 
     with ThreadPoolExecutor(max_workers=16) as pool:
         # every band at V_mid and the filter deck
         gate.hold(0, SLOTS)
-        ring_jobs = [pool.submit(job) for job in fit.ring_batches(corner, folder / "middle", fit.middle_points(corner.vdd), say)]
+        middle = fit.ring_batches(corner, folder / "middle", fit.middle_points(corner.vdd), say)
+        ring_jobs = [pool.submit(job) for job in middle]
         filter_job = pool.submit(blocks.pop("hq_lf"))
         ends = fit.end_points(corner.vdd)
 
@@ -112,8 +114,8 @@ def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
             rows = [row for job in ring_jobs for row in job.result()]
             target = noise.DIVIDE * model.REFERENCE_FREQUENCY
             band = min(rows, key=lambda row: abs(row[2] - target))[0]
-            band_jobs = [pool.submit(job) for job in fit.ring_batches(corner, folder / "band", fit.end_points(corner.vdd, [band]),
-                                                                      say, size=1)]
+            ends_of_band = fit.ring_batches(corner, folder / "band", fit.end_points(corner.vdd, [band]), say, size=1)
+            band_jobs = [pool.submit(job) for job in ends_of_band]
             ring_jobs += band_jobs
             ends = [point for point in ends if point[0] != band]
             row = fit.band_row(rows + [row for job in band_jobs for row in job.result()], band, levels, vc_grid)

@@ -116,8 +116,9 @@ def tune(corner, folder, target=TARGET, log=print, table=None):
     # count every band at V_mid, as the band search does
     if table is None:
         table = middle_table(corner, folder / "tune_bands", log)
-    if sorted(band for band, _, _ in table) != list(range(8)) or any(not math.isclose(vc, vmid, abs_tol=1e-9) for _, vc, _ in table):
-        raise measure.MeasureError(f"the band table holds {[(band, vc) for band, vc, _ in table]}, not every band at V_mid")
+    found = [(band, vc) for band, vc, _ in table]
+    if sorted(band for band, _ in found) != list(range(8)) or any(not math.isclose(vc, vmid, abs_tol=1e-9) for _, vc in found):
+        raise measure.MeasureError(f"the band table holds {found}, not every band at V_mid")
     table = list(table)
     chosen, _, frequency = min(table, key=lambda row: abs(row[2] - target))
     log(f"band {chosen} chosen, {frequency / 1e6:.1f} MHz at V_mid")

@@ -266,7 +266,12 @@ def test_missing_swapped_or_garbled_pbias_fails(monkeypatch):
 
 def test_divider_deck_runs_only_the_bench_n(monkeypatch):
     asked = []
-    monkeypatch.setattr(loop.spice, "run_block", lambda deck, folder, corner, parameters: (asked.append(parameters), (DIVIDER_LOG, 1.0))[1])
+
+    def run_block(deck, folder, corner, parameters):
+        asked.append(parameters)
+        return DIVIDER_LOG, 1.0
+
+    monkeypatch.setattr(loop.spice, "run_block", run_block)
     loop.divider_timing(None, "unused", 10, 500e6, log=print)
     assert asked[0]["n_low"] == 10 and asked[0]["n_high"] == 10
 
