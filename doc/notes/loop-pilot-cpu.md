@@ -76,3 +76,50 @@ No part takes more than 850 s of CPU, against the 32 to 36 minutes of the whole 
 A run of `.ci/run` on a clean clone with an empty HOME, on an 8-core machine on 2026-12-21 from 01:25, took 78 minutes. The sign-off of the main configuration took 3511 s for its rows and 928 s for its three faults. The three 1.5 us loop runs (2410 to 2588 s of wall time a corner) set the length of the row part, and the gate bench (about 22 minutes a corner) and the 20 mismatch samples of the quadrature bench ran beside them. The faults run one after another, and the pump fault runs the model bench at three corners, at about five minutes each. That run ended in a failed fault check: with the pump fault the cold start at N = 8 did not lock, and the model bench exited non-zero, so its bandwidth figures were not taken. The bench now reports a cold start that does not lock as a missing lock time and keeps its other figures.
 
 A second run of `.ci/run` on a clean clone with an empty HOME, on the same machine on 2026-12-21 from 07:15, took 95 minutes and passed, with the ring extracted in every bench and the loop bench in its two-run form. The main configuration took 4442 s for its rows and 1247 s for its three faults, and the ring's own configuration under a minute. The loop bench no longer set the length: its three corners finished in 1321 to 1587 s of wall time. The gate bench started only after the other benches had taken the cores, about 40 minutes into the run, and ran its three corners for about 35 minutes on the extracted ring. The pump fault reruns the model bench at three corners, which at tt includes the 7 minutes of the jitter estimate. The run is therefore over the 30 minutes that CI aims at, and the gate bench and the fault runs are where time can be won.
+
+## Two ngspice runs at once
+
+The loop and model benches now hold each job to two ngspice runs at once. Their parts run as threads of the bench's one Python process, and every ngspice run of the job goes through one gate with two slots (`hq.fit.RunGate`). The gate gives a free slot to the waiting run of the lowest rank. A slot that a run leaves is held for 5 s against runs of a higher rank, so that a part's next run follows its last one, and both slots are held at the start for the runs that the bench starts first. Each run is booked the CPU time of the children that ended since the last booking, so each part still prints its own CPU time (`NAME_cpu_s`) although the parts share one process. Each bench prints how many ngspice runs it made and the most that ran at once, and in every run below that was two.
+
+| Bench | Rank 0 | Rank 1 | Rank 2 | Rank 3 |
+|---|---|---|---|---|
+| loop | preset part: every band at V_mid in two runs of four points, then the V_C steps for 500 MHz | divider deck at N = 10, transistor part | power part (tt), settling part | fit |
+| model | every band at V_mid, the filter deck, both span ends of the band that the search picks at N = 12, and at tt the jitter estimate's frequency, kick and noise runs | the rest of the fit | | |
+
+### Work that ran more than once
+
+| Change | Bench | What it saves |
+|---|---|---|
+| Every band at V_mid is counted once, in the preset part, and handed to the power part and to the fit, whose ring table holds the same eight points. | loop | two counts of eight ring points (129 s of CPU for the power part's own count at tt in the run before, and 8 of the fit's 24 points) |
+| The divider deck runs N = 10 alone, the only N that the settling run reads. | loop | 174 s of CPU down to 38 s at tt |
+| The power part starts in lock from one first-edge run in place of two (settings below). | loop | one 70 ns run of the whole core, 111 s at tt |
+| The fit's pump deck leaves out the window and leakage sweeps of one band, which the fit does not read, and runs as three decks (the DC sweeps, the lag run of band 0, the lag run of band 7) that can go side by side. | both | a few seconds of CPU, and one run of 360 to 470 s split in three |
+| The lag runs take a 10 ps step in place of 5 ps (settings below). | both | about 2 x 100 s of CPU a corner |
+| At tt the jitter estimate's runs start as soon as every band at V_mid, the filter deck and the chosen band's span ends are in, and run beside the rest of the fit. | model | no CPU, about 7 minutes of wall at tt |
+
+A ring point gives the same frequency whichever run it shares: the eight V_mid points of the preset part and of the fit agreed to every digit in the runs before the change. The divider deck at N = 10 alone gives the same fb delay as in the run of every N (334.828 ps at tt, by hand on 2026-12-21). The figures of both benches therefore come from the same runs as before, and the only settings that changed are the two below.
+
+Two repeats were checked and kept:
+- The jitter estimate's frequency run. At the band and V_C of N = 12 the fit's table gives 600.00 MHz at tt, but the kick deck runs at 601.59 MHz, because its converters drive one inverter each in place of the gates and the divider. A kick run timed from 600.00 MHz (by hand with `hq.noise.ring_runs` on the sign-off netlist of the tt run, 2026-12-21 16:00) walked its 20 kicks through 1.27 cycles in place of one, moved gamma_rms_output from 0.4476 to 0.4446 and jitter_ps from 14.215 to 14.213. The frequency run costs 44 to 58 s of CPU and stays.
+- The transistor part's two first-edge runs. With the pump off the core's ring still speeds up over the 70 ns (501.25 MHz over 5 to 30 ns and 501.47 MHz over 5 to 70 ns at tt), so a shorter run, or an edge scaled from the preset's run, would move the corrected V_C or the start of the ten-period runs, and lock_error_ps, ratio and spur_dbc with them.
+
+### Settings changed
+
+Lag step. The converter pole of the model comes from the longer of the two lags. The table gives the lag of the ring frequency behind the V_C step at each step. The 5 ps lags come from the model bench runs before the change, the 10 ps lags from the runs after it, and the 20 ps lags from the pump deck by hand, all on 2026-12-21 on the extracted ring.
+
+| Corner | Band 0 lag at 5 / 10 / 20 ps | Band 7 lag at 5 / 10 / 20 ps | Converter pole at 5 ps and at 10 ps |
+|---|---|---|---|
+| tt | 1628.56 / 1628.19 / 1624.46 ps | 1942.34 / 1941.81 / 1942.62 ps | 81.940 and 81.962 MHz |
+| ss_hot | 2377.88 / 2378.90 / 2376.84 ps | 2729.68 / 2730.02 / 2733.11 ps | 58.305 and 58.298 MHz |
+| ff_cold | 1108.51 / 1107.89 / 1105.41 ps | 1432.95 / 1432.74 / 1417.61 ps | 111.068 and 111.085 MHz |
+
+At 10 ps every lag stays within 0.06 % of its 5 ps value, and the lag runs take about half the CPU time. At 20 ps band 7 at ff_cold, which runs near 770 MHz, reads 1.1 % short, so 20 ps was not taken. Every other parameter of the fitted model is unchanged, and every figure of the model bench at the three corners printed the same value before and after, with one exception: jitter_converter_ps at tt moved from 13.2739 to 13.2738 ps through the loop's transfer, while jitter_ps stayed 14.215.
+
+Power start. The power run's first fb edge at the moved V_C is now the preset run's first edge scaled by the ratio of the two ring frequencies, in place of a second first-edge run. At tt the scaled edge is 13.249 ns, and the second run found 13.246 ns in the run before the change. The power run is made at tt only:
+
+| Power run at tt | Before (second first-edge run) | After (scaled edge) |
+|---|---|---|
+| power_mw | 3.095 | 3.095 |
+| current from the core supply | 2.579 mA | 2.579 mA |
+| output over the reference | 12.00196 | 12.00180 |
+| phase error over the ten periods | within 33.9 ps | within 33.6 ps |
