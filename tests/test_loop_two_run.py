@@ -269,3 +269,38 @@ def test_missing_swapped_or_garbled_pbias_fails(monkeypatch, tmp_path):
         fake_converter_deck(monkeypatch, edit)
         with pytest.raises(loop.spice.SimulationError):
             loop.converter_bias(Supply, tmp_path, points, log=print)
+
+
+def test_divider_deck_runs_only_the_bench_n(monkeypatch):
+    asked = []
+
+    def run_block(deck, folder, corner, parameters):
+        asked.append(parameters)
+        return DIVIDER_LOG, 1.0
+
+    monkeypatch.setattr(loop.spice, "run_block", run_block)
+    loop.divider_timing(None, "unused", 10, 500e6, log=print)
+    assert asked[0]["n_low"] == 10 and asked[0]["n_high"] == 10
+
+
+def test_tuning_from_a_counted_table_runs_only_the_vc_steps(monkeypatch):
+    from hq import tuning
+
+    table = [(band, VDD / 2, 400e6 + 30e6 * band) for band in range(8)]
+    asked = []
+
+    def frequencies(corner, folder, points, log=print, workers=2):
+        asked.extend(points)
+        return [(band, vc, 400e6 + 30e6 * band + 300e6 * (vc - VDD / 2)) for band, vc in points]
+
+    monkeypatch.setattr(tuning, "measure_frequencies", frequencies)
+    preset = loop.tune(Supply, "unused", 500e6, log=print, table=table)
+    assert preset.band == 3 and all(band == 3 for band, _ in asked)
+    assert abs(preset.frequency - 500e6) < 0.002 * 500e6
+    assert preset.table[:8] == table
+
+
+def test_tuning_table_without_every_band_at_vmid_fails():
+    table = [(band, VDD / 2, 400e6 + 30e6 * band) for band in range(7)] + [(7, 0.5, 610e6)]
+    with pytest.raises(MeasureError):
+        loop.tune(Supply, "unused", 500e6, log=print, table=table)
