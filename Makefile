@@ -45,12 +45,14 @@ PDK_ROOT ?= /opt/pdk
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hq_cco.py
 
-# every configuration, whole
+# every configuration, whole; five jobs at once, whose simulator runs share the machine's cores by due time
+# (hq/cores.py), so the loop's third corner starts once a model corner is done (doc/notes/loop-pilot-cpu.md)
+SIGNOFF_JOBS ?= 5
 signoff: $(VENV)/ready layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
-	  $(RUN) signoff run $$config || exit 1; \
+	  $(RUN) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # waveform cases of the measurement tests

@@ -4,13 +4,15 @@
 import argparse
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import measure, phase, spice, tuning  # noqa: E402
+from hq import cores, measure, phase, spice, tuning  # noqa: E402
 from quadrature import STEPS, TOLERANCE, run_corner  # noqa: E402
 
 DECK = spice.BLOCKS / "hq_gate.sp"
@@ -34,6 +36,9 @@ REOPEN = 60e-9
 CLOSED_BY = 30e-9
 STOPPED_BY = 120e-9
 
+# runs at once: the three cases and the stopped run
+WORKERS = 4
+
 # the run times its ring over four periods from CHECK_FROM and ends there when it is off target
 CHECK_FROM = 2
 CHECK_PERIODS = 6
@@ -43,20 +48,23 @@ OFFSETS = [0.37, 0.61, 0.13, 0.83, 0.29, 0.71, 0.47, 0.93, 0.19, 0.57]
 
 
 class Cases:
-    """Rules broken and the shortest phase over every case of the bench."""
+    """Rules broken and the shortest phase over every case of the bench, from cases that run side by side."""
 
     def __init__(self):
         self.failures = 0
         self.shortest = np.inf
+        self.lock = threading.Lock()
 
     def check(self, passed, text):
-        print(f"  {'ok  ' if passed else 'FAIL'} {text}")
-        if not passed:
-            self.failures += 1
+        with self.lock:
+            print(f"  {'ok  ' if passed else 'FAIL'} {text}", flush=True)
+            if not passed:
+                self.failures += 1
 
     def phase(self, name, time, values, vdd, period):
         shortest, runts = phase.shortest_phase(time, values, vdd, period)
-        self.shortest = min(self.shortest, shortest)
+        with self.lock:
+            self.shortest = min(self.shortest, shortest)
         self.check(shortest >= 45.0, f"{name}: shortest high or low phase {shortest:.2f} % of the period")
         self.check(runts == 0, f"{name}: {runts} runt pulses or glitches")
 
@@ -112,13 +120,13 @@ def run(corner, folder, band, vc, parameters, target=None, steps_per_period=None
     return waves, rows[0], frequency
 
 
-def tuned_run(corner, folder, target, known, schedule):
-    """Band search, then runs at V_C steps from a first guess until the run's own check is on target.
+def tuned_run(corner, folder, target, search, schedule):
+    """Runs at V_C steps from a first guess, in the band that the search kept, until the run's own check is on target.
 
-    schedule(period) gives the deck parameters of the case; returns waves, figures, band, V_C and
-    the ring frequency of the run that passed.
+    search is the band and its frequency at vdd/2; schedule(period) gives the deck parameters of the case;
+    returns waves, figures, band, V_C and the ring frequency of the run that passed.
     """
-    band, middle = tuning.band_search(corner, folder / "bands", target, known)
+    band, middle = search
     points = [(corner.vdd / 2, middle)]
     vc = tuning.vc_guess(corner, middle, target)
     for step in range(STEPS):
@@ -176,7 +184,7 @@ def bursts(period, count, cursor=None, open_periods=None):
     return times, opens, cursor
 
 
-def switching_case(corner, folder, target, known, cases):
+def switching_case(corner, folder, target, search, cases):
     """gate_en opened and closed while the ring runs at target."""
     def schedule(period):
         times, _, cursor = bursts(period, BURSTS[target])
@@ -185,7 +193,7 @@ def switching_case(corner, folder, target, known, cases):
 
     name = f"{target / 1e6:.0f} MHz"
     print(f"{name}: {BURSTS[target]} openings of gate_en")
-    waves, _, band, vc, frequency = tuned_run(corner, folder, target, known, schedule)
+    waves, _, band, vc, frequency = tuned_run(corner, folder, target, search, schedule)
     _, opens, cursor = bursts(1 / target, BURSTS[target])
     time, values = waves["time"], [waves[pin] for pin in PINS]
     period = ring_period(waves, corner.vdd)
@@ -216,7 +224,7 @@ def turn_off_schedule(period):
     return {"times": times, "opens": opens, "off": off, "on": on, "reopen": reopen, "stop": stop}
 
 
-def turn_off_case(corner, folder, known, cases):
+def turn_off_case(corner, folder, search, cases):
     """At 600 MHz: bursts, the reference stop, then gate_en and bias_en fall together and come back (R5)."""
     def schedule(period):
         found = turn_off_schedule(period)
@@ -235,7 +243,7 @@ def turn_off_case(corner, folder, known, cases):
     print(f"600 MHz: {len(plan['opens'])} openings of gate_en, the last two around a reference stop; gate_en and "
           f"bias_en fall at {off * 1e9:.1f} ns, bias_en rises at {on * 1e9:.1f} ns, gate_en at {reopen * 1e9:.1f} ns, "
           f"{stop * 1e9:.0f} ns")
-    waves, row, band, vc, frequency = tuned_run(corner, folder, target, known, schedule)
+    waves, row, band, vc, frequency = tuned_run(corner, folder, target, search, schedule)
     time, values = waves["time"], [waves[pin] for pin in PINS]
     vdd, period = corner.vdd, ring_period(waves, corner.vdd)
     print(f"  ring at {1 / period / 1e6:.2f} MHz over the run, the period of every phase below")
@@ -288,6 +296,8 @@ def step_comparison(corner, folder, band, vc, steps, start, open_periods):
 
 
 def main():
+    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
+    cores.bench_due("gate")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample when run outside sign-off (0: none)")
@@ -314,14 +324,21 @@ def main():
     print(f"gate bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}")
     cases = Cases()
 
-    # bursts, reference stop and turn-off at 600 MHz, then bursts at 550 and 500 MHz, sharing their band points
+    # the band searches for 600, 550 and 500 MHz one after another, each reusing the band points of the ones before
     known = {}
-    turn_off_case(corner, folder, known, cases)
-    for target in sorted(BURSTS, reverse=True)[1:]:
-        switching_case(corner, folder, target, known, cases)
+    searches = {target: tuning.band_search(corner, folder / "bands", target, known)
+                for target in sorted(BURSTS, reverse=True)}
 
-    # supply current with bias_en low throughout
-    _, row, _ = run(corner, folder / "stopped", 7, corner.vdd / 2, {"stopped": 1})
+    # then side by side, each in its own folder: bursts, reference stop and turn-off at 600 MHz, bursts at 550
+    # and 500 MHz, and the supply current with bias_en low throughout
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        cases_run = [pool.submit(turn_off_case, corner, folder, searches[600e6], cases)]
+        cases_run += [pool.submit(switching_case, corner, folder, target, searches[target], cases)
+                      for target in sorted(BURSTS, reverse=True)[1:]]
+        stopped = pool.submit(run, corner, folder / "stopped", 7, corner.vdd / 2, {"stopped": 1})
+        for item in cases_run:
+            item.result()
+        _, row, _ = stopped.result()
     print(f"stopped ring: phase generator supply {row['stopped_current_ua']:.3f} uA")
 
     print(f"gate_case_failures = {cases.failures}")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import cosim  # noqa: E402
+from hq import cores, cosim  # noqa: E402
 from hq.model import ParameterError, Parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +100,8 @@ def reset_test(runner, folder):
 
 
 def main():
+    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
+    cores.bench_due("logic")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default="build/logic/bench", help="run folder when run outside sign-off")
     parser.add_argument("--parameters", default=str(ROOT / "tests" / "cases"),

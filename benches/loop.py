@@ -15,14 +15,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import fit, loop, measure, spice  # noqa: E402
+from hq import cores, fit, loop, measure, spice  # noqa: E402
 
 STOP = 1.5e-6
 PILOT = 100e-9
 SPUR_CYCLES = 10
 POWER_DIVIDE = 12
+# reference periods that the power is averaged over; the run starts in lock, so its current repeats every
+# period and five periods give the same mean as ten (doc/notes/loop-pilot-cpu.md, power run)
+POWER_CYCLES = 5
 # ngspice runs at once in the two-run form, whatever part they belong to
-SLOTS = 2
+SLOTS = 5
 FAILURES = (spice.SimulationError, measure.MeasureError, fit.FitError)
 
 
@@ -74,7 +77,8 @@ def power_run(corner, includes, folder, log, table=None):
     # start in lock, the buffered reference rising with the first fb edge and the pump already on; one
     # first-edge run serves, because the power figure does not see a few ps of phase at the start
     start = loop.lock_start(corner, includes, folder, preset, POWER_DIVIDE, log, scaled=True)
-    return loop.lock_run(corner, includes, folder, start, POWER_DIVIDE, 0.0, "power", waves=loop.POWER_WAVES, log=log)
+    return loop.lock_run(corner, includes, folder, start, POWER_DIVIDE, 0.0, "power", waves=loop.POWER_WAVES,
+                         cycles=POWER_CYCLES, log=log)
 
 
 def power_part(corner, includes, folder):
@@ -92,7 +96,7 @@ def fit_part(corner, folder):
     return {"parameters": parameters, "cpu": cpu, "wall": wall}
 
 
-def power_figures(run, vdd, cycles=loop.LOCK_CYCLES):
+def power_figures(run, vdd, cycles=POWER_CYCLES):
     """Core supply power averaged over the first `cycles` reference periods of a start in lock."""
     waves = measure.read_wrdata(run.waveform, loop.POWER_WAVES)
     level, hysteresis = vdd / 2, 0.1 * vdd
@@ -312,7 +316,7 @@ def report_settling(result, corner, parameters, source):
 
 def report_transistor(result, corner, source, settling=None):
     """Figures of the two short runs in lock, taken together."""
-    runs, (_, _, _, ring, moved) = result["runs"], result["start"]
+    runs, (_, _, _, ring, _) = result["runs"], result["start"]
     divide = runs[0].divide
     print(f"transistor runs: every block on transistors, ring from the {source}, N = {divide}, "
           f"{loop.LOCK_CYCLES} reference periods from a start in lock, reference {loop.LOCK_OFFSET * 1e12:.0f} ps "
@@ -479,6 +483,8 @@ def full_bench(arguments, corner, folder, includes, label, divides, delay, prese
 
 
 def main():
+    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
+    cores.bench_due("loop")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/loop", help="run folder when run outside sign-off")

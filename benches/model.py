@@ -16,13 +16,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import fit, measure, model, noise, spice  # noqa: E402
+from hq import cores, fit, measure, model, noise, spice  # noqa: E402
 
 DIVIDES = (8, 12)
 COLD_START_DIVIDES = (8, 10, 12)
 PERIOD = 1 / model.REFERENCE_FREQUENCY
 # ngspice runs at once, the fit's and the jitter estimate's together
-SLOTS = 2
+SLOTS = 4
 PRINTING = threading.Lock()
 
 
@@ -255,6 +255,8 @@ def compare(folder, divide, parameters):
 
 
 def main():
+    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
+    cores.bench_due("model")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/model/bench", help="run folder when run outside sign-off")

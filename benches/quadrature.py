@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import measure, phase, spice, tuning  # noqa: E402
+from hq import cores, measure, phase, spice, tuning  # noqa: E402
 
 DECK = spice.BLOCKS / "hq_dts.sp"
 TARGET = 600e6
@@ -271,6 +271,8 @@ def spread(arguments, point):
 
 
 def main():
+    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
+    cores.bench_due("quadrature")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample when run outside sign-off (0: none)")

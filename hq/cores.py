@@ -1,4 +1,4 @@
-"""Cores shared by every simulator run on the machine"""
+"""Cores shared by every simulator run on the machine, the run whose bench is due first served first"""
 
 import fcntl
 import os
@@ -6,6 +6,7 @@ import random
 import tempfile
 import threading
 import time
+import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -16,15 +17,40 @@ COUNT = len(os.sched_getaffinity(0))
 # pause between two looks at the locks; it sets how soon a freed core is seen, and limits nothing
 POLL = 0.2
 
-# runs of a process that calls ahead() take a free core before any run that did not
-_ahead = False
+# the time (seconds since the epoch) by which the bench of this process should be done; the processes it
+# starts inherit it
+DUE = "HQ_CORES_DUE"
+
+# a process that set no due time is due this long after its first run asks for a core
+UNSET = 3600.0
+
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "hadal_quad.toml"
+
 _serial = threading.Lock()
+_first = []
 
 
-def ahead():
-    """Give this process's runs a free core before those of benches that did not call this."""
-    global _ahead
-    _ahead = True
+def due_in(seconds):
+    """Mark the runs of this process, and of the processes it starts, as due `seconds` from now."""
+    os.environ[DUE] = f"{time.time() + seconds:.3f}"
+
+
+def bench_due(bench, config=CONFIG):
+    """Mark this process due at half of the bench's time-out in the sign-off configuration, from now."""
+    benches = tomllib.loads(Path(config).read_text()).get("bench", [])
+    minutes = [item["minutes"] for item in benches if item.get("name") == bench]
+    if len(minutes) != 1:
+        raise KeyError(f"{config} holds {len(minutes)} benches named {bench}, need one")
+    due_in(minutes[0] * 60 / 2)
+
+
+def due():
+    """This process's due time."""
+    if os.environ.get(DUE):
+        return float(os.environ[DUE])
+    if not _first:
+        _first.append(time.time() + UNSET)
+    return _first[0]
 
 
 def _held(path):
@@ -41,8 +67,9 @@ def _held(path):
     return False
 
 
-def _waiting_ahead(own):
-    return any(path != own and _held(path) for path in (FOLDER / "ahead").glob("*"))
+def _earlier_waiting(own):
+    """Whether a run due before this one is waiting (its marker sorts first and is locked)."""
+    return any(path.name < own.name and _held(path) for path in (FOLDER / "waiting").glob("*"))
 
 
 def _take(order):
@@ -58,29 +85,29 @@ def _take(order):
 
 @contextmanager
 def core():
-    """Hold one of the machine's cores for the length of one simulator run."""
-    (FOLDER / "ahead").mkdir(parents=True, exist_ok=True)
+    """Hold one of the machine's cores for the length of one simulator run.
+
+    A waiting run shows itself by a locked marker named by its due time, and takes a free core only when
+    no run due before it is waiting, so the bench nearest its time-out goes first.
+    """
+    (FOLDER / "waiting").mkdir(parents=True, exist_ok=True)
     order = list(range(COUNT))
     random.Random(os.getpid() * 1000 + threading.get_ident() % 1000).shuffle(order)
 
-    # announce a run that goes ahead while it waits, so that the others hold back
-    marker = None
-    if _ahead:
-        marker = open(FOLDER / "ahead" / f"{os.getpid()}.{threading.get_ident()}", "a")
-        fcntl.flock(marker, fcntl.LOCK_EX)
-    own = Path(marker.name) if marker else None
+    own = FOLDER / "waiting" / f"{due():017.3f}.{os.getpid()}.{threading.get_ident()}"
+    marker = open(own, "a")
+    fcntl.flock(marker, fcntl.LOCK_EX)
     try:
         while True:
             with _serial:
-                handle = None if (not _ahead and _waiting_ahead(own)) else _take(order)
+                handle = None if _earlier_waiting(own) else _take(order)
             if handle:
                 break
             time.sleep(POLL)
     finally:
-        if marker:
-            fcntl.flock(marker, fcntl.LOCK_UN)
-            marker.close()
-            own.unlink(missing_ok=True)
+        fcntl.flock(marker, fcntl.LOCK_UN)
+        marker.close()
+        own.unlink(missing_ok=True)
     try:
         yield
     finally:
