@@ -364,7 +364,7 @@ def two_run_bench(arguments, corner, folder, includes, slots):
         parts.start("transistor", folder / "transistor", 1, transistor_part, corner, includes, folder / "transistor",
                     preset, divide)
         if parts.collect("divider"):
-            parts.start("settling", folder / "settle", 2, settling_part, corner, folder / "settle", preset,
+            parts.start("settling", folder / "settle", 1, settling_part, corner, folder / "settle", preset,
                         parts.results["divider"]["delay"], divide, arguments.stop, arguments.max_step)
     parts.finish()
     results, failed = parts.results, parts.failed

@@ -1,7 +1,7 @@
 Design review
 =============
 
-"Design review of the architecture" lists faults found in the plan of hadal-quad before design work, by reading and hand calculation with no circuit simulation (R1 to R9 here). A second reading of the plan and the specification added cases C1 to C3, also found without simulation. Its section "Review of the first loop" lists faults found in the first closed loop and in the plan that followed it (D1 to D11). Each failing case is listed below with its severity, the fix taken into the design, and the test or run that covers it. A row that a run shows still unmet is listed in ``signoff/pending`` under the key given in the last column.
+"Design review of the architecture" lists faults found in the plan of hadal-quad before design work, by reading and hand calculation with no circuit simulation (R1 to R9 here). A second reading of the plan and the specification added cases C1 to C3, also found without simulation. Its section "Review of the first loop" lists faults found in the first closed loop and in the plan that followed it (D1 to D11), and its section "Review of the drawn ring" those found in the design with the drawn ring, its benches and a clean-clone CI run (D12 to D20). D21 and D22 are findings of that review that the document gives without a number: the converter deck's operating point and code that said one thing twice. Each failing case is listed below with its severity, the fix taken into the design, and the test or run that covers it. A row that a run shows still unmet is listed in ``signoff/pending`` under the key given in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Design review
      - The reference watchdog was armed only while locked, so a reference lost during acquisition ran V_C to 0 within 0.5 us. Its rule raced the reference edge at the lock point, and the held V_C step was 30 to 115 mV.
      - high
      - The reference domain toggles a flag on ref's falling edge, and an fb-clocked watchdog trips when the flag has not changed across three fb edges, armed whenever the pump is on. In lock a fast path drops the pump when dn is still high at fb's falling edge (see C1 for its recovery).
-     - ``logic`` bench cases ``ref_stop_{acquisition,lock_windows,lock,relock}_{0,90,180,270}`` (held V_C step printed against 30 mV in lock and 100 mV in acquisition) and ``offset_*`` over +/- 1 ns; known-answer test of the held step in tests/test_model.py
+     - ``logic`` bench cases ``ref_stop_{acquisition,lock_windows,lock,relock}_{0,90,180,270}`` at N = 10 and ``ref_stop_*_n8`` and ``ref_stop_*_n12`` (held V_C step printed against 30 mV in lock and 100 mV in acquisition; worst 13.9 and 79.7 mV, both at N = 12) and ``offset_*`` over +/- 1 ns; known-answer test of the held step in tests/test_model.py
    * - R5
      - A reset while locked dropped gate_en and bias_en together. The ring stopped before the gate chain had closed clk180 and clk270, which then passed stray pulses at the next start.
      - high
@@ -51,7 +51,7 @@ Design review
      - The loop run's CPU budget assumed 50 points a cycle, but the deck's edges need 100 to 250, so a corner can take 20 to 50 minutes. No run gave power at 600 MHz.
      - medium
      - A 100 ns pilot of the whole deck is timed first, its point count and CPU time are recorded, and a corner over 30 minutes uses the two-run form. Power comes from a 0.5 us run at N = 12 started in lock.
-     - Pilot and the run times of each corner recorded in the note on the loop deck's CPU time; ``loop`` bench power run at tt (row power). The 1.5 us run still takes over 30 minutes of CPU a corner (pending: ``two_run_form``)
+     - Pilot and the run times of each corner recorded in the note on the loop deck's CPU time; ``loop`` bench power run at tt (row power). The 1.5 us run takes over 30 minutes of CPU a corner, so the sign-off bench is the two-run form (loop two-run form note) and the whole run is ``make loop``
    * - R9
      - The ring stages carried 2, 1, 2 and 1 DTS inputs, so the stages were not equally loaded.
      - low
@@ -120,10 +120,72 @@ Design review
    * - D10
      - The far-end verdict accepted a band at exactly M, so a band 2 % short at N = 12 was accepted about a third of the time, never locked and was chosen again at every recalibration.
      - medium
-     - The far end needs one count of margin (band 7 at least M + 1, band 0 at most M - 1), and a recalibration that returns the band that has just failed to lock sets cal_fail.
-     - ``logic`` bench cases ``band_short_locked``, ``band_short_relocking``, ``bands_short_locked`` and the scaled tables, each at least two counts out of reach
+     - The far end needs one count of margin (band 7 at least M + 1, band 0 at most M - 1). A search that returns the band that has just failed to lock acquires its neighbour on the side of the miss in its place (D14), and cal_fail is set when there is no such band or the neighbour fails too.
+     - ``logic`` bench cases ``band_short_locked``, ``band_short_relocking`` and ``band_fast_locked`` (lock in the neighbour band), ``bands_short_locked`` and ``band_fast_bottom`` (cal_fail) and the scaled tables, each at least two counts out of reach
    * - D11
      - A model-agreement figure taken only as the largest per-edge difference scored 14 to 19 % for models 1.3 to 1.4 times, or 0.7 times, the transistors' bandwidth.
      - medium
      - model_error_pct is the larger of the difference of the fitted closed-loop bandwidths, in percent of the transistors', and the largest per-edge difference in percent of the step. The model starts from the same band, V_C, phase step and ring frequency as the transistor run.
      - known-answer test in tests/test_loop_figures.py (1.3 times apart fails, 1.1 times passes); ``loop`` bench at every corner and ``make compare`` at N = 8 and 12
+
+Review of the drawn ring
+------------------------
+
+The findings of the section "Review of the drawn ring", with the fixes taken and the runs that cover them. The logic cases were written first and run on the RTL as it was, with ``signoff sim signoff/hadal_quad.toml logic`` on 2026-12-21 (15:14 UTC): 9 of 102 cases failed. After the fixes the same command (15:24 UTC) gave 0 of 102. Each fault's failing cases and lines are in its note under doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D12
+     - Locked at N = 10, CTRL = 0x03 and then DIV = 12 three reference cycles later: the exit of the close loaded div from the old N and cleared the recalibration request that the write had set, so the loop locked at N = 10 while DIV read 12 and err was clear. A DIV write on the last cycle of the start-up bias wait was lost the same way. Before the fix ``div_at_bias_end_+0``, ``recal_then_div_3`` and ``div_then_div_3`` failed.
+     - high
+     - The register port decodes one recalibration request for every write that starts one, and the exit of the bias wait and of the close loads recal_request from it in place of clearing it, so a write on that cycle runs the calibration once more with the new value (three reference cycles). Rule in the document "Control logic", section "Registers"; note "Control logic: a write on the last cycle of the bias wait or the close was lost".
+     - ``logic`` bench cases ``div_at_bias_end_-2`` to ``+2`` (DIV = 12 on every cycle around the end of the bias wait), ``recal_then_div_1`` to ``6`` and ``div_then_div_1`` to ``6`` (second write 1 to 6 reference cycles after the first)
+   * - D13
+     - A band override out of reach (band above clipped two counts short, or band below raised two counts over, then BAND set to it and CTRL = 0x07): a failed acquisition went to the close and straight back to the override band, for ever, with STATUS at 0. Both cases failed before the fix (state ACQUIRE and STATUS 0x00 2 us after the expected cal_fail).
+     - medium
+     - A lock failure under an override goes to FAILED: cal_fail set, pump off, V_C held at V_mid. A recalibration leaves FAILED, with band_override cleared (a search) or with another BAND value. Document "Control logic", sections "Start-up and band search" and "Lock failure"; note "Control logic: a band override that cannot lock ran for ever".
+     - ``logic`` bench cases ``override_short_2_counts`` and ``override_fast_2_counts`` (cal_fail 3.12 and 3.10 us after the override, STATUS 0x02, gates never opened, an override in the band in use then locks)
+   * - D14
+     - tt set, N = 12, band 6 clipped 2 % short (``band_short_locked``): the search returned band 6 again and the D10 rule set cal_fail at 11.6 us, although band 7 reaches 600 MHz; ``band_short_relocking`` and ``band_fast_locked`` (ss_hot set, band 7 raised 2 % over) failed the same way.
+     - medium
+     - Each window of an acquisition adds +1 when it reads over M and -1 when short. When lock fails the band is recorded with the side of the miss, and a search that returns it acquires the neighbour on that side in its place. cal_fail is set when there is no such band (band 7 too slow, band 0 too fast) or when the neighbour fails too, so the sequence always ends. Document "Control logic", section "Lock failure"; note "Control logic: after a lock failure the search returned the band that had failed".
+     - ``logic`` bench cases ``band_short_locked``, ``band_short_relocking``, ``band_fast_locked`` (lock in the neighbour band), ``bands_short_locked`` and ``band_fast_bottom`` (cal_fail)
+   * - D15
+     - The gate bench counted broken rules (pulse counts per phase, opening order, runts, pins low after the close, ring running until the last pin falls) in gate_case_failures and exited 0 whatever it counted, and the loop bench printed the ten-period runs' count_error and correction_sign; no row held any of them, so R5 and R6 had no guard in CI.
+     - high
+     - The locked limits hold rows loop_count (loop.count_error, at most 0), loop_correction (loop.correction_sign, at least 1) and gate_cases (gate.gate_case_failures, at most 0) at every corner, copied with ``make lock``.
+     - the three rows at tt, ss_hot and ff_cold in every sign-off run; figures in the README's table of rows
+   * - D16
+     - A clean-clone CI of the landed design failed: the loop bench at tt and the gate bench at every corner ran past their 40-minute time-outs. Jobs ran eight at a time with their own parallel parts (load near 20 on 8 cores), the gate bench started last and ran its decks one after another, and the whole run took near two hours.
+     - high
+     - Every simulator run takes one of the machine's cores through a lock file, and a waiting run whose bench is due first (half of its time-out from its start) is served first (hq/cores.py). Sign-off starts five jobs at once, model and loop first. Work done twice inside a bench is done once (the loop bench's band points, divider deck and first-edge runs, the model bench's jitter runs beside the fit), the gate bench's cases run side by side, the quadrature bench's band search takes three binary steps, and the loop's power run averages five periods. Note "Loop bench: pilot and CPU time", section "CI time".
+     - the time of each clean-clone CI run and of each job in it, recorded in that note
+   * - D19
+     - The cold-start table of the control-logic document predated the parameter sets fitted on the drawn ring (8.44 us at ss_hot, N = 12, where the bench's sets give 9.06 us), and the held V_C step was given at N = 10 only (11.0 mV), while N = 12 gives 13.9 mV.
+     - low
+     - Tables remade from the logic bench: cold start at most 9.06 us, held step the worst over N = 8, 10 and 12 (13.9 mV in lock, 79.7 mV otherwise, both at N = 12), and a relock of 4.2 to 6.2 windows against the eight after which a new search starts. Document "Control logic", section "Results".
+     - ``logic`` bench, cases ``cold_*`` and ``ref_stop_*`` at N = 8, 10 and 12
+   * - D20
+     - The whole core on transistors (drawn ring, tt) from the 2 ns phase step at N = 8 and 12, run for 1.0 us and still drifting at its end: hq.measure.fit_step_record fitted an oscillation near 200 MHz with damping 0.009, aliased by the 50 MHz sampling, so model_agreement would have read 99 % where the per-edge difference was 4.3 %.
+     - medium
+     - The fit holds the natural frequency below an eighth of the sample rate (6.25 MHz at the 50 MHz reference) and raises MeasureError at the bound; every caller (loop bench, ``make compare``, model bench) uses that one fit. Note "Model agreement: bound of the step fit".
+     - known-answer tests in tests/test_loop_figures.py: records sampled at the reference edges with a slow drift at their end, at N = 8 and 12, fitted within the bound, and records that can only be fitted above it rejected
+   * - D21
+     - The converter deck benches/blocks/hq_vi.sp alone found no operating point at ss_hot from V_C = 0.75 V upward (schematic band 0, extracted band 7), and two different workarounds covered it: 1 TOhm node shunts with retried start levels in the tuning bench's transfer runs, and a swap to the behavioural ring in the loop bench's pbias runs.
+     - medium
+     - The deck holds the phase generator in its clear and starts the ring's taps at their one DC point with .nodeset, so it finds its operating point on its own. Both workarounds were removed; the transfer and pbias runs use the deck as committed, one run a point. Note "hq_vi: operating point of the converter deck".
+     - ``tuning`` bench (converter transfer at every corner) and ``loop`` bench (pbias at the settling run's points); the grid of the note, bands 0 to 7 over V_C from 0 to vdd at every corner on both rings, found every operating point
+   * - D22
+     - Three parsers of .subckt names, two functions naming the ring's netlist, two readers of the ring source's size, a second copy of the waveform table checks in the noise reader, two copies of the reference-edge test helpers, and 90 lines of parameter-file checks at the head of the model.
+     - low
+     - hq.spice holds the one netlist reader (subcircuit names, device sizes, the ring's netlist), hq.measure.read_wrdata the one table reader, tests/edges.py the test helpers, and hq/parameters.py the parameter file's reading and checks, so hq/model.py opens with its equations.
+     - the tests of hq.spice, hq.measure and the model (``make test``)
+
+D17 (quadrature over the mismatch samples) and D18 (jitter estimate) need the phase generator and the converter changed within a larger power budget and are not built yet; their rows stay on the pending list (``hadal_quad:spec:quadrature_mismatch``, and the jitter stretch row, which gates nothing).

@@ -1,8 +1,11 @@
 """Cores shared by every simulator run on the machine, the run whose bench is due first served first"""
 
+import atexit
+import contextvars
 import fcntl
 import os
 import random
+import resource
 import tempfile
 import threading
 import time
@@ -29,6 +32,23 @@ CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "hadal_quad.toml"
 _serial = threading.Lock()
 _first = []
 
+# CPU seconds that the caller expects its next run to take; a long run waits as if due that much earlier
+_expected = contextvars.ContextVar("expected", default=0.0)
+
+
+@contextmanager
+def expect(seconds):
+    """Runs made inside this block (in this thread) are expected to take about `seconds` of CPU each.
+
+    A run is ranked by its job's due time less its expected length, so that a long run that sets the end of
+    its job starts before short runs of a job due a little earlier.
+    """
+    token = _expected.set(float(seconds))
+    try:
+        yield
+    finally:
+        _expected.reset(token)
+
 
 def due_in(seconds):
     """Mark the runs of this process, and of the processes it starts, as due `seconds` from now."""
@@ -36,12 +56,22 @@ def due_in(seconds):
 
 
 def bench_due(bench, config=CONFIG):
-    """Mark this process due at half of the bench's time-out in the sign-off configuration, from now."""
+    """Mark this process due at half of the bench's time-out in the sign-off configuration, from now.
+
+    The job's CPU time (its own and its simulators') and wall time are printed when it ends.
+    """
     benches = tomllib.loads(Path(config).read_text()).get("bench", [])
     minutes = [item["minutes"] for item in benches if item.get("name") == bench]
     if len(minutes) != 1:
         raise KeyError(f"{config} holds {len(minutes)} benches named {bench}, need one")
     due_in(minutes[0] * 60 / 2)
+    atexit.register(_spent, bench, time.time())
+
+
+def _spent(bench, started):
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"{bench} job: {cpu:.0f} s CPU with its simulators, {time.time() - started:.0f} s wall", flush=True)
 
 
 def due():
@@ -87,14 +117,15 @@ def _take(order):
 def core():
     """Hold one of the machine's cores for the length of one simulator run.
 
-    A waiting run shows itself by a locked marker named by its due time, and takes a free core only when
-    no run due before it is waiting, so the bench nearest its time-out goes first.
+    A waiting run shows itself by a locked marker named by its due time less its expected length, and takes
+    a free core only when no run ranked before it is waiting, so the bench nearest its time-out goes first,
+    and its longest runs before its short ones.
     """
     (FOLDER / "waiting").mkdir(parents=True, exist_ok=True)
     order = list(range(COUNT))
     random.Random(os.getpid() * 1000 + threading.get_ident() % 1000).shuffle(order)
 
-    own = FOLDER / "waiting" / f"{due():017.3f}.{os.getpid()}.{threading.get_ident()}"
+    own = FOLDER / "waiting" / f"{max(due() - _expected.get(), 0):017.3f}.{os.getpid()}.{threading.get_ident()}"
     marker = open(own, "a")
     fcntl.flock(marker, fcntl.LOCK_EX)
     try:

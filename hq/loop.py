@@ -7,11 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from hq import measure, spice
+from hq import cores, measure, spice
 from hq.spice import subcircuit_names
 from hq.tuning import ring_source as ring_origin
 
 REFERENCE_PERIOD = 20e-9
+# CPU seconds for each nanosecond of a loop deck, by which its runs are ranked for a core (hq.cores): the
+# whole core on transistors and the settling deck with the behavioural ring, at tt (loop CPU note)
+CORE_CPU_PER_NS = 2.0
+BEHAVIOURAL_CPU_PER_NS = 0.4
 TARGET = 500e6
 N_DIVIDE = 10
 REFERENCE_DELAY = 2e-9
@@ -187,6 +191,12 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
     return "\n".join(lines) + "\n"
 
 
+def expected_cpu(includes, stop):
+    """Rough CPU time of a loop deck run for stop seconds, from its cost per nanosecond."""
+    behavioural = any("behavioural" in str(line) for line in includes)
+    return stop * 1e9 * (BEHAVIOURAL_CPU_PER_NS if behavioural else CORE_CPU_PER_NS)
+
+
 def first_feedback_edge(corner, includes, preset, folder, divide=N_DIVIDE, max_step=MAX_STEP, after=5e-9, stop=70e-9):
     """First usable fb edge from the preset with the pump off, the reference buffer's delay and the ring frequency.
 
@@ -196,7 +206,8 @@ def first_feedback_edge(corner, includes, preset, folder, divide=N_DIVIDE, max_s
     """
     name, probe = f"loop_start_n{divide}", 2e-9
     deck = loop_deck(corner, includes, preset, stop, probe, f"{name}.txt", divide, max_step=max_step)
-    spice.run((f"{name}.sp", deck), folder)
+    with cores.expect(expected_cpu(includes, stop)):
+        spice.run((f"{name}.sp", deck), folder)
     waves = measure.read_wrdata(Path(folder) / f"{name}.txt", LOOP_WAVES)
     level, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
     edges = measure.rising_edges(waves["time"], waves["v(fb)"], level, hysteresis)
@@ -237,7 +248,8 @@ def run_from_preset(corner, includes, folder, preset, divide, stop, delay, name,
 
     deck = loop_deck(corner, includes, preset, stop, start, f"{name}.txt", divide, pump_on, waves, max_step)
     log(f"running the whole core at N = {divide} for {stop * 1e6:.2f} us")
-    text, cpu = spice.run((f"{name}.sp", deck), folder)
+    with cores.expect(expected_cpu(includes, stop)):
+        text, cpu = spice.run((f"{name}.sp", deck), folder)
     points = transient_points(text)
     log(f"{name} run: {cpu:.0f} s CPU, {points} time points")
     return Run(preset, divide, first, ring, start, pump_on, stop, Path(folder) / f"{name}.txt", cpu, points, delay)
@@ -514,7 +526,8 @@ def lock_run(corner, includes, folder, start, divide, delay, name, waves=LOOP_WA
     deck = loop_deck(corner, includes, preset, stop, reference, f"{name}.txt", divide, pump_on, waves)
     log(f"running the whole core at N = {divide} for {cycles} reference periods, reference {delay * 1e12:+.0f} ps "
         f"from the first fb edge at {first * 1e9:.3f} ns")
-    text, cpu = spice.run((f"{name}.sp", deck), folder)
+    with cores.expect(expected_cpu(includes, stop)):
+        text, cpu = spice.run((f"{name}.sp", deck), folder)
     points = transient_points(text)
     log(f"{name} run: {cpu:.0f} s CPU, {points} time points")
     return Run(preset, divide, first, moved, reference, pump_on, stop, Path(folder) / f"{name}.txt", cpu, points, delay)

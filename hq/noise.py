@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hq import measure, model, spice
+from hq import cores, measure, model, spice
 
 ISF_DECK = spice.BLOCKS / "hq_cco_isf.sp"
 NOISE_DECK = spice.BLOCKS / "hq_cco_noise.sp"
@@ -27,6 +27,9 @@ CHARGE = 2e-15
 STEPS = 200
 DECK_SETTLE = 40e-9
 CLEAN_PERIODS = 4
+# CPU seconds for each nanosecond of the kick deck at 200 steps a cycle, by which its runs are ranked for a
+# core (hq.cores): 570 s for the 577 ns of the three trains at tt
+ISF_CPU_PER_NS = 1.0
 
 # bias points along the cycle, k * 9/64 of a period, so that the eight ring outputs, each a
 # multiple of 1/8 period apart, sample every device at distinct phases
@@ -341,6 +344,8 @@ class Trains:
     spacing: int = SPACING
     charge: float = CHARGE
     steps: int = STEPS
+    # the one train that the run fires, or None for all three one after another
+    only: str = None
 
     @property
     def period(self):
@@ -352,7 +357,15 @@ class Trains:
 
     def start(self, train):
         first = DECK_SETTLE + CLEAN_PERIODS * self.period
+        if self.only is not None:
+            if train != self.only:
+                raise NoiseError(f"the run fires the {self.only} train, not the {train} train")
+            return first
         return first + TRAINS.index(train) * (self.kicks * self.repeat + self.spacing * self.period)
+
+    def alone(self, train):
+        """The same timing for a run that fires one train."""
+        return Trains(self.frequency, self.kicks, self.spacing, self.charge, self.steps, train)
 
     def centres(self, train, edge=5e-12, width=10e-12):
         return self.start(train) + edge + width / 2 + self.repeat * np.arange(self.kicks)
@@ -360,7 +373,8 @@ class Trains:
     def deck_parameters(self, band, vc):
         return {"band": band, "vc": f"{vc:.6g}", "frequency": f"{self.frequency:.8g}", "kicks": self.kicks,
                 "spacing": self.spacing, "charge": f"{self.charge:.4g}", "steps": self.steps,
-                "settle": f"{DECK_SETTLE:.4g}", "clean": CLEAN_PERIODS}
+                "settle": f"{DECK_SETTLE:.4g}", "clean": CLEAN_PERIODS,
+                "train": 0 if self.only is None else TRAINS.index(self.only) + 1}
 
 
 WAVES = [f"v({net})" for net in RING_NETS] + ["v(xcco.vr)", "v(pbias)"]
@@ -378,24 +392,38 @@ def ring_frequency(corner, folder, band, vc, guess, steps=STEPS // 2):
     return (rising.size - 1) / (rising[-1] - rising[0]), cpu
 
 
-def run_isf(corner, folder, band, vc, trains, log=print):
-    """Kick run; returns the node sensitivities, the waves and the ring current."""
-    text, cpu = spice.run_block(ISF_DECK, folder, corner, trains.deck_parameters(band, vc))
+def run_train(corner, folder, band, vc, trains, train):
+    """Kick run of one train; returns its node sensitivity, the waves, the ring current, rising edges and CPU."""
+    alone = trains.alone(train)
+    stop = alone.start(train) + alone.kicks * alone.repeat + alone.spacing * alone.period
+    with cores.expect(stop * 1e9 * ISF_CPU_PER_NS):
+        text, cpu = spice.run_block(ISF_DECK, folder, corner, alone.deck_parameters(band, vc))
     found = spice.values(text, "isf")
     if len(found) != 1 or "ring_ua" not in found[0] or not found[0]["ring_ua"] > 0:
-        raise NoiseError(f"impulse sensitivity run gave no ring current: {found}")
+        raise NoiseError(f"impulse sensitivity run of the {train} train gave no ring current: {found}")
     waves = measure.read_wrdata(Path(folder) / "isf.txt", WAVES)
-    log(f"  kick run: {cpu:.0f} s CPU, ring current {found[0]['ring_ua']:.1f} uA")
     difference = waves["v(p1)"] - waves["v(n1)"]
     hysteresis = 0.1 * corner.vdd
     rising = measure.rising_edges(waves["time"], difference, 0.0, hysteresis)
     falling = measure.falling_edges(waves["time"], difference, 0.0, hysteresis)
-    sensitivities = {}
-    for train in TRAINS:
-        sensitivities[train] = sensitivity_from_kicks(
-            train, rising, falling, trains.centres(train), trains.repeat,
-            SETTLE_PERIODS * trains.period, trains.period, trains.charge)
-    return sensitivities, waves, found[0]["ring_ua"] * 1e-6, rising, cpu
+    sensitivity = sensitivity_from_kicks(train, rising, falling, alone.centres(train), alone.repeat,
+                                         SETTLE_PERIODS * alone.period, alone.period, alone.charge)
+    return sensitivity, waves, found[0]["ring_ua"] * 1e-6, rising, cpu
+
+
+def run_isf(corner, folder, band, vc, trains, log=print):
+    """Kick runs, one a train side by side, each from the same start; returns the node sensitivities, and the
+    waves, ring current and rising edges of the output train's run, whose clean cycles come before its kicks."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=len(TRAINS)) as pool:
+        runs = {train: pool.submit(run_train, corner, folder / train, band, vc, trains, train) for train in TRAINS}
+        results = {train: item.result() for train, item in runs.items()}
+    sensitivities = {train: result[0] for train, result in results.items()}
+    _, waves, ring_current, rising, _ = results[TRAINS[0]]
+    cpu = sum(result[4] for result in results.values())
+    currents = ", ".join(f"{result[2] * 1e6:.1f}" for result in results.values())
+    log(f"  kick runs: {cpu:.0f} s CPU, one a train, ring current {currents} uA in the clean cycles of each")
+    return sensitivities, waves, ring_current, rising, cpu
 
 
 def bias_points(waves, rising, start, stop, count=BIAS_POINTS, step=BIAS_STEP):

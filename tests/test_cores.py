@@ -13,6 +13,7 @@ def folder(tmp_path, monkeypatch):
     monkeypatch.setattr(cores, "FOLDER", tmp_path / "cores")
     monkeypatch.setattr(cores, "POLL", 0.01)
     monkeypatch.delenv(cores.DUE, raising=False)
+    monkeypatch.setattr(cores.atexit, "register", lambda *arguments: None)
     return tmp_path
 
 
@@ -110,3 +111,26 @@ def test_every_bench_of_the_configuration_has_a_time_out(folder):
     for bench in ("tuning", "model", "loop", "quadrature", "gate", "logic"):
         cores.bench_due(bench)
         assert cores.due() > time.time()
+
+
+def test_a_long_run_goes_before_short_runs_due_a_little_earlier(folder, monkeypatch):
+    monkeypatch.setattr(cores, "COUNT", 1)
+    cores.due_in(600)
+    marker = hold_marker(f"{cores.due() - 60:017.3f}.12345.1")
+    started = time.monotonic()
+    with cores.expect(300):
+        with cores.core():
+            pass
+    marker.close()
+    assert time.monotonic() - started < 1.0
+
+    # the same run expected short waits
+    marker = hold_marker(f"{cores.due() - 60:017.3f}.12345.1")
+    got = []
+    thread = threading.Thread(target=lambda: (cores.core().__enter__(), got.append(True)), daemon=True)
+    thread.start()
+    time.sleep(0.2)
+    assert not got
+    marker.close()
+    thread.join(timeout=2)
+    assert got == [True]

@@ -225,3 +225,18 @@ X5 p1 n4 vss vss sg13_lv_nmos w=2.5u l=0.13u
     point = {net: 0.5 for net in noise.RING_NETS}
     with pytest.raises(noise.NoiseError):
         noise.device_deck([device for device, _ in groups], point, 0)
+
+
+def test_one_train_run_starts_its_kicks_after_the_clean_cycles():
+    trains = noise.Trains(600e6)
+    first = noise.DECK_SETTLE + noise.CLEAN_PERIODS / 600e6
+    assert trains.start("output") == pytest.approx(first)
+    assert trains.start("bias") > trains.start("supply") > first
+    for number, train in enumerate(noise.TRAINS, start=1):
+        alone = trains.alone(train)
+        assert alone.start(train) == pytest.approx(first)
+        assert alone.deck_parameters(6, 0.6)["train"] == number
+        assert alone.centres(train)[0] == pytest.approx(trains.centres("output")[0])
+        with pytest.raises(noise.NoiseError):
+            alone.start(noise.TRAINS[number % 3])
+    assert trains.deck_parameters(6, 0.6)["train"] == 0

@@ -5,6 +5,8 @@
 .param band=6 vc=0.6
 .param frequency=600e6 kicks=20 spacing=5 charge=2f kick_width=10p kick_edge=5p
 .param settle=40n clean=4 steps=200
+* train 0 fires the three trains one after another; 1, 2 or 3 fires the output, supply or bias train alone
+.param train=0
 .include params.spice
 
 * kick timing
@@ -12,10 +14,14 @@
 .param period={1/frequency}
 .param repeat={spacing*period + period/kicks}
 .param kick_current={charge/(kick_width + kick_edge)}
+.param output_on={max(1 - min(train, 1), 1 - min(abs(train - 1), 1))}
+.param supply_on={max(1 - min(train, 1), 1 - min(abs(train - 2), 1))}
+.param bias_on={max(1 - min(train, 1), 1 - min(abs(train - 3), 1))}
+.param train_length={kicks*repeat + spacing*period}
 .param output_start={settle + clean*period}
-.param supply_start={output_start + kicks*repeat + spacing*period}
-.param bias_start={supply_start + kicks*repeat + spacing*period}
-.param stop={bias_start + kicks*repeat + spacing*period}
+.param supply_start={output_start + output_on*train_length}
+.param bias_start={supply_start + supply_on*train_length}
+.param stop={bias_start + bias_on*train_length}
 
 * figures of the control section
 .csparam stop={stop}
@@ -87,9 +93,10 @@ Cw_n4 n4 0 10f
 
 * bench kick sources, one train on each kind of node
 * vr is reached by its name inside the ring, which the extracted netlist keeps.
-Ikick_output 0 p1 pulse(0 {kick_current} {output_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
-Ikick_supply 0 xcco.vr pulse(0 {kick_current} {supply_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
-Ikick_bias 0 pbias pulse(0 {kick_current} {bias_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
+* A train that is not fired keeps its source at zero.
+Ikick_output 0 p1 pulse(0 {kick_current*output_on} {output_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
+Ikick_supply 0 xcco.vr pulse(0 {kick_current*supply_on} {supply_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
+Ikick_bias 0 pbias pulse(0 {kick_current*bias_on} {bias_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
 
 * start the ring from a kick on stage 1
 .ic v(p1)=0 v(n1)={0.7*vdd}

@@ -1,0 +1,69 @@
+"""Start, end, wall and CPU time of every job of a sign-off run, read from its run folder
+
+A job's folder holds command.log.cmd, written when the job starts, and command.log, written until it
+ends; the benches print their CPU time as their last line ("BENCH job: N s CPU with its simulators").
+
+    python3 -m hq.jobs build/signoff/hadal_quad
+"""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+SPENT = re.compile(r"^(\w+) job: (\d+) s CPU with its simulators, (\d+) s wall$", re.M)
+
+
+def minutes(config):
+    """Time-out of each bench, in minutes."""
+    return {item["name"]: item["minutes"] for item in tomllib.loads(Path(config).read_text()).get("bench", [])}
+
+
+def jobs(folder):
+    """One row a job: its place under the run folder, start and end (seconds since the epoch) and CPU."""
+    rows = []
+    for command in sorted(Path(folder).rglob("command.log.cmd")):
+        log = command.with_name("command.log")
+        if not log.exists():
+            raise FileNotFoundError(f"{command} has no command.log beside it")
+        spent = SPENT.findall(log.read_text(errors="replace"))
+        place = command.parent.relative_to(folder)
+        rows.append({
+            "job": str(place),
+            "bench": spent[-1][0] if spent else None,
+            "start": command.stat().st_mtime,
+            "end": log.stat().st_mtime,
+            "cpu": float(spent[-1][1]) if spent else None,
+        })
+    if not rows:
+        raise FileNotFoundError(f"no job under {folder}")
+    return rows
+
+
+def table(rows, limits):
+    """Markdown table of the jobs in order of their start, times in minutes from the first start."""
+    first = min(row["start"] for row in rows)
+    lines = ["| Job | Start, min | End, min | Wall, min | CPU, s | Share of half the time-out |",
+             "|---|---|---|---|---|---|"]
+    for row in sorted(rows, key=lambda row: (row["start"], row["job"])):
+        wall = row["end"] - row["start"]
+        bench = row["bench"] or next((name for name in limits if f"/{name}/" in f"/{row['job']}/"), None)
+        share = f"{wall / (limits[bench] * 30):.2f}" if bench in limits else "no bench"
+        cpu = f"{row['cpu']:.0f}" if row["cpu"] is not None else "not printed"
+        lines.append(f"| {row['job']} | {(row['start'] - first) / 60:.1f} | {(row['end'] - first) / 60:.1f} "
+                     f"| {wall / 60:.1f} | {cpu} | {share} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("folder", help="run folder of one configuration, such as build/signoff/hadal_quad")
+    parser.add_argument("--config", default="signoff/hadal_quad.toml", help="configuration that gives the time-outs")
+    arguments = parser.parse_args()
+    print(table(jobs(arguments.folder), minutes(arguments.config)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

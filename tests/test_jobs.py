@@ -1,0 +1,41 @@
+"""Job times read from a sign-off run folder"""
+
+import os
+
+import pytest
+
+from hq import jobs
+
+
+def job(folder, place, start, end, printed):
+    where = folder / place
+    where.mkdir(parents=True)
+    (where / "command.log.cmd").write_text("python3 benches/loop.py\n")
+    (where / "command.log").write_text(printed)
+    os.utime(where / "command.log.cmd", (start, start))
+    os.utime(where / "command.log", (end, end))
+
+
+def test_jobs_in_order_of_their_start(tmp_path):
+    job(tmp_path, "spec/loop/tt", 1000, 1900, "lock_error_ps = 46.9\nloop job: 3100 s CPU with its simulators, 900 s wall\n")
+    job(tmp_path, "spec/gate/ss_hot", 1060, 1660, "gate job: 820 s CPU with its simulators, 600 s wall\n")
+    text = jobs.table(jobs.jobs(tmp_path), {"loop": 40, "gate": 40})
+    print(text)
+    lines = text.splitlines()[2:]
+    assert lines[0] == "| spec/loop/tt | 0.0 | 15.0 | 15.0 | 3100 | 0.75 |"
+    assert lines[1] == "| spec/gate/ss_hot | 1.0 | 11.0 | 10.0 | 820 | 0.50 |"
+
+
+def test_job_that_printed_no_cpu_is_named(tmp_path):
+    job(tmp_path, "spec/model/tt", 1000, 1600, "model bench failed\n")
+    text = jobs.table(jobs.jobs(tmp_path), {"model": 60})
+    assert "| spec/model/tt | 0.0 | 10.0 | 10.0 | not printed | 0.33 |" in text
+
+
+def test_folder_without_jobs_or_logs_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        jobs.jobs(tmp_path)
+    (tmp_path / "spec" / "loop" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "loop" / "tt" / "command.log.cmd").write_text("")
+    with pytest.raises(FileNotFoundError):
+        jobs.jobs(tmp_path)

@@ -84,7 +84,7 @@ The stretch row jitter_stretch (10 ps) is missed and gates nothing. The converte
 
 ### Closed loop on transistors
 
-The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from ten periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: `signoff sim signoff/hadal_quad.toml loop --corner tt,ss_hot,ff_cold -j 3` on 2026-12-21 from 06:08.
+The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from five periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: `signoff sim signoff/hadal_quad.toml loop --corner tt,ss_hot,ff_cold -j 3` on 2026-12-21 from 06:08.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -147,7 +147,9 @@ Two commands cover the normal work. Each makes its own Python environment under 
 | `make compare` | Compares the model with the whole transistor loop at typical with N = 8 and 12 |
 | `make test` | Runs the measurement tests |
 
-`make signoff` draws the ring and runs `signoff run` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
+`make signoff` draws the ring and runs `signoff run -j 5` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
+
+Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of each clean-clone CI run are in the note "Loop bench: pilot and CPU time".
 
 ## Ports of hq_core
 
