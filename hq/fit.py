@@ -3,7 +3,6 @@
 import heapq
 import itertools
 import math
-import resource
 import threading
 import time
 from collections import defaultdict
@@ -45,8 +44,8 @@ class RunGate:
 
     A part claims a folder with a name and a rank, and each run under that folder is its own. A slot that
     a run leaves is held for HOLD seconds against runs of a higher rank, so that a chain of runs keeps
-    its slot while its part reads the last run's waves. Each run is booked the CPU time of the children
-    that ended since the last booking, which is its own unless two runs end within the same instant.
+    its slot while its part reads the last run's waves. Each part is booked the CPU time that spice.run
+    reports for each of its runs, which is that run's own.
     """
 
     HOLD = 5.0
@@ -61,14 +60,8 @@ class RunGate:
         self.claims = {}
         self.cpu = defaultdict(float)
         self.runs = defaultdict(int)
-        self.booked = self.children()
         self.most = 0
         self.plain = None
-
-    @staticmethod
-    def children():
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
 
     def install(self):
         """Send every spice.run of this process through the gate."""
@@ -114,14 +107,13 @@ class RunGate:
             self.running += 1
             self.most = max(self.most, self.running)
             self.condition.notify_all()
+        cpu = 0.0
         try:
-            text, _ = self.plain(deck, folder)
+            text, cpu = self.plain(deck, folder)
         finally:
             with self.condition:
                 self.running -= 1
                 self.holds.append((time.monotonic() + self.HOLD, rank))
-                now = self.children()
-                cpu, self.booked = now - self.booked, now
                 self.cpu[part] += cpu
                 self.runs[part] += 1
                 self.condition.notify_all()

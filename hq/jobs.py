@@ -1,7 +1,8 @@
 """Start, end, wall and CPU time of every job of a sign-off run, read from its run folder
 
 A job's folder holds command.log.cmd, written when the job starts, and command.log, written until it
-ends; the benches print their CPU time as their last line ("BENCH job: N s CPU with its simulators").
+ends (a job still running may have none yet); the benches print their CPU time as their last line
+("BENCH job: N s CPU with its simulators"). Fault runs sit under faults/NAME/run/.
 
     python3 -m hq.jobs build/signoff/hadal_quad
 """
@@ -25,15 +26,14 @@ def jobs(folder):
     rows = []
     for command in sorted(Path(folder).rglob("command.log.cmd")):
         log = command.with_name("command.log")
-        if not log.exists():
-            raise FileNotFoundError(f"{command} has no command.log beside it")
-        spent = SPENT.findall(log.read_text(errors="replace"))
+        written = log.exists()
+        spent = SPENT.findall(log.read_text(errors="replace")) if written else []
         place = command.parent.relative_to(folder)
         rows.append({
             "job": str(place),
             "bench": spent[-1][0] if spent else None,
             "start": command.stat().st_mtime,
-            "end": log.stat().st_mtime,
+            "end": log.stat().st_mtime if written else None,
             "cpu": float(spent[-1][1]) if spent else None,
         })
     if not rows:
@@ -47,6 +47,9 @@ def table(rows, limits):
     lines = ["| Job | Start, min | End, min | Wall, min | CPU, s | Share of half the time-out |",
              "|---|---|---|---|---|---|"]
     for row in sorted(rows, key=lambda row: (row["start"], row["job"])):
+        if row["end"] is None:
+            lines.append(f"| {row['job']} | {(row['start'] - first) / 60:.1f} | no command.log | | | |")
+            continue
         wall = row["end"] - row["start"]
         bench = row["bench"] or next((name for name in limits if f"/{name}/" in f"/{row['job']}/"), None)
         share = f"{wall / (limits[bench] * 30):.2f}" if bench in limits else "no bench"

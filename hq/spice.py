@@ -2,9 +2,9 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -244,26 +244,23 @@ def run(deck, folder):
     folder = prepare(folder)
     deck_path = folder / deck[0]
     deck_path.write_text(deck[1])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    with cores.core():
-        process = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder,
-            env=environment,
-            capture_output=True,
-            text=True,
-        )
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = process.stdout + process.stderr
+    with cores.core(), tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                                   stdout=output, stderr=errors, text=True)
+        # this run's own CPU time, which holds whatever other threads of the bench run beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        errors.seek(0)
+        log = output.read() + errors.read()
     (folder / (deck_path.stem + ".log")).write_text(log)
     if process.returncode != 0:
         raise SimulationError(f"{deck_path.name}: ngspice exit {process.returncode}\n{tail(log)}")
     failure = FAILURE.search(log)
     if failure:
         raise SimulationError(f"{deck_path.name}: '{failure.group(0)}' in the log\n{tail(log)}")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return log, cpu
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def tail(text, lines=15):

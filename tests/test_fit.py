@@ -1,7 +1,5 @@
 """Known-answer tests of the figures the fit takes from the block decks"""
 
-import subprocess
-import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -276,23 +274,16 @@ def test_gate_holds_runs_to_its_slots_and_takes_the_lowest_rank_first(tmp_path, 
     assert gate.runs == {"first": 2, "late": 1, "early": 1}
 
 
-def test_gate_books_each_run_its_own_cpu(tmp_path):
+def test_gate_books_each_run_the_cpu_it_reports(tmp_path):
     gate = fit.RunGate(2)
-
-    def plain(deck, folder):
-        subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {deck}\n"
-                        "while time.process_time() < end: pass"], check=True)
-        return "", 0.0
-
-    gate.plain = plain
+    gate.plain = lambda deck, folder: ("", deck)
     gate.claim(tmp_path / "short", "short", 0)
     gate.claim(tmp_path / "long", "long", 0)
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(gate.run, 0.2, tmp_path / "short"), pool.submit(gate.run, 0.8, tmp_path / "long")]
         booked = [job.result()[1] for job in jobs]
-    assert booked[0] == pytest.approx(0.2, abs=0.15)
-    assert booked[1] == pytest.approx(0.8, abs=0.15)
-    assert gate.cpu["short"] + gate.cpu["long"] == pytest.approx(sum(booked))
+    assert booked == [0.2, 0.8]
+    assert gate.cpu == {"short": 0.2, "long": 0.8}
 
 
 def test_ring_pole_reads_each_band_from_its_own_run(tmp_path):

@@ -32,10 +32,14 @@ def test_job_that_printed_no_cpu_is_named(tmp_path):
     assert "| spec/model/tt | 0.0 | 10.0 | 10.0 | not printed | 0.33 |" in text
 
 
-def test_folder_without_jobs_or_logs_fails(tmp_path):
+def test_folder_without_jobs_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         jobs.jobs(tmp_path)
-    (tmp_path / "spec" / "loop" / "tt").mkdir(parents=True)
-    (tmp_path / "spec" / "loop" / "tt" / "command.log.cmd").write_text("")
-    with pytest.raises(FileNotFoundError):
-        jobs.jobs(tmp_path)
+
+
+def test_job_without_its_log_is_shown_as_such(tmp_path):
+    job(tmp_path, "spec/loop/tt", 1000, 1900, "loop job: 3100 s CPU with its simulators, 900 s wall\n")
+    (tmp_path / "spec" / "gate" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "gate" / "tt" / "command.log.cmd").write_text("")
+    text = jobs.table(jobs.jobs(tmp_path), {"loop": 40, "gate": 40})
+    assert "| spec/gate/tt |" in text and "no command.log" in text

@@ -92,3 +92,20 @@ def test_cell_includes_leave_out_the_cells_of_the_signoff_netlist(tmp_path):
     assert "signoff.spice" in included
     assert "hq_vi.sp" not in included and "hq_cco.sp" not in included
     assert "hq_cp.sp" in included
+
+
+def test_each_run_reports_its_own_cpu_while_another_runs_beside_it(tmp_path):
+    """A short run that ends while a long one runs beside it is not booked the long one's time, nor the reverse."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def deck(stop):
+        return ("* cpu\nR1 a 0 1k\nC1 a 0 1p\nV1 a b PULSE(0 1 0 1n 1n 5n 10n)\nR2 b 0 1\n"
+                f".control\nset num_threads=1\ntran 1p {stop}\n.endc\n.end\n")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        long = pool.submit(spice.run, ("long.sp", deck("300n")), tmp_path / "long")
+        short = pool.submit(spice.run, ("short.sp", deck("20n")), tmp_path / "short")
+        (_, short_cpu), (_, long_cpu) = short.result(), long.result()
+    print(f"short run {short_cpu:.3f} s CPU, long run {long_cpu:.3f} s CPU")
+    assert short_cpu < 0.25 * long_cpu
+    assert long_cpu > 0.5
