@@ -39,6 +39,10 @@ STOPPED_BY = 120e-9
 # runs at once: the three cases and the stopped run
 WORKERS = 4
 
+# CPU seconds for each nanosecond of a gate run, by which its runs are ranked for a core (hq.cores): the
+# 371 ns run at 600 MHz took 688 s at tt
+CPU_PER_NS = 2.0
+
 # the run times its ring over four periods from CHECK_FROM and ends there when it is off target
 CHECK_FROM = 2
 CHECK_PERIODS = 6
@@ -95,7 +99,8 @@ def run(corner, folder, band, vc, parameters, target=None, steps_per_period=None
             "check_from": f"{CHECK_FROM * period:.6g}",
             "check_to": f"{(CHECK_FROM + CHECK_PERIODS) * period:.6g}",
         })
-    log, cpu = spice.run_block(DECK, folder, corner, {**common, **parameters})
+    with cores.expect(float(parameters.get("stop", 0)) * 1e9 * CPU_PER_NS):
+        log, cpu = spice.run_block(DECK, folder, corner, {**common, **parameters})
     frequency = None
     if target:
         checks = spice.values(log, "check")
