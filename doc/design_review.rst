@@ -165,7 +165,7 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
    * - D16
      - A clean-clone CI of the landed design failed: the loop bench at tt and the gate bench at every corner ran past their 40-minute time-outs. Jobs ran eight at a time with their own parallel parts (load near 20 on 8 cores), the gate bench started last and ran its decks one after another, and the whole run took near two hours.
      - high
-     - Every simulator run takes one of the machine's cores through a lock file, and a waiting run whose bench is due first (half of its time-out from its start) is served first (hq/cores.py). Sign-off starts five jobs at once, model and loop first. Work done twice inside a bench is done once (the loop bench's band points, divider deck and first-edge runs, the model bench's jitter runs beside the fit), the gate bench's cases run side by side, the quadrature bench's band search takes three binary steps, and the loop's power run averages five periods. Note "Loop bench: pilot and CPU time", section "CI time".
+     - Every simulator run takes one of the machine's cores through a lock file, and a waiting run whose bench is due first (half of its time-out from its start) is served first (hq/cores.py). Sign-off starts five jobs at once. Work done twice inside a bench is done once (the loop bench's band points, divider deck and first-edge runs, the model bench's jitter runs beside the fit), the gate bench's cases and the jitter estimate's kick trains run side by side, the quadrature bench's band search takes three binary steps, and the loop's power run averages five periods. Note "Loop bench: pilot and CPU time", section "CI within its time".
      - the time of each clean-clone CI run and of each job in it, recorded in that note
    * - D19
      - The cold-start table of the control-logic document predated the parameter sets fitted on the drawn ring (8.44 us at ss_hot, N = 12, where the bench's sets give 9.06 us), and the held V_C step was given at N = 10 only (11.0 mV), while N = 12 gives 13.9 mV.
@@ -188,4 +188,4 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - hq.spice holds the one netlist reader (subcircuit names, device sizes, the ring's netlist), hq.measure.read_wrdata the one table reader, tests/edges.py the test helpers, and hq/parameters.py the parameter file's reading and checks, so hq/model.py opens with its equations.
      - the tests of hq.spice, hq.measure and the model (``make test``)
 
-D17 (quadrature over the mismatch samples) and D18 (jitter estimate) need the phase generator and the converter changed within a larger power budget and are not built yet; their rows stay on the pending list (``hadal_quad:spec:quadrature_mismatch``, and the jitter stretch row, which gates nothing).
+D17 (quadrature over the mismatch samples) and D18 (jitter estimate) need the phase generator and the converter changed within a larger power budget and are not built yet; they stay on the pending list (``hadal_quad:spec:quadrature_mismatch``, and ``converter_mirror_noise`` for the jitter, whose stretch row gates nothing).

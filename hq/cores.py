@@ -36,12 +36,18 @@ _first = []
 _expected = contextvars.ContextVar("expected", default=0.0)
 
 
+def expected():
+    """The CPU time that the caller expects its next run to take (0 when it gave none)."""
+    return _expected.get()
+
+
 @contextmanager
 def expect(seconds):
     """Runs made inside this block (in this thread) are expected to take about `seconds` of CPU each.
 
     A run is ranked by its job's due time less its expected length, so that a long run that sets the end of
-    its job starts before short runs of a job due a little earlier.
+    its job starts before short runs of a job due a little earlier. A run that starts a chain of runs may
+    give the length of the whole chain.
     """
     token = _expected.set(float(seconds))
     try:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hq import measure, spice, tuning
+from hq import cores, measure, spice, tuning
 from hq.model import BANDS, Parameters
 
 # Ring runs at V_mid and at both ends of a span that holds the V_C window (0.35 V to vdd - 0.35 V) and the
@@ -58,6 +58,7 @@ class RunGate:
         self.order = itertools.count()
         self.condition = threading.Condition()
         self.claims = {}
+        self.leads = {}
         self.cpu = defaultdict(float)
         self.runs = defaultdict(int)
         self.most = 0
@@ -70,8 +71,11 @@ class RunGate:
             spice.run = self.run
         return self
 
-    def claim(self, folder, part, rank):
+    def claim(self, folder, part, rank, lead=0.0):
+        """Runs under folder belong to part, at rank; each is expected to start a chain of about lead seconds
+        of CPU, or its own expected length where that is longer (hq.cores ranks it for a core by that)."""
         self.claims[Path(folder).resolve()] = (part, rank)
+        self.leads[Path(folder).resolve()] = lead
 
     def hold(self, rank, count):
         """Keep up to count free slots for runs of this rank or lower that are about to come."""
@@ -85,6 +89,13 @@ class RunGate:
             if place in self.claims:
                 return self.claims[place]
         return "other", len(self.claims)
+
+    def lead(self, folder):
+        path = Path(folder).resolve()
+        for place in (path, *path.parents):
+            if place in self.leads:
+                return self.leads[place]
+        return 0.0
 
     def run(self, deck, folder):
         part, rank = self.owner(folder)
@@ -109,7 +120,8 @@ class RunGate:
             self.condition.notify_all()
         cpu = 0.0
         try:
-            text, cpu = self.plain(deck, folder)
+            with cores.expect(max(cores.expected(), self.lead(folder))):
+                text, cpu = self.plain(deck, folder)
         finally:
             with self.condition:
                 self.running -= 1

@@ -340,3 +340,16 @@ def test_gate_keeps_held_slots_for_runs_about_to_come(tmp_path, monkeypatch):
         first = pool.submit(gate.run, "first", tmp_path / "first")
         rest.result(), first.result()
     assert order == ["first", "rest"]
+
+
+def test_gate_ranks_a_run_by_the_chain_it_leads_to(tmp_path):
+    gate = fit.RunGate(2)
+    seen = []
+    gate.plain = lambda deck, folder: (seen.append(fit.cores.expected()), ("", 0.0))[1]
+    gate.claim(tmp_path / "preset", "preset", 0, 800.0)
+    gate.claim(tmp_path / "fit", "fit", 3)
+    gate.run("a", tmp_path / "preset" / "bands")
+    gate.run("b", tmp_path / "fit" / "ring")
+    with fit.cores.expect(1200.0):
+        gate.run("c", tmp_path / "preset")
+    assert seen == [800.0, 0.0, 1200.0]

@@ -67,7 +67,7 @@ The phase-domain model (`hq/model.py`), fitted at each corner to the block decks
 
 ### Jitter
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The impulse sensitivity of the extracted ring comes from 20 charge kicks a node kind in one transient, the device noise from `.noise` at eight bias points of the cycle and at the converter's and pump's static points, and the loop's transfer of each source from the model fitted at tt (note "Jitter estimate at 600 MHz"). Integrated from 10 kHz to 25 MHz at 600 MHz, N = 12, band 6, V_C 0.625 V. Source: estimate on the extracted ring and the model. Run: `signoff sim signoff/hadal_quad.toml model --corner tt` on 2026-12-21, repeated by hand with `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` with the same figures.
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The impulse sensitivity of the extracted ring comes from 20 charge kicks a node kind, one transient a node kind, the device noise from `.noise` at eight bias points of the cycle and at the converter's and pump's static points, and the loop's transfer of each source from the model fitted at tt (note "Jitter estimate at 600 MHz"). Integrated from 10 kHz to 25 MHz at 600 MHz, N = 12, band 6, V_C 0.625 V. Source: estimate on the extracted ring and the model. Run: the model bench at tt in `.ci/run` on a clean clone of commit b225010 (2026-12-21 from 23:12), which gave `jitter_ps = 14.211` and the parts below. The plot comes from an earlier run by hand, `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` on 2026-12-21, which fired the three kick trains in one transient and gave 14.215 ps with the same parts to the second decimal.
 
 | Source | Integrated jitter |
 |---|---|
@@ -149,7 +149,7 @@ Two commands cover the normal work. Each makes its own Python environment under 
 
 `make signoff` draws the ring and runs `signoff run -j 5` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
 
-Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of each clean-clone CI run are in the note "Loop bench: pilot and CPU time".
+Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of each clean-clone CI run are in the note "Loop bench: pilot and CPU time", section "CI within its time".
 
 ## Ports of hq_core
 

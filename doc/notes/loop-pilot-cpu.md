@@ -77,13 +77,13 @@ A run of `.ci/run` on a clean clone with an empty HOME, on an 8-core machine on 
 
 A second run of `.ci/run` on a clean clone with an empty HOME, on the same machine on 2026-12-21 from 07:15, took 95 minutes and passed, with the ring extracted in every bench and the loop bench in its two-run form. The main configuration took 4442 s for its rows and 1247 s for its three faults, and the ring's own configuration under a minute. The loop bench no longer set the length: its three corners finished in 1321 to 1587 s of wall time. The gate bench started only after the other benches had taken the cores, about 40 minutes into the run, and ran its three corners for about 35 minutes on the extracted ring. The pump fault reruns the model bench at three corners, which at tt includes the 7 minutes of the jitter estimate. The run is therefore over the 30 minutes that CI aims at, and the gate bench and the fault runs are where time can be won.
 
-## Two ngspice runs at once
+## Parts as threads on one run gate
 
-The loop and model benches now hold each job to two ngspice runs at once. Their parts run as threads of the bench's one Python process, and every ngspice run of the job goes through one gate with two slots (`hq.fit.RunGate`). The gate gives a free slot to the waiting run of the lowest rank. A slot that a run leaves is held for 5 s against runs of a higher rank, so that a part's next run follows its last one, and both slots are held at the start for the runs that the bench starts first. Each run is booked the CPU time of the children that ended since the last booking, so each part still prints its own CPU time (`NAME_cpu_s`) although the parts share one process. Each bench prints how many ngspice runs it made and the most that ran at once, and in every run below that was two.
+The loop and model benches run their parts as threads of the bench's one Python process, and every ngspice run of the job goes through one gate (`hq.fit.RunGate`), with two slots in the runs of this section and five (loop) and four (model) since the section "CI within its time". The gate gives a free slot to the waiting run of the lowest rank. A slot that a run leaves is held for 5 s against runs of a higher rank, so that a part's next run follows its last one, and every slot is held at the start for the runs that the bench starts first. In the runs of this section each run was booked the CPU time of the children that had ended since the last booking; since commit b0f4f65 `hq.spice.run` reads each ngspice run's own CPU time from its exit status (wait4), and the gate books that. Each part prints its own CPU time (`NAME_cpu_s`), and each bench prints how many ngspice runs it made and the most that ran at once, which was two in every run of this section.
 
 | Bench | Rank 0 | Rank 1 | Rank 2 | Rank 3 |
 |---|---|---|---|---|
-| loop | preset part: every band at V_mid in two runs of four points, then the V_C steps for 500 MHz | divider deck at N = 10, transistor part | power part (tt), settling part | fit |
+| loop | preset part: every band at V_mid in two runs of four points, then the V_C steps for 500 MHz | divider deck at N = 10, transistor part, and since commit 5c11e1f the settling part | power part (tt), and before commit 5c11e1f the settling part | fit |
 | model | every band at V_mid, the filter deck, both span ends of the band that the search picks at N = 12, and at tt the jitter estimate's frequency, kick and noise runs | the rest of the fit | | |
 
 ### Work that ran more than once
@@ -123,3 +123,43 @@ Power start. The power run's first fb edge at the moved V_C is now the preset ru
 | current from the core supply | 2.579 mA | 2.579 mA |
 | output over the reference | 12.00196 | 12.00180 |
 | phase error over the ten periods | within 33.9 ps | within 33.6 ps |
+
+## CI within its time
+
+A clean-clone CI of the landed design before these changes ran its jobs eight at a time with their own parallel parts, at a load near 20 on 8 cores; the loop bench at tt and the gate bench at every corner passed their 40-minute time-outs, and the run took near two hours (design review, D16). The aim is `.ci/run` in 70 minutes or less on a clean clone of this 8-core machine with nothing else running, with every job done within half of its bench's `minutes`.
+
+### What changed, and what each change won
+
+| Change | Where | What it won |
+|---|---|---|
+| Every ngspice and Icarus run takes one of the machine's cores through a lock file, so no more simulators run at once than there are cores. A waiting run whose job is due first (the job's start plus half its bench's time-out) takes a free core first. | hq/cores.py, hq/spice.py, hq/cosim.py | the load average stayed at 8.0 to 8.3 through run A below, against about 20 before; a run's CPU time no longer grows with the load |
+| Sign-off starts five jobs at once (`signoff run -j 5`, Makefile). Sign-off takes the jobs in the order of the locked rows (tuning, model, loop, quadrature, gate, logic), which the project cannot change; the order of the benches in signoff/hadal_quad.toml does not move it. | Makefile | with eight at once the loop corners would start beside the tuning and model corners, and their clocks would run while those hold the cores; with five they start as the tuning corners end (run A: 7.2 to 7.8 minutes in) |
+| The loop bench runs its parts as threads on one run gate, counts every band at V_mid once, runs the divider deck at N = 10 only and starts the power run from one first-edge run; the lag runs take a 10 ps step (section "Parts as threads on one run gate"). The gate has five slots in place of two, the model bench's four in place of two. | benches/loop.py, benches/model.py, hq/fit.py | loop tt 3411 s of CPU and 1730 s of wall on two slots on a machine at a load of about 5, against 3079 s and 912 s in run A |
+| The power run averages five reference periods in lock in place of ten. On the waveform of the ten-period run the power reads 3.0954 mW over five periods and 3.0947 mW over ten, and the output stays within 0.03 % of 12 times the reference. | benches/loop.py | the power run from 432 s to 248 s of CPU at tt; power_mw 3.095 in both |
+| The gate bench runs its three band searches one after another as before, then its three cases and the stopped run side by side. | benches/gate.py | a gate corner in 4.2 to 9.4 minutes of wall in run A (single process and started last before: about 35 minutes a corner, and time-outs in the review's run) |
+| The jitter estimate's three kick trains run as three runs side by side, each from the same start (jitter estimate note); every Gamma moves by 0.08 % or less. | benches/blocks/hq_cco_isf.sp, hq/noise.py | the longest run of the model bench at tt from 577 ns of deck (640 to 670 s of CPU) to 223 ns, for about 16 % more CPU |
+| A run that is expected to be long (the loop decks, the kick runs, the gate runs, from their length in ns and a CPU cost per ns measured at tt) waits as if due that much earlier, so it starts before short runs of a job due a little earlier. The settling part of the loop bench ranks with the transistor part. | hq/cores.py, hq/loop.py, hq/noise.py, benches/gate.py, benches/loop.py | in run A the settling run of loop ff_cold and the kick run of model tt waited behind shorter runs of the other loop corners, which put those two jobs at 1.40 and 1.13 of half their time-out |
+| Each bench prints its job's CPU time (its own and its simulators') and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` tabulates every job of a run from its folder. | hq/cores.py, hq/jobs.py | the tables below |
+
+### Run A: clean clone of commit cea7eb8
+
+`.ci/run` on a clean clone of commit cea7eb8 with ../shared beside it and an empty HOME, started 2026-12-21 22:02, with nothing else running on the machine until 23:12 (a second clean clone, run B, then started while run A was in its drawn-ring configuration). It had the first five changes above. The main configuration's rows took 3109 s and its three faults 1367 s, so the main configuration alone came to 74.6 minutes, over the 70 aimed at. Every row other than those on the pending list was met (23 of 27 items; quadrature_mismatch and the three flow rows failed as listed), and the three faults were caught. The jobs, from `python3 -m hq.jobs` on its run folder (start and end in minutes from the first job's start; the benches of this commit did not print their CPU yet, so the CPU given is the one the bench printed itself):
+
+| Job | Start | End | Wall, min | CPU (printed by the bench) | Share of half the time-out |
+|---|---|---|---|---|---|
+| tuning tt, ss_hot, ff_cold | 0.0 | 7.2, 7.5, 7.8 | 7.2 to 7.8 | | 0.36 to 0.39 |
+| model tt | 0.0 | 33.8 | 33.8 | fit 857 s, jitter 725 s of ngspice | 1.13 |
+| model ss_hot | 0.0 | 7.1 | 7.1 | fit 888 s of ngspice | 0.24 |
+| model ff_cold | 7.1 | 27.6 | 20.5 | | 0.68 |
+| loop tt | 7.2 | 22.4 | 15.2 | 3079 s | 0.76 |
+| loop ss_hot | 7.5 | 23.1 | 15.5 | 2579 s | 0.78 |
+| loop ff_cold | 7.8 | 35.8 | 28.0 | 2781 s | 1.40 |
+| quadrature, 20 mismatch samples | 22.4 to 38.6 | 26.8 to 41.1 | 2.3 to 5.2 | 95 to 108 s a deck | 0.15 to 0.35 |
+| quadrature tt, ss_hot, ff_cold | 40.0 to 41.1 | 42.4 to 43.5 | 2.0 to 2.5 | | 0.13 to 0.16 |
+| gate tt, ss_hot, ff_cold | 41.1 to 42.4 | 49.9, 48.1, 51.8 | 8.8, 7.0, 9.4 | 600 MHz run 688 s at tt | 0.35 to 0.47 |
+| logic | 43.0 | 44.8 | 1.9 | 91 s | 0.25 |
+| fault logic_fast_path_cut: logic | 51.9 | 53.6 | 1.7 | | 0.23 |
+| fault phase_dts_stage: quadrature at three corners | 51.9 to 54.6 | 54.6 to 59.5 | 2.7 to 5.0 | | 0.18 to 0.33 |
+| fault model_pump_units: model at three corners | 51.9 to 56.4 | 56.4 to 74.7 | 4.5 to 18.3 | | 0.15 to 0.61 |
+
+Three jobs passed half their time-out: loop ff_cold (1.40), model tt (1.13) and, nearly, loop ss_hot and tt (0.78 and 0.76). Loop ff_cold's settling run and model tt's kick run, the longest runs of those jobs, started late, because the due time of the other loop corners came a minute or less before theirs and every short run of those corners went first. The pump fault reruns the model bench, whose kick run at tt took 10.5 minutes alone, and sets the length of the faults. The last two changes of the table answer these.
