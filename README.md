@@ -84,18 +84,18 @@ The stretch row jitter_stretch (10 ps) is missed and gates nothing. The converte
 
 ### Closed loop on transistors
 
-The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from five periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: `signoff sim signoff/hadal_quad.toml loop --corner tt,ss_hot,ff_cold -j 3` on 2026-12-21 from 06:08.
+The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from five periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: the sign-off bench `loop` in `.ci/run` on a clean clone of commit b225010 on 2026-12-21 from 23:12.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | Largest phase error over the ten periods (rows lock_typical, lock_corners) | transistor | 100 ps at most | 46.89 ps | 45.47 ps | 67.34 ps |
 | Output over reference frequency over the ten periods (rows ratio_typical, ratio_corners) | transistor | 9.99 to 10.01 | 10.00478 | 10.00465 | 10.00590 |
-| clk0 edges off N over the ten periods of both runs | transistor | | 0 | 0 | 0 |
-| Sign of the correction (1 cancels the offset) | transistor | | 1 | 1 | 1 |
+| clk0 edges off N over the ten periods of both runs (row loop_count) | transistor | 0 at most | 0 | 0 | 0 |
+| Sign of the correction, 1 where it cancels the offset (row loop_correction) | transistor | 1 at least | 1 | 1 | 1 |
 | Reference spur on clk0 (row spur) | transistor | -32 dBc at most | -67.2 dBc | -75.8 dBc | -64.1 dBc |
 | Settled phase error, last ten cycles of 1.5 us | settling | | 36.66 ps | 56.35 ps | 18.91 ps |
 | Model against the settling run, larger of the bandwidth and edge parts (row model_agreement) | settling and model | 20 % at most | 3.39 % | 2.48 % | 2.49 % |
-| Supply power at N = 12, 600 MHz (row power) | transistor | 10 mW at most | 3.095 mW | | |
+| Supply power at N = 12, 600 MHz, five periods in lock (row power) | transistor | 10 mW at most | 3.095 mW | | |
 
 The ratio over ten periods still holds the loop's correction of the 50 ps offset, so it reads up to 0.06 % off N. `make loop` keeps the whole 1.5 us run of the core on transistors by hand, and `make compare` repeats its model comparison at N = 8 and 12. Their last results, on the schematic ring, are in the note "Loop bench: figures on transistors".
 
@@ -105,17 +105,17 @@ The plot is the tt run of `make loop` started 2026-12-20 23:37 (schematic, befor
 
 ### Quadrature and output gates
 
-Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: the sign-off benches `quadrature` and `gate` in `signoff run signoff/hadal_quad.toml`, run by `.ci/run` on a clean clone on 2026-12-21 from 07:15.
+Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: the sign-off benches `quadrature` and `gate` in `signoff run signoff/hadal_quad.toml`, run by `.ci/run` on a clean clone of commit b225010 on 2026-12-21 from 23:12 (the quadrature bench with its 8 ps step and three-step band search, the gate bench with its 16 ps step and its cases side by side; note "Phase generator benches: run time").
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.430 deg | 0.467 deg | 0.434 deg |
-| Worst duty error at the pins | | 0.19 % | 2.65 % | 1.38 % |
-| Phase generator power at 600 MHz | | 2103 uW | 1807 uW | 2527 uW |
+| Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.429 deg | 0.465 deg | 0.435 deg |
+| Worst duty error at the pins | | 0.21 % | 2.59 % | 1.38 % |
+| Phase generator power at 600 MHz | | 2109 uW | 1796 uW | 2527 uW |
 | Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 3.350 deg (sample 8, two samples over 3 deg), not met | | |
-| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.504 % | | |
-| Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 48.97 % | 47.12 % | 48.19 % |
-| Gate bench cases that broke their rule (R5, R6, reference stop) | | 0 | 0 | 0 |
+| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.511 % | | |
+| Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 49.18 % | 47.33 % | 48.32 % |
+| Gate bench cases that broke their rule (row gate_cases: R5, R6, reference stop) | 0 | 0 | 0 | 0 |
 | Phase generator supply with bias_en low | | 0.030 uA | 0.192 uA | 0.060 uA |
 
 The spacing without mismatch grew from about 0.02 deg on the schematic to about 0.45 deg on the drawn ring, which is not traced yet. The mismatch row misses by two samples of twenty on the drawn ring (one on the schematic, 3.127 deg). The attempts and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch".
