@@ -2,7 +2,9 @@
 
 A job's folder holds command.log.cmd, written when the job starts, and command.log, written until it
 ends (a job still running may have none yet); the benches print their CPU time as their last line
-("BENCH job: N s CPU with its simulators"). Fault runs sit under faults/NAME/run/.
+("BENCH job: N s CPU with its simulators, M s wall"), and a job's start is its end less that wall time.
+Without that line the start is the time of command.log.cmd, which sign-off writes for every job of a fault
+when the fault starts, before a queued job runs. Fault runs sit under faults/NAME/run/.
 
     python3 -m hq.jobs build/signoff/hadal_quad
 """
@@ -29,11 +31,13 @@ def jobs(folder):
         written = log.exists()
         spent = SPENT.findall(log.read_text(errors="replace")) if written else []
         place = command.parent.relative_to(folder)
+        end = log.stat().st_mtime if written else None
         rows.append({
             "job": str(place),
             "bench": spent[-1][0] if spent else None,
-            "start": command.stat().st_mtime,
-            "end": log.stat().st_mtime if written else None,
+            # the bench's own wall time gives its start; sign-off may write the command of a queued job early
+            "start": end - float(spent[-1][2]) if spent else command.stat().st_mtime,
+            "end": end,
             "cpu": float(spent[-1][1]) if spent else None,
         })
     if not rows:

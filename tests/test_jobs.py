@@ -18,11 +18,12 @@ def job(folder, place, start, end, printed):
 
 def test_jobs_in_order_of_their_start(tmp_path):
     job(tmp_path, "spec/loop/tt", 1000, 1900, "lock_error_ps = 46.9\nloop job: 3100 s CPU with its simulators, 900 s wall\n")
-    job(tmp_path, "spec/gate/ss_hot", 1060, 1660, "gate job: 820 s CPU with its simulators, 600 s wall\n")
+    job(tmp_path, "spec/gate/ss_hot", 1000, 1660, "gate job: 820 s CPU with its simulators, 600 s wall\n")
     text = jobs.table(jobs.jobs(tmp_path), {"loop": 40, "gate": 40})
     print(text)
     lines = text.splitlines()[2:]
     assert lines[0] == "| spec/loop/tt | 0.0 | 15.0 | 15.0 | 3100 | 0.75 |"
+    # queued: its command was written at 1000 s, but the bench ran 600 s until 1660 s
     assert lines[1] == "| spec/gate/ss_hot | 1.0 | 11.0 | 10.0 | 820 | 0.50 |"
 
 

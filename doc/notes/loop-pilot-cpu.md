@@ -163,3 +163,26 @@ A clean-clone CI of the landed design before these changes ran its jobs eight at
 | fault model_pump_units: model at three corners | 51.9 to 56.4 | 56.4 to 74.7 | 4.5 to 18.3 | | 0.15 to 0.61 |
 
 Three jobs passed half their time-out: loop ff_cold (1.40), model tt (1.13) and, nearly, loop ss_hot and tt (0.78 and 0.76). Loop ff_cold's settling run and model tt's kick run, the longest runs of those jobs, started late, because the due time of the other loop corners came a minute or less before theirs and every short run of those corners went first. The pump fault reruns the model bench, whose kick run at tt took 10.5 minutes alone, and sets the length of the faults. The last two changes of the table answer these.
+
+### Run B: clean clone of commit b225010
+
+The same on a clean clone of commit b225010 (every change of the table but the last row's leads, and with the run gates booking each run's own CPU time), started 2026-12-21 23:12 while run A was in its drawn-ring configuration, and alone from 23:20. Every figure of the rows came out as in run A except the jitter estimate, 14.211 ps against 14.215 ps with the three kick trains in one run. The rows took 2871 s (47.9 minutes). The CPU time is what each job printed as its last line, and its start that line's end less its wall time:
+
+| Job | Start | End | Wall, min | CPU, s | Share of half the time-out |
+|---|---|---|---|---|---|
+| tuning tt, ss_hot, ff_cold | 0.0 | 6.5, 6.5, 6.1 | 6.1 to 6.5 | 602, 594, 619 | 0.31 to 0.33 |
+| model tt | 0.0 | 24.6 | 24.6 | 1560 | 0.82 |
+| model ss_hot | 0.0 | 12.5 | 12.5 | 735 | 0.42 |
+| model ff_cold | 6.1 | 26.6 | 20.4 | 836 | 0.68 |
+| loop tt | 6.5 | 19.7 | 13.2 | 2651 | 0.66 |
+| loop ss_hot | 6.6 | 20.9 | 14.3 | 2222 | 0.71 |
+| loop ff_cold | 12.5 | 34.2 | 21.6 | 2651 | 1.08 |
+| quadrature, 20 mismatch samples | 19.7 to 34.3 | 22.7 to 36.7 | 2.4 to 3.7 | 140 to 174 | 0.15 to 0.25 |
+| quadrature tt, ss_hot, ff_cold | 34.6 to 36.6 | 37.0 to 39.2 | 2.4 to 2.6 | 142 to 156 | 0.16 to 0.17 |
+| gate tt, ss_hot, ff_cold | 36.6 to 37.0 | 46.8, 45.5, 47.8 | 10.2, 8.8, 10.8 | 916, 808, 945 | 0.44 to 0.54 |
+| logic | 37.4 | 38.8 | 1.4 | 88 | 0.19 |
+| fault logic_fast_path_cut: logic | 47.9 | 49.6 | 1.7 | 101 | 0.22 |
+| fault phase_dts_stage: quadrature at three corners | 47.9 to 54.0 | 50.7 to 57.5 | 2.8 to 3.5 | 170 to 206 | 0.19 to 0.23 |
+| fault model_pump_units: model ss_hot, tt | 47.9, 53.3 | 53.2, 63.6 | 5.3, 10.3 | 936, 1987 | 0.18, 0.34 |
+
+The model bench at tt came within its half (0.82) with the kick runs side by side. Loop ff_cold still passed it (1.08): it started at 12.5 minutes, once the model at ss_hot was done, and its preset's first ring run waited seven minutes for a core behind the fit runs of the loop corners that had started six minutes before it, although those could wait. The model at tt in the pump fault started five minutes after the faults began, behind the other fault jobs, and its last corner (ff_cold) ran on beside run C below, which started at 00:15, so the faults' length of run B is not given. The last row of the table of changes answers the loop: the runs that start a chain (the preset, the divider, the settling and transistor parts, the power part, and the model runs that lead to the jitter estimate) are ranked for a core by the CPU time of that chain. The pump fault is now listed first.
