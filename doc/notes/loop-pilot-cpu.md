@@ -177,7 +177,7 @@ The same on a clean clone of commit b225010 (every change of the table but the l
 | loop tt | 6.5 | 19.7 | 13.2 | 2651 | 0.66 |
 | loop ss_hot | 6.6 | 20.9 | 14.3 | 2222 | 0.71 |
 | loop ff_cold | 12.5 | 34.2 | 21.6 | 2651 | 1.08 |
-| quadrature, 20 mismatch samples | 19.7 to 34.3 | 22.7 to 36.7 | 2.4 to 3.7 | 140 to 174 | 0.15 to 0.25 |
+| quadrature, 20 mismatch samples | 19.7 to 34.3 | 22.7 to 36.7 | 2.4 to 3.7 | 140 to 174 | 0.16 to 0.25 |
 | quadrature tt, ss_hot, ff_cold | 34.6 to 36.6 | 37.0 to 39.2 | 2.4 to 2.6 | 142 to 156 | 0.16 to 0.17 |
 | gate tt, ss_hot, ff_cold | 36.6 to 37.0 | 46.8, 45.5, 47.8 | 10.2, 8.8, 10.8 | 916, 808, 945 | 0.44 to 0.54 |
 | logic | 37.4 | 38.8 | 1.4 | 88 | 0.19 |
