@@ -9,13 +9,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import measure, spice, tuning  # noqa: E402
+from hq import cores, measure, spice, tuning  # noqa: E402
 
 BAND = 7
 WINDOW_MARGIN = 0.35
 
 
 def main():
+    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
+    cores.bench_due("ring", cores.CONFIG.with_name("hadal_quad_ring.toml"))
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/ring/bench", help="run folder when run outside sign-off")

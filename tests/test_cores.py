@@ -111,6 +111,8 @@ def test_every_bench_of_the_configuration_has_a_time_out(folder):
     for bench in ("tuning", "model", "loop", "quadrature", "gate", "logic"):
         cores.bench_due(bench)
         assert cores.due() > time.time()
+    cores.bench_due("ring", cores.CONFIG.with_name("hadal_quad_ring.toml"))
+    assert cores.due() > time.time()
 
 
 def test_a_long_run_goes_before_short_runs_due_a_little_earlier(folder, monkeypatch):

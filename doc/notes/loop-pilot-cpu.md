@@ -186,3 +186,31 @@ The same on a clean clone of commit b225010 (every change of the table but the l
 | fault model_pump_units: model ss_hot, tt | 47.9, 53.3 | 53.2, 63.6 | 5.3, 10.3 | 936, 1987 | 0.18, 0.34 |
 
 The model bench at tt came within its half (0.82) with the kick runs side by side. Loop ff_cold still passed it (1.08): it started at 12.5 minutes, once the model at ss_hot was done, and its preset's first ring run waited seven minutes for a core behind the fit runs of the loop corners that had started six minutes before it, although those could wait. The model at tt in the pump fault started five minutes after the faults began, behind the other fault jobs, and its last corner (ff_cold) ran on beside run C below, which started at 00:15, so the faults' length of run B is not given. The last row of the table of changes answers the loop: the runs that start a chain (the preset, the divider, the settling and transistor parts, the power part, and the model runs that lead to the jitter estimate) are ranked for a core by the CPU time of that chain. The pump fault is now listed first.
+
+### Run C: clean clone of commit 7ef8657
+
+The same on a clean clone of commit 7ef8657 (every change of the table, and the pump fault listed first), started 2026-12-22 00:15, alone on the machine from about 00:25 (run B's last fault corner and its drawn-ring configuration ran beside it until then). `.ci/run` passed (exit 0) and printed "CI took 70 minutes": `make test` 319 passed, the main configuration SIGNOFF OPEN with 23 of 27 items passed in 3176 s (only the pending rows quadrature_mismatch and flow_setup, flow_hold and flow_route failing) and its three faults caught in 960 s, and the drawn ring's configuration SIGNOFF PASS. Every figure of the rows was that of run B. The CPU time of the same job ran 15 to 30 % above run B's (tuning 700 to 792 s against 594 to 619 s, loop tt 3312 s against 2651 s) with the same decks, so a job's CPU time still moves between runs on this machine, by more than any one change above won.
+
+| Job | Start | End | Wall, min | CPU, s | Share of half the time-out |
+|---|---|---|---|---|---|
+| tuning tt, ss_hot, ff_cold | 0.0 | 7.9, 6.7, 7.8 | 6.7 to 7.9 | 774, 700, 792 | 0.34 to 0.40 |
+| model tt | 0.0 | 25.2 | 25.2 | 1960 | 0.84 |
+| model ss_hot | 0.0 | 28.1 | 28.1 | 1012 | 0.94 |
+| model ff_cold | 6.8 | 31.3 | 24.6 | 1126 | 0.82 |
+| loop tt | 7.8 | 23.5 | 15.6 | 3312 | 0.78 |
+| loop ss_hot | 7.9 | 24.2 | 16.2 | 2635 | 0.81 |
+| loop ff_cold | 23.5 | 41.2 | 17.8 | 3193 | 0.89 |
+| quadrature, 20 mismatch samples | 24.2 to 41.5 | 29.2 to 43.8 | 2.2 to 6.3 | 130 to 191 | 0.15 to 0.42 |
+| quadrature tt, ss_hot, ff_cold | 42.3 to 42.8 | 44.8 to 45.5 | 2.4 to 2.7 | 146 to 161 | 0.16 to 0.18 |
+| gate tt, ss_hot, ff_cold | 43.5 to 44.9 | 51.7, 50.7, 52.9 | 8.2, 7.0, 8.1 | 771, 692, 706 | 0.35 to 0.41 |
+| logic | 45.0 | 46.5 | 1.5 | 91 | 0.20 |
+| fault logic_fast_path_cut: logic | 53.0 | 54.2 | 1.2 | 72 | 0.16 |
+| fault phase_dts_stage: quadrature tt, ss_hot, ff_cold | 53.0, 55.0, 57.0 | 55.0, 57.0, 59.4 | 2.0, 2.0, 2.4 | 123, 120, 142 | 0.13 to 0.16 |
+| fault model_pump_units: model ss_hot, tt, ff_cold | 53.0, 56.6, 64.2 | 56.6, 64.2, 68.9 | 3.6, 7.6, 4.7 | 667, 1442, 861 | 0.12 to 0.25 |
+
+Every job finished within half of its time-out, the nearest being the model at ss_hot (0.94), whose runs now wait behind the loop corners' chains, and loop ff_cold (0.89), which started at 23.5 minutes when loop tt ended. The whole run took 70 minutes, at the limit, and the 60 minutes aimed at were not reached. What sets it:
+- The rows took 52.9 minutes for 21,487 s of CPU in all (the sum of the CPU column), 85 % of the 8 cores over that time. The gate corners started last, at 43.5 to 44.9 minutes, because sign-off takes the jobs in the order of the locked rows, and ended the rows.
+- Sign-off runs the corners of one fault one after another (ss_hot, tt, ff_cold for the pump fault), so the pump fault took 15.9 minutes, three model runs end to end. The other two faults ran beside it.
+- Without the leads of the last change (run B), the rows took 47.9 minutes but loop ff_cold passed half its time-out (1.08).
+
+Where time can still be won: a cheaper bench for the pump fault (it needs only bandwidth_n8, which the model bench gives after its fit, while the jitter estimate and the cold starts run on), the gate bench's 600 MHz run (688 to 770 s of CPU, the longest run of the last jobs), and the model at ss_hot, which the loop corners' leads now hold back.
