@@ -189,7 +189,7 @@ The model bench at tt came within its half (0.82) with the kick runs side by sid
 
 ### Run C: clean clone of commit 7ef8657
 
-The same on a clean clone of commit 7ef8657 (every change of the table, and the pump fault listed first), started 2026-12-22 00:15, alone on the machine from about 00:25 (run B's last fault corner and its drawn-ring configuration ran beside it until then). `.ci/run` passed (exit 0) and printed "CI took 70 minutes": `make test` 319 passed, the main configuration SIGNOFF OPEN with 23 of 27 items passed in 3176 s (only the pending rows quadrature_mismatch and flow_setup, flow_hold and flow_route failing) and its three faults caught in 960 s, and the drawn ring's configuration SIGNOFF PASS. Every figure of the rows was that of run B. The CPU time of the same job ran 15 to 30 % above run B's (tuning 700 to 792 s against 594 to 619 s, loop tt 3312 s against 2651 s) with the same decks, so a job's CPU time still moves between runs on this machine, by more than any one change above won.
+The same on a clean clone of commit 7ef8657 (every change of the table, and the pump fault listed first), started 2026-12-22 00:16, alone on the machine from about 00:25 (run B's last fault corner and its drawn-ring configuration ran beside it until then). `.ci/run` passed (exit 0) in 70.8 minutes (from the clone at 00:16:10 to its last line at 01:26:59; it prints whole minutes, "CI took 70 minutes"): `make test` 319 passed, the main configuration SIGNOFF OPEN with 23 of 27 items passed in 3176 s (only the pending rows quadrature_mismatch and flow_setup, flow_hold and flow_route failing) and its three faults caught in 960 s, and the drawn ring's configuration SIGNOFF PASS. Every figure of the rows was that of run B. The CPU time of the same job ran 15 to 30 % above run B's (tuning 700 to 792 s against 594 to 619 s, loop tt 3312 s against 2651 s) with the same decks, so a job's CPU time still moves between runs on this machine, by more than any one change above won.
 
 | Job | Start | End | Wall, min | CPU, s | Share of half the time-out |
 |---|---|---|---|---|---|
@@ -208,7 +208,7 @@ The same on a clean clone of commit 7ef8657 (every change of the table, and the 
 | fault phase_dts_stage: quadrature tt, ss_hot, ff_cold | 53.0, 55.0, 57.0 | 55.0, 57.0, 59.4 | 2.0, 2.0, 2.4 | 123, 120, 142 | 0.13 to 0.16 |
 | fault model_pump_units: model ss_hot, tt, ff_cold | 53.0, 56.6, 64.2 | 56.6, 64.2, 68.9 | 3.6, 7.6, 4.7 | 667, 1442, 861 | 0.12 to 0.25 |
 
-Every job finished within half of its time-out, the nearest being the model at ss_hot (0.94), whose runs now wait behind the loop corners' chains, and loop ff_cold (0.89), which started at 23.5 minutes when loop tt ended. The whole run took 70 minutes, at the limit, and the 60 minutes aimed at were not reached. What sets it:
+Every job finished within half of its time-out, the nearest being the model at ss_hot (0.94), whose runs now wait behind the loop corners' chains, and loop ff_cold (0.89), which started at 23.5 minutes when loop tt ended. The whole run took 70.8 minutes, 0.8 minutes over the 70 allowed, and the 60 minutes aimed at were not reached. What sets it:
 - The rows took 52.9 minutes for 21,487 s of CPU in all (the sum of the CPU column), 85 % of the 8 cores over that time. The gate corners started last, at 43.5 to 44.9 minutes, because sign-off takes the jobs in the order of the locked rows, and ended the rows.
 - Sign-off runs the corners of one fault one after another (ss_hot, tt, ff_cold for the pump fault), so the pump fault took 15.9 minutes, three model runs end to end. The other two faults ran beside it.
 - Without the leads of the last change (run B), the rows took 47.9 minutes but loop ff_cold passed half its time-out (1.08).
