@@ -166,7 +166,7 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - A clean-clone CI of the landed design failed: the loop bench at tt and the gate bench at every corner ran past their 40-minute time-outs. Jobs ran eight at a time with their own parallel parts (load near 20 on 8 cores), the gate bench started last and ran its decks one after another, and the whole run took near two hours.
      - high
      - Every simulator run takes one of the machine's cores through a lock file, and a waiting run whose bench is due first (half of its time-out from its start) is served first (hq/cores.py). Sign-off starts five jobs at once. Work done twice inside a bench is done once (the loop bench's band points, divider deck and first-edge runs, the model bench's jitter runs beside the fit), the gate bench's cases and the jitter estimate's kick trains run side by side, the quadrature bench's band search takes three binary steps, and the loop's power run averages five periods. Note "Loop bench: pilot and CPU time", section "CI within its time".
-     - the time of each clean-clone CI run and of each job in it, recorded in that note
+     - the time of each clean-clone CI run and of each job in it, recorded in that note; the last run took 70.8 minutes with every job within half of its time-out, still 0.8 minutes over the 70 allowed (pending: ``ci_time``)
    * - D19
      - The cold-start table of the control-logic document predated the parameter sets fitted on the drawn ring (8.44 us at ss_hot, N = 12, where the bench's sets give 9.06 us), and the held V_C step was given at N = 10 only (11.0 mV), while N = 12 gives 13.9 mV.
      - low
