@@ -50,7 +50,7 @@ Design review
    * - R8
      - The loop run's CPU budget assumed 50 points a cycle, but the deck's edges need 100 to 250, so a corner can take 20 to 50 minutes. No run gave power at 600 MHz.
      - medium
-     - A 100 ns pilot of the whole deck is timed first, its point count and CPU time are recorded, and a corner over 30 minutes uses the two-run form. Power comes from a 0.5 us run at N = 12 started in lock.
+     - A 100 ns pilot of the whole deck is timed first, its point count and CPU time are recorded, and a corner over 30 minutes uses the two-run form. Power comes from a run at N = 12 started in lock, averaged over five reference periods.
      - Pilot and the run times of each corner recorded in the note on the loop deck's CPU time; ``loop`` bench power run at tt (row power). The 1.5 us run takes over 30 minutes of CPU a corner, so the sign-off bench is the two-run form (loop two-run form note) and the whole run is ``make loop``
    * - R9
      - The ring stages carried 2, 1, 2 and 1 DTS inputs, so the stages were not equally loaded.
