@@ -103,13 +103,7 @@ def run(corner, folder, band, vc, parameters, target=None, steps_per_period=None
         log, cpu = spice.run_block(DECK, folder, corner, {**common, **parameters})
     frequency = None
     if target:
-        checks = spice.values(log, "check")
-        if len(checks) != 1 or "frequency" not in checks[0]:
-            raise spice.SimulationError(f"the gate deck printed {len(checks)} check lines, expected 1")
-        frequency = checks[0]["frequency"]
-        missed = abs(frequency / target - 1) > TOLERANCE
-        if missed != (not spice.values(log, "gate")):
-            raise spice.SimulationError(f"the gate deck's check at {frequency / 1e6:.2f} MHz disagrees with the bench's")
+        frequency, missed = phase.frequency_check(log, target, TOLERANCE, "gate", "gate deck")
         print(f"  run {folder.name} at band {band}, V_C {vc:.4f} V: ring at {frequency / 1e6:.2f} MHz, {cpu:.0f} s CPU"
               + ("" if not missed else ", off target, run ended"))
         if missed:

@@ -26,10 +26,10 @@ POWER_DIVIDE = 12
 POWER_CYCLES = 5
 # ngspice runs at once in the two-run form, whatever part they belong to
 SLOTS = 5
-# CPU seconds of the chain of runs that each part's runs lead to, by which they are ranked for a core
+# CPU seconds of the chain of runs that each part's runs start, by which they are ranked for a core
 # (hq.cores): the preset comes before every other part, the divider before the settling run, and the fit's
 # runs can wait (run times at tt in the loop CPU note)
-LEADS = {"preset": 800.0, "divider": 650.0, "settling": 650.0, "transistor": 700.0, "power": 450.0}
+CHAINS = {"preset": 800.0, "divider": 650.0, "settling": 650.0, "transistor": 700.0, "power": 450.0}
 FAILURES = (spice.SimulationError, measure.MeasureError, fit.FitError)
 
 
@@ -264,7 +264,7 @@ class Parts:
 
     def start(self, name, folder, rank, function, *arguments, after=None):
         """Run function(*arguments) as the part name, timed from the moment the future `after` is done."""
-        self.gate.claim(folder, name, rank, LEADS.get(name, 0.0))
+        self.gate.claim(folder, name, rank, CHAINS.get(name, 0.0))
 
         def timed():
             if after is not None:

@@ -24,7 +24,7 @@ PERIOD = 1 / model.REFERENCE_FREQUENCY
 # ngspice runs at once, the fit's and the jitter estimate's together
 SLOTS = 4
 # CPU seconds of the jitter estimate's chain (frequency run, kick runs, noise runs) at tt
-JITTER_LEAD = 400.0
+JITTER_CHAIN = 400.0
 PRINTING = threading.Lock()
 
 
@@ -98,11 +98,11 @@ def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
     say(f"fitting the loop model at {corner.name} in {folder}")
     levels, vc_grid = fit.ring_points(corner.vdd), fit.grid(corner.vdd)
     blocks = fit.block_jobs(corner, folder, say)
-    # the runs that decide the band at N = 12 lead to the jitter estimate's runs (hq.cores ranks by the lead)
-    lead = JITTER_LEAD if jitter else 0.0
+    # the runs that decide the band at N = 12 come before the jitter estimate's runs (hq.cores ranks by that chain)
+    chain = JITTER_CHAIN if jitter else 0.0
     for place, rank in ((folder, 1), (folder / "middle", 0), (folder / "hq_lf", 0), (folder / "band", 0)):
-        gate.claim(place, "fit", rank, lead * (rank == 0))
-    gate.claim(jitter_folder, "jitter", 0, lead)
+        gate.claim(place, "fit", rank, chain * (rank == 0))
+    gate.claim(jitter_folder, "jitter", 0, chain)
 
     with ThreadPoolExecutor(max_workers=16) as pool:
         # every band at V_mid and the filter deck

@@ -162,13 +162,7 @@ def run_deck(corner, folder, band, vc, substitutes=None, checked=True, step=None
     text, cpu = spice.run_block(DECK, folder, corner, parameters, substitutes=substitutes)
     if not checked:
         return text, cpu, None
-    checks = spice.values(text, "check")
-    if len(checks) != 1 or "frequency" not in checks[0]:
-        raise spice.SimulationError(f"the deck printed {len(checks)} check lines, expected 1")
-    frequency = checks[0]["frequency"]
-    missed = abs(frequency / TARGET - 1) > TOLERANCE
-    if missed != (not spice.values(text, "dts")):
-        raise spice.SimulationError(f"the deck's check at {frequency / 1e6:.2f} MHz disagrees with the bench's")
+    frequency, missed = phase.frequency_check(text, TARGET, TOLERANCE, "dts")
     return (None if missed else text), cpu, frequency
 
 

@@ -58,7 +58,7 @@ class RunGate:
         self.order = itertools.count()
         self.condition = threading.Condition()
         self.claims = {}
-        self.leads = {}
+        self.chains = {}
         self.cpu = defaultdict(float)
         self.runs = defaultdict(int)
         self.most = 0
@@ -71,11 +71,11 @@ class RunGate:
             spice.run = self.run
         return self
 
-    def claim(self, folder, part, rank, lead=0.0):
-        """Runs under folder belong to part, at rank; each is expected to start a chain of about lead seconds
+    def claim(self, folder, part, rank, chain=0.0):
+        """Runs under folder belong to part, at rank; each is expected to start a chain of about `chain` seconds
         of CPU, or its own expected length where that is longer (hq.cores ranks it for a core by that)."""
         self.claims[Path(folder).resolve()] = (part, rank)
-        self.leads[Path(folder).resolve()] = lead
+        self.chains[Path(folder).resolve()] = chain
 
     def hold(self, rank, count):
         """Keep up to count free slots for runs of this rank or lower that are about to come."""
@@ -90,11 +90,11 @@ class RunGate:
                 return self.claims[place]
         return "other", len(self.claims)
 
-    def lead(self, folder):
+    def chain(self, folder):
         path = Path(folder).resolve()
         for place in (path, *path.parents):
-            if place in self.leads:
-                return self.leads[place]
+            if place in self.chains:
+                return self.chains[place]
         return 0.0
 
     def run(self, deck, folder):
@@ -120,7 +120,7 @@ class RunGate:
             self.condition.notify_all()
         cpu = 0.0
         try:
-            with cores.expect(max(cores.expected(), self.lead(folder))):
+            with cores.expect(max(cores.expected(), self.chain(folder))):
                 text, cpu = self.plain(deck, folder)
         finally:
             with self.condition:

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hq import spice
 from hq.measure import MeasureError, falling_edges, rising_edges
 
 # a phase reaches its rail within RAIL_BAND of vdd; a glitch leaves it by DIP and turns back
@@ -218,3 +219,18 @@ def pulse_count(time, value, vdd, start, stop):
     """Rising edges at vdd/2 from start up to stop."""
     rise, _ = clock_edges(time, value, vdd)
     return int(np.sum((rise >= start) & (rise < stop)))
+
+
+def frequency_check(log, target, tolerance, result, name="deck"):
+    """The ring frequency that a deck timed at its check, and whether it missed target by more than tolerance.
+
+    The deck ends at its check when it misses, and then prints no `result` line; the two must agree.
+    """
+    checks = spice.values(log, "check")
+    if len(checks) != 1 or "frequency" not in checks[0]:
+        raise spice.SimulationError(f"the {name} printed {len(checks)} check lines, expected 1")
+    frequency = checks[0]["frequency"]
+    missed = abs(frequency / target - 1) > tolerance
+    if missed != (not spice.values(log, result)):
+        raise spice.SimulationError(f"the {name}'s check at {frequency / 1e6:.2f} MHz disagrees with the bench's")
+    return frequency, missed

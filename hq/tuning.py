@@ -116,14 +116,12 @@ def ring_timing(corner, band, vc, scale=1.0):
     return step, settle, stop
 
 
+# start of the control section of every deck written here: one thread, a single time column, named vectors
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+
+
 def ring_deck(corner, points, scales):
-    lines = deck_body(RING_DECK) + [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-    ]
+    lines = deck_body(RING_DECK) + CONTROL
     for index, ((band, vc), scale) in enumerate(zip(points, scales)):
         step, _, stop = ring_timing(corner, band, vc, scale)
         lines += [
@@ -253,12 +251,7 @@ def converter_transfer(corner, folder, points, log=print, workers=MAX_WORKERS):
 def divide_deck(corner, band, vc, divides, scale):
     expected = scale * expected_frequency(corner, band, vc)
     step = min(1.0 / (FAST_MARGIN * expected * STEPS_PER_PERIOD), LONGEST_STEP)
-    lines = deck_body(RING_DECK) + [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
+    lines = deck_body(RING_DECK) + CONTROL + [
         *input_alters(corner.vdd, band, vc),
     ]
     for divide in divides:
@@ -461,12 +454,7 @@ def search_frequency(corner, folder, band, vc):
     step = min(1.0 / (FAST_MARGIN * expected * STEPS_PER_PERIOD), LONGEST_STEP)
     settle = SEARCH_SETTLE / expected
     stop = settle + (SEARCH_PERIODS + 1.5) / (SLOW_MARGIN * expected)
-    lines = deck_body(RING_DECK) + [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
+    lines = deck_body(RING_DECK) + CONTROL + [
         *input_alters(corner.vdd, band, vc),
         "save v(p1) v(n1)",
         f"tran {step:.4g} {stop:.4g}",

@@ -241,14 +241,16 @@ def test_gate_holds_runs_to_its_slots_and_takes_the_lowest_rank_first(tmp_path, 
     gate = fit.RunGate(2)
     lock = threading.Lock()
     state = {"running": 0, "most": 0, "order": []}
-    release = threading.Event()
+    # each first run holds its slot until its own release, so one slot frees at a time
+    release = {"first0": threading.Event(), "first1": threading.Event()}
 
     def plain(deck, folder):
         with lock:
             state["running"] += 1
             state["most"] = max(state["most"], state["running"])
             state["order"].append(deck)
-        release.wait(5)
+        if deck in release:
+            release[deck].wait(5)
         time.sleep(0.01)
         with lock:
             state["running"] -= 1
@@ -266,8 +268,10 @@ def test_gate_holds_runs_to_its_slots_and_takes_the_lowest_rank_first(tmp_path, 
         time.sleep(0.1)
         early = pool.submit(gate.run, "early", tmp_path / "early" / "run")
         time.sleep(0.1)
-        release.set()
-        for job in held + [late, early]:
+        release["first0"].set()
+        late.result()
+        release["first1"].set()
+        for job in held + [early]:
             job.result()
     assert state["most"] == 2
     assert state["order"][2:] == ["early", "late"]
@@ -342,7 +346,7 @@ def test_gate_keeps_held_slots_for_runs_about_to_come(tmp_path, monkeypatch):
     assert order == ["first", "rest"]
 
 
-def test_gate_ranks_a_run_by_the_chain_it_leads_to(tmp_path):
+def test_gate_ranks_a_run_by_the_chain_it_starts(tmp_path):
     gate = fit.RunGate(2)
     seen = []
     gate.plain = lambda deck, folder: (seen.append(fit.cores.expected()), ("", 0.0))[1]

@@ -166,7 +166,7 @@ Three jobs passed half their time-out: loop ff_cold (1.40), model tt (1.13) and,
 
 ### Run B: clean clone of commit b225010
 
-The same on a clean clone of commit b225010 (every change of the table but the last row's leads, and with the run gates booking each run's own CPU time), started 2026-12-21 23:12 while run A was in its drawn-ring configuration, and alone from 23:20. Every figure of the rows came out as in run A except the jitter estimate, 14.211 ps against 14.215 ps with the three kick trains in one run. The rows took 2871 s (47.9 minutes). The CPU time is what each job printed as its last line, and its start that line's end less its wall time:
+The same on a clean clone of commit b225010 (every change of the table but the last row's chain ranking, and with the run gates booking each run's own CPU time), started 2026-12-21 23:12 while run A was in its drawn-ring configuration, and alone from 23:20. Every figure of the rows came out as in run A except the jitter estimate, 14.211 ps against 14.215 ps with the three kick trains in one run. The rows took 2871 s (47.9 minutes). The CPU time is what each job printed as its last line, and its start that line's end less its wall time:
 
 | Job | Start | End | Wall, min | CPU, s | Share of half the time-out |
 |---|---|---|---|---|---|
@@ -185,7 +185,7 @@ The same on a clean clone of commit b225010 (every change of the table but the l
 | fault phase_dts_stage: quadrature at three corners | 47.9 to 54.0 | 50.7 to 57.5 | 2.8 to 3.5 | 170 to 206 | 0.19 to 0.23 |
 | fault model_pump_units: model ss_hot, tt | 47.9, 53.3 | 53.2, 63.6 | 5.3, 10.3 | 936, 1987 | 0.18, 0.34 |
 
-The model bench at tt came within its half (0.82) with the kick runs side by side. Loop ff_cold still passed it (1.08): it started at 12.5 minutes, once the model at ss_hot was done, and its preset's first ring run waited seven minutes for a core behind the fit runs of the loop corners that had started six minutes before it, although those could wait. The model at tt in the pump fault started five minutes after the faults began, behind the other fault jobs, and its last corner (ff_cold) ran on beside run C below, which started at 00:15, so the faults' length of run B is not given. The last row of the table of changes answers the loop: the runs that start a chain (the preset, the divider, the settling and transistor parts, the power part, and the model runs that lead to the jitter estimate) are ranked for a core by the CPU time of that chain. The pump fault is now listed first.
+The model bench at tt came within its half (0.82) with the kick runs side by side. Loop ff_cold still passed it (1.08): it started at 12.5 minutes, once the model at ss_hot was done, and its preset's first ring run waited seven minutes for a core behind the fit runs of the loop corners that had started six minutes before it, although those could wait. The model at tt in the pump fault started five minutes after the faults began, behind the other fault jobs, and its last corner (ff_cold) ran on beside run C below, which started at 00:15, so the faults' length of run B is not given. The last row of the table of changes answers the loop: the runs that start a chain (the preset, the divider, the settling and transistor parts, the power part, and the model runs that come before the jitter estimate) are ranked for a core by the CPU time of that chain. The pump fault is now listed first.
 
 ### Run C: clean clone of commit 7ef8657
 
@@ -211,6 +211,6 @@ The same on a clean clone of commit 7ef8657 (every change of the table, and the 
 Every job finished within half of its time-out, the nearest being the model at ss_hot (0.94), whose runs now wait behind the loop corners' chains, and loop ff_cold (0.89), which started at 23.5 minutes when loop tt ended. The whole run took 70.8 minutes, 0.8 minutes over the 70 allowed, and the 60 minutes aimed at were not reached. What sets it:
 - The rows took 52.9 minutes for 21,487 s of CPU in all (the sum of the CPU column), 85 % of the 8 cores over that time. The gate corners started last, at 43.5 to 44.9 minutes, because sign-off takes the jobs in the order of the locked rows, and ended the rows.
 - Sign-off runs the corners of one fault one after another (ss_hot, tt, ff_cold for the pump fault), so the pump fault took 15.9 minutes, three model runs end to end. The other two faults ran beside it.
-- Without the leads of the last change (run B), the rows took 47.9 minutes but loop ff_cold passed half its time-out (1.08).
+- Without the chain ranking of the last change (run B), the rows took 47.9 minutes but loop ff_cold passed half its time-out (1.08).
 
-Where time can still be won: a cheaper bench for the pump fault (it needs only bandwidth_n8, which the model bench gives after its fit, while the jitter estimate and the cold starts run on), the gate bench's 600 MHz run (688 to 770 s of CPU, the longest run of the last jobs), and the model at ss_hot, which the loop corners' leads now hold back.
+Where time can still be won: a cheaper bench for the pump fault (it needs only bandwidth_n8, which the model bench gives after its fit, while the jitter estimate and the cold starts run on), the gate bench's 600 MHz run (688 to 770 s of CPU, the longest run of the last jobs), and the model at ss_hot, which the loop corners' chains now hold back.
