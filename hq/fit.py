@@ -58,7 +58,6 @@ class RunGate:
         self.order = itertools.count()
         self.condition = threading.Condition()
         self.claims = {}
-        self.chains = {}
         self.cpu = defaultdict(float)
         self.runs = defaultdict(int)
         self.most = 0
@@ -74,8 +73,7 @@ class RunGate:
     def claim(self, folder, part, rank, chain=0.0):
         """Runs under folder belong to part, at rank; each is expected to start a chain of about `chain` seconds
         of CPU, or its own expected length where that is longer (hq.cores ranks it for a core by that)."""
-        self.claims[Path(folder).resolve()] = (part, rank)
-        self.chains[Path(folder).resolve()] = chain
+        self.claims[Path(folder).resolve()] = (part, rank, chain)
 
     def hold(self, rank, count):
         """Keep up to count free slots for runs of this rank or lower that are about to come."""
@@ -84,21 +82,15 @@ class RunGate:
             self.holds += [(time.monotonic() + self.HOLD, rank)] * max(count, 0)
 
     def owner(self, folder):
+        """Part, rank and chain of the nearest claimed folder above a run's folder."""
         path = Path(folder).resolve()
         for place in (path, *path.parents):
             if place in self.claims:
                 return self.claims[place]
-        return "other", len(self.claims)
-
-    def chain(self, folder):
-        path = Path(folder).resolve()
-        for place in (path, *path.parents):
-            if place in self.chains:
-                return self.chains[place]
-        return 0.0
+        return "other", len(self.claims), 0.0
 
     def run(self, deck, folder):
-        part, rank = self.owner(folder)
+        part, rank, chain = self.owner(folder)
         ticket = (rank, next(self.order))
         with self.condition:
             heapq.heappush(self.queue, ticket)
@@ -120,7 +112,7 @@ class RunGate:
             self.condition.notify_all()
         cpu = 0.0
         try:
-            with cores.expect(max(cores.expected(), self.chain(folder))):
+            with cores.expect(max(cores.expected(), chain)):
                 text, cpu = self.plain(deck, folder)
         finally:
             with self.condition:
