@@ -131,7 +131,7 @@ Design review
 Review of the drawn ring
 ------------------------
 
-The findings of the section "Review of the drawn ring", with the fixes taken and the runs that cover them. The logic cases were written first and run on the RTL as it was, with ``signoff sim signoff/hadal_quad.toml logic`` on 2026-12-21 (15:14 UTC): 9 of 102 cases failed. After the fixes the same command (15:24 UTC) gave 0 of 102. Each fault's failing cases and lines are in its note under doc/notes/.
+The findings of the section "Review of the drawn ring", with the fixes taken and the runs that cover them. The logic cases were written first and run on the RTL as it was, with ``signoff sim signoff/hadal_quad.toml logic`` on 2026-12-21 (15:14 UTC), RTL in Icarus against the phase-domain model with the parameter sets fitted on the extracted ring: 9 of 102 cases failed. After the fixes the same command (15:24 UTC) gave 0 of 102. Each fault's failing cases and lines are in its note under doc/notes/.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - The gate bench counted broken rules (pulse counts per phase, opening order, runts, pins low after the close, ring running until the last pin falls) in gate_case_failures and exited 0 whatever it counted, and the loop bench printed the ten-period runs' count_error and correction_sign; no row held any of them, so R5 and R6 had no guard in CI.
      - high
      - The locked limits hold rows loop_count (loop.count_error, at most 0), loop_correction (loop.correction_sign, at least 1) and gate_cases (gate.gate_case_failures, at most 0) at every corner, copied with ``make lock``.
-     - the three rows at tt, ss_hot and ff_cold in every sign-off run; figures in the README's table of rows
+     - the three rows at tt, ss_hot and ff_cold in every sign-off run (0, 1 and 0 at every corner in the clean-clone run of commit 7ef8657, whole core with the extracted ring and the gate deck on the extracted ring); the settling run's own count, which the loop bench also prints, is held by the project's row settle_count (at most 0)
    * - D16
      - A clean-clone CI of the landed design failed: the loop bench at tt and the gate bench at every corner ran past their 40-minute time-outs. Jobs ran eight at a time with their own parallel parts (load near 20 on 8 cores), the gate bench started last and ran its decks one after another, and the whole run took near two hours.
      - high
@@ -170,7 +170,7 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
    * - D19
      - The cold-start table of the control-logic document predated the parameter sets fitted on the drawn ring (8.44 us at ss_hot, N = 12, where the bench's sets give 9.06 us), and the held V_C step was given at N = 10 only (11.0 mV), while N = 12 gives 13.9 mV.
      - low
-     - Tables remade from the logic bench: cold start at most 9.06 us, held step the worst over N = 8, 10 and 12 (13.9 mV in lock, 79.7 mV otherwise, both at N = 12), and a relock of 4.2 to 6.2 windows against the eight after which a new search starts. Document "Control logic", section "Results".
+     - Tables remade from the logic bench (RTL against the model, run of 2026-12-21 15:24 UTC): cold start at most 9.06 us, held step the worst over N = 8, 10 and 12 (13.9 mV in lock, 79.7 mV otherwise, both at N = 12), and a relock of 4.2 to 6.2 windows against the eight after which a new search starts. Document "Control logic", section "Results".
      - ``logic`` bench, cases ``cold_*`` and ``ref_stop_*`` at N = 8, 10 and 12
    * - D20
      - The whole core on transistors (drawn ring, tt) from the 2 ns phase step at N = 8 and 12, run for 1.0 us and still drifting at its end: hq.measure.fit_step_record fitted an oscillation near 200 MHz with damping 0.009, aliased by the 50 MHz sampling, so model_agreement would have read 99 % where the per-edge difference was 4.3 %.

@@ -94,6 +94,7 @@ The whole core on transistors would take over 30 minutes of CPU a corner, so the
 | Sign of the correction, 1 where it cancels the offset (row loop_correction) | transistor | 1 at least | 1 | 1 | 1 |
 | Reference spur on clk0 (row spur) | transistor | -32 dBc at most | -67.2 dBc | -75.8 dBc | -64.1 dBc |
 | Settled phase error, last ten cycles of 1.5 us | settling | | 36.66 ps | 56.35 ps | 18.91 ps |
+| clk0 edges off N over the last ten cycles of the settling run (project row settle_count, printed as settle_count_error) | settling | 0 at most | 0 | 0 | 0 |
 | Model against the settling run, larger of the bandwidth and edge parts (row model_agreement) | settling and model | 20 % at most | 3.39 % | 2.48 % | 2.49 % |
 | Supply power at N = 12, 600 MHz, five periods in lock (row power) | transistor | 10 mW at most | 3.095 mW | | |
 

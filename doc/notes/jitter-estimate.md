@@ -98,7 +98,7 @@ On the schematic ring, `python3 benches/model.py --corner tt --no-cold-start` on
 
 The extracted run repeated with kicks of 1 fC (`--kick-charge 1`, with `--parameters` pointing to the `parameters.json` that the extracted run writes into its run folder) gives every Gamma within 0.6 % and 14.24 ps, so the kicks stay linear. The estimate added 421 s of CPU at tt in the hand run (31 s for the frequency run, 379 s for the kicks and 11 s for the nine `.noise` runs) and 444 s in the sign-off run. The kick run's share moves with the load on the machine, and one earlier hand run took 466 s.
 
-Since commit 5c11e1f the three trains run as three runs side by side, each from the same start: the settle and the clean cycles, then its own train alone (parameter `train` of the deck, 1 to 3; 0 still fires all three one after another). A run then lasts 223 ns in place of 577 ns at 600 MHz, so the estimate's longest run is about 40 % as long, for about 16 % more CPU time in all. On the netlist of the clean-clone sign-off run of 2026-12-21 from 22:03 (tt, band 6, V_C = 0.624949 V), the one run of that sign-off and the three runs made by hand from the same netlist with `hq.noise.run_isf` gave:
+Since commit 5c11e1f the three trains run as three runs side by side, each from the same start: the settle and the clean cycles, then its own train alone (parameter `train` of the deck, 1 to 3; 0 still fires all three one after another). A run then lasts 223 ns in place of 577 ns at 600 MHz, so the estimate's longest run is about 40 % as long, for about 16 % more CPU time in all. On the netlist of the clean-clone sign-off run of 2026-12-21 from 22:03 (extracted ring, schematic converters; tt, band 6, V_C = 0.624949 V), the one run of that sign-off and the three runs made by hand from the same netlist with `hq.noise.run_isf` gave:
 
 | Kick runs | Gamma_rms, Gamma_dc of p1 | of vr | of pbias | Ring current |
 |---|---|---|---|---|
