@@ -201,3 +201,16 @@ def test_ring_period_needs_a_running_ring():
     flat = np.full(time.size, 0.6)
     with pytest.raises(MeasureError):
         gate.ring_period({"time": time, "v(p1)": flat, "v(n1)": flat}, CORNER.vdd)
+
+
+def test_frequency_check_of_a_deck():
+    from hq import phase, spice
+
+    on_target = "check frequency=600.6e6\ndts spacing=90.1\n"
+    assert phase.frequency_check(on_target, 600e6, 0.002, "dts") == (600.6e6, False)
+    missed = "check frequency=610e6\n"
+    assert phase.frequency_check(missed, 600e6, 0.002, "dts") == (610e6, True)
+    for log in ("check frequency=610e6\ndts spacing=90.1\n", "check frequency=600.6e6\n",
+                "check frequency=600e6\ncheck frequency=601e6\ndts spacing=90\n", "dts spacing=90\n"):
+        with pytest.raises(spice.SimulationError):
+            phase.frequency_check(log, 600e6, 0.002, "dts")
