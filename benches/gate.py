@@ -323,18 +323,18 @@ def main():
     print(f"gate bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}")
     cases = Cases()
 
-    # the band searches for 600, 550 and 500 MHz one after another, each reusing the band points of the ones before
+    # The 600 MHz turn-off run is the longest of the bench, so start it, and the stopped run, as soon as the
+    # 600 MHz band search is done; the 550 and 500 MHz searches follow beside it, each reusing the band points of
+    # the searches before it, and then their bursts.
     known = {}
-    searches = {target: tuning.band_search(corner, folder / "bands", target, known)
-                for target in sorted(BURSTS, reverse=True)}
-
-    # then side by side, each in its own folder: bursts, reference stop and turn-off at 600 MHz, bursts at 550
-    # and 500 MHz, and the supply current with bias_en low throughout
+    targets = sorted(BURSTS, reverse=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        cases_run = [pool.submit(turn_off_case, corner, folder, searches[600e6], cases)]
-        cases_run += [pool.submit(switching_case, corner, folder, target, searches[target], cases)
-                      for target in sorted(BURSTS, reverse=True)[1:]]
+        first = tuning.band_search(corner, folder / "bands", targets[0], known)
+        cases_run = [pool.submit(turn_off_case, corner, folder, first, cases)]
         stopped = pool.submit(run, corner, folder / "stopped", 7, corner.vdd / 2, {"stopped": 1})
+        for target in targets[1:]:
+            search = tuning.band_search(corner, folder / "bands", target, known)
+            cases_run.append(pool.submit(switching_case, corner, folder, target, search, cases))
         for item in cases_run:
             item.result()
         _, row, _ = stopped.result()

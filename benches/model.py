@@ -22,7 +22,7 @@ DIVIDES = (8, 12)
 COLD_START_DIVIDES = (8, 10, 12)
 PERIOD = 1 / model.REFERENCE_FREQUENCY
 # ngspice runs at once, the fit's and the jitter estimate's together
-SLOTS = 4
+SLOTS = 6
 # CPU seconds of the jitter estimate's chain (frequency run, kick runs, noise runs) at tt
 JITTER_CHAIN = 400.0
 PRINTING = threading.Lock()

@@ -214,3 +214,33 @@ Every job finished within half of its time-out, the nearest being the model at s
 - Without the chain ranking of the last change (run B), the rows took 47.9 minutes but loop ff_cold passed half its time-out (1.08).
 
 Where time can still be won: a cheaper bench for the pump fault (it needs only bandwidth_n8, which the model bench gives after its fit, while the jitter estimate and the cold starts run on), the gate bench's 600 MHz run (688 to 770 s of CPU, the longest run of the last jobs), and the model at ss_hot, which the loop corners' chains now hold back.
+
+### Run D: clean clone of commit 3136f0f
+
+The same on a clean clone of commit 3136f0f (the repairs of the design review's D12 to D16 on top of run C's commit), started 2026-12-22 03:39 with nothing else running on the machine. `.ci/run` passed (exit 0) in 74.0 minutes (03:39:12 to 04:53:13, "CI took 74 minutes"): `make test` 320 passed, the main configuration SIGNOFF OPEN with 24 of 28 items passed in 3313 s (only the pending rows quadrature_mismatch, flow_setup, flow_hold and flow_route failing) and its three faults caught in 982 s, and the drawn ring's configuration SIGNOFF PASS. The same commit passed CI at its landing in 58.4 minutes on the landing's own machine. Here every job's CPU time ran above run C's again (tuning 806 to 857 s against 700 to 792 s), and the run took 3.2 minutes longer.
+
+| Job | Start | End | Wall, min | CPU, s | Share of half the time-out |
+|---|---|---|---|---|---|
+| tuning tt, ss_hot, ff_cold | 0.0 | 9.2, 8.7, 9.8 | 8.7 to 9.8 | 836, 806, 857 | 0.44 to 0.49 |
+| model tt | 0.0 | 23.8 | 23.8 | 1969 | 0.79 |
+| model ss_hot | 0.0 | 26.8 | 26.8 | 954 | 0.89 |
+| model ff_cold | 8.8 | 32.0 | 23.2 | 1062 | 0.77 |
+| loop tt | 9.2 | 25.6 | 16.4 | 3278 | 0.82 |
+| loop ss_hot | 9.8 | 25.6 | 15.8 | 2714 | 0.79 |
+| loop ff_cold | 23.8 | 41.9 | 18.1 | 3053 | 0.90 |
+| quadrature, 20 mismatch samples | 25.6 to 41.8 | 29.6 to 44.1 | 2.1 to 5.1 | 125 to 179 | 0.14 to 0.34 |
+| quadrature tt, ss_hot, ff_cold | 41.9 to 42.9 | 44.2 to 45.5 | 2.4 to 2.6 | 141 to 156 | 0.16 to 0.17 |
+| gate tt, ss_hot, ff_cold | 43.4 to 44.2 | 53.3, 52.7, 55.2 | 9.9, 8.5, 10.9 | 883, 782, 878 | 0.42 to 0.55 |
+| logic | 45.4 | 47.0 | 1.6 | 96 | 0.22 |
+| fault logic_fast_path_cut: logic | 55.3 | 56.8 | 1.6 | 93 | 0.21 |
+| fault phase_dts_stage: quadrature tt, ss_hot, ff_cold | 55.3, 58.0, 60.2 | 58.0, 60.2, 62.4 | 2.7, 2.2, 2.2 | 162, 133, 132 | 0.15 to 0.18 |
+| fault model_pump_units: model ss_hot, tt, ff_cold | 55.3, 59.9, 66.9 | 59.9, 66.9, 71.5 | 4.6, 7.0, 4.6 | 830, 1349, 826 | 0.15 to 0.23 |
+
+Every job finished within half of its time-out, the nearest being loop ff_cold (0.90) and the model at ss_hot (0.89). The run took 74.0 minutes, 4.0 over the 70 allowed. The rows' CPU time, 21,842 s (the sum of the CPU column), would fill the 8 cores for 45.5 minutes, and the rows took 55.2. The cores were full until the loop corners ended at 25.6 minutes. From there sign-off's five jobs at once were mostly single-core mismatch samples beside loop ff_cold, and from 45.5 minutes only the three gate corners ran, each waiting on its 600 MHz turn-off run (488 s of CPU at ff_cold) behind three band searches run one after another. The faults ran at a load of about 3.5: sign-off runs each fault as a run of its own with one job at a time (`-j 1`, in the fault's `run.log.cmd`), so the pump fault was three model benches end to end, 16.2 minutes, while the other two faults ended after 7.1.
+
+What changed after run D:
+
+| Change | Where | What it aims at |
+|---|---|---|
+| The gate bench starts its 600 MHz turn-off run and the stopped run as soon as the 600 MHz band search is done, and runs the 550 and 500 MHz searches beside them. | benches/gate.py | the two later searches, 35 to 60 s of wall at each corner (two or three points of about 20 s of CPU), come off the gate corners' length, which ends the rows |
+| The model bench's run gate has six slots in place of four. In the rows the shared core lock still holds the simulators to 8, and the model corners, due last, take only the cores that the others leave. | benches/model.py | the fault's model runs, one corner at a time on an emptying machine, run more of the fit's decks side by side |
