@@ -108,15 +108,14 @@ def main():
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     corners = corner_slacks(read(reports / "6_corner_slack.rpt"), CORNERS)
-    worst = worst_slacks(read(reports / "6_finish.rpt"))
+    worst = worst_slacks(read(reports / "6_finish.rpt"), sides=("max",))
     violations = route_violations(read(logs / "5_2_route.log"))
     usage = cell_usage(read(logs / "6_report.log"))
 
-    # check the corners against the flow's own worst slack, which it rounds
+    # check the corners against the flow's own worst setup slack, which it rounds
     slacks = {side: min(corners[corner][side] for corner in CORNERS) for side in ("setup", "hold")}
-    for side, value in slacks.items():
-        if abs(value - worst[side]) > ROUNDING + 1e-9:
-            raise FlowError(f"worst {side} slack {value:.4f} ns of the corners, {worst[side]:.2f} ns in 6_finish.rpt")
+    if abs(slacks["setup"] - worst["setup"]) > ROUNDING + 1e-9:
+        raise FlowError(f"worst setup slack {slacks['setup']:.4f} ns of the corners, {worst['setup']:.2f} ns in 6_finish.rpt")
 
     # the steps' own times, as a check on the bench's figure
     step_cpu = sum(step_times(read(path))["cpu_s"] for path in sorted(logs.glob("*.log")) if path.name != "6_1_merge.log")
@@ -127,6 +126,8 @@ def main():
     print(f"wall_s = {wall:.0f}")
     print(f"cells = {usage['cells']}")
     print(f"area_um2 = {usage['area_um2']:.1f}")
+    print(f"fill_cells = {usage['fill_cells']}")
+    print(f"fill_area_um2 = {usage['fill_area_um2']:.1f}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {corners[corner]['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {corners[corner]['hold']:.4f}")

@@ -24,7 +24,7 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 
 # floorplan and placement
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.48
 
 # Tracks on the cells' own grid, and a lighter layer adjustment than the platform's. The platform's
 # tracks miss the cell pins' grid, and detailed routing then takes about three times as long.

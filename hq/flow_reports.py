@@ -41,10 +41,14 @@ def section(text, title):
     return found[title]
 
 
-def worst_slacks(text, stage="finish"):
-    """Worst setup and hold slack in ns over every corner, from the stage's report_worst_slack section.
+SIDES = {"max": "setup", "min": "hold"}
 
-    Every line of the section must be one of the two slack lines, and each must be there exactly once.
+
+def worst_slacks(text, stage="finish", sides=("max", "min")):
+    """Worst slack in ns from the stage's report_worst_slack section, as {"setup": ..., "hold": ...}.
+
+    Every line of the section must be a slack line of one of the sides asked for, each exactly once. The flow's
+    own report holds only the setup (max) line.
     """
     pattern = re.compile(rf"^worst slack (max|min) {NUMBER}$")
     found = {}
@@ -52,15 +56,15 @@ def worst_slacks(text, stage="finish"):
         if not line.strip():
             continue
         match = pattern.match(line.strip())
-        if not match:
+        if not match or match.group(1) not in sides:
             raise FlowReportError(f"unparsed line in the worst slack section: {line.strip()!r}")
         if match.group(1) in found:
             raise FlowReportError(f"worst slack {match.group(1)} appears twice")
         found[match.group(1)] = float(match.group(2))
-    for side in ("max", "min"):
+    for side in sides:
         if side not in found:
             raise FlowReportError(f"no worst slack {side} in the report")
-    return {"setup": found["max"], "hold": found["min"]}
+    return {SIDES[side]: found[side] for side in sides}
 
 
 def corner_slacks(text, corners):
@@ -89,7 +93,7 @@ def route_violations(log):
 
 
 def cell_usage(log):
-    """Cell count and area in um^2 from the last 'Cell type report' table of a log.
+    """Cells and their area in um^2 from the last 'Cell type report' table of a log, with and without fill.
 
     Rows are a type name, a count and an area; the table ends at its Total row.
     """
@@ -98,12 +102,17 @@ def cell_usage(log):
     if not starts:
         raise FlowReportError("no cell type report in the log")
     row = re.compile(rf"^([A-Za-z][A-Za-z -]*?)\s+(\d+)\s+{NUMBER}$")
+    fill = (0, 0.0)
     for line in lines[starts[-1] + 1:]:
         match = row.match(line.strip())
         if not match:
             raise FlowReportError(f"unparsed line in the cell type report: {line.strip()!r}")
+        if match.group(1) == "Fill cell":
+            fill = (int(match.group(2)), float(match.group(3)))
         if match.group(1) == "Total":
-            return {"cells": int(match.group(2)), "area_um2": float(match.group(3))}
+            cells, area = int(match.group(2)), float(match.group(3))
+            return {"cells": cells - fill[0], "area_um2": area - fill[1], "fill_cells": fill[0],
+                    "fill_area_um2": fill[1]}
     raise FlowReportError("the cell type report has no Total row")
 
 

@@ -15,19 +15,23 @@ def case(name):
 
 # worst slack
 
-def test_worst_slacks_read_setup_and_hold():
-    slacks = worst_slacks(case("flow_finish_known.txt"))
-    assert slacks == {"setup": pytest.approx(0.812), "hold": pytest.approx(-0.031)}
+def test_worst_setup_slack_of_the_flow_report():
+    assert worst_slacks(case("flow_finish_known.txt"), sides=("max",)) == {"setup": pytest.approx(0.81)}
+
+
+def test_flow_report_has_no_hold_line():
+    with pytest.raises(FlowReportError, match="no worst slack min"):
+        worst_slacks(case("flow_finish_known.txt"))
 
 
 def test_unparsed_slack_line_fails():
     with pytest.raises(FlowReportError, match="unparsed line"):
-        worst_slacks(case("flow_finish_unparsed.txt"))
+        worst_slacks(case("flow_finish_unparsed.txt"), sides=("max",))
 
 
-def test_missing_hold_slack_fails():
-    with pytest.raises(FlowReportError, match="no worst slack min"):
-        worst_slacks(case("flow_finish_no_hold.txt"))
+def test_slack_line_of_a_side_not_asked_for_fails():
+    with pytest.raises(FlowReportError, match="unparsed line"):
+        worst_slacks(case("flow_corner_slack_known.txt"), stage="slow", sides=("max",))
 
 
 def test_missing_section_fails():
@@ -39,6 +43,11 @@ def test_corner_slacks_read_each_corner():
     slacks = corner_slacks(case("flow_corner_slack_known.txt"), ["slow", "fast"])
     assert slacks["slow"] == {"setup": pytest.approx(0.8123), "hold": pytest.approx(0.2761)}
     assert slacks["fast"] == {"setup": pytest.approx(3.441), "hold": pytest.approx(-0.004)}
+
+
+def test_missing_hold_slack_fails():
+    with pytest.raises(FlowReportError, match="no worst slack min"):
+        corner_slacks(case("flow_corner_slack_no_hold.txt"), ["slow", "fast"])
 
 
 def test_missing_corner_fails():
@@ -64,8 +73,10 @@ def test_route_log_without_counts_fails():
 
 # cell usage and step times
 
-def test_cell_usage_reads_the_total_row():
-    assert cell_usage(case("flow_report_known.txt")) == {"cells": 1566, "area_um2": pytest.approx(17656.35)}
+def test_cell_usage_reads_the_total_row_less_fill():
+    usage = cell_usage(case("flow_report_known.txt"))
+    assert usage == {"cells": 1164, "area_um2": pytest.approx(16136.0), "fill_cells": 402,
+                     "fill_area_um2": pytest.approx(1520.35)}
 
 
 def test_unparsed_cell_row_fails():

@@ -18,11 +18,11 @@ The flow report excerpts are written by hand in the format of the OpenROAD flow'
 
 | File | What it is |
 |---|---|
-| `flow_finish_known.txt` | sections of `6_finish.rpt` with a worst setup slack of 0.812 ns and a worst hold slack of -0.031 ns |
-| `flow_finish_unparsed.txt` | the worst slack section with `INF` in place of the hold slack, a line that must fail |
-| `flow_finish_no_hold.txt` | the worst slack section without its hold line |
+| `flow_finish_known.txt` | sections of `6_finish.rpt` with a worst setup slack of 0.81 ns; the flow's report has no hold line |
+| `flow_finish_unparsed.txt` | the worst slack section with `INF` in place of the setup slack, a line that must fail |
 | `flow_corner_slack_known.txt` | the flow script's `6_corner_slack.rpt`, with a section a corner: setup 0.8123 and hold 0.2761 ns at slow, setup 3.4410 and hold -0.0040 ns at fast |
+| `flow_corner_slack_no_hold.txt` | the same report with the fast corner's hold line missing |
 | `flow_route_known.txt` | a `5_2_route.log` whose three iterations leave 41, 3 and 0 violations, then complete |
 | `flow_route_unfinished.txt` | a route log that stops after its first iteration |
-| `flow_report_known.txt` | the cell type report of `6_report.log`, 1566 cells and 17656.35 um² in all |
+| `flow_report_known.txt` | the cell type report of `6_report.log`, 1566 cells and 17656.35 um² in all, of which 402 fill cells and 1520.35 um² |
 | `flow_report_unparsed.txt` | a cell type report with one row that has lost its area |
