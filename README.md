@@ -134,6 +134,18 @@ hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the
 | Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 79.7 mV |
 | Relock after a reference gap, in count windows from the start of acquisition | under 8, after which a search starts | 4.2 to 6.2 |
 
+### Control logic through the flow
+
+hq_ctrl through the kit's OpenROAD flow on ihp-sg13g2, from its RTL to a routed, filled and extracted layout, timed at the kit's slow and fast Liberty corners with a 5 % derate (note "hq_ctrl through the OpenROAD flow"). Source: routed layout with the flow's extracted RC. Run: `signoff sim signoff/hadal_quad.toml flow` on 2026-12-22 (sign-off bench `flow`, two threads).
+
+| Figure | Limit | slow | fast |
+|---|---|---|---|
+| Worst setup slack (row flow_setup) | 0 ns at least | 1.4487 ns | 1.6315 ns |
+| Worst hold slack (row flow_hold) | 0 ns at least | 0.3414 ns | 0.1072 ns |
+| Detailed-route violations (row flow_route) | 0 | 0 | |
+| Cells and their area, fill left out | | 1117 cells, 16512.8 um² | |
+| Run time | | 315 s wall, 471 s CPU on 2 threads | |
+
 ## Set-up
 
 The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off; `SIGNOFF OPEN` means that what failed is on the pending list.
