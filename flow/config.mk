@@ -26,8 +26,8 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.48
 
-# Tracks on the cells' own grid, and a lighter layer adjustment than the platform's. The platform's
-# tracks miss the cell pins' grid, and detailed routing then takes about three times as long.
+# Tracks on the cells' own grid, and a layer adjustment of 0.3 in place of the platform's 0.05. The
+# platform's tracks miss the cells' pin grid, which slows detailed routing.
 export MAKE_TRACKS = $(HQ_DESIGN)/tracks.tcl
 export FASTROUTE_TCL =
 export ROUTING_LAYER_ADJUSTMENT = 0.3
