@@ -134,6 +134,18 @@ hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the
 | Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 79.7 mV |
 | Relock after a reference gap, in count windows from the start of acquisition | under 8, after which a search starts | 4.2 to 6.2 |
 
+### Control logic through the flow
+
+hq_ctrl through the kit's OpenROAD flow on ihp-sg13g2, from its RTL to a routed, filled and extracted layout, timed at the kit's slow and fast Liberty corners with a 5 % derate (note "hq_ctrl through the OpenROAD flow"). Source: routed layout with the flow's extracted RC. Run: `signoff sim signoff/hadal_quad.toml flow` on 2026-12-22 (sign-off bench `flow`, two threads).
+
+| Figure | Limit | slow | fast |
+|---|---|---|---|
+| Worst setup slack (row flow_setup) | 0 ns at least | 1.4487 ns | 1.6315 ns |
+| Worst hold slack (row flow_hold) | 0 ns at least | 0.3414 ns | 0.1072 ns |
+| Detailed-route violations (row flow_route) | 0 | 0 | |
+| Cells and their area, fill left out | | 1117 cells, 16512.8 um² | |
+| Run time | | 315 s wall, 471 s CPU on 2 threads | |
+
 ## Set-up
 
 The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off; `SIGNOFF OPEN` means that what failed is on the pending list.
@@ -174,7 +186,8 @@ Every ngspice and Icarus run takes one of the machine's cores through a lock fil
 |---|---|
 | `circuits/` | one SPICE subcircuit for each block; hq_divider, hq_phase_gen and hq_core only connect leaves |
 | `rtl/` | the control logic hq_ctrl in SystemVerilog, with its synchronisers and fb monitor; its rules, ports and registers are in the document "Control logic" |
-| `benches/` | the sign-off benches `tuning`, `model`, `loop`, `quadrature`, `gate`, `logic` and the drawn ring's `ring`; `behavioural/` holds the stand-ins of the loop's settling run; `blocks/` holds one plain ngspice deck a block, which `make block DECK=hq_vi CORNER=ss_hot` runs by hand |
+| `flow/` | the configuration, constraints and three hooks that take hq_ctrl through the kit's OpenROAD flow (sign-off bench `flow`, note "hq_ctrl through the OpenROAD flow") |
+| `benches/` | the sign-off benches `tuning`, `model`, `loop`, `quadrature`, `gate`, `logic`, `flow` and the drawn ring's `ring`; `behavioural/` holds the stand-ins of the loop's settling run; `blocks/` holds one plain ngspice deck a block, which `make block DECK=hq_vi CORNER=ss_hot` runs by hand |
 | `layout/` | the klayout.db script that draws hq_cco, and the script of its plot |
 | `hq/` | deck writing and ngspice runs, measurements, the phase-domain model and its fit, the noise estimate, the cocotb co-simulation |
 | `tests/` | measurement and model tests; `tests/cases/` holds their inputs and the scripts that write them, `tests/logic/` the logic bench's cases, `tests/faults/` the planted faults that sign-off applies to a copy |
