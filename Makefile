@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all loop two-run compare test signoff pilot cases lock block layout clean
+.PHONY: all loop two-run compare test signoff pilot cases lock block layout flow clean
 
 all: test
 
@@ -54,6 +54,10 @@ signoff: $(VENV)/ready layout
 	  echo "signoff run $$config"; \
 	  $(RUN) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
+
+# control logic through the kit's OpenROAD flow on two threads, as the sign-off bench runs it
+flow: $(VENV)/ready
+	$(RUN) $(PY) benches/flow.py --folder build/flow/bench
 
 # waveform cases of the measurement tests
 cases: $(VENV)/ready

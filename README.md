@@ -158,6 +158,7 @@ Two commands cover the normal work. Each makes its own Python environment under 
 | `make two-run CORNER=tt` | Runs the loop bench by hand: the settling run and the two ten-period transistor runs |
 | `make loop` | Runs the whole closed loop on transistors for 1.5 us at typical with N = 10, prints its figures and writes `doc/plots/lock_transient.png` (about 30 minutes) |
 | `make compare` | Compares the model with the whole transistor loop at typical with N = 8 and 12 |
+| `make flow` | Takes hq_ctrl through the kit's OpenROAD flow on two threads and prints its slack, route violations, cell count and area (about 6 minutes) |
 | `make test` | Runs the measurement tests |
 
 `make signoff` draws the ring and runs `signoff run -j 5` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.

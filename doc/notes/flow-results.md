@@ -7,7 +7,7 @@ hq_ctrl goes from its RTL in `rtl/` to a routed, filled and extracted layout thr
 You run the bench as sign-off runs it, or by hand in a folder of your choice:
 
     signoff sim signoff/hadal_quad.toml flow
-    python3 benches/flow.py --folder build/flow/bench
+    make flow
 
 The bench prints each step of the flow as it starts, with the seconds since the start, and then its figures. It exits non-zero and prints no figure when the flow stops with an error, when a report or log is missing, when a line of a section it reads is not understood, or when the route log does not show detailed routing complete. The readers are in `hq/flow_reports.py`, and `tests/test_flow_reports.py` runs them on excerpts written by hand in `tests/cases/`.
 
