@@ -46,14 +46,26 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hq_cco.py
 
 # every configuration, whole; five jobs at once, whose simulator runs share the machine's cores by due time
-# (hq/cores.py), so the loop's third corner starts once a model corner is done (doc/notes/loop-pilot-cpu.md)
+# (hq/cores.py), so the loop's third corner starts once a model corner is done (doc/notes/loop-pilot-cpu.md).
+# The main configuration runs in front; the others, a minute or two each, run beside it and print their logs
+# after it.
 SIGNOFF_JOBS ?= 5
+MAIN_CONFIG := signoff/hadal_quad.toml
+OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: $(VENV)/ready layout
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  $(RUN) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
-	done
+	@mkdir -p build/signoff
+	@pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+	  $(RUN) signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	$(RUN) signoff run -j $(SIGNOFF_JOBS) $(MAIN_CONFIG); status=$$?; \
+	for config in $(OTHER_CONFIGS); do \
+	  set -- $$pids; wait $$1 || status=1; shift; pids="$$*"; \
+	  echo "signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # control logic through the kit's OpenROAD flow on two threads, as the sign-off bench runs it
 flow: $(VENV)/ready

@@ -161,7 +161,7 @@ Two commands cover the normal work. Each makes its own Python environment under 
 | `make flow` | Takes hq_ctrl through the kit's OpenROAD flow on two threads and prints its slack, route violations, cell count and area (about 6 minutes) |
 | `make test` | Runs the measurement tests |
 
-`make signoff` draws the ring and runs `signoff run -j 5` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
+`make signoff` draws the ring and runs `signoff run -j 5` on each configuration in `signoff/`, the drawn ring's beside the main one with its log printed after it, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
 
 Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of each clean-clone CI run are in the note "Loop bench: pilot and CPU time", section "CI within its time": the last, on commit 7ef8657 on 2026-12-22, took 70.8 minutes on this 8-core machine, every job within half of its time-out, against the 30 minutes that the specification aims at.
 

@@ -244,3 +244,4 @@ What changed after run D:
 |---|---|---|
 | The gate bench starts its 600 MHz turn-off run and the stopped run as soon as the 600 MHz band search is done, and runs the 550 and 500 MHz searches beside them. | benches/gate.py | the two later searches, 35 to 60 s of wall at each corner (two or three points of about 20 s of CPU), come off the gate corners' length, which ends the rows |
 | The model bench's run gate has six slots in place of four. In the rows the shared core lock still holds the simulators to 8, and the model corners, due last, take only the cores that the others leave. | benches/model.py | the fault's model runs, one corner at a time on an emptying machine, run more of the fit's decks side by side |
+| `make signoff` runs the drawn ring's configuration beside the main one, from the start, and prints its log after the main one. It took about a minute after the main configuration in run D. | Makefile | that minute |
