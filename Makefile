@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all loop two-run compare test signoff pilot cases lock block layout clean
+.PHONY: all loop two-run compare supply-step test signoff pilot cases lock block layout extract area mismatch clean
 
 all: test
 
@@ -14,21 +14,31 @@ $(VENV)/ready: requirements.txt
 	$(PY) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-# whole closed loop on transistors at typical, N = 10, with the lock-transient plot
-loop: $(VENV)/ready
-	$(RUN) $(PY) benches/loop.py --full --corner tt --folder build/loop --plot doc/plots/lock_transient.png
+# drawn ring, extracted with capacitance only, for the benches run by hand
+EXTRACTED := build/extracted/hq_cco.spice
+ON_RING := HQ_EXTRACTED=build/extracted
+
+# whole closed loop on transistors at typical, N = 10, on the drawn ring, with the lock-transient plot
+loop: $(VENV)/ready $(EXTRACTED)
+	$(ON_RING) $(RUN) $(PY) benches/loop.py --full --corner tt --folder build/loop --plot doc/plots/lock_transient.png
 
 # the sign-off bench by hand: settling run and short transistor runs in lock
 two-run: $(VENV)/ready
 	$(RUN) $(PY) benches/loop.py --corner $(CORNER) --folder build/tworun/$(CORNER)
 
-# model against the whole transistor loop at N = 8 and 12, typical
-compare: $(VENV)/ready
-	$(RUN) $(PY) benches/loop.py --full --corner tt --folder build/loop/compare --divide 8 --divide 12 --no-power
+# model against the whole transistor loop at N = 8 and 12, typical, on the drawn ring
+compare: $(VENV)/ready $(EXTRACTED)
+	$(ON_RING) $(RUN) $(PY) benches/loop.py --full --corner tt --folder build/loop/compare --divide 8 --divide 12 --no-power
 
-# 100 ns of the whole deck, for its point count and CPU time
-pilot: $(VENV)/ready
-	$(RUN) $(PY) benches/loop.py --corner tt --folder build/pilot --pilot
+# 100 ns of the whole deck on the drawn ring, for its point count and CPU time
+pilot: $(VENV)/ready $(EXTRACTED)
+	$(ON_RING) $(RUN) $(PY) benches/loop.py --corner tt --folder build/pilot --pilot
+
+# 50 mV supply drop in lock at typical, N = 10, on the drawn ring; the preset is band 4 and the V_C at which
+# the core's own ring runs at 500 MHz, as the loop bench's transistor part finds it at tt
+SUPPLY_PRESET ?= 4,0.583826
+supply-step: $(VENV)/ready $(EXTRACTED)
+	$(ON_RING) $(RUN) $(PY) benches/supply.py --corner tt --folder build/supply --preset $(SUPPLY_PRESET) --plot doc/plots/supply_step.png
 
 # one block deck by hand: make block DECK=hq_vi CORNER=ss_hot
 DECK ?= hq_vi
@@ -40,10 +50,27 @@ block: $(VENV)/ready
 test: $(VENV)/ready
 	$(RUN) $(PY) -m pytest -v tests
 
-# drawn ring, written to build/layout/hq_cco.gds
+# drawn ring, written to build/layout/hq_cco.gds; the script's output, with the cell size, is kept beside it
 PDK_ROOT ?= /opt/pdk
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hq_cco.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hq_cco.py > build/layout/hq_cco.log; \
+	  status=$$?; cat build/layout/hq_cco.log; exit $$status
+
+$(EXTRACTED): layout/hq_cco.py circuits/hq_cco.sp signoff/hadal_quad_ring.toml
+	$(MAKE) layout
+	$(RUN) signoff extract signoff/hadal_quad_ring.toml --to build/extracted --out build/extract -j 1
+
+extract: $(EXTRACTED)
+
+# area of the drawn ring and estimates of the other blocks from their schematics
+area: $(VENV)/ready layout
+	$(PY) hq/area.py --layout build/layout/hq_cco.log
+
+# spread of the quadrature bench's mismatch samples in a sign-off run folder
+RUN_FOLDER ?= build/signoff/hadal_quad
+mismatch: $(VENV)/ready
+	$(PY) hq/mismatch.py $(RUN_FOLDER)/spec/quadrature --plot doc/plots/mismatch.png
 
 # every configuration, whole; five jobs at once, whose simulator runs share the machine's cores by due time
 # (hq/cores.py), so the loop's third corner starts once a model corner is done (doc/notes/loop-pilot-cpu.md)

@@ -511,7 +511,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_from_environment(folder, arguments.corner)
     includes = spice.cell_includes(corner)
-    label = f"benches/loop.py --corner {corner.name}, started {datetime.now():%Y-%m-%d %H:%M}"
+    label = f"benches/loop.py{' --full' if arguments.full else ''} --corner {corner.name}, started {datetime.now():%Y-%m-%d %H:%M}"
     divides = arguments.divide or [loop.N_DIVIDE]
     delay = 0.0 if arguments.in_lock else loop.REFERENCE_DELAY
     preset = None

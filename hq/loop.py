@@ -43,6 +43,10 @@ LOCK_OFFSET = 50e-12
 LOCK_CYCLES = 10
 LOCK_TAIL = 2.5e-9
 
+# supply step: recovery band around the phase error before the step, and the records that set that level
+SUPPLY_BAND = 10e-12
+SUPPLY_EDGES = 5
+
 LOOP_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"]
 POWER_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "i(vdd_core)"]
 
@@ -145,11 +149,12 @@ def tune(corner, folder, target=TARGET, log=print, table=None):
 
 
 def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=N_DIVIDE, pump_on=None,
-              waves=LOOP_WAVES, max_step=MAX_STEP):
+              waves=LOOP_WAVES, max_step=MAX_STEP, supply=None):
     """The whole core from a preset band and V_C, with the reference starting at reference_start.
 
     pump_en rises at pump_on; with None it stays low, and the PFD is held cleared.
     The core has a supply of its own (vdd_core), so its current leaves out the bench's kit cells.
+    supply, when given, is the value of that source (a PWL for a supply step); the bench's cells stay at vdd.
     """
     vdd = corner.vdd
     band_bits = bits(preset.band, 3)
@@ -166,7 +171,7 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
         f".include {corner.header}",
         *includes,
         f"Vdd vdd 0 {vdd}",
-        f"Vdd_core vdd_core 0 {vdd}",
+        f"Vdd_core vdd_core 0 {supply or vdd}",
         f"Vref ref_src 0 PULSE(0 {vdd} {reference_start:.6g} {EDGE} {EDGE} {half:.6g} {REFERENCE_PERIOD})",
         "Xref_buffer ref ref_src vdd 0 sg13g2_buf_2",
         *static_inputs(vdd, inputs),
@@ -235,10 +240,11 @@ def first_full_count(feedback, output, divide):
 
 
 def run_from_preset(corner, includes, folder, preset, divide, stop, delay, name, waves=LOOP_WAVES, max_step=MAX_STEP,
-                    log=print):
+                    log=print, supply=None):
     """Run the whole core from a preset, the buffered reference rising `delay` after the first fb edge.
 
     The pump (with the PFD) is enabled PUMP_LEAD before that fb edge, so the PFD starts cleared.
+    supply is the core's supply source of the run, as in loop_deck; the first-edge run keeps vdd.
     """
     first, buffer, ring = first_feedback_edge(corner, includes, preset, folder, divide, max_step)
     start, pump_on = first + delay - EDGE / 2 - buffer, first - PUMP_LEAD
@@ -246,7 +252,7 @@ def run_from_preset(corner, includes, folder, preset, divide, stop, delay, name,
         f"reference source starts at {start * 1e9:.3f} ns, pump enabled at {pump_on * 1e9:.3f} ns, "
         f"ring at {ring / 1e6:.3f} MHz with the pump off")
 
-    deck = loop_deck(corner, includes, preset, stop, start, f"{name}.txt", divide, pump_on, waves, max_step)
+    deck = loop_deck(corner, includes, preset, stop, start, f"{name}.txt", divide, pump_on, waves, max_step, supply)
     log(f"running the whole core at N = {divide} for {stop * 1e6:.2f} us")
     with cores.expect(expected_cpu(includes, stop)):
         text, cpu = spice.run((f"{name}.sp", deck), folder)
@@ -336,6 +342,47 @@ def model_record(parameters, band, vc, divide, step, edges, ring_frequency=None)
         keep(model.reference_rise())
     keep(model.advance(reference[-1] + REFERENCE_PERIOD / 2))
     return measure.phase_record(reference, np.array(feedback))
+
+
+def supply_figures(reference, record, step, band=SUPPLY_BAND, edges=SUPPLY_EDGES):
+    """Phase hit and recovery of a run in lock whose supply steps at `step`.
+
+    record holds fb minus ref at each reference edge. The level before the step is the mean of the last
+    `edges` records before it. The recovery is the time from the step to the first reference edge from
+    which every record lies within band of that level, and at least `edges` of them must follow.
+    """
+    reference = np.asarray(reference, dtype=float)
+    record = np.asarray(record, dtype=float)
+    if reference.shape != record.shape:
+        raise measure.MeasureError("the phase record and the reference edges differ in length")
+    before, after = record[reference < step], record[reference >= step]
+    times = reference[reference >= step]
+    if before.size < edges:
+        raise measure.MeasureError(f"{before.size} reference edges before the supply step, need {edges}")
+    if after.size < edges + 1:
+        raise measure.MeasureError(f"{after.size} reference edges after the supply step, need {edges + 1}")
+    level = float(np.mean(before[-edges:]))
+
+    # largest error after the step, and its distance from the level
+    hit = int(np.argmax(np.abs(after)))
+    departure = int(np.argmax(np.abs(after - level)))
+    outside = np.flatnonzero(np.abs(after - level) > band)
+    if outside.size == 0:
+        recovered = 0
+    elif after.size - 1 - outside[-1] < edges:
+        raise measure.MeasureError(f"the phase error is within {band * 1e12:.0f} ps of its level for only "
+                                   f"{after.size - 1 - outside[-1]} reference edges at the end of the run, need {edges}")
+    else:
+        recovered = int(outside[-1]) + 1
+    return {
+        "level": level,
+        "hit": float(after[hit]),
+        "hit_time": float(times[hit] - step),
+        "departure": float(after[departure] - level),
+        "departure_time": float(times[departure] - step),
+        "recovery": float(times[recovered] - step),
+        "final": float(np.mean(after[-edges:])),
+    }
 
 
 # behavioural blocks of the settling run

@@ -6,17 +6,20 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt  # noqa: E402
 
+from hq.spice import ring_netlist  # noqa: E402
+
 
 def lock_transient(figures, corner, run, path, model=None, label=None):
     """V_C and the phase error at each reference edge through a loop run, with the model's beside it."""
     waves = figures["waves"]
     reference, record = figures["reference"], figures["record"]
 
+    ring = "extracted ring" if "extracted" in ring_netlist(corner)[1] else "schematic ring"
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     top.plot(waves["time"] * 1e6, waves["v(xcore.vc)"], linewidth=0.8)
     top.set_ylabel("V_C (V)")
     top.set_title(
-        f"Closed loop on transistors (schematic), {corner.name}, N = {run.divide}, band {run.preset.band}\n"
+        f"Closed loop on transistors ({ring}), {corner.name}, N = {run.divide}, band {run.preset.band}\n"
         f"run: {label or f'benches/loop.py --corner {corner.name}'}",
         fontsize=9,
     )
