@@ -189,7 +189,7 @@ def main():
     # every block of the core
     print("| Block | Cell | Transistors | Gate area (um^2) | Resistors (um^2) | MIM plates (um^2) | MIM (pF) | Area (um^2) | Source |")
     print("|---|---|---|---|---|---|---|---|---|")
-    total = 0.0
+    total, sums = 0.0, {"transistors": 0, "gate": 0.0, "resistor": 0.0, "plate": 0.0}
     for instance_name, model, found in block_table(cells, rules):
         if model in drawn:
             width, height = drawn[model]
@@ -197,9 +197,13 @@ def main():
         else:
             area, source = found["footprint"], "estimated"
         total += area
+        for key in sums:
+            sums[key] += found[key]
         capacitance = found["plate"] * density * 1e3 / 1e3
         print(f"| {instance_name} | {model} | {round(found['transistors'])} | {found['gate']:.1f} | {found['resistor']:.1f} "
               f"| {found['plate']:.1f} | {capacitance:.2f} | {area:.0f} | {source} |")
+    print(f"| all | hq_core | {round(sums['transistors'])} | {sums['gate']:.1f} | {sums['resistor']:.1f} | {sums['plate']:.1f} "
+          f"| {sums['plate'] * density:.2f} | {total:.0f} | drawn and estimated |")
     print(f"area_um2 = {total:.0f}")
     return 0
 

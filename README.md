@@ -136,19 +136,31 @@ hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the
 
 ## Set-up
 
-The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off; `SIGNOFF OPEN` means that what failed is on the pending list.
+On a fresh machine with the tools below, two commands get you going. Each makes its own Python environment under `build/` first.
 
-Two commands cover the normal work. Each makes its own Python environment under `build/` first.
+    make loop
+    make test
+
+`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. LOOP_TIME `make test` runs the measurement and model tests without a simulator run of its own, in under a minute.
+
+The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off, and `SIGNOFF OPEN` means that what failed is on the pending list.
+
+The other targets:
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the ring into `build/layout/hq_cco.gds` with KLayout and the kit's PCells |
-| `make two-run CORNER=tt` | Runs the loop bench by hand: the settling run and the two ten-period transistor runs |
-| `make loop` | Runs the whole closed loop on transistors for 1.5 us at typical with N = 10, prints its figures and writes `doc/plots/lock_transient.png` (about 30 minutes) |
-| `make compare` | Compares the model with the whole transistor loop at typical with N = 8 and 12 |
-| `make test` | Runs the measurement tests |
-
-`make signoff` draws the ring and runs `signoff run -j 5` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
+| `make signoff` | Draws the ring and runs `signoff run -j 5` on each configuration in `signoff/` |
+| `make layout` | Draws the ring into `build/layout/hq_cco.gds` with KLayout and the kit's PCells, and prints its cell size |
+| `make extract` | Extracts the drawn ring into `build/extracted/hq_cco.spice` with `signoff extract`, for the benches run by hand (`HQ_EXTRACTED=build/extracted`) |
+| `make two-run CORNER=tt` | Runs the loop bench as sign-off does: the settling run and the two ten-period transistor runs |
+| `make compare` | Compares the model with the whole transistor loop at typical with N = 8 and 12, on the drawn ring |
+| `make pilot` | Times 100 ns of the whole deck on the drawn ring |
+| `make supply-step` | Steps the supply down by 50 mV with the whole core in lock on the drawn ring, prints the phase hit and the recovery time, and writes `doc/plots/supply_step.png` |
+| `make mismatch RUN_FOLDER=build/signoff/hadal_quad` | Reads the 20 mismatch samples of a sign-off run, prints the spread of the spacings and duty cycles, and writes `doc/plots/mismatch.png` |
+| `make area` | Prints the drawn ring's area and an estimate of every other block from its schematic |
+| `make block DECK=hq_vi CORNER=ss_hot` | Runs one block deck of `benches/blocks/` by hand |
+| `make cases` | Writes the waveform cases of the measurement tests |
+| `make lock` | Copies the locked limits from `../shared/lock`, by hand and never in CI |
 
 Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of each clean-clone CI run are in the note "Loop bench: pilot and CPU time", section "CI within its time": the last, on commit 7ef8657 on 2026-12-22, took 70.8 minutes on this 8-core machine, every job within half of its time-out, against the 30 minutes that the specification aims at.
 
