@@ -67,10 +67,12 @@ extract: $(EXTRACTED)
 area: $(VENV)/ready layout
 	$(PY) hq/area.py --layout build/layout/hq_cco.log
 
-# spread of the quadrature bench's mismatch samples in a sign-off run folder
+# spread of the quadrature bench's mismatch samples in a sign-off run folder; RUN_NAME goes in the plot's title
 RUN_FOLDER ?= build/signoff/hadal_quad
+RUN_NAME ?= $(RUN_FOLDER)
 mismatch: $(VENV)/ready
-	$(PY) hq/mismatch.py $(RUN_FOLDER)/spec/quadrature --plot doc/plots/mismatch.png
+	$(PY) hq/mismatch.py $(RUN_FOLDER)/spec/quadrature --plot doc/plots/mismatch.png \
+	  --title "Quadrature bench at tt, 20 mismatch samples, extracted ring, run $(RUN_NAME)"
 
 # every configuration, whole; five jobs at once, whose simulator runs share the machine's cores by due time
 # (hq/cores.py), so the loop's third corner starts once a model corner is done (doc/notes/loop-pilot-cpu.md)

@@ -21,9 +21,11 @@ ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> h
 
 Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, so this release is SIGNOFF OPEN and not signed off.
 
+Run CI-3136f0f, named in the tables below, is `.ci/run` on a clean clone of commit 3136f0f, started 2026-12-22 at 03:40 UTC, which runs `signoff run -j 5` on both configurations. The datasheet ("hadal-quad datasheet") gives every row of the specification at every corner from the same run, with the margins, and adds the supply step, the spread over mismatch, the power by block and the area.
+
 ### Drawn ring
 
-The ring with its 82-unit source from pbias and its 0.6 pF supply capacitor is drawn by a klayout.db script that places the kit's PCells and draws every wire by hand. `make layout` writes `build/layout/hq_cco.gds`, which is never committed. The four stages share one row in one orientation with dummies at both ends, and the eight taps reach the right edge on equal Metal4 tracks (note "hq_cco: drawn layout"). Source: extracted layout. Runs: `signoff run signoff/hadal_quad_ring.toml --only drc,lvs,pex,faults` and `signoff sim signoff/hadal_quad_ring.toml ring --corner CORNER` on 2026-12-21.
+The ring with its 82-unit source from pbias and its 0.6 pF supply capacitor is drawn by a klayout.db script that places the kit's PCells and draws every wire by hand. `make layout` writes `build/layout/hq_cco.gds`, which is never committed. The four stages share one row in one orientation with dummies at both ends, and the eight taps reach the right edge on equal Metal4 tracks (note "hq_cco: drawn layout"). Source: extracted layout. Run: CI-3136f0f, configuration hadal_quad_ring. The wiring on each tap comes from the netlist of `signoff extract` on 2026-12-21 (note "hq_cco: drawn layout", section "Results").
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -40,7 +42,7 @@ The extracted ring runs at 0.953 to 0.981 of its schematic over every band and V
 
 ### Tuning
 
-Converter and ring with their real loads, every band at both ends of the V_C window (0.35 V and vdd - 0.35 V). Source: extracted ring, schematic of the other cells. Runs: `HQ_EXTRACTED=build/ring/extracted_b python3 benches/tuning.py --corner CORNER --levels 5` on 2026-12-21, a copy of the extraction that sign-off makes from the committed script.
+Converter and ring with their real loads, every band at both ends of the V_C window (0.35 V and vdd - 0.35 V). Source: extracted ring, schematic of the other cells. Run: CI-3136f0f, sign-off bench `tuning`. The converter pole comes from `HQ_EXTRACTED=build/ring/extracted_b python3 benches/tuning.py --corner ss_hot --levels 5` on 2026-12-21, and the plot from the same hand runs at the three corners.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -55,7 +57,7 @@ Converter and ring with their real loads, every band at both ends of the V_C win
 
 ### Loop bandwidth and cold start
 
-The phase-domain model (`hq/model.py`), fitted at each corner to the block decks under `benches/blocks/`. The bandwidth is the closed-loop -3 dB frequency of the sampled loop at the band and V_C that the band search picks. The lock time is the worst cold start of hq_ctrl in Icarus with the fitted model closing the loop, at N = 8, 10 and 12. Source: model fitted on the extracted ring. Runs: `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner CORNER` on 2026-12-21.
+The phase-domain model (`hq/model.py`), fitted at each corner to the block decks under `benches/blocks/`. The bandwidth is the closed-loop -3 dB frequency of the sampled loop at the band and V_C that the band search picks. The lock time is the worst cold start of hq_ctrl in Icarus with the fitted model closing the loop, at N = 8, 10 and 12. Source: model fitted on the extracted ring. Run: CI-3136f0f, sign-off bench `model`.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -67,7 +69,7 @@ The phase-domain model (`hq/model.py`), fitted at each corner to the block decks
 
 ### Jitter
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The impulse sensitivity of the extracted ring comes from 20 charge kicks a node kind, one transient a node kind, the device noise from `.noise` at eight bias points of the cycle and at the converter's and pump's static points, and the loop's transfer of each source from the model fitted at tt (note "Jitter estimate at 600 MHz"). Integrated from 10 kHz to 25 MHz at 600 MHz, N = 12, band 6, V_C 0.625 V. Source: estimate on the extracted ring and the model. Run: the model bench at tt in `.ci/run` on a clean clone of commit b225010 (2026-12-21 from 23:12), which gave `jitter_ps = 14.211` and the parts below. The plot comes from an earlier run by hand, `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` on 2026-12-21, which fired the three kick trains in one transient and gave 14.215 ps with the same parts to the second decimal.
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The impulse sensitivity of the extracted ring comes from 20 charge kicks a node kind, one transient a node kind, the device noise from `.noise` at eight bias points of the cycle and at the converter's and pump's static points, and the loop's transfer of each source from the model fitted at tt (note "Jitter estimate at 600 MHz"). Integrated from 10 kHz to 25 MHz at 600 MHz, N = 12, band 6, V_C 0.625 V. Source: estimate on the extracted ring and the model. Run: CI-3136f0f, sign-off bench `model` at tt, which gave `jitter_ps = 14.211` and the parts below. The plot comes from an earlier run by hand, `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` on 2026-12-21, which fired the three kick trains in one transient and gave 14.215 ps with the same parts to the second decimal.
 
 | Source | Integrated jitter |
 |---|---|
@@ -84,7 +86,7 @@ The stretch row jitter_stretch (10 ps) is missed and gates nothing. The converte
 
 ### Closed loop on transistors
 
-The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from five periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: the sign-off bench `loop` in `.ci/run` on a clean clone of commit b225010 on 2026-12-21 from 23:12.
+The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from five periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: CI-3136f0f, sign-off bench `loop`.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -92,7 +94,7 @@ The whole core on transistors would take over 30 minutes of CPU a corner, so the
 | Output over reference frequency over the ten periods (rows ratio_typical, ratio_corners) | transistor | 9.99 to 10.01 | 10.00478 | 10.00465 | 10.00590 |
 | clk0 edges off N over the ten periods of both runs (row loop_count) | transistor | 0 at most | 0 | 0 | 0 |
 | Sign of the correction, 1 where it cancels the offset (row loop_correction) | transistor | 1 at least | 1 | 1 | 1 |
-| Reference spur on clk0 (row spur) | transistor | -32 dBc at most | -67.2 dBc | -75.8 dBc | -64.1 dBc |
+| Reference spur on clk0 (row spur) | transistor | -32 dBc at most | -67.20 dBc | -75.76 dBc | -64.13 dBc |
 | Settled phase error, last ten cycles of 1.5 us | settling | | 36.66 ps | 56.35 ps | 18.91 ps |
 | clk0 edges off N over the last ten cycles of the settling run (project row settle_count, printed as settle_count_error) | settling | 0 at most | 0 | 0 | 0 |
 | Model against the settling run, larger of the bandwidth and edge parts (row model_agreement) | settling and model | 20 % at most | 3.39 % | 2.48 % | 2.49 % |
@@ -106,15 +108,15 @@ The plot is the tt run of `make loop` started 2026-12-20 23:37 (schematic, befor
 
 ### Quadrature and output gates
 
-Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: the sign-off benches `quadrature` and `gate` in `signoff run signoff/hadal_quad.toml`, run by `.ci/run` on a clean clone of commit b225010 on 2026-12-21 from 23:12 (the quadrature bench with its 8 ps step and three-step band search, the gate bench with its 16 ps step and its cases side by side; note "Phase generator benches: run time").
+Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: CI-3136f0f, sign-off benches `quadrature` and `gate` (the quadrature bench with its 8 ps step and three-step band search, the gate bench with its 16 ps step and its cases side by side; note "Phase generator benches: run time").
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.429 deg | 0.465 deg | 0.435 deg |
 | Worst duty error at the pins | | 0.21 % | 2.59 % | 1.38 % |
 | Phase generator power at 600 MHz | | 2109 uW | 1796 uW | 2527 uW |
-| Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 3.350 deg (sample 8, two samples over 3 deg), not met | | |
-| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.511 % | | |
+| Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 3.3505 deg (sample 8, two samples over 3 deg), not met | | |
+| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.5113 % (sample 14) | | |
 | Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 49.18 % | 47.33 % | 48.32 % |
 | Gate bench cases that broke their rule (row gate_cases: R5, R6, reference stop) | 0 | 0 | 0 | 0 |
 | Phase generator supply with bias_en low | | 0.030 uA | 0.192 uA | 0.060 uA |
@@ -123,7 +125,7 @@ The spacing without mismatch grew from about 0.02 deg on the schematic to about 
 
 ### Control logic
 
-hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring). Source: RTL and model. Run: `signoff sim signoff/hadal_quad.toml logic` on 2026-12-21 (sign-off bench `logic`, 86 s of CPU). The held steps are the worst over N = 8, 10 and 12, both at N = 12.
+hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring). Source: RTL and model. Run: CI-3136f0f, sign-off bench `logic` (LOGIC_CPU s of CPU). The held steps are the worst over N = 8, 10 and 12, both at N = 12.
 
 | Figure | Limit | Result |
 |---|---|---|

@@ -95,7 +95,7 @@ Every figure is judged at three corners, which span the supply and temperature r
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run: `.ci/run` on commit 3136f0f, started 2026-12-22 at 03:19 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-3136f0f below and in the README. The margin is the distance to the limit at the worst corner, negative where the row is missed.
+Every figure in this table comes from one clean-clone CI run: `.ci/run` on commit 3136f0f, started 2026-12-22 at 03:40 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-3136f0f below and in the README. The margin is the distance to the limit at the worst corner, negative where the row is missed.
 
 The sources are:
 - extracted: the ring hq_cco extracted from its drawn layout (capacitance only), every other cell on its schematic with estimated wire loads, on the kit's transistors and passives;
@@ -125,8 +125,8 @@ The sources are:
 | model_agreement | Model against the settling run, larger of the bandwidth and edge parts | 20 % at most | 3.39 % | 2.48 % | 2.49 % | 16.61 % (tt) | model and settling run | loop |
 | power | Supply power at N = 12, 600 MHz, five periods in lock | 10 mW at most, tt | 3.095 mW | | | 6.905 mW | extracted | loop |
 | quadrature_corners | Worst spacing off 90 degrees at the pins | 3 deg at most | 0.429 deg | 0.465 deg | 0.435 deg | 2.535 deg (ss_hot) | extracted | quadrature |
-| quadrature_mismatch | The same, worst of 20 mismatch samples | 3 deg at most, tt | 3.351 deg (sample 8) | | | -0.351 deg, missed | extracted, with mismatch | quadrature |
-| duty_stretch | Worst duty error over the 20 samples, stretch row, gates nothing | 2 % at most, tt | 1.511 % (sample 14) | | | 0.489 % | extracted, with mismatch | quadrature |
+| quadrature_mismatch | The same, worst of 20 mismatch samples | 3 deg at most, tt | 3.3505 deg (sample 8) | | | -0.3505 deg, missed | extracted, with mismatch | quadrature |
+| duty_stretch | Worst duty error over the 20 samples, stretch row, gates nothing | 2 % at most, tt | 1.5113 % (sample 14) | | | 0.4887 % | extracted, with mismatch | quadrature |
 | gate_phase | Shortest high or low phase while the gates switch or the reference stops | 45 % at least | 49.18 % | 47.33 % | 48.32 % | 2.33 % (ss_hot) | extracted | gate |
 | gate_cases | Gate bench cases that break a rule (pulse counts, order, runts, close) | 0 | 0 | 0 | 0 | 0 | extracted | gate |
 | logic_bench | Failed cases of the logic bench | 0 | 0 | | | 0 | RTL | logic |
