@@ -17,6 +17,9 @@ PINS = re.compile(rf"^clock pins: spacings ({NUMBER}(?:, {NUMBER}){{3}}) deg, du
 FIGURE = re.compile(rf"^(quadrature_error_deg|duty_error_pct) = ({NUMBER})$", re.M)
 SAMPLE = re.compile(r"mismatch sample (\d+),")
 
+SPACINGS = ["clk0 to clk90", "clk90 to clk180", "clk180 to clk270", "clk270 to clk0"]
+PINS_NAMES = ["clk0", "clk90", "clk180", "clk270"]
+
 LIMIT_DEG = 3.0
 DUTY_BAND = (48.0, 52.0)
 # the bench prints spacings to 0.001 degree and its figure to 0.0001
@@ -99,34 +102,54 @@ def statistics_of(records):
     }
 
 
+def by_position(records, key):
+    """Mean, sigma and worst of each of the four positions (spacing or pin) over the samples."""
+    rows = []
+    for index in range(4):
+        values = [(record[key][index], record["sample"]) for record in records]
+        centre = 90.0 if key == "spacings" else 50.0
+        worst = max(values, key=lambda item: abs(item[0] - centre))
+        rows.append({
+            "mean": statistics.fmean(value for value, _ in values),
+            "sigma": statistics.stdev(value for value, _ in values),
+            "worst": worst[0],
+            "worst_sample": worst[1],
+        })
+    return rows
+
+
 def plot(records, path, title):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    spacings = [value for record in records for value in record["spacings"]]
-    duties = [value for record in records for value in record["duties"]]
-    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.6))
+    spacings = [[record["spacings"][index] for record in records] for index in range(4)]
+    duties = [[record["duties"][index] for record in records] for index in range(4)]
+    colours = ["tab:blue", "tab:orange", "tab:green", "tab:purple"]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.8))
 
-    # spacings against the 3 degree limit
-    left.hist(spacings, bins=24, range=(85.0, 95.0), color="tab:blue")
+    # spacings against the 3 degree limit, stacked by spacing
+    left.hist(spacings, bins=24, range=(85.0, 95.0), stacked=True, color=colours, label=SPACINGS)
     for edge in (90.0 - LIMIT_DEG, 90.0 + LIMIT_DEG):
         left.axvline(edge, color="tab:red", linewidth=1.0)
     left.set_xlabel("spacing (deg)")
     left.set_ylabel("count")
-    left.set_title(f"{len(spacings)} spacings, limit 90 +/- {LIMIT_DEG:.0f} deg", fontsize=8)
+    left.set_title(f"{4 * len(records)} spacings, limit 90 +/- {LIMIT_DEG:.0f} deg", fontsize=8)
+    left.legend(fontsize=6, loc="upper left")
 
-    # duty cycles against the stretch band
-    right.hist(duties, bins=24, range=(46.0, 54.0), color="tab:green")
+    # duty cycles against the stretch band, stacked by pin
+    right.hist(duties, bins=24, range=(46.0, 54.0), stacked=True, color=colours, label=PINS_NAMES)
     right.axvspan(*DUTY_BAND, color="tab:orange", alpha=0.15)
     for edge in DUTY_BAND:
         right.axvline(edge, color="tab:orange", linewidth=1.0)
     right.set_xlabel("duty cycle (%)")
     right.set_ylabel("count")
-    right.set_title(f"{len(duties)} duty cycles, stretch band 48 to 52 %", fontsize=8)
+    right.set_title(f"{4 * len(records)} duty cycles, stretch band 48 to 52 %", fontsize=8)
+    right.legend(fontsize=6, loc="upper left")
 
     for axis in (left, right):
+        axis.yaxis.get_major_locator().set_params(integer=True)
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=7)
     figure.suptitle(title, fontsize=8)
@@ -156,6 +179,12 @@ def main():
     print(f"duty over {4 * found['samples']} pins: mean {found['duty_mean']:.3f} %, sigma {found['duty_sigma']:.3f} %, "
           f"worst {found['duty_worst']:.3f} % (sample {found['duty_worst_sample']}), "
           f"{found['duty_outside']} outside 48 to 52 %")
+
+    # each spacing and each pin on its own
+    for name, key, unit, labels in (("spacing", "spacings", "deg", SPACINGS), ("duty", "duties", "%", PINS_NAMES)):
+        for label, row in zip(labels, by_position(records, key)):
+            print(f"{name} {label}: mean {row['mean']:.3f} {unit}, sigma {row['sigma']:.3f} {unit}, "
+                  f"worst {row['worst']:.3f} {unit} (sample {row['worst_sample']})")
 
     # plot both
     if arguments.plot:

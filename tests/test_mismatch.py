@@ -114,3 +114,20 @@ def test_sample_folder_without_its_log_fails(tmp_path):
     (tmp_path / "tt_sample_1").mkdir()
     with pytest.raises(MeasureError, match="no command.log"):
         mismatch.read_samples(tmp_path)
+
+
+@pytest.mark.parametrize("worse", [1, 2])
+def test_each_position_on_its_own(tmp_path, worse):
+    for number in (1, 2):
+        sample(tmp_path, number, wider(CASE) if number == worse else CASE)
+    spacings = mismatch.by_position(mismatch.read_samples(tmp_path, count=2), "spacings")
+    duties = mismatch.by_position(mismatch.read_samples(tmp_path, count=2), "duties")
+    print(spacings, duties)
+    # the second spacing is 92 and 93.5 deg, the second pin 49 and 47.5 %
+    assert spacings[1]["mean"] == pytest.approx(92.75)
+    assert spacings[1]["sigma"] == pytest.approx(statistics.stdev([92.0, 93.5]))
+    assert spacings[1]["worst"] == 93.5 and spacings[1]["worst_sample"] == worse
+    assert spacings[2]["worst"] == 86.75 and spacings[2]["worst_sample"] == worse
+    assert spacings[0]["sigma"] == 0.0
+    assert duties[1]["worst"] == 47.5 and duties[1]["worst_sample"] == worse
+    assert duties[0]["mean"] == pytest.approx(50.5)
