@@ -43,7 +43,8 @@ def plot(waves, reference, record, figures, step, band, path, title):
     bottom.plot(reference * 1e6, record * 1e12, marker=".", linewidth=0.8)
     level = figures["level"] * 1e12
     bottom.axhspan(level - band * 1e12, level + band * 1e12, color="tab:green", alpha=0.2)
-    for mark in (step, step + figures["recovery"]):
+    marks = [step] if figures["recovery"] is None else [step, step + figures["recovery"]]
+    for mark in marks:
         bottom.axvline(mark * 1e6, color="grey", linewidth=0.6, linestyle="--")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
@@ -74,7 +75,10 @@ def main():
     parser.add_argument("--max-step", type=float, default=loop.MAX_STEP, help="largest time step")
     parser.add_argument("--pilot", action="store_true", help="time the first 100 ns of the run and stop")
     parser.add_argument("--plot", help="PNG of the supply, V_C and the phase error")
+    parser.add_argument("--measure-only", action="store_true", help="measure the finished run in the folder again, with no simulation")
     arguments = parser.parse_args()
+    if arguments.pilot and arguments.measure_only:
+        parser.error("--pilot and --measure-only exclude each other")
 
     # corner, cells and the start in lock
     started = datetime.now()
@@ -94,8 +98,16 @@ def main():
           f"{stop * 1e9:.0f} ns", flush=True)
 
     # one run of the whole core, after the first-edge run that places the reference
-    run = loop.run_from_preset(corner, includes, folder, preset, loop.N_DIVIDE, stop, 0.0, "supply", WAVES,
-                               arguments.max_step, supply=supply)
+    if arguments.measure_only:
+        waveform = folder / "supply.txt"
+        if not waveform.is_file():
+            raise measure.MeasureError(f"{waveform}: no finished run to measure")
+        print(f"measuring the finished run {waveform} again")
+        run = None
+    else:
+        run = loop.run_from_preset(corner, includes, folder, preset, loop.N_DIVIDE, stop, 0.0, "supply", WAVES,
+                                   arguments.max_step, supply=supply)
+        waveform = run.waveform
     if arguments.pilot:
         print(f"pilot_cpu_s = {run.cpu:.1f}")
         print(f"pilot_points = {run.points}")
@@ -103,35 +115,45 @@ def main():
         return 0
 
     # phase record, counts and V_C
-    waves = measure.read_wrdata(run.waveform, WAVES)
+    waves = measure.read_wrdata(waveform, WAVES)
     level, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
     reference = measure.rising_edges(waves["time"], waves["v(ref)"], level, hysteresis)
     feedback = measure.rising_edges(waves["time"], waves["v(fb)"], level, hysteresis)
     output = measure.rising_edges(waves["time"], waves["v(clk0)"], level, hysteresis)
     record = measure.phase_record(reference, feedback)
-    figures = loop.supply_figures(reference, record, arguments.step_at)
     after = int(np.count_nonzero(reference >= arguments.step_at))
     counts = measure.cycle_counts(output, reference, after - 1)
     vc_before = float(np.interp(arguments.step_at, waves["time"], waves["v(xcore.vc)"]))
     print(f"fb minus ref: {' '.join(f'{value * 1e12:.1f}' for value in record)} ps")
     print(f"clk0 edges per reference period after the step: {' '.join(map(str, counts))}")
-    print(f"V_C {vc_before:.5f} V at the step and {waves['v(xcore.vc)'][-1]:.5f} V at the end, "
-          f"{run.points} time points, {run.cpu:.0f} s CPU in the step run")
+    print(f"V_C {vc_before:.5f} V at the step and {waves['v(xcore.vc)'][-1]:.5f} V at the end"
+          + ("" if run is None else f", {run.points} time points, {run.cpu:.0f} s CPU in the step run"))
+
+    # figures; a run that does not recover still prints the others and its plot, then fails
+    figures = loop.supply_figures(reference, record, arguments.step_at, strict=False)
     print(f"level_before_ps = {figures['level'] * 1e12:.2f}")
+    print(f"drift_before_ps = {figures['drift'] * 1e12:.2f}")
     print(f"phase_hit_ps = {figures['hit'] * 1e12:.2f}")
     print(f"phase_hit_at_ns = {figures['hit_time'] * 1e9:.1f}")
     print(f"departure_ps = {figures['departure'] * 1e12:.2f}")
-    print(f"recovery_ns = {figures['recovery'] * 1e9:.1f}")
+    if figures["recovery"] is not None:
+        print(f"recovery_ns = {figures['recovery'] * 1e9:.1f}")
     print(f"level_after_ps = {figures['final'] * 1e12:.2f}")
     print(f"count_error = {measure.count_error(counts, loop.N_DIVIDE)}")
 
     if arguments.plot:
         ring = "extracted ring" if "extracted" in loop.ring_origin(corner) else "schematic ring"
+        # a run measured again is named by the time its deck was written
+        begun = datetime.fromtimestamp((folder / "supply.sp").stat().st_mtime) if arguments.measure_only else started
         title = (f"{arguments.step * 1e3:+.0f} mV supply step, {corner.name}, N = {loop.N_DIVIDE}, band {preset.band}, "
-                 f"{ring}, band +/- {loop.SUPPLY_BAND * 1e12:.0f} ps\nrun: benches/supply.py, started {started:%Y-%m-%d %H:%M}")
+                 f"{ring}, band +/- {loop.SUPPLY_BAND * 1e12:.0f} ps\nrun: benches/supply.py, started {begun:%Y-%m-%d %H:%M}")
         plot(waves, reference, record, figures, arguments.step_at, loop.SUPPLY_BAND, arguments.plot, title)
         print(f"plot written to {arguments.plot}")
     print(f"supply step: {spent():.0f} s CPU with its simulators, {time.time() - started.timestamp():.0f} s wall")
+    if figures["recovery"] is None:
+        print(f"supply step failed: the phase error is not back within {loop.SUPPLY_BAND * 1e12:.0f} ps of its level "
+              f"before the step for the last {loop.SUPPLY_EDGES} reference edges of the run", file=sys.stderr)
+        return 1
     return 0
 
 

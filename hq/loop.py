@@ -344,12 +344,14 @@ def model_record(parameters, band, vc, divide, step, edges, ring_frequency=None)
     return measure.phase_record(reference, np.array(feedback))
 
 
-def supply_figures(reference, record, step, band=SUPPLY_BAND, edges=SUPPLY_EDGES):
+def supply_figures(reference, record, step, band=SUPPLY_BAND, edges=SUPPLY_EDGES, strict=True):
     """Phase hit and recovery of a run in lock whose supply steps at `step`.
 
     record holds fb minus ref at each reference edge. The level before the step is the mean of the last
-    `edges` records before it. The recovery is the time from the step to the first reference edge from
-    which every record lies within band of that level, and at least `edges` of them must follow.
+    `edges` records before it, and the drift is its change a reference edge over those records. The
+    recovery is the time from the step to the first reference edge from which every record lies within
+    band of that level, and at least `edges` of them must follow. Without strict, a run that does not
+    recover gives a recovery of None in place of an error.
     """
     reference = np.asarray(reference, dtype=float)
     record = np.asarray(record, dtype=float)
@@ -362,6 +364,7 @@ def supply_figures(reference, record, step, band=SUPPLY_BAND, edges=SUPPLY_EDGES
     if after.size < edges + 1:
         raise measure.MeasureError(f"{after.size} reference edges after the supply step, need {edges + 1}")
     level = float(np.mean(before[-edges:]))
+    drift = float((before[-1] - before[-edges]) / (edges - 1))
 
     # largest error after the step, and its distance from the level
     hit = int(np.argmax(np.abs(after)))
@@ -370,17 +373,20 @@ def supply_figures(reference, record, step, band=SUPPLY_BAND, edges=SUPPLY_EDGES
     if outside.size == 0:
         recovered = 0
     elif after.size - 1 - outside[-1] < edges:
-        raise measure.MeasureError(f"the phase error is within {band * 1e12:.0f} ps of its level for only "
-                                   f"{after.size - 1 - outside[-1]} reference edges at the end of the run, need {edges}")
+        if strict:
+            raise measure.MeasureError(f"the phase error is within {band * 1e12:.0f} ps of its level for only "
+                                       f"{after.size - 1 - outside[-1]} reference edges at the end of the run, need {edges}")
+        recovered = None
     else:
         recovered = int(outside[-1]) + 1
     return {
         "level": level,
+        "drift": drift,
         "hit": float(after[hit]),
         "hit_time": float(times[hit] - step),
         "departure": float(after[departure] - level),
         "departure_time": float(times[departure] - step),
-        "recovery": float(times[recovered] - step),
+        "recovery": None if recovered is None else float(times[recovered] - step),
         "final": float(np.mean(after[-edges:])),
     }
 

@@ -51,6 +51,24 @@ def test_run_that_never_recovers_fails():
         supply_figures(REFERENCE, record(after), STEP)
 
 
+def test_run_that_never_recovers_gives_no_recovery_when_not_strict():
+    after = AFTER.copy()
+    after[-3:] = -60e-12
+    found = supply_figures(REFERENCE, record(after), STEP, strict=False)
+    print(found)
+    assert found["recovery"] is None
+    assert found["hit"] == pytest.approx(-160e-12)
+
+
+def test_drift_before_the_step():
+    # level rising by 2 ps an edge up to the step
+    before = LEVEL + 2e-12 * np.arange(15)
+    found = supply_figures(REFERENCE, np.concatenate([before, AFTER]), STEP, strict=False)
+    print(found)
+    assert found["drift"] == pytest.approx(2e-12)
+    assert found["level"] == pytest.approx(LEVEL + 2e-12 * 12)
+
+
 def test_run_that_ends_too_soon_after_the_recovery_fails():
     with pytest.raises(MeasureError, match="only 3 reference edges"):
         supply_figures(REFERENCE[:23], record()[:23], STEP)

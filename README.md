@@ -117,15 +117,30 @@ Ring, converter and phase generator at 600 MHz, measured at the clk pins with 10
 | Phase generator power at 600 MHz | | 2109 uW | 1796 uW | 2527 uW |
 | Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 3.3505 deg (sample 8, two samples over 3 deg), not met | | |
 | Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.5113 % (sample 14) | | |
+| Spacing over the 80 spacings of the 20 samples, mean and sigma | | 90.000 and 1.258 deg | | |
+| Duty cycle over the 80 pins of the 20 samples, mean and sigma | | 49.898 and 0.428 % | | |
 | Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 49.18 % | 47.33 % | 48.32 % |
 | Gate bench cases that broke their rule (row gate_cases: R5, R6, reference stop) | 0 | 0 | 0 | 0 |
 | Phase generator supply with bias_en low | | 0.030 uA | 0.192 uA | 0.060 uA |
 
-The spacing without mismatch grew from about 0.02 deg on the schematic to about 0.45 deg on the drawn ring, which is not traced yet. The mismatch row misses by two samples of twenty on the drawn ring (one on the schematic, 3.127 deg). The attempts and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch".
+The spacing without mismatch grew from about 0.02 deg on the schematic to about 0.45 deg on the drawn ring, which is not traced yet. The mismatch row misses by two samples of twenty on the drawn ring (one on the schematic, 3.127 deg). The attempts and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch". The mean and sigma come from `make mismatch RUN_FOLDER=build/signoff/hadal_quad RUN_NAME=CI-3136f0f` on the samples of run CI-3136f0f, and the datasheet gives them for each spacing and pin with their histograms.
+
+### Supply step
+
+The whole core on transistors, ring extracted, in lock at tt and N = 10, with its supply dropped from 1.2 V to 1.15 V over 2 ns at 300 ns of a 1 us run. Source: extracted ring, schematic of the other cells. Run: `make supply-step` on 2026-12-22 from 04:54 UTC, on the cells of commit 3136f0f.
+
+| Figure | tt |
+|---|---|
+| Phase hit, largest fb minus ref after the step | +85.72 ps, 35.8 ns after the step |
+| Largest departure from the level before the step (-38.54 ps) | +124.27 ps |
+| Recovery to within 10 ps of the level before the step | not reached in 700 ns, listed in `signoff/pending` |
+| clk0 edges off N after the step | 0 |
+
+The loop was still settling from its start in lock when the step came, so the recovery time needs a run with the step later. The datasheet gives the whole record and its plot.
 
 ### Control logic
 
-hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring). Source: RTL and model. Run: CI-3136f0f, sign-off bench `logic` (LOGIC_CPU s of CPU). The held steps are the worst over N = 8, 10 and 12, both at N = 12.
+hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring). Source: RTL and model. Run: CI-3136f0f, sign-off bench `logic` (96 s of CPU with its simulators). The held steps are the worst over N = 8, 10 and 12, both at N = 12.
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -157,14 +172,14 @@ The other targets:
 | `make two-run CORNER=tt` | Runs the loop bench as sign-off does: the settling run and the two ten-period transistor runs |
 | `make compare` | Compares the model with the whole transistor loop at typical with N = 8 and 12, on the drawn ring |
 | `make pilot` | Times 100 ns of the whole deck on the drawn ring |
-| `make supply-step` | Steps the supply down by 50 mV with the whole core in lock on the drawn ring, prints the phase hit and the recovery time, and writes `doc/plots/supply_step.png` |
+| `make supply-step` | Steps the supply down by 50 mV with the whole core in lock on the drawn ring, prints the phase hit and the recovery time, and writes `doc/plots/supply_step.png`. It fails when the phase error does not recover within the run, and `SUPPLY_OPTIONS=--measure-only` measures the last run again without simulating it |
 | `make mismatch RUN_FOLDER=build/signoff/hadal_quad` | Reads the 20 mismatch samples of a sign-off run, prints the spread of the spacings and duty cycles, and writes `doc/plots/mismatch.png` |
 | `make area` | Prints the drawn ring's area and an estimate of every other block from its schematic |
 | `make block DECK=hq_vi CORNER=ss_hot` | Runs one block deck of `benches/blocks/` by hand |
 | `make cases` | Writes the waveform cases of the measurement tests |
 | `make lock` | Copies the locked limits from `../shared/lock`, by hand and never in CI |
 
-Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of each clean-clone CI run are in the note "Loop bench: pilot and CPU time", section "CI within its time": the last, on commit 7ef8657 on 2026-12-22, took 70.8 minutes on this 8-core machine, every job within half of its time-out, against the 30 minutes that the specification aims at.
+Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of the earlier clean-clone CI runs are in the note "Loop bench: pilot and CPU time", section "CI within its time". Run CI-3136f0f took 74 minutes on this 8-core machine, as `.ci/run` printed at its end, with every bench job of the rows within half of its time-out, against the 30 minutes that the specification aims at.
 
 ## Ports of hq_core
 

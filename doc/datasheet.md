@@ -140,7 +140,7 @@ The drawn ring's own configuration also passed DRC in the kit's KLayout deck (0 
 
 ## Power by block
 
-At 600 MHz (N = 12) and tt the core draws 2.579 mA, 3.095 mW, with the 100 fF pin loads. The supply current is not split inside hq_core, which has one vdd pin, so the blocks below come from the benches that hold them.
+At 600 MHz (N = 12) and tt the core draws 2.580 mA, 3.095 mW, with the 100 fF pin loads. The supply current is not split inside hq_core, which has one vdd pin, so the blocks below come from the benches that hold them.
 
 | Block | Power | How it is found | Source |
 |---|---|---|---|
@@ -181,11 +181,45 @@ A relock that has not locked after eight windows with the reference present star
 
 ## Supply step
 
-SUPPLY_STEP_TEXT
+The response to a supply step comes from `make supply-step` (`benches/supply.py`), which runs the whole core on transistors with the ring extracted, at tt and N = 10. The core starts in lock at band 4 and V_C 0.583826 V, the start that the loop bench's transistor part finds at tt in run CI-3136f0f, and runs for 1 us. Its own supply vdd_core falls from 1.2 V to 1.15 V over 2 ns at 300 ns, while the reference buffer stays at 1.2 V. The phase error is fb minus ref at each reference edge, positive when fb is late. The recovery is the time from the step until the phase error stays within 10 ps of its mean over the five reference edges before the step. Source: extracted ring, schematic of the other cells. Run: `make supply-step`, started 2026-12-22 at 04:54 UTC on the cells of commit 3136f0f (its step run from 04:58), 1785 s of CPU and 51347 time points, measured again by `make supply-step SUPPLY_OPTIONS=--measure-only`.
+
+| Figure | tt |
+|---|---|
+| Phase error before the step, mean of five reference edges | -38.54 ps |
+| Drift of the phase error over those edges | +0.68 ps a reference period |
+| Phase hit, largest phase error after the step | +85.72 ps, 35.8 ns after the step |
+| Largest departure from the level before the step | +124.27 ps |
+| Recovery to within 10 ps of the level before the step | not reached within the 700 ns after the step |
+| Phase error at the end, mean of the last five reference edges | -14.17 ps |
+| clk0 edges off N in the 34 reference periods after the step | 0 |
+
+The drop slows the core, so fb arrives 115 ps later at the first reference edge after the step. The loop pulls the error back through zero about 380 ns after the step, with no cycle slip and no count error. The recovery figure is missing, because the loop had not settled from its start in lock when the step came. The phase error was still moving by 0.68 ps a reference period at the step, and at the end of the run it was 24 ps from the level before the step and still closing on it by about 0.5 ps a reference period. A run with the step later, after the start has settled, is needed to give the recovery time, and the row supply_step_recovery in `signoff/pending` stands until it is made.
+
+![Supply step at tt](plots/supply_step.png)
 
 ## Quadrature over mismatch
 
-MISMATCH_TEXT
+The quadrature bench of run CI-3136f0f also runs the ring, the converter and the phase generator at tt for 20 mismatch samples, with the kit's mismatch models and ngspice's seed set to the sample's number (1 to 20). Each sample tunes to 600 MHz on its own and is measured at the clock pins with 100 fF each, on the extracted ring. No trim is applied. The spread below comes from `make mismatch RUN_FOLDER=build/signoff/hadal_quad RUN_NAME=CI-3136f0f` (`hq/mismatch.py`), which reads the four spacings and four duty cycles that each sample's log prints, checks them against the figures the bench printed and draws the histograms. Source: extracted ring, schematic of the other cells, with mismatch.
+
+| Spacing | Mean | Sigma | Worst (sample) |
+|---|---|---|---|
+| clk0 to clk90 | 89.998 deg | 1.022 deg | 92.874 deg (14) |
+| clk90 to clk180 | 90.482 deg | 1.205 deg | 93.350 deg (8) |
+| clk180 to clk270 | 89.522 deg | 1.548 deg | 86.859 deg (6) |
+| clk270 to clk0 | 89.998 deg | 1.095 deg | 92.414 deg (10) |
+| All 80 spacings | 90.000 deg | 1.258 deg | 93.350 deg (8) |
+
+| Pin | Mean duty cycle | Sigma | Worst (sample) |
+|---|---|---|---|
+| clk0 | 50.067 % | 0.389 % | 50.853 % (6) |
+| clk90 | 49.900 % | 0.503 % | 48.489 % (14) |
+| clk180 | 49.758 % | 0.362 % | 49.221 % (8) |
+| clk270 | 49.868 % | 0.416 % | 50.856 % (14) |
+| All 80 pins | 49.898 % | 0.428 % | 48.489 % (14) |
+
+Two samples miss the specification's 3 degree limit: sample 8 (93.350 deg, 3.3505 deg off) and sample 6 (86.859 deg, 3.1408 deg off). The row quadrature_mismatch is therefore not met, and it stays on the pending list. Every duty cycle lies inside the 48 to 52 % band of the stretch row, the worst 1.511 % off 50 %. The mean spacing from clk90 to clk180 sits 0.48 deg above 90 deg, near the 90.429 deg that the same bench gives at tt without mismatch, so most of the spread is random and not a shift of the mean.
+
+![Spacings and duty cycles over mismatch](plots/mismatch.png)
 
 ## Lock transient
 
@@ -204,19 +238,19 @@ The random jitter is an estimate, because ngspice has no periodic noise analysis
 | Pump | 1.05 ps |
 | Total | 14.21 ps |
 
-The reference, the divider, the phase generator and the supply add noise that is not in the estimate. The plot comes from `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` on 2026-12-21 (extracted ring and model), which gave the same parts to the second decimal.
+The reference, the divider, the phase generator and the supply add noise that is not in the estimate. The plot comes from `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` on 2026-12-21 (extracted ring and model), on the same cells. That run gave 14.215 ps and the same parts to the second decimal, so it was not made again.
 
 ![Phase noise by source](plots/phase_noise.png)
 
 ## Tuning
 
-Each band covers nearly 2 to 1 over the V_C window, and adjacent bands overlap by about 90 %, so the band search always finds a band with V_C well inside its window. The curves come from the tuning bench by hand on 2026-12-21, `HQ_EXTRACTED=build/ring/extracted_b python3 benches/tuning.py --corner CORNER --levels 5` on the extracted ring (solid) and the same without HQ_EXTRACTED on the schematic (dashed), plotted by `hq/tuning_plot.py`. Their window ends agree with the tuning rows of run CI-3136f0f above.
+Each band covers nearly 2 to 1 over the V_C window, and adjacent bands overlap by about 90 %, so the band search always finds a band with V_C well inside its window. The curves come from the tuning bench by hand on 2026-12-21, `HQ_EXTRACTED=build/ring/extracted_b python3 benches/tuning.py --corner CORNER --levels 5` on the extracted ring (solid) and the same without HQ_EXTRACTED on the schematic (dashed), plotted by `hq/tuning_plot.py`. Those runs were made on the same cells as run CI-3136f0f, and the window ends of bands 0, 3 and 7 that the note "hq_cco: extracted ring against its schematic" lists agree with the tuning bench of run CI-3136f0f at every corner to the 0.1 MHz that it prints. The sign-off bench runs only the two window ends, so the curves between them come from the hand runs.
 
 ![Tuning curves](plots/tuning.png)
 
 ## Area
 
-The ring is drawn, and its area is the cell's bounding box. Every other block is not drawn yet, so its area is an estimate from its schematic by `make area` (`hq/area.py`), which reads `circuits/*.sp` through the hierarchy of hq_core. Each transistor is counted at its gate area W times L times the layout area that the drawn ring takes for each um² of its gates (8.63), or at half the kit's smallest inverter (sg13g2_inv_1, 2.72 um²), whichever is larger. Each cap_cmim counts its plate with 0.6 um on every side, as in the drawn ring, and each rppd or rhigh strip twice its body. The capacitance column uses the kit's MIM density of 1.5 fF/um² at tt. Routing between the blocks is not included.
+The ring is drawn, and its area is the cell's bounding box. No other block is drawn yet, so each area is an estimate from its schematic by `make area` (`hq/area.py`), which reads `circuits/*.sp` through the hierarchy of hq_core. Each transistor is counted at its gate area W times L times the layout area that the drawn ring takes for each um² of its gates (8.63), or at half the kit's smallest inverter (sg13g2_inv_1, 2.72 um²), whichever is larger. Each cap_cmim counts its plate with 0.6 um on every side, as in the drawn ring, and each rppd or rhigh strip twice its body. The capacitance column uses the kit's MIM density of 1.5 fF/um² at tt. Routing between the blocks is not included.
 
 | Block | Cell | Transistors | Gate area | MIM | Area | Source |
 |---|---|---|---|---|---|---|
@@ -228,8 +262,9 @@ The ring is drawn, and its area is the cell's bounding box. Every other block is
 | Divider | hq_divider | 144 | 9.9 um² | | 392 um² | estimated |
 | PFD | hq_pfd | 49 | 6.7 um² | | 141 um² | estimated |
 | hq_core | | 935 | 515.9 um² | 22.04 pF | 23203 um² (0.0232 mm²) | drawn ring and estimates |
+| Control logic | hq_ctrl | | | | to be filled from the note "hq_ctrl through the OpenROAD flow" | not yet run |
 
-The loop filter's 20 pF C_main takes two thirds of the core. The ring's cell size comes from `make layout` on commit 3136f0f, which draws it at 67.94 by 21.20 um, the same 1440.3 um² that LVS reports in run CI-3136f0f. The estimates come from `make area` on the same commit, on 2026-12-22.
+The loop filter's 20 pF C_main takes two thirds of the core. The control logic has not been through the place-and-route flow yet, so its area is left open. It will be the placed and routed area that the note "hq_ctrl through the OpenROAD flow" gives, and it is not in the hq_core total. The ring's cell size comes from `make layout` with the layout script of commit 3136f0f, which draws it at 67.94 by 21.20 um, the same 1440.3 um² that LVS reports in run CI-3136f0f. The estimates come from `make area` on 2026-12-22, on the cells of commit 3136f0f.
 
 ![hq_cco layout](plots/hq_cco_layout.png)
 
@@ -237,9 +272,9 @@ The loop filter's 20 pF C_main takes two thirds of the core. The ring's cell siz
 
 | Plot | What it shows | Made by |
 |---|---|---|
-| `plots/tuning.png` | ring frequency of every band against V_C at the three corners | `hq/tuning_plot.py` from the tuning bench's curves |
-| `plots/lock_transient.png` | V_C and the phase error of the whole loop on transistors from a 2 ns step | `make loop` (`benches/loop.py --full --plot`) |
-| `plots/supply_step.png` | supply, V_C and the phase error through a 50 mV supply drop | `make supply-step` (`benches/supply.py --plot`) |
-| `plots/phase_noise.png` | phase noise by source at 600 MHz | `benches/model.py --plot` |
-| `plots/mismatch.png` | spacings and duty cycles of the 20 mismatch samples | `hq/mismatch.py --plot` |
-| `plots/hq_cco_layout.png` | the drawn ring | `layout/plot.py` |
+| `plots/tuning.png` | ring frequency of every band against V_C at the three corners | `hq/tuning_plot.py` from the curves of the tuning bench run by hand with five levels, 2026-12-21 |
+| `plots/lock_transient.png` | V_C and the phase error of the whole loop on transistors from a 2 ns step | `make loop` (`benches/loop.py --full --plot`), LOOP_DATE |
+| `plots/supply_step.png` | supply, V_C and the phase error through a 50 mV supply drop | `make supply-step` (`benches/supply.py --plot`), SUPPLY_DATE |
+| `plots/phase_noise.png` | phase noise by source at 600 MHz | `benches/model.py --plot`, 2026-12-21 |
+| `plots/mismatch.png` | spacings and duty cycles of the 20 mismatch samples, stacked by spacing and by pin | `make mismatch` (`hq/mismatch.py --plot`) on run CI-3136f0f |
+| `plots/hq_cco_layout.png` | the drawn ring | `klayout -zz -r layout/plot.py` after `make layout`, 2026-12-22 |
