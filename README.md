@@ -100,11 +100,11 @@ The whole core on transistors would take over 30 minutes of CPU a corner, so the
 | Model against the settling run, larger of the bandwidth and edge parts (row model_agreement) | settling and model | 20 % at most | 3.39 % | 2.48 % | 2.49 % |
 | Supply power at N = 12, 600 MHz, five periods in lock (row power) | transistor | 10 mW at most | 3.095 mW | | |
 
-The ratio over ten periods still holds the loop's correction of the 50 ps offset, so it reads up to 0.06 % off N. `make loop` keeps the whole 1.5 us run of the core on transistors by hand, and `make compare` repeats its model comparison at N = 8 and 12. Their last results, on the schematic ring, are in the note "Loop bench: figures on transistors".
+The ratio over ten periods still holds the loop's correction of the 50 ps offset, so it reads up to 0.06 % off N. `make loop` keeps the whole 1.5 us run of the core on transistors by hand, and `make compare` repeats its model comparison at N = 8 and 12. Their results on the schematic ring are in the note "Loop bench: figures on transistors", and the run of `make loop` on the drawn ring is in the section "Set-up" and in the datasheet, section "Lock transient".
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is the tt run of `make loop` started 2026-12-20 23:37 (schematic, before the ring was drawn).
+The plot is the tt run of `make loop` started 2026-12-22 04:53 UTC on the drawn ring, extracted, with every other block on transistors (section "Set-up" gives its figures).
 
 ### Quadrature and output gates
 
@@ -153,12 +153,12 @@ hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the
 
 ## Set-up
 
-On a fresh machine with the tools below, two commands get you going. Each makes its own Python environment under `build/` first.
+On a fresh machine with the tools below, two commands get you going. The first of them to run makes the Python environment under `build/venv`.
 
     make loop
     make test
 
-`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. LOOP_TIME `make test` runs the measurement and model tests without a simulator run of its own, in under a minute.
+`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. On 2026-12-22 it took 56 minutes here from an empty build folder, on two cores of this machine that it shared for its first 35 minutes with `make supply-step`, and 76 minutes of CPU in all (2739 s in the 1.5 us run). It gave a lock error of 22.87 ps, a ratio of 10.00010, a spur of -73.96 dBc, a model agreement of 4.91 % and 3.095 mW at N = 12. `make test` runs the measurement and model tests without a simulator run of its own. It passed its 350 tests in 50 s here on 2026-12-22, on two cores of this machine.
 
 The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off, and `SIGNOFF OPEN` means that what failed is on the pending list.
 

@@ -4,7 +4,7 @@ hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory 
 
 The loop is a current-controlled PLL around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into a current I_X = V_C / R_b, where R_b is set by a 3-bit band code, and mirrors of I_X set both the charge-pump current and the ring current. The loop bandwidth then follows the reference whatever N is. A four-stage pseudo-differential ring gives eight taps 45 degrees apart, and one differential-to-single-ended converter and one glitch-free gate for each phase bring the quadrature taps to the pins.
 
-This release is not signed off (SIGNOFF OPEN). Two of the 20 mismatch samples miss the 3 degree quadrature row, and the control logic has not been through the place-and-route flow. Every other row of the specification is met at every corner. Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
+This release is not signed off (SIGNOFF OPEN). Two of the 20 mismatch samples miss the 3 degree quadrature row, and the control logic has not been through the place-and-route flow. Every other row of the specification is met at every corner. The recovery time after a supply step is not measured yet (section "Supply step"). Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
 
 ## Block diagram
 
@@ -223,7 +223,23 @@ Two samples miss the specification's 3 degree limit: sample 8 (93.350 deg, 3.350
 
 ## Lock transient
 
-LOCK_TEXT
+`make loop` (`benches/loop.py --full`) locks the whole loop on transistors, every block of hq_core with the ring extracted, at tt and N = 10 from a 2 ns phase step. It finds the band and V_C for 500 MHz, runs the core with the pump off until the first fb edge that the divider follows with a full count of N, enables the pump 2 ns before that edge and starts the buffered reference 2 ns after it. The run then lasts 1.5 us with a 20 ps time step. The model fitted at tt starts from the same step and the same ring frequency beside it. Source: extracted ring, schematic of the other cells, and the model. Run: `make loop` on 2026-12-22 from 04:53 UTC, on the cells of commit 3136f0f, on a fresh build folder.
+
+| Figure | tt |
+|---|---|
+| Largest phase error over the last ten reference periods | 22.87 ps |
+| Mean phase error over the last ten reference periods | -22.0 ps |
+| Output over reference frequency over the last ten periods | 10.00010 |
+| Reference spur on clk0 over the last ten periods | -73.96 dBc |
+| Fitted bandwidth and damping, transistors | 2.685 MHz, 1.54 |
+| Fitted bandwidth and damping, model | 2.817 MHz, 1.47 |
+| Model against the run, larger of the bandwidth and edge parts | 4.91 % (edge part 4.09 %) |
+| Supply power at N = 12, five periods in lock (power part of the same bench) | 3.095 mW, 2.580 mA |
+| CPU of the 1.5 us run | 2739 s, 79114 time points |
+
+The loop settles within about 0.3 us and holds V_C at 0.5837 V, in band 4. These figures are not the sign-off rows, which come from the two-run form of the loop bench in the results table, and they agree with them within the limits. The power part runs the same deck as the sign-off bench and gives the same 3.095 mW.
+
+![Lock transient at tt](plots/lock_transient.png)
 
 ## Phase noise
 
@@ -273,8 +289,8 @@ The loop filter's 20 pF C_main takes two thirds of the core. The control logic h
 | Plot | What it shows | Made by |
 |---|---|---|
 | `plots/tuning.png` | ring frequency of every band against V_C at the three corners | `hq/tuning_plot.py` from the curves of the tuning bench run by hand with five levels, 2026-12-21 |
-| `plots/lock_transient.png` | V_C and the phase error of the whole loop on transistors from a 2 ns step | `make loop` (`benches/loop.py --full --plot`), LOOP_DATE |
-| `plots/supply_step.png` | supply, V_C and the phase error through a 50 mV supply drop | `make supply-step` (`benches/supply.py --plot`), SUPPLY_DATE |
+| `plots/lock_transient.png` | V_C and the phase error of the whole loop on transistors from a 2 ns step | `make loop` (`benches/loop.py --full --plot`), 2026-12-22 |
+| `plots/supply_step.png` | supply, V_C and the phase error through a 50 mV supply drop | `make supply-step` (`benches/supply.py --plot`), 2026-12-22 |
 | `plots/phase_noise.png` | phase noise by source at 600 MHz | `benches/model.py --plot`, 2026-12-21 |
 | `plots/mismatch.png` | spacings and duty cycles of the 20 mismatch samples, stacked by spacing and by pin | `make mismatch` (`hq/mismatch.py --plot`) on run CI-3136f0f |
 | `plots/hq_cco_layout.png` | the drawn ring | `klayout -zz -r layout/plot.py` after `make layout`, 2026-12-22 |
