@@ -164,7 +164,7 @@ The sequencer then releases V_C and turns the pump on. Lock is declared after fo
 | ss_hot | 7.30 us | 7.36 us | 9.06 us |
 | ff_cold | 9.00 us | 7.96 us | 8.02 us |
 
-These are RTL figures, hq_ctrl in Icarus with the model fitted at each corner closing the loop, from the logic bench of run CI-3136f0f. The specification allows 20 us.
+These are RTL figures, hq_ctrl in Icarus with the model fitted at each corner closing the loop, from the cold starts of the model bench in run CI-3136f0f (row cold_start). The specification allows 20 us.
 
 ## Relock
 
