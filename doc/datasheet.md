@@ -4,7 +4,7 @@ hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory 
 
 The loop is a current-controlled PLL around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into a current I_X = V_C / R_b, where R_b is set by a 3-bit band code, and mirrors of I_X set both the charge-pump current and the ring current. The loop bandwidth then follows the reference whatever N is. A four-stage pseudo-differential ring gives eight taps 45 degrees apart, and one differential-to-single-ended converter and one glitch-free gate for each phase bring the quadrature taps to the pins.
 
-This release is not signed off (SIGNOFF OPEN). Two of the 20 mismatch samples miss the 3 degree quadrature row, and the control logic has not been through the place-and-route flow. Every other row of the specification is met at every corner. The recovery time after a supply step is not measured yet (section "Supply step"). Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
+This release is not signed off (SIGNOFF OPEN). Two of the 20 mismatch samples miss the 3 degree quadrature row. Every other row of the specification is met at every corner. The recovery time after a supply step is not measured yet (section "Supply step"). Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
 
 ## Block diagram
 
@@ -95,12 +95,13 @@ Every figure is judged at three corners, which span the supply and temperature r
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run: `.ci/run` on commit 3136f0f, started 2026-12-22 at 03:40 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-3136f0f below and in the README. The margin is the distance to the limit at the worst corner, negative where the row is missed.
+Every figure in this table but the three flow rows comes from one clean-clone CI run: `.ci/run` on commit 3136f0f, started 2026-12-22 at 03:40 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-3136f0f below and in the README. The margin is the distance to the limit at the worst corner, negative where the row is missed.
 
 The sources are:
 - extracted: the ring hq_cco extracted from its drawn layout (capacitance only), every other cell on its schematic with estimated wire loads, on the kit's transistors and passives;
 - model: the phase-domain model (`hq/model.py`) fitted at each corner to the block decks, which hold the extracted ring;
 - RTL: hq_ctrl in Icarus under cocotb, with the model closing the loop.
+- routed layout: hq_ctrl placed and routed by the kit's OpenROAD flow, with the flow's extracted RC, timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Run CI-3136f0f predates the flow, so these rows come from `signoff sim signoff/hadal_quad.toml flow` on 2026-12-22 from 05:08 UTC (note "hq_ctrl through the OpenROAD flow").
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold | Margin | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -132,7 +133,9 @@ The sources are:
 | logic_bench | Failed cases of the logic bench | 0 | 0 | | | 0 | RTL | logic |
 | logic_cases | Cases run | 6 at least | 102 | | | 96 | RTL | logic |
 | logic_reset | Outputs X or Z after reset | 0 | 0 | | | 0 | RTL | logic |
-| flow_setup, flow_hold, flow_route | Slack and route violations of the routed logic | 0 ns, 0 ns, 0 | not run | | | | | flow, not built |
+| flow_setup | Worst setup slack of the routed logic, slow and fast Liberty corners with a 5 % derate | 0 ns at least | 1.4487 ns (slow), 1.6315 ns (fast) | | | 1.4487 ns (slow) | routed layout | flow |
+| flow_hold | Worst hold slack, the same corners | 0 ns at least | 0.3414 ns (slow), 0.1072 ns (fast) | | | 0.1072 ns (fast) | routed layout | flow |
+| flow_route | Detailed-route violations | 0 at most | 0 | | | 0 | routed layout | flow |
 
 The settling run closes the loop from a 2 ns phase step with a behavioural ring, phase generator and divider fitted at that corner, and the PFD, pump, filter and converter on transistors. The rows held by the ten-period runs have every block on transistors with the ring extracted. The whole loop on transistors from the same step is in the section "Lock transient".
 
@@ -278,9 +281,9 @@ The ring is drawn, and its area is the cell's bounding box. No other block is dr
 | Divider | hq_divider | 144 | 9.9 um² | | 392 um² | estimated |
 | PFD | hq_pfd | 49 | 6.7 um² | | 141 um² | estimated |
 | hq_core | | 935 | 515.9 um² | 22.04 pF | 23203 um² (0.0232 mm²) | drawn ring and estimates |
-| Control logic | hq_ctrl | | | | to be filled from the note "hq_ctrl through the OpenROAD flow" | not yet run |
+| Control logic | hq_ctrl | 1117 cells | | | 16513 um² of cells, 37662 um² of core (195.4 by 192.8 um) | placed and routed |
 
-The loop filter's 20 pF C_main takes two thirds of the core. The control logic has not been through the place-and-route flow yet, so its area is left open. It will be the placed and routed area that the note "hq_ctrl through the OpenROAD flow" gives, and it is not in the hq_core total. The ring's cell size comes from `make layout` with the layout script of commit 3136f0f, which draws it at 67.94 by 21.20 um, the same 1440.3 um² that LVS reports in run CI-3136f0f. The estimates come from `make area` on 2026-12-22, on the cells of commit 3136f0f.
+The loop filter's 20 pF C_main takes two thirds of the core. The control logic's area comes from the kit's OpenROAD flow (`make flow`, sign-off bench `flow`), whose floorplan fills the core to 40 % with cells and the rest with filler (note "hq_ctrl through the OpenROAD flow"). It is not in the hq_core total. The ring's cell size comes from `make layout` with the layout script of commit 3136f0f, which draws it at 67.94 by 21.20 um, the same 1440.3 um² that LVS reports in run CI-3136f0f. The estimates come from `make area` on 2026-12-22, on the cells of commit 3136f0f.
 
 ![hq_cco layout](plots/hq_cco_layout.png)
 
