@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all loop two-run compare test signoff pilot cases lock block layout clean
+.PHONY: all loop two-run compare test signoff pilot cases lock block layout crossings clean
 
 all: test
 
@@ -35,6 +35,12 @@ DECK ?= hq_vi
 CORNER ?= tt
 block: $(VENV)/ready
 	$(RUN) $(PY) benches/block.py $(DECK) --corner $(CORNER)
+
+# block benches and the fitted model at the crossings of the ranges, on the extracted ring, three
+# simulator runs at once; writes doc/crossings.md
+crossings: $(VENV)/ready layout
+	$(RUN) signoff extract signoff/hadal_quad_ring.toml --to build/extracted --out build/signoff/crossings_extract -j 1
+	$(RUN) $(PY) benches/crossings.py
 
 # measurement tests
 test: $(VENV)/ready

@@ -13,7 +13,7 @@ from hq import spice  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="deck name under benches/blocks, or a path")
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.HAND_CORNERS))
     parser.add_argument("--folder", help="run folder (default build/blocks/DECK_CORNER)")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="override a .param of the deck")
     arguments = parser.parse_args()

@@ -298,7 +298,7 @@ def main():
     # this job's simulator runs wait behind those of jobs due before it (hq.cores)
     cores.bench_due("gate")
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.HAND_CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample when run outside sign-off (0: none)")
     parser.add_argument("--folder", help="run folder when run outside sign-off")
     parser.add_argument("--band", type=int, help="by hand, with --vc and --step: band of a step comparison")

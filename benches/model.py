@@ -262,7 +262,7 @@ def main():
     # this job's simulator runs wait behind those of jobs due before it (hq.cores)
     cores.bench_due("model")
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.HAND_CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/model/bench", help="run folder when run outside sign-off")
     parser.add_argument("--parameters", help="use this parameter file instead of fitting (for trials only)")
     parser.add_argument("--no-cold-start", action="store_true", help="stop after the loop figures (for trials only)")

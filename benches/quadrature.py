@@ -37,7 +37,7 @@ CHECK_PERIODS = 6
 def mismatch_header(corner, seed, folder):
     """Header of a corner with the kit's mismatch models, for a hand run of one sample."""
     models = spice.MODELS
-    settings = spice.CORNERS[corner.name]
+    settings = spice.HAND_CORNERS[corner.name]
     process = settings["process"]
     lines = [
         f"* {corner.name}, mismatch sample {seed}",
@@ -268,7 +268,7 @@ def main():
     # this job's simulator runs wait behind those of jobs due before it (hq.cores)
     cores.bench_due("quadrature")
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.HAND_CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample when run outside sign-off (0: none)")
     parser.add_argument("--folder", help="run folder when run outside sign-off")
     parser.add_argument("--samples", type=int, default=0, help="by hand: mismatch samples 1 to N, with their spread")

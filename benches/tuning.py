@@ -36,7 +36,7 @@ def main():
     # this job's simulator runs wait behind those of jobs due before it (hq.cores)
     cores.bench_due("tuning")
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS), help="corner when run outside sign-off")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.HAND_CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/tuning/bench", help="run folder when run outside sign-off")
     parser.add_argument("--workers", type=int, default=tuning.MAX_WORKERS, help="ngspice runs at once (two at most)")
     parser.add_argument("--levels", type=int, default=2, help="V_C levels a band across the window, ends included")

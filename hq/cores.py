@@ -15,7 +15,8 @@ from pathlib import Path
 
 # one lock file a core, shared by every bench that runs here at the same time
 FOLDER = Path(os.environ.get("HQ_CORES") or Path(tempfile.gettempdir()) / "hadal-quad-cores")
-COUNT = len(os.sched_getaffinity(0))
+# HQ_CORE_COUNT holds a run to the first few of them, so that it leaves the rest to other work
+COUNT = int(os.environ.get("HQ_CORE_COUNT") or len(os.sched_getaffinity(0)))
 
 # pause between two looks at the locks; it sets how soon a freed core is seen, and limits nothing
 POLL = 0.2

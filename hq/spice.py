@@ -28,6 +28,17 @@ CORNERS = {
     "ff_cold": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 }
 
+# crossings of the ranges, run by hand outside sign-off and never judged by it
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "fast_hot": {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "slow_fast_passives": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "fast_slow_passives": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+}
+
+# every corner that a bench accepts by hand
+HAND_CORNERS = {**CORNERS, **CROSSINGS}
+
 
 class SimulationError(Exception):
     """ngspice failed, or its log shows an aborted analysis."""
@@ -43,8 +54,8 @@ class Corner:
 
 
 def corner_header(name, folder):
-    """Write the model header of a named corner, for runs outside sign-off."""
-    corner = CORNERS[name]
+    """Write the model header of a named corner or crossing, for runs outside sign-off."""
+    corner = HAND_CORNERS[name]
     process = corner["process"]
     lines = [
         f"* {name}",
@@ -75,7 +86,7 @@ def corner_from_environment(folder, default="tt"):
             header=Path(os.environ["SIGNOFF_HEADER"]),
             netlist=Path(netlist),
         )
-    corner = CORNERS[default]
+    corner = HAND_CORNERS[default]
     return Corner(default, corner["vdd"], corner["temp"], corner_header(default, folder), None)
 
 
