@@ -36,11 +36,12 @@ CORNER ?= tt
 block: $(VENV)/ready
 	$(RUN) $(PY) benches/block.py $(DECK) --corner $(CORNER)
 
-# block benches and the fitted model at the crossings of the ranges, on the extracted ring, three
-# simulator runs at once; writes doc/crossings.md
+# block benches and the fitted model at the crossings of the ranges, on the extracted ring; writes
+# doc/crossings.md, and its progress to build/crossings/progress.log
+CROSSINGS_CORES ?= 3
 crossings: $(VENV)/ready layout
 	$(RUN) signoff extract signoff/hadal_quad_ring.toml --to build/extracted --out build/signoff/crossings_extract -j 1
-	$(RUN) $(PY) benches/crossings.py
+	$(RUN) $(PY) benches/crossings.py --cores $(CROSSINGS_CORES) --command "make crossings CROSSINGS_CORES=$(CROSSINGS_CORES)"
 
 # measurement tests
 test: $(VENV)/ready

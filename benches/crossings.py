@@ -18,11 +18,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hq import crossings, spice  # noqa: E402
 
 PRINTING = threading.Lock()
+PROGRESS = []
 
 
 def say(text):
+    line = f"{datetime.now(timezone.utc).strftime('%H:%M:%S')} {text}"
     with PRINTING:
-        print(text, flush=True)
+        print(line, flush=True)
+        for path in PROGRESS:
+            with open(path, "a") as log:
+                log.write(line + "\n")
 
 
 def run_job(root, crossing, job, environment):
@@ -62,7 +67,15 @@ def main():
     parser.add_argument("--folder", default="build/crossings", help="run folders, one a crossing and bench")
     parser.add_argument("--cores", type=int, default=3, help="simulator runs at once over every bench")
     parser.add_argument("--results", default=str(crossings.RESULTS), help="results file written at the end")
+    parser.add_argument("--command", default="python3 benches/crossings.py", help="command named in the results file")
+    parser.add_argument("--write-only", action="store_true", help="write the results file from the run folders as they are")
     arguments = parser.parse_args()
+
+    root = Path(arguments.folder).resolve()
+    if arguments.write_only:
+        crossings.write(root, Path(arguments.results), arguments.command)
+        print(f"results written to {arguments.results} from {root}")
+        return 0
 
     # the drawn ring's extracted netlist must be there, as the sign-off benches use it
     extracted = spice.ROOT / "build" / "extracted"
@@ -71,7 +84,15 @@ def main():
         return 1
     environment = dict(os.environ, HQ_EXTRACTED=str(extracted), HQ_CORE_COUNT=str(arguments.cores), PYTHONUNBUFFERED="1")
 
-    root = Path(arguments.folder).resolve()
+    # keep lock files of its own, so that --cores counts the simulators of this run alone
+    root.mkdir(parents=True, exist_ok=True)
+    environment.setdefault("HQ_CORES", str(root / "cores"))
+
+    # hold every numerical library to one thread, as every ngspice run is
+    for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+        environment[name] = "1"
+
+    PROGRESS.append(root / "progress.log")
     names = arguments.crossing or list(spice.CROSSINGS)
     jobs = arguments.job or list(crossings.JOBS)
     started = time.time()
@@ -86,8 +107,7 @@ def main():
     say(f"{len(records)} runs, {failed} with a non-zero exit, {cpu:.0f} s CPU, {time.time() - started:.0f} s wall")
 
     # results file from every run folder
-    command = "make crossings"
-    crossings.write(root, Path(arguments.results), command)
+    crossings.write(root, Path(arguments.results), arguments.command)
     say(f"results written to {arguments.results}")
     return 0
 

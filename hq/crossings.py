@@ -42,6 +42,10 @@ BUDGETS = {
 }
 
 
+# lower bound of a figure that must be above zero, as the limits are inclusive
+ABOVE_ZERO = math.ulp(0.0)
+
+
 class ResultError(Exception):
     """A run folder whose output gives no figure."""
 
@@ -133,7 +137,7 @@ def pfd_figures(text, rows):
     return [
         ("Shortest reset pulse, lead 0", min(zero["up_ps"], zero["dn_ps"]), "ps", low, high, budget),
         ("Longest reset pulse, lead 0", max(zero["up_ps"], zero["dn_ps"]), "ps", low, high, budget),
-        ("Least width difference at a 50 ps lead either way (dead zone)", min(lead, lag), "ps", 0.0, None, "above 0 ps"),
+        ("Least width difference at a 50 ps lead either way (dead zone)", min(lead, lag), "ps", ABOVE_ZERO, None, "above 0 ps"),
         ("Frequency detection steers the right way at fb 40 and 62.5 MHz", steers, "", 1.0, None, "1 (both ways)"),
         ("Highest output while cleared or held", max(quiet), "mV", None, half, f"under vdd/2 ({half:.0f} mV)"),
     ]
@@ -342,7 +346,8 @@ def write(root, path, command):
         "|---|---|---|---|---|---|---|",
     ]
     for record in records:
-        lines.append(f"| {record['crossing']} | {record['job']} | `{record['command']}` | {record['started']} | "
+        command = record["command"].replace(f"{spice.ROOT}/", "")
+        lines.append(f"| {record['crossing']} | {record['job']} | `{command}` | {record['started']} | "
                      f"{record['exit']} | {record['cpu_s']:.0f} | {record['wall_s']:.0f} |")
     missed = sum(1 for row in found if row.status.startswith("missed"))
     lines += ["", f"{len(found)} rows, {missed} missed. CPU over every run {sum(r['cpu_s'] for r in records):.0f} s."]

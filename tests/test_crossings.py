@@ -75,3 +75,21 @@ def test_divider_count(tmp_path):
     folder = folder_with(tmp_path / "short", "hq_divider", "\n".join(lines[:4]) + "\n")
     rows = crossings.job_rows(folder, "slow_cold", "hq_divider", crossings.spec_rows())
     assert rows[0].status.startswith("missed")
+
+
+def test_dead_zone_must_be_above_zero(tmp_path):
+    print("equal widths at a 50 ps lead read as a dead zone")
+    lines = [
+        "widths lead_ps=0 up_ps=210 dn_ps=212",
+        "widths lead_ps=50 up_ps=260 dn_ps=210",
+        "widths lead_ps=-50 up_ps=211 dn_ps=211",
+        "detect fb_period_ns=25 up_pct=40 dn_pct=2",
+        "detect fb_period_ns=16 up_pct=2 dn_pct=40",
+        "clear lead_ps=1000 up_before_mv=3 dn_before_mv=2 first_up_ns=24 first_dn_ns=25",
+        "held lead_ps=0 up_max_mv=4 dn_max_mv=5",
+    ]
+    folder = folder_with(tmp_path, "hq_pfd", "\n".join(lines) + "\n")
+    rows = by_figure(crossings.job_rows(folder, "slow_cold", "hq_pfd", crossings.spec_rows()))
+    assert rows["Least width difference at a 50 ps lead either way (dead zone)"].status == "missed"
+    assert rows["Shortest reset pulse, lead 0"].status == "met"
+    assert rows["Frequency detection steers the right way at fb 40 and 62.5 MHz"].status == "met"

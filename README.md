@@ -147,6 +147,7 @@ Two commands cover the normal work. Each makes its own Python environment under 
 | `make loop` | Runs the whole closed loop on transistors for 1.5 us at typical with N = 10, prints its figures and writes `doc/plots/lock_transient.png` (about 30 minutes) |
 | `make compare` | Compares the model with the whole transistor loop at typical with N = 8 and 12 |
 | `make test` | Runs the measurement tests |
+| `make crossings CROSSINGS_CORES=4` | Runs the block benches and the fitted model at the crossings of the ranges on the extracted ring, and writes `doc/crossings.md` (about an hour on four cores) |
 
 `make signoff` draws the ring and runs `signoff run -j 5` on each configuration in `signoff/`, and `make pilot` times 100 ns of the whole deck. `make lock` copies the locked limits from `../shared/lock` and is never run in CI.
 
