@@ -71,4 +71,4 @@ The model fit at slow_fast_passives sets its converter pole to 66.4 MHz, from th
 
 ## Runs that did not finish
 
-Most block decks ran last, as the core queue ranks them behind the benches with a time-out, and CPU time ran above the estimate (tuning at slow_cold took 1142 s, and the PFD and divider decks 270 to 390 s each). When the results file was written at 06:04 UTC, 15 block deck runs had not finished: hq_cp at slow_cold, fast_hot, slow_fast_passives, fast_slow_passives; hq_vi at fast_hot, slow_fast_passives, fast_slow_passives; hq_lf at fast_hot, fast_slow_passives; hq_cco at fast_hot, slow_fast_passives, fast_slow_passives; hq_divider at slow_fast_passives, fast_slow_passives; hq_pfd at fast_slow_passives. The results file marks each of these as "missed (started, not finished)", and the item `crossings` stays in signoff/pending until they are run. You can run the missing ones alone with `python3 benches/crossings.py --cores 4 --crossing NAME --job JOB`, which writes the results file again from every run folder.
+Most block decks ran last, as the core queue ranks them behind the benches with a time-out, and CPU time ran above the estimate (tuning at slow_cold took 1142 s, and the PFD and divider decks 270 to 390 s each). The runs that finished took 16,145 s of CPU in all, against the 15,800 s estimated for every run, and the pump decks alone 966 to 1020 s each. When the run was stopped at 06:10 UTC, 6 block deck runs had not finished: hq_cp at fast_hot; hq_divider at slow_fast_passives, fast_slow_passives; hq_pfd at fast_slow_passives; hq_lf at fast_slow_passives; hq_cco at fast_slow_passives. The results file marks each of these as "missed (started, not finished)", and the item `crossings` stays in signoff/pending until they are run. You can run the missing ones alone with `python3 benches/crossings.py --cores 4 --crossing NAME --job JOB`, which writes the results file again from every run folder.
