@@ -67,7 +67,7 @@ The tuning, quadrature and gate figures come from the extracted ring with the ot
 
 Two figures without a row moved the most against the sign-off corners. The converter tail margin at the input crossings (pending item dts_tail_headroom) reads -191 mV at slow_fast_passives, the same as at ss_hot, and -22 mV at fast_slow_passives, as at ff_cold, so the passives do not move it and the transistors do. The duty error at the pins without mismatch reads 2.65 % at slow_fast_passives against 0.16 to 1.37 % at the other crossings. It has no row at a corner (the duty row is a stretch row over mismatch at tt), and the gate bench's shortest phase at that crossing, 47.27 %, stays above the 45 % of its row.
 
-The model fit at slow_fast_passives sets its converter pole to 66.4 MHz, from the lag of the ring frequency behind a V_C step in the pump deck's lag runs, against 91.4 MHz at fast_slow_passives. The architecture budgets 70 MHz for the converter's own loop, which the converter deck measures at pbias (219.7 MHz at slow_cold). The fit's pole holds the ring's lag as well, and the fitted loop meets both bandwidth rows and the cold start at that crossing with it.
+The model fit at slow_fast_passives sets its converter pole to 66.4 MHz, from the lag of the ring frequency behind a V_C step in the pump deck's lag runs, against 91.4 MHz at fast_slow_passives. The architecture budgets 70 MHz for the converter's own loop, which the converter deck measures at pbias (148.5 MHz at slow_fast_passives, 148.5 to 237.5 MHz over the four crossings). The fit's pole holds the ring's lag as well, and the fitted loop meets both bandwidth rows and the cold start at that crossing with it.
 
 ## Runs that did not finish
 
