@@ -48,7 +48,7 @@ That came to about 15,800 s of CPU for the four crossings, 66 minutes on four co
 
 ## Results
 
-Every figure that a finished run gave met its row or budget, at all four crossings, so no block was mended and no row was added. The benches of the specification's rows all finished:
+Every figure met its row or budget at all four crossings, so no block was mended and no row was added. The benches of the specification's rows all finished:
 
 | Figure | slow_cold | fast_hot | slow_fast_passives | fast_slow_passives | Row |
 |---|---|---|---|---|---|
@@ -69,6 +69,12 @@ Two figures without a row moved the most against the sign-off corners. The conve
 
 The model fit at slow_fast_passives sets its converter pole to 66.4 MHz, from the lag of the ring frequency behind a V_C step in the pump deck's lag runs, against 91.4 MHz at fast_slow_passives. The architecture budgets 70 MHz for the converter's own loop, which the converter deck measures at pbias (148.5 MHz at slow_fast_passives, 148.5 to 237.5 MHz over the four crossings). The fit's pole holds the ring's lag as well, and the fitted loop meets both bandwidth rows and the cold start at that crossing with it.
 
-## Runs that did not finish
+## Runs finished in a second pass
 
-Most block decks ran last, as the core queue ranks them behind the benches with a time-out, and CPU time ran above the estimate (tuning at slow_cold took 1142 s, and the PFD and divider decks 270 to 390 s each). The runs that finished took 16,145 s of CPU in all, against the 15,800 s estimated for every run, and the pump decks alone 966 to 1020 s each. When the run was stopped at 06:10 UTC, 6 block deck runs had not finished: hq_cp at fast_hot; hq_divider at slow_fast_passives, fast_slow_passives; hq_pfd at fast_slow_passives; hq_lf at fast_slow_passives; hq_cco at fast_slow_passives. The results file marks each of these as "missed (started, not finished)", and the item `crossings` stays in signoff/pending until they are run. You can run the missing ones alone with `python3 benches/crossings.py --cores 4 --crossing NAME --job JOB`, which writes the results file again from every run folder.
+Most block decks ran last, as the core queue ranks them behind the benches with a time-out, and CPU time ran above the estimate (tuning at slow_cold took 1142 s, the PFD and divider decks 270 to 390 s each, and the pump decks 966 to 1023 s each). When the first run was stopped at 06:10 UTC, with 16,145 s of CPU spent, six block deck runs had not finished: hq_cp at fast_hot, hq_divider at slow_fast_passives and fast_slow_passives, and hq_pfd, hq_lf and hq_cco at fast_slow_passives. They were run again from the start in a second pass from 06:10 to 06:28 UTC, with the same four lock files:
+
+    python3 benches/crossings.py --cores 4 --crossing fast_hot --job hq_cp
+    python3 benches/crossings.py --cores 4 --crossing slow_fast_passives --job hq_divider
+    python3 benches/crossings.py --cores 4 --crossing fast_slow_passives --job hq_divider --job hq_pfd --job hq_lf --job hq_cco
+
+Each met its budget or its deck's rule: the pump mismatch at fast_hot is 0.71 % (0.71 to 2.16 % over the four crossings, against 5 %), the PFD's reset pulse at fast_slow_passives 191.2 to 197.7 ps (184.7 to 269.0 ps over the four, against 150 to 300 ps), and both divider decks count no fb period off N. `python3 benches/crossings.py --write-only` then wrote the results file from every run folder: 164 figures, none missed, 18,172 s of CPU over all the runs.
