@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: all loop two-run compare supply-step test signoff pilot cases lock block layout extract area mismatch flow clean
+.PHONY: all loop two-run compare supply-step test signoff pilot cases lock block layout extract area mismatch flow crossings clean
 
 all: test
 
@@ -47,6 +47,12 @@ DECK ?= hq_vi
 CORNER ?= tt
 block: $(VENV)/ready
 	$(RUN) $(PY) benches/block.py $(DECK) --corner $(CORNER)
+
+# block benches and the fitted model at the crossings of the ranges, on the extracted ring; writes
+# doc/crossings.md, and its progress to build/crossings/progress.log
+CROSSINGS_CORES ?= 3
+crossings: $(VENV)/ready $(EXTRACTED)
+	$(RUN) $(PY) benches/crossings.py --cores $(CROSSINGS_CORES) --command "make crossings CROSSINGS_CORES=$(CROSSINGS_CORES)"
 
 # measurement tests
 test: $(VENV)/ready
