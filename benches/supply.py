@@ -17,11 +17,11 @@ from hq import cores, jobs, loop, measure, spice  # noqa: E402
 
 WAVES = loop.LOOP_WAVES + ["v(vdd_core)"]
 PILOT = 100e-9
-# the loop settles from the start in lock within about ten reference periods (ten-period runs of the loop bench)
-STEP_AT = 300e-9
+# The start in lock still drifts by about 0.7 ps a reference period at 300 ns, so the step comes at 600 ns.
+STEP_AT = 600e-9
 STEP = -0.05
 EDGE = 2e-9
-STOP = 1.0e-6
+STOP = 1.4e-6
 
 
 def plot(waves, reference, record, figures, step, band, path, title):

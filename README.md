@@ -127,16 +127,16 @@ The spacing without mismatch grew from about 0.02 deg on the schematic to about 
 
 ### Supply step
 
-The whole core on transistors, ring extracted, in lock at tt and N = 10, with its supply dropped from 1.2 V to 1.15 V over 2 ns at 300 ns of a 1 us run. Source: extracted ring, schematic of the other cells. Run: `make supply-step` on 2026-12-22 from 04:54 UTC, on the cells of commit 3136f0f.
+The whole core on transistors, ring extracted, in lock at tt and N = 10, with its supply dropped from 1.2 V to 1.15 V over 2 ns at 600 ns of a 1.4 us run. Source: extracted ring, schematic of the other cells. Run: `make supply-step` on 2026-12-22 from 05:52 UTC, on the cells of commit 3136f0f.
 
 | Figure | tt |
 |---|---|
-| Phase hit, largest fb minus ref after the step | +85.72 ps, 35.8 ns after the step |
-| Largest departure from the level before the step (-38.54 ps) | +124.27 ps |
-| Recovery to within 10 ps of the level before the step | not reached in 700 ns, listed in `signoff/pending` |
+| Phase hit, largest fb minus ref after the step | +92.73 ps, 35.8 ns after the step |
+| Largest departure from the level before the step (-30.90 ps) | +123.63 ps |
+| Recovery to within 10 ps of the level before the step | not reached in 800 ns, listed in `signoff/pending` |
 | clk0 edges off N after the step | 0 |
 
-The loop was still settling from its start in lock when the step came, so the recovery time needs a run with the step later. The datasheet gives the whole record and its plot.
+The loop's slow settling tail was still running from its start in lock when the step came, and after the step the error passed the level before it and kept falling, so the recovery time needs a settled start. The datasheet gives the whole record and its plot.
 
 ### Control logic
 

@@ -184,19 +184,19 @@ A relock that has not locked after eight windows with the reference present star
 
 ## Supply step
 
-The response to a supply step comes from `make supply-step` (`benches/supply.py`), which runs the whole core on transistors with the ring extracted, at tt and N = 10. The core starts in lock at band 4 and V_C 0.583826 V, the start that the loop bench's transistor part finds at tt in run CI-3136f0f, and runs for 1 us. Its own supply vdd_core falls from 1.2 V to 1.15 V over 2 ns at 300 ns, while the reference buffer stays at 1.2 V. The phase error is fb minus ref at each reference edge, positive when fb is late. The recovery is the time from the step until the phase error stays within 10 ps of its mean over the five reference edges before the step. Source: extracted ring, schematic of the other cells. Run: `make supply-step`, started 2026-12-22 at 04:54 UTC on the cells of commit 3136f0f (its step run from 04:58), 1785 s of CPU and 51347 time points, measured again by `make supply-step SUPPLY_OPTIONS=--measure-only`.
+The response to a supply step comes from `make supply-step` (`benches/supply.py`), which runs the whole core on transistors with the ring extracted, at tt and N = 10. The core starts in lock at band 4 and V_C 0.583826 V, the start that the loop bench's transistor part finds at tt in run CI-3136f0f, and runs for 1.4 us. Its own supply vdd_core falls from 1.2 V to 1.15 V over 2 ns at 600 ns, while the reference buffer stays at 1.2 V. The phase error is fb minus ref at each reference edge, positive when fb is late. The recovery is the time from the step until the phase error stays within 10 ps of its mean over the five reference edges before the step. Source: extracted ring, schematic of the other cells. Run: `make supply-step`, started 2026-12-22 at 05:52 UTC on the cells of commit 3136f0f, 2389 s of CPU and 72332 time points in the step run.
 
 | Figure | tt |
 |---|---|
-| Phase error before the step, mean of five reference edges | -38.54 ps |
-| Drift of the phase error over those edges | +0.68 ps a reference period |
-| Phase hit, largest phase error after the step | +85.72 ps, 35.8 ns after the step |
-| Largest departure from the level before the step | +124.27 ps |
-| Recovery to within 10 ps of the level before the step | not reached within the 700 ns after the step |
-| Phase error at the end, mean of the last five reference edges | -14.17 ps |
-| clk0 edges off N in the 34 reference periods after the step | 0 |
+| Phase error before the step, mean of five reference edges | -30.90 ps |
+| Drift of the phase error over those edges | +0.34 ps a reference period |
+| Phase hit, largest phase error after the step | +92.73 ps, 35.8 ns after the step |
+| Largest departure from the level before the step | +123.63 ps |
+| Recovery to within 10 ps of the level before the step | not reached within the 800 ns after the step |
+| Phase error at the end, mean of the last five reference edges | -15.96 ps |
+| clk0 edges off N in the 39 reference periods after the step | 0 |
 
-The drop slows the core, so fb arrives 115 ps later at the first reference edge after the step. The loop pulls the error back through zero about 380 ns after the step, with no cycle slip and no count error. The recovery figure is missing, because the loop had not settled from its start in lock when the step came. The phase error was still moving by 0.68 ps a reference period at the step, and at the end of the run it was 24 ps from the level before the step and still closing on it by about 0.5 ps a reference period. A run with the step later, after the start has settled, is needed to give the recovery time, and the row supply_step_recovery in `signoff/pending` stands until it is made.
+The drop slows the core, so fb arrives 115 ps later at the first reference edge after the step. The loop pulls the error back through zero about 390 ns after the step and on below it, with no cycle slip and no count error. The recovery figure is missing. The loop's slow settling tail is still running when the step comes, 600 ns after the start in lock (0.34 ps a reference period, from -40.8 ps at 160 ns), and after the step the error passes the level before it and keeps falling by about 0.45 ps a reference period, so it ends 14 ps from that level, and neither level is a settled one. An earlier run with the step at 300 ns of a 1 us run (started 04:54 UTC) gave a hit of +85.72 ps, 124.27 ps from a level of -38.54 ps that was still moving by 0.68 ps a period, and no recovery either. A recovery time needs a start that has settled, which at this drift takes several microseconds of the whole core, or a recovery measured against the settled level after the step. The row supply_step_recovery in `signoff/pending` stands until one of those is made.
 
 ![Supply step at tt](plots/supply_step.png)
 
@@ -293,7 +293,7 @@ The loop filter's 20 pF C_main takes two thirds of the core. The control logic's
 |---|---|---|
 | `plots/tuning.png` | ring frequency of every band against V_C at the three corners | `hq/tuning_plot.py` from the curves of the tuning bench run by hand with five levels, 2026-12-21 |
 | `plots/lock_transient.png` | V_C and the phase error of the whole loop on transistors from a 2 ns step | `make loop` (`benches/loop.py --full --plot`), 2026-12-22 |
-| `plots/supply_step.png` | supply, V_C and the phase error through a 50 mV supply drop | `make supply-step` (`benches/supply.py --plot`), 2026-12-22 |
+| `plots/supply_step.png` | supply, V_C and the phase error through a 50 mV supply drop | `make supply-step` (`benches/supply.py --plot`), 2026-12-22 from 05:52 |
 | `plots/phase_noise.png` | phase noise by source at 600 MHz | `benches/model.py --plot`, 2026-12-21 |
 | `plots/mismatch.png` | spacings and duty cycles of the 20 mismatch samples, stacked by spacing and by pin | `make mismatch` (`hq/mismatch.py --plot`) on run CI-3136f0f |
 | `plots/hq_cco_layout.png` | the drawn ring | `klayout -zz -r layout/plot.py` after `make layout`, 2026-12-22 |
