@@ -21,7 +21,7 @@ ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> h
 
 Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, so this release is SIGNOFF OPEN and not signed off.
 
-Run CI-3136f0f, named in the tables below, is `.ci/run` on a clean clone of commit 3136f0f, started 2026-12-22 at 03:40 UTC, which runs `signoff run -j 5` on both configurations. The datasheet ("hadal-quad datasheet") gives every row of the specification at every corner from the same run, with the margins, and adds the supply step, the spread over mismatch, the power by block and the area.
+Run CI-3136f0f, named in the tables below, is `.ci/run` on a clean clone of commit 3136f0f, started 2026-12-22 at 03:39 UTC (run D of the note "Loop bench: pilot and CPU time"), which runs `signoff run -j 5` on both configurations. The datasheet ("hadal-quad datasheet") gives every row of the specification at every corner from the same run, with the margins, and adds the supply step, the spread over mismatch, the power by block and the area.
 
 ### Drawn ring
 
@@ -193,7 +193,7 @@ The other targets:
 | `make cases` | Writes the waveform cases of the measurement tests |
 | `make lock` | Copies the locked limits from `../shared/lock`, by hand and never in CI |
 
-Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of the earlier clean-clone CI runs are in the note "Loop bench: pilot and CPU time", section "CI within its time". Run CI-3136f0f took 74 minutes on this 8-core machine, as `.ci/run` printed at its end, with every bench job of the rows within half of its time-out, against the 30 minutes that the specification aims at.
+Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of the earlier clean-clone CI runs are in the note "Loop bench: pilot and CPU time", section "CI within its time". Run CI-3136f0f took 74 minutes on this 8-core machine. The last, run E on commit 2ea272b with the flow bench, took 63.5 minutes, every job within half of its time-out, against the 30 minutes that the specification aims at.
 
 ## Ports of hq_core
 

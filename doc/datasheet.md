@@ -95,7 +95,7 @@ Every figure is judged at three corners, which span the supply and temperature r
 
 ## Results
 
-Every figure in this table but the three flow rows comes from one clean-clone CI run: `.ci/run` on commit 3136f0f, started 2026-12-22 at 03:40 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-3136f0f below and in the README. The margin is the distance to the limit at the worst corner, negative where the row is missed.
+Every figure in this table but the three flow rows comes from one clean-clone CI run: `.ci/run` on commit 3136f0f, started 2026-12-22 at 03:39 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-3136f0f below and in the README. The margin is the distance to the limit at the worst corner, negative where the row is missed.
 
 The sources are:
 - extracted: the ring hq_cco extracted from its drawn layout (capacitance only), every other cell on its schematic with estimated wire loads, on the kit's transistors and passives;

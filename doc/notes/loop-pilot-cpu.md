@@ -245,3 +245,27 @@ What changed after run D:
 | The gate bench starts its 600 MHz turn-off run and the stopped run as soon as the 600 MHz band search is done, and runs the 550 and 500 MHz searches beside them. | benches/gate.py | the two later searches, 35 to 60 s of wall at each corner (two or three points of about 20 s of CPU), come off the gate corners' length, which ends the rows |
 | The model bench's run gate has six slots in place of four. In the rows the shared core lock still holds the simulators to 8, and the model corners, due last, take only the cores that the others leave. | benches/model.py | the fault's model runs, one corner at a time on an emptying machine, run more of the fit's decks side by side |
 | `make signoff` runs the drawn ring's configuration beside the main one, from the start, and prints its log after the main one. It took about a minute after the main configuration in run D. | Makefile | that minute |
+
+### Run E: clean clone of commit 2ea272b
+
+The same on a clean clone of commit 2ea272b (the changes after run D, and the flow bench `flow` of the control logic), started 2026-12-22 06:35:50 with nothing else running on the machine. `.ci/run` passed (exit 0) in 63.5 minutes (06:35:50 to 07:39:17, "CI took 63 minutes"): `make test` 368 passed, the main configuration SIGNOFF OPEN with 27 of 28 items passed in 2808 s (only the pending row quadrature_mismatch failing) and its three faults caught in 898 s, and the drawn ring's configuration SIGNOFF PASS, run beside the main one. The job CPU times ran 5 to 15 % under run D's with the same decks (tuning 716 to 793 s against 806 to 857 s), so part of the 10.5 minutes won is the machine's own spread between runs.
+
+| Job | Start | End | Wall, min | CPU, s | Share of half the time-out |
+|---|---|---|---|---|---|
+| tuning tt, ss_hot, ff_cold | 0.0 | 7.4, 7.0, 7.6 | 7.0 to 7.6 | 756, 716, 793 | 0.35 to 0.38 |
+| model tt | 0.0 | 22.8 | 22.8 | 1705 | 0.76 |
+| model ss_hot | 0.0 | 20.7 | 20.7 | 778 | 0.69 |
+| model ff_cold | 7.0 | 26.0 | 19.0 | 921 | 0.63 |
+| loop tt | 7.4 | 21.9 | 14.5 | 2970 | 0.72 |
+| loop ss_hot | 7.6 | 21.7 | 14.0 | 2448 | 0.70 |
+| loop ff_cold | 20.8 | 35.2 | 14.4 | 2568 | 0.72 |
+| quadrature, 20 mismatch samples | 21.7 to 35.0 | 24.4 to 38.1 | 2.2 to 3.9 | 130 to 175 | 0.16 to 0.21 |
+| quadrature tt, ss_hot, ff_cold | 35.1 to 36.1 | 38.3 to 39.4 | 3.2 to 3.3 | 178 to 184 | 0.21 to 0.22 |
+| gate tt, ss_hot, ff_cold | 37.2 to 38.3 | 45.8, 45.9, 46.8 | 8.5, 7.8, 8.5 | 863, 761, 781 | 0.39 to 0.43 |
+| logic | 38.5 | 40.2 | 1.7 | 98 | 0.22 |
+| flow (two threads) | 39.4 | 46.3 | 6.9 | 448 | 0.69 |
+| fault logic_fast_path_cut: logic | 46.8 | 48.4 | 1.5 | 92 | 0.20 |
+| fault phase_dts_stage: quadrature ss_hot, tt, ff_cold | 46.8, 49.0, 51.4 | 49.0, 51.3, 54.3 | 2.2, 2.3, 2.9 | 131, 139, 173 | 0.15 to 0.19 |
+| fault model_pump_units: model ss_hot, tt, ff_cold | 46.9, 49.9, 57.8 | 49.9, 57.8, 61.7 | 3.0, 7.8, 3.9 | 772, 1697, 993 | 0.10 to 0.26 |
+
+Every job finished within half of its time-out, the nearest being the model at tt (0.76). The rows took 46.8 minutes for 20,066 s of CPU, and the flow bench ran within them beside the gate corners, so it added no time to the run. The pump fault took 14.8 minutes against 16.2 in run D, its model at ss_hot and ff_cold 3.0 and 3.9 minutes on six slots against 4.6 on four. The 60 minutes aimed at were not reached, and a run on this machine has moved by up to 4 minutes between runs B, C and D with no change to the project.
