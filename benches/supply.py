@@ -24,37 +24,6 @@ EDGE = 2e-9
 STOP = 1.4e-6
 
 
-def plot(waves, reference, record, figures, step, band, path, title):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    time = waves["time"] * 1e6
-    top.plot(time, waves["v(vdd_core)"], color="tab:red", linewidth=0.8)
-    top.set_ylabel("vdd (V)", color="tab:red")
-    right = top.twinx()
-    right.plot(time, waves["v(xcore.vc)"], linewidth=0.8)
-    right.set_ylabel("V_C (V)", color="tab:blue")
-    top.set_title(title, fontsize=8)
-
-    # phase error at each reference edge, with the recovery band around the level before the step
-    bottom.plot(reference * 1e6, record * 1e12, marker=".", linewidth=0.8)
-    level = figures["level"] * 1e12
-    bottom.axhspan(level - band * 1e12, level + band * 1e12, color="tab:green", alpha=0.2)
-    marks = [step] if figures["recovery"] is None else [step, step + figures["recovery"]]
-    for mark in marks:
-        bottom.axvline(mark * 1e6, color="grey", linewidth=0.6, linestyle="--")
-    bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (us)")
-    for axis in (top, bottom):
-        axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
-
-
 def spent():
     """CPU seconds of this process and its finished simulators."""
     return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
@@ -139,7 +108,8 @@ def main():
     if figures["recovery"] is not None:
         print(f"recovery_ns = {figures['recovery'] * 1e9:.1f}")
     print(f"level_after_ps = {figures['final'] * 1e12:.2f}")
-    print(f"count_error = {measure.count_error(counts, loop.N_DIVIDE)}")
+    count_error = measure.count_error(counts, loop.N_DIVIDE)
+    print(f"count_error = {count_error}")
 
     if arguments.plot:
         ring = "extracted ring" if "extracted" in loop.ring_origin(corner) else "schematic ring"
@@ -147,9 +117,14 @@ def main():
         begun = datetime.fromtimestamp((folder / "supply.sp").stat().st_mtime) if arguments.measure_only else started
         title = (f"{arguments.step * 1e3:+.0f} mV supply step, {corner.name}, N = {loop.N_DIVIDE}, band {preset.band}, "
                  f"{ring}, band +/- {loop.SUPPLY_BAND * 1e12:.0f} ps\nrun: benches/supply.py, started {begun:%Y-%m-%d %H:%M}")
-        plot(waves, reference, record, figures, arguments.step_at, loop.SUPPLY_BAND, arguments.plot, title)
+        from hq import plots
+
+        plots.supply_step(waves, reference, record, figures, arguments.step_at, loop.SUPPLY_BAND, arguments.plot, title)
         print(f"plot written to {arguments.plot}")
     print(f"supply step: {spent():.0f} s CPU with its simulators, {time.time() - started.timestamp():.0f} s wall")
+    if count_error:
+        print(f"supply step failed: {count_error} clk0 edges off N after the step", file=sys.stderr)
+        return 1
     if figures["recovery"] is None:
         print(f"supply step failed: the phase error is not back within {loop.SUPPLY_BAND * 1e12:.0f} ps of its level "
               f"before the step for the last {loop.SUPPLY_EDGES} reference edges of the run", file=sys.stderr)

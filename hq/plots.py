@@ -28,6 +28,32 @@ def lock_transient(figures, corner, run, path, model=None, label=None):
         bottom.plot(reference * 1e6, model * 1e12, linewidth=0.8, label="model")
         bottom.legend(fontsize=8)
     bottom.axhline(0, color="grey", linewidth=0.5)
+    _phase_axes(figure, top, bottom, path)
+
+
+def supply_step(waves, reference, record, figures, step, band, path, title):
+    """Supply, V_C and the phase error through a supply step, with the recovery band around the level before it."""
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    time = waves["time"] * 1e6
+    top.plot(time, waves["v(vdd_core)"], color="tab:red", linewidth=0.8)
+    top.set_ylabel("vdd (V)", color="tab:red")
+    right = top.twinx()
+    right.plot(time, waves["v(xcore.vc)"], linewidth=0.8)
+    right.set_ylabel("V_C (V)", color="tab:blue")
+    top.set_title(title, fontsize=8)
+
+    # phase error at each reference edge, the band and the step's marks
+    bottom.plot(reference * 1e6, record * 1e12, marker=".", linewidth=0.8)
+    level = figures["level"] * 1e12
+    bottom.axhspan(level - band * 1e12, level + band * 1e12, color="tab:green", alpha=0.2)
+    marks = [step] if figures["recovery"] is None else [step, step + figures["recovery"]]
+    for mark in marks:
+        bottom.axvline(mark * 1e6, color="grey", linewidth=0.6, linestyle="--")
+    _phase_axes(figure, top, bottom, path)
+
+
+def _phase_axes(figure, top, bottom, path):
+    """Label the phase-error axis and the time axis, grid both panels and write the PNG."""
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):

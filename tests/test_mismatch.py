@@ -9,7 +9,7 @@ from hq.measure import MeasureError
 
 from edges import CASES
 
-CASE = (CASES / "quadrature_sample.log").read_text()
+CASE = (CASES / "quadrature_sample.txt").read_text()
 SPACINGS = [89.5, 92.0, 88.25, 90.25]
 DUTIES = [50.5, 49.0, 50.25, 50.0]
 

@@ -11,7 +11,7 @@ The waveform files here are generated: `make_cases.py` writes them (`make cases`
 | `spur_truncated.txt` | the same file cut in the middle of a row two thirds of the way through |
 | `lock_known.txt` | a short run in lock as the loop bench writes it: v(ref) at 50 MHz, v(fb) off each reference edge by the errors listed in `make_cases.py` (50 ps early at the first edge, and at most 30 ps off at the next ten), v(clk0) at exactly ten times the reference and v(xcore.vc) flat at 0.6 V, 228 ns long |
 | `lock_truncated.txt` | the same file cut in the middle of a row four fifths of the way through |
-| `quadrature_sample.log` | the log of one mismatch sample as the quadrature bench prints it (`command.log` of a sign-off job), written by hand with round figures: spacings 89.5, 92.0, 88.25 and 90.25 deg and duty cycles 50.5, 49.0, 50.25 and 50.0 % at the pins, so 2.0 deg and 1.0 % |
+| `quadrature_sample.txt` | the log of one mismatch sample as the quadrature bench prints it (`command.log` of a sign-off job), written by hand with round figures: spacings 89.5, 92.0, 88.25 and 90.25 deg and duty cycles 50.5, 49.0, 50.25 and 50.0 % at the pins, so 2.0 deg and 1.0 % |
 
 The waveform files carry no comment line, as an ngspice `wrdata` file has none, so they say here that they are generated. The reader passes over lines that start with # ahead of the column header, which the noise tables of `make_noise_cases.py` begin with.
 
