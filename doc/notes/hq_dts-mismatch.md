@@ -70,3 +70,15 @@ The row quadrature_mismatch misses by one sample. In sample 4 the spacing from c
 ## On the drawn ring
 
 With hq_cco extracted from its layout, the same 20 samples were run by the sign-off bench `quadrature` in `.ci/run` on a clean clone (2026-12-21 from 07:15), and the same figures came from `signoff sim signoff/hadal_quad.toml quadrature --corner tt` the same morning. The worst spacing is 3.350 degrees (sample 8), and two samples of 20 lie over 3 degrees, with values from 0.635 to 3.350 degrees. The worst duty error is 1.504 % (sample 14). Without mismatch, the drawn ring's spacing is 0.43 to 0.47 degrees off 90 at the three corners, against about 0.02 degrees on the schematic, and that offset adds to every sample. Its cause in the layout is not traced yet. No design change was made for this run, so it is not counted as an attempt.
+
+## Attempts with the 6.5 mW budget
+
+The plan's power budget now allows 4.4 mW for the phase generator and 1.0 mW for the ring, so the ring and its loads were scaled together, which keeps the frequency and halves the area-driven spread of each part.
+
+| # | Change | Where | Samples | Sigma at the pins (deg) | Sigma at the converter outputs (deg) | Worst (deg) | Samples over 3 degrees |
+|---|---|---|---|---|---|---|---|
+| 12 | Every ring device twice as wide (XMsrc m=164, XCdec m=2); converter tail m=24, pair 6u, mirror 6u, output 8u and 3.4u; tail bias line doubled; hq_vi master m=32 on four R_b strings (see the jitter estimate note) | schematic | 20 | 0.871 | 0.828 | 2.296 (sample 4) | 0 |
+
+Command: `python3 benches/quadrature.py --corner tt --samples 20 --jobs 4 --folder build/runs/quad_mc`, on 2026-12-22 from 15:30 (689 s wall, 2616 s CPU), each sample tuned to 600 MHz. The worst duty error is 1.84 %. The same cells without mismatch (`python3 benches/quadrature.py --corner tt --folder build/runs/quad_tt`) give a spacing error of 0.016 degree at the pins, a duty error of 1.15 %, a tail margin of -117 mV at the input crossings (tail 308 uA, Vdsat 173 mV) and a phase generator supply of 2647 uA, 3.18 mW, at 601.7 MHz. Band 6 runs at 578.5 MHz at V_C = 0.6 V, against about 600 MHz before the doubling, so the tuning range moves down by about 4 %; the tuning bench has not been run on these cells.
+
+Attempt 12 is a schematic figure. The ring's layout script still draws the first ring and stops on the new sizes, so the drawn ring, whose systematic error of 0.43 to 0.47 degree adds to every sample, has not been run on these cells, and the cells stay off the main line (git branch ring2) until the layout is redrawn with equal neighbours for every tap and the other rows are run at the corners. On the schematic the worst sample has 0.70 degree of margin, which is more than the drawn ring's systematic error, but that sum is not a measurement.

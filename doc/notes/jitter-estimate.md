@@ -123,3 +123,22 @@ The stretch row needs the converter's part below about 8.6 ps with the other par
 ## Tests
 
 `tests/test_noise.py` runs without ngspice. It integrates a flat and a 1/f^2 spectrum of known jitter, and catches a band edge that is a decade off. It recovers the amplitude and phase of a sinusoidal sensitivity from synthetic edges that ring out after each kick, the sign of a constant sensitivity, and the half-cycle move of the phase when rising and falling edges are swapped. It refuses short, reversed or empty edge lists, a missing, garbled, truncated or wrongly headed noise table (written by `tests/cases/make_noise_cases.py`), a ring netlist without hq_cco and a device on a net with no bias. It checks that fingers merge and dummies drop, and that the loop high-passes ring noise and low-passes pump noise with N 2 pi / I_CP in band.
+
+## The doubled ring and the 32-unit master
+
+The first change made with the 6.5 mW budget doubles the ring (every device twice as wide, source XMsrc m=164) and moves more of the mirror into the master: hq_vi's master XMm has 32 units on four R_b strings side by side, so each unit carries the current it carried before and the ring source copies the master at 164 to 32 in place of 82 to 8. The amplifier of hq_vi is doubled with the pbias load, I_CP keeps its value in amperes (three master units), and R_LP is unchanged, so the loop keeps its bandwidth. The pump, R_LP and the kick deck are as before.
+
+`python3 benches/model.py --corner tt --no-cold-start --folder build/runs/model_tt` on these cells on the schematic ring (2026-12-22 from 15:30, 414 s wall, jitter 554 s of CPU) puts N = 12 in band 6 at V_C = 0.629 V, with a -3 dB bandwidth of 3.70 MHz at N = 12 and 3.73 MHz at N = 8. The ring draws 835.5 uA at 600.3 MHz, and q_max is 174.0 fC.
+
+| Source | Jitter, 10 kHz to 25 MHz, schematic ring |
+|---|---|
+| converter (hq_vi) and its master mirror, on pbias | 7.80 ps |
+| R_LP | 2.71 ps |
+| ring source XMsrc, thermal | 1.82 ps |
+| ring source XMsrc, flicker | 1.59 ps |
+| ring stages, thermal | 1.52 ps |
+| ring stages, flicker | 1.12 ps |
+| pump (hq_cp) | 1.05 ps |
+| total (`jitter_ps`) | 8.87 ps |
+
+Against the first schematic estimate of 14.66 ps (converter 13.74 ps), the converter's part falls by 5.9 ps and the ring's own parts by about the square root of two. The estimate meets the 10 ps stretch on the schematic, and misses the 7 ps aimed for, which needs the converter near 5.5 ps with R_LP as it is. The estimate has not been run at ss_hot or ff_cold on these cells, nor on a drawn ring, because the ring's layout script does not draw the doubled ring yet. The phase-noise plot is not remade for the same reason.
