@@ -81,4 +81,4 @@ The plan's power budget now allows 4.4 mW for the phase generator and 1.0 mW for
 
 Command: `python3 benches/quadrature.py --corner tt --samples 20 --jobs 4 --folder build/runs/quad_mc`, on 2026-12-22 from 15:30 (689 s wall, 2616 s CPU), each sample tuned to 600 MHz. The worst duty error is 1.84 %. The same cells without mismatch (`python3 benches/quadrature.py --corner tt --folder build/runs/quad_tt`) give a spacing error of 0.016 degree at the pins, a duty error of 1.15 %, a tail margin of -117 mV at the input crossings (tail 308 uA, Vdsat 173 mV) and a phase generator supply of 2647 uA, 3.18 mW, at 601.7 MHz. Band 6 runs at 578.5 MHz at V_C = 0.6 V, against about 600 MHz before the doubling, so the tuning range moves down by about 4 %; the tuning bench has not been run on these cells.
 
-Attempt 12 is a schematic figure. The ring's layout script still draws the first ring and stops on the new sizes, so the drawn ring, whose systematic error of 0.43 to 0.47 degree adds to every sample, has not been run on these cells, and the cells stay off the main line (git branch ring2) until the layout is redrawn with equal neighbours for every tap and the other rows are run at the corners. On the schematic the worst sample has 0.70 degree of margin, which is more than the drawn ring's systematic error, but that sum is not a measurement.
+Attempt 12 is a schematic figure. The ring's layout script still draws the first ring and stops on the new sizes, so the drawn ring, whose systematic error of 0.43 to 0.47 degree adds to every sample, has not been run on these cells, and the cells stay off the main line (git branch ring2) until the layout is redrawn with equal neighbours for every tap and the other rows are run at the corners. On the same branch the layout script draws the doubled ring (`make layout`, cell 117.18 x 21.20 um) with a vss shield on both sides of every tap, because on the first bus the end taps p1 and n4 had a shield on one side and a tap 180 degrees away on the other, where every inner tap had taps 135 and 180 degrees away; that drawing has not been through DRC, LVS or extraction, so the systematic error it leaves is not measured. On the schematic the worst sample has 0.70 degree of margin, which is more than the drawn ring's systematic error, but that sum is not a measurement.
