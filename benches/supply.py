@@ -109,7 +109,6 @@ def main():
         print(f"recovery_ns = {figures['recovery'] * 1e9:.1f}")
     print(f"level_after_ps = {figures['final'] * 1e12:.2f}")
     count_error = measure.count_error(counts, loop.N_DIVIDE)
-    print(f"count_error = {count_error}")
 
     if arguments.plot:
         ring = "extracted ring" if "extracted" in loop.ring_origin(corner) else "schematic ring"

@@ -188,4 +188,4 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - hq.spice holds the one netlist reader (subcircuit names, device sizes, the ring's netlist), hq.measure.read_wrdata the one table reader, tests/edges.py the test helpers, and hq/parameters.py the parameter file's reading and checks, so hq/model.py opens with its equations.
      - the tests of hq.spice, hq.measure and the model (``make test``)
 
-D17 (quadrature over the mismatch samples) and D18 (jitter estimate) are not closed. A first change within the 6.5 mW budget, the ring and converters doubled and the converter's master at 32 units, gives on the schematic a worst sample of 2.296 degrees over 20 samples and a jitter estimate of 8.87 ps at tt (converter mismatch note and jitter estimate note, attempt 12). It is kept off the main line until the ring's layout script draws the doubled ring and every row has run at the corners, so both items stay on the pending list (``hadal_quad:spec:quadrature_mismatch``, and ``converter_mirror_noise`` for the jitter, whose stretch row gates nothing).
+D17 (quadrature over the mismatch samples) and D18 (jitter estimate) are not closed. A first change within the 6.5 mW budget, the ring and converters doubled and the converter's master at 32 units, gives on the schematic a worst sample of 2.296 degrees over 20 samples (hand run of the quadrature bench at tt on 2026-12-22, 15:30) and a jitter estimate of 8.87 ps at tt (hand run of the model bench, same time); both runs are given in the converter mismatch note and the jitter estimate note as attempt 12. It is kept off the main line until the doubled ring's drawing has passed DRC and LVS, its extraction has run through the drawn-ring row, and every row has run at the corners, so both items stay on the pending list (``hadal_quad:spec:quadrature_mismatch``, and ``converter_mirror_noise`` for the jitter, whose stretch row gates nothing).
