@@ -193,7 +193,7 @@ The other targets:
 | `make cases` | Writes the waveform cases of the measurement tests |
 | `make lock` | Copies the locked limits from `../shared/lock`, by hand and never in CI |
 
-Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of the earlier clean-clone CI runs are in the note "Loop bench: pilot and CPU time", section "CI within its time". Run CI-3136f0f took 74 minutes on this 8-core machine. Run E on commit 2ea272b with the flow bench took 63.5 minutes, every job within half of its time-out, and run F on commit a354149, with the same decks, 74 minutes, against the 30 minutes that the specification aims at and the 70 aimed at here.
+Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of the earlier clean-clone CI runs are in the note "Loop bench: pilot and CPU time", section "CI within its time". Run CI-3136f0f took 74 minutes on this 8-core machine. Run E on commit 2ea272b with the flow bench took 63.5 minutes, every job within half of its time-out, run F on commit a354149, with the same decks, 74 minutes, and run G on commit bcbf3ae 66 minutes, against the 30 minutes that the specification aims at and the 70 aimed at here.
 
 ## Ports of hq_core
 

@@ -73,7 +73,7 @@ With hq_cco extracted from its layout, the same 20 samples were run by the sign-
 
 ## Attempts with the 6.5 mW budget
 
-The plan's power budget now allows 4.4 mW for the phase generator and 1.0 mW for the ring, so the ring and its loads were scaled together, which keeps the frequency and halves the area-driven spread of each part.
+The plan's power budget now allows 4.4 mW for the phase generator and 1.0 mW for the ring, so the ring and its loads were scaled together, which keeps the frequency and halves the variance of each part's area-driven spread, so its sigma falls by about the square root of two.
 
 | # | Change | Where | Samples | Sigma at the pins (deg) | Sigma at the converter outputs (deg) | Worst (deg) | Samples over 3 degrees |
 |---|---|---|---|---|---|---|---|

@@ -273,3 +273,7 @@ Every job finished within half of its time-out, the nearest being the model at t
 ### Run F: clean clone of commit a354149
 
 `.ci/run` on a clean clone of commit a354149 with ../shared beside it and an empty HOME, started 2026-12-22 15:57:46 with nothing else running on the machine, passed (exit 0) and printed "CI took 74 minutes": `make test` 368 passed, the main configuration SIGNOFF OPEN with 27 of 28 items passed in 3415 s (only the pending row quadrature_mismatch failing) and its three faults caught in 926 s, and the drawn ring's configuration SIGNOFF PASS. The decks are those of run E, whose rows took 2808 s, so the 10 minutes more are the machine's spread between runs, and the run is over the 70 minutes aimed at. The job table of this run was not taken.
+
+### Run G: clean clone of commit bcbf3ae
+
+The same on a clean clone of commit bcbf3ae (run F's decks, with one print line fewer in the by-hand supply bench and text changes), started 2026-12-22 18:10:06 with nothing else running on the machine, passed (exit 0) and printed "CI took 66 minutes": the main configuration SIGNOFF OPEN with 27 of 28 items passed in 2999 s (only quadrature_mismatch failing, 3.3505 degrees at sample 8) and its three faults caught in 892 s, and the drawn ring's configuration SIGNOFF PASS. Runs E, F and G on the same decks took 63.5, 74 and 66 minutes, so a run on this machine moves by up to 10 minutes with no change to the project, and the margin under 70 minutes is small.
