@@ -2,8 +2,8 @@
 .subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
 
 * ring supply
-XMsrc vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=82 $ N_r = 82 copies of the I_X unit, 500 MHz at I_X = 30 uA
-XCdec vr vss cap_cmim w=20u l=20u $ about 0.6 pF, holds vr through each edge
+XMsrc vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=164 $ 164 master units, twice the first ring's current for half its mismatch
+XCdec vr vss cap_cmim w=20u l=20u m=2 $ about 1.2 pF, holds vr through each edge of the doubled ring
 
 * four stages, the first one crossed
 Xstage1 n4 p4 p1 n1 vr vss hq_cco_stage
@@ -16,14 +16,14 @@ Xstage4 p3 n3 p4 n4 vr vss hq_cco_stage
 .subckt hq_cco_stage ip in op on vr vss
 
 * inverters
-XMpp op ip vr vr sg13_lv_pmos w=10u l=0.15u $ 0.15u keeps 600 MHz at ss_hot within the mirror headroom
-XMnp op ip vss vss sg13_lv_nmos w=5u l=0.26u $ twice minimum length against flicker noise
-XMpn on in vr vr sg13_lv_pmos w=10u l=0.15u $ as XMpp
-XMnn on in vss vss sg13_lv_nmos w=5u l=0.26u $ as XMnp
+XMpp op ip vr vr sg13_lv_pmos w=20u l=0.15u $ 0.15u keeps 600 MHz at ss_hot within the mirror headroom
+XMnp op ip vss vss sg13_lv_nmos w=10u l=0.26u $ twice minimum length against flicker noise
+XMpn on in vr vr sg13_lv_pmos w=20u l=0.15u $ as XMpp
+XMnn on in vss vss sg13_lv_nmos w=10u l=0.26u $ as XMnp
 
 * latch
-XMlpp op on vr vr sg13_lv_pmos w=5u l=0.13u $ half strength, because 0.4 lets the common-mode state hold at ss_hot
-XMlnp op on vss vss sg13_lv_nmos w=2.5u l=0.26u $ half strength
-XMlpn on op vr vr sg13_lv_pmos w=5u l=0.13u $ as XMlpp
-XMlnn on op vss vss sg13_lv_nmos w=2.5u l=0.26u $ as XMlnp
+XMlpp op on vr vr sg13_lv_pmos w=10u l=0.13u $ half strength, because 0.4 lets the common-mode state hold at ss_hot
+XMlnp op on vss vss sg13_lv_nmos w=5u l=0.26u $ half strength
+XMlpn on op vr vr sg13_lv_pmos w=10u l=0.13u $ as XMlpp
+XMlnn on op vss vss sg13_lv_nmos w=5u l=0.26u $ as XMlnp
 .ends hq_cco_stage

@@ -2,7 +2,7 @@
 .subckt hq_cp up dn pump_en vc pbias vdd vss
 
 * UP source and DN reference, 3 units each
-XMup su pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=3 $ k_p = 3/8
+XMup su pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=3 $ k_p = 3/32, three master units
 XMdr dq pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=3 $ same as UP
 
 * DN mirror
@@ -18,7 +18,7 @@ XAbuf vc vrep vrep pbias nbias vdd vss hq_cp_amp mt=4 lin=0.2u lld=0.3u $ source
 XCrep vrep vss cap_cmim w=12u l=12u $ 220 fF, holds vrep through long pulses
 
 * amplifier tail bias
-XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=2 $ I_X/4
+XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=2 $ I_X/16
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u $ tail mirror diode, same unit as the amplifier tails
 
 * steering switches
@@ -71,14 +71,14 @@ Cw_dnb dnb vss 2f $ wire estimate
 
 * complementary-input amplifier, output rises when inp is above inn
 .subckt hq_cp_amp inp inn out pbias nbias vdd vss mt=1 lin=0.2u lld=0.3u
-XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m={2*mt} $ tail mt I_X/4
+XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m={2*mt} $ tail mt I_X/16
 XMp1 na inp tp vdd sg13_lv_pmos w=4u l={lin} $ input, lin long for low gm or short for speed
 XMp2 nb inn tp vdd sg13_lv_pmos w=4u l={lin} $ as XMp1, matched input pair
 XMn3 na na vss vss sg13_lv_nmos w=1u l={lld} $ mirror diode, lld long for gain or short for speed
 XMn4 out na vss vss sg13_lv_nmos w=1u l={lld} $ as XMn3, output sink
 XMn5 nb nb vss vss sg13_lv_nmos w=1u l={lld} $ as XMn3
 XMn6 nc nb vss vss sg13_lv_nmos w=1u l={lld} $ as XMn3, folds into the XMp3 mirror
-XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m={mt} $ tail mt I_X/4
+XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m={mt} $ tail mt I_X/16
 XMn1 nc inp tn vss sg13_lv_nmos w=2u l={lin} $ NMOS input, length lin as XMp1
 XMn2 out inn tn vss sg13_lv_nmos w=2u l={lin} $ as XMn1, matched input pair
 XMp3 nc nc vdd vdd sg13_lv_pmos w=2u l={lld} $ load mirror diode, length lld as XMn3

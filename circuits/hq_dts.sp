@@ -2,15 +2,15 @@
 .subckt hq_dts inp inn tbias out vdd vss
 
 * pre-amplifier
-XMtail tail tbias vdd vdd sg13_lv_pmos w=4u l=0.3u m=12 $ 12 units of hq_dts_bias, 3 I_X, wide for a low saturation voltage
-XMinn ref inn tail vdd sg13_lv_pmos w=3u l=0.15u $ 0.15u for less length mismatch than at minimum, within the ring's load budget
-XMinp amp inp tail vdd sg13_lv_pmos w=3u l=0.15u $ as XMinn
-XMref ref ref vss vss sg13_lv_nmos w=3u l=0.5u $ long for matching, short enough that ref stays low for the pair's headroom
-XMamp amp ref vss vss sg13_lv_nmos w=3u l=0.5u $ as XMref
+XMtail tail tbias vdd vdd sg13_lv_pmos w=4u l=0.3u m=24 $ 24 units of hq_dts_bias, wide for a low saturation voltage
+XMinn ref inn tail vdd sg13_lv_pmos w=6u l=0.15u $ twice the first cut with the doubled ring, 0.15u for less length mismatch than at minimum
+XMinp amp inp tail vdd sg13_lv_pmos w=6u l=0.15u $ as XMinn
+XMref ref ref vss vss sg13_lv_nmos w=6u l=0.5u $ long for matching, short enough that ref stays low for the pair's headroom
+XMamp amp ref vss vss sg13_lv_nmos w=6u l=0.5u $ as XMref
 
 * full-swing stage
-XMoutp out amp vdd vdd sg13_lv_pmos w=4u l=0.18u $ drives the gate's clock input and 10 fF of wire, 0.18u for matching
-XMoutn out amp vss vss sg13_lv_nmos w=1.7u l=0.18u $ as XMoutp, ratio sets the duty cycle
+XMoutp out amp vdd vdd sg13_lv_pmos w=8u l=0.18u $ drives the gate's clock input and 10 fF of wire, 0.18u for matching
+XMoutn out amp vss vss sg13_lv_nmos w=3.4u l=0.18u $ as XMoutp, ratio sets the duty cycle
 
 * hold while off
 * Gate the hold on tbias, not on a comparison of tail current against a fixed sink, because I_X falls to

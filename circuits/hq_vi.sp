@@ -5,16 +5,16 @@
 .param lunit=3.1u nr0=17 nru=2
 
 * master
-XMm vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=8 $ I_X, 8 mirror units
+XMm vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=32 $ I_X, 32 mirror units, so the ring copies the master at 164 to 32
 
-* R_b, band switches at the grounded end for full gate drive
-XRb0 vr rb1 vss rppd w=1u l={nr0*lunit} $ R0
-XRb2 rb1 rb2 vss rppd w=1u l={4*nru*lunit} $ 4 Ru
-XRb1 rb2 rb3 vss rppd w=1u l={2*nru*lunit} $ 2 Ru
-XRbs rb3 vss vss rppd w=1u l={nru*lunit} $ Ru
-XMb2 rb1 band2 rb2 vss sg13_lv_nmos w=8u l=0.13u $ wide for low on-resistance against Ru
-XMb1 rb2 band1 rb3 vss sg13_lv_nmos w=8u l=0.13u $ wide for low on-resistance against Ru
-XMb0 rb3 band0 vss vss sg13_lv_nmos w=8u l=0.13u $ wide for low on-resistance against Ru
+* R_b, four strings of the R_LP unit side by side, band switches at the grounded end for full gate drive
+XRb0 vr rb1 vss rppd w=1u l={nr0*lunit} m=4 $ R0
+XRb2 rb1 rb2 vss rppd w=1u l={4*nru*lunit} m=4 $ 4 Ru
+XRb1 rb2 rb3 vss rppd w=1u l={2*nru*lunit} m=4 $ 2 Ru
+XRbs rb3 vss vss rppd w=1u l={nru*lunit} m=4 $ Ru
+XMb2 rb1 band2 rb2 vss sg13_lv_nmos w=8u l=0.13u m=4 $ one a string, wide for low on-resistance against Ru
+XMb1 rb2 band1 rb3 vss sg13_lv_nmos w=8u l=0.13u m=4 $ one a string, wide for low on-resistance against Ru
+XMb0 rb3 band0 vss vss sg13_lv_nmos w=8u l=0.13u m=4 $ one a string, wide for low on-resistance against Ru
 
 * R_LP, same segments as R_b
 XRl0 lpa rl1 vss rppd w=1u l={nr0*lunit} $ R0
@@ -44,49 +44,49 @@ XCf vcf vss cap_cmim w=5.7u l=5.7u $ 50 fF, corner about 250 MHz with XRf
 
 * amplifier, PMOS pair
 * Degenerate both pairs so that the local loop bandwidth moves less with I_X and temperature.
-XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=12 $ tail 1.5 I_X
-XMp1 na vr sp1 vdd sg13_lv_pmos w=8u l=0.15u $ input, wide for weak-inversion gm, short for speed
-XRp1 sp1 tp vss rppd w=1u l=6u $ degeneration, 1.6 kOhm keeps 90 MHz at ss_hot with every pbias load
-XMp2 nb vcf sp2 vdd sg13_lv_pmos w=8u l=0.15u $ as XMp1, matched input pair
-XRp2 sp2 tp vss rppd w=1u l=6u $ degeneration, as XRp1
-XCsp sp1 sp2 cap_cmim w=10u l=10u $ bypasses the degeneration above about 500 MHz for phase margin
-XMn3 na na vss vss sg13_lv_nmos w=1u l=0.3u $ mirror diode, long for matching
-XMn4 pbias na vss vss sg13_lv_nmos w=1u l=0.3u $ as XMn3, sinks the PMOS-pair current from pbias
-XMn5 nb nb vss vss sg13_lv_nmos w=1u l=0.3u $ as XMn3, diode of the folded branch
-XMn6 nc nb vss vss sg13_lv_nmos w=1u l=0.3u $ as XMn3, folds into the XMp3 mirror
+XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=24 $ tail 0.75 I_X, twice the first cut's for the doubled pbias load
+XMp1 na vr sp1 vdd sg13_lv_pmos w=16u l=0.15u $ input, wide for weak-inversion gm, short for speed
+XRp1 sp1 tp vss rppd w=1u l=3u $ degeneration, 0.8 kOhm at twice the current keeps 90 MHz at ss_hot with every pbias load
+XMp2 nb vcf sp2 vdd sg13_lv_pmos w=16u l=0.15u $ as XMp1, matched input pair
+XRp2 sp2 tp vss rppd w=1u l=3u $ degeneration, as XRp1
+XCsp sp1 sp2 cap_cmim w=10u l=10u m=2 $ bypasses the degeneration above about 500 MHz for phase margin
+XMn3 na na vss vss sg13_lv_nmos w=2u l=0.3u $ mirror diode, long for matching
+XMn4 pbias na vss vss sg13_lv_nmos w=2u l=0.3u $ as XMn3, sinks the PMOS-pair current from pbias
+XMn5 nb nb vss vss sg13_lv_nmos w=2u l=0.3u $ as XMn3, diode of the folded branch
+XMn6 nc nb vss vss sg13_lv_nmos w=2u l=0.3u $ as XMn3, folds into the XMp3 mirror
 
 * amplifier, NMOS pair
-XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=2 $ I_X/4
-XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u $ tail mirror diode, same unit as XMtn
-XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ tail I_X/2
-XMn1 nc vr sn1 vss sg13_lv_nmos w=2u l=0.2u $ NMOS input, short for speed
-XRn1 sn1 tn vss rppd w=1u l=6u $ degeneration, as XRp1
-XMn2 pbias vcf sn2 vss sg13_lv_nmos w=2u l=0.2u $ as XMn1, matched input pair
-XRn2 sn2 tn vss rppd w=1u l=6u $ degeneration, as XRp1
-XCsn sn1 sn2 cap_cmim w=7u l=7u $ bypasses the degeneration above about 600 MHz for phase margin
-XMp3 nc nc vdd vdd sg13_lv_pmos w=2u l=0.3u $ load mirror diode, long for matching
-XMp4 pbias nc vdd vdd sg13_lv_pmos w=2u l=0.3u $ as XMp3, sources the NMOS-pair current onto pbias
+XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ I_X/8
+XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ tail mirror diode, same unit as XMtn
+XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ tail I_X/4
+XMn1 nc vr sn1 vss sg13_lv_nmos w=4u l=0.2u $ NMOS input, short for speed
+XRn1 sn1 tn vss rppd w=1u l=3u $ degeneration, as XRp1
+XMn2 pbias vcf sn2 vss sg13_lv_nmos w=4u l=0.2u $ as XMn1, matched input pair
+XRn2 sn2 tn vss rppd w=1u l=3u $ degeneration, as XRp1
+XCsn sn1 sn2 cap_cmim w=7u l=7u m=2 $ bypasses the degeneration above about 600 MHz for phase margin
+XMp3 nc nc vdd vdd sg13_lv_pmos w=4u l=0.3u $ load mirror diode, long for matching
+XMp4 pbias nc vdd vdd sg13_lv_pmos w=4u l=0.3u $ as XMp3, sources the NMOS-pair current onto pbias
 
 * start-up and floor
 * The leg pulls pbias down until I_X exceeds the weak pull-up current, so I_X stays at 1 to 2 uA at V_C = 0.
 XMw su off vdd vdd sg13_lv_pmos w=0.5u l=12u $ weak pull-up, sets the floor
-XMsn su nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ sinks I_X
+XMsn su nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ sinks I_X/4
 XMst pbias su vss vss sg13_lv_nmos w=1u l=0.5u $ start-up pull-down on pbias, off once I_X is up
 XMsd su off vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds su low while off, nothing to overpower
 
 * ceiling on I_X
-* A half-size copy of I_X meets a fixed sink. Only its excess over the sink turns on XMck, which pulls nc and so
+* An eighth of I_X meets a fixed sink. Only its excess over the sink turns on XMck, which pulls nc and so
 * makes XMp4 lift pbias whatever the NMOS pair does. The sink sits about 1.3 times above the window-top current
 * of band 7, so the ceiling is idle inside the V_C window and holds the ring below the divider's limit at V_C = vdd.
 XRcr dtop cref vss rhigh w=0.5u l=40u $ about 150 kOhm, off with the force divider, tracks R_b across corners
 XMcr cref cref vss vss sg13_lv_nmos w=1u l=1u $ reference diode, long for matching to XMcs
-XMcs cx cref vss vss sg13_lv_nmos w=1u l=1u m=8 $ sink, 8 reference units, so the copy exceeds it above about 80 uA of I_X
-XMcc cx pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ copy of I_X/2, same unit as the master
+XMcs cx cref vss vss sg13_lv_nmos w=1u l=1u m=8 $ sink, 8 reference units, so the copy exceeds it above about 320 uA of I_X
+XMcc cx pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ copy of I_X/8, four units of the master
 XMkd cx cx vss vss sg13_lv_nmos w=1u l=0.3u $ takes the excess, low impedance keeps the ceiling loop stable
-XMck nc cx vss vss sg13_lv_nmos w=1u l=0.3u m=12 $ 12 times the excess, enough to outpull the NMOS tail at the ceiling
+XMck nc cx vss vss sg13_lv_nmos w=1u l=0.3u m=24 $ 24 times the excess, enough to outpull the NMOS tail at the ceiling
 
 * turn-off
-XMdis pbias bias_dly vdd vdd sg13_lv_pmos w=4u l=0.13u $ turn-off pull-up, wide to lift the heavy pbias load fast
+XMdis pbias bias_dly vdd vdd sg13_lv_pmos w=8u l=0.13u $ turn-off pull-up, wide to lift the heavy pbias load fast
 
 * turn-off delay
 * Charge dly at once on bias_en rising, and let it fall through Rd so that the ring runs on for about 50 ns.

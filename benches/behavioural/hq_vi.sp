@@ -1,9 +1,9 @@
 * Behavioural V-I converter
 .subckt hq_vi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly lpa lpb vdd vss
-.param r0=13.6k ru=1.6k i_floor=1u
+.param r0=3.4k ru=0.4k i_floor=4u
 Bcode code vss V = (V(band2) > 0.6 ? 4 : 0) + (V(band1) > 0.6 ? 2 : 0) + (V(band0) > 0.6 ? 1 : 0)
 Bix pbias vss I = V(vc) / (r0 + (7 - V(code)) * ru) + i_floor
-XMmaster pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=8
+XMmaster pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=32
 Blp lpa lpb I = V(lpa, lpb) / (r0 + (7 - V(code)) * ru)
 Emid vmid vss vdd vss 0.5
 Elo vlo vss vdd vss 0.2917

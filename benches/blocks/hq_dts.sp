@@ -58,7 +58,7 @@ Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en bias_dly clk0 clk90 clk180 clk270 d
 * replica of one converter tail at the same tbias, for its saturation voltage
 * The copy of tbias is a probe and loads nothing.
 Bcopy copy 0 V=v(xphase.tbias)
-XMrep rep copy vdd vdd sg13_lv_pmos w=4u l=0.3u m=12
+XMrep rep copy vdd vdd sg13_lv_pmos w=4u l=0.3u m=24
 Vrep rep 0 0
 
 * next stages: the prescaler on the divider clock, 100 fF on each pin
