@@ -63,13 +63,31 @@ def table(rows, limits):
     return "\n".join(lines)
 
 
+def total(rows):
+    """CPU of every job in core-minutes, rows and faults apart; jobs without a printed CPU are counted."""
+    spent = {"rows": 0.0, "faults": 0.0}
+    missing = 0
+    for row in rows:
+        if row["cpu"] is None:
+            missing += 1
+            continue
+        spent["faults" if row["job"].startswith("faults/") else "rows"] += row["cpu"] / 60
+    line = (f"CPU of the jobs: {spent['rows'] + spent['faults']:.0f} core-minutes "
+            f"(rows {spent['rows']:.0f}, faults {spent['faults']:.0f})")
+    if missing:
+        line += f", incomplete: {missing} job(s) printed no CPU"
+    return line
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("folder", help="run folder of one configuration, such as build/signoff/hadal_quad")
     parser.add_argument("--config", default="signoff/hadal_quad.toml", help="configuration that gives the time-outs")
     arguments = parser.parse_args()
-    print(table(jobs(arguments.folder), minutes(arguments.config)))
-    return 0
+    rows = jobs(arguments.folder)
+    print(table(rows, minutes(arguments.config)))
+    print(total(rows))
+    return 1 if any(row["cpu"] is None for row in rows) else 0
 
 
 if __name__ == "__main__":

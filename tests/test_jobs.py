@@ -44,3 +44,15 @@ def test_job_without_its_log_is_shown_as_such(tmp_path):
     (tmp_path / "spec" / "gate" / "tt" / "command.log.cmd").write_text("")
     text = jobs.table(jobs.jobs(tmp_path), {"loop": 40, "gate": 40})
     assert "| spec/gate/tt |" in text and "no command.log" in text
+
+
+def test_total_in_core_minutes_with_faults_apart(tmp_path):
+    job(tmp_path, "spec/loop/tt", 1000, 1900, "loop job: 3000 s CPU with its simulators, 900 s wall\n")
+    job(tmp_path, "faults/model_pump_units/run/spec/model/tt", 2000, 2600, "model job: 1200 s CPU with its simulators, 600 s wall\n")
+    assert jobs.total(jobs.jobs(tmp_path)) == "CPU of the jobs: 70 core-minutes (rows 50, faults 20)"
+
+
+def test_total_names_jobs_without_cpu(tmp_path):
+    job(tmp_path, "spec/loop/tt", 1000, 1900, "loop job: 3000 s CPU with its simulators, 900 s wall\n")
+    job(tmp_path, "spec/model/tt", 1000, 1600, "model bench failed\n")
+    assert jobs.total(jobs.jobs(tmp_path)).endswith("incomplete: 1 job(s) printed no CPU")
