@@ -1,5 +1,6 @@
 # Ring oscillator hq_cco layout
 
+import math
 import os
 import sys
 
@@ -23,42 +24,52 @@ VIA_BELOW = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3"}
 VIA_ABOVE = {"Via1": "Metal2", "Via2": "Metal3", "Via3": "Metal4"}
 
 # Stage devices: name, kind, total width, length, fingers, column, mirrored.
-# Every stage finger is 2.5 um wide, so both rows have one height.
-STAGE_FINGER = 2.5
+# Every stage finger is 5 um wide, so both rows have one height. The finger counts stay low on
+# purpose: the extracted netlist holds one device a finger, and every run of the core pays for each.
+STAGE_FINGER = 5.0
 STAGE_PMOS = [
-    ("XMpp", "pmos", 10.0, 0.15, 4, 0, False),
-    ("XMlpp", "pmos", 5.0, 0.13, 2, 1, False),
-    ("XMlpn", "pmos", 5.0, 0.13, 2, 2, True),
-    ("XMpn", "pmos", 10.0, 0.15, 4, 3, True),
+    ("XMpp", "pmos", 20.0, 0.15, 4, 0, False),
+    ("XMlpp", "pmos", 10.0, 0.13, 2, 1, False),
+    ("XMlpn", "pmos", 10.0, 0.13, 2, 2, True),
+    ("XMpn", "pmos", 20.0, 0.15, 4, 3, True),
 ]
 STAGE_NMOS = [
-    ("XMnp", "nmos", 5.0, 0.26, 2, 0, False),
-    ("XMlnp", "nmos", 2.5, 0.26, 1, 1, False),
-    ("XMlnn", "nmos", 2.5, 0.26, 1, 2, True),
-    ("XMnn", "nmos", 5.0, 0.26, 2, 3, True),
+    ("XMnp", "nmos", 10.0, 0.26, 2, 0, False),
+    ("XMlnp", "nmos", 5.0, 0.26, 1, 1, False),
+    ("XMlnn", "nmos", 5.0, 0.26, 1, 2, True),
+    ("XMnn", "nmos", 10.0, 0.26, 2, 3, True),
 ]
 DEVICE_GAP = 0.6
 
-# Rows, bottom to top
+# Rows, bottom to top, with a 2.31 um channel between the NMOS and PMOS rows
 NMOS_Y = 0.0
-PMOS_Y = 4.81
+PMOS_Y = NMOS_Y + STAGE_FINGER + 2.31
 VSS_STRAP = (-1.60, -0.20)
-VR_STRAP = (7.51, 9.10)
-SOURCE_Y = 10.3
-ON_LINE_Y = 3.35
-OP_LINE_Y = 3.90
+VR_STRAP = (PMOS_Y + STAGE_FINGER + 0.20, PMOS_Y + STAGE_FINGER + 1.79)
+SOURCE_Y = VR_STRAP[1] + 1.20
+ON_LINE_Y = NMOS_Y + STAGE_FINGER + 0.85
+OP_LINE_Y = NMOS_Y + STAGE_FINGER + 1.40
 NMOS_DRAIN_Y = 0.40
 PMOS_DRAIN_Y = PMOS_Y + STAGE_FINGER - 0.30
 TRACK_WIDTH = 0.24
 
-# Tap bus, bottom to top, spread over the Metal3 columns, with a vss shield one pitch outside each end
+# Tap bus, bottom to top, with a vss shield on both sides of every tap. Taps next to each other
+# coupled 135 degrees apart on one side only, which skewed the p taps against the n taps.
 TAPS = ["p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]
-TRACK_PITCH = (PMOS_DRAIN_Y - NMOS_DRAIN_Y) / (len(TAPS) - 1)
-SHIELDS = [NMOS_DRAIN_Y - TRACK_PITCH, PMOS_DRAIN_Y + TRACK_PITCH]
+BUS = ["vss"] + [net for tap in TAPS for net in (tap, "vss")]
+TRACK_PITCH = (PMOS_DRAIN_Y - NMOS_DRAIN_Y) / (len(BUS) - 1)
+
+
+def bus_y(index):
+    """Centre of a bus track on the 5 nm grid, so that its vias keep their drawn width."""
+    return round((NMOS_DRAIN_Y + index * TRACK_PITCH) * 200) / 200
+
+
+SHIELDS = [bus_y(index) for index, net in enumerate(BUS) if net == "vss"]
 
 
 def track_y(net):
-    return NMOS_DRAIN_Y + TAPS.index(net) * TRACK_PITCH
+    return bus_y(BUS.index(net))
 
 
 # Stage nets as in the schematic: ip, in, op, on
@@ -69,20 +80,26 @@ STAGES = [
     ("p3", "n3", "p4", "n4"),
 ]
 
-# Decoupling capacitor, placed left of the ring
+# Ring supply source, about four units a finger
+SOURCE_UNITS = 4
+
+# Decoupling capacitors side by side left of the ring, their bottom plates abutting
 CAP_SIZE = 20.0
+CAP_COUNT = 2
+CAP_PITCH = CAP_SIZE + 1.2
 CAP_X = -24.4
 CAP_Y = -3.0
-LEFT_EDGE = CAP_X - 0.6
+LEFT_EDGE = CAP_X - (CAP_COUNT - 1) * CAP_PITCH - 0.6
 
 
 def check_sizes(sizes):
     """Stop when a device drawn at a fixed size no longer has the schematic's size."""
-    drawn = [(("hq_cco_stage", spec[0].lower()), spec[2], spec[3]) for spec in STAGE_PMOS + STAGE_NMOS]
-    drawn.append((("hq_cco", "xcdec"), CAP_SIZE, CAP_SIZE))
-    for key, width, length in drawn:
-        if sizes.get(key) != (width, length, 1):
-            raise RuntimeError("%s is %s in %s but drawn as w=%g l=%g" % (key[1], sizes.get(key), SCHEMATIC, width, length))
+    drawn = [(("hq_cco_stage", spec[0].lower()), spec[2], spec[3], 1) for spec in STAGE_PMOS + STAGE_NMOS]
+    drawn.append((("hq_cco", "xcdec"), CAP_SIZE, CAP_SIZE, CAP_COUNT))
+    for key, width, length, count in drawn:
+        if sizes.get(key) != (width, length, count):
+            raise RuntimeError("%s is %s in %s but drawn as w=%g l=%g m=%d"
+                               % (key[1], sizes.get(key), SCHEMATIC, width, length, count))
 
 
 def snap(value):
@@ -281,6 +298,13 @@ def draw_stage(drawing, x0, tracks_of):
         d.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
+def draw_shield_column(drawing, x, low):
+    """Run a vss column on Metal3 from low to the top shield, tied to every shield it crosses."""
+    drawing.box("Metal3", x - 0.15, low, x + 0.15, SHIELDS[-1] + 0.15)
+    for y in SHIELDS:
+        drawing.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def main():
     d = Drawing()
     sizes = device_sizes(SCHEMATIC)
@@ -302,8 +326,8 @@ def main():
     right = dummies[2].x + dummies[2].width
     pin_edge = right + 1.0
 
-    # Supply straps on Metal1 and Metal2 with their taps
-    d.strap(LEFT_EDGE, pin_edge, VSS_STRAP, vias_from=0.0, inner="high")
+    # Supply straps on Metal1 and Metal2 with their taps; the vss vias start clear of the shield stack
+    d.strap(LEFT_EDGE, pin_edge, VSS_STRAP, vias_from=0.5, inner="high")
     d.strap(left - 0.4, right + 0.3, VR_STRAP, vias_from=-1.0, inner="low")
     for k in range(4):
         centre = k * stage_pitch + (stage_pitch - DEVICE_GAP) / 2
@@ -314,19 +338,25 @@ def main():
     # Cover the whole PMOS row with one implant, because gaps under 0.31 um are illegal
     d.box("pSD", left - 0.18, PMOS_Y - 0.30, right + 0.18, PMOS_Y + STAGE_FINGER + 0.30)
 
-    # Tap bus on Metal4, the shields tied to vss at the left end
+    # Tap bus on Metal4 between its shields
     for net in TAPS:
         y = track_y(net)
         d.box("Metal4", first_centre - 0.3, y - TRACK_WIDTH / 2, pin_edge, y + TRACK_WIDTH / 2)
         d.label("Metal4.pin", net, pin_edge - 0.6, y - TRACK_WIDTH / 2, pin_edge, y + TRACK_WIDTH / 2)
+    shield_left = -DEVICE_GAP / 2 - 0.3
     for y in SHIELDS:
-        d.box("Metal4", -1.3, y - TRACK_WIDTH / 2, pin_edge, y + TRACK_WIDTH / 2)
-        d.box("Via3", -1.095, y - 0.095, -0.905, y + 0.095)
-    d.box("Metal3", -1.15, VSS_STRAP[0] + 0.55, -0.85, SHIELDS[1] + 0.15)
-    d.stack(-1.0, (VSS_STRAP[0] + VSS_STRAP[1]) / 2)
+        d.box("Metal4", shield_left, y - TRACK_WIDTH / 2, pin_edge, y + TRACK_WIDTH / 2)
 
-    # Ring supply source as one row of about two units a finger, on a 10 nm grid
-    fingers = (src_m + 1) // 2
+    # Shield columns in the gaps between stages and at both ends, so every outer column has a vss
+    # neighbour; the left one drops to the vss strap
+    vss_y = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
+    for k in range(len(STAGES) + 1):
+        x = k * stage_pitch - DEVICE_GAP / 2
+        draw_shield_column(d, x, vss_y - 0.15 if k == 0 else SHIELDS[0] - 0.15)
+    d.stack(-DEVICE_GAP / 2, vss_y)
+
+    # Ring supply source as one row of about four units a finger, on a 10 nm grid
+    fingers = math.ceil(src_m / SOURCE_UNITS)
     finger_w = round(src_m * src_w / fingers, 2)
     active = fingers * (src_l + 0.38) + 0.30
     src_x = (left + right) / 2 - active / 2
@@ -349,23 +379,24 @@ def main():
                 d.box("Via1", tap_x + dx - 0.095, tap_y + dy - 0.095, tap_x + dx + 0.095, tap_y + dy + 0.095)
     d.box("NWell", src_x - 0.31, SOURCE_Y - 0.31, src_x + active + 0.31, tap_y + 1.24)
 
-    # Spread vdd on Metal2 from the source stripes to the taps
-    d.box("Metal2", LEFT_EDGE, vdd_low, src_x + active, vdd_low + 0.3 + (rows - 1) * 0.5)
+    # Spread vdd on Metal2 from the source stripes to the taps, and feed it from the left edge
+    vdd_feed = (vdd_low, vdd_low + 2.3)
+    d.box("Metal2", LEFT_EDGE, vdd_feed[0], src_x, vdd_feed[1])
     d.box("Metal2", src_x, vdd_low, src_x + active, tap_y + 1.0)
 
-    # Decoupling capacitor, top plate on vr and bottom plate on vss
-    d.pcell("cmim", {"w": "%gu" % CAP_SIZE, "l": "%gu" % CAP_SIZE}, CAP_X, CAP_Y)
+    # Decoupling capacitors, top plates joined on TopMetal1 to vr and bottom plates on vss
+    for k in range(CAP_COUNT):
+        d.pcell("cmim", {"w": "%gu" % CAP_SIZE, "l": "%gu" % CAP_SIZE}, CAP_X - k * CAP_PITCH, CAP_Y)
     vr_y = (VR_STRAP[0] + VR_STRAP[1]) / 2
     d.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
                           "vt1_columns": 1, "vt1_rows": 1}, -2.2, vr_y)
-    d.box("TopMetal1", CAP_X + CAP_SIZE - 1.5, vr_y - 0.82, -1.38, vr_y + 0.82)
-    vss_y = (VSS_STRAP[0] + VSS_STRAP[1]) / 2
+    d.box("TopMetal1", CAP_X - (CAP_COUNT - 1) * CAP_PITCH + CAP_SIZE - 1.5, vr_y - 0.82, -1.38, vr_y + 0.82)
     d.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, -2.6, vss_y)
     d.box("Metal5", CAP_X + CAP_SIZE, vss_y - 0.31, -2.25, vss_y + 0.31)
 
     # Port labels, supplies and bias on the left, taps on the right
     d.label("Metal1.pin", "vss", LEFT_EDGE, VSS_STRAP[0], LEFT_EDGE + 0.6, VSS_STRAP[1])
-    d.label("Metal2.pin", "vdd", LEFT_EDGE, vdd_low, LEFT_EDGE + 0.6, vdd_low + 0.3 + (rows - 1) * 0.5)
+    d.label("Metal2.pin", "vdd", LEFT_EDGE, vdd_feed[0], LEFT_EDGE + 0.6, vdd_feed[1])
     d.label("Metal1.pin", "pbias", LEFT_EDGE, gate_metal[0], LEFT_EDGE + 0.6, gate_metal[1])
 
     # Write the flat-ready GDS
