@@ -41,8 +41,8 @@ def distance(first, second):
 
 
 def read(path):
-    """Coupling capacitors (F) by net pair, and drain area (m^2) and gate area (m^2) by net."""
-    couplings, drains, gates = {}, {}, {}
+    """Coupling capacitors (F) by net pair, and drain area (m^2), drain perimeter (m) and gate area (m^2) by net."""
+    couplings, drains, perimeters, gates = {}, {}, {}, {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("*") or fields[0] in (".subckt", ".ends"):
@@ -59,11 +59,12 @@ def read(path):
                 raise NetlistError(f"{path}: unknown device {line[:60]}")
             drain, gate, source = names[:3]
             gates[gate] = gates.get(gate, 0.0) + number(values["w"]) * number(values["l"])
-            for net, key in ((drain, "ad"), (source, "as")):
-                drains[net] = drains.get(net, 0.0) + number(values.get(key, "0"))
+            for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                drains[net] = drains.get(net, 0.0) + number(values.get(area, "0"))
+                perimeters[net] = perimeters.get(net, 0.0) + number(values.get(perimeter, "0"))
         else:
             raise NetlistError(f"{path}: unknown line {line[:60]}")
-    return couplings, drains, gates
+    return couplings, drains, perimeters, gates
 
 
 def loads(couplings):
@@ -162,16 +163,18 @@ def main():
         return 0
 
     # one row a tap, phase order
-    couplings, drains, gates = read(arguments.netlist)
+    couplings, drains, perimeters, gates = read(arguments.netlist)
     rows = loads(couplings)
-    print(f"taps of {arguments.netlist}, capacitance in fF, areas in um^2")
-    print("| Tap | Phase | Wiring | Supplies | 45 deg | 90 deg | 135 deg | 180 deg | Switched | Quadrature | Drain | Gate |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print(f"taps of {arguments.netlist}, capacitance in fF, areas in um^2, perimeters in um")
+    print("| Tap | Phase | Wiring | Supplies | 45 deg | 90 deg | 135 deg | 180 deg | Switched | Quadrature "
+          "| Drain area | Drain perimeter | Gate |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for tap in TAPS:
         row = rows[tap]
         print(f"| {tap} | {PHASES[tap]:.0f} | {row['wiring']:.2f} | {row['supplies']:.2f} | {row['d45']:.2f} | "
               f"{row['d90']:.2f} | {row['d135']:.2f} | {row['d180']:.2f} | {row['switched']:.2f} | "
-              f"{row['quadrature']:+.2f} | {drains.get(tap, 0.0) * 1e12:.3f} | {gates.get(tap, 0.0) * 1e12:.3f} |")
+              f"{row['quadrature']:+.2f} | {drains.get(tap, 0.0) * 1e12:.3f} | {perimeters.get(tap, 0.0) * 1e6:.2f} | "
+              f"{gates.get(tap, 0.0) * 1e12:.3f} |")
     switched = [rows[tap]["switched"] for tap in TAPS]
     quadrature = [rows[tap]["quadrature"] for tap in TAPS]
     print(f"switched load {min(switched):.2f} to {max(switched):.2f} fF, quadrature load {min(quadrature):+.2f} to "

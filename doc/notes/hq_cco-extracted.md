@@ -4,6 +4,8 @@ The drawn ring (see "hq_cco: drawn layout") runs 2 to 5 % slower than its schema
 
 ![Tuning curves](../plots/tuning.png)
 
+Every figure from here to the section "Redrawn ring" is of the first drawn ring, whose devices were half as wide (XMsrc m=82), as the project stood at commit 16f1de7.
+
 ## How the figures were made
 
 Every figure below was run on 2026-12-21 between 04:48 and 07:10 UTC. The extracted figures use `build/extracted/hq_cco.spice` as `signoff extract signoff/hadal_quad_ring.toml hq_cco` wrote it at 05:07, which is the layout as committed. The other blocks are the schematic in both cases. The tuning curves come from the tuning bench with five V_C levels a band, from 0.35 V to vdd - 0.35 V:
@@ -84,3 +86,19 @@ Every figure lies between 3.4 and 3.7 MHz, inside the 3 to 4.5 MHz band of findi
     HQ_EXTRACTED=build/extracted python3 tests/cases/make_parameters.py --folder build/ring/parameters
 
 The logic bench was then run on them with `python3 benches/logic.py --folder build/ring/logic`. It gives 1 failure in 49 cases and no unknown output. The case that fails is recal_and_override (tt, N = 10). The cold start locks in band 4, and the recalibration that the case then asks for finds band 3, where the case expects the same band again. With the extracted ring, band 3 counts 30.72 and band 4 counts 32.58 on average at V_mid against M = 32, so windows that read 31 and 33 are one count off in both bands and the search may keep either one. Both bands reach 500 MHz inside the V_C window and lock. With the schematic sets the two bands counted 31.67 and 33.55, which left no such tie. The failure stays listed until the case is moved off the tie or accepts either band within one count.
+
+## Redrawn ring
+
+The ring redrawn for the doubled schematic (XMsrc m=164, XCdec m=2, every stage device twice as wide, see "hq_cco: drawn layout") runs faster than its schematic, by a ratio of 1.118 to 1.123 at band 7 and vdd - 0.35 V. Its tuning bench at ff_cold was run on 2026-12-22 from 23:33 UTC with
+
+    HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner ff_cold --workers 2 --folder build/runs/tuning_ff_cold
+
+| Figure | ff_cold, extracted | Limit |
+|---|---|---|
+| tuning_low_mhz (MHz) | 327.52 | 400 at most |
+| tuning_high_mhz (MHz) | 1094.21 | 600 at least |
+| band_overlap_pct (%) | 91.7 | 10 at least |
+| ceiling_mhz (MHz) | 1512.4 | |
+| divide_error_counts | 0 | 0 (divide_ceiling) |
+
+The tuning bench was not run at tt and ss_hot, and the converter pole, the model's loop bandwidth, the parameter sets and the logic bench above were not run again on the redrawn ring. At tt the quadrature bench's band search now finds 600 MHz in band 5 at V_C = 0.5928 V, where the schematic needs band 6 at 0.6314 V ("hq_cco: systematic tap spacing of the drawn ring").
