@@ -16,14 +16,14 @@ Xstage4 p3 n3 p4 n4 vr vss hq_cco_stage
 .subckt hq_cco_stage ip in op on vr vss
 
 * inverters
-XMpp op ip vr vr sg13_lv_pmos w=20u l=0.15u $ 0.15u keeps 600 MHz at ss_hot within the mirror headroom
-XMnp op ip vss vss sg13_lv_nmos w=10u l=0.26u $ twice minimum length against flicker noise
-XMpn on in vr vr sg13_lv_pmos w=20u l=0.15u $ as XMpp
-XMnn on in vss vss sg13_lv_nmos w=10u l=0.26u $ as XMnp
+XMpp op ip vr vr sg13_lv_pmos w=20u l=0.15u ng=4 $ 0.15u keeps 600 MHz at ss_hot within the mirror headroom
+XMnp op ip vss vss sg13_lv_nmos w=10u l=0.26u ng=2 $ twice minimum length against flicker noise
+XMpn on in vr vr sg13_lv_pmos w=20u l=0.15u ng=4 $ as XMpp
+XMnn on in vss vss sg13_lv_nmos w=10u l=0.26u ng=2 $ as XMnp
 
 * latch
-XMlpp op on vr vr sg13_lv_pmos w=10u l=0.13u $ half strength, because 0.4 lets the common-mode state hold at ss_hot
+XMlpp op on vr vr sg13_lv_pmos w=10u l=0.13u ng=2 $ half strength, because 0.4 lets the common-mode state hold at ss_hot
 XMlnp op on vss vss sg13_lv_nmos w=5u l=0.26u $ half strength
-XMlpn on op vr vr sg13_lv_pmos w=10u l=0.13u $ as XMlpp
+XMlpn on op vr vr sg13_lv_pmos w=10u l=0.13u ng=2 $ as XMlpp
 XMlnn on op vss vss sg13_lv_nmos w=5u l=0.26u $ as XMlnp
 .ends hq_cco_stage

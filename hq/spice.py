@@ -190,6 +190,21 @@ def device_sizes(path):
     return sizes
 
 
+def device_fingers(path):
+    """ng of every subcircuit instance with a w, keyed as in device_sizes; 1 where the line gives none."""
+    fingers = {}
+    for cell, subcircuit in read_subcircuits(Path(path).read_text()).items():
+        for line in subcircuit.body:
+            fields = line.split()
+            values = dict(item.split("=", 1) for item in fields[1:] if "=" in item)
+            if fields[0].startswith("x") and "w" in values:
+                try:
+                    fingers[(cell, fields[0])] = int(values.get("ng", "1"))
+                except ValueError:
+                    raise SimulationError(f"{path}: {fields[0]} in {cell} has a finger count that is not a whole number: {line}") from None
+    return fingers
+
+
 def ring_netlist(corner):
     """Netlist that defines hq_cco in a run at this corner, and its name in words for logs and records.
 

@@ -8,7 +8,7 @@ import pya
 
 # KLayout's own Python does not see the project, so the netlist reader is found from this file
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from hq.spice import device_sizes  # noqa: E402
+from hq.spice import device_fingers, device_sizes  # noqa: E402
 
 SCHEMATIC = "circuits/hq_cco.sp"
 OUTPUT = "build/layout/hq_cco.gds"
@@ -92,14 +92,20 @@ CAP_Y = -3.0
 LEFT_EDGE = CAP_X - (CAP_COUNT - 1) * CAP_PITCH - 0.6
 
 
-def check_sizes(sizes):
-    """Stop when a device drawn at a fixed size no longer has the schematic's size."""
+def check_sizes(sizes, fingers):
+    """Stop when a device drawn at a fixed size no longer has the schematic's size or finger count."""
     drawn = [(("hq_cco_stage", spec[0].lower()), spec[2], spec[3], 1) for spec in STAGE_PMOS + STAGE_NMOS]
     drawn.append((("hq_cco", "xcdec"), CAP_SIZE, CAP_SIZE, CAP_COUNT))
     for key, width, length, count in drawn:
         if sizes.get(key) != (width, length, count):
             raise RuntimeError("%s is %s in %s but drawn as w=%g l=%g m=%d"
                                % (key[1], sizes.get(key), SCHEMATIC, width, length, count))
+
+    # The kit's model of one wide finger differs from the drawn fingers, so the schematic gives ng
+    for spec in STAGE_PMOS + STAGE_NMOS:
+        key = ("hq_cco_stage", spec[0].lower())
+        if fingers.get(key) != spec[4]:
+            raise RuntimeError("%s has ng=%s in %s but is drawn with %d fingers" % (spec[0], fingers.get(key), SCHEMATIC, spec[4]))
 
 
 def snap(value):
@@ -308,7 +314,7 @@ def draw_shield_column(drawing, x, low):
 def main():
     d = Drawing()
     sizes = device_sizes(SCHEMATIC)
-    check_sizes(sizes)
+    check_sizes(sizes, device_fingers(SCHEMATIC))
     src_w, src_l, src_m = sizes[("hq_cco", "xmsrc")]
 
     # Stages in a row, all in one orientation

@@ -53,6 +53,15 @@ def test_device_sizes_in_microns(tmp_path):
         spice.device_sizes(path)
 
 
+def test_device_fingers_default_to_one(tmp_path):
+    path = tmp_path / "ring.sp"
+    path.write_text(NETLIST.replace("w=1.5u", "w=1.5u ng=2"))
+    assert spice.device_fingers(path) == {("hq_cco", "xmsrc"): 1, ("hq_cco", "xmn"): 2}
+    path.write_text(NETLIST.replace("w=1.5u", "w=1.5u ng=two"))
+    with pytest.raises(spice.SimulationError):
+        spice.device_fingers(path)
+
+
 def test_ring_source_size_comes_from_the_schematic():
     width, length, units = spice.device_sizes(spice.CIRCUITS / "hq_cco.sp")[("hq_cco", "xmsrc")]
     assert loop.ring_source() == (f"{width:g}u", f"{length:g}u", units)
