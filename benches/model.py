@@ -85,7 +85,7 @@ def held_step(parameters, divide, lock_cycles=400, fast_path=True):
     return loop.vc - start
 
 
-def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
+def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE, parts=False):
     """The fitted model and, with jitter, the ring's kick and noise runs for the estimate at N = 12.
 
     Every band at V_mid and the filter deck run first. They give the band that the search picks at
@@ -127,7 +127,8 @@ def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
             point = model.operating_point(SimpleNamespace(vc=vc_grid, frequency={band: row}, force_levels=[force]),
                                           band, noise.DIVIDE)
             guess = float(np.interp(point.vc, vc_grid, row))
-            runs = pool.submit(noise.ring_runs, corner, jitter_folder, band, point.vc, guess, noise.DIVIDE, say, charge)
+            runs = pool.submit(noise.ring_runs, corner, jitter_folder, band, point.vc, guess, noise.DIVIDE, say, charge,
+                               parts)
 
         # the rest of the fit, the longest runs first
         lags = [name for name in blocks if name.startswith("hq_cp_lag")]
@@ -151,14 +152,15 @@ def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE):
             say(f"the fit puts N = {noise.DIVIDE} in band {band} at {vc:.6f} V, not band {runs.band} at {runs.vc:.6f} V; "
                 "running the ring again")
             runs = noise.ring_runs(corner, jitter_folder, band, vc, parameters.ring_frequency(band, vc), noise.DIVIDE,
-                                   say, charge)
+                                   say, charge, parts)
     return parameters, runs
 
 
-def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=print, runs=None):
+def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=print, runs=None, parts=False):
     """Random jitter estimate at 600 MHz from kicks, device noise and the loop; printed only when whole.
 
-    runs are the ring's kick and noise runs when the fit has made them already.
+    runs are the ring's kick and noise runs when the fit has made them already. With parts, the
+    converter's share is also given by part of hq_vi.
     """
     if isinstance(runs, Exception):
         raise runs
@@ -166,7 +168,7 @@ def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=
         band = model.search_band(parameters, noise.DIVIDE)
         vc = model.operating_point(parameters, band, noise.DIVIDE).vc
         runs = noise.ring_runs(corner, folder, band, vc, parameters.ring_frequency(band, vc), noise.DIVIDE,
-                               lambda text: log(text, flush=True), charge)
+                               lambda text: log(text, flush=True), charge, parts)
     result = noise.finish(parameters, runs, noise.DIVIDE)
     figures = result.figures
     log(f"  ring at {figures['ring_frequency_mhz']:.2f} MHz, {figures['ring_current_ua']:.1f} uA, "
@@ -176,6 +178,11 @@ def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=
     log("  jitter by source, 10 kHz to 25 MHz (estimate, reference noise not included):")
     for name, value in sorted(result.parts_ps.items(), key=lambda item: -item[1]):
         log(f"    {name}: {value:.3f} ps")
+    if parts:
+        split = noise.converter_split(parameters, runs)
+        log(f"  converter by part of hq_vi, each alone (RSS {np.sqrt(sum(value ** 2 for value in split.values())):.3f} ps):")
+        for name, value in sorted(split.items(), key=lambda item: -item[1]):
+            log(f"    {name}: {value:.3f} ps")
     for name in noise.TRAINS:
         print(f"gamma_rms_{name} = {figures[f'gamma_rms_{name}']:.4f}")
         print(f"gamma_dc_{name} = {figures[f'gamma_dc_{name}']:.4f}")
@@ -273,6 +280,10 @@ def main():
     parser.add_argument("--plot", metavar="PNG", help="write the phase-noise plot of the jitter estimate here (by hand only)")
     parser.add_argument("--kick-charge", type=float, default=noise.CHARGE * 1e15, metavar="FC",
                         help="charge of each kick in fC, to check that the kicks stay linear")
+    parser.add_argument("--jitter-at-corner", action="store_true",
+                        help="run the jitter estimate at a corner other than tt too (by hand only, the rows judge tt)")
+    parser.add_argument("--converter-parts", action="store_true",
+                        help="also split the converter's share of the estimate by part of hq_vi (by hand only)")
     arguments = parser.parse_args()
 
     # comparison with a finished loop bench run
@@ -289,10 +300,15 @@ def main():
     corner = spice.corner_from_environment(folder, arguments.corner)
     if arguments.plot and (corner.name != "tt" or arguments.no_jitter):
         parser.error("--plot needs the jitter estimate, which runs at tt and not with --no-jitter")
+    if (arguments.jitter_at_corner or arguments.converter_parts) and os.environ.get("SIGNOFF_DIR"):
+        parser.error("--jitter-at-corner and --converter-parts are for runs by hand")
+    jitter = (corner.name == "tt" or arguments.jitter_at_corner) and not arguments.no_jitter
+    parts = arguments.converter_parts
+    if parts and not jitter:
+        parser.error("--converter-parts needs the jitter estimate, at tt or with --jitter-at-corner")
     print(f"model bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}", flush=True)
     started = clock.time()
     gate = fit.RunGate(SLOTS).install()
-    jitter = corner.name == "tt" and not arguments.no_jitter
     charge = arguments.kick_charge * 1e-15
 
     # fit the model to this corner's block decks, with the jitter estimate's ring runs alongside
@@ -301,7 +317,7 @@ def main():
         parameters = model.Parameters.load(arguments.parameters)
         print(f"parameters from {arguments.parameters}, not fitted here")
     else:
-        parameters, runs = fitted(corner, folder / "fit", gate, jitter, charge)
+        parameters, runs = fitted(corner, folder / "fit", gate, jitter, charge, parts)
         say(f"fit at {corner.name} took {clock.time() - started:.0f} s")
     parameters.save(folder / "parameters.json")
     print(f"C_main {parameters.c_main * 1e12:.2f} pF, C_ripple {parameters.c_ripple * 1e12:.3f} pF, "
@@ -331,7 +347,7 @@ def main():
     # estimate the jitter, a row at typical only
     if jitter:
         print("jitter estimate", flush=True)
-        jitter_rows(parameters, corner, folder / "jitter", plot=arguments.plot, charge=charge, runs=runs)
+        jitter_rows(parameters, corner, folder / "jitter", plot=arguments.plot, charge=charge, runs=runs, parts=parts)
     print(f"ngspice: {sum(gate.runs.values())} runs, at most {gate.most} at once, "
           + ", ".join(f"{name} {cpu:.0f} s" for name, cpu in gate.cpu.items()) + " of CPU", flush=True)
 

@@ -44,6 +44,18 @@ WHITE_FROM = 1e9
 SOURCE_OUTPUTS = ("converter_out", "own_out", "pump_noise", "lp_out")
 WORKERS = 2
 
+# parts of the converter's noise, by hq_vi instance; the rest of hq_vi is counted with the amplifier's tails
+PARTS_TABLE = "noise_parts.raw"
+CONVERTER = "xvi"
+PROBE = "xmprobe"
+CONVERTER_PARTS = {
+    "master": ("xmm",),
+    "r_b": ("xrb0", "xrb1", "xrb2", "xrbs", "xmb0", "xmb1", "xmb2"),
+    "input_filter": ("xrf",),
+    "amplifier_inputs": ("xmp1", "xmp2", "xmn1", "xmn2", "xrp1", "xrp2", "xrn1", "xrn2"),
+    "amplifier_mirrors": ("xmn3", "xmn4", "xmn5", "xmn6", "xmp3", "xmp4"),
+}
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -253,6 +265,98 @@ def white_level(frequency, density):
 
 def on_grid(frequency, density, grid):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
+
+
+def read_raw(path):
+    """An ASCII ngspice raw file of one real plot, as a dict of arrays keyed by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such raw file")
+    lines = path.read_text().splitlines()
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        name, _, value = line.partition(":")
+        header[name.strip()] = value.strip()
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (KeyError, ValueError):
+        raise NoiseError(f"{path}: not an ASCII raw file with its variable and point counts") from None
+    if header.get("Flags") != "real" or values - start != count + 1:
+        raise NoiseError(f"{path}: expected {count} real vectors")
+
+    # names may hold spaces, so the variable lines split at tabs
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.strip("\t").split("\t")
+        if len(fields) != 3 or fields[0] != str(len(names)):
+            raise NoiseError(f"{path}: garbled variable line '{line.strip()}'")
+        names.append(fields[1])
+    numbers = " ".join(lines[values:]).split()
+    if len(numbers) != points * (count + 1):
+        raise NoiseError(f"{path}: {len(numbers)} fields, expected {points * (count + 1)} for {points} points")
+    try:
+        data = np.array(numbers, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+    if np.any(data[:, 0] != np.arange(points)) or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: points out of order or not finite")
+    return {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def instance(vector):
+    """Instance path of a noise vector, such as xvi.xmm for onoise_n.xvi.xmm.nsg13_lv_pmos."""
+    name = vector.removeprefix("onoise_")
+    if name.startswith("n."):
+        return name[2:].rpartition(".")[0]
+    return name
+
+
+def device_noise(table, output="onoise_spectrum"):
+    """Power density of each device's share of one output, keyed by instance path; returns (frequency, shares).
+
+    A device's total is the vector whose name begins every one of its generators' names, so a
+    vector that begins another vector's name and is not itself a generator of a shorter one.
+    The shares must add up to the output's own density.
+    """
+    if "frequency" not in table or output not in table:
+        raise NoiseError(f"the noise table lacks frequency or {output}")
+    names = [name for name in table if name.startswith("onoise_") and name != output]
+    totals = [name for name in names if any(other.startswith(name + "_") for other in names)]
+    totals = [name for name in totals if not any(name.startswith(other + "_") for other in totals if other != name)]
+    shares = {}
+    for name in totals:
+        shares[instance(name)] = shares.get(instance(name), 0.0) + table[name] ** 2
+    total = table[output] ** 2
+    added = sum(shares.values())
+    if not shares or np.any(np.abs(added - total) > 1e-3 * total):
+        raise NoiseError(f"the {len(shares)} device shares do not add up to {output}")
+    return table["frequency"], shares
+
+
+def converter_parts(shares):
+    """Shares of converter_out by part of hq_vi, without the probe's own noise."""
+    parts = {name: 0.0 for name in CONVERTER_PARTS}
+    parts["amplifier_tails_and_rest"] = 0.0
+    parts["outside"] = 0.0
+    found = set()
+    for path, share in shares.items():
+        if path == PROBE:
+            found.add(path)
+            continue
+        owner, _, device = path.partition(".")
+        part = "outside"
+        if owner == CONVERTER:
+            part = next((name for name, devices in CONVERTER_PARTS.items() if device in devices), "amplifier_tails_and_rest")
+            found.add(device)
+        parts[part] = parts[part] + share
+    missing = [device for devices in CONVERTER_PARTS.values() for device in devices if device not in found]
+    if PROBE not in found or missing:
+        raise NoiseError(f"no noise share for {', '.join(missing + ([PROBE] if PROBE not in found else []))}")
+    return parts
 
 
 # ring netlist
@@ -491,12 +595,16 @@ def device_deck(devices, point, index):
     return "\n".join(lines + [".endc", ".end"]) + "\n", outputs
 
 
-def run_sources(corner, folder, band, vc, vr):
-    """Converter, own probe, pump and R_LP spectra from the committed noise deck."""
+def run_sources(corner, folder, band, vc, vr, parts=False):
+    """Converter, own probe, pump and R_LP spectra from the committed noise deck.
+
+    With parts, the converter's spectrum is also split by part of hq_vi (converter_parts).
+    """
     folder = Path(folder)
-    for stale in folder.glob("noise_*.txt"):
-        stale.unlink()
-    text, cpu = spice.run_block(NOISE_DECK, folder, corner, {"band": band, "vc": f"{vc:.6g}", "vr": f"{vr:.6g}"})
+    for stale in [*folder.glob("noise_*.txt"), folder / PARTS_TABLE]:
+        stale.unlink(missing_ok=True)
+    settings = {"band": band, "vc": f"{vc:.6g}", "vr": f"{vr:.6g}", "parts": int(parts)}
+    text, cpu = spice.run_block(NOISE_DECK, folder, corner, settings)
     found = spice.values(text, "noisebias")
     if len(found) != 1 or not all(key in found[0] for key in ("probe_ua", "own_ua", "pbias")):
         raise NoiseError(f"noise run gave no bias line: {found}")
@@ -504,6 +612,9 @@ def run_sources(corner, folder, band, vc, vr):
     if not bias["probe_ua"] > 0 or abs(bias["own_ua"] / bias["probe_ua"] - 1) > 0.01:
         raise NoiseError(f"the two I_X probes disagree: {bias}")
     spectra = {name: read_spectrum(folder / f"noise_{name}.txt") for name in SOURCE_OUTPUTS}
+    if parts:
+        frequency, shares = device_noise(read_raw(folder / PARTS_TABLE))
+        spectra["converter_parts"] = (frequency, converter_parts(shares))
     return spectra, bias, cpu
 
 
@@ -516,14 +627,14 @@ def run_devices(corner, folder, devices, point, index):
     return [read_spectrum(folder / f"noise_{output}.txt") for output in outputs], cpu
 
 
-def run_noise(corner, folder, band, vc, vr, devices, points, log=print):
+def run_noise(corner, folder, band, vc, vr, devices, points, log=print, parts=False):
     """Noise spectra of the sources at the static point and of every ring device at every bias point.
 
     Returns the spectra keyed by source name and by (bias point, device number), the bias line and CPU seconds.
     """
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sources = pool.submit(run_sources, corner, folder / "sources", band, vc, vr)
+        sources = pool.submit(run_sources, corner, folder / "sources", band, vc, vr, parts)
         jobs = [pool.submit(run_devices, corner, folder / f"point{index}", devices, point, index)
                 for index, point in enumerate(points)]
         spectra, bias, cpu = sources.result()
@@ -649,19 +760,26 @@ def ring_parts(groups, spectra, sensitivities, phases, delays, grid):
     return parts
 
 
+def converter_phase(sensitivities, density, ring_current, bias, grid):
+    """Free-running phase noise (rad^2/Hz) from current noise (A^2/Hz) in one master unit.
+
+    The noise is scaled from the unit to the ring source and goes through the mean sensitivity of vr.
+    """
+    scale = (ring_current / (bias["probe_ua"] * 1e-6)) ** 2
+    return sensitivities["supply"].dc() ** 2 * density * scale / (2 * math.pi * grid) ** 2
+
+
 def estimate(parameters, sensitivities, spectra, groups, phases, delays, ring_current, bias,
              band, vc, divide=DIVIDE):
     """Phase noise at the output by source, and the jitter part of each, from a kick run and a noise run."""
     grid = np.geomspace(BAND[0], BAND[1], 400)
-    omega = 2 * math.pi * grid
     free = ring_parts(groups, spectra, sensitivities, phases, delays, grid)
 
-    # scale the converter's noise from one master unit to the ring source
+    # the converter's noise without the probe's own
     probe_f, probe = spectra["converter_out"]
     own_f, own = spectra["own_out"]
-    scale = (ring_current / (bias["probe_ua"] * 1e-6)) ** 2
-    converter = np.maximum(on_grid(probe_f, probe, grid) - on_grid(own_f, own, grid), 0.0) * scale
-    free["converter"] = sensitivities["supply"].dc() ** 2 * converter / omega ** 2
+    converter = np.maximum(on_grid(probe_f, probe, grid) - on_grid(own_f, own, grid), 0.0)
+    free["converter"] = converter_phase(sensitivities, converter, ring_current, bias, grid)
 
     # weight the pump by its overlap, the flat part by the duty and the flicker part by its square
     loop = LoopShape(parameters, band, vc, divide)
@@ -720,8 +838,11 @@ class RingRuns:
     started: float
 
 
-def ring_runs(corner, folder, band, vc, guess, divide=DIVIDE, log=print, charge=CHARGE):
-    """Kick run and noise runs at one band and V_C, guess being the ring frequency that the fit gives there."""
+def ring_runs(corner, folder, band, vc, guess, divide=DIVIDE, log=print, charge=CHARGE, parts=False):
+    """Kick run and noise runs at one band and V_C, guess being the ring frequency that the fit gives there.
+
+    With parts, the converter's noise is also split by part of hq_vi (converter_split).
+    """
     started = clock.time()
     folder = Path(folder)
     netlist, source = spice.ring_netlist(corner)
@@ -745,7 +866,8 @@ def ring_runs(corner, folder, band, vc, guess, divide=DIVIDE, log=print, charge=
         log(f"  {name} node: Gamma_rms {rms:.4f}, Gamma_dc {dc:.4f} ({sensitivities[name].values.size} kicks)")
 
     # run device noise at the bias points
-    spectra, bias, noise_cpu = run_noise(corner, folder / "noise", band, vc, vr, [device for device, _ in groups], points, log)
+    spectra, bias, noise_cpu = run_noise(corner, folder / "noise", band, vc, vr, [device for device, _ in groups], points,
+                                         log, parts)
     return RingRuns(band, vc, source, groups, sensitivities, phases, delays, ring_current, period, q_max, gammas,
                     spectra, bias, isf_cpu + noise_cpu, started)
 
@@ -763,6 +885,25 @@ def finish(parameters, runs, divide=DIVIDE):
         result.figures[f"gamma_rms_{name}"] = rms
         result.figures[f"gamma_dc_{name}"] = dc
     return result
+
+
+def converter_split(parameters, runs, divide=DIVIDE):
+    """Jitter (ps) of each part of the converter's share, each alone through the converter's own path.
+
+    The parts add as squares to the converter's share, up to the probe's bias and the grid.
+    """
+    if "converter_parts" not in runs.spectra:
+        raise NoiseError("the noise runs were made without the converter's parts")
+    frequency, parts = runs.spectra["converter_parts"]
+    grid = np.geomspace(BAND[0], BAND[1], 400)
+    transfer = np.abs(LoopShape(parameters, runs.band, runs.vc, divide).ring_transfer(grid)) ** 2
+    carrier = divide * model.REFERENCE_FREQUENCY
+    split = {}
+    for name, share in parts.items():
+        density = on_grid(frequency, np.maximum(share, 1e-60), grid)
+        phase = converter_phase(runs.sensitivities, density, runs.ring_current, runs.bias, grid)
+        split[name] = jitter(grid, phase * transfer / 2, carrier) * 1e12
+    return split
 
 
 def run(parameters, corner, folder, divide=DIVIDE, log=print, charge=CHARGE):

@@ -240,3 +240,76 @@ def test_one_train_run_starts_its_kicks_after_the_clean_cycles():
         with pytest.raises(noise.NoiseError):
             alone.start(noise.TRAINS[number % 3])
     assert trains.deck_parameters(6, 0.6)["train"] == 0
+
+
+# converter parts
+
+def test_raw_file_gives_device_shares_that_add_up():
+    table = noise.read_raw(CASES / "noise_parts_known.txt")
+    assert "onoise_n.xvi.xrb0.nr1_body 1/f noise" in table
+    frequency, shares = noise.device_noise(table)
+    assert frequency[0] == pytest.approx(1e3)
+    assert set(shares) == {"xvi.xmm", "xvi.xrb0", "xvi.xmn4", "xvi.xmtp", "xmprobe", "xcp.xmup", "rb0"}
+    assert shares["xvi.xmm"][0] == pytest.approx(9e-26, rel=1e-9)
+    assert sum(shares.values())[0] == pytest.approx(table["onoise_spectrum"][0] ** 2, rel=1e-9)
+
+    # a share left out no longer adds up to the output
+    del table["onoise_n.xvi.xmn4.nsg13_lv_nmos"]
+    with pytest.raises(noise.NoiseError):
+        noise.device_noise(table)
+
+
+def test_raw_file_refuses_a_cut_file(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(CASES / "noise_parts_truncated.txt")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "missing.txt")
+    path = tmp_path / "garbled.txt"
+    path.write_text((CASES / "noise_parts_known.txt").read_text().replace("e-13", "x-13", 1))
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(path)
+
+
+def test_converter_parts_leave_out_the_probe():
+    devices = [device for names in noise.CONVERTER_PARTS.values() for device in names]
+    shares = {f"xvi.{device}": np.array([1.0]) for device in devices}
+    shares.update({"xvi.xmtp": np.array([2.0]), "xmprobe": np.array([100.0]), "xcp.xmup": np.array([3.0])})
+    parts = noise.converter_parts(shares)
+    assert parts["master"][0] == 1.0
+    assert parts["r_b"][0] == len(noise.CONVERTER_PARTS["r_b"])
+    assert parts["amplifier_tails_and_rest"][0] == 2.0
+    assert parts["outside"][0] == 3.0
+    assert sum(parts.values())[0] == len(devices) + 5.0
+
+    # every named device and the probe must be found
+    with pytest.raises(noise.NoiseError):
+        noise.converter_parts({name: share for name, share in shares.items() if name != "xvi.xmm"})
+    with pytest.raises(noise.NoiseError):
+        noise.converter_parts({name: share for name, share in shares.items() if name != "xmprobe"})
+    with pytest.raises(noise.NoiseError):
+        noise.converter_parts(noise.device_noise(noise.read_raw(CASES / "noise_parts_known.txt"))[1])
+
+
+def test_converter_split_adds_as_squares():
+    from types import SimpleNamespace
+
+    parameters = model.Parameters.load(CASES / "parameters_tt.json")
+    band = model.search_band(parameters, 12)
+    vc = model.operating_point(parameters, band, 12).vc
+    frequency = np.geomspace(1e3, 1e10, 36)
+    flat = np.full(frequency.size, 1e-26)
+    phases = np.arange(8) / 8
+    supply = noise.Sensitivity("supply", phases, np.full(8, 3e12), 600e6)
+    runs = SimpleNamespace(band=band, vc=vc, sensitivities={"supply": supply}, ring_current=800e-6,
+                           bias={"probe_ua": 5.0}, spectra={"converter_parts": (frequency, {"a": flat, "b": 3 * flat})})
+    split = noise.converter_split(parameters, runs)
+    assert split["b"] == pytest.approx(math.sqrt(3) * split["a"], rel=1e-6)
+
+    # the two parts together give the jitter of their sum
+    runs.spectra["converter_parts"] = (frequency, {"both": 4 * flat})
+    both = noise.converter_split(parameters, runs)["both"]
+    assert both == pytest.approx(math.hypot(split["a"], split["b"]), rel=1e-6)
+
+    del runs.spectra["converter_parts"]
+    with pytest.raises(noise.NoiseError):
+        noise.converter_split(parameters, runs)

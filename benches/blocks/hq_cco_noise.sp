@@ -2,8 +2,9 @@
 .include corner.spice
 .include cells.spice
 
-.param band=6 vc=0.6 vr=0.73
+.param band=6 vc=0.6 vr=0.73 parts=0
 .include params.spice
+.csparam parts={parts}
 
 * supply, V_C and static inputs behind 1 kOhm
 Vdd vdd 0 {vdd}
@@ -79,6 +80,15 @@ foreach output converter_out own_out pump_noise lp_out
   noise v($output) vvc dec 5 1e3 1e10
   setplot previous
   wrdata noise_{$output}.txt onoise_spectrum
+  destroy all
+end
+
+* with parts=1, the share of every device in converter_out, in an ASCII raw file
+if parts > 0
+  set filetype=ascii
+  noise v(converter_out) vvc dec 5 1e3 1e10 1
+  setplot previous
+  write noise_parts.raw
   destroy all
 end
 .endc

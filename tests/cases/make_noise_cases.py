@@ -19,6 +19,42 @@ def table(frequency, amplitude):
     return rows
 
 
+# device shares of converter_out in noise_parts_known.txt, in A/sqrt(Hz) at every frequency
+SHARES = {
+    "onoise_n.xvi.xmm.nsg13_lv_pmos": 3e-13,
+    "onoise_n.xvi.xrb0.nr1": 1e-13,
+    "onoise_n.xvi.xmn4.nsg13_lv_nmos": 2e-13,
+    "onoise_n.xvi.xmtp.nsg13_lv_pmos": 0.5e-13,
+    "onoise_n.xmprobe.nsg13_lv_pmos": 1.5e-12,
+    "onoise_n.xcp.xmup.nsg13_lv_pmos": 0.1e-13,
+    "onoise_rb0": 0.2e-13,
+}
+
+
+def raw_file(frequency):
+    """An ASCII raw file of a noise run with per-device shares, each device split into two generators."""
+    vectors = {"inoise_spectrum": np.full(frequency.size, 1e-9)}
+    total = 0.0
+    for name, level in SHARES.items():
+        vectors[name] = np.full(frequency.size, level)
+        suffixes = ("_body 1/f noise", "_body thermal noise") if name.endswith(".nr1") else ("_flicker", "_idid")
+        if name == "onoise_rb0":
+            suffixes = ("_1overf", "_thermal")
+        for suffix in suffixes:
+            vectors[name + suffix] = np.full(frequency.size, level / np.sqrt(2))
+        total = total + level ** 2
+    vectors["onoise_spectrum"] = np.full(frequency.size, np.sqrt(total))
+    lines = [f"Title: {FIRST_LINE}", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors) + 1}", f"No. Points: {frequency.size}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors, start=1)]
+    lines.append("Values:")
+    for point, value in enumerate(frequency):
+        lines.append(f" {point}\t{value:.15e}")
+        lines += [f"\t{vector[point]:.15e}" for vector in vectors.values()]
+    return lines
+
+
 def main():
     frequency = np.logspace(3, 10, 36)
     amplitude = np.sqrt(WHITE * (1 + CORNER / frequency))
@@ -35,6 +71,13 @@ def main():
     (HERE / "noise_truncated.txt").write_text("\n".join(rows[:8]) + "\n")
     print("writing noise_header.txt")
     (HERE / "noise_header.txt").write_text("\n".join([FIRST_LINE, " frequency  inoise_spectrum"] + rows[2:]) + "\n")
+
+    # write the device shares and a copy cut short
+    print("writing noise_parts_known.txt")
+    lines = raw_file(frequency[:6])
+    (HERE / "noise_parts_known.txt").write_text("\n".join(lines) + "\n")
+    print("writing noise_parts_truncated.txt")
+    (HERE / "noise_parts_truncated.txt").write_text("\n".join(lines[:-5]) + "\n")
 
 
 if __name__ == "__main__":
