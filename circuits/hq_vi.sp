@@ -5,16 +5,16 @@
 .param lunit=3.1u nr0=17 nru=2
 
 * master
-XMm vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=32 $ I_X, 32 mirror units, so the ring copies the master at 164 to 32
+XMm vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=80 $ I_X, 80 mirror units, so the ring copies the master at 164 to 80 and its noise less
 
-* R_b, four strings of the R_LP unit side by side, band switches at the grounded end for full gate drive
-XRb0 vr rb1 vss rppd w=1u l={nr0*lunit} m=4 $ R0
-XRb2 rb1 rb2 vss rppd w=1u l={4*nru*lunit} m=4 $ 4 Ru
-XRb1 rb2 rb3 vss rppd w=1u l={2*nru*lunit} m=4 $ 2 Ru
-XRbs rb3 vss vss rppd w=1u l={nru*lunit} m=4 $ Ru
-XMb2 rb1 band2 rb2 vss sg13_lv_nmos w=8u l=0.13u m=4 $ one a string, wide for low on-resistance against Ru
-XMb1 rb2 band1 rb3 vss sg13_lv_nmos w=8u l=0.13u m=4 $ one a string, wide for low on-resistance against Ru
-XMb0 rb3 band0 vss vss sg13_lv_nmos w=8u l=0.13u m=4 $ one a string, wide for low on-resistance against Ru
+* R_b, ten strings of the R_LP unit side by side, band switches at the grounded end for full gate drive
+XRb0 vr rb1 vss rppd w=1u l={nr0*lunit} m=10 $ R0
+XRb2 rb1 rb2 vss rppd w=1u l={4*nru*lunit} m=10 $ 4 Ru
+XRb1 rb2 rb3 vss rppd w=1u l={2*nru*lunit} m=10 $ 2 Ru
+XRbs rb3 vss vss rppd w=1u l={nru*lunit} m=10 $ Ru
+XMb2 rb1 band2 rb2 vss sg13_lv_nmos w=8u l=0.13u m=10 $ one a string, wide for low on-resistance against Ru
+XMb1 rb2 band1 rb3 vss sg13_lv_nmos w=8u l=0.13u m=10 $ one a string, wide for low on-resistance against Ru
+XMb0 rb3 band0 vss vss sg13_lv_nmos w=8u l=0.13u m=10 $ one a string, wide for low on-resistance against Ru
 
 * R_LP, same segments as R_b
 XRl0 lpa rl1 vss rppd w=1u l={nr0*lunit} $ R0
@@ -39,49 +39,49 @@ XMi2p band2b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMi0p
 * input filter
 * Filter V_C at about 250 MHz, between the vr zero of band 0 (200 MHz) and band 7 (380 MHz). A lower corner
 * cancels the band 0 zero but takes the band 7 bandwidth under 80 MHz at ss_hot.
-XRf vc vcf vss rppd w=1u l=50u $ 12.9 kOhm
-XCf vcf vss cap_cmim w=5.7u l=5.7u $ 50 fF, corner about 250 MHz with XRf
+XRf vc vcf vss rppd w=1u l=6.25u $ 1.6 kOhm, low because its thermal noise reaches vcf unfiltered
+XCf vcf vss cap_cmim w=16.1u l=16.1u $ 400 fF, corner about 250 MHz with XRf
 
 * amplifier, PMOS pair
 * Degenerate both pairs so that the local loop bandwidth moves less with I_X and temperature.
-XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=24 $ tail 0.75 I_X, twice the first cut's for the doubled pbias load
+XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=16 $ tail I_X/5, 16 units to keep pbias light beside the 80-unit master
 XMp1 na vr sp1 vdd sg13_lv_pmos w=16u l=0.15u $ input, wide for weak-inversion gm, short for speed
-XRp1 sp1 tp vss rppd w=1u l=3u $ degeneration, 0.8 kOhm at twice the current keeps 90 MHz at ss_hot with every pbias load
+XRp1 sp1 tp vss rppd w=1u l=3u $ degeneration, 0.8 kOhm
 XMp2 nb vcf sp2 vdd sg13_lv_pmos w=16u l=0.15u $ as XMp1, matched input pair
 XRp2 sp2 tp vss rppd w=1u l=3u $ degeneration, as XRp1
 XCsp sp1 sp2 cap_cmim w=10u l=10u m=2 $ bypasses the degeneration above about 500 MHz for phase margin
-XMn3 na na vss vss sg13_lv_nmos w=2u l=0.3u $ mirror diode, long for matching
-XMn4 pbias na vss vss sg13_lv_nmos w=2u l=0.3u $ as XMn3, sinks the PMOS-pair current from pbias
-XMn5 nb nb vss vss sg13_lv_nmos w=2u l=0.3u $ as XMn3, diode of the folded branch
-XMn6 nc nb vss vss sg13_lv_nmos w=2u l=0.3u $ as XMn3, folds into the XMp3 mirror
+XMn3 na na vss vss sg13_lv_nmos w=2u l=0.6u $ mirror diode, long against flicker noise
+XMn4 pbias na vss vss sg13_lv_nmos w=2u l=0.6u $ as XMn3, sinks the PMOS-pair current from pbias
+XMn5 nb nb vss vss sg13_lv_nmos w=2u l=0.6u $ as XMn3, diode of the folded branch
+XMn6 nc nb vss vss sg13_lv_nmos w=2u l=0.6u $ as XMn3, folds into the XMp3 mirror
 
 * amplifier, NMOS pair
-XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ I_X/8
+XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ I_X/20
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ tail mirror diode, same unit as XMtn
-XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ tail I_X/4
+XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ tail I_X/10
 XMn1 nc vr sn1 vss sg13_lv_nmos w=4u l=0.2u $ NMOS input, short for speed
-XRn1 sn1 tn vss rppd w=1u l=3u $ degeneration, as XRp1
+XRn1 sn1 tn vss rppd w=1u l=1.1u $ degeneration 0.3 kOhm, below XRp1 so the NMOS pair alone holds 70 MHz at ss_hot
 XMn2 pbias vcf sn2 vss sg13_lv_nmos w=4u l=0.2u $ as XMn1, matched input pair
-XRn2 sn2 tn vss rppd w=1u l=3u $ degeneration, as XRp1
+XRn2 sn2 tn vss rppd w=1u l=1.1u $ degeneration, as XRn1
 XCsn sn1 sn2 cap_cmim w=7u l=7u m=2 $ bypasses the degeneration above about 600 MHz for phase margin
-XMp3 nc nc vdd vdd sg13_lv_pmos w=4u l=0.3u $ load mirror diode, long for matching
-XMp4 pbias nc vdd vdd sg13_lv_pmos w=4u l=0.3u $ as XMp3, sources the NMOS-pair current onto pbias
+XMp3 nc nc vdd vdd sg13_lv_pmos w=8u l=0.6u $ load mirror diode, long against flicker noise, wide so XMp4 still outpulls XMn2 at the ceiling
+XMp4 pbias nc vdd vdd sg13_lv_pmos w=8u l=0.6u $ as XMp3, sources the NMOS-pair current onto pbias
 
 * start-up and floor
-* The leg pulls pbias down until I_X exceeds the weak pull-up current, so I_X stays at 1 to 2 uA at V_C = 0.
+* The leg pulls pbias down until I_X exceeds the weak pull-up current, so each master unit keeps 0.1 to 0.25 uA at V_C = 0.
 XMw su off vdd vdd sg13_lv_pmos w=0.5u l=12u $ weak pull-up, sets the floor
-XMsn su nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ sinks I_X/4
+XMsn su nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ sinks I_X/10
 XMst pbias su vss vss sg13_lv_nmos w=1u l=0.5u $ start-up pull-down on pbias, off once I_X is up
 XMsd su off vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds su low while off, nothing to overpower
 
 * ceiling on I_X
-* An eighth of I_X meets a fixed sink. Only its excess over the sink turns on XMck, which pulls nc and so
+* A twentieth of I_X meets a fixed sink. Only its excess over the sink turns on XMck, which pulls nc and so
 * makes XMp4 lift pbias whatever the NMOS pair does. The sink sits about 1.3 times above the window-top current
 * of band 7, so the ceiling is idle inside the V_C window and holds the ring below the divider's limit at V_C = vdd.
 XRcr dtop cref vss rhigh w=0.5u l=40u $ about 150 kOhm, off with the force divider, tracks R_b across corners
 XMcr cref cref vss vss sg13_lv_nmos w=1u l=1u $ reference diode, long for matching to XMcs
-XMcs cx cref vss vss sg13_lv_nmos w=1u l=1u m=8 $ sink, 8 reference units, so the copy exceeds it above about 320 uA of I_X
-XMcc cx pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ copy of I_X/8, four units of the master
+XMcs cx cref vss vss sg13_lv_nmos w=1u l=1u m=8 $ sink, 8 reference units, so the copy exceeds it above about 800 uA of I_X
+XMcc cx pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ copy of I_X/20, four units of the master
 XMkd cx cx vss vss sg13_lv_nmos w=1u l=0.3u $ takes the excess, low impedance keeps the ceiling loop stable
 XMck nc cx vss vss sg13_lv_nmos w=1u l=0.3u m=24 $ 24 times the excess, enough to outpull the NMOS tail at the ceiling
 
