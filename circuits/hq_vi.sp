@@ -36,18 +36,13 @@ XMi1p band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMi0p
 XMi2n band2b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ as XMi0n
 XMi2p band2b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMi0p
 
-* input filter
-* Filter V_C at about 250 MHz, between the vr zero of band 0 (200 MHz) and band 7 (380 MHz). A lower corner
-* cancels the band 0 zero but takes the band 7 bandwidth under 80 MHz at ss_hot.
-XRf vc vcf vss rppd w=1u l=6.25u $ 1.6 kOhm, low because its thermal noise reaches vcf unfiltered
-XCf vcf vss cap_cmim w=16.1u l=16.1u $ 400 fF, corner about 250 MHz with XRf
-
 * amplifier, PMOS pair
-* Degenerate both pairs so that the local loop bandwidth moves less with I_X and temperature.
+* Degenerate both pairs so that the local loop bandwidth moves less with I_X and temperature. V_C drives the
+* pairs directly, because a filter resistor in front of them added its thermal noise to I_X unfiltered.
 XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=16 $ tail I_X/5, 16 units to keep pbias light beside the 80-unit master
 XMp1 na vr sp1 vdd sg13_lv_pmos w=16u l=0.15u $ input, wide for weak-inversion gm, short for speed
 XRp1 sp1 tp vss rppd w=1u l=3u $ degeneration, 0.8 kOhm
-XMp2 nb vcf sp2 vdd sg13_lv_pmos w=16u l=0.15u $ as XMp1, matched input pair
+XMp2 nb vc sp2 vdd sg13_lv_pmos w=16u l=0.15u $ as XMp1, matched input pair
 XRp2 sp2 tp vss rppd w=1u l=3u $ degeneration, as XRp1
 XCsp sp1 sp2 cap_cmim w=10u l=10u m=2 $ bypasses the degeneration above about 500 MHz for phase margin
 XMn3 na na vss vss sg13_lv_nmos w=2u l=0.6u $ mirror diode, long against flicker noise
@@ -60,9 +55,9 @@ XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ I_X/20
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ tail mirror diode, same unit as XMtn
 XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ tail I_X/10
 XMn1 nc vr sn1 vss sg13_lv_nmos w=4u l=0.2u $ NMOS input, short for speed
-XRn1 sn1 tn vss rppd w=1u l=1.1u $ degeneration 0.3 kOhm, below XRp1 so the NMOS pair alone holds 70 MHz at ss_hot
-XMn2 pbias vcf sn2 vss sg13_lv_nmos w=4u l=0.2u $ as XMn1, matched input pair
-XRn2 sn2 tn vss rppd w=1u l=1.1u $ degeneration, as XRn1
+XRn1 sn1 tn vss rppd w=1u l=2.25u $ degeneration 0.6 kOhm, below XRp1 for 70 MHz at ss_hot, enough to hold the NMOS tail at the ceiling
+XMn2 pbias vc sn2 vss sg13_lv_nmos w=4u l=0.2u $ as XMn1, matched input pair
+XRn2 sn2 tn vss rppd w=1u l=2.25u $ degeneration, as XRn1
 XCsn sn1 sn2 cap_cmim w=7u l=7u m=2 $ bypasses the degeneration above about 600 MHz for phase margin
 XMp3 nc nc vdd vdd sg13_lv_pmos w=8u l=0.6u $ load mirror diode, long against flicker noise, wide so XMp4 still outpulls XMn2 at the ceiling
 XMp4 pbias nc vdd vdd sg13_lv_pmos w=8u l=0.6u $ as XMp3, sources the NMOS-pair current onto pbias
@@ -117,7 +112,6 @@ XRd1 vmid vlo vss rppd w=2u l=25.6u $ as XRd2, vlo to vmid
 XRd0 vlo vss vss rppd w=2u l=36.0u $ bottom leg, sets vlo at 7/24 of vdd
 
 Cw_vr vr vss 2f $ wire estimate
-Cw_vcf vcf vss 2f $ wire estimate
 Cw_rb1 rb1 vss 2f $ wire estimate
 Cw_rb2 rb2 vss 2f $ wire estimate
 Cw_rb3 rb3 vss 2f $ wire estimate

@@ -51,7 +51,6 @@ PROBE = "xmprobe"
 CONVERTER_PARTS = {
     "master": ("xmm",),
     "r_b": ("xrb0", "xrb1", "xrb2", "xrbs", "xmb0", "xmb1", "xmb2"),
-    "input_filter": ("xrf",),
     "amplifier_inputs": ("xmp1", "xmp2", "xmn1", "xmn2", "xrp1", "xrp2", "xrn1", "xrn2"),
     "amplifier_mirrors": ("xmn3", "xmn4", "xmn5", "xmn6", "xmp3", "xmp4"),
 }
