@@ -37,3 +37,15 @@ Each range covers V_C = 0.35, 0.45, 0.55, 0.65, 0.75 V and vdd - 0.35 V. The low
 ## With the drawn ring
 
 With the extracted ring in place of its schematic, the lowest -3 dB frequency at ss_hot is 94.2 MHz (band 7 at vdd - 0.35 V), from `HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner ss_hot --transfer` on 2026-12-21, and 94.3 MHz from the same command on the deck as it now stands, which holds the phase generator in its clear and starts the ring at its one DC point ("hq_vi: operating point of the converter deck"). The table is in "hq_cco: extracted ring against its schematic".
+
+## With the 80-unit master
+
+The figures above are those of the 8-unit master. With the 80-unit master ("hq_vi: noise of the converter") the deck loads pbias with 164 ring units, 80 master units and the rest, and reads I_X as 80 times its probe. `build/venv/bin/python benches/tuning.py --corner CORNER --transfer --folder build/runs/NAME` on 2026-12-23 gives, on the schematic, over the same grid:
+
+| Corner | Band 0 (MHz) | Band 3 (MHz) | Band 7 (MHz) | Largest peaking (dB) |
+|---|---|---|---|---|
+| tt | 150.9 to 289.6 | 140.2 to 276.2 | 117.2 to 224.4 | 1.23 (band 0, 0.55 V) |
+| ss_hot | 104.5 to 186.5 | 97.2 to 174.8 | 83.7 to 137.3 | 0.39 (band 0, 0.55 V) |
+| ff_cold | 209.1 to 409.3 | 196.6 to 408.9 | 161.7 to 345.6 | 2.25 (band 0, 0.65 V) |
+
+The lowest point at each corner is band 7 at 0.35 V. The deck and cell of commit 3606324 (the cell given through `HQ_EXTRACTED`, with the 32-unit master) gave 83.5 MHz there at ss_hot and 73.0 MHz at 0.79 V, where the design now gives 87.4 MHz. At V_C = 0.85 V, above the ss_hot window, `build/venv/bin/python benches/block.py hq_vi --corner ss_hot --param band=B --param vc=0.85` gives 92.7, 82.1 and 64.7 MHz for bands 0, 3 and 7, where the 32-unit cells gave 57.0 MHz in band 7. The peaking rose because the input filter no longer rolls off the transfer above 250 MHz. It lies at several hundred megahertz, far above the loop's few megahertz.

@@ -22,6 +22,22 @@ Every figure below comes from the schematic (kit models, estimated wire loads, n
 
 The slope is flat to within 4 % up to 0.75 V. The highest value of each range is at vdd - 0.35 V, where the master is close to leaving saturation, and it is 10 to 15 % above the rest in band 7. The floor at V_C = 0 is in "hq_vi: amplifier output range and the current floor", the ceiling in "hq_vi: ceiling on I_X near the top of V_C", and the local loop bandwidth in "hq_vi: local loop bandwidth with every pbias load". The force levels are measured in the hq_lf note.
 
+## With the 80-unit master
+
+The transfer above is that of the 8-unit master. With the 80-unit master on ten R_b strings ("hq_vi: noise of the converter"), the deck reads I_X as 80 times its probe. `build/venv/bin/python benches/tuning.py --corner CORNER --transfer --folder build/runs/NAME` on 2026-12-23 gives, on the schematic:
+
+| Corner | Band | I_X at 0.35 V (uA) | I_X at vdd - 0.35 V (uA) | dI_X/dV_C over the window (uA/V) |
+|---|---|---|---|---|
+| tt | 0 | 141.59 | 341.80 | 418.6 to 473.4 |
+| tt | 3 | 175.16 | 422.49 | 518.1 to 587.0 |
+| tt | 7 | 256.16 | 616.76 | 757.8 to 865.2 |
+| ss_hot | 0 | 126.80 | 284.20 | 373.1 to 407.9 |
+| ss_hot | 3 | 156.51 | 350.39 | 461.1 to 505.9 |
+| ss_hot | 7 | 228.40 | 509.83 | 673.8 to 745.9 |
+| ff_cold | 0 | 158.29 | 409.43 | 470.0 to 549.0 |
+| ff_cold | 3 | 196.05 | 506.73 | 582.1 to 679.5 |
+| ff_cold | 7 | 286.94 | 740.49 | 851.1 to 997.3 |
+
 ## Not run
 
 The enable timing (bias_dly and the 50 ns turn-off) has no committed deck yet, so its earlier figures were dropped. Mismatch, the crossed corners, noise and a supply ramp were not run.

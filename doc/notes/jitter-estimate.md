@@ -16,8 +16,10 @@ You get the estimate from the model bench, in any of the forms below.
 | `... --plot doc/plots/phase_noise.png` | also writes the phase-noise plot, by hand only |
 | `... --kick-charge 1` | kicks of 1 fC in place of 2 fC, to check that the kicks stay linear |
 | `... --no-jitter` | leaves the estimate out, for trials |
+| `... --converter-parts` | also splits the converter's share by part of hq_vi, by hand only |
+| `python3 benches/model.py --corner ss_hot --jitter-at-corner` | the estimate at another corner, by hand only (the rows judge tt) |
 
-The bench prints `gamma_rms_NODE`, `gamma_dc_NODE`, `jitter_SOURCE_ps` for each source, `jitter_cpu_s` and, last, `jitter_ps`. Any failed run, missing node, failed measure or unread noise table stops the bench with a non-zero exit before `jitter_ps` is printed. The runs go to `jitter/` in the bench's run folder.
+The bench prints `gamma_rms_NODE`, `gamma_dc_NODE`, `jitter_SOURCE_ps` for each source, `jitter_cpu_s` and, last, `jitter_ps`. The split of the converter's share is printed as log lines only. With `--jitter-at-corner` the bench prints the same figures at that corner, which sign-off never asks for. Any failed run, missing node, failed measure or unread noise table stops the bench with a non-zero exit before `jitter_ps` is printed. The runs go to `jitter/` in the bench's run folder.
 
 ## Impulse sensitivity
 
@@ -46,7 +48,7 @@ The sources at the static point come from the committed deck `benches/blocks/hq_
 | `pump_noise` | hq_cp with UP and DN both on and its output held at V_C |
 | `lp_out` | R_LP with its band switches, held at V_C on both ends |
 
-The converter's part is the difference of the first two, scaled to the ring source by (I_ring / I_probe)^2. Every spectrum runs from 1 kHz to 10 GHz. Its flat part is the least density above 1 GHz and its flicker part is the rest. `.noise` runs with the default solver, because KLU breaks it.
+The converter's part is the difference of the first two, scaled to the ring source by (I_ring / I_probe)^2. With `parts=1` the deck also writes every device's share of `converter_out` (the noise summary of ngspice) to `noise_parts.raw`, which `--converter-parts` reads. Every spectrum runs from 1 kHz to 10 GHz. Its flat part is the least density above 1 GHz and its flicker part is the rest. `.noise` runs with the default solver, because KLU breaks it.
 
 ## Phase noise and the loop
 
@@ -122,23 +124,90 @@ The stretch row needs the converter's part below about 8.6 ps with the other par
 
 ## Tests
 
-`tests/test_noise.py` runs without ngspice. It integrates a flat and a 1/f^2 spectrum of known jitter, and catches a band edge that is a decade off. It recovers the amplitude and phase of a sinusoidal sensitivity from synthetic edges that ring out after each kick, the sign of a constant sensitivity, and the half-cycle move of the phase when rising and falling edges are swapped. It refuses short, reversed or empty edge lists, a missing, garbled, truncated or wrongly headed noise table (written by `tests/cases/make_noise_cases.py`), a ring netlist without hq_cco and a device on a net with no bias. It checks that fingers merge and dummies drop, and that the loop high-passes ring noise and low-passes pump noise with N 2 pi / I_CP in band.
+`tests/test_noise.py` runs without ngspice. It integrates a flat and a 1/f^2 spectrum of known jitter, and catches a band edge that is a decade off. It recovers the amplitude and phase of a sinusoidal sensitivity from synthetic edges that ring out after each kick, the sign of a constant sensitivity, and the half-cycle move of the phase when rising and falling edges are swapped. It refuses short, reversed or empty edge lists, a missing, garbled, truncated or wrongly headed noise table (written by `tests/cases/make_noise_cases.py`), a ring netlist without hq_cco and a device on a net with no bias. It checks that fingers merge and dummies drop, and that the loop high-passes ring noise and low-passes pump noise with N 2 pi / I_CP in band. For the converter's parts it reads an ASCII raw file with names that hold spaces, checks that the device shares add up to the output and that a missing share is caught, refuses a truncated or garbled raw file, groups the shares by part of hq_vi without the probe, and checks that the parts' jitter adds as squares.
 
 ## The doubled ring and the 32-unit master
 
-The first change made with the 6.5 mW budget doubles the ring (every device twice as wide, source XMsrc m=164) and moves more of the mirror into the master: hq_vi's master XMm has 32 units on four R_b strings side by side, so each unit carries the current it carried before and the ring source copies the master at 164 to 32 in place of 82 to 8. The amplifier of hq_vi is doubled with the pbias load, I_CP keeps its value in amperes (three master units), and R_LP is unchanged, so the loop keeps its bandwidth. The pump, R_LP and the kick deck are as before.
+The cells of commit 3606324, which are on main, double the ring (every device twice as wide, source XMsrc m=164) and put 32 units in hq_vi's master on four R_b strings, so the ring copies the master at 164 to 32 in place of 82 to 8. Each master unit carries the current it carried before, I_CP keeps its value in amperes (three master units) and R_LP is unchanged, so the loop keeps its bandwidth. The pump, R_LP and the kick deck are as before.
 
-`python3 benches/model.py --corner tt --no-cold-start --folder build/runs/model_tt` on these cells on the schematic ring (2026-12-22 from 15:30, 414 s wall, jitter 554 s of CPU) puts N = 12 in band 6 at V_C = 0.629 V, with a -3 dB bandwidth of 3.70 MHz at N = 12 and 3.73 MHz at N = 8. The ring draws 835.5 uA at 600.3 MHz, and q_max is 174.0 fC.
+On these cells `build/venv/bin/python benches/model.py --corner tt --no-cold-start --folder build/runs/model_tt` (schematic ring, 2026-12-22 from 23:12) puts N = 12 in band 6 at V_C = 0.629 V, with a -3 dB bandwidth of 3.70 MHz at N = 12 and 3.73 MHz at N = 8. The ring draws 835.5 uA at 600.3 MHz. The other two corners come from the same command with `--corner ss_hot --jitter-at-corner --converter-parts` (from 23:28) and `--corner ff_cold --jitter-at-corner --converter-parts` (from 23:33). There N = 12 sits in band 7 at 0.689 V (ss_hot) and in band 4 at 0.638 V (ff_cold).
 
-| Source | Jitter, 10 kHz to 25 MHz, schematic ring |
+| Source, schematic ring | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| converter (hq_vi) and its master mirror, on pbias | 7.83 ps | 7.75 ps | 7.57 ps |
+| R_LP | 2.71 ps | 2.84 ps | 2.45 ps |
+| ring source XMsrc, thermal | 1.82 ps | 1.75 ps | 1.84 ps |
+| ring source XMsrc, flicker | 1.60 ps | 1.55 ps | 1.59 ps |
+| ring stages, thermal | 1.52 ps | 1.33 ps | 1.46 ps |
+| ring stages, flicker | 1.11 ps | 0.73 ps | 1.11 ps |
+| pump (hq_cp) | 1.05 ps | 1.09 ps | 0.96 ps |
+| total (`jitter_ps`) | 8.89 ps | 8.78 ps | 8.57 ps |
+
+The estimate meets the 10 ps stretch row on these cells and misses the 7 ps aimed for. The run of the same command on 2026-12-22 from 15:30, recorded here before, gave 8.87 ps with the converter at 7.80 ps.
+
+## The converter's share by part
+
+With `--converter-parts` the bench runs the noise deck with `parts=1` and splits the converter's share by part of hq_vi. Each device's share of `converter_out` is read from ngspice's noise summary, the probe's own share is left out, and each part then goes alone through the converter's path: scaled from one master unit to the ring source, through the mean sensitivity of vr and through the loop. The parts add as squares to the converter's share.
+
+| Part | Devices of hq_vi |
 |---|---|
-| converter (hq_vi) and its master mirror, on pbias | 7.80 ps |
-| R_LP | 2.71 ps |
-| ring source XMsrc, thermal | 1.82 ps |
-| ring source XMsrc, flicker | 1.59 ps |
-| ring stages, thermal | 1.52 ps |
-| ring stages, flicker | 1.12 ps |
-| pump (hq_cp) | 1.05 ps |
-| total (`jitter_ps`) | 8.87 ps |
+| master | XMm |
+| r_b | XRb0, XRb1, XRb2, XRbs and the band switches XMb0 to XMb2 |
+| amplifier_inputs | both input pairs and their degeneration, XMp1, XMp2, XMn1, XMn2, XRp1, XRp2, XRn1, XRn2 |
+| amplifier_mirrors | XMn3 to XMn6, XMp3, XMp4 |
+| amplifier_tails_and_rest | every other device of hq_vi (tails, start-up, ceiling, the input filter where there is one) |
+| outside | the pump, the bias line and the deck's own resistors |
 
-Against the first schematic estimate of 14.66 ps (converter 13.74 ps), the converter's part falls by 5.9 ps and the ring's own parts by about the square root of two. The estimate meets the 10 ps stretch on the schematic, and misses the 7 ps aimed for, which needs the converter near 5.5 ps with R_LP as it is. The estimate has not been run at ss_hot or ff_cold on these cells, nor on a drawn ring, because the ring's layout script does not draw the doubled ring yet. The phase-noise plot is not remade for the same reason.
+On the 32-unit cells the runs of the section above gave:
+
+| Part, 32-unit cells | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| master | 5.45 ps | 5.19 ps | 5.56 ps |
+| amplifier_mirrors | 4.22 ps | 4.11 ps | 3.96 ps |
+| input filter XRf (then in amplifier_tails_and_rest) | 2.53 ps | 2.71 ps | 2.20 ps |
+| amplifier_inputs | 2.36 ps | 2.65 ps | 2.04 ps |
+| r_b | 1.33 ps | 1.32 ps | 1.24 ps |
+| rest of hq_vi | 0.17 ps | 0.30 ps | 0.14 ps |
+
+The filter's row comes from the run at tt of `--converter-parts` (2026-12-22 from 23:21) and the runs above, in which the split still had a part of its own for XRf.
+
+The master's part agrees with the scaling of the first ring. The master's units and the ring source's carry the same current, so the master adds 164/32 times the power of the ring source's own noise, and at tt sqrt(164/32) times 2.42 ps (1.82 and 1.60 ps in squares) is 5.48 ps, against 5.45 ps from the split. The amplifier and its input filter together gave as much as the master. Their noise reaches I_X as a voltage over R_b, so more master units do not lower it. How each part scales is set out in "hq_vi: noise of the converter".
+
+## The 80-unit master
+
+Three attempts were run through the estimate, each by `build/venv/bin/python benches/model.py --corner tt --no-cold-start --converter-parts --folder build/runs/aN_model_tt` on the schematic ring, on 2026-12-23 from 00:15, 00:34 and 01:10:
+
+| Attempt | Cells | `jitter_ps` | converter | master | mirrors | inputs | input filter | r_b | -3 dB, N = 8 / 12 | C_ripple fitted |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 32-unit cells | commit 3606324 | 8.89 ps | 7.83 ps | 5.45 ps | 4.22 ps | 2.36 ps | 2.53 ps | 1.33 ps | 3.73 / 3.70 MHz | 0.787 pF |
+| 1 | 64 units on eight strings, mirrors 0.6 um long (PMOS mirror 8u), input filter 1.6 kOhm and 400 fF, PMOS tail 16 units, NMOS-pair degeneration 0.6 kOhm | 7.19 ps | 5.73 ps | 3.86 ps | 3.01 ps | 2.60 ps | 1.04 ps | 1.00 ps | 3.75 / 4.01 MHz | 1.120 pF |
+| 2 | as 1 with 80 units on ten strings and 0.3 kOhm of NMOS-pair degeneration | 6.90 ps | 5.37 ps | 3.46 ps | 2.90 ps | 2.55 ps | 1.04 ps | 0.90 ps | 3.75 / 4.02 MHz | 1.120 pF |
+| 3 | as 2 with no input filter and 0.6 kOhm of NMOS-pair degeneration, the design now | 6.58 ps | 5.05 ps | 3.27 ps | 2.85 ps | 2.45 ps | none | 0.85 ps | 3.71 / 3.91 MHz | 0.725 pF |
+
+Attempt 1 was not committed. Attempt 2 met the 7 ps aimed for, but its low degeneration let the ceiling on I_X go (see "hq_vi: noise of the converter"), and its input filter's 400 fF loaded V_C beside C_ripple, which the fit read as 1.12 pF and which took the loop's phase margin from 64 to 65 degrees down to 59 to 61 degrees. Attempt 3 is the design now. Its C_ripple of 0.725 pF is below that of the 32-unit cells, whose filter loaded V_C with 50 fF, and the loop's phase margin is 65.5 to 66.1 degrees at tt.
+
+From attempt 1 on, the fit puts N = 12 in band 7 at V_C = 0.573 V, where the 32-unit cells had band 6 at 0.629 V. Every band runs about 0.7 % slower at V_mid (band 6 at 574.8 in place of 578.6 MHz, band 7 at 621.6 in place of 625.7 MHz), because the amplifier's offset fell (vr sits 6.4 mV above V_C in place of 11.2 mV, converter deck at tt, band 6, 600 MHz), and that brings band 7 nearer 600 MHz at V_mid than band 6. The amplifier's share reaches the ring in proportion to 1 / V_C, so it is about a tenth larger in band 7 than it would be in band 6.
+
+The design of attempt 3 was then run with the cold start at the three corners, as `build/venv/bin/python benches/model.py --corner tt --converter-parts --folder build/runs/g_model_tt` and the same with `--corner ss_hot --jitter-at-corner` and `--corner ff_cold --jitter-at-corner`, on 2026-12-23 from 01:19, 01:26 and 01:32:
+
+| Figure, schematic ring | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band and V_C at N = 12 | 7, 0.573 V | 7, 0.693 V | 4, 0.644 V |
+| ring current at 600 MHz | 838.7 uA | 896.4 uA | 795.5 uA |
+| converter (hq_vi) and its master mirror | 5.05 ps | 4.94 ps | 4.69 ps |
+| of which master | 3.27 ps | 3.20 ps | 3.46 ps |
+| of which amplifier_mirrors | 2.85 ps | 2.59 ps | 2.36 ps |
+| of which amplifier_inputs | 2.45 ps | 2.60 ps | 1.97 ps |
+| of which r_b | 0.85 ps | 0.82 ps | 0.77 ps |
+| of which the rest of hq_vi | 0.14 ps | 0.27 ps | 0.11 ps |
+| R_LP | 2.84 ps | 2.86 ps | 2.46 ps |
+| ring source XMsrc, thermal | 1.75 ps | 1.71 ps | 1.82 ps |
+| ring source XMsrc, flicker | 1.49 ps | 1.51 ps | 1.57 ps |
+| ring stages, thermal | 1.45 ps | 1.54 ps | 1.43 ps |
+| ring stages, flicker | 1.09 ps | 1.29 ps | 1.08 ps |
+| pump (hq_cp) | 1.08 ps | 1.09 ps | 0.96 ps |
+| total (`jitter_ps`) | 6.58 ps | 6.56 ps | 6.16 ps |
+| -3 dB bandwidth, N = 8 / N = 12 | 3.71 / 3.91 MHz | 3.69 / 3.51 MHz | 3.79 / 3.69 MHz |
+| `lock_time_us` | 7.98 | 8.44 | 9.02 |
+
+The estimate meets the 7 ps aimed for at the three corners on the schematic ring. The converter is still the largest part, with the master, the mirrors and the input pairs close together, and R_LP comes next. None of this has been run on a drawn ring, because the ring's layout script does not draw the doubled ring yet, and the phase-noise plot above still shows the first ring. Once it does, the plot is remade with `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --no-cold-start --plot doc/plots/phase_noise.png`.
