@@ -2,7 +2,7 @@
 .subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
 
 * ring supply
-XMsrc vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=164 $ 164 master units, twice the first ring's current for half its mismatch
+XMsrc vr pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=41 $ 41 master units of 8 um, drawn one a finger, twice the first ring's current for half its mismatch
 XCdec vr vss cap_cmim w=20u l=20u m=2 $ about 1.2 pF, holds vr through each edge of the doubled ring
 
 * four stages, the first one crossed

@@ -2,7 +2,7 @@
 .subckt hq_cp up dn pump_en vc pbias vdd vss
 
 * UP source and DN reference, 3 units each
-XMup su pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=3 $ k_p = 3/32, three master units
+XMup su pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=3 $ k_p = 3/80, three quarters of a master unit in 2 um units
 XMdr dq pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=3 $ same as UP
 
 * DN mirror

@@ -5,7 +5,7 @@
 .param lunit=3.1u nr0=17 nru=2
 
 * master
-XMm vr pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=80 $ I_X, 80 mirror units, so the ring copies the master at 164 to 80 and its noise less
+XMm vr pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=20 $ I_X, 20 units of the ring source's 8 um finger, so the ring copies the master at 41 to 20 and its noise less
 
 * R_b, ten strings of the R_LP unit side by side, band switches at the grounded end for full gate drive
 XRb0 vr rb1 vss rppd w=1u l={nr0*lunit} m=10 $ R0
@@ -39,10 +39,10 @@ XMi2p band2b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ as XMi0p
 * amplifier, PMOS pair
 * Degenerate both pairs so that the local loop bandwidth moves less with I_X and temperature. V_C drives the
 * pairs directly, because a filter resistor in front of them added its thermal noise to I_X unfiltered.
-XMtp tp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=16 $ tail I_X/5, 16 units to keep pbias light beside the 80-unit master
-XMp1 na vr sp1 vdd sg13_lv_pmos w=16u l=0.15u $ input, wide for weak-inversion gm, short for speed
+XMtp tp pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=4 $ tail I_X/5, four units to keep pbias light beside the 20-unit master
+XMp1 na vr sp1 vdd sg13_lv_pmos w=16u l=0.15u ng=2 $ input, wide for weak-inversion gm, short for speed
 XRp1 sp1 tp vss rppd w=1u l=3u $ degeneration, 0.8 kOhm
-XMp2 nb vc sp2 vdd sg13_lv_pmos w=16u l=0.15u $ as XMp1, matched input pair
+XMp2 nb vc sp2 vdd sg13_lv_pmos w=16u l=0.15u ng=2 $ as XMp1, matched input pair
 XRp2 sp2 tp vss rppd w=1u l=3u $ degeneration, as XRp1
 XCsp sp1 sp2 cap_cmim w=10u l=10u m=2 $ bypasses the degeneration above about 500 MHz for phase margin
 XMn3 na na vss vss sg13_lv_nmos w=2u l=0.6u $ mirror diode, long against flicker noise
@@ -51,7 +51,7 @@ XMn5 nb nb vss vss sg13_lv_nmos w=2u l=0.6u $ as XMn3, diode of the folded branc
 XMn6 nc nb vss vss sg13_lv_nmos w=2u l=0.6u $ as XMn3, folds into the XMp3 mirror
 
 * amplifier, NMOS pair
-XMsen nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ I_X/20
+XMsen nbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u $ I_X/20, one master unit
 XMnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ tail mirror diode, same unit as XMtn
 XMtn tn nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ tail I_X/10
 XMn1 nc vr sn1 vss sg13_lv_nmos w=4u l=0.2u $ NMOS input, short for speed
@@ -76,7 +76,7 @@ XMsd su off vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds su low while off, nothin
 XRcr dtop cref vss rhigh w=0.5u l=40u $ about 150 kOhm, off with the force divider, tracks R_b across corners
 XMcr cref cref vss vss sg13_lv_nmos w=1u l=1u $ reference diode, long for matching to XMcs
 XMcs cx cref vss vss sg13_lv_nmos w=1u l=1u m=8 $ sink, 8 reference units, so the copy exceeds it above about 800 uA of I_X
-XMcc cx pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=4 $ copy of I_X/20, four units of the master
+XMcc cx pbias vdd vdd sg13_lv_pmos w=8u l=0.5u $ copy of I_X/20, one master unit
 XMkd cx cx vss vss sg13_lv_nmos w=1u l=0.3u $ takes the excess, low impedance keeps the ceiling loop stable
 XMck nc cx vss vss sg13_lv_nmos w=1u l=0.3u m=24 $ 24 times the excess, enough to outpull the NMOS tail at the ceiling
 
@@ -105,7 +105,7 @@ XMo1p bias_dly off vdd vdd sg13_lv_pmos w=4u l=0.13u $ as XMo1n, twice the width
 
 * force levels
 * The divider gives 7/24, 1/2 and 17/24 of vdd, which are 0.35 V, vdd/2 and vdd - 0.35 V at 1.2 V.
-XMdv dtop off vdd vdd sg13_lv_pmos w=20u l=0.13u $ off while bias_dly is low
+XMdv dtop off vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 $ off while bias_dly is low
 XRd3 dtop vhi vss rppd w=2u l=35.0u $ top leg, 1 um shorter for the XMdv drop
 XRd2 vhi vmid vss rppd w=2u l=25.6u $ vmid to vhi, 5/24 of vdd
 XRd1 vmid vlo vss rppd w=2u l=25.6u $ as XRd2, vlo to vmid

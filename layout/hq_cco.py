@@ -1,6 +1,5 @@
 # Ring oscillator hq_cco layout
 
-import math
 import os
 import sys
 
@@ -79,9 +78,6 @@ STAGES = [
     ("p2", "n2", "p3", "n3"),
     ("p3", "n3", "p4", "n4"),
 ]
-
-# Ring supply source, about four units a finger
-SOURCE_UNITS = 4
 
 # Decoupling capacitors side by side left of the ring, their bottom plates abutting
 CAP_SIZE = 20.0
@@ -361,9 +357,9 @@ def main():
         draw_shield_column(d, x, vss_y - 0.15 if k == 0 else SHIELDS[0] - 0.15)
     d.stack(-DEVICE_GAP / 2, vss_y)
 
-    # Ring supply source as one row of about four units a finger, on a 10 nm grid
-    fingers = math.ceil(src_m / SOURCE_UNITS)
-    finger_w = round(src_m * src_w / fingers, 2)
+    # Ring supply source as one row of one unit a finger, the unit the converter's master is made of
+    fingers = src_m
+    finger_w = src_w
     active = fingers * (src_l + 0.38) + 0.30
     src_x = (left + right) / 2 - active / 2
     source = Transistor(d, "pmos", fingers * finger_w, src_l, fingers, src_x, SOURCE_Y)

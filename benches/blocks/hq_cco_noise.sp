@@ -38,10 +38,10 @@ Xbias pbias bias_dly tbias vdd 0 hq_dts_bias
 * I_X probes with their drains at the ring supply level
 * XMprobe reads the converter's noise on pbias through one master unit. XMown is the same unit on a
 * noiseless gate source set to pbias by the control section, which gives the unit's own noise.
-XMprobe probe pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=1 $ one unit of the master, as the ring source
+XMprobe probe pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=1 $ one unit of the master, as the ring source
 Vprobe probe probe_src 0
 Vprobe_src probe_src 0 {vr}
-XMown own own_gate vdd vdd sg13_lv_pmos w=2u l=0.5u m=1 $ as XMprobe
+XMown own own_gate vdd vdd sg13_lv_pmos w=8u l=0.5u m=1 $ as XMprobe
 Vown own_gate 0 {vdd/2}
 Vown_meter own own_src 0
 Vown_src own_src 0 {vr}

@@ -45,8 +45,8 @@ Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en phase_clr_b clk0 clk90 clk180 clk27
 Xdiv divclk d0 d1 d2 fb vdd 0 hq_divider
 
 * I_X probe
-* One master unit with its drain at V_C (at most vdd - 0.25 V) carries I_X/80, and adds under 1 % to the pbias load.
-XMprobe probe pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=1 $ one unit of the master
+* One master unit with its drain at V_C (at most vdd - 0.25 V) carries I_X/20, and adds under 2 % to the pbias load.
+XMprobe probe pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=1 $ one unit of the master
 Vprobe probe 0 {min(vc, vdd-0.25)}
 
 * pins and the detector input on fb
@@ -82,7 +82,7 @@ Cw_n4 n4 0 10f
 .control
 set num_threads=1
 op
-let ix = 80*i(vprobe)
+let ix = 20*i(vprobe)
 let bias = v(pbias)
 print ix bias v(xvi.vr) v(p1) v(n1)
 set ix_value = $&ix
@@ -92,7 +92,7 @@ set supply_value = $&supply
 ac dec 20 1e4 3e9
 
 * slope at 10 kHz and the -3 dB point of the V_C to I_X transfer
-let gain = 80*mag(i(vprobe))
+let gain = 20*mag(i(vprobe))
 meas ac slope find gain at=1e4
 meas ac peak max gain
 let level = slope/sqrt(2)

@@ -25,13 +25,13 @@ The four stages are placed side by side in one orientation, stage 1 on the left,
 | XMlpp, XMlpn (w = 10 um) | 2 | 5 | 0.13 |
 | XMnp, XMnn (w = 10 um) | 2 | 5 | 0.26 |
 | XMlnp, XMlnn (w = 5 um) | 1 | 5 | 0.26 |
-| XMsrc (w = 2 um, m = 164) | 41 | 8 | 0.5 |
+| XMsrc (w = 8 um, m = 41) | 41 | 8 | 0.5 |
 
 The finger counts are those of the first ring, whose devices were half as wide. The extracted netlist holds one device a finger, and every run of the whole core costs CPU time in proportion to its device count, so the wider devices were drawn with wider fingers and not with more of them. The extracted ring has 127 devices, one more than the first ring (the second capacitor).
 
 The gate bars of both rows face a 2.31 um channel between the rows, where four Metal1 columns join the PMOS and NMOS gates of each column. The drains are collected on Metal2 bars, op on the left half and on on the right. Two Metal2 lines in the channel cross the latch. Four Metal3 columns per stage (ip, op, on, in), all 11.91 um long, drop onto the tap bus on Metal4, which runs over both rows to the tap pins on the right edge.
 
-The source is drawn as one row of ceil(m/4) fingers, each about four units wide, so that its total width follows the schematic's w and m. The script reads both from `circuits/hq_cco.sp`. Its drains run down on Metal1 into the vr strap, and its sources go up through Via1 to a Metal2 sheet on vdd, which is fed from the left edge by a 2.3 um strip. The capacitors' top plates are joined on TopMetal1 and reach vr through a stack from TopMetal1 to Metal1 at the left end of the vr strap. The bottom plates reach the vss strap through a stack from Metal5.
+The source is drawn as one row of m fingers, one a unit of the schematic's w and l, which is also the unit of the converter's master (note "hq_cco: one wide finger in the schematic"). The script reads w, l and m from `circuits/hq_cco.sp`. Its drains run down on Metal1 into the vr strap, and its sources go up through Via1 to a Metal2 sheet on vdd, which is fed from the left edge by a 2.3 um strip. The capacitors' top plates are joined on TopMetal1 and reach vr through a stack from TopMetal1 to Metal1 at the left end of the vr strap. The bottom plates reach the vss strap through a stack from Metal5.
 
 ## Tap bus
 
@@ -112,7 +112,7 @@ Since the layout is drawn, `circuits/hq_cco.sp` carries no estimated wire load o
 
 ## Changes of the schematic
 
-The script reads XMsrc's w, l and m from `circuits/hq_cco.sp` and redraws the source row to match. It stops with an error when a stage device or XCdec no longer has the size and count that it draws, because those are laid out by hand. The source row was checked by running the script and `signoff run signoff/hadal_quad_ring.toml --only drc,lvs` in copies of the project with m set to 120, 161 and 200 (30 fingers of 8 um, 41 of 7.85 um and 50 of 8 um), and each passed both on 2026-12-22.
+The script reads XMsrc's w, l and m from `circuits/hq_cco.sp` and redraws the source row to match. It stops with an error when a stage device or XCdec no longer has the size and count that it draws, because those are laid out by hand. Since the source is drawn one unit a finger, a change of m changes the number of fingers and a change of w their width. The earlier form of the row, about four 2 um units a finger, was checked by running the script and `signoff run signoff/hadal_quad_ring.toml --only drc,lvs` in copies of the project with m set to 120, 161 and 200, and each passed both on 2026-12-22. With one unit a finger, the row as committed (m=41 of 8 um) passed both on 2026-12-23.
 
 ## Design failures met
 
