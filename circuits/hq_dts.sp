@@ -2,11 +2,13 @@
 .subckt hq_dts inp inn tbias out vdd vss
 
 * pre-amplifier
-XMtail tail tbias vdd vdd sg13_lv_pmos w=4u l=0.3u m=24 $ 24 units of hq_dts_bias, wide for a low saturation voltage
-XMinn ref inn tail vdd sg13_lv_pmos w=6u l=0.15u $ twice the first cut with the doubled ring, 0.15u for less length mismatch than at minimum
-XMinp amp inp tail vdd sg13_lv_pmos w=6u l=0.15u $ as XMinn
-XMref ref ref vss vss sg13_lv_nmos w=6u l=0.5u $ long for matching, short enough that ref stays low for the pair's headroom
-XMamp amp ref vss vss sg13_lv_nmos w=6u l=0.5u $ as XMref
+* The kit's length mismatch is 2 nm for each device, whatever its width or multiplier, so the pair and the
+* output PMOS gain matching from length and not from width.
+XMtail tail tbias vdd vdd sg13_lv_pmos w=96u l=0.3u ng=24 $ 24 fingers of the hq_dts_bias unit with shared drains, wide for a low saturation voltage
+XMinn ref inn tail vdd sg13_lv_pmos w=7u l=0.18u $ 0.18u against length mismatch, W/L kept near 40 for the headroom, gate area set by the ring's range
+XMinp amp inp tail vdd sg13_lv_pmos w=7u l=0.18u $ as XMinn
+XMref ref ref vss vss sg13_lv_nmos w=4u l=0.75u $ low gm for a small offset at the pair's input, area as at 6u/0.5u so the ref node stays fast
+XMamp amp ref vss vss sg13_lv_nmos w=4u l=0.75u $ as XMref
 
 * full-swing stage
 XMoutp out amp vdd vdd sg13_lv_pmos w=8u l=0.18u $ drives the gate's clock input and 10 fF of wire, 0.18u for matching

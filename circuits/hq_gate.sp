@@ -11,8 +11,8 @@ XNcl clr clr_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, two gate loads
 * With its twin in the opposite gate this makes a cross-coupled pair, so each rising edge waits for the other
 * phase's falling edge and the two converters' errors average. The clear turns it off, because both converter
 * outputs rest high while the bias is off.
-XNc clk pair nc vss sg13_lv_nmos w=2u l=0.13u $ with XNce about a 1 um device, a fraction of the converter's output stage
-XNce nc clr_b vss vss sg13_lv_nmos w=2u l=0.13u $ series enable
+XNc clk pair nc vss sg13_lv_nmos w=3u l=0.2u $ with XNce about a 1.5 um device, a fraction of the converter's output stage, 0.2u for matching
+XNce nc clr_b vss vss sg13_lv_nmos w=3u l=0.2u $ series enable
 
 * enable synchroniser
 Xs1 d s1 clk ckb clr clr_b vdd vss hq_gate_flop
@@ -33,13 +33,14 @@ XPe en_out lb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives the gate and the next
 XNe en_out lb vss vss sg13_lv_nmos w=0.8u l=0.13u $ drives the gate and the next phase with 10 fF of wire
 
 * gate and pin driver
-* The rising pin edge sets the quadrature spacing, so its devices run at 0.2u, where length mismatch matters far less.
+* The rising pin edge sets the quadrature spacing. The kit's length mismatch does not shrink with width, so the
+* pin PMOS runs at 0.25u, and the clock inputs stay small because they load the converter output.
 XPn1 gclkb clk vdd vdd sg13_lv_pmos w=6u l=0.2u $ clock pull-up, sized so the pin falls as fast as it rises
 XPn2 gclkb en_out vdd vdd sg13_lv_pmos w=2u l=0.2u $ acts only while the gate is closed
-XNn1 gclkb clk nn vss sg13_lv_nmos w=5u l=0.2u $ clock on the output side of the stack
-XNn2 nn en_out vss vss sg13_lv_nmos w=5u l=0.2u $ series pair
-XPo out gclkb vdd vdd sg13_lv_pmos w=12u l=0.2u $ 110 fF pin load at a fanout near 4
-XNo out gclkb vss vss sg13_lv_nmos w=8u l=0.2u $ as XPo, ratio sets the duty cycle
+XNn1 gclkb clk nn vss sg13_lv_nmos w=7u l=0.2u $ clock on the output side of the stack
+XNn2 nn en_out vss vss sg13_lv_nmos w=20u l=0.2u $ series pair, static gate, wide so the stack is set by XNn1
+XPo out gclkb vdd vdd sg13_lv_pmos w=15u l=0.25u $ 110 fF pin load, 0.25u for matching
+XNo out gclkb vss vss sg13_lv_nmos w=14u l=0.25u $ as XPo, ratio sets the duty cycle at the pins
 
 * wire estimates
 Cw_ckb ckb vss 2f $ wire estimate
