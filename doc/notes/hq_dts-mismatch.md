@@ -79,6 +79,79 @@ The plan's power budget now allows 4.4 mW for the phase generator and 1.0 mW for
 |---|---|---|---|---|---|---|---|
 | 12 | Every ring device twice as wide (XMsrc m=164, XCdec m=2); converter tail m=24, pair 6u, mirror 6u, output 8u and 3.4u; tail bias line doubled; hq_vi master m=32 on four R_b strings (see the jitter estimate note) | schematic | 20 | 0.871 | 0.828 | 2.296 (sample 4) | 0 |
 
-Command: `python3 benches/quadrature.py --corner tt --samples 20 --jobs 4 --folder build/runs/quad_mc`, on 2026-12-22 from 15:30 (689 s wall, 2616 s CPU), each sample tuned to 600 MHz. The worst duty error is 1.84 %. The same cells without mismatch (`python3 benches/quadrature.py --corner tt --folder build/runs/quad_tt`) give a spacing error of 0.016 degree at the pins, a duty error of 1.15 %, a tail margin of -117 mV at the input crossings (tail 308 uA, Vdsat 173 mV) and a phase generator supply of 2647 uA, 3.18 mW, at 601.7 MHz. Band 6 runs at 578.5 MHz at V_C = 0.6 V, against about 600 MHz before the doubling, so the tuning range moves down by about 4 %; the tuning bench has not been run on these cells.
+Command: `python3 benches/quadrature.py --corner tt --samples 20 --jobs 4 --folder build/runs/quad_mc`, on 2026-12-22 from 15:30 (689 s wall, 2616 s CPU), each sample tuned to 600 MHz. The worst duty error is 1.84 %. The same cells without mismatch (`python3 benches/quadrature.py --corner tt --folder build/runs/quad_tt`) give a spacing error of 0.016 degree at the pins, a duty error of 1.15 %, a tail margin of -117 mV at the input crossings (tail 308 uA, Vdsat 173 mV) and a phase generator supply of 2647 uA, 3.18 mW, at 601.7 MHz. Band 6 runs at 578.5 MHz at V_C = 0.6 V, against about 600 MHz before the doubling, so the tuning range moves down by about 4 %. The tuning bench gives tuning_high_mhz = 657.85 MHz at ss_hot on these cells (`python3 benches/tuning.py --corner ss_hot`, 2026-12-23 00:22).
 
-Attempt 12 is a schematic figure. The ring's layout script still draws the first ring and stops on the new sizes, so the drawn ring, whose systematic error of 0.43 to 0.47 degree adds to every sample, has not been run on these cells, and the cells stay off the main line (git branch ring2) until the layout is redrawn with equal neighbours for every tap and the other rows are run at the corners. On the same branch the layout script draws the doubled ring (`make layout`, cell 117.18 x 21.20 um) with a vss shield on both sides of every tap, because on the first bus the end taps p1 and n4 had a shield on one side and a tap 180 degrees away on the other, where every inner tap had taps 135 and 180 degrees away; that drawing has not been through DRC, LVS or extraction, so the systematic error it leaves is not measured. On the schematic the worst sample has 0.70 degree of margin, which is more than the drawn ring's systematic error, but that sum is not a measurement.
+Attempt 12 is a schematic figure, and these cells are on the main line. The ring's layout script on the main line still draws the first ring, and the drawn ring for the doubled sizes is being made separately, so no figure in this section comes from a drawn ring. On the first drawn ring the systematic error of 0.43 to 0.47 degree came with a tap bus on which the end taps p1 and n4 had a shield on one side and a tap 180 degrees away on the other, where every inner tap had taps 135 and 180 degrees away. Until the new drawing is extracted and run, the error it leaves is not measured, and it adds to every sample.
+
+### Shares on the cells of attempt 12
+
+Each row varies only the devices named, with `python3 benches/quadrature.py --corner tt --band 6 --vc 0.6314 --vary DEVICES --samples 20 --jobs 3`, run on 2026-12-22 from 23:16 and on 2026-12-23. Band 6 at V_C = 0.6314 V is the point that the tuned run without mismatch finds (601.7 MHz).
+
+| Devices that vary (`--vary`) | Samples | Sigma at the pins (deg) | Sigma at the converter outputs (deg) | Worst (deg) |
+|---|---|---|---|---|
+| ring only (`hq_cco`) | 20 | 0.509 | 0.512 | 1.373 |
+| every hq_dts device (`hq_dts`) | 20 | 0.645 | 0.647 | 1.666 |
+| output inverter (`hq_dts:XMoutp,XMoutn`) | 20 | 0.428 | 0.382 | 0.998 |
+| input pair (`hq_dts:XMinn,XMinp`) | 20 | 0.373 | 0.386 | 0.991 |
+| mirror (`hq_dts:XMref,XMamp`) | 20 | 0.342 | 0.364 | 0.941 |
+| every hq_gate device (`hq_gate`) | 20 | 0.380 | 0.122 | 1.031 |
+| pin inverter (`hq_gate:XPo,XNo`) | 20 | 0.332 | 0.007 | 1.082 |
+
+The variances of the ring, the converters and the gates add up to 0.82 square degrees, against 0.76 for every device at once, which is within what 20 samples resolve. The ring's 0.26 square degrees are outside the converter and the gates, so a sigma of 0.75 degree (0.56 square degrees) needs the converters and the gates together to fall from about 0.56 to about 0.30 square degrees.
+
+### Length mismatch in the kit
+
+The kit's ngspice mismatch models vary each device's threshold and mobility by an amount that falls with the square root of its gate area, and its drawn width and length by 4 nm and 2 nm for each instance, whatever its width or multiplier. For a short PMOS the length term matters as much as the area term, because the threshold rolls off with length, so widening a short PMOS leaves most of its spread in place. That is why doubling the widths of the gate's pin path gave little in the screens below, while a longer pin PMOS or a longer input pair gave more. A longer PMOS at the same drive costs gate area, which loads the node that drives it.
+
+### Screens over nine samples
+
+Each screen runs samples 1 to 9 with only the named devices varying, at band 6 and V_C = 0.6314 V, with the cell as the row describes copied into circuits/ for the run, and compares with the same nine samples of the cell before the change. The same seed gives the same random draws scaled by each device's area, so a paired comparison over nine samples shows a change that 20 unpaired samples would not.
+
+| Cell under test | Change | `--vary` | Sigma at the pins, changed (deg) | Same samples before (deg) |
+|---|---|---|---|---|
+| attempt 12 | mirror 6u/1u | `hq_dts:XMref,XMamp` | 0.208 | 0.260 |
+| attempt 12 | gate NAND and pin inverter twice as wide at 0.2u | `hq_gate` | 0.333 | 0.357 |
+| attempt 12 | the same | `hq_gate:XPo,XNo` | 0.286 | 0.340 |
+| attempt 12 | pin inverter 18u/12u at 0.3u, NAND twice as wide | `hq_gate:XPo,XNo` | 0.252 | 0.340 |
+| attempt 12 | the same | `hq_gate` | 0.309 | 0.357 |
+| attempt 12 | pin inverter 18u/12u at 0.3u, NAND as before | `hq_gate` | 0.384 | 0.357 |
+| attempt 12 | converter output inverter 16u/6.8u | `hq_dts:XMoutp,XMoutn` | 0.447 | 0.385 |
+| attempt 12 | output NMOS 6.8u/0.36u | `hq_dts:XMoutp,XMoutn` | 0.394 | 0.385 |
+| attempt 12 | output PMOS 10u/0.24u | `hq_dts:XMoutp` | 0.277 | 0.313 |
+| attempt 12 | input pair 7u/0.18u | `hq_dts:XMinn,XMinp` | 0.264 | 0.361 |
+| attempt 13 | gate as in attempt 12 | `hq_dts` | 0.726 | 0.800 |
+| attempt 13 | tail as 24 separate devices | `hq_dts` | 0.798 | 0.800 |
+| attempt 13 | mirror 4u/0.75u | `hq_dts` | 0.747 | 0.800 |
+| attempt 13 | output PMOS 10u/0.24u | `hq_dts` | 0.805 | 0.800 |
+| attempt 14 | NAND clock NMOS 7u, pin inverter 15u/10u at 0.25u | `hq_gate` | 0.281 | 0.316 |
+
+Commands: `python3 benches/quadrature.py --corner tt --band 6 --vc 0.6314 --vary DEVICES --samples 9 --jobs 3`, run on 2026-12-22 and 2026-12-23. The cells of attempts 13 and 14 run slower than 600 MHz at this point (about 577 MHz), which holds for both sides of each comparison.
+
+The output inverter cannot gain from width, because its gate area slows the amp node, whose slope turns the inverter's threshold error into time. A larger NAND on the converter output slows that output, so the converter's own spread grows by more than the gate's falls (second row of the attempt 13 screens). The mirror at 6u/1u also widened the duty cycle's spread over the corners (46.78 % at ss_hot and 53.21 % at ff_cold at the pins), so the mirror of attempts 14 to 16 keeps the area of the first one at a lower gm.
+
+### Attempts 13 to 16
+
+Each attempt runs `python3 benches/quadrature.py --corner tt --samples 20 --jobs 3 --folder build/runs/mc_NAME` on the cells as the row describes, each sample tuned to 600 MHz, on 2026-12-23. Every row keeps the ring, hq_vi and hq_dts_bias of attempt 12.
+
+| # | Change | Sigma at the pins (deg) | Sigma at the converter outputs (deg) | Worst (deg) | Worst duty error (%) |
+|---|---|---|---|---|---|
+| 12 | cells on the main line, for comparison | 0.871 | 0.828 | 2.296 (sample 4) | 1.84 |
+| 13 | input pair 7u/0.18u; tail drawn as one device of 24 fingers with shared drains (w=96u l=0.3u ng=24); gate NAND twice as wide (12u, 4u, 10u, 20u) and pin inverter 18u/12u at 0.3u | 0.831 | 0.794 | 1.920 (sample 9) | 1.41 |
+| 14 | as 13 with the mirror at 4u/0.75u and the gate as in 12 except its series NMOS XNn2 at 20u | 0.775 | 0.691 | 1.977 (sample 4) | 1.77 |
+| 15 | as 14 with the NAND's clock NMOS at 7u, pin inverter 15u/11.5u at 0.25u, hold-down pair 3u/0.2u | 0.764 | 0.686 | 1.980 (sample 4) | 2.21 |
+| 16 | as 15 with the pin NMOS at 14u, to centre the duty cycle (the cells as committed) | 0.769 | 0.686 | 2.010 (sample 4) | 1.77 |
+
+Attempt 13 took 415 s of wall time, attempts 14 to 16 between 414 and 665 s. No sample of any attempt lies over 3 degrees. Attempt 15 misses the duty stretch row (48 to 52 % over mismatch) because its pins sit at 51.6 % at tt without mismatch, so attempt 16 moves them to 51.1 % with a stronger pin NMOS. The committed cells are those of attempt 16. Their sigma of 0.769 degree is 12 % under attempt 12's and misses the 0.75 degree aimed for, a gap that 20 samples (about 16 % on sigma) cannot resolve from zero. The worst sample keeps 0.99 degree of margin to the 3 degree row, on the schematic.
+
+The pair at 7u/0.18u keeps W/L near 40 but has 40 % more gate area, so it loads the ring more. With the cells of attempt 16, the tuning bench (`python3 benches/tuning.py --corner ss_hot`, 2026-12-23) gives tuning_high_mhz = 628.55 MHz at ss_hot, against 657.85 MHz on the cells of attempt 12 (same command, 2026-12-23 00:22), so the range_high row (600 MHz) holds with 4.8 % of margin on the schematic. The drawn ring will lose some of that margin to its wiring. The heavier ring also asks for a little more I_X at 600 MHz (band 7 in place of band 6 at tt), which raises the converter tail current and moves the tail margin by -7 mV at tt (see the note on the pre-amplifier).
+
+| Figure, no mismatch (`python3 benches/quadrature.py --corner CORNER`) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, V_C | 7, 0.6089 V | 7, 0.7347 V | 5, 0.6280 V |
+| quadrature_error_deg | 0.0106 | 0.0029 | 0.0131 |
+| Duty at the converter outputs (%) | 49.97 | 46.27 | 51.63 |
+| Duty at the pins (%) | 51.13 | 47.93 | 52.30 |
+| phase_power_uw | 3456 | 2836 | 4171 |
+| Same figures on the cells of attempt 12: error (deg), pin duty (%), power (uW) | 0.0163, 51.15, 3177 | 0.0212, 48.52, 2718 | 0.0111, 52.58, 3802 |
+
+The phase generator stays within its 4.4 mW budget at tt (3456 uW at 602.0 MHz). The whole core's power was not run on these cells.
