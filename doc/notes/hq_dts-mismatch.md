@@ -127,7 +127,7 @@ Each screen runs samples 1 to 9 with only the named devices varying, at band 6 a
 
 Commands: `python3 benches/quadrature.py --corner tt --band 6 --vc 0.6314 --vary DEVICES --samples 9 --jobs 3`, run on 2026-12-22 and 2026-12-23. The cells of attempts 13 and 14 run slower than 600 MHz at this point (about 577 MHz), which holds for both sides of each comparison.
 
-The output inverter cannot gain from width, because its gate area slows the amp node, whose slope turns the inverter's threshold error into time. A larger NAND on the converter output slows that output, so the converter's own spread grows by more than the gate's falls (second row of the attempt 13 screens). The mirror at 6u/1u also widened the duty cycle's spread over the corners (46.78 % at ss_hot and 53.21 % at ff_cold at the pins), so the mirror of attempts 14 to 16 keeps the area of the first one at a lower gm.
+The output inverter cannot gain from width, because its gate area slows the amp node, whose slope turns the inverter's threshold error into time. A larger NAND on the converter output slows that output, so the converter's own spread grows by more than the gate's falls (second row of the attempt 13 screens). The mirror at 6u/1u also widened the duty cycle's spread over the corners, to 46.78 % at ss_hot and 53.21 % at ff_cold at the pins (`--corner ss_hot --band 7 --vc 0.6864` and `--corner ff_cold --band 4 --vc 0.6398`, against 48.52 and 52.58 % before), so the mirror of attempts 14 to 16 keeps the area of the first one at a lower gm.
 
 ### Attempts 13 to 16
 
