@@ -2,7 +2,7 @@
 .subckt hq_phase_gen p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en clr_b clk0 clk90 clk180 clk270 divclk vdd vss
 
 * tail bias mirror, kept for its load on pbias
-XMu nd pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=8 $ as hq_dts_bias
+XMu nd pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=2 $ as hq_dts_bias
 XMd nd nd vss vss sg13_lv_nmos w=2u l=1u m=4 $ as hq_dts_bias
 
 * converters, always passing

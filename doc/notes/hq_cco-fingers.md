@@ -13,7 +13,7 @@ The deck `benches/blocks/hq_cco_fingers.sp` holds each kind of device at one bia
 | four mirror units w=2u l=0.5u | 19.60 | 10.11 | 49.21 |
 | one finger w=8u l=0.5u, the same width | 18.32 | 9.52 | 45.62 |
 
-The PMOS current per micron of one finger stays within 2 % from 4 to 12 um and then falls, by 8 % at 16 um and by 36 % at 20 um, at tt with l=0.15u. Past about 12 um the single finger is outside what the model describes well, so no device of the project is written as one finger wider than 12 um. The NMOS current per micron grows with the finger width by about 10 % from 4 to 10 um, and the mirror unit by 7 % from 2 to 8 um, which are the narrow-width effects of the kit and are real.
+The PMOS current per micron of one finger stays within 2 % from 4 to 12 um and then falls, by 8 % at 16 um and by 36 % at 20 um, at tt with l=0.15u. Past about 12 um the single finger is outside what the model describes well, so every PMOS of the project at l=0.15u that is wider than that is written with its finger count. The NMOS current per micron grows with the finger width by about 10 % from 4 to 10 um, and the mirror unit by 7 % from 2 to 8 um, which are the narrow-width effects of the kit and are real.
 
 ## Fix
 
