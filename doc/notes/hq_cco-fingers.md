@@ -20,3 +20,7 @@ The PMOS current per micron of one finger stays within 2 % from 4 to 12 um and t
 Every stage device of hq_cco gives its drawn finger count as ng (XMpp and XMpn ng=4, XMlpp, XMlpn, XMnp and XMnn ng=2), and the layout script stops when the schematic's ng differs from the fingers it draws. LVS in the drawn ring's configuration (`signoff run signoff/hadal_quad_ring.toml --only drc,lvs`) matches with ng in the schematic. With the fix the schematic ring at tt runs band 4 at 609.8 MHz at V_C = 0.6 V, where it ran band 6 at 578.5 MHz before (`python3 benches/quadrature.py --corner tt`), and the extracted ring runs a few percent slower than the schematic, as the first drawn ring did.
 
 The ring's source is drawn as 41 fingers of 8 um, while its schematic and the converter's master use units of 2 um. The last two rows show that such a source copies the master about 6 to 7 % short at every corner.
+
+## Mirror unit
+
+The ring's source and the converter's master now share the drawn unit, a PMOS finger of w=8u l=0.5u: XMsrc is 41 of them, drawn one a finger, and the master XMm 20 of them, so the ring copies the master at 41 to 20, as it did at 164 to 80 in units of 2 um. The probes of the converter deck (`benches/blocks/hq_vi.sp`, which reads I_X as 20 probe currents) and of the noise deck (`benches/blocks/hq_cco_noise.sp`) are one such unit, and so are the converter's own copies of I_X for its PMOS tail (four units), its NMOS tail (one) and its ceiling (one), and the phase generator's tail line (two). The pump keeps its sources of 2 um units (three of them), because three quarters of the 8 um unit cannot be drawn as whole fingers. Its current is then a few percent above three eightieths of I_X, and the fitted model takes the pump current from its own deck at each corner.

@@ -81,7 +81,7 @@ The plan's power budget now allows 4.4 mW for the phase generator and 1.0 mW for
 
 Command: `python3 benches/quadrature.py --corner tt --samples 20 --jobs 4 --folder build/runs/quad_mc`, on 2026-12-22 from 15:30 (689 s wall, 2616 s CPU), each sample tuned to 600 MHz. The worst duty error is 1.84 %. The same cells without mismatch (`python3 benches/quadrature.py --corner tt --folder build/runs/quad_tt`) give a spacing error of 0.016 degree at the pins, a duty error of 1.15 %, a tail margin of -117 mV at the input crossings (tail 308 uA, Vdsat 173 mV) and a phase generator supply of 2647 uA, 3.18 mW, at 601.7 MHz. Band 6 runs at 578.5 MHz at V_C = 0.6 V, against about 600 MHz before the doubling, so the tuning range moves down by about 4 %. The tuning bench gives tuning_high_mhz = 657.85 MHz at ss_hot on these cells (`python3 benches/tuning.py --corner ss_hot`, 2026-12-23 00:22).
 
-Attempt 12 is a schematic figure, and these cells are on the main line. The ring's layout script on the main line still draws the first ring, and the drawn ring for the doubled sizes is being made separately, so no figure in this section comes from a drawn ring. On the first drawn ring the systematic error of 0.43 to 0.47 degree came with a tap bus on which the end taps p1 and n4 had a shield on one side and a tap 180 degrees away on the other, where every inner tap had taps 135 and 180 degrees away. Until the new drawing is extracted and run, the error it leaves is not measured, and it adds to every sample.
+Attempt 12 is a schematic figure. Its ring and the schematic runs of attempts 13 to 16 below share a fault found later: the schematic gave the stage PMOS devices as one finger of 20 um, which the kit's model makes about 37 % weaker than the four drawn fingers of 5 um, so the schematic ring ran about 20 % slower than the drawn one (note "hq_cco: one wide finger in the schematic"). The spreads below compare cells on that one schematic ring and stand as comparisons. The figures on the drawn ring are in the section "Attempts 12 and 16 on the drawn ring".
 
 ### Shares on the cells of attempt 12
 
@@ -155,3 +155,26 @@ The pair at 7u/0.18u keeps W/L near 40 but has 40 % more gate area, so it loads 
 | Same figures on the cells of attempt 12: error (deg), pin duty (%), power (uW) | 0.0163, 51.15, 3177 | 0.0212, 48.52, 2718 | 0.0111, 52.58, 3802 |
 
 The phase generator stays within its 4.4 mW budget at tt (3456 uW at 602.0 MHz). The whole core's power was not run on these cells.
+
+## Attempts 12 and 16 on the drawn ring
+
+Both runs use the doubled ring as drawn and extracted (note "hq_cco: systematic tap spacing of the drawn ring", every tap shielded on both sides), with `HQ_EXTRACTED=build/extracted python3 benches/quadrature.py --corner tt --samples 20 --jobs N --folder FOLDER`, each sample tuned to 600 MHz, on 2026-12-23. The first holds the cells of attempt 12 with the converter's 32-unit master of 2 um units (commit 96260d6, from 00:44, four samples at once). The second holds the cells of attempt 16, the converter of the jitter estimate note (a master of 20 units of the ring source's 8 um finger) and the tail line on the same unit (commit f672605, from 03:42, three at once).
+
+| Cells | Sigma at the pins (deg) | Sigma at the converter outputs (deg) | Worst (deg) | Samples over 3 degrees | Worst duty error (%) |
+|---|---|---|---|---|---|
+| attempt 12 | 0.806 | 0.711 | 2.096 (sample 5) | 0 | 2.14 |
+| attempt 16 | 0.768 | 0.726 | 1.958 (sample 15) | 0 | 2.22 |
+
+The row quadrature_mismatch (3 degrees at most over the 20 samples) is met on the drawn ring with 1.04 degrees of margin. The sigma of 0.768 degree lies within the spread that 20 samples give of the 0.75 degree aimed for. The duty stretch row (2 % at most) is missed by 0.22 % in sample 18 and gates nothing.
+
+Without mismatch the drawn ring with the cells of attempt 16 gives (`HQ_EXTRACTED=build/extracted python3 benches/quadrature.py --corner CORNER`, commit f672605, 2026-12-23 03:42):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| quadrature_error_deg | 0.0103 | 0.0181 | 0.0134 |
+| Duty at the pins (%) | 51.69 | 48.75 | 52.70 |
+| tail_margin_mv | -114 | -179 | -7 |
+| phase_power_uw | 3257 | 2745 | 3934 |
+
+The systematic part is under the 0.15 degree aimed for at every corner.
+

@@ -45,3 +45,7 @@ With bias_en low, the gate bench gives the phase generator's supply current in t
 ## Not run
 
 The crossed corners, supply noise, and frequencies other than 600 MHz for the duty cycle.
+
+## Since the doubled ring
+
+The sizes and figures above belong to the first ring. The converter is now the one of attempt 16 in the note "hq_dts: quadrature spacing over mismatch" (tail of 24 fingers, w=96u l=0.3u ng=24, input pair 7u/0.18u, mirror 4u/0.75u, output 8u/0.18u and 3.4u/0.18u), and hq_dts_bias takes two master units of 8 um with a tail unit of 4u/0.3u carrying I_X/40. That note gives its figures on the drawn ring, and the note "hq_dts: pre-amplifier, tail headroom and the hold state" its tail margin.

@@ -11,3 +11,7 @@ The pin is driven by a NAND of the clock and the latched enable, then one invert
 | ff_cold | 51.93 | 51.43 | -0.50 |
 
 The figures are the mean of the four outputs, which agree to within 0.02 % at each corner. The whole path from the ring node to the pin stays inside 50 +/- 3 %, with the least margin (0.66 %) at ss_hot. The converter's output NMOS (1.7u) was chosen to centre the three corners at the pins.
+
+## Since the doubled ring
+
+The pin inverter is now 15 um and 14 um at 0.25 um and the NAND's clock NMOS 7 um, sized over mismatch in the note "hq_dts: quadrature spacing over mismatch" (attempts 13 to 16), where the pin duty cycles at the three corners are given. The sizes above belong to the first ring.

@@ -59,3 +59,15 @@ Every burst gave the same count on all four pins. A burst holds 12 or 13 pulses 
 The stopped current is the leakage of the phase generator with the tails off and every converter output held high. In the turn-off run the figure is the mean supply current from 120 ns after bias_en falls until it rises, once the ring has stopped.
 
 An earlier version of the bench placed the last closing edge of gate_en after the end of the run in the turn-off case and in the 600 MHz case. Those bursts never closed, so the counts fell by two from phase to phase (for example 11, 9, 7, 5) and were reported as failures of the circuit. The schedule now ends every run 12 periods after the last close.
+
+## Sizes and figures since the doubled ring
+
+The sizes and figures above belong to the first ring. Since the ring and its converters were doubled, the gate's NAND clock NMOS XNn1 is 7 um, its series NMOS XNn2 20 um, the pin inverter 15 um and 14 um at 0.25 um, and the hold-down pair 3 um at 0.2 um (note "hq_dts: quadrature spacing over mismatch", attempts 13 to 16). The gate bench on the drawn ring with these cells (`HQ_EXTRACTED=build/extracted python3 benches/gate.py --corner CORNER`, commit f672605, 2026-12-23 04:00) gives:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| min_phase_pct (gate_phase, 45 % at least) | 47.755 | 48.566 | 47.169 |
+| gate_case_failures (gate_cases, 0) | 0 | 0 | 0 |
+| stopped_current_ua | 0.060 | 0.548 | 0.078 |
+
+The current with the bias off rose from 0.334 to 0.548 uA at ss_hot with the wider series NMOS XNn2, which leaks more (note "hq_dts: pre-amplifier, tail headroom and the hold state", section "Hold while the bias is off").

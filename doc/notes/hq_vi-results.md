@@ -38,6 +38,10 @@ The transfer above is that of the 8-unit master. With the 80-unit master on ten 
 | ff_cold | 3 | 196.05 | 506.73 | 582.1 to 679.5 |
 | ff_cold | 7 | 286.94 | 740.49 | 851.1 to 997.3 |
 
+## On the 8 um unit
+
+The master is now drawn as 20 units of the ring source's 8 um finger in place of 80 units of 2 um (note "hq_cco: one wide finger in the schematic", section "Mirror unit"), and the deck reads I_X as 20 times its probe, which is one such unit. With the extracted ring (`HQ_EXTRACTED=build/extracted build/venv/bin/python benches/tuning.py --corner ss_hot --transfer --folder build/runs/transfer_ss_hot`, commit f0107b3, 2026-12-23 02:50) the lowest -3 dB frequency of the converter with every pbias load is 86.3 MHz at ss_hot, over the 70 MHz floor, with at most 0.46 dB of peaking.
+
 ## Not run
 
 The enable timing (bias_dly and the 50 ns turn-off) has no committed deck yet, so its earlier figures were dropped. Mismatch, the crossed corners, noise and a supply ramp were not run.
