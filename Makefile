@@ -34,10 +34,10 @@ compare: $(VENV)/ready $(EXTRACTED)
 pilot: $(VENV)/ready $(EXTRACTED)
 	$(ON_RING) $(RUN) $(PY) benches/loop.py --corner tt --folder build/pilot --pilot
 
-# 50 mV supply drop in lock at typical, N = 10, on the drawn ring; the preset is band 4 and the V_C at which
+# 50 mV supply drop in lock at typical, N = 10, on the drawn ring; the preset is band 2 and the V_C at which
 # the core's own ring runs at 500 MHz, as the loop bench's transistor part finds it at tt
 # SUPPLY_OPTIONS=--measure-only measures the last run again without simulating it
-SUPPLY_PRESET ?= 4,0.583826
+SUPPLY_PRESET ?= 2,0.599176
 SUPPLY_OPTIONS ?=
 supply-step: $(VENV)/ready $(EXTRACTED)
 	$(ON_RING) $(RUN) $(PY) benches/supply.py --corner tt --folder build/supply --preset $(SUPPLY_PRESET) --plot doc/plots/supply_step.png $(SUPPLY_OPTIONS)

@@ -167,6 +167,16 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - high
      - Every simulator run takes one of the machine's cores through a lock file, and a waiting run whose bench is due first (half of its time-out from its start) is served first (hq/cores.py). Sign-off starts five jobs at once. Work done twice inside a bench is done once (the loop bench's band points, divider deck and first-edge runs, the model bench's jitter runs beside the fit), the gate bench's cases and the jitter estimate's kick trains run side by side, the quadrature bench's band search takes three binary steps, and the loop's power run averages five periods. Note "Loop bench: pilot and CPU time", section "CI within its time".
      - the time of each clean-clone CI run and of each job in it, recorded in that note; the last run took 70.8 minutes with every job within half of its time-out, still 0.8 minutes over the 70 allowed (pending: ``ci_time``)
+   * - D17
+     - Quadrature over 20 mismatch samples: 3.35 degrees worst on the first drawn ring, sigma about 1.1 degrees, after eleven attempts held to a 2.1 mW phase generator while the IP drew 3.1 mW of 10. The drawn ring added 0.43 to 0.47 degree of systematic error without mismatch, untraced.
+     - high
+     - The ring and its converters were scaled together within the 6.5 mW budget (every ring device twice as wide, the converters' pairs, mirrors, outputs and tails grown with them, the pins' inverter at 0.25 um), which the note "hq_dts: quadrature spacing over mismatch" gives as attempts 12 to 16. The systematic error came from the tap bus, where each n tap lay next to the following stage's p tap, 135 degrees away, with nothing to match it on the p side; every tap now has a vss shield on both sides (note "hq_cco: systematic tap spacing of the drawn ring"). The schematic gives the ring's drawn finger counts and the ring's source and the converter's master share the drawn 8 um unit, because one 20 um finger is 37 % weak in the kit's model (note "hq_cco: one wide finger in the schematic").
+     - ``quadrature`` bench on the drawn ring (hand run of commit f672605, 2026-12-23): worst 1.958 degrees over the 20 samples, sigma 0.768 degree at the pins, and 0.010, 0.018 and 0.013 degree without mismatch at tt, ss_hot and ff_cold; rows quadrature_mismatch and quadrature_corners in every sign-off run
+   * - D18
+     - Jitter estimate 14.2 ps of 15 at tt, 13.3 ps of it the converter's, most of that its master mirror copied into the ring at 82 to 8.
+     - medium
+     - The master holds 20 units of the ring source's 8 um finger against the source's 41, so the ring copies it at about 2 to 1, on ten R_b strings that keep R_LP / R_b and I_CP / I_X and with them the bandwidth. The amplifier's mirrors are 0.6 um long, and its input filter is gone (notes "hq_vi: noise of the converter" and "Jitter estimate at 600 MHz").
+     - ``model`` bench on the drawn ring (hand run of commit f672605, 2026-12-23): 6.82 ps at tt, converter 5.27 ps; by hand 7.08 ps at ss_hot and 6.29 ps at ff_cold; rows jitter and jitter_stretch in every sign-off run
    * - D19
      - The cold-start table of the control-logic document predated the parameter sets fitted on the drawn ring (8.44 us at ss_hot, N = 12, where the bench's sets give 9.06 us), and the held V_C step was given at N = 10 only (11.0 mV), while N = 12 gives 13.9 mV.
      - low
@@ -187,5 +197,3 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - low
      - hq.spice holds the one netlist reader (subcircuit names, device sizes, the ring's netlist), hq.measure.read_wrdata the one table reader, tests/edges.py the test helpers, and hq/parameters.py the parameter file's reading and checks, so hq/model.py opens with its equations.
      - the tests of hq.spice, hq.measure and the model (``make test``)
-
-D17 (quadrature over the mismatch samples) and D18 (jitter estimate) are not closed. A first change within the 6.5 mW budget, the ring and converters doubled and the converter's master at 32 units, gives on the schematic a worst sample of 2.296 degrees over 20 samples (hand run of the quadrature bench at tt on 2026-12-22, 15:30) and a jitter estimate of 8.87 ps at tt (hand run of the model bench, same time); both runs are given in the converter mismatch note and the jitter estimate note as attempt 12. It is kept off the main line until the doubled ring's drawing has passed DRC and LVS, its extraction has run through the drawn-ring row, and every row has run at the corners, so both items stay on the pending list (``hadal_quad:spec:quadrature_mismatch``, and ``converter_mirror_noise`` for the jitter, whose stretch row gates nothing).

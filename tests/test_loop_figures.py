@@ -298,12 +298,21 @@ def test_fit_of_a_drifting_record_keeps_the_loop_bandwidth(settled_records, sett
 
 
 def test_drifting_record_fits_an_aliased_ringing_better_than_the_loop(settled_records):
-    # a ringing near 350 MHz, seven times the reference, reads as a slow one at the reference edges
+    # a ringing near 350 MHz, seven times the reference, reads as a slow one at the reference edges;
+    # its frequency and damping are fitted to the record from 351.7 MHz and 0.005
+    from scipy.optimize import minimize
+
     time = REFERENCE * np.arange(50)
     record = drifting(settled_records[8], 50, 15, 40e-12)
-    response = step_error(time, 2 * np.pi * 351.7e6, 0.005)
-    _, residual, _, _ = np.linalg.lstsq(np.column_stack([response, np.ones_like(time)]), record, rcond=None)
-    aliased = float(np.sqrt(residual[0] / time.size))
+
+    def residual_of(ringing):
+        response = step_error(time, 2 * np.pi * ringing[0] * 1e6, ringing[1])
+        _, residual, _, _ = np.linalg.lstsq(np.column_stack([response, np.ones_like(time)]), record, rcond=None)
+        return float(np.sqrt(residual[0] / time.size))
+
+    best = minimize(residual_of, [351.7, 0.005], method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-15})
+    assert 340 < best.x[0] < 360
+    aliased = best.fun
     fit = fit_step_record(time, record)
     print(f"rms residual {aliased * 1e12:.1f} ps with the aliased ringing, {fit['rms_s'] * 1e12:.1f} ps with the fit")
     assert aliased < 0.8 * fit["rms_s"]

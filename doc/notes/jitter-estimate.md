@@ -87,7 +87,7 @@ The vr figure can be checked against the ring's tuning. Gamma_dc / q_max of vr i
 | pump (hq_cp) | 1.05 ps |
 | total (`jitter_ps`) | 14.21 ps |
 
-The estimate meets the 15 ps row and misses the 10 ps stretch row. The parts add as squares, so the converter alone sets the total. Its noise peaks near 700 kHz at about -93 dBc/Hz (plot "Phase noise estimate" below), where the loop no longer removes it.
+The estimate meets the 15 ps row and misses the 10 ps stretch row. The parts add as squares, so the converter alone sets the total. Its noise peaked near 700 kHz at about -93 dBc/Hz, where the loop no longer removes it (the plot of that run was replaced by the one in the section "On the drawn ring").
 
 The sign-off bench, `signoff sim signoff/hadal_quad.toml model --corner tt` on 2026-12-21, simulates the same extracted hq_cco (its netlist holds the 125 extracted devices) and gave the same figures, with `jitter_ps = 14.215`. Its report calls the row met on the schematic, because every other block of the bench is schematic.
 
@@ -108,8 +108,6 @@ Since commit 5c11e1f the three trains run as three runs side by side, each from 
 | one run a train (by hand) | 0.4478, 0.2812 | 0.5604, 0.5604 | 1.4287, -1.4287 | 400.4 uA in each |
 
 Every Gamma moves by 0.08 % or less.
-
-![Phase noise estimate](../plots/phase_noise.png)
 
 ## What sets the converter's part
 
@@ -210,4 +208,30 @@ The design of attempt 3 was then run with the cold start at the three corners, a
 | -3 dB bandwidth, N = 8 / N = 12 | 3.71 / 3.91 MHz | 3.69 / 3.51 MHz | 3.79 / 3.69 MHz |
 | `lock_time_us` | 7.98 | 8.44 | 9.02 |
 
-The estimate meets the 7 ps aimed for at the three corners on the schematic ring. The converter is still the largest part, with the master, the mirrors and the input pairs close together, and R_LP comes next. None of this has been run on a drawn ring, because the ring's layout script does not draw the doubled ring yet, and the phase-noise plot above still shows the first ring. Once it does, the plot is remade with `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --no-cold-start --plot doc/plots/phase_noise.png`.
+The estimate meets the 7 ps aimed for at the three corners on the schematic ring. The converter is still the largest part, with the master, the mirrors and the input pairs close together, and R_LP comes next. That schematic ring gave its stage PMOS devices as one 20 um finger, which the kit's model makes weaker than the drawn fingers (note "hq_cco: one wide finger in the schematic"), so it ran slower and at a higher current than the drawn ring. The section below gives the estimate on the drawn ring.
+
+## On the drawn ring
+
+The master was then redrawn as 20 units of the ring source's 8 um finger, the unit of the drawn source (41 of them), so the ring still copies the master at about 2 to 1 (note "hq_cco: one wide finger in the schematic", section "Mirror unit"), and the converters of the phase generator took the sizes of attempt 16 of the converter mismatch note. On commit f672605 with the extracted ring, 2026-12-23 from 03:56 (tt) and 04:05 (ss_hot and ff_cold):
+
+    HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png
+    HQ_EXTRACTED=build/extracted python3 benches/model.py --corner CORNER --jitter-at-corner
+
+| Figure, extracted ring | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band and V_C at N = 12 | 5, 0.604 V | 7, 0.600 V | 2, 0.642 V |
+| ring current at 600 MHz | 725.1 uA | 780.5 uA | 681.1 uA |
+| converter (hq_vi) and its master mirror | 5.27 ps | 5.43 ps | 4.79 ps |
+| R_LP | 2.85 ps | 3.19 ps | 2.53 ps |
+| ring source XMsrc, thermal | 1.99 ps | 1.88 ps | 1.99 ps |
+| ring source XMsrc, flicker | 1.57 ps | 1.46 ps | 1.54 ps |
+| ring stages, thermal | 1.43 ps | 1.51 ps | 1.41 ps |
+| ring stages, flicker | 0.92 ps | 1.03 ps | 0.87 ps |
+| pump (hq_cp) | 1.12 ps | 1.21 ps | 1.03 ps |
+| total (`jitter_ps`) | 6.82 ps | 7.08 ps | 6.29 ps |
+| -3 dB bandwidth, N = 8 / N = 12 | 3.84 / 3.85 MHz | 3.71 / 3.95 MHz | 3.97 / 3.95 MHz |
+| `lock_time_us` | 8.40 | 8.44 | 8.44 |
+
+At tt the estimate is 6.82 ps, within the 7 ps aimed for, and meets the stretch row of 10 ps with 3.2 ps of margin. The drawn ring runs faster than the schematic ring at the same current, so it needs less current at 600 MHz (725 uA against 839 uA at tt), and its own parts grow a little against the schematic run. The estimate at ss_hot (7.08 ps) and ff_cold (6.29 ps) is by hand, because the rows judge tt. The plot below is the one of the tt run.
+
+![Phase noise estimate, drawn ring, tt](../plots/phase_noise.png)
