@@ -89,9 +89,13 @@ mismatch: $(VENV)/ready
 SIGNOFF_JOBS ?= 5
 MAIN_CONFIG := signoff/hadal_quad.toml
 OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+# Every sign-off run starts with an empty store of ngspice results (hq/runcache.py), so that a deck that two
+# benches, or a fault and the clean run, simulate alike is simulated once in that run.
+SPICE_CACHE := $(abspath build/spice_cache)
 signoff: $(VENV)/ready layout
 	@mkdir -p build/signoff
-	@pids=""; \
+	@rm -rf $(SPICE_CACHE)
+	@export HQ_SPICE_CACHE=$(SPICE_CACHE); pids=""; \
 	for config in $(OTHER_CONFIGS); do \
 	  $(RUN) signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & \
 	  pids="$$pids $$!"; \

@@ -118,10 +118,13 @@ def fitted(corner, folder, gate, jitter=False, charge=noise.CHARGE, parts=False)
             rows = [row for job in ring_jobs for row in job.result()]
             target = noise.DIVIDE * model.REFERENCE_FREQUENCY
             band = min(rows, key=lambda row: abs(row[2] - target))[0]
-            ends_of_band = fit.ring_batches(corner, folder / "band", fit.end_points(corner.vdd, [band]), say, size=1)
-            band_jobs = [pool.submit(job) for job in ends_of_band]
+            # the fit's own run of four points that holds the band's two ends, first, as the fit batches them
+            # (the tuning and loop benches run the same decks, which a sign-off run then simulates once)
+            batches = [ends[start:start + fit.RING_BATCH] for start in range(0, len(ends), fit.RING_BATCH)]
+            index = next(number for number, batch in enumerate(batches) if any(point[0] == band for point in batch))
+            band_jobs = [pool.submit(fit.ring_batches(corner, folder / "band", batches[index], say)[0])]
             ring_jobs += band_jobs
-            ends = [point for point in ends if point[0] != band]
+            ends = [point for number, batch in enumerate(batches) if number != index for point in batch]
             row = fit.band_row(rows + [row for job in band_jobs for row in job.result()], band, levels, vc_grid)
             force = fit.filter_figures(filter_job.result()[1])["force_levels"][0]
             point = model.operating_point(SimpleNamespace(vc=vc_grid, frequency={band: row}, force_levels=[force]),

@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from hq import cores
+from hq import cores, runcache
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -266,10 +266,30 @@ FAILURE = re.compile(
 
 
 def run(deck, folder):
-    """Run one deck in batch mode; return its log text and CPU seconds."""
+    """Run one deck in batch mode; return its log text and CPU seconds.
+
+    Where HQ_SPICE_CACHE names a store (hq/runcache.py), a deck that simulates exactly what an earlier run
+    of the store simulated is not run again: its files and log are copied in, and its CPU time is 0.
+    """
     folder = prepare(folder)
     deck_path = folder / deck[0]
     deck_path.write_text(deck[1])
+    if runcache.store() is None:
+        return simulate(deck_path, folder)
+    key = runcache.run_key(deck_path.name, deck[1], folder)
+    log_name = deck_path.stem + ".log"
+    with runcache.entry_lock(key) as entry:
+        log = runcache.load(entry, folder, log_name)
+        if log is not None:
+            return log, 0.0
+        before = runcache.snapshot(folder)
+        log, cpu = simulate(deck_path, folder)
+        runcache.save(entry, folder, before, log, cpu)
+        return log, cpu
+
+
+def simulate(deck_path, folder):
+    """Run a deck that is written in folder; return its log text and CPU seconds."""
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     with cores.core(), tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,

@@ -14,7 +14,7 @@ RING_DECK = spice.BLOCKS / "hq_cco.sp"
 CONVERTER_DECK = spice.BLOCKS / "hq_vi.sp"
 
 # points per ngspice run, and at most this many runs at once
-RING_BATCH = 6
+RING_BATCH = 4
 MAX_WORKERS = 2
 
 # ring run length, in periods of the expected frequency
