@@ -277,7 +277,7 @@ A register write is driven on a falling edge of ref_clk and taken on the next ri
 Results
 -------
 
-The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets of the three corners, which are fitted to block runs with the drawn ring extracted. They were made by ``signoff sim signoff/hadal_quad.toml logic`` on 2026-12-21, which ran all 102 cases and the reset test in 86 s of CPU (90 s of wall time on a shared 8-core machine at a load near 15), with ``failures = 0``, ``cases = 102`` and ``unknown_outputs = 0``.
+The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets of the three corners, which are fitted to block runs with the drawn ring extracted. They were made by the logic bench of the clean-clone CI run of commit f13102e on 2026-12-23, with the parameter sets committed in d6d9bae. The bench ran all 102 cases and the reset test in 46 s of CPU (46 s of wall time), with ``failures = 0``, ``cases = 102`` and ``unknown_outputs = 0``.
 
 Cold start, time from reset release to locked (limit 20 us):
 
@@ -290,17 +290,17 @@ Cold start, time from reset release to locked (limit 20 us):
      - N = 10
      - N = 12
    * - tt
-     - 9.04 us
-     - 7.30 us
-     - 8.02 us
-   * - ss_hot
-     - 7.30 us
-     - 7.36 us
-     - 9.06 us
-   * - ff_cold
-     - 9.00 us
+     - 8.40 us
+     - 7.34 us
      - 7.96 us
-     - 8.02 us
+   * - ss_hot
+     - 7.34 us
+     - 7.32 us
+     - 8.44 us
+   * - ff_cold
+     - 8.36 us
+     - 8.44 us
+     - 7.34 us
 
 Reference stopped for 500 ns with the tt set, over the four return phases. The held V_C step does not depend on the phase. The relock is counted from the return of the reference, and in windows from the start of acquisition.
 
@@ -317,34 +317,34 @@ Reference stopped for 500 ns with the tt set, over the four return phases. The h
      - Relock, windows
    * - in acquisition
      - 100 mV
-     - 46.3 mV
-     - 63.3 mV
-     - 79.7 mV
-     - 2.85 to 4.18 us
-     - 4.2 to 6.2
+     - 37.4 mV
+     - 59.4 mV
+     - 74.6 mV
+     - 2.84 to 3.52 us
+     - 4.2 to 5.2
    * - in the lock windows
      - 100 mV
-     - 40.0 mV
-     - 53.2 mV
-     - 67.5 mV
-     - 2.86 to 3.54 us
+     - 37.7 mV
+     - 49.8 mV
+     - 63.0 mV
+     - 2.86 to 3.52 us
      - 4.2 to 5.2
    * - in lock
      - 30 mV
-     - 8.2 mV
-     - 11.0 mV
-     - 13.9 mV
+     - 7.8 mV
+     - 10.2 mV
+     - 13.0 mV
      - 2.86 to 3.51 us
      - 4.2 to 5.2
    * - during a relock
      - 100 mV
-     - 39.8 mV
-     - 52.9 mV
-     - 67.1 mV
+     - 37.6 mV
+     - 49.6 mV
+     - 62.6 mV
      - 2.86 to 3.52 us
      - 4.2 to 5.2
 
-The worst held step is 13.9 mV in lock and 79.7 mV otherwise, both at N = 12. The pump turned off 20 ns after the first missing edge in lock, 130 to 140 ns after it in the lock windows and in a relock, and 150 to 190 ns after it in acquisition (limit 300 ns). The relock of 6.2 windows followed a gap in the first acquisition at N = 8.
+The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, both at N = 12. The pump turned off 0.02 us after the first missing edge in lock, 0.13 to 0.14 us after it in the lock windows and in a relock, and 0.15 to 0.17 us after it in acquisition (limit 300 ns). Over all the stopped-reference cases the relock came 2.84 to 3.52 us after the return and 4.2 to 5.2 windows after the start of acquisition.
 
 .. list-table::
    :header-rows: 1
@@ -355,50 +355,50 @@ The worst held step is 13.9 mV in lock and 79.7 mV otherwise, both at N = 12. Th
      - Figures
    * - scaled_0.6_tt_n12, scaled_0.6_ss_hot_n12
      - pass
-     - band 7 at the high end 6.0 and 10.7 counts short of M, cal_fail after 5.90 and 5.96 us
+     - band 7 at the high end 3.3 and 8.3 counts short of M, cal_fail after 5.84 and 5.94 us
    * - scaled_1.6_tt_n8, scaled_1.6_ff_cold_n8
      - pass
-     - band 0 at the low end 2.1 and 7.8 counts over M, cal_fail after 5.62 and 5.60 us
+     - band 0 at the low end 5.5 and 12.0 counts over M, cal_fail after 5.62 and 5.60 us
    * - missing_edge_in_lock
      - pass
-     - pump and gates off 20 ns after the missing edge, held step 9.8 mV, relock 3.32 us
+     - pump and gates off 0.02 us after the missing edge, held step 9.1 mV, relock 3.32 us
    * - ref_lost_for_good
      - pass
-     - pump and gates off after 20 ns and held for 5 us, held step 11.0 mV, no drift
+     - pump off 0.02 us after the first missing edge (the bench prints no time for the gates), pump and gates still off after 5 us, held step 10.2 mV, no drift
    * - band_short_locked, band_short_relocking
      - pass
-     - locked cleared 2.20 us after the clip (locked variant), relock in band 6 failed, the search returned band 6 and band 7 locked 14.30 and 12.95 us after the clip
+     - locked cleared 2.20 us after the clip (locked variant), band 5 was the short band, the search tried bands 5 and 6, and band 6 locked 14.26 and 13.55 us after the clip
    * - bands_short_locked
      - pass
-     - the search counted band 7 at its far end, short of M + 1, so cal_fail 12.68 us after the clip
+     - locked cleared 2.20 us after the clip, the search tried band 5 and then band 6, which was out of reach too, so cal_fail 16.88 us after the clip (the bench prints no count for band 6)
    * - band_fast_locked, band_fast_bottom
      - pass
-     - the fast path tripped 0.56 and 0.54 us after the step, then lock in band 6 13.60 us after it, and for band 0 cal_fail from the far-end recount 11.28 us after it
+     - the fast path tripped 0.54 and 0.52 us after the step and set ref_lost, then lock in band 6 13.56 us after it, and for band 0, the only band tried, cal_fail 11.24 us after it
    * - gap_in_vmid_count, gap_in_far_end_count
      - pass
      - one count discarded in each, no cal_fail, lock 8.55 and 4.33 us after the gap
    * - ``offset_-1.0ns`` to ``offset_+1.0ns``
      - pass
-     - lock 7.28 to 7.96 us, no watchdog trip, lock held for eight more windows
+     - lock 7.30 to 7.98 us, no watchdog trip, lock held for eight more windows
    * - divide_8_to_12 and divide_12_to_8, ss_hot and ff_cold
      - pass
-     - relock 8.68, 7.60, 6.96 and 8.00 us after the write, V_C 0.689, 0.559, 0.675 and 0.501 V
+     - relock 8.64, 7.62, 6.96 and 8.62 us after the write, V_C 0.600, 0.566, 0.642 and 0.444 V
    * - reset_in_lock, divide_refused, unused_addresses, recal_and_override
      - pass
-     - outputs low at once in reset and lock 7.34 us after the release; err set and N kept for 7, 13, 0 and 255; no register changed; relock 7.42 us after recal and 3.62 us in the override band
+     - outputs low at once in reset and lock 7.98 us after the release; err set and N kept for 7, 13, 0 and 255; no register changed; relock 7.40 us after recal and 3.62 us in the override band
    * - ``div_at_bias_end_-2`` to ``div_at_bias_end_+2``
      - pass
-     - lock at N = 12 10.76 to 10.86 us after reset release
+     - lock at N = 12 10.06 to 10.20 us after reset release
    * - recal_then_div_1 to _6, div_then_div_1 to _6
      - pass
-     - relock at N = 12 7.24 to 7.40 us after the first write, and at N = 8 7.92 to 9.08 us after it
+     - relock at N = 12 7.28 to 8.00 us after the first write, and at N = 8 8.26 to 8.98 us after it
    * - override_short_2_counts, override_fast_2_counts
      - pass
-     - cal_fail 3.12 and 3.10 us after the override, STATUS 0x02; an override in the band in use then locked after 3.76 us
+     - cal_fail 3.12 and 3.10 us after the override, STATUS 0x02; an override in the band in use (band 2) then locked after 3.76 us
    * - reset test
      - pass
      - 16 output bits unknown before reset, none in reset with no clock, none after the release with fb stopped or running
 
-The model bench runs the same RTL for its cold-start row. ``python3 benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter`` on 2026-12-21, with the committed sets in place of a new fit, gave the same nine lock times as the table above (9.06 us at most).
+The model bench runs the same RTL for its cold-start row. ``python3 benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter`` on 2026-12-21, with the sets committed before the refit in place of a new fit, gave the same nine lock times as the logic bench gave with those sets (9.06 us at most). That run predates the refit and is not a check of the table above.
 
 The planted fault was applied with ``patch -p1`` to a copy of the project and the bench was run there with the committed sets: ``failures = 3``. missing_edge_in_lock failed because locked was never cleared, gate_en stayed high and no relock followed. band_fast_locked and band_fast_bottom failed because their fast-path trip no longer set ref_lost.

@@ -171,12 +171,12 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - Quadrature over 20 mismatch samples: 3.35 degrees worst on the first drawn ring, sigma about 1.1 degrees, after eleven attempts held to a 2.1 mW phase generator while the IP drew 3.1 mW of 10. The drawn ring added 0.43 to 0.47 degree of systematic error without mismatch, untraced.
      - high
      - The ring and its converters were scaled together within the 6.5 mW budget (every ring device twice as wide, the converters' pairs, mirrors, outputs and tails grown with them, the pins' inverter at 0.25 um), which the note "hq_dts: quadrature spacing over mismatch" gives as attempts 12 to 16. The systematic error came from the tap bus, where each n tap lay next to the following stage's p tap, 135 degrees away, with nothing to match it on the p side; every tap now has a vss shield on both sides (note "hq_cco: systematic tap spacing of the drawn ring"). The schematic gives the ring's drawn finger counts and the ring's source and the converter's master share the drawn 8 um unit, because one 20 um finger is 37 % weak in the kit's model (note "hq_cco: one wide finger in the schematic").
-     - ``quadrature`` bench on the drawn ring (hand run of commit f672605, 2026-12-23): worst 1.958 degrees over the 20 samples, sigma 0.768 degree at the pins, and 0.010, 0.018 and 0.013 degree without mismatch at tt, ss_hot and ff_cold; rows quadrature_mismatch and quadrature_corners in every sign-off run
+     - ``quadrature`` bench on the drawn ring (hand run of commit f672605, 2026-12-23): worst 1.958 degrees over the 20 samples, sigma 0.768 degree at the pins, and 0.010, 0.018 and 0.013 degree without mismatch at tt, ss_hot and ff_cold; rows quadrature_mismatch and quadrature_corners in every sign-off run, met with the same figures in the clean-clone CI run of commit 103ded4
    * - D18
      - Jitter estimate 14.2 ps of 15 at tt, 13.3 ps of it the converter's, most of that its master mirror copied into the ring at 82 to 8.
      - medium
      - The master holds 20 units of the ring source's 8 um finger against the source's 41, so the ring copies it at about 2 to 1, on ten R_b strings that keep R_LP / R_b and I_CP / I_X and with them the bandwidth. The amplifier's mirrors are 0.6 um long, and its input filter is gone (notes "hq_vi: noise of the converter" and "Jitter estimate at 600 MHz").
-     - ``model`` bench on the drawn ring (hand run of commit f672605, 2026-12-23): 6.82 ps at tt, converter 5.27 ps; by hand 7.08 ps at ss_hot and 6.29 ps at ff_cold; rows jitter and jitter_stretch in every sign-off run
+     - ``model`` bench on the drawn ring (hand run of commit f672605, 2026-12-23): 6.82 ps at tt, converter 5.27 ps; by hand 7.08 ps at ss_hot and 6.29 ps at ff_cold; rows jitter and jitter_stretch in every sign-off run, both met with 6.819 ps in the clean-clone CI run of commit 103ded4
    * - D19
      - The cold-start table of the control-logic document predated the parameter sets fitted on the drawn ring (8.44 us at ss_hot, N = 12, where the bench's sets give 9.06 us), and the held V_C step was given at N = 10 only (11.0 mV), while N = 12 gives 13.9 mV.
      - low

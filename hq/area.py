@@ -118,7 +118,9 @@ def cell_area(cells, name, rules=None, given=None, scope=None):
         if model in TRANSISTORS | RESISTORS | CAPACITORS:
             if "w" not in settings or "l" not in settings:
                 raise AreaError(f"{cell['file']}: {fields[0]} has no w and l")
-            if "nf" in settings or "ng" in settings:
+            # a kit MOSFET's w is the width of all its ng fingers together, so its gate area is w l m whatever ng;
+            # any other finger key is not read
+            if "nf" in settings or ("ng" in settings and model not in TRANSISTORS):
                 raise AreaError(f"{cell['file']}: {fields[0]} has fingers, which this sum does not read")
             width, length = value(settings["w"], parameters) * 1e6, value(settings["l"], parameters) * 1e6
             if model in TRANSISTORS:

@@ -1,21 +1,4 @@
-"""Results of ngspice runs kept by what the run simulates, so a sign-off run simulates each distinct deck once
-
-Benches of one sign-off run simulate some decks more than once: the model and loop benches fit the same
-block decks at each corner, the tuning bench counts the same ring points as the fit, and the gate and
-quadrature benches make the same band search. A run's key is a hash of all that it simulates:
-
-- the deck's text, with its run folder's path replaced by a token;
-- every file that it includes, read through: a file of the kit (under PDK_ROOT) by its whole content, a
-  project netlist by the subcircuits that the deck reaches from its own instances, so that a change to a
-  cell changes the key of every run that uses the cell and of no other;
-- every other file that a token of the deck names and that exists before the run (data it reads);
-- the ngspice start-up file of the folder and the ngspice program itself.
-
-A run whose key is in the store is not simulated: the files it wrote and its log are copied into the new
-run folder, with the run folder's path put back, and its CPU time counts as 0. The store is the folder named
-by HQ_SPICE_CACHE, which `make signoff` sets and empties at its start; without it every run is simulated.
-Two runs of one key wait for each other on a lock file, so the second reads what the first wrote.
-"""
+"""Stored ngspice results, keyed by what each run simulates"""
 
 import fcntl
 import hashlib
@@ -187,7 +170,12 @@ def program_mark():
 
 
 def run_key(name, text, folder):
-    """The key of a run of deck text `text`, named `name`, in `folder`."""
+    """The key of a run of deck text `text`, named `name`, in `folder`.
+
+    It hashes the deck with its run folder's path replaced, every kit file it includes by content, the
+    project subcircuits that its instances reach (so a change to a cell moves only the runs that use it),
+    any other file that the deck names and that exists now, the folder's start-up file and ngspice itself.
+    """
     folder = Path(folder)
 
     def own(item):

@@ -76,3 +76,15 @@ def test_drawn_size_is_read():
 def test_kit_figures():
     assert area.capacitance_density() == pytest.approx(1.5e-3)
     assert area.inverter_area() == pytest.approx(1.44 * 3.78)
+
+
+def test_fingers_of_a_transistor_leave_its_gate_area(tmp_path):
+    # w is the width of all ng fingers together, so ng = 4 gives the same sum
+    text = NETLIST.replace("XMp b a vdd vdd sg13_lv_pmos w=2u l={len}", "XMp b a vdd vdd sg13_lv_pmos w=2u l={len} ng=4")
+    assert area.cell_area(cells(tmp_path, text), "top")["gate"] == pytest.approx(1.052 + 3 * 2.052)
+
+
+def test_fingers_of_a_resistor_fail(tmp_path):
+    text = NETLIST.replace("XR a b vss rppd w=1u l=4u", "XR a b vss rppd w=1u l=4u ng=2")
+    with pytest.raises(area.AreaError, match="fingers"):
+        area.cell_area(cells(tmp_path, text), "top")

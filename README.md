@@ -19,137 +19,128 @@ ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> h
 
 ## Results
 
-Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, so this release is SIGNOFF OPEN and not signed off.
+Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. Both configurations end in SIGNOFF PASS. The pending list `signoff/pending` holds no row of the specification, only findings of the block benches that no row judges (the duty-cycle stretch row missed, the converters' tail headroom and the supply step).
 
-Run CI-3136f0f, named in the tables below, is `.ci/run` on a clean clone of commit 3136f0f, started 2026-12-22 at 03:39 UTC (run D of the note "Loop bench: pilot and CPU time"), which runs `signoff run -j 5` on both configurations. The datasheet ("hadal-quad datasheet") gives every row of the specification at every corner from the same run, with the margins, and adds the supply step, the spread over mismatch, the power by block and the area.
+Run CI-103ded4, named in the tables below, is `.ci/run` on a clean clone of commit 103ded4, started 2026-12-23 at 07:17 UTC (note "Loop bench: pilot and CPU time", section "CI within its time"), which runs `signoff run -j 5` on both configurations. The datasheet ("hadal-quad datasheet") gives every row of the specification at every corner from the same run, with the margins, and adds the spread over mismatch, the power by block and the area.
 
 ### Drawn ring
 
-The ring with its 82-unit source from pbias and its 0.6 pF supply capacitor is drawn by a klayout.db script that places the kit's PCells and draws every wire by hand. `make layout` writes `build/layout/hq_cco.gds`, which is never committed. The four stages share one row in one orientation with dummies at both ends, and the eight taps reach the right edge on equal Metal4 tracks (note "hq_cco: drawn layout"). Source: extracted layout. Run: CI-3136f0f, configuration hadal_quad_ring. The wiring on each tap comes from the netlist of `signoff extract` on 2026-12-21 (note "hq_cco: drawn layout", section "Results").
+The ring with its 41-finger source from pbias and its two supply capacitors is drawn by a klayout.db script that places the kit's PCells and draws every wire by hand. `make layout` writes `build/layout/hq_cco.gds`, which is never committed. The four stages share one row in one orientation with dummies at both ends, their devices drawn in 5 um fingers, and the eight taps reach the right edge on equal Metal4 tracks with a vss shield on both sides of every tap (notes "hq_cco: drawn layout" and "hq_cco: systematic tap spacing of the drawn ring"). Source: extracted layout. Run: CI-103ded4, configuration hadal_quad_ring.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | DRC errors in the kit's KLayout deck | 0 | 0 | | |
 | LVS against `circuits/hq_cco.sp` | match | 34 devices and 11 ports match | | |
-| Wiring capacitance, all nets (hq_cco.wiring_fF) | | 141.0 fF, 15.1 fF on each tap | | |
-| Cell area (hq_cco.area_um2) | | 1440.3 um² (67.94 by 21.20 um) | | |
-| Band 7 at vdd - 0.35 V, converter and phase generator on the drawn ring (row range_high_drawn) | 600 MHz at least | 811.58 MHz | 657.08 MHz | 986.34 MHz |
+| Wiring capacitance, all nets (hq_cco.wiring_fF) | | 250.1 fF | | |
+| Cell area (hq_cco.area_um2) | | 2575.3 um² (89.14 by 28.89 um) | | |
+| Band 7 at vdd - 0.35 V, converter and phase generator on the drawn ring (row range_high_drawn) | 600 MHz at least | 896.78 MHz | 728.40 MHz | 1089.61 MHz |
 | Layout fault layout_swapped_taps | caught | caught by lvs | | |
 
-The extracted ring runs at 0.953 to 0.981 of its schematic over every band and V_C (note "hq_cco: extracted ring against its schematic"), so no size was changed for it.
+Each tap carries 22.47 to 22.57 fF of switched load and -0.03 to +0.05 fF of load that couples it to a tap in quadrature (`python3 layout/tap_loads.py build/extracted/hq_cco.spice` after `make extract`). The extracted ring runs at 0.962 to 0.995 of its schematic over every band and both ends of the V_C window at the three corners (hand runs of the tuning bench on 2026-12-23, below).
 
 ![hq_cco layout](doc/plots/hq_cco_layout.png)
 
 ### Tuning
 
-Converter and ring with their real loads, every band at both ends of the V_C window (0.35 V and vdd - 0.35 V). Source: extracted ring, schematic of the other cells. Run: CI-3136f0f, sign-off bench `tuning`. The converter pole comes from `HQ_EXTRACTED=build/ring/extracted_b python3 benches/tuning.py --corner ss_hot --levels 5` on 2026-12-21, and the plot from the same hand runs at the three corners.
+Converter and ring with their real loads, every band at both ends of the V_C window (0.35 V and vdd - 0.35 V). Source: extracted ring, schematic of the other cells. Run: CI-103ded4, sign-off bench `tuning`. The converter pole comes from `HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner ss_hot --transfer` (by hand on 2026-12-23 on the cells of commit 103ded4, which also gives at most 0.45 dB of peaking), and the plot from hand runs of `benches/tuning.py --corner CORNER --levels 5` on 2026-12-23 on the extracted ring (solid, with HQ_EXTRACTED=build/extracted) and the schematic (dashed), on the cells of commit f672605.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Lowest frequency, band 0 at 0.35 V (row range_low) | 400 MHz at most | 266.49 MHz | 242.13 MHz | 298.34 MHz |
-| Highest frequency, band 7 at vdd - 0.35 V (row range_high) | 600 MHz at least | 811.58 MHz | 657.08 MHz | 986.34 MHz |
-| Least overlap of adjacent bands across 400 to 600 MHz (row band_overlap) | 10 % at least | 90.8 % | 89.6 % | 91.8 % |
-| Ring ceiling, band 7 with V_C at vdd | | 1089.2 MHz | 884.3 MHz | 1337.6 MHz |
+| Lowest frequency, band 0 at 0.35 V (row range_low) | 400 MHz at most | 292.65 MHz | 264.93 MHz | 329.98 MHz |
+| Highest frequency, band 7 at vdd - 0.35 V (row range_high) | 600 MHz at least | 896.78 MHz | 728.40 MHz | 1089.61 MHz |
+| Least overlap of adjacent bands across 400 to 600 MHz (row band_overlap) | 10 % at least | 91.1 % | 90.0 % | 92.1 % |
+| Ring ceiling, band 7 with V_C at vdd | | 1250.1 MHz | 1036.4 MHz | 1478.0 MHz |
 | Divide error at the ceiling (project row divide_ceiling) | 0 counts | 0 | 0 | 0 |
-| Converter pole with every load on pbias, lowest over bands 0, 3 and 7 | 70 MHz at least at ss_hot | | 94.2 MHz | |
+| Converter pole with every load on pbias, lowest over bands 0, 3 and 7 | 70 MHz at least at ss_hot | | 86.3 MHz | |
 
 ![Tuning curves](doc/plots/tuning.png)
 
 ### Loop bandwidth and cold start
 
-The phase-domain model (`hq/model.py`), fitted at each corner to the block decks under `benches/blocks/`. The bandwidth is the closed-loop -3 dB frequency of the sampled loop at the band and V_C that the band search picks. The lock time is the worst cold start of hq_ctrl in Icarus with the fitted model closing the loop, at N = 8, 10 and 12. Source: model fitted on the extracted ring. Run: CI-3136f0f, sign-off bench `model`.
+The phase-domain model (`hq/model.py`), fitted at each corner to the block decks under `benches/blocks/`. The bandwidth is the closed-loop -3 dB frequency of the sampled loop at the band and V_C that the band search picks. The lock time is the worst cold start of hq_ctrl in Icarus with the fitted model closing the loop, at N = 8, 10 and 12. Source: model fitted on the extracted ring. Run: CI-103ded4, sign-off bench `model`.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Bandwidth at N = 8, 400 MHz (row bandwidth_n8) | 2.5 to 5 MHz | 3.569 MHz (band 0) | 3.597 MHz (band 3) | 3.666 MHz (band 0) |
-| Bandwidth at N = 12, 600 MHz (row bandwidth_n12) | 2.5 to 5 MHz | 3.622 MHz (band 6) | 3.464 MHz (band 7) | 3.686 MHz (band 4) |
-| Phase margin at N = 8 and 12 | | 64.8 and 65.3 deg | 64.0 and 65.1 deg | 65.5 and 65.3 deg |
-| Bandwidth over every band that reaches 400 or 600 MHz | | 3.485 to 3.821 MHz | 3.307 to 3.894 MHz | 3.608 to 3.933 MHz |
-| Cold start, worst of N = 8, 10 and 12 (row cold_start) | 20 us at most | 9.04 us | 9.06 us | 9.00 us |
+| Bandwidth at N = 8, 400 MHz (row bandwidth_n8) | 2.5 to 5 MHz | 3.843 MHz (band 0) | 3.714 MHz (band 1) | 3.974 MHz (band 0) |
+| Bandwidth at N = 12, 600 MHz (row bandwidth_n12) | 2.5 to 5 MHz | 3.853 MHz (band 5) | 3.950 MHz (band 7) | 3.951 MHz (band 2) |
+| Phase margin at N = 8 and 12 | | 65.3 and 66.1 deg | 64.2 and 65.5 deg | 66.1 and 66.2 deg |
+| Bandwidth in the lowest and highest band that reaches 400 or 600 MHz | | 3.764 to 4.142 MHz | 3.526 to 3.950 MHz | 3.946 to 4.232 MHz |
+| Cold start, worst of N = 8, 10 and 12 (row cold_start) | 20 us at most | 8.40 us | 8.44 us | 8.44 us |
 
 ### Jitter
 
-Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The impulse sensitivity of the extracted ring comes from 20 charge kicks a node kind, one transient a node kind, the device noise from `.noise` at eight bias points of the cycle and at the converter's and pump's static points, and the loop's transfer of each source from the model fitted at tt (note "Jitter estimate at 600 MHz"). Integrated from 10 kHz to 25 MHz at 600 MHz, N = 12, band 6, V_C 0.625 V. Source: estimate on the extracted ring and the model. Run: CI-3136f0f, sign-off bench `model` at tt, which gave `jitter_ps = 14.211` and the parts below. The plot comes from an earlier run by hand, `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` on 2026-12-21, which fired the three kick trains in one transient and gave 14.215 ps with the same parts to the second decimal.
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The impulse sensitivity of the extracted ring comes from 20 charge kicks a node kind, one transient a node kind, the device noise from `.noise` at eight bias points of the cycle and at the converter's and pump's static points, and the loop's transfer of each source from the model fitted at tt (note "Jitter estimate at 600 MHz"). Integrated from 10 kHz to 25 MHz at 600 MHz, N = 12, band 5, V_C 0.604 V, with 725.1 uA in the ring. Source: estimate on the extracted ring and the model. Run: CI-103ded4, sign-off bench `model` at tt. The plot comes from `HQ_EXTRACTED=build/extracted python3 benches/model.py --corner tt --plot doc/plots/phase_noise.png` on 2026-12-23 on the cells of commit f672605, which gave the same figures.
 
 | Source | Integrated jitter |
 |---|---|
-| Converter (hq_vi and its master mirror) | 13.27 ps |
-| R_LP | 2.70 ps |
-| Ring source, thermal and flicker | 2.62 and 2.19 ps |
-| Ring stages, thermal and flicker | 1.97 and 1.38 ps |
-| Pump | 1.05 ps |
-| Total (row jitter, 15 ps at most) | 14.21 ps |
+| Converter (hq_vi and its master mirror) | 5.27 ps |
+| R_LP | 2.85 ps |
+| Ring source, thermal and flicker | 1.99 and 1.57 ps |
+| Ring stages, thermal and flicker | 1.43 and 0.92 ps |
+| Pump | 1.12 ps |
+| Total (row jitter, 15 ps at most, and stretch row jitter_stretch, 10 ps at most) | 6.82 ps |
 
-The stretch row jitter_stretch (10 ps) is missed and gates nothing. The converter's mirror noise sets the figure, and the note names the changes that would lower it.
+Both rows are met. The estimate by hand at the other corners is 7.08 ps at ss_hot and 6.29 ps at ff_cold (note "Jitter estimate at 600 MHz", section "On the drawn ring").
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
 ### Closed loop on transistors
 
-The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from five periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: CI-3136f0f, sign-off bench `loop`.
+The whole core on transistors would take over 30 minutes of CPU a corner, so the sign-off bench `loop` makes the specification's two runs (note "Loop bench: the two-run form"). The settling run closes the loop from a 2 ns phase step at N = 10, with a behavioural ring, phase generator and divider fitted at that corner and the PFD, pump, filter and converter on transistors, and the model agreement compares the model with it. The transistor runs then hold every block on transistors, the ring extracted, for ten reference periods from a start in lock with the reference 50 ps late and 50 ps early. The power comes from five periods at N = 12 started in lock, with the 100 fF clock loads and without the control logic. Run: CI-103ded4, sign-off bench `loop`.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Largest phase error over the ten periods (rows lock_typical, lock_corners) | transistor | 100 ps at most | 46.89 ps | 45.47 ps | 67.34 ps |
-| Output over reference frequency over the ten periods (rows ratio_typical, ratio_corners) | transistor | 9.99 to 10.01 | 10.00478 | 10.00465 | 10.00590 |
+| Largest phase error over the ten periods (rows lock_typical, lock_corners) | transistor | 100 ps at most | 55.63 ps | 45.03 ps | 70.27 ps |
+| Output over reference frequency over the ten periods (rows ratio_typical, ratio_corners) | transistor | 9.99 to 10.01 | 10.00520 | 10.00471 | 10.00603 |
 | clk0 edges off N over the ten periods of both runs (row loop_count) | transistor | 0 at most | 0 | 0 | 0 |
 | Sign of the correction, 1 where it cancels the offset (row loop_correction) | transistor | 1 at least | 1 | 1 | 1 |
-| Reference spur on clk0 (row spur) | transistor | -32 dBc at most | -67.20 dBc | -75.76 dBc | -64.13 dBc |
-| Settled phase error, last ten cycles of 1.5 us | settling | | 36.66 ps | 56.35 ps | 18.91 ps |
+| Reference spur on clk0 (row spur) | transistor | -32 dBc at most | -62.12 dBc | -69.15 dBc | -65.05 dBc |
+| Settled phase error, last ten cycles of 1.5 us | settling | | 40.65 ps | 59.74 ps | 24.53 ps |
 | clk0 edges off N over the last ten cycles of the settling run (project row settle_count, printed as settle_count_error) | settling | 0 at most | 0 | 0 | 0 |
-| Model against the settling run, larger of the bandwidth and edge parts (row model_agreement) | settling and model | 20 % at most | 3.39 % | 2.48 % | 2.49 % |
-| Supply power at N = 12, 600 MHz, five periods in lock (row power) | transistor | 10 mW at most | 3.095 mW | | |
+| Model against the settling run, larger of the bandwidth and edge parts (row model_agreement) | settling and model | 20 % at most | 2.48 % | 2.58 % | 2.78 % |
+| Supply power at N = 12, 600 MHz, five periods in lock (row power) | transistor | 10 mW at most | 5.070 mW | | |
 
-The ratio over ten periods still holds the loop's correction of the 50 ps offset, so it reads up to 0.06 % off N. `make loop` keeps the whole 1.5 us run of the core on transistors by hand, and `make compare` repeats its model comparison at N = 8 and 12. Their results on the schematic ring are in the note "Loop bench: figures on transistors", and the run of `make loop` on the drawn ring is in the section "Set-up" and in the datasheet, section "Lock transient".
+The ratio over ten periods still holds the loop's correction of the 50 ps offset, so it reads up to 0.06 % off N. `make loop` keeps the whole 1.5 us run of the core on transistors by hand, and `make compare` repeats its model comparison at N = 8 and 12. The run of `make loop` on the present cells is in the section "Set-up" and in the datasheet, section "Lock transient". `make compare` was last run on the schematic ring (note "Loop bench: figures on transistors").
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is the tt run of `make loop` started 2026-12-22 04:53 UTC on the drawn ring, extracted, with every other block on transistors (section "Set-up" gives its figures).
+The plot is the tt run of `make loop` started 2026-12-23 05:16 UTC on the drawn ring, extracted, with every other block on transistors (section "Set-up" gives its figures).
 
 ### Quadrature and output gates
 
-Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: CI-3136f0f, sign-off benches `quadrature` and `gate` (the quadrature bench with its 8 ps step and three-step band search, the gate bench with its 16 ps step and its cases side by side; note "Phase generator benches: run time").
+Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: CI-103ded4, sign-off benches `quadrature` and `gate` (the quadrature bench with its 8 ps step and three-step band search, the gate bench with its 16 ps step and its cases side by side; note "Phase generator benches: run time").
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.429 deg | 0.465 deg | 0.435 deg |
-| Worst duty error at the pins | | 0.21 % | 2.59 % | 1.38 % |
-| Phase generator power at 600 MHz | | 2109 uW | 1796 uW | 2527 uW |
-| Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 3.3505 deg (sample 8, two samples over 3 deg), not met | | |
-| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.5113 % (sample 14) | | |
-| Spacing over the 80 spacings of the 20 samples, mean and sigma | | 90.000 and 1.258 deg | | |
-| Duty cycle over the 80 pins of the 20 samples, mean and sigma | | 49.898 and 0.428 % | | |
-| Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 49.18 % | 47.33 % | 48.32 % |
+| Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.0103 deg | 0.0181 deg | 0.0134 deg |
+| Worst duty error at the pins | | 1.69 % | 1.26 % | 2.70 % |
+| Phase generator power at 600 MHz | | 3257 uW | 2745 uW | 3934 uW |
+| Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 1.9576 deg (sample 15) | | |
+| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 2.2217 % (sample 4), missed | | |
+| Spacing over the 80 spacings of the 20 samples, mean and sigma | | 90.000 and 0.768 deg | | |
+| Duty cycle over the 80 pins of the 20 samples, mean and sigma | | 51.726 and 0.249 % | | |
+| Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 47.755 % | 48.566 % | 47.169 % |
 | Gate bench cases that broke their rule (row gate_cases: R5, R6, reference stop) | 0 | 0 | 0 | 0 |
-| Phase generator supply with bias_en low | | 0.030 uA | 0.192 uA | 0.060 uA |
+| Phase generator supply with bias_en low | | 0.060 uA | 0.548 uA | 0.078 uA |
 
-The spacing without mismatch grew from about 0.02 deg on the schematic to about 0.45 deg on the drawn ring, which is not traced yet. The mismatch row misses by two samples of twenty on the drawn ring (one on the schematic, 3.127 deg). The attempts and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch". The mean and sigma come from `make mismatch RUN_FOLDER=build/signoff/hadal_quad RUN_NAME=CI-3136f0f` on the samples of run CI-3136f0f, and the datasheet gives them for each spacing and pin with their histograms.
+The mismatch row is met with 1.04 deg of margin on the worst of the 20 samples. The spacing without mismatch is 0.010 to 0.018 deg at the three corners, where the first drawn ring gave 0.43 to 0.47 deg before every tap was shielded on both sides. The duty cycle at the pins sits 1.7 % above 50 % at tt without mismatch, and 8 of the 20 samples lie outside the stretch row's 48 to 52 %. The attempts and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch". The mean and sigma come from `make mismatch RUN_FOLDER=build/signoff/hadal_quad RUN_NAME=CI-103ded4` on the samples of that run, and the datasheet gives them for each spacing and pin with their histograms.
 
 ### Supply step
 
-The whole core on transistors, ring extracted, in lock at tt and N = 10, with its supply dropped from 1.2 V to 1.15 V over 2 ns at 600 ns of a 1.4 us run. Source: extracted ring, schematic of the other cells. Run: `make supply-step` on 2026-12-22 from 05:52 UTC, on the cells of commit 3136f0f.
-
-| Figure | tt |
-|---|---|
-| Phase hit, largest fb minus ref after the step | +92.73 ps, 35.8 ns after the step |
-| Largest departure from the level before the step (-30.90 ps) | +123.63 ps |
-| Recovery to within 10 ps of the level before the step | not reached in 800 ns, listed in `signoff/pending` |
-| clk0 edges off N after the step | 0 |
-
-The loop's slow settling tail was still running from its start in lock when the step came, and after the step the error passed the level before it and kept falling, so the recovery time needs a settled start. The datasheet gives the whole record and its plot.
+The supply step (`make supply-step`) has not been run on the present cells. Its last run, on 2026-12-22 on the cells of commit 3136f0f (the first drawn ring, before the ring and its converters were doubled), gave a phase hit of +92.73 ps 35.8 ns after a 50 mV drop at tt with N = 10, no clk0 edge off N, and no recovery to within 10 ps of the level before the step in the 800 ns after it. The datasheet, section "Supply step", gives that record. The row supply_step_recovery in `signoff/pending` stands until it is run again.
 
 ### Control logic
 
-hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring). Source: RTL and model. Run: CI-3136f0f, sign-off bench `logic` (96 s of CPU with its simulators). The held steps are the worst over N = 8, 10 and 12, both at N = 12.
+hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring by `tests/cases/make_parameters.py` on 2026-12-23). Source: RTL and model. Run: CI-103ded4, sign-off bench `logic`. The held steps are the worst over N = 8, 10 and 12, both at N = 12.
 
 | Figure | Limit | Result |
 |---|---|---|
 | Failed cases (row logic_bench) | 0 | 0 |
 | Cases run (row logic_cases) | 6 at least | 102 |
 | Outputs X or Z after reset, every register starting unknown (row logic_reset) | 0 | 0 |
-| Held V_C step, reference stopped in lock, worst case | 30 mV at most | 13.9 mV |
-| Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 79.7 mV |
-| Relock after a reference gap, in count windows from the start of acquisition | under 8, after which a search starts | 4.2 to 6.2 |
+| Held V_C step, reference stopped in lock, worst case | 30 mV at most | 13.0 mV |
+| Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 74.6 mV |
+| Relock after a reference gap, in count windows from the start of acquisition | under 8, after which a search starts | 4.2 to 5.2 |
 
 ### Control logic through the flow
 
@@ -170,7 +161,7 @@ On a fresh machine with the tools below, two commands get you going. The first o
     make loop
     make test
 
-`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. On 2026-12-22 it took 56 minutes here from an empty build folder, on two cores of this machine that it shared for its first 35 minutes with `make supply-step`, and 76 minutes of CPU in all (2739 s in the 1.5 us run). It gave a lock error of 22.87 ps, a ratio of 10.00010, a spur of -73.96 dBc, a model agreement of 4.91 % and 3.095 mW at N = 12. `make test` runs the measurement and model tests without a simulator run of its own. It passed its 350 tests in 50 s here on 2026-12-22, on two cores of this machine.
+`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. On 2026-12-23 from 05:16 UTC it took 36 minutes here from an empty build folder on the cells of commit f672605, beside other runs on this machine's 8 cores, and 55 minutes of CPU in all (1919 s in the 1.5 us run). It gave a lock error of 23.71 ps, a ratio of 10.00008, a spur of -74.79 dBc, a model agreement of 4.18 % and 5.070 mW at N = 12. `make test` runs the measurement and model tests without a simulator run of its own. It passed its 379 tests in 31 s here on 2026-12-23.
 
 The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off, and `SIGNOFF OPEN` means that what failed is on the pending list.
 
@@ -193,7 +184,7 @@ The other targets:
 | `make cases` | Writes the waveform cases of the measurement tests |
 | `make lock` | Copies the locked limits from `../shared/lock`, by hand and never in CI |
 
-Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run. The times of the earlier clean-clone CI runs are in the note "Loop bench: pilot and CPU time", section "CI within its time". Run CI-3136f0f took 74 minutes on this 8-core machine. Run E on commit 2ea272b with the flow bench took 63.5 minutes, every job within half of its time-out, run F on commit a354149, with the same decks, 74 minutes, and run G on commit bcbf3ae 66 minutes, against the 30 minutes that the specification aims at and the 70 aimed at here.
+Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. `make signoff` also keeps every ngspice result in `build/spice_cache` (`hq/runcache.py`), emptied at its start, under a key that holds all that the run simulates: the deck, the kit files it includes, the project subcircuits its instances reach and any data file it names. A deck that another bench, or a fault's copy, has already simulated alike in the same sign-off run is then taken from the store and counts 0 s of CPU, while a planted fault changes the key of every run that reaches the cell it patches. Runs by hand keep nothing. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run, with the sum in core-minutes. Run CI-103ded4 took 26.6 minutes on this 8-core machine with nothing else running, and its jobs 168 core-minutes (rows 155, faults 13). Run CI-f13102e, the same design before the store, took 45.4 minutes and 291 core-minutes. The times of every clean-clone CI run are in the note "Loop bench: pilot and CPU time", section "CI within its time".
 
 ## Ports of hq_core
 

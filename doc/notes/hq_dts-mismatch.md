@@ -178,3 +178,7 @@ Without mismatch the drawn ring with the cells of attempt 16 gives (`HQ_EXTRACTE
 
 The systematic part is under the 0.15 degree aimed for at every corner.
 
+
+## In sign-off
+
+The sign-off bench gave the same 20 samples in the clean-clone CI runs of commits f13102e and 103ded4 on 2026-12-23 (sign-off bench `quadrature`, its own seed for each sample): worst spacing 1.9576 degrees (sample 15), sigma 0.768 degree over the 80 spacings, duty 51.726 % mean and 0.249 % sigma over the 80 pins, worst duty error 2.2217 % (sample 4), from `make mismatch RUN_FOLDER=build/signoff/hadal_quad` on run 103ded4's folder. The row quadrature_mismatch is off the pending list. The duty stretch row stays missed, because the pins sit 1.7 % above 50 % at tt without mismatch, and is kept on the pending list as a finding.

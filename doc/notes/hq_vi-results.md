@@ -40,7 +40,7 @@ The transfer above is that of the 8-unit master. With the 80-unit master on ten 
 
 ## On the 8 um unit
 
-The master is now drawn as 20 units of the ring source's 8 um finger in place of 80 units of 2 um (note "hq_cco: one wide finger in the schematic", section "Mirror unit"), and the deck reads I_X as 20 times its probe, which is one such unit. With the extracted ring (`HQ_EXTRACTED=build/extracted build/venv/bin/python benches/tuning.py --corner ss_hot --transfer --folder build/runs/transfer_ss_hot`, commit f0107b3, 2026-12-23 02:50) the lowest -3 dB frequency of the converter with every pbias load is 86.3 MHz at ss_hot, over the 70 MHz floor, with at most 0.46 dB of peaking.
+The master is now drawn as 20 units of the ring source's 8 um finger in place of 80 units of 2 um (note "hq_cco: one wide finger in the schematic", section "Mirror unit"), and the deck reads I_X as 20 times its probe, which is one such unit. With the extracted ring (`HQ_EXTRACTED=build/extracted build/venv/bin/python benches/tuning.py --corner ss_hot --transfer --folder build/runs/transfer_ss_hot`, commit f0107b3, 2026-12-23 02:50) the lowest -3 dB frequency of the converter with every pbias load is 86.3 MHz at ss_hot, over the 70 MHz floor, with at most 0.46 dB of peaking. The same command on the cells of commit 103ded4, with the converters of the phase generator at their present sizes, gave 86.3 MHz and 0.45 dB on 2026-12-23.
 
 ## Not run
 

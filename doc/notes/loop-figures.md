@@ -79,3 +79,23 @@ Before the model was started at the core's ring frequency, it read a higher band
 | C, tt, N = 12 | 3.222 | 1.04 | 18.4 | 12.8 |
 
 The transistor run starts with a frequency error of 1 to 2 MHz on top of the 2 ns step when the model's table is used as it stands (model transistor agreement note). The step fit reads that as a lower bandwidth with more damping on transistors, while the model starts on frequency. Scaling the model's ring to the core's frequency at the preset removes most of the gap. A scaling of 0.2 to 0.4 % hardly moves the model's gain, so the fitted loop dynamics are those of the block decks.
+
+## On the doubled ring
+
+`make loop` was run again on 2026-12-23 from 05:16 UTC, on the cells of commit f672605: the ring with every stage device twice as wide, its source and the converter's master on the drawn 8 um unit, and the converters of the phase generator at their larger sizes (converter mismatch note, attempts 12 to 16), the ring extracted from its drawing. `make compare` was not run again.
+
+| Figure | tt, 2026-12-23 |
+|---|---|
+| start: band and V_C for 500 MHz | band 2, 0.6014 V |
+| lock_error_ps | 23.71 |
+| ratio | 10.00008 |
+| spur_dbc | -74.79 |
+| model_error_pct | 4.18 (bandwidth part 4.18, edge part 3.70) |
+| fitted bandwidth, transistors / model (MHz) | 2.873 / 2.993 |
+| fitted damping, transistors / model | 1.84 / 1.71 |
+| core ring over the model's at the preset | 1.00296 |
+| model unscaled: bandwidth part, edge part | 16.5 %, 11.9 % |
+| power_mw at N = 12 | 5.070 (4.225 mA) |
+| CPU of the 1.5 us run | 1919 s, 80007 time points |
+
+Every figure stays within its limit. The lock error and spur are those of the first ring within 1 ps and 1 dB. The power rose from 3.095 to 5.070 mW with the doubled ring and converters, within the 6.5 mW budget of the plan. The plot doc/plots/lock_transient.png is this run's.

@@ -277,3 +277,35 @@ Every job finished within half of its time-out, the nearest being the model at t
 ### Run G: clean clone of commit bcbf3ae
 
 The same on a clean clone of commit bcbf3ae (run F's decks, with one print line fewer in the by-hand supply bench and text changes), started 2026-12-22 18:10:06 with nothing else running on the machine, passed (exit 0) and printed "CI took 66 minutes": the main configuration SIGNOFF OPEN with 27 of 28 items passed in 2999 s (only quadrature_mismatch failing, 3.3505 degrees at sample 8) and its three faults caught in 892 s, and the drawn ring's configuration SIGNOFF PASS. Runs E, F and G on the same decks took 63.5, 74 and 66 minutes, so a run on this machine moves by up to 10 minutes with no change to the project, and the margin under 70 minutes is small.
+
+### Run H: clean clone of commit f13102e
+
+`.ci/run` on a clean clone of commit f13102e (the ring and its converters doubled, the master on the drawn 8 um unit, the parameter sets refitted), started 2026-12-23 05:58:59 with nothing else running on the machine, passed (exit 0) in 45.4 minutes ("CI took 45 minutes"): `make test` 379 passed, the main configuration SIGNOFF PASS with 28 of 28 items in 2055 s and its three faults caught in 617 s, and the drawn ring's configuration SIGNOFF PASS. `python3 -m hq.jobs build/signoff/hadal_quad` summed the jobs' CPU to 291 core-minutes (rows 247, faults 44), which on a machine of two cores would take about 146 minutes, over the 120 that a landing allows. The largest parts were the loop bench (6340 s over three corners, 2072 s of it the model fit and band presets that the model bench also runs), the quadrature samples (about 2400 s), the model bench (2684 s) and the pump fault (2278 s, three model benches).
+
+Comparing the decks in run H's run folders, with their includes read through, showed which runs were made twice (by a script that is not kept; the store below makes the same comparison in every run): the fit's pump, PFD and filter decks and its ring runs in both the model and the loop bench at every corner, the loop bench's band presets, which are the fit's runs of every band at V_mid, the tuning bench's window ends, which are the fit's ring runs in batches of six in place of four, and the gate and quadrature benches' band search. The pump fault's model benches repeated every ring and kick run of the clean model bench, although the patch touches only hq_cp.
+
+### A store of ngspice results
+
+`make signoff` now keeps every ngspice result in `build/spice_cache` (`hq/runcache.py`), emptied at its start. A run's key is a hash of the deck with its run folder's path replaced, the kit files that it includes by content, the project subcircuits that its own instances reach through the included netlists (so a patched cell moves only the runs that use it), any other file that the deck names and that exists before the run, the folder's start-up file and the ngspice program. A run whose key is stored is not simulated: its files and log are copied into the new run folder and its CPU time counts as 0. Two runs of one key wait on a lock file, the second without a core. The tuning bench batches its window ends in fours as the fit does, and the model bench at tt runs the batch that holds the jitter band's ends as the fit batches it, so that these runs too are simulated once. The tests in `tests/test_runcache.py` check the key against a changed cell, an unreached cell, a parameter, a comment, a data file and the folder's path. Applying the pump fault's patch to a copy of `circuits/` changes the keys of the hq_cp, hq_lf and hq_vi decks and leaves those of the ring and kick decks.
+
+### Run I: clean clone of commit 103ded4
+
+`.ci/run` on a clean clone of commit 103ded4 (run H's design with the store), started 2026-12-23 07:17:13 with nothing else running on the machine, passed (exit 0) in 26.6 minutes ("CI took 26 minutes"): `make test` 389 passed, the main configuration SIGNOFF PASS with 28 of 28 items in 1325 s and its three faults caught in 228 s, and the drawn ring's configuration SIGNOFF PASS. Every figure of both configurations' `spec/values.csv`, the 20 mismatch samples included, is the same as in run H. The jobs used 168 core-minutes (rows 155, faults 13), about 84 minutes on two cores, and every job finished within 0.43 of half its time-out.
+
+| Job | Start, min | End, min | Wall, min | CPU, s | Share of half the time-out |
+|---|---|---|---|---|---|
+| tuning tt, ss_hot, ff_cold | 0.0 | 4.0, 3.8, 4.6 | 3.8 to 4.6 | 435, 409, 450 | 0.19 to 0.23 |
+| model tt, ss_hot | 0.0 | 7.1 | 7.0, 7.1 | 761, 471 | 0.23, 0.24 |
+| model ff_cold | 3.8 | 11.8 | 8.0 | 339 | 0.27 |
+| loop tt, ss_hot | 4.0, 4.6 | 11.9, 13.2 | 7.9, 8.6 | 1292, 972 | 0.40, 0.43 |
+| loop ff_cold | 7.1 | 15.7 | 8.7 | 1027 | 0.43 |
+| quadrature, 20 mismatch samples | 7.1 to 17.0 | 8.7 to 18.1 | 1.2 to 3.1 | 71 to 95 | 0.08 to 0.21 |
+| quadrature tt, ss_hot, ff_cold | 17.0 to 17.1 | 18.2 to 18.4 | 1.1 to 1.3 | 68 to 77 | 0.08 to 0.09 |
+| gate tt, ss_hot, ff_cold | 18.1 to 18.2 | 21.7, 21.6, 22.1 | 3.5 to 3.9 | 376, 346, 394 | 0.17 to 0.20 |
+| logic | 18.2 | 18.9 | 0.7 | 38 | 0.09 |
+| flow (two threads) | 18.4 | 21.3 | 2.9 | 246 | 0.29 |
+| fault logic_fast_path_cut: logic | 22.1 | 22.7 | 0.6 | 38 | 0.08 |
+| fault phase_dts_stage: quadrature tt, ss_hot, ff_cold | 22.1, 23.4, 24.6 | 23.4, 24.6, 25.9 | 1.2 to 1.3 | 73 to 75 | 0.08 |
+| fault model_pump_units: model tt, ss_hot, ff_cold | 22.1, 23.4, 24.4 | 23.4, 24.4, 25.4 | 0.9 to 1.3 | 153 to 175 | 0.03 to 0.04 |
+
+Part of the drop is the store (the loop bench's fit and presets, the tuning bench's window ends and the faults' unchanged runs), and part is a quieter machine: the quadrature samples, whose runs the store cannot share, took 71 to 95 s of CPU against 95 to 128 s in run H, so every run cost about a quarter less CPU than in run H on the same decks. The two parts were not separated by a run of their own.
