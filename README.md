@@ -161,7 +161,7 @@ On a fresh machine with the tools below, two commands get you going. The first o
     make loop
     make test
 
-`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. On 2026-12-23 from 05:16 UTC it took 36 minutes here from an empty build folder on the cells of commit f672605, beside other runs on this machine's 8 cores, and 55 minutes of CPU in all (1919 s in the 1.5 us run). It gave a lock error of 23.71 ps, a ratio of 10.00008, a spur of -74.79 dBc, a model agreement of 4.18 % and 5.070 mW at N = 12. `make test` runs the measurement and model tests without a simulator run of its own. It passed its 379 tests in 31 s here on 2026-12-23.
+`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. On 2026-12-23 from 05:16 UTC it took 36 minutes here from an empty build folder on the cells of commit f672605, beside other runs on this machine's 8 cores, and 55 minutes of CPU in all (1919 s in the 1.5 us run). It gave a lock error of 23.71 ps, a ratio of 10.00008, a spur of -74.79 dBc, a model agreement of 4.18 % and 5.070 mW at N = 12. `make test` runs the measurement and model tests without a simulator run of its own. It passed its 391 tests in 28 s here on 2026-12-23.
 
 The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off, and `SIGNOFF OPEN` means that what failed is on the pending list.
 
