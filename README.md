@@ -209,7 +209,7 @@ Every ngspice and Icarus run takes one of the machine's cores through a lock fil
 | `circuits/` | one SPICE subcircuit for each block; hq_divider, hq_phase_gen and hq_core only connect leaves |
 | `rtl/` | the control logic hq_ctrl in SystemVerilog, with its synchronisers and fb monitor; its rules, ports and registers are in the document "Control logic" |
 | `flow/` | the configuration, constraints and three hooks that take hq_ctrl through the kit's OpenROAD flow (sign-off bench `flow`, note "hq_ctrl through the OpenROAD flow") |
-| `benches/` | the sign-off benches `tuning`, `model`, `loop`, `quadrature`, `gate`, `logic`, `flow` and the drawn ring's `ring`; `behavioural/` holds the stand-ins of the loop's settling run; `blocks/` holds one plain ngspice deck a block, which `make block DECK=hq_vi CORNER=ss_hot` runs by hand |
+| `benches/` | the sign-off benches `tuning`, `model`, `loop`, `quadrature`, `gate`, `logic`, `flow` and the drawn ring's `ring`, and `tap_trace.py`, which traces the ring's spacing error through its tap couplings by hand; `behavioural/` holds the stand-ins of the loop's settling run; `blocks/` holds one plain ngspice deck a block, which `make block DECK=hq_vi CORNER=ss_hot` runs by hand |
 | `layout/` | the klayout.db script that draws hq_cco, and the script of its plot |
 | `hq/` | deck writing and ngspice runs, measurements, the phase-domain model and its fit, the noise estimate, the cocotb co-simulation |
 | `tests/` | measurement and model tests; `tests/cases/` holds their inputs and the scripts that write them, `tests/logic/` the logic bench's cases, `tests/faults/` the planted faults that sign-off applies to a copy |
