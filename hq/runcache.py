@@ -13,8 +13,6 @@ ENVIRONMENT = "HQ_SPICE_CACHE"
 TOKEN = "<RUN_FOLDER>"
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
-# an instance line's subcircuit is its last field before the first name=value
-PARAMETER = re.compile(r"=")
 
 _opaque = {}
 
@@ -71,8 +69,7 @@ def include_path(name, folder):
 class Netlist:
     """The deck's own lines and every subcircuit of the project netlists that it includes."""
 
-    def __init__(self, folder):
-        self.folder = folder
+    def __init__(self):
         self.top = []
         self.cells = {}
         self.seen = set()
@@ -125,9 +122,10 @@ class Netlist:
         while pending:
             line = pending.pop()
             fields = line.split()
+            # an instance's subcircuit is its last field before the first name=value
             names = []
             for field in fields[1:]:
-                if PARAMETER.search(field) or field.lower() == "params:":
+                if "=" in field or field.lower() == "params:":
                     break
                 names.append(field)
             if not names:
@@ -181,7 +179,7 @@ def run_key(name, text, folder):
     def own(item):
         return item.replace(str(folder.resolve()), TOKEN).replace(str(folder), TOKEN)
 
-    netlist = Netlist(folder)
+    netlist = Netlist()
     netlist.read(text, folder)
     reached = sorted(netlist.reached())
     data = data_files(netlist.top + [body for cell in reached for body in netlist.cells[cell]], folder)
