@@ -45,7 +45,10 @@ def opaque_digest(path):
 
 
 def joined_lines(text):
-    """Lines with comments dropped and + lines joined, in their own case."""
+    """Lines with comments dropped and + lines joined, in their own case.
+
+    hq.spice.logical_lines is not used here: it drops all after a $, which in a .control section is a
+    variable ($&supply, {$output}), so two different decks would share a key."""
     lines = []
     for raw in text.splitlines():
         stripped = raw.strip()

@@ -108,3 +108,10 @@ def test_a_damaged_entry_fails(tmp_path, monkeypatch):
     (tmp_path / "store" / "k" / "record.json").write_text("{not json")
     with runcache.entry_lock("k") as entry, pytest.raises(runcache.CacheError, match="damaged"):
         runcache.load(entry, folder_with(tmp_path, "one"), "deck.log")
+
+
+def test_control_variables_after_a_dollar_count(tmp_path):
+    one, two = folder_with(tmp_path, "one"), folder_with(tmp_path, "two")
+    first = DECK.replace("wrdata out.txt v(in)", "wrdata out_{$name}.txt v(in)")
+    second = DECK.replace("wrdata out.txt v(in)", "wrdata out_{$other}.txt v(in)")
+    assert key(one, first) != key(two, second)
