@@ -112,6 +112,6 @@ def test_a_damaged_entry_fails(tmp_path, monkeypatch):
 
 def test_control_variables_after_a_dollar_count(tmp_path):
     one, two = folder_with(tmp_path, "one"), folder_with(tmp_path, "two")
-    first = DECK.replace("wrdata out.txt v(in)", "wrdata out_{$name}.txt v(in)")
-    second = DECK.replace("wrdata out.txt v(in)", "wrdata out_{$other}.txt v(in)")
+    first = DECK.replace("wrdata out.txt v(in)", "echo supply=$&name")
+    second = DECK.replace("wrdata out.txt v(in)", "echo supply=$&other")
     assert key(one, first) != key(two, second)
