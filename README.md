@@ -36,7 +36,7 @@ The ring with its 41-finger source from pbias and its two supply capacitors is d
 | Band 7 at vdd - 0.35 V, converter and phase generator on the drawn ring (row range_high_drawn) | 600 MHz at least | 896.78 MHz | 728.40 MHz | 1089.61 MHz |
 | Layout fault layout_swapped_taps | caught | caught by lvs | | |
 
-Each tap carries 22.47 to 22.57 fF of switched load and -0.03 to +0.05 fF of load that couples it to a tap in quadrature (`python3 layout/tap_loads.py build/extracted/hq_cco.spice` after `make extract`). The extracted ring runs at 0.962 to 0.995 of its schematic over every band and both ends of the V_C window at the three corners (hand runs of the tuning bench on 2026-12-23, below).
+Each tap carries 22.47 to 22.57 fF of switched load and -0.03 to +0.05 fF of load that couples it to a tap in quadrature (extracted layout, `python3 layout/tap_loads.py build/extracted/hq_cco.spice` after `make extract` on the layout of commit 103ded4, 2026-12-23). The tap trace bench (`python3 benches/tap_trace.py --corner tt --band 5 --vc 0.5995`, 2026-12-23, extracted) moves the spacing at the pins by at most 0.003 deg when any group of tap couplings is moved to vss (note "hq_cco: systematic tap spacing of the drawn ring"). The extracted ring runs at 0.962 to 0.995 of its schematic over every band and both ends of the V_C window at the three corners (hand runs of the tuning bench on 2026-12-23, below).
 
 ![hq_cco layout](doc/plots/hq_cco_layout.png)
 
@@ -184,7 +184,7 @@ The other targets:
 | `make cases` | Writes the waveform cases of the measurement tests |
 | `make lock` | Copies the locked limits from `../shared/lock`, by hand and never in CI |
 
-Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. `make signoff` also keeps every ngspice result in `build/spice_cache` (`hq/runcache.py`), emptied at its start, under a key that holds all that the run simulates: the deck, the kit files it includes, the project subcircuits its instances reach and any data file it names. A deck that another bench, or a fault's copy, has already simulated alike in the same sign-off run is then taken from the store and counts 0 s of CPU, while a planted fault changes the key of every run that reaches the cell it patches. Runs by hand keep nothing. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run, with the sum in core-minutes. Run CI-103ded4 took 26.6 minutes on this 8-core machine with nothing else running, and its jobs 168 core-minutes (rows 155, faults 13). Run CI-f13102e, the same design before the store, took 45.4 minutes and 291 core-minutes. The times of every clean-clone CI run are in the note "Loop bench: pilot and CPU time", section "CI within its time".
+Every ngspice and Icarus run takes one of the machine's cores through a lock file under `$TMPDIR/hadal-quad-cores` (`hq/cores.py`), so the benches of a sign-off never run more simulators at once than the machine has cores. A waiting run whose job is due first is served first, a job being due at half of its bench's time-out from its start. `make signoff` also keeps every ngspice result in `build/spice_cache` (`hq/runcache.py`), emptied at its start, under a key that holds all that the run simulates: the deck, the kit files it includes, the project subcircuits its instances reach and any data file it names. A deck that another bench, or a fault's copy, has already simulated alike in the same sign-off run is then taken from the store and counts 0 s of CPU, while a planted fault changes the key of every run that reaches the cell it patches. Runs by hand keep nothing. Each bench prints its job's CPU and wall time as its last line, and `python3 -m hq.jobs build/signoff/hadal_quad` prints the start, end, wall and CPU time of every job of the last sign-off run, with the sum in core-minutes. Run CI-103ded4 took 26.6 minutes on this 8-core machine with nothing else running, and its jobs 168 core-minutes (rows 155, faults 13). Run J on commit 06853c8, with the same decks and figures, took 30.7 minutes and 194 core-minutes, because every run cost 15 to 30 % more CPU that time, so the jobs do not stay under 180 core-minutes from run to run (listed in `signoff/pending` as ci_core_minutes). Run CI-f13102e, the same design before the store, took 45.4 minutes and 291 core-minutes. The times of every clean-clone CI run are in the note "Loop bench: pilot and CPU time", section "CI within its time".
 
 ## Ports of hq_core
 

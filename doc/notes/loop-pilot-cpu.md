@@ -309,3 +309,7 @@ Comparing the decks in run H's run folders, with their includes read through, sh
 | fault model_pump_units: model tt, ss_hot, ff_cold | 22.1, 23.4, 24.4 | 23.4, 24.4, 25.4 | 0.9 to 1.3 | 153 to 175 | 0.03 to 0.04 |
 
 Part of the drop is the store (the loop bench's fit and presets, the tuning bench's window ends and the faults' unchanged runs), and part is a quieter machine: the quadrature samples, whose runs the store cannot share, took 71 to 95 s of CPU against 95 to 128 s in run H, so every run cost about a quarter less CPU than in run H on the same decks. The two parts were not separated by a run of their own.
+
+### Run J: clean clone of commit 06853c8
+
+`.ci/run` on a clean clone of commit 06853c8 (run I's decks, with the tap trace bench, which no sign-off bench runs, and tests of the store), started 2026-12-23 08:00:03 with nothing else running on the machine, passed (exit 0) in 30.7 minutes ("CI took 30 minutes"): `make test` 392 passed, the main configuration SIGNOFF PASS with 28 of 28 items in 1527 s and its three faults caught in 250 s, and the drawn ring's configuration SIGNOFF PASS. Every figure of `spec/values.csv` is the same as in runs H and I. The jobs used 194 core-minutes (rows 179, faults 14), over the 180 aimed at, although the decks are those of run I (168 core-minutes): every job's CPU ran 15 to 30 % above run I's (tuning 524 to 584 s against 409 to 450 s, the quadrature samples 75 to 126 s against 71 to 95 s), with every job within 0.51 of half its time-out. The margin under 180 core-minutes is therefore not held from run to run on this machine. On a machine of two cores these 194 core-minutes would take about 97 minutes, under the 120 at which a landing is refused and over the 70 aimed at. No further cut was made: the largest jobs left (loop transistor and settling runs, the quadrature samples, the divide check of the tuning bench) simulate what their rows need, and shortening them would change the figures.
