@@ -138,18 +138,24 @@ def compare_model(name, run, record, parameters, tag=""):
     """Print the model's agreement with a run's phase record; return the model's record."""
     band, vc = run.preset.band, run.preset.vc
     table = parameters.ring_frequency(band, vc)
+    period = loop.REFERENCE_PERIOD
     print(f"{name}: ring at {run.ring_frequency / 1e6:.3f} MHz in the run with the pump off, "
           f"{table / 1e6:.3f} MHz in the fitted model, which is scaled by {run.ring_frequency / table:.5f}")
 
-    # fitted model as it stands, for the log only
+    # each step fit is given the slope that its record's own ring starts with
+    slope = measure.start_slope(run.ring_frequency, run.divide, period)
+    table_slope = measure.start_slope(table, run.divide, period)
+    print(f"{name}: start slope {slope * 1e3:+.3f}e-3 in the run, {table_slope * 1e3:+.3f}e-3 in the fitted model")
+
+    # fitted model as it stands, beside the row's figures
     unscaled = loop.model_record(parameters, band, vc, run.divide, record[0], record.size)
-    agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, unscaled)
-    print(f"{name}: unscaled model {agreement['bandwidth_model_hz'] / 1e6:.3f} MHz (damping "
-          f"{agreement['damping_model']:.2f}), bandwidth part {agreement['bandwidth_pct']:.1f} %, "
-          f"edge part {agreement['edge_pct']:.1f} %")
+    plain = measure.model_agreement(period, record, unscaled, (slope, table_slope))
+    print(f"{name}: unscaled model {plain['bandwidth_model_hz'] / 1e6:.3f} MHz (damping "
+          f"{plain['damping_model']:.2f}), bandwidth part {plain['bandwidth_pct']:.1f} %, "
+          f"edge part {plain['edge_pct']:.1f} %")
 
     model = loop.model_record(parameters, band, vc, run.divide, record[0], record.size, run.ring_frequency)
-    agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, model)
+    agreement = measure.model_agreement(period, record, model, (slope, slope))
     print(f"{name}: fitted bandwidth {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz in the run, "
           f"{agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model (damping "
           f"{agreement['damping_transistors']:.2f} and {agreement['damping_model']:.2f}), "
@@ -157,6 +163,8 @@ def compare_model(name, run, record, parameters, tag=""):
     print(f"model_bandwidth_pct{tag} = {agreement['bandwidth_pct']:.2f}")
     print(f"model_edge_pct{tag} = {agreement['edge_pct']:.2f}")
     print(f"model_error_pct{tag} = {agreement['model_error_pct']:.2f}")
+    print(f"model_bandwidth_unscaled_pct{tag} = {plain['bandwidth_pct']:.2f}")
+    print(f"model_error_unscaled_pct{tag} = {plain['model_error_pct']:.2f}")
     return model
 
 

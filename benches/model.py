@@ -248,9 +248,12 @@ def compare(folder, divide, parameters):
           f"{parameters.ring_frequency(band, mean_vc) / 1e6:.3f} MHz, ratio {in_lock:.5f}")
 
     # models from the transistor run's start: as fitted, and scaled to the core's ring off and in lock
+    period = loop.REFERENCE_PERIOD
+    slope = measure.start_slope(core, divide, period)
     for label, trial, ring in (("fitted", parameters, None), ("matched", parameters, core), ("in_lock", parameters.scaled(in_lock), None)):
         model_record = loop.model_record(trial, band, vc, divide, record[0], record.size, ring)
-        agreement = measure.model_agreement(loop.REFERENCE_PERIOD, record, model_record)
+        model_slope = measure.start_slope(ring or trial.ring_frequency(band, vc), divide, period)
+        agreement = measure.model_agreement(period, record, model_record, (slope, model_slope))
         print(f"{label}: step fit {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz on transistors and "
               f"{agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model, damping "
               f"{agreement['damping_transistors']:.2f} and {agreement['damping_model']:.2f}, first correction "
@@ -262,7 +265,8 @@ def compare(folder, divide, parameters):
     point = model.operating_point(parameters, band, divide)
     sampled = model.SampledLoop(parameters, band, point.vc)
     from_lock = loop.model_record(parameters, band, point.vc, divide, record[0], record.size)
-    fitted = measure.fit_step_record(loop.REFERENCE_PERIOD * np.arange(from_lock.size), from_lock)
+    from_lock_slope = measure.start_slope(parameters.ring_frequency(band, point.vc), divide, period)
+    fitted = measure.fit_step_record(period * np.arange(from_lock.size), from_lock, from_lock_slope)
     print(f"sampled_bandwidth_mhz = {sampled.bandwidth() / 1e6:.3f}")
     print(f"step_fit_from_lock_mhz = {fitted['bandwidth_hz'] / 1e6:.3f}")
     return 0

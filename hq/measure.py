@@ -257,6 +257,24 @@ def step_error(time, natural, damping):
     return (slow + fast) / 2 - damping * natural * (slow - fast) / (2 * spread)
 
 
+def frequency_step_error(time, natural, damping):
+    """Phase error of a second-order type-II loop after a unit frequency step (slope 1 at t = 0)."""
+    time = np.asarray(time, dtype=float)
+    if damping <= 1:
+        ringing = natural * np.sqrt(1 - damping**2)
+        return np.exp(-damping * natural * time) * time * np.sinc(ringing * time / np.pi)
+
+    # overdamped: the difference of the two poles' terms taken with expm1, continuous into critical damping
+    spread = natural * np.sqrt(damping**2 - 1)
+    slow = np.exp(-natural / (damping + np.sqrt(damping**2 - 1)) * time)
+    return -slow * np.expm1(-2 * spread * time) / (2 * spread)
+
+
+def start_slope(frequency, divide, period):
+    """Slope of fb minus ref, in seconds per second, that a ring at `frequency` gives before the loop acts."""
+    return divide / (frequency * period) - 1
+
+
 def closed_loop_bandwidth(natural, damping):
     """-3 dB frequency in Hz of (2 z wn s + wn^2) / (s^2 + 2 z wn s + wn^2)."""
     spread = 1 + 2 * damping**2
@@ -270,13 +288,15 @@ def closed_loop_bandwidth(natural, damping):
 NATURAL_SHARE = 1 / 8
 
 
-def fit_step_record(time, errors):
+def fit_step_record(time, errors, frequency_step=0.0):
     """Second-order fit of a phase-error record after a phase step, sampled at equal intervals.
 
     Fits natural frequency, damping, step size and a static offset, and returns them
-    with the closed-loop -3 dB bandwidth in Hz and the rms residual in seconds. The natural
-    frequency is held below NATURAL_SHARE of the sample rate. A fit that ends at that limit,
-    or whose bandwidth lies above half the sample rate, raises MeasureError.
+    with the closed-loop -3 dB bandwidth in Hz and the rms residual in seconds. The record's
+    frequency step at its first edge is given, not fitted, as the slope that it gives the
+    error (start_slope). The natural frequency is held below NATURAL_SHARE of the sample rate.
+    A fit that ends at that limit, or whose bandwidth lies above half the sample rate, raises
+    MeasureError.
     """
     from scipy.optimize import least_squares
 
@@ -293,9 +313,13 @@ def fit_step_record(time, errors):
     rate = (time.size - 1) / time[-1]
     limit = 2 * np.pi * NATURAL_SHARE * rate
 
+    # The frequency step is held because a fitted one trades against the first edges, where the pump's
+    # pulses and the pole of C_ripple shape the record as no second-order loop does, and against any
+    # drift at the record's end.
     def residual(unknowns):
         natural, damping = np.exp(unknowns[0]), np.exp(unknowns[1])
-        return (unknowns[3] + unknowns[2] * step_error(time, natural, damping)) - errors / scale
+        drift = frequency_step / scale * frequency_step_error(time, natural, damping)
+        return (unknowns[3] + unknowns[2] * step_error(time, natural, damping) + drift) - errors / scale
 
     # start from a grid below the limit, since a ringing and an overdamped fit are separate minima
     bounds = ([-np.inf] * 4, [np.log(limit)] + [np.inf] * 3)
@@ -320,15 +344,17 @@ def fit_step_record(time, errors):
         "natural": natural,
         "damping": damping,
         "step": float(best.x[2] * scale),
+        "frequency_step": float(frequency_step),
         "offset": float(best.x[3] * scale),
         "bandwidth_hz": bandwidth,
         "rms_s": float(np.sqrt(np.mean(best.fun**2)) * scale),
     }
 
 
-def model_agreement(period, transistors, model):
+def model_agreement(period, transistors, model, frequency_steps=(0.0, 0.0)):
     """Agreement of two phase-step records taken at the same reference edges.
 
+    frequency_steps holds each record's start slope (start_slope), transistors first, for its step fit.
     Returns the bandwidth difference in percent of the transistors', the largest
     difference at any edge in percent of the initial step, and the larger of the two.
     """
@@ -340,8 +366,8 @@ def model_agreement(period, transistors, model):
     if step == 0:
         raise MeasureError("the transistor record starts with no phase error")
     time = period * np.arange(transistors.size)
-    fit_transistors = fit_step_record(time, transistors)
-    fit_model = fit_step_record(time, model)
+    fit_transistors = fit_step_record(time, transistors, frequency_steps[0])
+    fit_model = fit_step_record(time, model, frequency_steps[1])
     bandwidth_pct = abs(fit_model["bandwidth_hz"] - fit_transistors["bandwidth_hz"]) / fit_transistors["bandwidth_hz"] * 100
     edge_pct = float(np.max(np.abs(model - transistors)) / step * 100)
     return {

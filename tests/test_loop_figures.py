@@ -8,11 +8,13 @@ from hq.measure import (
     MeasureError,
     closed_loop_bandwidth,
     fit_step_record,
+    frequency_step_error,
     model_agreement,
     phase_record,
     read_wrdata,
     reference_spur,
     rising_edges,
+    start_slope,
     step_error,
     window_average,
 )
@@ -338,6 +340,127 @@ def test_agreement_of_a_drifting_record_is_its_drift(settled_records):
     assert agreement["edge_pct"] == pytest.approx(5.0, rel=1e-6)
     assert agreement["bandwidth_pct"] < 2
     assert agreement["model_error_pct"] == pytest.approx(5.0, rel=1e-6)
+
+
+# records that start off frequency
+
+def offset_record(bandwidth, damping, slope, step=-2e-9, offset=-10e-12, count=75):
+    """A phase step and a frequency step together, the latter as the slope it gives fb minus ref."""
+    natural = bandwidth / closed_loop_bandwidth(1.0, damping)
+    time = REFERENCE * np.arange(count)
+    return step * step_error(time, natural, damping) + slope * frequency_step_error(time, natural, damping) + offset
+
+
+def test_frequency_step_response_matches_the_loop():
+    from scipy import signal
+
+    time = REFERENCE * np.arange(200)
+    natural = 2 * np.pi * 1.5e6
+    for damping in (0.5, 1 - 1e-9, 1.0, 1 + 1e-9, 1.6):
+        # impulse response of 1 / (s^2 + 2 z wn s + wn^2), the error after a unit frequency step
+        _, expected = signal.impulse(([1.0], [1.0, 2 * damping * natural, natural**2]), T=time)
+        response = frequency_step_error(time, natural, damping)
+        assert response == pytest.approx(expected, abs=1e-4 * REFERENCE)
+        assert frequency_step_error([0.0, 1e-12], natural, damping) == pytest.approx([0.0, 1e-12], rel=1e-4)
+        assert abs(response[-1]) < 1e-3 * REFERENCE
+
+
+def test_start_slope_of_a_fast_ring():
+    # 0.3 % fast at N = 10 brings each fb edge 60 ps early
+    assert start_slope(501.5e6, 10, REFERENCE) * REFERENCE == pytest.approx(-59.8e-12, rel=1e-3)
+    assert start_slope(500e6, 10, REFERENCE) == pytest.approx(0, abs=1e-15)
+
+
+# bandwidth (Hz), damping, start slope
+OFFSET_LOOPS = [(3e6, 0.8, 0.0), (3e6, 0.8, -3e-3), (2.5e6, 1.6, 3e-3), (4.5e6, 0.6, -1.5e-3), (3e6, 1.0, 3e-3),
+                (2.8e6, 1.8, -6e-3)]
+
+
+@pytest.mark.parametrize("bandwidth, damping, slope", OFFSET_LOOPS)
+def test_fit_recovers_a_loop_that_starts_off_frequency(bandwidth, damping, slope):
+    natural = bandwidth / closed_loop_bandwidth(1.0, damping)
+    fit = fit_step_record(REFERENCE * np.arange(75), offset_record(bandwidth, damping, slope), slope)
+    print(f"{bandwidth / 1e6:.2f} MHz, damping {damping:.2f}, slope {slope * 1e3:+.1f}e-3: fit {fit['bandwidth_hz'] / 1e6:.6f} MHz, "
+          f"damping {fit['damping']:.6f}")
+    assert fit["natural"] == pytest.approx(natural, rel=1e-5)
+    assert fit["damping"] == pytest.approx(damping, rel=1e-5)
+    assert fit["bandwidth_hz"] == pytest.approx(bandwidth, rel=1e-5)
+    assert fit["step"] == pytest.approx(-2e-9, rel=1e-5)
+    assert fit["offset"] == pytest.approx(-10e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("bandwidth, damping, slope", [loop for loop in OFFSET_LOOPS if loop[2] != 0])
+def test_frequency_step_left_out_reads_as_a_bandwidth_change(bandwidth, damping, slope):
+    fit = fit_step_record(REFERENCE * np.arange(75), offset_record(bandwidth, damping, slope))
+    error = fit["bandwidth_hz"] / bandwidth - 1
+    print(f"{bandwidth / 1e6:.2f} MHz, damping {damping:.2f}, slope {slope * 1e3:+.1f}e-3: without it {fit['bandwidth_hz'] / 1e6:.3f} MHz "
+          f"({error * 100:+.1f} %), damping {fit['damping']:.2f}")
+    assert abs(error) > 0.015
+
+
+@pytest.fixture(scope="module")
+def offset_models():
+    """Model records at N = 8, 10 and 12 from the 2 ns step, on frequency and with the ring 0.3 % fast and slow."""
+    from hq import model
+    from hq.loop import model_record
+
+    parameters = model.Parameters.load(CASES / "parameters_tt.json")
+    records = {}
+    for divide in (8, 10, 12):
+        band = model.search_band(parameters, divide)
+        vc = model.operating_point(parameters, band, divide).vc
+        table = parameters.ring_frequency(band, vc)
+        for factor in (1.0, 1.003, 0.997):
+            ring = table * factor
+            record = model_record(parameters, band, vc, divide, -2e-9, 75, None if factor == 1.0 else ring)
+            records[divide, factor] = record, start_slope(ring, divide, REFERENCE)
+    return records
+
+
+@pytest.mark.parametrize("factor", [1.003, 0.997])
+@pytest.mark.parametrize("divide", [8, 10, 12])
+def test_ring_offset_of_the_model_is_not_a_bandwidth_change(offset_models, divide, factor):
+    (shifted, shifted_slope), (base, base_slope) = offset_models[divide, factor], offset_models[divide, 1.0]
+    without = model_agreement(REFERENCE, shifted, base)
+    held = model_agreement(REFERENCE, shifted, base, (shifted_slope, base_slope))
+    print(f"N = {divide}, ring x {factor}: bandwidth part {without['bandwidth_pct']:.2f} % without the frequency step "
+          f"({without['bandwidth_transistors_hz'] / 1e6:.3f} against {without['bandwidth_model_hz'] / 1e6:.3f} MHz), "
+          f"{held['bandwidth_pct']:.2f} % with it ({held['bandwidth_transistors_hz'] / 1e6:.3f} against "
+          f"{held['bandwidth_model_hz'] / 1e6:.3f} MHz), edge part {held['edge_pct']:.2f} %")
+    assert without["bandwidth_pct"] > 5
+    assert held["bandwidth_pct"] < 3
+    assert held["edge_pct"] == without["edge_pct"]
+
+
+def test_fitted_frequency_step_trades_against_the_first_edges(offset_models):
+    # a frequency step fitted with the rest, from the same start grid, on the model's record 0.3 % fast at N = 10
+    from scipy.optimize import least_squares
+
+    time = REFERENCE * np.arange(75)
+    limit = 2 * np.pi * 50e6 / 8
+
+    def free_fit(record):
+        scale = np.max(np.abs(record))
+
+        def residual(unknowns):
+            natural, damping = np.exp(unknowns[0]), np.exp(unknowns[1])
+            response = unknowns[2] * step_error(time, natural, damping) + unknowns[3] * natural * frequency_step_error(time, natural, damping)
+            return unknowns[4] + response - record / scale
+
+        bounds = ([-np.inf] * 5, [np.log(limit)] + [np.inf] * 4)
+        fits = [least_squares(residual, [np.log(share * limit), np.log(damping), record[0] / scale, 0.0, record[-1] / scale],
+                              bounds=bounds, method="trf", max_nfev=2000)
+                for share in (1 / 64, 1 / 32, 1 / 16, 1 / 8, 1 / 4, 1 / 2) for damping in (0.4, 0.7, 1.0, 1.5, 2.5)]
+        best = min(fits, key=lambda fit: fit.cost)
+        natural, damping = np.exp(best.x[0]), np.exp(best.x[1])
+        return closed_loop_bandwidth(natural, damping), best.x[3] * scale * natural
+
+    (shifted, slope), (base, _) = offset_models[10, 1.003], offset_models[10, 1.0]
+    fitted, fitted_slope = free_fit(shifted)
+    settled, _ = free_fit(base)
+    print(f"fitted frequency step {fitted_slope * 1e3:+.1f}e-3 against {slope * 1e3:+.1f}e-3, {fitted / 1e6:.3f} MHz "
+          f"against {settled / 1e6:.3f} MHz on frequency")
+    assert abs(fitted / settled - 1) > 0.2
 
 
 # model started at the core's ring frequency
