@@ -52,6 +52,13 @@ def case_list(sets):
     add("band_fast_locked", "band_short", "ss_hot", 12, variant="locked", fast=True)
     add("band_fast_bottom", "band_short", "tt", 8, variant="locked", fast=True)
 
+    # the same bands only half a percent out, where most count windows still read exactly M
+    add("band_short_locked_0.995", "band_short", "tt", 12, variant="locked", share=0.995)
+    add("band_short_relocking_0.995", "band_short", "tt", 12, variant="relocking", share=0.995)
+    add("bands_short_locked_0.995", "band_short", "tt", 12, variant="locked", upwards=True, share=0.995)
+    add("band_fast_locked_1.005", "band_short", "ss_hot", 12, variant="locked", fast=True, share=1.005)
+    add("band_fast_bottom_1.005", "band_short", "tt", 8, variant="locked", fast=True, share=1.005)
+
     # reference gaps inside count windows
     add("gap_in_vmid_count", "count_gap", "ff_cold", 8, force=1, gap=130e-9)
     add("gap_in_far_end_count", "count_gap", "ff_cold", 8, force=2, gap=130e-9)

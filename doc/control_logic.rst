@@ -107,12 +107,12 @@ The register port is synchronous to ref_clk. A write is taken on the rising edge
      -
      - bit 2 ref_lost
      - 0
-     - sticky, write 1 to clear. The watchdog tripped
+     - sticky, write 1 to clear. The reference stopped. Set when the watchdog found the beat stale, or when the relock after a fast-path trip held phase, which marks a missing reference edge (see "Reference loss")
    * -
      -
      - bit 3 lock_lost
      - 0
-     - sticky, write 1 to clear. A lock window went wrong while locked
+     - sticky, write 1 to clear. Lock was lost while the reference kept beating. Set by a count error while locked, or by a fast-path trip after which fb was still ahead of the reference
    * -
      -
      - bit 4 err
@@ -146,15 +146,18 @@ Lock and loss of lock
 After the search the sequencer releases vc_force, enables the pump and counts back-to-back windows. pump_en low holds the PFD cleared (hq_pfd), so every enabling of the pump starts from a cleared PFD. Lock is declared after four consecutive windows with a count of exactly M. locked is then set and gate_en rises, and the gates open in the order 0, 90, 180, 270.
 
 * While locked, the count error (count minus M) is summed over the windows since lock. When the sum reaches two counts, or a single window is off by more than one count, locked is cleared, lock_lost is set and the gates close. A steady error of up to 3 % of frequency keeps every window within one count of M, and is caught by the sum.
+* (D23) The first loss of lock in a band relocks in the same band. A second loss in that band before a new search is a lock failure of the band. A band that tops out 0.5 % short of the target holds V_C at its rail and still counts exactly M in most windows, so without this rule it would lock, lose lock and lock again for as long as it ran, reopening the gates on a clock 0.5 % off every 8 us.
 * Lock fails after four windows in a row off by more than one count, and after eight windows without lock while the reference is present. The second rule ends a relock that can never succeed in the held band. A relock from the held band after a reference gap takes 4.2 to 6.2 windows from the start of acquisition (see Results), so the eight-window rule leaves it a margin of at least 1.8 windows. What follows a lock failure is given below.
 * A new N written while enabled, or CTRL.recal, starts a recalibration: gate_en falls, the pump is turned off in the same cycle, two cycles later the new N goes to the divider and the search starts.
 
 Lock failure
 ------------
 
-(D14) When lock fails, the sequencer notes the band and the side on which it missed. Each window of the failed acquisition counts +1 if it read over M and -1 if it read short. A negative sum marks the band as too slow, any other sum as too fast. The sequencer then turns the pump off and searches again. If the search returns the band that failed, the neighbour band on the side of the miss is acquired in its place, the band above for a slow band and the band below for a fast one. If there is no band on that side (band 7 too slow, band 0 too fast), cal_fail is set instead.
+Lock fails in a band in three ways: an acquisition runs out of windows (four bad windows in a row, or eight without lock), the band loses lock for the second time since the last search (D23), or the probe of a relock after a fast-path trip finds fb still ahead of the reference (D24, see "Reference loss").
 
-A band acquired after a lock failure gets no further try. If it fails as well, the sequencer stops in FAILED with cal_fail set. A band that reaches lock clears the record, so a later loss of lock starts the sequence again from the relock in the held band.
+(D14) When lock fails, the sequencer notes the band and the side on which it missed. Each window of a failed acquisition counts +1 if it read over M and -1 if it read short. A negative sum marks the band as too slow, any other sum as too fast. A second loss of lock takes its side from the sign of the summed count error, and a failed probe marks the band as too fast. The sequencer then turns the pump off and searches again. If the search returns the band that failed, the neighbour band on the side of the miss is acquired in its place, the band above for a slow band and the band below for a fast one. If there is no band on that side (band 7 too slow, band 0 too fast), cal_fail is set instead.
+
+A band acquired after a lock failure gets no further try, even once it has locked. If lock fails in it, at any time, the sequencer stops in FAILED with cal_fail set. The record is cleared only by a calibration that you start (reset, CTRL.enable, CTRL.recal or a new N). A record cleared at lock would let two adjacent bands that both miss the target by a fraction of a count take turns for ever, each locking, losing lock twice and handing over to the other (case ``bands_short_locked_0.995``).
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +167,7 @@ A band acquired after a lock failure gets no further try. If it fails as well, t
      - What follows
    * - the band of the first acquisition after a search, or the held band in a relock
      - a search; if it returns the failed band, the neighbour on the side of the miss, or FAILED if there is none
-   * - a band acquired after a lock failure, until it has locked
+   * - a band acquired after a lock failure, before or after it has locked
      - FAILED
    * - the override band
      - FAILED
@@ -174,9 +177,16 @@ Reference loss
 
 The reference domain advances a 3-bit Gray count (the beat) on each falling edge of ref_clk. The watchdog in the fb domain trips when the synchronised beat has not moved across three fb edges. A Gray count is used instead of a single toggle, so that fb running below half the reference frequency during a search cannot alias the beat. The watchdog is armed whenever the pump is on. The same detector flags a gap in every count window (D9), armed or not.
 
-While locked, a faster path trips when dn is still high at the falling edge of fb, which cannot happen in lock. dn is sampled on the falling edge and used on the next rising edge, which gives the sample half an fb period to settle. This path is a watchdog trip in every respect. A fast path that only dropped pump_en would disarm the watchdog and leave the outputs running free with locked still set.
+While locked, a faster path trips when dn is still high at the falling edge of fb, that is when fb leads the reference by more than half a period. dn is sampled on the falling edge and used on the next rising edge, which gives the sample half an fb period to settle. This path is a watchdog trip in every respect. A fast path that only dropped pump_en would disarm the watchdog and leave the outputs running free with locked still set.
 
-A trip drops pump_en and gate_en at once, without a reference edge, and holds the band and V_C. The trip stays set until the reference domain has taken it through a handshake. The reference domain then sets ref_lost, clears locked and relocks from the held band without a search. The gates reopen once the relock has seen four exact windows. Note that STATUS.locked keeps its value while the reference is absent, because the reference domain does not run then. gate_en is low in that time.
+The fast path trips for two causes. A missing reference edge (C1) puts fb a whole period ahead at once. A band that runs fast in lock with V_C at its rail lets fb gain on a reference that keeps beating, and the fast path trips once the lead passes half a period, before the count windows see an error (at 0.5 % fast the lead grows by 1.8 degrees a period). At the trip the two look the same to the logic, because a missing reference edge and an extra fb edge give the same counts and the same beat, so they are told apart afterwards.
+
+A trip drops pump_en and gate_en at once, without a reference edge, and holds the band and V_C. The trip stays set until the reference domain has taken it through a handshake. The reference domain clears locked and, once the handshake is over, closes the count window that spans the trip and reads its gap flag, which costs about six reference cycles. It then relocks from the held band without a search, and the gates reopen once the relock has seen four exact windows.
+
+* If the beat went stale in that window, the reference stopped, and ref_lost is set.
+* Otherwise the trip came from the fast path with the reference beating, and the relock probes the band. From cycle 4 to cycle 23 of the relock's first window the fast path is armed again. A band that runs fast leaves fb more than half a period ahead, so dn is still high at fb's falling edge and the fast path trips again. That is a lock failure of the band (too fast): lock_lost is set and a search follows (see "Lock failure"). If the relock reaches the end of its first window without a trip, the loop held phase, so the trip was a missing reference edge, and ref_lost is set.
+
+The probe starts four cycles into the relock, because the first fb edge after the pump restarts can leave dn high for a whole period. It ends eight cycles before the window does, so that a trip it causes reaches the reference domain before the window's result. A trip outside acquisition and lock, which can only come while the end of the arming is still crossing into the fb domain, sets ref_lost at once. Note that STATUS.locked keeps its value while the reference is absent, because the reference domain does not run then. gate_en is low in that time.
 
 Shut-down and reset
 -------------------
@@ -205,9 +215,9 @@ Clock-domain crossings
    * - pump_on (armed)
      - ref_clk to fb
      - two-flop synchroniser on a level
-   * - locked (fast path armed)
+   * - fast_armed (locked, or the probe of a relock)
      - ref_clk to fb
-     - two-flop synchroniser on a level
+     - two-flop synchroniser on a level, launched from a flop
    * - trip_ack
      - ref_clk to fb
      - two-flop synchroniser, the acknowledge of the trip handshake
@@ -254,7 +264,9 @@ The reset test runs in the same build. Every register starts unknown in Icarus, 
    * - band_short_locked, band_short_relocking, bands_short_locked
      - at N = 12 (tt) the f-I table of the band in use (band 6), or of every band from it upwards, clipped at 2 % below 600 MHz, in lock or during a relock (C2, D14): locked cleared and lock_lost set, a search, then lock in band 7. With bands 6 and 7 clipped, cal_fail with pump and gates off once band 7 has been acquired or counted at its far end
    * - band_fast_locked, band_fast_bottom
-     - the table of the band in use raised to 2 % above the target in lock (D14), band 7 at N = 12 with the ss_hot set and band 0 at N = 8 with the tt set: locked cleared, a search, then lock in band 6, and cal_fail for band 0 from its far-end recount, since no band lies below it. fb gains on the reference after the step, so the fast path trips and sets ref_lost
+     - the table of the band in use raised to 2 % above the target in lock (D14), band 7 at N = 12 with the ss_hot set and band 0 at N = 8 with the tt set: locked cleared, a search, then lock in band 6, and cal_fail for band 0 from its far-end recount, since no band lies below it. fb gains on the reference after the step, so the fast path trips, and the probe of the relock finds fb still ahead (D24): lock_lost set and ref_lost clear at the end
+   * - band_short_locked_0.995, band_short_relocking_0.995, bands_short_locked_0.995, band_fast_locked_1.005, band_fast_bottom_1.005
+     - the five cases above with the tables clipped at 0.995 or raised to 1.005 of the target, where most windows still count exactly M (D23): the same end (lock in the neighbour band, or cal_fail where there is none) within 60 us of the change, no more than one relock in a band after its first loss of lock, and in the locked variants lock_lost set and ref_lost clear at the end. The same two checks apply to the five cases above
    * - gap_in_vmid_count, gap_in_far_end_count
      - a 130 ns reference gap inside a V_mid count and inside the far-end recount (ff_cold set, N = 8, D9): the count discarded and repeated, no cal_fail, lock
    * - offset_*ns
@@ -270,14 +282,14 @@ The reset test runs in the same build. Every register starts unknown in Icarus, 
    * - override_short_2_counts, override_fast_2_counts
      - in lock at N = 10 (tt), the band above the one in use clipped two counts short of the target over its whole table, or the band below raised two counts over it, and then BAND set to it and CTRL = 0x07 (D13): cal_fail within 20 us, FAILED with the pump off 2 us later, STATUS reads 0x02, band held, gates never opened. An override in the band in use then locks again
 
-``tests/faults/logic_fast_path_cut.patch`` is the bench's planted fault. It makes the fast path cut the pump without tripping the watchdog, which is the fault of C1, so ref_lost is never set and the gates stay open after a missing reference edge.
+``tests/faults/logic_fast_path_cut.patch`` is the bench's planted fault. It makes the fast path cut the pump without tripping the watchdog, which is the fault of C1, so ref_lost is never set and the gates stay open after a missing reference edge. The cut is cleared only by a trip's handshake, so after a fast band's cut the pump also stays off in the band tried next.
 
 A register write is driven on a falling edge of ref_clk and taken on the next rising edge. Writes queued one after another are two reference cycles apart. A write queued with ``cycles=K`` (``hq.cosim.Harness.write``) is taken K cycles after the access before it, which is how the D12 cases place their second write.
 
 Results
 -------
 
-The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets of the three corners, which are fitted to block runs with the drawn ring extracted. They were made by the logic bench of the clean-clone CI run of commit f13102e on 2026-12-23, with the parameter sets committed in d6d9bae. The bench ran all 102 cases and the reset test in 46 s of CPU (46 s of wall time), with ``failures = 0``, ``cases = 102`` and ``unknown_outputs = 0``.
+The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets of the three corners, which are fitted to block runs with the drawn ring extracted. They were made by the logic bench on 2026-12-23, run by hand as ``build/venv/bin/python benches/logic.py --folder build/logic/helper_after`` on the logic with the second-loss rule and the trip probe, with the parameter sets committed in d6d9bae. The bench ran all 107 cases and the reset test in 47 s of CPU (49 s of wall time), with ``failures = 0``, ``cases = 107`` and ``unknown_outputs = 0``. The same bench on the logic before that change (commit dc781eb, whose logic the clean-clone CI run of commit f13102e had also run) gave the same cold starts and relock windows, the same held steps except 62.6 mV for 62.7 mV during a relock at N = 12, and relocks 0.12 to 0.14 us sooner after the return, because the count that spans a trip was not yet read.
 
 Cold start, time from reset release to locked (limit 20 us):
 
@@ -320,31 +332,31 @@ Reference stopped for 500 ns with the tt set, over the four return phases. The h
      - 37.4 mV
      - 59.4 mV
      - 74.6 mV
-     - 2.84 to 3.52 us
+     - 2.96 to 3.66 us
      - 4.2 to 5.2
    * - in the lock windows
      - 100 mV
      - 37.7 mV
      - 49.8 mV
      - 63.0 mV
-     - 2.86 to 3.52 us
+     - 2.98 to 3.63 us
      - 4.2 to 5.2
    * - in lock
      - 30 mV
      - 7.8 mV
      - 10.2 mV
      - 13.0 mV
-     - 2.86 to 3.51 us
+     - 2.96 to 3.63 us
      - 4.2 to 5.2
    * - during a relock
      - 100 mV
      - 37.6 mV
      - 49.6 mV
-     - 62.6 mV
-     - 2.86 to 3.52 us
+     - 62.7 mV
+     - 2.98 to 3.63 us
      - 4.2 to 5.2
 
-The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, both at N = 12. The pump turned off 0.02 us after the first missing edge in lock, 0.13 to 0.14 us after it in the lock windows and in a relock, and 0.15 to 0.17 us after it in acquisition (limit 300 ns). Over all the stopped-reference cases the relock came 2.84 to 3.52 us after the return and 4.2 to 5.2 windows after the start of acquisition.
+The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, both at N = 12. The pump turned off 0.02 us after the first missing edge in lock, 0.13 to 0.14 us after it in the lock windows and in a relock, and 0.15 to 0.17 us after it in acquisition (limit 300 ns). Over all the stopped-reference cases the relock came 2.96 to 3.66 us after the return and 4.2 to 5.2 windows after the start of acquisition.
 
 .. list-table::
    :header-rows: 1
@@ -361,19 +373,28 @@ The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, bo
      - band 0 at the low end 5.5 and 12.0 counts over M, cal_fail after 5.62 and 5.60 us
    * - missing_edge_in_lock
      - pass
-     - pump and gates off 0.02 us after the missing edge, held step 9.1 mV, relock 3.32 us
+     - pump and gates off 0.02 us after the missing edge, held step 9.1 mV, relock 3.44 us, ref_lost set once the relock's probe had passed
    * - ref_lost_for_good
      - pass
      - pump off 0.02 us after the first missing edge (the bench prints no time for the gates), pump and gates still off after 5 us, held step 10.2 mV, no drift
    * - band_short_locked, band_short_relocking
      - pass
-     - locked cleared 2.20 us after the clip (locked variant), band 5 was the short band, the search tried bands 5 and 6, and band 6 locked 14.26 and 13.55 us after the clip
+     - locked cleared 2.20 us after the clip (locked variant), band 5 was the short band, the search tried bands 5 and 6, and band 6 locked 14.26 and 13.67 us after the clip
    * - bands_short_locked
      - pass
      - locked cleared 2.20 us after the clip, the search tried band 5 and then band 6, which was out of reach too, so cal_fail 16.88 us after the clip (the bench prints no count for band 6)
    * - band_fast_locked, band_fast_bottom
      - pass
-     - the fast path tripped 0.54 and 0.52 us after the step and set ref_lost, then lock in band 6 13.56 us after it, and for band 0, the only band tried, cal_fail 11.24 us after it
+     - the fast path tripped 0.54 and 0.52 us after the step, the relock's probe tripped again and lock_lost was set 0.71 and 0.69 us after the first trip (ref_lost stayed clear), then lock in band 6 8.84 us after the step, and for band 0, the only band tried, cal_fail 6.52 us after it
+   * - band_short_locked_0.995, band_short_relocking_0.995
+     - pass
+     - band 5 lost lock 6.66 and 14.34 us after the clip (11.15 and 18.83 us after it in the relocking variant, whose relock from the gap locked first), relocked once in between, and the second loss sent it to band 6, locked 21.34 and 25.83 us after the clip
+   * - bands_short_locked_0.995
+     - pass
+     - band 5 lost lock twice as above, band 6 (clipped too) locked 23.90 us after the clip, lost lock 29.00 and 37.32 us after the clip, and cal_fail followed at 37.32 us, since band 6 had been tried after a failure
+   * - band_fast_locked_1.005, band_fast_bottom_1.005
+     - pass
+     - the fast path tripped 1.76 and 1.56 us after the step, the probe tripped 0.44 us after that, lock_lost set and ref_lost clear, then lock in band 6 9.50 us after the step, and cal_fail for band 0 7.60 us after it
    * - gap_in_vmid_count, gap_in_far_end_count
      - pass
      - one count discarded in each, no cal_fail, lock 8.55 and 4.33 us after the gap
@@ -401,4 +422,4 @@ The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, bo
 
 The model bench runs the same RTL for its cold-start row. ``python3 benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter`` on 2026-12-21, with the sets committed before the refit in place of a new fit, gave the same nine lock times as the logic bench gave with those sets (9.06 us at most). That run predates the refit and is not a check of the table above.
 
-The planted fault was applied with ``patch -p1`` to a copy of the project and the bench was run there with the committed sets: ``failures = 3``. missing_edge_in_lock failed because locked was never cleared, gate_en stayed high and no relock followed. band_fast_locked and band_fast_bottom failed because their fast-path trip no longer set ref_lost.
+The planted fault was applied with ``patch -p1`` to a copy of the project with the logic of these results, and the bench was run there with the committed sets: ``failures = 3`` of 107. missing_edge_in_lock failed because locked was never cleared, gate_en stayed high and no relock followed. band_fast_locked and band_fast_locked_1.005 failed because the cut, never cleared without a trip, kept the pump off in band 6, so they ended in cal_fail in place of lock in band 6.

@@ -27,6 +27,8 @@ module hq_ctrl (
     localparam logic [2:0] LOCK_WINDOWS = 3'd4;
     localparam logic [2:0] BAD_WINDOWS = 3'd4;
     localparam logic [3:0] ABSENT_WINDOWS = 4'd8;
+    localparam logic [5:0] PROBE_START = 6'd4;
+    localparam logic [5:0] PROBE_END = 6'd24;
 
     localparam logic [3:0] ADDR_CTRL = 4'h0;
     localparam logic [3:0] ADDR_DIV = 4'h1;
@@ -71,6 +73,12 @@ module hq_ctrl (
     logic       failed_short;
     logic       pump_on;
     logic       cal_fail;
+    logic       lost_before;
+
+    // trip classification
+    logic       trip_span;
+    logic       probing;
+    logic       fast_armed;
 
     // lock windows
     logic [2:0] exact_windows;
@@ -120,7 +128,7 @@ module hq_ctrl (
         .beat(beat),
         .boundary(boundary_fall),
         .armed(pump_on),
-        .fast_armed(locked),
+        .fast_armed(fast_armed),
         .trip_ack(trip_ack),
         .echo(echo),
         .held_count(held_count),
@@ -172,6 +180,12 @@ module hq_ctrl (
     logic signed [8:0] error_next;
     logic       window_bad;
     logic signed [4:0] trend_next;
+    logic       window_taken;
+    logic       lock_slipped;
+    logic       acquire_failed;
+    logic       probe_failed;
+    logic       lock_failure;
+    logic       failure_short;
 
     always_comb begin
         result_valid = 1'b0;
@@ -215,6 +229,17 @@ module hq_ctrl (
         no_neighbour = failed_short ? failed_band == 3'd7 : failed_band == 3'd0;
         neighbour_band = failed_short ? failed_band + 3'd1 : failed_band - 3'd1;
         search_failed = (kind == FAR_END && !far_end_pass) || (search_done && repeat_band && no_neighbour);
+
+        // Lock fails in the band: a second loss of lock since the last search, an acquisition that runs out of
+        // windows, or fb still ahead of a beating reference when a relock probes it after a fast-path trip.
+        window_taken = result_valid && !result_gap;
+        lock_slipped = state == LOCKED && window_taken && (window_bad || error_next > 9'sd1 || error_next < -9'sd1);
+        acquire_failed = state == ACQUIRE && window_taken &&
+                         !(window_error == 9'sd0 && exact_windows == LOCK_WINDOWS - 3'd1) &&
+                         ((window_bad && bad_windows == BAD_WINDOWS - 3'd1) || absent_windows == ABSENT_WINDOWS - 4'd1);
+        probe_failed = state == REF_WAIT && trip_span && result_valid && !result_gap && probing;
+        lock_failure = (lock_slipped && lost_before) || acquire_failed || probe_failed;
+        failure_short = state == LOCKED ? error_next < 9'sd0 : state == ACQUIRE ? trend_next < 5'sd0 : 1'b0;
     end
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -238,6 +263,9 @@ module hq_ctrl (
             failed_band <= '0;
             failed_short <= 1'b0;
             pump_on <= 1'b0;
+            lost_before <= 1'b0;
+            trip_span <= 1'b0;
+            probing <= 1'b0;
             exact_windows <= '0;
             bad_windows <= '0;
             absent_windows <= '0;
@@ -275,7 +303,8 @@ module hq_ctrl (
                 if (wdata[4])
                     err <= 1'b0;
             end
-            if (trip_new)
+            // a trip outside acquisition and lock is taken as the reference's, without a probe
+            if (trip_new && state != ACQUIRE && state != LOCKED)
                 ref_lost <= 1'b1;
 
             // count results
@@ -293,6 +322,9 @@ module hq_ctrl (
                 locked <= 1'b0;
                 recal_request <= 1'b0;
                 after_failure <= 1'b0;
+                lost_before <= 1'b0;
+                trip_span <= 1'b0;
+                probing <= 1'b0;
                 pending <= 1'b0;
             end else if (trip_new && (state == ACQUIRE || state == LOCKED)) begin
                 // hold band and V_C until the reference is back
@@ -309,6 +341,27 @@ module hq_ctrl (
                 pending <= 1'b0;
                 recal_request <= 1'b0;
                 after_failure <= 1'b0;
+                trip_span <= 1'b0;
+                probing <= 1'b0;
+            end else if (lock_failure) begin
+                state <= CLOSE;
+                timer <= '0;
+                pump_on <= 1'b0;
+                locked <= 1'b0;
+                pending <= 1'b0;
+                trip_span <= 1'b0;
+                probing <= 1'b0;
+                if (state != ACQUIRE)
+                    lock_lost <= 1'b1;
+                if (kind == OVERRIDE || after_failure) begin
+                    // an override band, or the band tried after a failure, has failed
+                    state <= FAILED;
+                end else begin
+                    // search again, and note the side on which this band missed
+                    after_failure <= 1'b1;
+                    failed_band <= band;
+                    failed_short <= failure_short;
+                end
             end else begin
                 case (state)
                     OFF: begin
@@ -327,6 +380,7 @@ module hq_ctrl (
                             div <= 3'(divide - 4'd8);
                             vc_force <= FORCE_MID;
                             upper_valid <= 1'b0;
+                            lost_before <= 1'b0;
 
                             // A write on this cycle lands after div and band_override are taken, so it
                             // keeps its request and the calibration runs again through CLOSE.
@@ -425,13 +479,20 @@ module hq_ctrl (
                             pending <= 1'b1;
                             result_age <= '0;
                         end
-                        if (result_valid && !result_gap) begin
+                        if (window_taken) begin
+                            // a relock that has held phase through its probe leaves the trip to the reference
+                            if (probing) begin
+                                probing <= 1'b0;
+                                ref_lost <= 1'b1;
+                            end
+
                             if (state == LOCKED) begin
-                                if (window_bad || error_next > 9'sd1 || error_next < -9'sd1) begin
-                                    // close the gates and relock in the same band
+                                if (lock_slipped) begin
+                                    // close the gates and relock in the same band, once
                                     state <= ACQUIRE;
                                     locked <= 1'b0;
                                     lock_lost <= 1'b1;
+                                    lost_before <= 1'b1;
                                     exact_windows <= '0;
                                     bad_windows <= window_bad ? 3'd1 : 3'd0;
                                     absent_windows <= '0;
@@ -443,22 +504,6 @@ module hq_ctrl (
                                 state <= LOCKED;
                                 locked <= 1'b1;
                                 error_sum <= '0;
-                                after_failure <= 1'b0;
-                            end else if ((window_bad && bad_windows == BAD_WINDOWS - 3'd1) ||
-                                         absent_windows == ABSENT_WINDOWS - 4'd1) begin
-                                timer <= '0;
-                                pump_on <= 1'b0;
-                                pending <= 1'b0;
-                                if (kind == OVERRIDE || after_failure) begin
-                                    // an override band, or the band tried after a failure, has failed
-                                    state <= FAILED;
-                                end else begin
-                                    // search again, and note the side on which this band missed
-                                    state <= CLOSE;
-                                    after_failure <= 1'b1;
-                                    failed_band <= band;
-                                    failed_short <= trend_next < 5'sd0;
-                                end
                             end else begin
                                 exact_windows <= window_error == 9'sd0 ? exact_windows + 3'd1 : 3'd0;
                                 bad_windows <= window_bad ? bad_windows + 3'd1 : 3'd0;
@@ -469,8 +514,16 @@ module hq_ctrl (
                     end
 
                     REF_WAIT: begin
-                        // relock from the held band once the handshake is over
-                        if (!trip_sync && !trip_ack) begin
+                        if (!trip_span && !trip_sync && !trip_ack) begin
+                            // close the count that spans the trip, to read whether the beat went stale in it
+                            trip_span <= 1'b1;
+                            boundary <= ~boundary;
+                            pending <= 1'b1;
+                            result_age <= '0;
+                        end else if (trip_span && result_valid) begin
+                            // Relock from the held band. A stale beat means the reference stopped; otherwise the
+                            // fast path tripped with the reference beating, which is a missing edge or fb running
+                            // ahead, and the relock's first window probes for the second.
                             state <= ACQUIRE;
                             timer <= '0;
                             pump_on <= 1'b1;
@@ -479,6 +532,10 @@ module hq_ctrl (
                             bad_windows <= '0;
                             absent_windows <= '0;
                             acquire_trend <= '0;
+                            trip_span <= 1'b0;
+                            probing <= !result_gap;
+                            if (result_gap)
+                                ref_lost <= 1'b1;
                         end
                     end
 
@@ -491,6 +548,17 @@ module hq_ctrl (
                 endcase
             end
         end
+    end
+
+    // Arm the fast path in lock, and in the probe of a relock after a trip with the reference beating. The probe
+    // opens four cycles into the relock, because the first fb edge after the pump restarts can hold dn high for
+    // a whole period, and closes eight cycles before the window ends, so a trip it causes is seen before the
+    // window's result.
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            fast_armed <= 1'b0;
+        else
+            fast_armed <= locked || (state == ACQUIRE && probing && timer >= PROBE_START && timer < PROBE_END);
     end
 
     assign cal_fail = state == FAILED;

@@ -330,6 +330,22 @@ def far_end_counted(harness, since, band):
     return False
 
 
+def lock_changes(harness, since, band):
+    """Times at which locked fell in a band with the reference beating over the window before, and times at
+    which it rose in that band, since a time."""
+    losses, locks, current = [], [], None
+    for when, name, value, _ in harness.history:
+        if name == "band":
+            current = value
+        elif name == "locked" and when >= since and current == band:
+            beating = not any(when - WINDOW <= missing <= when for missing, _ in harness.missing)
+            if value == 1:
+                locks.append(when)
+            elif value == 0 and beating:
+                losses.append(when)
+    return losses, locks
+
+
 async def band_short(dut, case):
     verdict = Verdict()
     divide = case["divide"]
@@ -340,6 +356,7 @@ async def band_short(dut, case):
     band = harness.value("band")
     fast = case.get("fast", False)
     alter = fast_band if fast else slow_band
+    share = case.get("share", 1.02 if fast else 0.98)
     bands = range(band, 8) if case.get("upwards") else [band]
     neighbour = band - 1 if fast else band + 1
     changed = harness.time
@@ -348,25 +365,22 @@ async def band_short(dut, case):
         harness.stop_reference(changed)
         await harness.run(changed + GAP)
         for index in bands:
-            alter(harness.parameters, index, target)
+            alter(harness.parameters, index, target, share)
         harness.loop.set_inputs()
         harness.resume_reference(resume_in_phase(harness, harness.time, 0))
     else:
         for index in bands:
-            alter(harness.parameters, index, target)
+            alter(harness.parameters, index, target, share)
         harness.loop.set_inputs()
 
-        # the accumulated count error clears locked; a fast band's fb gains on the reference until the
-        # fast path trips on dn instead
+        # the count error clears locked, or for a fast band the fast path trips on dn first
         await harness.run(changed + 20 * WINDOW, stop=lambda h: h.value("locked") == 0)
         lost = harness.time - changed if harness.value("locked") == 0 else None
         verdict.check(lost is not None, f"locked cleared {microseconds(lost)} after the change")
-        flag = "ref_lost" if fast else "lock_lost"
-        await harness.run(harness.time + 4 * PERIOD)
-        verdict.check(harness.value(flag) == 1, f"{flag} {harness.value(flag)}")
 
     # a search, then lock in the neighbour band, or cal_fail once that band has failed too
-    ended = lambda h: h.value("cal_fail") == 1 or (h.value("locked") == 1 and h.value("band") != band)
+    reachable = 0 <= neighbour <= 7 and neighbour not in bands
+    ended = lambda h: h.value("cal_fail") == 1 or (reachable and h.value("locked") == 1 and h.value("band") == neighbour)
     await harness.run(changed + 60e-6, stop=ended)
     searched = [change for change in harness.changes("vc_force", changed) if change[1] == 1]
     verdict.check(bool(searched), f"search {'started' if searched else 'never started'}")
@@ -374,7 +388,6 @@ async def band_short(dut, case):
     outcome = "cal_fail" if harness.value("cal_fail") == 1 else f"lock in band {harness.value('band')}" if ended(harness) else "no end"
     verdict.check(ended(harness), f"{outcome} {microseconds(harness.time - changed)} after the change (band {band} {kind})")
     tried = acquired_bands(harness, changed)
-    reachable = 0 <= neighbour <= 7 and neighbour not in bands
     if reachable:
         verdict.check(harness.value("locked") == 1 and harness.value("band") == neighbour and harness.value("cal_fail") == 0,
                       f"lock in the neighbour band {neighbour}, bands tried {tried}")
@@ -386,6 +399,19 @@ async def band_short(dut, case):
                           f"band {neighbour} {'counted at its far end' if counted else 'tried' if neighbour in tried else 'never tried'} before cal_fail")
     if harness.value("cal_fail") == 1:
         verdict.check(harness.value("pump_en") == 0 and harness.value("gate_en") == 0, "pump off and gates closed")
+
+    # a band out of reach may relock once after it first loses lock, and never again
+    for index in bands:
+        losses, locks = lock_changes(harness, changed, index)
+        relocks = [when for when in locks if losses and when > losses[0]]
+        if losses or index == band:
+            lost_at = ", ".join(microseconds(when - changed) for when in losses) or "none"
+            verdict.check(len(relocks) <= 1, f"band {index} lost lock at {lost_at}, {len(relocks)} relocks after the first loss")
+
+    # the reference kept beating, so the loss reads as lock_lost and never as ref_lost
+    if case["variant"] == "locked":
+        verdict.check(harness.value("lock_lost") == 1 and harness.value("ref_lost") == 0,
+                      f"lock_lost {harness.value('lock_lost')} ref_lost {harness.value('ref_lost')} at the end")
     trace(harness, case)
     return verdict.result()
 

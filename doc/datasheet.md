@@ -67,8 +67,8 @@ The register port is synchronous to the reference. A write is taken on the risin
 | 2 | BAND | bits 2:0 | 0 | write the override band; read the band in use |
 | 3 | STATUS | bit 0 locked | 0 | four exact count windows seen, gates open |
 | | | bit 1 cal_fail | 0 | the target is out of reach, or lock failed in a band with no further try; pump off, V_C at V_mid, gates closed until a recalibration |
-| | | bit 2 ref_lost | 0 | sticky, write 1 to clear; the reference watchdog tripped |
-| | | bit 3 lock_lost | 0 | sticky, write 1 to clear; a count window went wrong while locked |
+| | | bit 2 ref_lost | 0 | sticky, write 1 to clear. The reference stopped, for three fb edges or more, or for one missing edge after which the relock held phase |
+| | | bit 3 lock_lost | 0 | sticky, write 1 to clear. Lock was lost while the reference kept beating, by a count error while locked or by fb running ahead of the reference |
 | | | bit 4 err | 0 | sticky, write 1 to clear; a DIV write was refused |
 
 A write that starts a recalibration always takes effect, whatever cycle it lands on. A write on the very cycle on which the sequencer takes div or band_override costs three more reference cycles.
@@ -172,16 +172,16 @@ These are RTL figures, hq_ctrl in Icarus with the model fitted at each corner cl
 
 ## Relock
 
-While locked, a count error summed to two counts, or one window off by more than one count, clears locked, sets lock_lost and closes the gates. A new N or CTRL.recal starts a recalibration: gate_en falls, the pump turns off in the same cycle, the new N reaches the divider two cycles later and the search starts again.
+While locked, a count error summed to two counts, or one window off by more than one count, clears locked, sets lock_lost and closes the gates. The logic relocks in the same band once, and a second loss of lock in that band before a new search counts as a lock failure. A new N or CTRL.recal starts a recalibration: gate_en falls, the pump turns off in the same cycle, the new N reaches the divider two cycles later and the search starts again.
 
-When the reference stops, a watchdog on fb trips after three fb edges without a reference beat, and in lock a faster path trips when dn is still high at the falling edge of fb. A trip drops pump_en and gate_en at once and holds the band and V_C. When the reference returns, the logic sets ref_lost, relocks in the held band without a search and reopens the gates after four exact windows. STATUS.locked keeps its value while the reference is absent, so you should read gate_en's effect at the pins or STATUS.ref_lost rather than locked during a gap.
+When the reference stops, a watchdog on fb trips after three fb edges without a reference beat, and in lock a faster path trips when dn is still high at the falling edge of fb. The faster path also trips when the band runs fast with V_C at its rail and fb gains half a period on a reference that keeps beating. A trip drops pump_en and gate_en at once and holds the band and V_C. When the reference returns, the logic relocks in the held band without a search and reopens the gates after four exact windows. It sets ref_lost when the beat stopped for three fb edges, or when the relock holds phase through its first window after a single missing edge. If fb is still ahead of the reference in that window, the band is too fast: the logic sets lock_lost instead and searches again. STATUS.locked keeps its value while the reference is absent, so you should read gate_en's effect at the pins or STATUS.ref_lost rather than locked during a gap.
 
 | Reference stopped for 500 ns | Held V_C step, worst N | Limit | Relock after the return | Relock, windows from the start of acquisition |
 |---|---|---|---|---|
-| in lock | 13.0 mV (N = 12) | 30 mV | 2.86 to 3.51 us | 4.2 to 5.2 |
-| in acquisition | 74.6 mV (N = 12) | 100 mV | 2.84 to 3.52 us | 4.2 to 5.2 |
+| in lock | 13.0 mV (N = 12) | 30 mV | 2.96 to 3.63 us | 4.2 to 5.2 |
+| in acquisition | 74.6 mV (N = 12) | 100 mV | 2.96 to 3.66 us | 4.2 to 5.2 |
 
-A relock that has not locked after eight windows with the reference present starts a search. When lock fails in a band, the band next to it on the side of the miss is tried once, and a second failure ends in cal_fail. These are RTL figures from the logic bench of run CI-103ded4, with the parameter sets fitted on the present cells.
+A relock that has not locked after eight windows with the reference present starts a search. When lock fails in a band, the band next to it on the side of the miss is tried once, and a lock failure in that band, even after it has locked, ends in cal_fail until you recalibrate. These are RTL figures from the logic bench, with the parameter sets fitted on the present cells. The held steps and windows are from run CI-103ded4, and the relock times from a run of 2026-12-23 on the logic that reads the count spanning a trip, which adds about 0.13 us.
 
 ## Supply step
 
