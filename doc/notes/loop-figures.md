@@ -14,7 +14,7 @@ The whole-run form of the loop bench (`benches/loop.py --full`, which `make loop
 
 The spur is the amplitude of clk0 at the carrier and at each sideband, taken as the exact Fourier integral of the piecewise-linear waveform through a Hann window that spans the ten reference periods. The carrier and both sidebands then sit on bins of the window, and a clock 0.05 % off N times the reference leaks about -86 dBc into them. The figure fails when clk0 is not within 0.1 % of N times the reference over the window. With a 1 ps sinusoidal movement of every edge at the reference rate, a 500 MHz clock gives -56.1 dBc, which the tests check (tests/test_loop_figures.py).
 
-For the model agreement, the model (hq.model.Loop with the parameters that hq.fit gives at the same corner) is started from the same band and V_C as the transistor run, and from the same ring frequency. The core's ring runs a few tenths of a percent faster than the converter-and-ring bench at the same V_C, so every ring frequency of the model is scaled by the ratio of the two. The core's frequency is taken from clk0 after 5 ns in the run with the pump off that finds the first fb edge. The model is run with the pump off until its first fb edge, then run again from the start with the pump enabled 2 ns before that edge and the reference delayed by the transistor run's first phase error, so both records start from the same step. Each record holds fb minus ref at every reference edge of the run. A second-order type-II step response (natural frequency, damping, step and a static offset) is fitted to each record, and the bandwidth part is the difference of the two closed-loop -3 dB frequencies in percent of the transistors'. The edge part is the largest difference at any reference edge in percent of the initial step. In the tests, records whose bandwidths are 1.3 times apart fail and 1.1 times apart pass, in either order. The bench also prints both parts for the fitted model without the scaling, which the last section uses.
+For the model agreement, the model (hq.model.Loop with the parameters that hq.fit gives at the same corner) is started from the same band and V_C as the transistor run, and from the same ring frequency. The core's ring runs a few tenths of a percent faster than the converter-and-ring bench at the same V_C, so every ring frequency of the model is scaled by the ratio of the two. The core's frequency is taken from clk0 after 5 ns in the run with the pump off that finds the first fb edge. The model is run with the pump off until its first fb edge, then run again from the start with the pump enabled 2 ns before that edge and the reference delayed by the transistor run's first phase error, so both records start from the same step. Each record holds fb minus ref at every reference edge of the run. A second-order type-II step response (natural frequency, damping, step and a static offset) is fitted to each record, with the frequency step that the record's own ring starts with held at its known size (model frequency step note), and the bandwidth part is the difference of the two closed-loop -3 dB frequencies in percent of the transistors'. The edge part is the largest difference at any reference edge in percent of the initial step. In the tests, records whose bandwidths are 1.3 times apart fail and 1.1 times apart pass, in either order. The bench also prints both parts for the fitted model without the scaling, which the last section uses, and prints its bandwidth part and model error as figures of their own (model_bandwidth_unscaled_pct and model_error_unscaled_pct). Every run in this note was measured with a fit that held no frequency step, and the model frequency step note gives the doubled ring's figures with it.
 
 In the runs of this note the power run found the band and V_C for 600 MHz, started with the buffered reference rising on the first fb edge and the pump already on, and ran for 0.5 us at N = 12, with the current averaged from 100 ns to the end. The bench now moves V_C to the core's own ring frequency first and averages over the ten reference periods after the start (loop two-run form note). The core has its own supply source, so the reference buffer and the kit cells that load fb and dn are not counted. The clock pins carry their 100 fF loads. The control logic is not in the deck, and its budget is 0.1 mW. The run fails when clk0 is not within 0.1 % of 12 times the reference over the window. The supply current is not split further, because hq_core has a single vdd pin.
 

@@ -1,6 +1,6 @@
 # Model agreement: bound of the step fit
 
-The agreement of the model with the transistor loop rests on a second-order fit of each phase-step record (loop figures note). A record holds fb minus ref at every reference edge, so it is sampled at 50 MHz. `hq.measure.fit_step_record` fits a type-II step response with a natural frequency, a damping, a step and a static offset to it, and `hq.measure.model_agreement` takes the closed-loop -3 dB frequency of each fit. Every caller goes through that one function: `model_agreement` itself, the loop bench's comparison (`benches/loop.py`, which `make compare` runs at N = 8 and 12) and the model bench's `--compare` and its fit of the model's record from lock (`benches/model.py`).
+The agreement of the model with the transistor loop rests on a second-order fit of each phase-step record (loop figures note). A record holds fb minus ref at every reference edge, so it is sampled at 50 MHz. `hq.measure.fit_step_record` fits a type-II step response with a natural frequency, a damping, a step and a static offset to it, with a frequency step of given size (model frequency step note), and `hq.measure.model_agreement` takes the closed-loop -3 dB frequency of each fit. The records of this note give no frequency step. Every caller goes through that one function: `model_agreement` itself, the loop bench's comparison (`benches/loop.py`, which `make compare` runs at N = 8 and 12) and the model bench's `--compare` and its fit of the model's record from lock (`benches/model.py`).
 
 The fit holds its natural frequency below an eighth of the sample rate, which is 6.25 MHz at the 50 MHz reference and a quarter of the highest frequency that the samples can show. The loop's -3 dB bandwidth is 2.5 to 5 MHz by specification, and a second-order loop of 5 MHz has its natural frequency under 3 MHz at any damping above 0.5, so the bound leaves the loop a factor of two. The start points of the fit lie between 1/64 and 1/2 of the bound. A fit that ends at the bound, or whose bandwidth lies above half the sample rate (a heavily damped fit with a fast real pole), raises MeasureError, and the figures that depend on it are then not printed.
 

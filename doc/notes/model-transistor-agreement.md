@@ -4,7 +4,7 @@ The loop bench starts the model and the transistor loop from the same band, V_C 
 
 ## Causes
 
-**The model and the core run at different frequencies from the same V_C.** At the preset V_C the core's ring runs 0.18 to 0.39 % faster with the pump off than the model's f-V_C table gives, and 0.24 to 0.45 % faster in lock at the same mean V_C. The transistor run therefore starts with a frequency error of 0.9 to 1.9 MHz on top of the phase step, which the loop must remove by moving vint, while the model starts almost on frequency. The second-order step fit reads that slow tail as a lower bandwidth and a higher damping. Part of the offset is the quadratic table (at tt in band 0 the table gives 399.90 MHz at 0.5564 V, where the loop bench's tuning run gave 400.50 MHz), and the rest is a difference between the core and the converter-and-ring deck that was not traced further. It is a static offset, so it moves the operating V_C by a few millivolts and leaves the loop dynamics alone.
+**The model and the core run at different frequencies from the same V_C.** At the preset V_C the core's ring runs 0.18 to 0.39 % faster with the pump off than the model's f-V_C table gives, and 0.24 to 0.45 % faster in lock at the same mean V_C. The transistor run therefore starts with a frequency error of 0.9 to 1.9 MHz on top of the phase step, which the loop must remove by moving vint, while the model starts almost on frequency. The second-order step fit reads that slow tail as a lower bandwidth and a higher damping, unless it is given the frequency step (model frequency step note). Part of the offset is the quadratic table (at tt in band 0 the table gives 399.90 MHz at 0.5564 V, where the loop bench's tuning run gave 400.50 MHz), and the rest is a difference between the core and the converter-and-ring deck that was not traced further. It is a static offset, so it moves the operating V_C by a few millivolts and leaves the loop dynamics alone.
 
 **The ring frequency lags V_C by more than the pbias pole.** The model's converter pole was the V_C to pbias -3 dB frequency (196.6 MHz at tt, a delay of 0.81 ns). The lag runs of the pump deck step V_C by 30 mV at V_mid on the converter with the ring and every other load of pbias, and time the ring against a straight line before and after the step. The ring frequency follows 1.7 ns (band 0) and 2.0 ns (band 7) behind the step at tt, 2.5 and 2.8 ns at ss_hot, and 1.2 and 1.5 ns at ff_cold. The extra delay makes the first correction of a large step smaller and shifts it into the next reference period.
 
@@ -25,7 +25,7 @@ The transistor runs are those of the loop figures note (run S of 2026-12-20 19:3
 
     python3 benches/model.py --compare RUN_FOLDER --divide N --parameters FIT_FOLDER/parameters.json --converter-pole POLE
 
-run on 2026-12-20 on the folders of those runs, where FIT_FOLDER is the fit that each run made. The column "Model as fitted" comes from the same command without `--converter-pole`. Without it the matched rows come out 0.2 to 0.3 points closer in the bandwidth part and 9 to 22 ps further off in the first correction. The lag figures come from the fit's lag runs in the model bench at each corner (model bandwidth centre note).
+run on 2026-12-20 on the folders of those runs, where FIT_FOLDER is the fit that each run made. The fit then held no frequency step (model frequency step note), and the command now gives other figures on the same folders. The column "Model as fitted" comes from the same command without `--converter-pole`. Without it the matched rows come out 0.2 to 0.3 points closer in the bandwidth part and 9 to 22 ps further off in the first correction. The lag figures come from the fit's lag runs in the model bench at each corner (model bandwidth centre note).
 
 ## Fix
 
