@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning range, band overlap and divide error at the ring's ceiling"""
+"""Tuning range, band overlap, divide error at the ring's ceiling and supply pushing"""
 
 import argparse
 import os
@@ -75,12 +75,21 @@ def main():
     ceiling = max(item["frequency"] for item in divide)
     print(f"ring at band 7 and V_C = vdd: {ceiling / 1e6:.1f} MHz")
 
+    # supply steps with V_C held, at the points of the band search
+    points = tuning.search_points(rows, corner)
+    pushing = tuning.measure_pushing(corner, folder / "pushing", points, workers=arguments.workers)
+    for row in pushing:
+        print(f"band {row['band']} at {row['vc']:.4f} V for {row['target'] / 1e6:.0f} MHz: "
+              f"{row['nominal'] / 1e6:.3f} MHz at {corner.vdd:.3f} V, {row['frequency'] / 1e6:.3f} MHz at {row['vdd']:.3f} V, "
+              f"{row['pushing']:+.3f} %")
+
     print(f"run time {time.time() - started:.0f} s")
     print(f"tuning_low_mhz = {spans[0][0] / 1e6:.2f}")
     print(f"tuning_high_mhz = {spans[7][1] / 1e6:.2f}")
     print(f"band_overlap_pct = {tuning.band_overlap(spans):.1f}")
     print(f"ceiling_mhz = {ceiling / 1e6:.1f}")
     print(f"divide_error_counts = {tuning.worst_divide_error(divide)}")
+    print(f"supply_pushing_pct = {tuning.worst_pushing(pushing):.3f}")
     return 0
 
 

@@ -491,6 +491,16 @@ def band_search(corner, folder, target, known=None, log=print):
             log(f"band {band} runs at {known[band] / 1e6:.1f} MHz with V_C at {middle:.3f} V ({cpu:.0f} s CPU)")
         return known[band]
 
+    band = search_band(target, frequency, known)
+    return band, frequency(band)
+
+
+def search_band(target, frequency, known):
+    """Band that hq_ctrl's search keeps for target, given frequency(band) at vdd/2.
+
+    frequency must add each band it gives to known, which then holds every band that the search
+    counted. The band above the last one kept is taken when it counted and lies nearer the target.
+    """
     # binary steps, as the logic takes them
     band = SEARCH_FIRST
     for step in reversed(range(SEARCH_STEPS)):
@@ -503,7 +513,7 @@ def band_search(corner, folder, target, known=None, log=print):
     upper = band + 1
     if upper in known and known[upper] >= target and abs(known[upper] - target) < abs(frequency(band) - target):
         band = upper
-    return band, frequency(band)
+    return band
 
 
 def vc_guess(corner, frequency, target):
@@ -522,3 +532,173 @@ def vc_step(corner, points, target):
         raise measure.MeasureError(f"V_C {v0:.4f} V and {v1:.4f} V give the same frequency")
     vc = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
     return min(max(vc, VC_MARGIN), corner.vdd - VC_MARGIN)
+
+
+# supply pushing at the points of the band search
+
+PUSHING_TARGETS = tuple(50e6 * divide for divide in range(8, 13))
+PUSHING_DIVIDE = 10
+PUSHING_SETTLE = 6
+PUSHING_PERIODS = 8
+# At 30 steps a period the pushing read 0.03 % off; at 60 and 100 it agreed within 0.002 %.
+PUSHING_STEPS_PER_PERIOD = 60
+PUSHING_STRETCH = 2.0
+
+# supply steps in volts, a drop at every corner and a rise as well at ss_hot
+SUPPLY_STEPS = {"ss_hot": (-0.05, 0.05)}
+SUPPLY_DROP = (-0.05,)
+
+
+def supply_levels(corner):
+    """Nominal supply, then each stepped one of this corner."""
+    return [corner.vdd] + [round(corner.vdd + step, 6) for step in SUPPLY_STEPS.get(corner.name, SUPPLY_DROP)]
+
+
+def band_curves(rows):
+    """Each band's (vc, frequency) arrays from measured rows, V_C rising and frequency rising with it."""
+    points = {}
+    for band, vc, frequency in rows:
+        band, vc, frequency = int(band), float(vc), float(frequency)
+        band_bits(band)
+        if not math.isfinite(vc) or not math.isfinite(frequency) or frequency <= 0:
+            raise measure.MeasureError(f"band {band} at {vc} V has no usable frequency")
+        levels = points.setdefault(band, {})
+        if vc in levels:
+            raise measure.MeasureError(f"band {band} at {vc} V is measured twice")
+        levels[vc] = frequency
+    curves = {}
+    for band, levels in points.items():
+        vcs = np.array(sorted(levels))
+        frequencies = np.array([levels[vc] for vc in vcs])
+        if vcs.size < 2:
+            raise measure.MeasureError(f"band {band} is measured at one V_C only")
+        if np.any(np.diff(frequencies) <= 0):
+            raise measure.MeasureError(f"band {band} does not speed up with V_C")
+        curves[band] = (vcs, frequencies)
+    return curves
+
+
+def search_points(rows, corner, targets=PUSHING_TARGETS):
+    """(band, vc, target) for each target: the band that the search picks and the V_C at which it runs at the target.
+
+    rows are the (band, vc, frequency) of one corner. The search sees each band's frequency at
+    vdd/2, and V_C follows from the picked band's curve, both linear between measured levels. A
+    target outside the band's span takes the nearer end of the measured window.
+    """
+    curves = band_curves(rows)
+    middle = corner.vdd / 2
+    points = []
+    for target in targets:
+        known = {}
+
+        def frequency(band):
+            if band not in curves:
+                raise measure.MeasureError(f"the search for {target / 1e6:.0f} MHz asks for band {band}, which has no rows")
+            vcs, frequencies = curves[band]
+            if not vcs[0] <= middle <= vcs[-1]:
+                raise measure.MeasureError(f"band {band} is measured from {vcs[0]} to {vcs[-1]} V, not across vdd/2")
+            known[band] = float(np.interp(middle, vcs, frequencies))
+            return known[band]
+
+        band = search_band(target, frequency, known)
+        vcs, frequencies = curves[band]
+        points.append((band, float(np.interp(target, frequencies, vcs)), float(target)))
+    return points
+
+
+def pushing_timing(corner, band, vc, stretch=1.0):
+    """Time step, settling time and stop time of each supply level; stretch lengthens the run but keeps the step."""
+    expected = expected_frequency(corner, band, vc)
+    step = min(1.0 / (FAST_MARGIN * expected * PUSHING_STEPS_PER_PERIOD), LONGEST_STEP)
+    settle = stretch * PUSHING_SETTLE / expected
+    stop = settle + stretch * (PUSHING_PERIODS + 1.5) / (SLOW_MARGIN * expected)
+    return step, settle, stop
+
+
+def pushing_deck(corner, band, vc, levels, stretch=1.0):
+    """Ring at one point, run at each supply level in turn with every static input at that level."""
+    step, _, stop = pushing_timing(corner, band, vc, stretch)
+    lines = deck_body(RING_DECK) + CONTROL
+    for index, level in enumerate(levels):
+        lines += [
+            f"alter vdd dc={level:.6g}",
+            *input_alters(level, band, vc),
+            *divide_alters(level, PUSHING_DIVIDE),
+            f"alter vbias_en dc={level:.6g}",
+            "save v(p1) v(n1)",
+            f"tran {step:.4g} {stop:.4g}",
+            "let ring = v(p1) - v(n1)",
+            f"wrdata supply{index}.txt ring",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def pushing_run(corner, folder, band, vc, levels, stretch=1.0):
+    """Ring frequency at each supply level of one point, a ShortWindow where the run was too short, and CPU seconds."""
+    run_folder = spice.write_includes(corner, folder)
+    _, cpu = spice.run(("pushing.sp", pushing_deck(corner, band, vc, levels, stretch)), run_folder)
+    _, settle, _ = pushing_timing(corner, band, vc, stretch)
+    found = []
+    for index in range(len(levels)):
+        waves = measure.read_wrdata(run_folder / f"supply{index}.txt", ["ring"])
+        try:
+            found.append(ring_frequency(waves["time"], waves["ring"], settle, periods=PUSHING_PERIODS,
+                                        hysteresis=0.1 * corner.vdd))
+        except ShortWindow as error:
+            found.append(error)
+    return found, cpu
+
+
+def pushing_pct(nominal, stepped):
+    """Frequency change in percent from the nominal supply to a stepped one, positive when the ring speeds up."""
+    if not all(math.isfinite(value) and value > 0 for value in (nominal, stepped)):
+        raise measure.MeasureError(f"no usable frequency in {nominal} Hz and {stepped} Hz")
+    return (stepped / nominal - 1.0) * 100.0
+
+
+def measure_pushing(corner, folder, points, log=print, workers=MAX_WORKERS):
+    """Supply pushing at each (band, vc, target) point, one run a point with every supply level in it.
+
+    Returns one dict a point and supply step, in order, with band, vc, target, vdd, nominal and
+    stepped frequency (Hz) and pushing (%). A run too short for its ring is run once more with
+    twice the window.
+    """
+    points = [(int(band), float(vc), float(target)) for band, vc, target in points]
+    if not points:
+        raise measure.MeasureError("no points for the supply pushing")
+    levels = supply_levels(corner)
+    folder = Path(folder)
+    steps = ", ".join(f"{level - corner.vdd:+.3f} V" for level in levels[1:])
+    log(f"supply pushing at {corner.name}: {len(points)} points, {steps} from {corner.vdd} V, one run a point")
+    spent = []
+
+    def task(index, batch):
+        [(band, vc, target)] = batch
+        found, cpu = pushing_run(corner, folder / f"point{index:02d}", band, vc, levels)
+        if any(isinstance(item, ShortWindow) for item in found):
+            log(f"  point {index + 1}: ring slower than expected, running it again with twice the window")
+            found, more = pushing_run(corner, folder / f"point{index:02d}_again", band, vc, levels, PUSHING_STRETCH)
+            cpu += more
+            short = next((item for item in found if isinstance(item, ShortWindow)), None)
+            if short is not None:
+                raise measure.MeasureError(f"band {band} at V_C {vc:.4f} V: {short}")
+        spent.append(cpu)
+        nominal = found[0]
+        rows = [{"band": band, "vc": vc, "target": target, "vdd": level, "nominal": nominal, "frequency": frequency,
+                 "pushing": pushing_pct(nominal, frequency)} for level, frequency in zip(levels[1:], found[1:])]
+        changes = ", ".join(f"{row['pushing']:+.3f} %" for row in rows)
+        log(f"  point {index + 1} of {len(points)} ({cpu:.0f} s CPU): band {band} at {vc:.4f} V, "
+            f"{nominal / 1e6:.2f} MHz, {changes}")
+        return rows
+
+    rows = run_batches(task, split(points, 1), workers)
+    log(f"  supply pushing took {sum(spent):.0f} s CPU")
+    return rows
+
+
+def worst_pushing(rows):
+    """Largest absolute supply pushing over the rows of measure_pushing, in percent."""
+    if not rows:
+        raise measure.MeasureError("no supply pushing results")
+    return max(abs(float(row["pushing"])) for row in rows)

@@ -1,5 +1,8 @@
 """Known-answer tests of the tuning measurements"""
 
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -336,3 +339,171 @@ def test_curves_record_missing_or_garbled_fails(tmp_path):
     path.write_text('{"corner": "tt", "vdd": 1.2, "ring": "schematic", "rows": [[9, 0.35, 2.8e8]]}')
     with pytest.raises((MeasureError, ValueError)):
         load_curves(path)
+
+
+# band search points for the supply pushing
+
+TT = SimpleNamespace(name="tt", vdd=1.2)
+SS_HOT = SimpleNamespace(name="ss_hot", vdd=1.14)
+
+
+def straight_rows(levels=(0.35, 0.85)):
+    """Band b runs from 380 + 30 b MHz at 0.35 V to 480 + 30 b MHz at 0.85 V, straight in V_C."""
+    rows = [(band, vc, (380e6 + 30e6 * band) + 200e6 * (vc - 0.35)) for band in range(8) for vc in levels]
+    return rows[::-1]
+
+
+def test_search_points_of_straight_bands():
+    print("bands at 430 + 30 b MHz at vdd/2, targets 400 to 600 MHz")
+    points = tuning.search_points(straight_rows(), TT)
+    assert [band for band, _, _ in points] == [0, 1, 2, 4, 6]
+    assert [vc for _, vc, _ in points] == pytest.approx([0.45, 0.55, 0.65, 0.60, 0.55])
+    assert [target for _, _, target in points] == pytest.approx([400e6, 450e6, 500e6, 550e6, 600e6])
+
+
+def test_search_points_take_the_upper_band_only_when_nearer():
+    print("450 MHz between 430 and 460 MHz, then 445 MHz nearer the lower band")
+    [(band, vc, _)] = tuning.search_points(straight_rows(), TT, targets=[450e6])
+    assert (band, vc) == (1, pytest.approx(0.55))
+    [(band, vc, _)] = tuning.search_points(straight_rows(), TT, targets=[445e6])
+    assert (band, vc) == (0, pytest.approx(0.675))
+
+
+def test_search_points_follow_a_bent_curve():
+    print("three levels, each band rising 40 MHz to vdd/2 and 120 MHz above it")
+    rows = []
+    for band in range(8):
+        base = 400e6 + 30e6 * band
+        rows += [(band, 0.35, base), (band, 0.6, base + 40e6), (band, 0.85, base + 160e6)]
+    [(band, vc, _)] = tuning.search_points(rows, TT, targets=[510e6])
+    assert band == 2
+    assert vc == pytest.approx(0.6 + 0.25 * 10 / 120)
+    [(band, vc, _)] = tuning.search_points(rows, TT, targets=[420e6])
+    assert band == 0
+    assert vc == pytest.approx(0.35 + 0.25 * 20 / 40)
+
+
+def test_search_points_clip_to_the_window():
+    print("targets below band 0 and above band 7")
+    points = tuning.search_points(straight_rows(), TT, targets=[300e6, 800e6])
+    assert [(band, vc) for band, vc, _ in points] == [(0, pytest.approx(0.35)), (7, pytest.approx(0.85))]
+
+
+def test_search_points_reject_broken_rows():
+    print("band 4 missing, band 2 slowing with V_C, a single level, a point twice, vdd/2 outside")
+    rows = straight_rows()
+    cases = [
+        [row for row in rows if row[0] != 4],
+        [row if row[0] != 2 else (2, row[1], 1e9 - row[2]) for row in rows],
+        [row for row in rows if row[1] == 0.35],
+        rows + rows[:1],
+        straight_rows(levels=(0.65, 0.85)),
+    ]
+    for case in cases:
+        with pytest.raises(MeasureError):
+            tuning.search_points(case, TT)
+
+
+# supply pushing deck and figure
+
+def runs(text):
+    """The control lines of each tran in a deck, from the one after the previous tran."""
+    control = text.split(".control", 1)[1].splitlines()
+    found, current = [], []
+    for line in control:
+        current.append(line)
+        if line.startswith("tran "):
+            found.append(current)
+            current = []
+    return found
+
+
+def test_supply_levels_by_corner():
+    print("a drop at tt, a drop and a rise at ss_hot")
+    assert tuning.supply_levels(TT) == [1.2, 1.15]
+    assert tuning.supply_levels(SS_HOT) == [1.14, 1.09, 1.19]
+
+
+def test_pushing_deck_sets_every_source_to_each_supply():
+    print("band 3 at 0.55 V over 1.14, 1.09 and 1.19 V")
+    text = tuning.pushing_deck(SS_HOT, 3, 0.55, tuning.supply_levels(SS_HOT))
+    levels = runs(text)
+    assert len(levels) == 3
+    for level, lines in zip(["1.14", "1.09", "1.19"], levels):
+        for expected in [f"alter vdd dc={level}", "alter vvc dc=0.55", f"alter vb0 dc={level}", f"alter vb1 dc={level}",
+                         "alter vb2 dc=0", "alter vd0 dc=0", f"alter vd1 dc={level}", "alter vd2 dc=0",
+                         f"alter vbias_en dc={level}", "save v(p1) v(n1)"]:
+            assert expected in lines, (level, expected)
+    assert text.count("wrdata supply") == 3
+    assert text.startswith("* hq_cco bench") and text.rstrip().endswith(".end")
+
+
+def test_pushing_deck_keeps_sixty_steps_a_period_when_stretched():
+    print("same step at every supply and in the longer run")
+    expected = tuning.expected_frequency(TT, 3, 0.55)
+    first = [line.split() for line in tuning.pushing_deck(TT, 3, 0.55, [1.2, 1.15]).splitlines() if line.startswith("tran ")]
+    longer = [line.split() for line in tuning.pushing_deck(TT, 3, 0.55, [1.2, 1.15], 2.0).splitlines()
+              if line.startswith("tran ")]
+    assert {fields[1] for fields in first} == {fields[1] for fields in longer}
+    assert float(first[0][1]) == pytest.approx(1 / (1.3 * expected * 60), rel=1e-3)
+    assert float(first[0][2]) > (6 + 8) / expected
+    assert float(longer[0][2]) == pytest.approx(2 * float(first[0][2]), rel=1e-3)
+
+
+def test_pushing_is_positive_when_the_ring_speeds_up():
+    print("500 to 501 MHz is +0.2 %, 500 to 499 MHz is -0.2 %")
+    assert tuning.pushing_pct(500e6, 501e6) == pytest.approx(0.2)
+    assert tuning.pushing_pct(500e6, 499e6) == pytest.approx(-0.2)
+    with pytest.raises(MeasureError):
+        tuning.pushing_pct(0.0, 499e6)
+
+
+def test_worst_pushing_is_the_largest_magnitude():
+    print("-0.3 and +0.2 % give 0.3 %, in both orders")
+    rows = [{"pushing": -0.3}, {"pushing": 0.2}]
+    assert tuning.worst_pushing(rows) == pytest.approx(0.3)
+    assert tuning.worst_pushing(rows[::-1]) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        tuning.worst_pushing([])
+
+
+def fake_pushing_runs(monkeypatch, frequencies, short_first=False):
+    """Answer each pushing run with steady rings at the given frequencies, one a supply level."""
+    calls = []
+
+    def run(deck, folder):
+        name, text = deck
+        calls.append(text)
+        stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+        if short_first and len(calls) == 1:
+            stop /= 4
+        for index, frequency in enumerate(frequencies):
+            time, value = ring_wave([1 / frequency] * int(stop * frequency))
+            lines = ["time ring"] + [f"{moment:.9e} {level:.6e}" for moment, level in zip(time, value)]
+            (Path(folder) / f"supply{index}.txt").write_text("\n".join(lines) + "\n")
+        return "", 30.0
+
+    monkeypatch.setattr(tuning.spice, "write_includes", lambda corner, folder: Path(folder))
+    monkeypatch.setattr(tuning.spice, "run", run)
+    return calls
+
+
+def test_measure_pushing_rows(monkeypatch, tmp_path):
+    print("ring at 500 MHz, 500.8 MHz at the drop")
+    calls = fake_pushing_runs(monkeypatch, [500e6, 500.8e6])
+    for name in ("point00", "point01"):
+        (tmp_path / name).mkdir()
+    rows = tuning.measure_pushing(TT, tmp_path, [(2, 0.6, 500e6), (4, 0.6, 550e6)], log=print, workers=1)
+    assert len(calls) == 2
+    assert [(row["band"], row["vdd"]) for row in rows] == [(2, 1.15), (4, 1.15)]
+    assert [row["pushing"] for row in rows] == pytest.approx([0.16, 0.16], rel=1e-3)
+
+
+def test_measure_pushing_runs_a_short_window_again(monkeypatch, tmp_path):
+    print("first run a quarter of its length, the second one whole")
+    calls = fake_pushing_runs(monkeypatch, [500e6, 499e6], short_first=True)
+    for name in ("point00", "point00_again"):
+        (tmp_path / name).mkdir()
+    rows = tuning.measure_pushing(TT, tmp_path, [(2, 0.6, 500e6)], log=print, workers=1)
+    assert len(calls) == 2
+    assert rows[0]["pushing"] == pytest.approx(-0.2, rel=1e-3)
