@@ -227,16 +227,19 @@ def settling_part(corner, folder, preset, divider_delay, divide, stop, max_step)
 
     # fit the ring to the tuning points through their pbias
     rows = loop.ring_points(preset, corner.vdd / 2)
-    biases = loop.converter_bias(corner, folder / "converter", [(band, vc) for band, vc, _ in rows], log)
+    supplies = []
+    biases = loop.converter_bias(corner, folder / "converter", [(band, vc) for band, vc, _ in rows], log, supplies)
     at_preset = [bias for (band, vc, _), bias in zip(rows, biases) if band == preset.band and abs(vc - preset.vc) < 1e-9]
     if not at_preset:
         raise measure.MeasureError("the preset is not among the tuning points")
+    ring_vr = [supply for (band, vc, _), supply in zip(rows, supplies) if band == preset.band and abs(vc - preset.vc) < 1e-9][0]
     ring = loop.fit_ring(rows, biases, corner.vdd, corner.vdd - at_preset[0])
     log(f"ring fitted to {len(rows)} tuning points within {ring.residual_pct:.4f} %: {ring.coefficients[0]:.3f} MHz "
         f"at vdd - pbias = {ring.drive:.5f} V, {ring.coefficients[1]:.1f} MHz/V")
 
     # core from the 2 ns step with the behavioural blocks
-    includes = loop.settling_includes(corner, folder, ring, divider_delay, divide)
+    log(f"ring supply held at {ring_vr:.4f} V, as in the converter's deck at the preset")
+    includes = loop.settling_includes(corner, folder, ring, divider_delay, divide, ring_vr)
     run = loop.run_from_preset(corner, includes, folder, preset, divide, stop, loop.REFERENCE_DELAY, "settle",
                                max_step=max_step, log=log)
 

@@ -39,7 +39,7 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(spice.HAND_CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/tuning/bench", help="run folder when run outside sign-off")
     parser.add_argument("--workers", type=int, default=tuning.MAX_WORKERS, help="ngspice runs at once (two at most)")
-    parser.add_argument("--levels", type=int, default=2, help="V_C levels a band across the window, ends included")
+    parser.add_argument("--levels", type=int, default=3, help="V_C levels a band across the window, ends included")
     parser.add_argument("--transfer", action="store_true", help="run only the converter's transfer with its real loads")
     arguments = parser.parse_args()
 
@@ -90,6 +90,7 @@ def main():
     print(f"ceiling_mhz = {ceiling / 1e6:.1f}")
     print(f"divide_error_counts = {tuning.worst_divide_error(divide)}")
     print(f"supply_pushing_pct = {tuning.worst_pushing(pushing):.3f}")
+    print(f"master_drain_mv = {tuning.worst_hold(pushing) * 1e3:.2f}")
     return 0
 
 

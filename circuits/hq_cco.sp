@@ -1,5 +1,5 @@
 * Current-controlled ring oscillator
-.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
+.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd vss
 
 * ring supply
 XMsrc vr pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=41 $ 41 master units of 8 um, drawn one a finger, twice the first ring's current for half its mismatch

@@ -3,13 +3,13 @@
 + clk0 clk90 clk180 clk270 fb dn vdd vss
 
 * converter, filter and pump
-Xvi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd vss hq_vi
+Xvi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly vc vint vr vdd vss hq_vi
 Xlf vc vint vc_force0 vc_force1 vmid vlo vhi bias_dly vdd vss hq_lf
 Xcp up dn pump_en vc pbias vdd vss hq_cp
 Xpfd ref fb pump_en up dn vdd vss hq_pfd
 
 * ring, phases and divider
-Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss hq_cco
+Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd vss hq_cco
 Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en bias_dly clk0 clk90 clk180 clk270 divclk vdd vss hq_phase_gen
 Xdiv divclk div0 div1 div2 fb vdd vss hq_divider
 
@@ -17,6 +17,7 @@ Xdiv divclk div0 div1 div2 fb vdd vss hq_divider
 Cw_vc vc vss 10f
 Cw_vint vint vss 10f
 Cw_pbias pbias vss 10f
+Cw_vr vr vss 10f
 Cw_vmid vmid vss 10f
 Cw_vlo vlo vss 10f
 Cw_vhi vhi vss 10f

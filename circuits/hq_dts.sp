@@ -14,6 +14,13 @@ XMamp amp ref vss vss sg13_lv_nmos w=4u l=0.75u $ as XMref
 XMoutp out amp vdd vdd sg13_lv_pmos w=8u l=0.18u $ drives the gate's clock input and 10 fF of wire, 0.18u for matching
 XMoutn out amp vss vss sg13_lv_nmos w=3.4u l=0.18u $ as XMoutp, ratio sets the duty cycle
 
+* clamp on amp
+* Hold amp about two gate drops above vss while the mirror is off, so that XMinp keeps its current and the tail
+* stays saturated near the crossing level. Without it the tail node rose to vdd once a cycle, and the pair's
+* gate charge then followed the supply: 50 mV less supply sped the ring by 0.3 to 0.4 %.
+XMc1 amp amp cl vss sg13_lv_nmos w=70u l=0.13u ng=7 $ wide, so the clamp sits at about two threshold voltages at the full tail current
+XMc2 cl cl vss vss sg13_lv_nmos w=70u l=0.13u ng=7 $ as XMc1
+
 * hold while off
 * Gate the hold on tbias, not on a comparison of tail current against a fixed sink, because I_X falls to
 * about 2 uA at the bottom of band 0 and a fixed sink then stops the converter with the ring still running.
@@ -24,4 +31,5 @@ XMcla amp tbias vss vss sg13_lv_nmos w=0.15u l=8u $ as XMclr, holds amp at vss a
 Cw_tail tail vss 2f $ wire estimate
 Cw_ref ref vss 2f $ wire estimate
 Cw_amp amp vss 2f $ wire estimate
+Cw_cl cl vss 2f $ wire estimate
 .ends hq_dts

@@ -407,8 +407,11 @@ class RingFit:
         return 1e6 * (self.coefficients[0] + self.coefficients[1] * offset + self.coefficients[2] * offset**2)
 
 
-def converter_bias(corner, folder, points, log=print):
-    """pbias at each (band, vc) point, from the converter's own deck with the transistor ring, one point at a time."""
+def converter_bias(corner, folder, points, log=print, ring_supplies=None):
+    """pbias at each (band, vc) point, from the converter's own deck with the transistor ring, one point at a time.
+
+    ring_supplies, where given, gains the ring supply vr that each run held, which sets the converter's master drain.
+    """
     from hq import tuning
 
     rows = tuning.converter_transfer(corner, folder, points, log=log, workers=1)
@@ -418,6 +421,10 @@ def converter_bias(corner, folder, points, log=print):
         if not 0 < bias < corner.vdd:
             raise measure.MeasureError(f"converter run gave pbias {bias} V at band {band}, {vc} V")
         biases.append(bias)
+        if ring_supplies is not None:
+            if row["ring_vr"] is None or not 0 < row["ring_vr"] < corner.vdd:
+                raise measure.MeasureError(f"converter run gave ring supply {row['ring_vr']} V at band {band}, {vc} V")
+            ring_supplies.append(row["ring_vr"])
     log(f"  converter at {len(points)} points: "
         + ", ".join(f"b{band} {vc:.4f} V pbias {bias:.5f} V" for (band, vc), bias in zip(points, biases)))
     return biases
@@ -500,7 +507,7 @@ def ring_source():
     return f"{width:g}u", f"{length:g}u", units
 
 
-def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE):
+def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE, ring_vr=None):
     """Parameters and includes of the core with the fitted behavioural ring, phase generator and divider.
 
     Converter, filter, pump and PFD stay on transistors: from the sign-off netlist when there is one,
@@ -510,7 +517,7 @@ def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [
         f".param ring_f0={ring.coefficients[0]:.9g} ring_f1={ring.coefficients[1]:.9g} ring_f2={ring.coefficients[2]:.9g}",
-        f".param ring_drive={ring.drive:.9g} ring_swing={RING_SWING}",
+        f".param ring_drive={ring.drive:.9g} ring_swing={RING_SWING} ring_vr={corner.vdd / 2 if ring_vr is None else ring_vr:.6g}",
         ".param ring_source_w={} ring_source_l={} ring_source_m={}".format(*ring_source()),
         f".param divider_ratio={divide} divider_delay={divider_delay - DIVIDER_EDGE / 2:.6g} divider_edge={DIVIDER_EDGE:.3g}",
         f".include {spice.STDCELLS}",

@@ -37,7 +37,7 @@ BIAS_POINTS = 8
 BIAS_STEP = 9 / 64
 
 RING_NETS = ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4")
-RING_PORTS = ("pbias",) + RING_NETS + ("vdd", "vss")
+RING_PORTS = ("pbias",) + RING_NETS + ("vr", "vdd", "vss")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NOISE_SWEEP = "dec 5 1e3 1e10"
 WHITE_FROM = 1e9
@@ -480,7 +480,7 @@ class Trains:
                 "train": 0 if self.only is None else TRAINS.index(self.only) + 1}
 
 
-WAVES = [f"v({net})" for net in RING_NETS] + ["v(xcco.vr)", "v(pbias)"]
+WAVES = [f"v({net})" for net in RING_NETS] + ["v(vr)", "v(pbias)"]
 
 
 def ring_frequency(corner, folder, band, vc, guess, steps=STEPS // 2):
@@ -540,7 +540,6 @@ def bias_points(waves, rising, start, stop, count=BIAS_POINTS, step=BIAS_STEP):
     points = []
     for time in times:
         point = {name[2:-1]: float(np.interp(time, waves["time"], waves[name])) for name in WAVES}
-        point["vr"] = point.pop("xcco.vr")
         points.append(point)
     return phases, points, period
 

@@ -401,6 +401,10 @@ def main():
     d.label("Metal2.pin", "vdd", LEFT_EDGE, vdd_feed[0], LEFT_EDGE + 0.6, vdd_feed[1])
     d.label("Metal1.pin", "pbias", LEFT_EDGE, gate_metal[0], LEFT_EDGE + 0.6, gate_metal[1])
 
+    # Ring supply out to the converter, which holds its master's drain at this level
+    d.box("Metal1", right + 0.3, VR_STRAP[0], pin_edge, VR_STRAP[1])
+    d.label("Metal1.pin", "vr", pin_edge - 0.6, VR_STRAP[0], pin_edge, VR_STRAP[1])
+
     # Write the flat-ready GDS
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     d.layout.write(OUTPUT)

@@ -156,10 +156,10 @@ def test_spectrum_table_refuses_bad_files(name):
 # ring netlist
 
 RING = """* test ring
-.subckt hq_cco pb a1 b1 a2 b2 a3 b3 a4 b4 vp vn
-XMsrc vr pb vp vp sg13_lv_pmos w=2u l=0.5u m=4 $ source
-XCdec vr vn cap_cmim w=20u l=20u
-Xs1 b4 a4 a1 b1 vr vn stage
+.subckt hq_cco pb a1 b1 a2 b2 a3 b3 a4 b4 vs vp vn
+XMsrc vs pb vp vp sg13_lv_pmos w=2u l=0.5u m=4 $ source
+XCdec vs vn cap_cmim w=20u l=20u
+Xs1 b4 a4 a1 b1 vs vn stage
 .ends hq_cco
 .subckt stage ip in op on vr vss
 XMp op ip vr vr sg13_lv_pmos w=10u
@@ -209,7 +209,7 @@ def test_loop_shapes_ring_and_pump_noise():
 def test_fingers_merge_and_dummies_drop(tmp_path):
     path = tmp_path / "extracted.spice"
     path.write_text("""* extracted ring
-.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
+.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd vss
 X0 vdd pbias vr vdd sg13_lv_pmos ad=0.76p as=0.76p w=4u l=0.5u
 X1 vr pbias vdd vdd sg13_lv_pmos ad=0.76p as=0.9p w=4u l=0.5u
 X2 vss vss vss vss sg13_lv_nmos w=2.5u l=0.26u

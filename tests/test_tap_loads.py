@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import tap_loads  # noqa: E402
 
 NETLIST = """* two taps and a supply
-.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
+.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd vss
 X0 p2 p1 vr vr sg13_lv_pmos ad=0.5p pd=3u as=0.8p ps=5u w=5u l=0.15u pre_layout=0
 X1 vr vss cap_cmim w=20u l=20u
 Cw0 n1 p2 2e-15

@@ -1,9 +1,9 @@
 * Behavioural current-controlled ring
-.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
+.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd vss
 .param f_zero=150meg k_cco=2.92meg swing=0.8
 XMsense sense pbias vdd vdd sg13_lv_pmos w=2u l=0.5u m=32
-Vsense sense fixed 0
-Vfixed fixed vss 0.6
+Vsense sense vr 0
+Vfixed vr vss 0.6
 * phase in cycles; the source is held off at the operating point so the node has a DC solution
 Bphase vss phase I = (time > 0 ? 1 : 0) * (f_zero + k_cco * 1e6 * i(Vsense))
 Cphase phase vss 1

@@ -35,8 +35,8 @@ Rgate_en gate_en_src gate_en 1k
 
 * converter, ring, phase generator and divider as in hq_core
 * R_LP has V_C at both ends, because a static point passes no current through it.
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vdd 0 hq_vi
-Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 hq_cco
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vr vdd 0 hq_vi
+Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd 0 hq_cco
 Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en bias_dly clk0 clk90 clk180 clk270 divclk vdd 0 hq_phase_gen
 Xdiv divclk d0 d1 d2 fb vdd 0 hq_divider
 
@@ -70,7 +70,7 @@ Cw_n4 n4 0 10f
 
 .control
 set num_threads=1
-save v(divclk) v(fb) v(xcco.vr)
+save v(divclk) v(fb) v(vr)
 tran $&step $&stop
 
 * time the divider clock over whole periods after the settling time
@@ -78,7 +78,7 @@ meas tran first when v(divclk)=$&half rise=1 from=$&settle
 let edges = periods + 1
 meas tran last when v(divclk)=$&half rise=$&edges from=$&settle
 let frequency = periods / (last - first)
-meas tran ring_supply avg v(xcco.vr) from=$&settle
+meas tran ring_supply avg v(vr) from=$&settle
 print frequency ring_supply
 .endc
 .end

@@ -46,8 +46,8 @@ Rbias_en bias_en_src bias_en 1k
 * The output gates and the divider sit behind the converters and are left out to keep the run short. Each
 * converter output carries the gate's clock input (a kit inverter) and its wire instead.
 * The ring takes its supply through Vring, so its source current can be read.
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vdd 0 hq_vi
-Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd_ring 0 hq_cco
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vr vdd 0 hq_vi
+Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd_ring 0 hq_cco
 Xbias pbias bias_dly tbias vdd 0 hq_dts_bias
 Xdts0 p1 n1 tbias ph0 vdd 0 hq_dts
 Xdts180 n1 p1 tbias ph180 vdd 0 hq_dts
@@ -95,7 +95,7 @@ Cw_n4 n4 0 10f
 * vr is reached by its name inside the ring, which the extracted netlist keeps.
 * A train that is not fired keeps its source at zero.
 Ikick_output 0 p1 pulse(0 {kick_current*output_on} {output_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
-Ikick_supply 0 xcco.vr pulse(0 {kick_current*supply_on} {supply_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
+Ikick_supply 0 vr pulse(0 {kick_current*supply_on} {supply_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
 Ikick_bias 0 pbias pulse(0 {kick_current*bias_on} {bias_start} {kick_edge} {kick_edge} {kick_width} {repeat} {kicks})
 
 * start the ring from a kick on stage 1
@@ -106,13 +106,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(xcco.vr) v(pbias) i(vring)
+save v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(vr) v(pbias) i(vring)
 tran $&step $&stop 0 $&step
 
 * ring supply current over the clean cycles
 meas tran ring_current avg i(vring) from=$&settle to=$&output_start
 let ring_ua = -1e6*ring_current
 echo isf ring_ua=$&ring_ua
-wrdata isf.txt v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(xcco.vr) v(pbias)
+wrdata isf.txt v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(vr) v(pbias)
 .endc
 .end

@@ -62,13 +62,13 @@ Xdn1 dn_b dn_src vdd 0 sg13g2_inv_1
 Xdn2 dn dn_b vdd 0 sg13g2_inv_1
 
 * pump, filter and converter as hq_core connects them
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vr vdd 0 hq_vi
 Xlf vc vint force0 force1 vmid vlo vhi bias_dly vdd 0 hq_lf
 Xcp up dn pump_en vc pbias vdd 0 hq_cp
 
 * every other consumer of pbias: the ring and the DTS tail bias, whose line feeds the eight DTS tails;
 * each DTS drives a kit inverter in place of its gate or the prescaler
-Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 hq_cco
+Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd 0 hq_cco
 Xbias pbias bias_dly tbias vdd 0 hq_dts_bias
 Xdts0 p1 n1 tbias ph0 vdd 0 hq_dts
 Xdts180 n1 p1 tbias ph180 vdd 0 hq_dts

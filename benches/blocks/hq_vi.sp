@@ -37,10 +37,10 @@ Rphase_clear low_src phase_clr_b 1k
 * The phase generator is held in its clear, where hq_core has bias_dly. The stopped ring gives its eight
 * converters equal inputs, which leaves the gates' clocks at mid-rail and their latches without an operating
 * point at ss_hot. Cleared, the converter outputs sit at vdd, and hq_dts_bias still loads pbias as in the core.
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vdd_vi 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vr vdd_vi 0 hq_vi
 Vvi vdd vdd_vi 0 $ meter of the converter's own supply current
 Xcp up dn pump_en vc pbias vdd 0 hq_cp
-Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd 0 hq_cco
+Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd 0 hq_cco
 Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en phase_clr_b clk0 clk90 clk180 clk270 divclk vdd 0 hq_phase_gen
 Xdiv divclk d0 d1 d2 fb vdd 0 hq_divider
 
@@ -87,6 +87,8 @@ let bias = v(pbias)
 print ix bias v(xvi.vr) v(p1) v(n1)
 set ix_value = $&ix
 set bias_value = $&bias
+let ring_vr = v(vr)
+set ring_vr_value = $&ring_vr
 let supply = 1e6*i(vvi)
 set supply_value = $&supply
 ac dec 20 1e4 3e9
@@ -99,6 +101,6 @@ let level = slope/sqrt(2)
 meas ac pole when gain=$&level fall=1
 let peaking_db = 20*log10(peak/slope)
 print pole peaking_db
-echo transfer band=$&point_band vc=$&point_vc ix=$ix_value pbias=$bias_value slope=$&slope pole_hz=$&pole peaking_db=$&peaking_db supply_ua=$supply_value
+echo transfer band=$&point_band vc=$&point_vc ix=$ix_value pbias=$bias_value slope=$&slope pole_hz=$&pole peaking_db=$&peaking_db supply_ua=$supply_value ring_vr=$ring_vr_value
 .endc
 .end

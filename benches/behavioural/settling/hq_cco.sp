@@ -1,10 +1,11 @@
 * Fitted behavioural ring
-.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vdd vss
+.subckt hq_cco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd vss
 
 * gate load on pbias
-* The ring's own source, with its drain held near the ring supply, so pbias sees the same gate load.
-XMsrc load pbias vdd vdd sg13_lv_pmos w={ring_source_w} l={ring_source_l} m={ring_source_m} $ sizes read from the ring source of hq_cco
-Vload load vss {vdd / 2}
+* The ring's own source, with its drain held at the ring supply that the converter's deck saw at the preset,
+* so pbias sees the same gate load and the converter holds its master at the same drain voltage.
+XMsrc vr pbias vdd vdd sg13_lv_pmos w={ring_source_w} l={ring_source_l} m={ring_source_m} $ sizes read from the ring source of hq_cco
+Vload vr vss {ring_vr}
 
 * frequency from the source gate drive
 * ring_f0 to ring_f2 (MHz) are the quadratic of frequency against vdd - pbias about ring_drive, fitted per corner.
