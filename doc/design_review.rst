@@ -1,7 +1,7 @@
 Design review
 =============
 
-"Design review of the architecture" lists faults found in the plan of hadal-quad before design work, by reading and hand calculation with no circuit simulation (R1 to R9 here). A second reading of the plan and the specification added cases C1 to C3, also found without simulation. Its section "Review of the first loop" lists faults found in the first closed loop and in the plan that followed it (D1 to D11), and its section "Review of the drawn ring" those found in the design with the drawn ring, its benches and a clean-clone CI run (D12 to D20). D21 and D22 are findings of that review that the document gives without a number: the converter deck's operating point and code that said one thing twice. Each failing case is listed below with its severity, the fix taken into the design, and the test or run that covers it. A row that a run shows still unmet is listed in ``signoff/pending`` under the key given in the last column.
+"Design review of the architecture" lists faults found in the plan of hadal-quad before design work, by reading and hand calculation with no circuit simulation (R1 to R9 here). A second reading of the plan and the specification added cases C1 to C3, also found without simulation. Its section "Review of the first loop" lists faults found in the first closed loop and in the plan that followed it (D1 to D11), its section "Review of the drawn ring" those found in the design with the drawn ring, its benches and a clean-clone CI run (D12 to D20), and its section "Review of the repairs, the flow, the crossings and the datasheet" those found in the landed design of commit 16f1de7 (D23 to D27). D21 and D22 are findings of that review that the document gives without a number: the converter deck's operating point and code that said one thing twice. Each failing case is listed below with its severity, the fix taken into the design, and the test or run that covers it. A row that a run shows still unmet is listed in ``signoff/pending`` under the key given in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,28 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - low
      - hq.spice holds the one netlist reader (subcircuit names, device sizes, the ring's netlist), hq.measure.read_wrdata the one table reader, tests/edges.py the test helpers, and hq/parameters.py the parameter file's reading and checks, so hq/model.py opens with its equations.
      - the tests of hq.spice, hq.measure and the model (``make test``)
+   * - D23
+     - tt set, N = 12, the band in use clipped at 0.995 of 600 MHz in lock (``band_short_locked_0.995``): the logic locked, lost lock on the second short window, relocked in the same band with every counter cleared and locked again, seven losses of lock in 60 us with no search and no cal_fail. ``band_short_relocking_0.995`` and ``bands_short_locked_0.995`` did the same, and with band 7 at 1.005 (``band_fast_locked_1.005``, ss_hot) and band 0 at 1.005 (``band_fast_bottom_1.005``, N = 8) the fast path tripped every 4 us and band 0 never reached cal_fail. All five failed before the fix.
+     - high
+     - A second loss of lock in a band before a new search is a lock failure of that band, on the D14 path, with its side from the sign of the summed count error. A lock failure's record stands until a calibration started from reset or the register port, so a band tried after a failure gets no further try once it has locked. The slow cases lose lock twice by that rule, so the bench bounds the reopening of the gates instead: at most one relock in a band after its first loss. Document "Control logic", sections "Lock and loss of lock" and "Lock failure"; note "Control logic: a band half a percent short relocked for ever".
+     - ``logic`` bench, cases ``band_short_locked_0.995``, ``band_short_relocking_0.995``, ``bands_short_locked_0.995``, ``band_fast_locked_1.005`` and ``band_fast_bottom_1.005`` beside the 0.98 and 1.02 cases: lock in band 6 at 21.34, 25.83 and 9.50 us, cal_fail at 37.32 and 7.60 us, each within 60 us (hand run of commit 2fa19e6)
+   * - D24
+     - ss_hot set, N = 12, band 7 raised to 1.02 of 600 MHz in lock (``band_fast_locked``): the fast path tripped 0.54 us after the step, before any count window saw the error, and STATUS read ref_lost = 1 and lock_lost = 0 with the reference present throughout. ``band_fast_bottom`` did the same, and the control-logic document said the trip could not happen in lock.
+     - low
+     - After a trip the reference domain reads the gap flag of the count window that spans it, and a stale beat sets ref_lost. Otherwise the relock's first window arms the fast path again (cycles 4 to 23), and a second trip there is a lock failure on the fast side that sets lock_lost. A relock that holds phase sets ref_lost, since the trip was a missing edge. Document "Control logic", sections "Registers", "Reference loss" and "Clock-domain crossings"; datasheet, section "Relock"; note "Control logic: a fast band read as a lost reference".
+     - ``logic`` bench, cases ``band_fast_locked``, ``band_fast_bottom``, ``band_fast_locked_1.005`` and ``band_fast_bottom_1.005`` end with lock_lost 1 and ref_lost 0; ``missing_edge_in_lock`` and the 48 ``ref_stop_*`` cases still read ref_lost 1
+   * - D25
+     - The pending list, the converter mismatch note and this table gave attempt 12's figures as held on a git branch that the repository does not hold.
+     - medium
+     - Only main is cited. The converter mismatch note gives attempt 12 as a schematic figure with the command that made it, and neither the pending list nor this table names a branch.
+     - the pending list and the notes, read against ``git log`` of main at this landing
+   * - D26
+     - make loop on a clean clone at tt: the model as fitted read a bandwidth 18.1 % off the run, and 4.91 % with its ring scaled to the run's own free-running frequency, because the step fit had a phase step and no frequency step. make loop on commit dc781eb (the same drawn ring) read 16.5 % unscaled and 4.18 % on the row.
+     - low
+     - The step fit holds each record's frequency step at the slope its own ring starts with, N / (f_ring T_ref) - 1: the core's ring with the pump off for the run and the scaled model, the model's table for the model as fitted. A freely fitted frequency step traded against the first edges and was not taken. The bench prints model_bandwidth_unscaled_pct and model_error_unscaled_pct beside the row's lines. make loop at tt on the same decks: unscaled bandwidth part 16.5 % to 5.18 %, row 4.18 % to 3.70 %. Note "Model agreement: start frequency in the step fit".
+     - known-answer records with a phase and a frequency step in tests/test_loop_figures.py, model records with the ring 0.3 % off at N = 8, 10 and 12, and make loop on commits dc781eb and c944056
+   * - D27
+     - Supply 50 mV low with V_C held (benches/blocks/hq_cco.sp, drawn ring): the ring slowed by 0.21 % at tt at 601 MHz, which gave the +92.7 ps hit of the supply step. On the cells as they stood before this repair the tuning bench's supply_pushing read +0.208 % at tt. Split by the part whose supply steps (``benches/pushing.py --part``), the phase converters' tails gave about +0.4 % and the converter with the ring -0.1 to -0.26 %, so the ring's source was one of two causes, and the larger one was the converters' load on the ring.
+     - medium
+     - The converter holds its master's drain at the ring supply with a small amplifier and a pass device, so the master and the ring source see one drain-source voltage at every supply, and a two-diode clamp keeps each phase converter's tail conducting, so its node no longer rises to vdd once a cycle. The ring's vr is a port for the converter. Note "Supply pushing of the ring with its loads". supply_pushing stays pending at 0.074 % (tt) after three recorded attempts.
+     - project rows ``supply_pushing`` (at most 0.05 %, pending) and ``master_drain`` (at most 10 mV) in the ``tuning`` bench at every corner, with the planted fault ``converter_pass_gate``; ``make supply-step`` at tt and ss_hot from a settled start (datasheet, section "Supply step")
