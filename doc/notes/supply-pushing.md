@@ -48,7 +48,7 @@ On the committed cells, the tuning bench gives (by hand, `HQ_EXTRACTED=build/ext
 | ss_hot, +50 mV | -0.044 % | -0.023 % | -0.004 % | -0.025 % | -0.036 % | | |
 | ff_cold | +0.058 % | +0.068 % | +0.064 % | +0.063 % | +0.047 % | 0.068 % | 4.99 mV |
 
-The row stays unmet at 0.074 % and is listed in `signoff/pending`. By part (table above), what is left at 400 MHz is the phase converters' tails (+0.074 %). At 600 MHz the tails (+0.127 %) and the converter (-0.126 %) cancel. The converter's part is now I_X itself, because the amplifier that holds R_b at V_C needs a larger input error when pbias follows the supply down (at ss_hot, 1.09 V, band 7, its input moved by 1.4 mV, 0.24 % of I_X, in a prototype run of the same deck), and a quarter of the PMOS pair's tail current took a third of that away at the cost of the pair's gain at the bottom of the window, which was not taken. A wider clamp does not lower the tails' part: at tt, band 0 at 0.4821 V, the clamp at 35, 50, 70 and 140 um gave +0.087, +0.075, +0.074 and +0.096 % (prototype runs of the same deck, not kept as a bench). The clamp also moved the converters' tail margin at tt from -124 mV to +6 mV (quadrature bench, `signoff sim signoff/hadal_quad.toml quadrature gate --corner tt --samples 0`), so the finding dts_tail_headroom is measured again in the sign-off run.
+The row stays unmet at 0.074 % and is listed in `signoff/pending`. By part (table above), what is left at 400 MHz is the phase converters' tails (+0.074 %). At 600 MHz the tails (+0.127 %) and the converter (-0.126 %) cancel. The converter's part is now I_X itself, because the amplifier that holds R_b at V_C needs a larger input error when pbias follows the supply down (at ss_hot, 1.09 V, band 7, its input moved by 1.4 mV, 0.24 % of I_X, in a prototype run of the same deck), In the same prototype runs a quarter of the amplifier's PMOS-pair tail current moved that part from -0.228 to -0.139 %. It was not taken, because that pair alone serves V_C below about 0.55 V and its loop there was not measured. A wider clamp does not lower the tails' part: at tt, band 0 at 0.4821 V, the clamp at 35, 50, 70 and 140 um gave +0.087, +0.075, +0.074 and +0.096 % (prototype runs of the same deck, not kept as a bench). The clamp also moved the converters' tail margin at tt from -124 mV to +6 mV (quadrature bench, `signoff sim signoff/hadal_quad.toml quadrature gate --corner tt --samples 0`), so the finding dts_tail_headroom is measured again in the sign-off run.
 
 ## The hold on the master drain
 
