@@ -34,13 +34,13 @@ compare: $(VENV)/ready $(EXTRACTED)
 pilot: $(VENV)/ready $(EXTRACTED)
 	$(ON_RING) $(RUN) $(PY) benches/loop.py --corner tt --folder build/pilot --pilot
 
-# 50 mV supply drop in lock at typical, N = 10, on the drawn ring; the preset is band 2 and the V_C at which
-# the core's own ring runs at 500 MHz, as the loop bench's transistor part finds it at tt
+# 50 mV supply drop in lock, N = 10, on the drawn ring, from a start that the bench finds in lock at the
+# corner: make supply-step for tt, make supply-step CORNER=ss_hot for ss_hot, each with its own plot
 # SUPPLY_OPTIONS=--measure-only measures the last run again without simulating it
-SUPPLY_PRESET ?= 2,0.599176
 SUPPLY_OPTIONS ?=
+SUPPLY_PLOT = doc/plots/supply_step$(if $(filter-out tt,$(CORNER)),_$(CORNER)).png
 supply-step: $(VENV)/ready $(EXTRACTED)
-	$(ON_RING) $(RUN) $(PY) benches/supply.py --corner tt --folder build/supply --preset $(SUPPLY_PRESET) --plot doc/plots/supply_step.png $(SUPPLY_OPTIONS)
+	$(ON_RING) $(RUN) $(PY) benches/supply.py --corner $(CORNER) --folder build/supply/$(CORNER) --plot $(SUPPLY_PLOT) $(SUPPLY_OPTIONS)
 
 # one block deck by hand: make block DECK=hq_vi CORNER=ss_hot
 DECK ?= hq_vi

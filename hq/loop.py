@@ -43,9 +43,17 @@ LOCK_OFFSET = 50e-12
 LOCK_CYCLES = 10
 LOCK_TAIL = 2.5e-9
 
-# supply step: recovery band around the phase error before the step, and the records that set that level
+# supply step: recovery band around the level that the record ends at, the records that set each level, and
+# the records over which the drift is fitted, which must stay within SUPPLY_DRIFT a reference period before the step
 SUPPLY_BAND = 10e-12
 SUPPLY_EDGES = 5
+DRIFT_EDGES = 10
+SUPPLY_DRIFT = 0.05e-12
+
+# short runs that find the lock point: fb edges passed over after the pump starts, and the largest frequency
+# error over the rest for a run that counts as in lock
+PROBE_SKIP = 2
+PROBE_ERROR = 1e-3
 
 LOOP_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"]
 POWER_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "i(vdd_core)"]
@@ -344,12 +352,22 @@ def model_record(parameters, band, vc, divide, step, edges, ring_frequency=None)
     return measure.phase_record(reference, np.array(feedback))
 
 
-def supply_figures(reference, record, step, band=SUPPLY_BAND, edges=SUPPLY_EDGES, strict=True):
+def phase_drift(record):
+    """Least-squares slope of a phase record, in seconds a reference edge."""
+    record = np.asarray(record, dtype=float)
+    if record.size < 3:
+        raise measure.MeasureError(f"a drift needs three records or more, got {record.size}")
+    return float(np.polyfit(np.arange(record.size), record, 1)[0])
+
+
+def supply_figures(reference, record, step, band=SUPPLY_BAND, edges=SUPPLY_EDGES, drift_edges=DRIFT_EDGES, strict=True):
     """Phase hit and recovery of a run in lock whose supply steps at `step`.
 
     record holds fb minus ref at each reference edge. The level before the step is the mean of the last
-    `edges` records before it, and the drift is its change a reference edge over those records. The
-    recovery is the time from the step to the first reference edge from which every record lies within
+    `edges` records before it, and the level after is the mean of the last `edges` records of the run. Each
+    drift is the slope over `drift_edges` records at the same end. The hit is the largest departure from the
+    level before. The fb path's delay moves with the supply, so the recovery is counted against the level
+    after: it is the time from the step to the first reference edge from which every record lies within
     band of that level, and at least `edges` of them must follow. Without strict, a run that does not
     recover gives a recovery of None in place of an error.
     """
@@ -359,35 +377,62 @@ def supply_figures(reference, record, step, band=SUPPLY_BAND, edges=SUPPLY_EDGES
         raise measure.MeasureError("the phase record and the reference edges differ in length")
     before, after = record[reference < step], record[reference >= step]
     times = reference[reference >= step]
-    if before.size < edges:
-        raise measure.MeasureError(f"{before.size} reference edges before the supply step, need {edges}")
-    if after.size < edges + 1:
-        raise measure.MeasureError(f"{after.size} reference edges after the supply step, need {edges + 1}")
+    if before.size < max(edges, drift_edges):
+        raise measure.MeasureError(f"{before.size} reference edges before the supply step, need {max(edges, drift_edges)}")
+    if after.size < max(edges, drift_edges) + 1:
+        raise measure.MeasureError(f"{after.size} reference edges after the supply step, need {max(edges, drift_edges) + 1}")
     level = float(np.mean(before[-edges:]))
-    drift = float((before[-1] - before[-edges]) / (edges - 1))
+    final = float(np.mean(after[-edges:]))
 
-    # largest error after the step, and its distance from the level
-    hit = int(np.argmax(np.abs(after)))
-    departure = int(np.argmax(np.abs(after - level)))
-    outside = np.flatnonzero(np.abs(after - level) > band)
+    # largest departure from the level before, then the return to the level after
+    hit = int(np.argmax(np.abs(after - level)))
+    outside = np.flatnonzero(np.abs(after - final) > band)
     if outside.size == 0:
         recovered = 0
     elif after.size - 1 - outside[-1] < edges:
         if strict:
-            raise measure.MeasureError(f"the phase error is within {band * 1e12:.0f} ps of its level for only "
+            raise measure.MeasureError(f"the phase error is within {band * 1e12:.0f} ps of its final level for only "
                                        f"{after.size - 1 - outside[-1]} reference edges at the end of the run, need {edges}")
         recovered = None
     else:
         recovered = int(outside[-1]) + 1
     return {
         "level": level,
-        "drift": drift,
-        "hit": float(after[hit]),
+        "drift": phase_drift(before[-drift_edges:]),
+        "hit": float(after[hit] - level),
         "hit_time": float(times[hit] - step),
-        "departure": float(after[departure] - level),
-        "departure_time": float(times[departure] - step),
+        "final": final,
+        "final_drift": phase_drift(after[-drift_edges:]),
         "recovery": None if recovered is None else float(times[recovered] - step),
-        "final": float(np.mean(after[-edges:])),
+    }
+
+
+def lock_point(time, vc, reference, feedback, gain, divide, skip=PROBE_SKIP, edges=SUPPLY_EDGES):
+    """V_C and phase error that the core holds in lock, from a short run in lock.
+
+    The ring frequency over the fb edges after the first `skip` is taken against the mean V_C over the
+    same window, and V_C is moved by the frequency error over the tuning gain. In lock the ring runs a few
+    hundredths of a percent faster than with the pump off at the same mean V_C, so a start at the
+    pump-off V_C would leave a slow drift that lasts microseconds. The phase error is the mean of the last
+    `edges` records.
+    """
+    reference = np.asarray(reference, dtype=float)
+    record = measure.phase_record(reference, feedback)
+    window = (reference + record)[skip:]
+    if window.size < 4 or record.size < edges:
+        raise measure.MeasureError(f"{record.size} reference edges in the run in lock, need {max(skip + 4, edges)}")
+    target = divide / REFERENCE_PERIOD
+    frequency = divide * (window.size - 1) / (window[-1] - window[0])
+    if abs(frequency / target - 1) > PROBE_ERROR:
+        raise measure.MeasureError(f"the ring runs at {frequency / 1e6:.3f} MHz over the run in lock, "
+                                   f"more than {PROBE_ERROR * 100:.1f} % off {target / 1e6:.0f} MHz")
+    mean = measure.window_average(time, vc, window[0], window[-1])
+    return {
+        "vc": mean - (frequency - target) / gain,
+        "mean_vc": mean,
+        "frequency": frequency,
+        "phase": float(np.mean(record[-edges:])),
+        "record": record,
     }
 
 
@@ -577,14 +622,20 @@ def lock_start(corner, includes, folder, preset, divide, log=print, scaled=False
     return corrected, first, buffer, ring, moved
 
 
-def lock_run(corner, includes, folder, start, divide, delay, name, waves=LOOP_WAVES, cycles=LOCK_CYCLES, log=print):
-    """Whole core from a corrected start, the buffered reference `delay` after the first fb edge."""
+def lock_run(corner, includes, folder, start, divide, delay, name, waves=LOOP_WAVES, cycles=LOCK_CYCLES, log=print,
+             stop=None, supply=None, max_step=MAX_STEP):
+    """Whole core from a corrected start, the buffered reference `delay` after the first fb edge.
+
+    stop, when given, ends the run in place of `cycles` reference periods; supply is as in loop_deck.
+    """
     preset, first, buffer, ring, moved = start
     reference = first + delay - EDGE / 2 - buffer
     pump_on = first - PUMP_LEAD
-    stop = first + delay + cycles * REFERENCE_PERIOD + LOCK_TAIL
-    deck = loop_deck(corner, includes, preset, stop, reference, f"{name}.txt", divide, pump_on, waves)
-    log(f"running the whole core at N = {divide} for {cycles} reference periods, reference {delay * 1e12:+.0f} ps "
+    length = f"{cycles} reference periods" if stop is None else f"{stop * 1e9:.0f} ns"
+    if stop is None:
+        stop = first + delay + cycles * REFERENCE_PERIOD + LOCK_TAIL
+    deck = loop_deck(corner, includes, preset, stop, reference, f"{name}.txt", divide, pump_on, waves, max_step, supply)
+    log(f"running the whole core at N = {divide} for {length}, reference {delay * 1e12:+.0f} ps "
         f"from the first fb edge at {first * 1e9:.3f} ns")
     with cores.expect(expected_cpu(includes, stop)):
         text, cpu = spice.run((f"{name}.sp", deck), folder)

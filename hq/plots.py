@@ -32,7 +32,7 @@ def lock_transient(figures, corner, run, path, model=None, label=None):
 
 
 def supply_step(waves, reference, record, figures, step, band, path, title):
-    """Supply, V_C and the phase error through a supply step, with the recovery band around the level before it."""
+    """Supply, V_C and the phase error through a supply step, with the recovery band around the final level."""
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     time = waves["time"] * 1e6
     top.plot(time, waves["v(vdd_core)"], color="tab:red", linewidth=0.8)
@@ -42,10 +42,11 @@ def supply_step(waves, reference, record, figures, step, band, path, title):
     right.set_ylabel("V_C (V)", color="tab:blue")
     top.set_title(title, fontsize=8)
 
-    # phase error at each reference edge, the band and the step's marks
+    # phase error at each reference edge, the level before the step, the band and the step's marks
     bottom.plot(reference * 1e6, record * 1e12, marker=".", linewidth=0.8)
-    level = figures["level"] * 1e12
-    bottom.axhspan(level - band * 1e12, level + band * 1e12, color="tab:green", alpha=0.2)
+    bottom.axhline(figures["level"] * 1e12, color="grey", linewidth=0.6, linestyle=":")
+    final = figures["final"] * 1e12
+    bottom.axhspan(final - band * 1e12, final + band * 1e12, color="tab:green", alpha=0.2)
     marks = [step] if figures["recovery"] is None else [step, step + figures["recovery"]]
     for mark in marks:
         bottom.axvline(mark * 1e6, color="grey", linewidth=0.6, linestyle="--")
