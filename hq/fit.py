@@ -259,7 +259,9 @@ def ring_pole(folders, vdd, step_time=LAG_AT, window=LAG_WINDOW):
 
     folders maps each lag band to the folder of its run, or is one folder that holds every band's.
     The pump mirrors pbias, which settles faster than the ring, but the ring's lag is the one that
-    delays the loop's correction, so the model's converter pole is set from it.
+    delays the loop's correction, so the model's converter pole is set from it. A band whose ring
+    overshoots, so that its frequency leads the step on balance, has no pole (inf) and leaves the other
+    band's to set it; where every band leads, the fit fails.
     """
     if not isinstance(folders, dict):
         folders = {band: folders for band in LAG_BANDS}
@@ -268,9 +270,9 @@ def ring_pole(folders, vdd, step_time=LAG_AT, window=LAG_WINDOW):
         waves = measure.read_wrdata(Path(folders[band]) / f"lag_band{band}.txt", ["v(ph0)"])
         edges = measure.rising_edges(waves["time"], waves["v(ph0)"], vdd / 2, 0.1 * vdd)
         _, _, lag = frequency_lag(edges, step_time, window)
-        if lag <= 0:
-            raise FitError(f"band {band}: the ring frequency leads the V_C step by {-lag * 1e12:.0f} ps")
-        poles[band] = 1 / (2 * math.pi * lag)
+        poles[band] = 1 / (2 * math.pi * lag) if lag > 0 else math.inf
+    if all(math.isinf(pole) for pole in poles.values()):
+        raise FitError("the ring frequency leads the V_C step in every band, so no converter pole can be timed")
     return min(poles.values()), poles
 
 

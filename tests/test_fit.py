@@ -179,6 +179,27 @@ def test_ring_pole_is_the_longer_lag_in_either_order(tmp_path, lags):
     assert sorted(poles) == [0, 7]
 
 
+def write_overshoot_run(path):
+    """A ring output that steps from 500 to 530 MHz at 30 ns and settles back to 520 MHz over 5 ns."""
+    time = np.arange(0, 70e-9, 2e-12)
+    after = np.clip(time - 30e-9, 0, None)
+    cycles = 500e6 * time + 20e6 * after + 10e6 * 5e-9 * -np.expm1(-after / 5e-9)
+    rows = [" time v(ph0)"] + [f" {moment:.12e} {0.6 + 0.6 * np.sin(2 * np.pi * cycle):.9e}" for moment, cycle in zip(time, cycles)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_a_band_that_overshoots_leaves_the_pole_to_the_other(tmp_path):
+    print("band 0 leads its step by about 2.5 ns, band 7 lags by 1 ns")
+    write_overshoot_run(tmp_path / "lag_band0.txt")
+    write_lag_run(tmp_path / "lag_band7.txt", 1e-9)
+    pole, poles = ring_pole(tmp_path, VDD)
+    assert poles[0] == np.inf
+    assert pole == pytest.approx(1 / (2 * np.pi * 1e-9), rel=0.03)
+    write_overshoot_run(tmp_path / "lag_band7.txt")
+    with pytest.raises(FitError):
+        ring_pole(tmp_path, VDD)
+
+
 def test_ring_pole_fails_on_a_missing_run(tmp_path):
     write_lag_run(tmp_path / "lag_band0.txt", 1e-9)
     with pytest.raises(MeasureError):
