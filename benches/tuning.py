@@ -90,7 +90,6 @@ def main():
     print(f"ceiling_mhz = {ceiling / 1e6:.1f}")
     print(f"divide_error_counts = {tuning.worst_divide_error(divide)}")
     print(f"supply_pushing_pct = {tuning.worst_pushing(pushing):.3f}")
-    print(f"master_drain_mv = {tuning.worst_hold(pushing) * 1e3:.2f}")
     return 0
 
 

@@ -3,7 +3,7 @@
 + clk0 clk90 clk180 clk270 fb dn vdd vss
 
 * converter, filter and pump
-Xvi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly vc vint vr vdd vss hq_vi
+Xvi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd vss hq_vi
 Xlf vc vint vc_force0 vc_force1 vmid vlo vhi bias_dly vdd vss hq_lf
 Xcp up dn pump_en vc pbias vdd vss hq_cp
 Xpfd ref fb pump_en up dn vdd vss hq_pfd

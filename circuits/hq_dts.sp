@@ -18,8 +18,8 @@ XMoutn out amp vss vss sg13_lv_nmos w=3.4u l=0.18u $ as XMoutp, ratio sets the d
 * Hold amp about two gate drops above vss while the mirror is off, so that XMinp keeps its current and the tail
 * stays saturated near the crossing level. Without it the tail node rose to vdd once a cycle, and the pair's
 * gate charge then followed the supply: 50 mV less supply sped the ring by 0.3 to 0.4 %.
-XMc1 amp amp cl vss sg13_lv_nmos w=70u l=0.13u ng=7 $ wide, so the clamp sits at about two threshold voltages at the full tail current
-XMc2 cl cl vss vss sg13_lv_nmos w=70u l=0.13u ng=7 $ as XMc1
+XMc1 amp amp cl vss sg13_lv_nmos w=30u l=0.13u ng=3 $ wide, so the clamp sits at about two threshold voltages at the full tail current
+XMc2 cl cl vss vss sg13_lv_nmos w=30u l=0.13u ng=3 $ as XMc1
 
 * hold while off
 * Gate the hold on tbias, not on a comparison of tail current against a fixed sink, because I_X falls to

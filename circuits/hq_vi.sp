@@ -1,24 +1,11 @@
 * V-I converter
-.subckt hq_vi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly lpa lpb vring vdd vss
+.subckt hq_vi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly lpa lpb vdd vss
 
 * band segments of R_b and R_LP, counted in lengths lunit of 1 um rppd (about 800 Ohm)
 .param lunit=3.1u nr0=17 nru=2
 
 * master
-XMm vm pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=20 $ I_X, 20 units of the ring source's 8 um finger, so the ring copies the master at 41 to 20 and its noise less
-
-* master drain held at the ring supply
-* The master and the ring source then see one drain-source voltage at every supply, so the ring copies I_X
-* at 41 to 20 whatever vdd does. With the drain at V_C instead, 50 mV less supply moved the copy by up to 0.4 %.
-XMmc vr gmc vm vm sg13_lv_pmos w=20u l=0.13u m=16 $ series pass device in a well of its own at vm, so no body effect; drops under 20 mV at I_X with its gate near vss at ff_cold
-XMr1 ra vm rt vss sg13_lv_nmos w=8u l=0.3u $ master drain input, wide for a low gate drive at the ring's highest vr
-XMr2 ro vring rt vss sg13_lv_nmos w=8u l=0.3u $ ring supply input, as XMr1
-XMr3 ra ra vdd vdd sg13_lv_pmos w=8u l=0.5u $ mirror diode, one master unit wide so that ra sits high enough for the input pair at the top of vr
-XMr4 ro ra vdd vdd sg13_lv_pmos w=8u l=0.5u $ as XMr3
-XMrt rt nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ tail I_X/10 from the NMOS tail line, for the slew from the stopped ring's vr
-XMr5 gmc ro vdd vdd sg13_lv_pmos w=8u l=0.5u m=2 $ output stage, two of XMr4, so that it carries the sink's current with ro at ra
-XMr6 gmc nbias vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ output sink I_X/10, for an output pole well above the crossover; a stuck-off pass device lifts ro and lets it pull gmc down
-XCr gmc ro cap_cmim w=26u l=26u $ about 1 pF of Miller compensation against the output pole on the pass device's gate
+XMm vr pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=20 $ I_X, 20 units of the ring source's 8 um finger, so the ring copies the master at 41 to 20 and its noise less
 
 * R_b, ten strings of the R_LP unit side by side, band switches at the grounded end for full gate drive
 XRb0 vr rb1 vss rppd w=1u l={nr0*lunit} m=10 $ R0
@@ -125,11 +112,6 @@ XRd1 vmid vlo vss rppd w=2u l=25.6u $ as XRd2, vlo to vmid
 XRd0 vlo vss vss rppd w=2u l=36.0u $ bottom leg, sets vlo at 7/24 of vdd
 
 Cw_vr vr vss 2f $ wire estimate
-Cw_vm vm vss 2f $ wire estimate
-Cw_gmc gmc vss 2f $ wire estimate
-Cw_ra ra vss 2f $ wire estimate
-Cw_ro ro vss 2f $ wire estimate
-Cw_rt rt vss 2f $ wire estimate
 Cw_rb1 rb1 vss 2f $ wire estimate
 Cw_rb2 rb2 vss 2f $ wire estimate
 Cw_rb3 rb3 vss 2f $ wire estimate

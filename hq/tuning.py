@@ -538,8 +538,7 @@ def vc_step(corner, points, target):
 
 PUSHING_TARGETS = tuple(50e6 * divide for divide in range(8, 13))
 PUSHING_DIVIDE = 10
-# The converter's hold on its master drain settles within about 15 periods of the run's start.
-PUSHING_SETTLE = 18
+PUSHING_SETTLE = 6
 PUSHING_PERIODS = 8
 # At 30 steps a period the pushing read 0.03 % off; at 60 and 100 it agreed within 0.002 %.
 PUSHING_STEPS_PER_PERIOD = 60
@@ -626,32 +625,23 @@ def pushing_deck(corner, band, vc, levels, stretch=1.0):
             *input_alters(level, band, vc),
             *divide_alters(level, PUSHING_DIVIDE),
             f"alter vbias_en dc={level:.6g}",
-            "save v(p1) v(n1) v(vr) v(xvi.vm)",
+            "save v(p1) v(n1)",
             f"tran {step:.4g} {stop:.4g}",
             "let ring = v(p1) - v(n1)",
-            "let hold = v(xvi.vm) - v(vr)",
-            f"wrdata supply{index}.txt ring hold",
+            f"wrdata supply{index}.txt ring",
             "destroy all",
         ]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def pushing_run(corner, folder, band, vc, levels, stretch=1.0, holds=None):
-    """Ring frequency at each supply level of one point, a ShortWindow where the run was too short, and CPU seconds.
-
-    holds, where given, gains at each level the converter's master drain less the ring supply, averaged over
-    the settled part of the run (V).
-    """
+def pushing_run(corner, folder, band, vc, levels, stretch=1.0):
+    """Ring frequency at each supply level of one point, a ShortWindow where the run was too short, and CPU seconds."""
     run_folder = spice.write_includes(corner, folder)
     _, cpu = spice.run(("pushing.sp", pushing_deck(corner, band, vc, levels, stretch)), run_folder)
     _, settle, _ = pushing_timing(corner, band, vc, stretch)
     found = []
     for index in range(len(levels)):
-        waves = measure.read_wrdata(run_folder / f"supply{index}.txt", ["ring", "hold"])
-        if holds is not None:
-            # a run too short to settle is run again, so its reading is never used
-            end = waves["time"][-1]
-            holds.append(measure.window_average(waves["time"], waves["hold"], settle, end) if end > settle else math.nan)
+        waves = measure.read_wrdata(run_folder / f"supply{index}.txt", ["ring"])
         try:
             found.append(ring_frequency(waves["time"], waves["ring"], settle, periods=PUSHING_PERIODS,
                                         hysteresis=0.1 * corner.vdd))
@@ -685,12 +675,10 @@ def measure_pushing(corner, folder, points, log=print, workers=MAX_WORKERS):
 
     def task(index, batch):
         [(band, vc, target)] = batch
-        holds = []
-        found, cpu = pushing_run(corner, folder / f"point{index:02d}", band, vc, levels, holds=holds)
+        found, cpu = pushing_run(corner, folder / f"point{index:02d}", band, vc, levels)
         if any(isinstance(item, ShortWindow) for item in found):
             log(f"  point {index + 1}: ring slower than expected, running it again with twice the window")
-            holds = []
-            found, more = pushing_run(corner, folder / f"point{index:02d}_again", band, vc, levels, PUSHING_STRETCH, holds)
+            found, more = pushing_run(corner, folder / f"point{index:02d}_again", band, vc, levels, PUSHING_STRETCH)
             cpu += more
             short = next((item for item in found if isinstance(item, ShortWindow)), None)
             if short is not None:
@@ -698,8 +686,7 @@ def measure_pushing(corner, folder, points, log=print, workers=MAX_WORKERS):
         spent.append(cpu)
         nominal = found[0]
         rows = [{"band": band, "vc": vc, "target": target, "vdd": level, "nominal": nominal, "frequency": frequency,
-                 "pushing": pushing_pct(nominal, frequency), "hold_nominal": holds[0], "hold": hold}
-                for level, frequency, hold in zip(levels[1:], found[1:], holds[1:])]
+                 "pushing": pushing_pct(nominal, frequency)} for level, frequency in zip(levels[1:], found[1:])]
         changes = ", ".join(f"{row['pushing']:+.3f} %" for row in rows)
         log(f"  point {index + 1} of {len(points)} ({cpu:.0f} s CPU): band {band} at {vc:.4f} V, "
             f"{nominal / 1e6:.2f} MHz, {changes}")
@@ -708,16 +695,6 @@ def measure_pushing(corner, folder, points, log=print, workers=MAX_WORKERS):
     rows = run_batches(task, split(points, 1), workers)
     log(f"  supply pushing took {sum(spent):.0f} s CPU")
     return rows
-
-
-def worst_hold(rows):
-    """Largest distance of the converter's master drain from the ring supply over the rows of measure_pushing, in volts."""
-    if not rows:
-        raise measure.MeasureError("no supply pushing results")
-    values = [float(row[key]) for row in rows for key in ("hold_nominal", "hold")]
-    if not all(math.isfinite(value) for value in values):
-        raise measure.MeasureError("a master drain reading is not finite")
-    return max(abs(value) for value in values)
 
 
 def worst_pushing(rows):

@@ -432,10 +432,9 @@ def test_pushing_deck_sets_every_source_to_each_supply():
     for level, lines in zip(["1.14", "1.09", "1.19"], levels):
         for expected in [f"alter vdd dc={level}", "alter vvc dc=0.55", f"alter vb0 dc={level}", f"alter vb1 dc={level}",
                          "alter vb2 dc=0", "alter vd0 dc=0", f"alter vd1 dc={level}", "alter vd2 dc=0",
-                         f"alter vbias_en dc={level}", "save v(p1) v(n1) v(vr) v(xvi.vm)"]:
+                         f"alter vbias_en dc={level}", "save v(p1) v(n1)"]:
             assert expected in lines, (level, expected)
     assert text.count("wrdata supply") == 3
-    assert text.count("let hold = v(xvi.vm) - v(vr)") == 3
     assert text.startswith("* hq_cco bench") and text.rstrip().endswith(".end")
 
 
@@ -468,10 +467,8 @@ def test_worst_pushing_is_the_largest_magnitude():
         tuning.worst_pushing([])
 
 
-def fake_pushing_runs(monkeypatch, frequencies, short_first=False, holds=None):
-    """Answer each pushing run with steady rings at the given frequencies, one a supply level, and the master
-    drain that far from the ring supply (V)."""
-    holds = holds or [0.0] * len(frequencies)
+def fake_pushing_runs(monkeypatch, frequencies, short_first=False):
+    """Answer each pushing run with steady rings at the given frequencies, one a supply level."""
     calls = []
 
     def run(deck, folder):
@@ -480,9 +477,9 @@ def fake_pushing_runs(monkeypatch, frequencies, short_first=False, holds=None):
         stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
         if short_first and len(calls) == 1:
             stop /= 4
-        for index, (frequency, hold) in enumerate(zip(frequencies, holds)):
+        for index, frequency in enumerate(frequencies):
             time, value = ring_wave([1 / frequency] * int(stop * frequency))
-            lines = ["time ring hold"] + [f"{moment:.9e} {level:.6e} {hold:.6e}" for moment, level in zip(time, value)]
+            lines = ["time ring"] + [f"{moment:.9e} {level:.6e}" for moment, level in zip(time, value)]
             (Path(folder) / f"supply{index}.txt").write_text("\n".join(lines) + "\n")
         return "", 30.0
 
@@ -500,18 +497,6 @@ def test_measure_pushing_rows(monkeypatch, tmp_path):
     assert len(calls) == 2
     assert [(row["band"], row["vdd"]) for row in rows] == [(2, 1.15), (4, 1.15)]
     assert [row["pushing"] for row in rows] == pytest.approx([0.16, 0.16], rel=1e-3)
-
-
-def test_master_drain_is_read_at_every_supply(monkeypatch, tmp_path):
-    print("master drain 1 mV above the ring supply at 1.2 V and 3 mV below it at the drop")
-    fake_pushing_runs(monkeypatch, [500e6, 500.1e6], holds=[1e-3, -3e-3])
-    (tmp_path / "point00").mkdir()
-    rows = tuning.measure_pushing(TT, tmp_path, [(2, 0.6, 500e6)], log=print, workers=1)
-    assert rows[0]["hold_nominal"] == pytest.approx(1e-3)
-    assert rows[0]["hold"] == pytest.approx(-3e-3)
-    assert tuning.worst_hold(rows) == pytest.approx(3e-3)
-    with pytest.raises(MeasureError):
-        tuning.worst_hold([])
 
 
 def test_measure_pushing_runs_a_short_window_again(monkeypatch, tmp_path):

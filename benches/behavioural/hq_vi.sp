@@ -1,5 +1,5 @@
 * Behavioural V-I converter
-.subckt hq_vi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly lpa lpb vring vdd vss
+.subckt hq_vi vc band0 band1 band2 bias_en pbias vmid vlo vhi bias_dly lpa lpb vdd vss
 .param r0=3.4k ru=0.4k i_floor=4u
 Bcode code vss V = (V(band2) > 0.6 ? 4 : 0) + (V(band1) > 0.6 ? 2 : 0) + (V(band0) > 0.6 ? 1 : 0)
 Bix pbias vss I = V(vc) / (r0 + (7 - V(code)) * ru) + i_floor

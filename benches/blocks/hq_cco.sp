@@ -35,7 +35,7 @@ Rgate_en gate_en_src gate_en 1k
 
 * converter, ring, phase generator and divider as in hq_core
 * R_LP has V_C at both ends, because a static point passes no current through it.
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vr vdd 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vdd 0 hq_vi
 Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd 0 hq_cco
 Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en bias_dly clk0 clk90 clk180 clk270 divclk vdd 0 hq_phase_gen
 Xdiv divclk d0 d1 d2 fb vdd 0 hq_divider

@@ -46,7 +46,7 @@ Rbias_en bias_en_src bias_en 1k
 * The output gates and the divider sit behind the converters and are left out to keep the run short. Each
 * converter output carries the gate's clock input (a kit inverter) and its wire instead.
 * The ring takes its supply through Vring, so its source current can be read.
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vr vdd 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vdd 0 hq_vi
 Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd_ring 0 hq_cco
 Xbias pbias bias_dly tbias vdd 0 hq_dts_bias
 Xdts0 p1 n1 tbias ph0 vdd 0 hq_dts

@@ -24,8 +24,7 @@ Rpump_en high_src pump_en 1k
 
 * converter with R_LP held at V_C on both ends
 * lpb sits on a noiseless source, so the current in Vlpa is the noise of R_LP and its band switches alone.
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly lpa lpb vring vdd 0 hq_vi
-Vvring vring 0 {vr}
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly lpa lpb vdd 0 hq_vi
 Vlpa lpa vc 0
 Vlpb lpb 0 {vc}
 

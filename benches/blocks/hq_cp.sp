@@ -62,7 +62,7 @@ Xdn1 dn_b dn_src vdd 0 sg13g2_inv_1
 Xdn2 dn dn_b vdd 0 sg13g2_inv_1
 
 * pump, filter and converter as hq_core connects them
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vr vdd 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd 0 hq_vi
 Xlf vc vint force0 force1 vmid vlo vhi bias_dly vdd 0 hq_lf
 Xcp up dn pump_en vc pbias vdd 0 hq_cp
 

@@ -54,7 +54,7 @@ Vbias_en bias_en_src 0 PWL(0 {high} {off} {high} {off+edge} 0 {on} 0 {on+edge} {
 Rbias_en bias_en_src bias_en 1k
 
 * converter, ring and phase generator as hq_core connects them
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vr vdd 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd 0 hq_vi
 Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd 0 hq_cco
 Xphase p1 n1 p2 n2 p3 n3 p4 n4 pbias gate_en bias_dly clk0 clk90 clk180 clk270 divclk vddpg 0 hq_phase_gen
 

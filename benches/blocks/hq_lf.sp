@@ -50,7 +50,7 @@ Rhold_vint hold_vint vint 1e12
 
 * filter, converter (R_LP and the force divider) and the disabled pump
 Xlf vc vint force0 force1 vmid vlo vhi bias_dly vdd 0 hq_lf
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vc vdd 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd 0 hq_vi
 Xcp up dn pump_en vc pbias vdd 0 hq_cp
 
 * wire estimates between blocks

@@ -42,7 +42,7 @@ Vb2 b2_src 0 {vdd*b2}
 Rb2 b2_src b2 1k
 Vbias_en bias_en_src 0 {vdd}
 Rbias_en bias_en_src bias_en 1k
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vc vdd 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vint vdd 0 hq_vi
 Cvint vint 0 20p
 Xcp up dn en vc pbias vdd 0 hq_cp
 

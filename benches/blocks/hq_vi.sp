@@ -37,7 +37,7 @@ Rphase_clear low_src phase_clr_b 1k
 * The phase generator is held in its clear, where hq_core has bias_dly. The stopped ring gives its eight
 * converters equal inputs, which leaves the gates' clocks at mid-rail and their latches without an operating
 * point at ss_hot. Cleared, the converter outputs sit at vdd, and hq_dts_bias still loads pbias as in the core.
-Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vr vdd_vi 0 hq_vi
+Xvi vc b0 b1 b2 bias_en pbias vmid vlo vhi bias_dly vc vc vdd_vi 0 hq_vi
 Vvi vdd vdd_vi 0 $ meter of the converter's own supply current
 Xcp up dn pump_en vc pbias vdd 0 hq_cp
 Xcco pbias p1 n1 p2 n2 p3 n3 p4 n4 vr vdd 0 hq_cco
