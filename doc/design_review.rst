@@ -220,5 +220,5 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
    * - D27
      - Supply 50 mV low with V_C held (benches/blocks/hq_cco.sp, drawn ring): the ring slowed by 0.21 % at tt at 601 MHz, which gave the +92.7 ps hit of the supply step. On the cells as they stood before this repair the tuning bench's supply_pushing read +0.208 % at tt. Split by the part whose supply steps (``benches/pushing.py --part``), the phase converters' tails gave about +0.4 % and the converter with the ring -0.1 to -0.26 %, so the ring's source was one of two causes, and the larger one was the converters' load on the ring.
      - medium
-     - The converter holds its master's drain at the ring supply with a small amplifier and a pass device, so the master and the ring source see one drain-source voltage at every supply, and a two-diode clamp keeps each phase converter's tail conducting, so its node no longer rises to vdd once a cycle. The ring's vr is a port for the converter. Note "Supply pushing of the ring with its loads". supply_pushing stays pending at 0.074 % (tt) after three recorded attempts.
-     - project rows ``supply_pushing`` (at most 0.05 %, pending) and ``master_drain`` (at most 10 mV) in the ``tuning`` bench at every corner, with the planted fault ``converter_pass_gate``; ``make supply-step`` at tt and ss_hot from a settled start (datasheet, section "Supply step")
+     - A 30 um two-diode clamp on each phase converter's amp node keeps its tail conducting, so the tail node no longer rises to vdd once a cycle. A hold of the converter's master drain at the ring supply (attempt 3) met 0.074 % at tt but raised the start-in-lock error at tt to 157 ps and broke the settling run's ring fit, so it was taken out. The ring's vr is a port of hq_cco for the benches. supply_pushing stays pending after three recorded attempts (note "Supply pushing of the ring with its loads").
+     - project row ``supply_pushing`` (at most 0.05 %, pending) in the ``tuning`` bench at every corner; ``benches/pushing.py`` by part and by attempt; ``make supply-step`` at tt and ss_hot from a settled start (datasheet, section "Supply step"). The planted case in the ring's source that the row would catch is not built, because a fault must turn a passing row into a failing one and the row fails without it.

@@ -19,7 +19,7 @@ ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> h
 
 ## Results
 
-Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. Both configurations end in SIGNOFF PASS. The pending list `signoff/pending` holds no row of the specification, only findings of the block benches that no row judges (the duty-cycle stretch row missed, the converters' tail headroom and the supply step).
+Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. In run CI-947ebd5 (`.ci/run` on a clean clone of commit 947ebd5, started 2026-12-23 at 12:41 UTC, 35.5 minutes beside two supply-step runs, 189 core-minutes of jobs) the drawn ring's configuration ends in SIGNOFF PASS and the main one in SIGNOFF OPEN: every row of the specification is met at every corner, and the one item open is the project's own row supply_pushing (0.078 % at tt, 0.197 % at ss_hot and 0.065 % at ff_cold against 0.05 %), which stands in `signoff/pending` after three recorded attempts (note "Supply pushing of the ring with its loads"). The pending list also holds findings that no row judges (the duty-cycle stretch row missed, the converters' tail headroom, the supply step and the CI core-minutes). The datasheet's results table gives every row of CI-947ebd5 at every corner. The tables below are from run CI-103ded4, on the cells before the clamp in the phase converters, and name it.
 
 Run CI-103ded4, named in the tables below, is `.ci/run` on a clean clone of commit 103ded4, started 2026-12-23 at 07:17 UTC (note "Loop bench: pilot and CPU time", section "CI within its time"), which runs `signoff run -j 5` on both configurations. The datasheet ("hadal-quad datasheet") gives every row of the specification at every corner from the same run, with the margins, and adds the spread over mismatch, the power by block and the area.
 
@@ -127,7 +127,7 @@ The mismatch row is met with 1.04 deg of margin on the worst of the 20 samples. 
 
 ### Supply step
 
-The supply step (`make supply-step`) has not been run on the present cells. Its last run, on 2026-12-22 on the cells of commit 3136f0f (the first drawn ring, before the ring and its converters were doubled), gave a phase hit of +92.73 ps 35.8 ns after a 50 mV drop at tt with N = 10, no clk0 edge off N, and no recovery to within 10 ps of the level before the step in the 800 ns after it. The datasheet, section "Supply step", gives that record. The row supply_step_recovery in `signoff/pending` stands until it is run again.
+`make supply-step` (tt) and `make supply-step CORNER=ss_hot` drop the supply by 50 mV with the whole core on transistors, started in lock at the lock point that two short runs find. On the cells of commit 947ebd5 the start at tt had settled (-0.003 ps a reference period), the hit was +84.11 ps against the 30 ps aim and the core recovered to within 10 ps of its settled level in 135.8 ns, with no clk0 edge off N. At ss_hot the start still drifted by -0.117 ps a period and the bench failed its settling check. The datasheet, section "Supply step", gives both runs, and supply_step_recovery stays in `signoff/pending`.
 
 ### Control logic
 

@@ -95,7 +95,7 @@ Every figure is judged at three corners, which span the supply and temperature r
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run: `.ci/run` on commit 103ded4, started 2026-12-23 at 07:17 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-103ded4 below and in the README. The margin is the distance to the limit at the worst corner, negative where the row is missed.
+Every figure in this table comes from one clean-clone CI run: `.ci/run` on commit 947ebd5, started 2026-12-23 at 12:41 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-947ebd5 here and in the README, and other sections name the run that made each of their figures. The margin column is kept from run CI-103ded4 and was not recomputed for this run; every row of the table except supply_pushing (0.197 % at ss_hot against 0.05 %) and the stretch row duty_stretch is met at every corner in CI-947ebd5.
 
 The sources are:
 - extracted: the ring hq_cco extracted from its drawn layout (capacitance only), every other cell on its schematic with estimated wire loads, on the kit's transistors and passives;
@@ -105,36 +105,37 @@ The sources are:
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold | Margin | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| range_low | Lowest frequency, band 0 at V_C = 0.35 V | 400 MHz at most | 292.65 MHz | 264.93 MHz | 329.98 MHz | 70.02 MHz (ff_cold) | extracted | tuning |
-| range_high | Highest frequency, band 7 at V_C = vdd - 0.35 V | 600 MHz at least | 896.78 MHz | 728.40 MHz | 1089.61 MHz | 128.40 MHz (ss_hot) | extracted | tuning |
+| range_low | Lowest frequency, band 0 at V_C = 0.35 V | 400 MHz at most | 299.97 MHz | 270.50 MHz | 338.86 MHz | 70.02 MHz (ff_cold) | extracted | tuning |
+| range_high | Highest frequency, band 7 at V_C = vdd - 0.35 V | 600 MHz at least | 906.40 MHz | 735.35 MHz | 1101.89 MHz | 128.40 MHz (ss_hot) | extracted | tuning |
 | range_high_drawn | The same, in the drawn ring's own configuration | 600 MHz at least | 896.78 MHz | 728.40 MHz | 1089.61 MHz | 128.40 MHz (ss_hot) | extracted | ring |
-| band_overlap | Least overlap of adjacent bands across 400 to 600 MHz | 10 % at least | 91.1 % | 90.0 % | 92.1 % | 80.0 % (ss_hot) | extracted | tuning |
+| band_overlap | Least overlap of adjacent bands across 400 to 600 MHz | 10 % at least | 91.1 % | 90.0 % | 92.0 % | 80.0 % (ss_hot) | extracted | tuning |
 | divide_ceiling | Divide error with the ring at its ceiling (band 7, V_C at vdd), project row | 0 counts | 0 | 0 | 0 | 0 | extracted | tuning |
-| bandwidth_n8 | Closed-loop -3 dB bandwidth at N = 8 | 2.5 to 5 MHz | 3.843 MHz | 3.714 MHz | 3.974 MHz | 1.026 MHz (ff_cold) | model | model |
-| bandwidth_n12 | Closed-loop -3 dB bandwidth at N = 12 | 2.5 to 5 MHz | 3.853 MHz | 3.950 MHz | 3.951 MHz | 1.049 MHz (ff_cold) | model | model |
-| cold_start | Cold start to lock with band search, worst of N = 8, 10 and 12 | 20 us at most | 8.40 us | 8.44 us | 8.44 us | 11.56 us (ss_hot, ff_cold) | model and RTL | model |
-| jitter | Integrated jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | 15 ps at most, tt | 6.819 ps | | | 8.181 ps | extracted and model | model |
-| jitter_stretch | The same, stretch row, gates nothing | 10 ps at most, tt | 6.819 ps | | | 3.181 ps | extracted and model | model |
-| lock_typical | Largest phase error over ten periods started in lock, N = 10 | 100 ps at most, tt | 55.63 ps | | | 44.37 ps | extracted | loop |
-| lock_corners | The same at every corner | 100 ps at most | 55.63 ps | 45.03 ps | 70.27 ps | 29.73 ps (ff_cold) | extracted | loop |
-| ratio_typical | Output over reference frequency over those ten periods | 9.99 to 10.01, tt | 10.00520 | | | 0.00480 | extracted | loop |
-| ratio_corners | The same at every corner | 9.99 to 10.01 | 10.00520 | 10.00471 | 10.00603 | 0.00397 (ff_cold) | extracted | loop |
+| supply_pushing | Largest ring frequency change for 50 mV of supply with V_C held, at the band search's points, project row, pending | 0.05 % at most | 0.078 % | 0.197 % | 0.065 % | -0.147 %, missed (ss_hot) | extracted | tuning |
+| bandwidth_n8 | Closed-loop -3 dB bandwidth at N = 8 | 2.5 to 5 MHz | 3.770 MHz | 3.640 MHz | 3.902 MHz | 1.026 MHz (ff_cold) | model | model |
+| bandwidth_n12 | Closed-loop -3 dB bandwidth at N = 12 | 2.5 to 5 MHz | 3.893 MHz | 3.882 MHz | 3.994 MHz | 1.049 MHz (ff_cold) | model | model |
+| cold_start | Cold start to lock with band search, worst of N = 8, 10 and 12 | 20 us at most | 8.40 us | 7.38 us | 9.04 us | 11.56 us (ss_hot, ff_cold) | model and RTL | model |
+| jitter | Integrated jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | 15 ps at most, tt | 6.940 ps | | | 8.181 ps | extracted and model | model |
+| jitter_stretch | The same, stretch row, gates nothing | 10 ps at most, tt | 6.940 ps | | | 3.181 ps | extracted and model | model |
+| lock_typical | Largest phase error over ten periods started in lock, N = 10 | 100 ps at most, tt | 44.28 ps | | | 44.37 ps | extracted | loop |
+| lock_corners | The same at every corner | 100 ps at most | 44.28 ps | 41.13 ps | 64.00 ps | 29.73 ps (ff_cold) | extracted | loop |
+| ratio_typical | Output over reference frequency over those ten periods | 9.99 to 10.01, tt | 10.00445 | | | 0.00480 | extracted | loop |
+| ratio_corners | The same at every corner | 9.99 to 10.01 | 10.00445 | 10.00426 | 10.00576 | 0.00397 (ff_cold) | extracted | loop |
 | loop_count | clk0 edges off N in those runs | 0 at most | 0 | 0 | 0 | 0 | extracted | loop |
 | loop_correction | Sign of the correction, 1 where it cancels the start offset | 1 at least | 1 | 1 | 1 | 0 | extracted | loop |
 | settle_count | clk0 edges off N over the last ten periods of the settling run, project row | 0 at most | 0 | 0 | 0 | 0 | settling run | loop |
-| spur | Reference spur on clk0 at N = 10 | -32 dBc at most | -62.12 dBc | -69.15 dBc | -65.05 dBc | 30.12 dB (tt) | extracted | loop |
-| model_agreement | Model against the settling run, larger of the bandwidth and edge parts | 20 % at most | 2.48 % | 2.58 % | 2.78 % | 17.22 % (ff_cold) | model and settling run | loop |
-| power | Supply power at N = 12, 600 MHz, five periods in lock | 10 mW at most, tt | 5.070 mW | | | 4.930 mW | extracted | loop |
-| quadrature_corners | Worst spacing off 90 degrees at the pins | 3 deg at most | 0.0103 deg | 0.0181 deg | 0.0134 deg | 2.9819 deg (ss_hot) | extracted | quadrature |
-| quadrature_mismatch | The same, worst of 20 mismatch samples | 3 deg at most, tt | 1.9576 deg (sample 15) | | | 1.0424 deg | extracted, with mismatch | quadrature |
-| duty_stretch | Worst duty error over the 20 samples, stretch row, gates nothing | 2 % at most, tt | 2.2217 % (sample 4) | | | -0.2217 %, missed | extracted, with mismatch | quadrature |
-| gate_phase | Shortest high or low phase while the gates switch or the reference stops | 45 % at least | 47.755 % | 48.566 % | 47.169 % | 2.169 % (ff_cold) | extracted | gate |
+| spur | Reference spur on clk0 at N = 10 | -32 dBc at most | -75.26 dBc | -70.49 dBc | -71.57 dBc | 30.12 dB (tt) | extracted | loop |
+| model_agreement | Model against the settling run, larger of the bandwidth and edge parts | 20 % at most | 1.60 % | 2.60 % | 3.49 % | 17.22 % (ff_cold) | model and settling run | loop |
+| power | Supply power at N = 12, 600 MHz, five periods in lock | 10 mW at most, tt | 5.391 mW | | | 4.930 mW | extracted | loop |
+| quadrature_corners | Worst spacing off 90 degrees at the pins | 3 deg at most | 0.0138 deg | 0.0151 deg | 0.0146 deg | 2.9819 deg (ss_hot) | extracted | quadrature |
+| quadrature_mismatch | The same, worst of 20 mismatch samples | 3 deg at most, tt | 2.1490 deg (sample 8) | | | 1.0424 deg | extracted, with mismatch | quadrature |
+| duty_stretch | Worst duty error over the 20 samples, stretch row, gates nothing | 2 % at most, tt | 2.7404 % (sample 19) | | | -0.2217 %, missed | extracted, with mismatch | quadrature |
+| gate_phase | Shortest high or low phase while the gates switch or the reference stops | 45 % at least | 47.621 % | 47.038 % | 47.322 % | 2.169 % (ff_cold) | extracted | gate |
 | gate_cases | Gate bench cases that break a rule (pulse counts, order, runts, close) | 0 | 0 | 0 | 0 | 0 | extracted | gate |
 | logic_bench | Failed cases of the logic bench | 0 | 0 | | | 0 | RTL | logic |
-| logic_cases | Cases run | 6 at least | 102 | | | 96 | RTL | logic |
+| logic_cases | Cases run | 6 at least | 107 | | | 96 | RTL | logic |
 | logic_reset | Outputs X or Z after reset | 0 | 0 | | | 0 | RTL | logic |
-| flow_setup | Worst setup slack of the routed logic, slow and fast Liberty corners with a 5 % derate | 0 ns at least | 1.4487 ns (slow), 1.6315 ns (fast) | | | 1.4487 ns (slow) | routed layout | flow |
-| flow_hold | Worst hold slack, the same corners | 0 ns at least | 0.3414 ns (slow), 0.1072 ns (fast) | | | 0.1072 ns (fast) | routed layout | flow |
+| flow_setup | Worst setup slack of the routed logic, slow and fast Liberty corners with a 5 % derate | 0 ns at least | 1.4517 ns (slow), 1.6315 ns (fast) | | | 1.4487 ns (slow) | routed layout | flow |
+| flow_hold | Worst hold slack, the same corners | 0 ns at least | 0.1030 ns (slow), 0.1072 ns (fast) | | | 0.1072 ns (fast) | routed layout | flow |
 | flow_route | Detailed-route violations | 0 at most | 0 | | | 0 | routed layout | flow |
 
 The settling run closes the loop from a 2 ns phase step with a behavioural ring, phase generator and divider fitted at that corner, and the PFD, pump, filter and converter on transistors. The rows held by the ten-period runs have every block on transistors with the ring extracted. The whole loop on transistors from the same step is in the section "Lock transient".
@@ -143,7 +144,7 @@ The drawn ring's own configuration also passed DRC in the kit's KLayout deck (0 
 
 ## Power by block
 
-At 600 MHz (N = 12) and tt the core draws 4.225 mA, 5.070 mW, with the 100 fF pin loads. This is within the 6.5 mW that the plan budgets at this point, and the specification allows 10 mW. The supply current is not split inside hq_core, which has one vdd pin, so the blocks below come from the benches that hold them.
+At 600 MHz (N = 12) and tt the core draws 5.391 mW in run CI-947ebd5 with the 100 fF pin loads (4.225 mA, 5.070 mW in run CI-103ded4, before the clamp in the phase converters, whose split is below). This is within the 6.5 mW that the plan budgets at this point, and the specification allows 10 mW. The supply current is not split inside hq_core, which has one vdd pin, so the blocks below come from the benches that hold them.
 
 | Block | Power | Plan's budget | How it is found | Source |
 |---|---|---|---|---|
@@ -183,25 +184,39 @@ When the reference stops, a watchdog on fb trips after three fb edges without a 
 
 A relock that has not locked after eight windows with the reference present starts a search. When lock fails in a band, the band next to it on the side of the miss is tried once, and a lock failure in that band, even after it has locked, ends in cal_fail until you recalibrate. These are RTL figures from the logic bench, with the parameter sets fitted on the present cells. The held steps and windows are from run CI-103ded4, and the relock times from a run of 2026-12-23 on the logic that reads the count spanning a trip, which adds about 0.13 us.
 
+## Supply pushing
+
+With V_C held, a 50 mV supply step moves the ring's frequency by the figures below, at the five points that the band search picks for N = 8 to 12 (400 to 600 MHz). The ring runs with its converter, phase generator and divider, as in the core, and a clamp in each phase converter keeps its tail conducting. The project's row supply_pushing asks for at most 0.05 % and is not met, so it stands in `signoff/pending`. Source: extracted ring, schematic of the other cells. Run: CI-947ebd5, sign-off bench `tuning`.
+
+| Corner, step | 400 MHz | 450 MHz | 500 MHz | 550 MHz | 600 MHz | Worst |
+|---|---|---|---|---|---|---|
+| tt, -50 mV | -0.011 % | +0.010 % | -0.022 % | -0.043 % | -0.078 % | 0.078 % |
+| ss_hot, -50 mV | -0.036 % | -0.077 % | -0.116 % | -0.138 % | -0.197 % | 0.197 % |
+| ss_hot, +50 mV | +0.019 % | +0.054 % | +0.085 % | +0.100 % | +0.130 % | |
+| ff_cold, -50 mV | -0.037 % | -0.006 % | +0.032 % | +0.065 % | +0.033 % | 0.065 % |
+
+The cells before the clamp read 0.208 % at tt in the same bench. What is left is the converter's copy of I_X into the ring, whose master and ring source sit at different drain voltages, largest at 600 MHz at ss_hot. The cause by part and the three attempts are in the note "Supply pushing of the ring with its loads".
+
 ## Supply step
 
-The record below was made on the cells of commit 3136f0f, the first drawn ring with its converters, before the ring and the converters were doubled in width and current. It has not been made again on the present cells, so it describes the earlier design, and the row supply_step_recovery stays on the pending list. The command is the same (`make supply-step`), and its preset is now band 2 at V_C 0.599176 V, the start that the loop bench's transistor part finds at tt on the present cells.
+`make supply-step` (`benches/supply.py`) runs the whole core on transistors with the ring extracted, at N = 10, and drops its supply vdd_core by 50 mV over 2 ns at 500 ns while the reference buffer stays at the nominal supply. It starts in lock: the band from the search at that corner, then two runs of ten reference periods in lock that give the lock V_C and the phase error the loop holds, and the 1.3 us step run from there. The bench fails when the phase error drifts by more than 0.05 ps a reference period over the ten edges before the step. The hit is the largest departure from the level before the step, and the recovery is the time from the step until the phase error stays within 10 ps of the level that the run ends at (the mean of its last five records), because the fb path's delay moves with the supply. Source: extracted ring, schematic of the other cells. Runs: `make supply-step` and `make supply-step CORNER=ss_hot` on 2026-12-23 from 12:42 UTC on the cells of commit 947ebd5, beside the CI run of that commit.
 
-The response to a supply step comes from `make supply-step` (`benches/supply.py`), which runs the whole core on transistors with the ring extracted, at tt and N = 10. The core started in lock at band 4 and V_C 0.583826 V, the start that the loop bench's transistor part found at tt on those cells, and ran for 1.4 us. Its own supply vdd_core falls from 1.2 V to 1.15 V over 2 ns at 600 ns, while the reference buffer stays at 1.2 V. The phase error is fb minus ref at each reference edge, positive when fb is late. The recovery is the time from the step until the phase error stays within 10 ps of its mean over the five reference edges before the step. Source: extracted ring, schematic of the other cells. Run: `make supply-step`, started 2026-12-22 at 05:52 UTC on the cells of commit 3136f0f, 2389 s of CPU and 72332 time points in the step run.
+| Figure | tt | ss_hot |
+|---|---|---|
+| Start | band 2, V_C 0.585017 V | band 5, V_C 0.552501 V |
+| Level before the step | -27.74 ps | -28.74 ps |
+| Drift over the ten edges before the step | -0.003 ps a period | -0.117 ps a period, over the 0.05 ps bar |
+| Phase hit | +84.11 ps, 15.8 ns after the step | +145.34 ps, 16.0 ns after the step |
+| Level at the end of the run | -25.56 ps | -30.83 ps |
+| Recovery to within 10 ps of that level | 135.8 ns | 276.0 ns |
+| clk0 edges off N after the step | 0 | 0 |
+| CPU | 1924 s | 1774 s |
 
-| Figure | tt |
-|---|---|
-| Phase error before the step, mean of five reference edges | -30.90 ps |
-| Drift of the phase error over those edges | +0.34 ps a reference period |
-| Phase hit, largest phase error after the step | +92.73 ps, 35.8 ns after the step |
-| Largest departure from the level before the step | +123.63 ps |
-| Recovery to within 10 ps of the level before the step | not reached within the 800 ns after the step |
-| Phase error at the end, mean of the last five reference edges | -15.96 ps |
-| clk0 edges off N in the 39 reference periods after the step | 0 |
-
-The drop slows the core, so fb arrives 115 ps later at the first reference edge after the step. The loop pulls the error back through zero about 390 ns after the step and on below it, with no cycle slip and no count error. The recovery figure is missing. The loop's slow settling tail is still running when the step comes, 600 ns after the start in lock (0.34 ps a reference period, from -40.8 ps at 160 ns), and after the step the error passes the level before it and keeps falling by about 0.45 ps a reference period, so it ends 14 ps from that level, and neither level is a settled one. An earlier run with the step at 300 ns of a 1 us run (started 04:54 UTC) gave a hit of +85.72 ps, 124.27 ps from a level of -38.54 ps that was still moving by 0.68 ps a period, and no recovery either. A recovery time needs a start that has settled, which at this drift takes several microseconds of the whole core, or a recovery measured against the settled level after the step. The row supply_step_recovery in `signoff/pending` stands until one of those is made.
+At tt the start had settled and the core recovers within 136 ns, inside the 200 ns aim, but the hit of 84 ps is well over the 30 ps aim. At ss_hot the start still drifted by 0.117 ps a period, so the bench failed its settling check and the figures in that column are not from a settled start. Both stand in `signoff/pending` as supply_step_recovery. The hit follows from the supply pushing at the preset (section "Supply pushing").
 
 ![Supply step at tt](plots/supply_step.png)
+
+![Supply step at ss_hot](plots/supply_step_ss_hot.png)
 
 ## Quadrature over mismatch
 
@@ -229,7 +244,7 @@ Every sample meets the specification's 3 degree limit, the worst (sample 15) 1.9
 
 ## Lock transient
 
-`make loop` (`benches/loop.py --full`) locks the whole loop on transistors, every block of hq_core with the ring extracted, at tt and N = 10 from a 2 ns phase step. It finds the band and V_C for 500 MHz, runs the core with the pump off until the first fb edge that the divider follows with a full count of N, enables the pump 2 ns before that edge and starts the buffered reference 2 ns after it. The run then lasts 1.5 us with a 20 ps time step. The model fitted at tt starts from the same step and the same ring frequency beside it. Source: extracted ring, schematic of the other cells, and the model. Run: `make loop` on 2026-12-23 from 05:16 UTC, on the cells of commit f672605 (the doubled ring and its converters, which the later commits keep), on a fresh build folder.
+`make loop` (`benches/loop.py --full`) locks the whole loop on transistors, every block of hq_core with the ring extracted, at tt and N = 10 from a 2 ns phase step. It finds the band and V_C for 500 MHz, runs the core with the pump off until the first fb edge that the divider follows with a full count of N, enables the pump 2 ns before that edge and starts the buffered reference 2 ns after it. The run then lasts 1.5 us with a 20 ps time step. The model fitted at tt starts from the same step and the same ring frequency beside it. Source: extracted ring, schematic of the other cells, and the model. Run: `make loop` on a clean clone of commit c944056 on 2026-12-23, the step fit with each record's start slope (note "Model agreement: start frequency in the step fit"). Its cells are those of commit f672605, before the clamp in the phase converters (note "Supply pushing of the ring with its loads"), and the run has not been made again on the present cells.
 
 | Figure | tt |
 |---|---|
@@ -238,14 +253,14 @@ Every sample meets the specification's 3 degree limit, the worst (sample 15) 1.9
 | Mean phase error over the last ten reference periods | -23.0 ps |
 | Output over reference frequency over the last ten periods | 10.00008 |
 | Reference spur on clk0 over the last ten periods | -74.79 dBc |
-| Fitted bandwidth and damping, transistors | 2.873 MHz, 1.84 |
-| Fitted bandwidth and damping, model | 2.993 MHz, 1.71 |
-| Model against the run, larger of the bandwidth and edge parts | 4.18 % (edge part 3.70 %) |
-| The same with the model's ring left at the tuning bench's frequency (unscaled) | 16.5 % (edge part 11.9 %), bandwidth 3.347 MHz |
+| Fitted bandwidth and damping, transistors | 3.187 MHz, 1.30 |
+| Fitted bandwidth and damping, model | 3.295 MHz, 1.26 |
+| Model against the run, larger of the bandwidth and edge parts | 3.70 % (bandwidth part 3.40 %, edge part 3.70 %) |
+| The same with the model's ring left at the tuning bench's frequency (unscaled) | 11.92 % (bandwidth part 5.18 %, edge part 11.92 %), bandwidth 3.352 MHz |
 | Supply power at N = 12, five periods in lock (power part of the same bench) | 5.070 mW, 4.225 mA |
-| CPU of the 1.5 us run | 1919 s, 80007 time points |
+| CPU of the 1.5 us run | 1395 s |
 
-The loop settles within about 0.3 us and holds V_C at 0.5988 V, in band 2. These figures are not the sign-off rows, which come from the two-run form of the loop bench in the results table, and they agree with them within the limits. The model's ring is scaled by 1.00296 to the core's own ring frequency with the pump off; without that scaling the model starts 0.3 % off in frequency, which the step fit reads as a bandwidth difference (the unscaled row above). The power part runs the same deck as the sign-off bench.
+The loop settles within about 0.3 us and holds V_C at 0.5988 V, in band 2. These figures are not the sign-off rows, which come from the two-run form of the loop bench in the results table, and they agree with them within the limits. The model's ring is scaled by 1.00296 to the core's own ring frequency with the pump off; without that scaling the model starts 0.3 % off in frequency. The step fit is given each record's start slope, so the offset shows mainly in the edge part (the unscaled row above). The power part runs the same deck as the sign-off bench.
 
 ![Lock transient at tt](plots/lock_transient.png)
 
