@@ -30,7 +30,7 @@ The ring with its 41-finger source from pbias and its two supply capacitors is d
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | DRC errors in the kit's KLayout deck | 0 | 0 | | |
-| LVS against `circuits/hq_cco.sp` | match | 34 devices and 11 ports match | | |
+| LVS against `circuits/hq_cco.sp` | match | 34 devices and 12 ports match (run CI-947ebd5; 11 in CI-103ded4, before vr became a port) | | |
 | Wiring capacitance, all nets (hq_cco.wiring_fF) | | 250.1 fF | | |
 | Cell area (hq_cco.area_um2) | | 2575.3 um² (89.14 by 28.89 um) | | |
 | Band 7 at vdd - 0.35 V, converter and phase generator on the drawn ring (row range_high_drawn) | 600 MHz at least | 896.78 MHz | 728.40 MHz | 1089.61 MHz |

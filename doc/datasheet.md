@@ -140,7 +140,7 @@ The sources are:
 
 The settling run closes the loop from a 2 ns phase step with a behavioural ring, phase generator and divider fitted at that corner, and the PFD, pump, filter and converter on transistors. The rows held by the ten-period runs have every block on transistors with the ring extracted. The whole loop on transistors from the same step is in the section "Lock transient".
 
-The drawn ring's own configuration also passed DRC in the kit's KLayout deck (0 errors), LVS against `circuits/hq_cco.sp` (34 devices and 11 ports match), extraction (250.1 fF of wiring) and its layout fault in the same run.
+The drawn ring's own configuration also passed DRC in the kit's KLayout deck (0 errors), LVS against `circuits/hq_cco.sp` (34 devices and 12 ports match in run CI-947ebd5, the ring supply vr now a port), extraction (250.1 fF of wiring) and its layout fault in the same run.
 
 ## Power by block
 
