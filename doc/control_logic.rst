@@ -179,7 +179,7 @@ The reference domain advances a 3-bit Gray count (the beat) on each falling edge
 
 While locked, a faster path trips when dn is still high at the falling edge of fb, that is when fb leads the reference by more than half a period. dn is sampled on the falling edge and used on the next rising edge, which gives the sample half an fb period to settle. This path is a watchdog trip in every respect. A fast path that only dropped pump_en would disarm the watchdog and leave the outputs running free with locked still set.
 
-The fast path trips for two causes. A missing reference edge (C1) puts fb a whole period ahead at once. A band that runs fast in lock with V_C at its rail lets fb gain on a reference that keeps beating, and the fast path trips once the lead passes half a period, before the count windows see an error (at 0.5 % fast the lead grows by 1.8 degrees a period). At the trip the two look the same to the logic, because a missing reference edge and an extra fb edge give the same counts and the same beat, so they are told apart afterwards.
+The fast path trips for two causes. A missing reference edge (C1) puts fb a whole period ahead at once. A band that runs fast in lock with V_C at its rail lets fb gain on a reference that keeps beating, and the fast path trips once fb is more than half a period ahead, before the count windows see an error (at 0.5 % fast fb gains 1.8 degrees a period). At the trip the two look the same to the logic, because a missing reference edge and an extra fb edge give the same counts and the same beat, so they are told apart afterwards.
 
 A trip drops pump_en and gate_en at once, without a reference edge, and holds the band and V_C. The trip stays set until the reference domain has taken it through a handshake. The reference domain clears locked and, once the handshake is over, closes the count window that spans the trip and reads its gap flag, which costs about six reference cycles. It then relocks from the held band without a search, and the gates reopen once the relock has seen four exact windows.
 

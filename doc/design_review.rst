@@ -208,9 +208,9 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - After a trip the reference domain reads the gap flag of the count window that spans it, and a stale beat sets ref_lost. Otherwise the relock's first window arms the fast path again (cycles 4 to 23), and a second trip there is a lock failure on the fast side that sets lock_lost. A relock that holds phase sets ref_lost, since the trip was a missing edge. Document "Control logic", sections "Registers", "Reference loss" and "Clock-domain crossings"; datasheet, section "Relock"; note "Control logic: a fast band read as a lost reference".
      - ``logic`` bench, cases ``band_fast_locked``, ``band_fast_bottom``, ``band_fast_locked_1.005`` and ``band_fast_bottom_1.005`` end with lock_lost 1 and ref_lost 0; ``missing_edge_in_lock`` and the 48 ``ref_stop_*`` cases still read ref_lost 1
    * - D25
-     - The pending list, the converter mismatch note and this table gave attempt 12's figures as held on a git branch that the repository does not hold.
+     - The pending list, the converter mismatch note and this table gave attempt 12's figures as held on a line of work that was never landed on main.
      - medium
-     - Only main is cited. The converter mismatch note gives attempt 12 as a schematic figure with the command that made it, and neither the pending list nor this table names a branch.
+     - Only main is cited. The converter mismatch note gives attempt 12 as a schematic figure with the command that made it, and the pending list and this table cite only commits that main holds.
      - the pending list and the notes, read against ``git log`` of main at this landing
    * - D26
      - make loop on a clean clone at tt: the model as fitted read a bandwidth 18.1 % off the run, and 4.91 % with its ring scaled to the run's own free-running frequency, because the step fit had a phase step and no frequency step. make loop on commit dc781eb (the same drawn ring) read 16.5 % unscaled and 4.18 % on the row.
