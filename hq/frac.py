@@ -1,0 +1,136 @@
+"""Fractional-N accumulator, dither and DTC gain calibration, bit-exact with hq_ctrl"""
+
+FRACTION_BITS = 16
+MODULUS = 1 << FRACTION_BITS
+RESIDUE_BITS = 10
+GAIN_FRACTION_BITS = 8
+CODE_MAX = 255
+
+# dither generator, x^15 + x^14 + 1
+DITHER_BITS = 15
+DITHER_SEED = 0x2A5B
+
+# DTC gain in codes per VCO period, with GAIN_FRACTION_BITS fractional bits
+GAIN_RESET = 112 << GAIN_FRACTION_BITS
+GAIN_MAX = (1 << 16) - 1
+
+# sign-LMS steps in gain units: a fast gear for the first updates after lock, then a fine one
+FAST_STEP = 128
+FINE_STEP = 16
+FAST_UPDATES = 512
+
+# DTC code while the mode is off
+IDLE_CODE = 0
+
+
+def split(n_frac):
+    """(N, F) of a fractional ratio, F rounded to the nearest 2^-16."""
+    whole = int(n_frac)
+    fraction = round((n_frac - whole) * MODULUS)
+    if fraction == MODULUS:
+        whole, fraction = whole + 1, 0
+    return whole, fraction
+
+
+def ratio(divide, fraction):
+    return divide + fraction / MODULUS
+
+
+class Accumulator:
+    """One update a reference period, at ref's falling edge.
+
+    The update first adapts the gain from bb and the residue that delayed the last ref edge, then gives
+    the code for the next ref edge from the accumulator's present value, and last adds F and the dither
+    to pick the modulus that the counter loads at the next fb edge. The code is a delay of
+    (2^16 - 1 - acc) / 2^16 VCO periods, because fb arrives acc / 2^16 periods early against a
+    divider of N_frac.
+    """
+
+    def __init__(self, divide, fraction, seed=DITHER_SEED, gain=GAIN_RESET):
+        if not 0 <= fraction < MODULUS:
+            raise ValueError(f"F must be 0 to {MODULUS - 1}, not {fraction!r}")
+        if seed % (1 << DITHER_BITS) == 0:
+            raise ValueError("the dither seed must not be zero")
+        self.divide = divide
+        self.fraction = fraction
+        self.lfsr = seed % (1 << DITHER_BITS)
+        self.gain = gain
+        self.acc = 0
+        self.last_dither = 0
+        self.residue = MODULUS - 1 >> (FRACTION_BITS - RESIDUE_BITS)
+        self.updates = 0
+        self.code = IDLE_CODE
+        self.modulus = divide
+
+    def _dither(self):
+        bit = self.lfsr & 1
+        feedback = ((self.lfsr >> 14) ^ (self.lfsr >> 13)) & 1
+        self.lfsr = ((self.lfsr << 1) | feedback) & ((1 << DITHER_BITS) - 1)
+        return bit
+
+    def adapt(self, bb):
+        """Sign-LMS on the applied residue's half and bb (1 when fb rose before delayed ref)."""
+        step = FAST_STEP if self.updates < FAST_UPDATES else FINE_STEP
+        high = self.residue >> (RESIDUE_BITS - 1)
+        if high != bb:
+            self.gain = min(self.gain + step, GAIN_MAX)
+        else:
+            self.gain = max(self.gain - step, 0)
+        self.updates += 1
+
+    def update(self, bb=0, adapt=False):
+        """One reference period; returns (code, modulus)."""
+        if adapt:
+            self.adapt(bb)
+
+        # code for the next ref edge
+        self.residue = (MODULUS - 1 - self.acc) >> (FRACTION_BITS - RESIDUE_BITS)
+        self.code = min((self.residue * self.gain) >> (RESIDUE_BITS + GAIN_FRACTION_BITS), CODE_MAX)
+
+        # modulus for the next fb period; the dither enters as d_k - d_(k-1), so its sum stays bounded
+        dither = self._dither() if self.fraction else 0
+        total = self.acc + self.fraction + dither - self.last_dither
+        self.last_dither = dither
+        self.acc = total % MODULUS
+        self.modulus = self.divide + (total >> FRACTION_BITS)
+        return self.code, self.modulus
+
+    def restart_gear(self):
+        """Back to the fast gear, as after a new lock."""
+        self.updates = 0
+
+
+class Dtc:
+    """Behavioural DTC: delay of a code, with its step, a bow-shaped INL, a gain error and white jitter.
+
+    The bow is bow_steps steps at mid-code and zero at both ends, so it has no linear part for the gain
+    calibration to take out. The white jitter grows as the square root of the code, from its rms at
+    full code.
+    """
+
+    def __init__(self, step, bow_steps=0.0, gain_error=0.0, jitter=0.0, offset=0.0):
+        if not step > 0:
+            raise ValueError(f"the DTC step must be positive, not {step!r}")
+        self.step = float(step)
+        self.bow_steps = float(bow_steps)
+        self.gain_error = float(gain_error)
+        self.jitter = float(jitter)
+        self.offset = float(offset)
+
+    def inl(self, code):
+        """Deviation from the straight line through both ends (s)."""
+        x = code / CODE_MAX
+        return self.bow_steps * self.step * 4.0 * x * (1.0 - x)
+
+    def delay(self, code, random=None):
+        """Delay of code (s); random, a numpy Generator, adds the white jitter."""
+        if not 0 <= code <= CODE_MAX:
+            raise ValueError(f"DTC code must be 0 to {CODE_MAX}, not {code!r}")
+        value = self.offset + code * self.step * (1.0 + self.gain_error) + self.inl(code)
+        if random is not None and self.jitter:
+            value += self.jitter * (code / CODE_MAX) ** 0.5 * random.standard_normal()
+        return value
+
+    def right_gain(self, vco_period):
+        """Gain in codes per VCO period that cancels the residue, in the accumulator's units."""
+        return vco_period / (self.step * (1.0 + self.gain_error)) * (1 << GAIN_FRACTION_BITS)
