@@ -134,3 +134,21 @@ class Dtc:
     def right_gain(self, vco_period):
         """Gain in codes per VCO period that cancels the residue, in the accumulator's units."""
         return vco_period / (self.step * (1.0 + self.gain_error)) * (1 << GAIN_FRACTION_BITS)
+
+
+# behavioural DTC that the mode's rows are computed with, and the requirement on its circuit
+DTC_STEP = 13.5e-12
+DTC_BOW_STEPS = 1.0
+DTC_JITTER = 2e-12
+
+# Step of each corner against tt, taken as the spread of hq_pfd's reset delay (a chain of gates on the
+# same devices) in the parameter sets fitted at each corner: 278.0, 217.9 and 169.9 ps.
+DTC_SPREAD = {"tt": 1.0, "ss_hot": 1.2759, "ff_cold": 0.7797}
+
+
+def dtc_for(corner):
+    """Behavioural DTC at a corner (a name, or anything with a name)."""
+    name = getattr(corner, "name", corner)
+    if name not in DTC_SPREAD:
+        raise ValueError(f"no DTC figures for corner {name!r}")
+    return Dtc(DTC_STEP, bow_steps=DTC_BOW_STEPS, gain_error=DTC_SPREAD[name] - 1.0, jitter=DTC_JITTER)
