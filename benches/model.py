@@ -2,6 +2,7 @@
 """Model bench: block decks, the fitted loop, its bandwidth and the cold start"""
 
 import argparse
+import math
 import os
 import sys
 import threading
@@ -16,10 +17,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import cores, fit, measure, model, noise, spice  # noqa: E402
+from hq import cores, fit, frac, fractional, measure, model, noise, spice  # noqa: E402
 
 DIVIDES = (8, 12)
 COLD_START_DIVIDES = (8, 10, 12)
+# channels of the fractional-N mode: cold start and ratio at all three, spur at the near-integer one,
+# jitter at 600 MHz less a fraction
+FRAC_CHANNELS = {"n8_5": frac.split(8.5), "n10_1_256": (10, 256), "n11_99": frac.split(11.99)}
+FRAC_SPUR = "n10_1_256"
+FRAC_JITTER = "n11_99"
+FRAC_RECORD = 2048
+# reference cycles of calibration from the reset gain before the jitter's record, the 10 us of the budget
+FRAC_CALIBRATION = 500
 PERIOD = 1 / model.REFERENCE_FREQUENCY
 # ngspice runs at once, the fit's and the jitter estimate's together
 SLOTS = 6
@@ -203,6 +212,98 @@ def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=
     return result
 
 
+def frac_jitter_rows(parameters, corner, integer, plot=None):
+    """Jitter of the mode at N_frac = 11.99: the integer estimate with the residue and the DTC's jitter added.
+
+    The residue comes from the model's own run of the mode (hq.fractional.model_run), with the
+    accumulator calibrating its gain from reset for FRAC_CALIBRATION reference cycles before the record.
+    """
+    divide, fraction = FRAC_CHANNELS[FRAC_JITTER]
+    dtc = frac.dtc_for(corner)
+    started = clock.process_time()
+    run = fractional.model_run(parameters, divide, fraction, dtc, record_cycles=FRAC_RECORD,
+                               settle_cycles=FRAC_CALIBRATION)
+    figures, spectra = fractional.compare(parameters, dtc, divide, fraction, run)
+    right = dtc.right_gain(fractional.PERIOD / frac.ratio(divide, fraction))
+    total = math.sqrt(integer.figures["jitter_ps"] ** 2 + (figures["chosen"] * 1e12) ** 2)
+    print(f"fractional-N jitter at N = {frac.ratio(divide, fraction):.5f} (model, estimate): band {run['band']}, "
+          f"V_C {run['vc']:.4f} V, loop -3 dB {figures['bandwidth'] / 1e6:.3f} MHz, "
+          f"DTC gain {run['gain'] / right:.4f} of the right one after {FRAC_CALIBRATION} cycles", flush=True)
+    print(f"  residue after cancellation {figures['residue'] * 1e12:.3f} ps "
+          f"({figures['residue_in_band'] * 1e12:.3f} ps below the bandwidth), DTC jitter {figures['dtc_jitter'] * 1e12:.3f} ps")
+    print(f"  without the DTC, linear model: accumulator alone {figures['accumulator'] * 1e12:.1f} ps "
+          f"({figures['accumulator_in_band'] * 1e12:.1f} ps below the bandwidth), MASH 1-1-1 {figures['mash'] * 1e12:.1f} ps "
+          f"({figures['mash_in_band'] * 1e12:.1f} ps below the bandwidth, moduli outside the divider's 8 to 12)")
+    print(f"frac_residue_ps = {figures['residue'] * 1e12:.4f}")
+    print(f"frac_dtc_jitter_ps = {figures['dtc_jitter'] * 1e12:.4f}")
+    print(f"frac_accumulator_alone_ps = {figures['accumulator'] * 1e12:.2f}")
+    print(f"frac_mash_ps = {figures['mash'] * 1e12:.2f}")
+    print(f"frac_jitter_cpu_s = {clock.process_time() - started:.1f}")
+    print(f"frac_jitter_ps = {total:.3f}", flush=True)
+    if plot:
+        label = (f"{corner.name}, N_frac {frac.ratio(divide, fraction):.5f}, band {run['band']}, model\n"
+                 f"run: benches/model.py --corner {corner.name} --frac-plot, {date.today().isoformat()}")
+        fractional.plot(integer, figures, spectra, plot, label)
+        print(f"  plot written to {plot}")
+
+
+def frac_rows(parameters, corner, folder):
+    """Cold start, spur and ratio of the mode from the logic with the model; True when every run ended.
+
+    A failed or missing cosimulation prints no figure for the rows that it feeds.
+    """
+    from hq import cosim
+
+    dtc = frac.dtc_for(corner)
+    run_frac = getattr(cosim, "frac_run", None)
+    if run_frac is None:
+        print("fractional-N rows not measured: hq.cosim has no frac_run", flush=True)
+        return False
+    times, ratios, spur = [], [], None
+    whole = True
+    for label, (divide, fraction) in FRAC_CHANNELS.items():
+        n_frac = frac.ratio(divide, fraction)
+        started = clock.time()
+        try:
+            result = run_frac(parameters, divide, fraction, folder / f"frac_{label}", dtc, record_cycles=FRAC_RECORD,
+                              log=lambda text: print(text, flush=True))
+            ratio = fractional.ratio_error(result, divide, fraction)
+            found = fractional.spur(result, divide, fraction) if label == FRAC_SPUR else None
+        except (cosim.CosimError, fractional.FractionalError, KeyError, TypeError) as error:
+            print(f"fractional-N run at N = {n_frac:.5f} failed: {error}", flush=True)
+            whole = False
+            continue
+        right = dtc.right_gain(fractional.PERIOD / n_frac)
+        lock, settle = result.get("lock_time"), result.get("settle_time")
+        print(f"fractional-N cold start at N = {n_frac:.5f} (RTL with the model, {clock.time() - started:.0f} s): "
+              f"locked {'never' if lock is None else f'{lock * 1e6:.3f} us'}, DTC gain settled "
+              f"{'never' if settle is None else f'{settle * 1e6:.3f} us'} after reset, final gain "
+              f"{result['gain'] / right:.4f} of the right one", flush=True)
+        if lock is not None:
+            print(f"frac_lock_{label}_us = {lock * 1e6:.3f}")
+        if settle is not None:
+            print(f"frac_settle_{label}_us = {settle * 1e6:.3f}")
+        print(f"frac_ratio_{label} = {ratio:.3e}")
+        ratios.append(ratio)
+        times.append(None if lock is None or settle is None else max(lock, settle))
+        if found is not None:
+            spur = found
+            print(f"  spur {found['dbc']:.2f} dBc at {found['frequency'] / 1e3:.1f} kHz (harmonic {found['harmonic']}, "
+                  f"{found['periods']} patterns)")
+
+    # each row from the RTL with the model, printed only when its runs are whole
+    print("fractional-N rows from the RTL with the model (hq.cosim.frac_run)", flush=True)
+    if spur is not None:
+        print(f"frac_spur_dbc = {spur['dbc']:.2f}")
+    if whole:
+        print(f"frac_ratio_error = {max(ratios):.3e}")
+        if all(time is not None for time in times):
+            print(f"frac_lock_time_us = {max(times) * 1e6:.3f}")
+        else:
+            print("no frac_lock_time_us: a run did not lock or its DTC gain did not settle")
+    return whole
+
+
 def compare(folder, divide, parameters):
     """Model against a loop bench run from its folder, as fitted and with the ring matched to the core.
 
@@ -291,6 +392,7 @@ def main():
                         help="run the jitter estimate at a corner other than tt too (by hand only, the rows judge tt)")
     parser.add_argument("--converter-parts", action="store_true",
                         help="also split the converter's share of the estimate by part of hq_vi (by hand only)")
+    parser.add_argument("--frac-plot", metavar="PNG", help="write the fractional-N phase-noise plot here (by hand only)")
     arguments = parser.parse_args()
 
     # comparison with a finished loop bench run
@@ -305,8 +407,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = spice.corner_from_environment(folder, arguments.corner)
-    if arguments.plot and (corner.name != "tt" or arguments.no_jitter):
-        parser.error("--plot needs the jitter estimate, which runs at tt and not with --no-jitter")
+    if (arguments.plot or arguments.frac_plot) and (corner.name != "tt" or arguments.no_jitter):
+        parser.error("--plot and --frac-plot need the jitter estimate, which runs at tt and not with --no-jitter")
     if (arguments.jitter_at_corner or arguments.converter_parts) and os.environ.get("SIGNOFF_DIR"):
         parser.error("--jitter-at-corner and --converter-parts are for runs by hand")
     jitter = (corner.name == "tt" or arguments.jitter_at_corner) and not arguments.no_jitter
@@ -351,15 +453,22 @@ def main():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"model_cpu_s = {clock.time() - started:.0f}", flush=True)
 
-    # estimate the jitter, a row at typical only
+    # estimate the jitter, a row at typical only; the mode's jitter on top of it
+    frac_failed = False
     if jitter:
         print("jitter estimate", flush=True)
-        jitter_rows(parameters, corner, folder / "jitter", plot=arguments.plot, charge=charge, runs=runs, parts=parts)
+        integer = jitter_rows(parameters, corner, folder / "jitter", plot=arguments.plot, charge=charge, runs=runs,
+                              parts=parts)
+        try:
+            frac_jitter_rows(parameters, corner, integer, arguments.frac_plot)
+        except (fractional.FractionalError, model.ModelError) as error:
+            print(f"fractional-N jitter failed: {error}", flush=True)
+            frac_failed = True
     print(f"ngspice: {sum(gate.runs.values())} runs, at most {gate.most} at once, "
           + ", ".join(f"{name} {cpu:.0f} s" for name, cpu in gate.cpu.items()) + " of CPU", flush=True)
 
     if arguments.no_cold_start:
-        return 0
+        return 1 if frac_failed else 0
 
     # cold start with the RTL in the loop; a missing cosimulation fails the bench
     from hq import cosim
@@ -384,7 +493,13 @@ def main():
         print(f"no lock_time_us: N = {', '.join(str(divide) for divide in unlocked)} did not lock")
     else:
         print(f"lock_time_us = {max(times) * 1e6:.3f}")
+
+    # the fractional-N mode's cold starts, with the logic and the DTC
+    whole = frac_rows(parameters, corner, folder)
     print(f"bench_cpu_s = {clock.time() - started:.0f}")
+    if frac_failed or not whole:
+        print("model bench failed: a fractional-N run is missing or failed", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -392,6 +507,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, measure.MeasureError, fit.FitError, model.ModelError, model.ParameterError,
-            noise.NoiseError) as error:
+            noise.NoiseError, fractional.FractionalError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -364,3 +364,39 @@ def compare(parameters, dtc, divide, fraction, record, cycles=8192):
     figures["chosen"] = math.hypot(figures["residue"], figures["dtc_jitter"])
     figures["bandwidth"] = loop.bandwidth()
     return figures, spectra
+
+
+def plot(integer, figures, spectra, path, label):
+    """Phase noise of the mode at the output: the integer estimate's total and the mode's own sources."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    def level(values):
+        return 10 * np.log10(np.maximum(values, 1e-30))
+
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    for name, text, style in (("accumulator", "accumulator alone, no DTC", ":"), ("mash", "MASH 1-1-1, no DTC (linear only)", "--")):
+        frequency, ssb = spectra[name]
+        axis.semilogx(frequency, level(ssb), style, color="grey", linewidth=0.6, alpha=0.6,
+                      label=f"{text} ({figures[name] * 1e12:.0f} ps)")
+    axis.semilogx(integer.frequency, level(integer.total() / 2), color="tab:blue", linewidth=1.0,
+                  label=f"integer sources ({integer.figures['jitter_ps']:.2f} ps)")
+    frequency, ssb = spectra["residue"]
+    axis.semilogx(frequency, level(ssb), color="tab:red", linewidth=0.8,
+                  label=f"residue after cancellation ({figures['residue'] * 1e12:.2f} ps)")
+    frequency, ssb = spectra["dtc_jitter"]
+    axis.semilogx(frequency, level(ssb), color="tab:green", linewidth=1.0,
+                  label=f"DTC jitter ({figures['dtc_jitter'] * 1e12:.2f} ps)")
+    total = math.sqrt(integer.figures["jitter_ps"] ** 2 + (figures["chosen"] * 1e12) ** 2)
+    axis.plot([], [], " ", label=f"mode in all: {total:.2f} ps")
+    axis.set_xlabel("offset from the carrier (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_ylim(-180, -60)
+    axis.set_title(f"Fractional-N phase noise estimate, {label}", fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
