@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import frac, fractional, model  # noqa: E402
+from hq import frac, fractional, model, spice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -53,6 +53,24 @@ def with_pump(parameters, mismatch=None):
         up.append([value * scale for value in mean])
         down.append([value / scale for value in mean])
     return replace(parameters, pump_up=up, pump_down=down, sources={})
+
+
+def spread_table(log, folder):
+    """Delay of sixteen kit inverters at each corner, for the corner spread of the DTC's step."""
+    delays = {}
+    for corner in CORNERS:
+        run_folder = (Path(folder) / corner).resolve()
+        run_folder.mkdir(parents=True, exist_ok=True)
+        log_text, _ = spice.run_block("dtc_spread.sp", run_folder, spice.corner_from_environment(run_folder, corner))
+        found = spice.values(log_text, "chain")
+        if len(found) != 1 or set(found[0]) != {"rising", "falling"}:
+            raise spice.SimulationError(f"{corner}: the chain's delays are missing from the log")
+        delays[corner] = (found[0]["rising"] + found[0]["falling"]) / 2
+    log("| Corner | 16 inverters | against tt | in hq.frac.DTC_SPREAD |")
+    log("|---|---|---|---|")
+    for corner in CORNERS:
+        log(f"| {corner} | {delays[corner] * 1e12:.1f} ps | {delays[corner] / delays['tt']:.4f} | "
+            f"{frac.DTC_SPREAD[corner]:.4f} |")
 
 
 def dtc_table(log):
@@ -217,6 +235,7 @@ def event_check(corner, log):
 
 
 STUDIES = {
+    "spread": lambda corner, log: spread_table(log, "build/fractional/spread"),
     "dtc": lambda corner, log: dtc_table(log),
     "spur": spur_table,
     "jitter": jitter_table,
@@ -235,7 +254,7 @@ def main():
     arguments = parser.parse_args()
     corners = arguments.corner or list(CORNERS)
     for study in arguments.study:
-        for corner in (["tt"] if study == "dtc" else corners):
+        for corner in (["tt"] if study in ("dtc", "spread") else corners):
             started = clock.process_time()
             print(f"## {study}, {corner}", flush=True)
             STUDIES[study](corner, lambda text: print(text, flush=True))
@@ -246,6 +265,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (fractional.FractionalError, model.ModelError, model.ParameterError) as error:
+    except (fractional.FractionalError, model.ModelError, model.ParameterError, spice.SimulationError) as error:
         print(f"study failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -137,13 +137,13 @@ class Dtc:
 
 
 # behavioural DTC that the mode's rows are computed with, and the requirement on its circuit
-DTC_STEP = 13.5e-12
+DTC_STEP = 14.5e-12
 DTC_BOW_STEPS = 1.0
 DTC_JITTER = 2e-12
 
-# Step of each corner against tt, taken as the spread of hq_pfd's reset delay (a chain of gates on the
-# same devices) in the parameter sets fitted at each corner: 278.0, 217.9 and 169.9 ps.
-DTC_SPREAD = {"tt": 1.0, "ss_hot": 1.2759, "ff_cold": 0.7797}
+# Step of each corner against tt, taken as a gate delay: sixteen kit inverters in the deck
+# benches/blocks/dtc_spread.sp take 563.8, 798.2 and 402.7 ps (mean of rise and fall).
+DTC_SPREAD = {"tt": 1.0, "ss_hot": 1.4158, "ff_cold": 0.7144}
 
 
 def dtc_for(corner):
