@@ -173,6 +173,13 @@ def calibration_table(corner, log, cycles=3000):
         log(f"| {label(divide, fraction)} | {frac.GAIN_RESET / right:.3f} | "
             + " | ".join(f"{gains[mark - 1]:.3f}" for mark in marks) + f" | {settled} |")
 
+    # what the mode gives after 10 us of calibration from the reset gain
+    spur_run = fractional.model_run(parameters, *SPUR_CHANNEL, dtc, record_cycles=RECORD, settle_cycles=500)
+    jitter_run = fractional.model_run(parameters, *JITTER_CHANNEL, dtc, record_cycles=RECORD, settle_cycles=500)
+    figures, _ = fractional.compare(parameters, dtc, *JITTER_CHANNEL, jitter_run)
+    log(f"after 10 us from the reset gain: spur {fractional.spur(spur_run, *SPUR_CHANNEL)['dbc']:.1f} dBc at "
+        f"{label(*SPUR_CHANNEL)}, residue and DTC jitter {figures['chosen'] * 1e12:.0f} ps at {label(*JITTER_CHANNEL)}")
+
 
 def offset_trial(corner, log, cycles=300):
     """Gain learned at F xor 2^15, where the residue moves fast, scaled by the ratio of N_frac and held."""
