@@ -248,9 +248,10 @@ def frac_jitter_rows(parameters, corner, integer, plot=None):
 
 
 def frac_rows(parameters, corner, folder):
-    """Cold start, spur and ratio of the mode from the logic with the model; True when every run ended.
+    """Cold start, spur and ratio of the mode from the logic with the model; False when a run failed.
 
-    A failed or missing cosimulation prints no figure for the rows that it feeds.
+    A run that ends unlocked gives no figure for the rows it feeds, as in the integer cold start, and
+    a failed or missing cosimulation also fails the bench.
     """
     from hq import cosim
 
@@ -259,7 +260,7 @@ def frac_rows(parameters, corner, folder):
     if run_frac is None:
         print("fractional-N rows not measured: hq.cosim has no frac_run", flush=True)
         return False
-    times, ratios, spur = [], [], None
+    times, ratios, spur = {}, {}, None
     whole = True
     for label, (divide, fraction) in FRAC_CHANNELS.items():
         n_frac = frac.ratio(divide, fraction)
@@ -269,6 +270,10 @@ def frac_rows(parameters, corner, folder):
                               log=lambda text: print(text, flush=True))
             ratio = fractional.ratio_error(result, divide, fraction)
             found = fractional.spur(result, divide, fraction) if label == FRAC_SPUR else None
+            residue = fractional.residue_error(result, dtc, divide, fraction)
+        except cosim.NoLock as error:
+            print(f"fractional-N run at N = {n_frac:.5f}: {error}", flush=True)
+            continue
         except (cosim.CosimError, fractional.FractionalError, KeyError, TypeError) as error:
             print(f"fractional-N run at N = {n_frac:.5f} failed: {error}", flush=True)
             whole = False
@@ -276,16 +281,15 @@ def frac_rows(parameters, corner, folder):
         right = dtc.right_gain(fractional.PERIOD / n_frac)
         lock, settle = result.get("lock_time"), result.get("settle_time")
         print(f"fractional-N cold start at N = {n_frac:.5f} (RTL with the model, {clock.time() - started:.0f} s): "
-              f"locked {'never' if lock is None else f'{lock * 1e6:.3f} us'}, DTC gain settled "
+              f"locked {lock * 1e6:.3f} us, DTC gain settled "
               f"{'never' if settle is None else f'{settle * 1e6:.3f} us'} after reset, final gain "
-              f"{result['gain'] / right:.4f} of the right one", flush=True)
-        if lock is not None:
-            print(f"frac_lock_{label}_us = {lock * 1e6:.3f}")
+              f"{result['gain'] / right:.4f} of the right one, residue {np.std(residue) * 1e12:.2f} ps rms", flush=True)
+        print(f"frac_lock_{label}_us = {lock * 1e6:.3f}")
         if settle is not None:
             print(f"frac_settle_{label}_us = {settle * 1e6:.3f}")
+            times[label] = max(lock, settle)
         print(f"frac_ratio_{label} = {ratio:.3e}")
-        ratios.append(ratio)
-        times.append(None if lock is None or settle is None else max(lock, settle))
+        ratios[label] = ratio
         if found is not None:
             spur = found
             print(f"  spur {found['dbc']:.2f} dBc at {found['frequency'] / 1e3:.1f} kHz (harmonic {found['harmonic']}, "
@@ -295,12 +299,13 @@ def frac_rows(parameters, corner, folder):
     print("fractional-N rows from the RTL with the model (hq.cosim.frac_run)", flush=True)
     if spur is not None:
         print(f"frac_spur_dbc = {spur['dbc']:.2f}")
-    if whole:
-        print(f"frac_ratio_error = {max(ratios):.3e}")
-        if all(time is not None for time in times):
-            print(f"frac_lock_time_us = {max(times) * 1e6:.3f}")
-        else:
-            print("no frac_lock_time_us: a run did not lock or its DTC gain did not settle")
+    if len(ratios) == len(FRAC_CHANNELS):
+        print(f"frac_ratio_error = {max(ratios.values()):.3e}")
+    if len(times) == len(FRAC_CHANNELS):
+        print(f"frac_lock_time_us = {max(times.values()) * 1e6:.3f}")
+    else:
+        missing = [label for label in FRAC_CHANNELS if label not in times]
+        print(f"no frac_lock_time_us: {', '.join(missing)} did not lock or its DTC gain did not settle")
     return whole
 
 
