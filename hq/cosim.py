@@ -12,7 +12,9 @@ import threading
 import time as clock
 from pathlib import Path
 
-from hq import cores
+import numpy as np
+
+from hq import cores, frac
 from hq.model import REFERENCE_FREQUENCY, Loop, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +31,12 @@ LOCK_LIMIT = 40e-6
 PROGRESS_MARK = "| "
 
 # register map
-CTRL, DIV, BAND, STATUS = 0, 1, 2, 3
+CTRL, DIV, BAND, STATUS, FRAC0, FRAC1, DTC_GAIN = 0, 1, 2, 3, 4, 5, 6
+CTRL_ENABLE, CTRL_RECAL, CTRL_OVERRIDE, CTRL_FRAC = 0x01, 0x02, 0x04, 0x08
+
+# DTC gain settled: within this share of the right gain to the end of the run
+SETTLED_SHARE = 0.02
+FRAC_LIMIT = 60e-6
 
 # sequencer states, in the order of the RTL's enum
 STATES = ["OFF", "BIAS", "SETTLE", "WINDOW", "RESULT", "ACQUIRE", "LOCKED", "CLOSE", "REF_WAIT", "FAILED"]
@@ -176,6 +183,54 @@ def cold_start(parameters, divide, folder, log=print):
     return lock_time
 
 
+def dtc_fields(dtc):
+    return {"step": dtc.step, "bow_steps": dtc.bow_steps, "gain_error": dtc.gain_error, "jitter": dtc.jitter,
+            "offset": dtc.offset}
+
+
+def frac_run(parameters, divide, fraction, folder, dtc, record_cycles=2048, log=print, seed=1):
+    """Cold start in the fractional-N mode at N + F / 2^16, then a record of record_cycles reference cycles
+    once the DTC gain has settled.
+
+    The model's reference edge reaches the PFD through dtc at the RTL's code, with its jitter from a numpy
+    Generator seeded with seed. Returns lock_time and settle_time (s from reset release, settle_time None
+    if the gain never settled), gain (the final gain word), the right gain, and for each recorded cycle
+    ref_times (true reference rise, s), ring_cycles (the ring's total phase in cycles at that time),
+    codes, delays (s), bb, moduli (N + carry that the logic presented from that edge), gains, and
+    pfd_errors (fb rise less the delayed reference edge nearest it, s).
+    """
+    frac.Accumulator.check(divide, fraction)
+    if record_cycles < 1:
+        raise ValueError("the record needs at least one cycle")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    case = {"name": f"frac_n{divide}_f{fraction}", "scenario": "frac_record",
+            "parameters": _parameter_file(parameters, folder), "divide": divide, "fraction": fraction,
+            "dtc": dtc_fields(dtc), "record_cycles": record_cycles, "seed": seed}
+    result = run_cases([case], folder, log)[0]
+    if result.get("error"):
+        raise CosimError(f"fractional-N run at N = {frac.ratio(divide, fraction):.5f}: {result['error']}")
+    if result.get("lock_time") is None:
+        raise NoLock(f"fractional-N run at N = {frac.ratio(divide, fraction):.5f} did not lock within "
+                     f"{FRAC_LIMIT * 1e6:.0f} us")
+    if len(result.get("ref_times", [])) != record_cycles:
+        raise CosimError(f"fractional-N run at N = {frac.ratio(divide, fraction):.5f} recorded "
+                         f"{len(result.get('ref_times', []))} of {record_cycles} cycles")
+    return result
+
+
+def settle_time(times, gains, right, share=SETTLED_SHARE):
+    """First time from which every gain to the end lies within share of right; None if the last does not."""
+    if not len(times) or len(times) != len(gains):
+        raise ValueError("settle_time needs one gain for each time")
+    outside = [index for index, gain in enumerate(gains) if abs(gain / right - 1.0) > share]
+    if not outside:
+        return times[0]
+    if outside[-1] == len(gains) - 1:
+        return None
+    return times[outside[-1] + 1]
+
+
 # figures taken from the model
 
 def held_voltage(parameters, vc, vint):
@@ -205,10 +260,10 @@ class Harness:
     after offset plus a seeded Gaussian jitter, and falls half a period later.
     """
 
-    outputs = ["band", "div", "bias_en", "vc_force", "pump_en", "gate_en"]
-    internals = ["locked", "cal_fail", "ref_lost", "lock_lost", "err", "state", "trip"]
+    outputs = ["band", "div", "bias_en", "vc_force", "pump_en", "gate_en", "dtc"]
+    internals = ["locked", "ready", "cal_fail", "ref_lost", "lock_lost", "err", "state", "trip"]
 
-    def __init__(self, dut, parameters, divide=10, offset=0.0, jitter=0.0, seed=1):
+    def __init__(self, dut, parameters, divide=10, offset=0.0, jitter=0.0, seed=1, dtc=None, dtc_seed=1):
         from cocotb.simtime import get_sim_time
 
         self.dut = dut
@@ -243,6 +298,24 @@ class Harness:
         self.clocked = True
         self.handles = {name: getattr(dut, name) for name in self.outputs + self.internals if name != "trip"}
         self.handles["trip"] = dut.monitor.trip
+
+        # DTC on the model's reference path, and hq_counter's swallow count taken at fb's fall
+        self.dtc = dtc
+        self.dtc_random = np.random.default_rng(dtc_seed)
+        self.bb_source = None
+        self.swallow = divide - 8
+        self.completed = 0.0
+        self.period = self.loop.divide
+        self.last_fb_rise = -math.inf
+        self.waiting_fb = []
+
+        # per-cycle records and hooks after the clock edges
+        self.recording = False
+        self.records = []
+        self.by_cycle = {}
+        self.rise_hooks = []
+        self.fall_hooks = []
+        self.edges = []
 
     # reference
     def start_reference(self, at):
@@ -343,7 +416,7 @@ class Harness:
         """Hold rst_n low with the reference running, then release it."""
         if not self.chain:
             self.start_reference(self.time + PERIOD)
-        await self.drive(rst_n=0, fb=0, dn=0, we=0, addr=STATUS, wdata=0, ref_clk=0)
+        await self.drive(rst_n=0, fb=0, dn=0, bb=0, we=0, addr=STATUS, wdata=0, ref_clk=0)
         await self.run(self.time + length)
         await self.drive(rst_n=1)
         self.released = self.time
@@ -378,7 +451,7 @@ class Harness:
                 _, _, kind, data = heapq.heappop(self.queue)
                 if kind == "model_rise":
                     if self._reference_present(data):
-                        self._apply(self.loop.reference_rise())
+                        self._true_edge(data)
                     else:
                         self.missing.append((data, self.settled_vc()))
                     following = data + PERIOD
@@ -386,25 +459,68 @@ class Harness:
                         self._schedule_cycle(following)
                     else:
                         self.chain = False
+                elif kind == "pfd_rise":
+                    if self._reference_present(data):
+                        self._pfd_edge(data)
                 elif kind == "rtl_rise":
                     if self._reference_present(data):
                         dut.ref_clk.value = 1
                         self.clocked = True
+                        self.edges.append(("rise", data))
                 elif self._reference_present(data):
                     dut.ref_clk.value = 0
                     self._port_edge()
                     self.clocked = True
+                    self.edges.append(("fall", data))
 
             # RTL outputs back into the model, after a clock edge only
             if self.clocked:
                 await ReadOnly()
                 self._sample()
                 self.clocked = False
+                for edge, cycle in self.edges:
+                    for hook in self.rise_hooks if edge == "rise" else self.fall_hooks:
+                        hook(self, cycle)
+                self.edges = []
             for watcher in list(self.watchers):
                 if watcher(self):
                     self.watchers.remove(watcher)
             if self.time >= until - 1e-15 or (stop is not None and stop(self)):
                 return self.time
+
+    def _true_edge(self, cycle):
+        """A true reference edge: to the PFD at once, or through the DTC at the code the RTL holds."""
+        if self.recording:
+            entry = {"ref_time": cycle, "ring_cycles": self.ring_cycles()}
+            self.records.append(entry)
+            self.by_cycle[cycle] = entry
+        if self.dtc is None:
+            self._apply(self.loop.reference_rise())
+            return
+        code = self.values.get("dtc")
+        code = frac.IDLE_CODE if code is None else code
+        delay = self.dtc.delay(code, self.dtc_random)
+        entry = self.by_cycle.get(cycle)
+        if entry is not None:
+            entry.update(code=code, delay=delay)
+        self._push(cycle + delay, "pfd_rise", cycle)
+
+    def _pfd_edge(self, cycle):
+        """The delayed reference edge at the PFD, and bb: fb's level at it."""
+        bb = self.loop.fb if self.bb_source is None else self.bb_source(self, cycle)
+        self._apply(self.loop.reference_rise())
+        self.dut.bb.value = bb
+        entry = self.by_cycle.get(cycle)
+        if entry is not None:
+            entry.update(bb=int(bb), pfd_time=self.time)
+            if self.time - self.last_fb_rise < PERIOD / 2:
+                entry["fb_time"] = self.last_fb_rise
+            else:
+                self.waiting_fb.append(entry)
+
+    def ring_cycles(self):
+        """The ring's total phase in cycles since the case began, continuous."""
+        return self.completed + self.loop.phase
 
     def _apply(self, events):
         for when, signal, level in events:
@@ -415,6 +531,15 @@ class Harness:
                     self.fb_rises.append(when)
                     if len(self.fb_rises) > 64:
                         del self.fb_rises[:32]
+                    self.completed += self.period
+                    self.period = self.loop.divide
+                    self.last_fb_rise = when
+                    for entry in self.waiting_fb:
+                        entry["fb_time"] = when
+                    self.waiting_fb = []
+                else:
+                    # hq_counter takes S while pclk is high after fb falls, and runs the next fb period on it
+                    self.loop.set_inputs(divide=8 + min(self.swallow, 4))
             elif signal == "dn":
                 self.dut.dn.value = level
 
@@ -439,9 +564,8 @@ class Harness:
         inputs = {}
         for name, value in changes.items():
             if name == "div":
-                if value <= 4:
-                    inputs["divide"] = 8 + value
-            elif name != "gate_en":
+                self.swallow = value
+            elif name not in ("gate_en", "dtc"):
                 inputs[name] = value
         if inputs:
             # the signals are read-only here, so the model's answer is written a step later
@@ -483,4 +607,92 @@ async def run_cold_start(dut, case):
     return {"lock_time": lock_time, "band": harness.value("band"), "vc": harness.settled_vc()}
 
 
-SCENARIOS = {"cold_start": run_cold_start}
+def write_channel(harness, divide, fraction):
+    """Queue N, F and CTRL with frac_en set."""
+    harness.write(DIV, divide)
+    harness.write(FRAC0, fraction & 0xFF)
+    harness.write(FRAC1, fraction >> 8)
+    harness.write(CTRL, CTRL_ENABLE | CTRL_FRAC)
+
+
+def track_gain(harness):
+    """Note the DTC gain word at every reference rise; returns the (time, gain) list it fills."""
+    gains = []
+
+    def note(h, cycle):
+        value = h.dut.gain.value
+        if value.is_resolvable:
+            gains.append((h.time, int(value)))
+
+    harness.rise_hooks.append(note)
+    return gains
+
+
+def frac_settle(harness, gains, right):
+    """settle_time from reset release over the gains noted so far, or None."""
+    if not gains:
+        return None
+    times, words = zip(*gains)
+    settled = settle_time(times, words, right)
+    return None if settled is None else settled - harness.released
+
+
+def note_moduli(harness, cycle):
+    entry = harness.by_cycle.get(cycle)
+    if entry is not None:
+        entry["modulus"] = 8 + harness.values["div"]
+        entry["gain"] = int(harness.dut.gain.value)
+
+
+async def run_frac_record(dut, case):
+    """Cold start in the mode, then record_cycles reference cycles once the gain is within its share."""
+    divide, fraction = case["divide"], case["fraction"]
+    dtc = frac.Dtc(**case["dtc"])
+    right = dtc.right_gain(PERIOD / frac.ratio(divide, fraction))
+    harness = Harness(dut, case["parameters"], divide=divide, dtc=dtc, dtc_seed=case.get("seed", 1))
+    gains = track_gain(harness)
+    harness.rise_hooks.append(note_moduli)
+    await harness.reset()
+    write_channel(harness, divide, fraction)
+
+    # lock, then the gain within its share
+    await harness.run(harness.released + FRAC_LIMIT, stop=lambda h: h.value("ready") == 1)
+    if harness.value("ready") != 1:
+        return {"lock_time": None}
+    lock_time = harness.time - harness.released
+    progress(f"locked after {lock_time * 1e6:.2f} us at N = {frac.ratio(divide, fraction):.5f}")
+    near = lambda h: bool(gains) and abs(gains[-1][1] / right - 1.0) <= SETTLED_SHARE
+    await harness.run(harness.released + FRAC_LIMIT, stop=near)
+    progress(f"gain {gains[-1][1] / right:.4f} of the right one after {(harness.time - harness.released) * 1e6:.2f} us")
+
+    # record, then one more period so that the last cycle gets its fb edge and modulus
+    harness.recording = True
+    cycles = case["record_cycles"]
+    await harness.run(harness.time + FRAC_LIMIT * 100, stop=lambda h: len(h.records) >= cycles)
+    harness.recording = False
+    await harness.run(harness.time + 2 * PERIOD)
+    records = harness.records[:cycles]
+    missing = [entry["ref_time"] for entry in records
+               if not {"code", "bb", "fb_time", "modulus"} <= set(entry)]
+    if missing:
+        raise CosimError(f"{len(missing)} recorded cycles lack a field, the first at {missing[0] * 1e6:.3f} us")
+    result = {
+        "lock_time": lock_time,
+        "settle_time": frac_settle(harness, gains, right),
+        "gain": gains[-1][1],
+        "right_gain": right,
+        "locked_at_end": harness.value("ready"),
+        "lock_lost": harness.value("lock_lost"),
+        "ref_times": [entry["ref_time"] for entry in records],
+        "ring_cycles": [entry["ring_cycles"] for entry in records],
+        "codes": [entry["code"] for entry in records],
+        "delays": [entry["delay"] for entry in records],
+        "bb": [entry["bb"] for entry in records],
+        "moduli": [entry["modulus"] for entry in records],
+        "gains": [entry["gain"] for entry in records],
+        "pfd_errors": [entry["fb_time"] - entry["pfd_time"] for entry in records],
+    }
+    return result
+
+
+SCENARIOS = {"cold_start": run_cold_start, "frac_record": run_frac_record}

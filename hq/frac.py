@@ -14,10 +14,20 @@ DITHER_SEED = 0x2A5B
 GAIN_RESET = 112 << GAIN_FRACTION_BITS
 GAIN_MAX = (1 << 16) - 1
 
-# sign-LMS steps in gain units: a fast gear for the first updates after lock, then a fine one
-FAST_STEP = 128
+# sign-LMS steps in gain units: a fast gear for the first updates after a new N or F, then a fine one
+FAST_STEP = 256
 FINE_STEP = 16
-FAST_UPDATES = 512
+FAST_UPDATES = 256
+
+# Near an integer N the residue moves too slowly for the sign-LMS, because the loop follows it. The gain
+# is then learned with F moved by LEARN_OFFSET towards the middle, for LEARN_UPDATES updates, scaled by
+# the ratio of the two N_frac, and held. Lock is shown SETTLE_UPDATES updates after F is taken, once the
+# loop has followed the step of 1/(8 N) in frequency.
+LEARN_OFFSET = 1 << 13
+LEARN_UPDATES = 320
+SETTLE_UPDATES = 128
+LEARN_SCALE_BITS = 16
+LEARN_SCALE = {whole: round((1 << LEARN_SCALE_BITS) * LEARN_OFFSET / (MODULUS * whole)) for whole in range(8, 13)}
 
 # DTC code while the mode is off
 IDLE_CODE = 0
@@ -36,31 +46,72 @@ def ratio(divide, fraction):
     return divide + fraction / MODULUS
 
 
+def moves_fast(fraction):
+    """True where the residue moves at least LEARN_OFFSET a period, so the sign-LMS converges."""
+    return LEARN_OFFSET <= fraction < MODULUS - LEARN_OFFSET
+
+
 class Accumulator:
     """One update a reference period, at ref's falling edge.
 
     The update first adapts the gain from bb and the residue that delayed the last ref edge, then gives
-    the code for the next ref edge from the accumulator's present value, and last adds F and the dither
-    to pick the modulus that the counter loads at the next fb edge. The code is a delay of
-    (2^16 - 1 - acc) / 2^16 VCO periods, because fb arrives acc / 2^16 periods early against a
-    divider of N_frac.
+    the code for the next ref edge, and last adds F and the dither to pick the next modulus. The logic
+    hands that modulus to the divider at the next rising edge, and hq_counter loads it at fb's falling
+    edge and runs the fb period after it on it, so a modulus sets the period that ends two edges after
+    the next one. The code for the next edge therefore comes from the accumulator as it was one update
+    ago: a delay of (2^16 - 1 - acc) / 2^16 VCO periods, because fb arrives acc / 2^16 periods early
+    against a divider of N_frac.
+
+    adapt is the logic's permission (locked, reference present); the gain moves only where the
+    accumulator's input moves the residue fast. A slow F is learned at F + LEARN_OFFSET (or F -
+    LEARN_OFFSET near the next integer) and taken after LEARN_UPDATES updates there; learning ends
+    SETTLE_UPDATES updates later.
     """
 
     def __init__(self, divide, fraction, seed=DITHER_SEED, gain=GAIN_RESET):
-        if not 0 <= fraction < MODULUS:
-            raise ValueError(f"F must be 0 to {MODULUS - 1}, not {fraction!r}")
         if seed % (1 << DITHER_BITS) == 0:
             raise ValueError("the dither seed must not be zero")
-        self.divide = divide
-        self.fraction = fraction
         self.lfsr = seed % (1 << DITHER_BITS)
         self.gain = gain
-        self.acc = 0
-        self.last_dither = 0
-        self.residue = MODULUS - 1 >> (FRACTION_BITS - RESIDUE_BITS)
         self.updates = 0
+        self.residue = MODULUS - 1 >> (FRACTION_BITS - RESIDUE_BITS)
         self.code = IDLE_CODE
+        self.divide = self.fraction = None
+        self.start(divide, fraction)
+
+    @staticmethod
+    def check(divide, fraction):
+        """Refuse a channel that the logic refuses: N outside 8 to 12, F outside 16 bits, or 12 with F > 0."""
+        if divide not in range(8, 13):
+            raise ValueError(f"N must be 8 to 12, not {divide!r}")
+        if not 0 <= fraction < MODULUS:
+            raise ValueError(f"F must be 0 to {MODULUS - 1}, not {fraction!r}")
+        if divide == 12 and fraction:
+            raise ValueError("N = 12 takes no fraction, since N + 1 would be 13")
+
+    def start(self, divide, fraction):
+        """A calibration starts: the accumulator restarts from zero, and the fast gear with a new N or F."""
+        self.check(divide, fraction)
+        if (divide, fraction) != (self.divide, self.fraction):
+            self.updates = 0
+        self.divide = divide
+        self.fraction = fraction
+        self.acc = 0
+        self.acc_previous = 0
+        self.last_dither = 0
         self.modulus = divide
+        self.learned = 0
+        self.learning = fraction != 0 and not moves_fast(fraction)
+        if not self.learning:
+            self.input = fraction
+        elif fraction < LEARN_OFFSET:
+            self.input = fraction + LEARN_OFFSET
+        else:
+            self.input = fraction - LEARN_OFFSET
+
+    def restart_gear(self):
+        """Back to the fast gear."""
+        self.updates = 0
 
     def _dither(self):
         bit = self.lfsr & 1
@@ -78,26 +129,40 @@ class Accumulator:
             self.gain = max(self.gain - step, 0)
         self.updates += 1
 
+    def _take_fraction(self):
+        """Leave the learning input for F, with the gain scaled by the ratio of the two N_frac."""
+        if self.fraction < LEARN_OFFSET:
+            self.gain = min(self.gain + (self.gain * LEARN_SCALE[self.divide] >> LEARN_SCALE_BITS), GAIN_MAX)
+        else:
+            self.gain = self.gain - (self.gain * LEARN_SCALE[self.divide + 1] >> LEARN_SCALE_BITS)
+        self.input = self.fraction
+
     def update(self, bb=0, adapt=False):
         """One reference period; returns (code, modulus)."""
-        if adapt:
+        adapted = adapt and moves_fast(self.input)
+        if adapted:
             self.adapt(bb)
 
-        # code for the next ref edge
-        self.residue = (MODULUS - 1 - self.acc) >> (FRACTION_BITS - RESIDUE_BITS)
+        # learning counts adapted updates until F is taken, then every update
+        if self.learning and (adapted or self.learned >= LEARN_UPDATES):
+            if self.learned == LEARN_UPDATES - 1:
+                self._take_fraction()
+            if self.learned == LEARN_UPDATES + SETTLE_UPDATES - 1:
+                self.learning = False
+            self.learned += 1
+
+        # code for the next ref edge, from the accumulator one update ago
+        self.residue = (MODULUS - 1 - self.acc_previous) >> (FRACTION_BITS - RESIDUE_BITS)
         self.code = min((self.residue * self.gain) >> (RESIDUE_BITS + GAIN_FRACTION_BITS), CODE_MAX)
 
-        # modulus for the next fb period; the dither enters as d_k - d_(k-1), so its sum stays bounded
-        dither = self._dither() if self.fraction else 0
-        total = self.acc + self.fraction + dither - self.last_dither
+        # next modulus; the dither enters as d_k - d_(k-1), so its sum stays bounded, and is off with no input
+        dither = self._dither() if self.input else 0
+        total = self.acc + self.input + dither - self.last_dither
         self.last_dither = dither
+        self.acc_previous = self.acc
         self.acc = total % MODULUS
         self.modulus = self.divide + (total >> FRACTION_BITS)
         return self.code, self.modulus
-
-    def restart_gear(self):
-        """Back to the fast gear, as after a new lock."""
-        self.updates = 0
 
 
 class Dtc:

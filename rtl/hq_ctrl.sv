@@ -9,13 +9,15 @@ module hq_ctrl (
     input  logic [3:0] addr,
     input  logic [7:0] wdata,
     input  logic       we,
+    input  logic       bb,
     output logic [7:0] rdata,
     output logic [2:0] band,
     output logic [2:0] div,
     output logic       bias_en,
     output logic [1:0] vc_force,
     output logic       pump_en,
-    output logic       gate_en
+    output logic       gate_en,
+    output logic [7:0] dtc
 );
 
     localparam logic [7:0] TARGET = 8'd32;
@@ -34,6 +36,20 @@ module hq_ctrl (
     localparam logic [3:0] ADDR_DIV = 4'h1;
     localparam logic [3:0] ADDR_BAND = 4'h2;
     localparam logic [3:0] ADDR_STATUS = 4'h3;
+    localparam logic [3:0] ADDR_FRAC0 = 4'h4;
+    localparam logic [3:0] ADDR_FRAC1 = 4'h5;
+    localparam logic [3:0] ADDR_GAIN = 4'h6;
+
+    // fractional-N accumulator and DTC gain calibration, bit-exact with hq/frac.py
+    localparam logic [14:0] DITHER_SEED = 15'h2A5B;
+    localparam logic [15:0] GAIN_RESET = 16'd112 << 8;
+    localparam logic [15:0] FAST_STEP = 16'd256;
+    localparam logic [15:0] FINE_STEP = 16'd16;
+    localparam logic [8:0] FAST_UPDATES = 9'd256;
+    localparam logic [15:0] LEARN_OFFSET = 16'h2000;
+    localparam logic [8:0] LEARN_UPDATES = 9'd320;
+    localparam logic [8:0] SETTLE_UPDATES = 9'd128;
+    localparam logic [7:0] IDLE_CODE = 8'd0;
 
     localparam logic [1:0] FORCE_OFF = 2'd0;
     localparam logic [1:0] FORCE_MID = 2'd1;
@@ -63,6 +79,50 @@ module hq_ctrl (
     logic       lock_lost;
     logic       err;
     logic       recal_request;
+    logic       frac_en;
+    logic [15:0] fraction;
+
+    // mode, N and F taken at the start of a calibration
+    logic       frac_mode;
+    logic [2:0] base_div;
+    logic [15:0] fraction_used;
+    logic       accumulator_start;
+    logic       gear_restart;
+
+    // accumulator and gain, on the falling edge
+    logic [15:0] acc;
+    logic [9:0] acc_previous;
+    logic       last_dither;
+    logic [14:0] lfsr;
+    logic [15:0] gain;
+    logic [8:0] updates;
+    logic       residue_high;
+    logic       carry;
+    logic [15:0] accumulator_input;
+    logic       learning;
+    logic [8:0] learned;
+    logic       adapt_enable;
+    logic       adapt;
+    logic       dither;
+    logic [15:0] acc_now;
+    logic       last_now;
+    logic [15:0] input_now;
+    logic       learning_now;
+    logic [8:0] learned_now;
+    logic       learn_low;
+    logic [16:0] total;
+    logic [15:0] gain_step;
+    logic [15:0] gain_adapted;
+    logic [10:0] learn_scale;
+    logic [15:0] gain_scaled;
+    logic       take_fraction;
+    logic       counting;
+    logic [15:0] gain_next;
+    logic [15:0] input_next;
+    logic [9:0] residue_next;
+    logic [7:0] code_next;
+    logic [8:0] updates_now;
+    logic       ready;
 
     // search
     logic [1:0] step;
@@ -144,8 +204,14 @@ module hq_ctrl (
     logic       write_div;
     logic       write_band;
     logic       write_status;
+    logic       write_frac0;
+    logic       write_frac1;
     logic       divide_valid;
     logic       divide_new;
+    logic [15:0] fraction_written;
+    logic       fraction_new;
+    logic       frac_refused;
+    logic       ctrl_taken;
     logic       recal_write;
     logic       running;
     logic       trip_new;
@@ -154,10 +220,21 @@ module hq_ctrl (
     assign write_div = we && addr == ADDR_DIV;
     assign write_band = we && addr == ADDR_BAND;
     assign write_status = we && addr == ADDR_STATUS;
-    assign divide_valid = wdata >= 8'd8 && wdata <= 8'd12;
+    assign write_frac0 = we && addr == ADDR_FRAC0;
+    assign write_frac1 = we && addr == ADDR_FRAC1;
+    assign fraction_written = write_frac0 ? {fraction[15:8], wdata} : {wdata, fraction[7:0]};
+
+    // Refuse any write that would leave frac_en set with N = 12 and F > 0, since N + 1 would be 13.
+    assign frac_refused = (write_div && wdata == 8'd12 && frac_en && fraction != 16'd0) ||
+                          ((write_frac0 || write_frac1) && frac_en && divide == 4'd12 && fraction_written != 16'd0) ||
+                          (write_ctrl && wdata[3] && divide == 4'd12 && fraction != 16'd0);
+    assign divide_valid = wdata >= 8'd8 && wdata <= 8'd12 && !frac_refused;
     assign divide_new = write_div && divide_valid && wdata[3:0] != divide;
+    assign fraction_new = (write_frac0 || write_frac1) && !frac_refused && fraction_written != fraction;
+    assign ctrl_taken = write_ctrl && !frac_refused;
     assign running = state != OFF;
-    assign recal_write = running && ((write_ctrl && wdata[1]) || divide_new);
+    assign recal_write = running && ((ctrl_taken && (wdata[1] || wdata[3] != frac_en)) || divide_new ||
+                                     (fraction_new && frac_en));
     assign trip_new = trip_sync && !trip_ack;
 
     // Count results: held_count and held_gap are taken without a synchroniser, because they are
@@ -256,6 +333,13 @@ module hq_ctrl (
             lock_lost <= 1'b0;
             err <= 1'b0;
             recal_request <= 1'b0;
+            frac_en <= 1'b0;
+            fraction <= '0;
+            frac_mode <= 1'b0;
+            base_div <= 3'd2;
+            fraction_used <= '0;
+            accumulator_start <= 1'b0;
+            gear_restart <= 1'b0;
             step <= '0;
             upper_count <= '0;
             upper_valid <= 1'b0;
@@ -281,16 +365,21 @@ module hq_ctrl (
             vc_force <= FORCE_OFF;
         end else begin
             trip_ack <= trip_sync;
+            accumulator_start <= 1'b0;
+            gear_restart <= 1'b0;
 
             // register port
-            if (write_ctrl) begin
+            if (ctrl_taken) begin
                 enable <= wdata[0];
                 band_override <= wdata[2];
+                frac_en <= wdata[3];
             end
-            if (write_div && !divide_valid)
+            if ((write_div && !divide_valid) || frac_refused)
                 err <= 1'b1;
             if (divide_new)
                 divide <= wdata[3:0];
+            if (fraction_new)
+                fraction <= fraction_written;
             if (recal_write)
                 recal_request <= 1'b1;
             if (write_band)
@@ -313,7 +402,11 @@ module hq_ctrl (
             if (result_valid)
                 pending <= 1'b0;
 
-            if (!enable || (write_ctrl && !wdata[0])) begin
+            // N + carry for the divider, one reference edge after the accumulator chose it
+            if (frac_mode)
+                div <= base_div + {2'd0, carry};
+
+            if (!enable || (ctrl_taken && !wdata[0])) begin
                 // converter off, and the gates with it
                 state <= OFF;
                 bias_en <= 1'b0;
@@ -379,6 +472,14 @@ module hq_ctrl (
                             timer <= '0;
                             div <= 3'(divide - 4'd8);
                             vc_force <= FORCE_MID;
+
+                            // the accumulator restarts from zero, and its gain's fast gear with a new N_frac
+                            base_div <= 3'(divide - 4'd8);
+                            fraction_used <= fraction;
+                            frac_mode <= frac_en;
+                            accumulator_start <= frac_en;
+                            gear_restart <= frac_en && (!frac_mode || base_div != 3'(divide - 4'd8) ||
+                                                        fraction_used != fraction);
                             upper_valid <= 1'b0;
                             lost_before <= 1'b0;
 
@@ -565,15 +666,123 @@ module hq_ctrl (
 
     // a trip drops the pump and the gates at once, without waiting for the reference
     assign pump_en = pump_on && !trip;
-    assign gate_en = locked && !trip;
+    assign gate_en = ready && !trip;
+
+    // Fractional-N accumulator, updated on the falling edge. dtc then has half a reference period to settle
+    // before the edge it delays, and div follows on the next rising edge, half a period away from the
+    // counter's load, which opens at fb's falling edge.
+
+    // adapt only in lock, and never once a trip has reached the reference domain
+    assign adapt_enable = frac_mode && locked && !trip_sync && !trip_ack;
+
+    always_comb begin
+        // a calibration start clears the sum and takes F, or F moved towards the middle to learn the gain
+        acc_now = accumulator_start ? 16'd0 : acc;
+        last_now = accumulator_start ? 1'b0 : last_dither;
+        learned_now = accumulator_start ? 9'd0 : learned;
+        learn_low = fraction_used < LEARN_OFFSET;
+        if (accumulator_start) begin
+            learning_now = fraction_used != 16'd0 && (learn_low || fraction_used >= 16'd0 - LEARN_OFFSET);
+            input_now = !learning_now ? fraction_used : learn_low ? fraction_used + LEARN_OFFSET
+                                                                  : fraction_used - LEARN_OFFSET;
+        end else begin
+            learning_now = learning;
+            input_now = accumulator_input;
+        end
+
+        // sign-LMS on the applied residue's upper half and bb, where the residue moves fast enough
+        adapt = adapt_enable && input_now >= LEARN_OFFSET && input_now < 16'd0 - LEARN_OFFSET;
+        updates_now = gear_restart ? 9'd0 : updates;
+        gain_step = updates_now < FAST_UPDATES ? FAST_STEP : FINE_STEP;
+        gain_adapted = gain;
+        if (adapt) begin
+            if (residue_high != bb)
+                gain_adapted = gain > 16'hffff - gain_step ? 16'hffff : gain + gain_step;
+            else
+                gain_adapted = gain < gain_step ? 16'd0 : gain - gain_step;
+        end
+
+        // after the learning updates, take F and scale the gain by the ratio of the two N_frac
+        case (3'(base_div + {2'd0, !learn_low}))
+            3'd0: learn_scale = 11'd1024;
+            3'd1: learn_scale = 11'd910;
+            3'd2: learn_scale = 11'd819;
+            3'd3: learn_scale = 11'd745;
+            default: learn_scale = 11'd683;
+        endcase
+        gain_scaled = 16'((27'(gain_adapted) * 27'(learn_scale)) >> 16);
+        counting = learning_now && (adapt || learned_now >= LEARN_UPDATES);
+        take_fraction = counting && learned_now == LEARN_UPDATES - 9'd1;
+        gain_next = gain_adapted;
+        input_next = input_now;
+        if (take_fraction) begin
+            input_next = fraction_used;
+            if (learn_low)
+                gain_next = gain_adapted > 16'hffff - gain_scaled ? 16'hffff : gain_adapted + gain_scaled;
+            else
+                gain_next = gain_adapted - gain_scaled;
+        end
+
+        // The counter loads div at fb's fall and runs the next fb period on it, so the modulus chosen now
+        // sets the period that ends two reference edges after the next one. The code for the next edge
+        // therefore comes from the accumulator as it was one update ago.
+        residue_next = accumulator_start ? 10'h3ff : ~acc_previous;
+        code_next = 8'((26'(residue_next) * 26'(gain_next)) >> 18);
+
+        // the input and the dither as d(k) - d(k-1); with no input the dither is off, so the sum never borrows
+        dither = input_next != 16'd0 && lfsr[0];
+        total = {1'b0, acc_now} + {1'b0, input_next} + {16'd0, dither} - {16'd0, last_now};
+    end
+
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            acc <= '0;
+            acc_previous <= '0;
+            last_dither <= 1'b0;
+            lfsr <= DITHER_SEED;
+            gain <= GAIN_RESET;
+            updates <= '0;
+            residue_high <= 1'b1;
+            carry <= 1'b0;
+            accumulator_input <= '0;
+            learning <= 1'b0;
+            learned <= '0;
+            dtc <= IDLE_CODE;
+        end else if (frac_mode) begin
+            gain <= gain_next;
+            updates <= adapt && updates_now != FAST_UPDATES ? updates_now + 9'd1 : updates_now;
+            residue_high <= residue_next[9];
+            dtc <= code_next;
+            if (input_next != 16'd0)
+                lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            last_dither <= dither;
+            acc_previous <= acc_now[15:6];
+            acc <= total[15:0];
+            carry <= total[16];
+            accumulator_input <= input_next;
+            learning <= learning_now && !(counting && learned_now == LEARN_UPDATES + SETTLE_UPDATES - 9'd1);
+            learned <= counting ? learned_now + 9'd1 : learned_now;
+        end else begin
+            dtc <= IDLE_CODE;
+            carry <= 1'b0;
+            learning <= 1'b0;
+        end
+    end
+
+    // STATUS.locked and the gates wait for the end of the learning, since the loop runs off F until then and
+    // follows the step to F for SETTLE_UPDATES cycles
+    assign ready = locked && !learning;
 
     // register reads
     always_comb begin
         case (addr)
-            ADDR_CTRL: rdata = {5'd0, band_override, 1'b0, enable};
+            ADDR_CTRL: rdata = {4'd0, frac_en, band_override, 1'b0, enable};
             ADDR_DIV: rdata = {4'd0, divide};
             ADDR_BAND: rdata = {5'd0, band};
-            ADDR_STATUS: rdata = {3'd0, err, lock_lost, ref_lost, cal_fail, locked};
+            ADDR_STATUS: rdata = {3'd0, err, lock_lost, ref_lost, cal_fail, ready};
+            ADDR_FRAC0: rdata = fraction[7:0];
+            ADDR_FRAC1: rdata = fraction[15:8];
+            ADDR_GAIN: rdata = gain[15:8];
             default: rdata = '0;
         endcase
     end

@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 from hq import cosim
-from hq.cosim import BAND, CTRL, DIV, PERIOD, STATUS, Harness
+from hq.cosim import BAND, CTRL, DIV, DTC_GAIN, FRAC0, FRAC1, PERIOD, STATUS, Harness
 from hq.model import REFERENCE_FREQUENCY
 
 COUNT_WINDOW = 32
@@ -19,6 +19,7 @@ SETTLE_AFTER_LOCK = 1e-6
 WINDOW = COUNT_WINDOW * PERIOD
 FAILURE_WINDOWS = 8
 BIAS_CYCLES = 16
+UNUSED_FROM = 7
 
 
 class Verdict:
@@ -527,11 +528,16 @@ async def reset_locked(dut, case):
 
 # register port
 
-async def read_registers(harness):
+REGISTERS = (("CTRL", CTRL), ("DIV", DIV), ("BAND", BAND), ("STATUS", STATUS))
+FRAC_REGISTERS = (("FRAC0", FRAC0), ("FRAC1", FRAC1), ("DTC_GAIN", DTC_GAIN))
+
+
+async def read_registers(harness, frac=False):
     values = {}
-    for name, address in (("CTRL", CTRL), ("DIV", DIV), ("BAND", BAND), ("STATUS", STATUS)):
+    listed = REGISTERS + FRAC_REGISTERS if frac else REGISTERS
+    for name, address in listed:
         harness.read(address, lambda value, name=name: values.__setitem__(name, value))
-    await harness.run(harness.time + 10 * PERIOD)
+    await harness.run(harness.time + (2 * len(listed) + 2) * PERIOD)
     return values
 
 
@@ -558,18 +564,18 @@ async def unused_addresses(dut, case):
     verdict = Verdict()
     harness = Harness(dut, case["parameters"], divide=case["divide"])
     await start_locked(harness, case["divide"], verdict)
-    before = await read_registers(harness)
+    before = await read_registers(harness, frac=True)
     written = harness.time
-    for address in range(4, 16):
+    for address in range(UNUSED_FROM, 16):
         harness.write(address, 0xFF)
-    await harness.run(harness.time + 30 * PERIOD)
-    after = await read_registers(harness)
+    await harness.run(harness.time + 2 * (16 - UNUSED_FROM) * PERIOD + 10 * PERIOD)
+    after = await read_registers(harness, frac=True)
     reads = []
-    for address in range(4, 16):
+    for address in range(UNUSED_FROM, 16):
         harness.read(address, reads.append)
-    await harness.run(harness.time + 26 * PERIOD)
+    await harness.run(harness.time + 2 * (16 - UNUSED_FROM) * PERIOD + 4 * PERIOD)
     verdict.check(before == after, "registers unchanged: " + " ".join(f"{name} {value:#04x}" for name, value in after.items()))
-    verdict.check(len(reads) == 12 and not any(reads), f"unused addresses read {sorted(set(reads))}")
+    verdict.check(len(reads) == 16 - UNUSED_FROM and not any(reads), f"unused addresses read {sorted(set(reads))}")
     moved = [change for change in harness.changes("locked", written) + harness.changes("vc_force", written)]
     verdict.check(not moved and harness.value("locked") == 1, "lock undisturbed")
     trace(harness, case)
