@@ -14,7 +14,7 @@ RECORD_KEYS = ("ref_times", "ring_cycles", "codes", "moduli", "bb")
 GRID_TOLERANCE = 0.01 * PERIOD
 
 # moduli and codes whose alignment the residue's error is searched over
-ALIGNMENT_LAGS = range(-4, 5)
+ALIGNMENT_LAGS = range(-6, 7)
 
 
 class FractionalError(Exception):
@@ -113,23 +113,14 @@ def spur(record, divide, fraction):
     phase = phase_error(trimmed, divide, fraction)
     spectrum = np.fft.rfft(phase)
 
-    # bins of the fractional offset's harmonics, folded at F_REF / 2
+    # the offset's bin, folded at F_REF / 2, and its harmonics up to F_REF / 2
+    first = fraction * periods * period // frac.MODULUS % length
+    first = min(first, length - first)
     found = []
-    harmonic = 1
-    bins = set()
-    while True:
-        where = (harmonic * fraction * periods * period // frac.MODULUS) % length
-        where = min(where, length - where)
-        if where == 0 or harmonic > length:
-            break
-        if where not in bins:
-            bins.add(where)
-            scale = 1.0 if 2 * where == length else 2.0
-            amplitude = scale * abs(spectrum[where]) / length
-            found.append((amplitude, where, harmonic))
-        if harmonic * offset_frequency(fraction) >= model.REFERENCE_FREQUENCY / 2:
-            break
-        harmonic += 1
+    for harmonic in range(1, length // (2 * first) + 1):
+        where = harmonic * first
+        scale = 1.0 if 2 * where == length else 2.0
+        found.append((scale * abs(spectrum[where]) / length, where, harmonic))
     amplitude, where, harmonic = max(found)
     return {
         "dbc": 20 * math.log10(max(amplitude / 2, 1e-30)),
@@ -160,7 +151,7 @@ def residue_error(record, dtc, divide, fraction):
 
     The ideal delay comes from the running sum of the moduli. Codes and moduli are aligned at the
     lag of ALIGNMENT_LAGS that leaves the least rms error, because a record may list each modulus at
-    the cycle that picks it or at the cycle that loads it. The error is given for codes[4:-4].
+    the cycle that picks it or at the cycle that loads it. The error is given for codes[6:-6].
     """
     arrays = check_record(record, divide, fraction)
     vco_period = PERIOD / frac.ratio(divide, fraction)
@@ -236,64 +227,6 @@ def dtc_variance(codes, dtc):
 
 # the model's own run of the mode
 
-def model_run(parameters, divide, fraction, dtc, record_cycles=2048, settle_cycles=500, seed=1, gain=None,
-              adapt=True, cancel=True):
-    """The model loop at N + F / 2^16 with the accumulator and the DTC, started at its lock point.
-
-    The accumulator updates at each reference fall, as the logic does, and adapts its gain from the
-    first cycle unless adapt is off. With cancel off the DTC stays at code 0, so the PFD sees the
-    residue. The record starts after settle_cycles and has the keys of a cosimulation record, plus
-    the gain of each cycle.
-    """
-    n_frac = frac.ratio(divide, fraction)
-    band = model.search_band(parameters, n_frac)
-    point = model.operating_point(parameters, band, n_frac)
-    accumulator = frac.Accumulator(divide, fraction, gain=frac.GAIN_RESET if gain is None else gain)
-    random = np.random.default_rng(seed)
-
-    # start with fb half a ring cycle ahead of the first reference edge
-    first = 0.5 / point.frequency
-    loop = model.Loop(parameters, divide=divide, band=band, vc=point.vc, phase=divide - 0.5)
-    completed = 0.0
-    code = frac.IDLE_CODE
-    names = RECORD_KEYS + ("gains",)
-    record = {name: [] for name in names}
-
-    def advance(until):
-        nonlocal completed
-        period = loop.divide
-        rises = [when for when, signal, level in loop.advance(until) if signal == "fb" and level == 1]
-        if len(rises) > 1:
-            raise FractionalError(f"{len(rises)} fb rises within one step of the run at {until * 1e9:.3f} ns")
-        if rises:
-            completed += period
-
-    for cycle in range(settle_cycles + record_cycles):
-        edge = first + cycle * PERIOD
-
-        # true edge, then the PFD's edge through the DTC
-        advance(edge)
-        phase = completed + loop.phase
-        applied = code if cancel else frac.IDLE_CODE
-        advance(edge + dtc.delay(applied, random))
-        bb = loop.fb
-        loop.reference_rise()
-
-        # update at the reference fall
-        advance(edge + PERIOD / 2)
-        code, modulus = accumulator.update(bb, adapt=adapt)
-        loop.set_inputs(divide=modulus)
-        if cycle >= settle_cycles:
-            for name, value in zip(names, (edge, phase, applied, modulus, bb, accumulator.gain)):
-                record[name].append(value)
-    record["gain"] = accumulator.gain
-    record["band"] = band
-    record["vc"] = point.vc
-    return record
-
-
-# the choice of architecture, in the linear model
-
 class _Dither:
     """The accumulator's LSB dither, x^15 + x^14 + 1."""
 
@@ -307,9 +240,98 @@ class _Dither:
         return bit
 
 
+class HeldAccumulator:
+    """The accumulator's code and modulus with the gain held and F taken at once, for studies of the DTC.
+
+    The code for the next edge comes from the accumulator as it was one update ago, as in the logic.
+    """
+
+    def __init__(self, divide, fraction, gain, seed=frac.DITHER_SEED):
+        self.divide = divide
+        self.fraction = fraction
+        self.gain = int(gain)
+        self.dither = _Dither(seed)
+        self.acc = self.acc_previous = self.last_dither = 0
+
+    def update(self, bb=0, adapt=False):
+        residue = (frac.MODULUS - 1 - self.acc_previous) >> (frac.FRACTION_BITS - frac.RESIDUE_BITS)
+        code = min((residue * self.gain) >> (frac.RESIDUE_BITS + frac.GAIN_FRACTION_BITS), frac.CODE_MAX)
+        dither = self.dither.bit() if self.fraction else 0
+        total = self.acc + self.fraction + dither - self.last_dither
+        self.last_dither = dither
+        self.acc_previous = self.acc
+        self.acc = total % frac.MODULUS
+        return code, self.divide + (total >> frac.FRACTION_BITS)
+
+
+def model_run(parameters, divide, fraction, dtc, record_cycles=2048, settle_cycles=500, seed=1, gain=None,
+              adapt=True, cancel=True):
+    """The model loop at N + F / 2^16 with the accumulator and the DTC, started at its lock point.
+
+    The accumulator (hq.frac.Accumulator, as the logic has it) updates at each reference fall and
+    calibrates its gain from the first cycle. With adapt off, HeldAccumulator holds the gain and takes
+    F at once. The logic presents each modulus at the next reference rise and the counter takes it at
+    fb's fall, for the fb period after that. With cancel off the DTC stays at code 0, so the PFD sees
+    the residue. The record starts after settle_cycles and has the keys of a cosimulation record, each
+    modulus at the cycle that presents it, plus the gain of each cycle.
+    """
+    n_frac = frac.ratio(divide, fraction)
+    band = model.search_band(parameters, n_frac)
+    point = model.operating_point(parameters, band, n_frac)
+    start = frac.GAIN_RESET if gain is None else gain
+    accumulator = frac.Accumulator(divide, fraction, gain=start) if adapt else HeldAccumulator(divide, fraction, start)
+    random = np.random.default_rng(seed)
+
+    # start with fb half a ring cycle ahead of the first reference edge
+    first = 0.5 / point.frequency
+    loop = model.Loop(parameters, divide=divide, band=band, vc=point.vc, phase=divide - 0.5)
+    completed = 0.0
+    code = frac.IDLE_CODE
+    computed = presented = divide
+    names = RECORD_KEYS + ("gains",)
+    record = {name: [] for name in names}
+
+    def advance(until):
+        """Move event by event, so that the counter takes the modulus at the very fb fall."""
+        nonlocal completed
+        while loop.next_event() <= until:
+            period = loop.divide
+            for _, signal, level in loop.advance(loop.next_event()):
+                if signal == "fb" and level == 1:
+                    completed += period
+                elif signal == "fb":
+                    loop.set_inputs(divide=presented)
+        loop.advance(until)
+
+    for cycle in range(settle_cycles + record_cycles):
+        edge = first + cycle * PERIOD
+
+        # true edge, where the logic presents the last modulus, then the PFD's edge through the DTC
+        advance(edge)
+        phase = completed + loop.phase
+        presented = computed
+        applied = code if cancel else frac.IDLE_CODE
+        advance(edge + dtc.delay(applied, random))
+        bb = loop.fb
+        loop.reference_rise()
+
+        # update at the reference fall
+        advance(edge + PERIOD / 2)
+        code, computed = accumulator.update(bb, adapt=adapt)
+        if cycle >= settle_cycles:
+            for name, value in zip(names, (edge, phase, applied, presented, bb, accumulator.gain)):
+                record[name].append(value)
+    record["gain"] = accumulator.gain
+    record["band"] = band
+    record["vc"] = point.vc
+    return record
+
+
+# the choice of architecture, in the linear model
+
 def accumulator_moduli(divide, fraction, cycles):
-    """Moduli of the first-order accumulator with its dither, as the logic picks them."""
-    accumulator = frac.Accumulator(divide, fraction)
+    """Moduli of the first-order accumulator with its dither, as the logic picks them at F."""
+    accumulator = HeldAccumulator(divide, fraction, 0)
     return np.array([accumulator.update()[1] for _ in range(cycles)], dtype=float)
 
 

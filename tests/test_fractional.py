@@ -155,11 +155,10 @@ def test_a_channel_outside_the_mode_fails():
 
 def cancelling_record(dtc, divide=10, fraction=20000, cycles=2048, gain_scale=1.0, shift=0):
     """Record whose codes are the accumulator's own for a DTC; shift lists the moduli that many cycles early."""
-    accumulator = frac.Accumulator(divide, fraction)
     vco_period = PERIOD / frac.ratio(divide, fraction)
-    accumulator.gain = int(round(dtc.right_gain(vco_period) * gain_scale))
+    accumulator = fractional.HeldAccumulator(divide, fraction, round(dtc.right_gain(vco_period) * gain_scale))
     codes, moduli = [frac.IDLE_CODE], []
-    for _ in range(cycles + 4):
+    for _ in range(cycles + 6):
         code, modulus = accumulator.update()
         codes.append(code)
         moduli.append(modulus)
@@ -197,7 +196,7 @@ def test_residue_error_follows_the_residue_with_the_sign_of_the_gain_error():
         data = cancelling_record(dtc, gain_scale=scale)
         residue = data["codes"] - np.mean(data["codes"])
         error = fractional.residue_error(data, dtc, 10, 20000)
-        correlation = np.corrcoef(error, residue[4:-4])[0, 1]
+        correlation = np.corrcoef(error, residue[6:-6])[0, 1]
         print(f"gain x {scale}: correlation with the code {correlation:+.3f}")
         assert sign * correlation > 0.9
 
@@ -255,6 +254,14 @@ def test_mash_moduli_keep_the_mean_and_span_n_minus_3_to_n_plus_4():
     # the accumulated error is (1 - z^-1)^2 of a uniform error, variance 6 / 12
     error = np.cumsum(moduli - frac.ratio(10, 20000))
     assert np.var(error) == pytest.approx(0.5, rel=0.1)
+
+
+def test_held_accumulator_is_the_logic_accumulator_with_its_gain_held():
+    """At an F whose residue moves fast, hq.frac.Accumulator without adapting gives the same codes and moduli."""
+    held = fractional.HeldAccumulator(10, 20000, 40000)
+    logic = frac.Accumulator(10, 20000, gain=40000)
+    for _ in range(2000):
+        assert held.update() == logic.update()
 
 
 def test_accumulator_moduli_keep_the_mean():
