@@ -294,14 +294,18 @@ def model_run(parameters, divide, fraction, dtc, record_cycles=2048, settle_cycl
     def advance(until):
         """Move event by event, so that the counter takes the modulus at the very fb fall."""
         nonlocal completed
-        while loop.next_event() <= until:
+        while True:
+            target = min(loop.next_event(), until)
             period = loop.divide
-            for _, signal, level in loop.advance(loop.next_event()):
+
+            # an event within the loop's tolerance after the target comes with it
+            for _, signal, level in loop.advance(target):
                 if signal == "fb" and level == 1:
                     completed += period
                 elif signal == "fb":
                     loop.set_inputs(divide=presented)
-        loop.advance(until)
+            if target >= until:
+                return
 
     for cycle in range(settle_cycles + record_cycles):
         edge = first + cycle * PERIOD
