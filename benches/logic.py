@@ -10,11 +10,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import cores, cosim  # noqa: E402
+from hq import cores, cosim, frac  # noqa: E402
 from hq.model import ParameterError, Parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold"]
+
+# channels of the mode: a half, near an integer from above, and near one from below
+FRAC_CHANNELS = {"n8.5": (8, 0x8000), "n10.0039": (10, 256), "n11.99": (11, round(0.99 * frac.MODULUS))}
 
 
 def case_list(sets):
@@ -89,6 +92,42 @@ def case_list(sets):
     # band override two counts out of reach
     add("override_short_2_counts", "override_out_of_reach", "tt", 10, fast=False, counts=2)
     add("override_fast_2_counts", "override_out_of_reach", "tt", 10, fast=True, counts=2)
+
+    # fractional-N mode: cold start at three channels and each corner
+    for corner in CORNERS:
+        for label, (divide, fraction) in FRAC_CHANNELS.items():
+            add(f"frac_cold_start_{corner}_{label}", "frac_cold_start", corner, divide, fraction=fraction)
+
+    # F written in lock, and the reference stopped in lock and in acquisition
+    add("frac_write_in_lock", "frac_write", "tt", 10, fraction=256, new_fraction=0x8000)
+    for phase in (0, 180):
+        add(f"frac_ref_stop_lock_{phase}_n10.0039", "frac_reference_stop", "tt", 10, fraction=256, stage="lock", phase=phase)
+    add("frac_ref_stop_lock_90_n8.5", "frac_reference_stop", "tt", 8, fraction=0x8000, stage="lock", phase=90)
+    add("frac_ref_stop_acquisition_0_n8.5", "frac_reference_stop", "tt", 8, fraction=0x8000, stage="acquisition", phase=0)
+
+    # gain from half and from one and a half times the right one, with the DTC step chosen for it
+    for label, (divide, fraction) in (("n10.5", (10, 0x8000)), ("n10.0039", (10, 256))):
+        for share in (0.5, 1.5):
+            period = cosim.PERIOD / frac.ratio(divide, fraction)
+            step = period * (1 << frac.GAIN_FRACTION_BITS) * share / frac.GAIN_RESET
+            add(f"frac_gain_from_{share * 100:.0f}_{label}", "frac_convergence", "tt", divide, fraction=fraction,
+                share=share, dtc_step=step)
+
+    # the band cases in the mode, at a fraction whose residue moves fast
+    for name, corner, divide, fraction, extra in (
+            ("band_short_locked", "tt", 11, 0xC000, {"variant": "locked"}),
+            ("band_short_relocking", "tt", 11, 0xC000, {"variant": "relocking"}),
+            ("bands_short_locked", "tt", 11, 0xC000, {"variant": "locked", "upwards": True}),
+            ("band_fast_locked", "ss_hot", 11, 0xC000, {"variant": "locked", "fast": True}),
+            ("band_fast_bottom", "tt", 8, 0x4000, {"variant": "locked", "fast": True})):
+        add(f"frac_{name}", "band_short", corner, divide, fraction=fraction, **extra)
+        share = 1.005 if extra.get("fast") else 0.995
+        add(f"frac_{name}_{share}", "band_short", corner, divide, fraction=fraction, share=share, **extra)
+
+    # N = 12 with F > 0 refused, and the accumulator against its model
+    add("frac_refused", "frac_refused", "tt", 11, fraction=0xC000)
+    for label, (divide, fraction) in (("n10.0039", (10, 256)), ("n8.5", (8, 0x8000))):
+        add(f"frac_known_answer_{label}", "frac_known_answer", "tt", divide, fraction=fraction, bb_seed=5, cycles=1000)
     return cases
 
 

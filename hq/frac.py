@@ -14,10 +14,13 @@ DITHER_SEED = 0x2A5B
 GAIN_RESET = 112 << GAIN_FRACTION_BITS
 GAIN_MAX = (1 << 16) - 1
 
-# sign-LMS steps in gain units: a fast gear for the first updates after a new N or F, then a fine one
+# sign-LMS steps in gain units: a fast gear and a middle one for the first updates after a new N or F,
+# then a fine one
 FAST_STEP = 256
+MIDDLE_STEP = 64
 FINE_STEP = 16
-FAST_UPDATES = 256
+FAST_UPDATES = 128
+MIDDLE_UPDATES = 256
 
 # Near an integer N the residue moves too slowly for the sign-LMS, because the loop follows it. The gain
 # is then learned with F moved by LEARN_OFFSET towards the middle, for LEARN_UPDATES updates, scaled by
@@ -121,7 +124,12 @@ class Accumulator:
 
     def adapt(self, bb):
         """Sign-LMS on the applied residue's half and bb (1 when fb rose before delayed ref)."""
-        step = FAST_STEP if self.updates < FAST_UPDATES else FINE_STEP
+        if self.updates < FAST_UPDATES:
+            step = FAST_STEP
+        elif self.updates < MIDDLE_UPDATES:
+            step = MIDDLE_STEP
+        else:
+            step = FINE_STEP
         high = self.residue >> (RESIDUE_BITS - 1)
         if high != bb:
             self.gain = min(self.gain + step, GAIN_MAX)
@@ -137,8 +145,8 @@ class Accumulator:
             self.gain = self.gain - (self.gain * LEARN_SCALE[self.divide + 1] >> LEARN_SCALE_BITS)
         self.input = self.fraction
 
-    def update(self, bb=0, adapt=False):
-        """One reference period; returns (code, modulus)."""
+    def update(self, bb=0, adapt=False, idle=False):
+        """One reference period; returns (code, modulus). With idle (the pump off) the DTC gets IDLE_CODE."""
         adapted = adapt and moves_fast(self.input)
         if adapted:
             self.adapt(bb)
@@ -162,7 +170,7 @@ class Accumulator:
         self.acc_previous = self.acc
         self.acc = total % MODULUS
         self.modulus = self.divide + (total >> FRACTION_BITS)
-        return self.code, self.modulus
+        return (IDLE_CODE if idle else self.code), self.modulus
 
 
 class Dtc:

@@ -44,8 +44,10 @@ module hq_ctrl (
     localparam logic [14:0] DITHER_SEED = 15'h2A5B;
     localparam logic [15:0] GAIN_RESET = 16'd112 << 8;
     localparam logic [15:0] FAST_STEP = 16'd256;
+    localparam logic [15:0] MIDDLE_STEP = 16'd64;
     localparam logic [15:0] FINE_STEP = 16'd16;
-    localparam logic [8:0] FAST_UPDATES = 9'd256;
+    localparam logic [8:0] FAST_UPDATES = 9'd128;
+    localparam logic [8:0] MIDDLE_UPDATES = 9'd256;
     localparam logic [15:0] LEARN_OFFSET = 16'h2000;
     localparam logic [8:0] LEARN_UPDATES = 9'd320;
     localparam logic [8:0] SETTLE_UPDATES = 9'd128;
@@ -693,7 +695,7 @@ module hq_ctrl (
         // sign-LMS on the applied residue's upper half and bb, where the residue moves fast enough
         adapt = adapt_enable && input_now >= LEARN_OFFSET && input_now < 16'd0 - LEARN_OFFSET;
         updates_now = gear_restart ? 9'd0 : updates;
-        gain_step = updates_now < FAST_UPDATES ? FAST_STEP : FINE_STEP;
+        gain_step = updates_now < FAST_UPDATES ? FAST_STEP : updates_now < MIDDLE_UPDATES ? MIDDLE_STEP : FINE_STEP;
         gain_adapted = gain;
         if (adapt) begin
             if (residue_high != bb)
@@ -750,9 +752,11 @@ module hq_ctrl (
             dtc <= IDLE_CODE;
         end else if (frac_mode) begin
             gain <= gain_next;
-            updates <= adapt && updates_now != FAST_UPDATES ? updates_now + 9'd1 : updates_now;
+            updates <= adapt && updates_now != MIDDLE_UPDATES ? updates_now + 9'd1 : updates_now;
             residue_high <= residue_next[9];
-            dtc <= code_next;
+            // IDLE_CODE while the pump is off, so that the edge on which it turns on reaches the PFD as in
+            // integer mode, and the relock's probe reads fb's lead over a whole period
+            dtc <= pump_on ? code_next : IDLE_CODE;
             if (input_next != 16'd0)
                 lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
             last_dither <= dither;

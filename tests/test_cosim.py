@@ -189,3 +189,27 @@ def test_cold_start_fails_when_no_band_reaches(tmp_path):
     slow = development_parameters("tt").scaled(0.6)
     with pytest.raises(cosim.CosimError, match="did not lock"):
         cosim.cold_start(slow, 12, tmp_path)
+
+
+# DTC gain settled: within its share of the right gain to the end of the run
+
+def test_settle_time_is_the_first_time_from_which_every_gain_stays_inside():
+    assert cosim.settle_time([0.0, 1.0, 2.0, 3.0], [50, 99, 101, 100], 100) == 1.0
+    assert cosim.settle_time([0.0, 1.0, 2.0, 3.0], [99, 150, 101, 100], 100) == 2.0
+
+
+def test_settle_time_of_gains_inside_throughout_is_the_first_time():
+    assert cosim.settle_time([5.0, 6.0], [100, 101], 100) == 5.0
+
+
+def test_settle_time_is_none_when_the_last_gain_is_outside():
+    assert cosim.settle_time([0.0, 1.0, 2.0], [100, 100, 103], 100) is None
+    assert cosim.settle_time([0.0, 1.0], [200, 200], 100) is None
+    assert cosim.settle_time([0.0, 1.0], [50, 50], 100) is None
+
+
+def test_settle_time_needs_one_gain_for_each_time():
+    with pytest.raises(ValueError):
+        cosim.settle_time([0.0, 1.0], [100], 100)
+    with pytest.raises(ValueError):
+        cosim.settle_time([], [], 100)

@@ -8,7 +8,7 @@ from cocotb.triggers import Timer
 
 from hq import cosim
 
-OUTPUTS = ["rdata", "band", "div", "bias_en", "vc_force", "pump_en", "gate_en"]
+OUTPUTS = ["rdata", "band", "div", "bias_en", "vc_force", "pump_en", "gate_en", "dtc"]
 HALF = 10_000
 
 
@@ -52,7 +52,8 @@ async def reset_test(dut):
     counts = {}
 
     # inputs defined, no clock, reset not yet applied
-    for name, level in (("ref_clk", 0), ("fb", 0), ("dn", 0), ("we", 0), ("addr", cosim.STATUS), ("wdata", 0), ("rst_n", 1)):
+    for name, level in (("ref_clk", 0), ("fb", 0), ("dn", 0), ("bb", 0), ("we", 0), ("addr", cosim.STATUS), ("wdata", 0),
+                        ("rst_n", 1)):
         getattr(dut, name).value = level
     await Timer(HALF, unit="step")
     counts["before reset"] = len(unknown_bits(dut))

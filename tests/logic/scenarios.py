@@ -4,8 +4,10 @@ import math
 import os
 from pathlib import Path
 
-from hq import cosim
-from hq.cosim import BAND, CTRL, DIV, DTC_GAIN, FRAC0, FRAC1, PERIOD, STATUS, Harness
+import numpy as np
+
+from hq import cosim, frac
+from hq.cosim import BAND, CTRL, CTRL_ENABLE, CTRL_FRAC, DIV, DTC_GAIN, FRAC0, FRAC1, PERIOD, STATUS, Harness
 from hq.model import REFERENCE_FREQUENCY
 
 COUNT_WINDOW = 32
@@ -20,6 +22,7 @@ WINDOW = COUNT_WINDOW * PERIOD
 FAILURE_WINDOWS = 8
 BIAS_CYCLES = 16
 UNUSED_FROM = 7
+FRAC_RECORD = 2e-6
 
 
 class Verdict:
@@ -61,12 +64,30 @@ def first_change(harness, name, value, since):
     return None, None
 
 
-async def start_locked(harness, divide, verdict, label="lock"):
-    """Reset, write N and run to lock; returns the lock time from reset release, or None."""
+def case_harness(dut, case, **extra):
+    """Harness of a case; a case with a fraction gets the corner's behavioural DTC, or one of dtc_step."""
+    harness = Harness(dut, case["parameters"], divide=case["divide"], dtc_seed=case.get("dtc_seed", 1), **extra)
+    if "fraction" in case:
+        if "dtc_step" in case:
+            harness.dtc = frac.Dtc(case["dtc_step"], bow_steps=frac.DTC_BOW_STEPS, jitter=frac.DTC_JITTER)
+        else:
+            harness.dtc = frac.dtc_for(harness.parameters.corner)
+    return harness
+
+
+def target_frequency(case):
+    return frac.ratio(case["divide"], case.get("fraction", 0)) * REFERENCE_FREQUENCY
+
+
+async def start_locked(harness, divide, verdict, label="lock", fraction=None):
+    """Reset, write N (and F with frac_en) and run to STATUS.locked; returns the lock time from reset release, or None."""
     await harness.reset()
-    harness.write(DIV, divide)
-    await harness.run(harness.released + LOCK_LIMIT, stop=lambda h: h.value("locked") == 1)
-    lock_time = harness.time - harness.released if harness.value("locked") == 1 else None
+    if fraction is None:
+        harness.write(DIV, divide)
+    else:
+        cosim.write_channel(harness, divide, fraction)
+    await harness.run(harness.released + LOCK_LIMIT, stop=lambda h: h.value("ready") == 1)
+    lock_time = harness.time - harness.released if harness.value("ready") == 1 else None
     verdict.check(lock_time is not None, f"{label} {microseconds(lock_time)}")
     return lock_time
 
@@ -350,9 +371,9 @@ def lock_changes(harness, since, band):
 async def band_short(dut, case):
     verdict = Verdict()
     divide = case["divide"]
-    target = divide * REFERENCE_FREQUENCY
-    harness = Harness(dut, case["parameters"], divide=divide)
-    await start_locked(harness, divide, verdict)
+    target = target_frequency(case)
+    harness = case_harness(dut, case)
+    await start_locked(harness, divide, verdict, fraction=case.get("fraction"))
     await harness.run(harness.time + SETTLE_AFTER_LOCK)
     band = harness.value("band")
     fast = case.get("fast", False)
@@ -395,9 +416,12 @@ async def band_short(dut, case):
     else:
         verdict.check(harness.value("cal_fail") == 1, f"cal_fail with the neighbour band {neighbour} out of reach, bands tried {tried}")
         if 0 <= neighbour <= 7:
-            counted = far_end_counted(harness, changed, neighbour)
+            # the search may instead end at the end band on that side, whose far-end count sets cal_fail
+            end = 0 if fast else 7
+            counted = far_end_counted(harness, changed, neighbour) or far_end_counted(harness, changed, end)
             verdict.check(neighbour in tried or counted,
-                          f"band {neighbour} {'counted at its far end' if counted else 'tried' if neighbour in tried else 'never tried'} before cal_fail")
+                          f"band {neighbour} {'tried' if neighbour in tried else 'never tried'}, band {end} "
+                          f"{'counted' if counted else 'not counted'} at its far end, before cal_fail")
     if harness.value("cal_fail") == 1:
         verdict.check(harness.value("pump_en") == 0 and harness.value("gate_en") == 0, "pump off and gates closed")
 
@@ -738,7 +762,274 @@ async def override_out_of_reach(dut, case):
     return verdict.result(failed_after=failed)
 
 
+# fractional-N mode
+
+def right_gain(harness, case):
+    return harness.dtc.right_gain(PERIOD / frac.ratio(case["divide"], case["fraction"]))
+
+
+def picked_band_check(harness, case, verdict):
+    """The band in use is one the search can pick at N_frac: within one count of the best at V_mid."""
+    counts = search_counts(harness.parameters, frac.ratio(case["divide"], case["fraction"]))
+    best = min(abs(count - COUNT_WINDOW) for count in counts)
+    band = harness.value("band")
+    verdict.check(abs(counts[band] - COUNT_WINDOW) <= best + 1,
+                  f"band {band} ({counts[band]:.2f} counts at V_mid, best {COUNT_WINDOW + best:.2f} or {COUNT_WINDOW - best:.2f})")
+
+
+def pfd_error(harness, since):
+    """rms and largest fb-to-delayed-reference error (s) of the cycles recorded since a time."""
+    errors = np.array([entry["fb_time"] - entry["pfd_time"] for entry in harness.records
+                       if entry["ref_time"] >= since and "fb_time" in entry and "pfd_time" in entry])
+    if not errors.size:
+        return None, None
+    return float(np.sqrt(np.mean(errors ** 2))), float(np.max(np.abs(errors)))
+
+
+def no_false_alarms(harness, verdict, since=-math.inf):
+    trips = [change for change in harness.changes("trip", since) if change[1] == 1]
+    verdict.check(not trips and harness.value("lock_lost") == 0 and harness.value("ref_lost") == 0,
+                  f"{len(trips)} watchdog trips, lock_lost {harness.value('lock_lost')} ref_lost {harness.value('ref_lost')}")
+
+
+async def frac_cold_start(dut, case):
+    """Cold start in the mode: STATUS.locked and the gain within 2 % of the right one within 20 us."""
+    verdict = Verdict()
+    harness = case_harness(dut, case)
+    gains = cosim.track_gain(harness)
+    right = right_gain(harness, case)
+    lock_time = await start_locked(harness, case["divide"], verdict, fraction=case["fraction"])
+    settled = None
+    if lock_time is not None:
+        # judge the gain from the cold-start limit on, and the PFD error over the record after it
+        await harness.run(max(harness.time, harness.released + LOCK_LIMIT))
+        harness.recording = True
+        started = harness.time
+        await harness.run(harness.time + FRAC_RECORD)
+        harness.recording = False
+        settled = cosim.frac_settle(harness, gains, right)
+        verdict.check(settled is not None and max(settled, lock_time) <= LOCK_LIMIT,
+                      f"gain settled {microseconds(settled)}, {gains[-1][1] / right:.4f} of the right one")
+        verdict.check(harness.value("gate_en") == 1, f"gate_en {harness.value('gate_en')}")
+        window_check(harness, verdict)
+        picked_band_check(harness, case, verdict)
+        rms, worst = pfd_error(harness, started)
+        verdict.check(rms is not None, f"PFD error {rms * 1e12:.1f} ps rms, {worst * 1e12:.1f} ps at most over "
+                      f"{FRAC_RECORD * 1e6:.0f} us" if rms is not None else "no PFD error recorded")
+    no_false_alarms(harness, verdict)
+    trace(harness, case)
+    return verdict.result(lock_time=lock_time, settle_time=settled)
+
+
+async def frac_write(dut, case):
+    """F written in lock (FRAC0, then FRAC1): a search at the new N_frac and lock with the gain settled."""
+    verdict = Verdict()
+    harness = case_harness(dut, case)
+    gains = cosim.track_gain(harness)
+    await start_locked(harness, case["divide"], verdict, fraction=case["fraction"])
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    written = harness.time
+    new = case["new_fraction"]
+    harness.write(FRAC0, new & 0xFF)
+    harness.write(FRAC1, new >> 8)
+    await harness.run(written + 6 * PERIOD)
+    closed, _ = first_change(harness, "gate_en", 0, written)
+    verdict.check(closed is not None, f"gate_en fell {microseconds(None if closed is None else closed - written)} after the write")
+    await harness.run(harness.time + LOCK_LIMIT, stop=lambda h: h.value("ready") == 1)
+    relock = harness.time - written if harness.value("ready") == 1 else None
+    verdict.check(relock is not None and relock <= LOCK_LIMIT, f"relock {microseconds(relock)} after the write")
+    searched = [change for change in harness.changes("vc_force", written) if change[1] == 1]
+    verdict.check(bool(searched), "search at the new F" if searched else "no search")
+    moved = dict(case, fraction=new)
+    right = right_gain(harness, moved)
+    await harness.run(harness.time + SETTLE_AFTER_LOCK)
+    since = [(when, gain) for when, gain in gains if when >= written]
+    settled = cosim.settle_time(*zip(*since), right) if since else None
+    verdict.check(settled is not None and settled - written <= LOCK_LIMIT,
+                  f"gain settled {microseconds(None if settled is None else settled - written)} after the write, "
+                  f"{gains[-1][1] / right:.4f} of the right one")
+    registers = await read_registers(harness, frac=True)
+    verdict.check(registers.get("FRAC0") == new & 0xFF and registers.get("FRAC1") == new >> 8 and harness.value("err") == 0,
+                  f"FRAC0 {registers.get('FRAC0')} FRAC1 {registers.get('FRAC1')} err {harness.value('err')}")
+    picked_band_check(harness, moved, verdict)
+    no_false_alarms(harness, verdict)
+    trace(harness, case)
+    return verdict.result(relock=relock)
+
+
+def gain_at(gains, when):
+    """Gain word noted last at or before a time."""
+    earlier = [gain for at, gain in gains if at <= when]
+    return earlier[-1] if earlier else None
+
+
+async def frac_reference_stop(dut, case):
+    """The reference stopped for 500 ns in the mode, in lock or in acquisition, and the gain held across it."""
+    verdict = Verdict()
+    harness = case_harness(dut, case)
+    gains = cosim.track_gain(harness)
+    await harness.reset()
+    cosim.write_channel(harness, case["divide"], case["fraction"])
+    stage = case["stage"]
+    if stage == "acquisition":
+        await harness.run(harness.released + LOCK_LIMIT, stop=lambda h: h.state_name() == "ACQUIRE")
+        await harness.run(harness.time + 150e-9)
+        reached = harness.state_name() == "ACQUIRE"
+    else:
+        await harness.run(harness.released + LOCK_LIMIT, stop=lambda h: h.value("ready") == 1)
+        await harness.run(harness.time + SETTLE_AFTER_LOCK)
+        reached = harness.value("ready") == 1
+    if not verdict.check(reached, f"reached {stage}"):
+        trace(harness, case)
+        return verdict.result()
+    before = gain_at(gains, harness.time)
+    stopped = harness.time
+    limit = HELD_STEP_LOCK if stage == "lock" else HELD_STEP_ACQUISITION
+    figures = await reference_gap(dut, case, harness, verdict, limit)
+
+    # the gain across the gap: at most the two updates that can come before the trip reaches the reference domain
+    relocked = [when for when, value, _ in harness.changes("locked", stopped) if value == 1]
+    after = gain_at(gains, relocked[0]) if relocked else None
+    step = frac.FAST_STEP if stage == "lock" else frac.FINE_STEP
+    change = None if after is None or before is None else after - before
+    verdict.check(change is not None and abs(change) <= 2 * step,
+                  f"gain {before} before the gap and {after} at the relock (at most {2 * step} apart)")
+    trace(harness, case)
+    return verdict.result(gain_change=change, **figures)
+
+
+async def frac_convergence(dut, case):
+    """The gain from a reset value of share times the right one, with the DTC step chosen to make it so."""
+    verdict = Verdict()
+    harness = case_harness(dut, case)
+    gains = cosim.track_gain(harness)
+    right = right_gain(harness, case)
+    verdict.check(abs(frac.GAIN_RESET / right - case["share"]) < 0.01, f"reset gain {frac.GAIN_RESET / right:.3f} of the right one")
+    lock_time = await start_locked(harness, case["divide"], verdict, fraction=case["fraction"])
+    await harness.run(harness.released + LOCK_LIMIT + FRAC_RECORD)
+    settled = cosim.frac_settle(harness, gains, right)
+    verdict.check(settled is not None and settled <= LOCK_LIMIT,
+                  f"gain settled {microseconds(settled)} after reset release, {gains[-1][1] / right:.4f} of the right one "
+                  f"{microseconds(harness.time - harness.released)} after it")
+    verdict.check(harness.value("ready") == 1, f"locked {harness.value('ready')} at the end")
+    no_false_alarms(harness, verdict)
+    trace(harness, case)
+    return verdict.result(lock_time=lock_time, settle_time=settled)
+
+
+async def frac_refused(dut, case):
+    """N = 12 with F > 0 refused through DIV, FRAC0 and CTRL, each with err and the register kept."""
+    verdict = Verdict()
+    harness = case_harness(dut, case)
+    await start_locked(harness, case["divide"], verdict, fraction=case["fraction"])
+
+    async def refused(address, value, label, expect):
+        harness.write(address, value)
+        await harness.run(harness.time + 4 * PERIOD)
+        registers = await read_registers(harness, frac=True)
+        kept = all(registers.get(name) == level for name, level in expect.items())
+        verdict.check(kept and harness.value("err") == 1,
+                      f"{label}: err {harness.value('err')}, " + " ".join(f"{name} {registers.get(name)}" for name in expect))
+        harness.write(STATUS, 0x10)
+        await harness.run(harness.time + 4 * PERIOD)
+
+    async def taken(address, value):
+        harness.write(address, value)
+        await harness.run(harness.time + 4 * PERIOD)
+
+    fraction = case["fraction"]
+    ctrl = CTRL_ENABLE | CTRL_FRAC
+    await refused(DIV, 12, "DIV 12 with F > 0", {"DIV": case["divide"], "CTRL": ctrl})
+    verdict.check(harness.value("ready") == 1, f"lock kept ({harness.value('ready')})")
+
+    # F = 0 and N = 12 in the mode, then F > 0
+    await taken(FRAC0, 0)
+    await taken(FRAC1, 0)
+    await taken(DIV, 12)
+    await refused(FRAC0, 1, "FRAC0 1 with N = 12", {"FRAC0": 0, "FRAC1": 0, "DIV": 12})
+    await refused(FRAC1, fraction >> 8, "FRAC1 with N = 12", {"FRAC0": 0, "FRAC1": 0, "DIV": 12})
+
+    # the mode off, F stored, then frac_en refused as a whole write
+    await taken(CTRL, CTRL_ENABLE)
+    await taken(FRAC1, fraction >> 8)
+    await refused(CTRL, CTRL_ENABLE | CTRL_FRAC | 0x02, "CTRL frac_en with N = 12 and F > 0",
+                  {"CTRL": CTRL_ENABLE, "FRAC1": fraction >> 8, "DIV": 12})
+    relock = await run_ready(harness, LOCK_LIMIT)
+    verdict.check(relock is not None and harness.value("div") == 4 and harness.value("dtc") == frac.IDLE_CODE,
+                  f"lock at N = 12 in integer mode {microseconds(relock)} later, div {harness.value('div')} "
+                  f"dtc {harness.value('dtc')}")
+    trace(harness, case)
+    return verdict.result()
+
+
+async def run_ready(harness, limit):
+    start = harness.time
+    await harness.run(start + limit, stop=lambda h: h.value("ready") == 1)
+    return harness.time - start if harness.value("ready") == 1 else None
+
+
+async def frac_known_answer(dut, case):
+    """hq_ctrl against hq.frac.Accumulator: every code, modulus and gain word from the calibration start, with
+    bb from a seeded generator once the loop has locked."""
+    verdict = Verdict()
+    harness = case_harness(dut, case)
+    divide, fraction = case["divide"], case["fraction"]
+    state = {"model": None, "modulus": None, "compared": 0, "after_lock": 0, "first": None}
+    generator = np.random.default_rng(case["bb_seed"])
+
+    def compare(label, got, expected):
+        state["compared"] += 1
+        if got != expected and state["first"] is None:
+            state["first"] = f"{label} {got} for {expected} at {harness.time * 1e6:.3f} us"
+
+    def fall(h, cycle):
+        if not int(h.dut.frac_mode.value):
+            return
+        if int(h.dut.accumulator_start.value):
+            if state["model"] is None:
+                state["model"] = frac.Accumulator(divide, fraction)
+            else:
+                state["model"].start(divide, fraction)
+        model = state["model"]
+        if model is None:
+            return
+        code, modulus = model.update(int(h.dut.bb.value), bool(int(h.dut.adapt_enable.value)),
+                                     idle=not int(h.dut.pump_on.value))
+        compare("code", int(h.dut.dtc.value), code)
+        compare("gain", int(h.dut.gain.value), model.gain)
+        state["modulus"] = modulus
+        if h.bb_source is not None:
+            state["after_lock"] += 1
+
+    def rise(h, cycle):
+        # the start of a calibration loads div with N itself
+        if state["modulus"] is not None and not int(h.dut.accumulator_start.value):
+            compare("modulus", 8 + h.values["div"], state["modulus"])
+        state["modulus"] = None
+
+    harness.fall_hooks.append(fall)
+    harness.rise_hooks.append(rise)
+    await harness.reset()
+    cosim.write_channel(harness, divide, fraction)
+    await harness.run(harness.released + LOCK_LIMIT, stop=lambda h: h.value("locked") == 1)
+    if verdict.check(harness.value("locked") == 1, f"lock {microseconds(harness.time - harness.released)}"):
+        harness.bb_source = lambda h, cycle: int(generator.integers(2))
+        cycles = case["cycles"]
+        await harness.run(harness.time + 2 * cycles * PERIOD, stop=lambda h: state["after_lock"] >= cycles)
+    verdict.check(state["first"] is None and state["after_lock"] >= case["cycles"],
+                  f"{state['compared']} values compared, {state['after_lock']} updates with bb from the generator, "
+                  f"first difference: {state['first'] or 'none'}")
+    trace(harness, case)
+    return verdict.result(compared=state["compared"])
+
+
 SCENARIOS = {
+    "frac_cold_start": frac_cold_start,
+    "frac_write": frac_write,
+    "frac_reference_stop": frac_reference_stop,
+    "frac_convergence": frac_convergence,
+    "frac_refused": frac_refused,
+    "frac_known_answer": frac_known_answer,
     "recal_and_override": recal_and_override,
     "cold_start_case": cold_start,
     "calibration_failure": calibration_failure,
