@@ -178,7 +178,7 @@ def calibration_table(corner, log, cycles=3000):
     jitter_run = fractional.model_run(parameters, *JITTER_CHANNEL, dtc, record_cycles=RECORD, settle_cycles=500)
     figures, _ = fractional.compare(parameters, dtc, *JITTER_CHANNEL, jitter_run)
     log(f"after 10 us from the reset gain: spur {fractional.spur(spur_run, *SPUR_CHANNEL)['dbc']:.1f} dBc at "
-        f"{label(*SPUR_CHANNEL)}, residue and DTC jitter {figures['chosen'] * 1e12:.0f} ps at {label(*JITTER_CHANNEL)}")
+        f"{label(*SPUR_CHANNEL)}, residue and DTC jitter {figures['chosen'] * 1e12:.2f} ps at {label(*JITTER_CHANNEL)}")
 
 
 def offset_trial(corner, log, cycles=300):
