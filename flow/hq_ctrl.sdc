@@ -32,6 +32,15 @@ set_input_delay -min 1.0 {*}$reference $register_inputs
 set_output_delay -max 8.0 {*}$reference [all_outputs]
 set_output_delay -min 0.0 {*}$reference [all_outputs]
 
+# div loads into hq_counter from fb's fall, at least 6 ns after the reference edge in the fractional-N mode,
+# so it must settle within 6 ns of its launch
+set_output_delay -max 14.0 {*}$reference [get_ports {div[*]}]
+
+# bb comes from the bang-bang flop on the delayed reference, at most 6 ns after the reference edge (the
+# DTC's full code at ss_hot and the flop), and is sampled on the falling edge
+set_input_delay -max 6.0 {*}$reference [get_ports bb]
+set_input_delay -min 0.0 {*}$reference [get_ports bb]
+
 # dn from the PFD follows the rising edge of fb within its reset delay, and is sampled on the falling edge
 set_input_delay -max 1.0 {*}$feedback [get_ports dn]
 set_input_delay -min 0.0 {*}$feedback [get_ports dn]

@@ -57,8 +57,9 @@ def moves_fast(fraction):
 class Accumulator:
     """One update a reference period, at ref's falling edge.
 
-    The update first adapts the gain from bb and the residue that delayed the last ref edge, then gives
-    the code for the next ref edge, and last adds F and the dither to pick the next modulus. The logic
+    The update gives the code for the next ref edge from the gain as it stands, then adapts the gain from
+    bb and the residue that delayed the last ref edge, and last adds F and the dither to pick the next
+    modulus. The logic
     hands that modulus to the divider at the next rising edge, and hq_counter loads it at fb's falling
     edge and runs the fb period after it on it, so a modulus sets the period that ends two edges after
     the next one. The code for the next edge therefore comes from the accumulator as it was one update
@@ -79,6 +80,7 @@ class Accumulator:
         self.updates = 0
         self.residue = MODULUS - 1 >> (FRACTION_BITS - RESIDUE_BITS)
         self.code = IDLE_CODE
+        self.acc_previous = 0
         self.divide = self.fraction = None
         self.start(divide, fraction)
 
@@ -100,7 +102,6 @@ class Accumulator:
         self.divide = divide
         self.fraction = fraction
         self.acc = 0
-        self.acc_previous = 0
         self.last_dither = 0
         self.modulus = divide
         self.learned = 0
@@ -122,15 +123,16 @@ class Accumulator:
         self.lfsr = ((self.lfsr << 1) | feedback) & ((1 << DITHER_BITS) - 1)
         return bit
 
-    def adapt(self, bb):
-        """Sign-LMS on the applied residue's half and bb (1 when fb rose before delayed ref)."""
+    def adapt(self, bb, high=None):
+        """Sign-LMS on the applied residue's half (high) and bb (1 when fb rose before delayed ref)."""
         if self.updates < FAST_UPDATES:
             step = FAST_STEP
         elif self.updates < MIDDLE_UPDATES:
             step = MIDDLE_STEP
         else:
             step = FINE_STEP
-        high = self.residue >> (RESIDUE_BITS - 1)
+        if high is None:
+            high = self.residue >> (RESIDUE_BITS - 1)
         if high != bb:
             self.gain = min(self.gain + step, GAIN_MAX)
         else:
@@ -148,20 +150,26 @@ class Accumulator:
     def update(self, bb=0, adapt=False, idle=False):
         """One reference period; returns (code, modulus). With idle (the pump off) the DTC gets IDLE_CODE."""
         adapted = adapt and moves_fast(self.input)
-        if adapted:
-            self.adapt(bb)
+        high = self.residue >> (RESIDUE_BITS - 1)
+
+        # code for the next ref edge, from the accumulator one update ago and the gain before this update
+        self.residue = (MODULUS - 1 - self.acc_previous) >> (FRACTION_BITS - RESIDUE_BITS)
+        self.code = min((self.residue * self.gain) >> (RESIDUE_BITS + GAIN_FRACTION_BITS), CODE_MAX)
 
         # learning counts adapted updates until F is taken, then every update
+        take = False
         if self.learning and (adapted or self.learned >= LEARN_UPDATES):
-            if self.learned == LEARN_UPDATES - 1:
-                self._take_fraction()
+            take = self.learned == LEARN_UPDATES - 1
             if self.learned == LEARN_UPDATES + SETTLE_UPDATES - 1:
                 self.learning = False
             self.learned += 1
 
-        # code for the next ref edge, from the accumulator one update ago
-        self.residue = (MODULUS - 1 - self.acc_previous) >> (FRACTION_BITS - RESIDUE_BITS)
-        self.code = min((self.residue * self.gain) >> (RESIDUE_BITS + GAIN_FRACTION_BITS), CODE_MAX)
+        # the update that takes F scales the gain in place of a step
+        if take:
+            self._take_fraction()
+            self.updates += 1
+        elif adapted:
+            self.adapt(bb, high)
 
         # next modulus; the dither enters as d_k - d_(k-1), so its sum stays bounded, and is off with no input
         dither = self._dither() if self.input else 0

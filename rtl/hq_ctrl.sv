@@ -114,7 +114,9 @@ module hq_ctrl (
     logic       learn_low;
     logic [16:0] total;
     logic [15:0] gain_step;
-    logic [15:0] gain_adapted;
+    logic [15:0] gain_up;
+    logic [15:0] gain_down;
+    logic [15:0] gain_taken;
     logic [10:0] learn_scale;
     logic [15:0] gain_scaled;
     logic       take_fraction;
@@ -692,17 +694,13 @@ module hq_ctrl (
             input_now = accumulator_input;
         end
 
-        // sign-LMS on the applied residue's upper half and bb, where the residue moves fast enough
+        // Sign-LMS on the applied residue's upper half and bb, where the residue moves fast enough. Both steps
+        // come from the gain register alone, so bb, which arrives late in the half period, only picks one.
         adapt = adapt_enable && input_now >= LEARN_OFFSET && input_now < 16'd0 - LEARN_OFFSET;
         updates_now = gear_restart ? 9'd0 : updates;
         gain_step = updates_now < FAST_UPDATES ? FAST_STEP : updates_now < MIDDLE_UPDATES ? MIDDLE_STEP : FINE_STEP;
-        gain_adapted = gain;
-        if (adapt) begin
-            if (residue_high != bb)
-                gain_adapted = gain > 16'hffff - gain_step ? 16'hffff : gain + gain_step;
-            else
-                gain_adapted = gain < gain_step ? 16'd0 : gain - gain_step;
-        end
+        gain_up = gain > 16'hffff - gain_step ? 16'hffff : gain + gain_step;
+        gain_down = gain < gain_step ? 16'd0 : gain - gain_step;
 
         // after the learning updates, take F and scale the gain by the ratio of the two N_frac
         case (3'(base_div + {2'd0, !learn_low}))
@@ -712,24 +710,28 @@ module hq_ctrl (
             3'd3: learn_scale = 11'd745;
             default: learn_scale = 11'd683;
         endcase
-        gain_scaled = 16'((27'(gain_adapted) * 27'(learn_scale)) >> 16);
+        gain_scaled = 16'((27'(gain) * 27'(learn_scale)) >> 16);
+        if (learn_low)
+            gain_taken = gain > 16'hffff - gain_scaled ? 16'hffff : gain + gain_scaled;
+        else
+            gain_taken = gain - gain_scaled;
         counting = learning_now && (adapt || learned_now >= LEARN_UPDATES);
         take_fraction = counting && learned_now == LEARN_UPDATES - 9'd1;
-        gain_next = gain_adapted;
+
+        gain_next = gain;
         input_next = input_now;
         if (take_fraction) begin
+            gain_next = gain_taken;
             input_next = fraction_used;
-            if (learn_low)
-                gain_next = gain_adapted > 16'hffff - gain_scaled ? 16'hffff : gain_adapted + gain_scaled;
-            else
-                gain_next = gain_adapted - gain_scaled;
+        end else if (adapt) begin
+            gain_next = residue_high != bb ? gain_up : gain_down;
         end
 
         // The counter loads div at fb's fall and runs the next fb period on it, so the modulus chosen now
         // sets the period that ends two reference edges after the next one. The code for the next edge
-        // therefore comes from the accumulator as it was one update ago.
-        residue_next = accumulator_start ? 10'h3ff : ~acc_previous;
-        code_next = 8'((26'(residue_next) * 26'(gain_next)) >> 18);
+        // therefore comes from the accumulator as it was one update ago, and from the gain before this update.
+        residue_next = ~acc_previous;
+        code_next = 8'((26'(residue_next) * 26'(gain)) >> 18);
 
         // the input and the dither as d(k) - d(k-1); with no input the dither is off, so the sum never borrows
         dither = input_next != 16'd0 && lfsr[0];

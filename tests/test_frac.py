@@ -54,6 +54,15 @@ def test_code_from_the_sum_one_update_ago(previous, gain, code):
     assert accumulator.update()[0] == code
 
 
+def test_code_takes_the_gain_before_the_update_adapts_it():
+    accumulator = frac.Accumulator(10, 0x8000)
+    accumulator.acc_previous = 0
+    accumulator.residue = 1023
+    code, _ = accumulator.update(0, adapt=True)
+    assert code == 1023 * frac.GAIN_RESET >> 18
+    assert accumulator.gain == frac.GAIN_RESET + frac.FAST_STEP
+
+
 def test_code_is_idle_while_the_pump_is_off():
     accumulator = frac.Accumulator(10, 0x8000)
     assert accumulator.update(idle=True)[0] == frac.IDLE_CODE
@@ -155,11 +164,9 @@ def test_slow_fraction_is_learned_off_centre_then_taken_with_the_gain_scaled(div
         accumulator.update(index % 2, adapt=True)
     assert accumulator.input == learned_at
     gain = accumulator.gain
-    accumulator.residue = 1023
     accumulator.update(1, adapt=True)
-    adapted = gain - frac.FINE_STEP
     assert accumulator.input == fraction
-    assert accumulator.gain == adapted + (abs(scale) * adapted >> 16) * (1 if scale > 0 else -1)
+    assert accumulator.gain == gain + (abs(scale) * gain >> 16) * (1 if scale > 0 else -1)
     assert accumulator.learning
     for _ in range(frac.SETTLE_UPDATES - 1):
         accumulator.update()
