@@ -190,7 +190,7 @@ def dtc_fields(dtc):
 
 def frac_run(parameters, divide, fraction, folder, dtc, record_cycles=2048, log=print, seed=1):
     """Cold start in the fractional-N mode at N + F / 2^16, then a record of record_cycles reference cycles
-    once the DTC gain has settled.
+    once STATUS.locked is set and the DTC gain is within its share of the right one in its fine gear.
 
     The model's reference edge reaches the PFD through dtc at the RTL's code, with its jitter from a numpy
     Generator seeded with seed. Returns lock_time and settle_time (s from reset release, settle_time None
@@ -661,7 +661,13 @@ async def run_frac_record(dut, case):
         return {"lock_time": None}
     lock_time = harness.time - harness.released
     progress(f"locked after {lock_time * 1e6:.2f} us at N = {frac.ratio(divide, fraction):.5f}")
-    near = lambda h: bool(gains) and abs(gains[-1][1] / right - 1.0) <= SETTLED_SHARE
+    # The record waits for the fine gear as well, because each step of the gain moves the delayed reference's
+    # mean and the ring's phase follows it.
+    def near(h):
+        if not gains or abs(gains[-1][1] / right - 1.0) > SETTLED_SHARE:
+            return False
+        return int(h.dut.updates.value) >= frac.MIDDLE_UPDATES or not frac.moves_fast(int(h.dut.accumulator_input.value))
+
     await harness.run(harness.released + FRAC_LIMIT, stop=near)
     progress(f"gain {gains[-1][1] / right:.4f} of the right one after {(harness.time - harness.released) * 1e6:.2f} us")
 
