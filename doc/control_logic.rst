@@ -1,7 +1,7 @@
 Control logic
 =============
 
-hq_ctrl (``rtl/``, SystemVerilog) starts the loop, picks the band, watches lock and the reference, and holds the registers. Almost all of it runs on the reference. A frequency counter and a reference watchdog run on fb, because a 50 MHz clock cannot sample another 50 MHz clock. Every register in both domains has an asynchronous reset, released through a reset synchroniser of its own domain, so the fb domain is defined at reset even when fb is not running. The logic has no latches and no combinational loops.
+hq_ctrl (``rtl/``, SystemVerilog) starts the loop, picks the band, watches lock and the reference, and holds the registers. In the fractional-N mode it also chooses the divider's modulus each reference period and drives the DTC on the reference path (see "Fractional-N mode"). Almost all of it runs on the reference. A frequency counter and a reference watchdog run on fb, because a 50 MHz clock cannot sample another 50 MHz clock. Every register in both domains has an asynchronous reset, released through a reset synchroniser of its own domain, so the fb domain is defined at reset even when fb is not running. The logic has no latches and no combinational loops.
 
 The reference input is named ``ref_clk``, because ``ref`` is a keyword in SystemVerilog.
 
@@ -24,6 +24,9 @@ Ports
    * - dn
      - in
      - the PFD's down pulse, sampled by the watchdog's fast path
+   * - bb
+     - in
+     - bang-bang sample of fb at the delayed reference's rising edge, 1 when fb rose first; sampled on the falling edge of ref_clk
    * - rst_n
      - in
      - asynchronous reset, active low
@@ -38,7 +41,10 @@ Ports
      - band code of hq_vi, band 7 is the fastest
    * - div[2:0]
      - out
-     - S = N - 8 for the divider
+     - S = N - 8 for the divider; in the fractional-N mode N or N + 1, changed on the rising edge of ref_clk
+   * - dtc[7:0]
+     - out
+     - DTC code, changed on the falling edge of ref_clk; IDLE_CODE (0) in integer mode and while the pump is off
    * - bias_en
      - out
      - converter on
@@ -55,9 +61,9 @@ Ports
 Registers
 ---------
 
-The register port is synchronous to ref_clk. A write is taken on the rising edge while ``we`` is high. Writes are taken from the third reference cycle after rst_n is released, because the reference domain leaves reset through a two-flop synchroniser. Writes to addresses 4 to 15 are ignored and those addresses read 0.
+The register port is synchronous to ref_clk. A write is taken on the rising edge while ``we`` is high. Writes are taken from the third reference cycle after rst_n is released, because the reference domain leaves reset through a two-flop synchroniser. Writes to addresses 6 to 15 are ignored, and addresses 7 to 15 read 0.
 
-(D12) A write that starts a recalibration (a new N, or CTRL with recal set) always takes effect, whatever cycle it lands on. div and band_override are taken on the last cycle of the bias wait and of the close. A write on that very cycle keeps its request, so the calibration goes once more through the close and runs with the new value, which costs three reference cycles.
+(D12) A write that starts a recalibration (a new N, CTRL with recal set, a change of frac_en, or a new F while frac_en is set) always takes effect, whatever cycle it lands on. div and band_override are taken on the last cycle of the bias wait and of the close. A write on that very cycle keeps its request, so the calibration goes once more through the close and runs with the new value, which costs three reference cycles.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +89,16 @@ The register port is synchronous to ref_clk. A write is taken on the rising edge
      - bit 2 band_override
      - 0
      - the next calibration skips the search and uses BAND
+   * -
+     -
+     - bit 3 frac_en
+     - 0
+     - 1 selects the fractional-N mode. A change while enabled starts a recalibration. A CTRL write with frac_en set while N = 12 and F > 0 is refused as a whole: err is set and CTRL keeps its value
    * - 1
      - DIV
      - bits 7:0 N
      - 10
-     - 8 to 12. Any other value (7, 13, 0, 255) is refused, sets STATUS.err and keeps the old N. A valid N that differs from the one held starts a recalibration if the logic is enabled
+     - 8 to 12. Any other value (7, 13, 0, 255) is refused, sets STATUS.err and keeps the old N, and so is 12 while frac_en is set and F > 0. A valid N that differs from the one held starts a recalibration if the logic is enabled
    * - 2
      - BAND
      - bits 2:0
@@ -97,7 +108,7 @@ The register port is synchronous to ref_clk. A write is taken on the rising edge
      - STATUS
      - bit 0 locked
      - 0
-     - four exact windows seen, gates open
+     - four exact windows seen, gates open. In the fractional-N mode near an integer N, set once the gain has been learned (see "Fractional-N mode")
    * -
      -
      - bit 1 cal_fail
@@ -117,7 +128,22 @@ The register port is synchronous to ref_clk. A write is taken on the rising edge
      -
      - bit 4 err
      - 0
-     - sticky, write 1 to clear. A DIV write was refused
+     - sticky, write 1 to clear. A write to DIV, FRAC0, FRAC1 or CTRL was refused
+   * - 4
+     - FRAC0
+     - bits 7:0 F[7:0]
+     - 0
+     - the fraction's low byte. A write while frac_en is set that would leave N = 12 with F > 0 is refused with err. A new F while frac_en is set and the logic is enabled starts a recalibration; with frac_en clear F is only stored
+   * - 5
+     - FRAC1
+     - bits 7:0 F[15:8]
+     - 0
+     - the fraction's high byte, as FRAC0
+   * - 6
+     - DTC_GAIN
+     - bits 7:0
+     - 112
+     - read only: the integer part of the DTC gain in codes per VCO period
 
 Start-up and band search
 ------------------------
@@ -191,7 +217,98 @@ The probe starts four cycles into the relock, because the first fb edge after th
 Shut-down and reset
 -------------------
 
-On reset, or when CTRL.enable is cleared, bias_en and gate_en fall together. hq_vi keeps the ring running for about 50 ns (bias_dly), so that every gate closes cleanly before the ring stops. During reset band, bias_en, vc_force, pump_en and gate_en are low, so the gates start closed at power-up, and div is 2 (N = 10).
+On reset, or when CTRL.enable is cleared, bias_en and gate_en fall together. hq_vi keeps the ring running for about 50 ns (bias_dly), so that every gate closes cleanly before the ring stops. During reset band, bias_en, vc_force, pump_en, gate_en and dtc are low, so the gates start closed at power-up, and div is 2 (N = 10). Reset also puts the DTC gain back to 112 codes per VCO period and the dither generator to its seed.
+
+Fractional-N mode
+-----------------
+
+With CTRL.frac_en set, the loop runs at N_frac = N + F / 2^16, with N from DIV and F from FRAC1 and FRAC0, anywhere from 8.0 to 12.0. Each reference period the logic picks N or N + 1 for the divider, and the DTC on the reference path delays the PFD's reference edge by the residue of that choice, so the PFD never sees the quantisation. The logic learns the DTC's gain in codes per VCO period from bb. ``hq/frac.py`` (class ``Accumulator``) is the bit-exact model of this part of the logic.
+
+Writing a channel
+~~~~~~~~~~~~~~~~~
+
+Write DIV, FRAC0 and FRAC1, then CTRL with frac_en set. Each write that changes N, F or frac_en while the logic is enabled starts a recalibration, so the writes may come in any order that is not refused. A write is refused, with err set and the register kept, when it would leave frac_en set with N = 12 and F > 0:
+
+* DIV = 12 while frac_en is set and F > 0;
+* FRAC0 or FRAC1 that makes F > 0 while frac_en is set and N = 12;
+* CTRL with bit 3 set while N = 12 and F > 0. None of that write's bits is taken.
+
+To move from N_frac = 11.x to 12 in the mode, you write F = 0 first, and to move from 12 to 11.x, you write N first. With frac_en clear, F is stored at any N and changes nothing.
+
+Accumulator and dither
+~~~~~~~~~~~~~~~~~~~~~~
+
+The accumulator updates once a reference period, on the falling edge of ref_clk. It adds its input (F, or the learning input below) and the dither to a 16-bit sum, and the carry picks N or N + 1, which div carries from the next rising edge. The dither is the output bit d of a 15-bit LFSR (x^15 + x^14 + 1, seed 0x2A5B at reset) and enters as d(k) - d(k-1), so its sum stays bounded and the mean ratio over the first 2^16 periods from a calibration start is exactly N_frac. With an input of 0 the dither is off, since d(k) - d(k-1) could otherwise borrow and ask for N - 1. Each calibration start (the last cycle of the bias wait or of the close) clears the sum and the dither's last bit, and takes N, F and frac_en, so a change of F never leaves a state that borrows.
+
+The code for the next reference edge is min(floor(r g / 2^18), 255), where r is the 10-bit residue 1023 - (sum >> 6) and g the gain word (codes per VCO period with 8 fractional bits) as it stands before the update's own step. The sum used is the one from the update before, because hq_counter runs the fb period after its load on the modulus (see "Timing to the divider"). The DTC holds IDLE_CODE (0) in integer mode and whenever the pump is off, so the edge on which the pump turns on reaches the PFD as in integer mode, which the relock's probe needs (note "Control logic: the relock's probe missed a fast band in the fractional-N mode").
+
+DTC gain
+~~~~~~~~
+
+The gain adapts by a sign-LMS on the top bit of the residue that delayed the last reference edge and bb, sampled on the same falling edge. It steps up when the two differ and down when they agree, within 0 to 65535. Both steps are formed from the gain register, and bb only picks one, because bb arrives up to 6 ns into the reference period. It adapts only while STATUS.locked's lock windows hold (the internal locked), no trip has reached the reference domain, and the accumulator's input lies between 2^13 and 2^16 - 2^13, where the residue moves fast enough for the loop not to follow it. It holds across relocks after a trip, across CTRL.recal and in integer mode. The gears restart only when a calibration starts with another N or F, or with the mode newly set.
+
+Where F lies within 2^13 of an integer, a calibration start runs the accumulator on F + 2^13 (F below 2^13) or F - 2^13 (F from 2^16 - 2^13). On the 320th update of the gain there, the logic takes F and scales the gain by the ratio of the two N_frac, from the five constants in the table, in place of a step, and the gain then holds. STATUS.locked and gate_en wait another 128 reference periods, while the loop follows the step of 1/(8 N) in frequency. The note "Control logic: the DTC gain near an integer N" gives the cause and the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Constant
+     - Value
+   * - gain at reset
+     - 112 codes per VCO period (28672)
+   * - gain steps, in 1/256 code
+     - 256 for the first 128 updates, 64 up to update 256, then 16
+   * - learning input
+     - F + 8192 or F - 8192, for 320 updates, then 128 periods to settle
+   * - gain scale on taking F
+     - plus g x K(N) / 2^16 after learning above F, minus g x K(N + 1) / 2^16 after learning below it, with K(8 to 12) = 1024, 910, 819, 745, 683
+   * - IDLE_CODE
+     - 0
+
+Timing to the divider
+~~~~~~~~~~~~~~~~~~~~~
+
+dtc changes on the falling edge, half a reference period before the edge it delays. div changes on the rising edge. hq_counter takes S while pclk is high in its last state, which begins on the pclk edge on which fb falls, and runs the fb period that starts at its next rising edge on it. The deck ``benches/blocks/hq_divider_switch.sp`` (schematic, tt) found a change of S up to 0.76 ns after fb's fall taken at 500 MHz and one 2.56 ns after it not, and at 425 MHz 3.10 ns after it not (note "Control logic: where hq_counter takes the modulus in the fractional-N mode"). fb is high for 4, 5 or 6 ring periods (S = 0, 1, and 2 or more). In lock, fb rises within one VCO period after ref_clk's rise (the DTC's delay), so the window in each reference period and the change of div lie as below, in ns from ref_clk's rise. The window opens up to 0.35 ns before fb's fall (the divider's delay from its clock to fb), and is taken to close 3.1 ns after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 20 30
+
+   * - N_frac
+     - S
+     - fb high
+     - window opens after
+     - window of the period before closes by
+   * - 8 to 9
+     - 0, 1
+     - 8.9 to 12.5 ns
+     - 8.5 ns
+     - -1.9 ns
+   * - 9 to 10
+     - 1, 2
+     - 10.0 to 13.3 ns
+     - 9.6 ns
+     - -1.4 ns
+   * - 10 to 11
+     - 2, 3
+     - 10.9 to 12.0 ns
+     - 10.5 ns
+     - -2.9 ns
+   * - 11 to 12
+     - 3, 4
+     - 10.0 to 10.9 ns
+     - 9.6 ns
+     - -4.2 ns
+
+div must therefore settle between 1.4 ns before and 8.5 ns after ref_clk's rise. The flow's constraints give it 6 ns (output delay 14 ns). At the ring's fastest in lock, 600 MHz, the margins are 9.6 ns after and 4.2 ns before the rise. Before the gain has converged, fb can move by up to one more VCO period each way. Then the window of the period before can close up to 0.9 ns after the rise at 9 to 10, so a modulus can be taken one period late once, which moves fb by one VCO period for one period. The gates are still closed then near an integer N, and elsewhere the gain settles within 2.3 us of lock (see Results).
+
+bb is launched by the bang-bang flop at the delayed reference edge, at most 5.2 ns after ref_clk's rise at ss_hot with the DTC at full code, and is sampled on the falling edge. The flow gives it an input delay of 6 ns.
+
+Lock in the mode
+~~~~~~~~~~~~~~~~
+
+The band search and the lock windows run with the accumulator, so the search targets N_frac and a window in lock counts exactly M: fb's edges move by at most about one VCO period (2.5 ns at 400 MHz) against the reference while the gain converges, and the window boundary lies half a reference period from them. The fast path trips only once fb leads by half an fb period (10 ns). No cold start, F write or gain case in the mode set lock_lost or ref_lost or tripped the watchdog, the relocks after a stopped reference read ref_lost as in integer mode, the band cases ended as in integer mode, and every cold start ended in a band that the search can pick at N_frac (see Results). The rules of the sections above apply unchanged.
 
 Clock-domain crossings
 ----------------------
@@ -233,6 +350,12 @@ Clock-domain crossings
    * - dn
      - PFD to fb
      - sampled on the falling edge of fb, used on the next rising edge
+   * - bb
+     - delayed reference to ref_clk
+     - no synchroniser; launched by the bang-bang flop at most 6 ns after the reference edge and sampled on the falling edge
+   * - div[2:0]
+     - ref_clk to fb (hq_counter)
+     - launched on the rising edge; the counter takes it from fb's fall, at least 8.5 ns later in lock (see "Fractional-N mode")
 
 Verification
 ------------
@@ -243,7 +366,7 @@ The logic bench (``benches/logic.py``, sign-off bench ``logic``) runs hq_ctrl in
 
 ``--only TEXT`` runs the cases whose names contain TEXT, and ``--traces`` writes each case's recorded signal changes under the run folder. The bench prints one line for each case as it ends, then ``failures``, ``cases`` and ``unknown_outputs``. A case that fails is listed by name with the checks it missed. The bench exits non-zero when Icarus, cocotb or the build fails.
 
-The reset test runs in the same build. Every register starts unknown in Icarus, since the RTL has no initial values. The test applies rst_n with no clock running, then releases it with ref_clk running and fb stopped, then starts fb. After each step it reads every output, and rdata at all 16 addresses, and counts the output bits that are X or Z.
+The reset test runs in the same build. Every register starts unknown in Icarus, since the RTL has no initial values. Its outputs include dtc, and its reads cover FRAC0, FRAC1 and DTC_GAIN. The test applies rst_n with no clock running, then releases it with ref_clk running and fb stopped, then starts fb. After each step it reads every output, and rdata at all 16 addresses, and counts the output bits that are X or Z.
 
 .. list-table::
    :header-rows: 1
@@ -274,13 +397,36 @@ The reset test runs in the same build. Every register starts unknown in Icarus, 
    * - divide_*_to_*_CORNER
      - N written from 8 to 12 and from 12 to 8 in lock with the ss_hot and ff_cold sets (R2): gate_en falls no later than pump_en and div, a search at the new N, relock within 20 us with V_C inside its window
    * - reset_in_lock, divide_refused, unused_addresses, recal_and_override
-     - reset in lock drops bias_en, gate_en and pump_en at once and the logic locks again; N of 7, 13, 0 and 255 set err and keep N and lock; writes to addresses 4 to 15 change nothing; CTRL.recal searches and relocks, and band_override locks in the BAND value with no count window
+     - reset in lock drops bias_en, gate_en and pump_en at once and the logic locks again; N of 7, 13, 0 and 255 set err and keep N and lock; writes to addresses 7 to 15 change no register (FRAC0, FRAC1 and DTC_GAIN included) and those addresses read 0; CTRL.recal searches and relocks, and band_override locks in the BAND value with no count window
    * - ``div_at_bias_end_-2`` to ``div_at_bias_end_+2``
      - after reset with N = 10 written, DIV = 12 written on each cycle from two before to two after the last cycle of the bias wait (offset +0, D12): lock at N = 12 after count windows at N = 12, DIV reads 12, err clear, lock within 20 us of reset release and held four more windows
    * - recal_then_div_1 to _6, div_then_div_1 to _6
      - in lock at N = 10, CTRL = 0x03 and then DIV = 12, or DIV = 12 and then DIV = 8, with the second write 1 to 6 reference cycles after the first (3 lands on the last cycle of the close, D12): lock at the N of the second write after count windows at that N, DIV reads it, err clear, lock held four more windows
    * - override_short_2_counts, override_fast_2_counts
      - in lock at N = 10 (tt), the band above the one in use clipped two counts short of the target over its whole table, or the band below raised two counts over it, and then BAND set to it and CTRL = 0x07 (D13): cal_fail within 20 us, FAILED with the pump off 2 us later, STATUS reads 0x02, band held, gates never opened. An override in the band in use then locks again
+
+The cases of the fractional-N mode use the behavioural DTC of the parameter set's corner (``hq.frac.dtc_for``), or one of a given step, on the model's reference path. The harness hands the RTL's dtc to it at each true reference edge, takes bb as fb's level at the delayed edge, and hands div to the model loop at each fall of fb, as hq_counter takes it. A case is named after N_frac: n8.5 (F = 0x8000), n10.0039 (N = 10, F = 256), n11.99 (N = 11, F = 64881), n10.5, n11.75 (F = 0xC000) and n8.25 (F = 0x4000).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Cases in the mode
+     - What passes
+   * - frac_cold_start_CORNER_n8.5, _n10.0039, _n11.99
+     - STATUS.locked within 20 us of reset release, and the gain within 2 % of the right one from at most 20 us after it to the end of a 2 us record after 20 us; gates open, V_C inside its window, a band the search can pick at N_frac (its count at V_mid within one count of the best), no watchdog trip, lock_lost and ref_lost clear. The bench prints the error between fb and the delayed reference over the record
+   * - frac_write_in_lock
+     - at n10.0039 in lock, FRAC0 and FRAC1 written for 10.5: gate_en falls, a search, STATUS.locked and the gain within 2 % of the new right one within 20 us of the write, FRAC0 and FRAC1 read back, err clear, no false alarm
+   * - frac_ref_stop_lock_0_n10.0039, _180_n10.0039, frac_ref_stop_lock_90_n8.5, frac_ref_stop_acquisition_0_n8.5
+     - the checks of the ref_stop cases, and the gain at the relock within two steps of the gear in use of its value before the gap
+   * - frac_gain_from_50_n10.5, _150_n10.5, _50_n10.0039, _150_n10.0039
+     - DTC step chosen so that the reset gain is 0.5 or 1.5 times the right one: the gain within 2 % of the right one from at most 20 us after reset release to 22 us, lock held, no false alarm
+   * - frac_band_short_locked, frac_band_short_relocking, frac_bands_short_locked, frac_band_fast_locked, frac_band_fast_bottom, each also at 0.995 or 1.005
+     - the band cases at n11.75 (tt, and ss_hot for band_fast_locked) and n8.25 (band_fast_bottom), with the same checks as in integer mode
+   * - frac_refused
+     - at n11.75 in lock: DIV = 12 refused; with F = 0 and N = 12, FRAC0 = 1 and FRAC1 = 0xC0 refused; with frac_en clear and F > 0 stored, CTRL = 0x0B refused as a whole. Each sets err and keeps the registers, the first keeps lock, and the logic then locks at N = 12 in integer mode with dtc at 0
+   * - frac_known_answer_n10.0039, frac_known_answer_n8.5
+     - every code, modulus and gain word of the RTL equal to those of ``hq.frac.Accumulator`` run on the RTL's bb, its permission to adapt and its pump state, from the calibration start through lock and 1000 updates with bb from a seeded generator (seed 5) once locked
 
 ``tests/faults/logic_fast_path_cut.patch`` is the bench's planted fault. It makes the fast path cut the pump without tripping the watchdog, which is the fault of C1, so ref_lost is never set and the gates stay open after a missing reference edge. The cut is cleared only by a trip's handshake, so after a fast band's cut the pump also stays off in the band tried next.
 
@@ -289,7 +435,7 @@ A register write is driven on a falling edge of ref_clk and taken on the next ri
 Results
 -------
 
-The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets of the three corners, which are fitted to block runs with the drawn ring extracted. They were made by the logic bench on 2026-12-23, run by hand as ``build/venv/bin/python benches/logic.py --folder build/logic/helper_after`` on the logic with the second-loss rule and the trip probe, with the parameter sets committed in d6d9bae. The bench ran all 107 cases and the reset test in 47 s of CPU (49 s of wall time), with ``failures = 0``, ``cases = 107`` and ``unknown_outputs = 0``. The same bench on the logic before that change (commit dc781eb, whose logic the clean-clone CI run of commit f13102e had also run) gave the same cold starts and relock windows, the same held steps except 62.6 mV for 62.7 mV during a relock at N = 12, and relocks 0.12 to 0.14 us sooner after the return, because the count that spans a trip was not yet read.
+The figures below come from the model with the RTL in the loop: hq_ctrl in Icarus 13 under cocotb 2.1, and the phase-domain model with the committed parameter sets of the three corners, which are fitted to block runs with the drawn ring extracted. They were made by the logic bench on 2026-12-23, run by hand as ``build/venv/bin/python benches/logic.py --folder build/helperA/logic`` at commit cddd765, with the parameter sets committed in d6d9bae. The bench ran all 138 cases and the reset test in 79 s of CPU (77 s of wall time), with ``failures = 0``, ``cases = 138`` and ``unknown_outputs = 0``. Against the run of the 107 integer-mode cases before the mode (commit 2fa19e6, ``--folder build/logic/helper_after``), the harness now hands div to the model at fb's fall, as hq_counter takes it, so a new N reaches the loop up to half an fb period later. That moved some lock times by up to 0.7 us either way (cold start at N = 12 with the ff_cold set 7.96 us for 7.34 us, the DIV writes at the end of the bias wait 10.20 to 10.74 us for 10.06 to 10.20 us, a change of N in lock 8.04 us for 8.64 us and 7.58 us for 6.96 us) and the held step in acquisition at N = 12 by 0.2 mV. Every verdict is the same.
 
 Cold start, time from reset release to locked (limit 20 us):
 
@@ -302,9 +448,9 @@ Cold start, time from reset release to locked (limit 20 us):
      - N = 10
      - N = 12
    * - tt
-     - 8.40 us
+     - 8.38 us
      - 7.34 us
-     - 7.96 us
+     - 7.98 us
    * - ss_hot
      - 7.34 us
      - 7.32 us
@@ -312,7 +458,7 @@ Cold start, time from reset release to locked (limit 20 us):
    * - ff_cold
      - 8.36 us
      - 8.44 us
-     - 7.34 us
+     - 7.96 us
 
 Reference stopped for 500 ns with the tt set, over the four return phases. The held V_C step does not depend on the phase. The relock is counted from the return of the reference, and in windows from the start of acquisition.
 
@@ -331,8 +477,8 @@ Reference stopped for 500 ns with the tt set, over the four return phases. The h
      - 100 mV
      - 37.4 mV
      - 59.4 mV
-     - 74.6 mV
-     - 2.96 to 3.66 us
+     - 74.8 mV
+     - 2.96 to 3.67 us
      - 4.2 to 5.2
    * - in the lock windows
      - 100 mV
@@ -356,7 +502,7 @@ Reference stopped for 500 ns with the tt set, over the four return phases. The h
      - 2.98 to 3.63 us
      - 4.2 to 5.2
 
-The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, both at N = 12. The pump turned off 0.02 us after the first missing edge in lock, 0.13 to 0.14 us after it in the lock windows and in a relock, and 0.15 to 0.17 us after it in acquisition (limit 300 ns). Over all the stopped-reference cases the relock came 2.96 to 3.66 us after the return and 4.2 to 5.2 windows after the start of acquisition.
+The worst held step is 13.0 mV in lock and 74.8 mV otherwise, in acquisition, both at N = 12. The pump turned off 0.02 us after the first missing edge in lock, 0.13 to 0.14 us after it in the lock windows and in a relock, and 0.15 to 0.17 us after it in acquisition (limit 300 ns). Over all the stopped-reference cases the relock came 2.96 to 3.67 us after the return and 4.2 to 5.2 windows after the start of acquisition.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +513,7 @@ The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, bo
      - Figures
    * - scaled_0.6_tt_n12, scaled_0.6_ss_hot_n12
      - pass
-     - band 7 at the high end 3.3 and 8.3 counts short of M, cal_fail after 5.84 and 5.94 us
+     - band 7 at the high end 3.3 and 8.3 counts short of M, cal_fail after 5.88 and 5.94 us
    * - scaled_1.6_tt_n8, scaled_1.6_ff_cold_n8
      - pass
      - band 0 at the low end 5.5 and 12.0 counts over M, cal_fail after 5.62 and 5.60 us
@@ -403,16 +549,16 @@ The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, bo
      - lock 7.30 to 7.98 us, no watchdog trip, lock held for eight more windows
    * - divide_8_to_12 and divide_12_to_8, ss_hot and ff_cold
      - pass
-     - relock 8.64, 7.62, 6.96 and 8.62 us after the write, V_C 0.600, 0.566, 0.642 and 0.444 V
+     - relock 8.04, 7.62, 7.58 and 8.00 us after the write, V_C 0.600, 0.566, 0.642 and 0.444 V
    * - reset_in_lock, divide_refused, unused_addresses, recal_and_override
      - pass
      - outputs low at once in reset and lock 7.98 us after the release; err set and N kept for 7, 13, 0 and 255; no register changed; relock 7.40 us after recal and 3.62 us in the override band
    * - ``div_at_bias_end_-2`` to ``div_at_bias_end_+2``
      - pass
-     - lock at N = 12 10.06 to 10.20 us after reset release
+     - lock at N = 12 10.20 to 10.74 us after reset release
    * - recal_then_div_1 to _6, div_then_div_1 to _6
      - pass
-     - relock at N = 12 7.28 to 8.00 us after the first write, and at N = 8 8.26 to 8.98 us after it
+     - relock at N = 12 7.26 to 7.92 us after the first write, and at N = 8 8.36 to 9.06 us after it
    * - override_short_2_counts, override_fast_2_counts
      - pass
      - cal_fail 3.12 and 3.10 us after the override, STATUS 0x02; an override in the band in use (band 2) then locked after 3.76 us
@@ -420,6 +566,120 @@ The worst held step is 13.0 mV in lock and 74.6 mV otherwise, in acquisition, bo
      - pass
      - 16 output bits unknown before reset, none in reset with no clock, none after the release with fb stopped or running
 
+Fractional-N mode, from the same run. Cold start, with the time from reset release to STATUS.locked, the time from which the gain stayed within 2 % of the right one (judged to 22 us), the gain at 22 us over the right one, and the error between fb and the delayed reference over the 2 us after 20 us (limit 20 us for the first two):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Set
+     - N_frac
+     - Locked
+     - Gain settled
+     - Gain
+     - Error, rms and largest
+   * - tt
+     - 8.5
+     - 9.04 us
+     - 11.36 us
+     - 0.9991
+     - 4.7 and 14.8 ps
+   * - tt
+     - 10 + 1/256
+     - 16.93 us
+     - 13.94 us
+     - 0.9936
+     - 4.9 and 10.4 ps
+   * - tt
+     - 11.99
+     - 16.31 us
+     - 9.86 us
+     - 0.9930
+     - 5.1 and 11.0 ps
+   * - ss_hot
+     - 8.5
+     - 8.00 us
+     - 10.42 us
+     - 1.0034
+     - 8.1 and 21.2 ps
+   * - ss_hot
+     - 10 + 1/256
+     - 16.29 us
+     - 13.74 us
+     - 0.9909
+     - 6.8 and 12.0 ps
+   * - ss_hot
+     - 11.99
+     - 17.99 us
+     - 13.86 us
+     - 0.9979
+     - 7.1 and 14.3 ps
+   * - ff_cold
+     - 8.5
+     - 8.38 us
+     - 10.60 us
+     - 1.0090
+     - 4.7 and 10.7 ps
+   * - ff_cold
+     - 10 + 1/256
+     - 17.35 us
+     - 14.80 us
+     - 0.9912
+     - 3.9 and 8.6 ps
+   * - ff_cold
+     - 11.99
+     - 16.27 us
+     - 9.56 us
+     - 0.9890
+     - 3.7 and 7.7 ps
+
+Near an integer N (10 + 1/256 and 11.99) STATUS.locked comes 448 reference periods after the lock windows, for the learning and the settling after F is taken, so the latest cold start, 17.99 us at 11.99 with the ss_hot set, leaves 2.0 us of the 20 us limit. No cold start tripped the watchdog or set lock_lost or ref_lost, and every one ended in a band that the search can pick at N_frac.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Case
+     - Result
+     - Figures
+   * - frac_write_in_lock
+     - pass
+     - gates closed 0.09 us after the write, STATUS.locked at 10.5 7.71 us after it, gain settled 8.71 us after it at 0.9820 of the right one
+   * - frac_ref_stop_lock_0_n10.0039, _180_n10.0039, frac_ref_stop_lock_90_n8.5, frac_ref_stop_acquisition_0_n8.5
+     - pass
+     - pump off 0.02, 0.02, 0.01 and 0.19 us after the first missing edge, held step 10.2, 10.2, 1.7 and 50.4 mV, relock 3.60, 2.95, 2.97 and 3.62 us after the return (4.2 to 5.2 windows), no search, ref_lost set, gain the same word before the gap and at the relock in all four
+   * - frac_gain_from_50_n10.5, _150_n10.5, _50_n10.0039, _150_n10.0039
+     - pass
+     - gain settled 9.54, 14.48, 12.96 and 14.38 us after reset release, at 1.0059, 0.9886, 0.9964 and 0.9890 of the right one at 22 us
+   * - frac_band_short_locked, frac_band_short_relocking
+     - pass
+     - band 4 short at 11.75, lock in band 5 13.66 and 13.06 us after the clip
+   * - frac_bands_short_locked
+     - pass
+     - band 4 failed, the search ended on band 7, whose far-end count set cal_fail 12.08 us after the clip (note "Logic bench: the check of bands_short_locked when every band above is short")
+   * - frac_band_short_locked_0.995, frac_band_short_relocking_0.995, frac_bands_short_locked_0.995
+     - pass
+     - band 4 lost lock twice and relocked once in between; lock in band 5 20.06 and 25.20 us after the clip, and cal_fail at 34.76 us once band 5 had failed twice
+   * - frac_band_fast_locked, frac_band_fast_locked_1.005
+     - pass
+     - band 7 fast (ss_hot set), the relock's probe tripped, lock_lost set and ref_lost clear, lock in band 6 8.84 and 9.48 us after the step
+   * - frac_band_fast_bottom, frac_band_fast_bottom_1.005
+     - pass
+     - band 0 fast at 8.25, cal_fail 6.54 and 8.00 us after the step, lock_lost set and ref_lost clear
+   * - frac_refused
+     - pass
+     - err set and registers kept for DIV = 12, FRAC0 = 1, FRAC1 = 0xC0 and CTRL = 0x0B; lock kept through the first; lock at N = 12 in integer mode 6.40 us after the last write, dtc at 0
+   * - frac_known_answer_n10.0039, frac_known_answer_n8.5
+     - pass
+     - 4139 and 4298 codes, moduli and gain words compared from the calibration start, 1000 updates with bb from the generator, no difference
+   * - reset test
+     - pass
+     - no output bit unknown in reset or after it, dtc included
+
+``hq.cosim.frac_run`` gives the record that the model bench's rows of the mode read. It records 2048 reference cycles once STATUS.locked is set and the gain is within 2 % in its fine gear. Run by hand at commit b67a861 (the same logic) with the behavioural DTC of each corner (``hq.frac.dtc_for``), it gave at N = 10 + 1/256 a spur of -50.9, -52.3 and -43.9 dBc at tt, ss_hot and ff_cold (``hq.fractional.spur``), and a ratio error of at most 2.1e-7 over the nine runs of the three channels (``hq.fractional.ratio_error``).
+
+The planted fault of the mode, ``tests/faults/logic_frac_residue_sign.patch``, takes the sum for the code in place of its complement, so the residue reaches the PFD with its sign turned. Applied with ``patch -p1`` to a copy of the project at commit cddd765, ``hq.cosim.frac_run`` at N = 10 + 1/256 gave the gain run down to 0, 179 to 186 ps rms of error between fb and the delayed reference (3.7 to 6.7 ps without it), a spur of +0.27 to +0.31 dBc at the three corners and a ratio error of 2.4e-5 to 6.2e-5. The model bench's rows frac_spur and frac_ratio read that record.
+
 The model bench runs the same RTL for its cold-start row. ``python3 benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter`` on 2026-12-21, with the sets committed before the refit in place of a new fit, gave the same nine lock times as the logic bench gave with those sets (9.06 us at most). That run predates the refit and is not a check of the table above.
 
-The planted fault was applied with ``patch -p1`` to a copy of the project with the logic of these results, and the bench was run there with the committed sets: ``failures = 3`` of 107. missing_edge_in_lock failed because locked was never cleared, gate_en stayed high and no relock followed. band_fast_locked and band_fast_locked_1.005 failed because the cut, never cleared without a trip, kept the pump off in band 6, so they ended in cal_fail in place of lock in band 6.
+The planted fault ``tests/faults/logic_fast_path_cut.patch`` was applied with ``patch -p1`` to a copy of the project at commit cddd765, and the bench was run there with the committed sets: ``failures = 5`` of 138. missing_edge_in_lock failed because locked was never cleared, gate_en stayed high and no relock followed. band_fast_locked and band_fast_locked_1.005, and the same two cases in the fractional-N mode, failed because the cut, never cleared without a trip, kept the pump off in band 6, so they ended in cal_fail in place of lock in band 6.

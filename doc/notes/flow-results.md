@@ -48,6 +48,8 @@ The flow's `make lvs` fails as installed and is not run.
 | addr, wdata, we | input delay 8.0 ns max and 1.0 ns min, from ref_clk | 40 % of the reference period outside the block |
 | every output | output delay 8.0 ns max and 0.0 ns min, from ref_clk | the same budget |
 | dn | input delay 1.0 ns max and 0.0 ns min, from fb | the PFD's down pulse follows the rising edge of fb within its reset delay |
+| div | output delay 14.0 ns max, from ref_clk | hq_counter takes it from fb's fall, at least 8.5 ns after the reference edge in lock in the fractional-N mode (document "Control logic", section "Fractional-N mode") |
+| bb | input delay 6.0 ns max and 0.0 ns min, from ref_clk | launched at the delayed reference edge, at most 5.2 ns after ref_clk with the DTC at full code at ss_hot; sampled on the falling edge |
 | rst_n | max delay 5.0 ns, no hold check | asynchronous, see below |
 | first stage of every two-flop synchroniser | max delay 5.9 ns, no hold check | crossings, see below |
 | held_count and held_gap to ref_clk | max delay 20.0 ns, no hold check | read without a synchroniser, see below |
@@ -66,6 +68,8 @@ Every max delay is set with -ignore_clock_latency, so it bounds the data path al
 **trip.** A trip in the fb domain drops pump_en and gate_en at once through a gate, with no reference edge. That path is bounded by one reference period, counted together with the 8 ns output delay of those pins.
 
 ## Results
+
+These figures are those of the logic before the fractional-N mode. The present logic's are those of run 5 under "Attempts" (setup slack 0.2461 ns, hold slack 0.1069 ns, no route violation).
 
 Source: the routed layout of hq_ctrl with its RC extracted by the flow, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Run: `signoff sim signoff/hadal_quad.toml flow` on 2026-12-22 from 05:08 UTC, on two threads of the shared 8-core machine at a load average near 9. `python3 benches/flow.py --folder build/flow/run2` from 05:01, with the same flow configuration, gave the same slacks and route count in 363 s.
 
@@ -94,5 +98,14 @@ The worst setup path runs from dn to the register that samples it on the falling
 | 1, `python3 benches/flow.py --folder build/flow/run1` from 04:53 | density 0.60; `corner_slack.tcl` called report_worst_slack -corner | 1.4532 and 1.6342 ns | 0.3341 and 0.1086 ns | 0 | 379 s to the error in the final report, 247 s of it routing |
 | 2, `python3 benches/flow.py --folder build/flow/run2` from 05:01 | density 0.48; the hook reads sta::worst_slack_scene | 1.4487 and 1.6315 ns | 0.3414 and 0.1072 ns | 0 | 363 s, 200 s of it routing |
 | 3, `signoff sim signoff/hadal_quad.toml flow` from 05:08 | none | 1.4487 and 1.6315 ns | 0.3414 and 0.1072 ns | 0 | 315 s, 183 s of it routing |
+
+### The fractional-N mode
+
+| Run | Change | Setup slack, slow and fast | Hold slack, slow and fast | Route violations | Wall time |
+|---|---|---|---|---|---|
+| 4, `python3 benches/flow.py --folder build/helperA/flow` on the RTL of commit c476f7e | accumulator, gain and code in one half period | stopped in the clock tree's repair at -10.1 ns | | | stopped by hand after 4 min |
+| 5, the same command on the RTL of commit cddd765 | the code from the gain register, both gain steps formed before bb arrives | 0.2461 and 1.1889 ns | 0.3347 and 0.1069 ns | 0 | 493 s, 887 s of CPU |
+
+In run 4 the placement report showed bb to dtc[5] at -10.56 ns and a path from accumulator_start, a register on the rising edge, to dtc[5] at -5.15 ns. Both ran through the gain step, the scaling multiplier and the code multiplier within the half period from the rising edge, or from bb's 6 ns input delay, to the falling edge (14.7 ns of path at the slow corner). Run 5 computes the code from the gain register and the older sum, both on the falling edge, so its multiplier has a whole period, and bb only selects between the two steps. Source: the routed layout with its RC extracted by the flow, at the slow and fast Liberty corners. The worst setup path of run 5 runs from the learning flag, a register on the falling edge, to rdata[0] (STATUS.locked) against its 8 ns output delay. Synthesis gave 4904 cells with 280 registers (134 before the mode), and the finished block has 5191 cells and 63625.6 um² of cell area on a core of 383.5 by 381.8 um (146420 um²) with 23630 fill cells, about four times the area before the mode. Most of the growth is the two multipliers and the 16-bit gain and accumulator arithmetic. Detailed routing left 1393, 569, 559, 6 and 0 violations after its five iterations.
 
 The slacks of the first run come from the fixed hook and the final report step alone, run again in the same folder with `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=... NUM_CORES=2 do-6_report`. The bench itself failed that run, as it must. No constraint or floorplan had to be mended for timing: every run met setup and hold at both corners.
