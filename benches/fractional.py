@@ -181,28 +181,6 @@ def calibration_table(corner, log, cycles=3000):
         f"{label(*SPUR_CHANNEL)}, residue and DTC jitter {figures['chosen'] * 1e12:.2f} ps at {label(*JITTER_CHANNEL)}")
 
 
-def offset_trial(corner, log, cycles=300):
-    """Gain learned at F xor 2^15, where the residue moves fast, scaled by the ratio of N_frac and held."""
-    parameters = parameters_at(corner)
-    dtc = frac.dtc_for(corner)
-    log(f"{corner}: gain learned for {cycles * 20e-3:.0f} us at the channel half a VCO period away, then held")
-    log("| N_frac | learned at | gain over right | spur | residue jitter |")
-    log("|---|---|---|---|---|")
-    for divide, fraction in (SPUR_CHANNEL, JITTER_CHANNEL):
-        other = fraction ^ (frac.MODULUS >> 1)
-        learned = fractional.model_run(parameters, divide, other, dtc, record_cycles=cycles, settle_cycles=0)["gain"]
-        gain = learned * frac.ratio(divide, other) / frac.ratio(divide, fraction)
-        right = dtc.right_gain(vco_period(divide, fraction))
-        run = fractional.model_run(parameters, divide, fraction, dtc, record_cycles=RECORD, settle_cycles=SETTLE,
-                                   gain=int(gain), adapt=False)
-        loop = fractional.closed_loop(parameters, divide, fraction)
-        carrier = frac.ratio(divide, fraction) * model.REFERENCE_FREQUENCY
-        share = fractional.sequence_share(fractional.residue_error(run, dtc, divide, fraction), loop, carrier)[0]
-        spur = fractional.spur(run, divide, fraction)["dbc"] if fractional.pattern_period(fraction) * 2 <= RECORD else None
-        log(f"| {label(divide, fraction)} | {label(divide, other)} | {gain / right:.4f} | "
-            f"{'-' if spur is None else f'{spur:.1f} dBc'} | {share * 1e12:.2f} ps |")
-
-
 def comparison_table(corner, log):
     """Accumulator alone, MASH 1-1-1 and the chosen design, with the gain held at the right one."""
     parameters = parameters_at(corner)
@@ -247,7 +225,6 @@ STUDIES = {
     "spur": spur_table,
     "jitter": jitter_table,
     "calibration": calibration_table,
-    "offset": offset_trial,
     "compare": comparison_table,
     "event": event_check,
 }
