@@ -241,8 +241,10 @@ def frac_jitter_rows(parameters, corner, integer, plot=None):
     print(f"frac_jitter_cpu_s = {clock.process_time() - started:.1f}")
     print(f"frac_jitter_ps = {total:.3f}", flush=True)
     if plot:
-        label = (f"{corner.name}, N_frac {frac.ratio(divide, fraction):.5f}, band {run['band']}, model\n"
-                 f"run: benches/model.py --corner {corner.name} --frac-plot, {date.today().isoformat()}")
+        source = integer.figures["source"].replace(f"{spice.ROOT}/", "")
+        extracted = f"HQ_EXTRACTED={os.environ['HQ_EXTRACTED']} " if os.environ.get("HQ_EXTRACTED") else ""
+        label = (f"{source}, {corner.name}, N_frac {frac.ratio(divide, fraction):.5f}, band {run['band']}, model\n"
+                 f"run: {extracted}benches/model.py --corner {corner.name} --frac-plot, {date.today().isoformat()}")
         fractional.plot(integer, figures, spectra, plot, label)
         print(f"  plot written to {plot}")
 
