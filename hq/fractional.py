@@ -420,7 +420,7 @@ def plot(integer, figures, spectra, path, label):
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_ylim(-180, -60)
-    axis.set_title(f"Fractional-N phase noise estimate, {label}", fontsize=8)
+    axis.set_title(f"Fractional-N phase noise estimate, {label}", fontsize=6.5)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6, loc="lower left")
     figure.tight_layout()
