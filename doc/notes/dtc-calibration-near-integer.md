@@ -1,10 +1,10 @@
 # DTC gain calibration at near-integer channels
 
-The logic calibrates the DTC's gain by a sign-LMS: once a reference period it compares bb with the top bit of the residue that delayed the last reference edge, and steps the gain up when they differ and down when they agree (`hq.frac.Accumulator.adapt`). The model shows that this converges where the residue moves fast and drifts away where it moves slowly, which is every channel within a small fraction of an integer N.
+The logic calibrates the DTC's gain by a sign-LMS: once a reference period it compares bb with the top bit of the residue that delayed the last reference edge, and steps the gain up when they differ and down when they agree (`hq.frac.Accumulator.adapt`). In its first form the model showed that this converges where the residue moves fast and drifts away where it moves slowly, which is every channel within a small fraction of an integer N.
 
 ## What was seen
 
-The model's own run of the mode (`hq.fractional.model_run`) starts at the lock point of the channel with the reset gain and adapts from the first reference period, with the accumulator exactly as the logic has it. The gain over the right gain of the behavioural DTC:
+The model's own run of the mode (`hq.fractional.model_run`) starts at the lock point of the channel with the reset gain and adapts from the first reference period, with the accumulator exactly as the logic had it at commit e46aae1. The gain over the right gain of the behavioural DTC:
 
 | Corner | N_frac | Reset gain | 10 us | 20 us | 40 us | 60 us | Within 2 % from |
 |---|---|---|---|---|---|---|---|
@@ -18,7 +18,7 @@ The model's own run of the mode (`hq.fractional.model_run`) starts at the lock p
 | ff_cold | 10 + 1/256 | 0.580 | 0.611 | 0.572 | 0.495 | 0.415 | never |
 | ff_cold | 11.99 | 0.696 | 0.267 | 0.245 | 0.191 | 0.133 | never |
 
-At 8.5 the gain settles within 5 us. At 10 + 1/256 and 11.99 it walks away in either direction and never settles. After 10 us from the reset gain the spur at 10 + 1/256 is -6.7 dBc at tt, +1.9 dBc at ss_hot and -6.1 dBc at ff_cold, and the residue with the DTC's jitter gives 502, 475 and 468 ps at 11.99. With the gain held at the right value the same runs give -42 dBc and 4.8 ps (note "DTC requirements").
+At 8.5 the gain settled within 5 us. At 10 + 1/256 and 11.99 it walked away in either direction and never settled. After 10 us from the reset gain the spur at 10 + 1/256 was -6.7 dBc at tt, +1.9 dBc at ss_hot and -6.1 dBc at ff_cold, and the residue with the DTC's jitter gave 502, 475 and 468 ps at 11.99. With the gain held at the right value the same runs give -42 dBc and 4.8 ps (note "DTC requirements").
 
 ## Cause
 
@@ -26,23 +26,28 @@ At a near-integer channel the residue ramps slowly through one VCO period and wr
 
 Note that the gain error shows in the spur as about 20 log10(e) at such a channel, so the calibration must hold the gain within 1 % for -40 dBc, and within 0.5 % of its best value for margin.
 
-## Proposed fix, not made
+## Fix
 
-The fix changes the logic and the accumulator of `hq.frac` together, which this note does not do. One way that the model supports is to learn the gain where the residue moves fast and then carry it over. The gain in codes per VCO period is the reference period over the step divided by N_frac, so a gain learned at F xor 2^15 (the channel half a VCO period away, whose residue alternates) and scaled by the ratio of the two N_frac values is right for F. With 6 us of the present sign-LMS at the offset channel and the scaled gain then held:
+The gain in codes per VCO period is the reference period over the step divided by N_frac, so a gain learned at a nearby channel whose residue moves fast, scaled by the ratio of the two N_frac values, is right at the slow one. The logic now learns the gain with F moved by 2^13 towards the middle and then takes F with the scaled gain and holds it (note "Control logic: the DTC gain near an integer N", which gives the logic's own runs). The same runs of the model on that accumulator:
 
-| Corner | N_frac | Learned at | Gain over right | Spur | Residue jitter |
-|---|---|---|---|---|---|
-| tt | 10 + 1/256 | 10.50391 | 0.9976 | -44.7 dBc | 3.48 ps |
-| tt | 11.99 | 11.49001 | 0.9913 | | 1.77 ps |
-| ss_hot | 10 + 1/256 | 10.50391 | 0.9811 | -38.1 dBc | 7.38 ps |
-| ss_hot | 11.99 | 11.49001 | 0.9907 | | 2.09 ps |
-| ff_cold | 10 + 1/256 | 10.50391 | 0.9956 | -45.4 dBc | 2.60 ps |
-| ff_cold | 11.99 | 11.49001 | 0.9998 | | 4.60 ps |
+| Corner | N_frac | 10 us | 60 us | Within 2 % from | Spur at 10 + 1/256 after 10 us | Residue and DTC jitter at 11.99 after 10 us |
+|---|---|---|---|---|---|---|
+| tt | 8.5 | 1.004 | 1.001 | 1.62 us | | |
+| tt | 10 + 1/256 | 0.992 | 0.992 | 6.38 us | -51.6 dBc | |
+| tt | 11.99 | 0.990 | 0.990 | 2.52 us | | 2.20 ps |
+| ss_hot | 8.5 | 1.003 | 1.003 | 2.82 us | | |
+| ss_hot | 10 + 1/256 | 0.994 | 0.994 | 6.32 us | -57.2 dBc | |
+| ss_hot | 11.99 | 0.992 | 0.992 | 4.00 us | | 1.99 ps |
+| ff_cold | 8.5 | 1.009 | 1.009 | 2.60 us | | |
+| ff_cold | 10 + 1/256 | 0.992 | 0.992 | 6.38 us | -45.0 dBc | |
+| ff_cold | 11.99 | 0.992 | 0.992 | 2.50 us | | 2.15 ps |
 
-The learned gain lands within 1.9 % everywhere, but the bow of the INL makes the best gain at the offset channel differ from the one at the target, so ss_hot misses -40 dBc by 1.9 dB. A finer gear at the target channel that adapts only on the reference period after each wrap (where the error has the sign of the gain error) would take it the rest of the way, at one decision a pattern. The trial starts the target channel at its lock point, so it leaves out the relock from the offset channel, a step of 4 to 6 % in frequency. The spur at 11.99 is not given, because its pattern is 65536 periods long.
+The times are from the start at the lock point. Every gain now settles within 6.4 us, between 0.990 and 1.009 of the right gain, which the note "DTC requirements" shows is where the bow of 1 step keeps the spur below -42 dBc.
 
 ## How the figures were made
 
-Commit 0797a8e on 2026-12-23, model with the committed parameter sets:
+The model with the committed parameter sets, by
 
-    build/venv/bin/python benches/fractional.py calibration offset
+    build/venv/bin/python benches/fractional.py calibration
+
+at commit 0797a8e on 2026-12-23 for the first table (the accumulator of commit e46aae1) and at commit 99851c5 for the second (the accumulator of commit cddd765). The logic with the model gives its own settling times in the note "DTC requirements", section "Rows".

@@ -17,7 +17,7 @@ Until the circuit exists, the model and the logic's cosimulation use the behavio
 | Gain the calibration must reach | 81 to 241 codes a VCO period (gain word 20784 to 61783) | see "Gain range" |
 | Delay at code 0 | any, because both modes share the path | 0 |
 
-The INL requirement holds only together with the calibration: the gain must settle between 1.0 % below and the gain of the line through both ends, which the present calibration does not do at near-integer channels (note "DTC gain calibration at near-integer channels").
+The INL requirement holds only together with the calibration: the gain must settle between 1.0 % below and the gain of the line through both ends. At the near-integer channels the logic's calibration settles between 0.989 and 0.994 of that gain at the three corners (section "Rows"), inside that window but for 0.1 % at 11.99 and ff_cold (note "DTC gain calibration at near-integer channels").
 
 ## Step and range
 
@@ -37,12 +37,12 @@ At N = 10 + 1/256 the residue ramps through the whole code range every 256 refer
 
 | Corner | Bow | -2.0 % | -1.5 % | -1.0 % | -0.5 % | 0 % | +0.5 % | +1.0 % |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | -33.7 | -36.2 | -39.9 | -46.1 | -53.1 | -45.7 | -39.6 |
-| tt | 1 step | -37.4 | -41.5 | -48.6 | -48.8 | -42.2 | -37.7 | -34.8 |
+| tt | 0 | -33.7 | -36.2 | -39.9 | -46.1 | -53.0 | -45.7 | -39.6 |
+| tt | 1 step | -37.4 | -41.5 | -48.7 | -48.8 | -42.2 | -37.7 | -34.8 |
 | tt | 2 steps | -42.0 | -45.6 | -42.7 | -38.9 | -36.0 | -33.6 | -31.7 |
 | ss_hot | 1 step | -37.2 | -39.8 | -49.5 | -51.8 | -42.8 | -38.1 | -35.4 |
-| ss_hot | 2 steps | -43.0 | -48.6 | -46.5 | -40.3 | -36.7 | -34.1 | -32.3 |
-| ff_cold | 1 step | -36.1 | -39.1 | -43.0 | -45.4 | -42.1 | -38.3 | -35.5 |
+| ss_hot | 2 steps | -43.0 | -48.6 | -46.5 | -40.3 | -36.8 | -34.1 | -32.3 |
+| ff_cold | 1 step | -36.1 | -39.1 | -43.1 | -45.4 | -42.1 | -38.3 | -35.5 |
 | ff_cold | 2 steps | -37.2 | -39.0 | -39.3 | -38.2 | -36.1 | -34.1 | -32.4 |
 
 Figures in dBc. A bow of 1 step gives -42.1 to -42.8 dBc at the right gain and -45.4 to -51.8 dBc at 0.5 % below it, so a calibration that settles between -1.0 % and 0 % keeps the spur at -42 dBc or lower at the three corners. With a bow of 2 steps the best held gain gives -39.3 dBc at ff_cold, so no calibration can meet the -40 dBc row there.
@@ -53,10 +53,10 @@ The residue after cancellation (the DTC's delay of each code less the delay that
 
 | Corner | Bow | gain -1.0 % | -0.5 % | 0 % | +0.5 % |
 |---|---|---|---|---|---|
-| tt | 0 | 5.78 ps | 3.06 ps | 1.52 ps | 2.98 ps |
-| tt | 1 step | 2.15 ps | 2.58 ps | 4.80 ps | 7.19 ps |
+| tt | 0 | 5.77 ps | 3.06 ps | 1.52 ps | 2.97 ps |
+| tt | 1 step | 2.15 ps | 2.59 ps | 4.80 ps | 7.19 ps |
 | tt | 2 steps | 4.06 ps | 6.69 ps | 9.21 ps | 11.64 ps |
-| ss_hot | 1 step | 2.32 ps | 2.27 ps | 4.38 ps | 6.67 ps |
+| ss_hot | 1 step | 2.32 ps | 2.27 ps | 4.39 ps | 6.68 ps |
 | ff_cold | 1 step | 2.24 ps | 2.65 ps | 4.70 ps | 6.98 ps |
 
 The DTC's white jitter gives, at the output at tt, 0.22 ps for 1 ps at full code, 0.43 ps for 2 ps and 0.87 ps for 4 ps, because the codes at 600 MHz use less than half the range and the loop passes about a fifth of a white error's power up to 25 MHz. With the integer estimate of 6.82 ps at tt (drawn ring, note "Jitter estimate at 600 MHz"), a residue of 4.8 ps still gives 8.4 ps in all, within 2 ps of integer mode only when the residue stays under 5.6 ps.
@@ -74,11 +74,11 @@ The calibration must reach every gain from 81 codes a VCO period (600 MHz at ss_
 | Plan | Model |
 |---|---|
 | About 12 ps a step for 2.5 ns at the shortest corner | a gate delay at ff_cold is 0.714 of tt, so 12 ps at tt spans 2.19 ns there; 13.7 ps is the least |
-| INL within 2 steps | -36.0 to -36.7 dBc at the right gain and -39.3 dBc at best at ff_cold, against the -40 dBc row; 1 step is needed |
+| INL within 2 steps | -36.0 to -36.8 dBc at the right gain and -39.3 dBc at best at ff_cold, against the -40 dBc row; 1 step is needed |
 | Residue after cancellation 2 ps | 4.8 ps at tt with a bow of 1 step and the right gain, 2.15 ps at 1 % below it; 9.2 ps with 2 steps |
 | Spur from the DTC's INL and the pump's mismatch | the pump's share is below 0.1 dB; the calibration's gain error is the other term, about 20 log10(e) |
 | DTC noise 1 ps at the output | 2 ps at full code gives 0.43 ps; the budget allows about 4 ps |
-| DTC gain settled within 10 us of lock | the present sign-LMS never settles at 10 + 1/256 or 11.99 (note "DTC gain calibration at near-integer channels") |
+| DTC gain settled within 10 us of lock | the first sign-LMS never settled at 10 + 1/256 or 11.99; with the gain learned near an integer it settles before the logic declares lock (note "DTC gain calibration at near-integer channels") |
 | MASH 1-1-1 about 86 ps, 14 ps below the bandwidth | 167 ps, 24 ps below the bandwidth at 11.99 and tt (section below) |
 
 ## Choice of architecture
@@ -90,14 +90,38 @@ The table compares, at the three channels and each corner, the jitter from 10 kH
 | tt | 11.99 | 507.8 ps (504.3) | 167.4 ps (24.4) | 4.8 ps (4.6) | 0.43 ps | 4.82 ps |
 | tt | 10 + 1/256 | 598.9 ps (597.4) | 172.2 ps (29.1) | 4.6 ps (4.4) | 0.46 ps | 4.59 ps |
 | tt | 8.5 | 46.9 ps (0.0) | 190.5 ps (34.0) | 0.5 ps (0.0) | 0.61 ps | 0.81 ps |
-| ss_hot | 11.99 | 505.7 ps (502.2) | 154.0 ps (25.2) | 4.4 ps (4.1) | 0.36 ps | 4.40 ps |
+| ss_hot | 11.99 | 505.7 ps (502.2) | 154.0 ps (25.2) | 4.4 ps (4.1) | 0.36 ps | 4.41 ps |
 | ff_cold | 11.99 | 507.9 ps (504.2) | 177.9 ps (25.2) | 4.7 ps (4.6) | 0.52 ps | 4.73 ps |
 
-The accumulator alone puts one VCO period of sawtooth at the PFD, inside the bandwidth at a near-integer channel, and the MASH pushes its error above the bandwidth where the loop falls only as 1/f. Both are two orders of magnitude above the chosen design. The linear figures agree with the event-driven model: with the DTC held at code 0, the ring's phase at the true reference edges gives 508.2, 599.4 and 46.9 ps at tt against 507.7, 598.9 and 46.9 ps through the closed loop.
+The accumulator alone puts one VCO period of sawtooth at the PFD, inside the bandwidth at a near-integer channel, and the MASH pushes its error above the bandwidth where the loop falls only as 1/f. Both are two orders of magnitude above the chosen design. The linear figures agree with the event-driven model: with the DTC held at code 0, the ring's phase at the true reference edges gives 508.5, 599.4 and 46.9 ps at tt against 507.7, 598.9 and 46.9 ps through the closed loop.
+
+## Rows
+
+The model bench gives the mode's four rows. frac_jitter comes from the model alone (the integer estimate, and the model's own run of the mode at 11.99 with the calibration started from the reset gain 500 reference periods before its record). frac_spur, frac_cold_start and frac_ratio come from `hq.cosim.frac_run`, the logic in Icarus with the model and the behavioural DTC around it, over 2048 reference periods recorded once the gain has settled.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| frac_jitter, N_frac = 11.99 | 15 ps | 7.285 ps | | | model (estimate): integer 6.940 ps, residue 2.171 ps, DTC jitter 0.433 ps |
+| frac_spur, N = 10 + 1/256 | -40 dBc | -51.01 dBc | -52.31 dBc | -43.95 dBc | RTL with the model |
+| frac_cold_start, worst channel | 20 us | 16.95 us | 17.99 us | 17.35 us | RTL with the model |
+| frac_ratio, worst channel | 1e-6 | 1.14e-7 | 7.81e-8 | 2.07e-7 | RTL with the model |
+
+| Channel | Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 8.5 | locked, gain settled (us after reset) | 9.04, 11.36 | 8.00, 10.42 | 8.38, 10.60 |
+| 10 + 1/256 | locked, gain settled | 16.95, 14.16 | 16.29, 13.74 | 17.35, 14.80 |
+| 11.99 | locked, gain settled | 16.29, 9.48 | 17.99, 13.86 | 16.27, 9.56 |
+| 8.5, 10 + 1/256, 11.99 | final gain over the right gain | 0.998, 0.993, 0.994 | 1.004, 0.991, 0.998 | 1.009, 0.991, 0.989 |
+
+The tt column is the sign-off bench, `signoff sim signoff/hadal_quad.toml model --corner tt` at commit 99851c5 on 2026-12-23, which fits the model to that corner's block decks with the drawn ring extracted. The ss_hot and ff_cold columns come from `build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` at the same commit, on the committed parameter sets in place of a fit. The mode's rows add about 19 s of CPU a corner to the bench (the three cosimulations) and 1 s at tt (the jitter). An earlier sign-off run at commit c03f60a read frac_ratio 1.6e-6 at tt, because frac_run then started its record while the gain at 8.5 was still in its middle gear and each of its steps moved the ring's phase. Since commit b67a861 frac_run records once the gain is in its fine gear.
+
+The plot below shows the mode's phase noise at tt by source. It was written by `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --parameters PARAMETERS --no-cold-start --frac-plot doc/plots/phase_noise_frac.png` at commit 51401e2, with PARAMETERS the `parameters.json` of the sign-off run above, and gives the same 7.285 ps. The residue after cancellation is drawn bin by bin (24.4 kHz bins of its 2048-period record), so its tones show as peaks.
+
+![Fractional-N phase noise estimate, drawn ring, tt](../plots/phase_noise_frac.png)
 
 ## How the figures were made
 
-Every figure above, but the jitter estimate of integer mode, comes from commit 0797a8e on 2026-12-23 with
+Every figure above the section "Rows", but the jitter estimate of integer mode, comes from commit 99851c5 on 2026-12-23 with
 
     build/venv/bin/python benches/fractional.py spread dtc spur jitter compare event
 
