@@ -59,7 +59,7 @@ The residue after cancellation (the DTC's delay of each code less the delay that
 | ss_hot | 1 step | 2.32 ps | 2.27 ps | 4.39 ps | 6.68 ps |
 | ff_cold | 1 step | 2.24 ps | 2.65 ps | 4.70 ps | 6.98 ps |
 
-The DTC's white jitter gives, at the output at tt, 0.22 ps for 1 ps at full code, 0.43 ps for 2 ps and 0.87 ps for 4 ps, because the codes at 600 MHz use less than half the range and the loop passes about a fifth of a white error's power up to 25 MHz. With the integer estimate of 6.82 ps at tt (drawn ring, note "Jitter estimate at 600 MHz"), a residue of 4.8 ps still gives 8.4 ps in all, within 2 ps of integer mode only when the residue stays under 5.6 ps.
+The DTC's white jitter gives, at the output at tt, 0.22 ps for 1 ps at full code, 0.43 ps for 2 ps and 0.87 ps for 4 ps, because the codes at 600 MHz use less than half the range and the loop passes about a fifth of a white error's power up to 25 MHz. With the integer estimate of 6.94 ps at tt (section "Rows"), a residue of 4.8 ps still gives 8.5 ps in all, and the mode stays within 2 ps of integer mode while the residue stays under 5.6 ps.
 
 ## Pump mismatch
 
@@ -75,7 +75,7 @@ The calibration must reach every gain from 81 codes a VCO period (600 MHz at ss_
 |---|---|
 | About 12 ps a step for 2.5 ns at the shortest corner | a gate delay at ff_cold is 0.714 of tt, so 12 ps at tt spans 2.19 ns there; 13.7 ps is the least |
 | INL within 2 steps | -36.0 to -36.8 dBc at the right gain and -39.3 dBc at best at ff_cold, against the -40 dBc row; 1 step is needed |
-| Residue after cancellation 2 ps | 4.8 ps at tt with a bow of 1 step and the right gain, 2.15 ps at 1 % below it; 9.2 ps with 2 steps |
+| Residue after cancellation 2 ps | 4.8 ps at tt with a bow of 1 step and the right gain, 2.15 ps at 1 % below it, 2.17 ps with the logic's calibration; 9.2 ps with 2 steps |
 | Spur from the DTC's INL and the pump's mismatch | the pump's share is below 0.1 dB; the calibration's gain error is the other term, about 20 log10(e) |
 | DTC noise 1 ps at the output | 2 ps at full code gives 0.43 ps; the budget allows about 4 ps |
 | DTC gain settled within 10 us of lock | the first sign-LMS never settled at 10 + 1/256 or 11.99; with the gain learned near an integer it settles before the logic declares lock (note "DTC gain calibration at near-integer channels") |
