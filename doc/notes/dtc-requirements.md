@@ -17,7 +17,7 @@ Until the circuit exists, the model and the logic's cosimulation use the behavio
 | Gain the calibration must reach | 81 to 241 codes a VCO period (gain word 20784 to 61783) | see "Gain range" |
 | Delay at code 0 | any, because both modes share the path | 0 |
 
-The INL requirement holds only together with the calibration: the gain must settle between 1.0 % below and the gain of the line through both ends. At the near-integer channels the logic's calibration settles between 0.989 and 0.994 of that gain at the three corners (section "Rows"), inside that window but for 0.1 % at 11.99 and ff_cold (note "DTC gain calibration at near-integer channels").
+The INL requirement holds only together with the calibration: the gain must settle between the gain of the line through both ends and 1.0 % below it. At the near-integer channels the logic's calibration settles between 0.989 and 0.994 of that gain at the three corners (section "Rows"), inside that window but for 0.1 % at 11.99 and ff_cold (note "DTC gain calibration at near-integer channels").
 
 ## Step and range
 
@@ -29,11 +29,11 @@ The step of a DTC is a gate delay, so it spreads with the corner as a gate does.
 | ss_hot | 798.2 ps | 1.416 |
 | ff_cold | 402.7 ps | 0.714 |
 
-The shortest step is at ff_cold, where 255 steps must still span one VCO period at 400 MHz. That puts the step at tt at 13.7 ps or more, and 14.5 ps leaves 5.6 % of range at ff_cold (2.641 ns). The gain word then reaches 61783 at 400 MHz and ff_cold, 6 % under its top of 65535. A longer step costs jitter, because its quantisation error is not white at a near-integer channel: with no INL and the gain right, the residue at N_frac = 11.99 gives 1.52 ps at tt and 1.85 ps at ss_hot (table "Jitter" below).
+The shortest step is at ff_cold, where 255 steps must still span one VCO period at 400 MHz. That puts the step at tt at 13.7 ps or more, and 14.5 ps leaves 5.6 % of range at ff_cold (2.641 ns). The gain word then reaches 61783 at 400 MHz and ff_cold, 6 % under its top of 65535. A longer step costs jitter, because its quantisation error is not white at a near-integer channel: with no INL and the gain right, the residue at N_frac = 11.99 gives 1.52 ps at tt and 1.84 ps at ss_hot (table "Jitter" below).
 
 ## INL and the fractional spur
 
-At N = 10 + 1/256 the residue ramps through the whole code range every 256 reference periods (195.3 kHz), well inside the loop's 3.8 MHz bandwidth, so any INL or gain error that the calibration leaves is passed to the output as a tone at 195.3 kHz and its harmonics. A gain error e alone gives a sawtooth of e VCO periods, whose spur is close to 20 log10(e): -40 dBc at 1 %. The table gives the spur of the model with the gain held at the right gain of the line through both ends (0 %) and around it, with a bow of 0, 1 and 2 steps:
+At N = 10 + 1/256 the residue ramps through the codes of one VCO period every 256 reference periods (195.3 kHz), well inside the loop's 3.8 MHz bandwidth, so any INL or gain error that the calibration leaves is passed to the output as a tone at 195.3 kHz and its harmonics. A gain error e alone gives a sawtooth of e VCO periods, whose spur is close to 20 log10(e): -40 dBc at 1 %. The table gives the spur of the model with the gain held at the right gain of the line through both ends (0 %) and around it, with a bow of 0, 1 and 2 steps:
 
 | Corner | Bow | -2.0 % | -1.5 % | -1.0 % | -0.5 % | 0 % | +0.5 % | +1.0 % |
 |---|---|---|---|---|---|---|---|---|
