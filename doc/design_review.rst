@@ -222,3 +222,73 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - medium
      - A 30 um two-diode clamp on each phase converter's amp node keeps its tail conducting, so the tail node no longer rises to vdd once a cycle. A hold of the converter's master drain at the ring supply (attempt 3) met 0.074 % at tt but raised the start-in-lock error at tt to 157 ps and broke the settling run's ring fit, so it was taken out. The ring's vr is a port of hq_cco for the benches. supply_pushing stays pending after three recorded attempts (note "Supply pushing of the ring with its loads").
      - project row ``supply_pushing`` (at most 0.05 %, pending) in the ``tuning`` bench at every corner; ``benches/pushing.py`` by part and by attempt; ``make supply-step`` at tt and ss_hot from a settled start (datasheet, section "Supply step"). The planted case in the ring's source that the row would catch is not built, because a fault must turn a passing row into a failing one and the row fails without it.
+
+Review of the fractional-N plan
+-------------------------------
+
+The plan's section "Fractional-N mode" was reviewed with only the specification and the plan at hand. Each case was worked on a sampled charge-pump loop built from the plan's figures (3.60 MHz bandwidth, 64.9 degrees of phase margin, an 8-bit DTC of 12 ps steps), not on the project's model, so its figures are hand-model estimates. The review ran beside the first build of the mode in the logic and the model, and its findings were checked there. The cases D28 and D31 were confirmed on the project's own model before the fixes: with the first sign-LMS, the gain at N = 10 + 1/256 ran from the right value to 1.57 of it in 1500 reference periods, and from 0.5 to 0.46 (``hq.fractional.model_run`` at tt with the committed parameter set, commit e46aae1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D28
+     - N = 10 + 1/256 (right gain 166.6 codes a VCO period): a sign-LMS on the residue's sign and bb moves the gain away from its right value, because the loop follows the slow residue sawtooth and bb sees only the ringing after each wrap. Started at 50 % it reads 0.30 of the right gain after 20 us, and a 0.5 gain leaves a sawtooth of about 1 ns at the PFD (about -6 dBc at 195 kHz). Busy channels converge.
+     - high
+     - Within 2^13 of an integer N the logic learns the gain with F moved 2^13 towards the middle of the range, takes F back after the learning updates with the gain scaled by the ratio of the two N_frac, and then holds it. STATUS.locked waits 128 more reference periods. Notes "DTC gain calibration at near-integer channels" and "Control logic: the DTC gain near an integer N". The held gain does not follow a drift of the DTC's step after lock (pending ``frac_gain_held``).
+     - ``logic`` bench, cases of the mode at 10 + 1/256 and 11.99 at the three corners and the gain from 50 and 150 %; project rows ``frac_cold_start`` and ``frac_spur`` in the ``model`` bench at every corner
+   * - D29
+     - An INL of 2 steps (24 ps) at N = 10 + 1/256 with the right gain: -33.1 dBc for a one-period sine shape, -32.1 dBc for a 4-step error at the top bit, against the -40 dBc row; 10.3 and 14.5 ps rms in band.
+     - high
+     - The plan's 2 steps does not hold. The model gives -36.0 to -36.8 dBc for a bow of 2 steps at the right gain, so the DTC's requirement is a bow of at most 1 step (-42.1 to -42.8 dBc), with the gain settled between the right gain and 1 % below it (note "DTC requirements", sections "INL and the fractional spur" and "Where the plan's budgets do not hold"). Only the bow is modelled. The sine and top-bit shapes are for the DTC's block deck, which is not built (pending ``dtc_transistors``).
+     - project row ``frac_spur`` (model with the logic, bow of 1 step) at every corner; ``benches/fractional.py spur`` by hand
+   * - D30
+     - 12 ps steps, ideal gain, no INL: quantisation alone gives 3.4 ps rms at N = 10 + 1/2^16, 8 + 946/2^16 and 11 + 2605/2^16, and about 10 % of the channels scanned exceed the plan's 2 ps residue budget.
+     - medium
+     - No change: the budget is the plan's, not a limit. The model gives 4.8 ps at 11.99 with the gain held right and a bow of 1 step, and 2.17 ps with the logic's calibration; frac_jitter reads 7.285 ps against 15 ps. The shaped rounding of the code proposed for it is not built. Only N_frac = 11.99 is judged.
+     - project row ``frac_jitter`` at tt; ``benches/fractional.py jitter`` by hand
+   * - D31
+     - Count windows launched from ref's rising edge: fb edges follow the delayed reference over a whole VCO period, so a window edge inside that spread delays lock (2.9 to 8.2 us for four exact windows) or never declares it (599.4 MHz).
+     - high
+     - The assumption does not hold in hq_ctrl: the window's boundary and the reference beat are launched on ref's falling edge, half a period from the lock point, so fb's spread of one VCO period stays clear of it. No change.
+     - ``logic`` bench, cold starts of the mode at 11.99 (599.5 MHz), 10 + 1/256 and 8.5 at the three corners; ``frac_cold_start``
+   * - D32
+     - Cold start in the mode: gain settling of 7.5 to 9.6 us with a plausible step, 18.7 us in all, and near-integer channels never settle (D28).
+     - medium
+     - Three gears for the gain and the learning of D28. Cold start with the gain settled: 16.95 us at tt (sign-off run of the model bench at 99851c5), 17.99 and 17.35 us at ss_hot and ff_cold (committed parameter sets). The margin to 20 us is 2.0 to 3.0 us.
+     - project row ``frac_cold_start`` at every corner
+   * - D33
+     - No freeze rule for the gain: after a recalibration's search with the pump off and fb 0.5 to 1.5 % off, the gain error at 10 + 1/256 is 16.8 codes rms and 47 codes at worst.
+     - medium
+     - The gain adapts only while locked, with the reference present and no trip seen, and holds across relocks, recalibration and integer mode. The DTC sits at its idle code while the pump is off.
+     - ``logic`` bench, reference stop and return in the mode and a FRAC write in lock
+   * - D34
+     - N = 12 with F > 0 asks the counter for 13, which it cannot give: F = 1 loses a VCO period every 1.31 ms, F = 32768 leaves a 1.67 ns sawtooth.
+     - medium
+     - Any write that would leave frac_en set with N = 12 and F > 0 is refused with STATUS.err, and the register keeps its value (control-logic document, section on the mode).
+     - ``logic`` bench, the refusal cases of the mode and the reset test
+   * - D35
+     - A 0/1 LSB dither biases the ratio by 0.5/2^16 (0.95 ppm at 400 MHz), and a +/-1 dither at N = 8, F = 0 asks for a modulus of 7.
+     - low
+     - The dither enters as d_k - d_(k-1), so its sum stays bounded and the mean ratio is exact, and it is off at F = 0. Each calibration start clears the sum and the dither memory, so nothing can borrow.
+     - project row ``frac_ratio`` (at most 1e-6; 1.14e-7 at tt) at every corner; tests of hq.frac in ``make test``
+   * - D36
+     - The time at which the DTC code changes is not defined: a code launched from ref's rising edge changes while that edge is still inside the DTC (up to 2.5 ns, 3.75 ns at a slow corner), and a mixed code at a wrap can be wrong by 166 steps.
+     - medium
+     - The code changes on ref's falling edge and div on the next rising edge, where hq_counter takes the swallow count just after fb's fall (deck ``benches/blocks/hq_divider_switch.sp``, schematic); div and bb are constrained in the flow. Note "Control logic: where hq_counter takes the modulus in the fractional-N mode". Before the gain converges at N_frac 9 to 10 the counter can take a modulus one period late, once (pending ``frac_late_modulus``).
+     - ``flow`` bench (setup 0.2461 ns at the slow corner at cddd765); ``logic`` bench, known-answer cases against hq.frac over 1000 updates
+   * - D37
+     - A 5 % pump mismatch with a 300 ps reset pulse sets a 15 ps static offset, so bb reads 1 in 99.9 % of cycles, and a 3 % drift of the DTC's step leaves the gain 1.5 codes off.
+     - medium
+     - Not fixed. The model drives no pump current while UP and DN overlap in the reset pulse, so it does not show this offset (pending ``frac_pump_offset``).
+     - none yet
+   * - D38
+     - A range of exactly 2.5 ns at the shortest corner: an INL of -2 steps at the top leaves the last 0.8 % of residues out of reach, and gain wander needs codes above 255.
+     - low
+     - The DTC's step at tt is 14.5 ps with the kit's gate-delay spread between corners (deck ``benches/blocks/dtc_spread.sp``), so 255 steps span 2.641 ns at ff_cold, 5.6 % over one 400 MHz period. The code saturates at 255.
+     - tests of ``hq.frac.dtc_for`` in ``make test``
