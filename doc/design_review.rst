@@ -226,7 +226,7 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
 Review of the fractional-N plan
 -------------------------------
 
-The plan's section "Fractional-N mode" was reviewed with only the specification and the plan at hand. Each case was worked on a sampled charge-pump loop built from the plan's figures (3.60 MHz bandwidth, 64.9 degrees of phase margin, an 8-bit DTC of 12 ps steps), not on the project's model, so its figures are hand-model estimates. The review ran beside the first build of the mode in the logic and the model, and its findings were checked there. The cases D28 and D31 were confirmed on the project's own model before the fixes: with the first sign-LMS, the gain at N = 10 + 1/256 ran from the right value to 1.57 of it in 1500 reference periods, and from 0.5 to 0.46 (``hq.fractional.model_run`` at tt with the committed parameter set, commit e46aae1).
+The plan's section "Fractional-N mode" was reviewed with only the specification and the plan at hand. Each case was worked on a sampled charge-pump loop built from the plan's figures (3.60 MHz bandwidth, 64.9 degrees of phase margin, an 8-bit DTC of 12 ps steps), not on the project's model, so its figures are hand-model estimates. The review ran beside the first build of the mode in the logic and the model, and its findings were checked there. The cases D28 and D31 were confirmed on the project's own model before the fixes: with the first sign-LMS, the gain at N = 10 + 1/256 ran from the right value to 1.57 of it in 1500 reference periods, and from 0.5 to 0.46 (``hq.fractional.model_run`` of commit ba6487c, which still held the first accumulator, at tt with the committed parameter set).
 
 .. list-table::
    :header-rows: 1
@@ -290,5 +290,5 @@ The plan's section "Fractional-N mode" was reviewed with only the specification 
    * - D38
      - A range of exactly 2.5 ns at the shortest corner: an INL of -2 steps at the top leaves the last 0.8 % of residues out of reach, and gain wander needs codes above 255.
      - low
-     - The DTC's step at tt is 14.5 ps with the kit's gate-delay spread between corners (deck ``benches/blocks/dtc_spread.sp``), so 255 steps span 2.641 ns at ff_cold, 5.6 % over one 400 MHz period. The code saturates at 255.
+     - The DTC's step at tt is 14.5 ps with the kit's gate-delay spread between corners (deck ``benches/blocks/dtc_spread.sp``), so 255 steps span 2.641 ns at ff_cold, 5.6 % over one 400 MHz period. The code cannot pass 255, because the largest residue (1023) times the largest gain word (65535) gives 255 after the shift.
      - tests of ``hq.frac.dtc_for`` in ``make test``
