@@ -1,6 +1,6 @@
 # hadal-quad
 
-hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and delivers four matched phases (0, 90, 180 and 270 degrees) at 400 to 600 MHz.
+hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and delivers four matched phases (0, 90, 180 and 270 degrees) at 400 to 600 MHz. A fractional-N mode, N + F / 2^16 from 8 to 12, is built in the control logic and the model. Its DTC and the fractional loop on transistors are not built yet, and both are listed in `signoff/pending`.
 
 The loop is a current-controlled PLL built around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into I_X = V_C / R_b, with R_b set by a 3-bit band code, and mirrors of I_X set both the charge-pump current (I_CP = 3/8 I_X) and the ring current. The crossover is then eta (I_CP / I_X)(R_LP / R_b) F_REF, so the bandwidth follows the reference whatever N is. R_LP is built from the same rppd segments as R_b and switched with the same band code.
 
@@ -19,7 +19,7 @@ ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> h
 
 ## Results
 
-Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. In run CI-947ebd5 (`.ci/run` on a clean clone of commit 947ebd5, started 2026-12-23 at 12:41 UTC, 35.5 minutes beside two supply-step runs, 189 core-minutes of jobs) the drawn ring's configuration ends in SIGNOFF PASS and the main one in SIGNOFF OPEN: every row of the specification is met at every corner, and the one item open is the project's own row supply_pushing (0.078 % at tt, 0.197 % at ss_hot and 0.065 % at ff_cold against 0.05 %), which stands in `signoff/pending` after three recorded attempts (note "Supply pushing of the ring with its loads"). The pending list also holds findings that no row judges (the duty-cycle stretch row missed, the converters' tail headroom, the supply step and the CI core-minutes). The datasheet's results table gives every row of CI-947ebd5 at every corner. The tables below are from run CI-103ded4, on the cells before the clamp in the phase converters, and name it.
+Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. In run CI-947ebd5 (`.ci/run` on a clean clone of commit 947ebd5, started 2026-12-23 at 12:41 UTC, 35.5 minutes beside two supply-step runs, 189 core-minutes of jobs) the drawn ring's configuration ends in SIGNOFF PASS and the main one in SIGNOFF OPEN: every row of the specification is met at every corner, and the one item open is the project's own row supply_pushing (0.078 % at tt, 0.197 % at ss_hot and 0.065 % at ff_cold against 0.05 %), which stands in `signoff/pending` after three recorded attempts (note "Supply pushing of the ring with its loads"). The pending list also holds findings that no row judges (the duty-cycle stretch row missed, the converters' tail headroom, the supply step and the CI core-minutes), and the fractional-N mode's unbuilt parts and four findings. Both CI runs predate the mode, so neither holds its rows (section "Fractional-N mode" below). The datasheet's results table gives every row of CI-947ebd5 at every corner. The tables below are from run CI-103ded4, on the cells before the clamp in the phase converters, and name it.
 
 Run CI-103ded4, named in the tables below, is `.ci/run` on a clean clone of commit 103ded4, started 2026-12-23 at 07:17 UTC (note "Loop bench: pilot and CPU time", section "CI within its time"), which runs `signoff run -j 5` on both configurations. The datasheet ("hadal-quad datasheet") gives every row of the specification at every corner from the same run, with the margins, and adds the spread over mismatch, the power by block and the area.
 
@@ -131,28 +131,66 @@ The mismatch row is met with 1.04 deg of margin on the worst of the 20 samples. 
 
 ### Control logic
 
-hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring by `tests/cases/make_parameters.py` on 2026-12-23). Source: RTL and model. Run: CI-103ded4, sign-off bench `logic`. The held steps are the worst over N = 8, 10 and 12, both at N = 12.
+hq_ctrl (`rtl/`) in Icarus under cocotb, with the phase-domain model closing the loop and the committed parameter sets of the three corners (`tests/cases/parameters_CORNER.json`, fitted on the extracted ring by `tests/cases/make_parameters.py` on 2026-12-23). Source: RTL and model. Runs: CI-103ded4, sign-off bench `logic`, on the logic before the fractional-N mode, and `build/venv/bin/python benches/logic.py` at commit cddd765 on 2026-12-23, with 31 cases of the mode added and the behavioural DTC of each corner. The held steps are the worst over N = 8, 10 and 12, all at N = 12.
 
-| Figure | Limit | Result |
-|---|---|---|
-| Failed cases (row logic_bench) | 0 | 0 |
-| Cases run (row logic_cases) | 6 at least | 102 |
-| Outputs X or Z after reset, every register starting unknown (row logic_reset) | 0 | 0 |
-| Held V_C step, reference stopped in lock, worst case | 30 mV at most | 13.0 mV |
-| Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 74.6 mV |
-| Relock after a reference gap, in count windows from the start of acquisition | under 8, after which a search starts | 4.2 to 5.2 |
+| Figure | Limit | CI-103ded4 | cddd765 |
+|---|---|---|---|
+| Failed cases (row logic_bench) | 0 | 0 | 0 |
+| Cases run (row logic_cases) | 6 at least | 102 | 138 |
+| Outputs X or Z after reset, every register starting unknown (row logic_reset) | 0 | 0 | 0 |
+| Held V_C step, reference stopped in lock, worst case | 30 mV at most | 13.0 mV | 13.0 mV |
+| Held V_C step, reference stopped in acquisition, worst case | 100 mV at most | 74.6 mV | 74.8 mV |
+| Relock after a reference gap, in count windows from the start of acquisition | under 8, after which a search starts | 4.2 to 5.2 | 4.2 to 5.2 |
+| Known-answer cases of the mode, values compared with `hq.frac.Accumulator` | no difference | | 4139 and 4298, no difference |
+| CPU of the whole bench with the reset test | | | 79 s |
 
 ### Control logic through the flow
 
-hq_ctrl through the kit's OpenROAD flow on ihp-sg13g2, from its RTL to a routed, filled and extracted layout, timed at the kit's slow and fast Liberty corners with a 5 % derate (note "hq_ctrl through the OpenROAD flow"). Source: routed layout with the flow's extracted RC. Run: `signoff sim signoff/hadal_quad.toml flow` on 2026-12-22 (sign-off bench `flow`, two threads).
+hq_ctrl through the kit's OpenROAD flow on ihp-sg13g2, from its RTL to a routed, filled and extracted layout, timed at the kit's slow and fast Liberty corners with a 5 % derate (note "hq_ctrl through the OpenROAD flow", section "Attempts", run 5). Source: routed layout with the flow's extracted RC. Run: `python3 benches/flow.py` on the RTL of commit cddd765, with the fractional-N mode, on two threads.
 
 | Figure | Limit | slow | fast |
 |---|---|---|---|
-| Worst setup slack (row flow_setup) | 0 ns at least | 1.4487 ns | 1.6315 ns |
-| Worst hold slack (row flow_hold) | 0 ns at least | 0.3414 ns | 0.1072 ns |
+| Worst setup slack (row flow_setup) | 0 ns at least | 0.2461 ns | 1.1889 ns |
+| Worst hold slack (row flow_hold) | 0 ns at least | 0.3347 ns | 0.1069 ns |
 | Detailed-route violations (row flow_route) | 0 | 0 | |
-| Cells and their area, fill left out | | 1117 cells, 16512.8 um² | |
-| Run time | | 315 s wall, 471 s CPU on 2 threads | |
+| Cells and their area, fill left out | | 5191 cells (280 registers), 63625.6 um² | |
+| Core area | | 146420 um² (383.5 by 381.8 um) | |
+| Run time | | 493 s wall, 887 s CPU on 2 threads | |
+
+The logic before the mode gave 1.4487 ns of setup slack and 0.1072 ns of hold slack in `signoff sim signoff/hadal_quad.toml flow` on 2026-12-22, with 1117 cells on 37662 um² of core. The mode's two multipliers and its 16-bit gain and accumulator arithmetic make up most of the fourfold growth, and its worst setup path runs from the learning flag to rdata[0] (STATUS.locked).
+
+### Fractional-N mode
+
+With CTRL.frac_en set, hq_ctrl picks N or N + 1 for the divider each reference period from a 16-bit accumulator with dither, and a DTC on the reference path cancels the residue at the PFD. The logic learns the DTC's gain from a bang-bang sample of fb (document "Control logic", section "Fractional-N mode"). The DTC exists only as a behavioural model with the figures that its circuit must meet (note "DTC requirements"), so the mode's rows come from the model, or from hq_ctrl in Icarus with the model and the behavioural DTC of each corner. Runs: `signoff sim signoff/hadal_quad.toml model --corner tt` at commit 99851c5 for tt (the model fitted at tt to the schematic block decks with the drawn ring extracted), and `build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` at the same commit for ss_hot and ff_cold, on the committed parameter sets and not a sign-off run.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (project row frac_jitter, estimate) | 15 ps at most, tt | 7.285 ps | | | model |
+| Largest fractional spur at N_frac = 10 + 1/256 (project row frac_spur) | -40 dBc at most | -51.01 dBc | -52.31 dBc | -43.95 dBc | RTL with the model |
+| Cold start to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 (project row frac_cold_start) | 20 us at most | 16.95 us | 17.99 us | 17.35 us | RTL with the model |
+| Mean ratio of output to reference less N_frac, worst of the three channels (project row frac_ratio) | 1e-6 at most | 1.14e-7 | 7.81e-8 | 2.07e-7 | RTL with the model |
+
+The jitter adds, as squares, the integer estimate of 6.940 ps, the residue after cancellation of 2.171 ps and the DTC's jitter of 0.433 ps. For comparison, the model with the committed parameter sets at 11.99 and tt (`build/venv/bin/python benches/fractional.py compare` at commit 99851c5) gives 508 ps for the accumulator alone, 167 ps for a MASH 1-1-1 without a DTC (linear model only, since its moduli leave the divider's 8 to 12) and 4.82 ps for the chosen design with the gain held at the right gain. Near an integer N the logic holds STATUS.locked for 448 reference periods after the lock windows while it learns the gain, which makes those channels the slowest to start. The datasheet, section "Fractional-N mode", gives the registers, the refused writes, the times of each channel and the DTC's requirements.
+
+![Fractional-N phase noise by source](doc/plots/phase_noise_frac.png)
+
+The plot comes from `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --parameters PARAMETERS --no-cold-start --frac-plot doc/plots/phase_noise_frac.png` at commit 51401e2, with the parameter set of the tt run above (extracted ring and model).
+
+The DTC and the fractional loop on transistors are not built yet, and `signoff/pending` lists them as dtc_transistors and frac_loop_transistors. hq_core has no dtc or bb port, and no divider, settling or ten-period run has used a fractional N. The same list holds four findings of the mode that are not acted on: the relock probe's dependence on the DTC's delay at code 0, a modulus that the counter can take one period late before the gain has converged, the gain held near an integer N, and the pump's static offset that the model leaves out.
+
+### Planted faults
+
+Each sign-off run applies these patches from `tests/faults/` to a copy of the project and checks that the named item fails.
+
+| Fault | Configuration | Must fail | Planted change |
+|---|---|---|---|
+| model_pump_units | hadal_quad | row bandwidth_n8 | the pump's UP source at one unit of pbias in place of three |
+| logic_frac_residue_sign | hadal_quad | row frac_spur | the DTC code taken from the accumulator in place of its complement, so the residue reaches the PFD with its sign turned |
+| logic_fast_path_cut | hadal_quad | row logic_bench | the fast path in lock cuts the pump without tripping the watchdog |
+| phase_dts_stage | hadal_quad | row quadrature_corners | the 270 degree converter on the wrong ring stage |
+| layout_swapped_taps | hadal_quad_ring | LVS of hq_cco | stage 3's outputs swapped on their bus tracks |
+
+Run CI-103ded4 caught the three faults of the main configuration that it held and the layout fault. logic_frac_residue_sign came with the fractional-N mode, after both CI runs. Applied by hand with `patch -p1` to a copy at commit cddd765, it ran the gain down to 0, and `hq.cosim.frac_run` at N_frac = 10 + 1/256 read a spur of +0.27 to +0.31 dBc at the three corners (RTL with the model, document "Control logic", section "Results").
 
 ## Set-up
 
@@ -161,7 +199,7 @@ On a fresh machine with the tools below, two commands get you going. The first o
     make loop
     make test
 
-`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. On 2026-12-23 from 05:16 UTC it took 36 minutes here from an empty build folder on the cells of commit f672605, beside other runs on this machine's 8 cores, and 55 minutes of CPU in all (1919 s in the 1.5 us run). It gave a lock error of 23.71 ps, a ratio of 10.00008, a spur of -74.79 dBc, a model agreement of 4.18 % and 5.070 mW at N = 12. `make test` runs the measurement and model tests without a simulator run of its own. It passed its 391 tests in 28 s here on 2026-12-23.
+`make loop` draws the ring, extracts it and runs the whole closed loop on transistors at typical with N = 10 for 1.5 us, from a 2 ns phase step, on the drawn ring. It prints the lock error, the frequency ratio, the reference spur, the model's agreement and the power at N = 12, and writes `doc/plots/lock_transient.png`. On 2026-12-23 from 05:16 UTC it took 36 minutes here from an empty build folder on the cells of commit f672605, beside other runs on this machine's 8 cores, and 55 minutes of CPU in all (1919 s in the 1.5 us run). It gave a lock error of 23.71 ps, a ratio of 10.00008, a spur of -74.79 dBc, a model agreement of 4.18 % and 5.070 mW at N = 12. `make test` runs the measurement and model tests without a simulator run of its own. It passed its 514 tests in 35 s here on 2026-12-23, at commit 387fd08.
 
 The project needs ngspice 45, Icarus Verilog (iverilog and vvp), KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are pinned in `requirements.txt`. The sign-off judges every row of the specification at the typical, slow-hot and fast-cold corners. Only its last line `SIGNOFF PASS` means the design is signed off, and `SIGNOFF OPEN` means that what failed is on the pending list.
 

@@ -1,10 +1,10 @@
 # hadal-quad datasheet
 
-hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, built in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and drives four clock pins at 0, 90, 180 and 270 degrees, from 400 to 600 MHz. The IP is two parts that you place together: the analog core hq_core (SPICE, sg13_lv devices, rppd and rhigh resistors, cap_cmim capacitors) and the control logic hq_ctrl (SystemVerilog), which starts the loop, picks the band, watches lock and the reference, and holds the registers.
+hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, built in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and drives four clock pins at 0, 90, 180 and 270 degrees, from 400 to 600 MHz. A fractional-N mode, which multiplies by N + F / 2^16, is built in the control logic and the model, while its DTC and the fractional loop on transistors are not built yet (section "Fractional-N mode"). The IP is two parts that you place together: the analog core hq_core (SPICE, sg13_lv devices, rppd and rhigh resistors, cap_cmim capacitors) and the control logic hq_ctrl (SystemVerilog), which starts the loop, picks the band, watches lock and the reference, and holds the registers.
 
 The loop is a current-controlled PLL around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into a current I_X = V_C / R_b, where R_b is set by a 3-bit band code, and mirrors of I_X set both the charge-pump current and the ring current. The loop bandwidth then follows the reference whatever N is. A four-stage pseudo-differential ring gives eight taps 45 degrees apart, and one differential-to-single-ended converter and one glitch-free gate for each phase bring the quadrature taps to the pins.
 
-Both sign-off configurations end in SIGNOFF PASS in run CI-103ded4, and every row of the specification is met at every corner. Two findings that no row judges remain on the pending list: the duty-cycle stretch row is missed over mismatch (2.22 % against 2 %), and the supply step has not been run on the present cells (section "Supply step"). Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
+Both sign-off configurations end in SIGNOFF PASS in run CI-103ded4, and every row of the specification is met at every corner. Two findings that no row judges remain on the pending list: the duty-cycle stretch row is missed over mismatch (2.22 % against 2 %), and the supply step has not been run on the present cells (section "Supply step"). The fractional-N mode adds its unbuilt parts and four findings to that list. Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
 
 ## Block diagram
 
@@ -30,7 +30,7 @@ ref --+---------------------> | hq_ctrl | --------------------------------------
 
 ## Pins
 
-You connect the reference to both parts (ref on hq_core, ref_clk on hq_ctrl), and fb and dn from the core to the logic. The control bus between the two (band, div, bias_en, vc_force, pump_en, gate_en) stays inside the IP. The pins that the rest of the chip sees are these:
+You connect the reference to both parts (ref on hq_core, ref_clk on hq_ctrl), and fb and dn from the core to the logic. The control bus between the two (band, div, bias_en, vc_force, pump_en, gate_en) stays inside the IP, and so do the fractional-N mode's dtc[7:0] and bb, which hq_core does not have yet (section "Fractional-N mode"). The pins that the rest of the chip sees are these:
 
 | Pin | Direction | Part | Description |
 |---|---|---|---|
@@ -56,22 +56,26 @@ The control bus, for reference when you drive hq_core on its own:
 
 ## Registers
 
-The register port is synchronous to the reference. A write is taken on the rising edge while we is high, from the third reference cycle after rst_n is released. Addresses 4 to 15 read 0 and ignore writes.
+The register port is synchronous to the reference. A write is taken on the rising edge while we is high, from the third reference cycle after rst_n is released. Writes to addresses 6 to 15 are ignored, and addresses 7 to 15 read 0.
 
 | Address | Register | Field | Reset | Behaviour |
 |---|---|---|---|---|
 | 0 | CTRL | bit 0 enable | 1 | 0 turns the converter off and closes the gates, 1 starts the sequencer |
 | | | bit 1 recal | 0 | write 1 while enabled to start a recalibration; reads 0 |
 | | | bit 2 band_override | 0 | the next calibration skips the search and uses BAND |
-| 1 | DIV | bits 7:0 N | 10 | 8 to 12. Any other value is refused, sets STATUS.err and keeps N. A new valid N starts a recalibration |
+| | | bit 3 frac_en | 0 | 1 selects the fractional-N mode. A change while enabled starts a recalibration. A write with frac_en set while N = 12 and F > 0 is refused as a whole, sets STATUS.err and keeps CTRL |
+| 1 | DIV | bits 7:0 N | 10 | 8 to 12. Any other value is refused, sets STATUS.err and keeps N, and so is 12 while frac_en is set and F > 0. A new valid N starts a recalibration |
 | 2 | BAND | bits 2:0 | 0 | write the override band; read the band in use |
-| 3 | STATUS | bit 0 locked | 0 | four exact count windows seen, gates open |
+| 3 | STATUS | bit 0 locked | 0 | four exact count windows seen, gates open. In the fractional-N mode with N_frac within 1/8 of an integer, set once the DTC gain has been learned, 448 reference periods after the four windows |
 | | | bit 1 cal_fail | 0 | the target is out of reach, or lock failed in a band with no further try; pump off, V_C at V_mid, gates closed until a recalibration |
 | | | bit 2 ref_lost | 0 | sticky, write 1 to clear. The reference stopped, for three fb edges or more, or for one missing edge after which the relock held phase |
 | | | bit 3 lock_lost | 0 | sticky, write 1 to clear. Lock was lost while the reference kept beating, by a count error while locked or by fb running ahead of the reference |
-| | | bit 4 err | 0 | sticky, write 1 to clear; a DIV write was refused |
+| | | bit 4 err | 0 | sticky, write 1 to clear; a write to DIV, FRAC0, FRAC1 or CTRL was refused |
+| 4 | FRAC0 | bits 7:0 F[7:0] | 0 | low byte of the fraction F. A write that would leave N = 12 and F > 0 while frac_en is set is refused and sets STATUS.err. A new F while frac_en is set starts a recalibration, and with frac_en clear F is only stored |
+| 5 | FRAC1 | bits 7:0 F[15:8] | 0 | high byte of F, as FRAC0 |
+| 6 | DTC_GAIN | bits 7:0 | 112 | read only; the integer part of the DTC gain in codes per VCO period |
 
-A write that starts a recalibration always takes effect, whatever cycle it lands on. A write on the very cycle on which the sequencer takes div or band_override costs three more reference cycles.
+A write that starts a recalibration (a new N, CTRL.recal, a change of frac_en, or a new F while frac_en is set) always takes effect, whatever cycle it lands on. A write on the very cycle on which the sequencer takes div or band_override costs three more reference cycles.
 
 ## Operating conditions
 
@@ -82,6 +86,7 @@ A write that starts a recalibration always takes effect, whatever cycle it lands
 | Reference frequency | | 50 | | MHz |
 | Reference edges (10 to 90 %), as the testbenches drive it through a kit buffer | | 0.1 | | ns |
 | N | 8 | | 12 | |
+| N_frac = N + F / 2^16, fractional-N mode | 8 | | 12 | |
 | Output frequency (N times the reference) | 400 | | 600 | MHz |
 | Load on each clock pin | | 100 | | fF |
 
@@ -140,6 +145,8 @@ The sources are:
 
 The settling run closes the loop from a 2 ns phase step with a behavioural ring, phase generator and divider fitted at that corner, and the PFD, pump, filter and converter on transistors. The rows held by the ten-period runs have every block on transistors with the ring extracted. The whole loop on transistors from the same step is in the section "Lock transient".
 
+Runs CI-947ebd5 and CI-103ded4 predate the fractional-N mode, so the rows logic_cases, flow_setup and flow_hold above are those of the logic before it, and the table holds none of the mode's four rows. The present logic's figures and the mode's rows are in the section "Fractional-N mode".
+
 The drawn ring's own configuration also passed DRC in the kit's KLayout deck (0 errors), LVS against `circuits/hq_cco.sp` (34 devices and 12 ports match in run CI-947ebd5, the ring supply vr now a port), extraction (250.1 fF of wiring) and its layout fault in the same run.
 
 ## Power by block
@@ -183,6 +190,124 @@ When the reference stops, a watchdog on fb trips after three fb edges without a 
 | in acquisition | 74.6 mV (N = 12) | 100 mV | 2.96 to 3.66 us | 4.2 to 5.2 |
 
 A relock that has not locked after eight windows with the reference present starts a search. When lock fails in a band, the band next to it on the side of the miss is tried once, and a lock failure in that band, even after it has locked, ends in cal_fail until you recalibrate. These are RTL figures from the logic bench, with the parameter sets fitted on the present cells. The held steps and windows are from run CI-103ded4, and the relock times from a run of 2026-12-23 on the logic that reads the count spanning a trip, which adds about 0.13 us.
+
+## Fractional-N mode
+
+With CTRL.frac_en set, the loop runs at N_frac = N + F / 2^16, with N from DIV and F from FRAC1 and FRAC0, anywhere from 8 to 12 in steps of 2^-16 (763 Hz at the output). Each reference period the control logic picks N or N + 1 for the divider from a 16-bit accumulator with dither. A digitally controlled delay (DTC) on the reference path delays the PFD's reference edge by the residue of that choice, so the PFD does not see the divider's quantisation. The logic learns the DTC's gain in codes per VCO period from bb, a sample of fb taken at the delayed reference edge. The rules are in the document "Control logic", section "Fractional-N mode".
+
+The mode is built in hq_ctrl and in the model only. The DTC exists as a behavioural model and the fractional loop has not run on transistors, so every figure of the mode comes from the model, or from the RTL with the model and the behavioural DTC of each corner.
+
+### Programming a channel
+
+Write DIV with N, FRAC0 and FRAC1 with F, then CTRL with frac_en set (0x09, with enable). For example, N_frac = 11.99 is N = 11 and F = 64881 (FRAC1 = 0xFD, FRAC0 = 0x71), which gives 11.99001, and 10 + 1/256 is N = 10 and F = 256 (FRAC1 = 0x01, FRAC0 = 0x00). Each write that changes N, F or frac_en while the logic is enabled starts a recalibration with the gates closed, so the writes may come in any order that is not refused. With frac_en clear, F is only stored. For an integer N you should use integer mode, because no case of the logic bench runs the mode with F = 0.
+
+N_frac cannot exceed 12, so a write that would leave frac_en set with N = 12 and F > 0 is refused:
+
+- DIV = 12 while frac_en is set and F > 0
+- a FRAC0 or FRAC1 write that makes F > 0 while frac_en is set and N = 12
+- a CTRL write with frac_en set while N = 12 and F > 0, of which no bit is taken
+
+A refused write sets STATUS.err and leaves every register as it was. To move from 11.x to 12 in the mode, write F = 0 first, and to move from 12 to 11.x, write N first.
+
+### Lock and the DTC gain
+
+The band search and the lock windows run on the accumulator, so the search targets N_frac and lock is declared after four exact count windows, as in integer mode. The logic learns the DTC gain while the loop is locked, from 112 codes per VCO period after reset. Where N_frac lies more than 1/8 from an integer (F from 2^13 to below 2^16 - 2^13), STATUS.locked is set and the gates open at the fourth window, and the gain settles about 2.5 us later (2.2 to 2.4 us at 8.5 in the runs below). Within 1/8 of an integer the residue moves too slowly for the gain to be learned at F. The logic then learns it for 320 reference periods with F moved by 2^13 towards the middle, scales it to F and holds it. STATUS.locked and the gates wait for that and for 128 more periods, in which the loop follows the step in frequency, so they come 448 reference periods (8.96 us) after the fourth window. A cold start then takes 16 to 18 us (table below).
+
+The gain is kept through a relock after a reference gap or a fast-path trip, through CTRL.recal and in integer mode. It is learned again only when a calibration starts with another N or F, or with frac_en newly set. Near an integer N the held gain therefore does not follow a drift of the DTC's step with temperature after lock.
+
+DTC_GAIN reads the integer part of the gain. Once learned it is close to 20 ns / (N_frac x DTC step), so you can read it to follow the calibration. With the behavioural DTC the right gain runs from 81 codes (600 MHz, ss_hot) to 241 (400 MHz, ff_cold), and the runs below settle at 0.989 to 1.009 of it.
+
+### Internal ports
+
+The mode adds two signals between the logic and the core:
+
+| Signal | From | To | Description |
+|---|---|---|---|
+| dtc[7:0] | hq_ctrl | DTC | DTC code, changed on the falling edge of the reference. It is 0 in integer mode and while the pump is off |
+| bb | bang-bang flop, clocked by the delayed reference | hq_ctrl | fb sampled at the delayed reference's rising edge, 1 when fb rose first. It is launched at most 5.2 ns after the reference's rise (ss_hot, full code) and sampled on the reference's falling edge |
+
+In the mode div changes on the reference's rising edge, and hq_counter takes it at fb's fall, at least 8.5 ns later in lock. hq_core has neither port yet, because the DTC and its bang-bang flop are not built on transistors. In the model and the logic bench the behavioural DTC (hq.frac.Dtc) sits between the reference and hq_pfd.
+
+### Results of the mode
+
+These are the project's rows for the mode. frac_jitter is an estimate from the model at 600 MHz less a fraction and tt only, as the row jitter is for integer mode. The other three rows run hq_ctrl in Icarus with the model and the corner's behavioural DTC closing the loop, and read 2048 reference periods recorded once STATUS.locked is set and the gain has settled in its fine gear.
+
+| Row | Figure | Limit | tt | ss_hot | ff_cold | Margin | Source |
+|---|---|---|---|---|---|---|---|
+| frac_jitter | Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (estimate) | 15 ps at most, tt | 7.285 ps | | | 7.715 ps | model |
+| frac_spur | Largest fractional spur at N_frac = 10 + 1/256, at the 195.3 kHz offset and its harmonics | -40 dBc at most | -51.01 dBc | -52.31 dBc | -43.95 dBc | 3.95 dB (ff_cold) | RTL with the model |
+| frac_cold_start | Reset release to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 | 20 us at most | 16.95 us | 17.99 us | 17.35 us | 2.01 us (ss_hot) | RTL with the model |
+| frac_ratio | Mean ratio of output to reference less N_frac over the record, worst of the three channels | 1e-6 at most | 1.14e-7 | 7.81e-8 | 2.07e-7 | 7.93e-7 (ff_cold) | RTL with the model |
+
+The tt column comes from the model bench of the sign-off, `signoff sim signoff/hadal_quad.toml model --corner tt` at commit 99851c5, which fits the model at tt to the schematic block decks with the drawn ring extracted. The ss_hot and ff_cold columns are not a sign-off run. They come from `build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` at the same commit, with the committed parameter sets in place of a fit. frac_jitter adds three parts as squares: the integer estimate of 6.940 ps, the residue after cancellation of 2.171 ps (1.613 ps of it below the loop's bandwidth) and the DTC's jitter of 0.433 ps.
+
+| N_frac | Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 8.5 | locked, gain settled, after reset release | 9.04, 11.36 us | 8.00, 10.42 us | 8.38, 10.60 us |
+| 10 + 1/256 | the same | 16.95, 14.16 us | 16.29, 13.74 us | 17.35, 14.80 us |
+| 11.99 | the same | 16.29, 9.48 us | 17.99, 13.86 us | 16.27, 9.56 us |
+| 8.5, 10 + 1/256, 11.99 | final gain over the right gain | 0.998, 0.993, 0.994 | 1.004, 0.991, 0.998 | 1.009, 0.991, 0.989 |
+
+The gain counts as settled once it stays within 2 % of the right gain. Near an integer it settles before STATUS.locked is set, because the logic holds the lock back until it is learned. The runs are those of the table above.
+
+A DTC is needed because the divider's quantisation alone is far outside the jitter row. At N_frac = 11.99 and tt the model with the committed parameter sets (`build/venv/bin/python benches/fractional.py compare` at commit 99851c5) gives:
+
+| Design | Jitter, 10 kHz to 25 MHz | Part below the loop's bandwidth |
+|---|---|---|
+| Accumulator alone, no DTC | 507.8 ps | 504.3 ps |
+| MASH 1-1-1, no DTC, linear model only | 167.4 ps | 24.4 ps |
+| Accumulator and DTC, gain held at the right gain, INL bow of 1 step | 4.82 ps (residue 4.8 ps, DTC jitter 0.43 ps) | 4.6 ps |
+| Accumulator and DTC with the logic's calibration (sign-off run above) | residue 2.171 ps, DTC jitter 0.433 ps | 1.613 ps |
+
+The MASH's moduli run from N - 3 to N + 4, outside the divider's 8 to 12, so its figure is from the linear model only. Near an integer the logic's calibration settles 0.6 to 1.1 % under the right gain, where the bow of 1 step leaves a smaller residue than at the right gain.
+
+The plot shows the mode's phase noise at N_frac = 11.99 and tt by source. It comes from `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --parameters PARAMETERS --no-cold-start --frac-plot doc/plots/phase_noise_frac.png` at commit 51401e2, with PARAMETERS the parameter set of the sign-off run above (extracted ring and model), which gives the same 7.285 ps. Its accumulator and MASH curves use that run's fit, which gives 170 ps for the MASH against 167.4 ps with the committed sets. The residue after cancellation is drawn bin by bin, so its tones show as peaks.
+
+![Fractional-N phase noise by source](plots/phase_noise_frac.png)
+
+### DTC requirements
+
+The behavioural DTC that every figure of the mode uses is the requirement that the circuit must meet. It was derived with the model on the committed parameter sets, except the spread of the step over the corners, which comes from an ngspice run of a kit inverter chain (schematic). The note "DTC requirements" gives the derivation.
+
+| Quantity | Requirement | Behavioural DTC at tt, ss_hot, ff_cold |
+|---|---|---|
+| Code | 8 bits, changed once a reference period | 0 to 255 |
+| Range (255 steps) | 2.5 ns at least at every corner, one VCO period at 400 MHz | 3.698, 5.235, 2.641 ns |
+| Step | 14.5 ps at tt | 14.50, 20.53, 10.36 ps |
+| INL | a bow of at most 1 step from the line through both ends | 1 step at mid-code |
+| Random jitter | 2 ps rms at most at full code | 2 ps at full code |
+| Gain the calibration must reach | 81 to 241 codes a VCO period | |
+| Power | under 0.5 mW at 50 MHz | not modelled |
+| Delay at code 0 | less than the delay from the reference edge to pump_en at the PFD, so that the relock's probe reads fb first | 0 |
+
+With a bow of 2 steps the spur at ff_cold is -39.3 dBc at best, over the -40 dBc row. Several of the plan's budgets do not hold in the model, among them a step of about 12 ps, an INL of 2 steps and a residue of 2 ps after cancellation. The note "DTC requirements", section "Where the plan's budgets do not hold", gives each with the model's figure.
+
+### Control logic in the mode
+
+The logic bench at commit cddd765 (`build/venv/bin/python benches/logic.py`, RTL in Icarus with the model and the committed parameter sets) ran 138 cases, 31 of them in the mode, and the reset test in 79 s of CPU. It gave 0 failures and 0 unknown outputs after reset. Its two known-answer cases compared 4139 and 4298 codes, moduli and gain words of the RTL with the bit-exact reference hq.frac.Accumulator, with no difference.
+
+The accumulator, the gain calibration and their two multipliers have made the logic about four times larger (section "Area"). It still meets timing through the kit's OpenROAD flow, `python3 benches/flow.py` on the RTL of commit cddd765 (note "hq_ctrl through the OpenROAD flow", section "Attempts", run 5). Source: routed layout with the flow's extracted RC.
+
+| Figure | Limit | slow | fast |
+|---|---|---|---|
+| Worst setup slack | 0 ns at least | 0.2461 ns | 1.1889 ns |
+| Worst hold slack | 0 ns at least | 0.3347 ns | 0.1069 ns |
+| Detailed-route violations | 0 | 0 | |
+
+The worst setup path now runs from the learning flag to rdata[0] (STATUS.locked) against its 8 ns output delay.
+
+### Open items of the mode
+
+These items of the pending list concern the mode:
+
+| Item | State |
+|---|---|
+| dtc_transistors | Not built. The DTC exists only as the behavioural model. It has no circuit, block deck or row of its own, and hq_core has no dtc or bb port |
+| frac_loop_transistors | Not built. The fractional loop has not run on transistors, neither the divider with a modulus that changes every fb period nor a settling or ten-period run at a fractional N. The mode's rows come from the model and from the RTL with the model only |
+| frac_probe_order | Open. After a fast-path trip the relock's probe needs fb to reach the PFD before the reference once the pump turns on. A DTC whose delay at code 0 exceeds that of pump_en would fail it, and the behavioural DTC has no delay at code 0, so no case can show it |
+| frac_late_modulus | Open. Before the gain has converged, at N_frac from 9 to 10, the counter can take a modulus one fb period late, once. No row counts it |
+| frac_gain_held | Open. Near an integer N the gain is held once learned, so a drift of the DTC's step with temperature after lock is not followed |
+| frac_pump_offset | Open. The model drives no pump current while UP and DN overlap, so it leaves out the static phase offset of the pump's mismatch (about 2.7, 5.8 and 0.7 ps at tt, ss_hot and ff_cold) and its effect on bb |
 
 ## Supply pushing
 
@@ -301,9 +426,9 @@ The ring is drawn, and its area is the cell's bounding box. No other block is dr
 | Divider | hq_divider | 144 | 9.9 um² | | 392 um² | estimated |
 | PFD | hq_pfd | 49 | 6.7 um² | | 138 um² | estimated |
 | hq_core | | 852 | 963.2 um² | 22.96 pF | 28157 um² (0.0282 mm²) | drawn ring and estimates |
-| Control logic | hq_ctrl | 1117 cells | | | 16513 um² of cells, 37662 um² of core (195.4 by 192.8 um) | placed and routed |
+| Control logic | hq_ctrl | 5191 cells | | | 63626 um² of cells, 146420 um² of core (383.5 by 381.8 um) | placed and routed |
 
-The loop filter's 20 pF C_main takes over half of the core. The control logic's area comes from the kit's OpenROAD flow (`make flow`, sign-off bench `flow`), whose floorplan fills the core to 40 % with cells and the rest with filler (note "hq_ctrl through the OpenROAD flow"). It is not in the hq_core total. The ring's cell size comes from `make layout`, which draws it at 89.14 by 28.89 um, the same 2575.3 um² that LVS reports in run CI-103ded4. The estimates come from `make area` on 2026-12-23, on the cells of commit 103ded4.
+The loop filter's 20 pF C_main takes over half of the core. The control logic's area comes from the kit's OpenROAD flow (`make flow`, sign-off bench `flow`), whose floorplan fills the core to 40 % with cells and the rest with filler. The figures are those of `python3 benches/flow.py` on the RTL of commit cddd765 (note "hq_ctrl through the OpenROAD flow", section "Attempts", run 5), with 280 registers among the cells. That is about four times the logic before the fractional-N mode (1117 cells, 37662 um² of core), and most of the growth is the two multipliers, of the DTC code and of the gain scale, with the 16-bit gain and accumulator arithmetic. The logic now takes more area than hq_core, and it is not in the hq_core total. The ring's cell size comes from `make layout`, which draws it at 89.14 by 28.89 um, the same 2575.3 um² that LVS reports in run CI-103ded4. The estimates come from `make area` on 2026-12-23, on the cells of commit 103ded4.
 
 ![hq_cco layout](plots/hq_cco_layout.png)
 
@@ -315,5 +440,6 @@ The loop filter's 20 pF C_main takes over half of the core. The control logic's 
 | `plots/lock_transient.png` | V_C and the phase error of the whole loop on transistors from a 2 ns step | `make loop` (`benches/loop.py --full --plot`), 2026-12-23 from 05:16 |
 | `plots/supply_step.png` | supply, V_C and the phase error through a 50 mV supply drop, on the cells of commit 3136f0f | `make supply-step` (`benches/supply.py --plot`), 2026-12-22 from 05:52 |
 | `plots/phase_noise.png` | phase noise by source at 600 MHz | `benches/model.py --plot`, 2026-12-23 |
+| `plots/phase_noise_frac.png` | phase noise by source in the fractional-N mode at N_frac = 11.99, tt | `benches/model.py --frac-plot` at commit 51401e2 |
 | `plots/mismatch.png` | spacings and duty cycles of the 20 mismatch samples, stacked by spacing and by pin | `make mismatch` (`hq/mismatch.py --plot`) on run CI-103ded4 |
 | `plots/hq_cco_layout.png` | the drawn ring | `klayout -zz -r layout/plot.py` after `make layout`, 2026-12-23 |
