@@ -301,7 +301,7 @@ dtc changes on the falling edge, half a reference period before the edge it dela
      - 9.6 ns
      - -4.2 ns
 
-div must therefore settle between 1.4 ns before and 8.5 ns after ref_clk's rise. The flow's constraints give it 6 ns (output delay 14 ns). At the ring's fastest in lock, 600 MHz, the margins are 9.6 ns after and 4.2 ns before the rise. Before the gain has converged, fb can move by up to one more VCO period each way. Then the window of the period before can close up to 0.9 ns after the rise at 9 to 10, so a modulus can be taken one period late once, which moves fb by one VCO period for one period. The gates are still closed then near an integer N, and elsewhere the gain settles within 2.3 us of lock (see Results).
+div must therefore settle between 1.4 ns before and 8.5 ns after ref_clk's rise. The flow's constraints give it 6 ns (output delay 14 ns). At the ring's fastest in lock, 600 MHz, the margins are 9.6 ns after and 4.2 ns before the rise. Before the gain has converged, fb can move by up to one more VCO period each way. Then the window of the period before can close up to 0.9 ns after the rise at 9 to 10, so a modulus can be taken one period late once, which moves fb by one VCO period for one period. The gates are still closed then near an integer N, and elsewhere the gain settles within 2.5 us of lock (2.42 us at worst, see Results).
 
 bb is launched by the bang-bang flop at the delayed reference edge, at most 5.2 ns after ref_clk's rise at ss_hot with the DTC at full code, and is sampled on the falling edge. The flow gives it an input delay of 6 ns.
 

@@ -15,7 +15,7 @@ Until the circuit exists, the model and the logic's cosimulation use the behavio
 | Random jitter | at most 2 ps rms at full code, falling as the square root of the code | 2 ps at full code |
 | Power | under 0.5 mW at 50 MHz | not modelled |
 | Gain the calibration must reach | 81 to 241 codes a VCO period (gain word 20784 to 61783) | see "Gain range" |
-| Delay at code 0 | any, because both modes share the path | 0 |
+| Delay at code 0 | below the delay from ref_clk to pump_en, so that a relock's probe sees fb at the PFD first (note "Control logic: the relock's probe missed a fast band in the fractional-N mode"); both modes share the path | 0 |
 
 The INL requirement holds only together with the calibration: the gain must settle between the gain of the line through both ends and 1.0 % below it. At the near-integer channels the logic's calibration settles between 0.989 and 0.994 of that gain at the three corners (section "Rows"), inside that window but for 0.1 % at 11.99 and ff_cold (note "DTC gain calibration at near-integer channels").
 
