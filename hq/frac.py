@@ -54,6 +54,12 @@ def moves_fast(fraction):
     return LEARN_OFFSET <= fraction < MODULUS - LEARN_OFFSET
 
 
+def dither_step(state):
+    """(bit, next state) of the dither generator."""
+    feedback = ((state >> 14) ^ (state >> 13)) & 1
+    return state & 1, ((state << 1) | feedback) & ((1 << DITHER_BITS) - 1)
+
+
 class Accumulator:
     """One update a reference period, at ref's falling edge.
 
@@ -118,9 +124,7 @@ class Accumulator:
         self.updates = 0
 
     def _dither(self):
-        bit = self.lfsr & 1
-        feedback = ((self.lfsr >> 14) ^ (self.lfsr >> 13)) & 1
-        self.lfsr = ((self.lfsr << 1) | feedback) & ((1 << DITHER_BITS) - 1)
+        bit, self.lfsr = dither_step(self.lfsr)
         return bit
 
     def adapt(self, bb, high=None):

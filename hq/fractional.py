@@ -227,41 +227,19 @@ def dtc_variance(codes, dtc):
 
 # the model's own run of the mode
 
-class _Dither:
-    """The accumulator's LSB dither, x^15 + x^14 + 1."""
-
-    def __init__(self, seed=frac.DITHER_SEED):
-        self.state = seed % (1 << frac.DITHER_BITS)
-
-    def bit(self):
-        bit = self.state & 1
-        feedback = ((self.state >> 14) ^ (self.state >> 13)) & 1
-        self.state = ((self.state << 1) | feedback) & ((1 << frac.DITHER_BITS) - 1)
-        return bit
-
-
-class HeldAccumulator:
-    """The accumulator's code and modulus with the gain held and F taken at once, for studies of the DTC.
-
-    The code for the next edge comes from the accumulator as it was one update ago, as in the logic.
-    """
+class HeldAccumulator(frac.Accumulator):
+    """The logic's accumulator with the gain held and F taken at once, for studies of the DTC."""
 
     def __init__(self, divide, fraction, gain, seed=frac.DITHER_SEED):
-        self.divide = divide
-        self.fraction = fraction
-        self.gain = int(gain)
-        self.dither = _Dither(seed)
-        self.acc = self.acc_previous = self.last_dither = 0
+        super().__init__(divide, fraction, seed=seed, gain=int(gain))
 
-    def update(self, bb=0, adapt=False):
-        residue = (frac.MODULUS - 1 - self.acc_previous) >> (frac.FRACTION_BITS - frac.RESIDUE_BITS)
-        code = min((residue * self.gain) >> (frac.RESIDUE_BITS + frac.GAIN_FRACTION_BITS), frac.CODE_MAX)
-        dither = self.dither.bit() if self.fraction else 0
-        total = self.acc + self.fraction + dither - self.last_dither
-        self.last_dither = dither
-        self.acc_previous = self.acc
-        self.acc = total % frac.MODULUS
-        return code, self.divide + (total >> frac.FRACTION_BITS)
+    def start(self, divide, fraction):
+        super().start(divide, fraction)
+        self.learning = False
+        self.input = fraction
+
+    def update(self, bb=0, adapt=False, idle=False):
+        return super().update(bb, adapt=False, idle=idle)
 
 
 def model_run(parameters, divide, fraction, dtc, record_cycles=2048, settle_cycles=500, seed=1, gain=None,
@@ -341,13 +319,16 @@ def accumulator_moduli(divide, fraction, cycles):
 
 def mash_moduli(divide, fraction, cycles):
     """Moduli of a MASH 1-1-1 on 16 bits with an LSB dither into its first stage, N - 3 to N + 4."""
-    dither = _Dither()
+    state = frac.DITHER_SEED
     first = second = third = 0
     history = [0, 0]
     third_history = [0, 0]
     moduli = []
     for _ in range(cycles):
-        first += fraction + (dither.bit() if fraction else 0)
+        bit = 0
+        if fraction:
+            bit, state = frac.dither_step(state)
+        first += fraction + bit
         carry1, first = divmod(first, frac.MODULUS)
         second += first
         carry2, second = divmod(second, frac.MODULUS)
