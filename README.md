@@ -170,7 +170,7 @@ With CTRL.frac_en set, hq_ctrl picks N or N + 1 for the divider each reference p
 | Cold start to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 (project row frac_cold_start) | 20 us at most | 16.95 us | 17.99 us | 17.35 us | RTL with the model |
 | Mean ratio of output to reference less N_frac, worst of the three channels (project row frac_ratio) | 1e-6 at most | 1.14e-7 | 7.81e-8 | 2.07e-7 | RTL with the model |
 
-The clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 cores, exit 0) is the first sign-off run of the mode at every corner, with the model fitted to the block decks at each corner: frac_jitter 7.285 ps at tt (model), frac_spur -51.01, -52.30 and -44.63 dBc, frac_cold_start 16.95, 16.97 and 17.99 us, and frac_ratio 1.144e-7, 6.144e-8 and 1.08e-7 at tt, ss_hot and ff_cold (RTL with the model). Every row of the mode is met there. The main configuration reads SIGNOFF OPEN with 32 of 33 spec items, supply_pushing being the one miss (pending), and 4 of 4 faults caught, logic_frac_residue_sign among them.
+The clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 cores, exit 0) is the first sign-off run of the mode at every corner, with the model fitted at each corner to the schematic block decks with the drawn ring extracted: frac_jitter 7.285 ps at tt (model), frac_spur -51.01, -52.30 and -44.63 dBc, frac_cold_start 16.95, 16.97 and 17.99 us, and frac_ratio 1.144e-7, 6.144e-8 and 1.08e-7 at tt, ss_hot and ff_cold (RTL with the model). Every row of the mode is met there. The main configuration reads SIGNOFF OPEN with 32 of 33 spec items, supply_pushing being the one miss (pending), and 4 of 4 faults caught, logic_frac_residue_sign among them.
 
 The jitter adds, as squares, the integer estimate of 6.940 ps, the residue after cancellation of 2.171 ps and the DTC's jitter of 0.433 ps. For comparison, the model with the committed parameter sets at 11.99 and tt (`build/venv/bin/python benches/fractional.py compare` at commit 99851c5) gives 508 ps for the accumulator alone, 167 ps for a MASH 1-1-1 without a DTC (linear model only, since its moduli leave the divider's 8 to 12) and 4.82 ps for the chosen design with the gain held at the right gain. Near an integer N the logic holds STATUS.locked for 448 reference periods after the lock windows while it learns the gain, which makes those channels the slowest to start. The datasheet, section "Fractional-N mode", gives the registers, the refused writes, the times of each channel and the DTC's requirements.
 

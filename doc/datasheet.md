@@ -241,7 +241,7 @@ These are the project's rows for the mode. frac_jitter is an estimate from the m
 
 The tt column comes from the model bench of the sign-off, `signoff sim signoff/hadal_quad.toml model --corner tt` at commit 99851c5, which fits the model at tt to the schematic block decks with the drawn ring extracted. The ss_hot and ff_cold columns are not a sign-off run. They come from `build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` at the same commit, with the committed parameter sets in place of a fit. frac_jitter adds three parts as squares: the integer estimate of 6.940 ps, the residue after cancellation of 2.171 ps (1.613 ps of it below the loop's bandwidth) and the DTC's jitter of 0.433 ps.
 
-The clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 cores, exit 0) is the first sign-off run of the mode at every corner, with the model fitted to the block decks at each corner: frac_jitter 7.285 ps at tt (model), frac_spur -51.01, -52.30 and -44.63 dBc, frac_cold_start 16.95, 16.97 and 17.99 us, and frac_ratio 1.144e-7, 6.144e-8 and 1.08e-7 at tt, ss_hot and ff_cold (RTL with the model). Every row of the mode is met there. The main configuration reads SIGNOFF OPEN with 32 of 33 spec items, supply_pushing being the one miss (pending), and 4 of 4 faults caught, logic_frac_residue_sign among them.
+The clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 cores, exit 0) is the first sign-off run of the mode at every corner, with the model fitted at each corner to the schematic block decks with the drawn ring extracted: frac_jitter 7.285 ps at tt (model), frac_spur -51.01, -52.30 and -44.63 dBc, frac_cold_start 16.95, 16.97 and 17.99 us, and frac_ratio 1.144e-7, 6.144e-8 and 1.08e-7 at tt, ss_hot and ff_cold (RTL with the model). Every row of the mode is met there. The main configuration reads SIGNOFF OPEN with 32 of 33 spec items, supply_pushing being the one miss (pending), and 4 of 4 faults caught, logic_frac_residue_sign among them.
 
 | N_frac | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
