@@ -186,14 +186,15 @@ class Accumulator:
 
 
 class Dtc:
-    """Behavioural DTC: delay of a code, with its step, a bow-shaped INL, a gain error and white jitter.
+    """DTC as the model sees it: delay of a code, with its step, INL, gain error and white jitter.
 
-    The bow is bow_steps steps at mid-code and zero at both ends, so it has no linear part for the gain
-    calibration to take out. The white jitter grows as the square root of the code, from its rms at
-    full code.
+    The behavioural form has a bow of bow_steps steps at mid-code, zero at both ends, so it has no linear
+    part for the gain calibration to take out. A measured DTC (from_delays) takes its delay of every code
+    from the block deck, with step and offset from the line through both ends. The white jitter grows as
+    the square root of the code, from its rms at full code.
     """
 
-    def __init__(self, step, bow_steps=0.0, gain_error=0.0, jitter=0.0, offset=0.0):
+    def __init__(self, step, bow_steps=0.0, gain_error=0.0, jitter=0.0, offset=0.0, delays=None):
         if not step > 0:
             raise ValueError(f"the DTC step must be positive, not {step!r}")
         self.step = float(step)
@@ -201,9 +202,28 @@ class Dtc:
         self.gain_error = float(gain_error)
         self.jitter = float(jitter)
         self.offset = float(offset)
+        self.delays = None
+        if delays is not None:
+            delays = [float(value) for value in delays]
+            if len(delays) != CODE_MAX + 1:
+                raise ValueError(f"a measured DTC needs {CODE_MAX + 1} delays, not {len(delays)}")
+            if bow_steps or gain_error:
+                raise ValueError("a measured DTC takes no bow or gain error of its own")
+            self.delays = delays
+
+    @classmethod
+    def from_delays(cls, delays, jitter=0.0):
+        """Measured DTC: delays of codes 0 to CODE_MAX (s), step and offset from the line through both ends."""
+        delays = list(delays)
+        if len(delays) != CODE_MAX + 1:
+            raise ValueError(f"a measured DTC needs {CODE_MAX + 1} delays, not {len(delays)}")
+        step = (delays[-1] - delays[0]) / CODE_MAX
+        return cls(step, jitter=jitter, offset=delays[0], delays=delays)
 
     def inl(self, code):
         """Deviation from the straight line through both ends (s)."""
+        if self.delays is not None:
+            return self.delays[int(code)] - self.offset - code * self.step
         x = code / CODE_MAX
         return self.bow_steps * self.step * 4.0 * x * (1.0 - x)
 
@@ -211,7 +231,10 @@ class Dtc:
         """Delay of code (s); random, a numpy Generator, adds the white jitter."""
         if not 0 <= code <= CODE_MAX:
             raise ValueError(f"DTC code must be 0 to {CODE_MAX}, not {code!r}")
-        value = self.offset + code * self.step * (1.0 + self.gain_error) + self.inl(code)
+        if self.delays is not None:
+            value = self.delays[int(code)]
+        else:
+            value = self.offset + code * self.step * (1.0 + self.gain_error) + self.inl(code)
         if random is not None and self.jitter:
             value += self.jitter * (code / CODE_MAX) ** 0.5 * random.standard_normal()
         return value

@@ -325,3 +325,21 @@ def test_model_run_without_the_dtc_agrees_with_the_linear_loop():
     linear = fractional.sequence_share(fractional.ideal_delay(arrays["moduli"], 8, 32768, vco_period), loop, carrier)[0]
     print(f"event model {direct * 1e12:.2f} ps, linear {linear * 1e12:.2f} ps")
     assert direct == pytest.approx(linear, rel=0.1)
+
+
+def test_measured_dtc_takes_step_offset_and_inl_from_its_table():
+    delays = [100e-12 + code * 12e-12 + (3e-12 if code == 128 else 0.0) for code in range(frac.CODE_MAX + 1)]
+    dtc = frac.Dtc.from_delays(delays, jitter=1e-12)
+    assert dtc.step == pytest.approx(12e-12)
+    assert dtc.offset == pytest.approx(100e-12)
+    assert dtc.delay(128) == pytest.approx(100e-12 + 128 * 12e-12 + 3e-12)
+    assert dtc.inl(128) == pytest.approx(3e-12)
+    assert dtc.inl(127) == pytest.approx(0, abs=1e-18)
+    assert dtc.right_gain(2.4e-9) == pytest.approx(200 * 256)
+
+
+def test_measured_dtc_refuses_a_short_table_or_a_bow_of_its_own():
+    with pytest.raises(ValueError):
+        frac.Dtc.from_delays([1e-12 * code for code in range(100)])
+    with pytest.raises(ValueError):
+        frac.Dtc(12e-12, bow_steps=1.0, delays=[12e-12 * code for code in range(frac.CODE_MAX + 1)])
