@@ -18,7 +18,7 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-LEAVES = ["hq_vi", "hq_pfd", "hq_cp", "hq_lf", "hq_cco", "hq_prescaler", "hq_counter", "hq_dts", "hq_dts_bias", "hq_gate"]
+LEAVES = ["hq_vi", "hq_pfd", "hq_cp", "hq_lf", "hq_cco", "hq_prescaler", "hq_counter", "hq_dts", "hq_dts_bias", "hq_gate", "hq_dtc"]
 PARENTS = ["hq_divider", "hq_phase_gen", "hq_core"]
 
 # corners as the specification's limits define them
