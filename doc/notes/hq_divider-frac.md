@@ -44,7 +44,7 @@ The offsets are 0.977 ns (ff_cold), 1.100 ns (tt) and 1.265 ns (ss_hot) at the c
 
 ## CPU time
 
-Two runs go at once. One case run takes 45 to 97 s of CPU at the ceiling and 71 to 124 s at 400 MHz, the longest at ss_hot with N_frac = 11.99, and one anchor run takes 7 to 19 s. Runs at N_frac = 11.99 and at 400 MHz therefore exceed 60 s. The step count is set by the clock edges (a probe at tt and 400 MHz kept about 40 accepted points a clock period with a largest step of a twentieth or an eighth of it), so a case near N = 12 needs about 520 clock periods and cannot be cut below about 90 s without fewer than 40 periods. A corner takes about 6 to 7 minutes on two cores.
+Two runs go at once. One case run takes 45 to 97 s of CPU at the ceiling and 71 to 124 s at 400 MHz, the longest at ss_hot with N_frac = 11.99, and one anchor run takes 7 to 19 s. Five of the 24 case runs stay under 60 s, all of them at N_frac = 8.5 and the ceiling. The step count is set by the clock edges (a probe at tt and 400 MHz kept about 40 accepted points a clock period with a largest step of a twentieth or an eighth of it), so a case near N = 12 needs about 520 clock periods and cannot be cut below about 90 s without fewer than 40 periods. A corner takes about 6 to 7 minutes on two cores.
 
 ## Not run
 
