@@ -69,15 +69,15 @@ Cw_ng ng vss 1f $ wire estimate
 
 * Threshold of X and the output driver
 .subckt hq_dtc_sense x refd vdd vss
-XPc1 c1 x vdd vdd sg13_lv_pmos w=4u l=0.13u $ wide first stage for low input noise on the slow ramp
-XNc1 c1 x vss vss sg13_lv_nmos w=2u l=0.13u $ wide first stage for low input noise on the slow ramp
-XPc2 c2 c1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ light load on the first stage
-XNc2 c2 c1 vss vss sg13_lv_nmos w=1u l=0.13u $ light load on the first stage
+XPc1 c1 x vdd vdd sg13_lv_pmos w=8u l=0.13u $ wide first stage, for low input noise and a short lag behind the slow ramp
+XNc1 c1 x vss vss sg13_lv_nmos w=4u l=0.13u $ as XPc1
+XPc2 c2 c1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ trips high, so c1 need fall only part way, which cuts the delay's spread with the ramp's slope
+XNc2 c2 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ weak, sets the high trip point
 XPc3 c3 c2 vdd vdd sg13_lv_pmos w=4u l=0.13u $ taper
 XNc3 c3 c2 vss vss sg13_lv_nmos w=2u l=0.13u $ taper
 XPc4 refd c3 vdd vdd sg13_lv_pmos w=8u l=0.13u $ drives the PFD, a kit flop's clock and 10 fF of wire
 XNc4 refd c3 vss vss sg13_lv_nmos w=4u l=0.13u $ drives the PFD, a kit flop's clock and 10 fF of wire
-Cw_c1 c1 vss 2f $ wire estimate
+Cw_c1 c1 vss 1f $ wire estimate, short
 Cw_c2 c2 vss 2f $ wire estimate
 Cw_c3 c3 vss 2f $ wire estimate
 .ends hq_dtc_sense
