@@ -20,6 +20,10 @@ CEILING = {"tt": 1250.1e6, "ss_hot": 1036.4e6, "ff_cold": 1478.0e6}
 LOW_CLOCK = 400e6
 CHANNELS = (8.5, 11.99)
 
+# clock of the sign-off cases at each corner: the ring's ceiling where the divider is fastest, and
+# 400 MHz at ss_hot, where the change comes latest after the slow counter's fb edge; --full runs both
+SIGNOFF_CLOCK = {"tt": "ceiling", "ss_hot": "low", "ff_cold": "ceiling"}
+
 # the logic's clock-to-output delay from ref's rising edge to the program bits
 LOGIC_DELAY = 0.3e-9
 OFFSETS = ("late", "early")
@@ -214,20 +218,23 @@ def run_channel(corner, folder, frequency, n_frac, offsets=OFFSETS, log=print):
     return found, cpu
 
 
-def cases(corner_name):
-    """(clock, channel) of every run at a corner: the ring's ceiling and 400 MHz, at both channels."""
+def cases(corner_name, full=False):
+    """(clock, channel) of every run at a corner: both channels at the corner's sign-off clock, or with
+    full at the ring's ceiling and at 400 MHz."""
     if corner_name not in CEILING:
         raise ValueError(f"no ring ceiling is known at {corner_name!r}; corners are {', '.join(CEILING)}")
-    return [(frequency, channel) for frequency in (CEILING[corner_name], LOW_CLOCK) for channel in CHANNELS]
+    clocks = {"ceiling": CEILING[corner_name], "low": LOW_CLOCK}
+    chosen = list(clocks) if full else [SIGNOFF_CLOCK[corner_name]]
+    return [(clocks[name], channel) for name in chosen for channel in CHANNELS]
 
 
-def run(corner, folder, log=print, workers=MAX_WORKERS):
+def run(corner, folder, log=print, workers=MAX_WORKERS, full=False):
     """Every case at a corner (name or hq.spice.Corner); returns the worst count error in clock periods."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if isinstance(corner, str):
         corner = spice.corner_from_environment(folder, corner)
-    groups = cases(corner.name)
+    groups = cases(corner.name, full)
     log(f"divider with the modulus changed every fb period at {corner.name}: {len(groups) * len(OFFSETS)} cases")
 
     def task(group):
@@ -248,9 +255,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CEILING))
     parser.add_argument("--folder", help="run folder (default build/divider_frac_CORNER)")
+    parser.add_argument("--full", action="store_true", help="both clocks at every corner, not the sign-off clock alone")
     arguments = parser.parse_args()
     started = time.time()
-    worst = run(arguments.corner, arguments.folder or f"build/divider_frac_{arguments.corner}")
+    worst = run(arguments.corner, arguments.folder or f"build/divider_frac_{arguments.corner}", full=arguments.full)
     print(f"run time {time.time() - started:.0f} s")
     return 1 if worst else 0
 

@@ -220,7 +220,9 @@ def test_anchor_index_finds_the_same_rise_or_fails():
 
 
 def test_cases_cover_both_clocks_and_channels_and_refuse_an_unknown_corner():
-    assert divider_frac.cases("ff_cold") == [(1478.0e6, 8.5), (1478.0e6, 11.99), (400e6, 8.5), (400e6, 11.99)]
+    assert divider_frac.cases("ff_cold", full=True) == [(1478.0e6, 8.5), (1478.0e6, 11.99), (400e6, 8.5), (400e6, 11.99)]
+    assert divider_frac.cases("ff_cold") == [(1478.0e6, 8.5), (1478.0e6, 11.99)]
+    assert divider_frac.cases("ss_hot") == [(400e6, 8.5), (400e6, 11.99)]
     with pytest.raises(ValueError):
         divider_frac.cases("nokit")
 
