@@ -2,6 +2,7 @@
 """Closed-loop bench: settling run and short transistor runs in lock, or the whole 1.5 us run"""
 
 import argparse
+import math
 import multiprocessing
 import os
 import resource
@@ -15,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import cores, fit, loop, measure, spice  # noqa: E402
+from hq import cores, fit, frac, frac_loop, loop, measure, spice  # noqa: E402
 
 STOP = 1.5e-6
 PILOT = 100e-9
@@ -29,7 +30,8 @@ SLOTS = 5
 # CPU seconds of the chain of runs that each part's runs start, by which they are ranked for a core
 # (hq.cores): the preset comes before every other part, the divider before the settling run, and the fit's
 # runs can wait (run times at tt in the loop CPU note)
-CHAINS = {"preset": 800.0, "divider": 650.0, "settling": 650.0, "transistor": 700.0, "power": 450.0}
+CHAINS = {"preset": 800.0, "divider": 650.0, "settling": 650.0, "transistor": 700.0, "power": 450.0, "dtc": 900.0,
+          **{f"frac_{name}": 800.0 for name in frac_loop.CHANNELS}}
 FAILURES = (spice.SimulationError, measure.MeasureError, fit.FitError)
 
 
@@ -104,7 +106,7 @@ def power_figures(run, vdd, cycles=POWER_CYCLES):
     """Core supply power averaged over the first `cycles` reference periods of a start in lock."""
     waves = measure.read_wrdata(run.waveform, loop.POWER_WAVES)
     level, hysteresis = vdd / 2, 0.1 * vdd
-    reference = measure.rising_edges(waves["time"], waves["v(ref)"], level, hysteresis)
+    reference = measure.rising_edges(waves["time"], waves[loop.REFERENCE_WAVE], level, hysteresis)
     if reference.size < cycles + 1:
         raise measure.MeasureError(f"{reference.size} reference edges in the power run, need {cycles + 1}")
     reference = reference[:cycles + 1]
@@ -222,10 +224,8 @@ def fit_runs(corner, folder, table):
     return {"parameters": parameters}
 
 
-def settling_part(corner, folder, preset, divider_delay, divide, stop, max_step):
-    log = logger("settling")
-
-    # fit the ring to the tuning points through their pbias
+def fitted_ring(corner, folder, preset, log):
+    """Behavioural ring fitted to the tuning points of the preset's band through their pbias, and its supply."""
     rows = loop.ring_points(preset, corner.vdd / 2)
     supplies = []
     biases = loop.converter_bias(corner, folder / "converter", [(band, vc) for band, vc, _ in rows], log, supplies)
@@ -236,6 +236,14 @@ def settling_part(corner, folder, preset, divider_delay, divide, stop, max_step)
     ring = loop.fit_ring(rows, biases, corner.vdd, corner.vdd - at_preset[0])
     log(f"ring fitted to {len(rows)} tuning points within {ring.residual_pct:.4f} %: {ring.coefficients[0]:.3f} MHz "
         f"at vdd - pbias = {ring.drive:.5f} V, {ring.coefficients[1]:.1f} MHz/V")
+    return ring, ring_vr
+
+
+def settling_part(corner, folder, preset, divider_delay, divide, stop, max_step):
+    log = logger("settling")
+
+    # fit the ring to the tuning points through their pbias
+    ring, ring_vr = fitted_ring(corner, folder, preset, log)
 
     # core from the 2 ns step with the behavioural blocks
     log(f"ring supply held at {ring_vr:.4f} V, as in the converter's deck at the preset")
@@ -263,6 +271,132 @@ def transistor_part(corner, includes, folder, preset, divide):
                 for name, delay in offsets.items()]
         runs = [job.result() for job in jobs]
     return {"runs": runs, "start": start}
+
+
+# fractional-N mode
+
+def dtc_part(corner, folder, dtc):
+    """The DTC's block deck at this corner; the measured DTC is handed on as soon as it is read."""
+    from hq import dtc as converter
+
+    log = logger("dtc")
+    try:
+        result = converter.run(corner.name, folder, log)
+        measured = converter.model_dtc(result)
+    except BaseException as error:
+        dtc.set_exception(error)
+        raise
+    dtc.set_result(measured)
+    log(f"step {result.step * 1e12:.3f} ps, {result.delays[0] * 1e12:.1f} ps at code 0, range {result.range * 1e9:.4f} ns")
+    return {"result": result, "dtc": measured}
+
+
+def frac_part(corner, includes, folder, name, preset, divider_delay, table, dtc, stop, max_step):
+    """Settling run and ten periods on transistors in the fractional-N mode at one channel.
+
+    preset and divider_delay are the integer run's where the channel shares its band and clock; otherwise
+    (None) the channel is tuned from the table of every band at V_mid and the divider deck is run at N + 1.
+    """
+    log = logger(f"frac {name}")
+    divide, fraction = frac_loop.CHANNELS[name]
+    n_frac = frac.ratio(divide, fraction)
+    target = n_frac / loop.REFERENCE_PERIOD
+    if preset is None:
+        log(f"measuring the converter and ring for {target / 1e6:.3f} MHz")
+        preset = loop.tune(corner, folder / "preset", target, log, table.result())
+        divider_delay = loop.divider_timing(corner, folder / "divider", divide + 1, target, log)
+    channel = frac_loop.channel_preset(preset, n_frac)
+    log(f"{frac_loop.label(divide, fraction)}: band {preset.band}, V_C {channel.vc:.6f} V for {target / 1e6:.4f} MHz "
+        f"({(channel.vc - preset.vc) * 1e3:+.3f} mV from the preset)")
+
+    # codes and moduli of the accumulator, its gain held at the measured DTC's right gain
+    converter = dtc.result()
+    gain = frac_loop.held_gain(converter, divide, fraction)
+    edges = int(math.ceil(stop / loop.REFERENCE_PERIOD)) + 4
+    sequence = frac_loop.sequence(divide, fraction, gain, edges)
+    log(f"held gain {round(gain)} ({gain / 256:.3f} codes a VCO period), codes {min(sequence.codes)} to "
+        f"{max(sequence.codes)}, moduli {min(sequence.moduli)} to {max(sequence.moduli)}")
+
+    # transistor start beside the settling run, which sets the phase it starts from
+    ring, ring_vr = fitted_ring(corner, folder / "settle", preset, log)
+    settle_includes = frac_loop.settling_includes(corner, folder / "settle", ring, divider_delay, ring_vr)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        locked = pool.submit(frac_loop.lock_start, corner, includes, folder / "transistor", channel, sequence, log)
+        start = frac_loop.first_edge(corner, settle_includes, folder / "settle", channel, sequence, max_step)
+        error = (start.ring_frequency / target - 1) * 100
+        log(f"behavioural ring {start.ring_frequency / 1e6:.4f} MHz in the core at the channel's V_C ({error:+.4f} %)")
+        if abs(error) > loop.RING_AGREEMENT:
+            raise measure.MeasureError(f"the behavioural ring runs {error:+.3f} % off the channel's frequency")
+        settling = frac_loop.run(corner, settle_includes, folder / "settle", start, sequence, -loop.REFERENCE_DELAY,
+                                 stop, "settle", log, max_step)
+        settled = frac_loop.figures(settling, corner.vdd, sequence, "last")
+        lock = locked.result()
+
+    # ten periods on transistors from the settled phase
+    offset = settled["mean_error"]
+    lock_stop = lock.first_edge + abs(offset) + loop.LOCK_CYCLES * loop.REFERENCE_PERIOD + loop.LOCK_TAIL + 3e-9
+    transistor = frac_loop.run(corner, includes, folder / "transistor", lock, sequence, offset, lock_stop, "lock", log,
+                               max_step)
+    return {"sequence": sequence, "dtc": converter, "settling": settling, "settled": settled, "transistor": transistor,
+            "channel": channel}
+
+
+def report_frac(results, corner, parameters, source):
+    """Figures of the mode at each channel and the worst of both."""
+    period = loop.REFERENCE_PERIOD
+    found = {}
+    for name, result in results.items():
+        sequence, settling, transistor = result["sequence"], result["settling"], result["transistor"]
+        settled = result["settled"]
+        held = frac_loop.figures(transistor, corner.vdd, sequence, "first")
+        text = frac_loop.label(sequence.divide, sequence.fraction)
+        print(f"frac {name}: {text}, gain held at {sequence.gain}, band {settling.preset.band}, "
+              f"V_C {settling.preset.vc:.6f} V")
+        print(f"frac {name} settling run: behavioural ring, phase generator and divider, DTC, converter, filter, pump "
+              f"and PFD from the {source}, {settling.stop * 1e6:.2f} us from a {loop.REFERENCE_DELAY * 1e9:.0f} ns step; "
+              f"last ten fb minus refd {' '.join(f'{value * 1e12:.1f}' for value in settled['errors'])} ps, "
+              f"clk0 edges a fb period {' '.join(map(str, settled['counts']))} against moduli "
+              f"{' '.join(map(str, settled['moduli']))}, ratio {settled['ratio']:.6f}")
+        print(f"frac {name} transistor run: every block on transistors, ring from the {loop.ring_origin(corner)}, "
+              f"from fb minus refd {settled['mean_error'] * 1e12:+.1f} ps; fb minus refd "
+              f"{' '.join(f'{value * 1e12:.1f}' for value in held['record'][:11])} ps, clk0 edges a fb period "
+              f"{' '.join(map(str, held['counts']))} against moduli {' '.join(map(str, held['moduli']))}")
+        figures = {
+            "lock_error_ps": max(settled["lock_error_ps"], held["lock_error_ps"]),
+            "count_error": settled["count_error"] + held["count_error"],
+            "ratio_error": held["ratio_error"],
+            "ratio": held["ratio"],
+        }
+        print(f"frac {name}: lock error {settled['lock_error_ps']:.2f} ps in the settling run (last ten periods) and "
+              f"{held['lock_error_ps']:.2f} ps in the transistor run (edges 1 to 10); count errors "
+              f"{settled['count_error']} and {held['count_error']}; ratio from the transistor run's clk0 phase")
+
+        # model from the settling run's start, with the same moduli and DTC
+        if parameters is not None:
+            record = settled["record"]
+            model = frac_loop.model_record(parameters, settling.preset.band, settling.preset.vc, sequence, result["dtc"],
+                                           record[0], record.size, settling.ring_frequency)
+            slope = measure.start_slope(settling.ring_frequency, sequence.n_frac, period)
+            agreement = measure.model_agreement(period, record, model, (slope, slope))
+            print(f"frac {name} model: fitted bandwidth {agreement['bandwidth_transistors_hz'] / 1e6:.3f} MHz in the "
+                  f"settling run, {agreement['bandwidth_model_hz'] / 1e6:.3f} MHz in the model, bandwidth part "
+                  f"{agreement['bandwidth_pct']:.2f} %, edge part {agreement['edge_pct']:.2f} % over {record.size} edges")
+            figures["model_error_pct"] = agreement["model_error_pct"]
+        for key, value in figures.items():
+            print(f"frac_{key}_{name} = {value:.6g}" if isinstance(value, float) else f"frac_{key}_{name} = {value}")
+        found[name] = figures
+
+    # worst of both channels, with the run each comes from
+    if len(found) == len(frac_loop.CHANNELS):
+        print("frac figures, worst of both channels: lock error from both runs, count from both runs, ratio from the "
+              "transistor run, model against the settling run")
+        worst = max(found, key=lambda name: found[name]["ratio_error"])
+        print(f"frac_lock_error_ps = {max(figures['lock_error_ps'] for figures in found.values()):.2f}")
+        print(f"frac_count_error = {max(figures['count_error'] for figures in found.values())}")
+        print(f"frac_ratio_error = {found[worst]['ratio_error']:.3e}")
+        print(f"frac_ratio = {found[worst]['ratio']:.6f}")
+        if all("model_error_pct" in figures for figures in found.values()):
+            print(f"frac_model_error_pct = {max(figures['model_error_pct'] for figures in found.values()):.2f}")
 
 
 class Parts:
@@ -368,19 +502,36 @@ def two_run_bench(arguments, corner, folder, includes, slots):
     gate.hold(0, slots)
     parts.start("preset", folder / "preset", 0, preset_part, corner, folder / "preset", divide, table)
     parts.start("divider", folder / "divider", 1, divider_part, corner, folder / "divider", divide)
-    if corner.name == "tt" and not arguments.no_power:
+    integer = not arguments.frac_only
+    if corner.name == "tt" and not arguments.no_power and integer:
         parts.start("power", folder / "power", 2, power_run_part, corner, includes, folder / "power", table, after=table)
     if not arguments.no_model:
         parts.start("fit", folder / "fit", 3, fit_runs, corner, folder / "fit", table)
 
+    # the mode's DTC, and the channel that is tuned on its own
+    frac_stop = arguments.frac_stop
+    fractional = arguments.frac or arguments.frac_only
+    if fractional:
+        dtc = Future()
+        parts.start("dtc", folder / "dtc", 1, dtc_part, corner, folder / "dtc", dtc)
+        parts.start("frac_n11_99", folder / "frac_n11_99", 2, frac_part, corner, includes, folder / "frac_n11_99",
+                    "n11_99", None, None, table, dtc, frac_stop, arguments.max_step, after=table)
+
     # both runs start from the same preset
     if parts.collect("preset"):
         preset = parts.results["preset"]["preset"]
-        parts.start("transistor", folder / "transistor", 1, transistor_part, corner, includes, folder / "transistor",
-                    preset, divide)
+        if integer:
+            parts.start("transistor", folder / "transistor", 1, transistor_part, corner, includes,
+                        folder / "transistor", preset, divide)
         if parts.collect("divider"):
-            parts.start("settling", folder / "settle", 1, settling_part, corner, folder / "settle", preset,
-                        parts.results["divider"]["delay"], divide, arguments.stop, arguments.max_step)
+            delay = parts.results["divider"]["delay"]
+            if integer:
+                parts.start("settling", folder / "settle", 1, settling_part, corner, folder / "settle", preset,
+                            delay, divide, arguments.stop, arguments.max_step)
+            if fractional:
+                parts.start("frac_n10_1_256", folder / "frac_n10_1_256", 2, frac_part, corner, includes,
+                            folder / "frac_n10_1_256", "n10_1_256", preset, delay, table, dtc, frac_stop,
+                            arguments.max_step)
     parts.finish()
     results, failed = parts.results, parts.failed
 
@@ -414,6 +565,16 @@ def two_run_bench(arguments, corner, folder, includes, slots):
         except Exception as error:
             failed.append(f"{name} figures")
             print(f"{name} figures failed: {error}", file=sys.stderr)
+            if not isinstance(error, FAILURES):
+                traceback.print_exception(error, file=sys.stderr)
+    channels = {name: results[f"frac_{name}"] for name in frac_loop.CHANNELS if f"frac_{name}" in results}
+    if channels:
+        source = "sign-off netlist" if corner.netlist is not None else "schematic (circuits/)"
+        try:
+            report_frac(channels, corner, parameters, source)
+        except Exception as error:
+            failed.append("frac figures")
+            print(f"frac figures failed: {error}", file=sys.stderr)
             if not isinstance(error, FAILURES):
                 traceback.print_exception(error, file=sys.stderr)
     if parameters is None and not arguments.no_model and "fit" not in failed:
@@ -508,6 +669,11 @@ def main():
     parser.add_argument("--max-step", type=float, default=loop.MAX_STEP, help="largest time step of the loop runs")
     parser.add_argument("--no-power", action="store_true", help="leave out the power run at N = 12")
     parser.add_argument("--no-model", action="store_true", help="leave out the fit and the model comparison")
+    parser.add_argument("--frac", action="store_true", help="add the fractional-N runs")
+    parser.add_argument("--frac-only", action="store_true", help="the fractional-N runs without the integer runs "
+                                                                 "(settling, transistor, power)")
+    parser.add_argument("--frac-stop", type=float, default=frac_loop.SETTLE_STOP,
+                        help="length of the fractional-N settling runs in seconds")
     parser.add_argument("--jobs", type=int, help=f"ngspice runs at once (default {SLOTS}), or with --full parts run at once "
                                                  "(default every part)")
     parser.add_argument("--preset", help="band and V_C to start the whole run from, as 3,0.6025, in place of tuning")

@@ -47,7 +47,7 @@ def probe(corner, includes, folder, start, gain, name, max_step):
     """A short run in lock from a start, with the reference on the first fb edge, and the lock point it gives."""
     run = loop.lock_run(corner, includes, folder / name, start, loop.N_DIVIDE, 0.0, name, max_step=max_step)
     waves = measure.read_wrdata(run.waveform, loop.LOOP_WAVES)
-    reference, feedback = edges(waves, corner.vdd, "v(ref)"), edges(waves, corner.vdd, "v(fb)")
+    reference, feedback = edges(waves, corner.vdd, loop.REFERENCE_WAVE), edges(waves, corner.vdd, "v(fb)")
     point = loop.lock_point(waves["time"], waves["v(xcore.vc)"], reference, feedback, gain, loop.N_DIVIDE)
     print(f"{name}: fb minus ref {' '.join(f'{value * 1e12:.1f}' for value in point['record'])} ps")
     print(f"{name}: ring at {point['frequency'] / 1e6:.4f} MHz at a mean V_C of {point['mean_vc']:.6f} V, so V_C "
@@ -159,7 +159,7 @@ def main():
 
     # phase record, counts and V_C
     waves = measure.read_wrdata(waveform, WAVES)
-    reference = edges(waves, corner.vdd, "v(ref)")
+    reference = edges(waves, corner.vdd, loop.REFERENCE_WAVE)
     output = edges(waves, corner.vdd, "v(clk0)")
     record = measure.phase_record(reference, edges(waves, corner.vdd, "v(fb)"))
     after = int(np.count_nonzero(reference >= step_at))

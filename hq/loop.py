@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hq import cores, measure, spice
+from hq import cores, frac, measure, spice
 from hq.spice import subcircuit_names
 from hq.tuning import ring_source as ring_origin
 
@@ -30,7 +30,7 @@ MAX_STEP = 20e-12
 # behavioural ring, phase generator and divider of the settling run
 SETTLING = Path(__file__).resolve().parent.parent / "benches" / "behavioural" / "settling"
 BEHAVIOURAL = ["hq_cco", "hq_phase_gen", "hq_divider"]
-TRANSISTOR_LEAVES = ["hq_vi", "hq_pfd", "hq_cp", "hq_lf"]
+TRANSISTOR_LEAVES = ["hq_vi", "hq_pfd", "hq_cp", "hq_lf", "hq_dtc"]
 RING_SWING = 0.8
 DIVIDER_EDGE = 50e-12
 # the ring must follow one curve of frequency against pbias across the bands it is fitted on, and the
@@ -54,9 +54,14 @@ SUPPLY_DRIFT = 0.05e-12
 # error over the rest for a run that counts as in lock
 PROBE_SKIP = 2
 PROBE_ERROR = 1e-3
+# the first-edge run's reference edge, this long before its end
+PROBE_LEAD = 8e-9
 
-LOOP_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"]
-POWER_WAVES = ["v(ref)", "v(fb)", "v(clk0)", "i(vdd_core)"]
+# The PFD sees the reference through the DTC, so every phase error is fb against refd.
+REFERENCE_WAVE = "v(xcore.refd)"
+LOOP_WAVES = [REFERENCE_WAVE, "v(fb)", "v(clk0)", "v(xcore.vc)"]
+POWER_WAVES = [REFERENCE_WAVE, "v(fb)", "v(clk0)", "i(vdd_core)"]
+DTC_BITS = 8
 
 
 @dataclass
@@ -157,12 +162,14 @@ def tune(corner, folder, target=TARGET, log=print, table=None):
 
 
 def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=N_DIVIDE, pump_on=None,
-              waves=LOOP_WAVES, max_step=MAX_STEP, supply=None):
+              waves=LOOP_WAVES, max_step=MAX_STEP, supply=None, code=frac.IDLE_CODE, controls=None):
     """The whole core from a preset band and V_C, with the reference starting at reference_start.
 
     pump_en rises at pump_on; with None it stays low, and the PFD is held cleared.
     The core has a supply of its own (vdd_core), so its current leaves out the bench's kit cells.
     supply, when given, is the value of that source (a PWL for a supply step); the bench's cells stay at vdd.
+    The DTC code is static at code. controls maps an input node (d0 to d2, dtc0 to dtc7) to the lines that
+    drive it in place of its static source.
     """
     vdd = corner.vdd
     band_bits = bits(preset.band, 3)
@@ -170,8 +177,16 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
     inputs = {
         "b0": band_bits[0], "b1": band_bits[1], "b2": band_bits[2],
         "d0": divide_bits[0], "d1": divide_bits[1], "d2": divide_bits[2],
+        **{f"dtc{bit}": level for bit, level in enumerate(bits(code, DTC_BITS))},
         "bias_en": 1, "force0": 0, "force1": 0, "gate_en": 1,
     }
+    controls = controls or {}
+    unknown = set(controls) - set(inputs)
+    if unknown:
+        raise ValueError(f"no core input named {', '.join(sorted(unknown))}")
+    driven = [line for node in controls for line in controls[node]]
+    inputs = {name: level for name, level in inputs.items() if name not in controls}
+    codes = " ".join(f"dtc{bit}" for bit in range(DTC_BITS))
     half = REFERENCE_PERIOD / 2 - EDGE
     names = " ".join(waves)
     lines = [
@@ -183,11 +198,14 @@ def loop_deck(corner, includes, preset, stop, reference_start, waveform, divide=
         f"Vref ref_src 0 PULSE(0 {vdd} {reference_start:.6g} {EDGE} {EDGE} {half:.6g} {REFERENCE_PERIOD})",
         "Xref_buffer ref ref_src vdd 0 sg13g2_buf_2",
         *static_inputs(vdd, inputs),
+        *driven,
         *pump_enable(vdd, pump_on),
-        "Xcore ref b0 b1 b2 d0 d1 d2 bias_en force0 force1 pump_en gate_en clk0 clk90 clk180 clk270 fb dn vdd_core 0 hq_core",
+        f"Xcore ref b0 b1 b2 d0 d1 d2 bias_en force0 force1 pump_en gate_en {codes} clk0 clk90 clk180 clk270 fb dn bb "
+        "vdd_core 0 hq_core",
         *[f"Cload_{clock} {clock} 0 {CLOCK_LOAD}" for clock in ["clk0", "clk90", "clk180", "clk270"]],
         "Xfb_load fb_load fb vdd 0 sg13g2_inv_1",
         "Xdn_load dn_load dn vdd 0 sg13g2_inv_1",
+        "Xbb_load bb_load bb vdd 0 sg13g2_inv_1",
         f".ic v(xcore.vc)={preset.vc:.5f} v(xcore.vint)={preset.vc:.5f} v(xcore.p1)=0 v(xcore.n1)=0.8",
         ".control",
         "set num_threads=1",
@@ -210,29 +228,38 @@ def expected_cpu(includes, stop):
     return stop * 1e9 * (BEHAVIOURAL_CPU_PER_NS if behavioural else CORE_CPU_PER_NS)
 
 
-def first_feedback_edge(corner, includes, preset, folder, divide=N_DIVIDE, max_step=MAX_STEP, after=5e-9, stop=70e-9):
-    """First usable fb edge from the preset with the pump off, the reference buffer's delay and the ring frequency.
+def first_feedback_edge(corner, includes, preset, folder, divide=N_DIVIDE, max_step=MAX_STEP, after=5e-9, stop=70e-9,
+                        code=frac.IDLE_CODE, controls=None):
+    """First usable fb edge from the preset with the pump off, the reference path's delay and the ring frequency.
 
     The fb edge is the first that the divider follows with a full count, and the ring frequency is taken
-    from clk0 after `after`. One reference edge at 2 ns times the buffer; it reaches a PFD that pump_en
-    holds cleared, so it leaves the fb edge where it is.
+    from clk0 after `after`. One reference edge PROBE_LEAD before the end times the path from the reference
+    source to the PFD (the buffer, then the DTC at code); it reaches a PFD that pump_en holds cleared.
+    controls are as in loop_deck, and must hold the values that the run from this edge starts with.
     """
-    name, probe = f"loop_start_n{divide}", 2e-9
-    deck = loop_deck(corner, includes, preset, stop, probe, f"{name}.txt", divide, max_step=max_step)
+    # The probe edge comes after the fb edge that is used. The bang-bang flop clocked by refd loads fb, and
+    # an earlier edge moved the divider's first count after power-up (a run started from the edge found
+    # then met fb 5 ns away from where it was found).
+    name, probe = f"loop_start_n{divide}", stop - PROBE_LEAD
+    deck = loop_deck(corner, includes, preset, stop, probe, f"{name}.txt", divide, max_step=max_step, code=code,
+                     controls=controls)
     with cores.expect(expected_cpu(includes, stop)):
         spice.run((f"{name}.sp", deck), folder)
     waves = measure.read_wrdata(Path(folder) / f"{name}.txt", LOOP_WAVES)
     level, hysteresis = corner.vdd / 2, 0.1 * corner.vdd
     edges = measure.rising_edges(waves["time"], waves["v(fb)"], level, hysteresis)
     edges = edges[edges > after]
-    reference = measure.rising_edges(waves["time"], waves["v(ref)"], level, hysteresis)
+    reference = measure.rising_edges(waves["time"], waves[REFERENCE_WAVE], level, hysteresis)
     if reference.size == 0:
         raise measure.MeasureError("no reference edge in the first-edge run")
     output = measure.rising_edges(waves["time"], waves["v(clk0)"], level, hysteresis)
     output = output[output > after]
     if output.size < 10:
         raise measure.MeasureError(f"{output.size} clk0 edges in the first-edge run after {after * 1e9:.0f} ns, need 10")
-    return first_full_count(edges, output, divide), float(reference[0] - probe - EDGE / 2), float(1 / measure.mean_period(output))
+    first = first_full_count(edges, output, divide)
+    if first > probe:
+        raise measure.MeasureError(f"the first full-count fb edge at {first * 1e9:.2f} ns comes after the probe edge")
+    return first, float(reference[0] - probe - EDGE / 2), float(1 / measure.mean_period(output))
 
 
 def first_full_count(feedback, output, divide):
@@ -256,7 +283,7 @@ def run_from_preset(corner, includes, folder, preset, divide, stop, delay, name,
     """
     first, buffer, ring = first_feedback_edge(corner, includes, preset, folder, divide, max_step)
     start, pump_on = first + delay - EDGE / 2 - buffer, first - PUMP_LEAD
-    log(f"first fb edge at {first * 1e9:.3f} ns, reference buffer {buffer * 1e12:.0f} ps, "
+    log(f"first fb edge at {first * 1e9:.3f} ns, reference path to the PFD {buffer * 1e12:.0f} ps, "
         f"reference source starts at {start * 1e9:.3f} ns, pump enabled at {pump_on * 1e9:.3f} ns, "
         f"ring at {ring / 1e6:.3f} MHz with the pump off")
 
@@ -294,7 +321,7 @@ def loop_figures(waveform, vdd, divide=N_DIVIDE, cycles=10):
     waves = measure.read_wrdata(waveform, LOOP_WAVES)
     time = waves["time"]
     level, hysteresis = vdd / 2, 0.1 * vdd
-    reference = measure.rising_edges(time, waves["v(ref)"], level, hysteresis)
+    reference = measure.rising_edges(time, waves[REFERENCE_WAVE], level, hysteresis)
     feedback = measure.rising_edges(time, waves["v(fb)"], level, hysteresis)
     output = measure.rising_edges(time, waves["v(clk0)"], level, hysteresis)
     errors = measure.phase_errors(reference, feedback, cycles)
@@ -552,11 +579,11 @@ def ring_source():
     return f"{width:g}u", f"{length:g}u", units
 
 
-def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE, ring_vr=None):
+def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE, ring_vr=None, divider=None):
     """Parameters and includes of the core with the fitted behavioural ring, phase generator and divider.
 
-    Converter, filter, pump and PFD stay on transistors: from the sign-off netlist when there is one,
-    otherwise from circuits/.
+    Converter, filter, pump, PFD and DTC stay on transistors: from the sign-off netlist when there is one,
+    otherwise from circuits/. divider, where given, is the file of the divider's stand-in.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -574,7 +601,10 @@ def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE, ring
         lines.append(f".include {folder / 'transistor_cells.spice'}")
         leaves = [leaf for leaf in leaves if leaf not in subcircuit_names(text)]
     lines += [f".include {spice.CIRCUITS / f'{leaf}.sp'}" for leaf in leaves]
-    lines += [f".include {SETTLING / f'{cell}.sp'}" for cell in BEHAVIOURAL]
+    stand_ins = {cell: SETTLING / f"{cell}.sp" for cell in BEHAVIOURAL}
+    if divider is not None:
+        stand_ins["hq_divider"] = Path(divider)
+    lines += [f".include {stand_ins[cell]}" for cell in BEHAVIOURAL]
     lines.append(f".include {spice.CIRCUITS / 'hq_core.sp'}")
     return lines
 
@@ -649,7 +679,7 @@ def lock_figures(run, vdd, cycles=LOCK_CYCLES):
     waves = measure.read_wrdata(run.waveform, LOOP_WAVES)
     time = waves["time"]
     level, hysteresis = vdd / 2, 0.1 * vdd
-    reference = measure.rising_edges(time, waves["v(ref)"], level, hysteresis)
+    reference = measure.rising_edges(time, waves[REFERENCE_WAVE], level, hysteresis)
     if reference.size < cycles + 1:
         raise measure.MeasureError(f"{reference.size} reference edges in the run, need {cycles + 1}")
     reference = reference[:cycles + 1]

@@ -8,7 +8,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 EDGE = 100e-12
 VDD = 1.2
-# fb minus ref at each reference edge of lock_known.txt
+# fb minus refd at each reference edge of lock_known.txt
 LOCK_ERRORS = np.array([-50, -30, -12, 4, 15, 21, 23, 22, 20, 19, 18, 18]) * 1e-12
 
 
@@ -104,7 +104,7 @@ def main():
     clock = square(2e-9, 5.4e-9, stop)
     control = (np.array([0.0, stop]), np.array([0.6, 0.6]))
     grid, columns = sample([reference, feedback, clock, control], stop)
-    rows = write("lock_known.txt", grid, columns, ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vc)"])
+    rows = write("lock_known.txt", grid, columns, ["v(xcore.refd)", "v(fb)", "v(clk0)", "v(xcore.vc)"])
     print(f"lock_known.txt: {len(rows) - 1} rows")
 
     # cut off before the tenth period ends

@@ -9,7 +9,7 @@ The waveform files here are generated: `make_cases.py` writes them (`make cases`
 | `edges_garbled.txt` | the same file with one field of row 40 replaced by text that is not a number |
 | `spur_known.txt` | v(ref) at 50 MHz and v(clk0) at 500 MHz with 30 ps edges, every clk0 edge moved by 1 ps times the sine of the reference phase, 520 ns long, so its reference spurs sit at -56.08 dBc |
 | `spur_truncated.txt` | the same file cut in the middle of a row two thirds of the way through |
-| `lock_known.txt` | a short run in lock as the loop bench writes it: v(ref) at 50 MHz, v(fb) off each reference edge by the errors listed in `make_cases.py` (50 ps early at the first edge, and at most 30 ps off at the next ten), v(clk0) at exactly ten times the reference and v(xcore.vc) flat at 0.6 V, 228 ns long |
+| `lock_known.txt` | a short run in lock as the loop bench writes it: v(xcore.refd) at 50 MHz, v(fb) off each reference edge by the errors listed in `make_cases.py` (50 ps early at the first edge, and at most 30 ps off at the next ten), v(clk0) at exactly ten times the reference and v(xcore.vc) flat at 0.6 V, 228 ns long |
 | `lock_truncated.txt` | the same file cut in the middle of a row four fifths of the way through |
 | `quadrature_sample.txt` | the log of one mismatch sample as the quadrature bench prints it (`command.log` of a sign-off job), written by hand with round figures: spacings 89.5, 92.0, 88.25 and 90.25 deg and duty cycles 50.5, 49.0, 50.25 and 50.0 % at the pins, so 2.0 deg and 1.0 % |
 
