@@ -22,4 +22,4 @@ The ring runs at most 1.11 GHz at tt, 0.90 GHz at ss_hot and 1.36 GHz at ff_cold
 
 ## Not run
 
-Mismatch, a supply ramp, and a change of S in mid-run.
+Mismatch and a supply ramp. A change of S in mid-run is run by two other decks: once, at steps across one fb period (note "Control logic: where hq_counter takes the modulus in the fractional-N mode"), and every fb period by the accumulator's sequence (note "hq_divider: modulus changed every fb period").
