@@ -51,10 +51,9 @@ Cw_refd refd 0 10f
 Cw_up up 0 10f
 Cw_dn dn 0 10f
 
-* Jitter replicas, static during the transients. The charge path is held on with its end at the sense
-* threshold, and a noiseless CCVS turns the current into the DC source into a voltage for .noise.
-Vn_on n_refb 0 0
-Xn_charge n_refb n_x vdd 0 hq_dtc_charge
+* Jitter replicas, static during the transients. The current source is held with its output at the sense
+* threshold, and a noiseless CCVS turns its current into a voltage for .noise.
+Xn_source n_x vdd 0 hq_dtc_source
 Vn_sense n_x n_hold 0
 Vn_hold n_hold 0 {vdd/2} ac 1
 Hn_current n_current 0 Vn_sense 1
@@ -85,7 +84,7 @@ setplot noise2
 set sense_noise = "$&onoise_total"
 echo sense_noise v_rms=$sense_noise
 
-* Current noise of the charge path held on at the threshold
+* Current noise of the ramp's source at the threshold
 alter vn_hold dc = $threshold
 op
 let charge_current = abs(i(vn_sense))
@@ -116,6 +115,19 @@ while count < 256
   echo delay code=$&count s=$&delay
   let count = count + 1
 end
+
+* Slope of X below the threshold at full code, and C_T from it and the source's current. The reset's kT/C_T
+* is frozen on X as the reset lets go; it is taken at 125 C at every corner, which errs high.
+let x_low = 0
+let x_high = -1
+let low_level = $threshold - 0.2
+meas tran x_low when v(xdtc.x)=$&low_level rise=257
+meas tran x_high when v(xdtc.x)=$threshold rise=257
+let x_slope = 0.2 / (x_high - x_low)
+let total_capacitance = $charge_current / x_slope
+let reset_jitter = sqrt(1.380649e-23 * 398.15 / total_capacitance) / x_slope
+echo reset slope_v_per_s=$&x_slope capacitance_f=$&total_capacitance s=$&reset_jitter
+set reset_jitter = "$&reset_jitter"
 
 * Power, jitter and the times they need at codes 0, 128 and 255, each over its own period
 foreach code 0 128 255
@@ -152,8 +164,8 @@ foreach code 0 128 255
   let widths = hertz[1,$&last] - hertz[0,$&before]
   let charge_variance = mean(0.5 * (weighted[1,$&last] + weighted[0,$&before]) * widths) * last
   let charge_jitter = sqrt(charge_variance) / $charge_current
-  let total_jitter = sqrt(charge_jitter^2 + $sense_jitter^2)
-  echo jitter code=$code ramp_s=$ramp charge_s=$&charge_jitter sense_slew_v_per_s=$sense_slew sense_s=$sense_jitter total_s=$&total_jitter
+  let total_jitter = sqrt(charge_jitter^2 + $sense_jitter^2 + $reset_jitter^2)
+  echo jitter code=$code ramp_s=$ramp charge_s=$&charge_jitter sense_slew_v_per_s=$sense_slew sense_s=$sense_jitter reset_s=$reset_jitter total_s=$&total_jitter
   setplot $tran_plot
 end
 
