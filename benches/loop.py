@@ -275,13 +275,21 @@ def transistor_part(corner, includes, folder, preset, divide):
 
 # fractional-N mode
 
-def dtc_part(corner, folder, dtc):
-    """The DTC's block deck at this corner; the measured DTC is handed on as soon as it is read."""
+def dtc_part(corner, folder, dtc, deck=None):
+    """The DTC's block deck at this corner; the measured DTC is handed on as soon as it is read.
+
+    deck, by hand, is a copy of the block deck to run in place of benches/blocks/hq_dtc.sp.
+    """
     from hq import dtc as converter
 
     log = logger("dtc")
     try:
-        result = converter.run(corner.name, folder, log)
+        if deck is None:
+            result = converter.run(corner.name, folder, log)
+        else:
+            log(f"hq_dtc deck {deck} at {corner.name}")
+            text, cpu = spice.run_block(Path(deck).resolve(), folder, corner, name="hq_dtc.sp")
+            result = converter.parse(text, corner.name, cpu)
         measured = converter.model_dtc(result)
     except BaseException as error:
         dtc.set_exception(error)
@@ -513,7 +521,7 @@ def two_run_bench(arguments, corner, folder, includes, slots):
     fractional = arguments.frac or arguments.frac_only
     if fractional:
         dtc = Future()
-        parts.start("dtc", folder / "dtc", 1, dtc_part, corner, folder / "dtc", dtc)
+        parts.start("dtc", folder / "dtc", 1, dtc_part, corner, folder / "dtc", dtc, arguments.dtc_deck)
         parts.start("frac_n11_99", folder / "frac_n11_99", 2, frac_part, corner, includes, folder / "frac_n11_99",
                     "n11_99", None, None, table, dtc, frac_stop, arguments.max_step, after=table)
 
@@ -672,6 +680,7 @@ def main():
     parser.add_argument("--frac", action="store_true", help="add the fractional-N runs")
     parser.add_argument("--frac-only", action="store_true", help="the fractional-N runs without the integer runs "
                                                                  "(settling, transistor, power)")
+    parser.add_argument("--dtc-deck", help="by hand: a copy of the DTC's block deck to run in place of benches/blocks/hq_dtc.sp")
     parser.add_argument("--frac-stop", type=float, default=frac_loop.SETTLE_STOP,
                         help="length of the fractional-N settling runs in seconds")
     parser.add_argument("--jobs", type=int, help=f"ngspice runs at once (default {SLOTS}), or with --full parts run at once "

@@ -334,7 +334,7 @@ def model_record(parameters, band, vc, sequence, dtc, step, edges, ring_frequenc
     """Phase record of the model started as a run is, with the sequence's moduli and the DTC's delays.
 
     step is the run's first fb minus refd (negative with the reference late). The model's reference edges
-    are the PFD's: the true edges plus the DTC's delay at each code less its delay at edge 0's code.
+    are the PFD's: the true edges plus the DTC's delay at each code.
     """
     from hq.model import Loop
 
@@ -373,9 +373,9 @@ def model_record(parameters, band, vc, sequence, dtc, step, edges, ring_frequenc
     for at, signal, level in model.set_inputs(pump_en=1):
         if signal == "fb" and level:
             feedback.append(at)
-    base = dtc.delay(sequence.code(0))
-    true = first - step + loop.REFERENCE_PERIOD * np.arange(edges)
-    pfd = true + np.array([dtc.delay(sequence.code(edge)) - base for edge in range(edges)])
+    # true edges placed so that the PFD's first edge lies `step` before the first fb edge
+    true = first - step - dtc.delay(sequence.code(0)) + loop.REFERENCE_PERIOD * np.arange(edges)
+    pfd = true + np.array([dtc.delay(sequence.code(edge)) for edge in range(edges)])
     for edge in range(edges):
         advance(true[edge])
         presented = sequence.presented(edge)

@@ -1,6 +1,7 @@
 """Closed-loop decks of the whole core"""
 
 import math
+import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -579,6 +580,15 @@ def ring_source():
     return f"{width:g}u", f"{length:g}u", units
 
 
+def transistor_leaf(corner, leaf):
+    """A leaf's netlist by hand: from the folder named by HQ_EXTRACTED where it holds one, as in every other deck."""
+    if corner.netlist is None and os.environ.get("HQ_EXTRACTED"):
+        extracted = Path(os.environ["HQ_EXTRACTED"]) / f"{leaf}.spice"
+        if extracted.is_file():
+            return extracted.resolve()
+    return spice.CIRCUITS / f"{leaf}.sp"
+
+
 def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE, ring_vr=None, divider=None):
     """Parameters and includes of the core with the fitted behavioural ring, phase generator and divider.
 
@@ -600,7 +610,7 @@ def settling_includes(corner, folder, ring, divider_delay, divide=N_DIVIDE, ring
         (folder / "transistor_cells.spice").write_text(text)
         lines.append(f".include {folder / 'transistor_cells.spice'}")
         leaves = [leaf for leaf in leaves if leaf not in subcircuit_names(text)]
-    lines += [f".include {spice.CIRCUITS / f'{leaf}.sp'}" for leaf in leaves]
+    lines += [f".include {transistor_leaf(corner, leaf)}" for leaf in leaves]
     stand_ins = {cell: SETTLING / f"{cell}.sp" for cell in BEHAVIOURAL}
     if divider is not None:
         stand_ins["hq_divider"] = Path(divider)

@@ -28,7 +28,17 @@ module hq_divider_frac (
 
     initial fb = 1'b0;
 
-    always @(posedge clk) begin : step
+    // The input bridge gives x while the clock is between its thresholds, and 0 to x would count as an edge,
+    // so the counter runs on a copy that changes only on a known level.
+    reg clean = 1'b0;
+    always @(clk) begin
+        if (clk === 1'b1)
+            clean = 1'b1;
+        else if (clk === 1'b0)
+            clean = 1'b0;
+    end
+
+    always @(posedge clean) begin : step
         reg [3:0] running;
         running = modulus == 4'd0 ? program_modulus(s0, s1, s2) : modulus;
 
