@@ -48,7 +48,8 @@ XPbd vb vb bs vdd sg13_lv_pmos w=6u l=0.5u $ a tenth of XPm
 XRb vb vss vss rppd w=0.5u l=38u $ about 19 kOhm, sets about 21 uA and the output's 207 uA
 
 * Filter the gate, because the reference's noise would reach the output ten times over. No resistor goes
-* in series, so the diode restores vb within about 50 ns after each kick and a kick never outlives a period.
+* in series, so the diode restores vb after a kick with a time constant near 0.1 us (estimate), and no
+* kick accumulates over the slow settling that a series resistor gave.
 XCg vb vdd cap_cmim w=25u l=25u m=12 $ about 11 pF, its kT/C sets the bias's share of the jitter
 
 * cascode bias near 0.30 V, and the clamp's gate near 0.47 V (tt)
@@ -91,9 +92,9 @@ Cw_ng ng vss 1f $ wire estimate
 
 * Threshold of X and the output driver
 .subckt hq_dtc_sense x refd vdd vss
-XPc1 c1 x vdd vdd sg13_lv_pmos w=8u l=0.13u m=4 $ wide first stage, for low input noise, in fingers of 8 um because the model moves the threshold of a single wider device
+XPc1 c1 x vdd vdd sg13_lv_pmos w=8u l=0.13u m=4 $ wide first stage, for low input noise, in fingers of 8 um, because a single 24 um device put the threshold 74 mV lower at ss_hot
 XNc1 c1 x vss vss sg13_lv_nmos w=4u l=0.13u m=4 $ as XPc1
-XCc1 c1 vss cap_cmim w=4.5u l=4.5u $ about 31 fF, narrows c1's noise band, its time constant still well under the ramp's 0.7 ns through the threshold
+XCc1 c1 vss cap_cmim w=4.5u l=4.5u $ about 31 fF, narrows c1's noise band
 XPc2 c2 c1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ trips high, so c1 need fall only part way
 XNc2 c2 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ weak, sets the high trip point
 XPc3 c3 c2 vdd vdd sg13_lv_pmos w=4u l=0.13u $ taper

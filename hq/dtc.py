@@ -118,6 +118,11 @@ def parse(log, corner="", cpu=0.0):
 
     # jitter estimate, power and supply at the sample codes
     jitter = _by_code(_entries(log, "jitter", ("code", "total_s")), "jitter", SAMPLE_CODES, "total_s")
+    reset = _entries(log, "reset", ("slope_v_per_s", "capacitance_f", "s"))
+    if len(reset) != 1:
+        raise DtcError(f"{len(reset)} 'reset' lines, one expected")
+    if not all(reset[0][name] > 0 for name in ("slope_v_per_s", "capacitance_f", "s")):
+        raise DtcError(f"a 'reset' line with a value that is not positive (a failed measurement): {reset[0]}")
     power = _by_code(_entries(log, "power", ("code", "w")), "power", SAMPLE_CODES, "w")
     for code in SAMPLE_CODES:
         if not jitter[code] > 0 or not power[code] > 0:

@@ -16,7 +16,7 @@ def bowed_delays():
     return OFFSET + codes * STEP + BOW * STEP * 4 * x * (1 - x)
 
 
-def deck_log(delays, power=None, jitter=None, supply=None):
+def deck_log(delays, power=None, jitter=None, supply=None, reset=4.5e-13):
     """A log as the deck prints it, with ngspice's own lines in between."""
     power = power or {0: 60e-6, 128: 110e-6, 255: 160e-6}
     jitter = jitter or {0: 0.3e-12, 128: 1.0e-12, 255: 1.4e-12}
@@ -25,6 +25,7 @@ def deck_log(delays, power=None, jitter=None, supply=None):
     for code, delay in enumerate(delays):
         lines.append(f"ref_rise            =  {2e-9 + code * 2e-8:.6e}")
         lines.append(f"delay code={code} s={float(delay):.10e}")
+    lines.append(f"reset slope_v_per_s=1.2e8 capacitance_f=1.7e-12 s={reset!r}")
     for code in dtc.SAMPLE_CODES:
         lines.append(f"power code={code} w={power[code]!r}")
         lines.append(f"jitter code={code} ramp_s=1e-9 charge_s=1e-13 sense_slew_v_per_s=-5e9 sense_s=1e-13 "
@@ -135,6 +136,20 @@ def test_missing_jitter_line_fails():
 def test_missing_supply_run_fails():
     text = "\n".join(line for line in deck_log(bowed_delays()).splitlines() if "shift_mv=25 " not in line)
     with pytest.raises(dtc.DtcError, match="supply at 25 mV"):
+        dtc.parse(text)
+
+
+def test_missing_reset_line_fails():
+    text = "\n".join(line for line in deck_log(bowed_delays()).splitlines() if not line.startswith("reset "))
+    with pytest.raises(dtc.DtcError, match="reset"):
+        dtc.parse(text)
+
+
+def test_failed_reset_measurement_fails():
+    # a failed meas of X's slope leaves a negative slope and a negative capacitance
+    text = deck_log(bowed_delays()).replace("slope_v_per_s=1.2e8 capacitance_f=1.7e-12",
+                                            "slope_v_per_s=-2e-1 capacitance_f=-1e-3")
+    with pytest.raises(dtc.DtcError, match="not positive"):
         dtc.parse(text)
 
 

@@ -2,7 +2,7 @@
 .include corner.spice
 .include cells.spice
 
-.param edge=100p period=20n step_max=500p
+.param edge=100p period=20n step_max=500p warm=20
 .include params.spice
 
 * values the control section reads
@@ -10,6 +10,7 @@
 .csparam period={period}
 .csparam edge={edge}
 .csparam step_max={step_max}
+.csparam warm={warm}
 
 * the bench's supply, and the DTC's own, whose mean current gives its power
 Vdd vdd 0 {vdd}
@@ -19,17 +20,18 @@ Vdtc vdd_dtc 0 {vdd}
 Vref ref_src 0 PULSE(0 {vdd} 2n {edge} {edge} {period/2-edge} {period})
 Xref_buffer ref ref_src vdd 0 sg13g2_buf_2
 
-* Code k applies in period k + 1 (period 0 runs at code 0). Each bit source is a binary counter that
+* The source's gate settles from the DC operating point with a time constant near 0.1 us, so the codes start
+* after warm periods at code 0. Code k applies in period warm + k + 1. Each bit source is a binary counter that
 * changes at ref's falling edge, as the logic's flops do, and reaches the DTC inverted through a kit
 * inverter, so each source runs low while its bit is set.
-Vd0 d0_src 0 PULSE({vdd} 0 {1*period+12n} {edge} {edge} {1*period-edge} {2*period})
-Vd1 d1_src 0 PULSE({vdd} 0 {2*period+12n} {edge} {edge} {2*period-edge} {4*period})
-Vd2 d2_src 0 PULSE({vdd} 0 {4*period+12n} {edge} {edge} {4*period-edge} {8*period})
-Vd3 d3_src 0 PULSE({vdd} 0 {8*period+12n} {edge} {edge} {8*period-edge} {16*period})
-Vd4 d4_src 0 PULSE({vdd} 0 {16*period+12n} {edge} {edge} {16*period-edge} {32*period})
-Vd5 d5_src 0 PULSE({vdd} 0 {32*period+12n} {edge} {edge} {32*period-edge} {64*period})
-Vd6 d6_src 0 PULSE({vdd} 0 {64*period+12n} {edge} {edge} {64*period-edge} {128*period})
-Vd7 d7_src 0 PULSE({vdd} 0 {128*period+12n} {edge} {edge} {128*period-edge} {256*period})
+Vd0 d0_src 0 PULSE({vdd} 0 {(1+warm)*period+12n} {edge} {edge} {1*period-edge} {2*period})
+Vd1 d1_src 0 PULSE({vdd} 0 {(2+warm)*period+12n} {edge} {edge} {2*period-edge} {4*period})
+Vd2 d2_src 0 PULSE({vdd} 0 {(4+warm)*period+12n} {edge} {edge} {4*period-edge} {8*period})
+Vd3 d3_src 0 PULSE({vdd} 0 {(8+warm)*period+12n} {edge} {edge} {8*period-edge} {16*period})
+Vd4 d4_src 0 PULSE({vdd} 0 {(16+warm)*period+12n} {edge} {edge} {16*period-edge} {32*period})
+Vd5 d5_src 0 PULSE({vdd} 0 {(32+warm)*period+12n} {edge} {edge} {32*period-edge} {64*period})
+Vd6 d6_src 0 PULSE({vdd} 0 {(64+warm)*period+12n} {edge} {edge} {64*period-edge} {128*period})
+Vd7 d7_src 0 PULSE({vdd} 0 {(128+warm)*period+12n} {edge} {edge} {128*period-edge} {256*period})
 Xd0 d0 d0_src vdd 0 sg13g2_inv_1
 Xd1 d1 d1_src vdd 0 sg13g2_inv_1
 Xd2 d2 d2_src vdd 0 sg13g2_inv_1
@@ -97,8 +99,8 @@ set noise_plot = noise3
 let current_psd = onoise_spectrum^2
 let hertz = real(frequency)
 
-* Delay of every code: code k from ref's rising edge k + 2 to refd's, both at vdd / 2
-let stop_time = 2n + 257 * period
+* Delay of every code: code k from ref's rising edge warm + k + 2 to refd's, both at vdd / 2
+let stop_time = 2n + (257 + warm) * period
 tran 2p $&stop_time 0 $&step_max
 set tran_plot = $curplot
 let count = 0
@@ -106,7 +108,7 @@ let delay = 0
 let ref_rise = 0
 let refd_rise = 0
 while count < 256
-  let edge_number = count + 2
+  let edge_number = count + 2 + warm
   let ref_rise = -1
   let refd_rise = -1
   meas tran ref_rise when v(ref)=$&half rise=$&edge_number
@@ -121,8 +123,9 @@ end
 let x_low = 0
 let x_high = -1
 let low_level = $threshold - 0.2
-meas tran x_low when v(xdtc.x)=$&low_level rise=257
-meas tran x_high when v(xdtc.x)=$threshold rise=257
+let edge_number = 257 + warm
+meas tran x_low when v(xdtc.x)=$&low_level rise=$&edge_number
+meas tran x_high when v(xdtc.x)=$threshold rise=$&edge_number
 let x_slope = 0.2 / (x_high - x_low)
 let total_capacitance = $charge_current / x_slope
 let reset_jitter = sqrt(1.380649e-23 * 398.15 / total_capacitance) / x_slope
@@ -131,8 +134,8 @@ set reset_jitter = "$&reset_jitter"
 
 * Power, jitter and the times they need at codes 0, 128 and 255, each over its own period
 foreach code 0 128 255
-  let edge_number = $code + 2
-  let start = 2n + ($code + 1) * period - 1n
+  let edge_number = $code + 2 + warm
+  let start = 2n + ($code + 1 + warm) * period - 1n
   let stop = start + period
   meas tran supply_mean avg i(vdtc) from=$&start to=$&stop
   let power = -supply_mean * supply
