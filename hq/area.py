@@ -136,6 +136,9 @@ def cell_area(cells, name, rules=None, given=None, scope=None):
                 plate = (width + 2 * PLATE_MARGIN) * (length + 2 * PLATE_MARGIN) * count
                 total["plate_footprint"] += plate
                 total["footprint"] += plate
+        elif model.startswith("sg13g2_"):
+            # a kit standard cell counts at its footprint in the kit's LEF
+            total["footprint"] += inverter_area(name=model) * count
         elif model in cells:
             inner = cell_area(cells, model, rules, settings, parameters)
             for key in total:
@@ -150,13 +153,20 @@ def drawn_sizes(text):
     return {name: (float(width), float(height)) for name, width, height in CELL_SIZE.findall(text)}
 
 
+def kit_cell(model):
+    """Sums of a kit standard cell, which has only its LEF footprint here."""
+    return {"gate": 0.0, "resistor": 0.0, "plate": 0.0, "plate_footprint": 0.0, "transistors": 0,
+            "footprint": inverter_area(name=model)}
+
+
 def block_table(cells, rules=None, top="hq_core"):
     """One row for each instance of the top cell."""
     rows = []
     for fields in cells[top]["body"]:
         if fields[0].startswith("x"):
             model, settings = instance(fields)
-            rows.append((fields[0][1:], model, cell_area(cells, model, rules, settings)))
+            found = kit_cell(model) if model.startswith("sg13g2_") else cell_area(cells, model, rules, settings)
+            rows.append((fields[0][1:], model, found))
     return rows
 
 
@@ -197,7 +207,7 @@ def main():
             width, height = drawn[model]
             area, source = width * height, "drawn"
         else:
-            area, source = found["footprint"], "estimated"
+            area, source = found["footprint"], "kit cell" if model.startswith("sg13g2_") else "estimated"
         total += area
         for key in sums:
             sums[key] += found[key]

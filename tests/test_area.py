@@ -88,3 +88,19 @@ def test_fingers_of_a_resistor_fail(tmp_path):
     text = NETLIST.replace("XR a b vss rppd w=1u l=4u", "XR a b vss rppd w=1u l=4u ng=2")
     with pytest.raises(area.AreaError, match="fingers"):
         area.cell_area(cells(tmp_path, text), "top")
+
+
+def test_kit_cell_counts_at_its_footprint(tmp_path):
+    text = NETLIST.replace(".ends top", "Xflop q qn a b vdd vdd vss sg13g2_dfrbp_1 m=2\n.ends top")
+    with_flop = area.cell_area(cells(tmp_path, text), "top", {"factor": 10.0, "floor": 2.5})
+    without = area.cell_area(cells(tmp_path), "top", {"factor": 10.0, "floor": 2.5})
+    flop = area.inverter_area(name="sg13g2_dfrbp_1")
+    assert flop > 4 * area.inverter_area()
+    assert with_flop["footprint"] == pytest.approx(without["footprint"] + 2 * flop)
+    assert with_flop["transistors"] == without["transistors"]
+
+
+def test_unknown_kit_cell_fails(tmp_path):
+    text = NETLIST.replace(".ends top", "Xflop q a vdd vss sg13g2_nokit_1\n.ends top")
+    with pytest.raises(area.AreaError, match="sg13g2_nokit_1"):
+        area.cell_area(cells(tmp_path, text), "top")
