@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import cores, fit, frac, fractional, measure, model, noise, spice  # noqa: E402
+from hq import cores, dtc, fit, frac, fractional, measure, model, noise, spice  # noqa: E402
 
 DIVIDES = (8, 12)
 COLD_START_DIVIDES = (8, 10, 12)
@@ -212,14 +212,26 @@ def jitter_rows(parameters, corner, folder, plot=None, charge=noise.CHARGE, log=
     return result
 
 
-def frac_jitter_rows(parameters, corner, integer, plot=None):
+def measured_dtc(corner, folder):
+    """The DTC of this corner's block deck, as the model takes it."""
+    result = dtc.run(corner.name, folder, log=lambda text: say(f"  {text}"))
+    say(f"DTC deck at {corner.name}: {result.step * 1e12:.3f} ps a step, {result.range * 1e9:.4f} ns in all, "
+        f"{result.delays[0] * 1e12:.1f} ps at code 0, worst INL {result.inl_worst:.3f} steps, jitter estimate "
+        f"{result.jitter_full * 1e12:.3f} ps at full code")
+    say(f"frac_dtc_step_ps = {result.step * 1e12:.4f}")
+    say(f"frac_dtc_inl_lsb = {result.inl_worst:.4f}")
+    return dtc.model_dtc(result)
+
+
+def frac_jitter_rows(parameters, corner, integer, measured, plot=None):
     """Jitter of the mode at N_frac = 11.99: the integer estimate with the residue and the DTC's jitter added.
 
     The residue comes from the model's own run of the mode (hq.fractional.model_run), with the
     accumulator calibrating its gain from reset for FRAC_CALIBRATION reference cycles before the record.
+    measured is the DTC of this corner's block deck.
     """
     divide, fraction = FRAC_CHANNELS[FRAC_JITTER]
-    dtc = frac.dtc_for(corner)
+    dtc = measured
     started = clock.process_time()
     run = fractional.model_run(parameters, divide, fraction, dtc, record_cycles=FRAC_RECORD,
                                settle_cycles=FRAC_CALIBRATION)
@@ -249,15 +261,15 @@ def frac_jitter_rows(parameters, corner, integer, plot=None):
         print(f"  plot written to {plot}")
 
 
-def frac_rows(parameters, corner, folder):
+def frac_rows(parameters, corner, folder, measured):
     """Cold start, spur and ratio of the mode from the logic with the model; False when a run failed.
 
     A run that ends unlocked gives no figure for the rows it feeds, as in the integer cold start, and
-    a failed or missing cosimulation also fails the bench.
+    a failed or missing cosimulation also fails the bench. measured is the DTC of this corner's block deck.
     """
     from hq import cosim
 
-    dtc = frac.dtc_for(corner)
+    dtc = measured
     run_frac = getattr(cosim, "frac_run", None)
     if run_frac is None:
         print("fractional-N rows not measured: hq.cosim has no frac_run", flush=True)
@@ -436,6 +448,7 @@ def main():
         parameters, runs = fitted(corner, folder / "fit", gate, jitter, charge, parts)
         say(f"fit at {corner.name} took {clock.time() - started:.0f} s")
     parameters.save(folder / "parameters.json")
+    measured = measured_dtc(corner, folder / "dtc")
     print(f"C_main {parameters.c_main * 1e12:.2f} pF, C_ripple {parameters.c_ripple * 1e12:.3f} pF, "
           f"converter pole {parameters.converter_pole / 1e6:.1f} MHz, reset pulse {parameters.reset_pulse * 1e12:.1f} ps")
 
@@ -467,7 +480,7 @@ def main():
         integer = jitter_rows(parameters, corner, folder / "jitter", plot=arguments.plot, charge=charge, runs=runs,
                               parts=parts)
         try:
-            frac_jitter_rows(parameters, corner, integer, arguments.frac_plot)
+            frac_jitter_rows(parameters, corner, integer, measured, arguments.frac_plot)
         except (fractional.FractionalError, model.ModelError) as error:
             print(f"fractional-N jitter failed: {error}", flush=True)
             frac_failed = True
@@ -502,7 +515,7 @@ def main():
         print(f"lock_time_us = {max(times) * 1e6:.3f}")
 
     # the fractional-N mode's cold starts, with the logic and the DTC
-    whole = frac_rows(parameters, corner, folder)
+    whole = frac_rows(parameters, corner, folder, measured)
     print(f"bench_cpu_s = {clock.time() - started:.0f}")
     if frac_failed or not whole:
         print("model bench failed: a fractional-N run is missing or failed", file=sys.stderr)
@@ -514,6 +527,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, measure.MeasureError, fit.FitError, model.ModelError, model.ParameterError,
-            noise.NoiseError, fractional.FractionalError) as error:
+            noise.NoiseError, fractional.FractionalError, dtc.DtcError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
