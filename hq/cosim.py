@@ -185,7 +185,7 @@ def cold_start(parameters, divide, folder, log=print):
 
 def dtc_fields(dtc):
     return {"step": dtc.step, "bow_steps": dtc.bow_steps, "gain_error": dtc.gain_error, "jitter": dtc.jitter,
-            "offset": dtc.offset, "delays": dtc.delays}
+            "offset": dtc.offset, "delays": dtc.delays, "jitter_zero": dtc.jitter_zero}
 
 
 def frac_run(parameters, divide, fraction, folder, dtc, record_cycles=2048, log=print, seed=1):

@@ -155,8 +155,8 @@ def run(corner, folder, log=print):
 
 
 def model_dtc(result):
-    """The DTC as the model takes it: the measured delays and the jitter estimate at full code."""
-    return frac.Dtc.from_delays(result.delays, jitter=result.jitter_full)
+    """The DTC as the model takes it: the measured delays and the jitter estimate at code 0 and full code."""
+    return frac.Dtc.from_delays(result.delays, jitter=result.jitter_full, jitter_zero=result.jitter[0])
 
 
 def figures(result):

@@ -190,11 +190,11 @@ class Dtc:
 
     The behavioural form has a bow of bow_steps steps at mid-code, zero at both ends, so it has no linear
     part for the gain calibration to take out. A measured DTC (from_delays) takes its delay of every code
-    from the block deck, with step and offset from the line through both ends. The white jitter grows as
-    the square root of the code, from its rms at full code.
+    from the block deck, with step and offset from the line through both ends. The white jitter's variance
+    grows linearly with the code, from jitter_zero at code 0 to jitter at full code.
     """
 
-    def __init__(self, step, bow_steps=0.0, gain_error=0.0, jitter=0.0, offset=0.0, delays=None):
+    def __init__(self, step, bow_steps=0.0, gain_error=0.0, jitter=0.0, offset=0.0, delays=None, jitter_zero=0.0):
         if not step > 0:
             raise ValueError(f"the DTC step must be positive, not {step!r}")
         self.step = float(step)
@@ -202,6 +202,9 @@ class Dtc:
         self.gain_error = float(gain_error)
         self.jitter = float(jitter)
         self.offset = float(offset)
+        self.jitter_zero = float(jitter_zero)
+        if not 0 <= self.jitter_zero <= self.jitter or self.jitter_zero and not self.jitter:
+            raise ValueError(f"the jitter at code 0 must lie from 0 to the jitter at full code, not {jitter_zero!r}")
         self.delays = None
         if delays is not None:
             delays = [float(value) for value in delays]
@@ -212,13 +215,18 @@ class Dtc:
             self.delays = delays
 
     @classmethod
-    def from_delays(cls, delays, jitter=0.0):
+    def from_delays(cls, delays, jitter=0.0, jitter_zero=0.0):
         """Measured DTC: delays of codes 0 to CODE_MAX (s), step and offset from the line through both ends."""
         delays = list(delays)
         if len(delays) != CODE_MAX + 1:
             raise ValueError(f"a measured DTC needs {CODE_MAX + 1} delays, not {len(delays)}")
         step = (delays[-1] - delays[0]) / CODE_MAX
-        return cls(step, jitter=jitter, offset=delays[0], delays=delays)
+        return cls(step, jitter=jitter, offset=delays[0], delays=delays, jitter_zero=jitter_zero)
+
+    def jitter_at(self, code):
+        """rms of the white jitter at a code (s)."""
+        fraction = code / CODE_MAX
+        return (self.jitter_zero ** 2 * (1.0 - fraction) + self.jitter ** 2 * fraction) ** 0.5
 
     def inl(self, code):
         """Deviation from the straight line through both ends (s)."""
@@ -236,7 +244,7 @@ class Dtc:
         else:
             value = self.offset + code * self.step * (1.0 + self.gain_error) + self.inl(code)
         if random is not None and self.jitter:
-            value += self.jitter * (code / CODE_MAX) ** 0.5 * random.standard_normal()
+            value += self.jitter_at(code) * random.standard_normal()
         return value
 
     def right_gain(self, vco_period):

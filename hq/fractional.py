@@ -221,8 +221,8 @@ def white_share(variance, loop, carrier, band=noise.BAND, points=400):
 
 def dtc_variance(codes, dtc):
     """Mean variance (s^2) of the DTC's white jitter over the codes used."""
-    codes = np.asarray(codes, dtype=float)
-    return float(dtc.jitter ** 2 * np.mean(codes / frac.CODE_MAX))
+    codes = np.asarray(codes, dtype=float) / frac.CODE_MAX
+    return float(np.mean(dtc.jitter_zero ** 2 * (1.0 - codes) + dtc.jitter ** 2 * codes))
 
 
 # the model's own run of the mode

@@ -343,3 +343,14 @@ def test_measured_dtc_refuses_a_short_table_or_a_bow_of_its_own():
         frac.Dtc.from_delays([1e-12 * code for code in range(100)])
     with pytest.raises(ValueError):
         frac.Dtc(12e-12, bow_steps=1.0, delays=[12e-12 * code for code in range(frac.CODE_MAX + 1)])
+
+
+def test_measured_dtc_jitter_runs_from_its_floor_at_code_0_to_full_code():
+    delays = [1e-9 + code * 14e-12 for code in range(frac.CODE_MAX + 1)]
+    dtc = frac.Dtc.from_delays(delays, jitter=2e-12, jitter_zero=1e-12)
+    assert dtc.jitter_at(0) == pytest.approx(1e-12)
+    assert dtc.jitter_at(frac.CODE_MAX) == pytest.approx(2e-12)
+    assert dtc.jitter_at(frac.CODE_MAX / 2) == pytest.approx((2.5e-24) ** 0.5)
+    assert fractional.dtc_variance([0, frac.CODE_MAX], dtc) == pytest.approx(2.5e-24)
+    with pytest.raises(ValueError):
+        frac.Dtc.from_delays(delays, jitter=1e-12, jitter_zero=2e-12)
