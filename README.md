@@ -1,14 +1,17 @@
 # hadal-quad
 
-hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and delivers four matched phases (0, 90, 180 and 270 degrees) at 400 to 600 MHz. A fractional-N mode, N + F / 2^16 from 8 to 12, is built in the control logic and the model. Its DTC and the fractional loop on transistors are not built yet, and both are listed in `signoff/pending`.
+hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and delivers four matched phases (0, 90, 180 and 270 degrees) at 400 to 600 MHz. A fractional-N mode, N + F / 2^16 from 8 to 12, is built in the control logic and the model, and its DTC (hq_dtc) is built on transistors on the reference path of hq_core. The fractional loop on transistors runs in the loop bench by hand only, not yet in sign-off, and `signoff/pending` lists seven findings of the mode, among them the timing of pump_en against the DTC's delay at code 0, the DTC's jitter estimate at ss_hot and its area.
 
 The loop is a current-controlled PLL built around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into I_X = V_C / R_b, with R_b set by a 3-bit band code, and mirrors of I_X set both the charge-pump current (I_CP = 3/8 I_X) and the ring current. The crossover is then eta (I_CP / I_X)(R_LP / R_b) F_REF, so the bandwidth follows the reference whatever N is. R_LP is built from the same rppd segments as R_b and switched with the same band code.
 
 ```
-                  +------------------- pbias (mirrors of I_X) --------------------+
-                  |                                                                |
-                  v                                                                |
-ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> hq_cco (4 stages)
+ref --> hq_dtc --refd--+--> bang-bang flop (sg13g2_dfrbp_1, D = fb) --> bb
+       (dtc0 to dtc7)  |
+   +-------------------+
+   |              +------------------- pbias (mirrors of I_X) --------------------+
+   |              |                                                                |
+   |              v                                                                |
+   +--> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> hq_cco (4 stages)
           ^                                |                                       | p1/n1 .. p4/n4
           |                              hq_lf                                     v
           |                    (C_main, C_ripple, force)                hq_phase_gen (8 hq_dts, 4 hq_gate)
@@ -19,7 +22,7 @@ ref --> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> h
 
 ## Results
 
-Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. In run CI-947ebd5 (`.ci/run` on a clean clone of commit 947ebd5, started 2026-12-23 at 12:41 UTC, 35.5 minutes beside two supply-step runs, 189 core-minutes of jobs) the drawn ring's configuration ends in SIGNOFF PASS and the main one in SIGNOFF OPEN: every row of the specification is met at every corner, and the one item open is the project's own row supply_pushing (0.078 % at tt, 0.197 % at ss_hot and 0.065 % at ff_cold against 0.05 %), which stands in `signoff/pending` after three recorded attempts (note "Supply pushing of the ring with its loads"). The pending list also holds findings that no row judges (the duty-cycle stretch row missed, the converters' tail headroom, the supply step and the CI core-minutes), and the fractional-N mode's unbuilt parts and four findings. Both CI runs predate the mode, so neither holds its rows (section "Fractional-N mode" below). The datasheet's results table gives every row of CI-947ebd5 at every corner. The tables below are from run CI-103ded4, on the cells before the clamp in the phase converters, and name it.
+Every figure below names the run that made it and says whether it comes from the schematic, the model or an extracted layout. The ring hq_cco is drawn (`layout/hq_cco.py`) and extracted with capacitance only, and every bench of the main configuration runs that extracted ring with the other leaf cells on their schematics, on kit transistors and passives with estimated wire loads. `signoff run signoff/hadal_quad.toml` and `signoff run signoff/hadal_quad_ring.toml` make every figure again and write them to `build/signoff/NAME/report.json`. In run CI-947ebd5 (`.ci/run` on a clean clone of commit 947ebd5, started 2026-12-23 at 12:41 UTC, 35.5 minutes beside two supply-step runs, 189 core-minutes of jobs) the drawn ring's configuration ends in SIGNOFF PASS and the main one in SIGNOFF OPEN: every row of the specification is met at every corner, and the one item open is the project's own row supply_pushing (0.078 % at tt, 0.197 % at ss_hot and 0.065 % at ff_cold against 0.05 %), which stands in `signoff/pending` after three recorded attempts (note "Supply pushing of the ring with its loads"). The pending list also holds findings that no row judges (the duty-cycle stretch row missed, the converters' tail headroom, the supply step and the CI core-minutes), and seven findings of the fractional-N mode. Both CI runs predate the mode, so neither holds its rows (section "Fractional-N mode" below). The datasheet's results table gives every row of CI-947ebd5 at every corner. The tables below are from run CI-103ded4, on the cells before the clamp in the phase converters, and name it.
 
 Run CI-103ded4, named in the tables below, is `.ci/run` on a clean clone of commit 103ded4, started 2026-12-23 at 07:17 UTC (note "Loop bench: pilot and CPU time", section "CI within its time"), which runs `signoff run -j 5` on both configurations. The datasheet ("hadal-quad datasheet") gives every row of the specification at every corner from the same run, with the margins, and adds the spread over mismatch, the power by block and the area.
 
@@ -161,24 +164,49 @@ The logic before the mode gave 1.4487 ns of setup slack and 0.1072 ns of hold sl
 
 ### Fractional-N mode
 
-With CTRL.frac_en set, hq_ctrl picks N or N + 1 for the divider each reference period from a 16-bit accumulator with dither, and a DTC on the reference path cancels the residue at the PFD. The logic learns the DTC's gain from a bang-bang sample of fb (document "Control logic", section "Fractional-N mode"). The DTC exists only as a behavioural model with the figures that its circuit must meet (note "DTC requirements"), so the mode's rows come from the model, or from hq_ctrl in Icarus with the model and the behavioural DTC of each corner. Runs: `signoff sim signoff/hadal_quad.toml model --corner tt` at commit 99851c5 for tt (the model fitted at tt to the schematic block decks with the drawn ring extracted), and `build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` at the same commit for ss_hot and ff_cold, on the committed parameter sets and not a sign-off run.
+With CTRL.frac_en set, hq_ctrl picks N or N + 1 for the divider each reference period from a 16-bit accumulator with dither, and a DTC on the reference path cancels the residue at the PFD. The logic learns the DTC's gain from a bang-bang sample of fb (document "Control logic", section "Fractional-N mode"). The DTC, hq_dtc, is built on transistors and placed in hq_core between ref and hq_pfd, with the bang-bang flop (kit sg13g2_dfrbp_1, clocked by the delayed reference refd, D = fb, Q = bb). In integer mode the code is 0, so both modes share one path, and the PFD's reference refd follows the core's ref pin by 1.18 to 1.84 ns at code 0. The mode's rows come from the model, or from hq_ctrl in Icarus with the model, and the model bench now takes the DTC of each corner's block deck (the delay of every code, and the jitter estimate at code 0 and at full code) in place of the behavioural DTC. Source: RTL with the model on the committed parameter sets (fitted on the extracted ring), with the schematic DTC of each corner's deck. Run: `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` by hand at commit 2948f54 on 2026-12-23, not a sign-off run. Its option --no-jitter leaves out frac_jitter, so that row has no figure with the DTC of the deck yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (project row frac_jitter, estimate) | 15 ps at most, tt | 7.285 ps | | | model |
-| Largest fractional spur at N_frac = 10 + 1/256 (project row frac_spur) | -40 dBc at most | -51.01 dBc | -52.31 dBc | -43.95 dBc | RTL with the model |
-| Cold start to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 (project row frac_cold_start) | 20 us at most | 16.95 us | 17.99 us | 17.35 us | RTL with the model |
-| Mean ratio of output to reference less N_frac, worst of the three channels (project row frac_ratio) | 1e-6 at most | 1.14e-7 | 7.81e-8 | 2.07e-7 | RTL with the model |
+| Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (project row frac_jitter, estimate) | 15 ps at most, tt | not run with the DTC of the deck | | | model |
+| Largest fractional spur at N_frac = 10 + 1/256 (project row frac_spur) | -40 dBc at most | -51.13 dBc | -50.99 dBc | -53.19 dBc | RTL with the model, by hand |
+| Cold start to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 (project row frac_cold_start) | 20 us at most | 16.95 us | 17.35 us | 17.35 us | RTL with the model, by hand |
+| Mean ratio of output to reference less N_frac, worst of the three channels (project row frac_ratio) | 1e-6 at most | 3.28e-8 | 8.25e-8 | 3.80e-8 | RTL with the model, by hand |
+| Gain over the right gain at 8.5, 10 + 1/256 and 11.99 | | 1.0006, 0.9972, 0.9968 | | | RTL with the model, by hand |
 
-The clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 cores, exit 0) is the first sign-off run of the mode at every corner, with the model fitted at each corner to the schematic block decks with the drawn ring extracted: frac_jitter 7.285 ps at tt (model), frac_spur -51.01, -52.30 and -44.63 dBc, frac_cold_start 16.95, 16.97 and 17.99 us, and frac_ratio 1.144e-7, 6.144e-8 and 1.08e-7 at tt, ss_hot and ff_cold (RTL with the model). Every row of the mode is met there. The main configuration reads SIGNOFF OPEN with 32 of 33 spec items, supply_pushing being the one miss (pending), and 4 of 4 faults caught, logic_frac_residue_sign among them.
+CI figures: to be filled from the clean-clone CI run.
 
-The jitter adds, as squares, the integer estimate of 6.940 ps, the residue after cancellation of 2.171 ps and the DTC's jitter of 0.433 ps. For comparison, the model with the committed parameter sets at 11.99 and tt (`build/venv/bin/python benches/fractional.py compare` at commit 99851c5) gives 508 ps for the accumulator alone, 167 ps for a MASH 1-1-1 without a DTC (linear model only, since its moduli leave the divider's 8 to 12) and 4.82 ps for the chosen design with the gain held at the right gain. Near an integer N the logic holds STATUS.locked for 448 reference periods after the lock windows while it learns the gain, which makes those channels the slowest to start. The datasheet, section "Fractional-N mode", gives the registers, the refused writes, the times of each channel and the DTC's requirements.
+The gain settled within 1 % of the right gain at the three channels in these runs. Before hq_dtc was built, the rows used the behavioural DTC (note "DTC requirements").
+
+With that DTC, the clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 cores, exit 0) was the first sign-off run of the mode at every corner, with the model fitted at each corner to the schematic block decks with the drawn ring extracted: frac_jitter 7.285 ps at tt (model), frac_spur -51.01, -52.30 and -44.63 dBc, frac_cold_start 16.95, 16.97 and 17.99 us, and frac_ratio 1.144e-7, 6.144e-8 and 1.08e-7 at tt, ss_hot and ff_cold (RTL with the model). Every row of the mode was met there. The main configuration read SIGNOFF OPEN with 32 of 33 spec items, supply_pushing being the one miss (pending), and 4 of 4 faults caught, logic_frac_residue_sign among them.
+
+In that run the jitter adds, as squares, the integer estimate of 6.940 ps, the residue after cancellation of 2.171 ps and the behavioural DTC's jitter of 0.433 ps. For comparison, the model with the committed parameter sets at 11.99 and tt (`build/venv/bin/python benches/fractional.py compare` at commit 99851c5) gives 508 ps for the accumulator alone, 167 ps for a MASH 1-1-1 without a DTC (linear model only, since its moduli leave the divider's 8 to 12) and 4.82 ps for the chosen design with the gain held at the right gain. Near an integer N the logic holds STATUS.locked for 448 reference periods after the lock windows while it learns the gain, which makes those channels the slowest to start. The datasheet, section "Fractional-N mode", gives the registers, the refused writes, the times of each channel, the DTC's figures and its requirements.
 
 ![Fractional-N phase noise by source](doc/plots/phase_noise_frac.png)
 
-The plot comes from `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --parameters PARAMETERS --no-cold-start --frac-plot doc/plots/phase_noise_frac.png` at commit 51401e2, with the parameter set of the tt run above (extracted ring and model).
+The plot comes from `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --parameters PARAMETERS --no-cold-start --frac-plot doc/plots/phase_noise_frac.png` at commit 51401e2, with the parameter set of the sign-off run at commit 99851c5 and the behavioural DTC (extracted ring and model).
 
-The DTC and the fractional loop on transistors are not built yet, and `signoff/pending` lists them as dtc_transistors and frac_loop_transistors. hq_core has no dtc or bb port, and no divider, settling or ten-period run has used a fractional N. The same list holds four findings of the mode that are not acted on: the relock probe's dependence on the DTC's delay at code 0, a modulus that the counter can take one period late before the gain has converged, the gain held near an integer N, and the pump's static offset that the model leaves out.
+#### DTC and divider of the mode
+
+hq_dtc is a constant-slope converter: the bottom plates of a binary bank of 255 MIM units step at ref's rise, so its ramp node starts at a height that falls linearly with the code, and a cascoded pmos source charges the fixed total capacitance at one slope for every code (note "hq_dtc: results"). The divider's bench drives hq_divider with the accumulator's moduli changed every fb period at N_frac = 8.5 and 11.99, presented late and early after fb's rise, and counts every fb period in clock periods (note "hq_divider: modulus changed every fb period"). Source: schematic with estimated wire loads. Runs by hand on 2026-12-23, not sign-off runs: the DTC deck `benches/blocks/hq_dtc.sp` by `build/venv/bin/python -m hq.dtc --corner tt --corner ss_hot --corner ff_cold --plot build/dtc3w/dtc_delay.png --folder build/dtc3w` at commit 0522924, and the divider deck `benches/blocks/hq_divider_frac.sp` by `python3 hq/divider_frac.py --corner CORNER --folder build/divider_frac_CORNER` at commit 10c522e, eight cases a corner (the ring's ceiling and 400 MHz).
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| DTC range, code 0 to 255 (project row dtc_range) | 2.5 ns at least | 3.707 ns | 4.779 ns | 2.777 ns |
+| DTC step, line through both ends | | 14.54 ps | 18.74 ps | 10.89 ps |
+| DTC delay at code 0 | | 1509 ps | 1836 ps | 1177 ps |
+| DTC worst INL from the line through both ends (project row dtc_inl) | 1 LSB at most | 0.50 LSB | 0.47 LSB | 0.52 LSB |
+| DTC jitter estimate at full code | 2 ps at most (requirement, no row) | 1.43 ps | 2.11 ps, missed | 0.96 ps |
+| DTC power at 50 MHz, code 0 | under 0.5 mW (requirement, no row) | 374 uW | 300 uW | 488 uW |
+| Worst count error in any fb period, modulus changed every period (project row frac_divide) | 0 | 0 | 0 | 0 |
+
+CI figures: to be filled from the clean-clone CI run.
+
+The sign-off bench `dtc` runs the DTC deck at each corner, and `frac_divider` runs the divider's four cases at the corner's sign-off clock only (the ring's ceiling at tt and ff_cold, 400 MHz at ss_hot). The planted fault dtc_bits_crossed crosses code bits 6 and 7 at the bank, and `benches/dtc.py` at tt on the patched cell of commit 0522924 gave dtc_inl_lsb 64.4 by hand on 2026-12-23 (schematic), against the row's 1 LSB. The datasheet, section "DTC", gives every figure of the deck and its plot.
+
+![hq_dtc delay and INL against code, schematic](doc/plots/dtc_delay.png)
+
+The fractional loop on transistors, the two-run form of the loop bench at N_frac = 10 + 1/256 and 11.99 (note "Fractional-N loop: the two-run form"), runs behind `benches/loop.py --frac` by hand only, and the sign-off bench `loop` does not run it yet. `signoff/pending` holds seven findings of the mode that are not acted on: the relock probe's dependence on the DTC's delay at code 0, which needs pump_en retimed, a modulus that the counter can take one period late before the gain has converged, the gain held near an integer N, the pump's static offset that the model leaves out, the DTC's jitter estimate at ss_hot, its estimated area of 12917 um² (31 % of the core), and its jitter at code 0, which the integer jitter estimate leaves out.
 
 ### Planted faults
 
@@ -188,11 +216,12 @@ Each sign-off run applies these patches from `tests/faults/` to a copy of the pr
 |---|---|---|---|
 | model_pump_units | hadal_quad | row bandwidth_n8 | the pump's UP source at one unit of pbias in place of three |
 | logic_frac_residue_sign | hadal_quad | row frac_spur | the DTC code taken from the accumulator in place of its complement, so the residue reaches the PFD with its sign turned |
+| dtc_bits_crossed | hadal_quad | row dtc_inl | the DTC's code bits 6 and 7 crossed at the bank, so codes 64 to 191 land 64 steps off the line |
 | logic_fast_path_cut | hadal_quad | row logic_bench | the fast path in lock cuts the pump without tripping the watchdog |
 | phase_dts_stage | hadal_quad | row quadrature_corners | the 270 degree converter on the wrong ring stage |
 | layout_swapped_taps | hadal_quad_ring | LVS of hq_cco | stage 3's outputs swapped on their bus tracks |
 
-Run CI-103ded4 caught the three faults of the main configuration that it held and the layout fault. logic_frac_residue_sign came with the fractional-N mode, after both CI runs. Applied by hand with `patch -p1` to a copy at commit cddd765, it ran the gain down to 0, and `hq.cosim.frac_run` at N_frac = 10 + 1/256 read a spur of +0.27 to +0.31 dBc at the three corners (RTL with the model, document "Control logic", section "Results").
+Run CI-103ded4 caught the three faults of the main configuration that it held and the layout fault. logic_frac_residue_sign came with the fractional-N mode and dtc_bits_crossed with hq_dtc, both after those CI runs. Applied by hand with `patch -p1` to a copy at commit cddd765, logic_frac_residue_sign ran the gain down to 0, and `hq.cosim.frac_run` at N_frac = 10 + 1/256 read a spur of +0.27 to +0.31 dBc at the three corners (RTL with the model, document "Control logic", section "Results"). dtc_bits_crossed gave dtc_inl_lsb 64.4 by hand (section "Fractional-N mode" above).
 
 ## Set-up
 
@@ -228,6 +257,8 @@ Every ngspice and Icarus run takes one of the machine's cores through a lock fil
 
 ## Ports of hq_core
 
+The subcircuit in `circuits/hq_core.sp` takes its ports in the order ref, band0 to band2, div0 to div2, bias_en, vc_force0, vc_force1, pump_en, gate_en, dtc0 to dtc7, clk0, clk90, clk180, clk270, fb, dn, bb, vdd, vss.
+
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | 1.2 V +/- 5 % |
@@ -238,9 +269,11 @@ Every ngspice and Icarus run takes one of the machine's cores through a lock fil
 | vc_force0, vc_force1 | in | 0 releases V_C; 1, 2 and 3 tie the filter to V_mid, 0.35 V or vdd - 0.35 V |
 | pump_en | in | low steers both pump currents to the replica node and holds the PFD cleared |
 | gate_en | in | enable of the output gates |
+| dtc0 to dtc7 | in | DTC code of the fractional-N mode, dtc0 the least significant bit, changed on the reference's fall; 0 in integer mode |
 | clk0, clk90, clk180, clk270 | out | quadrature clocks, 100 fF load each |
 | fb | out | divider output |
 | dn | out | the PFD's down pulse |
+| bb | out | fb sampled by the bang-bang flop at the delayed reference's rise, for the DTC gain calibration |
 
 ## Repository
 
@@ -249,7 +282,7 @@ Every ngspice and Icarus run takes one of the machine's cores through a lock fil
 | `circuits/` | one SPICE subcircuit for each block; hq_divider, hq_phase_gen and hq_core only connect leaves |
 | `rtl/` | the control logic hq_ctrl in SystemVerilog, with its synchronisers and fb monitor; its rules, ports and registers are in the document "Control logic" |
 | `flow/` | the configuration, constraints and three hooks that take hq_ctrl through the kit's OpenROAD flow (sign-off bench `flow`, note "hq_ctrl through the OpenROAD flow") |
-| `benches/` | the sign-off benches `tuning`, `model`, `loop`, `quadrature`, `gate`, `logic`, `flow` and the drawn ring's `ring`, and `tap_trace.py`, which traces the ring's spacing error through its tap couplings by hand; `behavioural/` holds the stand-ins of the loop's settling run; `blocks/` holds one plain ngspice deck a block, which `make block DECK=hq_vi CORNER=ss_hot` runs by hand |
+| `benches/` | the sign-off benches `tuning`, `model`, `loop`, `quadrature`, `gate`, `dtc`, `frac_divider`, `logic`, `flow` and the drawn ring's `ring`, and `tap_trace.py`, which traces the ring's spacing error through its tap couplings by hand; `behavioural/` holds the stand-ins of the loop's settling run; `blocks/` holds one plain ngspice deck a block, which `make block DECK=hq_vi CORNER=ss_hot` runs by hand |
 | `layout/` | the klayout.db script that draws hq_cco, and the script of its plot |
 | `hq/` | deck writing and ngspice runs, measurements, the phase-domain model and its fit, the noise estimate, the cocotb co-simulation |
 | `tests/` | measurement and model tests; `tests/cases/` holds their inputs and the scripts that write them, `tests/logic/` the logic bench's cases, `tests/faults/` the planted faults that sign-off applies to a copy |

@@ -1,25 +1,28 @@
 # hadal-quad datasheet
 
-hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, built in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and drives four clock pins at 0, 90, 180 and 270 degrees, from 400 to 600 MHz. A fractional-N mode, which multiplies by N + F / 2^16, is built in the control logic and the model, while its DTC and the fractional loop on transistors are not built yet (section "Fractional-N mode"). The IP is two parts that you place together: the analog core hq_core (SPICE, sg13_lv devices, rppd and rhigh resistors, cap_cmim capacitors) and the control logic hq_ctrl (SystemVerilog), which starts the loop, picks the band, watches lock and the reference, and holds the registers.
+hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory interface, built in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by an integer N from 8 to 12 and drives four clock pins at 0, 90, 180 and 270 degrees, from 400 to 600 MHz. A fractional-N mode, which multiplies by N + F / 2^16, is built in the control logic and the model, and its digital-to-time converter (DTC, hq_dtc) is built on transistors on the reference path of hq_core (section "Fractional-N mode"). The IP is two parts that you place together: the analog core hq_core (SPICE, sg13_lv devices, rppd and rhigh resistors, cap_cmim capacitors) and the control logic hq_ctrl (SystemVerilog), which starts the loop, picks the band, watches lock and the reference, and holds the registers.
 
 The loop is a current-controlled PLL around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into a current I_X = V_C / R_b, where R_b is set by a 3-bit band code, and mirrors of I_X set both the charge-pump current and the ring current. The loop bandwidth then follows the reference whatever N is. A four-stage pseudo-differential ring gives eight taps 45 degrees apart, and one differential-to-single-ended converter and one glitch-free gate for each phase bring the quadrature taps to the pins.
 
-Both sign-off configurations end in SIGNOFF PASS in run CI-103ded4, and every row of the specification is met at every corner. Two findings that no row judges remain on the pending list: the duty-cycle stretch row is missed over mismatch (2.22 % against 2 %), and the supply step has not been run on the present cells (section "Supply step"). The fractional-N mode adds its unbuilt parts and four findings to that list. Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
+Both sign-off configurations end in SIGNOFF PASS in run CI-103ded4, and every row of the specification is met at every corner. Two findings that no row judges remain on the pending list: the duty-cycle stretch row is missed over mismatch (2.22 % against 2 %), and the supply step has not been run on the present cells (section "Supply step"). The fractional-N mode adds seven findings to that list, among them the DTC's jitter estimate at ss_hot and its delay at code 0 (section "Open items of the mode"). Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
 
 ## Block diagram
 
 ```
                        rst_n, addr, wdata, we, rdata
                                    |
-                              +---------+  band, div, bias_en, vc_force, pump_en, gate_en
+                              +---------+  band, div, bias_en, vc_force, pump_en, gate_en, dtc[7:0]
 ref --+---------------------> | hq_ctrl | ------------------------------------------------+
       |                       +---------+                                                 |
-      |                         ^     ^                                                   |
-      |                      fb |     | dn                                                v
+      |                         ^     ^     ^                                             |
+      |                      fb |  dn |     | bb                                          v
       |   +-------------------------------------------------------------------------------------+
-      |   | hq_core                                        +--- pbias (mirrors of I_X) ---+      |
-      |   |                                                v                              |      |
-      +---|--> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> hq_cco     |
+      |   | hq_core                                                                              |
+      +---|--> hq_dtc --refd--+--> bang-bang flop (sg13g2_dfrbp_1, D = fb) --> bb                |
+          |   (dtc[7:0])      |                                                                  |
+          |+------------------+                            +--- pbias (mirrors of I_X) ---+      |
+          ||                                               v                              |      |
+          |+-> hq_pfd --up/dn--> hq_cp --I_CP--> V_C --> hq_vi (R_b, R_LP) --pbias--> hq_cco     |
           |      ^                                 |                            (drawn, 4 stages)|
           |      |                               hq_lf                                  |        |
           |      |                        (C_main, C_ripple, force)                     v        |
@@ -30,7 +33,7 @@ ref --+---------------------> | hq_ctrl | --------------------------------------
 
 ## Pins
 
-You connect the reference to both parts (ref on hq_core, ref_clk on hq_ctrl), and fb and dn from the core to the logic. The control bus between the two (band, div, bias_en, vc_force, pump_en, gate_en) stays inside the IP, and so do the fractional-N mode's dtc[7:0] and bb, which hq_core does not have yet (section "Fractional-N mode"). The pins that the rest of the chip sees are these:
+You connect the reference to both parts (ref on hq_core, ref_clk on hq_ctrl), and fb and dn from the core to the logic. The control bus between the two (band, div, bias_en, vc_force, pump_en, gate_en, and the fractional-N mode's dtc[7:0] and bb) stays inside the IP. The pins that the rest of the chip sees are these:
 
 | Pin | Direction | Part | Description |
 |---|---|---|---|
@@ -41,7 +44,7 @@ You connect the reference to both parts (ref on hq_core, ref_clk on hq_ctrl), an
 | rdata[7:0] | out | hq_ctrl | register read data, decoded from addr without a clock |
 | clk0, clk90, clk180, clk270 | out | hq_core | quadrature clocks, N times the reference, for 100 fF each |
 
-The control bus, for reference when you drive hq_core on its own:
+The control bus, for reference when you drive hq_core on its own. The ports of hq_core come in the order ref, band0 to band2, div0 to div2, bias_en, vc_force0, vc_force1, pump_en, gate_en, dtc0 to dtc7, clk0, clk90, clk180, clk270, fb, dn, bb, vdd, vss.
 
 | Pin of hq_core | Direction | Description |
 |---|---|---|
@@ -51,8 +54,10 @@ The control bus, for reference when you drive hq_core on its own:
 | vc_force0, vc_force1 | in | 0 releases V_C; 1, 2 and 3 tie the filter to V_mid, 0.35 V and vdd - 0.35 V |
 | pump_en | in | low steers both pump currents to the replica node and holds the PFD cleared |
 | gate_en | in | enable of the output gates, which open in the order 0, 90, 180, 270 |
+| dtc0 to dtc7 | in | DTC code, dtc0 the least significant bit, changed on the falling edge of the reference; 0 in integer mode |
 | fb | out | divider output, to hq_ctrl |
 | dn | out | the PFD's down pulse, to the reference watchdog of hq_ctrl |
+| bb | out | fb sampled by the bang-bang flop at the delayed reference's rising edge, to the DTC gain calibration of hq_ctrl |
 
 ## Registers
 
@@ -145,7 +150,7 @@ The sources are:
 
 The settling run closes the loop from a 2 ns phase step with a behavioural ring, phase generator and divider fitted at that corner, and the PFD, pump, filter and converter on transistors. The rows held by the ten-period runs have every block on transistors with the ring extracted. The whole loop on transistors from the same step is in the section "Lock transient".
 
-Runs CI-947ebd5 and CI-103ded4 predate the fractional-N mode, so the rows logic_cases, flow_setup and flow_hold above are those of the logic before it, and the table holds none of the mode's four rows. The present logic's figures and the mode's rows are in the section "Fractional-N mode".
+Runs CI-947ebd5 and CI-103ded4 predate the fractional-N mode, so the rows logic_cases, flow_setup and flow_hold above are those of the logic before it, and the table holds none of the mode's rows (frac_jitter, frac_spur, frac_cold_start, frac_ratio, dtc_range, dtc_inl and frac_divide). They also predate hq_dtc in hq_core. The present logic's figures and the mode's rows are in the section "Fractional-N mode".
 
 The drawn ring's own configuration also passed DRC in the kit's KLayout deck (0 errors), LVS against `circuits/hq_cco.sp` (34 devices and 12 ports match in run CI-947ebd5, the ring supply vr now a port), extraction (250.1 fF of wiring) and its layout fault in the same run.
 
@@ -160,9 +165,10 @@ At 600 MHz (N = 12) and tt the core draws 5.391 mW in run CI-947ebd5 with the 10
 | Ring | 0.870 mW | 1.0 mW | 725.1 uA from the ring's source at 602.60 MHz, in the model bench's jitter runs | extracted |
 | V-I converter | 0.743 mW | 0.6 mW | 618.9 uA of supply at band 5, V_C 0.6041 V, from `HQ_EXTRACTED=build/extracted python3 benches/block.py hq_vi --corner tt --param band=5 --param vc=0.6041` on 2026-12-23 on the cells of commit 103ded4 | extracted, by hand |
 | Pump, PFD, filter and divider | 0.20 mW | | the whole core less the three above | extracted, by difference |
+| DTC (hq_dtc) | 0.374 mW at code 0 (0.361 and 0.369 mW at codes 128 and 255) | | the DTC's own supply in its block deck at 50 MHz, from `build/venv/bin/python -m hq.dtc --corner tt --corner ss_hot --corner ff_cold --plot build/dtc3w/dtc_delay.png --folder build/dtc3w` at commit 0522924 on 2026-12-23 (note "hq_dtc: results") | schematic, by hand |
 | Control logic | not simulated | | hq_ctrl is not in the transistor deck | |
 
-The first three figures come from run CI-103ded4. The phase generator and the ring are measured in decks of their own at about 602 MHz, so the difference carries an error of a few percent of each. The converter draws 0.14 mW over its share of the plan's budget. It runs its master at 20 units of the ring source's finger, which the jitter estimate needs (note "Jitter estimate at 600 MHz", section "On the drawn ring"), and the whole core stays 1.43 mW under its budget.
+The first three figures come from run CI-103ded4, and like the whole-core figures of CI-947ebd5 they predate hq_dtc and the bang-bang flop in hq_core, so the core's total leaves both out. The DTC's figure is a block figure from its own deck, not a part of a core run. Its source runs at all times, so it draws about the same at every code, 0.300 mW at ss_hot and 0.488 mW at ff_cold at code 0, under the 0.5 mW of its requirement (section "DTC requirements"). The phase generator and the ring are measured in decks of their own at about 602 MHz, so the difference carries an error of a few percent of each. The converter draws 0.14 mW over its share of the plan's budget. It runs its master at 20 units of the ring source's finger, which the jitter estimate needs (note "Jitter estimate at 600 MHz", section "On the drawn ring"), and the whole core without the DTC stays 1.43 mW under its budget.
 
 ## Start-up
 
@@ -195,7 +201,7 @@ A relock that has not locked after eight windows with the reference present star
 
 With CTRL.frac_en set, the loop runs at N_frac = N + F / 2^16, with N from DIV and F from FRAC1 and FRAC0, anywhere from 8 to 12 in steps of 2^-16 (763 Hz at the output). Each reference period the control logic picks N or N + 1 for the divider from a 16-bit accumulator with dither. A digitally controlled delay (DTC) on the reference path delays the PFD's reference edge by the residue of that choice, so the PFD does not see the divider's quantisation. The logic learns the DTC's gain in codes per VCO period from bb, a sample of fb taken at the delayed reference edge. The rules are in the document "Control logic", section "Fractional-N mode".
 
-The mode is built in hq_ctrl and in the model only. The DTC exists as a behavioural model and the fractional loop has not run on transistors, so every figure of the mode comes from the model, or from the RTL with the model and the behavioural DTC of each corner.
+The DTC, hq_dtc, is built on transistors and placed in hq_core between the ref pin and hq_pfd, with the bang-bang flop (kit sg13g2_dfrbp_1, clocked by the delayed reference refd, D = fb, Q = bb) beside it. In integer mode the code is 0, so both modes share one reference path, and the PFD's reference refd follows the core's ref pin by 1.18 to 1.84 ns at code 0 (section "DTC"). The mode's rows come from the model, or from the RTL with the model, and both now take the DTC of each corner's block deck (the delay of every code, and the jitter estimate at code 0 and at full code) in place of the behavioural DTC. The fractional loop on transistors runs in the loop bench by hand only (section "Fractional loop on transistors").
 
 ### Programming a channel
 
@@ -215,33 +221,89 @@ The band search and the lock windows run on the accumulator, so the search targe
 
 The gain is kept through a relock after a reference gap or a fast-path trip, through CTRL.recal and in integer mode. It is learned again only when a calibration starts with another N or F, or with frac_en newly set. Near an integer N the held gain therefore does not follow a drift of the DTC's step with temperature after lock.
 
-DTC_GAIN reads the integer part of the gain. Once learned it is close to 20 ns / (N_frac x DTC step), so you can read it to follow the calibration. With the behavioural DTC the right gain runs from 81 codes (600 MHz, ss_hot) to 241 (400 MHz, ff_cold), and the runs below settle at 0.989 to 1.009 of it.
+DTC_GAIN reads the integer part of the gain. Once learned it is close to 20 ns / (N_frac x DTC step), so you can read it to follow the calibration. With the steps of the DTC decks (section "DTC") the right gain runs from about 89 codes (600 MHz, ss_hot) to about 230 (400 MHz, ff_cold), inside the 81 to 241 that the calibration is built to reach. In the hand runs of the model bench with those DTCs (section "Results of the mode") the gain settled within 1 % of the right gain at the three channels, at 1.0006, 0.9972 and 0.9968 of it at tt for 8.5, 10 + 1/256 and 11.99.
 
-### Internal ports
+### Ports of the mode
 
-The mode adds two signals between the logic and the core:
+hq_core has two ports for the mode, and you connect both to hq_ctrl:
 
-| Signal | From | To | Description |
-|---|---|---|---|
-| dtc[7:0] | hq_ctrl | DTC | DTC code, changed on the falling edge of the reference. It is 0 in integer mode and while the pump is off |
-| bb | bang-bang flop, clocked by the delayed reference | hq_ctrl | fb sampled at the delayed reference's rising edge, 1 when fb rose first. It is launched at most 5.2 ns after the reference's rise (ss_hot, full code) and sampled on the reference's falling edge |
+| Port of hq_core | Direction | Description |
+|---|---|---|
+| dtc0 to dtc7 | in | DTC code from hq_ctrl's dtc[7:0], dtc0 the least significant bit, changed on the falling edge of the reference. It is 0 in integer mode and while the pump is off |
+| bb | out | fb sampled by the bang-bang flop at refd's rising edge, 1 when fb rose first. refd rises at most 6.615 ns after the ref pin (ss_hot, code 255, the DTC deck), bb follows it by the flop's clock-to-output delay, and hq_ctrl samples it on the reference's falling edge |
 
-In the mode div changes on the reference's rising edge, and hq_counter takes it at fb's fall, at least 8.5 ns later in lock. hq_core has neither port yet, because the DTC and its bang-bang flop are not built on transistors. In the model and the logic bench the behavioural DTC (hq.frac.Dtc) sits between the reference and hq_pfd.
+In the mode div changes on the reference's rising edge, and hq_counter takes it at fb's fall, at least 8.5 ns later in lock. The logic bench still closes the loop with the behavioural DTC of each corner (hq.frac.Dtc), while the model bench takes the DTC of the corner's deck (hq.dtc.model_dtc).
+
+### DTC
+
+hq_dtc is a constant-slope converter. Its ramp node X carries one total capacitance at every code: a fixed MIM capacitor, a binary bank of 255 MIM units of 2.5 fF and the sense's input. While ref is low a reset holds X at vss. At ref's rise the bottom plates of the units whose bits are clear step from vss to vdd, so X starts at a height that falls linearly with the code, and a cascoded pmos source charges X at one slope for every code until a chain of four inverters squares it up into refd. The sense therefore has the same delay at every code, and the code may change at any time in the low phase of ref. The note "hq_dtc: results" gives the sizes and the reason for each, and the note "hq_dtc: a bow of four steps in the delay" the two earlier attempts.
+
+Source: schematic with estimated wire loads, deck `benches/blocks/hq_dtc.sp`, with ref from a kit buffer and refd loaded by hq_pfd, the bang-bang flop's clock and 10 fF. Run: `build/venv/bin/python -m hq.dtc --corner tt --corner ss_hot --corner ff_cold --plot build/dtc3w/dtc_delay.png --folder build/dtc3w` by hand at commit 0522924 on 2026-12-23 (note "hq_dtc: results"), not a sign-off run. The jitter is an estimate from `.noise`, never from a transient, and the deck takes two of its parts on the high side (note "hq_dtc: results", section "How the deck measures").
+
+| Figure | Requirement | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Range, code 0 to 255 (project row dtc_range) | 2.5 ns at least | 3.707 ns | 4.779 ns | 2.777 ns |
+| Step, line through both ends | 14.5 ps at tt, 9.8 ps at least | 14.54 ps | 18.74 ps | 10.89 ps |
+| Delay from ref to refd at code 0 | | 1509 ps | 1836 ps | 1177 ps |
+| Delay at code 255 | within the 10 ns high phase of ref | 5.216 ns | 6.615 ns | 3.954 ns |
+| Worst INL from the line through both ends (project row dtc_inl) | 1 step at most | 0.50 steps | 0.47 steps | 0.52 steps |
+| Worst DNL | | 0.18 steps | 0.20 steps | 0.19 steps |
+| Monotonic | yes | yes | yes | yes |
+| Jitter estimate at codes 0, 128 and 255 | 2 ps at most at 255 | 1.05, 1.24, 1.43 ps | 1.51, 1.81, 2.11 ps, missed | 0.72, 0.84, 0.96 ps |
+| Power at 50 MHz, codes 0, 128 and 255 | under 0.5 mW | 374, 361, 369 uW | 300, 291, 297 uW | 488, 473, 481 uW |
+| Supply sensitivity at codes 0, 128 and 255 | | -14.9, -26.9, -38.6 ps per 10 mV | -19.0, -36.8, -53.5 ps per 10 mV | -9.6, -17.1, -24.3 ps per 10 mV |
+| Area (estimate from the schematic, section "Area") | | 12917 um² at every corner | | |
+| CPU of the deck | | 252 s | 237 s | 231 s |
+
+CI figures: to be filled from the clean-clone CI run.
+
+The sign-off bench `dtc` (`benches/dtc.py`) runs the same deck at each corner and prints dtc_range_ns and dtc_inl_lsb for the project rows dtc_range and dtc_inl. The planted fault dtc_bits_crossed crosses code bits 6 and 7 at the bank, and `benches/dtc.py` at tt on the patched cell of commit 0522924 gave dtc_inl_lsb 64.4 by hand on 2026-12-23 (schematic), so the row dtc_inl catches it.
+
+At ss_hot the jitter estimate at full code misses the 2 ps of its requirement by 0.11 ps. The source's white noise over the ramp's window of about 6 ns gives 1.62 ps of it, the sense 1.19 ps and the reset's kT/C 0.62 ps. No row holds the DTC's jitter, and frac_jitter, which is judged at tt, takes the tt figure. The delay moves by up to -53.5 ps per 10 mV of the DTC's own supply (ss_hot, code 255), because X's start scales with vdd.
+
+![hq_dtc delay and INL against code, schematic](plots/dtc_delay.png)
+
+### Divider with the modulus changed every fb period
+
+In the mode hq_ctrl changes the divider's modulus between N and N + 1 once a reference period. The deck `benches/blocks/hq_divider_frac.sp` drives hq_divider with the accumulator's sequence of moduli at N_frac = 8.5 (N = 8, F = 32768, 39 changes of s0) and 11.99 (N = 11, F = 64881, 11 changes of all three bits, with the accumulator's input at F - 2^13 as while the gain is learned), each presented after fb's rise late (one clock period plus 0.3 ns of logic delay) and early (at fb's rise), and counts every one of 43 fb periods in clock periods against the modulus that the counter must have taken (note "hq_divider: modulus changed every fb period").
+
+Source: schematic with estimated wire loads. Runs: `python3 hq/divider_frac.py --corner CORNER --folder build/divider_frac_CORNER` by hand at commit 10c522e on 2026-12-23, eight cases a corner, not a sign-off run.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Cases at the ring's ceiling (band 7, V_C at vdd) | | 4 at 1250.1 MHz | 4 at 1036.4 MHz | 4 at 1478.0 MHz |
+| Cases at 400 MHz | | 4 | 4 | 4 |
+| Worst count error in any fb period (project row frac_divide, frac_divide_error_counts) | 0 | 0 | 0 | 0 |
+| CPU of the eight cases | | 749 s | 662 s | 608 s |
+
+CI figures: to be filled from the clean-clone CI run.
+
+The sign-off bench `frac_divider` (`benches/frac_divider.py`) runs the four cases of the corner's sign-off clock only, the ceiling at tt and ff_cold and 400 MHz at ss_hot, and prints frac_divide_error_counts for the row frac_divide. The early end at one VCO period before fb's rise, mismatch and the divider's layout have not been run.
+
+### Fractional loop on transistors
+
+The loop bench holds the mode's two runs behind `--frac` and `--frac-only` (note "Fractional-N loop: the two-run form"), at N_frac = 10 + 1/256 and 11.99. The settling run closes the loop for 1.0 us from a 2 ns phase step with the behavioural ring and phase generator fitted at the corner, a divider stand-in whose counter runs in Icarus, and hq_dtc, hq_pfd, hq_cp, hq_lf and hq_vi on transistors. The transistor run then holds every block of hq_core on transistors for ten reference periods from a start in lock. Both take their codes and moduli from the logic's accumulator with the gain held at the DTC's right gain, and judge the lock error, the counts of every fb period, the ratio and the model's agreement. The sign-off bench `loop` does not run them yet. They have been run by hand at tt only, on an earlier DTC, and their figures are not given here until they have run on the present cells.
 
 ### Results of the mode
 
-These are the project's rows for the mode. frac_jitter is an estimate from the model at 600 MHz less a fraction and tt only, as the row jitter is for integer mode. The other three rows run hq_ctrl in Icarus with the model and the corner's behavioural DTC closing the loop, and read 2048 reference periods recorded once STATUS.locked is set and the gain has settled in its fine gear.
+These are the project's rows for the mode that the model bench holds. frac_jitter is an estimate from the model at 600 MHz less a fraction and tt only, as the row jitter is for integer mode. The other three rows run hq_ctrl in Icarus with the model and the corner's DTC closing the loop, and read 2048 reference periods recorded once STATUS.locked is set and the gain has settled in its fine gear. The DTC is that of the corner's block deck (section "DTC"), with its delay of every code and its jitter estimate.
+
+Source: RTL with the model, on the committed parameter sets (fitted on the extracted ring) in place of a fit, with the schematic DTC of each corner's deck. Run: `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` by hand at commit 2948f54 on 2026-12-23, not a sign-off run.
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold | Margin | Source |
 |---|---|---|---|---|---|---|---|
-| frac_jitter | Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (estimate) | 15 ps at most, tt | 7.285 ps | | | 7.715 ps | model |
-| frac_spur | Largest fractional spur at N_frac = 10 + 1/256, at the 195.3 kHz offset and its harmonics | -40 dBc at most | -51.01 dBc | -52.31 dBc | -43.95 dBc | 3.95 dB (ff_cold) | RTL with the model |
-| frac_cold_start | Reset release to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 | 20 us at most | 16.95 us | 17.99 us | 17.35 us | 2.01 us (ss_hot) | RTL with the model |
-| frac_ratio | Mean ratio of output to reference less N_frac over the record, worst of the three channels | 1e-6 at most | 1.14e-7 | 7.81e-8 | 2.07e-7 | 7.93e-7 (ff_cold) | RTL with the model |
+| frac_jitter | Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (estimate) | 15 ps at most, tt | not run with the DTC of the deck | | | | model |
+| frac_spur | Largest fractional spur at N_frac = 10 + 1/256, at the 195.3 kHz offset and its harmonics | -40 dBc at most | -51.13 dBc | -50.99 dBc | -53.19 dBc | 10.99 dB (ss_hot) | RTL with the model, by hand |
+| frac_cold_start | Reset release to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 (frac_lock_time_us) | 20 us at most | 16.95 us | 17.35 us | 17.35 us | 2.65 us (ss_hot, ff_cold) | RTL with the model, by hand |
+| frac_ratio | Mean ratio of output to reference less N_frac over the record, worst of the three channels | 1e-6 at most | 3.28e-8 | 8.25e-8 | 3.80e-8 | 9.18e-7 (ss_hot) | RTL with the model, by hand |
 
-The tt column comes from the model bench of the sign-off, `signoff sim signoff/hadal_quad.toml model --corner tt` at commit 99851c5, which fits the model at tt to the schematic block decks with the drawn ring extracted. The ss_hot and ff_cold columns are not a sign-off run. They come from `build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` at the same commit, with the committed parameter sets in place of a fit. frac_jitter adds three parts as squares: the integer estimate of 6.940 ps, the residue after cancellation of 2.171 ps (1.613 ps of it below the loop's bandwidth) and the DTC's jitter of 0.433 ps.
+CI figures: to be filled from the clean-clone CI run.
 
-The clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 cores, exit 0) is the first sign-off run of the mode at every corner, with the model fitted at each corner to the schematic block decks with the drawn ring extracted: frac_jitter 7.285 ps at tt (model), frac_spur -51.01, -52.30 and -44.63 dBc, frac_cold_start 16.95, 16.97 and 17.99 us, and frac_ratio 1.144e-7, 6.144e-8 and 1.08e-7 at tt, ss_hot and ff_cold (RTL with the model). Every row of the mode is met there. The main configuration reads SIGNOFF OPEN with 32 of 33 spec items, supply_pushing being the one miss (pending), and 4 of 4 faults caught, logic_frac_residue_sign among them.
+The gain settled within 1 % of the right gain at the three channels in these runs (at tt 1.0006, 0.9972 and 0.9968 of it at 8.5, 10 + 1/256 and 11.99). Commit 23fb7fd, made after these runs, starts the measured DTC's white jitter at the deck's estimate at code 0 (1.05 ps at tt) in place of zero, so the DTC of a sign-off run carries more jitter at low codes than that of these runs.
+
+Before hq_dtc was built, the rows used the behavioural DTC of the section "DTC requirements". With it, the clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 cores, exit 0), with the model fitted at each corner to the schematic block decks with the drawn ring extracted, gave frac_jitter 7.285 ps at tt (model), frac_spur -51.01, -52.30 and -44.63 dBc, frac_cold_start 16.95, 16.97 and 17.99 us, and frac_ratio 1.144e-7, 6.144e-8 and 1.08e-7 at tt, ss_hot and ff_cold (RTL with the model). Every row of the mode was met there. The main configuration read SIGNOFF OPEN with 32 of 33 spec items, supply_pushing being the one miss (pending), and 4 of 4 faults caught, logic_frac_residue_sign among them. frac_jitter there adds three parts as squares: the integer estimate of 6.940 ps, the residue after cancellation of 2.171 ps (1.613 ps of it below the loop's bandwidth) and the behavioural DTC's jitter of 0.433 ps.
+
+The times of each channel below come from the behavioural DTC too, the tt column from the model bench of the sign-off, `signoff sim signoff/hadal_quad.toml model --corner tt` at commit 99851c5, and the ss_hot and ff_cold columns from `build/venv/bin/python benches/model.py --corner CORNER --parameters tests/cases/parameters_CORNER.json --no-jitter` at the same commit, on the committed parameter sets.
 
 | N_frac | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -250,7 +312,7 @@ The clean-clone CI run of commit 387fd08 (`bash .ci/run`, 43.3 minutes on 8 core
 | 11.99 | the same | 16.29, 9.48 us | 17.99, 13.86 us | 16.27, 9.56 us |
 | 8.5, 10 + 1/256, 11.99 | final gain over the right gain | 0.998, 0.993, 0.994 | 1.004, 0.991, 0.998 | 1.009, 0.991, 0.989 |
 
-The gain counts as settled once it stays within 2 % of the right gain. Near an integer it settles before STATUS.locked is set, because the logic holds the lock back until it is learned. The runs are those of the table above.
+The gain counts as settled once it stays within 2 % of the right gain. Near an integer it settles before STATUS.locked is set, because the logic holds the lock back until it is learned.
 
 A DTC is needed because the divider's quantisation alone is far outside the jitter row. At N_frac = 11.99 and tt the model with the committed parameter sets (`build/venv/bin/python benches/fractional.py compare` at commit 99851c5) gives:
 
@@ -259,28 +321,30 @@ A DTC is needed because the divider's quantisation alone is far outside the jitt
 | Accumulator alone, no DTC | 507.8 ps | 504.3 ps |
 | MASH 1-1-1, no DTC, linear model only | 167.4 ps | 24.4 ps |
 | Accumulator and DTC, gain held at the right gain, INL bow of 1 step | 4.82 ps (residue 4.8 ps, DTC jitter 0.43 ps) | 4.6 ps |
-| Accumulator and DTC with the logic's calibration (sign-off run above) | residue 2.171 ps, DTC jitter 0.433 ps | 1.613 ps |
+| Accumulator and behavioural DTC with the logic's calibration (CI run of 387fd08 above) | residue 2.171 ps, DTC jitter 0.433 ps | 1.613 ps |
 
 The MASH's moduli run from N - 3 to N + 4, outside the divider's 8 to 12, so its figure is from the linear model only. Near an integer the logic's calibration settles 0.6 to 1.1 % under the right gain, where the bow of 1 step leaves a smaller residue than at the right gain.
 
-The plot shows the mode's phase noise at N_frac = 11.99 and tt by source. It comes from `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --parameters PARAMETERS --no-cold-start --frac-plot doc/plots/phase_noise_frac.png` at commit 51401e2, with PARAMETERS the parameter set of the sign-off run above (extracted ring and model), which gives the same 7.285 ps. Its accumulator and MASH curves use that run's fit, which gives 170 ps for the MASH against 167.4 ps with the committed sets. The residue after cancellation is drawn bin by bin, so its tones show as peaks.
+The plot shows the mode's phase noise at N_frac = 11.99 and tt by source. It comes from `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/model.py --corner tt --parameters PARAMETERS --no-cold-start --frac-plot doc/plots/phase_noise_frac.png` at commit 51401e2, with PARAMETERS the parameter set of the sign-off run at commit 99851c5 above (extracted ring and model) and the behavioural DTC, which gives the same 7.285 ps. Its accumulator and MASH curves use that run's fit, which gives 170 ps for the MASH against 167.4 ps with the committed sets. The residue after cancellation is drawn bin by bin, so its tones show as peaks.
 
 ![Fractional-N phase noise by source](plots/phase_noise_frac.png)
 
 ### DTC requirements
 
-The behavioural DTC that every figure of the mode uses is the requirement that the circuit must meet. It was derived with the model on the committed parameter sets, except the spread of the step over the corners, which comes from an ngspice run of a kit inverter chain (schematic). The note "DTC requirements" gives the derivation.
+The behavioural DTC that the mode's figures used before hq_dtc was built is the requirement that the circuit is built to. It was derived with the model on the committed parameter sets, except the spread of the step over the corners, which comes from an ngspice run of a kit inverter chain (schematic). The note "DTC requirements" gives the derivation. The last column gives hq_dtc from its deck (section "DTC", schematic, by hand at commit 0522924).
 
-| Quantity | Requirement | Behavioural DTC at tt, ss_hot, ff_cold |
-|---|---|---|
-| Code | 8 bits, changed once a reference period | 0 to 255 |
-| Range (255 steps) | 2.5 ns at least at every corner, one VCO period at 400 MHz | 3.698, 5.235, 2.641 ns |
-| Step | 14.5 ps at tt | 14.50, 20.53, 10.36 ps |
-| INL | a bow of at most 1 step from the line through both ends | 1 step at mid-code |
-| Random jitter | 2 ps rms at most at full code | 2 ps at full code |
-| Gain the calibration must reach | 81 to 241 codes a VCO period | |
-| Power | under 0.5 mW at 50 MHz | not modelled |
-| Delay at code 0 | less than the delay from the reference edge to pump_en at the PFD, so that the relock's probe reads fb first | 0 |
+| Quantity | Requirement | Behavioural DTC at tt, ss_hot, ff_cold | hq_dtc at tt, ss_hot, ff_cold |
+|---|---|---|---|
+| Code | 8 bits, changed once a reference period | 0 to 255 | 0 to 255, changed at ref's fall |
+| Range (255 steps) | 2.5 ns at least at every corner, one VCO period at 400 MHz | 3.698, 5.235, 2.641 ns | 3.707, 4.779, 2.777 ns, met |
+| Step | 14.5 ps at tt | 14.50, 20.53, 10.36 ps | 14.54, 18.74, 10.89 ps, met |
+| INL | a bow of at most 1 step from the line through both ends | 1 step at mid-code | 0.50, 0.47, 0.52 steps, met |
+| Random jitter | 2 ps rms at most at full code | 2 ps at full code | 1.43, 2.11, 0.96 ps (estimate), missed at ss_hot |
+| Gain the calibration must reach | 81 to 241 codes a VCO period | | about 89 to 230 codes, met |
+| Power | under 0.5 mW at 50 MHz | not modelled | 374, 300, 488 uW at code 0, met |
+| Delay at code 0 | less than the delay from the reference edge to pump_en at the PFD, so that the relock's probe reads fb first | 0 | 1509, 1836, 1177 ps, not met (frac_probe_order) |
+
+hq_dtc meets every requirement of the table at every corner except two. Its jitter estimate at full code is 2.11 ps at ss_hot against 2 ps, and its delay at code 0 is 1.18 to 1.84 ns, not 0, far longer than the path from the reference to pump_en, so pump_en must be retimed before the relock's probe can rely on fb reaching the PFD first. Both are on the pending list (section "Open items of the mode").
 
 With a bow of 2 steps the spur at ff_cold is -39.3 dBc at best, over the -40 dBc row. Several of the plan's budgets do not hold in the model, among them a step of about 12 ps, an INL of 2 steps and a residue of 2 ps after cancellation. The note "DTC requirements", section "Where the plan's budgets do not hold", gives each with the model's figure.
 
@@ -304,12 +368,13 @@ These items of the pending list concern the mode:
 
 | Item | State |
 |---|---|
-| dtc_transistors | Not built. The DTC exists only as the behavioural model. It has no circuit, block deck or row of its own, and hq_core has no dtc or bb port |
-| frac_loop_transistors | Not built. The fractional loop has not run on transistors, neither the divider with a modulus that changes every fb period nor a settling or ten-period run at a fractional N. The mode's rows come from the model and from the RTL with the model only |
-| frac_probe_order | Open. After a fast-path trip the relock's probe needs fb to reach the PFD before the reference once the pump turns on. A DTC whose delay at code 0 exceeds that of pump_en would fail it, and the behavioural DTC has no delay at code 0, so no case can show it |
+| frac_probe_order | Open. After a fast-path trip the relock's probe needs fb to reach the PFD before the reference once the pump turns on, in both modes. hq_dtc's delay at code 0 is 1509, 1836 and 1177 ps at tt, ss_hot and ff_cold (its deck), far longer than a flop's delay from the reference to pump_en, so the reference can reach the PFD first and fail the probe. pump_en must be retimed, and the logic bench's behavioural DTC has no delay at code 0, so no case shows it |
 | frac_late_modulus | Open. Before the gain has converged, at N_frac from 9 to 10, the counter can take a modulus one fb period late, once. No row counts it |
 | frac_gain_held | Open. Near an integer N the gain is held once learned, so a drift of the DTC's step with temperature after lock is not followed |
 | frac_pump_offset | Open. The model drives no pump current while UP and DN overlap, so it leaves out the static phase offset of the pump's mismatch (about 2.7, 5.8 and 0.7 ps at tt, ss_hot and ff_cold) and its effect on bb |
+| dtc_jitter_ss_hot | Open. The DTC's jitter estimate at full code is 2.11 ps at ss_hot against 2 ps (1.43 ps at tt, 0.96 ps at ff_cold). The estimate errs high, no row holds it, and frac_jitter, judged at tt, takes the tt figure |
+| dtc_area | Open. hq_dtc is estimated at 12917 um², 31 % of the core, most of it 13.2 pF of MIM (about 11 pF filtering the ramp source's gate, 0.93 pF fixed on the ramp node). The figure is an estimate from the schematic, not a layout |
+| dtc_integer_jitter | Open. The integer jitter estimate (row jitter) leaves out hq_dtc, which sits on the reference path at code 0 in integer mode too. Its estimate of 1.05 ps at code 0 (tt, its deck) passes 0.48 ps to the output at N = 12 through the model's loop on the committed tt parameter set (by hand), which would move 6.940 ps to 6.957 ps |
 
 ## Supply pushing
 
@@ -416,21 +481,23 @@ Each band covers nearly 2 to 1 over the V_C window, and adjacent bands overlap b
 
 ## Area
 
-The ring is drawn, and its area is the cell's bounding box. No other block is drawn yet, so each area is an estimate from its schematic by `make area` (`hq/area.py`), which reads `circuits/*.sp` through the hierarchy of hq_core. Each transistor is counted at its gate area W times L times the layout area that the drawn ring takes for each um² of its gates (7.30), or at half the kit's smallest inverter (sg13g2_inv_1, 2.72 um²), whichever is larger. A transistor's W is that of all its fingers together. Each cap_cmim counts its plate with 0.6 um on every side, as in the drawn ring, and each rppd or rhigh strip twice its body. The capacitance column uses the kit's MIM density of 1.5 fF/um² at tt. Routing between the blocks is not included.
+The ring is drawn, and its area is the cell's bounding box. No other block is drawn yet, so each area is an estimate from its schematic by `hq/area.py` (`make area`), which reads `circuits/*.sp` through the hierarchy of hq_core. Each transistor is counted at its gate area W times L times the layout area that the drawn ring takes for each um² of its gates (7.30), or at half the kit's smallest inverter (sg13g2_inv_1, 2.72 um²), whichever is larger. A transistor's W is that of all its fingers together. Each cap_cmim counts its plate with 0.6 um on every side, as in the drawn ring, and each rppd or rhigh strip twice its body. A kit standard cell (the bang-bang flop) counts at its footprint in the kit's LEF. The capacitance column uses the kit's MIM density of 1.5 fF/um² at tt. Routing between the blocks is not included.
 
 | Block | Cell | Transistors | Gate area | MIM | Area | Source |
 |---|---|---|---|---|---|---|
 | Loop filter | hq_lf | 32 | 7.8 um² | 20.51 pF | 15383 um² | estimated |
+| DTC | hq_dtc | 635 | 75.4 um² | 13.18 pF | 12917 um² | estimated |
 | V-I converter | hq_vi | 141 | 219.9 um² | 0.45 pF | 4765 um² | estimated |
-| Phase generator | hq_phase_gen | 343 | 436.0 um² | 0.30 pF | 3965 um² | estimated |
+| Phase generator | hq_phase_gen | 359 | 498.4 um² | 0.30 pF | 4420 um² | estimated |
 | Ring | hq_cco | 73 | 229.6 um² | 1.20 pF | 2575 um² (89.14 by 28.89 um) | drawn |
 | Charge pump | hq_cp | 70 | 53.3 um² | 0.51 pF | 940 um² | estimated |
 | Divider | hq_divider | 144 | 9.9 um² | | 392 um² | estimated |
 | PFD | hq_pfd | 49 | 6.7 um² | | 138 um² | estimated |
-| hq_core | | 852 | 963.2 um² | 22.96 pF | 28157 um² (0.0282 mm²) | drawn ring and estimates |
+| Bang-bang flop | sg13g2_dfrbp_1 | kit cell | | | 53 um² | kit cell footprint |
+| hq_core | | 1503 | 1101.0 um² | 36.14 pF | 41583 um² (0.0416 mm²) | drawn ring and estimates |
 | Control logic | hq_ctrl | 5191 cells | | | 63626 um² of cells, 146420 um² of core (383.5 by 381.8 um) | placed and routed |
 
-The loop filter's 20 pF C_main takes over half of the core. The control logic's area comes from the kit's OpenROAD flow (`make flow`, sign-off bench `flow`), whose floorplan fills the core to 40 % with cells and the rest with filler. The figures are those of `python3 benches/flow.py` on the RTL of commit cddd765 (note "hq_ctrl through the OpenROAD flow", section "Attempts", run 5), with 280 registers among the cells. That is about four times the logic before the fractional-N mode (1117 cells, 37662 um² of core), and most of the growth is the two multipliers, of the DTC code and of the gain scale, with the 16-bit gain and accumulator arithmetic. The logic now takes more area than hq_core, and it is not in the hq_core total. The ring's cell size comes from `make layout`, which draws it at 89.14 by 28.89 um, the same 2575.3 um² that LVS reports in run CI-103ded4. The estimates come from `make area` on 2026-12-23, on the cells of commit 103ded4.
+The loop filter's 20 pF C_main and the DTC's 13.2 pF of MIM take two thirds of the core. About 11 pF of the DTC's MIM filters the gate of its ramp source and 0.93 pF is the fixed part of its ramp node, and its area is on the pending list as dtc_area. The estimates come from `build/venv/bin/python hq/area.py --layout build/layout/hq_cco.log` after `make layout`, on 2026-12-23 on the cells of commit 23fb7fd. The control logic's area comes from the kit's OpenROAD flow (`make flow`, sign-off bench `flow`), whose floorplan fills the core to 40 % with cells and the rest with filler. The figures are those of `python3 benches/flow.py` on the RTL of commit cddd765 (note "hq_ctrl through the OpenROAD flow", section "Attempts", run 5), with 280 registers among the cells. That is about four times the logic before the fractional-N mode (1117 cells, 37662 um² of core), and most of the growth is the two multipliers, of the DTC code and of the gain scale, with the 16-bit gain and accumulator arithmetic. The logic takes more area than hq_core, and it is not in the hq_core total. The ring's cell size comes from `make layout`, which draws it at 89.14 by 28.89 um, the same 2575.3 um² that LVS reports in run CI-103ded4.
 
 ![hq_cco layout](plots/hq_cco_layout.png)
 
@@ -442,6 +509,7 @@ The loop filter's 20 pF C_main takes over half of the core. The control logic's 
 | `plots/lock_transient.png` | V_C and the phase error of the whole loop on transistors from a 2 ns step | `make loop` (`benches/loop.py --full --plot`), 2026-12-23 from 05:16 |
 | `plots/supply_step.png` | supply, V_C and the phase error through a 50 mV supply drop, on the cells of commit 3136f0f | `make supply-step` (`benches/supply.py --plot`), 2026-12-22 from 05:52 |
 | `plots/phase_noise.png` | phase noise by source at 600 MHz | `benches/model.py --plot`, 2026-12-23 |
+| `plots/dtc_delay.png` | hq_dtc's delay from ref to refd and its INL against code at the three corners (schematic) | `build/venv/bin/python -m hq.dtc --corner tt --corner ss_hot --corner ff_cold --plot build/dtc3w/dtc_delay.png --folder build/dtc3w` at commit 0522924, 2026-12-23, copied to `doc/plots` |
 | `plots/phase_noise_frac.png` | phase noise by source in the fractional-N mode at N_frac = 11.99, tt | `benches/model.py --frac-plot` at commit 51401e2 |
 | `plots/mismatch.png` | spacings and duty cycles of the 20 mismatch samples, stacked by spacing and by pin | `make mismatch` (`hq/mismatch.py --plot`) on run CI-103ded4 |
 | `plots/hq_cco_layout.png` | the drawn ring | `klayout -zz -r layout/plot.py` after `make layout`, 2026-12-23 |
