@@ -64,6 +64,33 @@ The ratio misses its limit in both channels, and that is a fault of the start, n
 
 ss_hot and ff_cold were not run.
 
+## Runs with the final DTC at the three corners
+
+The bench was run again at every corner on the DTC of commit 0522924 (attempt 3, note "hq_dtc: results") with the extracted ring, by `HQ_EXTRACTED=build/extracted build/venv/bin/python benches/loop.py --corner C --folder build/vloop_C --frac --jobs 2` at commit 2948f54, the three corners side by side from 2026-12-23 22:17. Every integer figure stayed within its limit (table below). The mode's figures:
+
+| Figure | Run | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| frac_lock_error_ps, 10 + 1/256 and 11.99 | settling and transistor | 100 | 78.83, 74.22 | not measured | 66.23, 44.58 |
+| frac_count_error | settling and transistor | 0 | 0, 0 | not measured | 0, 0 |
+| frac_ratio_error (ratio) | transistor | 1e-4 | 8.80e-4 (10.0127), 5.79e-4 (11.9969) | not measured | 6.52e-4 (10.0104), 4.39e-4 (11.9953) |
+| frac_model_error_pct | settling and model | 20 | 1.82, 1.91 | not measured | 2.91, 1.62 |
+
+At ss_hot every run of the mode ended, but the figures were not measured: the ten-period run of 10 + 1/256 wrote a record whose time does not increase (`lock.txt`), which hq.measure refuses, so the bench failed its figures. The cause was not found. The ratio misses its limit at tt and ff_cold for the reason given above. Both channels start from the settling run's phase, and the transistor loop pulls it by about 100 ps over the ten periods.
+
+The integer figures of the same runs (extracted ring, DTC at code 0):
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lock_error_ps | 100 | 51.03 | 58.27 | 65.72 |
+| ratio | 9.99 to 10.01 | 10.00459 | 10.00432 | 10.00589 |
+| count_error | 0 | 0 | 0 | 0 |
+| correction_sign | 1 | 1 | 1 | 1 |
+| spur_dbc | -32 | -66.90 | -63.51 | -67.12 |
+| model_error_pct | 20 | 1.82 | 2.88 | 2.72 |
+| settle_count_error | 0 | 0 | 0 | 0 |
+
+Each job took 3077 to 3466 s of CPU and 26 to 29 minutes of wall with two ngspice runs at once. The mode's parts took 210 to 237 s (DTC deck) and 685 to 769 s a channel, about 2200 s a corner in all, twice the integer parts. The mode's runs therefore stay out of the sign-off bench `loop` until the ratio's start, the ss_hot record and the CPU time are mended.
+
 ## CPU time
 
 The mode's parts run beside the integer parts of the loop bench as threads on its run gate (ranks 1 for the DTC deck and 2 for the channels). The times are those that the bench printed for the run above, with two ngspice runs at once.
