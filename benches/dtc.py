@@ -9,10 +9,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hq import dtc, spice  # noqa: E402
+from hq import cores, dtc, spice  # noqa: E402
 
 
 def main():
+    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
+    cores.bench_due("dtc")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.HAND_CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--folder", default="build/dtc_bench", help="run folder when run outside sign-off")
