@@ -168,13 +168,13 @@ With CTRL.frac_en set, hq_ctrl picks N or N + 1 for the divider each reference p
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (project row frac_jitter, estimate) | 15 ps at most, tt | not run with the DTC of the deck | | | model |
+| Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (project row frac_jitter, estimate) | 15 ps at most, tt | not run by hand with the DTC of the deck (7.208 ps in run CI-4a7bfae below) | | | model |
 | Largest fractional spur at N_frac = 10 + 1/256 (project row frac_spur) | -40 dBc at most | -51.13 dBc | -50.99 dBc | -53.19 dBc | RTL with the model, by hand |
 | Cold start to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 (project row frac_cold_start) | 20 us at most | 16.95 us | 17.35 us | 17.35 us | RTL with the model, by hand |
 | Mean ratio of output to reference less N_frac, worst of the three channels (project row frac_ratio) | 1e-6 at most | 3.28e-8 | 8.25e-8 | 3.80e-8 | RTL with the model, by hand |
 | Gain over the right gain at 8.5, 10 + 1/256 and 11.99 | | 1.0006, 0.9972, 0.9968 | | | RTL with the model, by hand |
 
-CI figures: to be filled from the clean-clone CI run.
+In run CI-4a7bfae (`.ci/run` on a clean clone of commit 4a7bfae, started 2026-12-23 at 22:52 UTC on 8 cores, 42.9 minutes, exit 0) the model bench, fitted at each corner to the schematic block decks with the drawn ring extracted and with the DTC of each corner's deck, gave frac_jitter 7.208 ps at tt (integer 6.940, residue 1.874 and DTC 0.527 ps, model estimate), frac_spur -50.92, -50.79 and -53.35 dBc, frac_cold_start 16.93, 16.93 and 17.35 us and frac_ratio 1.89e-7, 7.89e-8 and 3.46e-8 at tt, ss_hot and ff_cold (RTL with the model). The main configuration read SIGNOFF OPEN with 35 of 36 spec items, supply_pushing being the one miss (pending), and 5 of 5 faults caught; the ring's configuration read SIGNOFF PASS.
 
 The gain settled within 1 % of the right gain at the three channels in these runs. Before hq_dtc was built, the rows used the behavioural DTC (note "DTC requirements").
 
@@ -200,7 +200,7 @@ hq_dtc is a constant-slope converter: the bottom plates of a binary bank of 255 
 | DTC power at 50 MHz, code 0 | under 0.5 mW (requirement, no row) | 374 uW | 300 uW | 488 uW |
 | Worst count error in any fb period, modulus changed every period (project row frac_divide) | 0 | 0 | 0 | 0 |
 
-CI figures: to be filled from the clean-clone CI run.
+In run CI-4a7bfae the sign-off benches gave dtc_range 3.7074, 4.7791 and 2.7766 ns, dtc_inl 0.501, 0.470 and 0.516 LSB and frac_divide 0 at tt, ss_hot and ff_cold (schematic), and the fault dtc_bits_crossed was caught by dtc_inl. With hq_dtc in hq_core the integer rows of the same run stayed met: lock error 51.03, 58.27 and 65.72 ps, ratio 10.00459, 10.00432 and 10.00589, spur -66.90, -63.51 and -67.12 dBc, model agreement 1.82, 2.88 and 2.72 %, and power 5.765 mW at tt (5.070 mW in CI-103ded4 before the DTC).
 
 The sign-off bench `dtc` runs the DTC deck at each corner, and `frac_divider` runs the divider's four cases at the corner's sign-off clock only (the ring's ceiling at tt and ff_cold, 400 MHz at ss_hot). The planted fault dtc_bits_crossed crosses code bits 6 and 7 at the bank, and `benches/dtc.py` at tt on the patched cell of commit 0522924 gave dtc_inl_lsb 64.4 by hand on 2026-12-23 (schematic), against the row's 1 LSB. The datasheet, section "DTC", gives every figure of the deck and its plot.
 

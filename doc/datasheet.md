@@ -255,7 +255,7 @@ Source: schematic with estimated wire loads, deck `benches/blocks/hq_dtc.sp`, wi
 | Area (estimate from the schematic, section "Area") | | 12917 um² at every corner | | |
 | CPU of the deck | | 252 s | 237 s | 231 s |
 
-CI figures: to be filled from the clean-clone CI run.
+In the clean-clone CI run of commit 4a7bfae (`bash .ci/run` with ../shared beside it and an empty HOME, started 2026-12-23 at 22:52 UTC on 8 cores, 42.9 minutes, exit 0; run CI-4a7bfae), the sign-off bench `dtc` gave dtc_range 3.7074, 4.7791 and 2.7766 ns and dtc_inl 0.501, 0.470 and 0.516 LSB at tt, ss_hot and ff_cold (schematic DTC), the same as the hand runs above, and the fault dtc_bits_crossed was caught by dtc_inl at every corner.
 
 The sign-off bench `dtc` (`benches/dtc.py`) runs the same deck at each corner and prints dtc_range_ns and dtc_inl_lsb for the project rows dtc_range and dtc_inl. The planted fault dtc_bits_crossed crosses code bits 6 and 7 at the bank, and `benches/dtc.py` at tt on the patched cell of commit 0522924 gave dtc_inl_lsb 64.4 by hand on 2026-12-23 (schematic), so the row dtc_inl catches it.
 
@@ -276,13 +276,13 @@ Source: schematic with estimated wire loads. Runs: `python3 hq/divider_frac.py -
 | Worst count error in any fb period (project row frac_divide, frac_divide_error_counts) | 0 | 0 | 0 | 0 |
 | CPU of the eight cases | | 749 s | 662 s | 608 s |
 
-CI figures: to be filled from the clean-clone CI run.
+In run CI-4a7bfae the sign-off bench `frac_divider` gave frac_divide_error_counts 0 at tt, ss_hot and ff_cold (schematic), with the four cases of each corner's sign-off clock.
 
 The sign-off bench `frac_divider` (`benches/frac_divider.py`) runs the four cases of the corner's sign-off clock only, the ceiling at tt and ff_cold and 400 MHz at ss_hot, and prints frac_divide_error_counts for the row frac_divide. The early end at one VCO period before fb's rise, mismatch and the divider's layout have not been run.
 
 ### Fractional loop on transistors
 
-The loop bench holds the mode's two runs behind `--frac` and `--frac-only` (note "Fractional-N loop: the two-run form"), at N_frac = 10 + 1/256 and 11.99. The settling run closes the loop for 1.0 us from a 2 ns phase step with the behavioural ring and phase generator fitted at the corner, a divider stand-in whose counter runs in Icarus, and hq_dtc, hq_pfd, hq_cp, hq_lf and hq_vi on transistors. The transistor run then holds every block of hq_core on transistors for ten reference periods from a start in lock. Both take their codes and moduli from the logic's accumulator with the gain held at the DTC's right gain, and judge the lock error, the counts of every fb period, the ratio and the model's agreement. The sign-off bench `loop` does not run them yet. They have been run by hand at tt only, on an earlier DTC, and their figures are not given here until they have run on the present cells.
+The loop bench holds the mode's two runs behind `--frac` and `--frac-only` (note "Fractional-N loop: the two-run form"), at N_frac = 10 + 1/256 and 11.99. The settling run closes the loop for 1.0 us from a 2 ns phase step with the behavioural ring and phase generator fitted at the corner, a divider stand-in whose counter runs in Icarus, and hq_dtc, hq_pfd, hq_cp, hq_lf and hq_vi on transistors. The transistor run then holds every block of hq_core on transistors for ten reference periods from a start in lock. Both take their codes and moduli from the logic's accumulator with the gain held at the DTC's right gain, and judge the lock error, the counts of every fb period, the ratio and the model's agreement. The sign-off bench `loop` does not run them yet. By hand on the present cells (`benches/loop.py --frac` at commit 2948f54 with the extracted ring, note "Fractional-N loop: the two-run form", section "Runs with the final DTC at the three corners") they gave a lock error of 78.83 and 66.23 ps, every fb period counted right and the model within 2.91 % at tt and ff_cold, but the ratio over the ten periods missed 1e-4 (8.80e-4 and 6.52e-4), because the transistor run starts from the settling run's phase, and at ss_hot one record could not be read. The fractional loop on transistors therefore stays on the pending list as frac_loop_transistors, and no row holds it yet.
 
 ### Results of the mode
 
@@ -292,12 +292,21 @@ Source: RTL with the model, on the committed parameter sets (fitted on the extra
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold | Margin | Source |
 |---|---|---|---|---|---|---|---|
-| frac_jitter | Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (estimate) | 15 ps at most, tt | not run with the DTC of the deck | | | | model |
+| frac_jitter | Integrated jitter, 10 kHz to 25 MHz at N_frac = 11.99 (estimate) | 15 ps at most, tt | not run by hand with the DTC of the deck (run CI-4a7bfae below) | | | | model |
 | frac_spur | Largest fractional spur at N_frac = 10 + 1/256, at the 195.3 kHz offset and its harmonics | -40 dBc at most | -51.13 dBc | -50.99 dBc | -53.19 dBc | 10.99 dB (ss_hot) | RTL with the model, by hand |
 | frac_cold_start | Reset release to STATUS.locked, worst of N_frac = 8.5, 10 + 1/256 and 11.99 (frac_lock_time_us) | 20 us at most | 16.95 us | 17.35 us | 17.35 us | 2.65 us (ss_hot, ff_cold) | RTL with the model, by hand |
 | frac_ratio | Mean ratio of output to reference less N_frac over the record, worst of the three channels | 1e-6 at most | 3.28e-8 | 8.25e-8 | 3.80e-8 | 9.18e-7 (ss_hot) | RTL with the model, by hand |
 
-CI figures: to be filled from the clean-clone CI run.
+In run CI-4a7bfae the model bench of the sign-off, which fits the model at each corner to the schematic block decks with the drawn ring extracted and takes the DTC of that corner's deck, gave every row of the mode within its limit:
+
+| Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| frac_jitter | 15 ps at most, tt | 7.208 ps (integer 6.940, residue 1.874, DTC 0.527) | | | model (estimate) |
+| frac_spur | -40 dBc at most | -50.92 dBc | -50.79 dBc | -53.35 dBc | RTL with the model |
+| frac_cold_start | 20 us at most | 16.93 us | 16.93 us | 17.35 us | RTL with the model |
+| frac_ratio | 1e-6 at most | 1.89e-7 | 7.89e-8 | 3.46e-8 | RTL with the model |
+
+The final gain in that run lay at 0.9958 to 1.0056 of the right gain over the three channels and corners.
 
 The gain settled within 1 % of the right gain at the three channels in these runs (at tt 1.0006, 0.9972 and 0.9968 of it at 8.5, 10 + 1/256 and 11.99). Commit 23fb7fd, made after these runs, starts the measured DTC's white jitter at the deck's estimate at code 0 (1.05 ps at tt) in place of zero, so the DTC of a sign-off run carries more jitter at low codes than that of these runs.
 
@@ -368,6 +377,7 @@ These items of the pending list concern the mode:
 
 | Item | State |
 |---|---|
+| frac_loop_transistors | Not finished. The fractional loop's two runs on transistors run by hand only (section "Fractional loop on transistors"), so the rows frac_lock, frac_count, the transistor frac_ratio and the mode's model agreement do not exist yet. The ratio misses 1e-4 from the start in lock, one record at ss_hot could not be read, and the runs take about 2200 s of CPU a corner |
 | frac_probe_order | Open. After a fast-path trip the relock's probe needs fb to reach the PFD before the reference once the pump turns on, in both modes. hq_dtc's delay at code 0 is 1509, 1836 and 1177 ps at tt, ss_hot and ff_cold (its deck), far longer than a flop's delay from the reference to pump_en, so the reference can reach the PFD first and fail the probe. pump_en must be retimed, and the logic bench's behavioural DTC has no delay at code 0, so no case shows it |
 | frac_late_modulus | Open. Before the gain has converged, at N_frac from 9 to 10, the counter can take a modulus one fb period late, once. No row counts it |
 | frac_gain_held | Open. Near an integer N the gain is held once learned, so a drift of the DTC's step with temperature after lock is not followed |
