@@ -282,7 +282,7 @@ The sign-off bench `frac_divider` (`benches/frac_divider.py`) runs the four case
 
 ### Fractional loop on transistors
 
-The loop bench holds the mode's two runs behind `--frac` and `--frac-only` (note "Fractional-N loop: the two-run form"), at N_frac = 10 + 1/256 and 11.99. The settling run closes the loop for 1.0 us from a 2 ns phase step with the behavioural ring and phase generator fitted at the corner, a divider stand-in whose counter runs in Icarus, and hq_dtc, hq_pfd, hq_cp, hq_lf and hq_vi on transistors. The transistor run then holds every block of hq_core on transistors for ten reference periods from a start in lock. Both take their codes and moduli from the logic's accumulator with the gain held at the DTC's right gain, and judge the lock error, the counts of every fb period, the ratio and the model's agreement. The sign-off bench `loop` does not run them yet. By hand on the present cells (`benches/loop.py --frac` at commit 2948f54 with the extracted ring, note "Fractional-N loop: the two-run form", section "Runs with the final DTC at the three corners") they gave a lock error of 78.83 and 66.23 ps, every fb period counted right and the model within 2.91 % at tt and ff_cold, but the ratio over the ten periods missed 1e-4 (8.80e-4 and 6.52e-4), because the transistor run starts from the settling run's phase, and at ss_hot one record could not be read. The fractional loop on transistors therefore stays on the pending list as frac_loop_transistors, and no row holds it yet.
+The loop bench holds the mode's two runs behind `--frac` and `--frac-only` (note "Fractional-N loop: the two-run form"), at N_frac = 10 + 1/256 and 11.99. The settling run closes the loop for 1.0 us from a 2 ns phase step with the behavioural ring and phase generator fitted at the corner, a divider stand-in whose counter runs in Icarus, and hq_dtc, hq_pfd, hq_cp, hq_lf and hq_vi on transistors. The transistor run then holds every block of hq_core on transistors for ten reference periods from a start in lock. Both take their codes and moduli from the logic's accumulator with the gain held at the DTC's right gain, and judge the lock error, the counts of every fb period, the ratio and the model's agreement. The sign-off bench `loop` does not run them yet. By hand on the present cells (`benches/loop.py --frac` at commit 2948f54 with the extracted ring, note "Fractional-N loop: the two-run form", section "Runs with the final DTC at the three corners") they gave a lock error of 78.83 and 66.23 ps, every fb period counted right and the model within 2.91 % at tt and ff_cold, but the ratio over the ten periods missed 1e-4 (8.80e-4 and 6.52e-4), because the transistor run starts from the settling run's phase, and at ss_hot one record could not be read. The project's rows frac_lock, frac_count, frac_ratio_transistors and frac_model_agreement (limits 100 ps, 0, 1e-4 and 20 %) read the loop bench's figures of these runs, and stand on the pending list because the sign-off bench does not run them yet.
 
 ### Results of the mode
 
@@ -377,7 +377,8 @@ These items of the pending list concern the mode:
 
 | Item | State |
 |---|---|
-| frac_loop_transistors | Not finished. The fractional loop's two runs on transistors run by hand only (section "Fractional loop on transistors"), so the rows frac_lock, frac_count, the transistor frac_ratio and the mode's model agreement do not exist yet. The ratio misses 1e-4 from the start in lock, one record at ss_hot could not be read, and the runs take about 2200 s of CPU a corner |
+| frac_lock, frac_count, frac_ratio_transistors, frac_model_agreement | Pending rows. The fractional loop's two runs on transistors run by hand only (section "Fractional loop on transistors"), so the sign-off reads no value for them. The ratio also misses 1e-4 by hand from the start in lock, and one record at ss_hot could not be read |
+| frac_loop_cpu | Open. The runs take about 2200 s of CPU a corner, twice the integer runs of the loop bench |
 | frac_probe_order | Open. After a fast-path trip the relock's probe needs fb to reach the PFD before the reference once the pump turns on, in both modes. hq_dtc's delay at code 0 is 1509, 1836 and 1177 ps at tt, ss_hot and ff_cold (its deck), far longer than a flop's delay from the reference to pump_en, so the reference can reach the PFD first and fail the probe. pump_en must be retimed, and the logic bench's behavioural DTC has no delay at code 0, so no case shows it |
 | frac_late_modulus | Open. Before the gain has converged, at N_frac from 9 to 10, the counter can take a modulus one fb period late, once. No row counts it |
 | frac_gain_held | Open. Near an integer N the gain is held once learned, so a drift of the DTC's step with temperature after lock is not followed |
