@@ -231,12 +231,11 @@ def frac_jitter_rows(parameters, corner, integer, measured, plot=None):
     measured is the DTC of this corner's block deck.
     """
     divide, fraction = FRAC_CHANNELS[FRAC_JITTER]
-    dtc = measured
     started = clock.process_time()
-    run = fractional.model_run(parameters, divide, fraction, dtc, record_cycles=FRAC_RECORD,
+    run = fractional.model_run(parameters, divide, fraction, measured, record_cycles=FRAC_RECORD,
                                settle_cycles=FRAC_CALIBRATION)
-    figures, spectra = fractional.compare(parameters, dtc, divide, fraction, run)
-    right = dtc.right_gain(fractional.PERIOD / frac.ratio(divide, fraction))
+    figures, spectra = fractional.compare(parameters, measured, divide, fraction, run)
+    right = measured.right_gain(fractional.PERIOD / frac.ratio(divide, fraction))
     total = math.sqrt(integer.figures["jitter_ps"] ** 2 + (figures["chosen"] * 1e12) ** 2)
     print(f"fractional-N jitter at N = {frac.ratio(divide, fraction):.5f} (model, estimate): band {run['band']}, "
           f"V_C {run['vc']:.4f} V, loop -3 dB {figures['bandwidth'] / 1e6:.3f} MHz, "
@@ -269,7 +268,6 @@ def frac_rows(parameters, corner, folder, measured):
     """
     from hq import cosim
 
-    dtc = measured
     run_frac = getattr(cosim, "frac_run", None)
     if run_frac is None:
         print("fractional-N rows not measured: hq.cosim has no frac_run", flush=True)
@@ -280,11 +278,11 @@ def frac_rows(parameters, corner, folder, measured):
         n_frac = frac.ratio(divide, fraction)
         started = clock.time()
         try:
-            result = run_frac(parameters, divide, fraction, folder / f"frac_{label}", dtc, record_cycles=FRAC_RECORD,
+            result = run_frac(parameters, divide, fraction, folder / f"frac_{label}", measured, record_cycles=FRAC_RECORD,
                               log=lambda text: print(text, flush=True))
             ratio = fractional.ratio_error(result, divide, fraction)
             found = fractional.spur(result, divide, fraction) if label == FRAC_SPUR else None
-            residue = fractional.residue_error(result, dtc, divide, fraction)
+            residue = fractional.residue_error(result, measured, divide, fraction)
         except cosim.NoLock as error:
             print(f"fractional-N run at N = {n_frac:.5f}: {error}", flush=True)
             continue
@@ -292,7 +290,7 @@ def frac_rows(parameters, corner, folder, measured):
             print(f"fractional-N run at N = {n_frac:.5f} failed: {error}", flush=True)
             whole = False
             continue
-        right = dtc.right_gain(fractional.PERIOD / n_frac)
+        right = measured.right_gain(fractional.PERIOD / n_frac)
         lock, settle = result.get("lock_time"), result.get("settle_time")
         print(f"fractional-N cold start at N = {n_frac:.5f} (RTL with the model, {clock.time() - started:.0f} s): "
               f"locked {lock * 1e6:.3f} us, DTC gain settled "
