@@ -114,6 +114,10 @@ def parse(log, corner="", cpu=0.0):
     if bad:
         raise DtcError(f"delay of code {bad[0]} is {delays[bad[0]] * 1e12:.1f} ps, outside 0 to {DELAY_LIMIT * 1e9:g} ns "
                        f"(a failed measurement)")
+    # a failed meas keeps its old value, so a code with the very delay of the code before it was not measured
+    repeated = np.flatnonzero(np.diff(delays) == 0)
+    if repeated.size:
+        raise DtcError(f"code {repeated[0] + 1} has the very delay of code {repeated[0]} (a failed measurement)")
     step, span, inl, dnl = linearity(delays)
 
     # jitter estimate, power and supply at the sample codes

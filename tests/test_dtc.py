@@ -156,3 +156,10 @@ def test_failed_reset_measurement_fails():
 def test_empty_log_fails():
     with pytest.raises(dtc.DtcError):
         dtc.parse("")
+
+
+def test_a_delay_repeated_from_the_code_before_fails():
+    delays = bowed_delays()
+    delays[77] = delays[76]
+    with pytest.raises(dtc.DtcError, match="code 77"):
+        dtc.parse(deck_log(delays))
