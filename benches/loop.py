@@ -400,7 +400,7 @@ def report_frac(results, corner, parameters, source):
               "transistor run, model against the settling run")
         worst = max(found, key=lambda name: found[name]["ratio_error"])
         print(f"frac_lock_error_ps = {max(figures['lock_error_ps'] for figures in found.values()):.2f}")
-        print(f"frac_count_error = {max(figures['count_error'] for figures in found.values())}")
+        print(f"frac_count_error = {sum(figures['count_error'] for figures in found.values())}")
         print(f"frac_ratio_error = {found[worst]['ratio_error']:.3e}")
         print(f"frac_ratio = {found[worst]['ratio']:.6f}")
         if all("model_error_pct" in figures for figures in found.values()):
