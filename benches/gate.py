@@ -26,7 +26,9 @@ STEPS_PER_PERIOD = 104
 START = 3
 OPEN = 8
 CLOSED = 12
-BURSTS = {600e6: 2, 550e6: 2, 500e6: 2}
+BURSTS = {600e6: 2, 500e6: 2, 400e6: 2}
+# targets of the switching cases alone (--switching-only), the two ends of the range
+SWITCHING_ONLY = (600e6, 400e6)
 # reference stop: gate_en falls while the ring runs on the held V_C, and opens again
 HELD = 16
 # gate_en and bias_en fall together, bias_en rises after OFF_TIME, gate_en after REOPEN
@@ -295,8 +297,6 @@ def step_comparison(corner, folder, band, vc, steps, start, open_periods):
 
 
 def main():
-    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
-    cores.bench_due("gate")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.HAND_CORNERS), help="corner when run outside sign-off")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample when run outside sign-off (0: none)")
@@ -306,10 +306,16 @@ def main():
     parser.add_argument("--step", type=float, action="append", help="by hand: one run at this longest step in seconds, once for each step")
     parser.add_argument("--open", type=int, help="by hand: periods that gate_en stays open in a step comparison")
     parser.add_argument("--start", type=int, help="by hand: periods before the first opening in a step comparison")
+    parser.add_argument("--switching-only", action="store_true",
+                        help="only the switching cases at 600 and 400 MHz, without the reference stop, the turn-off and the stopped run")
     arguments = parser.parse_args()
+    # this job's simulator runs wait behind those of jobs due before it (hq.cores)
+    cores.bench_due("gate_fast_hot" if arguments.switching_only else "gate")
     compared = (arguments.band, arguments.vc, arguments.step)
     if any(item is not None for item in compared) and any(item is None for item in compared):
         parser.error("--band, --vc and --step go together")
+    if arguments.switching_only and any(item is not None for item in compared):
+        parser.error("--switching-only runs the sign-off cases, not a step comparison")
     if os.environ.get("SIGNOFF_HEADER") and arguments.step:
         parser.error("--band, --vc, --step, --open and --start are for runs by hand")
 
@@ -323,8 +329,22 @@ def main():
     print(f"gate bench at {corner.name}: {corner.vdd} V, {corner.temp} C, run folder {folder}")
     cases = Cases()
 
+    if arguments.switching_only:
+        # the searches run one after another, each reusing the band points of the one before
+        known = {}
+        with ThreadPoolExecutor(max_workers=len(SWITCHING_ONLY)) as pool:
+            cases_run = []
+            for target in SWITCHING_ONLY:
+                search = tuning.band_search(corner, folder / "bands", target, known)
+                cases_run.append(pool.submit(switching_case, corner, folder, target, search, cases))
+            for item in cases_run:
+                item.result()
+        print(f"gate_case_failures = {cases.failures}")
+        print(f"min_phase_pct = {cases.shortest:.3f}")
+        return 0
+
     # The 600 MHz turn-off run is the longest of the bench, so start it, and the stopped run, as soon as the
-    # 600 MHz band search is done; the 550 and 500 MHz searches follow beside it, each reusing the band points of
+    # 600 MHz band search is done; the 500 and 400 MHz searches follow beside it, each reusing the band points of
     # the searches before it, and then their bursts.
     known = {}
     targets = sorted(BURSTS, reverse=True)

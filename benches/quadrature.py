@@ -138,13 +138,13 @@ def listing(values, unit):
     return ", ".join(f"{value:.3f}" for value in values) + f" {unit}"
 
 
-def run_deck(corner, folder, band, vc, substitutes=None, checked=True, step=None):
+def run_deck(corner, folder, band, vc, substitutes=None, checked=True, step=None, target=TARGET):
     """One run of the deck at band and V_C; returns its log and CPU time, or None for the log when the check missed.
 
     With checked, the deck times the ring before the window and ends there when it is more than
     TOLERANCE off the target, which costs a few periods instead of the whole run.
     """
-    period = 1 / TARGET
+    period = 1 / target
     parameters = {
         "band": band,
         "vc": f"{vc:.6g}",
@@ -154,7 +154,7 @@ def run_deck(corner, folder, band, vc, substitutes=None, checked=True, step=None
     }
     if checked:
         parameters.update({
-            "target": f"{TARGET:.6g}",
+            "target": f"{target:.6g}",
             "tolerance": f"{TOLERANCE:.6g}",
             "check_from": f"{CHECK_FROM * period:.6g}",
             "check_to": f"{(CHECK_FROM + CHECK_PERIODS) * period:.6g}",
@@ -162,38 +162,38 @@ def run_deck(corner, folder, band, vc, substitutes=None, checked=True, step=None
     text, cpu = spice.run_block(DECK, folder, corner, parameters, substitutes=substitutes)
     if not checked:
         return text, cpu, None
-    frequency, missed = phase.frequency_check(text, TARGET, TOLERANCE, "dts")
+    frequency, missed = phase.frequency_check(text, target, TOLERANCE, "dts")
     return (None if missed else text), cpu, frequency
 
 
-def tuned_run(corner, folder, substitutes=None, log=print):
+def tuned_run(corner, folder, substitutes=None, log=print, target=TARGET):
     """Band search, then the deck at V_C steps from a first guess until its own check is on target.
 
     Returns the log, its CPU time, band and V_C of the run that passed.
     """
-    band, middle = tuning.band_search(corner, folder / "bands", TARGET, log=log)
+    band, middle = tuning.band_search(corner, folder / "bands", target, log=log)
     points = [(corner.vdd / 2, middle)]
-    vc = tuning.vc_guess(corner, middle, TARGET)
+    vc = tuning.vc_guess(corner, middle, target)
     for step in range(STEPS):
         log(f"running the phase generator at band {band}, V_C {vc:.4f} V")
-        text, cpu, frequency = run_deck(corner, folder / "dts", band, vc, substitutes)
+        text, cpu, frequency = run_deck(corner, folder / "dts", band, vc, substitutes, target=target)
         log(f"  check: {frequency / 1e6:.2f} MHz ({cpu:.0f} s CPU{'' if text else ', off target, run ended'})")
         if text:
             return text, cpu, band, vc
         points.append((vc, frequency))
-        vc = tuning.vc_step(corner, points, TARGET)
-    raise measure.MeasureError(f"no V_C within {TOLERANCE:.0%} of {TARGET / 1e6:.0f} MHz in band {band} after {STEPS} steps")
+        vc = tuning.vc_step(corner, points, target)
+    raise measure.MeasureError(f"no V_C within {TOLERANCE:.0%} of {target / 1e6:.0f} MHz in band {band} after {STEPS} steps")
 
 
-def sample(corner, folder, point=None, ideal=(), log=print, keep=None):
+def sample(corner, folder, point=None, ideal=(), log=print, keep=None, target=TARGET):
     """Tune (unless point gives band and V_C), run the deck once and return the figures."""
     substitutes = without_mismatch(ideal, folder, keep) if ideal else None
     if point is None:
-        text, cpu, band, vc = tuned_run(corner, folder, substitutes, log)
+        text, cpu, band, vc = tuned_run(corner, folder, substitutes, log, target)
     else:
         band, vc = point
         log(f"running the phase generator at band {band}, V_C {vc:.4f} V")
-        text, cpu, _ = run_deck(corner, folder / "dts", band, vc, substitutes, checked=False)
+        text, cpu, _ = run_deck(corner, folder / "dts", band, vc, substitutes, checked=False, target=target)
     rows = spice.values(text, "dts")
     if len(rows) != 1:
         raise spice.SimulationError(f"the deck printed {len(rows)} result lines, expected 1")
@@ -201,7 +201,7 @@ def sample(corner, folder, point=None, ideal=(), log=print, keep=None):
 
     # quadrature and duty at the converter outputs, then at the pins, over the window
     waveform = folder / "dts" / "dts.txt"
-    settle = SETTLE_PERIODS / TARGET
+    settle = SETTLE_PERIODS / target
     _, inner_spacings, inner_duties, _ = figures(waveform, corner.vdd, CONVERTERS, settle)
     log(f"converter outputs: spacings {listing(inner_spacings, 'deg')}, duty {listing(inner_duties, '%')}")
     error, spacings, duties, period = figures(waveform, corner.vdd, PINS, settle)
@@ -248,7 +248,7 @@ def spread(arguments, point):
     def one(seed):
         corner, folder = run_corner(arguments, "quadrature", seed)
         lines = []
-        found = sample(corner, folder, point, arguments.ideal, log=lines.append, keep=arguments.keep)
+        found = sample(corner, folder, point, arguments.ideal, log=lines.append, keep=arguments.keep, target=arguments.target or TARGET)
         print(f"sample {seed}: error {found['error']:.3f} deg, spacings {listing(found['spacings'], 'deg')}, "
               f"duty error {found['duty_error']:.2f} %", flush=True)
         return found
@@ -278,6 +278,7 @@ def main():
     parser.add_argument("--ideal", default="", help="by hand: leaf cells, comma-separated, run without mismatch")
     parser.add_argument("--vary", help="by hand: the one leaf cell that keeps its mismatch, or CELL:DEVICE,... for some of its devices")
     parser.add_argument("--step", type=float, action="append", help="by hand, with --band and --vc: one run at this longest step in seconds, once for each step")
+    parser.add_argument("--target", type=float, help="by hand: ring frequency in Hz in place of 600 MHz, which sets the band, V_C and the window")
     arguments = parser.parse_args()
     arguments.ideal = [cell for cell in arguments.ideal.split(",") if cell]
     arguments.keep = {}
@@ -290,8 +291,8 @@ def main():
         parser.error("--band and --vc go together")
     if arguments.band is not None:
         point = (arguments.band, arguments.vc)
-    if os.environ.get("SIGNOFF_HEADER") and (arguments.samples or point or arguments.ideal or arguments.step):
-        parser.error("--samples, --band, --vc, --ideal, --vary and --step are for runs by hand")
+    if os.environ.get("SIGNOFF_HEADER") and (arguments.samples or point or arguments.ideal or arguments.step or arguments.target):
+        parser.error("--samples, --band, --vc, --ideal, --vary, --step and --target are for runs by hand")
     if arguments.step and point is None:
         parser.error("--step needs --band and --vc")
 
@@ -308,7 +309,7 @@ def main():
     corner, folder = run_corner(arguments, "quadrature")
     sample_name = os.environ.get("SIGNOFF_SEED") or (str(arguments.seed) if arguments.seed else "none")
     print(f"quadrature bench at {corner.name}: {corner.vdd} V, {corner.temp} C, mismatch sample {sample_name}, run folder {folder}")
-    found = sample(corner, folder, point, arguments.ideal, keep=arguments.keep)
+    found = sample(corner, folder, point, arguments.ideal, keep=arguments.keep, target=arguments.target or TARGET)
     print(f"frequency_mhz = {found['frequency'] / 1e6:.2f}")
     print(f"phase_power_uw = {found['power_uw']:.0f}")
     print(f"tail_margin_mv = {found['tail_margin'] * 1e3:.0f}")
