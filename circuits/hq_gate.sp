@@ -11,8 +11,8 @@ XNcl clr clr_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, two gate loads
 * With its twin in the opposite gate this makes a cross-coupled pair, so each rising edge waits for the other
 * phase's falling edge and the two converters' errors average. The clear turns it off, because both converter
 * outputs rest high while the bias is off.
-XNc clk pair nc vss sg13_lv_nmos w=3u l=0.2u $ with XNce about a 1.5 um device, a fraction of the converter's output stage, 0.2u for matching
-XNce nc clr_b vss vss sg13_lv_nmos w=3u l=0.2u $ series enable
+XNc clk pair nc vss sg13_lv_nmos w=6u l=0.2u $ with XNce about a 3 um device, strong enough against the converter's 8u output PMOS to hold the rise until the pair falls where the converter's duty runs long (fast and hot), 0.2u for matching
+XNce nc clr_b vss vss sg13_lv_nmos w=6u l=0.2u $ series enable, as XNc
 
 * enable synchroniser
 Xs1 d s1 clk ckb clr clr_b vdd vss hq_gate_flop
