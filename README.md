@@ -111,22 +111,23 @@ The plot is the tt run of `make loop` started 2026-12-23 05:16 UTC on the drawn 
 
 ### Quadrature and output gates
 
-Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: CI-103ded4, sign-off benches `quadrature` and `gate` (the quadrature bench with its 8 ps step and three-step band search, the gate bench with its 16 ps step and its cases side by side; note "Phase generator benches: run time").
+Ring, converter and phase generator at 600 MHz, measured at the clk pins with 100 fF each. Source: extracted ring and schematic of the other cells. Run: the sign-off benches `quadrature`, `gate` and `gate_fast_hot` by `signoff sim signoff/hadal_quad.toml BENCH --corner tt,ss_hot,ff_cold` on commit e2b5312 (2026-12-24; the quadrature samples with `--corner tt`, gate_fast_hot with `--corner ff_cold`).
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.0103 deg | 0.0181 deg | 0.0134 deg |
-| Worst duty error at the pins | | 1.69 % | 1.26 % | 2.70 % |
-| Phase generator power at 600 MHz | | 3257 uW | 2745 uW | 3934 uW |
-| Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 1.9576 deg (sample 15) | | |
-| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 2.2217 % (sample 4), missed | | |
-| Spacing over the 80 spacings of the 20 samples, mean and sigma | | 90.000 and 0.768 deg | | |
-| Duty cycle over the 80 pins of the 20 samples, mean and sigma | | 51.726 and 0.249 % | | |
-| Shortest high or low phase while the gates switch (row gate_phase) | 45 % at least | 47.755 % | 48.566 % | 47.169 % |
+| Worst spacing off 90 degrees (row quadrature_corners) | 3 deg at most | 0.0101 deg | 0.0129 deg | 0.0101 deg |
+| Worst duty error at the pins | | 0.38 % | 0.90 % | 0.85 % |
+| Phase generator power at 600 MHz | | 3735 uW | 3212 uW | 4374 uW |
+| Worst spacing over 20 mismatch samples (row quadrature_mismatch) | 3 deg at most | 2.1995 deg (sample 19) | | |
+| Worst duty error over 20 mismatch samples (row duty_stretch, gates nothing) | 2 % at most | 1.1686 % (sample 19) | | |
+| Spacing over the 80 spacings of the 20 samples, mean and sigma | | 90.000 and 0.878 deg | | |
+| Duty cycle over the 80 pins of the 20 samples, mean and sigma | | 50.372 and 0.301 % | | |
+| Shortest high or low phase while the gates switch at 400, 500 and 600 MHz (row gate_phase) | 45 % at least | 48.942 % | 48.624 % | 48.842 % |
+| The same at 600 and 400 MHz with ff_cold's models at 125 C, 1.14 / 1.26 V (project row gate_phase_fast_hot) | 45 % at least | | | 48.098 / 47.734 % |
 | Gate bench cases that broke their rule (row gate_cases: R5, R6, reference stop) | 0 | 0 | 0 | 0 |
-| Phase generator supply with bias_en low | | 0.060 uA | 0.548 uA | 0.078 uA |
+| Phase generator supply with bias_en low | | 0.063 uA | 0.572 uA | 0.078 uA |
 
-The mismatch row is met with 1.04 deg of margin on the worst of the 20 samples. The spacing without mismatch is 0.010 to 0.018 deg at the three corners, where the first drawn ring gave 0.43 to 0.47 deg before every tap was shielded on both sides. The duty cycle at the pins sits 1.7 % above 50 % at tt without mismatch, and 8 of the 20 samples lie outside the stretch row's 48 to 52 %. The attempts and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch". The mean and sigma come from `make mismatch RUN_FOLDER=build/signoff/hadal_quad RUN_NAME=CI-103ded4` on the samples of that run, and the datasheet gives them for each spacing and pin with their histograms.
+The mismatch row is met with 0.80 deg of margin on the worst of the 20 samples. The spacing without mismatch is 0.010 to 0.013 deg at the three corners, where the first drawn ring gave 0.43 to 0.47 deg before every tap was shielded on both sides. Each gate's hold-down pair holds its converter output's rise until the opposite output falls, which corrects the duty cycle where the converters run long; over 16 points at the corners and crossings, at 400 and 600 MHz, the pins lie between 49.10 and 52.27 % (note "Output clocks: duty cycle at fast transistors and 125 C"). The attempts on the spacing and the share of each device group are in the note "hq_dts: quadrature spacing over mismatch". The mean and sigma come from `python3 hq/mismatch.py` on the samples of that run, and the datasheet gives them for each spacing and pin with their histograms.
 
 ### Supply step
 

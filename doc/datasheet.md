@@ -4,7 +4,7 @@ hadal-quad is a quadrature clock generator for the PHY of a wide stacked-memory 
 
 The loop is a current-controlled PLL around a self-biased V-I converter. The converter turns the loop-filter voltage V_C into a current I_X = V_C / R_b, where R_b is set by a 3-bit band code, and mirrors of I_X set both the charge-pump current and the ring current. The loop bandwidth then follows the reference whatever N is. A four-stage pseudo-differential ring gives eight taps 45 degrees apart, and one differential-to-single-ended converter and one glitch-free gate for each phase bring the quadrature taps to the pins.
 
-Both sign-off configurations end in SIGNOFF PASS in run CI-103ded4, and every row of the specification is met at every corner. Two findings that no row judges remain on the pending list: the duty-cycle stretch row is missed over mismatch (2.22 % against 2 %), and the supply step has not been run on the present cells (section "Supply step"). The fractional-N mode adds seven findings to that list, among them the DTC's jitter estimate at ss_hot and its delay at code 0 (section "Open items of the mode"). Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
+Both sign-off configurations end in SIGNOFF PASS in run CI-103ded4, and every row of the specification is met at every corner. A finding that no row judges remains on the pending list: the supply step has not been run on the present cells (section "Supply step"). The duty-cycle stretch row is met over mismatch (1.17 % against 2 %) since the gates' hold-down pair was widened (section "Quadrature over mismatch"). The fractional-N mode adds seven findings to that list, among them the DTC's jitter estimate at ss_hot and its delay at code 0 (section "Open items of the mode"). Each figure below names the run that made it and says whether it comes from the extracted layout, the schematic, the model or the RTL.
 
 ## Block diagram
 
@@ -105,7 +105,7 @@ Every figure is judged at three corners, which span the supply and temperature r
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run: `.ci/run` on commit 947ebd5, started 2026-12-23 at 12:41 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-947ebd5 here and in the README, and other sections name the run that made each of their figures. The margin column is kept from run CI-103ded4 and was not recomputed for this run; every row of the table except supply_pushing (0.197 % at ss_hot against 0.05 %) and the stretch row duty_stretch is met at every corner in CI-947ebd5.
+Every figure in this table comes from one clean-clone CI run, except the rows whose bench names commit e2b5312: `.ci/run` on commit 947ebd5, started 2026-12-23 at 12:41 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-947ebd5 here and in the README, and other sections name the run that made each of their figures. The margin column is kept from run CI-103ded4 and was not recomputed for this run; every row of the table except supply_pushing (0.197 % at ss_hot against 0.05 %) and the stretch row duty_stretch is met at every corner in CI-947ebd5. The rows marked e2b5312 come from runs on the present phase generator, whose gate hold-down pair was widened on that commit (note "Output clocks: duty cycle at fast transistors and 125 C"): the sign-off benches run one at a time by `signoff sim signoff/hadal_quad.toml BENCH --corner tt,ss_hot,ff_cold` (gate_fast_hot with `--corner ff_cold`, and the quadrature samples with `--corner tt`), and the tuning bench by hand (`HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner CORNER`). Their margins are worked from these figures, and the stretch row duty_stretch is met there.
 
 The sources are:
 - extracted: the ring hq_cco extracted from its drawn layout (capacitance only), every other cell on its schematic with estimated wire loads, on the kit's transistors and passives;
@@ -120,7 +120,7 @@ The sources are:
 | range_high_drawn | The same, in the drawn ring's own configuration | 600 MHz at least | 896.78 MHz | 728.40 MHz | 1089.61 MHz | 128.40 MHz (ss_hot) | extracted | ring |
 | band_overlap | Least overlap of adjacent bands across 400 to 600 MHz | 10 % at least | 91.1 % | 90.0 % | 92.0 % | 80.0 % (ss_hot) | extracted | tuning |
 | divide_ceiling | Divide error with the ring at its ceiling (band 7, V_C at vdd), project row | 0 counts | 0 | 0 | 0 | 0 | extracted | tuning |
-| supply_pushing | Largest ring frequency change for 50 mV of supply with V_C held, at the band search's points, project row, pending | 0.05 % at most | 0.078 % | 0.197 % | 0.065 % | -0.147 %, missed (ss_hot) | extracted | tuning |
+| supply_pushing | Largest ring frequency change for 50 mV of supply with V_C held, at the band search's points, project row, pending | 0.05 % at most | 0.079 % | 0.197 % | 0.067 % | -0.147 %, missed (ss_hot) | extracted | tuning, by hand on e2b5312 |
 | bandwidth_n8 | Closed-loop -3 dB bandwidth at N = 8 | 2.5 to 5 MHz | 3.770 MHz | 3.640 MHz | 3.902 MHz | 1.026 MHz (ff_cold) | model | model |
 | bandwidth_n12 | Closed-loop -3 dB bandwidth at N = 12 | 2.5 to 5 MHz | 3.893 MHz | 3.882 MHz | 3.994 MHz | 1.049 MHz (ff_cold) | model | model |
 | cold_start | Cold start to lock with band search, worst of N = 8, 10 and 12 | 20 us at most | 8.40 us | 7.38 us | 9.04 us | 11.56 us (ss_hot, ff_cold) | model and RTL | model |
@@ -136,11 +136,12 @@ The sources are:
 | spur | Reference spur on clk0 at N = 10 | -32 dBc at most | -75.26 dBc | -70.49 dBc | -71.57 dBc | 30.12 dB (tt) | extracted | loop |
 | model_agreement | Model against the settling run, larger of the bandwidth and edge parts | 20 % at most | 1.60 % | 2.60 % | 3.49 % | 17.22 % (ff_cold) | model and settling run | loop |
 | power | Supply power at N = 12, 600 MHz, five periods in lock | 10 mW at most, tt | 5.391 mW | | | 4.930 mW | extracted | loop |
-| quadrature_corners | Worst spacing off 90 degrees at the pins | 3 deg at most | 0.0138 deg | 0.0151 deg | 0.0146 deg | 2.9819 deg (ss_hot) | extracted | quadrature |
-| quadrature_mismatch | The same, worst of 20 mismatch samples | 3 deg at most, tt | 2.1490 deg (sample 8) | | | 1.0424 deg | extracted, with mismatch | quadrature |
-| duty_stretch | Worst duty error over the 20 samples, stretch row, gates nothing | 2 % at most, tt | 2.7404 % (sample 19) | | | -0.2217 %, missed | extracted, with mismatch | quadrature |
-| gate_phase | Shortest high or low phase while the gates switch or the reference stops | 45 % at least | 47.621 % | 47.038 % | 47.322 % | 2.169 % (ff_cold) | extracted | gate |
-| gate_cases | Gate bench cases that break a rule (pulse counts, order, runts, close) | 0 | 0 | 0 | 0 | 0 | extracted | gate |
+| quadrature_corners | Worst spacing off 90 degrees at the pins | 3 deg at most | 0.0101 deg | 0.0129 deg | 0.0101 deg | 2.9871 deg (ss_hot) | extracted | quadrature, signoff sim on e2b5312 |
+| quadrature_mismatch | The same, worst of 20 mismatch samples | 3 deg at most, tt | 2.1995 deg (sample 19) | | | 0.8005 deg | extracted, with mismatch | quadrature, signoff sim on e2b5312 |
+| duty_stretch | Worst duty error over the 20 samples, stretch row, gates nothing | 2 % at most, tt | 1.1686 % (sample 19) | | | 0.8314 % | extracted, with mismatch | quadrature, signoff sim on e2b5312 |
+| gate_phase | Shortest high or low phase while the gates switch (400, 500 and 600 MHz) or the reference stops | 45 % at least | 48.942 % | 48.624 % | 48.842 % | 3.624 % (ss_hot) | extracted | gate, signoff sim on e2b5312 |
+| gate_phase_fast_hot | The same while the gates switch at 600 and 400 MHz, ff_cold's models at 125 C and 1.14 / 1.26 V, project row | 45 % at least | | | 48.098 % / 47.734 % | 2.734 % (1.26 V) | extracted | gate_fast_hot, signoff sim on e2b5312 |
+| gate_cases | Gate bench cases that break a rule (pulse counts, order, runts, close) | 0 | 0 | 0 | 0 | 0 | extracted | gate, signoff sim on e2b5312 |
 | logic_bench | Failed cases of the logic bench | 0 | 0 | | | 0 | RTL | logic |
 | logic_cases | Cases run | 6 at least | 107 | | | 96 | RTL | logic |
 | logic_reset | Outputs X or Z after reset | 0 | 0 | | | 0 | RTL | logic |
@@ -389,14 +390,16 @@ These items of the pending list concern the mode:
 
 ## Supply pushing
 
-With V_C held, a 50 mV supply step moves the ring's frequency by the figures below, at the five points that the band search picks for N = 8 to 12 (400 to 600 MHz). The ring runs with its converter, phase generator and divider, as in the core, and a clamp in each phase converter keeps its tail conducting. The project's row supply_pushing asks for at most 0.05 % and is not met, so it stands in `signoff/pending`. Source: extracted ring, schematic of the other cells. Run: CI-947ebd5, sign-off bench `tuning`.
+With V_C held, a 50 mV supply step moves the ring's frequency by the figures below, at the five points that the band search picks for N = 8 to 12 (400 to 600 MHz). The ring runs with its converter, phase generator and divider, as in the core, and a clamp in each phase converter keeps its tail conducting. The project's row supply_pushing asks for at most 0.05 % and is not met, so it stands in `signoff/pending`. Source: extracted ring, schematic of the other cells. Run: the tuning bench by hand on commit e2b5312 (`HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner CORNER`, 2026-12-24), the sign-off bench's command outside sign-off.
 
 | Corner, step | 400 MHz | 450 MHz | 500 MHz | 550 MHz | 600 MHz | Worst |
 |---|---|---|---|---|---|---|
-| tt, -50 mV | -0.011 % | +0.010 % | -0.022 % | -0.043 % | -0.078 % | 0.078 % |
-| ss_hot, -50 mV | -0.036 % | -0.077 % | -0.116 % | -0.138 % | -0.197 % | 0.197 % |
-| ss_hot, +50 mV | +0.019 % | +0.054 % | +0.085 % | +0.100 % | +0.130 % | |
-| ff_cold, -50 mV | -0.037 % | -0.006 % | +0.032 % | +0.065 % | +0.033 % | 0.065 % |
+| tt, -50 mV | -0.010 % | +0.011 % | -0.021 % | -0.044 % | -0.079 % | 0.079 % |
+| ss_hot, -50 mV | -0.036 % | -0.075 % | -0.116 % | -0.138 % | -0.197 % | 0.197 % |
+| ss_hot, +50 mV | +0.020 % | +0.056 % | +0.085 % | +0.100 % | +0.130 % | |
+| ff_cold, -50 mV | -0.038 % | -0.004 % | +0.033 % | +0.067 % | +0.034 % | 0.067 % |
+
+Run CI-947ebd5, before the gates' hold-down pair was widened, read 0.078, 0.197 and 0.065 % at the three corners.
 
 The cells before the clamp read 0.208 % at tt in the same bench. What is left is the converter's copy of I_X into the ring, whose master and ring source sit at different drain voltages, largest at 600 MHz at ss_hot. The cause by part and the three attempts are in the note "Supply pushing of the ring with its loads".
 
@@ -423,25 +426,25 @@ At tt the start had settled and the core recovers within 136 ns, inside the 200 
 
 ## Quadrature over mismatch
 
-The quadrature bench of run CI-103ded4 also runs the ring, the converter and the phase generator at tt for 20 mismatch samples, with the kit's mismatch models and a fixed seed for each sample. Each sample tunes to 600 MHz on its own and is measured at the clock pins with 100 fF each, on the extracted ring. No trim is applied. The spread below comes from `make mismatch RUN_FOLDER=build/signoff/hadal_quad RUN_NAME=CI-103ded4` (`hq/mismatch.py`), which reads the four spacings and four duty cycles that each sample's log prints, checks them against the figures the bench printed and draws the histograms. Source: extracted ring, schematic of the other cells, with mismatch.
+The sign-off bench `quadrature` runs the ring, the converter and the phase generator at tt for 20 mismatch samples, with the kit's mismatch models and a fixed seed for each sample. Each sample tunes to 600 MHz on its own and is measured at the clock pins with 100 fF each, on the extracted ring. No trim is applied. The spread below is from the 20 samples of `signoff sim signoff/hadal_quad.toml quadrature --corner tt` on commit e2b5312 (2026-12-24), read by `python3 hq/mismatch.py FOLDER/spec/quadrature --plot doc/plots/mismatch.png` (`make mismatch` does the same on a sign-off run's folder). That command reads the four spacings and four duty cycles that each sample's log prints, checks them against the figures the bench printed and draws the histograms. Source: extracted ring, schematic of the other cells, with mismatch.
 
 | Spacing | Mean | Sigma | Worst (sample) |
 |---|---|---|---|
-| clk0 to clk90 | 89.822 deg | 0.846 deg | 91.958 deg (15) |
-| clk90 to clk180 | 89.978 deg | 0.735 deg | 88.185 deg (15) |
-| clk180 to clk270 | 90.149 deg | 0.707 deg | 91.429 deg (13) |
-| clk270 to clk0 | 90.051 deg | 0.798 deg | 91.832 deg (7) |
-| All 80 spacings | 90.000 deg | 0.768 deg | 91.958 deg (15) |
+| clk0 to clk90 | 90.284 deg | 0.967 deg | 91.933 deg (8) |
+| clk90 to clk180 | 89.670 deg | 0.696 deg | 88.165 deg (10) |
+| clk180 to clk270 | 90.252 deg | 0.806 deg | 92.200 deg (19) |
+| clk270 to clk0 | 89.794 deg | 0.907 deg | 91.526 deg (16) |
+| All 80 spacings | 90.000 deg | 0.878 deg | 92.200 deg (19) |
 
 | Pin | Mean duty cycle | Sigma | Worst (sample) |
 |---|---|---|---|
-| clk0 | 51.641 % | 0.211 % | 51.949 % (12) |
-| clk90 | 51.799 % | 0.298 % | 52.222 % (4) |
-| clk180 | 51.778 % | 0.214 % | 52.129 % (16) |
-| clk270 | 51.685 % | 0.246 % | 52.145 % (7) |
-| All 80 pins | 51.726 % | 0.249 % | 52.222 % (4) |
+| clk0 | 50.415 % | 0.250 % | 50.820 % (11) |
+| clk90 | 50.337 % | 0.347 % | 51.169 % (19) |
+| clk180 | 50.339 % | 0.319 % | 50.898 % (3) |
+| clk270 | 50.397 % | 0.297 % | 50.890 % (7) |
+| All 80 pins | 50.372 % | 0.301 % | 51.169 % (19) |
 
-Every sample meets the specification's 3 degree limit, the worst (sample 15) 1.958 deg off 90 deg, so the row quadrature_mismatch is met with 1.04 deg of margin. The duty cycles centre on 51.7 %, which is where the pins sit at tt without mismatch, so 10 of the 80 pins (in 8 of the 20 samples) lie outside the 48 to 52 % band of the stretch row duty_stretch, the worst 2.222 % off 50 %. That row gates nothing, and the miss is kept on the pending list as a finding. The spread of the duty cycle itself is small (sigma 0.25 %, no pin more than 0.50 % from the mean), so by this run's spread a duty cycle centred on 50 % at tt would leave every pin inside the band. That change has not been made.
+Every sample meets the specification's 3 degree limit. The bench's worst figure is 2.1995 deg (sample 19), so the row quadrature_mismatch is met with 0.80 deg of margin. The duty cycles centre on 50.4 %, and every pin lies inside the 48 to 52 % band of the stretch row duty_stretch, the worst 1.169 % off 50 %. The gate's hold-down pair (note "Output clocks: duty cycle at fast transistors and 125 C") centres the duty cycle and takes part in every rising edge, so the spacing sigma is 0.878 deg, against 0.768 deg with the 3 um pair of run CI-103ded4.
 
 ![Spacings and duty cycles over mismatch](plots/mismatch.png)
 
@@ -522,5 +525,5 @@ The loop filter's 20 pF C_main and the DTC's 13.2 pF of MIM take two thirds of t
 | `plots/phase_noise.png` | phase noise by source at 600 MHz | `benches/model.py --plot`, 2026-12-23 |
 | `plots/dtc_delay.png` | hq_dtc's delay from ref to refd and its INL against code at the three corners (schematic) | `build/venv/bin/python -m hq.dtc --corner tt --corner ss_hot --corner ff_cold --plot build/dtc3w/dtc_delay.png --folder build/dtc3w` at commit 0522924, 2026-12-23, copied to `doc/plots` |
 | `plots/phase_noise_frac.png` | phase noise by source in the fractional-N mode at N_frac = 11.99, tt | `benches/model.py --frac-plot` at commit 51401e2 |
-| `plots/mismatch.png` | spacings and duty cycles of the 20 mismatch samples, stacked by spacing and by pin | `make mismatch` (`hq/mismatch.py --plot`) on run CI-103ded4 |
+| `plots/mismatch.png` | spacings and duty cycles of the 20 mismatch samples, stacked by spacing and by pin | `hq/mismatch.py --plot` on the samples of `signoff sim signoff/hadal_quad.toml quadrature --corner tt`, commit e2b5312 |
 | `plots/hq_cco_layout.png` | the drawn ring | `klayout -zz -r layout/plot.py` after `make layout`, 2026-12-23 |

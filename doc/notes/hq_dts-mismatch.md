@@ -36,7 +36,7 @@ Attempts 1 to 7 vary every device of every cell, with the command `python3 bench
 | 4 | As 2 with the mirror at 3u/0.4u and the output NMOS at 2u, to narrow the duty cycle over the corners | 20 | 1.164 | 1.102 | 3.139 | 1 (sample 10) |
 | 5 | As 4 with the mirror back at 3u/0.5u | 20 | 1.132 | 1.065 | 2.906 | 0 |
 | 6 | As 5 with the hold that pulls amp to vss, the hold-down switched off by clr_b (two 1.6u devices in series) and the output NMOS at 1.7u | 20 | 1.265 | 1.111 | 3.001 | 1 (sample 2) |
-| 7 | As 6 with the hold-down at two 2u devices and the hold gated on tbias (the cells as committed) | 20 | 1.105 | 1.003 | 3.136 | 1 (sample 4) |
+| 7 | As 6 with the hold-down at two 2u devices and the hold gated on tbias | 20 | 1.105 | 1.003 | 3.136 | 1 (sample 4) |
 
 Attempts 8 to 11 vary only hq_dts (`--vary hq_dts`), so that a change in the converter is not hidden by the ring's spread. Each is compared with the committed cell on the same samples, taken from the run with every hq_dts device varying.
 
@@ -139,7 +139,7 @@ Each attempt runs `python3 benches/quadrature.py --corner tt --samples 20 --jobs
 | 13 | input pair 7u/0.18u; tail drawn as one device of 24 fingers with shared drains (w=96u l=0.3u ng=24); gate NAND twice as wide (12u, 4u, 10u, 20u) and pin inverter 18u/12u at 0.3u | 0.831 | 0.794 | 1.920 (sample 9) | 1.41 |
 | 14 | as 13 with the mirror at 4u/0.75u and the gate as in 12 except its series NMOS XNn2 at 20u | 0.775 | 0.691 | 1.977 (sample 4) | 1.77 |
 | 15 | as 14 with the NAND's clock NMOS at 7u, pin inverter 15u/11.5u at 0.25u, hold-down pair 3u/0.2u | 0.764 | 0.686 | 1.980 (sample 4) | 2.21 |
-| 16 | as 15 with the pin NMOS at 14u, to centre the duty cycle (the cells as committed) | 0.769 | 0.686 | 2.010 (sample 4) | 1.77 |
+| 16 | as 15 with the pin NMOS at 14u, to centre the duty cycle | 0.769 | 0.686 | 2.010 (sample 4) | 1.77 |
 
 Attempt 13 took 415 s of wall time, attempts 14 to 16 between 414 and 665 s. No sample of any attempt lies over 3 degrees. Attempt 15 misses the duty stretch row (48 to 52 % over mismatch) because its pins sit at 51.6 % at tt without mismatch, so attempt 16 moves them to 51.1 % with a stronger pin NMOS. The committed cells are those of attempt 16. Their sigma of 0.769 degree is 12 % under attempt 12's and misses the 0.75 degree aimed for, a gap that 20 samples (about 16 % on sigma) cannot resolve from zero. The worst sample keeps 0.99 degree of margin to the 3 degree row, on the schematic.
 
@@ -182,3 +182,7 @@ The systematic part is under the 0.15 degree aimed for at every corner.
 ## In sign-off
 
 The sign-off bench gave the same 20 samples in the clean-clone CI runs of commits f13102e and 103ded4 on 2026-12-23 (sign-off bench `quadrature`, its own seed for each sample): worst spacing 1.9576 degrees (sample 15), sigma 0.768 degree over the 80 spacings, duty 51.726 % mean and 0.249 % sigma over the 80 pins, worst duty error 2.2217 % (sample 4), from `make mismatch RUN_FOLDER=build/signoff/hadal_quad` on run 103ded4's folder. The row quadrature_mismatch is off the pending list. The duty stretch row stays missed, because the pins sit 1.7 % above 50 % at tt without mismatch, and is kept on the pending list as a finding.
+
+## Since the hold-down pair was widened
+
+The gate's hold-down pair is now 6 um (XNc and XNce), which corrects the duty cycle where the converters run long (note "Output clocks: duty cycle at fast transistors and 125 C"); the rest of the cells are those of attempt 16. The sign-off bench on these cells (`signoff sim signoff/hadal_quad.toml quadrature --corner tt`, its 20 samples, commit e2b5312, 2026-12-24), read with `python3 hq/mismatch.py FOLDER/spec/quadrature`, gives a worst spacing of 2.1995 degrees (sample 19) and a sigma of 0.878 degree over the 80 spacings, against 1.9576 and 0.768 before, because the pair's devices now take part in every rising edge. The duty cycle over the 80 pins is 50.372 % with a sigma of 0.301 %, and the worst duty error is 1.1686 % (sample 19), so the duty stretch row is met and has left the pending list. The row quadrature_mismatch is met with 0.80 degree of margin.

@@ -23,7 +23,7 @@ The deck starts with the converter on and bias_en high. An initial condition kic
 
 The bench finds each band as the logic's search does, with three binary steps at V_C = vdd/2 from band 4 (`hq.tuning.band_search`), and the three frequencies share the band points. V_C starts from a power-law guess. Each run times its own ring over four periods from period 2 and ends there when the ring is more than 1 % off the target, and the bench then moves V_C by a secant step and runs again. The cases are:
 
-- Bursts: from period 3, gate_en opens for 8 periods and closes for 12, twice, at 500, 550 and 600 MHz.
+- Bursts: from period 3, gate_en opens for 8 periods and closes for 12, twice, at 400, 500 and 600 MHz.
 - Reference stop, at 600 MHz after the bursts: gate_en opens and falls while the ring keeps running on the held V_C, stays low for 16 periods and opens again.
 - Turn-off, at 600 MHz in the same run: with the gates open after the reference stop, gate_en and bias_en fall together, bias_en rises 150 ns later and gate_en 60 ns after that, for one more burst.
 - Stopped ring: an operating point with bias_en low throughout gives the phase generator's supply current (`stopped_current_ua`).
@@ -62,12 +62,12 @@ An earlier version of the bench placed the last closing edge of gate_en after th
 
 ## Sizes and figures since the doubled ring
 
-The sizes and figures above belong to the first ring. Since the ring and its converters were doubled, the gate's NAND clock NMOS XNn1 is 7 um, its series NMOS XNn2 20 um, the pin inverter 15 um and 14 um at 0.25 um, and the hold-down pair 3 um at 0.2 um (note "hq_dts: quadrature spacing over mismatch", attempts 13 to 16). The gate bench on the drawn ring with these cells (`HQ_EXTRACTED=build/extracted python3 benches/gate.py --corner CORNER`, commit f672605, 2026-12-23 04:00) gives:
+The sizes and figures above belong to the first ring. Since the ring and its converters were doubled, the gate's NAND clock NMOS XNn1 is 7 um, its series NMOS XNn2 20 um and the pin inverter 15 um and 14 um at 0.25 um (note "hq_dts: quadrature spacing over mismatch", attempts 13 to 16). The hold-down pair is 6 um at 0.2 um, so that it holds a converter output's rise until the opposite output falls wherever the converters' duty cycle runs long (note "Output clocks: duty cycle at fast transistors and 125 C"). The bench now runs its bursts at 400, 500 and 600 MHz, and the sign-off bench `gate_fast_hot` (`python3 benches/gate.py --switching-only`) runs the bursts alone at 600 and 400 MHz with fast transistors at 125 C, at 1.14 and 1.26 V. On these cells, with the drawn ring extracted (commit e2b5312, 2026-12-24, `signoff sim signoff/hadal_quad.toml gate --corner tt,ss_hot,ff_cold -j 3` and `signoff sim signoff/hadal_quad.toml gate_fast_hot --corner ff_cold`):
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| min_phase_pct (gate_phase, 45 % at least) | 47.755 | 48.566 | 47.169 |
-| gate_case_failures (gate_cases, 0) | 0 | 0 | 0 |
-| stopped_current_ua | 0.060 | 0.548 | 0.078 |
+| Figure | tt | ss_hot | ff_cold | ff_cold models at 125 C, 1.14 / 1.26 V |
+|---|---|---|---|---|
+| min_phase_pct (gate_phase and gate_phase_fast_hot, 45 % at least) | 48.942 | 48.624 | 48.842 | 48.098 / 47.734 |
+| gate_case_failures (gate_cases, 0) | 0 | 0 | 0 | 0 / 0 |
+| stopped_current_ua | 0.063 | 0.572 | 0.078 | |
 
-The current with the bias off rose from 0.334 to 0.548 uA at ss_hot with the wider series NMOS XNn2, which leaks more (note "hq_dts: pre-amplifier, tail headroom and the hold state", section "Hold while the bias is off").
+The current with the bias off is 0.572 uA at ss_hot, against 0.334 uA with the series NMOS XNn2 at 5 um, because the wider XNn2 leaks more (note "hq_dts: pre-amplifier, tail headroom and the hold state", section "Hold while the bias is off").
