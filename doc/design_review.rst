@@ -222,6 +222,11 @@ The findings of the section "Review of the drawn ring", with the fixes taken and
      - medium
      - A 30 um two-diode clamp on each phase converter's amp node keeps its tail conducting, so the tail node no longer rises to vdd once a cycle. A hold of the converter's master drain at the ring supply (attempt 3) met 0.074 % at tt but raised the start-in-lock error at tt to 157 ps and broke the settling run's ring fit, so it was taken out. The ring's vr is a port of hq_cco for the benches. supply_pushing stays pending after three recorded attempts (note "Supply pushing of the ring with its loads").
      - project row ``supply_pushing`` (at most 0.05 %, pending) in the ``tuning`` bench at every corner; ``benches/pushing.py`` by part and by attempt; ``make supply-step`` at tt and ss_hot from a settled start (datasheet, section "Supply step"). The planted case in the ring's source that the row would catch is not built, because a fault must turn a passing row into a failing one and the row fails without it.
+   * - D39
+     - Fast transistors at 125 C and 1.26 V: low phase 43.8 % at 400 MHz.
+     - medium
+     - Gate hold-down pair widened to 6 um (note "Output clocks: duty cycle at fast transistors and 125 C").
+     - ``gate_fast_hot`` bench, row gate_phase_fast_hot
 
 Review of the fractional-N plan
 -------------------------------

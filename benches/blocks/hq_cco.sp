@@ -68,6 +68,18 @@ Cw_n4 n4 0 10f
 * so that the operating point is the common-mode state that a weak latch would keep
 .ic v(p1)={latched*vdd} v(n1)={(0.7+0.3*latched)*vdd}
 
+* gate_en is low throughout, so every output gate starts in the state that its clear leaves (flops and latch
+* holding 0), as in the gate deck; left free, the operating point can hold a gate's flops between states, and at
+* mos_ss, 1.26 V and -40 C with the 6 um hold-down pair it found no solution
+.ic v(xphase.xgate0.xs1.m1)=0 v(xphase.xgate0.xs1.m2)={vdd} v(xphase.xgate0.xs1.s1)={vdd} v(xphase.xgate0.s1)=0 v(xphase.xgate0.xs2.m1)=0 v(xphase.xgate0.xs2.m2)={vdd}
+.ic v(xphase.xgate0.xs2.s1)={vdd} v(xphase.xgate0.en)=0 v(xphase.xgate0.l1)=0 v(xphase.xgate0.lb)={vdd} v(xphase.en0)=0
+.ic v(xphase.xgate90.xs1.m1)=0 v(xphase.xgate90.xs1.m2)={vdd} v(xphase.xgate90.xs1.s1)={vdd} v(xphase.xgate90.s1)=0 v(xphase.xgate90.xs2.m1)=0 v(xphase.xgate90.xs2.m2)={vdd}
+.ic v(xphase.xgate90.xs2.s1)={vdd} v(xphase.xgate90.en)=0 v(xphase.xgate90.l1)=0 v(xphase.xgate90.lb)={vdd} v(xphase.en90)=0
+.ic v(xphase.xgate180.xs1.m1)=0 v(xphase.xgate180.xs1.m2)={vdd} v(xphase.xgate180.xs1.s1)={vdd} v(xphase.xgate180.s1)=0 v(xphase.xgate180.xs2.m1)=0 v(xphase.xgate180.xs2.m2)={vdd}
+.ic v(xphase.xgate180.xs2.s1)={vdd} v(xphase.xgate180.en)=0 v(xphase.xgate180.l1)=0 v(xphase.xgate180.lb)={vdd} v(xphase.en180)=0
+.ic v(xphase.xgate270.xs1.m1)=0 v(xphase.xgate270.xs1.m2)={vdd} v(xphase.xgate270.xs1.s1)={vdd} v(xphase.xgate270.s1)=0 v(xphase.xgate270.xs2.m1)=0 v(xphase.xgate270.xs2.m2)={vdd}
+.ic v(xphase.xgate270.xs2.s1)={vdd} v(xphase.xgate270.en)=0 v(xphase.xgate270.l1)=0 v(xphase.xgate270.lb)={vdd} v(xphase.en270)=0
+
 .control
 set num_threads=1
 save v(divclk) v(fb) v(vr)
