@@ -97,4 +97,4 @@ The gate bench ran its switching cases at 500, 550 and 600 MHz, never at 400 MHz
 
 ## The ring deck's operating point
 
-With the 6 um pair, the tuning bench's divide check at the crossing slow_cold (mos_ss, 1.26 V, -40 C, wcs) found no operating point: gmin and source stepping failed and the transient start stopped with "timestep too small" (`make crossings`, job slow_cold tuning, 2026-12-24). The same deck with the 3 um pair converged, and with the pair at 4 um and 5 um it converged and failed. The ring deck `benches/blocks/hq_cco.sp`, which every tuning, pushing and divide run is built from, holds gate_en low throughout but left the gates' flops and latches free at the operating point. With the gates' cleared state set as initial conditions, as the gate deck has them, the same divide deck converged with the 6 um pair. Those conditions are now in the ring deck.
+With the 6 um pair, the tuning bench's divide check at the crossing slow_cold (mos_ss, 1.26 V, -40 C, wcs) found no operating point: gmin and source stepping failed and the transient start stopped with "timestep too small" (`make crossings`, job slow_cold tuning, 2026-12-24). The same deck with the 3 um pair converged, and with the pair at 4 um it converged and at 5 um it failed. The ring deck `benches/blocks/hq_cco.sp`, which every tuning, pushing and divide run is built from, holds gate_en low throughout but left the gates' flops and latches free at the operating point. With the gates' cleared state set as initial conditions, as the gate deck has them, the same divide deck converged with the 6 um pair. Those conditions are now in the ring deck.
