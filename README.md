@@ -101,9 +101,9 @@ The whole core on transistors would take over 30 minutes of CPU a corner, so the
 | Settled phase error, last ten cycles of 1.5 us | settling | | 40.65 ps | 59.74 ps | 24.53 ps |
 | clk0 edges off N over the last ten cycles of the settling run (project row settle_count, printed as settle_count_error) | settling | 0 at most | 0 | 0 | 0 |
 | Model against the settling run, larger of the bandwidth and edge parts (row model_agreement) | settling and model | 20 % at most | 2.48 % | 2.58 % | 2.78 % |
-| Supply power at N = 12, 600 MHz, five periods in lock (row power) | transistor | 10 mW at most | 5.070 mW | | |
+| Supply power at N = 12, 600 MHz, five periods in lock (row power) | transistor | 10 mW at most | 5.070 mW (5.897 mW on the present cells, below) | | |
 
-The ratio over ten periods still holds the loop's correction of the 50 ps offset, so it reads up to 0.06 % off N. `make loop` keeps the whole 1.5 us run of the core on transistors by hand, and `make compare` repeats its model comparison at N = 8 and 12. The run of `make loop` on the present cells is in the section "Set-up" and in the datasheet, section "Lock transient". `make compare` was last run on the schematic ring (note "Loop bench: figures on transistors").
+The power above predates hq_dtc in hq_core and the gates' widened hold-down pairs; with both, `signoff sim signoff/hadal_quad.toml loop --corner tt` on commit e2b5312 (2026-12-24) gives 5.897 mW. The ratio over ten periods still holds the loop's correction of the 50 ps offset, so it reads up to 0.06 % off N. `make loop` keeps the whole 1.5 us run of the core on transistors by hand, and `make compare` repeats its model comparison at N = 8 and 12. The run of `make loop` on the present cells is in the section "Set-up" and in the datasheet, section "Lock transient". `make compare` was last run on the schematic ring (note "Loop bench: figures on transistors").
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

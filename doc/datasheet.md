@@ -105,7 +105,7 @@ Every figure is judged at three corners, which span the supply and temperature r
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run, except the rows whose bench names commit e2b5312: `.ci/run` on commit 947ebd5, started 2026-12-23 at 12:41 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-947ebd5 here and in the README, and other sections name the run that made each of their figures. The margin column is kept from run CI-103ded4 and was not recomputed for this run; every row of the table except supply_pushing (0.197 % at ss_hot against 0.05 %) and the stretch row duty_stretch is met at every corner in CI-947ebd5. The rows marked e2b5312 come from runs on the present phase generator, whose gate hold-down pair was widened on that commit (note "Output clocks: duty cycle at fast transistors and 125 C"): the sign-off benches run one at a time by `signoff sim signoff/hadal_quad.toml BENCH --corner tt,ss_hot,ff_cold` (gate_fast_hot with `--corner ff_cold`, and the quadrature samples with `--corner tt`), and the tuning bench by hand (`HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner CORNER`). Their margins are worked from these figures, and the stretch row duty_stretch is met there.
+Every figure in this table comes from one clean-clone CI run, except the rows whose bench names commit e2b5312 or 0590ce9: `.ci/run` on commit 947ebd5, started 2026-12-23 at 12:41 UTC, which runs `signoff run -j 5` on both configurations (`signoff/hadal_quad.toml` and `signoff/hadal_quad_ring.toml`) and writes each bench's log under `build/signoff/NAME/spec/BENCH/CORNER/`. It is called run CI-947ebd5 here and in the README, and other sections name the run that made each of their figures. The margin column is kept from run CI-103ded4 and was not recomputed for this run; every row of the table except supply_pushing (0.197 % at ss_hot against 0.05 %) and the stretch row duty_stretch is met at every corner in CI-947ebd5. The rows marked e2b5312 or 0590ce9 come from runs on the present phase generator, whose gate hold-down pair was widened on e2b5312 (0590ce9 starts the ring deck's gates in their cleared state) (note "Output clocks: duty cycle at fast transistors and 125 C"): the sign-off benches run one at a time by `signoff sim signoff/hadal_quad.toml BENCH --corner tt,ss_hot,ff_cold` (gate_fast_hot with `--corner ff_cold`, and the quadrature samples with `--corner tt`), and the tuning bench by hand (`HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner CORNER`). Their margins are worked from these figures, and the stretch row duty_stretch is met there.
 
 The sources are:
 - extracted: the ring hq_cco extracted from its drawn layout (capacitance only), every other cell on its schematic with estimated wire loads, on the kit's transistors and passives;
@@ -120,7 +120,7 @@ The sources are:
 | range_high_drawn | The same, in the drawn ring's own configuration | 600 MHz at least | 896.78 MHz | 728.40 MHz | 1089.61 MHz | 128.40 MHz (ss_hot) | extracted | ring |
 | band_overlap | Least overlap of adjacent bands across 400 to 600 MHz | 10 % at least | 91.1 % | 90.0 % | 92.0 % | 80.0 % (ss_hot) | extracted | tuning |
 | divide_ceiling | Divide error with the ring at its ceiling (band 7, V_C at vdd), project row | 0 counts | 0 | 0 | 0 | 0 | extracted | tuning |
-| supply_pushing | Largest ring frequency change for 50 mV of supply with V_C held, at the band search's points, project row, pending | 0.05 % at most | 0.079 % | 0.197 % | 0.067 % | -0.147 %, missed (ss_hot) | extracted | tuning, by hand on e2b5312 |
+| supply_pushing | Largest ring frequency change for 50 mV of supply with V_C held, at the band search's points, project row, pending | 0.05 % at most | 0.079 % | 0.197 % | 0.065 % | -0.147 %, missed (ss_hot) | extracted | tuning, by hand on 0590ce9 |
 | bandwidth_n8 | Closed-loop -3 dB bandwidth at N = 8 | 2.5 to 5 MHz | 3.770 MHz | 3.640 MHz | 3.902 MHz | 1.026 MHz (ff_cold) | model | model |
 | bandwidth_n12 | Closed-loop -3 dB bandwidth at N = 12 | 2.5 to 5 MHz | 3.893 MHz | 3.882 MHz | 3.994 MHz | 1.049 MHz (ff_cold) | model | model |
 | cold_start | Cold start to lock with band search, worst of N = 8, 10 and 12 | 20 us at most | 8.40 us | 7.38 us | 9.04 us | 11.56 us (ss_hot, ff_cold) | model and RTL | model |
@@ -135,7 +135,7 @@ The sources are:
 | settle_count | clk0 edges off N over the last ten periods of the settling run, project row | 0 at most | 0 | 0 | 0 | 0 | settling run | loop |
 | spur | Reference spur on clk0 at N = 10 | -32 dBc at most | -75.26 dBc | -70.49 dBc | -71.57 dBc | 30.12 dB (tt) | extracted | loop |
 | model_agreement | Model against the settling run, larger of the bandwidth and edge parts | 20 % at most | 1.60 % | 2.60 % | 3.49 % | 17.22 % (ff_cold) | model and settling run | loop |
-| power | Supply power at N = 12, 600 MHz, five periods in lock | 10 mW at most, tt | 5.391 mW | | | 4.930 mW | extracted | loop |
+| power | Supply power at N = 12, 600 MHz, five periods in lock | 10 mW at most, tt | 5.897 mW | | | 4.103 mW | extracted | loop, signoff sim on e2b5312 |
 | quadrature_corners | Worst spacing off 90 degrees at the pins | 3 deg at most | 0.0101 deg | 0.0129 deg | 0.0101 deg | 2.9871 deg (ss_hot) | extracted | quadrature, signoff sim on e2b5312 |
 | quadrature_mismatch | The same, worst of 20 mismatch samples | 3 deg at most, tt | 2.1995 deg (sample 19) | | | 0.8005 deg | extracted, with mismatch | quadrature, signoff sim on e2b5312 |
 | duty_stretch | Worst duty error over the 20 samples, stretch row, gates nothing | 2 % at most, tt | 1.1686 % (sample 19) | | | 0.8314 % | extracted, with mismatch | quadrature, signoff sim on e2b5312 |
@@ -157,7 +157,7 @@ The drawn ring's own configuration also passed DRC in the kit's KLayout deck (0 
 
 ## Power by block
 
-At 600 MHz (N = 12) and tt the core draws 5.391 mW in run CI-947ebd5 with the 100 fF pin loads (4.225 mA, 5.070 mW in run CI-103ded4, before the clamp in the phase converters, whose split is below). This is within the 6.5 mW that the plan budgets at this point, and the specification allows 10 mW. The supply current is not split inside hq_core, which has one vdd pin, so the blocks below come from the benches that hold them.
+At 600 MHz (N = 12) and tt the core draws 5.897 mW with hq_dtc and the widened hold-down pairs in the gates (`signoff sim signoff/hadal_quad.toml loop --corner tt` on commit e2b5312, 2026-12-24), and 5.391 mW in run CI-947ebd5 before both, with the 100 fF pin loads (4.225 mA, 5.070 mW in run CI-103ded4, before the clamp in the phase converters, whose split is below). This is within the 6.5 mW that the plan budgets at this point, and the specification allows 10 mW. The supply current is not split inside hq_core, which has one vdd pin, so the blocks below come from the benches that hold them.
 
 | Block | Power | Plan's budget | How it is found | Source |
 |---|---|---|---|---|
@@ -390,14 +390,14 @@ These items of the pending list concern the mode:
 
 ## Supply pushing
 
-With V_C held, a 50 mV supply step moves the ring's frequency by the figures below, at the five points that the band search picks for N = 8 to 12 (400 to 600 MHz). The ring runs with its converter, phase generator and divider, as in the core, and a clamp in each phase converter keeps its tail conducting. The project's row supply_pushing asks for at most 0.05 % and is not met, so it stands in `signoff/pending`. Source: extracted ring, schematic of the other cells. Run: the tuning bench by hand on commit e2b5312 (`HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner CORNER`, 2026-12-24), the sign-off bench's command outside sign-off.
+With V_C held, a 50 mV supply step moves the ring's frequency by the figures below, at the five points that the band search picks for N = 8 to 12 (400 to 600 MHz). The ring runs with its converter, phase generator and divider, as in the core, and a clamp in each phase converter keeps its tail conducting. The project's row supply_pushing asks for at most 0.05 % and is not met, so it stands in `signoff/pending`. Source: extracted ring, schematic of the other cells. Run: the tuning bench by hand on commit 0590ce9 (`HQ_EXTRACTED=build/extracted python3 benches/tuning.py --corner CORNER`, 2026-12-24), the sign-off bench's command outside sign-off.
 
 | Corner, step | 400 MHz | 450 MHz | 500 MHz | 550 MHz | 600 MHz | Worst |
 |---|---|---|---|---|---|---|
-| tt, -50 mV | -0.010 % | +0.011 % | -0.021 % | -0.044 % | -0.079 % | 0.079 % |
-| ss_hot, -50 mV | -0.036 % | -0.075 % | -0.116 % | -0.138 % | -0.197 % | 0.197 % |
-| ss_hot, +50 mV | +0.020 % | +0.056 % | +0.085 % | +0.100 % | +0.130 % | |
-| ff_cold, -50 mV | -0.038 % | -0.004 % | +0.033 % | +0.067 % | +0.034 % | 0.067 % |
+| tt, -50 mV | -0.009 % | +0.010 % | -0.022 % | -0.043 % | -0.079 % | 0.079 % |
+| ss_hot, -50 mV | -0.037 % | -0.076 % | -0.116 % | -0.138 % | -0.197 % | 0.197 % |
+| ss_hot, +50 mV | +0.019 % | +0.055 % | +0.084 % | +0.100 % | +0.130 % | |
+| ff_cold, -50 mV | -0.035 % | -0.003 % | +0.033 % | +0.065 % | +0.033 % | 0.065 % |
 
 Run CI-947ebd5, before the gates' hold-down pair was widened, read 0.078, 0.197 and 0.065 % at the three corners.
 
