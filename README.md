@@ -249,7 +249,7 @@ The other targets:
 | `make mismatch RUN_FOLDER=build/signoff/hadal_quad` | Reads the 20 mismatch samples of a sign-off run, prints the spread of the spacings and duty cycles, and writes `doc/plots/mismatch.png` |
 | `make area` | Prints the drawn ring's area and an estimate of every other block from its schematic |
 | `make flow` | Takes hq_ctrl through the kit's OpenROAD flow on two threads and prints its slack, route violations, cell count and area (about 6 minutes) |
-| `make crossings CROSSINGS_CORES=4` | Runs the block benches and the fitted model at the crossings of the ranges on the drawn ring, and writes `doc/crossings.md` (about 90 minutes on four cores) |
+| `make crossings CROSSINGS_CORES=5` | Runs the block benches and the fitted model at the five crossings of the ranges on the drawn ring, and writes `doc/crossings.md` (27,350 s of CPU, 107 minutes on five cores with other work beside it) |
 | `make block DECK=hq_vi CORNER=ss_hot` | Runs one block deck of `benches/blocks/` by hand |
 | `make cases` | Writes the waveform cases of the measurement tests |
 | `make lock` | Copies the locked limits from `../shared/lock`, by hand and never in CI |
