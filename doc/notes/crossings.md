@@ -37,4 +37,4 @@ The pump deck leaves out its ring-lag runs (`lag=0`), because the model's fit ma
 
 ## Results
 
-The results file (`doc/crossings.md`) holds 205 figures, and none that has a row or a budget is missed at any of the five crossings. The shortest phase at the gates is 48.78, 47.80, 48.75, 48.84 and 47.72 % at slow_cold, fast_hot, slow_fast_passives, fast_slow_passives and fast_hot_high, against 45 % at least, and the duty error at the pins without mismatch is 0.65 to 1.82 %, largest at fast_hot_high. The results file gives every other figure with its run.
+The results file (`doc/crossings.md`) holds 205 figures from that run: the tuning, quadrature, gate and ring-holding block benches on the extracted ring with the other cells on their schematics, the other block decks on schematics and the loop figures from the model fitted at each crossing. None of the figures that have a row or a budget is missed at any of the five crossings. The shortest phase at the gates is 48.78, 47.80, 48.75, 48.84 and 47.72 % at slow_cold, fast_hot, slow_fast_passives, fast_slow_passives and fast_hot_high, against 45 % at least, and the duty error at the pins without mismatch is 0.65 to 1.82 %, largest at fast_hot_high. The results file gives every other figure with its run.
