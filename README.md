@@ -219,7 +219,7 @@ Each sign-off run applies these patches from `tests/faults/` to a copy of the pr
 | logic_frac_residue_sign | hadal_quad | row frac_spur | the DTC code taken from the accumulator in place of its complement, so the residue reaches the PFD with its sign turned |
 | dtc_bits_crossed | hadal_quad | row dtc_inl | the DTC's code bits 6 and 7 crossed at the bank, so codes 64 to 191 land 64 steps off the line |
 | logic_fast_path_cut | hadal_quad | row logic_bench | the fast path in lock cuts the pump without tripping the watchdog |
-| phase_dts_stage | hadal_quad | row quadrature_corners | the 270 degree converter on the wrong ring stage |
+| phase_dts_stage | hadal_quad | row quadrature_corners (not caught since the hold-down pair was widened: the 90 and 270 degree pins stop and the bench gives no figure, clean-clone CI of fe3d11d; listed in `signoff/pending`) | the 270 degree converter on the wrong ring stage |
 | layout_swapped_taps | hadal_quad_ring | LVS of hq_cco | stage 3's outputs swapped on their bus tracks |
 
 Run CI-103ded4 caught the three faults of the main configuration that it held and the layout fault. logic_frac_residue_sign came with the fractional-N mode and dtc_bits_crossed with hq_dtc, both after those CI runs. Applied by hand with `patch -p1` to a copy at commit cddd765, logic_frac_residue_sign ran the gain down to 0, and `hq.cosim.frac_run` at N_frac = 10 + 1/256 read a spur of +0.27 to +0.31 dBc at the three corners (RTL with the model, document "Control logic", section "Results"). dtc_bits_crossed gave dtc_inl_lsb 64.4 by hand (section "Fractional-N mode" above).
